@@ -1,0 +1,36 @@
+PYTHON := .venv/bin/python
+CONFIG := signoff/hopvine.toml
+
+.PHONY: all venv tables rtl test loop signoff plots clean
+
+all: venv rtl
+
+venv: .venv/.stamp
+
+.venv/.stamp: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+# Sizing tables are committed; this remakes them (about three minutes).
+tables: venv
+	$(PYTHON) scripts/tables.py
+
+rtl: build/rtl/integrator.vvp
+
+build/rtl/integrator.vvp: rtl/integrator.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+test: venv rtl
+	$(PYTHON) -m pytest tests -q
+
+# The loop at the typical corner: settling run and whole transistor runs.
+loop: venv rtl
+	signoff sim $(CONFIG) loop --corner tt
+
+signoff: venv rtl
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build sim_build

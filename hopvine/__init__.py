@@ -1,0 +1,1 @@
+"""Shared code of the hopvine-strobe benches and model."""

@@ -1,0 +1,108 @@
+"""ngspice runs for the command benches."""
+
+import math
+import os
+import random
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MISMATCH_SIGMA = 0.015  # threshold offset, V
+
+# Lines of a log that void the run. A failed measure is caught by name in measures().
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                   r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+                   r"Unable to open input file|^Too (few|many) parameters for subcircuit|singular matrix", re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|failed)\s*(?:at|from|targ|$)", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner that signoff set, as a dict. A bench never runs without it."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER") if name not in os.environ]
+    if missing:
+        raise SimulationError(f"not started by signoff: {', '.join(missing)} unset")
+    return {
+        "name": os.environ["SIGNOFF_CORNER"],
+        "process": os.environ.get("SIGNOFF_PROCESS", ""),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "rfactor": float(os.environ.get("SIGNOFF_RFACTOR", "1")),
+        "cfactor": float(os.environ.get("SIGNOFF_CFACTOR", "1")),
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+    }
+
+
+def header(temp=None):
+    """The corner's header, with its temperature replaced where a bench runs the other end of the range."""
+    text = corner()["header"].read_text()
+    if temp is not None:
+        text = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", text)
+    return text
+
+
+def with_mismatch(netlist, seed, sigma=MISMATCH_SIGMA):
+    """The netlist with a seeded Gaussian threshold offset on every transistor instance."""
+    draw = random.Random(seed)
+
+    def offset(match):
+        line = re.sub(r"\s+delvtrand=\S+", "", match[0])
+        return f"{line} delvtrand={draw.gauss(0.0, sigma):.6f}"
+
+    return re.sub(r"(?im)^N\S*\s.*$", offset, netlist)
+
+
+def run(folder, name, body, netlist=None, temp=None):
+    """Run one deck in its own folder and return the log. Any ngspice error raises SimulationError."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = netlist if netlist is not None else corner()["netlist"].read_text()
+    (folder / "cells.spice").write_text(cells)
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* {name}\n{header(temp)}.include {folder / 'cells.spice'}\n{body}\n.end\n")
+    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"OMP_NUM_THREADS": "1"})
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line.strip() for line in log.split("\n") if ERROR.search(line)]
+    if done.returncode != 0 or errors:
+        raise SimulationError(f"{deck}: {errors[:2] or ['exit code %d' % done.returncode]}")
+    return log
+
+
+def measures(log, names):
+    """The named measures of a log. A missing or failed one raises SimulationError."""
+    found = {}
+    for match in VALUE.finditer(log):
+        found[match[1].lower()] = match[2]
+    values = {}
+    for name in names:
+        text = found.get(name.lower())
+        if text is None or text == "failed":
+            raise SimulationError(f"measure {name} failed")
+        values[name] = float(text)
+        if not math.isfinite(values[name]):
+            raise SimulationError(f"measure {name} is {text}")
+    return values
+
+
+def read_table(path):
+    """Columns of a wrdata file: time and each vector, as lists of floats."""
+    rows = [list(map(float, line.split())) for line in Path(path).read_text().split("\n") if line.strip()]
+    if not rows:
+        raise SimulationError(f"{path} is empty")
+    return [list(column) for column in zip(*rows)]
+
+
+def parallel(jobs, workers=None):
+    """Run callables on one thread each; ngspice itself stays single-threaded."""
+    workers = workers or int(os.environ.get("HOPVINE_WORKERS", "4"))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda job: job(), jobs))
