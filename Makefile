@@ -19,8 +19,7 @@ tables: venv
 rtl: build/rtl/integrator.vvp
 
 build/rtl/integrator.vvp: rtl/integrator.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	scripts/build_rtl.sh
 
 test: venv rtl
 	$(PYTHON) -m pytest tests -q

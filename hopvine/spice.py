@@ -14,7 +14,8 @@ MISMATCH_SIGMA = 0.015  # threshold offset, V
 # Lines of a log that void the run. A failed measure is caught by name in measures().
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
-                   r"Unable to open input file|^Too (few|many) parameters for subcircuit|singular matrix", re.M)
+                   r"Unable to open input file|^Too (few|many) parameters for subcircuit|"
+                   r"Cannot open shared library|failed to load simulation binary|mismatched XSPICE|impossible delay", re.M)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|failed)\s*(?:at|from|targ|$)", re.M)
 
 
@@ -91,14 +92,6 @@ def measures(log, names):
         if not math.isfinite(values[name]):
             raise SimulationError(f"measure {name} is {text}")
     return values
-
-
-def read_table(path):
-    """Columns of a wrdata file: time and each vector, as lists of floats."""
-    rows = [list(map(float, line.split())) for line in Path(path).read_text().split("\n") if line.strip()]
-    if not rows:
-        raise SimulationError(f"{path} is empty")
-    return [list(column) for column in zip(*rows)]
 
 
 def parallel(jobs, workers=None):

@@ -1,0 +1,447 @@
+import math
+
+import numpy as np
+import pytest
+
+from hopvine.measure import (correction_sign, count_error, crossings, peak_error, phase_errors, read_wrdata,
+                             spur_dbc)
+
+PS = 1e-12
+VDD = 0.7
+REF_PERIOD = 4e-9
+RING_PERIOD = 250 * PS
+DELAY = 12.5 * PS
+
+
+# SYNTHETIC WAVEFORMS
+
+def simulator_times(stop, rng, extra=()):
+    steps = rng.uniform(0.4 * PS, 1.6 * PS, size=int(stop / (0.4 * PS)) + 2)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = np.concatenate([time[time < stop], [stop], np.asarray(extra, dtype=float)])
+    time = np.unique(time[(time >= 0) & (time <= stop)])
+    return time
+
+
+def trapezoid(rises, falls, stop, rng, rise_time=15 * PS):
+    """Clock with 50% points at the given rise and fall times, sampled on an uneven grid."""
+    rises, falls = np.asarray(rises), np.asarray(falls)
+    half = rise_time / 2
+    corners = np.concatenate([rises - half, rises + half, falls - half, falls + half])
+    levels = np.concatenate([np.zeros_like(rises), np.full_like(rises, VDD),
+                             np.full_like(falls, VDD), np.zeros_like(falls)])
+    order = np.argsort(corners)
+    time = simulator_times(stop, rng, extra=corners)
+    return time, np.interp(time, corners[order], levels[order])
+
+
+def clock(period, high, delay, stop, rng, shift=lambda t: 0.0 * t):
+    starts = np.arange(-2, stop / period + 2) * period + delay
+    rises = starts + shift(starts)
+    falls = starts + high + shift(starts + high)
+    time, voltage = trapezoid(rises, falls, stop, rng)
+    return time, voltage, rises, falls
+
+
+def within(edges, stop, margin=10 * PS):
+    return edges[(edges > margin) & (edges < stop - margin)]
+
+
+@pytest.fixture
+def rng():
+    return np.random.default_rng(7)
+
+
+# CROSSINGS
+
+def test_crossings_rising_and_falling_of_delayed_clock(rng):
+    stop = 10.1e-9
+    time, voltage, rises, falls = clock(RING_PERIOD, 0.4 * RING_PERIOD, DELAY, stop, rng)
+
+    rising = crossings(time, voltage, VDD / 2, +1)
+    falling = crossings(time, voltage, VDD / 2, -1)
+
+    assert rising.size == within(rises, stop).size
+    assert np.max(np.abs(rising - within(rises, stop))) < 0.1 * PS
+    assert rising[0] == pytest.approx(DELAY, abs=0.1 * PS)
+    assert falling.size == within(falls, stop).size
+    assert np.max(np.abs(falling - within(falls, stop))) < 0.1 * PS
+    assert falling[0] == pytest.approx(DELAY + 100 * PS, abs=0.1 * PS)
+
+
+def test_crossings_of_sine_on_uneven_steps(rng):
+    frequency = 4e9
+    time = simulator_times(5e-9, rng)
+    voltage = VDD / 2 + VDD / 2 * np.sin(2 * np.pi * frequency * (time - DELAY))
+
+    rising = crossings(time, voltage, VDD / 2, 1)
+    falling = crossings(time, voltage, VDD / 2, -1)
+
+    expected = DELAY + np.arange(rising.size) / frequency
+    assert np.max(np.abs(rising - expected)) < 0.1 * PS
+    assert falling[0] == pytest.approx(DELAY + 0.5 / frequency, abs=0.1 * PS)
+
+
+def test_crossings_at_a_sample_on_the_level():
+    time = np.array([0, 1, 2, 3, 4]) * PS
+    voltage = np.array([0.0, VDD / 2, VDD, VDD / 2, 0.0])
+    assert crossings(time, voltage, VDD / 2, 1) == pytest.approx([1 * PS])
+    assert crossings(time, voltage, VDD / 2, -1) == pytest.approx([3 * PS])
+
+
+@pytest.mark.parametrize("time, voltage, level, direction", [
+    (None, [0, 1], 0.5, 1),
+    ([], [], 0.5, 1),
+    ([0.0], [0.0], 0.5, 1),
+    ([0, 1, 2], [0, 1], 0.5, 1),
+    ([0, 2, 1], [0, 1, 0], 0.5, 1),
+    ([0, 1, 2], [0, float("nan"), 1], 0.5, 1),
+    ([0, 1, 2], ["0", "x", "1"], 0.5, 1),
+    ([0, 1, 2], [0, 1, 0], 2.0, 1),
+    ([0, 1, 2], [0, 1, 1], 0.5, -1),
+    ([0, 1, 2], [0, 1, 0], 0.5, 0),
+    ([0, 1, 2], [0, 1, 0], float("nan"), 1),
+    ([1, 1, 1], [0, 1, 0], 0.5, 1),
+])
+def test_crossings_rejects_bad_input(time, voltage, level, direction):
+    with pytest.raises(ValueError):
+        crossings(time, voltage, level, direction)
+
+
+# WRDATA FILES
+
+def wrdata_text(time, columns, single_scale, names=None):
+    """Text as ngspice 45 writes it with wrdata, one field of '% .8e ' a value."""
+    lines = []
+    if names is not None:
+        heads = ["time"] + list(names) if single_scale else [word for name in names for word in ("time", name)]
+        lines.append(" " + "".join(f"{head:<16s}" for head in heads))
+    for row in range(len(time)):
+        values = [time[row]] + [column[row] for column in columns] if single_scale else \
+            [value for column in columns for value in (time[row], column[row])]
+        lines.append("".join(f"{value: .8e} " for value in values))
+    return "\n".join(lines) + "\n"
+
+
+TIME = np.array([0.0, 5e-14, 1e-13, 2e-13, 4.325e-10])
+VA = np.array([0.0, 0.0, 0.0175, 0.35, 0.7])
+VB = np.array([0.0, 0.0, -1.25e-3, 0.1, 0.62425316])
+
+
+@pytest.mark.parametrize("single_scale", [False, True])
+@pytest.mark.parametrize("with_names", [False, True])
+def test_read_wrdata_layouts(tmp_path, single_scale, with_names):
+    path = tmp_path / "out.txt"
+    path.write_text(wrdata_text(TIME, [VA, VB], single_scale, ["v(a)", "v(b)"] if with_names else None))
+
+    data = read_wrdata(path, ["v(a)", "v(b)"])
+
+    assert list(data) == ["time", "v(a)", "v(b)"]
+    assert np.array_equal(data["time"], TIME)
+    assert np.array_equal(data["v(a)"], VA)
+    assert np.array_equal(data["v(b)"], VB)
+
+
+def test_read_wrdata_keeps_vector_order(tmp_path):
+    path = tmp_path / "out.txt"
+    path.write_text(wrdata_text(TIME, [VB, VA], False))
+    data = read_wrdata(path, ["v(b)", "v(a)"])
+    assert np.array_equal(data["v(b)"], VB)
+    assert np.array_equal(data["v(a)"], VA)
+
+
+def garble(text, row, replacement):
+    lines = text.split("\n")
+    lines[row] = replacement(lines[row])
+    return "\n".join(lines)
+
+
+GOOD = wrdata_text(TIME, [VA, VB], False)
+
+
+@pytest.mark.parametrize("text, names", [
+    ("", ["v(a)", "v(b)"]),
+    ("\n\n", ["v(a)", "v(b)"]),
+    (garble(GOOD, 2, lambda line: line.replace("e-13", "e-1x", 1)), ["v(a)", "v(b)"]),
+    (garble(GOOD, 2, lambda line: line.rsplit(None, 1)[0]), ["v(a)", "v(b)"]),
+    (garble(GOOD, 3, lambda line: line + " 1.0"), ["v(a)", "v(b)"]),
+    (garble(GOOD, 1, lambda line: line.replace("0.00000000e+00", "nan", 2)), ["v(a)", "v(b)"]),
+    (garble(GOOD, 3, lambda line: " 9.0e-14 " + line.split(None, 1)[1]), ["v(a)", "v(b)"]),
+    (garble(GOOD, 3, lambda line: " ".join(line.split()[:2] + ["3.0e-13"] + line.split()[3:])), ["v(a)", "v(b)"]),
+    (GOOD.split("\n", 1)[0] + "\n", ["v(a)", "v(b)"]),
+    (GOOD, ["v(a)", "v(b)", "v(c)"]),
+    (GOOD, ["v(a)"]),
+    (GOOD, []),
+    (GOOD, "v(a)"),
+    (GOOD, ["v(a)", "v(a)"]),
+    (wrdata_text(TIME, [VA, VB], True, ["v(a)", "v(b)"]), ["v(b)", "v(a)"]),
+    (wrdata_text(TIME, [VA, VB], True, ["v(a)", "v(b)"]).split("\n", 1)[0] + "\n", ["v(a)", "v(b)"]),
+])
+def test_read_wrdata_rejects_garbled_file(tmp_path, text, names):
+    path = tmp_path / "out.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        read_wrdata(path, names)
+
+
+def test_read_wrdata_rejects_missing_file(tmp_path):
+    with pytest.raises(ValueError):
+        read_wrdata(tmp_path / "absent.txt", ["v(a)"])
+    with pytest.raises(ValueError):
+        read_wrdata(None, ["v(a)"])
+
+
+# PHASE ERRORS
+
+def reference_and_divided(rng, stop=80e-9, delay=DELAY):
+    ref_time, ref_voltage, _, _ = clock(REF_PERIOD, 0.5 * REF_PERIOD, 1e-9, stop, rng)
+    div_time, div_voltage, _, _ = clock(REF_PERIOD, 0.45 * REF_PERIOD, 1e-9 + delay, stop, rng)
+    return crossings(ref_time, ref_voltage, VDD / 2, 1), crossings(div_time, div_voltage, VDD / 2, 1)
+
+
+def test_phase_error_of_lagging_divider(rng):
+    ref, div = reference_and_divided(rng)
+
+    errors = phase_errors(ref, div, REF_PERIOD)
+
+    assert errors.size == ref.size == 20
+    assert np.max(np.abs(errors - DELAY)) < 0.1 * PS
+
+
+def test_phase_error_sign_follows_the_leading_clock(rng):
+    ref, div = reference_and_divided(rng)
+    errors = phase_errors(div, ref, REF_PERIOD)
+    assert np.max(np.abs(errors + DELAY)) < 0.1 * PS
+
+    ref, div = reference_and_divided(rng, delay=-DELAY)
+    errors = phase_errors(ref, div, REF_PERIOD)
+    assert np.max(np.abs(errors + DELAY)) < 0.1 * PS
+
+
+def test_phase_error_follows_each_edge():
+    ref = np.arange(10) * REF_PERIOD
+    offsets = np.array([3, -7, 0, 12.5, -12.5, 40, 1, 2, 3, 4]) * PS
+    errors = phase_errors(ref, ref + offsets, REF_PERIOD)
+    assert errors == pytest.approx(offsets, abs=1e-3 * PS)
+
+
+def test_phase_error_drops_unpaired_edges_at_the_ends():
+    ref = np.arange(12) * REF_PERIOD
+    div = ref[2:9] + DELAY
+    errors = phase_errors(ref, div, REF_PERIOD)
+    assert errors.size == 7
+    assert errors == pytest.approx(np.full(7, DELAY), abs=1e-3 * PS)
+
+    errors = phase_errors(ref[3:6], ref + DELAY, REF_PERIOD)
+    assert errors.size == 3
+
+
+@pytest.mark.parametrize("ref, div, period", [
+    (np.arange(10) * REF_PERIOD, np.delete(np.arange(10) * REF_PERIOD + DELAY, 4), REF_PERIOD),
+    (np.arange(10) * REF_PERIOD, np.sort(np.append(np.arange(10) * REF_PERIOD + DELAY, 4.5 * REF_PERIOD)), REF_PERIOD),
+    (np.arange(10) * REF_PERIOD, np.arange(20) * REF_PERIOD / 2 + DELAY, REF_PERIOD),
+    (np.delete(np.arange(10) * REF_PERIOD, 5), np.arange(10) * REF_PERIOD, REF_PERIOD),
+    (np.arange(10) * REF_PERIOD, np.arange(10) * REF_PERIOD, REF_PERIOD / 2),
+    (np.arange(10) * REF_PERIOD, np.arange(10) * REF_PERIOD, REF_PERIOD * 1e9),
+    (np.arange(10) * REF_PERIOD, np.arange(10) * REF_PERIOD, 0.0),
+    (np.arange(10) * REF_PERIOD, [], REF_PERIOD),
+    (None, np.arange(10) * REF_PERIOD, REF_PERIOD),
+    (np.arange(10)[::-1] * REF_PERIOD, np.arange(10) * REF_PERIOD, REF_PERIOD),
+    (np.arange(10) * REF_PERIOD, np.where(np.arange(10) == 3, np.nan, np.arange(10) * REF_PERIOD), REF_PERIOD),
+    (np.arange(10) * REF_PERIOD, np.arange(10) * REF_PERIOD + 100 * REF_PERIOD, REF_PERIOD),
+])
+def test_phase_error_rejects_bad_records(ref, div, period):
+    with pytest.raises(ValueError):
+        phase_errors(ref, div, period)
+
+
+# PEAK ERROR
+
+def test_peak_error_picks_largest_magnitude_in_both_orders():
+    assert peak_error([3 * PS, -7 * PS], 2) == pytest.approx(7 * PS)
+    assert peak_error([-7 * PS, 3 * PS], 2) == pytest.approx(7 * PS)
+    assert peak_error([5 * PS, 9 * PS], 2) == pytest.approx(9 * PS)
+    assert peak_error([9 * PS, 5 * PS], 2) == pytest.approx(9 * PS)
+
+
+def test_peak_error_looks_only_at_the_last_entries():
+    errors = [-40 * PS, 2 * PS, -3 * PS, 1 * PS]
+    assert peak_error(errors, 3) == pytest.approx(3 * PS)
+    assert peak_error(errors, 1) == pytest.approx(1 * PS)
+    assert peak_error(errors, 4) == pytest.approx(40 * PS)
+
+
+@pytest.mark.parametrize("errors, last", [
+    ([1.0, 2.0], 3),
+    ([1.0, 2.0], 0),
+    ([1.0, 2.0], 1.5),
+    ([1.0, 2.0], True),
+    ([], 1),
+    (None, 1),
+    ([1.0, float("nan")], 2),
+    ([1.0, "x"], 1),
+])
+def test_peak_error_rejects_bad_input(errors, last):
+    with pytest.raises(ValueError):
+        peak_error(errors, last)
+
+
+# CYCLE COUNT
+
+def test_count_error_is_zero_for_a_locked_divider(rng):
+    ref, div = reference_and_divided(rng)
+    assert count_error(ref, div, ref[2], ref[12]) == 0
+    ref, div = reference_and_divided(rng, delay=-DELAY)
+    assert count_error(ref, div, ref[2], ref[12]) == 0
+
+
+def test_count_error_sign_and_size():
+    ref = np.arange(30) * REF_PERIOD
+    fast = np.arange(32) * REF_PERIOD * 20 / 21
+    assert count_error(ref, fast, 0.0, 20 * REF_PERIOD) == 1
+    assert count_error(fast, ref, 0.0, 20 * 20 / 21 * REF_PERIOD + PS) == -1
+
+    div = ref + DELAY
+    assert count_error(ref, np.delete(div, [7, 8]), ref[5], ref[15]) == -2
+    assert count_error(ref, np.sort(np.append(div, 9.5 * REF_PERIOD)), ref[5], ref[15]) == 1
+    assert count_error(ref, np.delete(div, 20), ref[5], ref[15]) == 0
+
+
+@pytest.mark.parametrize("ref, div, start, stop", [
+    (np.arange(10) * REF_PERIOD, np.arange(10) * REF_PERIOD, 5 * REF_PERIOD, 5 * REF_PERIOD),
+    (np.arange(10) * REF_PERIOD, np.arange(10) * REF_PERIOD, 6 * REF_PERIOD, 2 * REF_PERIOD),
+    (np.arange(10) * REF_PERIOD, np.arange(10) * REF_PERIOD, -REF_PERIOD, 5 * REF_PERIOD),
+    (np.arange(10) * REF_PERIOD, np.arange(10) * REF_PERIOD, 0.0, 12 * REF_PERIOD),
+    (np.arange(10) * REF_PERIOD, [], 0.0, 5 * REF_PERIOD),
+    (None, np.arange(10) * REF_PERIOD, 0.0, 5 * REF_PERIOD),
+    (np.arange(10) * REF_PERIOD, np.arange(10) * REF_PERIOD, float("nan"), 5 * REF_PERIOD),
+    (np.arange(10) * REF_PERIOD, np.arange(10)[::-1] * REF_PERIOD, 0.0, 5 * REF_PERIOD),
+])
+def test_count_error_rejects_bad_input(ref, div, start, stop):
+    with pytest.raises(ValueError):
+        count_error(ref, div, start, stop)
+
+
+# CORRECTION SIGN
+
+def step_record(step, response, baseline=2 * PS, cycles=25, step_cycle=5):
+    after = np.arange(cycles - step_cycle)
+    return np.concatenate([np.full(step_cycle, baseline), baseline - step * response(after)])
+
+
+def settling(k):
+    return np.exp(-k / 4.0)
+
+
+def ringing(k):
+    return np.exp(-k / 5.0) * np.cos(0.5 * k)
+
+
+def diverging(k):
+    return np.exp(k / 8.0)
+
+
+def dead(k):
+    return np.ones_like(k, dtype=float)
+
+
+@pytest.mark.parametrize("step", [30 * PS, -30 * PS])
+@pytest.mark.parametrize("response, expected", [(settling, 1), (ringing, 1), (diverging, 0), (dead, 0)])
+def test_correction_sign(step, response, expected):
+    assert correction_sign(step_record(step, response), 5, step) == expected
+
+
+def test_correction_sign_rejects_overcorrection_far_past_baseline():
+    errors = step_record(30 * PS, lambda k: np.where(k == 0, 1.0, -3.0))
+    assert correction_sign(errors, 5, 30 * PS) == 0
+
+
+@pytest.mark.parametrize("errors, step_cycle, step", [
+    (step_record(30 * PS, settling), 5, -30 * PS),
+    (step_record(30 * PS, settling), 4, 30 * PS),
+    (step_record(30 * PS, settling), 6, 30 * PS),
+    (step_record(30 * PS, settling), 0, 30 * PS),
+    (step_record(30 * PS, settling), 5, 0.0),
+    (step_record(30 * PS, settling, cycles=9), 5, 30 * PS),
+    (step_record(30 * PS, settling), 5.0, 30 * PS),
+    (None, 5, 30 * PS),
+    (np.where(np.arange(25) == 10, np.nan, step_record(30 * PS, settling)), 5, 30 * PS),
+])
+def test_correction_sign_rejects_bad_input(errors, step_cycle, step):
+    with pytest.raises(ValueError):
+        correction_sign(errors, step_cycle, step)
+
+
+# SPUR
+
+def tones(rng, carrier, offset, lower_dbc, upper_dbc, stop=100e-9):
+    time = simulator_times(stop, rng)
+    lower, upper = 10 ** (lower_dbc / 20), 10 ** (upper_dbc / 20)
+    voltage = VDD / 2 + 0.3 * (np.cos(2 * np.pi * carrier * time)
+                               + lower * np.cos(2 * np.pi * (carrier - offset) * time + 1.0)
+                               + upper * np.cos(2 * np.pi * (carrier + offset) * time + 2.0))
+    return time, voltage
+
+
+@pytest.mark.parametrize("lower_dbc, upper_dbc", [(-40, -52), (-52, -40)])
+def test_spur_reports_the_stronger_sideband(rng, lower_dbc, upper_dbc):
+    time, voltage = tones(rng, 4e9, 250e6, lower_dbc, upper_dbc)
+    assert spur_dbc(time, voltage, 4e9, 250e6) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_spur_with_carrier_between_bins(rng):
+    time, voltage = tones(rng, 3.93e9, 250e6, -45, -38, stop=37.3e-9)
+    assert spur_dbc(time, voltage, 3.93e9, 250e6) == pytest.approx(-38.0, abs=0.1)
+
+
+def test_spur_of_phase_modulated_clock(rng):
+    carrier, offset = 4e9, 250e6
+    beta = 0.02
+    shift = beta / (2 * np.pi * carrier)
+    time, voltage, _, _ = clock(1 / carrier, 0.5 / carrier, 0.0, 100e-9, rng,
+                                shift=lambda t: shift * np.sin(2 * np.pi * offset * t))
+
+    # J1(beta) / J0(beta) from the leading series terms
+    expected = 20 * math.log10((beta / 2 - beta ** 3 / 16) / (1 - beta ** 2 / 4))
+    assert expected == pytest.approx(-40.0, abs=0.01)
+    assert spur_dbc(time, voltage, carrier, offset) == pytest.approx(expected, abs=0.1)
+
+
+def test_spur_of_amplitude_modulated_carrier(rng):
+    carrier, offset = 4e9, 250e6
+    time = simulator_times(50e-9, rng)
+    voltage = 0.3 * (1 + 0.02 * np.cos(2 * np.pi * offset * time)) * np.sin(2 * np.pi * carrier * time)
+    assert spur_dbc(time, voltage, carrier, offset) == pytest.approx(-40.0, abs=0.1)
+
+
+@pytest.mark.parametrize("stop, carrier, offset", [
+    (7.9e-9, 4e9, 250e6),
+    (100e-9, 4.3e9, 250e6),
+    (100e-9, 4e9, 0.0),
+    (100e-9, 4e9, 5e9),
+    (100e-9, float("nan"), 250e6),
+])
+def test_spur_rejects_bad_request(rng, stop, carrier, offset):
+    time, voltage = tones(rng, 4e9, 250e6, -40, -50, stop=stop)
+    with pytest.raises(ValueError):
+        spur_dbc(time, voltage, carrier, offset)
+
+
+def test_spur_rejects_garbled_waveform(rng):
+    time, voltage = tones(rng, 4e9, 250e6, -40, -50, stop=20e-9)
+    broken = voltage.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        spur_dbc(time, broken, 4e9, 250e6)
+    with pytest.raises(ValueError):
+        spur_dbc(time[::-1], voltage, 4e9, 250e6)
+    with pytest.raises(ValueError):
+        spur_dbc(time, voltage[:-1], 4e9, 250e6)
+    with pytest.raises(ValueError):
+        spur_dbc(None, voltage, 4e9, 250e6)
+
+
+def test_spur_with_carrier_off_its_nominal_frequency(rng):
+    # The tones sit 0.3 of a bin above the nominal carrier, where an unwindowed record leaks about -40 dBc.
+    time, voltage = tones(rng, 4.003e9, 250e6, -50, -56)
+    assert spur_dbc(time, voltage, 4e9, 250e6) == pytest.approx(-50.0, abs=0.5)
