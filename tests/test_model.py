@@ -181,14 +181,14 @@ def test_linear_step_matches_closed_loop_transfer(n):
     error = loop.step_response(params, n, cycles, step)
 
     sensitivity = control.feedback(1, loop.loop_gain(params, n))
-    expected = control.forced_response(sensitivity, T=np.arange(cycles) * T, U=np.full(cycles, step)).outputs
+    expected = control.forced_response(sensitivity, T=np.arange(cycles) * T, U=np.full(cycles, -step)).outputs
     np.testing.assert_allclose(error, expected, rtol=1e-6, atol=1e-9 * step)
 
 
 @pytest.mark.parametrize("step", [10e-12, -25e-12])
 def test_step_is_corrected_in_the_right_direction(step):
     error = loop.step_response(loop.size(4e12), 16, 400, step)
-    assert error[0] == step
+    assert error[0] == -step
     assert abs(error[1]) < abs(step)
     assert abs(error[-1]) < 1e-3 * abs(step)
 
@@ -196,7 +196,7 @@ def test_step_is_corrected_in_the_right_direction(step):
 def test_sign_sampler_settles_into_small_limit_cycle():
     params = loop.size(4e12)
     error = loop.step_response(params, 16, 2000, 20e-12, sampler="sign")
-    assert error[0] == 20e-12
+    assert error[0] == -20e-12
     assert np.max(np.abs(error[-500:])) < 2e-12
 
 

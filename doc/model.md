@@ -1,10 +1,10 @@
 # Loop model
 
-The loop is judged as the sampled system that it is. Phase is counted in seconds at the reference edges, and the phase error at edge k is e[k] = φref[k] − φdiv[k], positive when the reference leads the divided clock. Every current, transconductance and gain in the model is referred to `itune`, so KI is in Hz per ampere of `itune` current (the ring carries about five times that current). The model lives in `model/loop.py` and uses numpy, scipy and python-control with dt = 4 ns.
+The loop is judged as the sampled system that it is. Phase is counted in seconds at the reference edges, and the phase error e[k] is the time of the divided edge minus that of reference edge k, positive when the divided clock lags and the pump sources into vp. Every current, transconductance and gain in the model is referred to `itune`, so KI is in Hz per ampere of `itune` current (the ring carries about five times that current). The model lives in `model/loop.py` and uses numpy, scipy and python-control with dt = 4 ns.
 
 ## Loop gain
 
-The open-loop gain from e to the divided phase is the sum of two paths, each ending in the ring and divider:
+The open-loop gain from e to the advance of the divided edges is the sum of two paths, each ending in the ring and divider:
 
 L(z) = Kp (1 − a) z / ((z − 1)(z − a)) + Ki' / (z − 1)²
 
@@ -66,7 +66,7 @@ With `--kvco-n10-hz-per-ua 2.5e6` added, the N = 10 rows equal those of N = 16. 
 
 ## Step response
 
-`step_response()` runs the same equations cycle by cycle and returns e[k] for a reference that moves early by `step_s` at edge 0. With `sampler="linear"` it matches the closed loop 1/(1 + L(z)) to 10^−6. With `sampler="sign"` the sampler gives ±1 and the DAC takes the integer part of the word, as in a noiseless transistor run, where the sampler gain is set by the limit cycle rather than by σ. That mode is the one for the comparison with the transistor loop.
+`step_response()` runs the same equations cycle by cycle and returns e[k] for a reference delayed by `step_s` from edge 0 on, so e drops by `step_s` at edge 0, with the sign that the loop bench measures (divided edge minus reference edge). With `sampler="linear"` it matches the closed loop 1/(1 + L(z)) to 10^−6. With `sampler="sign"` the sampler gives ±1 and the DAC takes the integer part of the word, as in a noiseless transistor run, where the sampler gain is set by the limit cycle rather than by σ. That mode is the one for the comparison with the transistor loop. The word is kept exactly, as the accumulator's nine fraction bits keep it for every Ki, and it starts half an LSB from either DAC step.
 
 ## Functions
 
