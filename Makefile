@@ -12,7 +12,7 @@ venv: .venv/.stamp
 	.venv/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-# Sizing tables are committed; this remakes them (about three minutes).
+# Sizing tables are committed; this remakes them in about half a minute.
 tables: venv
 	$(PYTHON) scripts/tables.py
 

@@ -1,0 +1,46 @@
+# hopvine-strobe
+
+hopvine-strobe is clock IP for the controller side of an LPDDR5-class DRAM interface. It is a hybrid PLL on the ASAP7 predictive FinFET kit (0.7 V ±5%, −40 to 125 °C) that multiplies a 250 MHz reference by N = 10 to 16 into eight phases 45° apart at 2.5 to 4.0 GHz. The controller takes its write clock from ph0 and the strobe from ph2, a quarter cycle later. The loop has an analog proportional path and a digital integral word, so it has no integrating capacitor and nothing leaks.
+
+```
+ refclk ─┬─► PFD ─► charge pump ─► R ∥ Cripple ─vp─► Gm ─────────────┐ itune
+         │                                                          ├──► ring (4 stages) ─► band bank ─► 8 buffers ─► ph[7:0]
+         └─► bang-bang sampler ─► early ─► integrator (RTL) ─word─► 10-bit DAC + pedestal
+                  ▲                                        └─band─► 31 thermometer lines
+   divclk ◄── pulse-swallow divider (÷2/3 prescaler, program and swallow counters) ◄── ph0
+   div8   ◄── ÷8 tap of ph0 (monitor)                       bias: self-biased reference with start-up
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+| what | command |
+|---|---|
+| the main job: the loop at the typical corner (settling run and whole transistor runs) | `make loop` |
+| the tests | `make test` |
+| sign-off, every bench at every corner | `make signoff` |
+| the sizing tables (committed) | `make tables` |
+
+`make` builds the Python environment in `.venv` and the RTL image for the simulator. CI runs `.ci/run`, which installs what it needs, runs `make test` and then `signoff run signoff/hopvine.toml`.
+
+## Tools
+
+The project needs ngspice 45 with the ASAP7 models under `$PDK_ROOT`, Icarus Verilog 13, Yosys, Python 3.11 with the packages in `requirements.txt`, and the sign-off command `signoff`. The specification names the Python package control; it is served on PyPI as `control` (python-control) and used as such.
+
+`signoff` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open-items list `signoff/pending`, which CI prints. Every row of the specification, cell and fault that is not yet built or met stands in that list with its reason.
+
+## Layout of the tree
+
+| folder | contents |
+|---|---|
+| circuits/ | one hand-written subcircuit a leaf block, and the levels oscillator, divider and pll_core |
+| benches/ | ngspice decks and Python command benches |
+| rtl/ | synthesisable SystemVerilog |
+| model/ | the sampled loop model |
+| hopvine/ | the ngspice runner and the measurement code of the benches |
+| tables/ | gm/ID, current density, fT and inverter delay of the kit's devices, made by `scripts/tables.py` |
+| tests/ | pytest and cocotb tests; cases/ holds inputs that the project writes, fixtures/ files from elsewhere |
+| doc/ | design notes, the design review table and notes of failures met on the way |
