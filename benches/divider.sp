@@ -1,0 +1,117 @@
+* pulse-swallow divider and div8 at 4 GHz
+
+.include circuits/divider.sp
+
+* SUPPLY
+vsupply vdd 0 pwl(0 0 0.5n {vdd})
+
+* CLOCK SOURCE (4 GHz)
+vclock source 0 pulse(0 {vdd} 0.5n 15p 15p 110p 250p)
+
+* N = 16 (P = 8, S = 0), div8 on the same clock
+rsource16 source in16 100
+Nfirst16n  mid16 in16  0   0   nmos_lvt nfin=4 l=21n
+Nfirst16p  mid16 in16  vdd vdd pmos_lvt nfin=4 l=21n
+Nsecond16n clk16 mid16 0   0   nmos_lvt nfin=16 l=21n
+Nsecond16p clk16 mid16 vdd vdd pmos_lvt nfin=16 l=21n
+cspine16 clk16 0 20f
+Xdivider16 vdd 0 clk16 0 0 0 vdd 0 div16 divider
+Xdiv8 vdd 0 clk16 mon div8
+
+* N = 13 (P = 6, S = 1)
+rsource13 source in13 100
+Nfirst13n  mid13 in13  0   0   nmos_lvt nfin=4 l=21n
+Nfirst13p  mid13 in13  vdd vdd pmos_lvt nfin=4 l=21n
+Nsecond13n clk13 mid13 0   0   nmos_lvt nfin=16 l=21n
+Nsecond13p clk13 mid13 vdd vdd pmos_lvt nfin=16 l=21n
+cspine13 clk13 0 20f
+Xdivider13 vdd 0 clk13 0 vdd vdd 0 vdd div13 divider
+
+* N = 10 (P = 5, S = 0)
+rsource10 source in10 100
+Nfirst10n  mid10 in10  0   0   nmos_lvt nfin=4 l=21n
+Nfirst10p  mid10 in10  vdd vdd pmos_lvt nfin=4 l=21n
+Nsecond10n clk10 mid10 0   0   nmos_lvt nfin=16 l=21n
+Nsecond10p clk10 mid10 vdd vdd pmos_lvt nfin=16 l=21n
+cspine10 clk10 0 20f
+Xdivider10 vdd 0 clk10 vdd 0 vdd 0 0 div10 divider
+
+* N = 13 AT 7.2 GHZ (1.2 times the top of the ring at tt)
+vfast fastsource 0 pulse(0 {vdd} 0.5n 8p 8p 61.4p 138.9p)
+rsourcefast fastsource infast 100
+Nfirstfastn  midfast infast  0   0   nmos_lvt nfin=4 l=21n
+Nfirstfastp  midfast infast  vdd vdd pmos_lvt nfin=4 l=21n
+Nsecondfastn clkfast midfast 0   0   nmos_lvt nfin=16 l=21n
+Nsecondfastp clkfast midfast vdd vdd pmos_lvt nfin=16 l=21n
+cspinefast clkfast 0 20f
+Xdividerfast vdd 0 clkfast 0 vdd vdd 0 vdd divfast divider
+
+* NEXT STAGES (PFD and sampler inputs on divclk, a monitor flop on div8)
+Npfd16n  pfd16  div16 0   0   nmos_lvt nfin=4 l=21n
+Npfd16p  pfd16  div16 vdd vdd pmos_lvt nfin=4 l=21n
+Nbb16n   bb16   div16 0   0   nmos_lvt nfin=4 l=21n
+Nbb16p   bb16   div16 vdd vdd pmos_lvt nfin=4 l=21n
+Npfd13n  pfd13  div13 0   0   nmos_lvt nfin=4 l=21n
+Npfd13p  pfd13  div13 vdd vdd pmos_lvt nfin=4 l=21n
+Nbb13n   bb13   div13 0   0   nmos_lvt nfin=4 l=21n
+Nbb13p   bb13   div13 vdd vdd pmos_lvt nfin=4 l=21n
+Npfd10n  pfd10  div10 0   0   nmos_lvt nfin=4 l=21n
+Npfd10p  pfd10  div10 vdd vdd pmos_lvt nfin=4 l=21n
+Nbb10n   bb10   div10 0   0   nmos_lvt nfin=4 l=21n
+Nbb10p   bb10   div10 vdd vdd pmos_lvt nfin=4 l=21n
+Npfdfastn pfdfast divfast 0   0   nmos_lvt nfin=4 l=21n
+Npfdfastp pfdfast divfast vdd vdd pmos_lvt nfin=4 l=21n
+Nbbfastn  bbfast  divfast 0   0   nmos_lvt nfin=4 l=21n
+Nbbfastp  bbfast  divfast vdd vdd pmos_lvt nfin=4 l=21n
+Nmonn    monin  mon   0   0   nmos_lvt nfin=2 l=21n
+Nmonp    monin  mon   vdd vdd pmos_lvt nfin=2 l=21n
+cwire16 div16 0 0.15f
+cwire13 div13 0 0.15f
+cwire10 div10 0 0.15f
+cwirefast divfast 0 0.15f
+cwiremon mon 0 0.15f
+
+* The TSPC outputs float while their clocks are low and the operating point finds no
+* solution, so the run starts from zero with a supply ramp and is measured after 5 ns.
+* The step is held to 1 ps because at 2 ps the trap rule rang on the small stack nodes at ff
+* until the models returned NaN.
+.tran 1p 17.5n uic
+
+* PERIODS AND HIGH TIMES
+.meas tran clock_span trig v(clk16) val={vdd/2} td=5n rise=1 targ v(clk16) val={vdd/2} td=5n rise=41
+.meas tran clock_rise when v(clk16)={vdd/2} td=5n rise=1
+.meas tran fast_span trig v(clkfast) val={vdd/2} td=5n rise=1 targ v(clkfast) val={vdd/2} td=5n rise=41
+
+.meas tran n16_span trig v(div16) val={vdd/2} td=5n rise=1 targ v(div16) val={vdd/2} td=5n rise=3
+.meas tran n16_rise when v(div16)={vdd/2} td=5n rise=1
+.meas tran n16_fall when v(div16)={vdd/2} td=5n fall=1
+.meas tran n13_span trig v(div13) val={vdd/2} td=5n rise=1 targ v(div13) val={vdd/2} td=5n rise=3
+.meas tran n13_rise when v(div13)={vdd/2} td=5n rise=1
+.meas tran n13_fall when v(div13)={vdd/2} td=5n fall=1
+.meas tran n10_span trig v(div10) val={vdd/2} td=5n rise=1 targ v(div10) val={vdd/2} td=5n rise=3
+.meas tran n10_rise when v(div10)={vdd/2} td=5n rise=1
+.meas tran n10_fall when v(div10)={vdd/2} td=5n fall=1
+.meas tran div8_span trig v(mon) val={vdd/2} td=5n rise=1 targ v(mon) val={vdd/2} td=5n rise=4
+.meas tran nfast_span trig v(divfast) val={vdd/2} td=5n rise=1 targ v(divfast) val={vdd/2} td=5n rise=3
+
+* FIGURES
+.meas tran clock_period param='clock_span/40'
+.meas tran n16_period param='n16_span/2'
+.meas tran n13_period param='n13_span/2'
+.meas tran n10_period param='n10_span/2'
+.meas tran n16_ratio param='n16_period/clock_period'
+.meas tran n13_ratio param='n13_period/clock_period'
+.meas tran n10_ratio param='n10_period/clock_period'
+.meas tran div8_ratio param='div8_span/3/clock_period'
+.meas tran nfast_ratio param='nfast_span/2/(fast_span/40)'
+.meas tran prescaler_ok_7ghz param='abs(nfast_ratio-13) < 0.01 ? 1 : 0'
+
+* High time is the fall after the rise, taken modulo one period since either may come first.
+.meas tran n16_duty param='100*(n16_fall-n16_rise-floor((n16_fall-n16_rise)/n16_period)*n16_period)/n16_period'
+.meas tran n13_duty param='100*(n13_fall-n13_rise-floor((n13_fall-n13_rise)/n13_period)*n13_period)/n13_period'
+.meas tran n10_duty param='100*(n10_fall-n10_rise-floor((n10_fall-n10_rise)/n10_period)*n10_period)/n10_period'
+.meas tran duty_odd param='abs(n13_duty-50) > abs(n10_duty-50) ? n13_duty : n10_duty'
+.meas tran divclk_duty_pct param='abs(n16_duty-50) > abs(duty_odd-50) ? n16_duty : duty_odd'
+.meas tran latency_ps param='1e12*(n16_rise-clock_rise-floor((n16_rise-clock_rise)/clock_period)*clock_period)'
+
+.end
