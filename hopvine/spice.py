@@ -62,20 +62,28 @@ def with_mismatch(netlist, seed, sigma=MISMATCH_SIGMA):
 
 def run(folder, name, body, netlist=None, temp=None):
     """Run one deck in its own folder and return the log. Any ngspice error raises SimulationError."""
+    return run_timed(folder, name, body, netlist, temp)[0]
+
+
+def run_timed(folder, name, body, netlist=None, temp=None):
+    """As run, with the CPU seconds that the ngspice process used."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cells = netlist if netlist is not None else corner()["netlist"].read_text()
     (folder / "cells.spice").write_text(cells)
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name}\n{header(temp)}.include {folder / 'cells.spice'}\n{body}\n.end\n")
-    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"OMP_NUM_THREADS": "1"})
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    with open(folder / f"{name}.log", "w+") as output:
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT, env=os.environ | {"OMP_NUM_THREADS": "1"})
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        output.seek(0)
+        log = output.read()
     errors = [line.strip() for line in log.split("\n") if ERROR.search(line)]
-    if done.returncode != 0 or errors:
-        raise SimulationError(f"{deck}: {errors[:2] or ['exit code %d' % done.returncode]}")
-    return log
+    if process.returncode != 0 or errors:
+        raise SimulationError(f"{deck}: {errors[:2] or ['exit code %d' % process.returncode]}")
+    return log, usage.ru_utime + usage.ru_stime
 
 
 def measures(log, names):

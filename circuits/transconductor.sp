@@ -1,0 +1,32 @@
+.subckt transconductor vdd vss vp vref ibias itune wire=1
+
+* BIAS
+Nbias ibias ibias vdd vdd pmos_lvt nfin=16 l=42n        $ pmos.csv lvt-l42-vgs0.300: 1.1 uA/fin
+Nsrca da ibias vdd vdd pmos_lvt nfin=16 l=42n
+Nsrcb db ibias vdd vdd pmos_lvt nfin=16 l=42n
+
+* FLIPPED FOLLOWERS
+* Each follower holds its own current fixed, so sa and sb copy vp and vref and Rdeg carries
+* (vp - vref)/Rdeg. Nfba and Nfbb take up that current.
+Nfola da vp sa vss nmos_slvt nfin=64 l=42n              $ nmos.csv slvt-l42-vgs0.175: 0.29 uA/fin, low Vgs lifts sa for Nfba
+Nfba sa da vss vss nmos_rvt nfin=8 l=42n                $ nmos.csv rvt-l42-vgs0.400: 2.7 uA/fin, da high enough for Nfola at +60 mV
+Nfolb db vref sb vss nmos_slvt nfin=64 l=42n
+Nfbb sb db vss vss nmos_rvt nfin=8 l=42n
+Rdeg sa sb {5k*rfactor}                                 $ Gm about 3/Rdeg
+
+* OUTPUT
+* Ncas runs at the density of Nfolb from vref, so cc follows sb and Ncopy sees the Vds of Nfbb.
+Ncopy cc db vss vss nmos_rvt nfin=24 l=42n              $ 3 x Nfbb
+Ncas pd vref cc vss nmos_slvt nfin=192 l=42n            $ 3 x Nfolb
+Ndiode pd pd vdd vdd pmos_lvt nfin=64 l=42n             $ pmos.csv lvt-l42-vgs0.300: 1.1 uA/fin
+Nout itune pd vdd vdd pmos_lvt nfin=64 l=42n
+
+* WIRE LOAD
+Cwda da vss {0.15f*wire}
+Cwdb db vss {0.15f*wire}
+Cwsa sa vss {0.15f*wire}
+Cwsb sb vss {0.15f*wire}
+Cwcc cc vss {0.15f*wire}
+Cwpd pd vss {0.15f*wire}
+
+.ends
