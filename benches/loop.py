@@ -17,7 +17,7 @@ WORDS = (0, 512, 1023)
 SETTLE_CYCLES = 64
 LOCK_WINDOW = 40
 START_ERROR = 100e-12
-TRANSISTOR_CYCLES = 25
+TRANSISTOR_CYCLES = 16
 STEP_CYCLE = 5
 STEP = 20e-12
 PRESET_EDGE = 1e-9
@@ -70,11 +70,9 @@ FLOATING = ".options rshunt=1e10"
 # INTEGRATION
 # Steps longer than a few ps across an edge that no source announces (a divided edge, a latch) let
 # BSIM-CMG return NaN, which ngspice reports as 'timestep too small' at a random node. Gear at 3 ps
-# ran every deck of this bench. Decks with the ring run at 5 ps, which gives the ring's frequency of
-# trapezoidal 2 ps steps within 0.01%, and are run again at 3 ps where NaN stops them.
+# ran every deck of this bench; the whole transistor deck stopped at 5 ps after 25 ns.
 SOLVER = ".options method=gear"
 MAX_STEP = "3p"
-RING_STEP = "5p"
 
 # RING START
 # The ring's latches hold a metastable operating point, so its nodes start on a running waveform.
@@ -225,12 +223,13 @@ adac_band [{" ".join(f"d_t{index}" for index in reversed(range(31)))}] [{" ".joi
 
 
 def reference(first, count, step=0.0):
-    """Reference edges from first on, after one edge that loads the integrator's preset and one that
-    clears the PFD, and the pump's hold until that clearing edge has passed."""
-    edges = [PRESET_EDGE, first - PERIOD / 2]
+    """Reference edges from first on, preceded by the integrator's preset edge and by edges in the same
+    phase as first, so that the PFD pairs every divided edge before the pump is released. The pump is on hold and the integrator on its preset until half a
+    period before first. Returns the edges, the release time and the source lines."""
+    edges = [PRESET_EDGE] + [float(edge) for edge in np.arange(first - PERIOD, PRESET_EDGE + PERIOD / 2, -PERIOD)[::-1]]
     edges += [first + cycle * PERIOD + (step if cycle >= STEP_CYCLE else 0) for cycle in range(count)]
-    release = first - PERIOD / 2 + 0.3e-9
-    return edges, clock(edges) + f"vhold hold 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 10e-12:.6e} 0)\n"
+    release = first - PERIOD / 2
+    return edges, release, clock(edges) + f"vhold hold 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 10e-12:.6e} 0)\n"
 
 
 def falls(edges):
@@ -261,9 +260,9 @@ def phase_record(folder, name, first):
 def settling_run(folder, fit, latency, gains):
     volts, amps, hertz = fit["voltage"], fit["current"], fit["frequency"]
     margin = 0.1
-    edges, source = reference(FIRST_EDGE, SETTLE_CYCLES)
-    # The divided edge lands START_ERROR after the locked reference edges; phase counts ring cycles.
-    offset = -(TARGET_HZ * (FIRST_EDGE + START_ERROR - latency)) % N
+    edges, release, source = reference(FIRST_EDGE, SETTLE_CYCLES)
+    # The divided edge lands START_ERROR after the reference edges; phase counts ring cycles.
+    offset = -(TARGET_HZ * (FIRST_EDGE + START_ERROR)) % N
     stop = edges[-1] + PERIOD * 0.9
     body = f"""
 {DRIVER}
@@ -292,7 +291,7 @@ xcp vdd 0 up upb dn dnb hold icp vp vref charge_pump
 xgm vdd 0 vp vref igm itune transconductor
 xdac vdd 0 {nodes("w", 10)} idac iring itune integral_dac
 xsampler vdd 0 ref div early bb_sampler
-{integrator(folder, fit["word"], fit["band"], gains["ki_mantissa"], gains["ki_exponent"], PRESET_EDGE + PERIOD / 2)}
+{integrator(folder, fit["word"], fit["band"], gains["ki_mantissa"], gains["ki_exponent"], release)}
 .tran 1p {stop:.4e} 0 {MAX_STEP}
 .control
 run
@@ -302,22 +301,13 @@ wrdata tuning.txt v(vp) v(vref) v(itune)
 """
     used = spice.run_timed(folder, "settle", body)[1]
     ref, div, errors = phase_record(folder, "settle", FIRST_EDGE)
-    driver_delay = float(np.mean(ref[:SETTLE_CYCLES // 2] - np.array(edges[2:2 + SETTLE_CYCLES // 2])[:len(ref[:SETTLE_CYCLES // 2])]))
+    locked = np.array(edges[-SETTLE_CYCLES:])
+    count = min(len(ref), len(locked)) // 2
+    driver_delay = float(np.mean(ref[:count] - locked[:count]))
     return errors, driver_delay, used
 
 
 # WHOLE TRANSISTOR RUN
-
-def ring_run(folder, name, body):
-    """Run a deck that holds the ring at RING_STEP, again at MAX_STEP where NaN stops it. Returns CPU seconds."""
-    try:
-        return spice.run_timed(folder, name, body.replace("{step}", RING_STEP))[1]
-    except spice.SimulationError as error:
-        if "Timestep too small" not in str(error):
-            raise
-        log(f"{folder}: run again at {MAX_STEP} ({error})")
-        return spice.run_timed(folder, name, body.replace("{step}", MAX_STEP))[1]
-
 
 def probe_run(folder, fit, gains, word):
     """Where the divided edges fall with the pump on hold and no reference: the whole deck is identical to
@@ -328,13 +318,13 @@ def probe_run(folder, fit, gains, word):
 {clock([PRESET_EDGE])}
 vhold hold 0 {{vdd}}
 {integrator(folder, word, fit["band"], gains["ki_mantissa"], gains["ki_exponent"], PRESET_EDGE + PERIOD / 2)}
-.tran 1p {TRANSISTOR_START + 1.2 * PERIOD:.6e} 0 {{step}}
+.tran 1p {TRANSISTOR_START + 1.2 * PERIOD:.6e} 0 {MAX_STEP}
 .control
 run
 wrdata probe.txt v(div)
 .endc
 """
-    used = ring_run(folder, "probe", body)
+    used = spice.run_timed(folder, "probe", body)[1]
     data = measure.read_wrdata(folder / "probe.txt", ["v(div)"])
     divided = measure.crossings(data["time"], data["v(div)"], spice.corner()["vdd"] / 2, +1)
     divided = divided[divided > TRANSISTOR_START]
@@ -344,22 +334,22 @@ wrdata probe.txt v(div)
 
 
 def transistor_run(folder, fit, gains, word, first, step):
-    """Twenty-five reference cycles from lock, with a reference phase step at STEP_CYCLE."""
+    """TRANSISTOR_CYCLES reference cycles from lock, with a reference phase step at STEP_CYCLE."""
     folder = Path(folder)
-    edges, source = reference(first, TRANSISTOR_CYCLES, step)
+    edges, release, source = reference(first, TRANSISTOR_CYCLES, step)
     stop = edges[-1] + PERIOD * 0.9
     body = f"""
 {core()}
 {source}
-{integrator(folder, word, fit["band"], gains["ki_mantissa"], gains["ki_exponent"], PRESET_EDGE + PERIOD / 2)}
-.tran 1p {stop:.6e} 0 {{step}}
+{integrator(folder, word, fit["band"], gains["ki_mantissa"], gains["ki_exponent"], release)}
+.tran 1p {stop:.6e} 0 {MAX_STEP}
 .control
 run
 wrdata transistor.txt v(ref) v(div)
 wrdata spur.txt v(ph0)
 .endc
 """
-    used = ring_run(folder, "transistor", body)
+    used = spice.run_timed(folder, "transistor", body)[1]
     return (*phase_record(folder, "transistor", first), used)
 
 

@@ -17,12 +17,12 @@ SPINE = "20f"
 MAX_STEP = 8e-12
 TARGET_HZ = 4e9
 
-# TUNING CURRENT
-# itune comes from an ideal source, a test stimulus, because the integral DAC does not yet reach an
-# operating point at the cold corners (ss and ff at -40 C). The span is the pedestal plus the
-# transconductor's quiescent current at word 0 (0.94 mA) to the DAC's full scale at word 1023 (1.06 mA).
-ITUNE_LOW = 0.94e-3
-ITUNE_HIGH = 1.06e-3
+# TUNING PATH
+# The end currents come from an operating point of the real path at the corner. The ring transients
+# then drive itune from an ideal source at those currents, because the 452 DAC devices would make
+# every transient far slower.
+BITS = 10
+PATH_CELLS = ("ring", "band_bank", "phase_buffer", "bias", "integral_dac", "transconductor", "charge_pump")
 
 # OTHER END OF THE TEMPERATURE RANGE
 OTHER_TEMP = {"tt": 125, "ss": -40, "ff": 125}
@@ -34,17 +34,68 @@ def log(*words):
 
 @functools.cache
 def cells():
-    """The configuration's netlist, with the schematic of any oscillator cell that it does not carry."""
+    """The configuration's netlist. Every cell of the oscillator and of its tuning path must be in it."""
     text = spice.corner()["netlist"].read_text()
-    for name in ("ring", "band_bank", "phase_buffer"):
-        if not re.search(rf"(?im)^\.subckt\s+{name}\s", text):
-            log(f"{name} is not in the bench's netlist; its schematic is included")
-            text += (spice.ROOT / "circuits" / f"{name}.sp").read_text()
+    missing = [name for name in PATH_CELLS if not re.search(rf"(?im)^\.subckt\s+{name}\s", text)]
+    if missing:
+        raise spice.SimulationError(f"not in the bench's netlist: {' '.join(missing)}")
     return text
 
 
-def itune_at(word):
-    return ITUNE_LOW + (ITUNE_HIGH - ITUNE_LOW) * word / 1023
+def tuning_deck(word, vdd):
+    """Operating point of the tuning path at one DAC word, with vp held at vref by the pump's filter."""
+    levels = "\n".join(f"vw{bit} w{bit} 0 {vdd if (word >> bit) & 1 else 0}" for bit in range(BITS))
+    words = " ".join(f"w{bit}" for bit in range(BITS))
+    pins = " ".join(f"p{index}" for index in range(8))
+    return f"""
+vsupply vdd 0 {vdd}
+ven en 0 {vdd}
+xbias vdd 0 en ibias_cp ibias_dac ibias_gm ibias_ring bias
+
+* PUMP ON HOLD
+vhold hold 0 {vdd}
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+xpump vdd 0 up upb dn dnb hold ibias_cp vp vref charge_pump
+
+* WORD
+{levels}
+
+* SUMMING NODE AND RING
+xdac vdd 0 {words} ibias_dac ibias_ring tune integral_dac
+xgm vdd 0 vp vref ibias_gm tune transconductor
+vprobe tune itune 0
+xring vdd 0 itune {pins} ring
+
+* At -40 C the operating point is not found from scratch, because nodes between two off devices
+* leak too little to be defined. 10 G to ground on every node settles them.
+.options rshunt=1e10
+.control
+op
+let itune_probe = i(vprobe)
+let v_itune = v(itune)
+let vp_offset = v(vp) - v(vref)
+print itune_probe v_itune vp_offset
+.endc
+"""
+
+
+def tuning_range(folder, temp=None):
+    """Current into itune at word 0 and at full scale. Returns {word: current}."""
+    vdd = spice.corner()["vdd"]
+    jobs = [lambda word=word: spice.run(folder / f"word{word}", "tuning", tuning_deck(word, vdd), netlist=cells(), temp=temp)
+            for word in WORDS]
+    currents = {}
+    for word, text in zip(WORDS, spice.parallel(jobs)):
+        found = spice.measures(text, ["itune_probe", "v_itune", "vp_offset"])
+        log(f"{folder.name}: word {word} gives {found['itune_probe'] * 1e3:.4f} mA into itune at {found['v_itune']:.4f} V, "
+            f"vp - vref {found['vp_offset'] * 1e3:.3f} mV")
+        currents[word] = found["itune_probe"]
+    if not 0 < currents[WORDS[0]] < currents[WORDS[1]]:
+        raise spice.SimulationError(f"{folder}: tuning current does not rise from word 0 to word 1023")
+    return currents
 
 
 def deck(band, itune, vdd, guess_hz, step_scale=1.0):
@@ -127,17 +178,17 @@ def estimate(low, high, band):
     return high / (1 + slope * band)
 
 
-def sweep(folder, temp=None):
+def sweep(folder, currents, temp=None):
     """Every band at both ends of the DAC. Returns {(band, word): result}."""
     ends = [(0, WORDS[1]), (BANDS - 1, WORDS[0])]
-    jobs = [lambda band=band, word=word: frequency(folder / f"band{band}_word{word}", band, itune_at(word), temp, 4e9 if band == 0 else 1e9)
+    jobs = [lambda band=band, word=word: frequency(folder / f"band{band}_word{word}", band, currents[word], temp, 4e9 if band == 0 else 1e9)
             for band, word in ends]
     results = dict(zip(ends, spice.parallel(jobs)))
     top = results[ends[0]]["frequency"]
     bottom = results[ends[1]]["frequency"]
 
     rest = [(band, word) for band in range(BANDS) for word in WORDS if (band, word) not in results]
-    jobs = [lambda band=band, word=word: frequency(folder / f"band{band}_word{word}", band, itune_at(word), temp,
+    jobs = [lambda band=band, word=word: frequency(folder / f"band{band}_word{word}", band, currents[word], temp,
                                                    0.85 * estimate(bottom, top, band) * (0.85 if word == 0 else 1.0))
             for band, word in rest]
     results.update(zip(rest, spice.parallel(jobs)))
@@ -161,8 +212,12 @@ def main():
     other = OTHER_TEMP[corner["name"]]
     cells()
 
+    # TUNING RANGE
+    currents = tuning_range(folder / "tuning")
+    currents_other = tuning_range(folder / "tuning_other", other)
+
     # MAIN SWEEP
-    results = sweep(folder / "sweep")
+    results = sweep(folder / "sweep", currents)
     for band in range(BANDS):
         low, high = (results[(band, word)]["frequency"] for word in WORDS)
         log(f"band {band:2d}: {low / 1e9:.3f} to {high / 1e9:.3f} GHz")
@@ -176,7 +231,7 @@ def main():
 
     # OTHER TEMPERATURE END
     ends = [(0, WORDS[1], 4e9), (BANDS - 1, WORDS[0], 1e9)]
-    jobs = [lambda band=band, word=word, guess=guess: frequency(folder / f"other{band}_word{word}", band, itune_at(word), other, guess)
+    jobs = [lambda band=band, word=word, guess=guess: frequency(folder / f"other{band}_word{word}", band, currents_other[word], other, guess)
             for band, word, guess in ends]
     highest_other, lowest_other = (result["frequency"] for result in spice.parallel(jobs))
 
@@ -209,6 +264,10 @@ def main():
         "power_mw": power * 1e3,
         "lowest_ghz_other": lowest_other / 1e9,
         "highest_ghz_other": highest_other / 1e9,
+        "itune_low_ma": currents[WORDS[0]] * 1e3,
+        "itune_high_ma": currents[WORDS[1]] * 1e3,
+        "itune_low_ma_other": currents_other[WORDS[0]] * 1e3,
+        "itune_high_ma_other": currents_other[WORDS[1]] * 1e3,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -1,0 +1,95 @@
+.subckt charge_pump vdd vss up upb dn dnb hold ibias vp vref wire=1
+
+* SWITCH DRIVE
+* Each gate is skewed so that the incoming switch turns on before the outgoing one turns
+* off: pmos gates fall fast and rise slowly, nmos gates the other way round. A gap lets su
+* or sd jump by about 150 mV and dump that charge on the next edge.
+Nhb_p holdb hold vdd vdd pmos_lvt nfin=1 l=21n
+Nhb_n holdb hold vss vss nmos_lvt nfin=1 l=21n
+Ngup_pa gup up vdd vdd pmos_lvt nfin=1 l=21n
+Ngup_ph gup holdb vdd vdd pmos_lvt nfin=1 l=21n
+Ngup_na gup up gup_n vss nmos_lvt nfin=4 l=21n
+Ngup_nh gup_n holdb vss vss nmos_lvt nfin=4 l=21n
+Ngud_pa gud_p upb vdd vdd pmos_lvt nfin=2 l=21n
+Ngud_ph gud hold gud_p vdd pmos_lvt nfin=2 l=21n
+Ngud_na gud upb vss vss nmos_lvt nfin=4 l=21n
+Ngud_nh gud hold vss vss nmos_lvt nfin=4 l=21n
+Ngdn_pa gdn_p dnb vdd vdd pmos_lvt nfin=8 l=21n
+Ngdn_ph gdn hold gdn_p vdd pmos_lvt nfin=8 l=21n
+Ngdn_na gdn dnb vss vss nmos_lvt nfin=1 l=21n
+Ngdn_nh gdn hold vss vss nmos_lvt nfin=1 l=21n
+Ngdd_pa gdd dn vdd vdd pmos_lvt nfin=4 l=21n
+Ngdd_ph gdd holdb vdd vdd pmos_lvt nfin=4 l=21n
+Ngdd_na gdd dn gdd_n vss nmos_lvt nfin=1 l=21n
+Ngdd_nh gdd_n holdb vss vss nmos_lvt nfin=1 l=21n
+
+* MIRRORS
+* Every current device is a stack of four at 2x minimum length and low density, so that it
+* stays saturated with vp at vref + 60 mV at ss and 125 C.
+Npd1 ibias ibias pd1 vdd pmos_lvt nfin=16 l=42n   $ pmos.csv lvt-l42-vgs0.350: 2.4 uA/fin alone, 0.6 uA/fin in the stack
+Npd2 pd1 ibias pd2 vdd pmos_lvt nfin=16 l=42n
+Npd3 pd2 ibias pd3 vdd pmos_lvt nfin=16 l=42n
+Npd4 pd3 ibias vdd vdd pmos_lvt nfin=16 l=42n
+Npc1 nbias ibias pc1 vdd pmos_lvt nfin=16 l=42n
+Npc2 pc1 ibias pc2 vdd pmos_lvt nfin=16 l=42n
+Npc3 pc2 ibias pc3 vdd pmos_lvt nfin=16 l=42n
+Npc4 pc3 ibias vdd vdd pmos_lvt nfin=16 l=42n
+Nnd1 nbias nbias nd1 vss nmos_lvt nfin=16 l=42n   $ nmos.csv lvt-l42-vgs0.325: 2.5 uA/fin alone, 0.6 uA/fin in the stack
+Nnd2 nd1 nbias nd2 vss nmos_lvt nfin=16 l=42n
+Nnd3 nd2 nbias nd3 vss nmos_lvt nfin=16 l=42n
+Nnd4 nd3 nbias vss vss nmos_lvt nfin=16 l=42n
+
+* SOURCE
+Nps1 su ibias ps1 vdd pmos_lvt nfin=80 l=42n      $ 5 x 10 uA
+Nps2 ps1 ibias ps2 vdd pmos_lvt nfin=80 l=42n
+Nps3 ps2 ibias ps3 vdd pmos_lvt nfin=80 l=42n
+Nps4 ps3 ibias vdd vdd pmos_lvt nfin=80 l=42n
+Nsu_main vp gup su vdd pmos_lvt nfin=16 l=21n     $ about 50 mV drop at 50 uA
+Nsu_dump vref gud su vdd pmos_lvt nfin=16 l=21n
+
+* SINK
+Nns1 sd nbias ns1 vss nmos_lvt nfin=80 l=42n
+Nns2 ns1 nbias ns2 vss nmos_lvt nfin=80 l=42n
+Nns3 ns2 nbias ns3 vss nmos_lvt nfin=80 l=42n
+Nns4 ns3 nbias vss vss nmos_lvt nfin=80 l=42n
+Nsd_main vp gdn sd vss nmos_lvt nfin=12 l=21n
+Nsd_dump vref gdd sd vss nmos_lvt nfin=12 l=21n
+
+* FILTER
+Rp vp vref {7k*rfactor}
+Cripple vp vref {0.76p*cfactor}
+
+* REFERENCE
+Rref_top vdd vref {10k*rfactor}
+Rref_bot vref vss {10k*rfactor}
+Cref vref vss {4p*cfactor}
+
+* WIRE LOAD
+Cw_holdb holdb vss {0.15f*wire}
+Cw_gup gup vss {0.15f*wire}
+Cw_gup_n gup_n vss {0.15f*wire}
+Cw_gud gud vss {0.15f*wire}
+Cw_gud_p gud_p vss {0.15f*wire}
+Cw_gdn gdn vss {0.15f*wire}
+Cw_gdn_p gdn_p vss {0.15f*wire}
+Cw_gdd gdd vss {0.15f*wire}
+Cw_gdd_n gdd_n vss {0.15f*wire}
+Cw_pd1 pd1 vss {0.15f*wire}
+Cw_pd2 pd2 vss {0.15f*wire}
+Cw_pd3 pd3 vss {0.15f*wire}
+Cw_pc1 pc1 vss {0.15f*wire}
+Cw_pc2 pc2 vss {0.15f*wire}
+Cw_pc3 pc3 vss {0.15f*wire}
+Cw_nbias nbias vss {0.15f*wire}
+Cw_nd1 nd1 vss {0.15f*wire}
+Cw_nd2 nd2 vss {0.15f*wire}
+Cw_nd3 nd3 vss {0.15f*wire}
+Cw_ps1 ps1 vss {0.15f*wire}
+Cw_ps2 ps2 vss {0.15f*wire}
+Cw_ps3 ps3 vss {0.15f*wire}
+Cw_su su vss {0.15f*wire}
+Cw_ns1 ns1 vss {0.15f*wire}
+Cw_ns2 ns2 vss {0.15f*wire}
+Cw_ns3 ns3 vss {0.15f*wire}
+Cw_sd sd vss {0.15f*wire}
+.ends

@@ -35,13 +35,18 @@ Every figure here comes from the schematic (ASAP7 BSIM-CMG models in ngspice 45,
 | divider | ratio at N = 16, 13, 10 | 16, 13, 10 | 16, 13, 10 | 16, 13, 10.0 | `signoff sim … divider` |
 | divider | worst duty of divclk | 53.7% | 53.6% | 53.7% | `signoff sim … divider` |
 | divider | divides by 13 at 7.2 GHz | yes | yes | yes | `signoff sim … divider` |
-| oscillator | band 0 at the top of the tuning range | 6.52 GHz | 7.02 GHz | 5.37 GHz | `signoff run` (oscillator bench) |
-| oscillator | band 30 at the bottom of the tuning range | 1.47 GHz | 1.43 GHz | 1.45 GHz | `signoff run` (oscillator bench) |
-| oscillator | smallest overlap of neighbouring bands | 0.455 | 0.441 | 0.606 | `signoff run` (oscillator bench) |
-| oscillator | ring gain near 4 GHz, per mA of itune | 5.12 GHz | 4.51 GHz | 6.11 GHz | `signoff run` (oscillator bench) |
-| oscillator | ph2 after ph0 | 89.1° | 90.0° | 91.0° | `signoff run` (oscillator bench) |
+| tuning path | itune at words 0 and 1023, vp at vref | 0.954, 1.077 mA | 0.849, 0.957 mA | 1.171, 1.322 mA | `signoff sim … oscillator` |
+| oscillator | lowest frequency of all bands | 1.46 GHz | 1.25 GHz | 1.95 GHz | `signoff sim … oscillator` |
+| oscillator | highest frequency of all bands | 6.62 GHz | 6.46 GHz | 7.16 GHz | `signoff sim … oscillator` |
+| oscillator | smallest overlap of neighbouring bands | 0.461 | 0.418 | 0.580 | `signoff sim … oscillator` |
+| oscillator | lowest and highest at the other temperature end | 1.82, 7.52 GHz (125 °C) | 0.89, 5.36 GHz (−40 °C) | 2.70, 8.75 GHz (125 °C) | `signoff sim … oscillator` |
+| DAC | LSB, full scale | 0.120, 122 µA | 0.106, 108 µA | 0.148, 152 µA | `signoff sim … tuning` |
+| DAC | worst DNL, INL | 0.017, 0.42 LSB | 0.027, 0.64 LSB | 0.018, 0.37 LSB | `signoff sim … tuning` |
+| transconductor | Gm at itune, linearity over ±60 mV | 0.550 mS, 1.1% | 0.414 mS, 1.8% | 0.712 mS, 0.75% | `signoff sim … tuning` |
 
-The oscillator bench drives itune from a test current at the planned ends of the DAC range (0.94 and 1.06 mA), because the transistor DAC does not yet reach an operating point at −40 °C. On transistors at tt the DAC with its pedestal and the transconductor deliver 0.954 to 1.077 mA (loop bench fit at tt), so the planned range is a fair stand-in there. This gap stands in the open-items list.
+The oscillator bench takes the two ends of the tuning current from an operating point of the transistor bias, DAC, transconductor and charge pump (on hold) into the ring's own input, at the corner and at the other end of its temperature range. The ring transients are then driven from a current source at those values, because the 452 devices of the DAC would slow every transient of the band sweep.
+
+At ff the lowest frequency at 125 °C is 2.70 GHz, above the 2.4 GHz limit, so the range is centred high at the fast corner. Gm moves by −25% and +29% at ss and ff because it tracks 1/R, so Gm·R, which sets the loop gain, stays within −10% and +3%.
 
 ## Loop
 
