@@ -33,3 +33,7 @@ signoff: venv rtl
 
 clean:
 	rm -rf build sim_build
+
+# Lock transient of the last loop run at tt, into doc/plots (committed).
+plots: venv
+	$(PYTHON) scripts/plots.py build/signoff/hopvine/spec/loop/tt doc/plots

@@ -64,6 +64,11 @@ Nload_dac bias_dac bias_dac vdd vdd pmos_lvt nfin=4 l=42n
 Nload_gm bias_gm bias_gm vdd vdd pmos_lvt nfin=8 l=42n
 Nload_ring bias_ring bias_ring vdd vdd pmos_lvt nfin=4 l=42n
 
+* SOLVER
+* The static latches of the PFD need more than the default 100 iterations to find the
+* operating point at ss and -40 C.
+.options itl1=1000
+
 * VP FORCED AGAINST VREF
 * The pump charge of each cycle is the integral of this source's current.
 Vforce vp vref PWL(0 0 48.5n 0 48.55n -60m 64.5n -60m 64.55n 60m 80.5n 60m 80.55n 0)

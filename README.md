@@ -13,7 +13,22 @@ hopvine-strobe is clock IP for the controller side of an LPDDR5-class DRAM inter
 
 ## Results
 
-RESULTS_TABLE
+The first loop is built on transistors and locks at the typical corner. Figures come from the schematic on the ASAP7 models (no analog layout exists on this kit) unless they say "model". The loop figures are those of `signoff run signoff/hopvine.toml` at tt, from the loop bench; the oscillator figures are those of the same run's oscillator bench. Block figures at every corner are in the datasheet (doc/datasheet.md).
+
+LOOP_RESULTS
+
+Rows of the specification that are not met or not built yet stand in `signoff/pending` with their reasons, and CI prints that list before the sign-off report.
+
+## How the loop is checked
+
+The whole transistor loop cannot settle within CI's time, so the loop bench makes the two runs that the specification allows, at every corner:
+
+- **Fit.** The ring, band bank, buffers, DAC, transconductor, pump (on hold) and bias run on transistors at three words of the band that holds 4 GHz at mid-scale. Their frequency, itune voltage and itune current give the behavioural oscillator. The transistor divider is run at N = 16 and must divide by exactly 16.
+- **Settling run.** The behavioural oscillator and divider close the loop with the PFD, charge pump, transconductor, DAC, bias and sampler on transistors and the integrator RTL in Icarus through d_cosim. It starts from the preset band and word with the divided edge about 100 ps late. `lock_error_ps` is the peak phase error at the sampler inputs over the last 40 of 64 reference cycles.
+- **Transistor runs.** The whole core on transistors starts in lock (the reference is placed on the divided edges of a probe run that is identical up to the first locked edge) and runs 16 reference cycles with a 20 ps reference phase step of either sign at cycle 5. `count_error` counts divided edges against reference edges over the ten cycles after the step, and `correction_sign` is 1 when both steps are corrected in the right direction.
+- **Model.** The z-domain model (doc/model.md) places Ki from the measured ring gain and DAC LSB and gives crossover and phase margin at N = 16 for the pump, filter and transconductor as built.
+
+The CPU seconds of each run are printed as figures. BSIM-CMG returns NaN when a step of more than a few ps crosses an edge that no source announces, so every loop deck runs Gear integration at 3 ps steps (doc/failures/loop-trapezoidal-nan.md), which sets the bench's cost.
 
 ## Commands
 
