@@ -34,6 +34,6 @@ signoff: venv rtl
 clean:
 	rm -rf build sim_build
 
-# Lock transient of the last loop run at tt, into doc/plots (committed).
+# Lock transient of the last loop run at tt, into doc/plots (committed, made by scripts/plots.py).
 plots: venv
 	$(PYTHON) scripts/plots.py build/signoff/hopvine/spec/loop/tt doc/plots

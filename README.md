@@ -15,7 +15,20 @@ hopvine-strobe is clock IP for the controller side of an LPDDR5-class DRAM inter
 
 The first loop is built on transistors and locks at the typical corner. Figures come from the schematic on the ASAP7 models (no analog layout exists on this kit) unless they say "model". The loop figures are those of `signoff run signoff/hopvine.toml` at tt, from the loop bench; the oscillator figures are those of the same run's oscillator bench. Block figures at every corner are in the datasheet (doc/datasheet.md).
 
-LOOP_RESULTS
+| figure | tt | limit | source |
+|---|---|---|---|
+| peak phase error over the last 40 of 64 cycles of the settling run | 3.9 ps | ≤ 20 ps | schematic, settling run (loop bench) |
+| the same at ss | 2.7 ps | ≤ 20 ps | schematic, settling run (loop bench) |
+| phase error at the first locked edge of the settling run | 168 ps | | schematic, settling run |
+| band and preset word for 4.0 GHz | band 6, word 374 | | schematic, loop bench fit |
+| ring gain at 4 GHz, per mA of itune | 5.16 GHz | | schematic, loop bench fit |
+| lowest and highest frequency of all bands | 1.46 and 6.62 GHz | ≤ 2.4 and ≥ 4.2 GHz | schematic, oscillator bench (met at tt, ss and ff) |
+| smallest overlap of neighbouring bands | 0.461 | ≥ 0.25 | schematic, oscillator bench (met at tt, ss and ff) |
+| crossover and phase margin at N = 16, plan's ring gain | 7.50 MHz, 65.8° | 4 to 12 MHz, ≥ 50° | model (doc/model.md) |
+
+The settling figures were read with `hopvine.measure` from the settling waveforms of a `.ci/run` of this loop bench on a clean clone. That run reached the whole transistor runs at tt and ss but stopped there at the bench's former 60-minute limit, so the loop bench printed no figures; its limit is now 110 minutes. The count, correction sign, spur and CPU figures of the transistor runs are therefore not yet measured, and the oscillator figures come from `signoff sim … oscillator` runs at each corner.
+
+![Settling run at tt](doc/plots/lock_transient.png)
 
 Rows of the specification that are not met or not built yet stand in `signoff/pending` with their reasons, and CI prints that list before the sign-off report.
 

@@ -50,4 +50,12 @@ At ff the lowest frequency at 125 °C is 2.70 GHz, above the 2.4 GHz limit, so t
 
 ## Loop
 
-LOOP_TABLE
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| band, preset word for 4.0 GHz | 6, 374 | 6, 506 | not reached | loop bench fit |
+| ring gain at 4 GHz, per mA of itune | 5.16 GHz | about 5 GHz | not reached | loop bench fit |
+| divider latency at N = 16 | 78.4 ps | 103.9 ps | not reached | loop bench fit |
+| phase error at the first locked edge | 168 ps | 182 ps | not reached | settling run |
+| peak phase error, last 40 of 64 cycles | 3.9 ps | 2.7 ps | not reached | settling run |
+
+The settling figures were read with `hopvine.measure` from the waveforms of a `.ci/run` on a clean clone, whose loop bench then stopped at its former 60-minute limit in the whole transistor runs. At ff the fit stops: an oscillator point at 5 ps steps meets the BSIM-CMG NaN described in doc/failures/loop-trapezoidal-nan.md.
