@@ -1,0 +1,98 @@
+import pytest
+
+from model.logic import Monitor, Tracker, monitor_window
+
+UP = {b: 600 + b for b in range(1, 31)}
+DOWN = {b: 400 - b for b in range(30)}
+
+
+def tracker(band, word, mantissa=4, exponent=2):
+    return Tracker(band, word, UP, DOWN, mantissa, exponent)
+
+
+def test_word_steps_one_lsb_each_way():
+    t = tracker(10, 500)
+    assert t.clock(False) == (501, 10)
+    assert t.clock(True) == (500, 10)
+    assert t.clock(True) == (499, 10)
+
+
+def test_handover_up_waits_one_edge_after_960():
+    t = tracker(10, 959)
+    assert t.clock(False) == (960, 10)
+    assert t.clock(False) == (610, 9)
+
+
+def test_handover_down_below_64():
+    t = tracker(10, 64)
+    assert t.clock(True) == (63, 10)
+    assert t.clock(True) == (390, 11)
+
+
+def test_one_handover_in_64_cycles():
+    t = tracker(10, 959, mantissa=15, exponent=2)
+    t.step_up[10] = 959
+    t.clock(False)
+    assert t.clock(False) == (959, 9)
+    moves = [t.clock(False) for _ in range(64)]
+    assert all(band == 9 for _, band in moves[:63])
+    assert moves[63][1] == 8, "second hand-over not taken at the 64th edge"
+
+
+def test_ends_saturate_with_no_band_left():
+    t = tracker(0, 1020, mantissa=15, exponent=2)
+    for _ in range(10):
+        word, band = t.clock(False)
+    assert (word, band) == (1023, 0)
+    t = tracker(30, 3, mantissa=15, exponent=2)
+    for _ in range(10):
+        word, band = t.clock(True)
+    assert (word, band) == (0, 30)
+
+
+def test_entry_refined_4096_cycles_after_its_handover():
+    t = tracker(10, 960, mantissa=1, exponent=9)
+    assert t.clock(False) == (610, 9)
+    for _ in range(4095):
+        t.clock(False)
+        assert t.step_up[10] == 610
+    assert t.word == 617
+    t.clock(False)
+    assert t.step_up[10] == 617
+    assert t.step_down == DOWN, "the other direction moved"
+
+
+def test_later_handover_cancels_pending_refinement():
+    t = tracker(10, 959, mantissa=15, exponent=2)
+    t.clock(False)
+    t.clock(False)
+    for _ in range(200):
+        t.clock(True)
+    assert t.band == 10, "no hand-over down"
+    for _ in range(5000):
+        t.clock(False)
+    assert t.step_up[10] == 610, "the cancelled refinement was written"
+
+
+def test_bad_arguments_fail():
+    with pytest.raises(ValueError):
+        Tracker(31, 500, UP, DOWN, 1, 5)
+    with pytest.raises(ValueError):
+        Tracker(3, 1024, UP, DOWN, 1, 5)
+    with pytest.raises(KeyError):
+        Tracker(3, 500, {1: 5}, DOWN, 1, 5)
+    with pytest.raises(ValueError):
+        Tracker(3, 500, UP, DOWN, 16, 5)
+
+
+def test_monitor_window():
+    assert monitor_window(2048, 512, 16) == (0, 0, False)
+    assert monitor_window(1283, 600, 10) == (3, 176, False)
+    assert monitor_window(1276, 0, 10) == (-4, -1024, True)
+    monitor = Monitor(13)
+    assert monitor.window(1670, 512)[2] is True
+    assert monitor.window(1664, 512)[2] is True
+    monitor.clear()
+    assert monitor.window(1664, 512)[2] is False
+    with pytest.raises(ValueError):
+        monitor_window(2048, 512, 17)
