@@ -1,0 +1,67 @@
+// Behavioural ring, dividers and reference around pll_logic for the logic testbench.
+`timescale 1ns/1fs
+
+module logic_top #(
+    parameter int BIAS_CYCLES      = 250,
+    parameter int BAND_LOG2        = 8,
+    parameter int TABLE_LOG2       = 13,
+    parameter int SEARCH_LOG2      = 8,
+    parameter int FLL_LOG2         = 6,
+    parameter int LOCK_LOG2        = 10,
+    parameter int MONITOR_WINDOW   = 1024,
+    parameter int REFINE_CYCLES    = 4096
+);
+
+    logic        refclk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        early = 1'b0;
+    logic [7:0]  reg_address = '0;
+    logic        reg_write = 1'b0;
+    logic [31:0] reg_write_data = '0;
+    logic        divclk = 1'b0;
+    logic        div8 = 1'b0;
+
+    // PLANT CONTROLS
+    // Half periods in ns, set by the testbench for every reference cycle or
+    // whenever the word or band changes.
+    real  divclk_half = 2.0;
+    real  div8_half   = 1.0;
+    logic ring_running    = 1'b1;
+    logic divider_running = 1'b1;
+
+    always #2 refclk = ~refclk;
+
+    always begin
+        if (ring_running && divider_running) begin
+            #(divclk_half) divclk = ~divclk;
+        end else begin
+            divclk = 1'b0;
+            #1;
+        end
+    end
+
+    always begin
+        if (ring_running) begin
+            #(div8_half) div8 = ~div8;
+        end else begin
+            div8 = 1'b0;
+            #1;
+        end
+    end
+
+    logic [31:0] reg_read_data;
+    logic [9:0]  word;
+    logic [30:0] band_therm;
+    logic        hold, cal_fail, locked, monitor_flag;
+
+    pll_logic #(
+        .BIAS_CYCLES(BIAS_CYCLES), .BAND_LOG2(BAND_LOG2), .TABLE_LOG2(TABLE_LOG2),
+        .SEARCH_LOG2(SEARCH_LOG2), .FLL_LOG2(FLL_LOG2),
+        .LOCK_LOG2(LOCK_LOG2), .MONITOR_WINDOW(MONITOR_WINDOW), .REFINE_CYCLES(REFINE_CYCLES)
+    ) logic_under_test (
+        .refclk, .rst_n, .divclk, .div8, .early,
+        .reg_address, .reg_write, .reg_write_data, .reg_read_data,
+        .word, .band_therm, .hold, .cal_fail, .locked, .monitor_flag
+    );
+
+endmodule

@@ -1,0 +1,71 @@
+// Band hand-over at either end of the word range, with the preload and the entry refinement.
+`timescale 1ns/1ps
+
+module drift_tracker #(
+    parameter int HOLDOFF = 64,
+    parameter int REFINE  = 4096
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       run,
+    input  logic [9:0] word,
+    input  logic [4:0] band,
+    input  logic       at_low,
+    input  logic       at_high,
+    input  logic [9:0] up_entry,
+    input  logic [9:0] down_entry,
+    output logic       handover,
+    output logic [9:0] preset_word,
+    output logic [4:0] preset_band,
+    output logic       refine_write,
+    output logic       refine_up,
+    output logic [4:0] refine_band,
+    output logic [9:0] refine_word
+);
+
+    localparam logic [4:0] SLOWEST = 5'd30;
+
+    logic [6:0]  holdoff;
+    logic [12:0] countdown;
+    logic        pending;
+    logic        up, down;
+
+    // HAND-OVER
+    assign up          = run && holdoff == 0 && at_high && band != 5'd0;
+    assign down        = run && holdoff == 0 && at_low && band != SLOWEST;
+    assign handover    = up || down;
+    assign preset_word = up ? up_entry : down_entry;
+    assign preset_band = up ? band - 1'b1 : band + 1'b1;
+
+    // REFINEMENT
+    assign refine_write = pending && countdown == 0;
+    assign refine_word  = word;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            holdoff     <= '0;
+            countdown   <= '0;
+            pending     <= 1'b0;
+            refine_up   <= 1'b0;
+            refine_band <= '0;
+        end else if (!run) begin
+            holdoff   <= '0;
+            countdown <= '0;
+            pending   <= 1'b0;
+        end else if (handover) begin
+            holdoff     <= 7'(HOLDOFF - 1);
+            countdown   <= 13'(REFINE - 1);
+            pending     <= 1'b1;
+            refine_up   <= up;
+            refine_band <= band;
+        end else begin
+            if (holdoff != 0)
+                holdoff <= holdoff - 1'b1;
+            if (refine_write)
+                pending <= 1'b0;
+            else if (pending)
+                countdown <= countdown - 1'b1;
+        end
+    end
+
+endmodule
