@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/hopvine.toml
 
-.PHONY: all venv tables rtl test loop signoff plots clean
+.PHONY: all venv tables rtl test loop logic signoff plots clean
 
 all: venv rtl
 
@@ -18,7 +18,7 @@ tables: venv
 
 rtl: build/rtl/integrator.vvp
 
-build/rtl/integrator.vvp: rtl/integrator.sv
+build/rtl/integrator.vvp: $(wildcard rtl/*.sv)
 	scripts/build_rtl.sh
 
 test: venv rtl
@@ -27,6 +27,10 @@ test: venv rtl
 # The loop at the typical corner: settling run and whole transistor runs.
 loop: venv rtl
 	signoff sim $(CONFIG) loop --corner tt
+
+# The logic bench on RTL, about four minutes on one core
+logic: venv rtl
+	signoff sim $(CONFIG) logic --corner tt
 
 signoff: venv rtl
 	signoff run $(CONFIG)

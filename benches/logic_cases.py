@@ -187,6 +187,7 @@ class Bench:
             mantissa = self.logic.ki_mantissa.value.to_unsigned()
             exponent = self.logic.ki_exponent.value.to_unsigned()
             self.tracker = Tracker(band, word, up, down, mantissa, exponent)
+            self.tracker.accumulator = self.logic.integrator.accumulator.value.to_unsigned()
 
         # Hand-overs move word and band on one edge
         if self.last is not None:

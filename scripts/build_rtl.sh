@@ -10,3 +10,7 @@ for top in integrator; do
     iverilog -g2012 -Wall -s "$top" -o "$out/$top.vvp" "$root/rtl/$top.sv"
     echo "built $out/$top.vvp" >&2
 done
+
+# Whole logic, to catch elaboration errors of every module
+iverilog -g2012 -Wall -s pll_logic -o "$out/pll_logic.vvp" "$root"/rtl/*.sv
+echo "built $out/pll_logic.vvp" >&2
