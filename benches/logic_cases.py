@@ -123,7 +123,7 @@ class Bench:
             if remaining <= 0:
                 cycles = None
                 break
-            await First(self.logic.state.value_change, Timer(remaining, unit="ns"))
+            await First(self.logic.state.value_change, Timer(remaining, unit="ns", round_mode="round"))
             await ReadOnly()
         await Timer(1, unit="ps")
         return cycles
@@ -373,9 +373,18 @@ async def lock_from_reset(dut, n, seed, case):
 
 
 @cocotb.test()
-async def lock_n10(dut):
-    _, passed = await lock_from_reset(dut, 10, 21, "calibration_n10")
-    assert passed
+async def lock_n10_and_loss_of_lock(dut):
+    bench, locked = await lock_from_reset(dut, 10, 21, "calibration_n10")
+
+    # A 10% step of the ring, beyond the proportional path's reach, must be seen and recalibrated
+    seen = len(bench.states)
+    bench.plant.scale *= 1.10
+    cycles = await bench.wait_state((BAND_SEARCH, CAL_FAIL), 4 << parameter(dut, "LOCK_LOG2"))
+    if cycles is not None:
+        cycles = await bench.wait_state((TRACKING, CAL_FAIL), limits(dut)["calibration"])
+    passed = locked and cycles is not None and bench.state() == TRACKING and BAND_SEARCH in bench.states[seen:]
+    record("loss_of_lock_recalibrates", passed, f"states after the step {bench.states[seen:]}, {cycles} cycles")
+    assert locked and passed
 
 
 @cocotb.test()
@@ -471,10 +480,12 @@ async def calibration_fails(dut, case, reason, n=16, scale=1.0, ring=1, divider=
     dut.divider_running.value = divider
     await bench.reset()
     await bench.write(CTRL, ctrl(n))
-    limit = limits(dut)["bias"] + 3 * limits(dut)["band"] + 3 * limits(dut)["word"] + 64
+    # Each of these fails in band search, so it must end within that state's own limit
+    limit = limits(dut)["bias"] + limits(dut)["band"] + 8
     cycles = await bench.wait_state((CAL_FAIL, TRACKING), limit)
     status = await bench.status()
-    passed = cycles is not None and status["state"] == CAL_FAIL and status["reason"] == reason
+    passed = (cycles is not None and status["state"] == CAL_FAIL and status["reason"] == reason
+              and status["fail_state"] == BAND_SEARCH)
     record(case, passed, f"status {status} after {cycles} cycles (limit {limit})", cycles=cycles)
     dut.ring_running.value = 1
     dut.divider_running.value = 1
