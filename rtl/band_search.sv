@@ -65,8 +65,8 @@ module band_search #(
     logic        dead, divider_bad, a_nearer;
     logic [15:0] distance_a, distance_b;
 
-    function automatic logic divider_low(input logic [15:0] divided, input logic [15:0] div8, input logic [4:0] ratio);
-        return div8 >= DIV8_MIN && 21'(divided) * 21'(ratio) < 21'(div8) * 21'd4;
+    function automatic logic divider_low(input logic [15:0] divided, input logic [15:0] ring, input logic [4:0] ratio);
+        return ring >= DIV8_MIN && 21'(divided) * 21'(ratio) < 21'(ring) * 21'd4;
     endfunction
 
     assign dead        = count_a == 0 && divclk_count == 0 && div8_a < DIV8_MIN && div8_count < DIV8_MIN;

@@ -70,7 +70,7 @@ module monitor #(
 
     assign last         = cycle == CYCLE_BITS'(WINDOW - 1);
     assign window_count = edges_now - edges_start;
-    assign target       = {n, 7'd0};
+    assign target       = {2'b0, n, 7'd0};
     assign off          = (window_count > target + 14'(TOLERANCE)) || (window_count + 14'(TOLERANCE) < target);
 
     always_ff @(posedge clk or negedge rst_n) begin

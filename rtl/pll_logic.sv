@@ -129,7 +129,7 @@ module pll_logic #(
     logic [4:0]  refine_band;
     logic [9:0]  refine_word;
 
-    step_table #(.LENGTH_LOG2(TABLE_LOG2)) step_table (
+    step_table step_table (
         .clk(refclk), .rst_n, .run(state == STEP_TABLE), .entry,
         .count_start(table_start), .count_done, .div8_count,
         .word(table_word), .band(table_band), .done(table_done),

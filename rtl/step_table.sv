@@ -1,9 +1,7 @@
 // Band-step table of both directions, measured by counting and refined in tracking.
 `timescale 1ns/1ps
 
-module step_table #(
-    parameter int LENGTH_LOG2 = 13
-) (
+module step_table (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        run,
