@@ -26,24 +26,24 @@ After reset the logic waits for enable. Every state below has its own limit, cou
 | state | what happens | limit (production lengths) | on failure |
 |---|---|---|---|
 | BIAS_WAIT | bias start-up | 250 cycles (1 µs) | none, the state simply ends |
-| BAND_SEARCH | five trials at word 512, divclk counted over 256 cycles; the bracketing pair counted again and the nearer kept; the kept band must reach the target between words 64 and 960, or else the other band | 3,264 cycles | no oscillation, divider failing, out of range, timeout |
-| STEP_TABLE | every band counted at words 64 and 960 with div8 over 8,192 cycles; each entry interpolated inside the band it lands in, counted once there and corrected along the same slope | 1,006,240 cycles (4.0 ms) | timeout |
+| BAND_SEARCH | five trials at word 512 with divclk counted over 256 cycles, then the bracketing pair counted again and the nearer kept if it reaches the target between words 64 and 960 (else the other) | 3,264 cycles | no oscillation, divider failing, out of range, timeout |
+| STEP_TABLE | every band counted at words 64 and 960 with div8 over 8,192 cycles, and each entry interpolated inside the band it lands in, counted once there and corrected along the same slope | 1,006,240 cycles (4.0 ms) | timeout |
 | WORD_SEARCH | ten trials, divclk counted over 256 cycles | 2,992 cycles | out of range after two repeated band searches, timeout |
 | FLL | word moved by 32 LSB a count of error over 64-cycle windows, until two windows in a row are within one count | 16,512 cycles (256 windows) | no lock |
-| PHASE_LOCK | sampler drives the accumulator; lock after two 1024-cycle windows with the divclk count within 1 of 1024 and early minus late within 128 | 16,384 cycles | no lock |
+| PHASE_LOCK | the sampler drives the accumulator until two 1024-cycle windows in a row hold the divclk count within 1 of 1024 and early minus late within 128 | 16,384 cycles | no lock |
 | TRACKING | drift tracking and the monitor run | none | loss of lock returns to band search |
 
 The step table is measured once after enable. A later N write returns to band search and goes on to the word search with the table it has. A word search that ends outside words 64 to 959 means the ring has moved since band search, so band search is repeated up to twice before the calibration fails as out of range.
 
 Failures are named by these codes in STATUS:
 
-| reason | meaning |
-|---|---|
-| 1 | no oscillation: both bracket counts of divclk and div8 are zero |
-| 2 | divider failing: divclk counts below half of what div8 implies for N, with div8 running |
-| 3 | out of range: neither bracketing band reaches the target between words 64 and 960 |
-| 4 | no lock: the FLL or phase lock ran out of windows |
-| 5 | timeout: a counting state overran its limit, and STATUS names the state |
+| code | reason | condition |
+|---|---|---|
+| 1 | no oscillation | both bracket counts of divclk and div8 are zero |
+| 2 | divider failing | divclk counts below half of what div8 implies for N, with div8 running |
+| 3 | out of range | neither bracketing band reaches the target between words 64 and 960 |
+| 4 | no lock | the FLL or phase lock ran out of windows |
+| 5 | timeout | a counting state overran its limit (STATUS names the state) |
 
 ## Drift tracking
 
@@ -61,7 +61,7 @@ The port is synchronous to refclk. Read data follow the address by one cycle. A 
 | | | Ki exponent | 13:10 | rw | 5 |
 | | | band override | 14 | rw | 0 |
 | | | override band | 19:15 | rw | 0 |
-| 0x01 | STATUS | state (0 idle to 8 CAL_FAIL, in the order of the table above) | 3:0 | ro | 0 |
+| 0x01 | STATUS | state (0 IDLE, 1 to 7 as in the sequence above, 8 CAL_FAIL) | 3:0 | ro | 0 |
 | | | failure reason | 6:4 | ro | 0 |
 | | | refused (1 N out of range, 2 band beyond 30, 3 read-only address) | 8:7 | ro | 0 |
 | | | locked | 10 | ro | 0 |
@@ -83,7 +83,7 @@ Every 1024 reference cycles the monitor compares the div8 edges with 128·N and 
 
 ## Testbench
 
-`benches/logic.py` is the command bench `logic`. It runs `pll_logic` under cocotb on Icarus inside a behavioural wrapper (`benches/logic_top.sv`) that generates refclk and toggles divclk and div8 from real-valued half periods. The plant (`benches/logic_plant.py`) takes its pump, filter, transconductor and DAC values from the plan values of the loop model. Its ring runs at a gain over `itune` divided by one plus 0.101 per band unit, which gives 1.46 to 6.62 GHz over the bands and the word. With `hold` released, the plant steps once a reference cycle with the pump's charge, R ∥ Cripple, the transconductor's ±60 mV range, PFD cycle slips and a sampler with 2 ps rms of seeded timing noise. With `hold` asserted, the divided clocks are set only when word or band change. Every seed is fixed.
+`benches/logic.py` is the command bench `logic`. It runs `pll_logic` under cocotb on Icarus inside a behavioural wrapper (`benches/logic_top.sv`) that generates refclk and toggles divclk and div8 from real-valued half periods. The plant (`benches/logic_plant.py`) takes its pump, filter, transconductor and DAC values from the plan values of the loop model. Its ring runs at a gain over `itune` divided by one plus 0.101 per band unit, which gives 1.46 to 6.62 GHz over the bands and the word. With `hold` released, the plant steps once a reference cycle with the pump's charge, R ∥ Cripple, the transconductor's ±60 mV range, PFD cycle slips and a sampler with 2 ps rms of seeded timing noise. With `hold` asserted, the divided clocks are set only when word or band change. Every seed is fixed. The bench's temperature ramp scales every band alike, so it leaves the entries in LSB where they were. The drift of the fixed current against the LSB, which does move them, belongs to the model's ramp.
 
 The bench runs two builds:
 
@@ -104,12 +104,29 @@ It prints `failures` (cases that failed or gave no result), `reset_unknown_outpu
 | hold_through_calibration | states in order from IDLE to TRACKING with `hold` asserted exactly in the four calibration states |
 | refused_writes | N of 9, 17 and 0, override band 31 and a STATUS write refused with their reasons while tracking, CTRL and state unchanged |
 | start_plus_5_percent, start_minus_5_percent | the plant moved by ±5% as band search ends, then lock |
-| band_bracket_sweep | eight plant scales over one band step: band search always ends in a band that reaches 4 GHz between words 64 and 960 |
+| band_bracket_sweep | eight plant scales over one band step, each of which must end band search in a band that reaches 4 GHz between words 64 and 960 |
 | dead_ring, divider_failing | CAL_FAIL with reason 1 and 2 within the band search limit |
 | target_above_fastest_band, target_below_slowest_band | CAL_FAIL with reason 3 (band 0 at word 960 below 4 GHz, band 30 at word 64 above 2.5 GHz) |
 
 ### Results
 
-RESULTS
+These results come from `signoff sim signoff/hopvine.toml logic --corner tt`, run on RTL with the plant model, which took 124 CPU-s (126 s of wall time on one core). Every case passed, so `failures = 0` and `reset_unknown_outputs = 0`.
+
+| case | result |
+|---|---|
+| reset | no unknown output |
+| calibration_n16_production | tracking after 1,012,658 cycles (4.05 ms), worst table entry 1.65 LSB from the band map |
+| handovers_against_tracker | 3 up and 3 down over 139,008 cycles, no cycle different from `Tracker`, tables equal |
+| ramp_up_settles | −0.72, −0.32 and −0.05 LSB |
+| ramp_down_settles | 0.13, −0.82 and −0.49 LSB |
+| n_write_16_to_15, n_write_15_to_16, n_write_16_to_10 | tracking after 7,250, 8,274 and 8,274 cycles, word never at an end |
+| calibration_n10, calibration_n13 | tracking after 75,698 cycles each |
+| loss_of_lock_recalibrates | band search, word search, FLL, phase lock, tracking |
+| hold_through_calibration | states in order, no `hold` error |
+| refused_writes | every write refused with its reason |
+| start_plus_5_percent, start_minus_5_percent | tracking after 75,698 and 80,774 cycles (the second repeats band search once) |
+| band_bracket_sweep | bands 5, 5, 5, 5, 6, 6, 6, 6, each reaching 4 GHz |
+| dead_ring, divider_failing | reasons 1 and 2 after 2,122 cycles (limit 3,522 with the bias wait) |
+| target_above_fastest_band, target_below_slowest_band | reason 3 after 3,190 and 2,924 cycles |
 
 The module tests in `tests/logic/` (band search, step table, sequencer, registers, monitor, integrator) and the model's `Tracker` tests in `tests/test_logic_model.py` run under pytest.
