@@ -63,7 +63,8 @@ def run_cocotb(module, toplevel, test_module, parameters=None, sources=None):
     build = ROOT / "build" / "logic" / toplevel
     runner = get_runner("icarus")
     runner.build(
-        sources=[ROOT / "rtl" / f"{name}.sv" for name in (sources or [toplevel])],
+        sources=[Path(f"{name}.sv") if isinstance(name, Path) else ROOT / "rtl" / f"{name}.sv"
+                 for name in (sources or [toplevel])],
         hdl_toplevel=toplevel,
         build_dir=build,
         build_args=["-Wall"],

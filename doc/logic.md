@@ -129,4 +129,4 @@ These results come from `signoff sim signoff/hopvine.toml logic --corner tt`, ru
 | dead_ring, divider_failing | reasons 1 and 2 after 2,122 cycles (limit 3,522 with the bias wait) |
 | target_above_fastest_band, target_below_slowest_band | reason 3 after 3,190 and 2,924 cycles |
 
-The module tests in `tests/logic/` (band search, step table, sequencer, registers, monitor, integrator) and the model's `Tracker` tests in `tests/test_logic_model.py` run under pytest.
+The module tests in `tests/logic/` cover band search, the step table, the sequencer, the registers, the monitor and the integrator. One more test runs the tracking path (integrator, drift tracker and table storage) against `Tracker` with random entries and decisions, where hand-overs follow each other 64 cycles apart and entries are refined. It fails when the model's hold-off or refinement delay is one cycle off. The model's own tests are in `tests/test_logic_model.py`. All run under pytest.
