@@ -1,5 +1,4 @@
 import json
-import os
 import resource
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -17,8 +16,8 @@ RTL = ["integrator", "gray_counter", "frequency_counter", "band_search", "step_t
 
 # BUILDS
 # The production build runs every length of the design. The other shortens the
-# step table's counts from 8192 to 512 reference cycles, which leaves entries
-# within about 16 LSB and is used only where no hand-over is judged.
+# step table's counts from 8192 to 512 reference cycles, where one div8 count
+# is about 8 LSB, and serves only the cases that judge no hand-over.
 BUILDS = {
     "production": dict(parameters={}, tests=["reset_outputs", "production_sequence"]),
     "short_table": dict(parameters=dict(TABLE_LOG2=9), tests=[

@@ -6,7 +6,7 @@ import cocotb
 from cocotb.triggers import FallingEdge, First, ReadOnly, Timer
 from cocotb.utils import get_sim_time
 
-from logic_plant import Plant, band_frequency, reaches, step_down, step_up, word_for
+from logic_plant import FIXED_LSB, Plant, band_frequency, reaches, step_down, step_up, word_for
 from model.logic import Tracker
 from model.loop import T_REF
 
@@ -240,7 +240,6 @@ async def calibrate(bench, n, mantissa=1, exponent=5):
 # RESET
 @cocotb.test()
 async def reset_outputs(dut):
-    bench = Bench(dut, 16, seed=1)
     dut.rst_n.value = 0
     dut.early.value = 0
     dut.reg_write.value = 0
@@ -261,7 +260,6 @@ async def reset_outputs(dut):
     distinct = sorted(set(unknown))
     record("reset", not distinct, ", ".join(distinct), unknown_outputs=len(distinct))
     assert not distinct, f"unknown after reset: {distinct}"
-    del bench
 
 
 # PRODUCTION LENGTHS: CALIBRATION, HAND-OVERS, RAMPS AND N WRITES
@@ -287,7 +285,7 @@ async def production_sequence(dut):
 
     # Three hand-overs each way on a temperature ramp, against the model's copy
     # The ramp moves the lock word by 1/48 LSB a cycle, a third of the integral path's slew at Ki = 1/16.
-    rate = 1 / 48 / 8400
+    rate = 1 / 48 / (FIXED_LSB + 512)
     bench.trace = []
     start = bench.cycles
     ups = downs = 0
