@@ -110,7 +110,7 @@ It prints `failures` (cases that failed or gave no result), `reset_unknown_outpu
 
 ### Results
 
-These results come from `signoff sim signoff/hopvine.toml logic --corner tt`, run on RTL with the plant model, which took 124 CPU-s (126 s of wall time on one core). Every case passed, so `failures = 0` and `reset_unknown_outputs = 0`.
+These results come from `signoff sim signoff/hopvine.toml logic --corner tt`, run on RTL with the plant model, which took 109 CPU-s (111 s of wall time on one core). Every case passed, so `failures = 0` and `reset_unknown_outputs = 0`.
 
 | case | result |
 |---|---|
