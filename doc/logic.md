@@ -117,8 +117,8 @@ These results come from `signoff sim signoff/hopvine.toml logic --corner tt`, ru
 | reset | no unknown output |
 | calibration_n16_production | tracking after 1,012,658 cycles (4.05 ms), worst table entry 1.65 LSB from the band map |
 | handovers_against_tracker | 3 up and 3 down over 139,008 cycles, no cycle different from `Tracker`, tables equal |
-| ramp_up_settles | −0.72, −0.32 and −0.05 LSB |
-| ramp_down_settles | 0.13, −0.82 and −0.49 LSB |
+| ramp_up_settles | −0.62, 0.08 and −0.40 LSB |
+| ramp_down_settles | 0.06, −0.32 and −0.54 LSB |
 | n_write_16_to_15, n_write_15_to_16, n_write_16_to_10 | tracking after 7,250, 8,274 and 8,274 cycles, word never at an end |
 | calibration_n10, calibration_n13 | tracking after 75,698 cycles each |
 | loss_of_lock_recalibrates | band search, word search, FLL, phase lock, tracking |
