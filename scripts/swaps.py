@@ -86,7 +86,7 @@ def prepare(name, folder):
 
 
 # WORKERS
-# The loop bench's fit asks for up to three ngspice processes at once. Every pool is capped here at
+# The loop bench's fit asks for up to three ngspice processes at once. main() caps every pool at
 # HOPVINE_WORKERS, so that the study keeps to the cores that it is given.
 
 WORKERS = max(1, int(os.environ.get("HOPVINE_WORKERS", "1")))
@@ -97,7 +97,42 @@ def capped(jobs, workers=None):
     return _parallel(jobs, workers=min(workers or WORKERS, WORKERS))
 
 
-spice.parallel = capped
+# DETECTOR MEASUREMENTS
+
+def pulse_widths(time, voltage, edges, level, window):
+    """Width of the one pulse of voltage that starts within window of each edge."""
+    rises = measure.crossings(time, voltage, level, +1)
+    falls = measure.crossings(time, voltage, level, -1)
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise ValueError("edges must be a non-empty list of finite times")
+    widths = []
+    for edge in edges:
+        start = rises[np.abs(rises - edge) < window]
+        if start.size != 1:
+            raise ValueError(f"{start.size} pulses start within {window:.3g} s of the edge at {edge:.6g} s")
+        end = falls[falls > start[0]]
+        if end.size == 0:
+            raise ValueError(f"the pulse from {start[0]:.6g} s does not end in the record")
+        widths.append(end[0] - start[0])
+    return np.array(widths)
+
+
+def decision_threshold(offsets, early):
+    """Offset midway between the last early and the first late decision. The decisions must go from
+    early to late exactly once as the offset grows."""
+    offsets = np.asarray(offsets, dtype=float)
+    early = np.asarray(early)
+    if offsets.ndim != 1 or offsets.shape != early.shape or offsets.size < 2:
+        raise ValueError(f"{offsets.size} offsets against {early.size} decisions")
+    if not np.all(np.isfinite(offsets)) or np.any(np.diff(offsets) <= 0):
+        raise ValueError("offsets must be finite and increasing")
+    if early.dtype != bool:
+        raise ValueError(f"decisions must be booleans, got {early.dtype}")
+    if not (early[0] and not early[-1]) or np.any(np.diff(early.astype(int)) > 0):
+        raise ValueError(f"decisions do not step once from early to late: {early.astype(int)}")
+    last = np.flatnonzero(early)[-1]
+    return float(offsets[last] + offsets[last + 1]) / 2
 
 
 # TUNING PATH OPERATING POINTS (transistors)
@@ -215,34 +250,21 @@ wrdata detector.txt v(ref) v(up) v(dn) v(early)
     if len(ref) != len(rises):
         raise spice.SimulationError(f"the detector run gave {len(ref)} reference edges, not {len(rises)}")
 
-    def widths(name):
-        up = measure.crossings(time, data[name], half, +1)
-        down = measure.crossings(time, data[name], half, -1)
-        result = []
-        for edge in ref:
-            start = up[(up > edge - period / 4) & (up < edge + period / 4)]
-            if len(start) != 1:
-                raise spice.SimulationError(f"{name} gave {len(start)} pulses near the reference edge at {edge:.4g} s")
-            result.append(down[down > start[0]][0] - start[0])
-        return np.array(result)
-
-    up, down = widths("v(up)"), widths("v(dn)")
+    up = pulse_widths(time, data["v(up)"], ref, half, period / 4)
+    down = pulse_widths(time, data["v(dn)"], ref, half, period / 4)
     zero = int(np.argmin(np.abs(DETECTOR_OFFSETS)))
     gain = float(np.polyfit(DETECTOR_OFFSETS, up - down, 1)[0])
 
     # Each decision is read just before the next reference edge, where the retimed output holds it.
     early = np.interp(ref + 0.9 * period, time, data["v(early)"]) > half
-    if not (early[0] and not early[-1]) or np.any(np.diff(early.astype(int)) > 0):
-        raise spice.SimulationError(f"sampler decisions over the offsets are not one step from early to late: {early.astype(int)}")
-    last_early = np.flatnonzero(early)[-1]
-    threshold = float(DETECTOR_OFFSETS[last_early] + DETECTOR_OFFSETS[last_early + 1]) / 2
+    threshold = decision_threshold(DETECTOR_OFFSETS, early)
     return {"pulse": float((up[zero] + down[zero]) / 2), "pfd_gain": gain, "threshold": threshold}
 
 
 # INPUT LOADS (transistors)
-# A stand-in reads its inputs without loading them, and the drivers' edges then grow so fast that a
-# 3 ps step crosses one whole and BSIM-CMG returns NaN. Every stand-in therefore loads its input
-# nets with the gate capacitance of the cell that it replaces, taken from an AC run at 1 GHz.
+# Every stand-in loads the nets that it reads with the input capacitance of the cell that it
+# replaces. Without these loads, decks with the PFD stand-in stopped at a divided edge with the
+# BSIM-CMG NaN ("timestep too small") at 3 ps steps.
 
 INPUTS = {"pfd": ("ref", "div"), "sampler": ("ref", "div"), "pump": ("up", "upb", "dn", "dnb")}
 
@@ -475,9 +497,9 @@ This file is written by `scripts/swaps.py`. Every figure below comes from the in
 
 ## Setup
 
-Each run covers {CYCLES} reference cycles from the preset band and word, with the divided edge {loop.START_ERROR * 1e12:.0f} ps late at the first locked edge. The decks run Gear integration with a {loop.MAX_STEP[:-1]} ps step limit, as the loop bench does, and the integrator RTL runs in Icarus through d_cosim. The lock error is the peak phase error at the sampler inputs over the last {loop.LOCK_WINDOW} cycles (`hopvine.measure.peak_error`), as in the specification's lock rows, and a run counts as locked when that error is within their {fits["limit"] * 1e12:.0f} ps and every reference edge pairs with a divided edge. With {CYCLES} cycles that window opens at cycle {CYCLES - loop.LOCK_WINDOW}, where the proportional settling can still show, so the peak over the last {LATE_WINDOW} cycles is given as well.
+Each run covers {CYCLES} reference cycles from the preset band and word, with the behavioural divider phased {loop.START_ERROR * 1e12:.0f} ps behind the first locked reference edge, as in the loop bench. The word is 0 until the integrator loads its preset on the first reference edge, so the ring runs slow until then and the error measured at the first locked edge comes out larger. The decks run Gear integration with a {loop.MAX_STEP[:-1]} ps step limit, as the loop bench does, and the integrator RTL runs in Icarus through d_cosim. The lock error is the peak phase error at the sampler inputs over the last {loop.LOCK_WINDOW} cycles (`hopvine.measure.peak_error`), as in the specification's lock rows, and a run counts as locked when that error is within their {fits["limit"] * 1e12:.0f} ps and every reference edge pairs with a divided edge. With {CYCLES} cycles that window opens at cycle {CYCLES - loop.LOCK_WINDOW}, where the proportional settling can still show, so the peak over the last {LATE_WINDOW} cycles is given as well.
 
-The study writes its own corner header and cell netlist, because it is not a signoff bench. The header holds the kit's model file for the corner, the solver option of `signoff/hopvine.toml`, the corner's temperature, vdd, rfactor and cfactor from the locked limits, and seed 1. The netlist holds the cells listed in `signoff/hopvine.toml` from `circuits/`, with comments stripped. The start-up file loads the BSIM-CMG OSDI model and sets one thread. This follows what `signoff sim signoff/hopvine.toml bias --corner tt` leaves in its run folder under `build/signoff/`. The loop bench's fit, reference, plant and integrator pieces are imported from the bench, and only its settling deck is copied, because its block lines and cycle count are fixed there.
+The study writes its own corner header and cell netlist, because it is not a signoff bench. The header holds the kit's model file for the corner, the solver option of `signoff/hopvine.toml`, the corner's temperature, vdd, rfactor and cfactor from the locked limits, and seed 1. The netlist holds the cells listed in `signoff/hopvine.toml` from `circuits/`, with comments stripped. The start-up file loads the BSIM-CMG OSDI model and sets one thread. This follows what `signoff sim signoff/hopvine.toml bias --corner tt` leaves in its run folder under `build/signoff/`. The loop bench's fit, reference, plant and integrator pieces are imported from the bench, and only its settling deck is copied, because its block lines and cycle count are fixed there. We generated the bench's own settling deck once with its cycle count set to 48, and it differs from the study's transistor deck only in comments, the stand-ins' unused .model lines and the place of the bias instance.
 
 ## Fits
 
@@ -503,7 +525,7 @@ The oscillator fit is the loop bench's own (three words of one band on the whole
 
 ## Stand-ins
 
-Each stand-in sits on the same nodes as the cell that it replaces, takes its values from the fits above, and loads its input nets with the cell's measured input capacitance. Without those loads the div driver's edge grew fast enough for a 3 ps step to cross it whole, and BSIM-CMG returned NaN ("timestep too small") in short trial runs with the PFD stand-in. The tuning path and bias figures come from one operating point of the bias, pump, transconductor and DAC together, with itune held at the voltage that the oscillator fit found for each word.
+Each stand-in sits on the same nodes as the cell that it replaces, takes its values from the fits above, and loads its input nets with the cell's measured input capacitance. Without those loads, short trial runs stopped at a divided edge with the BSIM-CMG NaN ("timestep too small"), as the failure note "Swap study stopped at a divided edge with an unloaded stand-in" records. The tuning path and bias figures come from one operating point of the bias, pump, transconductor and DAC together, with itune held at the voltage that the oscillator fit found for each word.
 
 - **PFD.** Two XSPICE flip-flops reset by an AND gate, whose delay gives the measured pulse width at zero offset. Its gain is 1, against the cell's measured gain above.
 - **Charge pump.** A current of the measured up or down value into vp while up or dn is asserted and hold is not, with R ∥ Cripple and the pump's vref divider as in the cell.
@@ -536,8 +558,8 @@ def main(argv=None):
     command = " ".join([".venv/bin/python scripts/swaps.py", *(argv if argv is not None else sys.argv[1:])])
     folder = ROOT / "build" / "swaps" / arguments.corner
     limit = prepare(arguments.corner, folder)
-    vdd = spice.corner()["vdd"]
-    log(f"swap study at {arguments.corner}, {WORKERS} workers")
+    spice.parallel = capped
+    log(f"swap study at {arguments.corner}, workers: {WORKERS}")
 
     fit = loop.fit_oscillator(folder / "oscillator")
     gains = loop.model.size(fit["kvco_hz_per_a"], n=loop.N, ilsb_a=fit["ilsb_a"])
