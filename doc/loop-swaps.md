@@ -1,0 +1,62 @@
+# Loop swap study
+
+The settling run of the loop bench closes the loop on a behavioural ring and divider fitted at the corner, with every other block on transistors. This study runs the same settling run with those other blocks replaced by behavioural stand-ins, first all of them and then one block at a time on transistors, so that each block's effect on the settled loop can be seen on its own. The last configuration has every block on transistors and is the loop bench's own settling run.
+
+This file is written by `scripts/swaps.py`. Every figure below comes from the invocation `.venv/bin/python scripts/swaps.py` at tt, and the schematic figures come from ngspice on the ASAP7 models.
+
+## Setup
+
+Each run covers 48 reference cycles from the preset band and word, with the behavioural divider phased 100 ps behind the first locked reference edge, as in the loop bench. The word is 0 until the integrator loads its preset on the first reference edge, so the ring runs slow until then and the error measured at the first locked edge comes out larger. The decks run Gear integration with a 3 ps step limit, as the loop bench does, and the integrator RTL runs in Icarus through d_cosim. The lock error is the peak phase error at the sampler inputs over the last 40 cycles (`hopvine.measure.peak_error`), as in the specification's lock rows, and a run counts as locked when that error is within their 20 ps and every reference edge pairs with a divided edge. With 48 cycles that window opens at cycle 8, where the proportional settling can still show, so the peak over the last 16 cycles is given as well.
+
+The study writes its own corner header and cell netlist, because it is not a signoff bench. The header holds the kit's model file for the corner, the solver option of `signoff/hopvine.toml`, the corner's temperature, vdd, rfactor and cfactor from the locked limits, and seed 1. The netlist holds the cells listed in `signoff/hopvine.toml` from `circuits/`, with comments stripped. The start-up file loads the BSIM-CMG OSDI model and sets one thread. This follows what `signoff sim signoff/hopvine.toml bias --corner tt` leaves in its run folder under `build/signoff/`. The loop bench's fit, reference, plant and integrator pieces are imported from the bench, and only its settling deck is copied, because its block lines and cycle count are fixed there. We generated the bench's own settling deck once with its cycle count set to 48, and it differs from the study's transistor deck only in comments, the stand-ins' unused .model lines and the place of the bias instance.
+
+## Fits
+
+The oscillator fit is the loop bench's own (three words of one band on the whole transistor core), shared by all seven configurations. The tuning path, detector and load figures come from three short runs of the transistor cells at the corner.
+
+| item | value | source |
+|---|---|---|
+| band, preset word | 6, 374 | loop bench fit |
+| ring gain at the target | 5.163 GHz/mA of itune | loop bench fit |
+| DAC LSB over the word | 0.1195 µA | loop bench fit |
+| Ki | 3·2^−7 | model placement from the fit |
+| pump current, up and down | 49.21 and 49.40 µA | operating point, vp held at vref |
+| transconductance | 0.5505 mS over ±30 mV | operating point |
+| transconductor current at vp = vref | 61.15 µA | operating point |
+| DAC current at words 0, 374 and 1023 | 893.13, 937.91 and 1015.49 µA | operating point at the fitted itune voltages |
+| bias currents (pump, DAC, Gm, ring pedestal) | 9.90, 10.49, 20.04 and 10.26 µA | operating point, into the cells' own mirrors |
+| PFD pulse width at zero offset | 71.2 ps | transient of the PFD into the pump |
+| PFD gain (up minus down width per unit offset) | 1.080 | the same transient, offsets ±8 ps |
+| sampler threshold (div after ref) | +0.5 ps | the same transient, 1 ps steps |
+| input load of the PFD (ref, div) | 0.257 and 0.257 fF | AC run at 1 GHz |
+| input load of the sampler (ref, div) | 0.494 and 0.161 fF | AC run at 1 GHz |
+| input load of the pump (up, upb, dn, dnb) | 0.160, 0.318, 0.300 and 0.225 fF | AC run at 1 GHz |
+
+## Stand-ins
+
+Each stand-in sits on the same nodes as the cell that it replaces, takes its values from the fits above, and loads its input nets with the cell's measured input capacitance. Without those loads, short trial runs stopped at a divided edge with the BSIM-CMG NaN ("timestep too small"), as the failure note "Swap study stopped at a divided edge with an unloaded stand-in" records. The tuning path and bias figures come from one operating point of the bias, pump, transconductor and DAC together, with itune held at the voltage that the oscillator fit found for each word.
+
+- **PFD.** Two XSPICE flip-flops reset by an AND gate, whose delay gives the measured pulse width at zero offset. Its gain is 1, against the cell's measured gain above.
+- **Charge pump.** A current of the measured up or down value into vp while up or dn is asserted and hold is not, with R ∥ Cripple and the pump's vref divider as in the cell.
+- **Transconductor.** A current into itune of the standing current plus Gm·(vp − vref).
+- **DAC.** A current into itune, piecewise linear in the word through words 0, the preset and 1023, with the pedestal in it. It follows the word bridges at once, so it leaves out the cell's switching and gate-line lag.
+- **Bias.** An ideal sink of the measured current on each line that a transistor cell draws from. When the DAC runs on transistors the bias cell does too, and its idle pump and Gm lines sink from the supply.
+- **Sampler.** A flip-flop that takes div at the reference edge, shifted by the measured threshold, and a second one that retimes the decision on the falling reference edge, as the cell does.
+
+Note that an XSPICE bridge senses an edge at the first analog time point past the crossing, so a digital stand-in can place an edge up to one time step (3 ps at most) late.
+
+## Results
+
+| # | on transistors | lock error (ps) | peak over the last 16 cycles (ps) | error at first locked edge (ps) | locked | CPU (s) | command and deck |
+|---|---|---|---|---|---|---|---|
+| 1 | none | 12.3 | 3.6 | 166.0 | yes | 22 | `.venv/bin/python scripts/swaps.py`, deck `build/swaps/tt/behavioural/settle.sp` |
+| 2 | PFD | 12.6 | 2.4 | 166.2 | yes | 83 | `.venv/bin/python scripts/swaps.py`, deck `build/swaps/tt/pfd/settle.sp` |
+| 3 | charge pump | 14.8 | 3.8 | 166.1 | yes | 59 | `.venv/bin/python scripts/swaps.py`, deck `build/swaps/tt/pump/settle.sp` |
+| 4 | transconductor | 12.3 | 3.7 | 166.1 | yes | 31 | `.venv/bin/python scripts/swaps.py`, deck `build/swaps/tt/transconductor/settle.sp` |
+| 5 | DAC and bias | 14.6 | 3.8 | 168.2 | yes | 728 | `.venv/bin/python scripts/swaps.py`, deck `build/swaps/tt/dac/settle.sp` |
+| 6 | sampler | 13.8 | 2.3 | 165.9 | yes | 53 | `.venv/bin/python scripts/swaps.py`, deck `build/swaps/tt/sampler/settle.sp` |
+| 7 | all | 16.4 | 3.9 | 168.4 | yes | 1084 | `.venv/bin/python scripts/swaps.py`, deck `build/swaps/tt/transistors/settle.sp` |
+
+Every configuration locked, with a peak error of at most 16.4 ps over the lock window. Of the single swaps, the charge pump moved the lock error most from the behavioural loop (12.3 ps to 14.8 ps).
+
+The CPU seconds are those of each settling run. The whole invocation took 48 CPU-minutes, the fits included. Only the typical corner was run.
