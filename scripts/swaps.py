@@ -20,6 +20,7 @@ DETECTOR_PERIOD = 4e-9
 DETECTOR_OFFSETS = np.arange(-8, 9) * 1e-12  # div edge after ref, one a cycle
 GM_STEP = 0.03  # vp - vref for the transconductance, V
 LATE_WINDOW = 16  # cycles at the end of the run, after the proportional settling
+DECAY_FIRST = 2  # first cycle of the decay fit, after the pump's release
 DIGITAL_DELAY = 5e-12
 NOTE = ROOT / "doc" / "loop-swaps.md"
 
@@ -116,6 +117,19 @@ def pulse_widths(time, voltage, edges, level, window):
             raise ValueError(f"the pulse from {start[0]:.6g} s does not end in the record")
         widths.append(end[0] - start[0])
     return np.array(widths)
+
+
+def decay_per_cycle(errors, first, last):
+    """Geometric mean ratio of neighbouring phase errors from cycle first to cycle last. Both errors
+    must have the same sign, since a crossing of zero has no ratio."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not 0 <= first < last < errors.size:
+        raise ValueError(f"cycles {first} to {last} lie outside {errors.size} errors")
+    if not np.all(np.isfinite(errors[first:last + 1])):
+        raise ValueError("errors contain NaN or infinity")
+    if errors[first] * errors[last] <= 0:
+        raise ValueError(f"errors at cycles {first} and {last} differ in sign or are zero")
+    return float((errors[last] / errors[first]) ** (1 / (last - first)))
 
 
 def decision_threshold(offsets, early):
@@ -443,9 +457,11 @@ def lock_figures(folder, limit):
         errors = measure.phase_errors(ref[ref > first], div[div > first], loop.PERIOD)
         lock_error = measure.peak_error(errors, loop.LOCK_WINDOW)
         late_error = measure.peak_error(errors, LATE_WINDOW)
+        decay = decay_per_cycle(errors, DECAY_FIRST, CYCLES - loop.LOCK_WINDOW)
     except ValueError as error:
-        return {"lock_error": None, "late_error": None, "first_error": None, "locked": False, "reason": str(error)}
-    return {"lock_error": lock_error, "late_error": late_error, "first_error": float(errors[0]), "locked": lock_error <= limit,
+        return {"lock_error": None, "late_error": None, "first_error": None, "decay": None, "locked": False, "reason": str(error)}
+    return {"lock_error": lock_error, "late_error": late_error, "first_error": float(errors[0]), "decay": decay,
+            "locked": lock_error <= limit,
             "reason": "" if lock_error <= limit else f"peak error {lock_error * 1e12:.1f} ps over the lock window"}
 
 
@@ -467,8 +483,9 @@ def write_note(corner, command, fits, gains, results, total_cpu):
         which = "none" if not on_transistors else "all" if len(on_transistors) == len(TRANSISTORS) else \
             " and ".join(names[block] for block in on_transistors)
         locked = "yes" if result["locked"] else f"no ({result['reason']})"
+        decay = "" if result["decay"] is None else f"{result['decay']:.3f}"
         rows.append(f"| {index} | {which} | {picoseconds(result['lock_error'])} | {picoseconds(result['late_error'])} | "
-                    f"{picoseconds(result['first_error'])} | "
+                    f"{picoseconds(result['first_error'])} | {decay} | "
                     f"{locked} | {result['cpu']:.0f} | `{command}`, deck `build/swaps/{corner}/{name}/settle.sp` |")
 
     behavioural = results["behavioural"]
@@ -488,6 +505,16 @@ def write_note(corner, command, fits, gains, results, total_cpu):
         change, name, result = max(changes)
         findings.append(f"Of the single swaps, the {labels[name]} moved the lock error most from the behavioural loop "
                         f"({picoseconds(behavioural['lock_error'])} ps to {picoseconds(result['lock_error'])} ps).")
+    decays = [(results[name]["decay"], name) for name, _ in CONFIGURATIONS[1:-1] if results[name]["decay"] is not None]
+    if decays and behavioural["decay"] is not None and results["transistors"]["decay"] is not None:
+        findings.append(f"The decay per cycle goes from {behavioural['decay']:.3f} in the behavioural loop to "
+                        f"{results['transistors']['decay']:.3f} with every block on transistors, and the {labels[max(decays)[1]]} "
+                        f"alone slows it most ({max(decays)[0]:.3f}).")
+        measured = [name for name, _ in CONFIGURATIONS if results[name]["decay"] is not None]
+        if len(measured) > 2 and sorted(measured, key=lambda name: results[name]["decay"]) == \
+                sorted(measured, key=lambda name: results[name]["lock_error"]):
+            findings.append("The lock error over the window ranks the configurations as the decay does, because the "
+                            "window opens while the start error is still settling.")
 
     text = f"""# Loop swap study
 
@@ -497,7 +524,7 @@ This file is written by `scripts/swaps.py`. Every figure below comes from the in
 
 ## Setup
 
-Each run covers {CYCLES} reference cycles from the preset band and word, with the behavioural divider phased {loop.START_ERROR * 1e12:.0f} ps behind the first locked reference edge, as in the loop bench. The word is 0 until the integrator loads its preset on the first reference edge, so the ring runs slow until then and the error measured at the first locked edge comes out larger. The decks run Gear integration with a {loop.MAX_STEP[:-1]} ps step limit, as the loop bench does, and the integrator RTL runs in Icarus through d_cosim. The lock error is the peak phase error at the sampler inputs over the last {loop.LOCK_WINDOW} cycles (`hopvine.measure.peak_error`), as in the specification's lock rows, and a run counts as locked when that error is within their {fits["limit"] * 1e12:.0f} ps and every reference edge pairs with a divided edge. With {CYCLES} cycles that window opens at cycle {CYCLES - loop.LOCK_WINDOW}, where the proportional settling can still show, so the peak over the last {LATE_WINDOW} cycles is given as well.
+Each run covers {CYCLES} reference cycles from the preset band and word, with the behavioural divider phased {loop.START_ERROR * 1e12:.0f} ps behind the first locked reference edge, as in the loop bench. The word is 0 until the integrator loads its preset on the first reference edge, so the ring runs slow until then and the error measured at the first locked edge comes out larger. The decks run Gear integration with a {loop.MAX_STEP[:-1]} ps step limit, as the loop bench does, and the integrator RTL runs in Icarus through d_cosim. The lock error is the peak phase error at the sampler inputs over the last {loop.LOCK_WINDOW} cycles (`hopvine.measure.peak_error`), as in the specification's lock rows, and a run counts as locked when that error is within their {fits["limit"] * 1e12:.0f} ps and every reference edge pairs with a divided edge. With {CYCLES} cycles that window opens at cycle {CYCLES - loop.LOCK_WINDOW}, where the proportional settling can still show, so the peak over the last {LATE_WINDOW} cycles is given as well. The decay per cycle is the geometric mean ratio of neighbouring errors from cycle {DECAY_FIRST} to cycle {CYCLES - loop.LOCK_WINDOW}, which shows the proportional path's settling.
 
 The study writes its own corner header and cell netlist, because it is not a signoff bench. The header holds the kit's model file for the corner, the solver option of `signoff/hopvine.toml`, the corner's temperature, vdd, rfactor and cfactor from the locked limits, and seed 1. The netlist holds the cells listed in `signoff/hopvine.toml` from `circuits/`, with comments stripped. The start-up file loads the BSIM-CMG OSDI model and sets one thread. This follows what `signoff sim signoff/hopvine.toml bias --corner tt` leaves in its run folder under `build/signoff/`. The loop bench's fit, reference, plant and integrator pieces are imported from the bench, and only its settling deck is copied, because its block lines and cycle count are fixed there. We generated the bench's own settling deck once with its cycle count set to 48, and it differs from the study's transistor deck only in comments, the stand-ins' unused .model lines and the place of the bias instance.
 
@@ -538,8 +565,8 @@ Note that an XSPICE bridge senses an edge at the first analog time point past th
 
 ## Results
 
-| # | on transistors | lock error (ps) | peak over the last {LATE_WINDOW} cycles (ps) | error at first locked edge (ps) | locked | CPU (s) | command and deck |
-|---|---|---|---|---|---|---|---|
+| # | on transistors | lock error (ps) | peak over the last {LATE_WINDOW} cycles (ps) | error at first locked edge (ps) | decay per cycle | locked | CPU (s) | command and deck |
+|---|---|---|---|---|---|---|---|---|
 {chr(10).join(rows)}
 
 {" ".join(findings)}
@@ -577,7 +604,7 @@ def main(argv=None):
             cpu = settling_run(folder / name, fits, gains, on_transistors)
         except spice.SimulationError as error:
             log(f"{name}: {error}")
-            return name, {"lock_error": None, "late_error": None, "first_error": None, "locked": False, "cpu": 0.0,
+            return name, {"lock_error": None, "late_error": None, "first_error": None, "decay": None, "locked": False, "cpu": 0.0,
                           "reason": f"simulation failed: {error}", "failed": True}
         result = lock_figures(folder / name, limit)
         log(f"{name}: lock error {picoseconds(result['lock_error'])} ps, {cpu:.0f} CPU-s")

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
-from swaps import decision_threshold, pulse_widths  # noqa: E402
+from swaps import decay_per_cycle, decision_threshold, pulse_widths  # noqa: E402
 
 PS = 1e-12
 VDD = 0.7
@@ -105,3 +105,33 @@ def test_garbled_decisions_fail():
         decision_threshold(OFFSETS[::-1], np.array([True, True, False, False, False]))
     with pytest.raises(ValueError):
         decision_threshold(OFFSETS, np.array([1.0, 1.0, 0.0, 0.0, 0.0]))
+
+
+# DECAY
+
+def test_decay_known_answer():
+    errors = 160 * PS * 0.7 ** np.arange(10)
+    assert decay_per_cycle(errors, 2, 8) == pytest.approx(0.7, rel=1e-9)
+    assert decay_per_cycle(-errors, 2, 8) == pytest.approx(0.7, rel=1e-9)
+
+
+def test_decay_reads_its_own_cycles():
+    errors = np.concatenate([160 * PS * 0.5 ** np.arange(5), 10 * PS * 0.9 ** np.arange(1, 6)])
+    assert decay_per_cycle(errors, 0, 4) == pytest.approx(0.5)
+    assert decay_per_cycle(errors, 5, 9) == pytest.approx(0.9)
+
+
+def test_decay_through_zero_fails():
+    with pytest.raises(ValueError, match="sign"):
+        decay_per_cycle(np.array([10, 5, 1, -1]) * PS, 0, 3)
+
+
+def test_decay_garbled_input_fails():
+    errors = 160 * PS * 0.7 ** np.arange(10)
+    with pytest.raises(ValueError):
+        decay_per_cycle(errors[:5], 2, 8)
+    with pytest.raises(ValueError):
+        decay_per_cycle(errors, 8, 2)
+    errors[4] = np.nan
+    with pytest.raises(ValueError):
+        decay_per_cycle(errors, 2, 8)
