@@ -6,7 +6,7 @@ This file is written by `scripts/swaps.py`. Every figure below comes from the in
 
 ## Setup
 
-Each run covers 48 reference cycles from the preset band and word, with the behavioural divider phased 100 ps behind the first locked reference edge, as in the loop bench. The word is 0 until the integrator loads its preset on the first reference edge, so the ring runs slow until then and the error measured at the first locked edge comes out larger. The decks run Gear integration with a 3 ps step limit, as the loop bench does, and the integrator RTL runs in Icarus through d_cosim. The lock error is the peak phase error at the sampler inputs over the last 40 cycles (`hopvine.measure.peak_error`), as in the specification's lock rows, and a run counts as locked when that error is within their 20 ps and every reference edge pairs with a divided edge. With 48 cycles that window opens at cycle 8, where the proportional settling can still show, so the peak over the last 16 cycles is given as well.
+Each run covers 48 reference cycles from the preset band and word, with the behavioural divider phased 100 ps behind the first locked reference edge, as in the loop bench. The word is 0 until the integrator loads its preset on the first reference edge, so the ring runs slow until then and the error measured at the first locked edge comes out larger. The decks run Gear integration with a 3 ps step limit, as the loop bench does, and the integrator RTL runs in Icarus through d_cosim. The lock error is the peak phase error at the sampler inputs over the last 40 cycles (`hopvine.measure.peak_error`), as in the specification's lock rows, and a run counts as locked when that error is within their 20 ps and every reference edge pairs with a divided edge. With 48 cycles that window opens at cycle 8, where the proportional settling can still show, so the peak over the last 16 cycles is given as well. The decay per cycle is the geometric mean ratio of neighbouring errors from cycle 2 to cycle 8, which shows the proportional path's settling.
 
 The study writes its own corner header and cell netlist, because it is not a signoff bench. The header holds the kit's model file for the corner, the solver option of `signoff/hopvine.toml`, the corner's temperature, vdd, rfactor and cfactor from the locked limits, and seed 1. The netlist holds the cells listed in `signoff/hopvine.toml` from `circuits/`, with comments stripped. The start-up file loads the BSIM-CMG OSDI model and sets one thread. This follows what `signoff sim signoff/hopvine.toml bias --corner tt` leaves in its run folder under `build/signoff/`. The loop bench's fit, reference, plant and integrator pieces are imported from the bench, and only its settling deck is copied, because its block lines and cycle count are fixed there. We generated the bench's own settling deck once with its cycle count set to 48, and it differs from the study's transistor deck only in comments, the stand-ins' unused .model lines and the place of the bias instance.
 
@@ -47,16 +47,16 @@ Note that an XSPICE bridge senses an edge at the first analog time point past th
 
 ## Results
 
-| # | on transistors | lock error (ps) | peak over the last 16 cycles (ps) | error at first locked edge (ps) | locked | CPU (s) | command and deck |
-|---|---|---|---|---|---|---|---|
-| 1 | none | 12.3 | 3.6 | 166.0 | yes | 22 | `.venv/bin/python scripts/swaps.py`, deck `build/swaps/tt/behavioural/settle.sp` |
-| 2 | PFD | 12.6 | 2.4 | 166.2 | yes | 83 | `.venv/bin/python scripts/swaps.py`, deck `build/swaps/tt/pfd/settle.sp` |
-| 3 | charge pump | 14.8 | 3.8 | 166.1 | yes | 59 | `.venv/bin/python scripts/swaps.py`, deck `build/swaps/tt/pump/settle.sp` |
-| 4 | transconductor | 12.3 | 3.7 | 166.1 | yes | 31 | `.venv/bin/python scripts/swaps.py`, deck `build/swaps/tt/transconductor/settle.sp` |
-| 5 | DAC and bias | 14.6 | 3.8 | 168.2 | yes | 728 | `.venv/bin/python scripts/swaps.py`, deck `build/swaps/tt/dac/settle.sp` |
-| 6 | sampler | 13.8 | 2.3 | 165.9 | yes | 53 | `.venv/bin/python scripts/swaps.py`, deck `build/swaps/tt/sampler/settle.sp` |
-| 7 | all | 16.4 | 3.9 | 168.4 | yes | 1084 | `.venv/bin/python scripts/swaps.py`, deck `build/swaps/tt/transistors/settle.sp` |
+| # | on transistors | lock error (ps) | peak over the last 16 cycles (ps) | error at first locked edge (ps) | decay per cycle | locked | CPU (s) | command and deck |
+|---|---|---|---|---|---|---|---|---|
+| 1 | none | 12.3 | 3.6 | 166.0 | 0.687 | yes | 23 | `.venv/bin/python scripts/swaps.py`, deck `build/swaps/tt/behavioural/settle.sp` |
+| 2 | PFD | 12.6 | 2.4 | 166.2 | 0.690 | yes | 118 | `.venv/bin/python scripts/swaps.py`, deck `build/swaps/tt/pfd/settle.sp` |
+| 3 | charge pump | 14.8 | 3.8 | 166.1 | 0.708 | yes | 94 | `.venv/bin/python scripts/swaps.py`, deck `build/swaps/tt/pump/settle.sp` |
+| 4 | transconductor | 12.3 | 3.7 | 166.1 | 0.687 | yes | 39 | `.venv/bin/python scripts/swaps.py`, deck `build/swaps/tt/transconductor/settle.sp` |
+| 5 | DAC and bias | 14.6 | 3.8 | 168.2 | 0.704 | yes | 853 | `.venv/bin/python scripts/swaps.py`, deck `build/swaps/tt/dac/settle.sp` |
+| 6 | sampler | 13.8 | 2.3 | 165.9 | 0.700 | yes | 62 | `.venv/bin/python scripts/swaps.py`, deck `build/swaps/tt/sampler/settle.sp` |
+| 7 | all | 16.4 | 3.9 | 168.4 | 0.717 | yes | 1224 | `.venv/bin/python scripts/swaps.py`, deck `build/swaps/tt/transistors/settle.sp` |
 
-Every configuration locked, with a peak error of at most 16.4 ps over the lock window. Of the single swaps, the charge pump moved the lock error most from the behavioural loop (12.3 ps to 14.8 ps).
+Every configuration locked, with a peak error of at most 16.4 ps over the lock window. Of the single swaps, the charge pump moved the lock error most from the behavioural loop (12.3 ps to 14.8 ps). The decay per cycle goes from 0.687 in the behavioural loop to 0.717 with every block on transistors, and the charge pump alone slows it most (0.708). The lock error over the window ranks the configurations as the decay does, because the window opens while the start error is still settling.
 
-The CPU seconds are those of each settling run. The whole invocation took 48 CPU-minutes, the fits included. Only the typical corner was run.
+The CPU seconds are those of each settling run. The whole invocation took 55 CPU-minutes, the fits included. Only the typical corner was run.
