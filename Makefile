@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/hopvine.toml
 
-.PHONY: all venv tables rtl test loop logic signoff plots clean
+.PHONY: all venv tables rtl test loop logic swaps signoff plots clean
 
 all: venv rtl
 
@@ -31,6 +31,10 @@ loop: venv rtl
 # The logic bench on RTL, about two minutes on one core
 logic: venv rtl
 	signoff sim $(CONFIG) logic --corner tt
+
+# Swap study of the settling run at tt, written to doc/loop-swaps.md (about an hour of CPU on one core)
+swaps: venv rtl
+	$(PYTHON) scripts/swaps.py
 
 signoff: venv rtl
 	signoff run $(CONFIG)
