@@ -1,5 +1,8 @@
 import math
+import os
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,17 +17,24 @@ PERIOD = 1 / REFERENCE_HZ
 N, P, S = 16, 8, 0
 TARGET_HZ = N * REFERENCE_HZ
 WORDS = (0, 512, 1023)
-SETTLE_CYCLES = 64
+SETTLE_CYCLES = 48
 LOCK_WINDOW = 40
+PULL_CYCLES = 60
+PRESET_OFFSET = 4  # LSB above the lock word at the start of the settling run
 START_ERROR = 100e-12
-TRANSISTOR_CYCLES = 16
-STEP_CYCLE = 5
+TRANSISTOR_CYCLES = 12
+STEP_CYCLE = 2
+COUNTED_CYCLES = 10
 STEP = 20e-12
+PUMP_OFFSET = 30e-12
+GM_SWING = 15e-3
 PRESET_EDGE = 1e-9
 FIRST_EDGE = 5e-9
 TRANSISTOR_START = 4e-9
-ICP, R_FILTER, C_RIPPLE, GM = 50e-6, 7e3, 0.76e-12, 0.54e-3  # as built, Gm referred to itune
+R_FILTER, C_RIPPLE = 7e3, 0.76e-12  # as drawn, before rfactor and cfactor
+SIGMA = 2e-12  # sampler timing sigma assumed by the model until the noise estimate gives one
 EDGE_SHARPNESS = 60  # divided edge of about 10 ps, as the counter's last stage gives
+WORKERS = int(os.environ.get("HOPVINE_WORKERS", "3"))
 
 ROOT = spice.ROOT
 LEVELS = "\n".join(f".include {ROOT / 'circuits' / name}.sp" for name in ("oscillator", "divider", "pll_core"))
@@ -50,6 +60,21 @@ def nodes(prefix, count):
     return " ".join(f"{prefix}{index}" for index in range(count))
 
 
+# SIMULATOR SLOTS
+# Every deck takes one of WORKERS slots, so that the settling run and the whole transistor runs can share
+# them as each becomes free.
+SLOTS = threading.BoundedSemaphore(max(1, WORKERS))
+
+
+def simulate(folder, name, body):
+    with SLOTS:
+        return spice.run_timed(folder, name, body)
+
+
+def parallel(jobs):
+    return spice.parallel(jobs, workers=len(jobs))
+
+
 # CLOCK DRIVER
 # Bench clocks reach the blocks through a source resistance and an inverter pair, as from a clock tree.
 DRIVER = """
@@ -70,9 +95,20 @@ FLOATING = ".options rshunt=1e10"
 # INTEGRATION
 # Steps longer than a few ps across an edge that no source announces (a divided edge, a latch) let
 # BSIM-CMG return NaN, which ngspice reports as 'timestep too small' at a random node. Gear at 3 ps
-# ran every deck of this bench; the whole transistor deck stopped at 5 ps after 25 ns.
-SOLVER = ".options method=gear"
+# runs every transistor deck of this bench, the oscillator points included.
+SOLVER = ".options method=gear itl1=1000"
 MAX_STEP = "3p"
+
+# LONG STEPS
+# The settling run allows 20 ps steps between reference edges. Every edge that the solver cannot see
+# coming lies within a window around a rising or falling reference edge, and each window is filled
+# with breakpoints 7 ps apart. ngspice starts every interval at a tenth of it and at most doubles the
+# step, so no step inside a window exceeds 2.8 ps.
+LONG_STEP = "20p"
+WINDOW_BEFORE = 150e-12
+WINDOW_AFTER = 350e-12
+WINDOW_SPACING = 7e-12
+
 
 # RING START
 # The ring's latches hold a metastable operating point, so its nodes start on a running waveform.
@@ -80,7 +116,6 @@ def kick():
     vdd = spice.corner()["vdd"]
     return ".ic " + " ".join(f"v(xcore.xosc.p{index})={vdd * (0.5 + 0.5 * math.sin(math.radians(22.5 - 45 * index))):.3f}"
                              for index in range(8))
-
 
 
 def core():
@@ -100,41 +135,86 @@ xcore vdd 0 en ref hold {nodes("p", 4)} s {nodes("w", 10)} {nodes("t", 31)} div 
 
 # OSCILLATOR CHARACTERISATION (transistors)
 
-def oscillator_point(folder, band, word):
-    """Ring frequency, itune voltage and itune current at one band and word, vp held at vref."""
+def oscillator_point(folder, band, word, rises=(4, 8), transconductance=False):
+    """Ring frequency, itune voltage and itune current at one band and word, vp held at vref.
+
+    With transconductance set, vp is then forced GM_SWING above and below vref for a nanosecond
+    each, and the change of itune current gives Gm with the ring as its load."""
     vdd = spice.corner()["vdd"]
+    first, last = rises
+    stop = last * (0.5e-9 + 0.019e-9 * band)
+    force, extra = "", ""
+    if transconductance:
+        points = [(0, 0), (stop, 0), (stop + 20e-12, GM_SWING), (stop + 1e-9, GM_SWING),
+                  (stop + 1.02e-9, -GM_SWING), (stop + 2e-9, -GM_SWING)]
+        force = (f"vforce vp forced pwl({' '.join(f'{time:.4e} {value:.4g}' for time, value in points)})\n"
+                 "rforce forced vref 1")
+        extra = "wrdata gm.txt v(ph0) i(v.xcore.vsense) v(vp) v(vref)"
+        stop += 2e-9
     body = f"""
 {core()}
 {levels([("hold", 1)] + bits(word, 10, "w") + therm(band))}
 vref_clk ref 0 0
-.tran 1p {4e-9 + 0.15e-9 * band:.4g} 0 5p
+{force}
+.tran 1p {stop:.4e} 0 {MAX_STEP}
 .control
 run
-meas tran t_first when v(ph0)={vdd / 2} rise=4
-meas tran t_last when v(ph0)={vdd / 2} rise=8
-let frequency = 4/(t_last-t_first)
+meas tran t_first when v(ph0)={vdd / 2} rise={first}
+meas tran t_last when v(ph0)={vdd / 2} rise={last}
+let frequency = {last - first}/(t_last-t_first)
 print frequency
 meas tran v_itune avg v(itune) from=$&t_first to=$&t_last
 meas tran i_itune avg i(v.xcore.vsense) from=$&t_first to=$&t_last
+{extra}
 .endc
 """
-    text = spice.run(folder, "oscillator", body)
+    text, used = simulate(folder, "oscillator", body)
     found = spice.measures(text, ["frequency", "v_itune", "i_itune"])
-    return found["frequency"], found["v_itune"], found["i_itune"]
+    point = {"frequency": found["frequency"], "voltage": found["v_itune"], "current": found["i_itune"], "cpu": used}
+    if transconductance:
+        point["gm"] = transconductance_from(Path(folder) / "gm.txt", stop - 2e-9)
+    return point
 
 
-def choose_band(folder):
+def transconductance_from(path, start):
+    """Gm from the itune current averaged over whole ring cycles in each forced segment."""
+    data = measure.read_wrdata(path, ["v(ph0)", "i(v.xcore.vsense)", "v(vp)", "v(vref)"])
+    time = data["time"]
+    rises = measure.crossings(time, data["v(ph0)"], spice.corner()["vdd"] / 2, +1)
+    levels_seen = []
+    for begin in (start + 0.4e-9, start + 1.4e-9):
+        inside = rises[(rises >= begin) & (rises <= begin + 0.6e-9)]
+        if len(inside) < 2:
+            raise spice.SimulationError(f"fewer than two ring cycles in the Gm segment from {begin:.3e} s")
+        span = (time >= inside[0]) & (time <= inside[-1])
+        weights = np.gradient(time[span])
+        current = np.sum(data["i(v.xcore.vsense)"][span] * weights) / np.sum(weights)
+        drive = np.mean(data["v(vp)"][span] - data["v(vref)"][span])
+        levels_seen.append((drive, current))
+    (high, i_high), (low, i_low) = levels_seen
+    if high - low < GM_SWING:
+        raise spice.SimulationError(f"vp was forced only {(high - low) * 1e3:.2f} mV across the Gm segments")
+    # vsense carries the summed current out of the DAC and Gm, so more vp means more current.
+    gm = (i_high - i_low) / (high - low)
+    if not gm > 0:
+        raise spice.SimulationError(f"itune current fell as vp rose: Gm {gm:.4g} S")
+    return gm
+
+
+def choose_band(points):
     """Band expected to hold the target at mid-scale, taking the band capacitance as linear in code."""
-    fast, slow = spice.parallel([lambda band=band: oscillator_point(folder / f"band{band}", band, 512)[0] for band in (0, 30)], workers=2)
+    fast, slow = points[0]["frequency"], points[30]["frequency"]
     share = (1 / TARGET_HZ - 1 / fast) / (1 / slow - 1 / fast)
     return min(30, max(0, round(30 * share)))
 
 
-def fit_oscillator(folder):
-    band = choose_band(folder)
+def fit_oscillator(folder, band):
+    cpu = 0.0
     for attempt in range(4):
-        points = spice.parallel([lambda word=word: oscillator_point(folder / f"band{band}_word{word}", band, word) for word in WORDS], workers=3)
-        frequency, voltage, current = (np.array(column) for column in zip(*points))
+        points = parallel([lambda word=word: oscillator_point(folder / f"band{band}_word{word}", band, word,
+                                                              transconductance=word == WORDS[1]) for word in WORDS])
+        cpu += sum(point["cpu"] for point in points)
+        frequency, voltage, current = (np.array([point[key] for point in points]) for key in ("frequency", "voltage", "current"))
         if not (np.all(np.diff(voltage) > 0) and np.all(np.diff(frequency) > 0) and np.all(np.diff(current) > 0)):
             raise spice.SimulationError(f"tuning curve not monotonic at band {band}: f {frequency}, v {voltage}, i {current}")
         if frequency[0] <= TARGET_HZ <= frequency[-1]:
@@ -143,11 +223,27 @@ def fit_oscillator(folder):
         log(f"target outside the band, trying band {band}")
     else:
         raise spice.SimulationError(f"no band near {band} reaches {TARGET_HZ / 1e9:g} GHz")
-    word = int(round(np.interp(TARGET_HZ, frequency, WORDS)))
-    middle = np.searchsorted(frequency, TARGET_HZ)
-    slope = (frequency[middle] - frequency[middle - 1]) / (current[middle] - current[middle - 1])
-    return {"band": band, "word": word, "frequency": frequency, "voltage": voltage, "current": current,
-            "kvco_hz_per_a": slope, "ilsb_a": (current[-1] - current[0]) / 1023}
+
+    # The three points give a parabola in word, which follows the ring's bend between them.
+    words = np.array(WORDS, dtype=float)
+    of_frequency = np.polyfit(words, frequency, 2)
+    of_current = np.polyfit(words, current, 2)
+    roots = np.roots(np.polysub(of_frequency, [0, 0, TARGET_HZ]))
+    roots = [root.real for root in roots if abs(root.imag) < 1e-9 and -0.5 <= root.real <= 1023.5]
+    if len(roots) != 1:
+        raise spice.SimulationError(f"the fitted tuning curve crosses {TARGET_HZ / 1e9:g} GHz {len(roots)} times")
+    target_word = roots[0]
+    hertz_per_lsb = np.polyval(np.polyder(of_frequency), target_word)
+    ilsb = np.polyval(np.polyder(of_current), target_word)
+
+    # The settling run's behavioural ring follows the same parabolas, so that both runs share a lock word.
+    dense = np.linspace(0, 1023, 12)
+    curve = {name: np.polyval(np.polyfit(words, values, 2), dense)
+             for name, values in (("voltage", voltage), ("current", current), ("frequency", frequency))}
+    if not all(np.all(np.diff(values) > 0) for values in curve.values()):
+        raise spice.SimulationError(f"the fitted tuning parabolas are not monotonic at band {band}")
+    return {"band": band, "target_word": target_word, "curve": curve, "hz_per_lsb": hertz_per_lsb, "ilsb_a": ilsb,
+            "kvco_hz_per_a": hertz_per_lsb / ilsb, "gm_s": points[1]["gm"], "cpu": cpu}
 
 
 def table(x, y, margin):
@@ -183,10 +279,76 @@ xdivdrv vdd 0 divraw div clock_driver
 .meas tran ratio param='(t_two-t_one)/2/{ring_period:.6e}'
 .meas tran t_clock when v(clk)={{vdd/2}} rise=1
 """
-    text = spice.run(folder, "divider", body)
+    text, used = simulate(folder, "divider", body)
     found = spice.measures(text, ["ratio", "t_one", "t_clock"])
     latency = (found["t_one"] - found["t_clock"]) % ring_period
-    return found["ratio"], latency
+    return found["ratio"], latency, used
+
+
+# PUMP CHARACTERISATION (transistors)
+
+def pump_run(folder):
+    """Pump charge per cycle against the phase error at the PFD inputs, with vp forced to vref.
+
+    Cycles 1 and 4 are in phase, cycle 2 has the divided edge PUMP_OFFSET late and cycle 3 as much
+    early. Returns the curve's three points, the up and down currents and the driver delay."""
+    offsets = [0.0, 0.0, PUMP_OFFSET, -PUMP_OFFSET, 0.0]
+    ref_edges = [FIRST_EDGE + cycle * PERIOD for cycle in range(len(offsets))]
+    div_edges = [edge + offset for edge, offset in zip(ref_edges, offsets)]
+    stop = ref_edges[-1] + 0.8 * PERIOD
+    body = f"""
+{DRIVER}
+{FLOATING}
+{SOLVER}
+vdd vdd 0 {{vdd}}
+{levels([("en", 1), ("hold", 0)])}
+{clock(ref_edges, "ref")}
+{clock(div_edges, "div")}
+xbias vdd 0 en icp idac igm iring bias
+xpfd vdd 0 ref div up upb dn dnb pfd
+xcp vdd 0 up upb dn dnb hold icp vp vref charge_pump
+xsampler vdd 0 ref div early bb_sampler
+Nload_dac idac idac vdd vdd pmos_lvt nfin=4 l=42n
+Nload_gm igm igm vdd vdd pmos_lvt nfin=8 l=42n
+Nload_ring iring iring vdd vdd pmos_lvt nfin=4 l=42n
+vforce vp vref 0
+.tran 1p {stop:.4e} 0 {MAX_STEP}
+.control
+run
+wrdata pump.txt v(ref) v(div) i(vforce) v(refsource)
+.endc
+"""
+    used = simulate(folder, "pump", body)[1]
+    data = measure.read_wrdata(Path(folder) / "pump.txt", ["v(ref)", "v(div)", "i(vforce)", "v(refsource)"])
+    time, vdd = data["time"], spice.corner()["vdd"]
+    ref = measure.crossings(time, data["v(ref)"], vdd / 2, +1)
+    div = measure.crossings(time, data["v(div)"], vdd / 2, +1)
+    source = measure.crossings(time, data["v(refsource)"], vdd / 2, +1)
+    if len(ref) != len(offsets) or len(div) != len(offsets) or len(source) != len(offsets):
+        raise spice.SimulationError(f"pump run: {len(ref)} reference and {len(div)} divided edges for {len(offsets)} cycles")
+    errors = div - ref
+
+    # Charge of each cycle, from a quarter period before its edges up to the next cycle's window
+    starts = np.array(ref_edges) - PERIOD / 4
+    charge = measure.window_charges(time, data["i(vforce)"], starts, starts + PERIOD)
+    centre_error = (errors[1] + errors[4]) / 2
+    centre_charge = (charge[1] + charge[4]) / 2
+    icp_up = (charge[2] - centre_charge) / (errors[2] - centre_error)
+    icp_down = (centre_charge - charge[3]) / (centre_error - errors[3])
+    if not (icp_up > 0 and icp_down > 0):
+        raise spice.SimulationError(f"pump charge does not follow the phase error: up {icp_up:.4g} A, down {icp_down:.4g} A")
+    curve = sorted([(errors[3], charge[3]), (centre_error, centre_charge), (errors[2], charge[2])])
+    driver_delay = float(np.mean(ref - source))
+    return {"curve": curve, "icp_up_a": icp_up, "icp_down_a": icp_down, "net_charge_c": centre_charge,
+            "driver_delay": driver_delay, "cpu": used}
+
+
+def error_for_charge(pump, charge):
+    """Phase error at which the pump delivers the given charge a cycle, on the measured curve."""
+    (low_e, low_q), (mid_e, mid_q), (high_e, high_q) = pump["curve"]
+    if charge >= mid_q:
+        return mid_e + (charge - mid_q) / (high_q - mid_q) * (high_e - mid_e)
+    return mid_e + (charge - mid_q) / (mid_q - low_q) * (mid_e - low_e)
 
 
 # INTEGRATOR (Icarus through d_cosim)
@@ -222,12 +384,13 @@ adac_band [{" ".join(f"d_t{index}" for index in reversed(range(31)))}] [{" ".joi
 """
 
 
-def reference(first, count, step=0.0):
+def reference(first, count, step=0.0, step_cycle=STEP_CYCLE):
     """Reference edges from first on, preceded by the integrator's preset edge and by edges in the same
-    phase as first, so that the PFD pairs every divided edge before the pump is released. The pump is on hold and the integrator on its preset until half a
-    period before first. Returns the edges, the release time and the source lines."""
+    phase as first, so that the PFD pairs every divided edge before the pump is released. The pump is on
+    hold and the integrator on its preset until half a period before first. Returns the edges, the
+    release time and the source lines."""
     edges = [PRESET_EDGE] + [float(edge) for edge in np.arange(first - PERIOD, PRESET_EDGE + PERIOD / 2, -PERIOD)[::-1]]
-    edges += [first + cycle * PERIOD + (step if cycle >= STEP_CYCLE else 0) for cycle in range(count)]
+    edges += [first + cycle * PERIOD + (step if cycle >= step_cycle else 0) for cycle in range(count)]
     release = first - PERIOD / 2
     return edges, release, clock(edges) + f"vhold hold 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 10e-12:.6e} 0)\n"
 
@@ -237,12 +400,25 @@ def falls(edges):
     return [min(edge + PERIOD / 2, following - PERIOD / 4) for edge, following in zip(edges, [*edges[1:], float("inf")])]
 
 
-def clock(edges):
-    """A reference clock with the given rising edges and 10 ps ramps through a driver."""
+def clock(edges, name="ref"):
+    """A clock with the given rising edges and 10 ps ramps through a driver."""
     points = ["0 0"]
     for edge, fall in zip(edges, falls(edges)):
         points += [f"{edge:.6e} 0", f"{edge + 10e-12:.6e} {{vdd}}", f"{fall:.6e} {{vdd}}", f"{fall + 10e-12:.6e} 0"]
-    return f"vref_clk refsource 0 pwl({' '.join(points)})\nrref refsource refin 100\nxrefdrv vdd 0 refin ref clock_driver\n"
+    return (f"v{name}_clk {name}source 0 pwl({' '.join(points)})\nr{name} {name}source {name}in 100\n"
+            f"x{name}drv vdd 0 {name}in {name} clock_driver\n")
+
+
+def windows(edges, stop):
+    """A source whose breakpoints hold the step short around every reference edge."""
+    marks = [0.0, *edges, *falls(edges), *np.arange(FIRST_EDGE - PERIOD, stop, PERIOD / 2)]
+    times = set()
+    for mark in marks:
+        begin, end = max(0.0, mark - WINDOW_BEFORE), min(stop, mark + WINDOW_AFTER)
+        times.update(np.round(np.arange(begin, end, WINDOW_SPACING) / 1e-15) * 1e-15)
+    times = sorted(time for time in times if time > 0)
+    points = " ".join(f"{time:.6e} {index % 2}m" for index, time in enumerate(times))
+    return f"vwindow window 0 pwl(0 0 {points})\nrwindow window 0 1meg\n"
 
 
 def phase_record(folder, name, first):
@@ -255,12 +431,21 @@ def phase_record(folder, name, first):
     return ref, div, measure.phase_errors(ref, div, PERIOD)
 
 
+def words_at(folder, ref):
+    """The integrator's word in each cycle, read from the bridge outputs half a period after each edge."""
+    names = [f"v(w{index})" for index in range(10)]
+    data = measure.read_wrdata(Path(folder) / "word.txt", names)
+    samples = ref + PERIOD / 2
+    samples = samples[samples <= data["time"][-1]]
+    return measure.bus_values(data["time"], [data[name] for name in names], spice.corner()["vdd"] / 2, samples)
+
+
 # SETTLING RUN (behavioural oscillator and divider, every other block on transistors)
 
-def settling_run(folder, fit, latency, gains):
-    volts, amps, hertz = fit["voltage"], fit["current"], fit["frequency"]
+def settling_run(folder, fit, gains, preset):
+    volts, amps, hertz = (fit["curve"][name] for name in ("voltage", "current", "frequency"))
     margin = 0.1
-    edges, release, source = reference(FIRST_EDGE, SETTLE_CYCLES)
+    edges, release, source = reference(FIRST_EDGE, SETTLE_CYCLES, step_cycle=SETTLE_CYCLES)
     # The divided edge lands START_ERROR after the reference edges; phase counts ring cycles.
     offset = -(TARGET_HZ * (FIRST_EDGE + START_ERROR)) % N
     stop = edges[-1] + PERIOD * 0.9
@@ -271,6 +456,7 @@ def settling_run(folder, fit, latency, gains):
 vdd vdd 0 {{vdd}}
 {levels([("en", 1)])}
 {source}
+{windows(edges, stop)}
 
 * BEHAVIOURAL OSCILLATOR AND DIVIDER, FITTED AT THIS CORNER
 * The diode takes the ring's current from itune; phase runs in ring cycles, less the target's own.
@@ -291,53 +477,59 @@ xcp vdd 0 up upb dn dnb hold icp vp vref charge_pump
 xgm vdd 0 vp vref igm itune transconductor
 xdac vdd 0 {nodes("w", 10)} idac iring itune integral_dac
 xsampler vdd 0 ref div early bb_sampler
-{integrator(folder, fit["word"], fit["band"], gains["ki_mantissa"], gains["ki_exponent"], release)}
-.tran 1p {stop:.4e} 0 {MAX_STEP}
+{integrator(folder, preset, fit["band"], gains["ki_mantissa"], gains["ki_exponent"], release)}
+.tran 1p {stop:.4e} 0 {LONG_STEP}
 .control
 run
 wrdata settle.txt v(ref) v(div)
 wrdata tuning.txt v(vp) v(vref) v(itune)
+wrdata word.txt {" ".join(f"v(w{index})" for index in range(10))}
 .endc
 """
-    used = spice.run_timed(folder, "settle", body)[1]
+    used = simulate(folder, "settle", body)[1]
     ref, div, errors = phase_record(folder, "settle", FIRST_EDGE)
-    locked = np.array(edges[-SETTLE_CYCLES:])
-    count = min(len(ref), len(locked)) // 2
-    driver_delay = float(np.mean(ref[:count] - locked[:count]))
-    return errors, driver_delay, used
+    return errors, words_at(folder, ref), used
 
 
 # WHOLE TRANSISTOR RUN
 
 def probe_run(folder, fit, gains, word):
-    """Where the divided edges fall with the pump on hold and no reference: the whole deck is identical to
-    the locked run up to its first locked edge, so the reference can be placed on these edges."""
+    """Where the divided edges fall with the pump on hold and no reference, and the ring's frequency over
+    the last 2 ns. The whole deck is identical to the locked run up to its first locked edge, so the
+    reference can be placed on these edges."""
     folder = Path(folder)
+    stop = TRANSISTOR_START + PERIOD + 0.1e-9
     body = f"""
 {core()}
 {clock([PRESET_EDGE])}
 vhold hold 0 {{vdd}}
 {integrator(folder, word, fit["band"], gains["ki_mantissa"], gains["ki_exponent"], PRESET_EDGE + PERIOD / 2)}
-.tran 1p {TRANSISTOR_START + 1.2 * PERIOD:.6e} 0 {MAX_STEP}
+.tran 1p {stop:.6e} 0 {MAX_STEP}
 .control
 run
-wrdata probe.txt v(div)
+wrdata probe.txt v(div) v(ph0)
 .endc
 """
-    used = spice.run_timed(folder, "probe", body)[1]
-    data = measure.read_wrdata(folder / "probe.txt", ["v(div)"])
-    divided = measure.crossings(data["time"], data["v(div)"], spice.corner()["vdd"] / 2, +1)
+    used = simulate(folder, "probe", body)[1]
+    data = measure.read_wrdata(folder / "probe.txt", ["v(div)", "v(ph0)"])
+    vdd = spice.corner()["vdd"]
+    divided = measure.crossings(data["time"], data["v(div)"], vdd / 2, +1)
     divided = divided[divided > TRANSISTOR_START]
     if len(divided) < 1:
         raise spice.SimulationError("the transistor divider gave no edge after start-up in the probe run")
-    return divided[0], used
+    ring = measure.crossings(data["time"], data["v(ph0)"], vdd / 2, +1)
+    ring = ring[ring > stop - 2.1e-9]
+    if len(ring) < 5:
+        raise spice.SimulationError("the probe run's ring gave fewer than five edges in its last 2 ns")
+    return divided[0], (len(ring) - 1) / (ring[-1] - ring[0]), used
 
 
 def transistor_run(folder, fit, gains, word, first, step):
-    """TRANSISTOR_CYCLES reference cycles from lock, with a reference phase step at STEP_CYCLE."""
+    """TRANSISTOR_CYCLES reference cycles from lock with a reference phase step at STEP_CYCLE. One more edge
+    closes the count window, and the run stops soon after it."""
     folder = Path(folder)
-    edges, release, source = reference(first, TRANSISTOR_CYCLES, step)
-    stop = edges[-1] + PERIOD * 0.9
+    edges, release, source = reference(first, TRANSISTOR_CYCLES + 1, step)
+    stop = edges[-1] + PERIOD * 0.3
     body = f"""
 {core()}
 {source}
@@ -349,8 +541,17 @@ wrdata transistor.txt v(ref) v(div)
 wrdata spur.txt v(ph0)
 .endc
 """
-    used = spice.run_timed(folder, "transistor", body)[1]
-    return (*phase_record(folder, "transistor", first), used)
+    used = simulate(folder, "transistor", body)[1]
+    ref, div, errors = phase_record(folder, "transistor", first)
+    if len(ref) != TRANSISTOR_CYCLES + 1 or len(errors) != TRANSISTOR_CYCLES + 1:
+        raise spice.SimulationError(f"the transistor run paired {len(errors)} of {TRANSISTOR_CYCLES + 1} reference edges")
+    count = measure.count_error(ref, div, ref[STEP_CYCLE] - PERIOD / 2, ref[STEP_CYCLE + COUNTED_CYCLES] - PERIOD / 2)
+
+    # The spur is read over the locked cycles ahead of the step, ending before the stepped edge.
+    data = measure.read_wrdata(folder / "spur.txt", ["v(ph0)"])
+    quiet = (data["time"] >= first - PERIOD / 2) & (data["time"] <= ref[STEP_CYCLE] - abs(step) - 20e-12)
+    spur = measure.spur_dbc(data["time"][quiet], data["v(ph0)"][quiet], TARGET_HZ, REFERENCE_HZ)
+    return {"ref": ref, "div": div, "errors": errors[:TRANSISTOR_CYCLES], "count": count, "spur": spur, "cpu": used}
 
 
 def main():
@@ -358,41 +559,101 @@ def main():
     folder = corner["dir"]
     log(f"loop bench at {corner['name']}")
 
-    fit = fit_oscillator(folder / "oscillator")
-    ratio, latency = divider_latency(folder / "divider")
+    # BAND CHOICE, DIVIDER AND PUMP
+    jobs = [lambda band=band: oscillator_point(folder / "oscillator" / f"band{band}", band, 512, rises=(3, 5)) for band in (0, 30)]
+    jobs += [lambda: divider_latency(folder / "divider"), lambda: pump_run(folder / "pump")]
+    fast, slow, (ratio, latency, divider_cpu), pump = parallel(jobs)
     if abs(ratio - N) > 0.01:
         raise spice.SimulationError(f"the transistor divider divides by {ratio:.3f}, not {N}")
-    log(f"band {fit['band']}, word {fit['word']}, kvco {fit['kvco_hz_per_a'] * 1e-15:.3f} GHz/uA, latency {latency * 1e12:.1f} ps")
+    band = choose_band({0: fast, 30: slow})
 
-    # Ki is placed by the model from the measured ring gain and LSB; the margins are those of the
-    # pump, filter and transconductor as built at this corner.
+    # OSCILLATOR FIT
+    fit = fit_oscillator(folder / "oscillator", band)
+    fit_cpu = fast["cpu"] + slow["cpu"] + fit["cpu"]
+    log(f"band {fit['band']}, word {fit['target_word']:.2f}, kvco {fit['kvco_hz_per_a'] * 1e-12:.3f} GHz/mA, "
+        f"latency {latency * 1e12:.1f} ps")
+
+    # MEASURED LOOP
+    # Ki is placed by the model from the measured ring gain and LSB; the margins use the pump, filter and
+    # transconductor measured or drawn at this corner.
+    r_filter = R_FILTER * corner["rfactor"]
+    icp = (pump["icp_up_a"] + pump["icp_down_a"]) / 2
     gains = model.size(fit["kvco_hz_per_a"], n=N, ilsb_a=fit["ilsb_a"])
-    built = dict(gains, icp_a=ICP, r_ohm=R_FILTER * corner["rfactor"], cripple_f=C_RIPPLE * corner["cfactor"], gm_s=GM)
-    margins = model.margins(built, N)
+    measured = dict(gains, icp_a=icp, r_ohm=r_filter, cripple_f=C_RIPPLE * corner["cfactor"], gm_s=fit["gm_s"],
+                    sigma_s=SIGMA)
+    margins = model.margins(measured, N)
 
-    errors, driver_delay, settle_cpu = settling_run(folder / "settle", fit, latency, gains)
-    if len(errors) < LOCK_WINDOW + 10:
+    # LOCK WORD
+    # With the sampler centred the pump still delivers its net charge each cycle, which holds vp above
+    # vref and adds Gm times that to itune, so the loop settles that many LSB below the fitted word.
+    pump_share = fit["gm_s"] * r_filter * pump["net_charge_c"] / PERIOD / fit["ilsb_a"]
+    lock_word = fit["target_word"] - pump_share
+    preset = int(round(lock_word)) + PRESET_OFFSET
+    word = int(round(lock_word))
+    if not (0 <= word and preset <= 1023):
+        raise spice.SimulationError(f"lock word {lock_word:.2f} leaves no room for the preset offset")
+
+    def settle():
+        return settling_run(folder / "settle", fit, gains, preset)
+
+    def whole():
+        # The probe gives the whole deck's own frequency at the chosen word; what is left over from the
+        # target is made up by vp, through the static phase error at which the pump supplies it.
+        nonlocal word
+        divided, ring_hz, probe_cpu = probe_run(folder / "probe", fit, gains, word)
+        residual = (TARGET_HZ - ring_hz) / fit["hz_per_lsb"]
+        if abs(residual) > 1.5:
+            word += int(round(residual))
+            log(f"probe at {ring_hz / 1e9:.5f} GHz, {residual:.2f} LSB off: probing again at word {word}")
+            divided, ring_hz, more = probe_run(folder / "probe_again", fit, gains, word)
+            probe_cpu += more
+        vp_offset = (TARGET_HZ - ring_hz) / fit["kvco_hz_per_a"] / fit["gm_s"]
+        static = error_for_charge(pump, vp_offset * PERIOD / r_filter)
+        first = divided - static - pump["driver_delay"]
+        runs = parallel([lambda step=step: transistor_run(folder / f"step{'+' if step > 0 else '-'}", fit, gains, word,
+                                                          first, step) for step in (STEP, -STEP)])
+        return ring_hz, vp_offset, static, runs, probe_cpu
+
+    with ThreadPoolExecutor(max_workers=2) as branches:
+        settling, transistors = branches.submit(settle), branches.submit(whole)
+        (errors, words, settle_cpu), (ring_hz, vp_offset, static, runs, probe_cpu) = settling.result(), transistors.result()
+
+    # SETTLING FIGURES
+    if len(errors) < LOCK_WINDOW + 4:
         raise spice.SimulationError(f"the settling run paired only {len(errors)} edges")
     lock_error = measure.peak_error(errors, LOCK_WINDOW)
     lock_offset = float(np.mean(errors[-LOCK_WINDOW:]))
+    if len(words) < min(PULL_CYCLES, SETTLE_CYCLES) - 1:
+        raise spice.SimulationError(f"the settling run gave the word for only {len(words)} cycles")
+    pull = preset - int(words[min(PULL_CYCLES, len(words)) - 1])
 
-    divided, probe_cpu = probe_run(folder / "probe", fit, gains, fit["word"])
-    first = divided - lock_offset - driver_delay
-    runs = spice.parallel([lambda step=step: transistor_run(folder / f"step{'+' if step > 0 else '-'}", fit, gains, fit["word"], first, step)
-                           for step in (STEP, -STEP)], workers=2)
-    counts, signs, cpu = [], [], []
-    for (ref, div, step_errors, used), step in zip(runs, (STEP, -STEP)):
-        counts.append(abs(measure.count_error(ref, div, ref[STEP_CYCLE] - PERIOD / 2, ref[STEP_CYCLE + 10] - PERIOD / 2)))
+    # TRANSISTOR FIGURES
+    counts, signs, drifts, starts, spurs, agreements = [], [], [], [], [], []
+    for run, step in zip(runs, (STEP, -STEP)):
+        step_errors = run["errors"]
+        counts.append(abs(run["count"]))
         signs.append(measure.correction_sign(step_errors, STEP_CYCLE, step))
-        cpu.append(used)
-    data = measure.read_wrdata(folder / "step+" / "spur.txt", ["v(ph0)"])
-    late = data["time"] >= data["time"][-1] - 10 * PERIOD
-    spur = measure.spur_dbc(data["time"][late], data["v(ph0)"][late], TARGET_HZ, REFERENCE_HZ)
+        drifts.append(float(np.mean(np.diff(step_errors[:STEP_CYCLE]))))
+        starts.append(float(step_errors[0] - static))
+        spurs.append(run["spur"])
+        baseline = float(np.mean(step_errors[:STEP_CYCLE]))
+        expected = model.locked_step_response(measured, N, TRANSISTOR_CYCLES, STEP_CYCLE, step, offset_s=baseline)
+        after = slice(STEP_CYCLE, TRANSISTOR_CYCLES)
+        difference = np.max(np.abs(step_errors[after] - expected[after]))
+        agreements.append(100 * difference / np.max(np.abs(expected[after] - baseline)))
+    drift = max(drifts, key=abs)
+    start = max(starts, key=abs)
 
     print(f"band = {fit['band']}")
-    print(f"preset_word = {fit['word']}")
+    print(f"lock_word = {lock_word:.2f}")
+    print(f"transistor_word = {word}")
+    print(f"settle_preset_word = {preset}")
     print(f"kvco_ghz_per_ma = {fit['kvco_hz_per_a'] * 1e-12:.4f}")
     print(f"ilsb_ua = {fit['ilsb_a'] * 1e6:.4f}")
+    print(f"gm_ms = {fit['gm_s'] * 1e3:.4f}")
+    print(f"icp_up_ua = {pump['icp_up_a'] * 1e6:.3f}")
+    print(f"icp_down_ua = {pump['icp_down_a'] * 1e6:.3f}")
+    print(f"pump_net_charge_fc = {pump['net_charge_c'] * 1e15:.4f}")
     print(f"divider_latency_ps = {latency * 1e12:.2f}")
     print(f"ki_mantissa = {gains['ki_mantissa']}")
     print(f"ki_exponent = {gains['ki_exponent']}")
@@ -401,12 +662,24 @@ def main():
     print(f"start_error_ps = {errors[0] * 1e12:.2f}")
     print(f"lock_error_ps = {lock_error * 1e12:.3f}")
     print(f"lock_offset_ps = {lock_offset * 1e12:.3f}")
-    print(f"settle_cpu_s = {settle_cpu:.1f}")
+    print(f"settle_final_word = {int(words[-1])}")
+    print(f"integral_pull_lsb = {pull}")
+    print(f"probe_ring_ghz = {ring_hz / 1e9:.6f}")
+    print(f"lock_vp_offset_mv = {vp_offset * 1e3:.3f}")
+    print(f"lock_static_error_ps = {static * 1e12:.2f}")
+    print(f"transistor_start_offset_ps = {start * 1e12:.2f}")
+    print(f"drift_ps_per_cycle = {drift * 1e12:.3f}")
     print(f"count_error = {max(counts)}")
     print(f"correction_sign = {min(signs)}")
-    print(f"reference_spur_dbc = {spur:.2f}")
+    print(f"step_agreement_pct = {max(agreements):.2f}")
+    print(f"reference_spur_dbc = {max(spurs):.2f}")
+    print(f"fit_cpu_s = {fit_cpu:.1f}")
+    print(f"divider_cpu_s = {divider_cpu:.1f}")
+    print(f"pump_cpu_s = {pump['cpu']:.1f}")
+    print(f"settle_cpu_s = {settle_cpu:.1f}")
     print(f"probe_cpu_s = {probe_cpu:.1f}")
-    print(f"transistor_cpu_s = {max(cpu):.1f}")
+    print(f"transistor_late_step_cpu_s = {runs[0]['cpu']:.1f}")
+    print(f"transistor_early_step_cpu_s = {runs[1]['cpu']:.1f}")
     return 0
 
 

@@ -40,18 +40,18 @@ Nnd3 nd2 nbias nd3 vss nmos_lvt nfin=16 l=42n
 Nnd4 nd3 nbias vss vss nmos_lvt nfin=16 l=42n
 
 * SOURCE
-Nps1 su ibias ps1 vdd pmos_lvt nfin=80 l=42n      $ 5 x 10 uA
-Nps2 ps1 ibias ps2 vdd pmos_lvt nfin=80 l=42n
-Nps3 ps2 ibias ps3 vdd pmos_lvt nfin=80 l=42n
-Nps4 ps3 ibias vdd vdd pmos_lvt nfin=80 l=42n
+Nps1 su ibias ps1 vdd pmos_lvt nfin=63 l=42n      $ 63/16 x 10 uA = 39 uA, fc 7.5 MHz at tt with the measured ring gain
+Nps2 ps1 ibias ps2 vdd pmos_lvt nfin=63 l=42n
+Nps3 ps2 ibias ps3 vdd pmos_lvt nfin=63 l=42n
+Nps4 ps3 ibias vdd vdd pmos_lvt nfin=63 l=42n
 Nsu_main vp gup su vdd pmos_lvt nfin=16 l=21n     $ about 50 mV drop at 50 uA
 Nsu_dump vref gud su vdd pmos_lvt nfin=16 l=21n
 
 * SINK
-Nns1 sd nbias ns1 vss nmos_lvt nfin=80 l=42n
-Nns2 ns1 nbias ns2 vss nmos_lvt nfin=80 l=42n
-Nns3 ns2 nbias ns3 vss nmos_lvt nfin=80 l=42n
-Nns4 ns3 nbias vss vss nmos_lvt nfin=80 l=42n
+Nns1 sd nbias ns1 vss nmos_lvt nfin=63 l=42n      $ matches the source
+Nns2 ns1 nbias ns2 vss nmos_lvt nfin=63 l=42n
+Nns3 ns2 nbias ns3 vss nmos_lvt nfin=63 l=42n
+Nns4 ns3 nbias vss vss nmos_lvt nfin=63 l=42n
 Nsd_main vp gdn sd vss nmos_lvt nfin=12 l=21n
 Nsd_dump vref gdd sd vss nmos_lvt nfin=12 l=21n
 

@@ -307,3 +307,50 @@ def spur_dbc(time, voltage, carrier_hz, offset_hz):
     upper = amplitude(carrier_hz + offset_hz)
     with np.errstate(divide="ignore"):
         return float(20 * np.log10(max(lower, upper) / carrier))
+
+
+# BUS AND CHARGE
+
+def bus_values(time, bits, level, at):
+    """Unsigned value of a bus at the times in at, bits[0] being the least significant line.
+
+    A line within a quarter of the swing of level at a sampling time is between states and raises."""
+    if bits is None or isinstance(bits, (str, bytes)) or len(bits) == 0:
+        raise ValueError("bits must be a non-empty list of waveforms")
+    time = _vector("time", time, minimum=2)
+    level = _number("level", level, positive=True)
+    at = _vector("sampling times", at)
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time is not monotonic")
+    if at.min() < time[0] or at.max() > time[-1]:
+        raise ValueError("a sampling time lies outside the record")
+    values = np.zeros(at.size, dtype=np.int64)
+    for index, line in enumerate(bits):
+        line = _vector(f"bit {index}", line, minimum=2)
+        if line.size != time.size:
+            raise ValueError(f"bit {index} has {line.size} samples and time {time.size}")
+        sampled = np.interp(at, time, line)
+        if np.any(np.abs(sampled - level) < level / 2):
+            raise ValueError(f"bit {index} is between states at a sampling time")
+        values += (sampled > level).astype(np.int64) << index
+    return values
+
+
+def window_charges(time, current, starts, stops):
+    """Integral of current over each window [starts[k], stops[k]], by the trapezoid rule."""
+    time, current = _waveform(time, current)
+    starts = _vector("window starts", starts)
+    stops = _vector("window stops", stops)
+    if starts.size != stops.size:
+        raise ValueError(f"{starts.size} window starts for {stops.size} stops")
+    if np.any(stops <= starts):
+        raise ValueError("a window ends before it starts")
+    if starts.min() < time[0] or stops.max() > time[-1]:
+        raise ValueError("a window runs outside the record")
+    charges = []
+    for start, stop in zip(starts, stops):
+        inside = (time > start) & (time < stop)
+        grid = np.concatenate([[start], time[inside], [stop]])
+        samples = np.interp(grid, time, current)
+        charges.append(float(np.sum(np.diff(grid) * (samples[1:] + samples[:-1]) / 2)))
+    return np.array(charges)

@@ -342,5 +342,45 @@ def main(argv=None):
     return 0
 
 
+
+# LOCKED STEP RESPONSE
+
+def locked_step_response(params, n, cycles, step_cycle, step_s, offset_s=0.0):
+    """Phase error (s) at edges 0 .. cycles-1 of a loop held at a static error offset_s, with the
+    reference delayed by step_s from edge step_cycle on.
+
+    This is the case of a transistor run started in lock. The pump's proportional path is linear about
+    the static error, the sampler gives +-1 on the whole error, and the word starts exactly on a DAC
+    step, as after a preset, so the first early decision lowers the DAC by one LSB.
+    """
+    p = checked(params)
+    n = _checked_n(n)
+    if isinstance(cycles, bool) or int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles must be a positive integer, got {cycles!r}")
+    if isinstance(step_cycle, bool) or int(step_cycle) != step_cycle or not 0 <= step_cycle < cycles:
+        raise ValueError(f"step_cycle must be an integer 0..{int(cycles) - 1}, got {step_cycle!r}")
+    step_s, offset_s = float(step_s), float(offset_s)
+    if not (math.isfinite(step_s) and math.isfinite(offset_s)):
+        raise ValueError(f"step_s and offset_s must be finite, got {step_s!r} and {offset_s!r}")
+
+    _, decay, _ = _coefficients(p, n)
+    advance_per_amp = p["kvco_hz_per_a"] * T_REF / n
+
+    error = np.empty(int(cycles))
+    divided = 0.0
+    charge = 0.0
+    word = 0.0
+    for k in range(int(cycles)):
+        error[k] = offset_s - (step_s if k >= step_cycle else 0.0) - divided
+
+        charge += p["icp_a"] * (error[k] - offset_s)
+        advance = advance_per_amp * p["gm_s"] * p["r_ohm"] * charge * (1 - decay)
+        charge *= decay
+
+        advance += advance_per_amp * p["ilsb_a"] * math.floor(word) * T_REF
+        word += ki(p) * (1 if error[k] > 0 else -1)
+        divided += advance
+    return error
+
 if __name__ == "__main__":
     sys.exit(main())

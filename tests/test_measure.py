@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from hopvine.measure import (correction_sign, count_error, crossings, peak_error, phase_errors, read_wrdata,
-                             spur_dbc)
+from hopvine.measure import (bus_values, correction_sign, count_error, crossings, peak_error, phase_errors,
+                             read_wrdata, spur_dbc, window_charges)
 
 PS = 1e-12
 VDD = 0.7
@@ -445,3 +445,61 @@ def test_spur_with_carrier_off_its_nominal_frequency(rng):
     # The tones sit 0.3 of a bin above the nominal carrier, where an unwindowed record leaks about -40 dBc.
     time, voltage = tones(rng, 4.003e9, 250e6, -50, -56)
     assert spur_dbc(time, voltage, 4e9, 250e6) == pytest.approx(-50.0, abs=0.5)
+
+
+# BUS AND CHARGE
+
+def bus_record(words, rng):
+    """Bridge outputs holding each word for one reference period, with 10 ps ramps."""
+    stop = len(words) * REF_PERIOD
+    time = simulator_times(stop, rng)
+    lines = []
+    corners = np.concatenate([[0.0], np.repeat(np.arange(1, len(words)) * REF_PERIOD, 2)
+                              + np.tile([0, 10 * PS], len(words) - 1)])
+    for index in range(10):
+        levels = np.array([VDD * ((word >> index) & 1) for word in words], dtype=float)
+        steps = np.column_stack([levels[:-1], levels[1:]]).ravel()
+        lines.append(np.interp(time, corners, np.concatenate([[levels[0]], steps])))
+    return time, lines
+
+
+def test_bus_values_known_words(rng):
+    words = [384, 383, 1, 1023, 512]
+    time, lines = bus_record(words, rng)
+    at = (np.arange(len(words)) + 0.5) * REF_PERIOD
+    assert list(bus_values(time, lines, VDD / 2, at)) == words
+    assert list(bus_values(time, lines[::-1], VDD / 2, at[:2])) == [6, 1018]
+
+
+def test_bus_values_rejects_bad_input(rng):
+    time, lines = bus_record([384, 383], rng)
+    with pytest.raises(ValueError):
+        bus_values(time, lines, VDD / 2, [REF_PERIOD + 5 * PS])      # on a ramp
+    with pytest.raises(ValueError):
+        bus_values(time, lines, VDD / 2, [3 * REF_PERIOD])           # after the record
+    with pytest.raises(ValueError):
+        bus_values(time, [], VDD / 2, [REF_PERIOD / 2])
+    with pytest.raises(ValueError):
+        bus_values(time, [lines[0][:-1]], VDD / 2, [REF_PERIOD / 2])
+    with pytest.raises(ValueError):
+        bus_values(time, [np.full(time.size, np.nan)], VDD / 2, [REF_PERIOD / 2])
+
+
+def test_window_charges_of_pulses(rng):
+    # 50 uA for 30 ps after the first edge, -50 uA for 10 ps after the second
+    corners = np.array([1e-9, 1e-9 + PS, 1e-9 + 31 * PS, 1e-9 + 32 * PS, 5e-9, 5e-9 + PS, 5e-9 + 11 * PS, 5e-9 + 12 * PS])
+    amplitude = np.array([0, 50e-6, 50e-6, 0, 0, -50e-6, -50e-6, 0])
+    time = simulator_times(2 * REF_PERIOD, rng, extra=corners)
+    current = np.interp(time, corners, amplitude)
+    charges = window_charges(time, current, [0.0, REF_PERIOD], [REF_PERIOD, 2 * REF_PERIOD])
+    np.testing.assert_allclose(charges, [1.55e-15, -0.55e-15], rtol=1e-9)
+
+
+def test_window_charges_rejects_bad_windows(rng):
+    time = simulator_times(REF_PERIOD, rng)
+    current = np.zeros(time.size)
+    for starts, stops in [([0.0], [2 * REF_PERIOD]), ([1e-9], [0.5e-9]), ([0.0, 1e-9], [2e-9]), ([np.nan], [1e-9])]:
+        with pytest.raises(ValueError):
+            window_charges(time, current, starts, stops)
+    with pytest.raises(ValueError):
+        window_charges(time, current[:-1], [0.0], [1e-9])

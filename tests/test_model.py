@@ -277,3 +277,35 @@ def test_command_fails_on_bad_ring_gain(arguments, capsys):
     if failure.type is SystemExit:
         assert failure.value.code != 0
     assert capsys.readouterr().out == ""
+
+
+# LOCKED STEP RESPONSE
+
+def test_locked_step_without_integral_path_matches_step_response():
+    params = dict(loop.size(4e12), ki_mantissa=0)
+    expected = loop.step_response(params, 16, 10, 20e-12)
+    locked = loop.locked_step_response(params, 16, 12, 2, 20e-12, offset_s=-7e-12)
+    np.testing.assert_allclose(locked[:2], -7e-12, rtol=1e-12)
+    np.testing.assert_allclose(locked[2:] + 7e-12, expected, rtol=1e-9, atol=1e-9 * 20e-12)
+
+
+def test_locked_step_first_early_decision_costs_one_lsb():
+    params = loop.size(4e12)
+    flat = loop.locked_step_response(dict(params, ki_mantissa=0), 16, 4, 3, 20e-12, offset_s=-5e-12)
+    late = loop.locked_step_response(params, 16, 4, 3, 20e-12, offset_s=5e-12)
+    early = loop.locked_step_response(params, 16, 4, 3, 20e-12, offset_s=-5e-12)
+    lsb_s = params["kvco_hz_per_a"] * params["ilsb_a"] * T * T / 16
+    np.testing.assert_allclose(late - 10e-12, flat, atol=1e-18)
+    np.testing.assert_allclose((early - flat)[:3], [0, 0, lsb_s], rtol=1e-9, atol=1e-18)
+
+    # The pump starts to take back the second LSB of lag at once
+    assert lsb_s < (early - flat)[3] < 2 * lsb_s
+
+
+@pytest.mark.parametrize("arguments", [(0, 0, 1e-12), (10, 10, 1e-12), (10, -1, 1e-12), (10, 2, float("nan")),
+                                       (10, 2.5, 1e-12), (True, 0, 1e-12)])
+def test_locked_step_rejects_bad_arguments(arguments):
+    with pytest.raises(ValueError):
+        loop.locked_step_response(plan(), 16, *arguments)
+    with pytest.raises(ValueError):
+        loop.locked_step_response(plan(), 16, 10, 2, 1e-12, offset_s=float("inf"))

@@ -68,6 +68,12 @@ With `--kvco-n10-hz-per-ua 2.5e6` added, the N = 10 rows equal those of N = 16. 
 
 `step_response()` runs the same equations cycle by cycle and returns e[k] for a reference delayed by `step_s` from edge 0 on, so e drops by `step_s` at edge 0, with the sign that the loop bench measures (divided edge minus reference edge). With `sampler="linear"` it matches the closed loop 1/(1 + L(z)) to 10^−6. With `sampler="sign"` the sampler gives ±1 and the DAC takes the integer part of the word, as in a noiseless transistor run, where the sampler gain is set by the limit cycle rather than by σ. That mode is the one for the comparison with the transistor loop. The word is kept exactly, as the accumulator's nine fraction bits keep it for every Ki, and it starts half an LSB from either DAC step.
 
+## Step response from lock
+
+`locked_step_response()` is the case of the loop bench's whole transistor runs, which start in lock at a static phase error set by the word and the pump. The proportional path is linear about that static error, so the pump acts on the departure from it. The sampler gives ±1 on the whole error, and the word starts exactly on a DAC step because the accumulator's preset clears its fraction bits. The first early decision therefore lowers the DAC by one LSB at once, while a late one needs 1/Ki cycles to raise it. The step is applied from edge `step_cycle` on, and e[k] is returned from edge 0, with e equal to the static error until the step.
+
+The loop bench compares this response, with Icp, Gm, the DAC LSB and the ring gain measured at its corner, against each transistor run. `step_agreement_pct` is the largest difference over the cycles from the step on, as a share of the model's largest departure from the static error.
+
 ## Functions
 
 | function | returns |
@@ -78,5 +84,6 @@ With `--kvco-n10-hz-per-ua 2.5e6` added, the N = 10 rows equal those of N = 16. 
 | `margins_over_sigma(params, n)` | margins at σ/2, σ and 2σ, keyed 0.5, 1.0 and 2.0 |
 | `size(kvco_hz_per_a, n=16, fc_target=7.5e6, sigma_s=2e-12)` | a full parameter set with Icp, R, Cripple, Gm and Ki as mantissa and exponent |
 | `step_response(params, n, cycles, step_s, sampler="linear")` | e[k] in seconds for k = 0 to cycles − 1 |
+| `locked_step_response(params, n, cycles, step_cycle, step_s, offset_s=0.0)` | e[k] in seconds for k = 0 to cycles − 1, from a static error offset_s |
 
 A parameter set is a dict with the keys of `PLAN`, in SI units. A missing or unknown key, a negative, zero or NaN value, or N outside 10 to 16 raises an error, and the command exits non-zero on a bad ring gain.

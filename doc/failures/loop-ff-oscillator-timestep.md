@@ -1,0 +1,7 @@
+# Loop bench fit stopped at ff in band 0
+
+At ff the loop bench's first oscillator point (band 0, word 512) stopped 0.40 ns into the run with "Timestep too small ... trouble with node xcore.xpfd.ua_p" and a step of 6e-24 s. tt and ss ran the same deck.
+
+Cause: the oscillator points ran with a 5 ps step limit, while every other deck of the bench already used 3 ps. At ff and −40 °C, band 0 runs the ring at 6.6 GHz, and the divided clock reaches the PFD, whose reset flip-flop has nodes of a fraction of a femtofarad. A 5 ps step across that unannounced edge let BSIM-CMG return NaN, the same trap as in the loop's trapezoidal runs. The node that ngspice names is only where the NaN surfaced.
+
+Fix: the oscillator points use the bench's common 3 ps step limit. The same deck at ff then ran to the end and gave 6.617 GHz in 158 CPU-s.
