@@ -1,0 +1,9 @@
+# Whole transistor runs drifted off their starting lock
+
+The loop bench's whole transistor runs placed the reference on the divided edges of a probe run, at the settling run's mean phase error, and preset the word that the fit gave for 4 GHz. The phase error then moved 2.5 ps a cycle before the step at tt and 11 ps a cycle at ss, so at ss the bench stopped on its own check and at tt the step response rode on a drift.
+
+We first suspected the pump's net charge, which the fit does not see because it holds the pump. The pump run of the repaired bench measures it at −0.085 fC a cycle at tt, which is 0.16 LSB of itune, so it is not the cause.
+
+The probe run itself shows the cause. At tt, band 6 and word 385 run the ring at 3.9994 GHz in the fit's deck, where the band lines and the word are set from the start, but at 4.0100 GHz in the whole deck, where the integrator presets them from band 0 and word 0 at the first reference edge. The difference is 16 LSB and stays constant from 0.5 ns after the preset to the end of the probe. The itune current is 0.5 µA lower in the whole deck, so the difference lies in the ring and band bank rather than in the tuning path. We have not found which node holds it.
+
+Fix: the probe run measures the ring's frequency over its last 2 ns. When the word is more than 1.5 LSB off 4 GHz, the word is corrected by the fitted slope and the probe is run again. The fraction of an LSB that is left is made up by vp, and the reference is placed at the static phase error at which the measured pump curve delivers that charge each cycle. At tt the second probe, at word 369, ran at 4.00012 GHz.
