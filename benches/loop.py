@@ -273,7 +273,7 @@ xbuffer vdd 0 clk clkbuf phase_buffer
 cspine clkbuf 0 20f
 xdivider vdd 0 clkbuf {nodes("p", 4)} s divraw divider
 xdivdrv vdd 0 divraw div clock_driver
-.tran 1p 18n 0 1p
+.tran 1p 18n 0 2p
 .meas tran t_one when v(div)={{vdd/2}} rise=2
 .meas tran t_two when v(div)={{vdd/2}} rise=4
 .meas tran ratio param='(t_two-t_one)/2/{ring_period:.6e}'
