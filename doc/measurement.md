@@ -15,6 +15,8 @@ The file reader accepts both layouts that ngspice 45 writes. By default each vec
 | `count_error(ref_edges, div_edges, start, stop)` | divided edges minus reference edges in [start, stop) | edges | positive when the divided clock runs fast |
 | `correction_sign(errors, step_cycle, step_s)` | 1 for a correction of the right sign, else 0 | | positive `step_s` delays the reference from `errors[step_cycle]` on |
 | `spur_dbc(time, voltage, carrier_hz, offset_hz)` | sideband level relative to the carrier | dBc | the larger of the lower and upper sideband |
+| `bus_values(time, bits, level, at)` | the value of a bus at each time in `at` | | `bits[0]` is the least significant line |
+| `window_charges(time, current, starts, stops)` | the integral of a current over each window | C | trapezoid rule, window ends interpolated |
 
 ## Pairing and counting
 
@@ -34,6 +36,12 @@ The last whole number of offset periods in the record is resampled uniformly at 
 
 A carrier amplitude below a quarter of the waveform's half swing raises an error, because it means the carrier frequency given does not match the waveform.
 
+## Bus and charge
+
+The loop bench reads the integrator's word from the bridge outputs half a reference period after each edge, well away from their 10 ps ramps. A line that lies within a quarter of the swing of the threshold at a sampling time is between states and raises an error, as does a sampling time outside the record.
+
+The pump's charge per cycle is the trapezoid integral of the current through the source that holds vp at vref. The ends of each window are interpolated, so the result does not depend on where the simulator's steps fall.
+
 ## Failure behaviour
 
 No function returns a quiet zero or NaN. Each raises `ValueError` for:
@@ -47,4 +55,4 @@ A bench lets the error end its run with a non-zero exit, so a broken record neve
 
 ## Tests
 
-The unit tests use synthetic waveforms on uneven time steps between 0.4 and 1.6 ps. They cover a trapezoid clock and a sine delayed by 12.5 ps (held to 0.1 ps, with rising and falling edges checked apart), both signs of phase error, slips and extra edges, peak and sideband picks in both orders, a −40 dBc sideband from phase and from amplitude modulation (held to 0.1 dB), a carrier between bins and off its nominal frequency, and garbled files and inputs.
+The unit tests use synthetic waveforms on uneven time steps between 0.4 and 1.6 ps. They cover a trapezoid clock and a sine delayed by 12.5 ps (held to 0.1 ps, with rising and falling edges checked apart), both signs of phase error, slips and extra edges, peak and sideband picks in both orders, a −40 dBc sideband from phase and from amplitude modulation (held to 0.1 dB), a carrier between bins and off its nominal frequency, a bus read in both bit orders, pump pulses of known charge, and garbled files and inputs.
