@@ -62,7 +62,21 @@ The figures below come from the model alone, not from a simulation. All were mad
 | Ki | 1·2^−5 | model, command above |
 | zero and pole factors | 6.10 and 4.00 | model, command above |
 
-With `--kvco-n10-hz-per-ua 2.5e6` added, the N = 10 rows equal those of N = 16. No figure here uses a measured ring gain yet.
+With `--kvco-n10-hz-per-ua 2.5e6` added, the N = 10 rows equal those of N = 16.
+
+## Figures with the gains measured at tt
+
+The loop bench measures the ring gain and DAC LSB (fit of the whole core at three words), Gm (vp forced 15 mV either side of vref with the ring as load) and the pump's up and down currents (PFD and pump with vp held at vref) at its corner, and reads the model's margins with them. R and Cripple are the drawn values times rfactor and cfactor. The figures below come from the model with the parameters of one `signoff sim signoff/hopvine.toml loop --corner tt` run, after the pump's current was set to 39 µA.
+
+| parameter or figure | value | source |
+|---|---|---|
+| KI at 4 GHz, per mA of itune | 5.128 GHz | schematic, loop bench fit |
+| DAC LSB at the lock word | 0.1195 µA | schematic, loop bench fit |
+| Gm | 0.5377 mS | schematic, loop bench fit |
+| Icp up and down | 38.68 and 39.55 µA | schematic, loop bench pump run |
+| Ki | 3·2^−7 | model, placed from the measured KI and LSB |
+| crossover at N = 16 | 7.49 MHz | model, measured parameters |
+| phase margin at N = 16 | 66.0° | model, measured parameters |
 
 ## Step response
 
