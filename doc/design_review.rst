@@ -5,7 +5,8 @@ The plan was read against the specification by reviewers who had no part in it. 
 cases through it by hand (headroom, range, stability, start-up, the logic's sequences and the CPU time
 of the longest run) and reported only faults that they could show. Every fault below was fixed in the
 plan before design work started. A second reading of the plan added cases 10 to 13, which were taken
-along with the first loop.
+along with the first loop. Cases 14 to 23 come from a reading of the first loop as built (netlists,
+settling waveforms and the oscillator bench at every corner).
 
 "Not built yet" means the part that the test guards does not exist in this tree, and the case stands in
 the open-items list ``signoff/pending`` under its own key until it does.
@@ -38,20 +39,23 @@ the open-items list ``signoff/pending`` under its own key until it does.
        third hand-overs 15 and 30 LSB off.
      - fatal
      - A 31-entry step table measured at calibration and refined after each hand-over.
-     - Ramp row and the RTL-against-model run. Not built yet.
+     - Logic bench: three hand-overs each way against the model's copy, refined entries equal. Model
+       bench ramp row (``model.ramp_peak_error_ps``).
    * - 4
      - After an N write or a band search the ring can be several percent off, and the bang-bang
        integral path then runs the wrong way until it saturates.
      - fatal
      - Word search by count, then a count-driven FLL, then the sampler; an N write restarts band
        search; divided clock duty 40 to 60%.
-     - Logic bench cases for N changes and ±5% starts. Not built yet; the divider bench holds the duty.
+     - Logic bench cases for N written 16→15, 15→16 and 16→10 and for ±5% starts; the divider bench holds
+       the duty.
    * - 5
      - A dead ring reads as too fast and calibration ends as a success with a garbage step.
      - serious
      - Zero counts mean no oscillation, a failing divider is told apart by the ÷8 tap, the chosen band is
        counted at words 64 and 960, and every state has a timeout and a reason.
-     - Logic bench cases for a dead ring and targets out of range. Not built yet.
+     - Logic bench cases for a dead ring, a failing divider and targets above the fastest and below the
+       slowest band.
    * - 6
      - Binary band codes pass through code 0 or 31 at a carry, a 20 ps kick against a 5 ps budget.
      - serious
@@ -88,18 +92,90 @@ the open-items list ``signoff/pending`` under its own key until it does.
      - serious
      - Two steps per pair, from word 960 of the slower band and word 64 of the faster, and the ramp run
        both heating and cooling.
-     - Not built yet (``case_step_table_direction``).
+     - Step table with an up and a down entry for every pair (``rtl/step_table.sv``); the logic bench
+       compares three hand-overs each way with the model's copy and settles ramps up and down within 2
+       LSB of their own entries. The model's ramp runs heating and cooling.
    * - 12
      - The hand-over bench switches only a band unit, so DAC settling and a band bank a cycle late never
        reach the ramp row.
      - serious
      - Word and band launched from final flops on one reference edge, the handover bench switching both
        through the transistor DAC, and the model fed the resulting phase error.
-     - Not built yet (``case_handover_word_and_band``).
+     - Word and band leave the integrator's flops on one reference edge (logic bench). The handover bench
+       through the transistor DAC is not built yet (``case_handover_word_and_band``).
    * - 13
      - Binary search at mid-scale can end one band away from a reachable target and report it out of
        range.
      - serious
      - Count both bands that bracket the target at mid-scale and keep the nearer; out of range only when
        neither reaches it.
-     - Not built yet (``case_band_search_bracket``).
+     - Band search with the two-band bracket (``rtl/band_search.sv``); the logic bench sweeps the plant
+       across one band step in eight points.
+   * - 14
+     - At ff and 125 °C the slowest band reaches only 2.70 GHz, so N = 10 cannot lock on a warm fast part.
+       The ring speeds up 25% from 25 to 125 °C at tt and 39% from −40 to 125 °C at ff at a fixed code.
+     - fatal
+     - Drift at a fixed code held within ±15% and the slow end extended, with every corner covering 2.4 to
+       4.2 GHz at both ends of its temperature range.
+     - Not mended yet. The oscillator bench prints the other end (1.82, 2.70 GHz lowest at 125 °C for tt and
+       ff); rows of the project's own for that end are not written yet.
+   * - 15
+     - A step-table entry in LSB moves with the ratio of the fixed part of itune to the DAC LSB, so an
+       entry calibrated at one end is up to 15 LSB short at the other, about 44 ps in a ramp.
+     - fatal
+     - Every fixed term of itune taken from the DAC's own reference.
+     - Not mended yet. The model bench's ramp uses band maps of both temperature ends and calibrates at the
+       ramp's start, so the effect shows in ``model.ramp_peak_error_ps``.
+   * - 16
+     - The oscillator bench drove itune from an ideal source at the DAC's operating-point current.
+     - serious
+     - Range and overlap from decks in which the transistor bias, DAC and transconductor drive itune.
+     - Oscillator bench takes both ends of itune from the transistor tuning path; its band sweep still runs
+       the ring from a current source at those values (open).
+   * - 17
+     - The loop was placed from typed-in gains. The measured 5.13 GHz/mA put the model crossover at 9.5 MHz
+       at N = 16, and the settling run decayed like a 12 MHz loop.
+     - serious
+     - Icp, Gm, DAC LSB and ring gain measured at the corner in the bench that uses them, and fc re-placed
+       at 7.5 MHz at tt by the pump current (now about 39 µA).
+     - Loop bench prints the measured gains and ``model_crossover_mhz`` (7.49 MHz at tt). Model bench rows
+       at every corner.
+   * - 18
+     - The loop bench's fit stopped at ff with "timestep too small" in the PFD at band 0.
+     - serious
+     - The oscillator points ran at 5 ps, not 3 ps. At 3 ps band 0 runs; the divider deck then needs 1 ps and
+       the fit at band 10, word 1023 needs 2 ps.
+     - Partly mended (band 0). ``lock_corners``, ``lock_count`` and ``lock_correction`` at ff stay open
+       (failure notes of the loop bench at ff).
+   * - 19
+     - A DAC that settles within 1 ns leaves the ring a band step off while it settles, a hand-over kick of
+       9 to 25 ps against 5 ps.
+     - serious
+     - The first moment of the DAC's current step within 40 ps of the band switch's.
+     - Not built yet. The model bench measures both steps and its ramp applies the difference; the handover
+       bench is not built.
+   * - 20
+     - No CI run showed the integral path's sign on transistors, since a reversed path also passes the lock
+       rows.
+     - serious
+     - Settling run preset 4 LSB above the fitted lock word.
+     - Loop bench row ``integral_pull`` (at least 1 LSB towards the lock word within 60 cycles); met at tt.
+   * - 21
+     - CI took about 80 minutes with the loop at two corners, and about 1,000 CPU-minutes with every bench
+       of the plan.
+     - serious
+     - Transistor runs of 12 cycles, settling runs of 48 cycles with long steps between reference edges, runs
+       side by side.
+     - Built. The loop bench still takes about 70 minutes a corner, over the 40 aimed at (README CPU table).
+   * - 22
+     - The spur was read over the settling after a 20 ps step.
+     - minor
+     - Spur read over locked cycles with no step in the window.
+     - Loop bench, ``reference_spur_dbc`` over the locked cycles before the step.
+   * - 23
+     - The whole transistor runs did not start in lock, drifting 2.5 ps a cycle at tt and 11 ps at ss.
+     - serious
+     - Word corrected from a probe of the whole deck, and the remainder made up by vp on the measured pump
+       curve.
+     - Loop bench prints ``drift_ps_per_cycle`` (0.87 ps at tt). The cause of a 16 LSB offset between the
+       fit's deck and the whole deck is not found (failure note on the transistor runs' start).
