@@ -1,0 +1,431 @@
+import math
+from array import array
+
+import numpy as np
+
+from model import loop
+
+T_REF = loop.T_REF
+REFERENCE_HZ = 1 / T_REF
+RANGE_C = (-40.0, 125.0)
+WORDS = 1024
+HIGH_WORD = 960
+LOW_WORD = 64
+BANDS = 31
+WINDOW = 1024  # reference cycles a monitor or lock-detector window
+SETTLE_WINDOWS = 8  # at the start temperature, before the ramp
+KICK_CYCLES = 256  # either side of a hand-over
+LOCK_COUNT_LIMIT = 3  # the lock detector drops lock at |count - 1024| >= 3
+NOISE_BLOCK = 1 << 16
+
+SCALARS = ("temp_c", "vdd", "icp_up_a", "icp_down_a", "r_ohm", "cripple_f", "gm_s", "ilsb_a", "sigma_s")
+POSITIVE = ("vdd", "icp_up_a", "icp_down_a", "r_ohm", "gm_s", "ilsb_a", "sigma_s")
+KVCO_KEYS = (2.5e9, 4.0e9)
+
+
+# MEASURED PARAMETERS
+
+def _number(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+        raise TypeError(f"{name} must be a number, got {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"{name} must be finite, got {value!r}")
+    return value
+
+
+def _integers(name, values, low, high):
+    values = np.asarray(values)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError(f"{name} must be a non-empty list of integers")
+    if values.dtype.kind == "f":
+        if not np.all(np.isfinite(values)) or np.any(values != np.round(values)):
+            raise ValueError(f"{name} must hold integers, got {values.tolist()}")
+    elif values.dtype.kind not in "iu":
+        raise ValueError(f"{name} must hold integers, got {values.tolist()}")
+    values = values.astype(int)
+    if np.any(values < low) or np.any(values > high) or np.any(np.diff(values) <= 0):
+        raise ValueError(f"{name} must rise strictly within {low}..{high}, got {values.tolist()}")
+    return values
+
+
+def _response(name, step):
+    if not isinstance(step, dict) or set(step) != {"delay_s", "tau_s"}:
+        raise KeyError(f"{name} must hold exactly delay_s and tau_s, got {step!r}")
+    delay, tau = _number(f"{name}.delay_s", step["delay_s"]), _number(f"{name}.tau_s", step["tau_s"])
+    if delay < 0 or tau < 0 or delay >= T_REF:
+        raise ValueError(f"{name} needs 0 <= delay_s < {T_REF:g} s and tau_s >= 0, got {step!r}")
+    return {"delay_s": delay, "tau_s": tau}
+
+
+def checked(measured):
+    """Validated copy of a measured dict. A missing key, a NaN or a band map of the wrong shape raises."""
+    if not isinstance(measured, dict):
+        raise TypeError(f"measured parameters must be a dict, got {type(measured).__name__}")
+    required = set(SCALARS) | {"corner", "kvco_hz_per_a", "band_map", "dac_step", "band_switch"}
+    missing = sorted(required - set(measured))
+    if missing:
+        raise KeyError(f"measured parameters: missing {missing}")
+
+    result = {"corner": str(measured["corner"])}
+    for name in SCALARS:
+        result[name] = _number(name, measured[name])
+    for name in POSITIVE:
+        if result[name] <= 0:
+            raise ValueError(f"{name} must be positive, got {result[name]!r}")
+    if result["cripple_f"] < 0:
+        raise ValueError(f"cripple_f must not be negative, got {result['cripple_f']!r}")
+
+    gains = measured["kvco_hz_per_a"]
+    if not isinstance(gains, dict) or sorted(float(key) for key in gains) != list(KVCO_KEYS):
+        raise KeyError(f"kvco_hz_per_a must be keyed by {KVCO_KEYS}, got {gains!r}")
+    result["kvco_hz_per_a"] = {float(key): _number(f"kvco_hz_per_a[{key}]", value) for key, value in gains.items()}
+    if min(result["kvco_hz_per_a"].values()) <= 0:
+        raise ValueError(f"kvco_hz_per_a must be positive, got {gains!r}")
+
+    result["dac_step"] = _response("dac_step", measured["dac_step"])
+    result["band_switch"] = _response("band_switch", measured["band_switch"])
+    result["band_map"] = _checked_band_map(measured["band_map"])
+
+    # The register code is optional. Without it Ki is placed from the measured loop.
+    if ("ki_mantissa" in measured) != ("ki_exponent" in measured):
+        raise KeyError("ki_mantissa and ki_exponent must be given together")
+    if "ki_mantissa" in measured:
+        code = loop.checked(dict(loop.PLAN, ki_mantissa=measured["ki_mantissa"], ki_exponent=measured["ki_exponent"]))
+        if code["ki_mantissa"] == 0:
+            raise ValueError("ki_mantissa must be 1..15 for a ramp")
+        result["ki_mantissa"], result["ki_exponent"] = code["ki_mantissa"], code["ki_exponent"]
+    return result
+
+
+def _checked_band_map(band_map):
+    if not isinstance(band_map, dict):
+        raise TypeError("band_map must be a dict")
+    missing = sorted({"temps_c", "bands", "words", "hz"} - set(band_map))
+    if missing:
+        raise KeyError(f"band_map: missing {missing}")
+
+    temps = np.asarray(band_map["temps_c"], dtype=float)
+    if temps.shape != (2,) or not np.all(np.isfinite(temps)) or temps[0] >= temps[1]:
+        raise ValueError(f"band_map temps_c must be [cold, hot], got {band_map['temps_c']!r}")
+    bands = _integers("band_map bands", band_map["bands"], 0, BANDS - 1)
+    words = _integers("band_map words", band_map["words"], 0, WORDS - 1)
+    if words.size < 2:
+        raise ValueError("band_map words must hold at least two words")
+
+    hz = np.asarray(band_map["hz"], dtype=float)
+    if hz.shape != (2, bands.size, words.size):
+        raise ValueError(f"band_map hz must have shape (2, {bands.size}, {words.size}), got {hz.shape}")
+    if not np.all(np.isfinite(hz)) or np.any(hz <= 0):
+        raise ValueError("band_map hz must be finite and positive")
+    if np.any(np.diff(hz, axis=2) <= 0):
+        raise ValueError("band_map hz must rise with the word in every band")
+    neighbours = np.diff(bands) == 1
+    if np.any(np.diff(hz, axis=1)[:, neighbours, :] >= 0):
+        raise ValueError("band_map hz must fall as the band code rises")
+    return {"temps_c": temps, "bands": bands, "words": words, "hz": hz}
+
+
+# BAND MAP
+
+def word_tables(band_map):
+    """Frequency of each mapped band at every word 0..1023, at the cold and the hot end (Hz).
+
+    Words between measured points are interpolated linearly and words beyond them extrapolated
+    from the end segments.
+    """
+    words, hz = band_map["words"], band_map["hz"]
+    every = np.arange(WORDS)
+    segment = np.clip(np.searchsorted(words, every, side="right") - 1, 0, words.size - 2)
+    fraction = (every - words[segment]) / (words[segment + 1] - words[segment])
+    return hz[:, :, segment] + fraction * (hz[:, :, segment + 1] - hz[:, :, segment])
+
+
+def position(band_map, temp_c):
+    """Temperature as a fraction of the way from the cold to the hot end of the band map."""
+    cold, hot = band_map["temps_c"]
+    return (temp_c - cold) / (hot - cold)
+
+
+def _inverse(frequencies, target):
+    """Word (continuous, clipped to the DAC) at which a band's word table reaches target."""
+    return float(np.interp(target, frequencies, np.arange(WORDS)))
+
+
+def step_tables(measured, temp_c):
+    """Step-table entries of every mapped band pair, as a count at temp_c would give them.
+
+    step_up[b] is the word of band b-1 at the frequency of word 960 in band b, and step_down[b]
+    the word of band b+1 at the frequency of word 64 in band b.
+    """
+    band_map = measured["band_map"]
+    tables = word_tables(band_map)
+    x = position(band_map, temp_c)
+    frequency = tables[0] + x * (tables[1] - tables[0])
+    index = {int(band): row for row, band in enumerate(band_map["bands"])}
+
+    step_up, step_down = {}, {}
+    for band, row in index.items():
+        if band - 1 in index:
+            step_up[band] = int(round(_inverse(frequency[index[band - 1]], frequency[row][HIGH_WORD])))
+        if band + 1 in index:
+            step_down[band] = int(round(_inverse(frequency[index[band + 1]], frequency[row][LOW_WORD])))
+    return step_up, step_down
+
+
+def lock_point(measured, n, temp_c):
+    """Band and word that hold n times the reference at temp_c, nearest mid-scale as band search leaves it."""
+    band_map = measured["band_map"]
+    tables = word_tables(band_map)
+    x = position(band_map, temp_c)
+    target = n * REFERENCE_HZ
+    candidates = []
+    for row, band in enumerate(band_map["bands"]):
+        frequency = tables[0, row] + x * (tables[1, row] - tables[0, row])
+        if frequency[LOW_WORD] <= target < frequency[HIGH_WORD]:
+            word = _inverse(frequency, target)
+            candidates.append((abs(word - WORDS / 2), int(band), int(round(word))))
+    if not candidates:
+        raise ValueError(f"no mapped band holds {target / 1e9:g} GHz between words {LOW_WORD} and {HIGH_WORD} "
+                         f"at {temp_c:g} C")
+    _, band, word = min(candidates)
+    return band, word
+
+
+# INTEGRAL GAIN
+
+def _ki_codes():
+    codes = {}
+    for exponent in loop.KI_EXPONENTS:
+        for mantissa in loop.KI_MANTISSAS:
+            codes.setdefault(mantissa * 2.0 ** -exponent, (mantissa, exponent))
+    return list(codes.values())
+
+
+def loop_parameters(measured, n, code=(1, 5)):
+    """The measured loop as a model.loop parameter set, with the ring gain of the band holding n times 250 MHz."""
+    gains = measured["kvco_hz_per_a"]
+    kvco = float(np.interp(n * REFERENCE_HZ, KVCO_KEYS, [gains[key] for key in KVCO_KEYS]))
+    return {"icp_a": 0.5 * (measured["icp_up_a"] + measured["icp_down_a"]), "r_ohm": measured["r_ohm"],
+            "cripple_f": measured["cripple_f"], "gm_s": measured["gm_s"], "kvco_hz_per_a": kvco,
+            "ilsb_a": measured["ilsb_a"], "ki_mantissa": code[0], "ki_exponent": code[1],
+            "sigma_s": measured["sigma_s"]}
+
+
+def integral_code(measured, n=16):
+    """Ki register code (mantissa, exponent): the given one, or the one whose zero lies nearest fc/6."""
+    measured = checked(measured)
+    if "ki_mantissa" in measured:
+        return measured["ki_mantissa"], measured["ki_exponent"]
+
+    # Ki moves the sampled crossover a little, so the choice is made twice
+    code = (1, 5)
+    for _ in range(2):
+        crossover = loop.margins(loop_parameters(measured, n, code), n).crossover_hz
+        code = min(_ki_codes(), key=lambda candidate: abs(math.log(
+            loop.zero_hz(loop_parameters(measured, n, candidate)) * 6 / crossover)))
+    return code
+
+
+# CYCLE LOOP
+
+def _step_split(response):
+    """First-cycle share and later share (in seconds of a unit frequency step) of a delayed first-order step."""
+    delay, tau = response["delay_s"], response["tau_s"]
+    if tau == 0:
+        return delay, 0.0, 0.0
+    tail = tau * math.exp(-(T_REF - delay) / tau)
+    return delay + tau - tail, tail, math.exp(-T_REF / tau)
+
+
+def _direction(measured, n, start_c, stop_c, rate_c_per_ms, seed, code):
+    from model.logic import Tracker
+
+    band_map = measured["band_map"]
+    tables = word_tables(band_map)
+    cold, hot = tables[0].tolist(), tables[1].tolist()
+    slope = np.gradient(tables, axis=2)  # Hz per LSB
+    slope_cold, slope_hot = slope[0].tolist(), slope[1].tolist()
+    rows = {int(band): row for row, band in enumerate(band_map["bands"])}
+
+    band, word = lock_point(measured, n, start_c)
+    step_up, step_down = step_tables(measured, start_c)
+    tracker = Tracker(band, word, step_up, step_down, *code)
+    clock = tracker.clock
+
+    ramp_cycles = int(round(abs(stop_c - start_c) / rate_c_per_ms * 1e-3 / T_REF))
+    ramp_windows = -(-ramp_cycles // WINDOW)
+    settle_cycles = SETTLE_WINDOWS * WINDOW
+    x = position(band_map, start_c)
+    dx = (position(band_map, stop_c) - x) / ramp_cycles
+
+    # Loop constants
+    icp_up, icp_down = measured["icp_up_a"], measured["icp_down_a"]
+    tau = measured["r_ohm"] * measured["cripple_f"]
+    decay = math.exp(-T_REF / tau) if tau > 0 else 0.0
+    proportional = measured["gm_s"] * measured["r_ohm"] * (1 - decay) / measured["ilsb_a"]  # LSB s per C
+    dac_first, dac_tail, dac_decay = _step_split(measured["dac_step"])
+    band_first, band_tail, band_decay = _step_split(measured["band_switch"])
+    seconds_per_cycle = T_REF / n
+    half = T_REF / 2
+    sigma = measured["sigma_s"]
+    rng = np.random.default_rng(seed)
+
+    # State at lock
+    row = rows[band]
+    f_cold, f_span = cold[row][word], hot[row][word] - cold[row][word]
+    gain = slope_cold[row][word] + x * (slope_hot[row][word] - slope_cold[row][word])
+    last_word, last_band = word, band
+    error = 0.0
+    charge = 0.0
+    pending_dac = pending_band = 0.0
+    early = False
+    slips = 0
+    ring = 0.0
+    errors = array("f")
+    ring_at_window = [0.0]
+    handovers = []
+
+    try:
+        for window in range(SETTLE_WINDOWS + ramp_windows):
+            step = 0.0 if window < SETTLE_WINDOWS else dx
+            if window % (NOISE_BLOCK // WINDOW) == 0:
+                noise = (rng.standard_normal(NOISE_BLOCK) * sigma).tolist()
+            offset = (window % (NOISE_BLOCK // WINDOW)) * WINDOW
+            for k in range(offset, offset + WINDOW):
+                early = error + noise[k] < 0
+                word, band = clock(early)
+
+                # Transients still settling from earlier edges
+                lost = 0.0
+                if pending_dac:
+                    lost += pending_dac * (1 - dac_decay)
+                    pending_dac *= dac_decay
+                    if abs(pending_dac) < 1e-12:
+                        pending_dac = 0.0
+                if pending_band:
+                    lost += pending_band * (1 - band_decay)
+                    pending_band *= band_decay
+                    if abs(pending_band) < 1e-12:
+                        pending_band = 0.0
+
+                # Word or band change on this edge
+                if word != last_word or band != last_band:
+                    before = f_cold + x * f_span
+                    row = rows[band]
+                    f_cold, f_span = cold[row][word], hot[row][word] - cold[row][word]
+                    gain = slope_cold[row][word] + x * (slope_hot[row][word] - slope_cold[row][word])
+                    after = f_cold + x * f_span
+                    if band != last_band:
+                        between = cold[row][last_word] + x * (hot[row][last_word] - cold[row][last_word])
+                        lost += (between - before) * band_first + (after - between) * dac_first
+                        pending_band += (between - before) * band_tail
+                        pending_dac += (after - between) * dac_tail
+                        exact = _inverse([c + x * (h - c) for c, h in zip(cold[row], hot[row])], before)
+                        handovers.append((len(errors), last_band, band, last_word, word, word - exact))
+                    else:
+                        lost += (after - before) * dac_first
+                        pending_dac += (after - before) * dac_tail
+                    last_word, last_band = word, band
+
+                errors.append(error)
+
+                # Pump charge into R || Cripple, then the ring over this cycle
+                charge += (icp_up if error > 0 else icp_down) * error
+                cycles = (f_cold + x * f_span) * T_REF + gain * proportional * charge - lost
+                charge *= decay
+                ring += cycles
+                error += (n - cycles) * seconds_per_cycle
+                if error > half or error < -half:
+                    slips += 1
+                    error -= T_REF * round(error / T_REF)
+                x += step
+            ring_at_window.append(ring)
+    except KeyError as missing:
+        raise RuntimeError(f"the ramp needs band {band} or its step entry, which the band map does not hold "
+                           f"(from band {last_band} at {_temperature(band_map, x):.1f} C)") from missing
+
+    return _summary(np.frombuffer(errors, dtype=np.float32).astype(float), np.asarray(ring_at_window),
+                    handovers, slips, n, start_c, stop_c, ramp_cycles, settle_cycles, tracker)
+
+
+def _temperature(band_map, x):
+    cold, hot = band_map["temps_c"]
+    return cold + x * (hot - cold)
+
+
+def _summary(errors, ring_at_window, handovers, slips, n, start_c, stop_c, ramp_cycles, settle_cycles, tracker):
+    ramp = errors[settle_cycles:settle_cycles + ramp_cycles]
+    ring_per_window = np.diff(ring_at_window)
+
+    # Counts as the lock detector and the monitor read them, windows aligned to the ramp's start
+    divided = np.floor(ring_at_window / n)
+    divided_counts = np.diff(divided)[SETTLE_WINDOWS:]
+    div8 = np.floor(ring_at_window / 8)
+    div8_counts = np.diff(div8)[SETTLE_WINDOWS:]
+
+    # Kick: the largest move from the mean of the cycles before, with its sign
+    handovers = [item for item in handovers if item[0] >= settle_cycles]
+    kicks, preload = [], []
+    for index, _, _, _, _, residual in handovers:
+        baseline = errors[max(index - KICK_CYCLES, 0):index].mean()
+        moves = errors[index:index + KICK_CYCLES] - baseline
+        kicks.append(float(moves[np.argmax(np.abs(moves))]) * 1e12)
+        preload.append(float(residual))
+
+    return {
+        "start_c": start_c,
+        "stop_c": stop_c,
+        "cycles": ramp_cycles,
+        "peak_error_ps": float(np.max(np.abs(ramp))) * 1e12,
+        "mean_error_ps": float(np.mean(ramp)) * 1e12,
+        "rms_error_ps": float(np.sqrt(np.mean(ramp ** 2))) * 1e12,
+        "cycle_slips": slips,
+        "count_slips": int(np.sum(np.abs(divided_counts - WINDOW) >= LOCK_COUNT_LIMIT)),
+        "handovers": len(handovers),
+        "handover_cycles": [index - settle_cycles for index, *_ in handovers],
+        "bands": [(old, new) for _, old, new, *_ in handovers],
+        "kicks_ps": kicks,
+        "preload_error_lsb": preload,
+        "window_ring_cycles": ring_per_window[SETTLE_WINDOWS:],
+        "settle_ring_cycles": ring_per_window[:SETTLE_WINDOWS],
+        "div8_counts": div8_counts,
+        "step_up": dict(tracker.step_up),
+        "step_down": dict(tracker.step_down),
+    }
+
+
+def run(measured: dict, n: int = 16, rate_c_per_ms: float = 5.0, seed: int = 1) -> dict:
+    """Full-range temperature ramp, heating from -40 C to 125 C and cooling back, each from lock.
+
+    The figures at the top are the worse of the two directions. Each direction keeps its own
+    record (per-window ring cycles for the monitor, hand-overs and their kicks).
+    """
+    measured = checked(measured)
+    n = loop._checked_n(n)
+    rate = _number("rate_c_per_ms", rate_c_per_ms)
+    if rate <= 0:
+        raise ValueError(f"rate_c_per_ms must be positive, got {rate!r}")
+    if isinstance(seed, bool) or int(seed) != seed or seed < 0:
+        raise ValueError(f"seed must be a non-negative integer, got {seed!r}")
+    code = integral_code(measured, n)
+
+    cold, hot = RANGE_C
+    heating = _direction(measured, n, cold, hot, rate, [int(seed), 0], code)
+    cooling = _direction(measured, n, hot, cold, rate, [int(seed), 1], code)
+    both = (heating, cooling)
+    return {
+        "corner": measured["corner"],
+        "n": n,
+        "rate_c_per_ms": rate,
+        "seed": int(seed),
+        "ki_mantissa": code[0],
+        "ki_exponent": code[1],
+        "extrapolated": bool(measured["band_map"]["temps_c"][0] > cold or measured["band_map"]["temps_c"][1] < hot),
+        "peak_error_ps": max(item["peak_error_ps"] for item in both),
+        "cycle_slips": max(item["cycle_slips"] for item in both),
+        "count_slips": max(item["count_slips"] for item in both),
+        "handovers": max(item["handovers"] for item in both),
+        "heating": heating,
+        "cooling": cooling,
+    }

@@ -1,0 +1,226 @@
+import math
+
+import numpy as np
+import pytest
+from scipy.special import erfinv
+
+from model import ramp
+
+T = 4e-9
+BANDS = list(range(12, 21))
+WORDS = [0, 1023]
+BAND_RATIO = 0.95  # each band code 5% slower
+DAC_SPAN = 0.14  # of the band's frequency over the full word
+
+
+def band_frequency(band, word):
+    top = 4e9 / (1 - DAC_SPAN / 2 + DAC_SPAN * 512 / 1023)  # band 16 at word 512 holds 4 GHz
+    return top * BAND_RATIO ** (band - 16) * (1 - DAC_SPAN / 2 + DAC_SPAN * word / 1023)
+
+
+LSB_HZ = band_frequency(16, 1) - band_frequency(16, 0)
+
+
+def synthetic(drift_lsb=300.0, sigma_s=10e-12, ki=(1, 7), hot_shift_lsb=None, **changes):
+    """A ring whose every band speeds up by the same ratio from cold to hot, drift_lsb at band 16."""
+    cold = np.array([[band_frequency(band, word) for word in WORDS] for band in BANDS])
+    hot = cold * (1 + drift_lsb * LSB_HZ / 4e9)
+    if hot_shift_lsb:
+        for band, shift in hot_shift_lsb.items():
+            hot[BANDS.index(band)] += shift * LSB_HZ
+    measured = {
+        "corner": "tt", "temp_c": 25.0, "vdd": 0.7,
+        "icp_up_a": 50e-6, "icp_down_a": 50e-6, "r_ohm": 7e3, "cripple_f": 0.76e-12, "gm_s": 0.55e-3,
+        "ilsb_a": 0.12e-6,
+        "kvco_hz_per_a": {2.5e9: 4.5e12, 4.0e9: 4.6e12},
+        "band_map": {"temps_c": [-40.0, 125.0], "bands": BANDS, "words": WORDS, "hz": np.array([cold, hot])},
+        "dac_step": {"delay_s": 30e-12, "tau_s": 50e-12},
+        "band_switch": {"delay_s": 30e-12, "tau_s": 50e-12},
+        "sigma_s": sigma_s,
+        "noise": {},
+        "ki_mantissa": ki[0], "ki_exponent": ki[1],
+    }
+    measured.update(changes)
+    return measured
+
+
+def proportional_gain(measured, n=16):
+    kvco = LSB_HZ / measured["ilsb_a"]
+    return kvco * measured["gm_s"] * measured["r_ohm"] * measured["icp_up_a"] * T / n
+
+
+# KNOWN ANSWERS
+
+def test_tracking_error_follows_the_sampler_statistics():
+    # Without a hand-over the word must move r LSB a cycle, so the sampler's mean decision is r/Ki,
+    # which puts the mean error at sigma sqrt(2) erfinv(r/Ki), negative while the ring speeds up.
+    measured = synthetic()
+    result = ramp.run(measured, rate_c_per_ms=500.0, seed=3)
+    assert result["handovers"] == 0 and result["cycle_slips"] == 0 and result["count_slips"] == 0
+
+    rate = 300.0 / result["heating"]["cycles"] / 2 ** -7
+    expected = 10e-12 * math.sqrt(2) * erfinv(rate) * 1e12
+    assert expected == pytest.approx(6.2, abs=0.1)
+    assert result["heating"]["mean_error_ps"] == pytest.approx(-expected, rel=0.1)
+    assert result["cooling"]["mean_error_ps"] == pytest.approx(expected, rel=0.1)
+    assert result["peak_error_ps"] == max(result["heating"]["peak_error_ps"], result["cooling"]["peak_error_ps"])
+
+
+def test_tracking_error_doubles_with_sigma():
+    small = ramp.run(synthetic(sigma_s=5e-12), rate_c_per_ms=500.0)
+    large = ramp.run(synthetic(sigma_s=10e-12), rate_c_per_ms=500.0)
+    ratio = large["heating"]["mean_error_ps"] / small["heating"]["mean_error_ps"]
+    assert ratio == pytest.approx(2, rel=0.15)
+
+
+def test_dac_lag_kicks_the_phase_at_each_handover():
+    # The band switches at once and the DAC's current follows 300 ps later, so for that time the
+    # ring is a band step (5%) off: +15 ps when the band slows, -15.8 ps when it speeds up.
+    measured = synthetic(drift_lsb=1200.0, sigma_s=1e-12, ki=(1, 6),
+                         dac_step={"delay_s": 100e-12, "tau_s": 200e-12},
+                         band_switch={"delay_s": 0.0, "tau_s": 0.0})
+    result = ramp.run(measured, rate_c_per_ms=200.0)
+    heating, cooling = result["heating"], result["cooling"]
+    assert heating["handovers"] >= 2 and cooling["handovers"] >= 2
+    assert all(new == old + 1 for old, new in heating["bands"])
+    assert all(new == old - 1 for old, new in cooling["bands"])
+    assert np.all(np.abs(heating["preload_error_lsb"]) <= 1.2)
+    assert np.all(np.abs(cooling["preload_error_lsb"]) <= 1.2)
+    assert np.median(heating["kicks_ps"]) == pytest.approx(300e-12 * 0.05 * 1e12, abs=2.5)
+    assert np.median(cooling["kicks_ps"]) == pytest.approx(-300e-12 * (1 / 0.95 - 1) * 1e12, abs=2.5)
+
+
+def test_stale_step_entry_gives_a_known_kick():
+    # Band 17 alone runs faster at the hot end, so the entry calibrated cold lies above the word
+    # that band 17 needs when the hand-over comes. The divided clock then leads, and the
+    # proportional path holds the frequency error at error/Kp until the integral path moves.
+    shift = 30.0
+    measured = synthetic(drift_lsb=500.0, sigma_s=1e-12, ki=(1, 9), cripple_f=0.0, hot_shift_lsb={17: shift})
+    result = ramp.run(measured, rate_c_per_ms=100.0)
+    heating = result["heating"]
+    assert heating["bands"][0] == (16, 17)
+
+    fraction = heating["handover_cycles"][0] / heating["cycles"]
+    stale = shift * fraction
+    assert heating["preload_error_lsb"][0] == pytest.approx(stale, abs=1.5)
+
+    per_cycle = heating["preload_error_lsb"][0] * LSB_HZ / 4e9 * T
+    expected = -per_cycle / proportional_gain(measured) * 1e12
+    assert expected < -20
+    assert heating["kicks_ps"][0] == pytest.approx(expected, rel=0.12)
+
+
+def test_pump_mismatch_moves_the_lock_point():
+    balanced = ramp.run(synthetic(sigma_s=1e-12), rate_c_per_ms=500.0)
+    strong_up = ramp.run(synthetic(sigma_s=1e-12, icp_up_a=60e-6, icp_down_a=40e-6), rate_c_per_ms=500.0)
+    assert balanced["heating"]["handovers"] == strong_up["heating"]["handovers"] == 0
+    assert strong_up["heating"]["rms_error_ps"] > 0
+
+
+def test_seed_repeats_and_changes_the_noise():
+    measured = synthetic()
+    first = ramp.run(measured, rate_c_per_ms=2000.0, seed=5)
+    again = ramp.run(measured, rate_c_per_ms=2000.0, seed=5)
+    other = ramp.run(measured, rate_c_per_ms=2000.0, seed=6)
+    assert first["peak_error_ps"] == again["peak_error_ps"]
+    assert first["peak_error_ps"] != other["peak_error_ps"]
+
+
+# STEP TABLE AND LOCK POINT
+
+def test_step_entries_match_the_band_map():
+    measured = ramp.checked(synthetic())
+    step_up, step_down = ramp.step_tables(measured, -40.0)
+    assert set(step_up) == set(BANDS[1:]) and set(step_down) == set(BANDS[:-1])
+
+    # Word of the faster band at the frequency of word 960, and of the slower band at word 64
+    up = (BAND_RATIO * (1 - DAC_SPAN / 2 + DAC_SPAN * 960 / 1023) - (1 - DAC_SPAN / 2)) / DAC_SPAN * 1023
+    down = ((1 - DAC_SPAN / 2 + DAC_SPAN * 64 / 1023) / BAND_RATIO - (1 - DAC_SPAN / 2)) / DAC_SPAN * 1023
+    assert step_up[16] == round(up)
+    assert step_down[16] == round(down)
+    assert ramp.lock_point(measured, 16, -40.0) == (16, 512)
+
+
+def test_integral_code_is_placed_without_a_given_code():
+    measured = synthetic()
+    del measured["ki_mantissa"], measured["ki_exponent"]
+    mantissa, exponent = ramp.integral_code(measured)
+    params = ramp.loop_parameters(ramp.checked(measured), 16, (mantissa, exponent))
+    crossover = ramp.loop.margins(params, 16).crossover_hz
+    assert crossover / ramp.loop.zero_hz(params) == pytest.approx(6, rel=0.1)
+
+
+# GARBLED INPUT
+
+@pytest.mark.parametrize("key", ["icp_up_a", "band_map", "sigma_s", "dac_step", "kvco_hz_per_a", "corner"])
+def test_missing_key_fails(key):
+    measured = synthetic()
+    del measured[key]
+    with pytest.raises(KeyError):
+        ramp.run(measured)
+
+
+@pytest.mark.parametrize("key", ["gm_s", "r_ohm", "sigma_s", "temp_c"])
+def test_nan_fails(key):
+    with pytest.raises(ValueError):
+        ramp.run(synthetic(**{key: math.nan}))
+
+
+def test_nan_in_band_map_fails():
+    measured = synthetic()
+    measured["band_map"]["hz"][1, 3, 0] = math.nan
+    with pytest.raises(ValueError):
+        ramp.run(measured)
+
+
+@pytest.mark.parametrize("garble", ["one_end", "transposed", "short_bands", "words_reversed", "temps_reversed",
+                                    "band_order", "flat_word"])
+def test_garbled_band_map_fails(garble):
+    measured = synthetic()
+    band_map = measured["band_map"]
+    if garble == "one_end":
+        band_map["hz"] = band_map["hz"][:1]
+    elif garble == "transposed":
+        band_map["hz"] = np.transpose(band_map["hz"], (0, 2, 1))
+    elif garble == "short_bands":
+        band_map["bands"] = BANDS[:-1]
+    elif garble == "words_reversed":
+        band_map["words"] = WORDS[::-1]
+    elif garble == "temps_reversed":
+        band_map["temps_c"] = [125.0, -40.0]
+    elif garble == "band_order":
+        band_map["hz"] = band_map["hz"][:, ::-1, :]
+    elif garble == "flat_word":
+        band_map["hz"][:, :, 1] = band_map["hz"][:, :, 0]
+    with pytest.raises(ValueError):
+        ramp.run(measured)
+
+
+@pytest.mark.parametrize("change", [{"dac_step": {"delay_s": 5e-9, "tau_s": 0.0}},
+                                    {"band_switch": {"delay_s": 10e-12}},
+                                    {"kvco_hz_per_a": {4.0e9: 4.6e12}},
+                                    {"icp_down_a": -50e-6},
+                                    {"sigma_s": 0.0}])
+def test_bad_value_fails(change):
+    with pytest.raises((KeyError, ValueError)):
+        ramp.run(synthetic(**change))
+
+
+def test_bad_arguments_fail():
+    measured = synthetic()
+    with pytest.raises(ValueError):
+        ramp.run(measured, n=17)
+    with pytest.raises(ValueError):
+        ramp.run(measured, rate_c_per_ms=0.0)
+    with pytest.raises(ValueError):
+        ramp.run(measured, rate_c_per_ms=math.nan)
+
+
+def test_ramp_beyond_the_mapped_bands_fails():
+    # Five bands hold far less than the drift of 1500 LSB
+    measured = synthetic(drift_lsb=1500.0, ki=(15, 8))
+    band_map = measured["band_map"]
+    band_map["bands"] = BANDS[2:7]
+    band_map["hz"] = band_map["hz"][:, 2:7, :]
+    with pytest.raises(RuntimeError, match="band map"):
+        ramp.run(measured, rate_c_per_ms=500.0)
