@@ -250,6 +250,10 @@ def _direction(measured, n, start_c, stop_c, rate_c_per_ms, seed, code):
 
     band, word = lock_point(measured, n, start_c)
     step_up, step_down = step_tables(measured, start_c)
+
+    # Pairs outside the band map get mid-scale, and the ramp stops on the first edge in such a band
+    step_up = {key: step_up.get(key, WORDS // 2) for key in range(1, BANDS)}
+    step_down = {key: step_down.get(key, WORDS // 2) for key in range(BANDS - 1)}
     tracker = Tracker(band, word, step_up, step_down, *code)
     clock = tracker.clock
 
@@ -279,7 +283,7 @@ def _direction(measured, n, start_c, stop_c, rate_c_per_ms, seed, code):
     error = 0.0
     charge = 0.0
     pending_dac = pending_band = 0.0
-    early = False
+    decision = False  # retimed sampler output
     slips = 0
     ring = 0.0
     errors = array("f")
@@ -293,8 +297,9 @@ def _direction(measured, n, start_c, stop_c, rate_c_per_ms, seed, code):
                 noise = (rng.standard_normal(NOISE_BLOCK) * sigma).tolist()
             offset = (window % (NOISE_BLOCK // WINDOW)) * WINDOW
             for k in range(offset, offset + WINDOW):
-                early = error + noise[k] < 0
-                word, band = clock(early)
+                # The decision of the edge before enters the accumulator here, as the retiming flop delays it
+                word, band = clock(decision)
+                decision = error + noise[k] < 0
 
                 # Transients still settling from earlier edges
                 lost = 0.0
