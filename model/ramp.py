@@ -238,7 +238,7 @@ def _step_split(response):
     return delay + tau - tail, tail, math.exp(-T_REF / tau)
 
 
-def _direction(measured, n, start_c, stop_c, rate_c_per_ms, seed, code):
+def _direction(measured, n, start_c, stop_c, ramp_cycles, seed, code):
     from model.logic import Tracker
 
     band_map = measured["band_map"]
@@ -257,7 +257,6 @@ def _direction(measured, n, start_c, stop_c, rate_c_per_ms, seed, code):
     tracker = Tracker(band, word, step_up, step_down, *code)
     clock = tracker.clock
 
-    ramp_cycles = int(round(abs(stop_c - start_c) / rate_c_per_ms * 1e-3 / T_REF))
     ramp_windows = -(-ramp_cycles // WINDOW)
     settle_cycles = SETTLE_WINDOWS * WINDOW
     x = position(band_map, start_c)
@@ -286,8 +285,10 @@ def _direction(measured, n, start_c, stop_c, rate_c_per_ms, seed, code):
     decision = False  # retimed sampler output
     slips = 0
     ring = 0.0
+    early = 0
     errors = array("f")
     ring_at_window = [0.0]
+    early_at_window = [0]
     handovers = []
 
     try:
@@ -300,6 +301,7 @@ def _direction(measured, n, start_c, stop_c, rate_c_per_ms, seed, code):
                 # The decision of the edge before enters the accumulator here, as the retiming flop delays it
                 word, band = clock(decision)
                 decision = error + noise[k] < 0
+                early += decision
 
                 # Transients still settling from earlier edges
                 lost = 0.0
@@ -346,12 +348,14 @@ def _direction(measured, n, start_c, stop_c, rate_c_per_ms, seed, code):
                     error -= T_REF * round(error / T_REF)
                 x += step
             ring_at_window.append(ring)
+            early_at_window.append(early)
     except KeyError as missing:
         raise RuntimeError(f"the ramp needs band {band} or its step entry, which the band map does not hold "
                            f"(from band {last_band} at {_temperature(band_map, x):.1f} C)") from missing
 
     return _summary(np.frombuffer(errors, dtype=np.float32).astype(float), np.asarray(ring_at_window),
-                    handovers, slips, n, start_c, stop_c, ramp_cycles, settle_cycles, tracker)
+                    np.diff(early_at_window), handovers, slips, n, start_c, stop_c, ramp_cycles, settle_cycles,
+                    tracker)
 
 
 def _temperature(band_map, x):
@@ -359,7 +363,8 @@ def _temperature(band_map, x):
     return cold + x * (hot - cold)
 
 
-def _summary(errors, ring_at_window, handovers, slips, n, start_c, stop_c, ramp_cycles, settle_cycles, tracker):
+def _summary(errors, ring_at_window, early, handovers, slips, n, start_c, stop_c, ramp_cycles, settle_cycles,
+             tracker):
     ramp = errors[settle_cycles:settle_cycles + ramp_cycles]
     ring_per_window = np.diff(ring_at_window)
 
@@ -394,6 +399,7 @@ def _summary(errors, ring_at_window, handovers, slips, n, start_c, stop_c, ramp_
         "preload_error_lsb": preload,
         "window_ring_cycles": ring_per_window[SETTLE_WINDOWS:],
         "settle_ring_cycles": ring_per_window[:SETTLE_WINDOWS],
+        "window_early": early[SETTLE_WINDOWS:],
         "div8_counts": div8_counts,
         "step_up": dict(tracker.step_up),
         "step_down": dict(tracker.step_down),
@@ -416,8 +422,9 @@ def run(measured: dict, n: int = 16, rate_c_per_ms: float = 5.0, seed: int = 1) 
     code = integral_code(measured, n)
 
     cold, hot = RANGE_C
-    heating = _direction(measured, n, cold, hot, rate, [int(seed), 0], code)
-    cooling = _direction(measured, n, hot, cold, rate, [int(seed), 1], code)
+    cycles = int(round((hot - cold) / rate * 1e-3 / T_REF))
+    heating = _direction(measured, n, cold, hot, cycles, [int(seed), 0], code)
+    cooling = _direction(measured, n, hot, cold, cycles, [int(seed), 1], code)
     both = (heating, cooling)
     return {
         "corner": measured["corner"],
@@ -434,3 +441,13 @@ def run(measured: dict, n: int = 16, rate_c_per_ms: float = 5.0, seed: int = 1) 
         "heating": heating,
         "cooling": cooling,
     }
+
+
+def hold(measured: dict, n: int = 16, temp_c: float | None = None, windows: int = 4, seed: int = 1) -> dict:
+    """The locked loop at one temperature (the corner's by default), recorded as one direction of run()."""
+    measured = checked(measured)
+    n = loop._checked_n(n)
+    temp_c = measured["temp_c"] if temp_c is None else _number("temp_c", temp_c)
+    if isinstance(windows, bool) or int(windows) != windows or windows < 1:
+        raise ValueError(f"windows must be a positive integer, got {windows!r}")
+    return _direction(measured, n, temp_c, temp_c, int(windows) * WINDOW, [int(seed), 2], integral_code(measured, n))

@@ -7,7 +7,7 @@ from scipy.special import erfinv
 from model import ramp
 
 T = 4e-9
-BANDS = list(range(12, 21))
+BANDS = list(range(12, 31))
 WORDS = [0, 1023]
 BAND_RATIO = 0.95  # each band code 5% slower
 DAC_SPAN = 0.14  # of the band's frequency over the full word
