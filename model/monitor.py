@@ -1,4 +1,3 @@
-import json
 import sys
 import tempfile
 from pathlib import Path
@@ -13,7 +12,11 @@ WINDOW = ramp.WINDOW
 LOCKED_WINDOWS = 3  # before the error begins
 DETECT_LIMIT = 12  # windows simulated from the one where the error begins
 ONSETS = (0, 341, 682, 1016)  # reference cycle of its window at which the error begins
-COUNT_TOLERANCE = 1  # RTL count against the model's, for the window edges and the synchroniser
+
+# In lock the div8 edges fall on reference edges, so each count may take or miss one edge at
+# either end of its window, in the RTL through its synchroniser and in the model through the
+# floor of its ring phase. The two counts can then differ by 2 with neither of them wrong.
+COUNT_TOLERANCE = 2
 
 
 # SIMULATION
@@ -34,14 +37,14 @@ def simulate(n, ring_cycles, early):
         raise ValueError(f"early decisions must be integers 0..{WINDOW} in every window")
     periods = 8 * WINDOW * ramp.T_REF / ring_cycles * 1e9
 
-    from cocotb_tools.runner import get_runner
+    from cocotb_tools.runner import get_results, get_runner
 
     build_root = ROOT / "build" / "monitor"
     build_root.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(dir=build_root) as folder:
         folder = Path(folder)
-        job, result = folder / "job.json", folder / "result.txt"
-        job.write_text(json.dumps({"n": n, "div8_period_ns": periods.tolist(), "early": early.astype(int).tolist()}))
+        table, result = folder / "windows.txt", folder / "result.txt"
+        table.write_text("".join(f"{period:.9f} {count}\n" for period, count in zip(periods, early.astype(int))))
 
         # The simulator takes its Python path from this process, so the project root must be on it
         added = str(ROOT) not in sys.path
@@ -50,20 +53,24 @@ def simulate(n, ring_cycles, early):
         try:
             runner = get_runner("icarus")
             runner.build(sources=list(SOURCES), hdl_toplevel="monitor_bench", build_dir=folder / "build",
-                         build_args=["-Wall"], always=True)
+                         build_args=["-Wall"], parameters={"WINDOWS": ring_cycles.size}, always=True)
             runner.test(hdl_toplevel="monitor_bench", test_module="model.monitor_cocotb", test_dir=folder,
                         build_dir=folder / "build", results_xml=str(folder / "results.xml"),
-                        extra_env={"MONITOR_JOB": str(job)}, plusargs=[f"+results={result}"],
-                        log_file=folder / "sim.log")
+                        extra_env={"MONITOR_N": str(n), "MONITOR_WINDOWS": str(ring_cycles.size)},
+                        plusargs=[f"+windows={table}", f"+results={result}"], log_file=folder / "sim.log")
         except SystemExit as stop:
             raise RuntimeError(f"monitor simulation failed (exit {stop.code})") from None
         finally:
             if added:
                 sys.path.remove(str(ROOT))
 
-        if not result.exists():
-            log = (folder / "sim.log").read_text(errors="replace") if (folder / "sim.log").exists() else ""
-            raise RuntimeError("monitor simulation left no results\n" + log[-2000:])
+        log = (folder / "sim.log").read_text(errors="replace") if (folder / "sim.log").exists() else ""
+        try:
+            tests, failed = get_results(folder / "results.xml")
+        except RuntimeError:
+            tests, failed = 0, 0
+        if tests != 1 or failed or not result.exists():
+            raise RuntimeError("monitor simulation failed or left no results\n" + log[-2000:])
         lines = result.read_text().splitlines()
 
     # count, imbalance, miss, flag, one line a window, written by the wrapper

@@ -1,34 +1,25 @@
-import json
 import os
-from pathlib import Path
 
 import cocotb
-from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, First, RisingEdge, Timer
+
+REFERENCE_NS = 4
 
 
 @cocotb.test()
 async def windows(dut):
-    job = json.loads(Path(os.environ["MONITOR_JOB"]).read_text())
-    periods, early = job["div8_period_ns"], job["early"]
-    ahead = lambda values, index: values[min(index, len(values) - 1)]
+    count = int(os.environ["MONITOR_WINDOWS"])
 
-    # Reset with the first window loaded
-    dut.n.value = job["n"]
-    dut.next_div8_period_ns.value = periods[0]
-    dut.next_early_count.value = early[0]
+    # Reset, then let the wrapper run through its window table
+    dut.n.value = int(os.environ["MONITOR_N"])
     dut.rst_n.value = 0
     await Timer(13, unit="ns")
     dut.rst_n.value = 1
     dut.div8_enable.value = 1
     await ClockCycles(dut.clk, 8, rising=False)
     dut.run.value = 1
-    dut.next_div8_period_ns.value = ahead(periods, 1)
-    dut.next_early_count.value = ahead(early, 1)
 
-    # At each window's end the one after next is written, and the wrapper writes the results
-    for index in range(len(periods)):
-        await RisingEdge(dut.done)
-        dut.next_div8_period_ns.value = ahead(periods, index + 2)
-        dut.next_early_count.value = ahead(early, index + 2)
-    await FallingEdge(dut.clk)
-    await ClockCycles(dut.clk, 2)
+    limit = Timer((count + 4) * 1024 * REFERENCE_NS, unit="ns")
+    finished = RisingEdge(dut.finished)
+    if await First(finished, limit) is not finished:
+        raise AssertionError(f"the wrapper did not finish {count} windows in time")

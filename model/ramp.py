@@ -278,7 +278,8 @@ def _direction(measured, n, start_c, stop_c, ramp_cycles, seed, code):
     row = rows[band]
     f_cold, f_span = cold[row][word], hot[row][word] - cold[row][word]
     gain = slope_cold[row][word] + x * (slope_hot[row][word] - slope_cold[row][word])
-    last_word, last_band = word, band
+    base, span, kick = f_cold * T_REF, f_span * T_REF, gain * proportional  # ring cycles a cycle, and per C
+    last = (word, band)
     error = 0.0
     charge = 0.0
     pending_dac = pending_band = 0.0
@@ -287,6 +288,8 @@ def _direction(measured, n, start_c, stop_c, ramp_cycles, seed, code):
     ring = 0.0
     early = 0
     errors = array("f")
+    record = errors.append
+    period = T_REF
     ring_at_window = [0.0]
     early_at_window = [0]
     handovers = []
@@ -299,25 +302,22 @@ def _direction(measured, n, start_c, stop_c, ramp_cycles, seed, code):
             offset = (window % (NOISE_BLOCK // WINDOW)) * WINDOW
             for k in range(offset, offset + WINDOW):
                 # The decision of the edge before enters the accumulator here, as the retiming flop delays it
-                word, band = clock(decision)
+                state = clock(decision)
                 decision = error + noise[k] < 0
                 early += decision
 
                 # Transients still settling from earlier edges
                 lost = 0.0
-                if pending_dac:
-                    lost += pending_dac * (1 - dac_decay)
+                if pending_dac or pending_band:
+                    lost = pending_dac * (1 - dac_decay) + pending_band * (1 - band_decay)
                     pending_dac *= dac_decay
-                    if abs(pending_dac) < 1e-12:
-                        pending_dac = 0.0
-                if pending_band:
-                    lost += pending_band * (1 - band_decay)
                     pending_band *= band_decay
-                    if abs(pending_band) < 1e-12:
-                        pending_band = 0.0
+                    if abs(pending_dac) < 1e-12 and abs(pending_band) < 1e-12:
+                        pending_dac = pending_band = 0.0
 
                 # Word or band change on this edge
-                if word != last_word or band != last_band:
+                if state != last:
+                    (word, band), (last_word, last_band) = state, last
                     before = f_cold + x * f_span
                     row = rows[band]
                     f_cold, f_span = cold[row][word], hot[row][word] - cold[row][word]
@@ -333,19 +333,20 @@ def _direction(measured, n, start_c, stop_c, ramp_cycles, seed, code):
                     else:
                         lost += (after - before) * dac_first
                         pending_dac += (after - before) * dac_tail
-                    last_word, last_band = word, band
+                    base, span, kick = f_cold * period, f_span * period, gain * proportional
+                    last = state
 
-                errors.append(error)
+                record(error)
 
                 # Pump charge into R || Cripple, then the ring over this cycle
                 charge += (icp_up if error > 0 else icp_down) * error
-                cycles = (f_cold + x * f_span) * T_REF + gain * proportional * charge - lost
+                cycles = base + x * span + kick * charge - lost
                 charge *= decay
                 ring += cycles
                 error += (n - cycles) * seconds_per_cycle
                 if error > half or error < -half:
                     slips += 1
-                    error -= T_REF * round(error / T_REF)
+                    error -= period * round(error / period)
                 x += step
             ring_at_window.append(ring)
             early_at_window.append(early)

@@ -128,7 +128,7 @@ def test_garbled_ramp_record_fails(garble):
 def test_count_disagreeing_with_the_model_fails():
     ring = np.full(4, WINDOW * 16.0)
     record = {"n": 16, "heating": {"window_ring_cycles": ring, "window_early": np.full(4, 512),
-                                   "div8_counts": ring / 8 + np.array([0, 0, 3, 0])}}
+                                   "div8_counts": ring / 8 + np.array([0, 0, 4, 0])}}
     record["cooling"] = dict(record["heating"], div8_counts=ring / 8)
     with pytest.raises(RuntimeError, match="monitor count"):
         monitor.false_flags(record)
