@@ -1,0 +1,807 @@
+import functools
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from hopvine import measure, noise, spice  # noqa: E402
+from model import loop as model  # noqa: E402
+
+REFERENCE_HZ = 250e6
+PERIOD = 1 / REFERENCE_HZ
+N_VALUES = range(10, 17)
+SIGMA_FACTORS = (0.5, 1.0, 2.0)
+RANGE_HZ = (2.4e9, 4.2e9)
+TARGETS_HZ = (2.5e9, 4.0e9)
+JITTER_CARRIER_HZ = 4.0e9
+JITTER_BAND_HZ = (10e3, 100e6)
+NOISE_SPAN_HZ = (1e3, 1e9)
+BITS, UNITS, PHASES = 10, 31, 8
+CELLS = ("bias", "pfd", "charge_pump", "transconductor", "integral_dac", "ring", "band_bank", "phase_buffer",
+         "prescaler", "program_counter", "swallow_counter", "bb_sampler")
+OTHER_TEMP = {"tt": 125, "ss": -40, "ff": 125}
+
+# BAND MAP
+MAP_WORDS = (64, 960)         # the words that the step table matches across a hand-over
+PROBE_WORD = 512
+PROBE_BANDS = (4, 20)
+BAND_REACH = 0.09             # half the word range of a band, with room for the probe's estimate
+SETTLE = 100e-12
+MAP_CYCLES = 3
+START_UP = 0.6e-9
+MAP_STEP = "5p"
+LINE_EDGE = 10e-12
+
+# STEPS AND KICKS AT 4 GHZ
+WORD_STEP = 300
+STEP_WAIT = 1.0e-9
+KICKS = 20
+KICK_SPACING = 3              # ring cycles between kicks
+KICK_CHARGE = 5e-15
+KICK_WIDTH = 5e-12
+KICK_STEP = "3p"
+
+# PUMP
+PUMP_OFFSET = 100e-12
+PUMP_STEP = "1p"
+
+# SOLVER
+# Nodes between two off devices leak too little at -40 C for an operating point. 10 GOhm on every node
+# settles them and moves no figure.
+FLOATING = ".options rshunt=1e10"
+
+
+def log(*words):
+    print(*words, file=sys.stderr, flush=True)
+
+
+@functools.cache
+def cells():
+    text = spice.corner()["netlist"].read_text()
+    missing = [name for name in CELLS if not re.search(rf"(?im)^\.subckt\s+{name}\s", text)]
+    if missing:
+        raise spice.SimulationError(f"not in the bench's netlist: {' '.join(missing)}")
+    return text
+
+
+CPU = []
+
+
+def run(folder, name, body, temp=None):
+    text, used = spice.run_timed(folder, name, body, netlist=cells(), temp=temp)
+    CPU.append(used)
+    return text
+
+
+def nodes(prefix, count):
+    return " ".join(f"{prefix}{index}" for index in range(count))
+
+
+# DECK PARTS
+
+def tuning_path(vdd):
+    return f"""
+vsupply vdd 0 {vdd}
+ven en 0 {vdd}
+xbias vdd 0 en icp idac igm iring bias
+
+* PUMP ON HOLD
+vhold hold 0 {vdd}
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+xpump vdd 0 up upb dn dnb hold icp vp vref charge_pump
+
+* SUMMING NODE
+xgm vdd 0 vp vref igm tune transconductor
+xdac vdd 0 {nodes("w", BITS)} idac iring tune integral_dac
+vprobe tune itune 0
+"""
+
+
+def oscillator():
+    """Ring, band banks and buffers at the top level, so that a kick can reach a ring node."""
+    lines = [f"xring vdd 0 itune {nodes('p', PHASES)} ring"]
+    for index in range(PHASES):
+        lines.append(f"xbank{index} p{index} 0 {nodes('t', UNITS)} band_bank")
+        lines.append(f"xbuffer{index} vdd 0 p{index} ph{index} phase_buffer")
+        lines.append(f"cspine{index} ph{index} 0 20f")
+    return "\n".join(lines)
+
+
+def start(vdd):
+    """The ring's latches hold a metastable operating point, so its nodes start on a running waveform."""
+    return ".ic " + " ".join(f"v(p{index})={vdd * (0.5 + 0.5 * math.sin(math.radians(22.5 - 45 * index))):.3f}"
+                             for index in range(PHASES))
+
+
+def control_lines(schedule, vdd):
+    """Word and band lines from (time, band, word) entries, each line a source with 10 ps edges."""
+    def level(band, word, line):
+        kind, index = line[0], int(line[1:])
+        return (word >> index) & 1 if kind == "w" else int(index < band)
+
+    lines = []
+    for line in [f"w{index}" for index in range(BITS)] + [f"t{index}" for index in range(UNITS)]:
+        points = [(0.0, level(schedule[0][1], schedule[0][2], line))]
+        for time, band, word in schedule[1:]:
+            value = level(band, word, line)
+            if value != points[-1][1]:
+                points += [(time, points[-1][1]), (time + LINE_EDGE, value)]
+        pairs = " ".join(f"{time:.6e} {value * vdd:g}" for time, value in points)
+        lines.append(f"v{line} {line} 0 pwl({pairs})")
+    return "\n".join(lines)
+
+
+# RING TRANSIENTS
+
+def ring_windows(folder, name, points, durations, temp, vdd, extra="", step=MAP_STEP):
+    """Frequency and itune current in one window per (band, word) point of one transient."""
+    starts = np.concatenate([[0.0], np.cumsum(durations)[:-1]])
+    stop = float(np.sum(durations))
+    schedule = [(time, band, word) for time, (band, word) in zip(starts, points)]
+    body = f"""
+{FLOATING}
+{tuning_path(vdd)}
+{control_lines(schedule, vdd)}
+{oscillator()}
+{extra}
+{start(vdd)}
+.tran 1p {stop:.6e} 0 {step}
+.control
+run
+wrdata {name}.txt v(ph0) i(vprobe)
+.endc
+"""
+    run(folder, name, body, temp)
+    data = measure.read_wrdata(Path(folder) / f"{name}.txt", ["v(ph0)", "i(vprobe)"])
+    edges = measure.crossings(data["time"], data["v(ph0)"], vdd / 2, +1)
+    results = []
+    for index, (begin, length) in enumerate(zip(starts, durations)):
+        settle = SETTLE + (START_UP if index == 0 else 0.0)
+        inside = edges[(edges >= begin + settle) & (edges <= begin + length)]
+        if len(inside) < MAP_CYCLES:
+            raise spice.SimulationError(f"{folder}: {len(inside)} edges at band {points[index][0]}, word {points[index][1]}")
+        frequency = (len(inside) - 1) / (inside[-1] - inside[0])
+        window = (data["time"] >= inside[0]) & (data["time"] <= inside[-1])
+        current = np.trapezoid(data["i(vprobe)"][window], data["time"][window]) / (data["time"][window][-1] - data["time"][window][0])
+        results.append((frequency, current))
+    return results, edges, data
+
+
+def window(frequency_guess):
+    """Settling time and MAP_CYCLES edges with half a cycle to spare, for a ring no slower than the guess."""
+    return SETTLE + (MAP_CYCLES + 0.5) / frequency_guess
+
+
+def probe(folder, temp, vdd):
+    """Band capacitance taken as linear in code: 1/f = a + c*band at mid-scale, from two bands."""
+    guesses = (2.5e9, 1.2e9)
+    durations = [window(guess) for guess in guesses]
+    durations[0] += START_UP
+    results, _, _ = ring_windows(folder, "probe", [(band, PROBE_WORD) for band in PROBE_BANDS], durations, temp, vdd)
+    (fast, _), (slow, _) = results
+    slope = (1 / slow - 1 / fast) / (PROBE_BANDS[1] - PROBE_BANDS[0])
+    if slope <= 0:
+        raise spice.SimulationError(f"{folder}: band {PROBE_BANDS[1]} is not slower than band {PROBE_BANDS[0]}")
+    offset = 1 / fast - slope * PROBE_BANDS[0]
+    return lambda band: 1 / (offset + slope * band)
+
+
+def chosen_bands(estimates):
+    bands = set()
+    for estimate in estimates:
+        for band in range(UNITS):
+            if estimate(band) * (1 + BAND_REACH) >= RANGE_HZ[0] and estimate(band) * (1 - BAND_REACH) <= RANGE_HZ[1]:
+                bands.add(band)
+    return sorted(bands)
+
+
+def band_map(folder, bands, estimate, temp, vdd):
+    points = [(band, word) for word in MAP_WORDS for band in bands]
+    durations = [window(0.9 * estimate(band)) for band, word in points]
+    durations[0] += START_UP
+    results, _, _ = ring_windows(folder, "map", points, durations, temp, vdd)
+    hz = np.zeros((len(bands), len(MAP_WORDS)))
+    amps = np.zeros_like(hz)
+    for (band, word), (frequency, current) in zip(points, results):
+        hz[bands.index(band), MAP_WORDS.index(word)] = frequency
+        amps[bands.index(band), MAP_WORDS.index(word)] = current
+    if np.any(np.diff(hz, axis=0) >= 0):
+        raise spice.SimulationError(f"{folder}: frequency does not fall with band code")
+    if np.any(np.diff(hz, axis=1) <= 0) or np.any(np.diff(amps, axis=1) <= 0):
+        raise spice.SimulationError(f"{folder}: frequency or itune does not rise with the word")
+    return hz, amps
+
+
+def holding(bands, hz, target):
+    """Band and word that hold target, preferring the band where the word lies nearest mid-range."""
+    choices = []
+    for row, band in enumerate(bands):
+        low, high = hz[row]
+        if low <= target <= high:
+            word = MAP_WORDS[0] + (target - low) / (high - low) * (MAP_WORDS[1] - MAP_WORDS[0])
+            choices.append((abs(word - 512), band, row, word))
+    if not choices:
+        raise spice.SimulationError(f"no band holds {target / 1e9:g} GHz between words {MAP_WORDS[0]} and {MAP_WORDS[1]}")
+    _, band, row, word = min(choices)
+    return band, row, word
+
+
+def kicks_and_steps(folder, band, word, frequency, vdd):
+    """Band switch, word step and KICKS charge kicks on p0 at points spread over one cycle, in one transient.
+
+    The run starts a band away and WORD_STEP below the word, switches the band, then steps the word."""
+    low_word = max(0, int(round(word)) - WORD_STEP)
+    word = int(round(word))
+    band_switch = START_UP + STEP_WAIT
+    word_switch = band_switch + STEP_WAIT
+    first_kick = word_switch + STEP_WAIT
+    cycle = 1 / frequency
+    kicks = [first_kick + (KICK_SPACING * index + index / KICKS) * cycle for index in range(KICKS)]
+    stop = kicks[-1] + (KICK_SPACING + 1) * cycle
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    pulses = " ".join(f"{time:.6e} 0 {time + KICK_WIDTH / 2:.6e} {peak:.6e} {time + KICK_WIDTH:.6e} 0" for time in kicks)
+    neighbour = band + 1 if band < UNITS - 1 else band - 1
+    schedule = [(0.0, neighbour, low_word), (band_switch, band, low_word), (word_switch, band, word)]
+    body = f"""
+{FLOATING}
+{tuning_path(vdd)}
+{control_lines(schedule, vdd)}
+{oscillator()}
+ikick 0 p0 pwl(0 0 {pulses})
+{start(vdd)}
+.tran 1p {stop:.6e} 0 {KICK_STEP}
+.control
+run
+wrdata kicks.txt v(ph0)
+.endc
+"""
+    run(folder, "kicks", body)
+    data = measure.read_wrdata(Path(folder) / "kicks.txt", ["v(ph0)"])
+    edges = measure.crossings(data["time"], data["v(ph0)"], vdd / 2, +1)
+    middle = LINE_EDGE / 2
+    band_step = noise.step_moment(edges, band_switch + middle)
+    word_step = noise.step_moment(edges, word_switch + middle)
+    kicked = edges[edges > first_kick - 3 * cycle]
+    shifts, period = noise.kick_shifts(kicked, np.array(kicks) + KICK_WIDTH / 2)
+
+    # Point of the cycle of each kick, from the ph0 edge before it
+    phases = np.array([((time + KICK_WIDTH / 2) - kicked[kicked <= time + KICK_WIDTH / 2][-1]) / period for time in kicks])
+    sensitivity = -shifts / KICK_CHARGE  # advance per injected charge, s/C
+    slope = ph0_slew(data, vdd)
+    return {"band_step": band_step, "word_step": word_step, "phases": phases, "sensitivity": sensitivity,
+            "period": period, "ph0_slew": slope, "low_word": low_word}
+
+
+def ph0_slew(data, vdd):
+    """Slope of ph0 at its mid-level rising crossings, V/s."""
+    time, voltage = data["time"], data["v(ph0)"]
+    index = np.nonzero((voltage[:-1] < vdd / 2) & (voltage[1:] >= vdd / 2))[0]
+    slopes = (voltage[index + 1] - voltage[index]) / (time[index + 1] - time[index])
+    return float(np.median(slopes))
+
+
+def cycle_mean(phases, values):
+    """Mean over one cycle of samples at scattered points, by the trapezoid rule around the circle."""
+    order = np.argsort(phases)
+    x = np.concatenate([phases[order], [phases[order][0] + 1]])
+    y = np.concatenate([values[order], [values[order][0]]])
+    return float(np.sum((y[1:] + y[:-1]) / 2 * np.diff(x)))
+
+
+# PUMP, FILTER AND TRANSCONDUCTOR
+
+def pump(folder, vdd):
+    """Icp up and down from the extra charge of a 100 ps offset, on-time at zero offset, and reference slew."""
+    edge = 20e-12
+    offsets = (0.0, 0.0, PUMP_OFFSET, -PUMP_OFFSET, 0.0)
+    ref = [1e-9 + PERIOD * cycle for cycle in range(len(offsets))]
+    div = [time + offset for time, offset in zip(ref, offsets)]
+
+    def clock(name, rises):
+        points = ["0 0"]
+        for rise in rises:
+            points += [f"{rise - edge / 2:.6e} 0", f"{rise + edge / 2:.6e} {vdd}",
+                       f"{rise + PERIOD / 2 - edge / 2:.6e} {vdd}", f"{rise + PERIOD / 2 + edge / 2:.6e} 0"]
+        return f"v{name}_source {name}_s 0 pwl({' '.join(points)})"
+
+    stop = ref[-1] + PERIOD - 0.5e-9
+    body = f"""
+{FLOATING}
+.options itl1=1000
+vsupply vdd 0 {vdd}
+{clock("ref", ref)}
+{clock("div", div)}
+
+* DRIVERS
+Nref1p ref_i ref_s vdd vdd pmos_lvt nfin=2 l=21n
+Nref1n ref_i ref_s 0 0 nmos_lvt nfin=2 l=21n
+Nref2p ref ref_i vdd vdd pmos_lvt nfin=4 l=21n
+Nref2n ref ref_i 0 0 nmos_lvt nfin=4 l=21n
+Ndiv1p div_i div_s vdd vdd pmos_lvt nfin=2 l=21n
+Ndiv1n div_i div_s 0 0 nmos_lvt nfin=2 l=21n
+Ndiv2p div div_i vdd vdd pmos_lvt nfin=4 l=21n
+Ndiv2n div div_i 0 0 nmos_lvt nfin=4 l=21n
+vhold hold 0 0
+
+xbias vdd 0 vdd icp idac igm iring bias
+Nloaddac idac idac vdd vdd pmos_lvt nfin=4 l=42n
+Nloadgm igm igm vdd vdd pmos_lvt nfin=8 l=42n
+Nloadring iring iring vdd vdd pmos_lvt nfin=4 l=42n
+xpfd vdd 0 ref div up upb dn dnb pfd
+xpump vdd 0 up upb dn dnb hold icp vp vref charge_pump
+vforce vp vref 0
+.tran 1p {stop:.6e} 0 {PUMP_STEP}
+.control
+run
+wrdata pump.txt i(vforce) v(up) v(dn) v(ref)
+.endc
+"""
+    run(folder, "pump", body)
+    data = measure.read_wrdata(Path(folder) / "pump.txt", ["i(vforce)", "v(up)", "v(dn)", "v(ref)"])
+    time = data["time"]
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (data["i(vforce)"][1:] + data["i(vforce)"][:-1]) / 2)])
+    q = [np.interp(rise + 1.5e-9, time, charge) - np.interp(rise - 1.5e-9, time, charge) for rise in ref]
+    up = (q[2] - q[1]) / PUMP_OFFSET
+    down = (q[1] - q[3]) / PUMP_OFFSET
+    if not (up > 0 and down > 0):
+        raise spice.SimulationError(f"pump charges in the wrong direction: up {up:.3g} A, down {down:.3g} A")
+
+    # Both outputs pulse for the PFD's reset time at zero offset
+    widths = []
+    for name in ("v(up)", "v(dn)"):
+        rises = measure.crossings(time, data[name], vdd / 2, +1)
+        falls = measure.crossings(time, data[name], vdd / 2, -1)
+        rise = rises[(rises > ref[1] - 0.5e-9) & (rises < ref[1] + 0.5e-9)]
+        fall = falls[falls > rise[0]][0] if len(rise) else math.nan
+        if len(rise) != 1 or not 0 < fall - rise[0] < PERIOD / 4:
+            raise spice.SimulationError(f"no single short {name} pulse at zero offset")
+        widths.append(fall - rise[0])
+    slew = ph0_slew({"time": time, "v(ph0)": data["v(ref)"]}, vdd)
+    return {"icp_up_a": up, "icp_down_a": down, "on_time_s": max(widths), "ref_slew": slew}
+
+
+def filter_impedance(folder, vdd):
+    """R from the real part and Cripple from the imaginary part of the admittance between vp and vref."""
+    frequencies = (1e5, 3e7)
+    body = f"""
+{FLOATING}
+vsupply vdd 0 {vdd}
+xbias vdd 0 vdd icp idac igm iring bias
+Nloaddac idac idac vdd vdd pmos_lvt nfin=4 l=42n
+Nloadring iring iring vdd vdd pmos_lvt nfin=4 l=42n
+vhold hold 0 {vdd}
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+xpump vdd 0 up upb dn dnb hold icp vp vref charge_pump
+xgm vdd 0 vp vref igm gmout transconductor
+vgmload gmout 0 {vdd / 2}
+iac vref vp dc 0 ac 1
+.control
+""" + "\n".join(f"""ac lin 1 {frequency:g} {frequency:g}
+let z = v(vp) - v(vref)
+let y_real_{index} = real(1/z)
+let y_imag_{index} = imag(1/z)
+print y_real_{index} y_imag_{index}""" for index, frequency in enumerate(frequencies)) + "\n.endc\n"
+    text = run(folder, "filter", body)
+    found = spice.measures(text, ["y_real_0", "y_imag_1"])
+    return {"r_ohm": 1 / found["y_real_0"], "cripple_f": found["y_imag_1"] / (2 * math.pi * frequencies[1])}
+
+
+def transconductance(folder, vdd, word):
+    """Gm into itune at vp = vref, with the ring's mirror as the load and the word held."""
+    levels = "\n".join(f"vw{bit} w{bit} 0 {vdd if (word >> bit) & 1 else 0}" for bit in range(BITS))
+    body = f"""
+{FLOATING}
+vsupply vdd 0 {vdd}
+xbias vdd 0 vdd icp idac igm iring bias
+Nloadcp icp icp vdd vdd pmos_lvt nfin=4 l=42n
+vreference vref 0 {vdd / 2}
+vdiff vp vref 0
+xgm vdd 0 vp vref igm gmout transconductor
+vgm gmout itune 0
+{levels}
+xdac vdd 0 {nodes("w", BITS)} idac iring itune integral_dac
+xring vdd 0 itune {nodes("p", PHASES)} ring
+.options abstol=1e-10
+.control
+dc vdiff -10m 10.1m 10m
+let gm = (i(vgm)[2] - i(vgm)[0])/20m
+print gm
+.endc
+"""
+    text = run(folder, "gm", body)
+    return spice.measures(text, ["gm"])["gm"]
+
+
+# NOISE
+
+def read_noise(path):
+    """Per-device output noise densities of a noise1 plot written as ASCII raw, with inoise and onoise."""
+    table = noise.read_raw(path)
+    names = set(table)
+    devices = {name[len("onoise_"):] for name in names
+               if name.startswith("onoise_") and name + "_1overf" in names}
+    return table, devices
+
+
+def grouped(table, devices, groups):
+    """Input-referred PSD of each group of devices, split into flicker and the rest."""
+    transfer = (table["inoise_spectrum"] / table["onoise_spectrum"]) ** 2
+    result = {}
+    for group, pattern in groups.items():
+        members = [device for device in devices if re.match(pattern, device)]
+        if not members:
+            raise spice.SimulationError(f"no device of group {group} in the noise run")
+        total = sum(table[f"onoise_{device}"] ** 2 for device in members) * transfer
+        flicker = sum(table[f"onoise_{device}_1overf"] ** 2 for device in members) * transfer
+        result[group] = {"total": total, "flicker": flicker}
+    return table["frequency"], result
+
+
+def noise_deck(folder, name, output, source, body, temp=None):
+    # The last argument (points per summary) makes ngspice keep each device's contribution
+    span = f"dec 20 {NOISE_SPAN_HZ[0]:g} {NOISE_SPAN_HZ[1]:g} 1"
+    text = f"""
+{body}
+.control
+set filetype=ascii
+noise {output} {source} {span}
+setplot noise1
+write {name}.raw
+.endc
+"""
+    # KLU breaks .noise, so these decks keep the default sparse solver that the header leaves in place
+    run(folder, name, text, temp)
+    return read_noise(Path(folder) / f"{name}.raw")
+
+
+def tuning_noise(folder, band, word, vdd):
+    """Noise current on itune (pump on hold, R, Gm, DAC and bias) and at ring node p0, at the lock point."""
+    schedule = [(0.0, band, word)]
+    base = f"""
+{FLOATING}
+{tuning_path(vdd)}
+{control_lines(schedule, vdd)}
+{oscillator()}
+"""
+    table, devices = noise_deck(folder / "itune", "itune", "v(itune)", "iinject",
+                                base + "iinject 0 itune dc 0 ac 1\n")
+    groups = {"resistor": r"r\.xpump\.rp$", "pump_hold": r"(n|r)\.xpump\.(?!rp$)", "gm": r"(n|r)\.xgm\.",
+              "dac": r"(n|r)\.xdac\.", "bias": r"(n|r)\.xbias\."}
+    frequency, itune = grouped(table, devices, groups)
+
+    # Stage 0 drives p0 and p4 and stands for each of the four stages. The mirror that starves every
+    # stage is counted once, at p0.
+    table, devices = noise_deck(folder / "node", "node", "v(p0)", "iinject",
+                                base + "iinject 0 p0 dc 0 ac 1\n")
+    _, node = grouped(table, devices, {"ring": r"n\.xring\.n(inv[np][04]|lat[np][04]|foot0|head0)",
+                                       "ring_mirror": r"(n|r)\.xring\.(ndiode|nleg|npdiode|rbleed)$"})
+    return frequency, itune, node
+
+
+def pump_noise(folder, vdd):
+    """Noise current of pump and bias into vp while both outputs are on, as in the PFD's reset pulse."""
+    body = f"""
+{FLOATING}
+vsupply vdd 0 {vdd}
+xbias vdd 0 vdd icp idac igm iring bias
+Nloaddac idac idac vdd vdd pmos_lvt nfin=4 l=42n
+Nloadgm igm igm vdd vdd pmos_lvt nfin=8 l=42n
+Nloadring iring iring vdd vdd pmos_lvt nfin=4 l=42n
+vhold hold 0 0
+vup up 0 {vdd}
+vupb upb 0 0
+vdn dn 0 {vdd}
+vdnb dnb 0 0
+xpump vdd 0 up upb dn dnb hold icp vp vref charge_pump
+iinject vref vp dc 0 ac 1
+"""
+    table, devices = noise_deck(folder, "pump_on", "v(vp,vref)", "iinject", body)
+    frequency, groups = grouped(table, devices, {"pump": r"(n|r)\.x(pump|bias)\.(?!rp$)"})
+    return frequency, groups["pump"]
+
+
+# The sampler's first stage is swept inside the cell: n1 follows div while ref is low. The PFD's and the
+# divider's clocked stages are latches whose trip point is metastable, so their output inverters stand for
+# them, taken device by device from the configuration's netlist.
+GATES = {
+    "sampler": {"cell": "bb_sampler", "line": "xblock vdd 0 ref din early bb_sampler", "node": "xblock.n1",
+                "fixed": {"ref": 0}},
+    "pfd": {"cell": "pfd", "devices": ("Nupb_p", "Nupb_n"), "pins": {"um": "din", "upb": "dout"}},
+    "divider": {"cell": "program_counter", "devices": ("Noutp", "Noutn"), "pins": {"outb": "din", "out": "dout"}},
+}
+
+
+def stage(cell, devices, pins):
+    """Device lines of a cell, renamed onto din and dout at the top level."""
+    text = cells()
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends", text)
+    if not body:
+        raise spice.SimulationError(f"{cell} is not in the bench's netlist")
+    lines = []
+    for device in devices:
+        found = re.search(rf"(?im)^{device}\s.*$", body[0])
+        if not found:
+            raise spice.SimulationError(f"{device} is not in {cell}")
+        words = found[0].split()
+        nodes = [pins.get(node, {"vss": "0"}.get(node, node)) for node in words[1:5]]
+        if not {"din", "dout"} <= set(nodes) or set(nodes) - {"din", "dout", "vdd", "0"}:
+            raise spice.SimulationError(f"{device} of {cell} is not an inverter device: {found[0]}")
+        lines.append(" ".join([f"{words[0]}_{cell}", *nodes, *words[5:]]))
+    return "\n".join(lines) + "\ncwire dout 0 0.15f"
+
+
+def gate_noise(folder, name, vdd, temp=None):
+    """Rms noise voltage referred to a stage's input at its trip point."""
+    gate = GATES[name]
+    if "line" in gate:
+        circuit, node = gate["line"], gate["node"]
+        levels = "\n".join(f"v{pin} {pin} 0 {vdd * level}" for pin, level in gate["fixed"].items())
+    else:
+        circuit, node, levels = stage(gate["cell"], gate["devices"], gate["pins"]), "dout", ""
+    body = f"""
+{FLOATING}
+.options itl1=1000
+vsupply vdd 0 {vdd}
+{levels}
+vin din 0 dc 0 ac 1
+{circuit}
+.control
+dc vin 0 {vdd} 1m
+meas dc trip when v({node})={vdd / 2} cross=1
+alter vin = $&trip
+noise v({node}) vin dec 20 1e6 1e12
+setplot noise1
+let gain = abs(onoise_spectrum[0] / inoise_spectrum[0])
+print gain
+setplot noise2
+let referred = onoise_total
+print referred
+.endc
+"""
+    text = run(folder, "gate", body, temp)
+    found = spice.measures(text, ["referred", "gain", "trip"])
+    if not found["gain"] > 1:
+        raise spice.SimulationError(f"{name}: stage gain {found['gain']:.3g} at its trip point")
+    return found["referred"] / found["gain"]
+
+
+# MODEL
+
+ITUNE_SOURCES = ("resistor", "pump_hold", "gm", "dac", "bias")
+RING_SOURCES = {"ring": 4, "ring_mirror": 1}  # nodes that each group's noise reaches
+
+def kvco_at(n, kvco):
+    """Ring gain at N*250 MHz, linear in frequency between the two measured targets."""
+    frequency = n * REFERENCE_HZ
+    (low, gain_low), (high, gain_high) = sorted(kvco.items())
+    return gain_low + (gain_high - gain_low) * (frequency - low) / (high - low)
+
+
+def placed(measured, sigma):
+    gains = model.size(measured["kvco_hz_per_a"][TARGETS_HZ[1]], n=16, sigma_s=sigma, ilsb_a=measured["ilsb_a"])
+    icp = (measured["icp_up_a"] + measured["icp_down_a"]) / 2
+    return dict(gains, icp_a=icp, r_ohm=measured["r_ohm"], cripple_f=measured["cripple_f"], gm_s=measured["gm_s"])
+
+
+def jitter(params, sources, n=16):
+    """Output edge-time PSD by source at N, and the rms timing error at the sampler inputs."""
+    gain_tf = model.loop_gain(params, n)
+    numerator, denominator = gain_tf.num[0][0], gain_tf.den[0][0]
+    frequency = sources["frequency"]
+    gain = noise.loop_response(numerator, denominator, frequency, PERIOD)
+    integral_tf = model.integral_gain(params, n)
+    integral = noise.loop_response(integral_tf.num[0][0], integral_tf.den[0][0], frequency, PERIOD)
+
+    output, error = {}, {}
+    for name, (kind, psd) in sources["psd"].items():
+        if kind == "oscillator":
+            output[name] = noise.shaped(gain, oscillator_psd=psd)
+            error[name] = output[name]
+        elif kind == "input":
+            output[name] = noise.shaped(gain, input_psd=psd)
+            error[name] = output[name]
+        elif kind == "divider":
+            output[name] = noise.shaped(gain, input_psd=psd)
+            error[name] = noise.shaped(gain, oscillator_psd=psd)
+        else:
+            output[name] = np.abs(integral / (1 + gain)) ** 2 * psd
+            error[name] = psd
+    return output, error
+
+
+def noise_sources(measured, raw, kvco):
+    """Edge-time PSDs at 4 GHz: oscillator sources before the loop acts, input sources at the PFD."""
+    frequency = raw["frequency"]
+    nyquist = frequency < 0.5 * REFERENCE_HZ
+    frequency = frequency[nyquist]
+    icp = (measured["icp_up_a"] + measured["icp_down_a"]) / 2
+    psd = {}
+    for name in ITUNE_SOURCES:
+        psd[name] = ("oscillator", noise.free_running(frequency, raw[name][nyquist], kvco, JITTER_CARRIER_HZ))
+    for name, count in RING_SOURCES.items():
+        white = raw[name]["total"][nyquist] - raw[name]["flicker"][nyquist]
+        psd[name] = ("oscillator", noise.ring_device(frequency, white, raw[name]["flicker"][nyquist],
+                                                      raw["sensitivity_rms"], raw["sensitivity_mean"], count))
+    psd["pump"] = ("input", noise.pump_input(frequency, raw["pump_on"][nyquist], measured["on_time_s"], icp, PERIOD))
+    psd["pfd"] = ("input", noise.sampled_white(frequency, math.sqrt(2) * raw["pfd_s"], PERIOD))
+    psd["divider"] = ("divider", noise.sampled_white(frequency, raw["divider_s"], PERIOD))
+    psd["sampler"] = ("sampler", noise.sampled_white(frequency, raw["sampler_s"], PERIOD))
+    return {"frequency": frequency, "psd": psd}
+
+
+def estimate(measured, sources, sigma=model.PLAN["sigma_s"]):
+    """Jitter by source, with sigma iterated until the loop placed from it gives it back within 1%."""
+    for attempt in range(20):
+        params = placed(measured, sigma)
+        output, error = jitter(params, sources)
+        frequency = sources["frequency"]
+        new_sigma = math.sqrt(sum(noise.integrate(frequency, psd, frequency[0], frequency[-1]) for psd in error.values()))
+        if abs(new_sigma / sigma - 1) < 0.01:
+            break
+        sigma = new_sigma
+    else:
+        raise ValueError(f"sampler sigma does not settle (last {sigma * 1e12:.3f} ps)")
+    shares = {name: noise.rms(frequency, psd, *JITTER_BAND_HZ) for name, psd in output.items()}
+    total = math.sqrt(sum(share ** 2 for share in shares.values()))
+    return new_sigma, params, shares, total
+
+
+def margins_over(params, kvco):
+    rows = []
+    for n in N_VALUES:
+        sweep = model.margins_over_sigma(dict(params, kvco_hz_per_a=kvco_at(n, kvco)), n)
+        for factor in SIGMA_FACTORS:
+            rows.append((n, factor, sweep[factor].crossover_hz, sweep[factor].phase_margin_deg))
+    return rows
+
+
+# RAMP AND MONITOR
+
+def ramp_and_monitor(measured):
+    from model import monitor, ramp
+    record = ramp.run(measured)
+    log(f"ramp at N = {record['n']}: {record['handovers']} hand-overs, Ki {record['ki_mantissa']}*2^-{record['ki_exponent']}"
+        + (", band map extrapolated in temperature" if record["extrapolated"] else ""))
+    return {"ramp_peak_error_ps": record["peak_error_ps"], "ramp_cycle_slips": record["cycle_slips"],
+            "monitor_detect_windows": monitor.detect_windows(measured), "monitor_false_flags": monitor.false_flags(record)}
+
+
+# MAIN
+
+def main():
+    corner = spice.corner()
+    folder, vdd, temp = corner["dir"], corner["vdd"], corner["temp"]
+    other = OTHER_TEMP[corner["name"]]
+    cells()
+    log(f"model bench at {corner['name']}, {temp:g} C and {other:g} C")
+
+    # BLOCKS AND BAND PROBES
+    jobs = {
+        "probe": lambda: probe(folder / "probe", None, vdd),
+        "probe_other": lambda: probe(folder / "probe_other", other, vdd),
+        "pump": lambda: pump(folder / "pump", vdd),
+        "filter": lambda: filter_impedance(folder / "filter", vdd),
+        "pump_on": lambda: pump_noise(folder / "pump_on", vdd),
+        **{f"gate_{name}": (lambda name=name: gate_noise(folder / f"gate_{name}", name, vdd)) for name in GATES},
+    }
+    done = dict(zip(jobs, spice.parallel(list(jobs.values()))))
+
+    # BAND MAPS
+    bands = chosen_bands([done["probe"], done["probe_other"]])
+    log(f"band map over bands {bands[0]} to {bands[-1]}, words {MAP_WORDS}")
+    (hz, amps), (hz_other, _) = spice.parallel([
+        lambda: band_map(folder / "map", bands, done["probe"], None, vdd),
+        lambda: band_map(folder / "map_other", bands, done["probe_other"], other, vdd)])
+    span = MAP_WORDS[1] - MAP_WORDS[0]
+    ilsb = float(np.mean((amps[:, 1] - amps[:, 0]) / span))
+    kvco, lock = {}, {}
+    for target in TARGETS_HZ:
+        band, row, word = holding(bands, hz, target)
+        kvco[target] = (hz[row, 1] - hz[row, 0]) / (amps[row, 1] - amps[row, 0])
+        lock[target] = (band, word)
+        log(f"{target / 1e9:g} GHz: band {band}, word {word:.0f}, ring gain {kvco[target] * 1e-12:.3f} GHz/mA")
+
+    # LOCK POINT AT 4 GHZ
+    band, word = lock[TARGETS_HZ[1]]
+    steps, (frequency, itune, ring), gm = spice.parallel([
+        lambda: kicks_and_steps(folder / "kicks", band, word, TARGETS_HZ[1], vdd),
+        lambda: tuning_noise(folder / "noise", band, int(round(word)), vdd),
+        lambda: transconductance(folder / "gm", vdd, int(round(word)))], workers=2)
+
+    sensitivity = steps["sensitivity"]
+    raw = {
+        "frequency": frequency,
+        **{name: itune[name]["total"] for name in ITUNE_SOURCES}, **ring,
+        "pump_on": np.interp(frequency, done["pump_on"][0], done["pump_on"][1]["total"]),
+        "sensitivity_rms": math.sqrt(cycle_mean(steps["phases"], sensitivity ** 2)),
+        "sensitivity_mean": cycle_mean(steps["phases"], sensitivity),
+        "pfd_s": noise.gate_jitter(done["gate_pfd"], done["pump"]["ref_slew"]),
+        "sampler_s": noise.gate_jitter(done["gate_sampler"], done["pump"]["ref_slew"]),
+        "divider_s": noise.gate_jitter(done["gate_divider"], steps["ph0_slew"]),
+    }
+    log(f"impulse sensitivity over {KICKS} kicks: rms {raw['sensitivity_rms'] * 1e-3:.3f} ps/fC, "
+        f"mean {raw['sensitivity_mean'] * 1e-3:.4f} ps/fC")
+    log(f"edge jitter of the first stages: PFD {raw['pfd_s'] * 1e15:.1f} fs, sampler {raw['sampler_s'] * 1e15:.1f} fs, "
+        f"divider {raw['divider_s'] * 1e15:.1f} fs")
+
+    measured = {
+        "corner": corner["name"], "temp_c": temp, "vdd": vdd,
+        "icp_up_a": done["pump"]["icp_up_a"], "icp_down_a": done["pump"]["icp_down_a"],
+        "r_ohm": done["filter"]["r_ohm"], "cripple_f": done["filter"]["cripple_f"], "gm_s": gm, "ilsb_a": ilsb,
+        "kvco_hz_per_a": kvco,
+        "band_map": {"temps_c": sorted([temp, float(other)]), "bands": bands, "words": list(MAP_WORDS),
+                     "hz": np.array([hz, hz_other] if temp < other else [hz_other, hz])},
+        "dac_step": {"delay_s": steps["word_step"][0], "tau_s": steps["word_step"][1]},
+        "band_switch": {"delay_s": steps["band_step"][0], "tau_s": steps["band_step"][1]},
+    }
+    log(f"Icp {measured['icp_up_a'] * 1e6:.2f} up, {measured['icp_down_a'] * 1e6:.2f} down uA; R {measured['r_ohm'] / 1e3:.3f} kOhm; "
+        f"Cripple {measured['cripple_f'] * 1e12:.3f} pF; Gm {gm * 1e3:.4f} mS; LSB {ilsb * 1e6:.4f} uA")
+
+    # NOISE ESTIMATE
+    sources = noise_sources(measured, raw, kvco[TARGETS_HZ[1]])
+    sigma, params, shares, total = estimate(measured, sources)
+    measured["sigma_s"] = sigma
+    measured["noise"] = {
+        **{name: {"freq_hz": raw["frequency"], "psd": raw[name], "unit": "A^2/Hz at itune"} for name in ITUNE_SOURCES},
+        **{name: {"freq_hz": raw["frequency"], "psd": raw[name]["total"], "unit": "A^2/Hz at p0"} for name in RING_SOURCES},
+        "pump": {"freq_hz": raw["frequency"], "psd": raw["pump_on"], "unit": "A^2/Hz at vp, pump on"},
+    }
+    log("jitter and sigma are estimates from .noise and the ring's impulse sensitivity; ASAP7's cards set no "
+        "flicker parameters, so BSIM-CMG's defaults apply")
+
+    # LOOP
+    rows = margins_over(params, kvco)
+    crossovers = [row[2] for row in rows]
+    margins = [row[3] for row in rows]
+    worst = min(rows, key=lambda row: row[3])
+    log(f"Ki {params['ki_mantissa']}*2^-{params['ki_exponent']}, sigma {sigma * 1e12:.3f} ps; smallest margin at N = {worst[0]}, "
+        f"sigma x{worst[1]:g}")
+
+    figures = {
+        "bandwidth_min_mhz": min(crossovers) / 1e6,
+        "bandwidth_max_mhz": max(crossovers) / 1e6,
+        "phase_margin_deg": min(margins),
+        "jitter_ps": total * 1e12,
+        **{f"jitter_{name}_ps": share * 1e12 for name, share in shares.items()},
+        "sigma_ps": sigma * 1e12,
+        "icp_up_ua": measured["icp_up_a"] * 1e6,
+        "icp_down_ua": measured["icp_down_a"] * 1e6,
+        "r_kohm": measured["r_ohm"] / 1e3,
+        "cripple_pf": measured["cripple_f"] * 1e12,
+        "gm_ms": gm * 1e3,
+        "ilsb_ua": ilsb * 1e6,
+        "kvco_ghz_per_ma_2g5": kvco[TARGETS_HZ[0]] * 1e-12,
+        "kvco_ghz_per_ma_4g0": kvco[TARGETS_HZ[1]] * 1e-12,
+        "band_4g0": lock[TARGETS_HZ[1]][0],
+        "band_2g5": lock[TARGETS_HZ[0]][0],
+        "ki_mantissa": params["ki_mantissa"],
+        "ki_exponent": params["ki_exponent"],
+        "dac_step_moment_ps": sum(steps["word_step"][:2]) * 1e12,
+        "band_switch_moment_ps": sum(steps["band_step"][:2]) * 1e12,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+    measured["ki_mantissa"], measured["ki_exponent"] = params["ki_mantissa"], params["ki_exponent"]
+    for name, value in ramp_and_monitor(measured).items():
+        print(f"{name} = {value:.6g}", flush=True)
+    print(f"cpu_s = {sum(CPU):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError, ImportError) as error:
+        log(f"model bench failed: {error}")
+        sys.exit(1)
