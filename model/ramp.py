@@ -278,7 +278,7 @@ def _direction(measured, n, start_c, stop_c, ramp_cycles, seed, code):
     row = rows[band]
     f_cold, f_span = cold[row][word], hot[row][word] - cold[row][word]
     gain = slope_cold[row][word] + x * (slope_hot[row][word] - slope_cold[row][word])
-    base, span, kick = f_cold * T_REF, f_span * T_REF, gain * proportional  # ring cycles a cycle, and per C
+    base, span, pulse = f_cold * T_REF, f_span * T_REF, gain * proportional  # ring cycles a cycle, and per C
     last = (word, band)
     error = 0.0
     charge = 0.0
@@ -333,14 +333,14 @@ def _direction(measured, n, start_c, stop_c, ramp_cycles, seed, code):
                     else:
                         lost += (after - before) * dac_first
                         pending_dac += (after - before) * dac_tail
-                    base, span, kick = f_cold * period, f_span * period, gain * proportional
+                    base, span, pulse = f_cold * period, f_span * period, gain * proportional
                     last = state
 
                 record(error)
 
                 # Pump charge into R || Cripple, then the ring over this cycle
                 charge += (icp_up if error > 0 else icp_down) * error
-                cycles = base + x * span + kick * charge - lost
+                cycles = base + x * span + pulse * charge - lost
                 charge *= decay
                 ring += cycles
                 error += (n - cycles) * seconds_per_cycle

@@ -80,3 +80,56 @@ With `--kvco-n10-hz-per-ua 2.5e6` added, the N = 10 rows equal those of N = 16. 
 | `step_response(params, n, cycles, step_s, sampler="linear")` | e[k] in seconds for k = 0 to cycles − 1 |
 
 A parameter set is a dict with the keys of `PLAN`, in SI units. A missing or unknown key, a negative, zero or NaN value, or N outside 10 to 16 raises an error, and the command exits non-zero on a bad ring gain.
+
+## Temperature ramp and monitor
+
+`model/ramp.py` runs the loop cycle by cycle at 250 MHz through the full range, heating from −40 to 125 °C and then cooling back, at 5 °C/ms unless told otherwise (about 8.25 million reference cycles a direction). Each direction starts in lock at its own end temperature. The band is the one that band search would leave (the band holding N·250 MHz nearest mid-scale), and the step table is calibrated from the band map at that temperature, as the logic counts it at start-up. The loop then settles for eight windows before the temperature starts to move.
+
+Each cycle runs these steps:
+
+- The sampler decides early or late on the phase error plus a seeded Gaussian timing error of rms `sigma_s`. The decision is retimed by one edge and then clocks `model.logic.Tracker`, the logic's own copy of accumulation, drift tracking, preload, hold-off and entry refinement. Tracker gives the word and band for the cycle.
+- The pump adds Icp·e to R ∥ Cripple, with the up current for a late divided clock and the down current for an early one. The charge is turned into ring cycles as in `step_response()`.
+- The ring frequency is read from the band map at the word and temperature. Frequencies are linear in word between the measured words and linear in temperature between the map's two ends, and extrapolated beyond them. The transconductor's current is converted at the band map's local slope divided by the DAC LSB, so both paths share one ring gain.
+- A word change makes the DAC current follow as a delayed first-order step (`dac_step`), and a band change does the same with `band_switch`. The cycles lost while they settle are taken from the cycle in which they fall. At a hand-over the two steps nearly cancel, so the phase is kicked by the difference of their first moments times the band's frequency step.
+
+A phase error beyond half a reference period counts as a cycle slip and is wrapped. The count that the lock detector would read (divided edges in each 1024-cycle window) is kept as well, and a window with |count − 1024| ≥ 3 counts as a count slip.
+
+Ki comes from `ki_mantissa` and `ki_exponent` in the measured dict. Without them, `integral_code()` takes the register value that puts the zero nearest fc/6 at the ring gain interpolated for N·250 MHz.
+
+### Monitor
+
+`model/monitor.py` runs `rtl/monitor.sv` on Icarus under cocotb. The testbench `model/monitor_bench.sv` generates a 250 MHz reference and a div8 clock whose period is set for each window from the model's ring cycles in that window. It holds `early` high for the window's count of early decisions. The periods and counts are written to a table before the run, and the testbench steps through it on the monitor's own window edges, so Python takes no part while the simulation runs. Every window's count must agree with the model's div8 count within 2 (an edge may fall on either end of a window in lock), and its imbalance must equal the fed early decisions exactly, or the run stops with an error.
+
+- **Detection.** The loop is held in lock for three windows at the corner's temperature, and then the ring runs open at (1 ± 0.5%)·N·250 MHz from cycle 0, 341, 682 or 1016 of a window. The window in which the error begins counts as the first. The figure is the worst over sign and start. A case that is not flagged within 12 windows reads 13.
+- **False flags.** Every window of both ramp directions is fed to the monitor, and the windows it flags are summed.
+
+### Results
+
+| key of `run()` | meaning |
+|---|---|
+| `peak_error_ps` | largest \|e\| over the ramp, worse direction |
+| `cycle_slips`, `count_slips` | slips by phase and by lock-detector count, worse direction |
+| `handovers` | band changes during the ramp, worse direction |
+| `heating`, `cooling` | each direction's record: the figures above, mean and rms error, each hand-over's cycle, bands, kick and preload error in LSB, and the per-window ring cycles, early decisions and div8 counts that the monitor needs |
+
+| function | returns |
+|---|---|
+| `ramp.run(measured, n=16, rate_c_per_ms=5.0, seed=1)` | the dict above |
+| `ramp.hold(measured, n=16, temp_c=None, windows=4, seed=1)` | one direction's record at a fixed temperature |
+| `monitor.detect_windows(measured, n=16, error=0.005)` | windows until ±error is flagged, worse sign and start |
+| `monitor.false_flags(ramp_record)` | windows flagged during both ramp directions |
+
+A missing key, a NaN, a band map of the wrong shape, a band map whose frequency does not rise with the word or fall with the band code, and a DAC or band step delay of a whole reference period or more all raise an error. A ramp that needs a band outside the map stops with an error that names the band, because the map holds only the bands that can reach 2.4 to 4.2 GHz.
+
+### Checks on synthetic rings
+
+The tests in `tests/test_ramp.py` and `tests/logic/test_monitor_model.py` use a ring of 5% band steps and a DAC span of 14% of the band, which is a model only and not a simulated circuit. They pin these known answers:
+
+The figures below come from running the functions with the tests' inputs.
+
+- With no hand-over, the word must move r LSB a cycle, so the mean sampler decision is r/Ki and the mean phase error is σ·√2·erfinv(r/Ki), negative while heating speeds the ring up. We get −5.93 ps heating and +6.22 ps cooling against ±6.21 ps (σ = 10 ps, seed 3).
+- A band switch with no delay and a DAC 300 ps behind it kick the phase by 5% of 300 ps when the band slows (+15.0 ps) and by 5.3% when it speeds up (−15.8 ps). We get +14.7 and −15.7 ps.
+- A step entry that has gone stale by k LSB holds the phase at −k·(LSB/f)·T/Kp until the integral path moves. With band 17 alone made 30 LSB faster at the hot end, the hand-over at 96% of the ramp preloads 29.4 LSB high, and we get −69.3 ps against −73.2 ps (no ripple capacitor, Ki = 2^−9).
+- The monitor flags ±0.5% in one window when the error begins at a window edge and in two when it begins late in a window, at N = 10 and N = 16. An error of 0.2% is flagged at N = 16 (4.1 counts) and not at N = 10 (2.6 counts).
+
+On the same ring with a drift of 2000 LSB over the range, `run()` at 5 °C/ms took 103 CPU-s for both directions (four hand-overs each, peak error 2.9 ps), `false_flags()` took 230 CPU-s of Icarus for its 16,116 windows and found none, and `detect_windows()` took 7 s. The machine was shared with other simulations at a load of about 9 on 8 cores, so these times are on the high side.
