@@ -17,6 +17,7 @@ SETTLE_WINDOWS = 8  # at the start temperature, before the ramp
 KICK_CYCLES = 256  # either side of a hand-over
 LOCK_COUNT_LIMIT = 3  # the lock detector drops lock at |count - 1024| >= 3
 NOISE_BLOCK = 1 << 16
+BLOCK_WINDOWS = NOISE_BLOCK // WINDOW
 
 SCALARS = ("temp_c", "vdd", "icp_up_a", "icp_down_a", "r_ohm", "cripple_f", "gm_s", "ilsb_a", "sigma_s")
 POSITIVE = ("vdd", "icp_up_a", "icp_down_a", "r_ohm", "gm_s", "ilsb_a", "sigma_s")
@@ -278,33 +279,35 @@ def _direction(measured, n, start_c, stop_c, ramp_cycles, seed, code):
     row = rows[band]
     f_cold, f_span = cold[row][word], hot[row][word] - cold[row][word]
     gain = slope_cold[row][word] + x * (slope_hot[row][word] - slope_cold[row][word])
-    base, span, pulse = f_cold * T_REF, f_span * T_REF, gain * proportional  # ring cycles a cycle, and per C
+    pulse = gain * proportional  # ring cycles per C of pump charge
     last = (word, band)
     error = 0.0
     charge = 0.0
     pending_dac = pending_band = 0.0
     decision = False  # retimed sampler output
-    slips = 0
-    ring = 0.0
-    early = 0
-    errors = array("f")
+    errors = array("d")
     record = errors.append
     period = T_REF
-    ring_at_window = [0.0]
-    early_at_window = [0]
+    wraps = []
+    noise_blocks = []
     handovers = []
+    x_window = x
 
+    # Ring cycles and early decisions per window are rebuilt from the errors afterwards, which
+    # keeps them out of the loop.
     try:
         for window in range(SETTLE_WINDOWS + ramp_windows):
             step = 0.0 if window < SETTLE_WINDOWS else dx
-            if window % (NOISE_BLOCK // WINDOW) == 0:
-                noise = (rng.standard_normal(NOISE_BLOCK) * sigma).tolist()
-            offset = (window % (NOISE_BLOCK // WINDOW)) * WINDOW
+            if window % BLOCK_WINDOWS == 0:
+                noise_blocks.append(rng.standard_normal(NOISE_BLOCK) * sigma)
+                noise = noise_blocks[-1].tolist()
+            offset = (window % BLOCK_WINDOWS) * WINDOW
+            base = (f_cold + x_window * f_span) * period  # ring cycles this cycle
+            drift = f_span * period * step
             for k in range(offset, offset + WINDOW):
                 # The decision of the edge before enters the accumulator here, as the retiming flop delays it
                 state = clock(decision)
                 decision = error + noise[k] < 0
-                early += decision
 
                 # Transients still settling from earlier edges
                 lost = 0.0
@@ -318,6 +321,7 @@ def _direction(measured, n, start_c, stop_c, ramp_cycles, seed, code):
                 # Word or band change on this edge
                 if state != last:
                     (word, band), (last_word, last_band) = state, last
+                    x = x_window + (k - offset) * step
                     before = f_cold + x * f_span
                     row = rows[band]
                     f_cold, f_span = cold[row][word], hot[row][word] - cold[row][word]
@@ -333,30 +337,29 @@ def _direction(measured, n, start_c, stop_c, ramp_cycles, seed, code):
                     else:
                         lost += (after - before) * dac_first
                         pending_dac += (after - before) * dac_tail
-                    base, span, pulse = f_cold * period, f_span * period, gain * proportional
+                    base, drift, pulse = after * period, f_span * period * step, gain * proportional
                     last = state
 
                 record(error)
 
                 # Pump charge into R || Cripple, then the ring over this cycle
                 charge += (icp_up if error > 0 else icp_down) * error
-                cycles = base + x * span + pulse * charge - lost
+                cycles = base + pulse * charge - lost
                 charge *= decay
-                ring += cycles
                 error += (n - cycles) * seconds_per_cycle
                 if error > half or error < -half:
-                    slips += 1
-                    error -= period * round(error / period)
-                x += step
-            ring_at_window.append(ring)
-            early_at_window.append(early)
+                    wraps.append((len(errors) - 1, round(error / period)))
+                    error -= period * wraps[-1][1]
+                base += drift
+            x_window += WINDOW * step
+        record(error)
     except KeyError as missing:
         raise RuntimeError(f"the ramp needs band {band} or its step entry, which the band map does not hold "
-                           f"(from band {last_band} at {_temperature(band_map, x):.1f} C)") from missing
+                           f"(from band {last_band} at {_temperature(band_map, x_window):.1f} C)") from missing
 
-    return _summary(np.frombuffer(errors, dtype=np.float32).astype(float), np.asarray(ring_at_window),
-                    np.diff(early_at_window), handovers, slips, n, start_c, stop_c, ramp_cycles, settle_cycles,
-                    tracker)
+    errors = np.frombuffer(errors, dtype=float)
+    noise = np.concatenate(noise_blocks)[:errors.size - 1]
+    return _summary(errors, noise, wraps, handovers, n, start_c, stop_c, ramp_cycles, settle_cycles, tracker)
 
 
 def _temperature(band_map, x):
@@ -364,10 +367,19 @@ def _temperature(band_map, x):
     return cold + x * (hot - cold)
 
 
-def _summary(errors, ring_at_window, early, handovers, slips, n, start_c, stop_c, ramp_cycles, settle_cycles,
-             tracker):
+def _summary(errors, noise, wraps, handovers, n, start_c, stop_c, ramp_cycles, settle_cycles, tracker):
+    cycles = errors.size - 1
     ramp = errors[settle_cycles:settle_cycles + ramp_cycles]
+
+    # Ring cycles from the phase error: each cycle runs n less the error's change in ring periods
+    taken = np.zeros(cycles)
+    for index, count in wraps:
+        taken[index] = count
+    boundaries = np.arange(0, cycles + 1, WINDOW)
+    periods_taken = np.concatenate([[0.0], np.cumsum(taken)])[boundaries]
+    ring_at_window = n * boundaries - (errors[boundaries] - errors[0] + periods_taken * T_REF) * n / T_REF
     ring_per_window = np.diff(ring_at_window)
+    early = np.sum((errors[:-1] + noise < 0).reshape(-1, WINDOW), axis=1)
 
     # Counts as the lock detector and the monitor read them, windows aligned to the ramp's start
     divided = np.floor(ring_at_window / n)
@@ -391,7 +403,7 @@ def _summary(errors, ring_at_window, early, handovers, slips, n, start_c, stop_c
         "peak_error_ps": float(np.max(np.abs(ramp))) * 1e12,
         "mean_error_ps": float(np.mean(ramp)) * 1e12,
         "rms_error_ps": float(np.sqrt(np.mean(ramp ** 2))) * 1e12,
-        "cycle_slips": slips,
+        "cycle_slips": len(wraps),
         "count_slips": int(np.sum(np.abs(divided_counts - WINDOW) >= LOCK_COUNT_LIMIT)),
         "handovers": len(handovers),
         "handover_cycles": [index - settle_cycles for index, *_ in handovers],

@@ -117,6 +117,21 @@ def test_pump_mismatch_moves_the_lock_point():
     assert strong_up["heating"]["rms_error_ps"] > 0
 
 
+def test_runaway_ramp_slips():
+    # With Ki at its floor the word stays put, and 20% of drift needs 3.6 ns of error from the
+    # proportional path alone, beyond half a period
+    result = ramp.run(synthetic(drift_lsb=1500.0, sigma_s=2e-12, ki=(1, 9)), rate_c_per_ms=500.0)
+    for direction, sign in (("heating", 1), ("cooling", -1)):
+        record = result[direction]
+        assert record["cycle_slips"] > 10 and record["count_slips"] > 0
+        assert record["peak_error_ps"] <= 2000
+
+        # Each slip is one reference period, 16 ring cycles, gained while the ring runs fast
+        extra = record["window_ring_cycles"].sum() - 16 * 1024 * record["window_ring_cycles"].size
+        assert extra / 16 == pytest.approx(sign * record["cycle_slips"], abs=1)
+    assert result["cycle_slips"] == max(result["heating"]["cycle_slips"], result["cooling"]["cycle_slips"])
+
+
 def test_seed_repeats_and_changes_the_noise():
     measured = synthetic()
     first = ramp.run(measured, rate_c_per_ms=2000.0, seed=5)
