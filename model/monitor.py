@@ -53,13 +53,16 @@ def simulate(n, ring_cycles, early):
         try:
             runner = get_runner("icarus")
             runner.build(sources=list(SOURCES), hdl_toplevel="monitor_bench", build_dir=folder / "build",
-                         build_args=["-Wall"], parameters={"WINDOWS": ring_cycles.size}, always=True)
+                         build_args=["-Wall"], parameters={"WINDOWS": ring_cycles.size}, always=True,
+                         log_file=folder / "build.log")
             runner.test(hdl_toplevel="monitor_bench", test_module="model.monitor_cocotb", test_dir=folder,
                         build_dir=folder / "build", results_xml=str(folder / "results.xml"),
                         extra_env={"MONITOR_N": str(n), "MONITOR_WINDOWS": str(ring_cycles.size)},
                         plusargs=[f"+windows={table}", f"+results={result}"], log_file=folder / "sim.log")
-        except SystemExit as stop:
-            raise RuntimeError(f"monitor simulation failed (exit {stop.code})") from None
+        except (SystemExit, RuntimeError) as stop:
+            logs = "".join(path.read_text(errors="replace")[-2000:] for path in (folder / "build.log", folder / "sim.log")
+                           if path.exists())
+            raise RuntimeError(f"monitor simulation failed ({stop})\n{logs}") from None
         finally:
             if added:
                 sys.path.remove(str(ROOT))

@@ -132,3 +132,15 @@ def test_count_disagreeing_with_the_model_fails():
     record["cooling"] = dict(record["heating"], div8_counts=ring / 8)
     with pytest.raises(RuntimeError, match="monitor count"):
         monitor.false_flags(record)
+
+
+def test_missing_rtl_fails(monkeypatch, tmp_path):
+    broken = tmp_path / "monitor.sv"
+    broken.write_text("module monitor (input logic clk);\nendmodule\n")
+    monkeypatch.setattr(monitor, "SOURCES", (broken, monitor.SOURCES[1]))
+    ring, early = steady(16, 0.0, 2)
+    with pytest.raises(RuntimeError, match="monitor simulation failed"):
+        monitor.simulate(16, ring, early)
+    monkeypatch.setattr(monitor, "SOURCES", (tmp_path / "absent.sv", monitor.SOURCES[1]))
+    with pytest.raises(RuntimeError, match="monitor simulation failed"):
+        monitor.simulate(16, ring, early)
