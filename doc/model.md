@@ -132,4 +132,4 @@ The figures below come from running the functions with the tests' inputs.
 - A step entry that has gone stale by k LSB holds the phase at −k·(LSB/f)·T/Kp until the integral path moves. With band 17 alone made 30 LSB faster at the hot end, the hand-over at 96% of the ramp preloads 29.4 LSB high, and we get −69.3 ps against −73.2 ps (no ripple capacitor, Ki = 2^−9).
 - The monitor flags ±0.5% in one window when the error begins at a window edge and in two when it begins late in a window, at N = 10 and N = 16. An error of 0.2% is flagged at N = 16 (4.1 counts) and not at N = 10 (2.6 counts).
 
-On the same ring with a drift of 2000 LSB over the range, `run()` at 5 °C/ms took 103 CPU-s for both directions (four hand-overs each, peak error 2.9 ps), `false_flags()` took 230 CPU-s of Icarus for its 16,116 windows and found none, and `detect_windows()` took 7 s. The machine was shared with other simulations at a load of about 9 on 8 cores, so these times are on the high side.
+On the same ring with a drift of 2000 LSB over the range and σ = 2 ps, `run()` at 5 °C/ms took 76 CPU-s for both directions (four hand-overs each, peak error 2.9 ps), `false_flags()` took 225 CPU-s of Icarus for its 16,116 windows and found none, and `detect_windows()` took 8 s. The machine was shared with other simulations at a load of about 9 on 8 cores, so these times are on the high side. The monitor's share is set by Icarus, at about 14 ms a window.
