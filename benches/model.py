@@ -28,26 +28,26 @@ OTHER_TEMP = {"tt": 125, "ss": -40, "ff": 125}
 # BAND MAP
 MAP_WORDS = (64, 960)         # the words that the step table matches across a hand-over
 PROBE_WORD = 512
-PROBE_BANDS = (4, 20)
-BAND_REACH = 0.09             # half the word range of a band, with room for the probe's estimate
-SETTLE = 100e-12
-MAP_CYCLES = 3
+PROBE_BANDS = (4, 24)
+BAND_REACH = 0.085            # half the word range of a band, with room for the probe's estimate
+SETTLE = 80e-12              # several first moments of the band switch (5 to 25 ps)
+MAP_EDGES = 2
 START_UP = 0.6e-9
-MAP_STEP = "5p"
+MAP_STEP = "8p"
 LINE_EDGE = 10e-12
 
 # STEPS AND KICKS AT 4 GHZ
 WORD_STEP = 300
-STEP_WAIT = 1.0e-9
+STEP_WAIT = 1.6e-9
 KICKS = 20
 KICK_SPACING = 3              # ring cycles between kicks
-KICK_CHARGE = 5e-15
+KICK_CHARGE = 10e-15
 KICK_WIDTH = 5e-12
-KICK_STEP = "3p"
+KICK_STEP = "5p"
 
 # PUMP
 PUMP_OFFSET = 100e-12
-PUMP_STEP = "1p"
+PUMP_STEP = "2p"
 
 # SOLVER
 # Nodes between two off devices leak too little at -40 C for an operating point. 10 GOhm on every node
@@ -165,7 +165,7 @@ wrdata {name}.txt v(ph0) i(vprobe)
     for index, (begin, length) in enumerate(zip(starts, durations)):
         settle = SETTLE + (START_UP if index == 0 else 0.0)
         inside = edges[(edges >= begin + settle) & (edges <= begin + length)]
-        if len(inside) < MAP_CYCLES:
+        if len(inside) < MAP_EDGES:
             raise spice.SimulationError(f"{folder}: {len(inside)} edges at band {points[index][0]}, word {points[index][1]}")
         frequency = (len(inside) - 1) / (inside[-1] - inside[0])
         window = (data["time"] >= inside[0]) & (data["time"] <= inside[-1])
@@ -175,8 +175,8 @@ wrdata {name}.txt v(ph0) i(vprobe)
 
 
 def window(frequency_guess):
-    """Settling time and MAP_CYCLES edges with half a cycle to spare, for a ring no slower than the guess."""
-    return SETTLE + (MAP_CYCLES + 0.5) / frequency_guess
+    """Settling time and room for MAP_EDGES edges of a ring no slower than the guess."""
+    return SETTLE + MAP_EDGES / frequency_guess
 
 
 def probe(folder, temp, vdd):
@@ -202,16 +202,18 @@ def chosen_bands(estimates):
     return sorted(bands)
 
 
-def band_map(folder, bands, estimate, temp, vdd):
-    points = [(band, word) for word in MAP_WORDS for band in bands]
-    durations = [window(0.9 * estimate(band)) for band, word in points]
+def map_word(folder, bands, estimate, temp, vdd, word):
+    """Frequency and itune current of every band at one word, in one transient."""
+    points = [(band, word) for band in bands]
+    durations = [window(0.85 * estimate(band)) for band in bands]
     durations[0] += START_UP
-    results, _, _ = ring_windows(folder, "map", points, durations, temp, vdd)
-    hz = np.zeros((len(bands), len(MAP_WORDS)))
-    amps = np.zeros_like(hz)
-    for (band, word), (frequency, current) in zip(points, results):
-        hz[bands.index(band), MAP_WORDS.index(word)] = frequency
-        amps[bands.index(band), MAP_WORDS.index(word)] = current
+    return ring_windows(folder, "map", points, durations, temp, vdd)[0]
+
+
+def band_map(folder, bands, words):
+    """The band map of one temperature from the results of map_word at each word."""
+    hz = np.array([[frequency for frequency, _ in words[word]] for word in MAP_WORDS]).T
+    amps = np.array([[current for _, current in words[word]] for word in MAP_WORDS]).T
     if np.any(np.diff(hz, axis=0) >= 0):
         raise spice.SimulationError(f"{folder}: frequency does not fall with band code")
     if np.any(np.diff(hz, axis=1) <= 0) or np.any(np.diff(amps, axis=1) <= 0):
@@ -266,8 +268,8 @@ wrdata kicks.txt v(ph0)
     data = measure.read_wrdata(Path(folder) / "kicks.txt", ["v(ph0)"])
     edges = measure.crossings(data["time"], data["v(ph0)"], vdd / 2, +1)
     middle = LINE_EDGE / 2
-    band_step = noise.step_moment(edges, band_switch + middle)
-    word_step = noise.step_moment(edges, word_switch + middle)
+    band_step = noise.step_moment(edges, band_switch + middle, settle=3, window=3)
+    word_step = noise.step_moment(edges, word_switch + middle, settle=3, window=3)
     kicked = edges[edges > first_kick - 3 * cycle]
     shifts, period = noise.kick_shifts(kicked, np.array(kicks) + KICK_WIDTH / 2)
 
@@ -632,7 +634,7 @@ def noise_sources(measured, raw, kvco):
         white = raw[name]["total"][nyquist] - raw[name]["flicker"][nyquist]
         psd[name] = ("oscillator", noise.ring_device(frequency, white, raw[name]["flicker"][nyquist],
                                                       raw["sensitivity_rms"], raw["sensitivity_mean"], count))
-    psd["pump"] = ("input", noise.pump_input(frequency, raw["pump_on"][nyquist], measured["on_time_s"], icp, PERIOD))
+    psd["pump"] = ("input", noise.pump_input(frequency, raw["pump_on"][nyquist], raw["on_time_s"], icp, PERIOD))
     psd["pfd"] = ("input", noise.sampled_white(frequency, math.sqrt(2) * raw["pfd_s"], PERIOD))
     psd["divider"] = ("divider", noise.sampled_white(frequency, raw["divider_s"], PERIOD))
     psd["sampler"] = ("sampler", noise.sampled_white(frequency, raw["sampler_s"], PERIOD))
@@ -669,11 +671,13 @@ def margins_over(params, kvco):
 
 def ramp_and_monitor(measured):
     from model import monitor, ramp
-    record = ramp.run(measured)
+
+    # The monitor's detection runs on Icarus beside the ramp, which is Python alone
+    record, detect = spice.parallel([lambda: ramp.run(measured), lambda: monitor.detect_windows(measured)], workers=2)
     log(f"ramp at N = {record['n']}: {record['handovers']} hand-overs, Ki {record['ki_mantissa']}*2^-{record['ki_exponent']}"
         + (", band map extrapolated in temperature" if record["extrapolated"] else ""))
     return {"ramp_peak_error_ps": record["peak_error_ps"], "ramp_cycle_slips": record["cycle_slips"],
-            "monitor_detect_windows": monitor.detect_windows(measured), "monitor_false_flags": monitor.false_flags(record)}
+            "monitor_detect_windows": detect, "monitor_false_flags": monitor.false_flags(record)}
 
 
 # MAIN
@@ -687,21 +691,35 @@ def main():
 
     # BLOCKS AND BAND PROBES
     jobs = {
+        "pump": lambda: pump(folder / "pump", vdd),
         "probe": lambda: probe(folder / "probe", None, vdd),
         "probe_other": lambda: probe(folder / "probe_other", other, vdd),
-        "pump": lambda: pump(folder / "pump", vdd),
         "filter": lambda: filter_impedance(folder / "filter", vdd),
         "pump_on": lambda: pump_noise(folder / "pump_on", vdd),
         **{f"gate_{name}": (lambda name=name: gate_noise(folder / f"gate_{name}", name, vdd)) for name in GATES},
     }
     done = dict(zip(jobs, spice.parallel(list(jobs.values()))))
 
-    # BAND MAPS
+    # BAND MAPS AND THE 4 GHZ POINT
+    # The kicks, steps and noise runs take the band nearest 4 GHz at mid-scale from the probe, so they
+    # can run beside the band maps.
     bands = chosen_bands([done["probe"], done["probe_other"]])
-    log(f"band map over bands {bands[0]} to {bands[-1]}, words {MAP_WORDS}")
-    (hz, amps), (hz_other, _) = spice.parallel([
-        lambda: band_map(folder / "map", bands, done["probe"], None, vdd),
-        lambda: band_map(folder / "map_other", bands, done["probe_other"], other, vdd)])
+    near = min(range(UNITS), key=lambda band: abs(math.log(done["probe"](band) / TARGETS_HZ[1])))
+    log(f"band map over bands {bands[0]} to {bands[-1]}, words {MAP_WORDS}; kicks and noise at band {near}, word {PROBE_WORD}")
+    ends = {"map": (done["probe"], None), "map_other": (done["probe_other"], other)}
+    jobs = {"kicks": lambda: kicks_and_steps(folder / "kicks", near, PROBE_WORD, done["probe"](near), vdd)}
+    for word in MAP_WORDS:
+        for name, (estimate_hz, end) in ends.items():
+            jobs[(name, word)] = (lambda name=name, word=word, estimate_hz=estimate_hz, end=end:
+                                  map_word(folder / f"{name}_{word}", bands, estimate_hz, end, vdd, word))
+    jobs["noise"] = lambda: tuning_noise(folder / "noise", near, PROBE_WORD, vdd)
+    jobs["gm"] = lambda: transconductance(folder / "gm", vdd, PROBE_WORD)
+    done.update(zip(jobs, spice.parallel(list(jobs.values()))))
+    hz, amps = band_map(folder / "map", bands, {word: done[("map", word)] for word in MAP_WORDS})
+    hz_other, _ = band_map(folder / "map_other", bands, {word: done[("map_other", word)] for word in MAP_WORDS})
+    steps, (frequency, itune, ring), gm = done["kicks"], done["noise"], done["gm"]
+    log(f"kicks at {1 / steps['period'] / 1e9:.3f} GHz")
+
     span = MAP_WORDS[1] - MAP_WORDS[0]
     ilsb = float(np.mean((amps[:, 1] - amps[:, 0]) / span))
     kvco, lock = {}, {}
@@ -711,18 +729,12 @@ def main():
         lock[target] = (band, word)
         log(f"{target / 1e9:g} GHz: band {band}, word {word:.0f}, ring gain {kvco[target] * 1e-12:.3f} GHz/mA")
 
-    # LOCK POINT AT 4 GHZ
-    band, word = lock[TARGETS_HZ[1]]
-    steps, (frequency, itune, ring), gm = spice.parallel([
-        lambda: kicks_and_steps(folder / "kicks", band, word, TARGETS_HZ[1], vdd),
-        lambda: tuning_noise(folder / "noise", band, int(round(word)), vdd),
-        lambda: transconductance(folder / "gm", vdd, int(round(word)))], workers=2)
-
     sensitivity = steps["sensitivity"]
     raw = {
         "frequency": frequency,
         **{name: itune[name]["total"] for name in ITUNE_SOURCES}, **ring,
         "pump_on": np.interp(frequency, done["pump_on"][0], done["pump_on"][1]["total"]),
+        "on_time_s": done["pump"]["on_time_s"],
         "sensitivity_rms": math.sqrt(cycle_mean(steps["phases"], sensitivity ** 2)),
         "sensitivity_mean": cycle_mean(steps["phases"], sensitivity),
         "pfd_s": noise.gate_jitter(done["gate_pfd"], done["pump"]["ref_slew"]),
