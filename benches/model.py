@@ -114,10 +114,29 @@ def oscillator():
     return "\n".join(lines)
 
 
-def start(vdd):
+def start(vdd, kind=".ic"):
     """The ring's latches hold a metastable operating point, so its nodes start on a running waveform."""
-    return ".ic " + " ".join(f"v(p{index})={vdd * (0.5 + 0.5 * math.sin(math.radians(22.5 - 45 * index))):.3f}"
-                             for index in range(PHASES))
+    return f"{kind} " + " ".join(f"v(p{index})={vdd * (0.5 + 0.5 * math.sin(math.radians(22.5 - 45 * index))):.3f}"
+                                 for index in range(PHASES))
+
+
+# RING START
+# At ff and -40 C no operating point holds the ring nodes at their .ic values, and with .nodeset the trap
+# rule then stops on the bias's enable node. There the ring starts from .nodeset under Gear, which lets
+# it start later.
+STARTS = ((".ic", "", START_UP), (".nodeset", ".options method=gear", 1.5e-9))
+
+
+def ring_run(folder, name, build, vdd, temp=None):
+    """Run a ring deck built by build(start_lines, start_up); returns the start-up time that it used."""
+    for kind, options, start_up in STARTS:
+        try:
+            run(folder, name, build(f"{options}\n{start(vdd, kind)}", start_up), temp)
+            return start_up
+        except spice.SimulationError as error:
+            if kind != ".ic" or "operating point" not in str(error):
+                raise
+            log(f"{folder}: ring started from .nodeset under Gear ({error})")
 
 
 def control_lines(schedule, vdd):
@@ -140,30 +159,38 @@ def control_lines(schedule, vdd):
 
 # RING TRANSIENTS
 
-def ring_windows(folder, name, points, durations, temp, vdd, extra="", step=MAP_STEP):
-    """Frequency and itune current in one window per (band, word) point of one transient."""
-    starts = np.concatenate([[0.0], np.cumsum(durations)[:-1]])
-    stop = float(np.sum(durations))
-    schedule = [(time, band, word) for time, (band, word) in zip(starts, points)]
-    body = f"""
+def ring_windows(folder, name, points, durations, temp, vdd):
+    """Frequency and itune current in one window per (band, word) point of one transient.
+
+    The first window is lengthened by the ring's start-up."""
+    def timeline(start_up):
+        lengths = np.array(durations, dtype=float)
+        lengths[0] += start_up
+        return np.concatenate([[0.0], np.cumsum(lengths)[:-1]]), lengths
+
+    def build(start_lines, start_up):
+        starts, lengths = timeline(start_up)
+        schedule = [(time, band, word) for time, (band, word) in zip(starts, points)]
+        return f"""
 {FLOATING}
 {tuning_path(vdd)}
 {control_lines(schedule, vdd)}
 {oscillator()}
-{extra}
-{start(vdd)}
-.tran 1p {stop:.6e} 0 {step}
+{start_lines}
+.tran 1p {float(np.sum(lengths)):.6e} 0 {MAP_STEP}
 .control
 run
 wrdata {name}.txt v(ph0) i(vprobe)
 .endc
 """
-    run(folder, name, body, temp)
+
+    start_up = ring_run(folder, name, build, vdd, temp)
+    starts, durations = timeline(start_up)
     data = measure.read_wrdata(Path(folder) / f"{name}.txt", ["v(ph0)", "i(vprobe)"])
     edges = measure.crossings(data["time"], data["v(ph0)"], vdd / 2, +1)
     results = []
     for index, (begin, length) in enumerate(zip(starts, durations)):
-        settle = SETTLE + (START_UP if index == 0 else 0.0)
+        settle = SETTLE + (start_up if index == 0 else 0.0)
         inside = edges[(edges >= begin + settle) & (edges <= begin + length)]
         if len(inside) < MAP_EDGES:
             raise spice.SimulationError(f"{folder}: {len(inside)} edges at band {points[index][0]}, word {points[index][1]}")
@@ -183,7 +210,6 @@ def probe(folder, temp, vdd):
     """Band capacitance taken as linear in code: 1/f = a + c*band at mid-scale, from two bands."""
     guesses = (2.5e9, 1.2e9)
     durations = [window(guess) for guess in guesses]
-    durations[0] += START_UP
     results, _, _ = ring_windows(folder, "probe", [(band, PROBE_WORD) for band in PROBE_BANDS], durations, temp, vdd)
     (fast, _), (slow, _) = results
     slope = (1 / slow - 1 / fast) / (PROBE_BANDS[1] - PROBE_BANDS[0])
@@ -206,7 +232,6 @@ def map_word(folder, bands, estimate, temp, vdd, word):
     """Frequency and itune current of every band at one word, in one transient."""
     points = [(band, word) for band in bands]
     durations = [window(0.85 * estimate(band)) for band in bands]
-    durations[0] += START_UP
     return ring_windows(folder, "map", points, durations, temp, vdd)[0]
 
 
@@ -241,30 +266,37 @@ def kicks_and_steps(folder, band, word, frequency, vdd):
     The run starts a band away and WORD_STEP below the word, switches the band, then steps the word."""
     low_word = max(0, int(round(word)) - WORD_STEP)
     word = int(round(word))
-    band_switch = START_UP + STEP_WAIT
-    word_switch = band_switch + STEP_WAIT
-    first_kick = word_switch + STEP_WAIT
     cycle = 1 / frequency
-    kicks = [first_kick + (KICK_SPACING * index + index / KICKS) * cycle for index in range(KICKS)]
-    stop = kicks[-1] + (KICK_SPACING + 1) * cycle
-    peak = 2 * KICK_CHARGE / KICK_WIDTH
-    pulses = " ".join(f"{time:.6e} 0 {time + KICK_WIDTH / 2:.6e} {peak:.6e} {time + KICK_WIDTH:.6e} 0" for time in kicks)
     neighbour = band + 1 if band < UNITS - 1 else band - 1
-    schedule = [(0.0, neighbour, low_word), (band_switch, band, low_word), (word_switch, band, word)]
-    body = f"""
+
+    def timeline(start_up):
+        band_switch = start_up + STEP_WAIT
+        word_switch = band_switch + STEP_WAIT
+        first_kick = word_switch + STEP_WAIT
+        kicks = [first_kick + (KICK_SPACING * index + index / KICKS) * cycle for index in range(KICKS)]
+        return band_switch, word_switch, first_kick, kicks
+
+    def build(start_lines, start_up):
+        band_switch, word_switch, _, kicks = timeline(start_up)
+        stop = kicks[-1] + (KICK_SPACING + 1) * cycle
+        peak = 2 * KICK_CHARGE / KICK_WIDTH
+        pulses = " ".join(f"{time:.6e} 0 {time + KICK_WIDTH / 2:.6e} {peak:.6e} {time + KICK_WIDTH:.6e} 0" for time in kicks)
+        schedule = [(0.0, neighbour, low_word), (band_switch, band, low_word), (word_switch, band, word)]
+        return f"""
 {FLOATING}
 {tuning_path(vdd)}
 {control_lines(schedule, vdd)}
 {oscillator()}
 ikick 0 p0 pwl(0 0 {pulses})
-{start(vdd)}
+{start_lines}
 .tran 1p {stop:.6e} 0 {KICK_STEP}
 .control
 run
 wrdata kicks.txt v(ph0)
 .endc
 """
-    run(folder, "kicks", body)
+
+    band_switch, word_switch, first_kick, kicks = timeline(ring_run(folder, "kicks", build, vdd))
     data = measure.read_wrdata(Path(folder) / "kicks.txt", ["v(ph0)"])
     edges = measure.crossings(data["time"], data["v(ph0)"], vdd / 2, +1)
     middle = LINE_EDGE / 2
