@@ -125,17 +125,20 @@ def start(vdd, kind=".ic"):
 # rule then stops on the bias's enable node. There the ring starts from .nodeset under Gear, which lets
 # it start later.
 STARTS = ((".ic", "", START_UP), (".nodeset", ".options method=gear", 1.5e-9))
+FIRST_START = {}  # by temperature, once a ring deck there has needed the second start
 
 
 def ring_run(folder, name, build, vdd, temp=None):
     """Run a ring deck built by build(start_lines, start_up); returns the start-up time that it used."""
-    for kind, options, start_up in STARTS:
+    for index in range(FIRST_START.get(temp, 0), len(STARTS)):
+        kind, options, start_up = STARTS[index]
         try:
             run(folder, name, build(f"{options}\n{start(vdd, kind)}", start_up), temp)
             return start_up
         except spice.SimulationError as error:
-            if kind != ".ic" or "operating point" not in str(error):
+            if index + 1 == len(STARTS) or "operating point" not in str(error):
                 raise
+            FIRST_START[temp] = index + 1
             log(f"{folder}: ring started from .nodeset under Gear ({error})")
 
 
@@ -674,13 +677,23 @@ def noise_sources(measured, raw, kvco):
 
 
 def estimate(measured, sources, sigma=model.PLAN["sigma_s"]):
-    """Jitter by source, with sigma iterated until the loop placed from it gives it back within 1%."""
+    """Jitter by source, with sigma iterated until the loop placed from it gives it back within 1%.
+
+    Ki is a register value, so sigma can alternate between two codes. The iteration then stops when a code
+    comes back after another and keeps the placement whose sigma comes back nearest to its own."""
+    frequency = sources["frequency"]
+    tried = []
     for attempt in range(20):
         params = placed(measured, sigma)
         output, error = jitter(params, sources)
-        frequency = sources["frequency"]
         new_sigma = math.sqrt(sum(noise.integrate(frequency, psd, frequency[0], frequency[-1]) for psd in error.values()))
+        code = (params["ki_mantissa"], params["ki_exponent"])
+        tried.append((abs(math.log(new_sigma / sigma)), new_sigma, params, output))
         if abs(new_sigma / sigma - 1) < 0.01:
+            break
+        if any(earlier[2]["ki_mantissa"] == code[0] and earlier[2]["ki_exponent"] == code[1] for earlier in tried[:-2]):
+            _, new_sigma, params, output = min(tried, key=lambda entry: entry[0])
+            log(f"sigma alternates between Ki codes; kept Ki {params['ki_mantissa']}*2^-{params['ki_exponent']}")
             break
         sigma = new_sigma
     else:
