@@ -133,3 +133,63 @@ The figures below come from running the functions with the tests' inputs.
 - The monitor flags ±0.5% in one window when the error begins at a window edge and in two when it begins late in a window, at N = 10 and N = 16. An error of 0.2% is flagged at N = 16 (4.1 counts) and not at N = 10 (2.6 counts).
 
 On the same ring with a drift of 2000 LSB over the range and σ = 2 ps, `run()` at 5 °C/ms took 76 CPU-s for both directions (four hand-overs each, peak error 2.9 ps), `false_flags()` took 225 CPU-s of Icarus for its 16,116 windows and found none, and `detect_windows()` took 8 s. The machine was shared with other simulations at a load of about 9 on 8 cores, so these times are on the high side. The monitor's share is set by Icarus, at about 14 ms a window.
+
+## Model bench
+
+The model bench (`benches/model.py`, bench `model` in the sign-off configuration) measures every block that the loop depends on at its own corner, on transistors, and runs the loop model, the noise estimate, the ramp and the monitor on what it measured. No measured quantity is typed in. Each deck includes the corner's header and the configuration's netlist, and the other end of the temperature range uses the same header with its temperature replaced (125 °C for tt and ff, −40 °C for ss).
+
+### Measurements
+
+| quantity | circuit | method |
+|---|---|---|
+| Icp up and down | bias, PFD and pump, vp held at vref, reference and divided clocks through inverter drivers | extra charge of a +100 ps and a −100 ps offset over that of zero offset, divided by 100 ps |
+| pump on-time | the same run | longer of the up and down pulses at zero offset (the PFD's reset pulse) |
+| R, Cripple | pump on hold with the transconductor on vp, `.ac` | R from the real part of the admittance between vp and vref at 100 kHz, Cripple from its imaginary part at 30 MHz |
+| Gm | bias, transconductor, DAC at word 512 and the ring as its load, `.dc` | slope of the transconductor's current into itune over vp − vref = ±10 mV |
+| band map, ring gain, DAC LSB | bias, pump on hold, transconductor, DAC, ring, band banks and buffers | one transient per temperature, band and word lines stepped between windows; each window gives the frequency at ph0 and the mean current into itune |
+| DAC step and band switch | the same circuit at the band nearest 4 GHz | delay and time constant fitted to the ph0 edges around a word step of 300 LSB and a change of one band unit |
+| impulse sensitivity | the same run, after the steps | 20 kicks of 10 fC into p0, three cycles apart, each a twentieth of a cycle later in its cycle than the one before |
+| noise sources | `.noise` at the operating points below, with each device's contribution | see below |
+
+Two probe windows at word 512 (bands 4 and 24) at each temperature give 1/f as a linear function of the band code. The bench keeps every band whose estimate, widened by ±8.5% for the word range, reaches into 2.4 to 4.2 GHz at either temperature. The map then holds words 64 and 960, the two words that the step table matches across a hand-over, at both temperatures. Each window waits 80 ps after the line change, several times the band switch's first moment, and reads one period. The ring gain at 2.5 and 4.0 GHz is the slope between the two words in the band that holds the target nearest mid-scale, taken against the measured itune current. The LSB is the mean itune step between the two words over all mapped bands, divided by 896.
+
+The steps, kicks and noise runs use the band nearest 4 GHz at word 512, taken from the probe, so they run beside the band maps. The ring starts from `.ic` levels on its nodes. At ff and −40 °C no operating point holds those levels, so there it starts from the same levels as `.nodeset` under Gear integration and is given 1.5 ns rather than 0.6 ns to start. A step's first moment (delay plus time constant) is the delay of the instant step that leaves the edges after it where they are. The split between delay and time constant is the one that best fits the edges during the step.
+
+### Noise sources
+
+The noise runs use the default sparse solver because KLU breaks `.noise`. ASAP7's cards set no flicker-noise parameters, so every flicker figure below rests on BSIM-CMG's defaults.
+
+- **itune.** The tuning path and the oscillator at the lock point, with a current injected into itune. The contributions are grouped as resistor (Rp), pump on hold, transconductor, DAC (pedestal and unit mirror) and bias.
+- **Ring.** The same operating point with the current injected into p0. It holds every stage at mid-rail, its switching point. Stage 0 (the inverters, latches, feet and heads that drive p0 and p4) stands for each of the four stages. The starving mirror (diode, leg, PMOS diode and bleed) drives every stage at once and is counted once.
+- **Pump.** Up and down both on, as during the reset pulse, with a current injected between vp and vref. The pump's own devices and the bias are counted.
+- **PFD, divider and sampler.** The sampler's first stage (n1, which follows div while ref is low), and the output inverters of the PFD (upb) and of the program counter (out), each swept to its trip point. The PFD's and the counter's clocked stages are latches whose trip point is metastable in `.noise`, so their output inverters stand in for them. The rms noise over 1 MHz to 1 THz, referred to the stage's input, divided by the slew of the reference edge (PFD and sampler) or of ph0 (divider) gives the timing error of one edge.
+
+### Jitter estimate
+
+Every source is turned into a one-sided spectrum of edge time at 4 GHz:
+
+- A current on itune moves the edges by KI·i/f0 seconds a second, so S_t = (KI/f0)²·S_i/(2πf)², with KI measured at 4 GHz.
+- Ring noise gives S_t = n·(S_white·⟨h²⟩ + S_flicker·⟨h⟩²)/(2πf)², where h is the edge advance per injected charge from the kicks, averaged over the cycle, and n is 4 for the stage group and 1 for the mirror.
+- Pump noise flows only during the on-time t_on, so it enters as a timing error of variance S·t_on/(2·Icp²) at each reference edge.
+- The PFD (both inputs), the divider and the sampler add a timing error at each edge, white up to 125 MHz.
+
+Sources at the ring and on itune reach the output through 1/(1 + L), and sources at the PFD through L/(1 + L), with L(z) from `model.loop` at N = 16. Divider noise reaches the sampler through 1/(1 + L), and the sampler's own noise acts on the integral path alone. The rms timing error at the sampler inputs, σ, integrates the error spectrum up to 125 MHz. Ki is placed with that σ, and the two are iterated until σ moves by less than 1%. `jitter_ps` integrates the output from 10 kHz to 100 MHz, and each source's share is printed as `jitter_SOURCE_ps`. The bang-bang limit cycle, the DAC's quantisation and the reference are not device noise of the IP and are left out. Jitter and σ are estimates from simulated sensitivities and device noise, not a transient noise simulation.
+
+### Loop figures
+
+Ki is placed by `model.loop.size()` from the ring gain at 4.0 GHz, the LSB and σ, as the loop bench does, and the measured Icp (mean of up and down), R, Cripple and Gm then replace the placed values. Crossover and phase margin are read at N = 10 to 16, with KI linear in frequency between its 2.5 and 4.0 GHz values, and with σ halved, as estimated and doubled. `bandwidth_min_mhz`, `bandwidth_max_mhz` and `phase_margin_deg` are the extremes over those 21 cases.
+
+The measured parameter set, with the Ki code of this placement, is then passed to `model.ramp.run()`, `model.monitor.detect_windows()` and `model.monitor.false_flags()`, which give the ramp and monitor figures. The monitor's detection runs on Icarus while the ramp runs in Python.
+
+### Figures
+
+| figure | meaning |
+|---|---|
+| `bandwidth_min_mhz`, `bandwidth_max_mhz`, `phase_margin_deg` | extremes of the sampled loop over N and σ |
+| `jitter_ps`, `jitter_SOURCE_ps` | integrated jitter at 4 GHz and each source's share (estimate) |
+| `sigma_ps` | rms timing error at the sampler inputs (estimate) |
+| `ramp_peak_error_ps`, `ramp_cycle_slips`, `monitor_detect_windows`, `monitor_false_flags` | from the ramp and the monitor |
+| `icp_up_ua`, `icp_down_ua`, `r_kohm`, `cripple_pf`, `gm_ms`, `ilsb_ua` | the measured blocks |
+| `kvco_ghz_per_ma_2g5`, `kvco_ghz_per_ma_4g0`, `band_2g5`, `band_4g0` | ring gain per mA of itune, and the band that holds each target |
+| `dac_step_moment_ps`, `band_switch_moment_ps` | first moments of the two steps |
+| `cpu_s` | CPU seconds of the bench's ngspice runs; Python and Icarus are not counted |
