@@ -121,25 +121,27 @@ def start(vdd, kind=".ic"):
 
 
 # RING START
-# At ff and -40 C no operating point holds the ring nodes at their .ic values, and with .nodeset the trap
-# rule then stops on the bias's enable node. There the ring starts from .nodeset under Gear, which lets
-# it start later.
+# At ff and -40 C the operating point often fails with the ring nodes held at their .ic values, and with
+# .nodeset the trap rule then stops on the bias's enable node. Such a deck starts from .nodeset under Gear,
+# which lets the ring start later, and a deck that fails that way tries .ic instead.
 STARTS = ((".ic", "", START_UP), (".nodeset", ".options method=gear", 1.5e-9))
-FIRST_START = {}  # by temperature, once a ring deck there has needed the second start
+FIRST_START = {}  # by temperature, the start that last worked there; the other is tried when it fails
 
 
 def ring_run(folder, name, build, vdd, temp=None):
     """Run a ring deck built by build(start_lines, start_up); returns the start-up time that it used."""
-    for index in range(FIRST_START.get(temp, 0), len(STARTS)):
+    first = FIRST_START.get(temp, 0)
+    order = [first] + [index for index in range(len(STARTS)) if index != first]
+    for attempt, index in enumerate(order):
         kind, options, start_up = STARTS[index]
         try:
             run(folder, name, build(f"{options}\n{start(vdd, kind)}", start_up), temp)
+            FIRST_START[temp] = index
             return start_up
         except spice.SimulationError as error:
-            if index + 1 == len(STARTS) or "operating point" not in str(error):
+            if attempt + 1 == len(order) or "operating point" not in str(error):
                 raise
-            FIRST_START[temp] = index + 1
-            log(f"{folder}: ring started from .nodeset under Gear ({error})")
+            log(f"{folder}: no operating point with {kind}, trying the other start ({error})")
 
 
 def control_lines(schedule, vdd):
