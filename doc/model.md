@@ -193,3 +193,41 @@ The measured parameter set, with the Ki code of this placement, is then passed t
 | `kvco_ghz_per_ma_2g5`, `kvco_ghz_per_ma_4g0`, `band_2g5`, `band_4g0` | ring gain per mA of itune, and the band that holds each target |
 | `dac_step_moment_ps`, `band_switch_moment_ps` | first moments of the two steps |
 | `cpu_s` | CPU seconds of the bench's ngspice runs; Python and Icarus are not counted |
+
+### Results
+
+The figures below come from the model on block parameters measured on the schematic at each corner, with "model" as their source. They were made by `HOPVINE_WORKERS=1 signoff sim signoff/hopvine.toml model`, which ran the three corners side by side at one worker each. The ff run stopped in its kick deck, where the ring's operating point failed with both starts. A second ff run, made by `HOPVINE_WORKERS=2 .venv/bin/python benches/model.py` with that run's ff header and netlist after each ring deck learned to try the other start, stopped in the band map at word 64 and −40 °C with "timestep too small" on the bias's enable node under Gear, so the bench has no figures at ff yet. Jitter and σ are estimates from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker noise.
+
+| figure | tt | ss | limit |
+|---|---|---|---|
+| `bandwidth_min_mhz` | 8.87 | 8.54 | ≥ 4 |
+| `bandwidth_max_mhz` | 9.40 | 9.78 | ≤ 12 |
+| `phase_margin_deg` | 59.9 | 53.0 | ≥ 50 |
+| `jitter_ps` (estimate) | 5.90 | 5.33 | ≤ 4 |
+| `sigma_ps` (estimate) | 5.91 | 5.33 | |
+| `ramp_peak_error_ps` | 338 | 297 | ≤ 40 |
+| `ramp_cycle_slips` | 0 | 0 | 0 |
+| `monitor_detect_windows` | 2 | 2 | ≤ 2 |
+| `monitor_false_flags` | 0 | 0 | 0 |
+| `jitter_bias_ps` | 5.04 | 4.60 | |
+| `jitter_dac_ps` | 2.36 | 1.74 | |
+| `jitter_ring_mirror_ps` | 1.29 | 1.26 | |
+| `jitter_gm_ps` | 1.26 | 1.37 | |
+| `jitter_resistor_ps`, `jitter_pump_ps`, `jitter_ring_ps` | 0.49, 0.43, 0.43 | 0.49, 0.47, 0.51 | |
+| Icp up and down (µA) | 49.2, 49.4 | 53.8, 54.3 | |
+| R (kΩ), Cripple (pF) | 7.00, 0.762 | 8.40, 0.914 | |
+| Gm (mS), LSB (µA) | 0.551, 0.119 | 0.415, 0.105 | |
+| ring gain at 2.5 and 4.0 GHz (GHz/mA) | 3.03, 4.99 | 3.03, 5.40 | |
+| bands holding 2.5 and 4.0 GHz | 16, 6 | 14, 6 | |
+| Ki | 9·2^−7 | 9·2^−7 | |
+| DAC step and band switch first moments (ps) | 123, 5 | 172, 31 | |
+| `cpu_s` | 1215 | 865 | |
+
+The remaining shares (PFD, divider, sampler, pump on hold) are below 0.02 ps at both corners. We draw these conclusions:
+
+- Bandwidth and phase margin hold at tt and ss with the pump as built. The smallest margin is at N = 16 with σ halved.
+- The jitter estimate is above the specification's 4 ps at tt and ss. The bias block's noise reaches itune unfiltered through the transconductor's bias mirror and gives most of it (see the failure note on bias noise). Without that share the estimate would be 3.1 ps at tt.
+- The DAC's first moment lies 118 to 141 ps after the band switch's, against the 40 ps that the architecture allows for a hand-over.
+- The ramp holds lock with no slip, but its peak error is far above 40 ps at tt and ss.
+
+In trial runs on two workers the bench took about 17 minutes at tt and 14 at ss. Its `minutes` limit is 45 so that the three corners can run side by side at one worker each.
