@@ -101,3 +101,154 @@ The loop bench compares this response, with Icp, Gm, the DAC LSB and the ring ga
 | `locked_step_response(params, n, cycles, step_cycle, step_s, offset_s=0.0)` | e[k] in seconds for k = 0 to cycles − 1, from a static error offset_s |
 
 A parameter set is a dict with the keys of `PLAN`, in SI units. A missing or unknown key, a negative, zero or NaN value, or N outside 10 to 16 raises an error, and the command exits non-zero on a bad ring gain.
+
+## Temperature ramp and monitor
+
+`model/ramp.py` runs the loop cycle by cycle at 250 MHz through the full range, heating from −40 to 125 °C and then cooling back, at 5 °C/ms unless told otherwise (about 8.25 million reference cycles a direction). Each direction starts in lock at its own end temperature. The band is the one that band search would leave (the band holding N·250 MHz nearest mid-scale), and the step table is calibrated from the band map at that temperature, as the logic counts it at start-up. The loop then settles for eight windows before the temperature starts to move.
+
+Each cycle runs these steps:
+
+- The sampler decides early or late on the phase error plus a seeded Gaussian timing error of rms `sigma_s`. The decision is retimed by one edge and then clocks `model.logic.Tracker`, the logic's own copy of accumulation, drift tracking, preload, hold-off and entry refinement. Tracker gives the word and band for the cycle.
+- The pump adds Icp·e to R ∥ Cripple, with the up current for a late divided clock and the down current for an early one. The charge is turned into ring cycles as in `step_response()`.
+- The ring frequency is read from the band map at the word and temperature. Frequencies are linear in word between the measured words and linear in temperature between the map's two ends, and extrapolated beyond them. The transconductor's current is converted at the band map's local slope divided by the DAC LSB, so both paths share one ring gain.
+- A word change makes the DAC current follow as a delayed first-order step (`dac_step`), and a band change does the same with `band_switch`. The cycles lost while they settle are taken from the cycle in which they fall. At a hand-over the two steps nearly cancel, so the phase is kicked by the difference of their first moments times the band's frequency step.
+
+A phase error beyond half a reference period counts as a cycle slip and is wrapped. The count that the lock detector would read (divided edges in each 1024-cycle window) is kept as well, and a window with |count − 1024| ≥ 3 counts as a count slip.
+
+Ki comes from `ki_mantissa` and `ki_exponent` in the measured dict. Without them, `integral_code()` takes the register value that puts the zero nearest fc/6 at the ring gain interpolated for N·250 MHz.
+
+### Monitor
+
+`model/monitor.py` runs `rtl/monitor.sv` on Icarus under cocotb. The testbench `model/monitor_bench.sv` generates a 250 MHz reference and a div8 clock whose period is set for each window from the model's ring cycles in that window. It holds `early` high for the window's count of early decisions. The periods and counts are written to a table before the run, and the testbench steps through it on the monitor's own window edges, so Python takes no part while the simulation runs. Every window's count must agree with the model's div8 count within 2 (an edge may fall on either end of a window in lock), and its imbalance must equal the fed early decisions exactly, or the run stops with an error.
+
+- **Detection.** The loop is held in lock for three windows at the corner's temperature, and then the ring runs open at (1 ± 0.5%)·N·250 MHz from cycle 0, 341, 682 or 1016 of a window. The window in which the error begins counts as the first. The figure is the worst over sign and start. A case that is not flagged within 12 windows reads 13.
+- **False flags.** Every window of both ramp directions is fed to the monitor, and the windows it flags are summed.
+
+### Results
+
+| key of `run()` | meaning |
+|---|---|
+| `peak_error_ps` | largest \|e\| over the ramp, worse direction |
+| `cycle_slips`, `count_slips` | slips by phase and by lock-detector count, worse direction |
+| `handovers` | band changes during the ramp, worse direction |
+| `heating`, `cooling` | each direction's record: the figures above, mean and rms error, each hand-over's cycle, bands, kick and preload error in LSB, and the per-window ring cycles, early decisions and div8 counts that the monitor needs |
+
+| function | returns |
+|---|---|
+| `ramp.run(measured, n=16, rate_c_per_ms=5.0, seed=1)` | the dict above |
+| `ramp.hold(measured, n=16, temp_c=None, windows=4, seed=1)` | one direction's record at a fixed temperature |
+| `monitor.detect_windows(measured, n=16, error=0.005)` | windows until ±error is flagged, worse sign and start |
+| `monitor.false_flags(ramp_record)` | windows flagged during both ramp directions |
+
+A missing key, a NaN, a band map of the wrong shape, a band map whose frequency does not rise with the word or fall with the band code, and a DAC or band step delay of a whole reference period or more all raise an error. A ramp that needs a band outside the map stops with an error that names the band, because the map holds only the bands that can reach 2.4 to 4.2 GHz.
+
+### Checks on synthetic rings
+
+The tests in `tests/test_ramp.py` and `tests/logic/test_monitor_model.py` use a ring of 5% band steps and a DAC span of 14% of the band, which is a model only and not a simulated circuit. They pin these known answers:
+
+The figures below come from running the functions with the tests' inputs.
+
+- With no hand-over, the word must move r LSB a cycle, so the mean sampler decision is r/Ki and the mean phase error is σ·√2·erfinv(r/Ki), negative while heating speeds the ring up. We get −5.93 ps heating and +6.22 ps cooling against ±6.21 ps (σ = 10 ps, seed 3).
+- A band switch with no delay and a DAC 300 ps behind it kick the phase by 5% of 300 ps when the band slows (+15.0 ps) and by 5.3% when it speeds up (−15.8 ps). We get +14.7 and −15.7 ps.
+- A step entry that has gone stale by k LSB holds the phase at −k·(LSB/f)·T/Kp until the integral path moves. With band 17 alone made 30 LSB faster at the hot end, the hand-over at 96% of the ramp preloads 29.4 LSB high, and we get −69.3 ps against −73.2 ps (no ripple capacitor, Ki = 2^−9).
+- The monitor flags ±0.5% in one window when the error begins at a window edge and in two when it begins late in a window, at N = 10 and N = 16. An error of 0.2% is flagged at N = 16 (4.1 counts) and not at N = 10 (2.6 counts).
+
+On the same ring with a drift of 2000 LSB over the range and σ = 2 ps, `run()` at 5 °C/ms took 76 CPU-s for both directions (four hand-overs each, peak error 2.9 ps), `false_flags()` took 225 CPU-s of Icarus for its 16,116 windows and found none, and `detect_windows()` took 8 s. The machine was shared with other simulations at a load of about 9 on 8 cores, so these times are on the high side. The monitor's share is set by Icarus, at about 14 ms a window.
+
+## Model bench
+
+The model bench (`benches/model.py`, bench `model` in the sign-off configuration) measures every block that the loop depends on at its own corner, on transistors, and runs the loop model, the noise estimate, the ramp and the monitor on what it measured. No measured quantity is typed in. Each deck includes the corner's header and the configuration's netlist, and the other end of the temperature range uses the same header with its temperature replaced (125 °C for tt and ff, −40 °C for ss).
+
+### Measurements
+
+| quantity | circuit | method |
+|---|---|---|
+| Icp up and down | bias, PFD and pump, vp held at vref, reference and divided clocks through inverter drivers | extra charge of a +100 ps and a −100 ps offset over that of zero offset, divided by 100 ps |
+| pump on-time | the same run | longer of the up and down pulses at zero offset (the PFD's reset pulse) |
+| R, Cripple | pump on hold with the transconductor on vp, `.ac` | R from the real part of the admittance between vp and vref at 100 kHz, Cripple from its imaginary part at 30 MHz |
+| Gm | bias, transconductor, DAC at word 512 and the ring as its load, `.dc` | slope of the transconductor's current into itune over vp − vref = ±10 mV |
+| band map, ring gain, DAC LSB | bias, pump on hold, transconductor, DAC, ring, band banks and buffers | one transient per temperature, band and word lines stepped between windows; each window gives the frequency at ph0 and the mean current into itune |
+| DAC step and band switch | the same circuit at the band nearest 4 GHz | delay and time constant fitted to the ph0 edges around a word step of 300 LSB and a change of one band unit |
+| impulse sensitivity | the same run, after the steps | 20 kicks of 10 fC into p0, three cycles apart, each a twentieth of a cycle later in its cycle than the one before |
+| noise sources | `.noise` at the operating points below, with each device's contribution | see below |
+
+Two probe windows at word 512 (bands 4 and 24) at each temperature give 1/f as a linear function of the band code. The bench keeps every band whose estimate, widened by ±8.5% for the word range, reaches into 2.4 to 4.2 GHz at either temperature. The map then holds words 64 and 960, the two words that the step table matches across a hand-over, at both temperatures. Each window waits 80 ps after the line change, several times the band switch's first moment, and reads one period. The ring gain at 2.5 and 4.0 GHz is the slope between the two words in the band that holds the target nearest mid-scale, taken against the measured itune current. The LSB is the mean itune step between the two words over all mapped bands, divided by 896.
+
+The steps, kicks and noise runs use the band nearest 4 GHz at word 512, taken from the probe, so they run beside the band maps. The ring starts from `.ic` levels on its nodes. At ff and −40 °C no operating point holds those levels, so there it starts from the same levels as `.nodeset` under Gear integration and is given 1.5 ns rather than 0.6 ns to start. A step's first moment (delay plus time constant) is the delay of the instant step that leaves the edges after it where they are. The split between delay and time constant is the one that best fits the edges during the step.
+
+### Noise sources
+
+The noise runs use the default sparse solver because KLU breaks `.noise`. ASAP7's cards set no flicker-noise parameters, so every flicker figure below rests on BSIM-CMG's defaults.
+
+- **itune.** The tuning path and the oscillator at the lock point, with a current injected into itune. The contributions are grouped as resistor (Rp), pump on hold, transconductor, DAC (pedestal and unit mirror) and bias.
+- **Ring.** The same operating point with the current injected into p0. It holds every stage at mid-rail, its switching point. Stage 0 (the inverters, latches, feet and heads that drive p0 and p4) stands for each of the four stages. The starving mirror (diode, leg, PMOS diode and bleed) drives every stage at once and is counted once.
+- **Pump.** Up and down both on, as during the reset pulse, with a current injected between vp and vref. The pump's own devices and the bias are counted.
+- **PFD, divider and sampler.** The sampler's first stage (n1, which follows div while ref is low), and the output inverters of the PFD (upb) and of the program counter (out), each swept to its trip point. The PFD's and the counter's clocked stages are latches whose trip point is metastable in `.noise`, so their output inverters stand in for them. The rms noise over 1 MHz to 1 THz, referred to the stage's input, divided by the slew of the reference edge (PFD and sampler) or of ph0 (divider) gives the timing error of one edge.
+
+### Jitter estimate
+
+Every source is turned into a one-sided spectrum of edge time at 4 GHz:
+
+- A current on itune moves the edges by KI·i/f0 seconds a second, so S_t = (KI/f0)²·S_i/(2πf)², with KI measured at 4 GHz.
+- Ring noise gives S_t = n·(S_white·⟨h²⟩ + S_flicker·⟨h⟩²)/(2πf)², where h is the edge advance per injected charge from the kicks, averaged over the cycle, and n is 4 for the stage group and 1 for the mirror.
+- Pump noise flows only during the on-time t_on, so it enters as a timing error of variance S·t_on/(2·Icp²) at each reference edge.
+- The PFD (both inputs), the divider and the sampler add a timing error at each edge, white up to 125 MHz.
+
+Sources at the ring and on itune reach the output through 1/(1 + L), and sources at the PFD through L/(1 + L), with L(z) from `model.loop` at N = 16. Divider noise reaches the sampler through 1/(1 + L), and the sampler's own noise acts on the integral path alone. The rms timing error at the sampler inputs, σ, integrates the error spectrum up to 125 MHz. Ki is placed with that σ, and the two are iterated until σ moves by less than 1%. `jitter_ps` integrates the output from 10 kHz to 100 MHz, and each source's share is printed as `jitter_SOURCE_ps`. The bang-bang limit cycle, the DAC's quantisation and the reference are not device noise of the IP and are left out. Jitter and σ are estimates from simulated sensitivities and device noise, not a transient noise simulation.
+
+### Loop figures
+
+Ki is placed by `model.loop.size()` from the ring gain at 4.0 GHz, the LSB and σ, as the loop bench does, and the measured Icp (mean of up and down), R, Cripple and Gm then replace the placed values. Crossover and phase margin are read at N = 10 to 16, with KI linear in frequency between its 2.5 and 4.0 GHz values, and with σ halved, as estimated and doubled. `bandwidth_min_mhz`, `bandwidth_max_mhz` and `phase_margin_deg` are the extremes over those 21 cases.
+
+The measured parameter set, with the Ki code of this placement, is then passed to `model.ramp.run()`, `model.monitor.detect_windows()` and `model.monitor.false_flags()`, which give the ramp and monitor figures. The monitor's detection runs on Icarus while the ramp runs in Python.
+
+### Figures
+
+| figure | meaning |
+|---|---|
+| `bandwidth_min_mhz`, `bandwidth_max_mhz`, `phase_margin_deg` | extremes of the sampled loop over N and σ |
+| `jitter_ps`, `jitter_SOURCE_ps` | integrated jitter at 4 GHz and each source's share (estimate) |
+| `sigma_ps` | rms timing error at the sampler inputs (estimate) |
+| `ramp_peak_error_ps`, `ramp_cycle_slips`, `monitor_detect_windows`, `monitor_false_flags` | from the ramp and the monitor |
+| `icp_up_ua`, `icp_down_ua`, `r_kohm`, `cripple_pf`, `gm_ms`, `ilsb_ua` | the measured blocks |
+| `kvco_ghz_per_ma_2g5`, `kvco_ghz_per_ma_4g0`, `band_2g5`, `band_4g0` | ring gain per mA of itune, and the band that holds each target |
+| `dac_step_moment_ps`, `band_switch_moment_ps` | first moments of the two steps |
+| `cpu_s` | CPU seconds of the bench's ngspice runs; Python and Icarus are not counted |
+
+### Results
+
+The figures below come from the model on block parameters measured on the schematic at each corner, with "model" as their source. They were made by `HOPVINE_WORKERS=1 signoff sim signoff/hopvine.toml model`, which ran the three corners side by side at one worker each. The ff run stopped in its kick deck, where the ring's operating point failed with both starts. A second ff run, made by `HOPVINE_WORKERS=2 .venv/bin/python benches/model.py` with that run's ff header and netlist after each ring deck learned to try the other start, stopped in the band map at word 64 and −40 °C with "timestep too small" on the bias's enable node under Gear, so the bench has no figures at ff yet. Jitter and σ are estimates from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker noise.
+
+| figure | tt | ss | limit |
+|---|---|---|---|
+| `bandwidth_min_mhz` | 8.87 | 8.54 | ≥ 4 |
+| `bandwidth_max_mhz` | 9.40 | 9.78 | ≤ 12 |
+| `phase_margin_deg` | 59.9 | 53.0 | ≥ 50 |
+| `jitter_ps` (estimate) | 5.90 | 5.33 | ≤ 4 |
+| `sigma_ps` (estimate) | 5.91 | 5.33 | |
+| `ramp_peak_error_ps` | 338 | 297 | ≤ 40 |
+| `ramp_cycle_slips` | 0 | 0 | 0 |
+| `monitor_detect_windows` | 2 | 2 | ≤ 2 |
+| `monitor_false_flags` | 0 | 0 | 0 |
+| `jitter_bias_ps` | 5.04 | 4.60 | |
+| `jitter_dac_ps` | 2.36 | 1.74 | |
+| `jitter_ring_mirror_ps` | 1.29 | 1.26 | |
+| `jitter_gm_ps` | 1.26 | 1.37 | |
+| `jitter_resistor_ps`, `jitter_pump_ps`, `jitter_ring_ps` | 0.49, 0.43, 0.43 | 0.49, 0.47, 0.51 | |
+| Icp up and down (µA) | 49.2, 49.4 | 53.8, 54.3 | |
+| R (kΩ), Cripple (pF) | 7.00, 0.762 | 8.40, 0.914 | |
+| Gm (mS), LSB (µA) | 0.551, 0.119 | 0.415, 0.105 | |
+| ring gain at 2.5 and 4.0 GHz (GHz/mA) | 3.03, 4.99 | 3.03, 5.40 | |
+| bands holding 2.5 and 4.0 GHz | 16, 6 | 14, 6 | |
+| Ki | 9·2^−7 | 9·2^−7 | |
+| DAC step and band switch first moments (ps) | 123, 5 | 172, 31 | |
+| `cpu_s` | 1215 | 865 | |
+
+The remaining shares (PFD, divider, sampler, pump on hold) are below 0.02 ps at both corners. We draw these conclusions:
+
+- Bandwidth and phase margin hold at tt and ss with the pump as built. The smallest margin is at N = 16 with σ halved.
+- The jitter estimate is above the specification's 4 ps at tt and ss. The bias block's noise reaches itune unfiltered through the transconductor's bias mirror and gives most of it (see the failure note on bias noise). Without that share the estimate would be 3.1 ps at tt.
+- The DAC's first moment lies 118 to 141 ps after the band switch's, against the 40 ps that the architecture allows for a hand-over.
+- The ramp holds lock with no slip, but its peak error is far above 40 ps at tt and ss.
+
+In trial runs on two workers the bench took about 17 minutes at tt and 14 at ss. Its `minutes` limit is 45 so that the three corners can run side by side at one worker each.
