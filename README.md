@@ -1,47 +1,65 @@
 # hopvine-strobe
 
-hopvine-strobe is clock IP for the controller side of an LPDDR5-class DRAM interface. It is a hybrid PLL on the ASAP7 predictive FinFET kit (0.7 V ±5%, −40 to 125 °C) that multiplies a 250 MHz reference by N = 10 to 16 into eight phases 45° apart at 2.5 to 4.0 GHz. The controller takes its write clock from ph0 and the strobe from ph2, a quarter cycle later. The loop has an analog proportional path and a digital integral word, so it has no integrating capacitor and nothing leaks.
+hopvine-strobe is clock IP for the controller side of an LPDDR5-class DRAM interface. It is a hybrid PLL on the ASAP7 predictive FinFET kit (0.7 V ±5%, −40 to 125 °C) that multiplies a 250 MHz reference by N = 10 to 16 into eight phases 45° apart at 2.5 to 4.0 GHz. The controller takes its write clock from ph0 and the strobe from ph2, a quarter cycle later. The loop has an analog proportional path and a digital integral word, so it has no integrating capacitor and nothing leaks. When the word nears either end of its range, the logic steps the band and preloads the word with the step measured for that band pair and direction (drift tracking), so the loop stays locked through temperature drift.
 
 ```
  refclk ─┬─► PFD ─► charge pump ─► R ∥ Cripple ─vp─► Gm ─────────────┐ itune
-         │                                                          ├──► ring (4 stages) ─► band bank ─► 8 buffers ─► ph[7:0]
-         └─► bang-bang sampler ─► early ─► integrator (RTL) ─word─► 10-bit DAC + pedestal
-                  ▲                                        └─band─► 31 thermometer lines
+         │            ▲ hold                                        ├──► ring (4 stages) ─► band bank ─► 8 buffers ─► ph[7:0]
+         └─► bang-bang sampler ─► early ─► pll_logic ─word─► 10-bit DAC + pedestal
+                  ▲                        (sequencer, band search, step table, FLL,
+                  │                         integrator with drift tracking, lock
+                  │                         detector, monitor, registers) ─band─► 31 thermometer lines
    divclk ◄── pulse-swallow divider (÷2/3 prescaler, program and swallow counters) ◄── ph0
-   div8   ◄── ÷8 tap of ph0 (monitor)                       bias: self-biased reference with start-up
+   div8   ◄── ÷8 tap of ph0 ──► monitor                          bias: self-biased reference with start-up
 ```
 
 ## Results
 
-The first loop is built on transistors and locks at the typical corner. Figures come from the schematic on the ASAP7 models (no analog layout exists on this kit) unless they say "model". The loop figures are those of `signoff run signoff/hopvine.toml` at tt, from the loop bench; the oscillator figures are those of the same run's oscillator bench. Block figures at every corner are in the datasheet (doc/datasheet.md).
+Figures come from the schematic on the ASAP7 models (no analog layout exists on this kit) or from the model, as the last column says. Jitter is an estimate from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker parameters because the kit's cards set none. The run of each figure is named in the column "run": `sim tt` is `signoff sim signoff/hopvine.toml BENCH --corner tt` on this tree.
 
-| figure | tt | limit | source |
+| figure | tt | limit | source, run |
 |---|---|---|---|
-| peak phase error over the last 40 of 64 cycles of the settling run | 3.9 ps | ≤ 20 ps | schematic, settling run (loop bench) |
-| the same at ss | 2.7 ps | ≤ 20 ps | schematic, settling run (loop bench) |
-| phase error at the first locked edge of the settling run | 168 ps | | schematic, settling run |
-| band and preset word for 4.0 GHz | band 6, word 374 | | schematic, loop bench fit |
-| ring gain at 4 GHz, per mA of itune | 5.16 GHz | | schematic, loop bench fit |
-| lowest and highest frequency of all bands | 1.46 and 6.62 GHz | ≤ 2.4 and ≥ 4.2 GHz | schematic, oscillator bench (met at tt, ss and ff) |
-| smallest overlap of neighbouring bands | 0.461 | ≥ 0.25 | schematic, oscillator bench (met at tt, ss and ff) |
-| crossover and phase margin at N = 16, plan's ring gain | 7.50 MHz, 65.8° | 4 to 12 MHz, ≥ 50° | model (doc/model.md) |
+| peak phase error over the last 40 of 48 cycles of the settling run (lock_typical) | 17.6 ps | ≤ 20 ps | schematic, loop bench, sim tt |
+| integral word moved towards the lock word within 60 cycles | 1 LSB | ≥ 1 LSB | schematic, loop bench, sim tt |
+| count error over ten cycles after a ±20 ps step, whole transistor core | 0 | 0 | schematic, loop bench, sim tt |
+| correction sign of both steps | 1 | 1 | schematic, loop bench, sim tt |
+| reference spur over the locked cycles before the step | −56.3 dBc | ≤ −35 dBc (stretch) | schematic, loop bench, sim tt |
+| drift before the step, whole transistor core | 0.87 ps a cycle | | schematic, loop bench, sim tt |
+| step response, transistors against the model | 32.0% | ≤ 20% | schematic and model, loop bench, sim tt |
+| measured Icp up and down, Gm, DAC LSB | 38.7, 39.6 µA, 0.538 mS, 0.120 µA | | schematic, loop bench, sim tt |
+| ring gain at 4 GHz (band 6), per mA of itune | 5.13 GHz | | schematic, loop bench, sim tt |
+| model crossover and phase margin at N = 16, measured gains | 7.49 MHz, 66.0° | 4 to 12 MHz, ≥ 50° | model, loop bench, sim tt |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus, logic bench, sim tt |
+| lowest and highest frequency of all bands | 1.46 and 6.62 GHz | ≤ 2.4 and ≥ 4.2 GHz | schematic, oscillator bench (datasheet) |
+| smallest overlap of neighbouring bands | 0.461 | ≥ 0.25 | schematic, oscillator bench (datasheet) |
 
-The settling figures were read with `hopvine.measure` from the settling waveforms of a `.ci/run` of this loop bench on a clean clone. That run reached the whole transistor runs at tt and ss but stopped there at the bench's former 60-minute limit, so the loop bench printed no figures; its limit is now 110 minutes. The count, correction sign, spur and CPU figures of the transistor runs are therefore not yet measured, and the oscillator figures come from `signoff sim … oscillator` runs at each corner.
+The model bench's figures (bandwidth, phase margin, jitter, ramp and monitor) at each corner are in doc/model.md, and the block figures at every corner are in doc/datasheet.md. The loop figures come from a run of the loop bench at tt with its repairs of this tree (settling run of 48 cycles, whole transistor runs of 12 cycles with the step at cycle 2).
 
 ![Settling run at tt](doc/plots/lock_transient.png)
 
-Rows of the specification that are not met or not built yet stand in `signoff/pending` with their reasons, and CI prints that list before the sign-off report.
+Rows of the specification that are not met or not built yet stand in `signoff/pending` with their reasons, and CI prints that list before the sign-off report. That list is the one list of what is still open.
 
 ## How the loop is checked
 
 The whole transistor loop cannot settle within CI's time, so the loop bench makes the two runs that the specification allows, at every corner:
 
-- **Fit.** The ring, band bank, buffers, DAC, transconductor, pump (on hold) and bias run on transistors at three words of the band that holds 4 GHz at mid-scale. Their frequency, itune voltage and itune current give the behavioural oscillator. The transistor divider is run at N = 16 and must divide by exactly 16.
-- **Settling run.** The behavioural oscillator and divider close the loop with the PFD, charge pump, transconductor, DAC, bias and sampler on transistors and the integrator RTL in Icarus through d_cosim. It starts from the preset band and word with the divided edge about 100 ps late. `lock_error_ps` is the peak phase error at the sampler inputs over the last 40 of 64 reference cycles.
-- **Transistor runs.** The whole core on transistors starts in lock (the reference is placed on the divided edges of a probe run that is identical up to the first locked edge) and runs 16 reference cycles with a 20 ps reference phase step of either sign at cycle 5. `count_error` counts divided edges against reference edges over the ten cycles after the step, and `correction_sign` is 1 when both steps are corrected in the right direction.
-- **Model.** The z-domain model (doc/model.md) places Ki from the measured ring gain and DAC LSB and gives crossover and phase margin at N = 16 for the pump, filter and transconductor as built.
+- **Fit.** The ring, band bank, buffers, DAC, transconductor, pump (on hold) and bias run on transistors at three words of the band that holds 4 GHz. A parabola in word through their frequency, itune voltage and itune current gives the behavioural oscillator, the lock word, the ring gain and the LSB, and the same run gives Gm. The pump is run on its own for Icp up and down and its net charge a cycle, and the transistor divider must divide by exactly 16.
+- **Settling run.** The behavioural oscillator and divider close the loop with the PFD, charge pump, transconductor, DAC, bias and sampler on transistors and the integrator RTL in Icarus through d_cosim. It starts 4 LSB above the lock word with the divided edge about 100 ps late, and runs 48 cycles with 20 ps steps between reference edges and 3 ps steps around them. `lock_error_ps` is the peak phase error at the sampler inputs over the last 40 cycles, and `integral_pull_lsb` is how far the word moved towards the lock word.
+- **Transistor runs.** A probe of the whole core measures its own frequency at the lock word and corrects the word, and the reference is placed on the probe's divided edges at the static error that the pump's measured curve needs. Two runs of 12 reference cycles follow, side by side, with a ±20 ps reference step at cycle 2. `count_error` counts divided edges against reference edges over the ten cycles after the step, `correction_sign` is 1 when both steps are corrected in the right direction, and the spur is read over the locked cycles before the step.
+- **Model.** The z-domain model (doc/model.md) places Ki from the measured ring gain and DAC LSB and gives crossover and phase margin at N = 16 for the measured pump and transconductor, and the sign-sampler response to the same step for `step_agreement_pct`.
 
-The CPU seconds of each run are printed as figures. BSIM-CMG returns NaN when a step of more than a few ps crosses an edge that no source announces, so every loop deck runs Gear integration at 3 ps steps (doc/failures/loop-trapezoidal-nan.md), which sets the bench's cost.
+BSIM-CMG returns NaN when a step of more than a few ps crosses an edge that no source announces, so every transistor deck runs Gear integration at 3 ps steps (2 ps for some decks at ff), which sets the bench's cost.
+
+The model bench measures Icp, R, Cripple, Gm, the DAC LSB and step, the band maps at both temperature ends, the ring's impulse sensitivity and the noise sources on transistors at its corner, and then runs the loop model over N = 10 to 16 and σ/2 to 2σ, the jitter estimate, the full-range temperature ramp with the model's copy of the logic, and the monitor RTL under cocotb. The logic bench runs `pll_logic` in Icarus under cocotb around a plant built from the model's equations (doc/logic.md).
+
+## CPU time
+
+| bench | CPU | run |
+|---|---|---|
+| loop, tt | 125 CPU-minutes (fit 13, settling run 12, two probes 14, two transistor runs 43 each), 71 minutes wall with two workers | sim tt |
+| logic | 2 CPU-minutes | sim tt |
+
+CI runs every bench at every corner side by side on 8 cores, and the loop bench's chain at one corner sets the wall time. It is over the 30 minutes that CI aims at.
 
 ## Commands
 
@@ -49,10 +67,12 @@ The CPU seconds of each run are printed as figures. BSIM-CMG returns NaN when a 
 |---|---|
 | the main job: the loop at the typical corner (settling run and whole transistor runs) | `make loop` |
 | the tests | `make test` |
+| the logic bench | `make logic` |
 | sign-off, every bench at every corner | `make signoff` |
+| the swap study of the settling run, written to doc/loop-swaps.md | `make swaps` |
 | the sizing tables (committed) | `make tables` |
 
-`make` builds the Python environment in `.venv` and the RTL image for the simulator. CI runs `.ci/run`, which installs what it needs, runs `make test` and then `signoff run signoff/hopvine.toml`.
+`make` builds the Python environment in `.venv` and the RTL images for the simulator. CI runs `.ci/run`, which installs what it needs, runs `make test` and then `signoff run signoff/hopvine.toml`.
 
 ## Tools
 
@@ -66,9 +86,10 @@ The project needs ngspice 45 with the ASAP7 models under `$PDK_ROOT`, Icarus Ver
 |---|---|
 | circuits/ | one hand-written subcircuit a leaf block, and the levels oscillator, divider and pll_core |
 | benches/ | ngspice decks and Python command benches |
-| rtl/ | synthesisable SystemVerilog |
-| model/ | the sampled loop model |
+| rtl/ | synthesisable SystemVerilog, `pll_logic` and its modules |
+| model/ | the sampled loop model, the temperature ramp, the model's copy of the tracking logic and the monitor run |
 | hopvine/ | the ngspice runner and the measurement code of the benches |
+| scripts/ | the table sweep, the RTL build, plots and the swap study |
 | tables/ | gm/ID, current density, fT and inverter delay of the kit's devices, made by `scripts/tables.py` |
 | tests/ | pytest and cocotb tests; cases/ holds inputs that the project writes, fixtures/ files from elsewhere |
-| doc/ | design notes, the design review table and notes of failures met on the way |
+| doc/ | datasheet, design notes, the design review table and notes of failures met on the way |

@@ -1,4 +1,4 @@
-# hopvine-strobe datasheet (first loop)
+# hopvine-strobe datasheet
 
 Every figure here comes from the schematic (ASAP7 BSIM-CMG models in ngspice 45, estimated wire loads of 0.15 fF a local net, ideal resistors and capacitors scaled by the corner). Nothing analog is drawn on this kit, so no figure comes from an extracted layout. Each table names the run that made it. Figures of the loop bench and of the oscillator rows are the ones that `signoff run signoff/hopvine.toml` prints; the block figures come from `signoff sim signoff/hopvine.toml BENCH --corner X` runs of the block benches, which CI does not run yet.
 
@@ -50,12 +50,20 @@ At ff the lowest frequency at 125 °C is 2.70 GHz, above the 2.4 GHz limit, so t
 
 ## Loop
 
-| figure | tt | ss | ff | run |
-|---|---|---|---|---|
-| band, preset word for 4.0 GHz | 6, 374 | 6, 506 | not reached | loop bench fit |
-| ring gain at 4 GHz, per mA of itune | 5.16 GHz | about 5 GHz | not reached | loop bench fit |
-| divider latency at N = 16 | 78.4 ps | 103.9 ps | not reached | loop bench fit |
-| phase error at the first locked edge | 168 ps | 182 ps | not reached | settling run |
-| peak phase error, last 40 of 64 cycles | 3.9 ps | 2.7 ps | not reached | settling run |
+| figure | tt | ss | run |
+|---|---|---|---|
+| band, lock word for 4.0 GHz | 6, 385.1 | 6, 489.8 | loop bench fit |
+| ring gain at 4 GHz, per mA of itune | 5.13 GHz | 5.25 GHz | loop bench fit |
+| Gm at itune, DAC LSB | 0.538 mS, 0.120 µA | | loop bench fit |
+| Icp up, down | 38.7, 39.6 µA | 42.9, 42.7 µA | loop bench pump run |
+| pump net charge a cycle, centred | −0.039 fC | −0.105 fC | loop bench pump run |
+| divider latency at N = 16 | 78.4 ps | 103.9 ps | loop bench divider run |
+| model crossover, phase margin at N = 16 | 7.49 MHz, 66.0° | | loop bench model |
+| phase error at the first locked edge | 166 ps | 177 ps | settling run |
+| peak phase error, last 40 of 48 cycles | 17.6 ps | 20.1 ps | settling run |
+| word moved towards the lock word | 1 LSB | 1 LSB | settling run |
+| drift before the step | 0.87 ps a cycle | | whole transistor runs |
+| count error, correction sign | 0, 1 | | whole transistor runs |
+| reference spur | −56.3 dBc | | whole transistor runs |
 
-The settling figures were read with `hopvine.measure` from the waveforms of a `.ci/run` on a clean clone, whose loop bench then stopped at its former 60-minute limit in the whole transistor runs. At ff the fit stops: an oscillator point at 5 ps steps meets the BSIM-CMG NaN described in doc/failures/loop-trapezoidal-nan.md.
+The tt column is one run of `signoff sim signoff/hopvine.toml loop --corner tt` with the bench and circuits of this tree. The ss column was read with the bench's own functions from the files of a run at ss that was stopped in its whole transistor runs, so ss has no transistor figures. At ff the fit now passes band 0 at 3 ps steps but stops at band 10, word 1023, and the divider deck needs 1 ps steps there (failure notes of the loop bench at ff). The pump's source and sink were cut from 80 to 63 fins to bring the crossover from 9.4 to 7.5 MHz at tt.
