@@ -1,6 +1,7 @@
 import functools
 import math
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -269,6 +270,9 @@ def main():
         "itune_low_ma_other": currents_other[WORDS[0]] * 1e3,
         "itune_high_ma_other": currents_other[WORDS[1]] * 1e3,
     }
+    # ngspice runs are reaped by wait4, so their time adds to the children's usage
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = children.ru_utime + children.ru_stime
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

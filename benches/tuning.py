@@ -1,5 +1,6 @@
 import functools
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -313,6 +314,9 @@ def main():
     figures.update(gm_figures(midscale))
     figures.update(headroom_figures(fullscale))
 
+    # ngspice runs are reaped by wait4, so their time adds to the children's usage
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = children.ru_utime + children.ru_stime
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
