@@ -155,8 +155,9 @@ def tuning_points(folder, fit):
     """Bias currents into their loads, pump currents, Gm and DAC currents at the fit's itune voltages."""
     corner = spice.corner()
     vdd = corner["vdd"]
-    word = fit["word"]
-    itune_at = lambda code: float(np.interp(code, loop.WORDS, fit["voltage"]))  # noqa: E731
+    word = int(round(fit["target_word"]))
+    volts = fit["curve"]["voltage"]
+    itune_at = lambda code: float(np.interp(code, np.linspace(0, 1023, len(volts)), volts))  # noqa: E731
 
     def word_sources(code):
         return "\n".join(f"vw{bit} w{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(10))
@@ -405,7 +406,7 @@ def blocks(on_transistors, fits, vdd):
 def settling_run(folder, fits, gains, on_transistors):
     fit = fits["oscillator"]
     vdd = spice.corner()["vdd"]
-    volts, amps, hertz = fit["voltage"], fit["current"], fit["frequency"]
+    volts, amps, hertz = (fit["curve"][name] for name in ("voltage", "current", "frequency"))
     margin = 0.1
     edges, release, source = loop.reference(loop.FIRST_EDGE, CYCLES)
     offset = -(loop.TARGET_HZ * (loop.FIRST_EDGE + loop.START_ERROR)) % loop.N
@@ -430,7 +431,7 @@ xdivdrv vdd 0 divraw div clock_driver
 .ic v(phase)=0
 
 {blocks(on_transistors, fits, vdd)}
-{loop.integrator(folder, fit["word"], fit["band"], gains["ki_mantissa"], gains["ki_exponent"], release)}
+{loop.integrator(folder, fits["word"], fit["band"], gains["ki_mantissa"], gains["ki_exponent"], release)}
 .tran 1p {stop:.4e} 0 {loop.MAX_STEP}
 .control
 run
@@ -518,15 +519,15 @@ def write_note(corner, command, fits, gains, results, total_cpu):
 
     text = f"""# Loop swap study
 
-The settling run of the loop bench closes the loop on a behavioural ring and divider fitted at the corner, with every other block on transistors. This study runs the same settling run with those other blocks replaced by behavioural stand-ins, first all of them and then one block at a time on transistors, so that each block's effect on the settled loop can be seen on its own. The last configuration has every block on transistors and is the loop bench's own settling run.
+The settling run of the loop bench closes the loop on a behavioural ring and divider fitted at the corner, with every other block on transistors. This study runs the same settling run with those other blocks replaced by behavioural stand-ins, first all of them and then one block at a time on transistors, so that each block's effect on the settled loop can be seen on its own. The last configuration has every block on transistors, as in the loop bench's own settling run.
 
 This file is written by `scripts/swaps.py`. Every figure below comes from the invocation `{command}` at {corner}, and the schematic figures come from ngspice on the ASAP7 models.
 
 ## Setup
 
-Each run covers {CYCLES} reference cycles from the preset band and word, with the behavioural divider phased {loop.START_ERROR * 1e12:.0f} ps behind the first locked reference edge, as in the loop bench. The word is 0 until the integrator loads its preset on the first reference edge, so the ring runs slow until then and the error measured at the first locked edge comes out larger. The decks run Gear integration with a {loop.MAX_STEP[:-1]} ps step limit, as the loop bench does, and the integrator RTL runs in Icarus through d_cosim. The lock error is the peak phase error at the sampler inputs over the last {loop.LOCK_WINDOW} cycles (`hopvine.measure.peak_error`), as in the specification's lock rows, and a run counts as locked when that error is within their {fits["limit"] * 1e12:.0f} ps and every reference edge pairs with a divided edge. With {CYCLES} cycles that window opens at cycle {CYCLES - loop.LOCK_WINDOW}, where the proportional settling can still show, so the peak over the last {LATE_WINDOW} cycles is given as well. The decay per cycle is the geometric mean ratio of neighbouring errors from cycle {DECAY_FIRST} to cycle {CYCLES - loop.LOCK_WINDOW}, which shows the proportional path's settling.
+Each run covers {CYCLES} reference cycles from the preset band and word, with the behavioural divider phased {loop.START_ERROR * 1e12:.0f} ps behind the first locked reference edge, as in the loop bench. The word is 0 until the integrator loads its preset on the first reference edge, so the ring runs slow until then and the error measured at the first locked edge comes out larger. The decks run Gear integration with a {loop.MAX_STEP[:-1]} ps step limit throughout, and the integrator RTL runs in Icarus through d_cosim. The lock error is the peak phase error at the sampler inputs over the last {loop.LOCK_WINDOW} cycles (`hopvine.measure.peak_error`), as in the specification's lock rows, and a run counts as locked when that error is within their {fits["limit"] * 1e12:.0f} ps and every reference edge pairs with a divided edge. With {CYCLES} cycles that window opens at cycle {CYCLES - loop.LOCK_WINDOW}, where the proportional settling can still show, so the peak over the last {LATE_WINDOW} cycles is given as well. The decay per cycle is the geometric mean ratio of neighbouring errors from cycle {DECAY_FIRST} to cycle {CYCLES - loop.LOCK_WINDOW}, which shows the proportional path's settling.
 
-The study writes its own corner header and cell netlist, because it is not a signoff bench. The header holds the kit's model file for the corner, the solver option of `signoff/hopvine.toml`, the corner's temperature, vdd, rfactor and cfactor from the locked limits, and seed 1. The netlist holds the cells listed in `signoff/hopvine.toml` from `circuits/`, with comments stripped. The start-up file loads the BSIM-CMG OSDI model and sets one thread. This follows what `signoff sim signoff/hopvine.toml bias --corner tt` leaves in its run folder under `build/signoff/`. The loop bench's fit, reference, plant and integrator pieces are imported from the bench, and only its settling deck is copied, because its block lines and cycle count are fixed there. We generated the bench's own settling deck once with its cycle count set to 48, and it differs from the study's transistor deck only in comments, the stand-ins' unused .model lines and the place of the bias instance.
+The study writes its own corner header and cell netlist, because it is not a signoff bench. The header holds the kit's model file for the corner, the solver option of `signoff/hopvine.toml`, the corner's temperature, vdd, rfactor and cfactor from the locked limits, and seed 1. The netlist holds the cells listed in `signoff/hopvine.toml` from `circuits/`, with comments stripped. The start-up file loads the BSIM-CMG OSDI model and sets one thread. This follows what `signoff sim signoff/hopvine.toml bias --corner tt` leaves in its run folder under `build/signoff/`. The loop bench's fit, reference, plant and integrator pieces are imported from the bench, and only its settling deck is copied, because its block lines and cycle count are fixed there. The copy differs from the bench's settling deck in its step control and preset. The bench allows {loop.LONG_STEP[:-1]} ps steps outside short-step windows around the reference edges and presets {loop.PRESET_OFFSET} LSB above its lock word, while the study keeps the {loop.MAX_STEP[:-1]} ps limit and presets the fitted word rounded.
 
 ## Fits
 
@@ -534,14 +535,14 @@ The oscillator fit is the loop bench's own (three words of one band on the whole
 
 | item | value | source |
 |---|---|---|
-| band, preset word | {fit["band"]}, {fit["word"]} | loop bench fit |
+| band, preset word | {fit["band"]}, {fits["word"]} | loop bench fit |
 | ring gain at the target | {fit["kvco_hz_per_a"] * 1e-12:.3f} GHz/mA of itune | loop bench fit |
 | DAC LSB over the word | {fit["ilsb_a"] * 1e6:.4f} µA | loop bench fit |
 | Ki | {gains["ki_mantissa"]}·2^−{gains["ki_exponent"]} | model placement from the fit |
 | pump current, up and down | {tuning["pump_up"] * 1e6:.2f} and {tuning["pump_down"] * 1e6:.2f} µA | operating point, vp held at vref |
 | transconductance | {tuning["gm"] * 1e3:.4f} mS over ±{GM_STEP * 1e3:.0f} mV | operating point |
 | transconductor current at vp = vref | {tuning["gm_standing"] * 1e6:.2f} µA | operating point |
-| DAC current at words 0, {fit["word"]} and 1023 | {tuning["dac_low"] * 1e6:.2f}, {tuning["dac_preset"] * 1e6:.2f} and {tuning["dac_high"] * 1e6:.2f} µA | operating point at the fitted itune voltages |
+| DAC current at words 0, {fits["word"]} and 1023 | {tuning["dac_low"] * 1e6:.2f}, {tuning["dac_preset"] * 1e6:.2f} and {tuning["dac_high"] * 1e6:.2f} µA | operating point at the fitted itune voltages |
 | bias currents (pump, DAC, Gm, ring pedestal) | {tuning["bias_cp"] * 1e6:.2f}, {tuning["bias_dac"] * 1e6:.2f}, {tuning["bias_gm"] * 1e6:.2f} and {tuning["bias_ring"] * 1e6:.2f} µA | operating point, into the cells' own mirrors |
 | PFD pulse width at zero offset | {detector["pulse"] * 1e12:.1f} ps | transient of the PFD into the pump |
 | PFD gain (up minus down width per unit offset) | {detector["pfd_gain"]:.3f} | the same transient, offsets ±{DETECTOR_OFFSETS[-1] * 1e12:.0f} ps |
@@ -588,13 +589,16 @@ def main(argv=None):
     spice.parallel = capped
     log(f"swap study at {arguments.corner}, workers: {WORKERS}")
 
-    fit = loop.fit_oscillator(folder / "oscillator")
+    jobs = [lambda band=band: loop.oscillator_point(folder / "oscillator" / f"band{band}", band, 512, rises=(3, 5)) for band in (0, 30)]
+    fast, slow = loop.parallel(jobs)
+    fit = loop.fit_oscillator(folder / "oscillator", loop.choose_band({0: fast, 30: slow}))
+    word = int(round(fit["target_word"]))
     gains = loop.model.size(fit["kvco_hz_per_a"], n=loop.N, ilsb_a=fit["ilsb_a"])
-    log(f"band {fit['band']}, word {fit['word']}, Ki {gains['ki_mantissa']}*2^-{gains['ki_exponent']}")
+    log(f"band {fit['band']}, word {word}, Ki {gains['ki_mantissa']}*2^-{gains['ki_exponent']}")
     tuning = tuning_points(folder / "tuning", fit)
     detector = detector_points(folder / "detector", tuning["bias_cp"])
     loads = input_loads(folder / "loads", tuning["bias_cp"])
-    fits = {"oscillator": fit, "word": fit["word"], "tuning": tuning, "detector": detector, "loads": loads, "limit": limit}
+    fits = {"oscillator": fit, "word": word, "tuning": tuning, "detector": detector, "loads": loads, "limit": limit}
     log(f"Icp {tuning['pump_up'] * 1e6:.2f}/{tuning['pump_down'] * 1e6:.2f} uA, Gm {tuning['gm'] * 1e3:.4f} mS, "
         f"PFD pulse {detector['pulse'] * 1e12:.1f} ps, sampler threshold {detector['threshold'] * 1e12:+.1f} ps")
 
