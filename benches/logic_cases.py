@@ -1,6 +1,11 @@
 import json
 import os
+import sys
 from pathlib import Path
+
+# The simulator's path starts at benches/, where the model bench's model.py would hide the model
+# package, so the project root goes first.
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import cocotb
 from cocotb.triggers import FallingEdge, First, ReadOnly, Timer
