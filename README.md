@@ -15,7 +15,7 @@ hopvine-strobe is clock IP for the controller side of an LPDDR5-class DRAM inter
 
 ## Results
 
-Figures come from the schematic on the ASAP7 models (no analog layout exists on this kit) or from the model, as the last column says. Jitter is an estimate from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker parameters because the kit's cards set none. The run of each figure is named in the column "run": `sim tt` is `signoff sim signoff/hopvine.toml BENCH --corner tt` on this tree.
+Figures come from the schematic on the ASAP7 models (no analog layout exists on this kit) or from the model, as the last column says. Jitter is an estimate from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker parameters because the kit's cards set none. The run of each figure is named in the last column: `sim tt` is `signoff sim signoff/hopvine.toml BENCH --corner tt` on this tree, and `CI` is the sign-off report of the clean-clone `.ci/run` of this tree.
 
 | figure | tt | limit | source, run |
 |---|---|---|---|
@@ -30,10 +30,16 @@ Figures come from the schematic on the ASAP7 models (no analog layout exists on 
 | ring gain at 4 GHz (band 6), per mA of itune | 5.13 GHz | | schematic, loop bench, sim tt |
 | model crossover and phase margin at N = 16, measured gains | 7.49 MHz, 66.0° | 4 to 12 MHz, ≥ 50° | model, loop bench, sim tt |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus, logic bench, sim tt |
+| bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.19, 7.87 MHz | 4 to 12 MHz | model on blocks measured on the schematic, model bench, CI |
+| smallest phase margin over the same | 57.7° | ≥ 50° | model, model bench, CI |
+| integrated jitter, 10 kHz to 100 MHz (estimate) | 6.71 ps | ≤ 4 ps | model from .noise and impulse sensitivity, model bench, CI |
+| largest jitter shares: bias, DAC, ring mirror, Gm (estimate) | 5.73, 2.73, 1.45, 1.41 ps | | model bench, CI |
+| peak phase error of the full-range ramp at 5 °C/ms, cycle slips | 417 ps, 0 | ≤ 40 ps, 0 | model with the logic's copy, model bench, CI |
+| windows to flag ±0.5%, flags during the ramp | 2, 0 | ≤ 2, 0 | model with the monitor RTL under cocotb, model bench, CI |
 | lowest and highest frequency of all bands | 1.46 and 6.62 GHz | ≤ 2.4 and ≥ 4.2 GHz | schematic, oscillator bench (datasheet) |
 | smallest overlap of neighbouring bands | 0.461 | ≥ 0.25 | schematic, oscillator bench (datasheet) |
 
-The model bench's figures (bandwidth, phase margin, jitter, ramp and monitor) at each corner are in doc/model.md, and the block figures at every corner are in doc/datasheet.md. The loop figures come from a run of the loop bench at tt with its repairs of this tree (settling run of 48 cycles, whole transistor runs of 12 cycles with the step at cycle 2).
+The model bench stops at ss and ff in decks at −40 °C, so its rows are judged at tt only so far (signoff/pending). The block figures at every corner are in doc/datasheet.md. The loop figures come from a run of the loop bench at tt with its repairs of this tree (settling run of 48 cycles, whole transistor runs of 12 cycles with the step at cycle 2).
 
 ![Settling run at tt](doc/plots/lock_transient.png)
 
@@ -57,6 +63,8 @@ The model bench measures Icp, R, Cripple, Gm, the DAC LSB and step, the band map
 | bench | CPU | run |
 |---|---|---|
 | loop, tt | 125 CPU-minutes (fit 13, settling run 12, two probes 14, two transistor runs 43 each), 71 minutes wall with two workers | sim tt |
+| model, tt | 19 CPU-minutes | CI |
+| oscillator, tt, ss, ff | 18, 16, 19 CPU-minutes | CI |
 | logic | 2 CPU-minutes | sim tt |
 
 CI runs every bench at every corner side by side on 8 cores, and the loop bench's chain at one corner sets the wall time. It is over the 30 minutes that CI aims at.

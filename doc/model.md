@@ -217,6 +217,23 @@ The measured parameter set, with the Ki code of this placement, is then passed t
 
 ### Results
 
+The clean-clone CI run of this tree, with the pump cut to about 39 µA to place the crossover at 7.5 MHz, gave these figures at tt (model on block parameters measured on the schematic; jitter and σ are estimates with BSIM-CMG's default flicker noise). In that run the bench stopped at ss in the band map at word 960 and −40 °C ("timestep too small" on the bias's enable node) and at ff in the operating point of the itune noise deck, so it has no figures at ss and ff.
+
+| figure | tt |
+|---|---|
+| `bandwidth_min_mhz`, `bandwidth_max_mhz` | 7.19, 7.87 |
+| `phase_margin_deg` | 57.7 (N = 10, σ halved) |
+| `jitter_ps` (estimate), `sigma_ps` | 6.71, 6.72 |
+| `jitter_bias_ps`, `jitter_dac_ps`, `jitter_ring_mirror_ps`, `jitter_gm_ps` | 5.73, 2.73, 1.45, 1.41 |
+| `ramp_peak_error_ps`, `ramp_cycle_slips` | 417, 0 (five hand-overs, band map extrapolated in temperature) |
+| `monitor_detect_windows`, `monitor_false_flags` | 2, 0 |
+| Icp up and down (µA), Gm (mS), LSB (µA) | 38.8, 39.0, 0.551, 0.119 |
+| ring gain at 2.5 and 4.0 GHz (GHz/mA), Ki | 3.06, 5.10, 5·2^−6 |
+| DAC step and band switch first moments (ps) | 123, 5 |
+| `cpu_s` | 1120 |
+
+The earlier runs below were made before that change, with the pump at 49 µA.
+
 The figures below come from the model on block parameters measured on the schematic at each corner, with "model" as their source. They were made by `HOPVINE_WORKERS=1 signoff sim signoff/hopvine.toml model`, which ran the three corners side by side at one worker each. The ff run stopped in its kick deck, where the ring's operating point failed with both starts. A second ff run, made by `HOPVINE_WORKERS=2 .venv/bin/python benches/model.py` with that run's ff header and netlist after each ring deck learned to try the other start, stopped in the band map at word 64 and −40 °C with "timestep too small" on the bias's enable node under Gear, so the bench has no figures at ff yet. Jitter and σ are estimates from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker noise.
 
 | figure | tt | ss | limit |
@@ -251,4 +268,4 @@ The remaining shares (PFD, divider, sampler, pump on hold) are below 0.02 ps at 
 - The DAC's first moment lies 118 to 141 ps after the band switch's, against the 40 ps that the architecture allows for a hand-over.
 - The ramp holds lock with no slip, but its peak error is far above 40 ps at tt and ss.
 
-In trial runs on two workers the bench took about 17 minutes at tt and 14 at ss. Its `minutes` limit is 45 so that the three corners can run side by side at one worker each.
+In trial runs on two workers the bench took about 17 minutes at tt and 14 at ss. Its `minutes` limit is 60, because in CI it runs beside every other bench and corner.
