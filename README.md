@@ -19,15 +19,15 @@ Figures come from the schematic on the ASAP7 models (no analog layout exists on 
 
 | figure | tt | limit | source, run |
 |---|---|---|---|
-| peak phase error over the last 40 of 48 cycles of the settling run (lock_typical) | 17.6 ps | ≤ 20 ps | schematic, loop bench, sim tt |
-| integral word moved towards the lock word within 60 cycles | 1 LSB | ≥ 1 LSB | schematic, loop bench, sim tt |
-| count error over ten cycles after a ±20 ps step, whole transistor core | 0 | 0 | schematic, loop bench, sim tt |
-| correction sign of both steps | 1 | 1 | schematic, loop bench, sim tt |
-| reference spur over the locked cycles before the step | −56.3 dBc | ≤ −35 dBc (stretch) | schematic, loop bench, sim tt |
-| drift before the step, whole transistor core | 0.87 ps a cycle | | schematic, loop bench, sim tt |
+| peak phase error over the last 40 of 48 cycles of the settling run (lock_typical) | 17.6 ps | ≤ 20 ps | schematic, loop bench, sim tt and CI |
+| integral word moved towards the lock word within 60 cycles | 1 LSB | ≥ 1 LSB | schematic, loop bench, sim tt and CI |
+| count error over ten cycles after a ±20 ps step, whole transistor core | 0 | 0 | schematic, loop bench, sim tt and CI |
+| correction sign of both steps | 1 | 1 | schematic, loop bench, sim tt and CI |
+| reference spur over the locked cycles before the step | −56.3 dBc | ≤ −35 dBc (stretch) | schematic, loop bench, sim tt and CI |
+| drift before the step, whole transistor core | 0.87 ps a cycle | | schematic, loop bench, sim tt and CI |
 | step response, transistors against the model | 32.0% | ≤ 20% | schematic and model, loop bench, sim tt |
-| measured Icp up and down, Gm, DAC LSB | 38.7, 39.6 µA, 0.538 mS, 0.120 µA | | schematic, loop bench, sim tt |
-| ring gain at 4 GHz (band 6), per mA of itune | 5.13 GHz | | schematic, loop bench, sim tt |
+| measured Icp up and down, Gm, DAC LSB | 38.7, 39.6 µA, 0.538 mS, 0.120 µA | | schematic, loop bench, sim tt and CI |
+| ring gain at 4 GHz (band 6), per mA of itune | 5.13 GHz | | schematic, loop bench, sim tt and CI |
 | model crossover and phase margin at N = 16, measured gains | 7.49 MHz, 66.0° | 4 to 12 MHz, ≥ 50° | model, loop bench, sim tt |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus, logic bench, sim tt |
 | bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.19, 7.87 MHz | 4 to 12 MHz | model on blocks measured on the schematic, model bench, CI |
@@ -62,12 +62,13 @@ The model bench measures Icp, R, Cripple, Gm, the DAC LSB and step, the band map
 
 | bench | CPU | run |
 |---|---|---|
-| loop, tt | 125 CPU-minutes (fit 13, settling run 12, two probes 14, two transistor runs 43 each), 71 minutes wall with two workers | sim tt |
+| loop, tt | 126 CPU-minutes (fit 14, settling run 12, two probes 14, two transistor runs 42 each) | CI |
+| loop, ss | about 110 CPU-minutes (two transistor runs 35 each) | CI |
 | model, tt | 19 CPU-minutes | CI |
 | oscillator, tt, ss, ff | 18, 16, 19 CPU-minutes | CI |
 | logic | 2 CPU-minutes | sim tt |
 
-CI runs every bench at every corner side by side on 8 cores, and the loop bench's chain at one corner sets the wall time. It is over the 30 minutes that CI aims at.
+CI runs every bench at every corner side by side on 8 cores, and the loop bench's chain at one corner sets the wall time. The last clean-clone `.ci/run` took 76.6 minutes wall (378 CPU-minutes) and ended SIGNOFF OPEN. That is over the 30 minutes that CI aims at and over the project's 75.
 
 ## Commands
 
