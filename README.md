@@ -63,7 +63,7 @@ The model bench measures Icp, R, Cripple, Gm, the DAC LSB and step, the band map
 | bench | CPU | run |
 |---|---|---|
 | loop, tt | 126 CPU-minutes (fit 14, settling run 12, two probes 14, two transistor runs 42 each) | CI |
-| loop, ss | about 110 CPU-minutes (two transistor runs 35 each) | CI |
+| loop, ss | 122 CPU-minutes (two transistor runs 35 each) | CI |
 | model, tt | 19 CPU-minutes | CI |
 | oscillator, tt, ss, ff | 18, 16, 19 CPU-minutes | CI |
 | logic | 2 CPU-minutes | sim tt |
