@@ -66,4 +66,4 @@ At ff the lowest frequency at 125 °C is 2.70 GHz, above the 2.4 GHz limit, so t
 | count error, correction sign | 0, 1 | | whole transistor runs |
 | reference spur | −56.3 dBc | | whole transistor runs |
 
-The tt column is one run of `signoff sim signoff/hopvine.toml loop --corner tt` with the bench and circuits of this tree. The ss column was read with the bench's own functions from the files of a run at ss that was stopped in its whole transistor runs, so ss has no transistor figures. At ff the fit now passes band 0 at 3 ps steps but stops at band 10, word 1023, and the divider deck needs 1 ps steps there (failure notes of the loop bench at ff). The pump's source and sink were cut from 80 to 63 fins to bring the crossover from 9.4 to 7.5 MHz at tt.
+The tt column is one run of `signoff sim signoff/hopvine.toml loop --corner tt` with the bench and circuits of this tree. The ss column was read with the bench's own functions from the files of a run at ss that was stopped in its whole transistor runs. The clean-clone CI run of this tree then ran ss whole and gave a lock error of 20.08 ps, count error 0, correction sign 1, a word moved by 1 LSB, a spur of −55.8 dBc and a step agreement of 36.7%. At ff the fit now passes band 0 at 3 ps steps but stops at band 10, word 1023, and the divider deck needs 1 ps steps there (failure notes of the loop bench at ff). The pump's source and sink were cut from 80 to 63 fins to bring the crossover from 9.4 to 7.5 MHz at tt.
