@@ -1,4 +1,5 @@
 import functools
+import json
 import math
 import re
 import sys
@@ -23,7 +24,7 @@ NOISE_SPAN_HZ = (1e3, 1e9)
 BITS, UNITS, PHASES = 10, 31, 8
 CELLS = ("bias", "pfd", "charge_pump", "transconductor", "integral_dac", "ring", "band_bank", "phase_buffer",
          "prescaler", "program_counter", "swallow_counter", "bb_sampler")
-OTHER_TEMP = {"tt": 125, "ss": -40, "ff": 125}
+RANGE_C = (-40, 125)  # the band map covers both ends and the corner's own temperature
 
 # BAND MAP
 MAP_WORDS = (64, 960)         # the words that the step table matches across a hand-over
@@ -614,6 +615,25 @@ print referred
     return found["referred"] / found["gain"]
 
 
+# RECORDS
+
+def plain(value):
+    """A measured dict or ramp record in JSON's types; arrays become lists and float keys strings."""
+    if isinstance(value, dict):
+        return {str(key): plain(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [plain(item) for item in value]
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    if isinstance(value, np.generic):
+        return value.item()
+    return value
+
+
+def save(path, value):
+    Path(path).write_text(json.dumps(plain(value)))
+
+
 # MODEL
 
 ITUNE_SOURCES = ("resistor", "pump_hold", "gm", "dac", "bias")
@@ -716,13 +736,18 @@ def margins_over(params, kvco):
 
 # RAMP AND MONITOR
 
-def ramp_and_monitor(measured):
+def ramp_and_monitor(measured, folder):
     from model import monitor, ramp
 
     # The monitor's detection runs on Icarus beside the ramp, which is Python alone
     record, detect = spice.parallel([lambda: ramp.run(measured), lambda: monitor.detect_windows(measured)], workers=2)
     log(f"ramp at N = {record['n']}: {record['handovers']} hand-overs, Ki {record['ki_mantissa']}*2^-{record['ki_exponent']}"
         + (", band map extrapolated in temperature" if record["extrapolated"] else ""))
+    summary = {key: value for key, value in record.items() if key not in ("heating", "cooling")}
+    for direction in ("heating", "cooling"):
+        summary[direction] = {key: value for key, value in record[direction].items()
+                              if key not in ("window_ring_cycles", "settle_ring_cycles", "window_early", "div8_counts")}
+    save(folder / "ramp.json", summary)
     return {"ramp_peak_error_ps": record["peak_error_ps"], "ramp_cycle_slips": record["cycle_slips"],
             "monitor_detect_windows": detect, "monitor_false_flags": monitor.false_flags(record)}
 
@@ -732,15 +757,15 @@ def ramp_and_monitor(measured):
 def main():
     corner = spice.corner()
     folder, vdd, temp = corner["dir"], corner["vdd"], corner["temp"]
-    other = OTHER_TEMP[corner["name"]]
+    others = [end for end in RANGE_C if end != temp]
     cells()
-    log(f"model bench at {corner['name']}, {temp:g} C and {other:g} C")
+    log(f"model bench at {corner['name']}, {temp:g} C and {' and '.join(f'{end:g} C' for end in others)}")
 
     # BLOCKS AND BAND PROBES
     jobs = {
         "pump": lambda: pump(folder / "pump", vdd),
         "probe": lambda: probe(folder / "probe", None, vdd),
-        "probe_other": lambda: probe(folder / "probe_other", other, vdd),
+        **{f"probe_{end}": (lambda end=end: probe(folder / f"probe_{end}", end, vdd)) for end in others},
         "filter": lambda: filter_impedance(folder / "filter", vdd),
         "pump_on": lambda: pump_noise(folder / "pump_on", vdd),
         **{f"gate_{name}": (lambda name=name: gate_noise(folder / f"gate_{name}", name, vdd)) for name in GATES},
@@ -750,10 +775,10 @@ def main():
     # BAND MAPS AND THE 4 GHZ POINT
     # The kicks, steps and noise runs take the band nearest 4 GHz at mid-scale from the probe, so they
     # can run beside the band maps.
-    bands = chosen_bands([done["probe"], done["probe_other"]])
+    bands = chosen_bands([done["probe"]] + [done[f"probe_{end}"] for end in others])
     near = min(range(UNITS), key=lambda band: abs(math.log(done["probe"](band) / TARGETS_HZ[1])))
     log(f"band map over bands {bands[0]} to {bands[-1]}, words {MAP_WORDS}; kicks and noise at band {near}, word {PROBE_WORD}")
-    ends = {"map": (done["probe"], None), "map_other": (done["probe_other"], other)}
+    ends = {"map": (done["probe"], None), **{f"map_{end}": (done[f"probe_{end}"], end) for end in others}}
     jobs = {"kicks": lambda: kicks_and_steps(folder / "kicks", near, PROBE_WORD, done["probe"](near), vdd)}
     for word in MAP_WORDS:
         for name, (estimate_hz, end) in ends.items():
@@ -763,7 +788,9 @@ def main():
     jobs["gm"] = lambda: transconductance(folder / "gm", vdd, PROBE_WORD)
     done.update(zip(jobs, spice.parallel(list(jobs.values()))))
     hz, amps = band_map(folder / "map", bands, {word: done[("map", word)] for word in MAP_WORDS})
-    hz_other, _ = band_map(folder / "map_other", bands, {word: done[("map_other", word)] for word in MAP_WORDS})
+    hz_by_temp = {temp: hz}
+    for end in others:
+        hz_by_temp[end] = band_map(folder / f"map_{end}", bands, {word: done[(f"map_{end}", word)] for word in MAP_WORDS})[0]
     steps, (frequency, itune, ring), gm = done["kicks"], done["noise"], done["gm"]
     log(f"kicks at {1 / steps['period'] / 1e9:.3f} GHz")
 
@@ -798,8 +825,8 @@ def main():
         "icp_up_a": done["pump"]["icp_up_a"], "icp_down_a": done["pump"]["icp_down_a"],
         "r_ohm": done["filter"]["r_ohm"], "cripple_f": done["filter"]["cripple_f"], "gm_s": gm, "ilsb_a": ilsb,
         "kvco_hz_per_a": kvco,
-        "band_map": {"temps_c": sorted([temp, float(other)]), "bands": bands, "words": list(MAP_WORDS),
-                     "hz": np.array([hz, hz_other] if temp < other else [hz_other, hz])},
+        "band_map": {"temps_c": sorted(hz_by_temp), "bands": bands, "words": list(MAP_WORDS),
+                     "hz": np.array([hz_by_temp[end] for end in sorted(hz_by_temp)])},
         "dac_step": {"delay_s": steps["word_step"][0], "tau_s": steps["word_step"][1]},
         "band_switch": {"delay_s": steps["band_step"][0], "tau_s": steps["band_step"][1]},
     }
@@ -852,7 +879,8 @@ def main():
         print(f"{name} = {value:.6g}", flush=True)
 
     measured["ki_mantissa"], measured["ki_exponent"] = params["ki_mantissa"], params["ki_exponent"]
-    for name, value in ramp_and_monitor(measured).items():
+    save(folder / "measured.json", {key: value for key, value in measured.items() if key != "noise"})
+    for name, value in ramp_and_monitor(measured, folder).items():
         print(f"{name} = {value:.6g}", flush=True)
     print(f"cpu_s = {sum(CPU):.1f}")
     return 0

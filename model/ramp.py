@@ -107,16 +107,16 @@ def _checked_band_map(band_map):
         raise KeyError(f"band_map: missing {missing}")
 
     temps = np.asarray(band_map["temps_c"], dtype=float)
-    if temps.shape != (2,) or not np.all(np.isfinite(temps)) or temps[0] >= temps[1]:
-        raise ValueError(f"band_map temps_c must be [cold, hot], got {band_map['temps_c']!r}")
+    if temps.ndim != 1 or temps.size < 2 or not np.all(np.isfinite(temps)) or np.any(np.diff(temps) <= 0):
+        raise ValueError(f"band_map temps_c must rise from the cold end to the hot end, got {band_map['temps_c']!r}")
     bands = _integers("band_map bands", band_map["bands"], 0, BANDS - 1)
     words = _integers("band_map words", band_map["words"], 0, WORDS - 1)
     if words.size < 2:
         raise ValueError("band_map words must hold at least two words")
 
     hz = np.asarray(band_map["hz"], dtype=float)
-    if hz.shape != (2, bands.size, words.size):
-        raise ValueError(f"band_map hz must have shape (2, {bands.size}, {words.size}), got {hz.shape}")
+    if hz.shape != (temps.size, bands.size, words.size):
+        raise ValueError(f"band_map hz must have shape ({temps.size}, {bands.size}, {words.size}), got {hz.shape}")
     if not np.all(np.isfinite(hz)) or np.any(hz <= 0):
         raise ValueError("band_map hz must be finite and positive")
     if np.any(np.diff(hz, axis=2) <= 0):
@@ -130,7 +130,7 @@ def _checked_band_map(band_map):
 # BAND MAP
 
 def word_tables(band_map):
-    """Frequency of each mapped band at every word 0..1023, at the cold and the hot end (Hz).
+    """Frequency of each mapped band at every word 0..1023, at each mapped temperature (Hz).
 
     Words between measured points are interpolated linearly and words beyond them extrapolated
     from the end segments.
@@ -142,10 +142,19 @@ def word_tables(band_map):
     return hz[:, :, segment] + fraction * (hz[:, :, segment + 1] - hz[:, :, segment])
 
 
-def position(band_map, temp_c):
-    """Temperature as a fraction of the way from the cold to the hot end of the band map."""
-    cold, hot = band_map["temps_c"]
-    return (temp_c - cold) / (hot - cold)
+def segment(band_map, temp_c):
+    """Temperature segment of the band map that holds temp_c, and the fraction of the way along it.
+
+    Beyond the mapped ends the end segments are extrapolated."""
+    temps = band_map["temps_c"]
+    index = int(np.clip(np.searchsorted(temps, temp_c, side="right") - 1, 0, temps.size - 2))
+    return index, (temp_c - temps[index]) / (temps[index + 1] - temps[index])
+
+
+def at_temperature(band_map, tables, temp_c):
+    """Word tables of every band at temp_c, linear in temperature between mapped temperatures."""
+    index, x = segment(band_map, temp_c)
+    return tables[index] + x * (tables[index + 1] - tables[index])
 
 
 def _inverse(frequencies, target):
@@ -160,9 +169,7 @@ def step_tables(measured, temp_c):
     the word of band b+1 at the frequency of word 64 in band b.
     """
     band_map = measured["band_map"]
-    tables = word_tables(band_map)
-    x = position(band_map, temp_c)
-    frequency = tables[0] + x * (tables[1] - tables[0])
+    frequency = at_temperature(band_map, word_tables(band_map), temp_c)
     index = {int(band): row for row, band in enumerate(band_map["bands"])}
 
     step_up, step_down = {}, {}
@@ -177,12 +184,11 @@ def step_tables(measured, temp_c):
 def lock_point(measured, n, temp_c):
     """Band and word that hold n times the reference at temp_c, nearest mid-scale as band search leaves it."""
     band_map = measured["band_map"]
-    tables = word_tables(band_map)
-    x = position(band_map, temp_c)
+    tables = at_temperature(band_map, word_tables(band_map), temp_c)
     target = n * REFERENCE_HZ
     candidates = []
     for row, band in enumerate(band_map["bands"]):
-        frequency = tables[0, row] + x * (tables[1, row] - tables[0, row])
+        frequency = tables[row]
         if frequency[LOW_WORD] <= target < frequency[HIGH_WORD]:
             word = _inverse(frequency, target)
             candidates.append((abs(word - WORDS / 2), int(band), int(round(word))))
@@ -244,9 +250,8 @@ def _direction(measured, n, start_c, stop_c, ramp_cycles, seed, code):
 
     band_map = measured["band_map"]
     tables = word_tables(band_map)
-    cold, hot = tables[0].tolist(), tables[1].tolist()
-    slope = np.gradient(tables, axis=2)  # Hz per LSB
-    slope_cold, slope_hot = slope[0].tolist(), slope[1].tolist()
+    slopes = np.gradient(tables, axis=2)  # Hz per LSB
+    temps = band_map["temps_c"]
     rows = {int(band): row for row, band in enumerate(band_map["bands"])}
 
     band, word = lock_point(measured, n, start_c)
@@ -260,8 +265,7 @@ def _direction(measured, n, start_c, stop_c, ramp_cycles, seed, code):
 
     ramp_windows = -(-ramp_cycles // WINDOW)
     settle_cycles = SETTLE_WINDOWS * WINDOW
-    x = position(band_map, start_c)
-    dx = (position(band_map, stop_c) - x) / ramp_cycles
+    step_c = (stop_c - start_c) / ramp_cycles
 
     # Loop constants
     icp_up, icp_down = measured["icp_up_a"], measured["icp_down_a"]
@@ -277,6 +281,9 @@ def _direction(measured, n, start_c, stop_c, ramp_cycles, seed, code):
 
     # State at lock
     row = rows[band]
+    current, x = segment(band_map, start_c)
+    cold, hot = tables[current].tolist(), tables[current + 1].tolist()
+    slope_cold, slope_hot = slopes[current].tolist(), slopes[current + 1].tolist()
     f_cold, f_span = cold[row][word], hot[row][word] - cold[row][word]
     gain = slope_cold[row][word] + x * (slope_hot[row][word] - slope_cold[row][word])
     pulse = gain * proportional  # ring cycles per C of pump charge
@@ -291,13 +298,24 @@ def _direction(measured, n, start_c, stop_c, ramp_cycles, seed, code):
     wraps = []
     noise_blocks = []
     handovers = []
-    x_window = x
+    temp_window = start_c
 
     # Ring cycles and early decisions per window are rebuilt from the errors afterwards, which
     # keeps them out of the loop.
     try:
         for window in range(SETTLE_WINDOWS + ramp_windows):
-            step = 0.0 if window < SETTLE_WINDOWS else dx
+            # Frequencies are linear in temperature within a segment of the band map, so a window
+            # that crosses a mapped temperature keeps the segment in which it began.
+            index, x_window = segment(band_map, temp_window)
+            if index != current:
+                current = index
+                cold, hot = tables[current].tolist(), tables[current + 1].tolist()
+                slope_cold, slope_hot = slopes[current].tolist(), slopes[current + 1].tolist()
+                f_cold, f_span = cold[row][word], hot[row][word] - cold[row][word]
+                gain = slope_cold[row][word] + x_window * (slope_hot[row][word] - slope_cold[row][word])
+                pulse = gain * proportional
+            step_window = 0.0 if window < SETTLE_WINDOWS else step_c
+            step = step_window / (temps[current + 1] - temps[current])
             if window % BLOCK_WINDOWS == 0:
                 noise_blocks.append(rng.standard_normal(NOISE_BLOCK) * sigma)
                 noise = noise_blocks[-1].tolist()
@@ -351,20 +369,15 @@ def _direction(measured, n, start_c, stop_c, ramp_cycles, seed, code):
                     wraps.append((len(errors) - 1, round(error / period)))
                     error -= period * wraps[-1][1]
                 base += drift
-            x_window += WINDOW * step
+            temp_window += WINDOW * step_window
         record(error)
     except KeyError as missing:
         raise RuntimeError(f"the ramp needs band {band} or its step entry, which the band map does not hold "
-                           f"(from band {last_band} at {_temperature(band_map, x_window):.1f} C)") from missing
+                           f"(from band {last_band} at {temp_window:.1f} C)") from missing
 
     errors = np.frombuffer(errors, dtype=float)
     noise = np.concatenate(noise_blocks)[:errors.size - 1]
     return _summary(errors, noise, wraps, handovers, n, start_c, stop_c, ramp_cycles, settle_cycles, tracker)
-
-
-def _temperature(band_map, x):
-    cold, hot = band_map["temps_c"]
-    return cold + x * (hot - cold)
 
 
 def _summary(errors, noise, wraps, handovers, n, start_c, stop_c, ramp_cycles, settle_cycles, tracker):
@@ -446,7 +459,7 @@ def run(measured: dict, n: int = 16, rate_c_per_ms: float = 5.0, seed: int = 1) 
         "seed": int(seed),
         "ki_mantissa": code[0],
         "ki_exponent": code[1],
-        "extrapolated": bool(measured["band_map"]["temps_c"][0] > cold or measured["band_map"]["temps_c"][1] < hot),
+        "extrapolated": bool(measured["band_map"]["temps_c"][0] > cold or measured["band_map"]["temps_c"][-1] < hot),
         "peak_error_ps": max(item["peak_error_ps"] for item in both),
         "cycle_slips": max(item["cycle_slips"] for item in both),
         "count_slips": max(item["count_slips"] for item in both),

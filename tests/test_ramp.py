@@ -156,6 +156,46 @@ def test_step_entries_match_the_band_map():
     assert ramp.lock_point(measured, 16, -40.0) == (16, 512)
 
 
+def with_middle(measured, shift_lsb=0.0):
+    """The band map with a third temperature, 25 C, on the line between the ends plus shift_lsb at every point."""
+    band_map = measured["band_map"]
+    cold, hot = band_map["hz"]
+    middle = cold + (25.0 + 40.0) / 165.0 * (hot - cold) + shift_lsb * LSB_HZ
+    band_map["temps_c"] = [-40.0, 25.0, 125.0]
+    band_map["hz"] = np.array([cold, middle, hot])
+    return measured
+
+
+def test_band_map_is_linear_between_mapped_temperatures():
+    measured = ramp.checked(with_middle(synthetic(), shift_lsb=40.0))
+    band_map = measured["band_map"]
+    tables = ramp.word_tables(band_map)
+    cold, middle, hot = tables
+    assert np.allclose(ramp.at_temperature(band_map, tables, 25.0), middle)
+    assert np.allclose(ramp.at_temperature(band_map, tables, 75.0), (middle + hot) / 2)
+    assert np.allclose(ramp.at_temperature(band_map, tables, -7.5), (cold + middle) / 2)
+    assert np.allclose(ramp.at_temperature(band_map, tables, -105.0), 2 * cold - middle)
+    assert not np.allclose(ramp.at_temperature(band_map, tables, 75.0), (cold + 3 * hot) / 4)
+
+
+def test_a_middle_temperature_on_the_line_changes_nothing():
+    plain = ramp.run(synthetic(drift_lsb=1200.0, sigma_s=1e-12, ki=(1, 6)), rate_c_per_ms=200.0)
+    middle = ramp.run(with_middle(synthetic(drift_lsb=1200.0, sigma_s=1e-12, ki=(1, 6))), rate_c_per_ms=200.0)
+    assert plain["heating"]["handovers"] >= 2
+    for direction in ("heating", "cooling"):
+        assert middle[direction]["handover_cycles"] == plain[direction]["handover_cycles"]
+        assert middle[direction]["peak_error_ps"] == pytest.approx(plain[direction]["peak_error_ps"], rel=1e-6)
+
+
+def test_step_entries_follow_the_middle_temperature():
+    # 40 LSB faster at 25 C moves the lock word 40 LSB down there, and not at either end
+    measured = ramp.checked(with_middle(synthetic(), shift_lsb=40.0))
+    line = ramp.checked(with_middle(synthetic()))
+    assert ramp.lock_point(measured, 16, 25.0)[1] == pytest.approx(ramp.lock_point(line, 16, 25.0)[1] - 40, abs=1)
+    assert ramp.lock_point(measured, 16, -40.0) == ramp.lock_point(line, 16, -40.0)
+    assert ramp.lock_point(measured, 16, 125.0) == ramp.lock_point(line, 16, 125.0)
+
+
 def test_integral_code_is_placed_without_a_given_code():
     measured = synthetic()
     del measured["ki_mantissa"], measured["ki_exponent"]
@@ -189,7 +229,7 @@ def test_nan_in_band_map_fails():
 
 
 @pytest.mark.parametrize("garble", ["one_end", "transposed", "short_bands", "words_reversed", "temps_reversed",
-                                    "band_order", "flat_word"])
+                                    "band_order", "flat_word", "middle_out_of_order", "middle_missing"])
 def test_garbled_band_map_fails(garble):
     measured = synthetic()
     band_map = measured["band_map"]
@@ -207,6 +247,12 @@ def test_garbled_band_map_fails(garble):
         band_map["hz"] = band_map["hz"][:, ::-1, :]
     elif garble == "flat_word":
         band_map["hz"][:, :, 1] = band_map["hz"][:, :, 0]
+    elif garble == "middle_out_of_order":
+        with_middle(measured)
+        band_map["temps_c"] = [-40.0, 130.0, 125.0]
+    elif garble == "middle_missing":
+        with_middle(measured)
+        band_map["hz"] = band_map["hz"][[0, 2]]
     with pytest.raises(ValueError):
         ramp.run(measured)
 
