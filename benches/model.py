@@ -34,7 +34,7 @@ BAND_REACH = 0.085            # half the word range of a band, with room for the
 SETTLE = 80e-12              # several first moments of the band switch (5 to 25 ps)
 MAP_EDGES = 2
 START_UP = 0.6e-9
-MAP_STEP = "8p"
+MAP_STEP = 8e-12
 LINE_EDGE = 10e-12
 
 # STEPS AND KICKS AT 4 GHZ
@@ -44,7 +44,12 @@ KICKS = 20
 KICK_SPACING = 3              # ring cycles between kicks
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 5e-12
-KICK_STEP = "5p"
+KICK_STEP = 5e-12
+
+# NOISE
+# Gmin stepping fails at ff and -40 C with the ring free, so its nodes are set near the symmetric
+# point that the noise runs need, and the run checks that it got there.
+RING_SPREAD = 0.05            # of the supply, between the highest and lowest ring node
 
 # PUMP
 PUMP_OFFSET = 100e-12
@@ -75,6 +80,7 @@ CPU = []
 def run(folder, name, body, temp=None):
     text, used = spice.run_timed(folder, name, body, netlist=cells(), temp=temp)
     CPU.append(used)
+    log(f"{Path(folder).name}: {used:.0f} CPU-s")
     return text
 
 
@@ -122,27 +128,37 @@ def start(vdd, kind=".ic"):
 
 
 # RING START
-# At ff and -40 C the operating point often fails with the ring nodes held at their .ic values, and with
-# .nodeset the trap rule then stops on the bias's enable node. Such a deck starts from .nodeset under Gear,
-# which lets the ring start later, and a deck that fails that way tries .ic instead.
-STARTS = ((".ic", "", START_UP), (".nodeset", ".options method=gear", 1.5e-9))
-FIRST_START = {}  # by temperature, the start that last worked there; the other is tried when it fails
+# At -40 C the operating point often fails with the ring nodes held at their .ic values. With .nodeset
+# it is found, but the trap rule, and Gear at 8 ps steps, then return NaN within the first nanosecond
+# now and then (first free node xbias.enb). Cold decks therefore start from .nodeset under Gear at 4 ps
+# at most, and any deck that fails at its operating point or on a time step goes down this list.
+STARTS = (
+    (".ic", "", START_UP, None),
+    (".nodeset", ".options method=gear", 1.5e-9, 4e-12),
+    (".ic", ".options method=gear", START_UP, 4e-12),
+    (".nodeset", ".options method=gear", 1.5e-9, 2e-12),
+)
+COLD_C = 0.0                  # at or below this a deck starts at the second entry
+FIRST_START = {}              # by temperature, the entry that last worked there
+RETRY = ("operating point", "Timestep too small")
 
 
-def ring_run(folder, name, build, vdd, temp=None):
-    """Run a ring deck built by build(start_lines, start_up); returns the start-up time that it used."""
-    first = FIRST_START.get(temp, 0)
-    order = [first] + [index for index in range(len(STARTS)) if index != first]
-    for attempt, index in enumerate(order):
-        kind, options, start_up = STARTS[index]
+def ring_run(folder, name, build, vdd, step, temp=None):
+    """Run a ring deck built by build(start_lines, start_up, step_limit); returns the start-up time that it used."""
+    at = spice.corner()["temp"] if temp is None else temp
+    first = FIRST_START.get(at, 1 if at <= COLD_C else 0)
+    for index in range(first, len(STARTS)):
+        kind, options, start_up, cap = STARTS[index]
+        limit = step if cap is None else min(step, cap)
         try:
-            run(folder, name, build(f"{options}\n{start(vdd, kind)}", start_up), temp)
-            FIRST_START[temp] = index
+            run(folder, name, build(f"{options}\n{start(vdd, kind)}", start_up, f"{limit * 1e12:g}p"), temp)
+            FIRST_START[at] = index
             return start_up
         except spice.SimulationError as error:
-            if attempt + 1 == len(order) or "operating point" not in str(error):
+            if index + 1 == len(STARTS) or not any(reason in str(error) for reason in RETRY):
                 raise
-            log(f"{folder}: no operating point with {kind}, trying the other start ({error})")
+            log(f"{folder}: {name} failed with {kind}{' ' + options if options else ''}, going on to the next start "
+                f"({error})")
 
 
 def control_lines(schedule, vdd):
@@ -174,7 +190,7 @@ def ring_windows(folder, name, points, durations, temp, vdd):
         lengths[0] += start_up
         return np.concatenate([[0.0], np.cumsum(lengths)[:-1]]), lengths
 
-    def build(start_lines, start_up):
+    def build(start_lines, start_up, limit):
         starts, lengths = timeline(start_up)
         schedule = [(time, band, word) for time, (band, word) in zip(starts, points)]
         return f"""
@@ -183,14 +199,14 @@ def ring_windows(folder, name, points, durations, temp, vdd):
 {control_lines(schedule, vdd)}
 {oscillator()}
 {start_lines}
-.tran 1p {float(np.sum(lengths)):.6e} 0 {MAP_STEP}
+.tran 1p {float(np.sum(lengths)):.6e} 0 {limit}
 .control
 run
 wrdata {name}.txt v(ph0) i(vprobe)
 .endc
 """
 
-    start_up = ring_run(folder, name, build, vdd, temp)
+    start_up = ring_run(folder, name, build, vdd, MAP_STEP, temp)
     starts, durations = timeline(start_up)
     data = measure.read_wrdata(Path(folder) / f"{name}.txt", ["v(ph0)", "i(vprobe)"])
     edges = measure.crossings(data["time"], data["v(ph0)"], vdd / 2, +1)
@@ -282,7 +298,7 @@ def kicks_and_steps(folder, band, word, frequency, vdd):
         kicks = [first_kick + (KICK_SPACING * index + index / KICKS) * cycle for index in range(KICKS)]
         return band_switch, word_switch, first_kick, kicks
 
-    def build(start_lines, start_up):
+    def build(start_lines, start_up, limit):
         band_switch, word_switch, _, kicks = timeline(start_up)
         stop = kicks[-1] + (KICK_SPACING + 1) * cycle
         peak = 2 * KICK_CHARGE / KICK_WIDTH
@@ -295,14 +311,14 @@ def kicks_and_steps(folder, band, word, frequency, vdd):
 {oscillator()}
 ikick 0 p0 pwl(0 0 {pulses})
 {start_lines}
-.tran 1p {stop:.6e} 0 {KICK_STEP}
+.tran 1p {stop:.6e} 0 {limit}
 .control
 run
 wrdata kicks.txt v(ph0)
 .endc
 """
 
-    band_switch, word_switch, first_kick, kicks = timeline(ring_run(folder, "kicks", build, vdd))
+    band_switch, word_switch, first_kick, kicks = timeline(ring_run(folder, "kicks", build, vdd, KICK_STEP))
     data = measure.read_wrdata(Path(folder) / "kicks.txt", ["v(ph0)"])
     edges = measure.crossings(data["time"], data["v(ph0)"], vdd / 2, +1)
     middle = LINE_EDGE / 2
@@ -487,20 +503,31 @@ def grouped(table, devices, groups):
     return table["frequency"], result
 
 
-def noise_deck(folder, name, output, source, body, temp=None):
+def noise_deck(folder, name, output, source, body, temp=None, ring_vdd=None):
+    """Per-device noise of a deck; with ring_vdd, the ring must sit at its symmetric operating point."""
     # The last argument (points per summary) makes ngspice keep each device's contribution
     span = f"dec 20 {NOISE_SPAN_HZ[0]:g} {NOISE_SPAN_HZ[1]:g} 1"
+    check = ""
+    if ring_vdd is not None:
+        check = "op\n" + "\n".join(f"let ring_{index} = v(p{index})" for index in range(PHASES)) + \
+                "\nprint " + " ".join(f"ring_{index}" for index in range(PHASES))
     text = f"""
 {body}
 .control
 set filetype=ascii
+{check}
 noise {output} {source} {span}
 setplot noise1
 write {name}.raw
 .endc
 """
     # KLU breaks .noise, so these decks keep the default sparse solver that the header leaves in place
-    run(folder, name, text, temp)
+    log_text = run(folder, name, text, temp)
+    if ring_vdd is not None:
+        levels = spice.measures(log_text, [f"ring_{index}" for index in range(PHASES)]).values()
+        if max(levels) - min(levels) > RING_SPREAD * ring_vdd:
+            raise spice.SimulationError(f"{folder}: the ring is not at its symmetric operating point "
+                                        f"({' '.join(f'{level:.3f}' for level in levels)} V)")
     return read_noise(Path(folder) / f"{name}.raw")
 
 
@@ -512,9 +539,10 @@ def tuning_noise(folder, band, word, vdd):
 {tuning_path(vdd)}
 {control_lines(schedule, vdd)}
 {oscillator()}
+.nodeset {" ".join(f"v(p{index})={vdd / 2:.4f}" for index in range(PHASES))}
 """
     table, devices = noise_deck(folder / "itune", "itune", "v(itune)", "iinject",
-                                base + "iinject 0 itune dc 0 ac 1\n")
+                                base + "iinject 0 itune dc 0 ac 1\n", ring_vdd=vdd)
     groups = {"resistor": r"r\.xpump\.rp$", "pump_hold": r"(n|r)\.xpump\.(?!rp$)", "gm": r"(n|r)\.xgm\.",
               "dac": r"(n|r)\.xdac\.", "bias": r"(n|r)\.xbias\."}
     frequency, itune = grouped(table, devices, groups)
@@ -522,7 +550,7 @@ def tuning_noise(folder, band, word, vdd):
     # Stage 0 drives p0 and p4 and stands for each of the four stages. The mirror that starves every
     # stage is counted once, at p0.
     table, devices = noise_deck(folder / "node", "node", "v(p0)", "iinject",
-                                base + "iinject 0 p0 dc 0 ac 1\n")
+                                base + "iinject 0 p0 dc 0 ac 1\n", ring_vdd=vdd)
     _, node = grouped(table, devices, {"ring": r"n\.xring\.n(inv[np][04]|lat[np][04]|foot0|head0)",
                                        "ring_mirror": r"(n|r)\.xring\.(ndiode|nleg|npdiode|rbleed)$"})
     return frequency, itune, node
