@@ -16,7 +16,6 @@ REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ
 N_VALUES = range(10, 17)
 SIGMA_FACTORS = (0.5, 1.0, 2.0)
-RANGE_HZ = (2.4e9, 4.2e9)
 TARGETS_HZ = (2.5e9, 4.0e9)
 JITTER_CARRIER_HZ = 4.0e9
 JITTER_BAND_HZ = (10e3, 100e6)
@@ -241,13 +240,10 @@ def probe(folder, temp, vdd):
     return lambda band: 1 / (offset + slope * band)
 
 
-def chosen_bands(estimates):
-    bands = set()
-    for estimate in estimates:
-        for band in range(UNITS):
-            if estimate(band) * (1 + BAND_REACH) >= RANGE_HZ[0] and estimate(band) * (1 - BAND_REACH) <= RANGE_HZ[1]:
-                bands.add(band)
-    return sorted(bands)
+def chosen_bands(estimates, target):
+    """Bands that may hold target between the mapped words at any of the estimates' temperatures."""
+    return sorted({band for estimate in estimates for band in range(UNITS)
+                   if estimate(band) * (1 - BAND_REACH) <= target <= estimate(band) * (1 + BAND_REACH)})
 
 
 def map_word(folder, bands, estimate, temp, vdd, word):
@@ -767,8 +763,9 @@ def margins_over(params, kvco):
 def ramp_and_monitor(measured, folder):
     from model import monitor, ramp
 
-    # The monitor's detection runs on Icarus beside the ramp, which is Python alone
-    record, detect = spice.parallel([lambda: ramp.run(measured), lambda: monitor.detect_windows(measured)], workers=2)
+    # The ramp's two directions run in two processes, then the monitor's two Icarus runs of the ramp
+    record = ramp.run(measured, workers=2)
+    detect = monitor.detect_windows(measured)
     log(f"ramp at N = {record['n']}: {record['handovers']} hand-overs, Ki {record['ki_mantissa']}*2^-{record['ki_exponent']}"
         + (", band map extrapolated in temperature" if record["extrapolated"] else ""))
     summary = {key: value for key, value in record.items() if key not in ("heating", "cooling")}
@@ -801,24 +798,30 @@ def main():
     done = dict(zip(jobs, spice.parallel(list(jobs.values()))))
 
     # BAND MAPS AND THE 4 GHZ POINT
-    # The kicks, steps and noise runs take the band nearest 4 GHz at mid-scale from the probe, so they
-    # can run beside the band maps.
-    bands = chosen_bands([done["probe"]] + [done[f"probe_{end}"] for end in others])
+    # The ring gains are read at the corner's own temperature, so only its map holds the bands of
+    # 2.5 GHz. The ramp runs at 4 GHz and needs the bands that hold it anywhere in the range, at every
+    # mapped temperature. The kicks, steps and noise runs take the band nearest 4 GHz at mid-scale
+    # from the probe, so they can run beside the band maps.
+    estimates = [done["probe"]] + [done[f"probe_{end}"] for end in others]
+    ramp_bands = chosen_bands(estimates, TARGETS_HZ[1])
+    bands = sorted(set(ramp_bands) | set(chosen_bands(estimates[:1], TARGETS_HZ[0])))
     near = min(range(UNITS), key=lambda band: abs(math.log(done["probe"](band) / TARGETS_HZ[1])))
-    log(f"band map over bands {bands[0]} to {bands[-1]}, words {MAP_WORDS}; kicks and noise at band {near}, word {PROBE_WORD}")
-    ends = {"map": (done["probe"], None), **{f"map_{end}": (done[f"probe_{end}"], end) for end in others}}
+    log(f"band map over bands {' '.join(map(str, bands))} at {temp:g} C and {' '.join(map(str, ramp_bands))} at "
+        f"{' and '.join(f'{end:g} C' for end in others)}, words {MAP_WORDS}; kicks and noise at band {near}, word {PROBE_WORD}")
+    ends = {"map": (done["probe"], None, bands), **{f"map_{end}": (done[f"probe_{end}"], end, ramp_bands) for end in others}}
     jobs = {"kicks": lambda: kicks_and_steps(folder / "kicks", near, PROBE_WORD, done["probe"](near), vdd)}
     for word in MAP_WORDS:
-        for name, (estimate_hz, end) in ends.items():
-            jobs[(name, word)] = (lambda name=name, word=word, estimate_hz=estimate_hz, end=end:
-                                  map_word(folder / f"{name}_{word}", bands, estimate_hz, end, vdd, word))
+        for name, (estimate_hz, end, mapped) in ends.items():
+            jobs[(name, word)] = (lambda name=name, word=word, estimate_hz=estimate_hz, end=end, mapped=mapped:
+                                  map_word(folder / f"{name}_{word}", mapped, estimate_hz, end, vdd, word))
     jobs["noise"] = lambda: tuning_noise(folder / "noise", near, PROBE_WORD, vdd)
     jobs["gm"] = lambda: transconductance(folder / "gm", vdd, PROBE_WORD)
     done.update(zip(jobs, spice.parallel(list(jobs.values()))))
     hz, amps = band_map(folder / "map", bands, {word: done[("map", word)] for word in MAP_WORDS})
-    hz_by_temp = {temp: hz}
+    hz_by_temp = {temp: hz[[bands.index(band) for band in ramp_bands]]}
     for end in others:
-        hz_by_temp[end] = band_map(folder / f"map_{end}", bands, {word: done[(f"map_{end}", word)] for word in MAP_WORDS})[0]
+        hz_by_temp[end] = band_map(folder / f"map_{end}", ramp_bands,
+                                   {word: done[(f"map_{end}", word)] for word in MAP_WORDS})[0]
     steps, (frequency, itune, ring), gm = done["kicks"], done["noise"], done["gm"]
     log(f"kicks at {1 / steps['period'] / 1e9:.3f} GHz")
 
@@ -853,7 +856,7 @@ def main():
         "icp_up_a": done["pump"]["icp_up_a"], "icp_down_a": done["pump"]["icp_down_a"],
         "r_ohm": done["filter"]["r_ohm"], "cripple_f": done["filter"]["cripple_f"], "gm_s": gm, "ilsb_a": ilsb,
         "kvco_hz_per_a": kvco,
-        "band_map": {"temps_c": sorted(hz_by_temp), "bands": bands, "words": list(MAP_WORDS),
+        "band_map": {"temps_c": sorted(hz_by_temp), "bands": ramp_bands, "words": list(MAP_WORDS),
                      "hz": np.array([hz_by_temp[end] for end in sorted(hz_by_temp)])},
         "dac_step": {"delay_s": steps["word_step"][0], "tau_s": steps["word_step"][1]},
         "band_switch": {"delay_s": steps["band_step"][0], "tau_s": steps["band_step"][1]},

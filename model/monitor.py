@@ -1,5 +1,6 @@
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -158,14 +159,30 @@ def false_flag_windows(ramp_record):
     if missing:
         raise KeyError(f"ramp record: missing {missing}")
 
-    flagged = {}
     for direction in ("heating", "cooling"):
-        record = ramp_record[direction]
-        missing = sorted({"window_ring_cycles", "window_early", "div8_counts"} - set(record))
+        missing = sorted({"window_ring_cycles", "window_early", "div8_counts"} - set(ramp_record[direction]))
         if missing:
             raise KeyError(f"ramp record {direction}: missing {missing}")
-        windows = simulate(ramp_record["n"], record["window_ring_cycles"], record["window_early"])
-        _checked_counts(windows, record["div8_counts"], direction)
+
+    # Each direction runs on its own Icarus process
+    def windows_of(direction):
+        record = ramp_record[direction]
+        return simulate(ramp_record["n"], record["window_ring_cycles"], record["window_early"])
+
+    # The root goes on the path before the threads start, so that neither takes it off under the other
+    added = str(ROOT) not in sys.path
+    if added:
+        sys.path.insert(0, str(ROOT))
+    try:
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            results = dict(zip(("heating", "cooling"), pool.map(windows_of, ("heating", "cooling"))))
+    finally:
+        if added:
+            sys.path.remove(str(ROOT))
+
+    flagged = {}
+    for direction, windows in results.items():
+        _checked_counts(windows, ramp_record[direction]["div8_counts"], direction)
         flagged[direction] = int(np.sum(windows["miss"]))
 
         # The sticky flag must agree with the windows

@@ -1,5 +1,7 @@
 import math
+import multiprocessing
 from array import array
+from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
@@ -432,11 +434,12 @@ def _summary(errors, noise, wraps, handovers, n, start_c, stop_c, ramp_cycles, s
     }
 
 
-def run(measured: dict, n: int = 16, rate_c_per_ms: float = 5.0, seed: int = 1) -> dict:
+def run(measured: dict, n: int = 16, rate_c_per_ms: float = 5.0, seed: int = 1, workers: int = 1) -> dict:
     """Full-range temperature ramp, heating from -40 C to 125 C and cooling back, each from lock.
 
     The figures at the top are the worse of the two directions. Each direction keeps its own
-    record (per-window ring cycles for the monitor, hand-overs and their kicks).
+    record (per-window ring cycles for the monitor, hand-overs and their kicks). With two workers
+    the directions run in two processes and give the same records.
     """
     measured = checked(measured)
     n = loop._checked_n(n)
@@ -449,8 +452,14 @@ def run(measured: dict, n: int = 16, rate_c_per_ms: float = 5.0, seed: int = 1) 
 
     cold, hot = RANGE_C
     cycles = int(round((hot - cold) / rate * 1e-3 / T_REF))
-    heating = _direction(measured, n, cold, hot, cycles, [int(seed), 0], code)
-    cooling = _direction(measured, n, hot, cold, cycles, [int(seed), 1], code)
+    directions = [(measured, n, cold, hot, cycles, [int(seed), 0], code),
+                  (measured, n, hot, cold, cycles, [int(seed), 1], code)]
+    if workers > 1:
+        # Spawned, not forked, because the caller may hold threads
+        with ProcessPoolExecutor(max_workers=2, mp_context=multiprocessing.get_context("spawn")) as pool:
+            heating, cooling = pool.map(_direction, *zip(*directions))
+    else:
+        heating, cooling = (_direction(*arguments) for arguments in directions)
     both = (heating, cooling)
     return {
         "corner": measured["corner"],

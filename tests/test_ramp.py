@@ -141,6 +141,16 @@ def test_seed_repeats_and_changes_the_noise():
     assert first["peak_error_ps"] != other["peak_error_ps"]
 
 
+def test_two_workers_give_the_same_ramp():
+    measured = synthetic(drift_lsb=1200.0, sigma_s=1e-12, ki=(1, 6))
+    one = ramp.run(measured, rate_c_per_ms=500.0)
+    two = ramp.run(measured, rate_c_per_ms=500.0, workers=2)
+    for direction in ("heating", "cooling"):
+        assert two[direction]["peak_error_ps"] == one[direction]["peak_error_ps"]
+        assert two[direction]["handover_cycles"] == one[direction]["handover_cycles"]
+        assert np.array_equal(two[direction]["window_ring_cycles"], one[direction]["window_ring_cycles"])
+
+
 # STEP TABLE AND LOCK POINT
 
 def test_step_entries_match_the_band_map():
