@@ -33,7 +33,8 @@ BAND_REACH = 0.085            # half the word range of a band, with room for the
 SETTLE = 80e-12              # several first moments of the band switch (5 to 25 ps)
 MAP_EDGES = 2
 START_UP = 0.6e-9
-MAP_STEP = 8e-12
+MAP_STEP = 4e-12              # under Gear; the trap rule at 8 ps scattered the fast bands by 10 to 30 LSB
+MAP_METHOD = "gear"
 LINE_EDGE = 10e-12
 
 # STEPS AND KICKS AT 4 GHZ
@@ -131,8 +132,9 @@ def start(vdd, kind=".ic"):
 # it is found, but the trap rule, and Gear at 8 ps steps, then return NaN within the first nanosecond
 # now and then (first free node xbias.enb). Cold decks therefore start from .nodeset under Gear at 4 ps
 # at most, and any deck that fails at its operating point or on a time step goes down this list.
+# The first entry takes the deck's own method and step.
 STARTS = (
-    (".ic", "", START_UP, None),
+    (".ic", None, START_UP, None),
     (".nodeset", ".options method=gear", 1.5e-9, 4e-12),
     (".ic", ".options method=gear", START_UP, 4e-12),
     (".nodeset", ".options method=gear", 1.5e-9, 2e-12),
@@ -142,12 +144,14 @@ FIRST_START = {}              # by temperature, the entry that last worked there
 RETRY = ("operating point", "Timestep too small")
 
 
-def ring_run(folder, name, build, vdd, step, temp=None):
+def ring_run(folder, name, build, vdd, step, temp=None, method="trap"):
     """Run a ring deck built by build(start_lines, start_up, step_limit); returns the start-up time that it used."""
     at = spice.corner()["temp"] if temp is None else temp
     first = FIRST_START.get(at, 1 if at <= COLD_C else 0)
     for index in range(first, len(STARTS)):
         kind, options, start_up, cap = STARTS[index]
+        if options is None:
+            options = f".options method={method}" if method != "trap" else ""
         limit = step if cap is None else min(step, cap)
         try:
             run(folder, name, build(f"{options}\n{start(vdd, kind)}", start_up, f"{limit * 1e12:g}p"), temp)
@@ -205,7 +209,7 @@ wrdata {name}.txt v(ph0) i(vprobe)
 .endc
 """
 
-    start_up = ring_run(folder, name, build, vdd, MAP_STEP, temp)
+    start_up = ring_run(folder, name, build, vdd, MAP_STEP, temp, MAP_METHOD)
     starts, durations = timeline(start_up)
     data = measure.read_wrdata(Path(folder) / f"{name}.txt", ["v(ph0)", "i(vprobe)"])
     edges = measure.crossings(data["time"], data["v(ph0)"], vdd / 2, +1)
@@ -799,11 +803,13 @@ def main():
 
     # BAND MAPS AND THE 4 GHZ POINT
     # The ring gains are read at the corner's own temperature, so only its map holds the bands of
-    # 2.5 GHz. The ramp runs at 4 GHz and needs the bands that hold it anywhere in the range, at every
-    # mapped temperature. The kicks, steps and noise runs take the band nearest 4 GHz at mid-scale
+    # 2.5 GHz. The ramp runs at 4 GHz and needs every band that holds it somewhere in the range, at
+    # every mapped temperature. The kicks, steps and noise runs take the band nearest 4 GHz at mid-scale
     # from the probe, so they can run beside the band maps.
     estimates = [done["probe"]] + [done[f"probe_{end}"] for end in others]
-    ramp_bands = chosen_bands(estimates, TARGETS_HZ[1])
+    # The ramp passes every band between those that hold 4 GHz at the ends
+    ends_4g0 = chosen_bands(estimates, TARGETS_HZ[1])
+    ramp_bands = list(range(ends_4g0[0], ends_4g0[-1] + 1))
     bands = sorted(set(ramp_bands) | set(chosen_bands(estimates[:1], TARGETS_HZ[0])))
     near = min(range(UNITS), key=lambda band: abs(math.log(done["probe"](band) / TARGETS_HZ[1])))
     log(f"band map over bands {' '.join(map(str, bands))} at {temp:g} C and {' '.join(map(str, ramp_bands))} at "

@@ -157,7 +157,7 @@ On the same ring with a drift of 2000 LSB over the range and σ = 2 ps, `run()` 
 
 ## Model bench
 
-The model bench (`benches/model.py`, bench `model` in the sign-off configuration) measures every block that the loop depends on at its own corner, on transistors, and runs the loop model, the noise estimate, the ramp and the monitor on what it measured. No measured quantity is typed in. Each deck includes the corner's header and the configuration's netlist, and the other end of the temperature range uses the same header with its temperature replaced (125 °C for tt and ff, −40 °C for ss).
+The model bench (`benches/model.py`, bench `model` in the sign-off configuration) measures every block that the loop depends on at its own corner, on transistors, and runs the loop model, the noise estimate, the ramp and the monitor on what it measured. No measured quantity is typed in. Each deck includes the corner's header and the configuration's netlist. The decks at other temperatures use the same header with its temperature replaced. The band map is measured at −40 and 125 °C and at the corner's own temperature, so at tt it holds −40, 25 and 125 °C and at ss and ff the two ends.
 
 ### Measurements
 
@@ -172,13 +172,13 @@ The model bench (`benches/model.py`, bench `model` in the sign-off configuration
 | impulse sensitivity | the same run, after the steps | 20 kicks of 10 fC into p0, three cycles apart, each a twentieth of a cycle later in its cycle than the one before |
 | noise sources | `.noise` at the operating points below, with each device's contribution | see below |
 
-Two probe windows at word 512 (bands 4 and 24) at each temperature give 1/f as a linear function of the band code. The bench keeps every band whose estimate, widened by ±8.5% for the word range, reaches into 2.4 to 4.2 GHz at either temperature. The map then holds words 64 and 960, the two words that the step table matches across a hand-over, at both temperatures. Each window waits 80 ps after the line change, several times the band switch's first moment, and reads one period. The ring gain at 2.5 and 4.0 GHz is the slope between the two words in the band that holds the target nearest mid-scale, taken against the measured itune current. The LSB is the mean itune step between the two words over all mapped bands, divided by 896.
+Two probe windows at word 512 (bands 4 and 24) at each temperature give 1/f as a linear function of the band code. A band is mapped when its estimate, widened by ±8.5% for the word range, holds a target. The ring gains are read at the corner's temperature, so its map holds the bands of 2.5 GHz there. The ramp runs at 4 GHz, so the maps at every temperature hold each band from the fastest to the slowest that holds 4.0 GHz at an end of the range. The map holds words 64 and 960, the two words that the step table matches across a hand-over. Each window waits 80 ps after the line change, several times the band switch's first moment, and reads one period. The ring gain at 2.5 and 4.0 GHz is the slope between the two words in the band that holds the target nearest mid-scale, taken against the measured itune current. The LSB is the mean itune step between the two words over all mapped bands, divided by 896.
 
-The steps, kicks and noise runs use the band nearest 4 GHz at word 512, taken from the probe, so they run beside the band maps. The ring starts from `.ic` levels on its nodes. At ff and −40 °C no operating point holds those levels, so there it starts from the same levels as `.nodeset` under Gear integration and is given 1.5 ns rather than 0.6 ns to start. A step's first moment (delay plus time constant) is the delay of the instant step that leaves the edges after it where they are. The split between delay and time constant is the one that best fits the edges during the step.
+The steps, kicks and noise runs use the band nearest 4 GHz at word 512, taken from the probe, so they run beside the band maps. Above 0 °C the ring starts from `.ic` levels on its nodes under the trap rule. At −40 °C no operating point holds those levels, so there it starts from the same levels as `.nodeset` under Gear integration with steps of 4 ps at most and is given 1.5 ns rather than 0.6 ns to start. A ring deck that fails at its operating point or on a time step is run again with the next start of a fixed list (`.ic` under Gear at 4 ps, then `.nodeset` under Gear at 2 ps), and later decks at that temperature begin with the start that worked. A step's first moment (delay plus time constant) is the delay of the instant step that leaves the edges after it where they are. The split between delay and time constant is the one that best fits the edges during the step.
 
 ### Noise sources
 
-The noise runs use the default sparse solver because KLU breaks `.noise`. ASAP7's cards set no flicker-noise parameters, so every flicker figure below rests on BSIM-CMG's defaults.
+The noise runs use the default sparse solver because KLU breaks `.noise`. ASAP7's cards set no flicker-noise parameters, so every flicker figure below rests on BSIM-CMG's defaults. The ring's latches give it more than one operating point, so the two runs with the ring set the ring nodes to half the supply by `.nodeset`. Each prints the ring nodes at its operating point, and the bench stops if they spread by more than 5% of the supply.
 
 - **itune.** The tuning path and the oscillator at the lock point, with a current injected into itune. The contributions are grouped as resistor (Rp), pump on hold, transconductor, DAC (pedestal and unit mirror) and bias.
 - **Ring.** The same operating point with the current injected into p0. It holds every stage at mid-rail, its switching point. Stage 0 (the inverters, latches, feet and heads that drive p0 and p4) stands for each of the four stages. The starving mirror (diode, leg, PMOS diode and bleed) drives every stage at once and is counted once.
