@@ -45,6 +45,7 @@ KICK_SPACING = 3              # ring cycles between kicks
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 5e-12
 KICK_STEP = 5e-12
+START_CHARGE = 5e-15           # on p0 to leave the symmetric point
 
 # NOISE
 # Gmin stepping fails at ff and -40 C with the ring free, so its nodes are set near the symmetric
@@ -122,7 +123,14 @@ def oscillator():
 
 
 def start(vdd, kind=".ic"):
-    """The ring's latches hold a metastable operating point, so its nodes start on a running waveform."""
+    """The ring's latches hold a metastable operating point, so its nodes start on a running waveform.
+
+    With kind "middle" every ring node is set to half the supply, the operating point that the noise
+    runs use, and a small charge on p0 starts the ring from there."""
+    if kind == "middle":
+        peak = 2 * START_CHARGE / KICK_WIDTH
+        return (".nodeset " + " ".join(f"v(p{index})={vdd / 2:.4f}" for index in range(PHASES))
+                + f"\nistart 0 p0 pwl(0 0 10p 0 {10e-12 + KICK_WIDTH / 2:.4e} {peak:.4e} {10e-12 + KICK_WIDTH:.4e} 0)")
     return f"{kind} " + " ".join(f"v(p{index})={vdd * (0.5 + 0.5 * math.sin(math.radians(22.5 - 45 * index))):.3f}"
                                  for index in range(PHASES))
 
@@ -131,13 +139,16 @@ def start(vdd, kind=".ic"):
 # At -40 C the operating point often fails with the ring nodes held at their .ic values. With .nodeset
 # it is found, but the trap rule, and Gear at 8 ps steps, then return NaN within the first nanosecond
 # now and then (first free node xbias.enb). Cold decks therefore start from .nodeset under Gear at 4 ps
-# at most, and any deck that fails at its operating point or on a time step goes down this list.
+# at most, and any deck that fails at its operating point or on a time step goes down this list. The
+# last entry starts from the ring's symmetric point, which the noise runs find at ff and -40 C where
+# the other starts have no operating point.
 # The first entry takes the deck's own method and step.
 STARTS = (
     (".ic", None, START_UP, None),
     (".nodeset", ".options method=gear", 1.5e-9, 4e-12),
     (".ic", ".options method=gear", START_UP, 4e-12),
     (".nodeset", ".options method=gear", 1.5e-9, 2e-12),
+    ("middle", ".options method=gear", 1.5e-9, 4e-12),
 )
 COLD_C = 0.0                  # at or below this a deck starts at the second entry
 FIRST_START = {}              # by temperature, the entry that last worked there

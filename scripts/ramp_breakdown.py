@@ -33,10 +33,10 @@ def same_moment(measured):
     return dict(measured, dac_step=dict(measured["band_switch"]))
 
 
-def two_ends(measured):
-    """The band map at its coldest and hottest temperatures only, extrapolated beyond them as before."""
+def without(measured, temp_c):
+    """The band map without one of its temperatures, interpolated or extrapolated from the others."""
     band_map = measured["band_map"]
-    keep = [0, len(band_map["temps_c"]) - 1]
+    keep = [index for index, temp in enumerate(band_map["temps_c"]) if temp != temp_c]
     return dict(measured, band_map=dict(band_map, temps_c=[band_map["temps_c"][index] for index in keep],
                                         hz=np.asarray(band_map["hz"])[keep]))
 
@@ -52,8 +52,8 @@ def fresh_entries(measured, baseline):
 
 
 def run_variant(name, measured, used=None, seed=1):
+    original = ramp.step_tables
     if used is not None:
-        original = ramp.step_tables
 
         def step_tables(checked, temp_c):
             direction = "heating" if temp_c == RANGE_C[0] else "cooling"
@@ -69,7 +69,12 @@ def run_variant(name, measured, used=None, seed=1):
             return step_up, step_down
 
         ramp.step_tables = step_tables
-    result = ramp.run(measured, seed=seed)
+
+    # A pool's process runs several variants, so the table is put back after each
+    try:
+        result = ramp.run(measured, seed=seed)
+    finally:
+        ramp.step_tables = original
     return name, result
 
 
@@ -91,16 +96,20 @@ def main():
     parser = argparse.ArgumentParser(description="Ramp peak error with each cause taken away in turn")
     parser.add_argument("measured", help="measured.json written by the model bench")
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--only-maps", action="store_true", help="leave out the DAC and entry variants")
     args = parser.parse_args()
     measured = load(args.measured)
 
     _, baseline = run_variant("as measured", measured)
     used = fresh_entries(measured, baseline)
-    variants = [("DAC moment equal to the band switch's", same_moment(measured), None),
-                ("entries counted at their hand-over", measured, used),
-                ("both", same_moment(measured), used)]
-    if len(measured["band_map"]["temps_c"]) > 2:
-        variants.append(("band map at both ends only", two_ends(measured), None))
+    variants = [] if args.only_maps else [("DAC moment equal to the band switch's", same_moment(measured), None),
+                                          ("entries counted at their hand-over", measured, used),
+                                          ("both", same_moment(measured), used)]
+    temps = measured["band_map"]["temps_c"]
+    for temp in temps[1:-1]:
+        variants.append((f"band map without {temp:g} C", without(measured, temp), None))
+    if len(temps) > 2:
+        variants.append((f"band map without {temps[0]:g} C", without(measured, temps[0]), None))
     with ProcessPoolExecutor(max_workers=args.workers) as pool:
         results = list(pool.map(run_variant, *zip(*variants)))
 

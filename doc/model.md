@@ -110,7 +110,7 @@ Each cycle runs these steps:
 
 - The sampler decides early or late on the phase error plus a seeded Gaussian timing error of rms `sigma_s`. The decision is retimed by one edge and then clocks `model.logic.Tracker`, the logic's own copy of accumulation, drift tracking, preload, hold-off and entry refinement. Tracker gives the word and band for the cycle.
 - The pump adds Icp·e to R ∥ Cripple, with the up current for a late divided clock and the down current for an early one. The charge is turned into ring cycles as in `step_response()`.
-- The ring frequency is read from the band map at the word and temperature. Frequencies are linear in word between the measured words and linear in temperature between the map's two ends, and extrapolated beyond them. The transconductor's current is converted at the band map's local slope divided by the DAC LSB, so both paths share one ring gain.
+- The ring frequency is read from the band map at the word and temperature. Frequencies are linear in word between the measured words and linear in temperature between the map's temperatures (two or more), and extrapolated beyond its ends. The transconductor's current is converted at the band map's local slope divided by the DAC LSB, so both paths share one ring gain.
 - A word change makes the DAC current follow as a delayed first-order step (`dac_step`), and a band change does the same with `band_switch`. The cycles lost while they settle are taken from the cycle in which they fall. At a hand-over the two steps nearly cancel, so the phase is kicked by the difference of their first moments times the band's frequency step.
 
 A phase error beyond half a reference period counts as a cycle slip and is wrapped. The count that the lock detector would read (divided edges in each 1024-cycle window) is kept as well, and a window with |count − 1024| ≥ 3 counts as a count slip.
@@ -135,7 +135,7 @@ Ki comes from `ki_mantissa` and `ki_exponent` in the measured dict. Without them
 
 | function | returns |
 |---|---|
-| `ramp.run(measured, n=16, rate_c_per_ms=5.0, seed=1)` | the dict above |
+| `ramp.run(measured, n=16, rate_c_per_ms=5.0, seed=1, workers=1)` | the dict above; with two workers the directions run in two processes |
 | `ramp.hold(measured, n=16, temp_c=None, windows=4, seed=1)` | one direction's record at a fixed temperature |
 | `monitor.detect_windows(measured, n=16, error=0.005)` | windows until ±error is flagged, worse sign and start |
 | `monitor.false_flags(ramp_record)` | windows flagged during both ramp directions |
