@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import ramp  # noqa: E402
+from model import logic, ramp  # noqa: E402
 
 RANGE_C = ramp.RANGE_C
 
@@ -51,8 +51,28 @@ def fresh_entries(measured, baseline):
     return used
 
 
-def run_variant(name, measured, used=None, seed=1):
-    original = ramp.step_tables
+class ShiftingTracker(logic.Tracker):
+    """The logic's copy with a refinement that also moves every other entry of its direction by its correction.
+
+    A study of a logic change; the RTL does not do this."""
+
+    def clock(self, early):
+        before = (dict(self.step_up), dict(self.step_down))
+        result = super().clock(early)
+        for table, old in zip((self.step_up, self.step_down), before):
+            changed = [key for key in table if table[key] != old[key]]
+            if len(changed) == 1:
+                correction = table[changed[0]] - old[changed[0]]
+                for key in table:
+                    if key != changed[0]:
+                        table[key] = min(max(table[key] + correction, 0), logic.WORD_MAX)
+        return result
+
+
+def run_variant(name, measured, used=None, seed=1, shifting=False):
+    original, tracker = ramp.step_tables, logic.Tracker
+    if shifting:
+        logic.Tracker = ShiftingTracker
     if used is not None:
 
         def step_tables(checked, temp_c):
@@ -74,7 +94,7 @@ def run_variant(name, measured, used=None, seed=1):
     try:
         result = ramp.run(measured, seed=seed)
     finally:
-        ramp.step_tables = original
+        ramp.step_tables, logic.Tracker = original, tracker
     return name, result
 
 
@@ -102,14 +122,15 @@ def main():
 
     _, baseline = run_variant("as measured", measured)
     used = fresh_entries(measured, baseline)
-    variants = [] if args.only_maps else [("DAC moment equal to the band switch's", same_moment(measured), None),
-                                          ("entries counted at their hand-over", measured, used),
-                                          ("both", same_moment(measured), used)]
+    variants = [] if args.only_maps else [("DAC moment equal to the band switch's", same_moment(measured), None, 1, False),
+                                          ("entries counted at their hand-over", measured, used, 1, False),
+                                          ("both", same_moment(measured), used, 1, False),
+                                          ("refinement moving its whole direction", measured, None, 1, True)]
     temps = measured["band_map"]["temps_c"]
     for temp in temps[1:-1]:
-        variants.append((f"band map without {temp:g} C", without(measured, temp), None))
+        variants.append((f"band map without {temp:g} C", without(measured, temp), None, 1, False))
     if len(temps) > 2:
-        variants.append((f"band map without {temps[0]:g} C", without(measured, temps[0]), None))
+        variants.append((f"band map without {temps[0]:g} C", without(measured, temps[0]), None, 1, False))
     with ProcessPoolExecutor(max_workers=args.workers) as pool:
         results = list(pool.map(run_variant, *zip(*variants)))
 

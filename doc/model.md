@@ -302,4 +302,6 @@ We read these results as follows:
 
 To meet 40 ps the preload error must stay within about 9 LSB after the DAC's 7 ps and the tracking error, so A/L must hold within about 140 LSB (2.3%) over −40 to 125 °C. That is a change of the tuning path, not of the model or the logic.
 
+The logic can take back part of the drift, but not all of it. We ran the same ramp with a `Tracker` whose refinement also moves every other entry of its direction by the correction it found (the breakdown script's last variant, a change of the script's copy only). The peak fell from 302 to 117 ps, because each hand-over after the first then carries only the drift since the one before (13 to 39 LSB). The first hand-over of each direction keeps its full error (94 ps heating), since nothing has been learnt before it. The change is not built into the RTL. The logic bench's ramp moves the word by 1/48 LSB a cycle, so the word drifts by about 85 LSB within a band in the 4096 cycles before a refinement, and the shift would take that drift for a stale table.
+
 The band maps of that run also showed how well a single ring period measures a frequency. The frequencies at each word, fitted by a cubic in the band code, left residuals of up to 30 LSB in the fast bands under the trap rule at 8 ps and of about 2 LSB under Gear at 4 ps (word 64 at −40 °C). Every map deck now runs Gear at 4 ps.
