@@ -272,36 +272,36 @@ In trial runs on two workers the bench took about 17 minutes at tt and 14 at ss.
 
 ### Ramp error by hand-over
 
-The ramp's peak error at tt comes almost entirely from stale step entries. The figures below come from the model on the parameters of one `signoff sim signoff/hopvine.toml model --corner tt` run of this bench with the band map at −40, 25 and 125 °C (ramp peak 302 ps, 4 hand-overs heating and 5 cooling, no slip). In that run the maps at 25 and 125 °C still used the trap rule at 8 ps, and the one at −40 °C used Gear at 4 ps. `scripts/ramp_breakdown.py` then reran the ramp on that run's measured set (`measured.json` in the bench's folder) with one cause taken away at a time.
+The ramp's peak error comes almost entirely from stale step entries. The figures below come from the model on the parameters of one `HOPVINE_WORKERS=1 signoff sim signoff/hopvine.toml model --corner tt` run of this bench, before the tuning path's repair (band map at −40, 25 and 125 °C, all under Gear at 4 ps; ramp peak 257 ps, 4 hand-overs heating and 5 cooling, no slip). `scripts/ramp_breakdown.py` then reran the ramp on that run's measured set (`measured.json` in the bench's folder) with one cause taken away at a time.
 
 | hand-over | heating | cooling |
 |---|---|---|
-| first | 17 °C, band 5 to 6: −28 LSB, +94 ps | 96 °C, band 10 to 9: −17 LSB, +48 ps |
-| second | 47 °C, band 6 to 7: −54 LSB, +176 ps | 69 °C, band 9 to 8: −57 LSB, +173 ps |
-| third | 75 °C, band 7 to 8: −71 LSB, +229 ps | 43 °C, band 8 to 7: −40 LSB, +121 ps |
-| fourth | 101 °C, band 8 to 9: −95 LSB, +302 ps | 10 °C, band 7 to 6: −53 LSB, +163 ps |
-| fifth | | −30 °C, band 6 to 5: −86 LSB, +270 ps |
+| first | 16 °C, band 5 to 6: −30 LSB, +101 ps | 96 °C, band 10 to 9: −18 LSB, +51 ps |
+| second | 47 °C, band 6 to 7: −58 LSB, +185 ps | 68 °C, band 9 to 8: −31 LSB, +91 ps |
+| third | 74 °C, band 7 to 8: −65 LSB, +209 ps | 41 °C, band 8 to 7: −48 LSB, +146 ps |
+| fourth | 101 °C, band 8 to 9: −80 LSB, +258 ps | 10 °C, band 7 to 6: −65 LSB, +202 ps |
+| fifth | | −30 °C, band 6 to 5: −77 LSB, +243 ps |
 
-Each entry gives the temperature, the bands, the preload error (preloaded word minus the word that holds the frequency) and the largest phase move within 256 cycles. The move is −3.2 ps per LSB of preload error in every case. That is the static error with which the proportional path holds a frequency error of one LSB, Ilsb·T/(Gm·R·Icp) = 3.17 ps, until the integral path has moved the word, which takes about 13 cycles a LSB at Ki = 5·2^−6.
+Each entry gives the temperature, the bands, the preload error (preloaded word minus the word that holds the frequency) and the largest phase move within 256 cycles. The move is about −3.2 ps per LSB of preload error in every case. That is the static error with which the proportional path holds a frequency error of one LSB, Ilsb·T/(Gm·R·Icp) = 3.17 ps, until the integral path has moved the word, which takes about 13 cycles a LSB at Ki = 5·2^−6. The ss and ff runs of the bench show the same pattern (see the results above).
 
 | ramp variant | peak error |
 |---|---|
-| as measured | 302 ps |
-| DAC current step given the band switch's delay and time constant | 302 ps |
-| each entry counted at the temperature of its own hand-over | 10.2 ps |
-| both | 6.2 ps |
-| band map at −40 and 125 °C only | 316 ps |
-| band map at 25 and 125 °C only, extrapolated below 25 °C | 436 ps |
+| as measured | 257 ps |
+| DAC current step given the band switch's delay and time constant | 257 ps |
+| each entry counted at the temperature of its own hand-over | 9.4 ps |
+| both | 5.9 ps |
+| band map at −40 and 125 °C only | 256 ps |
+| band map at 25 and 125 °C only, extrapolated below 25 °C | 290 ps |
 
 We read these results as follows:
 
-- **Stale entries.** The entries are counted at the start temperature and used up to 140 °C away from it. The error grows with that distance, and the refinement cannot help, because in a monotonic ramp each pair is used once in each direction. The cause is the fixed part A of `itune`. From the band map, A/L (the word at which a band's frequency would reach zero, taken negative) is about 5,450 LSB at −40 °C, 6,150 at 25 °C and 7,600 at 125 °C in bands 5 to 9, a rise of 39% over the range against the 2.5% that the architecture allows. A down entry moves by (1/r − 1) ≈ 0.064 LSB per LSB of A/L (r is the band ratio, 0.94), which gives the 100 LSB seen from end to end.
-- **DAC lag.** With fresh entries the kicks are 7.5 to 10.3 ps, and with the DAC given the band switch's step they fall to 2.3 to 4.2 ps. The DAC's first moment (123 ps) lies 118 ps after the band switch's (5 ps), and the band step is about 6% of the frequency, so each hand-over is kicked by about 7 ps. It does not set the peak while the entries are stale.
-- **Tracking.** Between hand-overs the error has a mean of 0.01 ps and an rms of 3.1 ps with σ = 6.7 ps at the sampler. The sign sampler's gain limits nothing at 5 °C/ms, because the word must move only 3·10^−4 LSB a cycle against Ki = 0.078 LSB a cycle.
-- **Band map in temperature.** Mapping −40 °C at tt lowered the figure from 436 to 302 ps, because the entries used below 25 °C are no longer extrapolated. The middle temperature changes the figure by 14 ps, so the drift of the entries is close to linear in temperature.
+- **Stale entries.** The entries are counted at the start temperature and used up to 140 °C away from it. The error grows with that distance, and the refinement cannot help, because in a monotonic ramp each pair is used once in each direction. The cause is the fixed part A of `itune`. From the band map, A/L (the word at which a band's frequency would reach zero, taken negative) is about 5,470 LSB at −40 °C, 6,150 at 25 °C and 7,670 at 125 °C in bands 4 to 11, a rise of 40% over the range against the 2.5% that the architecture allows. A down entry moves by (1/r − 1) ≈ 0.064 LSB per LSB of A/L (r is the band ratio, 0.94), which gives the 80 to 100 LSB seen from end to end.
+- **DAC lag.** With fresh entries the kicks are 7.7 to 9.6 ps, and with the DAC given the band switch's step they fall to 2.4 to 4.2 ps. The DAC's first moment (123 ps) lies 118 ps after the band switch's (5 ps), and the band step is about 6% of the frequency, so each hand-over is kicked by about 6 ps. It does not set the peak while the entries are stale.
+- **Tracking.** Between hand-overs the error has a mean of 0.01 ps and an rms of 2.7 ps with σ = 6.7 ps at the sampler. The sign sampler's gain limits nothing at 5 °C/ms, because the word must move only 3·10^−4 LSB a cycle against Ki = 0.078 LSB a cycle.
+- **Band map in temperature.** Mapping −40 °C at tt lowers the figure from 290 to 257 ps, because the entries used below 25 °C are no longer extrapolated. Leaving out 25 °C changes it by 1 ps, so the drift of the entries is close to linear in temperature.
 
-To meet 40 ps the preload error must stay within about 9 LSB after the DAC's 7 ps and the tracking error, so A/L must hold within about 140 LSB (2.3%) over −40 to 125 °C. That is a change of the tuning path, not of the model or the logic.
+To meet 40 ps the preload error must stay within about 9 LSB after the DAC's kick and the tracking error, so A/L must hold within about 140 LSB (2.3%) over −40 to 125 °C. That is a change of the tuning path, not of the model or the logic.
 
-The logic can take back part of the drift, but not all of it. We ran the same ramp with a `Tracker` whose refinement also moves every other entry of its direction by the correction it found (the breakdown script's last variant, a change of the script's copy only). The peak fell from 302 to 117 ps, because each hand-over after the first then carries only the drift since the one before (13 to 39 LSB). The first hand-over of each direction keeps its full error (94 ps heating), since nothing has been learnt before it. The change is not built into the RTL. The logic bench's ramp moves the word by 1/48 LSB a cycle, so the word drifts by about 85 LSB within a band in the 4096 cycles before a refinement, and the shift would take that drift for a stale table.
+The logic can take back part of the drift, but not all of it. We ran the same ramp with a `Tracker` whose refinement also moves every other entry of its direction by the correction it found (the breakdown script's last variant, a change of the script's copy only). The peak fell from 257 to 101 ps, because each hand-over after the first then carries only the drift since the one before (7 to 27 LSB). The first hand-over of each direction keeps its full error (101 ps heating), since nothing has been learnt before it. The change is not built into the RTL. The logic bench's ramp moves the word by 1/48 LSB a cycle, so the word drifts by about 85 LSB within a band in the 4096 cycles before a refinement, and the shift would take that drift for a stale table.
 
-The band maps of that run also showed how well a single ring period measures a frequency. The frequencies at each word, fitted by a cubic in the band code, left residuals of up to 30 LSB in the fast bands under the trap rule at 8 ps and of about 2 LSB under Gear at 4 ps (word 64 at −40 °C). Every map deck now runs Gear at 4 ps.
+The band maps also showed how well a single ring period measures a frequency. The frequencies at each word, fitted by a cubic in the band code, left residuals of up to 30 LSB in the fast bands under the trap rule at 8 ps (an earlier run at tt) and of at most 5.3 LSB under Gear at 4 ps (the run above). Every map deck now runs Gear at 4 ps.
