@@ -114,4 +114,11 @@ cwiremon mon 0 0.15f
 .meas tran divclk_duty_pct param='abs(n16_duty-50) > abs(duty_odd-50) ? n16_duty : duty_odd'
 .meas tran latency_ps param='1e12*(n16_rise-clock_rise-floor((n16_rise-clock_rise)/clock_period)*clock_period)'
 
+* Batch mode runs the .tran line again after the control section unless it quits here.
+.control
+run
+rusage totalcputime
+quit
+.endc
+
 .end

@@ -148,6 +148,7 @@ if abs(q[22])/4n*1e9 > hold_leak_na
 end
 
 print icp_up_ua icp_dn_ua mismatch_pct dead_zone_ps gain_min_pct gain_max_pct hold_leak_na
+rusage totalcputime
 .endc
 
 .end

@@ -113,6 +113,7 @@ if abs(($low + $high)/2) > 19.9p
   echo "Error: the switching point lies outside the search range of -20 to +20 ps"
 end
 print sampler_offset_ps
+rusage totalcputime
 .endc
 
 .end
