@@ -7,26 +7,54 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hopvine import spice  # noqa: E402
+from hopvine import bands, measure, spice  # noqa: E402
 
 BANDS = 32
 UNITS = 31
-WORDS = (0, 1023)
-SKIP_PERIODS = 3
-PERIODS = 5
-SPINE = "20f"
-MAX_STEP = 8e-12
-TARGET_HZ = 4e9
-
-# TUNING PATH
-# The end currents come from an operating point of the real path at the corner. The ring transients
-# then drive itune from an ideal source at those currents, because the 452 DAC devices would make
-# every transient far slower.
 BITS = 10
+WORDS = (0, 1023)
+TARGET_HZ = 4e9
 PATH_CELLS = ("ring", "band_bank", "phase_buffer", "bias", "integral_dac", "transconductor", "charge_pump")
 
 # OTHER END OF THE TEMPERATURE RANGE
 OTHER_TEMP = {"tt": 125, "ss": -40, "ff": 125}
+
+# WINDOWS
+# Each transient holds several band or word settings one after the other. A window is measured from
+# its settling time on, and its length is sized from a frequency guess below the true one.
+START_PERIODS = 3
+PERIODS = 3
+STEP_PERIODS = 12
+BAND_SETTLE = 0.3e-9
+WORD_SETTLE = 1.0e-9
+GROUP = 8                     # bands a sweep run
+GUESS_MARGIN = 0.9
+RANGE_RATIO = 0.86            # frequency at word 0 over word 1023 in one band, 0.85 to 0.88 in every run so far
+MAX_STEP = 8e-12
+SPINE = "20f"
+
+# START
+# The DAC's and the transconductor's filtered gate lines settle over microseconds, so every run starts
+# with uic from an operating point of the whole deck at its first word. The ring nodes are then set
+# apart by hand. Forcing them inside the operating point instead failed at ff and -40 C. Band lines and
+# bank nodes are left out, because their drivers set them within picoseconds.
+LEVEL = re.compile(r"^([a-z_][\w.]*) = ([-+0-9.e]+)\s*$", re.M | re.I)
+FREE = re.compile(r"^(t(raw|drive)?\d+|xosc\.xbank\d\.x\d+)$")
+
+# LINE DRIVERS
+EDGE = 10e-12
+SOURCE_R = "1k"
+
+# OTHER END
+# The other end sweeps only the bands that can hold 2.4 to 4.2 GHz. Its lowest and highest
+# frequencies come from the end runs, which are the slowest and the fastest settings.
+LOCK_SPAN = (2.4e9, 4.2e9)
+SPAN_MARGIN = 1.1
+
+# STEP TABLE
+# The up entry of a band pair: the word in the faster band that matches word 960 of the slower one.
+STEP_FROM = 960
+STEP_WORDS = (256, 512, 768)
 
 
 def log(*words):
@@ -43,13 +71,44 @@ def cells():
     return text
 
 
-def tuning_deck(word, vdd):
-    """Operating point of the tuning path at one DAC word, with vp held at vref by the pump's filter."""
-    levels = "\n".join(f"vw{bit} w{bit} 0 {vdd if (word >> bit) & 1 else 0}" for bit in range(BITS))
-    words = " ".join(f"w{bit}" for bit in range(BITS))
-    pins = " ".join(f"p{index}" for index in range(8))
+# DECK
+
+def lines(prefix, count, levels, vdd):
+    """Logic lines driven from PWL sources through a resistor and an inverter. levels holds (time, [bool])."""
+    text = []
+    for index in range(count):
+        points = []
+        level = None
+        for start, values in levels:
+            new = 0.0 if values[index] else vdd  # the inverter restores the level
+            if level is None:
+                points.append((0.0, new))
+            elif new != level:
+                points += [(start, level), (start + EDGE, new)]
+            level = new
+        pairs = " ".join(f"{time:.6g} {value:.4g}" for time, value in points)
+        text += [
+            f"v{prefix}{index} {prefix}raw{index} 0 pwl({pairs})",
+            f"r{prefix}{index} {prefix}raw{index} {prefix}drive{index} {SOURCE_R}",
+            f"N{prefix}{index}n {prefix}{index} {prefix}drive{index} 0 0 nmos_lvt nfin=2 l=21n",
+            f"N{prefix}{index}p {prefix}{index} {prefix}drive{index} vlog vlog pmos_lvt nfin=2 l=21n",
+            f"c{prefix}{index} {prefix}{index} 0 {{0.15f*wire}}",
+        ]
+    return "\n".join(text)
+
+
+def circuit(points, switches, vdd):
+    """Bias, pump on hold, DAC, transconductor and oscillator, with word and band lines set as points say."""
+    words = [(time, [bool((word >> bit) & 1) for bit in range(BITS)]) for time, (band, word) in zip(switches, points)]
+    therm = [(time, [index < band for index in range(UNITS)]) for time, (band, word) in zip(switches, points)]
+    pins = " ".join(f"t{index}" for index in range(UNITS))
+    phases = " ".join(f"ph{index}" for index in range(8))
+    spines = "\n".join(f"cspine{index} ph{index} 0 {SPINE}" for index in range(8))
     return f"""
+.include {spice.ROOT / 'circuits' / 'oscillator.sp'}
+.param wire=1
 vsupply vdd 0 {vdd}
+vlogic vlog 0 {vdd}
 ven en 0 {vdd}
 xbias vdd 0 en ibias_cp ibias_dac ibias_gm ibias_ring bias
 
@@ -61,150 +120,237 @@ vdn dn 0 0
 vdnb dnb 0 {vdd}
 xpump vdd 0 up upb dn dnb hold ibias_cp vp vref charge_pump
 
-* WORD
-{levels}
+* WORD AND BAND LINES
+{lines("w", BITS, words, vdd)}
+{lines("t", UNITS, therm, vdd)}
 
-* SUMMING NODE AND RING
-xdac vdd 0 {words} ibias_dac ibias_ring tune integral_dac
+* SUMMING NODE AND OSCILLATOR
+xdac vdd 0 {" ".join(f"w{bit}" for bit in range(BITS))} ibias_dac ibias_ring tune integral_dac
 xgm vdd 0 vp vref ibias_gm tune transconductor
 vprobe tune itune 0
-xring vdd 0 itune {pins} ring
+xosc vdd 0 itune {pins} {phases} oscillator
+{spines}
+
+* WIRE LOAD
+cibias_cp ibias_cp 0 {{0.15f*wire}}
+cibias_dac ibias_dac 0 {{0.15f*wire}}
+cibias_gm ibias_gm 0 {{0.15f*wire}}
+cibias_ring ibias_ring 0 {{0.15f*wire}}
+ctune tune 0 {{0.15f*wire}}
 
 * At -40 C the operating point is not found from scratch, because nodes between two off devices
 * leak too little to be defined. 10 G to ground on every node settles them.
 .options rshunt=1e10
+"""
+
+
+def operating_point(folder, temp, word):
+    """Node voltages of the whole deck at word and band 0, with the ring at its balance point."""
+    vdd = spice.corner()["vdd"]
+    body = circuit([(0, word)], [0.0], vdd) + """
 .control
 op
-let itune_probe = i(vprobe)
-let v_itune = v(itune)
-let vp_offset = v(vp) - v(vref)
-print itune_probe v_itune vp_offset
+print all
 .endc
 """
+    text = spice.run(folder, "op", body, netlist=cells(), temp=temp)
+    levels = {match[1].lower(): float(match[2]) for match in LEVEL.finditer(text)}
+    missing = [name for name in ("itune", "xdac.gunit", "xdac.gped", "xgm.gbias", "vp", "vref") if name not in levels]
+    if missing:
+        raise spice.SimulationError(f"{folder}: no operating point for {' '.join(missing)}")
+    return {name: level for name, level in levels.items() if not FREE.match(name)}
 
 
-def tuning_range(folder, temp=None):
-    """Current into itune at word 0 and at full scale. Returns {word: current}."""
-    vdd = spice.corner()["vdd"]
-    jobs = [lambda word=word: spice.run(folder / f"word{word}", "tuning", tuning_deck(word, vdd), netlist=cells(), temp=temp)
-            for word in WORDS]
-    currents = {}
-    for word, text in zip(WORDS, spice.parallel(jobs)):
-        found = spice.measures(text, ["itune_probe", "v_itune", "vp_offset"])
-        log(f"{folder.name}: word {word} gives {found['itune_probe'] * 1e3:.4f} mA into itune at {found['v_itune']:.4f} V, "
-            f"vp - vref {found['vp_offset'] * 1e3:.3f} mV")
-        currents[word] = found["itune_probe"]
-    if not 0 < currents[WORDS[0]] < currents[WORDS[1]]:
-        raise spice.SimulationError(f"{folder}: tuning current does not rise from word 0 to word 1023")
-    return currents
+def schedule(points, guesses, periods):
+    """Switch times and windows (settled start, stop) for points of (band, word) with frequency guesses."""
+    switches, windows = [], []
+    time = 0.0
+    previous = None
+    for point, guess in zip(points, guesses):
+        if previous is None:
+            settle = START_PERIODS / guess
+        else:
+            settle = WORD_SETTLE if point[1] != previous[1] else BAND_SETTLE
+        stop = time + settle + (periods + 1) / guess
+        switches.append(time)
+        windows.append((time + settle, stop))
+        time, previous = stop, point
+    return switches, windows
 
 
-def deck(band, itune, vdd, guess_hz, step_scale=1.0):
-    """Transient body for one band and tuning current."""
-    period = 1 / guess_hz
-    stop = (SKIP_PERIODS + PERIODS + 1.5) * period
-    step = min(period / 50, MAX_STEP) * step_scale
-    therm = "\n".join(f"vt{index} t{index} 0 {vdd if index < band else 0}" for index in range(UNITS))
-    pins = " ".join(f"t{index}" for index in range(UNITS))
-    phases = " ".join(f"ph{index}" for index in range(8))
-    spines = "\n".join(f"cspine{index} ph{index} 0 {SPINE}" for index in range(8))
+def transient(folder, points, guesses, temp, levels, periods=PERIODS, fastest=None):
+    """One transient through points of (band, word), started from levels. Returns a result for each point.
 
-    # Start the ring close to its running waveform, so the odd and even stages begin evenly spaced.
-    start = " ".join(f"v(xosc.p{index})={vdd * (0.5 + 0.5 * math.sin(math.radians(22.5 - 45 * index))):.3f}"
-                     for index in range(8))
-
-    lags = "\n".join(f"meas tran t_ph{index} when v(ph{index})={vdd / 2} rise={SKIP_PERIODS + PERIODS}"
-                     for index in range(1, 8))
-    return f"""
-.include {spice.ROOT / 'circuits' / 'oscillator.sp'}
-vdd vdd 0 {vdd}
-iitune 0 itune {itune}
-{therm}
-xosc vdd 0 itune {pins} {phases} oscillator
-{spines}
-.ic {start}
-.tran {step:.4g} {stop:.4g} uic
-.control
-run
-meas tran t_first when v(ph0)={vdd / 2} rise={SKIP_PERIODS}
-meas tran t_last when v(ph0)={vdd / 2} rise={SKIP_PERIODS + PERIODS}
-{lags}
-meas tran supply avg i(vdd) from=$&t_first to=$&t_last
-meas tran v_itune avg v(itune) from=$&t_first to=$&t_last
-.endc
-"""
-
-
-def frequency(folder, band, itune, temp=None, guess_hz=3e9):
-    """Ring frequency at ph0 for one band and tuning current, with supply current, itune voltage and phase lags.
-
-    guess_hz should not exceed the true frequency: the transient is sized from it, and is rerun twice as
-    long when the last edge falls outside it.
+    guesses should not exceed the true frequencies, and fastest, which sets the time step, should not fall
+    below the highest one. A run whose window holds too few cycles is rerun
+    with windows twice as long, and one that stops on a short time step is rerun at half the step.
     """
     vdd = spice.corner()["vdd"]
+    guesses = list(guesses)
+    fastest = fastest or max(guesses) / GUESS_MARGIN
     step_scale = 1.0
+    vectors = [f"v(ph{index})" for index in range(8)] + ["i(vprobe)", "i(vsupply)"]
     for attempt in range(3):
+        switches, windows = schedule(points, guesses, periods)
+        stop = windows[-1][1]
+        step = min(1 / (50 * fastest), MAX_STEP) * step_scale
+
+        # Start the ring close to its running waveform, so the odd and even stages begin evenly spaced.
+        start = dict(levels)
+        start.update({f"xosc.p{index}": vdd * (0.5 + 0.5 * math.sin(math.radians(22.5 - 45 * index))) for index in range(8)})
+        names = sorted(start)
+        conditions = "\n".join(".ic " + " ".join(f"v({name})={start[name]:.6g}" for name in names[index:index + 8])
+                                for index in range(0, len(names), 8))
+        body = circuit(points, switches, vdd) + f"""
+{conditions}
+.control
+save {" ".join(vectors)}
+tran {step:.4g} {stop + 4 * step:.6g} uic
+wrdata {folder}/windows.txt {" ".join(vectors)}
+.endc
+"""
         try:
-            text = spice.run(folder, "oscillator", deck(band, itune, vdd, guess_hz, step_scale), netlist=cells(), temp=temp)
-            break
-        except spice.SimulationError as error:
+            spice.run(folder, "oscillator", body, netlist=cells(), temp=temp)
+            data = measure.read_wrdata(folder / "windows.txt", vectors)
+            return [window(data, vdd, begin, end, periods) | {"band": band, "word": word}
+                    for (band, word), (begin, end) in zip(points, windows)]
+        except (spice.SimulationError, ValueError) as error:
             if attempt == 2:
-                raise
-            if "out of interval" in str(error):
-                guess_hz /= 2
+                raise spice.SimulationError(f"{folder}: {error}") from None
+            if "cycles in the window" in str(error):
+                guesses = [guess / 2 for guess in guesses]
             elif "Timestep too small" in str(error):
                 step_scale /= 2
             else:
-                raise
+                raise spice.SimulationError(f"{folder}: {error}") from None
             log(f"{folder}: rerun ({error})")
-    names = ["t_first", "t_last", "supply", "v_itune"] + [f"t_ph{index}" for index in range(1, 8)]
-    found = spice.measures(text, names)
-    period = (found["t_last"] - found["t_first"]) / PERIODS
-    if not period > 0:
-        raise spice.SimulationError(f"{folder}: no oscillation at ph0")
-    lags = [((found[f"t_ph{index}"] - found["t_last"]) / period * 360) % 360 for index in range(1, 8)]
+
+
+def window(data, vdd, start, stop, periods):
+    """Frequency, tuning current, supply current and phase lags of one window."""
+    time = data["time"]
+    frequency = bands.window_frequency(time, data["v(ph0)"], vdd / 2, start, stop, periods)
+    first = measure.crossings(time, data["v(ph0)"], vdd / 2, 1)
+    first = first[first >= start][0]
+    lags = []
+    for index in range(1, 8):
+        edges = measure.crossings(time, data[f"v(ph{index})"], vdd / 2, 1)
+        edges = edges[(edges >= first) & (edges <= stop)]
+        if edges.size == 0:
+            raise ValueError(f"no rising edge of ph{index} in the window")
+        lags.append(((edges[0] - first) * frequency * 360) % 360)
     return {
-        "frequency": 1 / period,
-        "itune": itune,
-        "v_itune": found["v_itune"],
-        "supply": -found["supply"],
+        "frequency": frequency,
+        "itune": bands.window_mean(time, data["i(vprobe)"], start, stop),
+        "supply": -bands.window_mean(time, data["i(vsupply)"], start, stop),
         "lags": lags,
     }
 
 
+# SWEEPS
+
 def estimate(low, high, band):
     """Frequency expected at a band from the two end bands, taking the band capacitance as linear in code."""
-    ratio = low / high
-    slope = (1 / ratio - 1) / (BANDS - 1)
+    slope = (high / low - 1) / (BANDS - 1)
     return high / (1 + slope * band)
 
 
-def sweep(folder, currents, temp=None):
-    """Every band at both ends of the DAC. Returns {(band, word): result}."""
-    ends = [(0, WORDS[1]), (BANDS - 1, WORDS[0])]
-    jobs = [lambda band=band, word=word: frequency(folder / f"band{band}_word{word}", band, currents[word], temp, 4e9 if band == 0 else 1e9)
-            for band, word in ends]
-    results = dict(zip(ends, spice.parallel(jobs)))
-    top = results[ends[0]]["frequency"]
-    bottom = results[ends[1]]["frequency"]
+def guess(top, bottom, band, word):
+    """Frequency guess below the true one, from the fastest and slowest settings."""
+    if word == WORDS[0]:
+        return GUESS_MARGIN * estimate(bottom, RANGE_RATIO * top, band)
+    return GUESS_MARGIN * estimate(bottom / RANGE_RATIO, top, band)
 
-    rest = [(band, word) for band in range(BANDS) for word in WORDS if (band, word) not in results]
-    jobs = [lambda band=band, word=word: frequency(folder / f"band{band}_word{word}", band, currents[word], temp,
-                                                   0.85 * estimate(bottom, top, band) * (0.85 if word == 0 else 1.0))
-            for band, word in rest]
-    results.update(zip(rest, spice.parallel(jobs)))
+
+def end_jobs(folder, temp, starts):
+    """The fastest and slowest settings, which size the windows of the sweep."""
+    return [lambda: transient(folder / "top", [(0, WORDS[1])], [3e9], temp, starts[WORDS[1]], fastest=9e9)[0]["frequency"],
+            lambda: transient(folder / "bottom", [(BANDS - 1, WORDS[0])], [0.7e9], temp, starts[WORDS[0]],
+                              fastest=2.5e9)[0]["frequency"]]
+
+
+def sweep_jobs(folder, temp, starts, top, bottom, chosen=range(BANDS)):
+    """Runs of up to GROUP chosen bands each at both DAC ends, band lines switched along each run."""
+    chosen = list(chosen)
+    jobs = []
+    for word in WORDS:
+        for first in range(0, len(chosen), GROUP):
+            points = [(band, word) for band in chosen[first:first + GROUP]]
+            guesses = [guess(top, bottom, band, word) for band, _ in points]
+            jobs.append(lambda points=points, guesses=guesses, name=f"word{word}_band{points[0][0]}":
+                        transient(folder / name, points, guesses, temp, starts[points[0][1]]))
+    return jobs
+
+
+def collect(runs):
+    results = {}
+    for run in runs:
+        for result in run:
+            results[(result["band"], result["word"])] = result
     return results
 
 
-def overlaps(results):
-    """Overlap of each neighbouring band pair, as a fraction of the wider band of the pair."""
-    shares = []
-    for band in range(BANDS - 1):
-        fast_low, fast_high = (results[(band, word)]["frequency"] for word in WORDS)
-        slow_low, slow_high = (results[(band + 1, word)]["frequency"] for word in WORDS)
-        wider = max(fast_high - fast_low, slow_high - slow_low)
-        shares.append((min(fast_high, slow_high) - max(fast_low, slow_low)) / wider)
-    return shares
+def lock_bands(top, bottom):
+    """Bands whose estimated range meets 2.4 to 4.2 GHz widened by SPAN_MARGIN, with one more on either side."""
+    near = [band for band in range(BANDS)
+            if estimate(bottom, RANGE_RATIO * top, band) <= LOCK_SPAN[1] * SPAN_MARGIN
+            and estimate(bottom / RANGE_RATIO, top, band) >= LOCK_SPAN[0] / SPAN_MARGIN]
+    if not near:
+        raise spice.SimulationError("no band can hold 2.4 to 4.2 GHz")
+    return range(max(near[0] - 1, 0), min(near[-1] + 2, BANDS))
+
+
+def check(results, chosen, label):
+    for band in chosen:
+        low, high = (results[(band, word)]["frequency"] for word in WORDS)
+        log(f"{label} band {band:2d}: {low / 1e9:.3f} to {high / 1e9:.3f} GHz")
+        if high <= low:
+            raise spice.SimulationError(f"{label}: frequency does not rise with itune at band {band}")
+    for word in WORDS:
+        speeds = [results[(band, word)]["frequency"] for band in chosen]
+        if any(later >= earlier for earlier, later in zip(speeds, speeds[1:])):
+            raise spice.SimulationError(f"{label}: frequency does not fall with band code at word {word}")
+
+    # The swept bands must reach past 2.4 to 4.2 GHz on both sides, or the overlap misses a pair in use.
+    if chosen[0] > 0 and results[(chosen[0], WORDS[0])]["frequency"] <= LOCK_SPAN[1]:
+        raise spice.SimulationError(f"{label}: band {chosen[0]} reaches below 4.2 GHz, so band {chosen[0] - 1} is needed")
+    if chosen[-1] < BANDS - 1 and results[(chosen[-1], WORDS[1])]["frequency"] >= LOCK_SPAN[0]:
+        raise spice.SimulationError(f"{label}: band {chosen[-1]} reaches above 2.4 GHz, so band {chosen[-1] + 1} is needed")
+
+
+def nearest_band(results):
+    def distance(band):
+        low, high = (results[(band, word)]["frequency"] for word in WORDS)
+        return abs(math.log(math.sqrt(low * high) / TARGET_HZ))
+
+    return min(range(BANDS - 1), key=distance)
+
+
+def step_job(folder, temp, starts, results, band):
+    """Word 960 of the slower band, then the faster band at the inner words, in one run."""
+    slow = results[(band + 1, WORDS[1])]["frequency"]
+    fast = results[(band, WORDS[0])]["frequency"]
+    points = [(band + 1, STEP_FROM)] + [(band, word) for word in STEP_WORDS]
+    guesses = [0.95 * results[(band + 1, WORDS[0])]["frequency"]] + [0.95 * fast] * len(STEP_WORDS)
+    log(f"{folder.name}: pair {band}/{band + 1}, slower band up to {slow / 1e9:.4f} GHz")
+    return lambda: transient(folder, points, guesses, temp, starts[STEP_FROM], STEP_PERIODS)
+
+
+def step_entry(results, run, band):
+    """Step in LSB of the up entry: word 960 of the slower band less the matching word of the faster one."""
+    target = run[0]["frequency"]
+    table = {WORDS[0]: results[(band, WORDS[0])]["frequency"], WORDS[1]: results[(band, WORDS[1])]["frequency"]}
+    table.update({result["word"]: result["frequency"] for result in run[1:]})
+    words = sorted(table)
+    match = bands.matching_word(words, [table[word] for word in words], target)
+    return STEP_FROM - match
+
+
+def summary(results, chosen=range(BANDS)):
+    lows = [results[(band, WORDS[0])]["frequency"] for band in chosen]
+    highs = [results[(band, WORDS[1])]["frequency"] for band in chosen]
+    share, worst = bands.smallest_overlap(lows, highs)
+    return min(lows), max(highs), share, chosen[worst]
 
 
 def main():
@@ -213,62 +359,69 @@ def main():
     other = OTHER_TEMP[corner["name"]]
     cells()
 
-    # TUNING RANGE
-    currents = tuning_range(folder / "tuning")
-    currents_other = tuning_range(folder / "tuning_other", other)
+    # OPERATING POINTS
+    keys = [(temp, word) for temp in (None, other) for word in WORDS + (STEP_FROM,)]
+    levels = spice.parallel([lambda temp=temp, word=word: operating_point(folder / "start" / f"{temp or 'corner'}_word{word}", temp, word)
+                             for temp, word in keys])
+    starts = {word: level for (temp, word), level in zip(keys, levels) if temp is None}
+    starts_other = {word: level for (temp, word), level in zip(keys, levels) if temp is not None}
 
-    # MAIN SWEEP
-    results = sweep(folder / "sweep", currents)
-    for band in range(BANDS):
-        low, high = (results[(band, word)]["frequency"] for word in WORDS)
-        log(f"band {band:2d}: {low / 1e9:.3f} to {high / 1e9:.3f} GHz")
-    for word in WORDS:
-        speeds = [results[(band, word)]["frequency"] for band in range(BANDS)]
-        if any(later >= earlier for earlier, later in zip(speeds, speeds[1:])):
-            raise spice.SimulationError(f"frequency does not fall with band code at word {word}")
-    for band in range(BANDS):
-        if results[(band, WORDS[1])]["frequency"] <= results[(band, WORDS[0])]["frequency"]:
-            raise spice.SimulationError(f"frequency does not rise with itune at band {band}")
+    # WINDOW SIZES
+    jobs = end_jobs(folder / "ends", None, starts) + end_jobs(folder / "ends_other", other, starts_other)
+    top, bottom, top_other, bottom_other = spice.parallel(jobs)
+    log(f"ends: {bottom / 1e9:.3f} to {top / 1e9:.3f} GHz, other end {bottom_other / 1e9:.3f} to {top_other / 1e9:.3f} GHz")
 
-    # OTHER TEMPERATURE END
-    ends = [(0, WORDS[1], 4e9), (BANDS - 1, WORDS[0], 1e9)]
-    jobs = [lambda band=band, word=word, guess=guess: frequency(folder / f"other{band}_word{word}", band, currents_other[word], other, guess)
-            for band, word, guess in ends]
-    highest_other, lowest_other = (result["frequency"] for result in spice.parallel(jobs))
+    # SWEEPS AT BOTH ENDS
+    chosen = lock_bands(top_other, bottom_other)
+    here = sweep_jobs(folder / "sweep", None, starts, top, bottom)
+    there = sweep_jobs(folder / "sweep_other", other, starts_other, top_other, bottom_other, chosen)
+    runs = spice.parallel(here + there)
+    results, results_other = collect(runs[:len(here)]), collect(runs[len(here):])
+    check(results, range(BANDS), f"{corner['temp']:g} C")
+    check(results_other, chosen, f"{other} C")
 
-    # BAND NEAREST THE TARGET
-    def distance(band):
-        low, high = (results[(band, word)]["frequency"] for word in WORDS)
-        return abs(math.log(math.sqrt(low * high) / TARGET_HZ))
+    # STEP OF THE 4 GHZ PAIR AT BOTH ENDS
+    band = nearest_band(results)
+    if band not in chosen or band + 1 not in chosen:
+        raise spice.SimulationError(f"pair {band}/{band + 1} was not swept at {other} C")
+    jobs = [step_job(folder / "step", None, starts, results, band),
+            step_job(folder / "step_other", other, starts_other, results_other, band)]
+    step_run, step_run_other = spice.parallel(jobs)
+    step = step_entry(results, step_run, band)
+    step_other = step_entry(results_other, step_run_other, band)
+    log(f"pair {band}/{band + 1}: up step {step:.2f} LSB at {corner['temp']:g} C, {step_other:.2f} LSB at {other} C")
 
-    band = min(range(BANDS), key=distance)
+    # FIGURES
     low, high = (results[(band, word)] for word in WORDS)
     gain = (high["frequency"] - low["frequency"]) / (high["itune"] - low["itune"])
     log(f"band {band} nearest {TARGET_HZ / 1e9:g} GHz: lags of ph1..ph7 " + " ".join(f"{lag:.1f}" for lag in low["lags"]))
     order_error = max(abs(lag - 45 * (index + 1)) for index, lag in enumerate(low["lags"]))
-    power = corner["vdd"] * (low["supply"] + low["itune"] + high["supply"] + high["itune"]) / 2
-
-    shares = overlaps(results)
-    worst = min(range(BANDS - 1), key=lambda index: shares[index])
-    log(f"smallest overlap between bands {worst} and {worst + 1}")
+    lowest, highest, overlap, worst = summary(results)
+    _, _, overlap_other, worst_other = summary(results_other, chosen)
+    log(f"smallest overlap between bands {worst} and {worst + 1}, at {other} C between {worst_other} and {worst_other + 1}")
+    low_other, high_other = (results_other[(band, word)] for word in WORDS)
 
     figures = {
-        "lowest_ghz": min(result["frequency"] for result in results.values()) / 1e9,
-        "highest_ghz": max(result["frequency"] for result in results.values()) / 1e9,
-        "overlap_min": shares[worst],
+        "lowest_ghz": lowest / 1e9,
+        "highest_ghz": highest / 1e9,
+        "overlap_min": overlap,
         "top_ghz": results[(0, WORDS[1])]["frequency"] / 1e9,
         "band30_ghz": results[(30, WORDS[0])]["frequency"] / 1e9,
         "gain_band": band,
         "gain_ghz_per_ma": gain / 1e9 / 1e3,
         "ph2_lag_deg": low["lags"][1],
         "phase_order_error_deg": order_error,
-        "power_mw": power * 1e3,
-        "lowest_ghz_other": lowest_other / 1e9,
-        "highest_ghz_other": highest_other / 1e9,
-        "itune_low_ma": currents[WORDS[0]] * 1e3,
-        "itune_high_ma": currents[WORDS[1]] * 1e3,
-        "itune_low_ma_other": currents_other[WORDS[0]] * 1e3,
-        "itune_high_ma_other": currents_other[WORDS[1]] * 1e3,
+        "power_mw": corner["vdd"] * (low["supply"] + high["supply"]) / 2 * 1e3,
+        "lowest_ghz_other": bottom_other / 1e9,
+        "highest_ghz_other": top_other / 1e9,
+        "overlap_min_other": overlap_other,
+        "itune_low_ma": low["itune"] * 1e3,
+        "itune_high_ma": high["itune"] * 1e3,
+        "itune_low_ma_other": low_other["itune"] * 1e3,
+        "itune_high_ma_other": high_other["itune"] * 1e3,
+        "step_lsb": step,
+        "step_lsb_other": step_other,
+        "step_drift_pct": abs(step_other - step) / step * 100,
     }
     # ngspice runs are reaped by wait4, so their time adds to the children's usage
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -101,10 +101,9 @@ xgm vdd 0 vp vref ibias_gm gmout transconductor
 vgm gmout itune 0
 
 * RING INPUT
-* The starving mirror's input as in the ring: diode, bleed resistor, the PMOS leg and the gates of
-* the twenty feet. The ring itself is left out, so the staircase can take long steps.
-Nringdiode itune itune 0 0 nmos_lvt nfin=200 l=42n
-Rringbleed itune 0 {{750*rfactor}}
+* The starving mirror's input as in the ring: diode, the PMOS leg and the gates of the twenty feet.
+* The ring itself is left out, so the staircase can take long steps.
+Nringdiode itune itune 0 0 nmos_lvt nfin=256 l=42n
 Nringleg pbias itune 0 0 nmos_lvt nfin=100 l=42n
 Nringpdiode pbias pbias vdd vdd pmos_lvt nfin=100 l=42n
 Nringfeet 0 itune 0 0 nmos_lvt nfin=3600 l=42n

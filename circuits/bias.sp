@@ -42,8 +42,10 @@ No nsum nsum vss vss nmos_lvt nfin=4 l=42n
 
 * OUTPUTS
 Ncp ibias_cp ng vss vss nmos_lvt nfin=8 l=42n     $ 2 x N1
-Ngm ibias_gm ng vss vss nmos_lvt nfin=16 l=42n    $ 4 x N1
 Ndac ibias_dac nsum vss vss nmos_lvt nfin=8 l=42n $ 2 x No
+* The transconductor's standing current reaches itune, so it takes the DAC's reference and the
+* pedestal, word and standing current keep one ratio over temperature.
+Ngm ibias_gm nsum vss vss nmos_lvt nfin=16 l=42n $ 4 x No
 Nring ibias_ring nsum vss vss nmos_lvt nfin=8 l=42n
 
 * WIRE LOADS

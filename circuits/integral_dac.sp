@@ -4,7 +4,7 @@
 Nrefped iped iped vdd vdd pmos_lvt nfin=6 l=42n         $ pmos.csv lvt-l42-vgs0.325: 1.6 uA/fin, gm/ID 16
 Rped iped gped {20k*rfactor}
 Cped gped vdd {20p*cfactor}                             $ 400 kHz
-Nped itune gped vdd vdd pmos_lvt nfin=516 l=42n         $ 86 x Nrefped, plus 2% from its higher Vds
+Nped itune gped vdd vdd pmos_lvt nfin=306 l=42n         $ 51 x Nrefped, plus about 4% from its higher Vds
 
 * UNIT MIRROR
 Nrefunit ibias ibias vdd vdd pmos_lvt nfin=88 l=84n     $ pmos.csv lvt-l42-vgs0.225: 0.18 uA/fin, about half at l=84n

@@ -1,14 +1,9 @@
 .subckt ring vdd vss itune p0 p1 p2 p3 p4 p5 p6 p7 wire=1
 
 * STARVING MIRROR
-Ndiode itune itune vss vss nmos_lvt nfin=200 l=42n     $ nmos.csv lvt-l42-vgs0.325: 2.5 uA/fin, gm/ID 17
-Nleg pbias itune vss vss nmos_lvt nfin=100 l=42n       $ half the diode current
+Ndiode itune itune vss vss nmos_lvt nfin=256 l=42n     $ nmos.csv lvt-l42-vgs0.325: 2.5 uA/fin, gm/ID 17; 900/256 of itune in each foot
+Nleg pbias itune vss vss nmos_lvt nfin=100 l=42n       $ 100/256 of the diode current
 Npdiode pbias pbias vdd vdd pmos_lvt nfin=100 l=42n    $ pmos.csv lvt-l42-vgs0.375: 3.2 uA/fin
-
-* BLEED
-* Rbleed takes a near-constant 0.43 mA of itune, so the ring current grows faster than itune.
-* This lifts the log-log slope of frequency against itune from 0.7 to 1.1 at band 0.
-Rbleed itune vss {750*rfactor}
 
 * STAGE 0
 Nfoot0a foot0 itune vss vss nmos_lvt nfin=180 l=42n   $ 4.5x the diode per stage

@@ -2,8 +2,12 @@
 
 * BIAS
 Nbias ibias ibias vdd vdd pmos_lvt nfin=16 l=42n        $ pmos.csv lvt-l42-vgs0.300: 1.1 uA/fin
-Nsrca da ibias vdd vdd pmos_lvt nfin=16 l=42n
-Nsrcb db ibias vdd vdd pmos_lvt nfin=16 l=42n
+* The standing current reaches itune through Ncopy and Nout, so the gate line is filtered as the
+* DAC's are to keep the bias block's noise out of the loop band.
+Rbias ibias gbias {20k*rfactor}
+Cbias gbias vdd {20p*cfactor}                           $ 400 kHz
+Nsrca da gbias vdd vdd pmos_lvt nfin=16 l=42n
+Nsrcb db gbias vdd vdd pmos_lvt nfin=16 l=42n
 
 * FLIPPED FOLLOWERS
 * Each follower holds its own current fixed, so sa and sb copy vp and vref and Rdeg carries
@@ -22,6 +26,7 @@ Ndiode pd pd vdd vdd pmos_lvt nfin=64 l=42n             $ pmos.csv lvt-l42-vgs0.
 Nout itune pd vdd vdd pmos_lvt nfin=64 l=42n
 
 * WIRE LOAD
+Cwgbias gbias vss {0.15f*wire}
 Cwda da vss {0.15f*wire}
 Cwdb db vss {0.15f*wire}
 Cwsa sa vss {0.15f*wire}

@@ -1,0 +1,77 @@
+"""Frequency windows, band overlap and step-table matching for the oscillator bench."""
+
+import numpy as np
+
+from hopvine.measure import _count, _number, _vector, _waveform, crossings
+
+
+def window_frequency(time, voltage, level, start, stop, periods):
+    """Frequency from the rising crossings of level within [start, stop], which must hold at least periods cycles."""
+    time, voltage = _waveform(time, voltage)
+    start, stop = _number("start", start), _number("stop", stop)
+    periods = _count("periods", periods, 1)
+    if stop <= start:
+        raise ValueError("the window ends before it starts")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError("the window runs outside the record")
+    edges = crossings(time, voltage, level, 1)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < periods + 1:
+        raise ValueError(f"{max(edges.size - 1, 0)} cycles in the window, {periods} needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def window_mean(time, values, start, stop):
+    """Time average of values over [start, stop], by the trapezoid rule."""
+    time, values = _waveform(time, values)
+    start, stop = _number("start", start), _number("stop", stop)
+    if stop <= start:
+        raise ValueError("the window ends before it starts")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError("the window runs outside the record")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    samples = np.interp(grid, time, values)
+    return float(np.sum(np.diff(grid) * (samples[1:] + samples[:-1]) / 2) / (stop - start))
+
+
+def matching_word(words, frequencies, target):
+    """Word at which a band reaches target, by linear interpolation between measured words.
+
+    Frequency must rise with word, and target must lie within the measured span.
+    """
+    words = _vector("words", words, minimum=2)
+    frequencies = _vector("frequencies", frequencies, minimum=2)
+    target = _number("target", target, positive=True)
+    if words.size != frequencies.size:
+        raise ValueError(f"{words.size} words for {frequencies.size} frequencies")
+    if np.any(np.diff(words) <= 0):
+        raise ValueError("words are not strictly increasing")
+    if np.any(np.diff(frequencies) <= 0):
+        raise ValueError("frequency does not rise with word")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise ValueError(f"target {target:.6g} lies outside {frequencies[0]:.6g} to {frequencies[-1]:.6g}")
+    return float(np.interp(target, frequencies, words))
+
+
+def band_overlaps(lows, highs):
+    """Overlap of each neighbouring band pair as a fraction of the wider band of the pair.
+
+    lows and highs are each band's frequency at the lowest and highest word, band 0 fastest.
+    """
+    lows = _vector("lows", lows, minimum=2)
+    highs = _vector("highs", highs, minimum=2)
+    if lows.size != highs.size:
+        raise ValueError(f"{lows.size} low ends for {highs.size} high ends")
+    if np.any(highs <= lows):
+        raise ValueError("a band does not rise with word")
+    widths = highs - lows
+    wider = np.maximum(widths[:-1], widths[1:])
+    return (np.minimum(highs[:-1], highs[1:]) - np.maximum(lows[:-1], lows[1:])) / wider
+
+
+def smallest_overlap(lows, highs):
+    """Smallest overlap of neighbouring bands and the index of the faster band of that pair."""
+    shares = band_overlaps(lows, highs)
+    worst = int(np.argmin(shares))
+    return float(shares[worst]), worst

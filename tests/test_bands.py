@@ -1,0 +1,115 @@
+import numpy as np
+import pytest
+
+from hopvine.bands import band_overlaps, matching_word, smallest_overlap, window_frequency, window_mean
+
+VDD = 0.7
+
+
+def ring(frequencies, lengths, step=1e-12):
+    """Sine of piecewise constant frequency, continuous in phase, on an even grid."""
+    time = np.arange(0.0, sum(lengths) + step / 2, step)
+    rate = np.full_like(time, frequencies[-1])
+    edge = 0.0
+    for frequency, length in zip(frequencies, lengths):
+        rate[(time >= edge) & (time < edge + length)] = frequency
+        edge += length
+    phase = np.concatenate([[0.0], np.cumsum(rate[1:] * np.diff(time))])
+    return time, VDD / 2 * (1 - np.cos(2 * np.pi * phase))
+
+
+# WINDOW FREQUENCY
+
+def test_window_frequency_reads_each_window():
+    time, wave = ring([4e9, 2.5e9], [3e-9, 4e-9])
+    assert window_frequency(time, wave, VDD / 2, 0.2e-9, 3e-9, 4) == pytest.approx(4e9, rel=1e-4)
+    assert window_frequency(time, wave, VDD / 2, 3.3e-9, 7e-9, 4) == pytest.approx(2.5e9, rel=1e-4)
+
+
+def test_window_frequency_needs_its_cycles():
+    time, wave = ring([2e9], [3e-9])
+    with pytest.raises(ValueError, match="cycles in the window"):
+        window_frequency(time, wave, VDD / 2, 0.0, 1.2e-9, 4)
+
+
+@pytest.mark.parametrize("start, stop", [(2e-9, 1e-9), (-1e-9, 2e-9), (0.0, 4e-9)])
+def test_window_frequency_rejects_bad_windows(start, stop):
+    time, wave = ring([2e9], [3e-9])
+    with pytest.raises(ValueError):
+        window_frequency(time, wave, VDD / 2, start, stop, 1)
+
+
+def test_window_frequency_rejects_garbled_record():
+    time, wave = ring([2e9], [3e-9])
+    wave[10] = np.nan
+    with pytest.raises(ValueError):
+        window_frequency(time, wave, VDD / 2, 0.0, 3e-9, 2)
+    with pytest.raises(ValueError):
+        window_frequency(time[:-1], wave, VDD / 2, 0.0, 2e-9, 2)
+
+
+def test_window_mean_of_a_ramp():
+    time = np.linspace(0.0, 10e-9, 101)
+    current = 1e-3 + 1e5 * time
+    assert window_mean(time, current, 2e-9, 6e-9) == pytest.approx(1e-3 + 1e5 * 4e-9, rel=1e-9)
+    with pytest.raises(ValueError):
+        window_mean(time, current, 6e-9, 2e-9)
+    with pytest.raises(ValueError):
+        window_mean(time, current, 2e-9, 11e-9)
+
+
+# STEP MATCHING
+
+def test_matching_word_interpolates():
+    words = [0, 256, 512, 768, 1023]
+    frequencies = [3.0e9 + 1e6 * word for word in words]
+    assert matching_word(words, frequencies, 3.6e9) == pytest.approx(600.0)
+    assert matching_word(words, frequencies, 3.0e9) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("words, frequencies, target", [
+    ([0, 512, 1023], [3.5e9, 3.2e9, 3.0e9], 3.3e9),      # frequency falls with word
+    ([512, 0, 1023], [3.2e9, 3.0e9, 3.5e9], 3.3e9),      # words out of order
+    ([0, 512, 1023], [3.0e9, 3.2e9, 3.5e9], 3.6e9),      # target beyond the band
+    ([0, 512, 1023], [3.0e9, 3.2e9], 3.1e9),             # a frequency missing
+    ([0, 512, 1023], [3.0e9, float("nan"), 3.5e9], 3.1e9),
+    ([0, 512, 1023], [3.0e9, 3.2e9, 3.5e9], None),
+])
+def test_matching_word_rejects_bad_input(words, frequencies, target):
+    with pytest.raises(ValueError):
+        matching_word(words, frequencies, target)
+
+
+# OVERLAP
+
+def test_band_overlaps_known_answer():
+    lows = [5.0e9, 4.6e9, 4.3e9]
+    highs = [6.0e9, 5.2e9, 4.7e9]
+    shares = band_overlaps(lows, highs)
+    assert shares[0] == pytest.approx(0.2 / 1.0)
+    assert shares[1] == pytest.approx(0.1 / 0.6)
+
+
+def test_band_overlaps_gap_is_negative():
+    assert band_overlaps([5.0e9, 4.0e9], [6.0e9, 4.5e9])[0] == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("lows, highs, worst", [
+    ([5.0e9, 4.6e9, 4.3e9], [6.0e9, 5.2e9, 4.7e9], 1),
+    ([5.0e9, 4.4e9, 4.0e9], [6.0e9, 5.1e9, 4.6e9], 0),
+])
+def test_smallest_overlap_in_both_orders(lows, highs, worst):
+    share, index = smallest_overlap(lows, highs)
+    assert index == worst
+    assert share == pytest.approx(min(band_overlaps(lows, highs)))
+
+
+@pytest.mark.parametrize("lows, highs", [
+    ([5.0e9, 4.6e9], [4.0e9, 5.2e9]),     # a band that falls with word
+    ([5.0e9, 4.6e9], [6.0e9]),
+    ([5.0e9], [6.0e9]),
+    (None, [6.0e9, 5.2e9]),
+])
+def test_band_overlaps_rejects_bad_input(lows, highs):
+    with pytest.raises(ValueError):
+        band_overlaps(lows, highs)
