@@ -34,10 +34,11 @@ MAX_STEP = 8e-12
 SPINE = "20f"
 
 # START
-# The DAC's and the transconductor's filtered gate lines settle over microseconds, so every run starts
-# with uic from an operating point of the whole deck at its first word. The ring nodes are then set
-# apart by hand. Forcing them inside the operating point instead failed at ff and -40 C. Band lines and
-# bank nodes are left out, because their drivers set them within picoseconds.
+# Every run starts from an operating point with the ring nodes held apart by .ic. Found from scratch, that
+# operating point failed at ff and -40 C, so an operating point of the whole deck at the run's first word
+# with the ring free is found first and seeds it through .nodeset. Starting with uic from those levels
+# instead kicked the DAC's filtered gate lines and left itune 0.3 to 0.6% low for the whole run. Band
+# lines and bank nodes are not seeded, because the run's first band differs from the seed's.
 LEVEL = re.compile(r"^([a-z_][\w.]*) = ([-+0-9.e]+)\s*$", re.M | re.I)
 FREE = re.compile(r"^(t(raw|drive)?\d+|xosc\.xbank\d\.x\d+)$")
 
@@ -196,16 +197,16 @@ def transient(folder, points, guesses, temp, levels, periods=PERIODS, fastest=No
         step = min(1 / (50 * fastest), MAX_STEP) * step_scale
 
         # Start the ring close to its running waveform, so the odd and even stages begin evenly spaced.
-        start = dict(levels)
-        start.update({f"xosc.p{index}": vdd * (0.5 + 0.5 * math.sin(math.radians(22.5 - 45 * index))) for index in range(8)})
-        names = sorted(start)
-        conditions = "\n".join(".ic " + " ".join(f"v({name})={start[name]:.6g}" for name in names[index:index + 8])
-                                for index in range(0, len(names), 8))
+        ring = {f"xosc.p{index}": vdd * (0.5 + 0.5 * math.sin(math.radians(22.5 - 45 * index))) for index in range(8)}
+        names = sorted(name for name in levels if name not in ring)
+        guesses_text = "\n".join(".nodeset " + " ".join(f"v({name})={levels[name]:.9g}" for name in names[index:index + 8])
+                                  for index in range(0, len(names), 8))
         body = circuit(points, switches, vdd) + f"""
-{conditions}
+{guesses_text}
+.ic {" ".join(f"v({name})={level:.3f}" for name, level in ring.items())}
 .control
 save {" ".join(vectors)}
-tran {step:.4g} {stop + 4 * step:.6g} uic
+tran {step:.4g} {stop + 4 * step:.6g}
 wrdata {folder}/windows.txt {" ".join(vectors)}
 .endc
 """
