@@ -1,5 +1,3 @@
-"""Frequency windows, band overlap and step-table matching for the oscillator bench."""
-
 import numpy as np
 
 from hopvine.measure import _count, _number, _vector, _waveform, crossings
