@@ -328,13 +328,17 @@ def nearest_band(results):
 
 
 def step_job(folder, temp, starts, results, band):
-    """Word 960 of the slower band, then the faster band at the inner words, in one run."""
+    """Word 960 of the slower band, then the faster band at the inner words, in one run.
+
+    The run starts at word 1023 of the slower band, whose operating point is known, and its first window
+    is dropped. The free operating point at word 960 failed at ff and -40 C.
+    """
     slow = results[(band + 1, WORDS[1])]["frequency"]
     fast = results[(band, WORDS[0])]["frequency"]
-    points = [(band + 1, STEP_FROM)] + [(band, word) for word in STEP_WORDS]
-    guesses = [0.95 * results[(band + 1, WORDS[0])]["frequency"]] + [0.95 * fast] * len(STEP_WORDS)
+    points = [(band + 1, WORDS[1]), (band + 1, STEP_FROM)] + [(band, word) for word in STEP_WORDS]
+    guesses = [0.95 * results[(band + 1, WORDS[0])]["frequency"]] * 2 + [0.95 * fast] * len(STEP_WORDS)
     log(f"{folder.name}: pair {band}/{band + 1}, slower band up to {slow / 1e9:.4f} GHz")
-    return lambda: transient(folder, points, guesses, temp, starts[STEP_FROM], STEP_PERIODS)
+    return lambda: transient(folder, points, guesses, temp, starts[WORDS[1]], STEP_PERIODS)[1:]
 
 
 def step_entry(results, run, band):
@@ -361,7 +365,7 @@ def main():
     cells()
 
     # OPERATING POINTS
-    keys = [(temp, word) for temp in (None, other) for word in WORDS + (STEP_FROM,)]
+    keys = [(temp, word) for temp in (None, other) for word in WORDS]
     levels = spice.parallel([lambda temp=temp, word=word: operating_point(folder / "start" / f"{temp or 'corner'}_word{word}", temp, word)
                              for temp, word in keys])
     starts = {word: level for (temp, word), level in zip(keys, levels) if temp is None}
