@@ -37,8 +37,9 @@ SPINE = "20f"
 # Every run starts from an operating point with the ring nodes held apart by .ic. Found from scratch, that
 # operating point failed at ff and -40 C, so an operating point of the whole deck at the run's first word
 # with the ring free is found first and seeds it through .nodeset. Starting with uic from those levels
-# instead kicked the DAC's filtered gate lines and left itune 0.3 to 0.6% low for the whole run. Band
-# lines and bank nodes are not seeded, because the run's first band differs from the seed's.
+# instead kicked the DAC's filtered gate lines and left itune 0.3 to 0.6% low for the whole run, so it
+# serves only where the held operating point still fails, and the log names each such run. Band lines
+# and bank nodes are not seeded, because the run's first band differs from the seed's.
 LEVEL = re.compile(r"^([a-z_][\w.]*) = ([-+0-9.e]+)\s*$", re.M | re.I)
 FREE = re.compile(r"^(t(raw|drive)?\d+|xosc\.xbank\d\.x\d+)$")
 
@@ -190,6 +191,7 @@ def transient(folder, points, guesses, temp, levels, periods=PERIODS, fastest=No
     guesses = list(guesses)
     fastest = fastest or max(guesses) / GUESS_MARGIN
     step_scale = 1.0
+    free = False
     vectors = [f"v(ph{index})" for index in range(8)] + ["i(vprobe)", "i(vsupply)"]
     for attempt in range(3):
         switches, windows = schedule(points, guesses, periods)
@@ -199,14 +201,15 @@ def transient(folder, points, guesses, temp, levels, periods=PERIODS, fastest=No
         # Start the ring close to its running waveform, so the odd and even stages begin evenly spaced.
         ring = {f"xosc.p{index}": vdd * (0.5 + 0.5 * math.sin(math.radians(22.5 - 45 * index))) for index in range(8)}
         names = sorted(name for name in levels if name not in ring)
-        guesses_text = "\n".join(".nodeset " + " ".join(f"v({name})={levels[name]:.9g}" for name in names[index:index + 8])
-                                  for index in range(0, len(names), 8))
+        kind = ".ic" if free else ".nodeset"
+        seeds = "\n".join(f"{kind} " + " ".join(f"v({name})={levels[name]:.9g}" for name in names[index:index + 8])
+                           for index in range(0, len(names), 8))
         body = circuit(points, switches, vdd) + f"""
-{guesses_text}
+{seeds}
 .ic {" ".join(f"v({name})={level:.3f}" for name, level in ring.items())}
 .control
 save {" ".join(vectors)}
-tran {step:.4g} {stop + 4 * step:.6g}
+tran {step:.4g} {stop + 4 * step:.6g}{" uic" if free else ""}
 wrdata {folder}/windows.txt {" ".join(vectors)}
 .endc
 """
@@ -220,11 +223,13 @@ wrdata {folder}/windows.txt {" ".join(vectors)}
                 raise spice.SimulationError(f"{folder}: {error}") from None
             if "cycles in the window" in str(error):
                 guesses = [guess / 2 for guess in guesses]
+            elif "operating point could not be simulated" in str(error) and not free:
+                free = True
             elif "Timestep too small" in str(error):
                 step_scale /= 2
             else:
                 raise spice.SimulationError(f"{folder}: {error}") from None
-            log(f"{folder}: rerun ({error})")
+            log(f"{folder}: rerun{' with uic from the free operating point' if free else ''} ({error})")
 
 
 def window(data, vdd, start, stop, periods):
