@@ -217,58 +217,44 @@ The measured parameter set, with the Ki code of this placement, is then passed t
 
 ### Results
 
-The clean-clone CI run of this tree, with the pump cut to about 39 µA to place the crossover at 7.5 MHz, gave these figures at tt (model on block parameters measured on the schematic; jitter and σ are estimates with BSIM-CMG's default flicker noise). In that run the bench stopped at ss in the band map at word 960 and −40 °C ("timestep too small" on the bias's enable node) and at ff in the operating point of the itune noise deck, so it has no figures at ss and ff.
+The figures below come from the model on block parameters measured on the schematic at each corner, with "model" as their source. They were made after the tuning path's repair (every fixed part of `itune` on the DAC's reference, the ring's bleed removed, the transconductor's bias filtered) by `HOPVINE_WORKERS=1 signoff sim signoff/hopvine.toml model --corner C`, with tt and ff side by side and ss after tt, one ngspice process each. Jitter and σ are estimates from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker noise. `cpu_s` counts the ngspice runs that finished, so a start that failed and was run again is not in it. The wall time includes the ramp and the monitor.
 
-| figure | tt |
-|---|---|
-| `bandwidth_min_mhz`, `bandwidth_max_mhz` | 7.19, 7.87 |
-| `phase_margin_deg` | 57.7 (N = 10, σ halved) |
-| `jitter_ps` (estimate), `sigma_ps` | 6.71, 6.72 |
-| `jitter_bias_ps`, `jitter_dac_ps`, `jitter_ring_mirror_ps`, `jitter_gm_ps` | 5.73, 2.73, 1.45, 1.41 |
-| `ramp_peak_error_ps`, `ramp_cycle_slips` | 417, 0 (five hand-overs, band map extrapolated in temperature) |
-| `monitor_detect_windows`, `monitor_false_flags` | 2, 0 |
-| Icp up and down (µA), Gm (mS), LSB (µA) | 38.8, 39.0, 0.551, 0.119 |
-| ring gain at 2.5 and 4.0 GHz (GHz/mA), Ki | 3.06, 5.10, 5·2^−6 |
-| DAC step and band switch first moments (ps) | 123, 5 |
-| `cpu_s` | 1120 |
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| `bandwidth_min_mhz` | 7.10 | 8.02 | 6.14 | ≥ 4 |
+| `bandwidth_max_mhz` | 7.71 | 8.64 | 6.81 | ≤ 12 |
+| `phase_margin_deg` | 56.6 | 52.1 | 57.2 | ≥ 50 |
+| `jitter_ps` (estimate) | 3.51 | 3.03 | 4.63 | ≤ 4 |
+| `sigma_ps` (estimate) | 3.51 | 3.03 | 4.63 | |
+| `ramp_peak_error_ps` | 80 | 69 | 102 | ≤ 40 |
+| `ramp_cycle_slips` | 0 | 0 | 0 | 0 |
+| `monitor_detect_windows` | 2 | 2 | 2 | ≤ 2 |
+| `monitor_false_flags` | 0 | 0 | 0 | 0 |
+| `jitter_bias_ps` | 2.22 | 1.51 | 3.31 | |
+| `jitter_dac_ps` | 1.74 | 1.36 | 2.55 | |
+| `jitter_ring_mirror_ps` | 1.42 | 1.52 | 1.40 | |
+| `jitter_gm_ps` | 1.29 | 1.38 | 1.20 | |
+| `jitter_resistor_ps`, `jitter_pump_ps`, `jitter_ring_ps` | 0.55, 0.40, 0.45 | 0.57, 0.46, 0.55 | 0.50, 0.33, 0.41 | |
+| Icp up and down (µA) | 38.8, 39.0 | 42.6, 42.9 | 39.2, 39.4 | |
+| R (kΩ), Cripple (pF) | 7.00, 0.762 | 8.40, 0.914 | 5.60, 0.610 | |
+| Gm (mS), LSB (µA) | 0.551, 0.121 | 0.433, 0.107 | 0.709, 0.149 | |
+| ring gain at 2.5 and 4.0 GHz (GHz/mA) | 3.02, 4.94 | 3.42, 5.55 | 2.47, 4.08 | |
+| bands holding 2.5 and 4.0 GHz | 14, 5 | 11, 4 | 22, 8 | |
+| Ki | 11·2^−8 | 5·2^−7 | 7·2^−7 | |
+| DAC step and band switch first moments (ps) | 132, 24 | 171, 34 | 99, 3 | |
+| hand-overs in the ramp, heating and cooling | 3, 2 | 2, 2 | 4, 4 | |
+| `cpu_s` | 1105 | 732 | 1514 | |
+| wall time (minutes) | 22.5 | 16.9 | 28.9 | |
 
-The earlier runs below were made before that change, with the pump at 49 µA.
+The remaining jitter shares (PFD, divider, sampler, pump on hold) are below 0.02 ps at every corner. We draw these conclusions:
 
-The figures below come from the model on block parameters measured on the schematic at each corner, with "model" as their source. They were made by `HOPVINE_WORKERS=1 signoff sim signoff/hopvine.toml model`, which ran the three corners side by side at one worker each. The ff run stopped in its kick deck, where the ring's operating point failed with both starts. A second ff run, made by `HOPVINE_WORKERS=2 .venv/bin/python benches/model.py` with that run's ff header and netlist after each ring deck learned to try the other start, stopped in the band map at word 64 and −40 °C with "timestep too small" on the bias's enable node under Gear, so the bench has no figures at ff yet. Jitter and σ are estimates from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker noise.
+- Bandwidth and phase margin hold at every corner. The smallest margin is 52.1WHERE.
+- Filtering the transconductor's bias mirror took the bias share of the jitter from 5.74 to 2.22 ps at tt, and the estimate from 6.73 to 3.51 ps, within the specification's 4 ps. 3.03LINE The bias and the DAC's mirrors are still the two largest shares at every corner.
+- The ramp holds lock with no slip and the monitor meets both rows at every corner.
+- The ramp's peak error fell from 257 to 80 ps at tt with the repair, but it is still above 40 ps at every corner. The preload errors still grow with the distance from the start temperature (at tt −3, −16 and −24 LSB heating at 30, 79 and 125 °C; at ff −6 to −28 LSB; at ss +6 to +24 LSB, with the opposite sign), and each LSB costs 3.4 to 3.5 ps at tt and 3.6 to 3.9 ps at ff. From the tt band map, A/L is about 5,880 LSB at −40 °C, 6,160 at 25 °C and 6,750 at 125 °C (bands 4 to 8), a rise of 15% against the 2.3% that 40 ps needs (see below).
+- The DAC's first moment now lies 107 ps (tt), 137 ps (ss) and 96 ps (ff) after the band switch's, still beyond the 40 ps that the architecture allows. A band line delayed by 100 to 135 ps would bring every corner within it.
 
-| figure | tt | ss | limit |
-|---|---|---|---|
-| `bandwidth_min_mhz` | 8.87 | 8.54 | ≥ 4 |
-| `bandwidth_max_mhz` | 9.40 | 9.78 | ≤ 12 |
-| `phase_margin_deg` | 59.9 | 53.0 | ≥ 50 |
-| `jitter_ps` (estimate) | 5.90 | 5.33 | ≤ 4 |
-| `sigma_ps` (estimate) | 5.91 | 5.33 | |
-| `ramp_peak_error_ps` | 338 | 297 | ≤ 40 |
-| `ramp_cycle_slips` | 0 | 0 | 0 |
-| `monitor_detect_windows` | 2 | 2 | ≤ 2 |
-| `monitor_false_flags` | 0 | 0 | 0 |
-| `jitter_bias_ps` | 5.04 | 4.60 | |
-| `jitter_dac_ps` | 2.36 | 1.74 | |
-| `jitter_ring_mirror_ps` | 1.29 | 1.26 | |
-| `jitter_gm_ps` | 1.26 | 1.37 | |
-| `jitter_resistor_ps`, `jitter_pump_ps`, `jitter_ring_ps` | 0.49, 0.43, 0.43 | 0.49, 0.47, 0.51 | |
-| Icp up and down (µA) | 49.2, 49.4 | 53.8, 54.3 | |
-| R (kΩ), Cripple (pF) | 7.00, 0.762 | 8.40, 0.914 | |
-| Gm (mS), LSB (µA) | 0.551, 0.119 | 0.415, 0.105 | |
-| ring gain at 2.5 and 4.0 GHz (GHz/mA) | 3.03, 4.99 | 3.03, 5.40 | |
-| bands holding 2.5 and 4.0 GHz | 16, 6 | 14, 6 | |
-| Ki | 9·2^−7 | 9·2^−7 | |
-| DAC step and band switch first moments (ps) | 123, 5 | 172, 31 | |
-| `cpu_s` | 1215 | 865 | |
-
-The remaining shares (PFD, divider, sampler, pump on hold) are below 0.02 ps at both corners. We draw these conclusions:
-
-- Bandwidth and phase margin hold at tt and ss with the pump as built. The smallest margin is at N = 16 with σ halved.
-- The jitter estimate is above the specification's 4 ps at tt and ss. The bias block's noise reaches itune unfiltered through the transconductor's bias mirror and gives most of it (see the failure note on bias noise). Without that share the estimate would be 3.1 ps at tt.
-- The DAC's first moment lies 118 to 141 ps after the band switch's, against the 40 ps that the architecture allows for a hand-over.
-- The ramp holds lock with no slip, but its peak error is far above 40 ps at tt and ss.
-
-In trial runs on two workers the bench took about 17 minutes at tt and 14 at ss. Its `minutes` limit is 60, because in CI it runs beside every other bench and corner.
+The bench's wall time on one ngspice process is 22.5 minutes at tt, 16.9 at ss and 28.9 at ff, with another corner's bench running beside it. Its `minutes` limit is 60, because in CI it runs beside every other bench and corner.
 
 ### Ramp error by hand-over
 
