@@ -248,8 +248,8 @@ The figures below come from the model on block parameters measured on the schema
 
 The remaining jitter shares (PFD, divider, sampler, pump on hold) are below 0.02 ps at every corner. We draw these conclusions:
 
-- Bandwidth and phase margin hold at every corner. The smallest margin is 52.1WHERE.
-- Filtering the transconductor's bias mirror took the bias share of the jitter from 5.74 to 2.22 ps at tt, and the estimate from 6.73 to 3.51 ps, within the specification's 4 ps. 3.03LINE The bias and the DAC's mirrors are still the two largest shares at every corner.
+- Bandwidth and phase margin hold at every corner. The smallest margin is 52.1° at ss, N = 16 with σ halved.
+- Filtering the transconductor's bias mirror took the bias share of the jitter from 5.74 to 2.22 ps at tt, and the estimate from 6.73 to 3.51 ps, within the specification's 4 ps. It is 3.03 ps at ss and 4.63 ps at ff, where the bias (3.31 ps) and the DAC's mirrors (2.55 ps) give more than at tt, so the row is still open at ff. The bias and the DAC's mirrors are still the two largest shares at every corner.
 - The ramp holds lock with no slip and the monitor meets both rows at every corner.
 - The ramp's peak error fell from 257 to 80 ps at tt with the repair, but it is still above 40 ps at every corner. The preload errors still grow with the distance from the start temperature (at tt −3, −16 and −24 LSB heating at 30, 79 and 125 °C; at ff −6 to −28 LSB; at ss +6 to +24 LSB, with the opposite sign), and each LSB costs 3.4 to 3.5 ps at tt and 3.6 to 3.9 ps at ff. From the tt band map, A/L is about 5,880 LSB at −40 °C, 6,160 at 25 °C and 6,750 at 125 °C (bands 4 to 8), a rise of 15% against the 2.3% that 40 ps needs (see below).
 - The DAC's first moment now lies 107 ps (tt), 137 ps (ss) and 96 ps (ff) after the band switch's, still beyond the 40 ps that the architecture allows. A band line delayed by 100 to 135 ps would bring every corner within it.
