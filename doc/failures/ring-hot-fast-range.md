@@ -12,4 +12,4 @@ We took the bleed out and made every fixed part of itune follow the DAC's refere
 
 An operating point of the tuning path at word 0 now gives 0.576, 0.593 and 0.640 mA at −40, 25 and 125 °C at tt (+11% over the range) and 0.736 and 0.820 mA at −40 and 125 °C at ff.
 
-The oscillator bench, now on the transistor tuning path (`signoff sim signoff/hopvine.toml oscillator --corner tt`), gives 1.342 to 6.143 GHz at 25 °C with an overlap of 0.431, and 1.566 to 6.700 GHz at 125 °C with an overlap of 0.495 over the bands it sweeps there. The slowest band at a fixed code now speeds up by 17% from 25 to 125 °C at tt, against 25% before. The end runs of the bench gave 1.826 GHz at ff and −40 °C and 2.281 GHz at ff and 125 °C (0.879 and 1.101 GHz at ss and −40 and 125 °C), so a warm fast part reaches 2.4 GHz with about 5% to spare. The ring gain at the band nearest 4 GHz is 4.96 GHz/mA of itune at tt (band 5), against 5.14 GHz/mA (band 6) before.
+The oscillator bench, now on the transistor tuning path (`signoff sim signoff/hopvine.toml oscillator --corner tt`), gives 1.342 to 6.143 GHz at 25 °C with an overlap of 0.431, and 1.566 to 6.700 GHz at 125 °C with an overlap of 0.495 over the bands it sweeps there. The slowest band at a fixed code now speeds up by 17% from 25 to 125 °C at tt, against 25% before. At ff (`--corner ff`) the bands span 1.833 to 6.623 GHz at −40 °C and reach 2.287 GHz at 125 °C, so a warm fast part reaches 2.4 GHz with about 5% to spare. End runs at ss gave 0.879 GHz at −40 °C and 1.101 GHz at 125 °C. The ring gain at the band nearest 4 GHz is 4.96 GHz/mA of itune at tt (band 5), against 5.14 GHz/mA (band 6) before.
