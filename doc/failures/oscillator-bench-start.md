@@ -6,3 +6,5 @@ With the DAC, transconductor, pump and bias driving itune, a run must start with
 - Starting with `uic` from the free operating point, with every node set by `.ic`, ran, but the device-internal nodes start at zero and the first picoseconds kicked the pedestal and unit gate lines. itune then stayed 0.3 to 0.6% below its operating point for the whole run (0.7129 against 0.7169 mA at word 1023 at tt), about 25 LSB, which would swamp a step-table figure.
 
 Each run now finds the free operating point of the whole deck at its first word and passes every node voltage to the run as `.nodeset`, with the ring nodes held by `.ic`. The held operating point then converges at ff and −40 °C, and itune in the windows matches the operating point to five digits (0.593434 mA at word 0 at tt).
+
+The seeded, held operating point still failed twice at ff and −40 °C: the free operating point at word 960 (the step runs now start at word 1023 of the slower band and drop that first window), and the held one of the sweep run at word 0 from band 16. Where the held operating point fails, the run falls back to the `uic` start from the free operating point and the log names it, so that run's itune reads up to 0.6% low. In the ff run this was the run of bands 16 to 23 at word 0.
