@@ -53,6 +53,7 @@ let dac_level = 0.9*i_dac_ua
 meas tran startup_delay trig v(en) val=$&enable_level rise=1 targ dac_current val=$&dac_level rise=1
 let startup_ns = startup_delay*1e9
 print startup_ns
+rusage totalcputime
 .endc
 
 .end

@@ -30,16 +30,18 @@ Figures come from the schematic on the ASAP7 models (no analog layout exists on 
 | ring gain at 4 GHz (band 6), per mA of itune | 5.13 GHz | | schematic, loop bench, sim tt and CI |
 | model crossover and phase margin at N = 16, measured gains | 7.49 MHz, 66.0° | 4 to 12 MHz, ≥ 50° | model, loop bench, sim tt |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus, logic bench, sim tt |
-| bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.19, 7.87 MHz | 4 to 12 MHz | model on blocks measured on the schematic, model bench, CI |
-| smallest phase margin over the same | 57.7° | ≥ 50° | model, model bench, CI |
-| integrated jitter, 10 kHz to 100 MHz (estimate) | 6.71 ps | ≤ 4 ps | model from .noise and impulse sensitivity, model bench, CI |
-| largest jitter shares: bias, DAC, ring mirror, Gm (estimate) | 5.73, 2.73, 1.45, 1.41 ps | | model bench, CI |
-| peak phase error of the full-range ramp at 5 °C/ms, cycle slips | 417 ps, 0 | ≤ 40 ps, 0 | model with the logic's copy, model bench, CI |
-| windows to flag ±0.5%, flags during the ramp | 2, 0 | ≤ 2, 0 | model with the monitor RTL under cocotb, model bench, CI |
-| lowest and highest frequency of all bands | 1.46 and 6.62 GHz | ≤ 2.4 and ≥ 4.2 GHz | schematic, oscillator bench (datasheet) |
-| smallest overlap of neighbouring bands | 0.461 | ≥ 0.25 | schematic, oscillator bench (datasheet) |
+| bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.10, 7.71 MHz | 4 to 12 MHz | model on blocks measured on the schematic, model bench, sim tt |
+| smallest phase margin over the same | 56.6° | ≥ 50° | model, model bench, sim tt |
+| integrated jitter, 10 kHz to 100 MHz (estimate) | 3.51 ps | ≤ 4 ps | model from .noise and impulse sensitivity, model bench, sim tt |
+| largest jitter shares: bias, DAC, ring mirror, Gm (estimate) | 2.22, 1.74, 1.42, 1.29 ps | | model bench, sim tt |
+| peak phase error of the full-range ramp at 5 °C/ms, cycle slips | 80 ps, 0 | ≤ 40 ps, 0 | model with the logic's copy, model bench, sim tt |
+| windows to flag ±0.5%, flags during the ramp | 2, 0 | ≤ 2, 0 | model with the monitor RTL under cocotb, model bench, sim tt |
+| lowest and highest frequency of all bands | 1.34 and 6.14 GHz | ≤ 2.4 and ≥ 4.2 GHz | schematic, oscillator bench, sim tt |
+| smallest overlap of neighbouring bands | 0.431 | ≥ 0.25 | schematic, oscillator bench, sim tt |
+| the same at 125 °C: lowest, highest, overlap | 1.57, 6.70 GHz, 0.495 | ≤ 2.4, ≥ 4.2 GHz, ≥ 0.25 | schematic, oscillator bench, sim tt |
+| up step of the 4 GHz band pair, change from 25 to 125 °C | 1.64% | within ±2% | schematic, oscillator bench, sim tt |
 
-The model bench stops at ss and ff in decks at −40 °C, so its rows are judged at tt only so far (signoff/pending). The block figures at every corner are in doc/datasheet.md. The loop figures come from a run of the loop bench at tt with its repairs of this tree (settling run of 48 cycles, whole transistor runs of 12 cycles with the step at cycle 2).
+The model and oscillator benches run at tt, ss and ff, and their figures at every corner are in doc/datasheet.md. The model figures were made after the tuning path's repair (every fixed part of itune on the DAC's reference, the ring's bleed resistor removed, the transconductor's bias mirror filtered at 400 kHz), which brought the jitter estimate at tt from 6.71 to 3.51 ps and the warm fast part's slowest band from 2.70 to 2.29 GHz. The loop figures come from a run of the loop bench at tt with its repairs of this tree (settling run of 48 cycles, whole transistor runs of 12 cycles with the step at cycle 2).
 
 ![Settling run at tt](doc/plots/lock_transient.png)
 
@@ -64,9 +66,10 @@ The model bench measures Icp, R, Cripple, Gm, the DAC LSB and step, the band map
 |---|---|---|
 | loop, tt | 126 CPU-minutes (fit 14, settling run 12, two probes 14, two transistor runs 42 each) | CI |
 | loop, ss | 122 CPU-minutes (two transistor runs 35 each) | CI |
-| model, tt | 19 CPU-minutes | CI |
-| oscillator, tt, ss, ff | 18, 16, 19 CPU-minutes | CI |
+| model, tt, ss, ff | 18, 12, 25 CPU-minutes | sim, one worker |
+| oscillator, tt, ss, ff | 51, 48, 64 CPU-minutes | sim, three workers |
 | logic | 2 CPU-minutes | sim tt |
+| bias, pump, sampler, divider at tt (deck benches, elapsed seconds of their ngspice run) | 67, 363, 167, 490 s | sim tt |
 
 CI runs every bench at every corner side by side on 8 cores, and the loop bench's chain at one corner sets the wall time. The last clean-clone `.ci/run` took 76.6 minutes wall (378 CPU-minutes) and ended SIGNOFF OPEN. That is over the 30 minutes that CI aims at and over the project's 75.
 
