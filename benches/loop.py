@@ -20,6 +20,10 @@ WORDS = (0, 512, 1023)
 SETTLE_CYCLES = 48
 LOCK_WINDOW = 40
 PULL_CYCLES = 60
+HOLD_CYCLES = 16
+HOLD_OFFSET = 0.05  # reference period longer than the divided clock's while held
+RELEASE_CYCLES = 32
+HOLD_SETTLED = 8  # last cycles of the release that must be back in lock
 PRESET_OFFSET = 4  # LSB above the lock word at the start of the settling run
 START_ERROR = 100e-12
 TRANSISTOR_CYCLES = 12
@@ -29,6 +33,7 @@ STEP = 20e-12
 PUMP_OFFSET = 30e-12
 GM_SWING = 15e-3
 PRESET_EDGE = 1e-9
+PHASE_START = PRESET_EDGE + 0.15e-9  # preset word at itune, 40 ps after the edge and settled in 70 ps more
 FIRST_EDGE = 5e-9
 TRANSISTOR_START = 4e-9
 R_FILTER, C_RIPPLE = 7e3, 0.76e-12  # as drawn, before rfactor and cfactor
@@ -95,19 +100,32 @@ FLOATING = ".options rshunt=1e10"
 # INTEGRATION
 # Steps longer than a few ps across an edge that no source announces (a divided edge, a latch) let
 # BSIM-CMG return NaN, which ngspice reports as 'timestep too small' at a random node. Gear at 3 ps
-# runs every transistor deck of this bench, the oscillator points included.
+# runs every transistor deck of this bench, the oscillator points included. At ff (-40 C) the
+# wire-loaded nodes switch within about 1 ps, so the core decks take 2 ps and the divider deck 1 ps.
 SOLVER = ".options method=gear itl1=1000"
-MAX_STEP = "3p"
+STEP_LIMITS = {"ff": ("2p", "1p")}
+DEFAULT_LIMITS = ("3p", "2p")
+
+
+def max_step():
+    return STEP_LIMITS.get(spice.corner()["name"], DEFAULT_LIMITS)[0]
+
+
+def divider_step():
+    return STEP_LIMITS.get(spice.corner()["name"], DEFAULT_LIMITS)[1]
 
 # LONG STEPS
 # The settling run allows 20 ps steps between reference edges. Every edge that the solver cannot see
 # coming lies within a window around a rising or falling reference edge, and each window is filled
-# with breakpoints 7 ps apart. ngspice starts every interval at a tenth of it and at most doubles the
-# step, so no step inside a window exceeds 2.8 ps.
+# with breakpoints 7 ps apart (4.7 ps at ff). ngspice starts every interval at a tenth of it and at
+# most doubles the step, so no step inside a window exceeds 2.8 ps (1.9 ps at ff).
 LONG_STEP = "20p"
 WINDOW_BEFORE = 150e-12
 WINDOW_AFTER = 350e-12
-WINDOW_SPACING = 7e-12
+
+
+def window_spacing():
+    return 7e-12 * float(max_step().rstrip("p")) / 3
 
 
 # RING START
@@ -134,15 +152,25 @@ xcore vdd 0 en ref hold {nodes("p", 4)} s {nodes("w", 10)} {nodes("t", 31)} div 
 
 
 # OSCILLATOR CHARACTERISATION (transistors)
+# A point stops a little after the last rising edge that it measures, from a period that is slower
+# than every corner's (0.73 ns at band 30 and 0.27 ns at band 6 at ss, word 0). A point whose
+# edges come later still is run again at twice the length.
+RING_START = 0.6e-9
+RING_MARGIN = 1.2
 
-def oscillator_point(folder, band, word, rises=(4, 8), transconductance=False):
+
+def ring_period(band):
+    return 0.16e-9 + 0.019e-9 * band
+
+
+def oscillator_point(folder, band, word, rises=(4, 8), transconductance=False, longer=False):
     """Ring frequency, itune voltage and itune current at one band and word, vp held at vref.
 
     With transconductance set, vp is then forced GM_SWING above and below vref for a nanosecond
     each, and the change of itune current gives Gm with the ring as its load."""
     vdd = spice.corner()["vdd"]
     first, last = rises
-    stop = last * (0.5e-9 + 0.019e-9 * band)
+    stop = (RING_START + last * RING_MARGIN * ring_period(band)) * (2 if longer else 1)
     force, extra = "", ""
     if transconductance:
         points = [(0, 0), (stop, 0), (stop + 20e-12, GM_SWING), (stop + 1e-9, GM_SWING),
@@ -156,7 +184,7 @@ def oscillator_point(folder, band, word, rises=(4, 8), transconductance=False):
 {levels([("hold", 1)] + bits(word, 10, "w") + therm(band))}
 vref_clk ref 0 0
 {force}
-.tran 1p {stop:.4e} 0 {MAX_STEP}
+.tran 1p {stop:.4e} 0 {max_step()}
 .control
 run
 meas tran t_first when v(ph0)={vdd / 2} rise={first}
@@ -169,7 +197,17 @@ meas tran i_itune avg i(v.xcore.vsense) from=$&t_first to=$&t_last
 .endc
 """
     text, used = simulate(folder, "oscillator", body)
-    found = spice.measures(text, ["frequency", "v_itune", "i_itune"])
+    try:
+        found = spice.measures(text, ["frequency", "v_itune", "i_itune", "t_last"])
+        if transconductance and found["t_last"] > stop - 2e-9:
+            raise spice.SimulationError("the last measured edge falls after vp is forced")
+    except spice.SimulationError as error:
+        if longer:
+            raise
+        log(f"band {band}, word {word}: {error}; running the point again at twice its length")
+        point = oscillator_point(folder, band, word, rises, transconductance, longer=True)
+        point["cpu"] += used
+        return point
     point = {"frequency": found["frequency"], "voltage": found["v_itune"], "current": found["i_itune"], "cpu": used}
     if transconductance:
         point["gm"] = transconductance_from(Path(folder) / "gm.txt", stop - 2e-9)
@@ -235,6 +273,7 @@ def fit_oscillator(folder, band):
     target_word = roots[0]
     hertz_per_lsb = np.polyval(np.polyder(of_frequency), target_word)
     ilsb = np.polyval(np.polyder(of_current), target_word)
+    volts_per_lsb = np.polyval(np.polyder(np.polyfit(words, voltage, 2)), target_word)
 
     # The settling run's behavioural ring follows the same parabolas, so that both runs share a lock word.
     dense = np.linspace(0, 1023, 12)
@@ -243,7 +282,7 @@ def fit_oscillator(folder, band):
     if not all(np.all(np.diff(values) > 0) for values in curve.values()):
         raise spice.SimulationError(f"the fitted tuning parabolas are not monotonic at band {band}")
     return {"band": band, "target_word": target_word, "curve": curve, "hz_per_lsb": hertz_per_lsb, "ilsb_a": ilsb,
-            "kvco_hz_per_a": hertz_per_lsb / ilsb, "gm_s": points[1]["gm"], "cpu": cpu}
+            "kvco_hz_per_a": hertz_per_lsb / ilsb, "gm_s": points[1]["gm"], "volts_per_lsb": volts_per_lsb, "cpu": cpu}
 
 
 def table(x, y, margin):
@@ -273,7 +312,7 @@ xbuffer vdd 0 clk clkbuf phase_buffer
 cspine clkbuf 0 20f
 xdivider vdd 0 clkbuf {nodes("p", 4)} s divraw divider
 xdivdrv vdd 0 divraw div clock_driver
-.tran 1p 18n 0 2p
+.tran 1p 18n 0 {divider_step()}
 .meas tran t_one when v(div)={{vdd/2}} rise=2
 .meas tran t_two when v(div)={{vdd/2}} rise=4
 .meas tran ratio param='(t_two-t_one)/2/{ring_period:.6e}'
@@ -312,7 +351,7 @@ Nload_dac idac idac vdd vdd pmos_lvt nfin=4 l=42n
 Nload_gm igm igm vdd vdd pmos_lvt nfin=8 l=42n
 Nload_ring iring iring vdd vdd pmos_lvt nfin=4 l=42n
 vforce vp vref 0
-.tran 1p {stop:.4e} 0 {MAX_STEP}
+.tran 1p {stop:.4e} 0 {max_step()}
 .control
 run
 wrdata pump.txt v(ref) v(div) i(vforce) v(refsource)
@@ -353,7 +392,7 @@ def error_for_charge(pump, charge):
 
 # INTEGRATOR (Icarus through d_cosim)
 
-def integrator(folder, word, band, mantissa, exponent, preset_until):
+def integrator(folder, word, band, mantissa, exponent, preset_until, enable="hi"):
     """The accumulator's instance, with its preset, Ki and bridges."""
     image = ROOT / "build" / "rtl" / "integrator.vvp"
     if not image.is_file():
@@ -371,7 +410,7 @@ vrst rst_n 0 pwl(0 0 0.5n 0 0.51n {{vdd}})
 vpreset preset 0 pwl(0 {{vdd}} {preset_until:.4e} {{vdd}} {preset_until + 10e-12:.4e} 0)
 vhi hi 0 {{vdd}}
 vlo_logic lo_logic 0 0
-aadc [ref rst_n hi early preset hi lo_logic] [d_clk d_rst_n d_enable d_early d_preset d_hi d_lo] adc_in
+aadc [ref rst_n {enable} early preset hi lo_logic] [d_clk d_rst_n d_enable d_early d_preset d_hi d_lo] adc_in
 .model adc_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=5p fall_delay=5p)
 aint [d_clk d_rst_n d_enable d_early d_preset {constant(word, 10)} {constant(band, 5)} d_preset
 + {constant(mantissa, 4)} {constant(exponent, 4)}]
@@ -409,13 +448,17 @@ def clock(edges, name="ref"):
             f"x{name}drv vdd 0 {name}in {name} clock_driver\n")
 
 
-def windows(edges, stop):
-    """A source whose breakpoints hold the step short around every reference edge."""
+def windows(edges, stop, dense_from=None):
+    """A source whose breakpoints hold the step short around every reference edge, and everywhere
+    from dense_from on."""
     marks = [0.0, *edges, *falls(edges), *np.arange(FIRST_EDGE - PERIOD, stop, PERIOD / 2)]
+    spacing = window_spacing()
     times = set()
     for mark in marks:
         begin, end = max(0.0, mark - WINDOW_BEFORE), min(stop, mark + WINDOW_AFTER)
-        times.update(np.round(np.arange(begin, end, WINDOW_SPACING) / 1e-15) * 1e-15)
+        times.update(np.round(np.arange(begin, end, spacing) / 1e-15) * 1e-15)
+    if dense_from is not None:
+        times.update(np.round(np.arange(dense_from, stop, spacing) / 1e-15) * 1e-15)
     times = sorted(time for time in times if time > 0)
     points = " ".join(f"{time:.6e} {index % 2}m" for index, time in enumerate(times))
     return f"vwindow window 0 pwl(0 0 {points})\nrwindow window 0 1meg\n"
@@ -442,26 +485,28 @@ def words_at(folder, ref):
 
 # SETTLING RUN (behavioural oscillator and divider, every other block on transistors)
 
-def settling_run(folder, fit, gains, preset):
+def behavioural_deck(folder, fit, gains, word, source, windows_text, start_error, integrator_until, enable="hi"):
+    """The settling run's deck up to its analysis: the fitted oscillator and divider, every other block
+    on transistors and the integrator RTL."""
     volts, amps, hertz = (fit["curve"][name] for name in ("voltage", "current", "frequency"))
     margin = 0.1
-    edges, release, source = reference(FIRST_EDGE, SETTLE_CYCLES, step_cycle=SETTLE_CYCLES)
-    # The divided edge lands START_ERROR after the reference edges; phase counts ring cycles.
-    offset = -(TARGET_HZ * (FIRST_EDGE + START_ERROR)) % N
-    stop = edges[-1] + PERIOD * 0.9
-    body = f"""
+    # The divided edge lands start_error after the reference edges; phase counts ring cycles.
+    offset = -(TARGET_HZ * (FIRST_EDGE + start_error)) % N
+    return f"""
 {DRIVER}
 {FLOATING}
 {SOLVER}
 vdd vdd 0 {{vdd}}
 {levels([("en", 1)])}
 {source}
-{windows(edges, stop)}
+{windows_text}
 
 * BEHAVIOURAL OSCILLATOR AND DIVIDER, FITTED AT THIS CORNER
 * The diode takes the ring's current from itune; phase runs in ring cycles, less the target's own.
+* The DAC sees word 0 until the integrator's preset lands on the first reference edge, so phase is
+* counted only once the preset word has reached itune. The run then starts with the preset in place.
 bdiode itune 0 i=pwl(v(itune), {table(volts, amps, margin)})
-bphase 0 phase i=(pwl(v(itune), {table(volts, hertz, margin)}) - {TARGET_HZ:.6e})*1e-9
+bphase 0 phase i=(pwl(v(itune), {table(volts, hertz, margin)}) - {TARGET_HZ:.6e})*1e-9*0.5*(1+tanh((time-{PHASE_START:.4e})/5e-12))
 cphase phase 0 1e-9
 bdivided divided 0 v={{vdd}}*0.5*(1+tanh({EDGE_SHARPNESS}*sin(2*pi*({TARGET_HZ:.6e}*time + v(phase) + {offset:.6f})/{N})))
 * The source moves with time alone, which the step control does not see: an RC of 10 ps makes it see the edge.
@@ -477,7 +522,15 @@ xcp vdd 0 up upb dn dnb hold icp vp vref charge_pump
 xgm vdd 0 vp vref igm itune transconductor
 xdac vdd 0 {nodes("w", 10)} idac iring itune integral_dac
 xsampler vdd 0 ref div early bb_sampler
-{integrator(folder, preset, fit["band"], gains["ki_mantissa"], gains["ki_exponent"], release)}
+{integrator(folder, word, fit["band"], gains["ki_mantissa"], gains["ki_exponent"], integrator_until, enable)}
+"""
+
+
+def settling_run(folder, fit, gains, preset):
+    edges, release, source = reference(FIRST_EDGE, SETTLE_CYCLES, step_cycle=SETTLE_CYCLES)
+    stop = edges[-1] + PERIOD * 0.9
+    body = f"""
+{behavioural_deck(folder, fit, gains, preset, source, windows(edges, stop), START_ERROR, release)}
 .tran 1p {stop:.4e} 0 {LONG_STEP}
 .control
 run
@@ -489,6 +542,79 @@ wrdata word.txt {" ".join(f"v(w{index})" for index in range(10))}
     used = simulate(folder, "settle", body)[1]
     ref, div, errors = phase_record(folder, "settle", FIRST_EDGE)
     return errors, words_at(folder, ref), used
+
+
+# HOLD CASE (the settling run's deck)
+
+def hold_reference():
+    """Reference edges of the hold case: in phase with the divided clock up to FIRST_EDGE, HOLD_CYCLES
+    cycles HOLD_OFFSET slower, then at the divided clock's frequency again. The pump is on hold and
+    the integrator disabled until half a period after the last slow edge."""
+    edges = [PRESET_EDGE] + [float(edge) for edge in np.arange(FIRST_EDGE - PERIOD, PRESET_EDGE + PERIOD / 2, -PERIOD)[::-1]]
+    edges += [FIRST_EDGE + cycle * PERIOD * (1 + HOLD_OFFSET) for cycle in range(HOLD_CYCLES)]
+    release = edges[-1] + PERIOD / 2
+    edges += [edges[-1] + cycle * PERIOD for cycle in range(1, RELEASE_CYCLES + 1)]
+    step = f"pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 10e-12:.6e} 0)"
+    source = clock(edges) + f"vhold hold 0 {step}\nvenable enable 0 pwl(0 0 {release:.6e} 0 {release + 10e-12:.6e} {{vdd}})\n"
+    return edges, release, source
+
+
+def cycle_slips(ref_edges, div_edges):
+    """Reference cycles (ref[k], ref[k+1]] that hold other than exactly one divided edge."""
+    ref = np.asarray(ref_edges, dtype=float)
+    div = np.asarray(div_edges, dtype=float)
+    if ref.ndim != 1 or div.ndim != 1 or ref.size < 2 or div.size < 1:
+        raise ValueError(f"cycle_slips needs two reference edges and a divided edge, got {ref.size} and {div.size}")
+    if not (np.all(np.isfinite(ref)) and np.all(np.isfinite(div))):
+        raise ValueError("cycle_slips: edges must be finite")
+    if np.any(np.diff(ref) <= 0) or np.any(np.diff(div) <= 0):
+        raise ValueError("cycle_slips: edges must rise strictly")
+    if div[0] > ref[1] or div[-1] < ref[-2]:
+        raise ValueError(f"divided edges [{div[0]:.6g}, {div[-1]:.6g}] do not span the reference cycles")
+    inside = np.searchsorted(div, ref[1:], side="right") - np.searchsorted(div, ref[:-1], side="right")
+    return int(np.sum(np.abs(inside - 1)))
+
+
+def hold_run(folder, fit, gains, word):
+    edges, release, source = hold_reference()
+    stop = edges[-1] + PERIOD * 0.6
+    body = f"""
+{behavioural_deck(folder, fit, gains, word, source, windows(edges, stop, dense_from=release - PERIOD / 4), 0.0,
+                  FIRST_EDGE - PERIOD / 2, enable="enable")}
+.tran 1p {stop:.4e} 0 {LONG_STEP}
+.control
+run
+wrdata hold.txt v(ref) v(div)
+wrdata tuning.txt v(vp) v(vref) v(itune)
+.endc
+"""
+    used = simulate(folder, "hold", body)[1]
+    vdd = spice.corner()["vdd"]
+    folder = Path(folder)
+    data = measure.read_wrdata(folder / "hold.txt", ["v(ref)", "v(div)"])
+    ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2, +1)
+    div = measure.crossings(data["time"], data["v(div)"], vdd / 2, +1)
+    if len(ref) != len(edges):
+        raise spice.SimulationError(f"the hold run gave {len(ref)} of {len(edges)} reference edges")
+
+    # Hold figures over the slow cycles, against itune at their start
+    tuning = measure.read_wrdata(folder / "tuning.txt", ["v(vp)", "v(vref)", "v(itune)"])
+    time = tuning["time"]
+    held = (time >= FIRST_EDGE - PERIOD / 4) & (time <= release)
+    if np.count_nonzero(held) < 100:
+        raise spice.SimulationError("the hold run recorded too few points while held")
+    vp_error = float(np.max(np.abs(tuning["v(vp)"][held] - tuning["v(vref)"][held])))
+    itune = tuning["v(itune)"][held]
+    itune_error = float(np.max(np.abs(itune - itune[0])))
+
+    # Release figures
+    released = ref[ref > release]
+    slips = cycle_slips(released, div)
+    settled = measure.phase_errors(released[-HOLD_SETTLED:], div, PERIOD)
+    if len(settled) != HOLD_SETTLED:
+        raise spice.SimulationError(f"the hold run paired {len(settled)} of its last {HOLD_SETTLED} edges")
+    return {"vp_v": vp_error, "itune_v": itune_error, "slips": slips,
+            "settled_s": float(np.max(np.abs(settled))), "cpu": used}
 
 
 # WHOLE TRANSISTOR RUN
@@ -504,7 +630,7 @@ def probe_run(folder, fit, gains, word):
 {clock([PRESET_EDGE])}
 vhold hold 0 {{vdd}}
 {integrator(folder, word, fit["band"], gains["ki_mantissa"], gains["ki_exponent"], PRESET_EDGE + PERIOD / 2)}
-.tran 1p {stop:.6e} 0 {MAX_STEP}
+.tran 1p {stop:.6e} 0 {max_step()}
 .control
 run
 wrdata probe.txt v(div) v(ph0)
@@ -534,7 +660,7 @@ def transistor_run(folder, fit, gains, word, first, step):
 {core()}
 {source}
 {integrator(folder, word, fit["band"], gains["ki_mantissa"], gains["ki_exponent"], release)}
-.tran 1p {stop:.6e} 0 {MAX_STEP}
+.tran 1p {stop:.6e} 0 {max_step()}
 .control
 run
 wrdata transistor.txt v(ref) v(div)
@@ -594,93 +720,118 @@ def main():
         raise spice.SimulationError(f"lock word {lock_word:.2f} leaves no room for the preset offset")
 
     def settle():
-        return settling_run(folder / "settle", fit, gains, preset)
+        errors, words, used = settling_run(folder / "settle", fit, gains, preset)
+        if len(errors) < LOCK_WINDOW + 4:
+            raise spice.SimulationError(f"the settling run paired only {len(errors)} edges")
+        if len(words) < min(PULL_CYCLES, SETTLE_CYCLES) - 1:
+            raise spice.SimulationError(f"the settling run gave the word for only {len(words)} cycles")
+        return [("start_error_ps", f"{errors[0] * 1e12:.2f}"),
+                ("lock_error_ps", f"{measure.peak_error(errors, LOCK_WINDOW) * 1e12:.3f}"),
+                ("lock_offset_ps", f"{float(np.mean(errors[-LOCK_WINDOW:])) * 1e12:.3f}"),
+                ("settle_final_word", f"{int(words[-1])}"),
+                ("integral_pull_lsb", f"{preset - int(words[min(PULL_CYCLES, len(words)) - 1])}"),
+                ("settle_cpu_s", f"{used:.1f}")]
+
+    def hold():
+        held = hold_run(folder / "hold", fit, gains, int(round(lock_word)))
+        return [("hold_vp_mv", f"{held['vp_v'] * 1e3:.4f}"),
+                ("hold_itune_lsb", f"{held['itune_v'] / fit['volts_per_lsb']:.3f}"),
+                ("hold_slips", f"{held['slips']}"),
+                ("hold_settled_error_ps", f"{held['settled_s'] * 1e12:.2f}"),
+                ("hold_cpu_s", f"{held['cpu']:.1f}")]
 
     def whole():
         # The probe gives the whole deck's own frequency at the chosen word; what is left over from the
         # target is made up by vp, through the static phase error at which the pump supplies it.
-        nonlocal word
+        word = int(round(lock_word))
         divided, ring_hz, probe_cpu = probe_run(folder / "probe", fit, gains, word)
+        probe_hz = ring_hz
         residual = (TARGET_HZ - ring_hz) / fit["hz_per_lsb"]
         if abs(residual) > 1.5:
-            word += int(round(residual))
-            log(f"probe at {ring_hz / 1e9:.5f} GHz, {residual:.2f} LSB off: probing again at word {word}")
-            divided, ring_hz, more = probe_run(folder / "probe_again", fit, gains, word)
-            probe_cpu += more
+            # The corrected word changes the ring's frequency from the moment the preset lands, so the
+            # divided edge moves by the ring cycles that the change gains up to it.
+            correction = int(round(residual))
+            word += correction
+            moved_hz = ring_hz + correction * fit["hz_per_lsb"]
+            divided = PHASE_START + (divided - PHASE_START) * ring_hz / moved_hz
+            log(f"probe at {ring_hz / 1e9:.5f} GHz, {residual:.2f} LSB off: word {word}, expected at {moved_hz / 1e9:.5f} GHz")
+            ring_hz = moved_hz
         vp_offset = (TARGET_HZ - ring_hz) / fit["kvco_hz_per_a"] / fit["gm_s"]
         static = error_for_charge(pump, vp_offset * PERIOD / r_filter)
         first = divided - static - pump["driver_delay"]
         runs = parallel([lambda step=step: transistor_run(folder / f"step{'+' if step > 0 else '-'}", fit, gains, word,
                                                           first, step) for step in (STEP, -STEP)])
-        return ring_hz, vp_offset, static, runs, probe_cpu
 
+        counts, signs, drifts, starts, spurs, agreements, balances = [], [], [], [], [], [], []
+        for run, step in zip(runs, (STEP, -STEP)):
+            step_errors = run["errors"]
+            counts.append(abs(run["count"]))
+            signs.append(measure.correction_sign(step_errors, STEP_CYCLE, step))
+            drifts.append(float(np.mean(np.diff(step_errors[:STEP_CYCLE]))))
+            starts.append(float(step_errors[0] - static))
+            spurs.append(run["spur"])
+
+            # The model starts where the run starts, and its pump balances where the run's own first
+            # cycle says that it closes, so that the drift before the step is not counted as disagreement.
+            baseline = float(np.mean(step_errors[:STEP_CYCLE]))
+            balance = model.static_from_drift(measured, N, step_errors[0], step_errors[1] - step_errors[0])
+            balances.append(balance)
+            expected = model.started_step_response(measured, N, TRANSISTOR_CYCLES, STEP_CYCLE, step, balance,
+                                                   step_errors[0])
+            after = slice(STEP_CYCLE, TRANSISTOR_CYCLES)
+            difference = np.max(np.abs(step_errors[after] - expected[after]))
+            agreements.append(100 * difference / np.max(np.abs(expected[after] - baseline)))
+        return [("transistor_word", f"{word}"),
+                ("probe_ring_ghz", f"{probe_hz / 1e9:.6f}"),
+                ("transistor_ring_ghz", f"{ring_hz / 1e9:.6f}"),
+                ("lock_vp_offset_mv", f"{vp_offset * 1e3:.3f}"),
+                ("lock_static_error_ps", f"{static * 1e12:.2f}"),
+                ("transistor_start_offset_ps", f"{max(starts, key=abs) * 1e12:.2f}"),
+                ("drift_ps_per_cycle", f"{max(drifts, key=abs) * 1e12:.3f}"),
+                ("count_error", f"{max(counts)}"),
+                ("correction_sign", f"{min(signs)}"),
+                ("model_static_error_ps", f"{max(balances, key=abs) * 1e12:.2f}"),
+                ("step_agreement_pct", f"{max(agreements):.2f}"),
+                ("reference_spur_dbc", f"{max(spurs):.2f}"),
+                ("probe_cpu_s", f"{probe_cpu:.1f}"),
+                ("transistor_late_step_cpu_s", f"{runs[0]['cpu']:.1f}"),
+                ("transistor_early_step_cpu_s", f"{runs[1]['cpu']:.1f}")]
+
+    # Two branches: the hold case waits for the settling run, so that both whole transistor runs find
+    # a slot as soon as the probe is done. A failed branch leaves the figures of the others printed,
+    # and the bench then fails.
     with ThreadPoolExecutor(max_workers=2) as branches:
-        settling, transistors = branches.submit(settle), branches.submit(whole)
-        (errors, words, settle_cpu), (ring_hz, vp_offset, static, runs, probe_cpu) = settling.result(), transistors.result()
+        transistors, settling, holding = branches.submit(whole), branches.submit(settle), branches.submit(hold)
+        figures = [("band", f"{fit['band']}"),
+                   ("lock_word", f"{lock_word:.2f}"),
+                   ("settle_preset_word", f"{preset}"),
+                   ("kvco_ghz_per_ma", f"{fit['kvco_hz_per_a'] * 1e-12:.4f}"),
+                   ("ilsb_ua", f"{fit['ilsb_a'] * 1e6:.4f}"),
+                   ("itune_mv_per_lsb", f"{fit['volts_per_lsb'] * 1e3:.4f}"),
+                   ("gm_ms", f"{fit['gm_s'] * 1e3:.4f}"),
+                   ("icp_up_ua", f"{pump['icp_up_a'] * 1e6:.3f}"),
+                   ("icp_down_ua", f"{pump['icp_down_a'] * 1e6:.3f}"),
+                   ("pump_net_charge_fc", f"{pump['net_charge_c'] * 1e15:.4f}"),
+                   ("divider_latency_ps", f"{latency * 1e12:.2f}"),
+                   ("ki_mantissa", f"{gains['ki_mantissa']}"),
+                   ("ki_exponent", f"{gains['ki_exponent']}"),
+                   ("model_crossover_mhz", f"{margins.crossover_hz / 1e6:.3f}"),
+                   ("model_phase_margin_deg", f"{margins.phase_margin_deg:.2f}"),
+                   ("fit_cpu_s", f"{fit_cpu:.1f}"),
+                   ("divider_cpu_s", f"{divider_cpu:.1f}"),
+                   ("pump_cpu_s", f"{pump['cpu']:.1f}")]
+        failures = []
+        for name, branch in (("settling run", settling), ("hold case", holding), ("whole transistor runs", transistors)):
+            try:
+                figures += branch.result()
+            except (spice.SimulationError, ValueError) as error:
+                failures.append(f"{name}: {error}")
 
-    # SETTLING FIGURES
-    if len(errors) < LOCK_WINDOW + 4:
-        raise spice.SimulationError(f"the settling run paired only {len(errors)} edges")
-    lock_error = measure.peak_error(errors, LOCK_WINDOW)
-    lock_offset = float(np.mean(errors[-LOCK_WINDOW:]))
-    if len(words) < min(PULL_CYCLES, SETTLE_CYCLES) - 1:
-        raise spice.SimulationError(f"the settling run gave the word for only {len(words)} cycles")
-    pull = preset - int(words[min(PULL_CYCLES, len(words)) - 1])
-
-    # TRANSISTOR FIGURES
-    counts, signs, drifts, starts, spurs, agreements = [], [], [], [], [], []
-    for run, step in zip(runs, (STEP, -STEP)):
-        step_errors = run["errors"]
-        counts.append(abs(run["count"]))
-        signs.append(measure.correction_sign(step_errors, STEP_CYCLE, step))
-        drifts.append(float(np.mean(np.diff(step_errors[:STEP_CYCLE]))))
-        starts.append(float(step_errors[0] - static))
-        spurs.append(run["spur"])
-        baseline = float(np.mean(step_errors[:STEP_CYCLE]))
-        expected = model.locked_step_response(measured, N, TRANSISTOR_CYCLES, STEP_CYCLE, step, offset_s=baseline)
-        after = slice(STEP_CYCLE, TRANSISTOR_CYCLES)
-        difference = np.max(np.abs(step_errors[after] - expected[after]))
-        agreements.append(100 * difference / np.max(np.abs(expected[after] - baseline)))
-    drift = max(drifts, key=abs)
-    start = max(starts, key=abs)
-
-    print(f"band = {fit['band']}")
-    print(f"lock_word = {lock_word:.2f}")
-    print(f"transistor_word = {word}")
-    print(f"settle_preset_word = {preset}")
-    print(f"kvco_ghz_per_ma = {fit['kvco_hz_per_a'] * 1e-12:.4f}")
-    print(f"ilsb_ua = {fit['ilsb_a'] * 1e6:.4f}")
-    print(f"gm_ms = {fit['gm_s'] * 1e3:.4f}")
-    print(f"icp_up_ua = {pump['icp_up_a'] * 1e6:.3f}")
-    print(f"icp_down_ua = {pump['icp_down_a'] * 1e6:.3f}")
-    print(f"pump_net_charge_fc = {pump['net_charge_c'] * 1e15:.4f}")
-    print(f"divider_latency_ps = {latency * 1e12:.2f}")
-    print(f"ki_mantissa = {gains['ki_mantissa']}")
-    print(f"ki_exponent = {gains['ki_exponent']}")
-    print(f"model_crossover_mhz = {margins.crossover_hz / 1e6:.3f}")
-    print(f"model_phase_margin_deg = {margins.phase_margin_deg:.2f}")
-    print(f"start_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"lock_error_ps = {lock_error * 1e12:.3f}")
-    print(f"lock_offset_ps = {lock_offset * 1e12:.3f}")
-    print(f"settle_final_word = {int(words[-1])}")
-    print(f"integral_pull_lsb = {pull}")
-    print(f"probe_ring_ghz = {ring_hz / 1e9:.6f}")
-    print(f"lock_vp_offset_mv = {vp_offset * 1e3:.3f}")
-    print(f"lock_static_error_ps = {static * 1e12:.2f}")
-    print(f"transistor_start_offset_ps = {start * 1e12:.2f}")
-    print(f"drift_ps_per_cycle = {drift * 1e12:.3f}")
-    print(f"count_error = {max(counts)}")
-    print(f"correction_sign = {min(signs)}")
-    print(f"step_agreement_pct = {max(agreements):.2f}")
-    print(f"reference_spur_dbc = {max(spurs):.2f}")
-    print(f"fit_cpu_s = {fit_cpu:.1f}")
-    print(f"divider_cpu_s = {divider_cpu:.1f}")
-    print(f"pump_cpu_s = {pump['cpu']:.1f}")
-    print(f"settle_cpu_s = {settle_cpu:.1f}")
-    print(f"probe_cpu_s = {probe_cpu:.1f}")
-    print(f"transistor_late_step_cpu_s = {runs[0]['cpu']:.1f}")
-    print(f"transistor_early_step_cpu_s = {runs[1]['cpu']:.1f}")
-    return 0
+    for name, value in figures:
+        print(f"{name} = {value}")
+    for failure in failures:
+        log(f"loop bench failed in its {failure}")
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

@@ -382,5 +382,51 @@ def locked_step_response(params, n, cycles, step_cycle, step_s, offset_s=0.0):
         divided += advance
     return error
 
+def started_step_response(params, n, cycles, step_cycle, step_s, static_s, start_s):
+    """As locked_step_response, for a loop whose pump balances at static_s but whose first edge is at
+    start_s. The proportional path then closes on static_s from the first cycle on, as a transistor run
+    that starts a little off its static error does."""
+    p = checked(params)
+    n = _checked_n(n)
+    if isinstance(cycles, bool) or int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles must be a positive integer, got {cycles!r}")
+    if isinstance(step_cycle, bool) or int(step_cycle) != step_cycle or not 0 <= step_cycle < cycles:
+        raise ValueError(f"step_cycle must be an integer 0..{int(cycles) - 1}, got {step_cycle!r}")
+    step_s, static_s, start_s = float(step_s), float(static_s), float(start_s)
+    if not all(math.isfinite(value) for value in (step_s, static_s, start_s)):
+        raise ValueError(f"step_s, static_s and start_s must be finite, got {step_s!r}, {static_s!r}, {start_s!r}")
+
+    _, decay, _ = _coefficients(p, n)
+    advance_per_amp = p["kvco_hz_per_a"] * T_REF / n
+
+    error = np.empty(int(cycles))
+    divided = static_s - start_s
+    charge = 0.0
+    word = 0.0
+    for k in range(int(cycles)):
+        error[k] = static_s - (step_s if k >= step_cycle else 0.0) - divided
+
+        charge += p["icp_a"] * (error[k] - static_s)
+        advance = advance_per_amp * p["gm_s"] * p["r_ohm"] * charge * (1 - decay)
+        charge *= decay
+
+        advance += advance_per_amp * p["ilsb_a"] * math.floor(word) * T_REF
+        word += ki(p) * (1 if error[k] > 0 else -1)
+        divided += advance
+    return error
+
+
+def static_from_drift(params, n, start_s, drift_s):
+    """Static error that the proportional path closes on, from the first edge's error and the change of
+    error over the first cycle (the inverse of started_step_response's first cycle)."""
+    p = checked(params)
+    n = _checked_n(n)
+    start_s, drift_s = float(start_s), float(drift_s)
+    if not (math.isfinite(start_s) and math.isfinite(drift_s)):
+        raise ValueError(f"start_s and drift_s must be finite, got {start_s!r} and {drift_s!r}")
+    proportional, decay, _ = _coefficients(p, n)
+    return start_s + drift_s / (proportional * (1 - decay))
+
+
 if __name__ == "__main__":
     sys.exit(main())
