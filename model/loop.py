@@ -421,6 +421,8 @@ def static_from_drift(params, n, start_s, drift_s):
     error over the first cycle (the inverse of started_step_response's first cycle)."""
     p = checked(params)
     n = _checked_n(n)
+    if not all(isinstance(value, (int, float, np.floating)) for value in (start_s, drift_s)):
+        raise ValueError(f"start_s and drift_s must be numbers, got {start_s!r} and {drift_s!r}")
     start_s, drift_s = float(start_s), float(drift_s)
     if not (math.isfinite(start_s) and math.isfinite(drift_s)):
         raise ValueError(f"start_s and drift_s must be finite, got {start_s!r} and {drift_s!r}")

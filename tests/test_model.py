@@ -309,3 +309,44 @@ def test_locked_step_rejects_bad_arguments(arguments):
         loop.locked_step_response(plan(), 16, *arguments)
     with pytest.raises(ValueError):
         loop.locked_step_response(plan(), 16, 10, 2, 1e-12, offset_s=float("inf"))
+
+
+# STARTED STEP RESPONSE
+
+def test_started_at_its_static_error_is_the_locked_response():
+    params = loop.size(4e12)
+    locked = loop.locked_step_response(params, 16, 12, 2, 20e-12, offset_s=-3e-12)
+    started = loop.started_step_response(params, 16, 12, 2, 20e-12, -3e-12, -3e-12)
+    np.testing.assert_allclose(started, locked, rtol=0, atol=1e-24)
+
+
+def test_started_off_static_closes_by_the_proportional_gain():
+    params = plan(ki_mantissa=0, cripple_f=0.0)
+    gain = params["kvco_hz_per_a"] * params["gm_s"] * params["r_ohm"] * params["icp_a"] * T / 16
+    error = loop.started_step_response(params, 16, 4, 3, 20e-12, 1e-12, -4e-12)
+    assert error[0] == pytest.approx(-4e-12, abs=1e-24)
+    assert error[1] - error[0] == pytest.approx(gain * 5e-12, rel=1e-9)
+    assert error[2] - error[1] == pytest.approx(gain * (1 - gain) * 5e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("static, start", [(3e-12, -5e-12), (-5e-12, 3e-12)])
+def test_static_from_drift_inverts_the_first_cycle(static, start):
+    params = dict(loop.size(5e12), icp_a=39e-6)
+    error = loop.started_step_response(params, 16, 4, 3, 20e-12, static, start)
+    found = loop.static_from_drift(params, 16, error[0], error[1] - error[0])
+    assert found == pytest.approx(static, abs=1e-18)
+
+
+@pytest.mark.parametrize("arguments", [(0, 0, 1e-12, 0.0, 0.0), (10, 10, 1e-12, 0.0, 0.0),
+                                       (10, 2, 1e-12, float("nan"), 0.0), (10, 2, 1e-12, 0.0, float("inf")),
+                                       (10, 2.5, 1e-12, 0.0, 0.0)])
+def test_started_step_rejects_bad_arguments(arguments):
+    with pytest.raises(ValueError):
+        loop.started_step_response(plan(), 16, *arguments)
+
+
+def test_static_from_drift_rejects_bad_input():
+    with pytest.raises(ValueError):
+        loop.static_from_drift(plan(), 16, float("nan"), 1e-12)
+    with pytest.raises(ValueError):
+        loop.static_from_drift(plan(), 16, 1e-12, None)
