@@ -624,7 +624,7 @@ def probe_run(folder, fit, gains, word):
     the last 2 ns. The whole deck is identical to the locked run up to its first locked edge, so the
     reference can be placed on these edges."""
     folder = Path(folder)
-    stop = TRANSISTOR_START + PERIOD + 0.1e-9
+    stop = TRANSISTOR_START + 2.1e-9
     body = f"""
 {core()}
 {clock([PRESET_EDGE])}
@@ -640,22 +640,28 @@ wrdata probe.txt v(div) v(ph0)
     data = measure.read_wrdata(folder / "probe.txt", ["v(div)", "v(ph0)"])
     vdd = spice.corner()["vdd"]
     divided = measure.crossings(data["time"], data["v(div)"], vdd / 2, +1)
-    divided = divided[divided > TRANSISTOR_START]
+    divided = divided[divided > PRESET_EDGE + 1e-9]
     if len(divided) < 1:
         raise spice.SimulationError("the transistor divider gave no edge after start-up in the probe run")
     ring = measure.crossings(data["time"], data["v(ph0)"], vdd / 2, +1)
     ring = ring[ring > stop - 2.1e-9]
     if len(ring) < 5:
         raise spice.SimulationError("the probe run's ring gave fewer than five edges in its last 2 ns")
-    return divided[0], (len(ring) - 1) / (ring[-1] - ring[0]), used
+    ring_hz = (len(ring) - 1) / (ring[-1] - ring[0])
+
+    # The run stops before the divided edge that the locked run starts on. With the pump on hold the ring
+    # runs at a constant frequency, so that edge lies whole divided periods after the last one seen.
+    period = N / ring_hz
+    following = divided[-1] + max(0, math.ceil((TRANSISTOR_START - divided[-1]) / period)) * period
+    return following, ring_hz, used
 
 
 def transistor_run(folder, fit, gains, word, first, step):
     """TRANSISTOR_CYCLES reference cycles from lock with a reference phase step at STEP_CYCLE. One more edge
-    closes the count window, and the run stops soon after it."""
+    closes the count window, and the run stops as soon as it has crossed."""
     folder = Path(folder)
     edges, release, source = reference(first, TRANSISTOR_CYCLES + 1, step)
-    stop = edges[-1] + PERIOD * 0.3
+    stop = edges[-1] + 0.15e-9
     body = f"""
 {core()}
 {source}
@@ -669,8 +675,9 @@ wrdata spur.txt v(ph0)
 """
     used = simulate(folder, "transistor", body)[1]
     ref, div, errors = phase_record(folder, "transistor", first)
-    if len(ref) != TRANSISTOR_CYCLES + 1 or len(errors) != TRANSISTOR_CYCLES + 1:
-        raise spice.SimulationError(f"the transistor run paired {len(errors)} of {TRANSISTOR_CYCLES + 1} reference edges")
+    # The closing edge's own divided edge may fall after the end of the run.
+    if len(ref) != TRANSISTOR_CYCLES + 1 or len(errors) < TRANSISTOR_CYCLES:
+        raise spice.SimulationError(f"the transistor run paired {len(errors)} of {TRANSISTOR_CYCLES} reference edges")
     count = measure.count_error(ref, div, ref[STEP_CYCLE] - PERIOD / 2, ref[STEP_CYCLE + COUNTED_CYCLES] - PERIOD / 2)
 
     # The spur is read over the locked cycles ahead of the step, ending before the stepped edge.
