@@ -769,7 +769,7 @@ def main():
         runs = parallel([lambda step=step: transistor_run(folder / f"step{'+' if step > 0 else '-'}", fit, gains, word,
                                                           first, step) for step in (STEP, -STEP)])
 
-        counts, signs, drifts, starts, spurs, agreements, balances = [], [], [], [], [], [], []
+        counts, signs, drifts, starts, spurs, agreements, model_drifts = [], [], [], [], [], [], []
         for run, step in zip(runs, (STEP, -STEP)):
             step_errors = run["errors"]
             counts.append(abs(run["count"]))
@@ -778,13 +778,12 @@ def main():
             starts.append(float(step_errors[0] - static))
             spurs.append(run["spur"])
 
-            # The model starts where the run starts, and its pump balances where the run's own first
-            # cycle says that it closes, so that the drift before the step is not counted as disagreement.
+            # The model starts where the run starts, with its pump balanced at the planned static error,
+            # so that the run's closing on that error before the step is not counted as disagreement.
             baseline = float(np.mean(step_errors[:STEP_CYCLE]))
-            balance = model.static_from_drift(measured, N, step_errors[0], step_errors[1] - step_errors[0])
-            balances.append(balance)
-            expected = model.started_step_response(measured, N, TRANSISTOR_CYCLES, STEP_CYCLE, step, balance,
+            expected = model.started_step_response(measured, N, TRANSISTOR_CYCLES, STEP_CYCLE, step, static,
                                                    step_errors[0])
+            model_drifts.append(float(np.mean(np.diff(expected[:STEP_CYCLE]))))
             after = slice(STEP_CYCLE, TRANSISTOR_CYCLES)
             difference = np.max(np.abs(step_errors[after] - expected[after]))
             agreements.append(100 * difference / np.max(np.abs(expected[after] - baseline)))
@@ -797,7 +796,7 @@ def main():
                 ("drift_ps_per_cycle", f"{max(drifts, key=abs) * 1e12:.3f}"),
                 ("count_error", f"{max(counts)}"),
                 ("correction_sign", f"{min(signs)}"),
-                ("model_static_error_ps", f"{max(balances, key=abs) * 1e12:.2f}"),
+                ("model_drift_ps_per_cycle", f"{max(model_drifts, key=abs) * 1e12:.3f}"),
                 ("step_agreement_pct", f"{max(agreements):.2f}"),
                 ("reference_spur_dbc", f"{max(spurs):.2f}"),
                 ("probe_cpu_s", f"{probe_cpu:.1f}"),

@@ -385,13 +385,15 @@ def locked_step_response(params, n, cycles, step_cycle, step_s, offset_s=0.0):
 def started_step_response(params, n, cycles, step_cycle, step_s, static_s, start_s):
     """As locked_step_response, for a loop whose pump balances at static_s but whose first edge is at
     start_s. The proportional path then closes on static_s from the first cycle on, as a transistor run
-    that starts a little off its static error does."""
+    that starts a little off its planned static error does."""
     p = checked(params)
     n = _checked_n(n)
     if isinstance(cycles, bool) or int(cycles) != cycles or cycles < 1:
         raise ValueError(f"cycles must be a positive integer, got {cycles!r}")
     if isinstance(step_cycle, bool) or int(step_cycle) != step_cycle or not 0 <= step_cycle < cycles:
         raise ValueError(f"step_cycle must be an integer 0..{int(cycles) - 1}, got {step_cycle!r}")
+    if not all(isinstance(value, (int, float, np.floating)) for value in (step_s, static_s, start_s)):
+        raise ValueError(f"step_s, static_s and start_s must be numbers, got {step_s!r}, {static_s!r}, {start_s!r}")
     step_s, static_s, start_s = float(step_s), float(static_s), float(start_s)
     if not all(math.isfinite(value) for value in (step_s, static_s, start_s)):
         raise ValueError(f"step_s, static_s and start_s must be finite, got {step_s!r}, {static_s!r}, {start_s!r}")
@@ -414,20 +416,6 @@ def started_step_response(params, n, cycles, step_cycle, step_s, static_s, start
         word += ki(p) * (1 if error[k] > 0 else -1)
         divided += advance
     return error
-
-
-def static_from_drift(params, n, start_s, drift_s):
-    """Static error that the proportional path closes on, from the first edge's error and the change of
-    error over the first cycle (the inverse of started_step_response's first cycle)."""
-    p = checked(params)
-    n = _checked_n(n)
-    if not all(isinstance(value, (int, float, np.floating)) for value in (start_s, drift_s)):
-        raise ValueError(f"start_s and drift_s must be numbers, got {start_s!r} and {drift_s!r}")
-    start_s, drift_s = float(start_s), float(drift_s)
-    if not (math.isfinite(start_s) and math.isfinite(drift_s)):
-        raise ValueError(f"start_s and drift_s must be finite, got {start_s!r} and {drift_s!r}")
-    proportional, decay, _ = _coefficients(p, n)
-    return start_s + drift_s / (proportional * (1 - decay))
 
 
 if __name__ == "__main__":

@@ -329,24 +329,18 @@ def test_started_off_static_closes_by_the_proportional_gain():
     assert error[2] - error[1] == pytest.approx(gain * (1 - gain) * 5e-12, rel=1e-9)
 
 
-@pytest.mark.parametrize("static, start", [(3e-12, -5e-12), (-5e-12, 3e-12)])
-def test_static_from_drift_inverts_the_first_cycle(static, start):
-    params = dict(loop.size(5e12), icp_a=39e-6)
-    error = loop.started_step_response(params, 16, 4, 3, 20e-12, static, start)
-    found = loop.static_from_drift(params, 16, error[0], error[1] - error[0])
-    assert found == pytest.approx(static, abs=1e-18)
+def test_started_above_and_below_static_close_towards_it():
+    params = plan(ki_mantissa=0)
+    above = loop.started_step_response(params, 16, 6, 5, 20e-12, 1e-12, 6e-12)
+    below = loop.started_step_response(params, 16, 6, 5, 20e-12, 1e-12, -4e-12)
+    assert np.all(np.diff(above[:5]) < 0) and np.all(np.diff(below[:5]) > 0)
+    np.testing.assert_allclose(above[:5] - 1e-12, -(below[:5] - 1e-12), atol=1e-24)
 
 
 @pytest.mark.parametrize("arguments", [(0, 0, 1e-12, 0.0, 0.0), (10, 10, 1e-12, 0.0, 0.0),
                                        (10, 2, 1e-12, float("nan"), 0.0), (10, 2, 1e-12, 0.0, float("inf")),
-                                       (10, 2.5, 1e-12, 0.0, 0.0)])
+                                       (10, 2.5, 1e-12, 0.0, 0.0), (10, 2, 1e-12, None, 0.0)])
 def test_started_step_rejects_bad_arguments(arguments):
     with pytest.raises(ValueError):
         loop.started_step_response(plan(), 16, *arguments)
 
-
-def test_static_from_drift_rejects_bad_input():
-    with pytest.raises(ValueError):
-        loop.static_from_drift(plan(), 16, float("nan"), 1e-12)
-    with pytest.raises(ValueError):
-        loop.static_from_drift(plan(), 16, 1e-12, None)

@@ -86,9 +86,9 @@ The loop bench measures the ring gain and DAC LSB (fit of the whole core at thre
 
 `locked_step_response()` is the case of the loop bench's whole transistor runs, which start in lock at a static phase error set by the word and the pump. The proportional path is linear about that static error, so the pump acts on the departure from it. The sampler gives ±1 on the whole error, and the word starts exactly on a DAC step because the accumulator's preset clears its fraction bits. The first early decision therefore lowers the DAC by one LSB at once, while a late one needs 1/Ki cycles to raise it. The step is applied from edge `step_cycle` on, and e[k] is returned from edge 0, with e equal to the static error until the step.
 
-A transistor run does not start exactly on its static error. The probe places the reference a few ps off it, and the proportional path then closes on the static error from the first cycle on. `started_step_response()` is the same loop with the pump balanced at `static_s` and the first edge at `start_s`. With `start_s` equal to `static_s` it gives exactly the locked response. `static_from_drift()` inverts its first cycle. With no word change yet, the error moves by −Kp(1 − a)(e0 − e_static) over the first cycle, so the static error follows from the first error and that change.
+A transistor run does not start exactly on its static error. The probe places the reference a few ps off it, and the proportional path then closes on the static error from the first cycle on. `started_step_response()` is the same loop with the pump balanced at `static_s` and the first edge at `start_s`. With `start_s` equal to `static_s` it gives exactly the locked response.
 
-The loop bench compares the started response, with Icp, Gm, the DAC LSB and the ring gain measured at its corner, against each transistor run. The model starts at the run's first error and balances at the static error that the run's own first cycle gives, so only the cycles before the step go into it. `step_agreement_pct` is the largest difference over the cycles from the step on, as a share of the model's largest departure from the mean error before the step.
+The loop bench compares the started response, with Icp, Gm, the DAC LSB and the ring gain measured at its corner, against each transistor run. The model starts at the run's first error and balances at the static error that the bench planned for the run, so only the run's first error goes into it. `step_agreement_pct` is the largest difference over the cycles from the step on, as a share of the model's largest departure from the mean error before the step.
 
 ## Functions
 
@@ -102,7 +102,6 @@ The loop bench compares the started response, with Icp, Gm, the DAC LSB and the 
 | `step_response(params, n, cycles, step_s, sampler="linear")` | e[k] in seconds for k = 0 to cycles − 1 |
 | `locked_step_response(params, n, cycles, step_cycle, step_s, offset_s=0.0)` | e[k] in seconds for k = 0 to cycles − 1, from a static error offset_s |
 | `started_step_response(params, n, cycles, step_cycle, step_s, static_s, start_s)` | e[k] in seconds for k = 0 to cycles − 1, balanced at static_s and started at start_s |
-| `static_from_drift(params, n, start_s, drift_s)` | the static error that a start at start_s closes on when the first cycle moves the error by drift_s |
 
 A parameter set is a dict with the keys of `PLAN`, in SI units. A missing or unknown key, a negative, zero or NaN value, or N outside 10 to 16 raises an error, and the command exits non-zero on a bad ring gain.
 
