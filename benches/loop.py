@@ -114,6 +114,15 @@ def max_step():
 def divider_step():
     return STEP_LIMITS.get(spice.corner()["name"], DEFAULT_LIMITS)[1]
 
+
+# TRUNCATION ERROR WITH THE INTEGRATOR
+# ngspice cuts trtol from 7 to 1 for the whole circuit when it holds an XSPICE A device (the integrator
+# and its bridges). The whole transistor decks keep trtol at 7, as the oscillator points have it, which
+# takes 1.8 times fewer CPU-s under the same step limit. The behavioural decks gain nothing from it and
+# keep ngspice's choice.
+KEEP_TRTOL = "set xtrtol=7"
+
+
 # LONG STEPS
 # The settling run allows 20 ps steps between reference edges. Every edge that the solver cannot see
 # coming lies within a window around a rising or falling reference edge, and each window is filled
@@ -632,6 +641,7 @@ vhold hold 0 {{vdd}}
 {integrator(folder, word, fit["band"], gains["ki_mantissa"], gains["ki_exponent"], PRESET_EDGE + PERIOD / 2)}
 .tran 1p {stop:.6e} 0 {max_step()}
 .control
+{KEEP_TRTOL}
 run
 wrdata probe.txt v(div) v(ph0)
 .endc
@@ -668,6 +678,7 @@ def transistor_run(folder, fit, gains, word, first, step):
 {integrator(folder, word, fit["band"], gains["ki_mantissa"], gains["ki_exponent"], release)}
 .tran 1p {stop:.6e} 0 {max_step()}
 .control
+{KEEP_TRTOL}
 run
 wrdata transistor.txt v(ref) v(div)
 wrdata spur.txt v(ph0)
