@@ -4,4 +4,4 @@ Once the oscillator fit ran at ff, the loop bench's divider deck (clock driver, 
 
 Cause: the same NaN of BSIM-CMG that stopped the divider bench at ff (divider-ff-trap-nan.md). At −40 °C and the fast corner the divider's stack nodes, which carry only the 0.15 fF wire load, switch within about 1 ps, so a 2 ps step across them is too long.
 
-Fix: a trial of the whole bench at ff with the divider deck at a 1 ps step limit, as the divider bench uses, passed the divider deck in a minute or two. That bench then stopped in its oscillator fit (loop-ff-oscillator-timestep.md). The committed bench keeps 2 ps, the step of its last complete run at tt, and the 1 ps limit goes in with the fit's repair at ff.
+Fix: the step limits of the loop bench are set by corner. At ff the divider deck runs at 1 ps, as the divider bench does, and every other transistor deck at 2 ps (loop-ff-oscillator-timestep.md). tt and ss keep 2 ps for the divider deck and 3 ps elsewhere. Two runs of the whole bench at ff (`signoff sim signoff/hopvine.toml loop --corner ff`) then passed the divider deck in under two minutes, dividing by exactly 16 with a latency of 60.8 ps.

@@ -6,4 +6,6 @@ Cause: the oscillator points ran with a 5 ps step limit, while every other deck 
 
 Fix: the oscillator points use the bench's common 3 ps step limit. The same deck at ff then ran to the end and gave 6.617 GHz in 158 CPU-s.
 
-That is not enough at ff. In a trial of the whole bench at ff (divider deck at 1 ps), the fit chose band 10, and its point at word 1023 stopped 1.69 ns into the run with "Timestep too small ... trouble with node xcore.xbias.enb" at 3 ps. The same point ran to the end at a 2 ps limit (4.264 GHz in 197 CPU-s). At −40 °C and the fast corner the wire-loaded nodes switch within about 1 ps, so the decks of the whole core need 2 ps there and the divider deck 1 ps. The whole transistor runs would then cost about one and a half times their tt time. Open at ff until the bench has run there as a whole.
+That is not enough at ff. In a trial of the whole bench at ff (divider deck at 1 ps), the fit chose band 10, and its point at word 1023 stopped 1.69 ns into the run with "Timestep too small ... trouble with node xcore.xbias.enb" at 3 ps. The same point ran to the end at a 2 ps limit (4.264 GHz in 197 CPU-s). At −40 °C and the fast corner the wire-loaded nodes switch within about 1 ps, so the decks of the whole core need 2 ps there and the divider deck 1 ps. The bench now takes both limits by corner, and the settling run's windows take breakpoints 4.7 ps apart at ff instead of 7 ps, so that no step in them exceeds 1.9 ps. With them the fit at ff chose band 10 and ran its three points to the end (word 590.36 for 4 GHz, ring gain 4.156 GHz/mA).
+
+The 2 ps limit made the whole transistor decks slow at ff, at first more than the limit alone explains (loop-xspice-trtol.md).
