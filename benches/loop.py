@@ -568,20 +568,31 @@ def hold_reference():
     return edges, release, source
 
 
-def cycle_slips(ref_edges, div_edges):
-    """Reference cycles (ref[k], ref[k+1]] that hold other than exactly one divided edge."""
+def cycle_slips(ref_edges, div_edges, after):
+    """Cycles lost or gained by a tri-state PFD after the given time: an edge of one input that arrives
+    while the PFD already holds that input's state. Edges before after only set the state."""
     ref = np.asarray(ref_edges, dtype=float)
     div = np.asarray(div_edges, dtype=float)
-    if ref.ndim != 1 or div.ndim != 1 or ref.size < 2 or div.size < 1:
-        raise ValueError(f"cycle_slips needs two reference edges and a divided edge, got {ref.size} and {div.size}")
-    if not (np.all(np.isfinite(ref)) and np.all(np.isfinite(div))):
-        raise ValueError("cycle_slips: edges must be finite")
+    if ref.ndim != 1 or div.ndim != 1 or ref.size < 2 or div.size < 2:
+        raise ValueError(f"cycle_slips needs two edges of each clock, got {ref.size} and {div.size}")
+    if not (np.all(np.isfinite(ref)) and np.all(np.isfinite(div)) and np.isfinite(after)):
+        raise ValueError("cycle_slips: edges and start must be finite")
     if np.any(np.diff(ref) <= 0) or np.any(np.diff(div) <= 0):
         raise ValueError("cycle_slips: edges must rise strictly")
-    if div[0] > ref[1] or div[-1] < ref[-2]:
-        raise ValueError(f"divided edges [{div[0]:.6g}, {div[-1]:.6g}] do not span the reference cycles")
-    inside = np.searchsorted(div, ref[1:], side="right") - np.searchsorted(div, ref[:-1], side="right")
-    return int(np.sum(np.abs(inside - 1)))
+    if not (ref[0] < after < ref[-1] and div[0] < after < div[-1]):
+        raise ValueError(f"cycle_slips: {after:.6g} s is not inside both records")
+
+    # A reference edge sorts ahead of a divided edge at the same time.
+    events = sorted([(time, 0, +1) for time in ref] + [(time, 1, -1) for time in div])
+    state, slips = 0, 0
+    for time, _, sign in events:
+        if state == sign:
+            slips += time > after
+        elif state == -sign:
+            state = 0
+        else:
+            state = sign
+    return slips
 
 
 def hold_run(folder, fit, gains, word):
@@ -618,7 +629,7 @@ wrdata tuning.txt v(vp) v(vref) v(itune)
 
     # Release figures
     released = ref[ref > release]
-    slips = cycle_slips(released, div)
+    slips = cycle_slips(ref, div, release)
     settled = measure.phase_errors(released[-HOLD_SETTLED:], div, PERIOD)
     if len(settled) != HOLD_SETTLED:
         raise spice.SimulationError(f"the hold run paired {len(settled)} of its last {HOLD_SETTLED} edges")
