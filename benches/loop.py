@@ -825,11 +825,14 @@ def main():
                 ("transistor_late_step_cpu_s", f"{runs[0]['cpu']:.1f}"),
                 ("transistor_early_step_cpu_s", f"{runs[1]['cpu']:.1f}")]
 
-    # Two branches: the hold case waits for the settling run, so that both whole transistor runs find
-    # a slot as soon as the probe is done. A failed branch leaves the figures of the others printed,
-    # and the bench then fails.
-    with ThreadPoolExecutor(max_workers=2) as branches:
-        transistors, settling, holding = branches.submit(whole), branches.submit(settle), branches.submit(hold)
+    # The hold case runs at the typical corner only, beside the settling run, because it costs about
+    # 34 CPU-minutes at tt and more than 45 at ss and ff. A failed branch leaves the figures of the
+    # others printed, and the bench then fails.
+    cases = [("whole transistor runs", whole), ("settling run", settle)]
+    if corner["name"] == "tt":
+        cases.append(("hold case", hold))
+    with ThreadPoolExecutor(max_workers=len(cases)) as branches:
+        running = [(name, branches.submit(case)) for name, case in cases]
         figures = [("band", f"{fit['band']}"),
                    ("lock_word", f"{lock_word:.2f}"),
                    ("settle_preset_word", f"{preset}"),
@@ -849,7 +852,7 @@ def main():
                    ("divider_cpu_s", f"{divider_cpu:.1f}"),
                    ("pump_cpu_s", f"{pump['cpu']:.1f}")]
         failures = []
-        for name, branch in (("settling run", settling), ("hold case", holding), ("whole transistor runs", transistors)):
+        for name, branch in running:
             try:
                 figures += branch.result()
             except (spice.SimulationError, ValueError) as error:

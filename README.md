@@ -19,16 +19,17 @@ Figures come from the schematic on the ASAP7 models (no analog layout exists on 
 
 | figure | tt | limit | source, run |
 |---|---|---|---|
-| peak phase error over the last 40 of 48 cycles of the settling run (lock_typical) | 17.6 ps | ≤ 20 ps | schematic, loop bench, sim tt and CI |
-| integral word moved towards the lock word within 60 cycles | 1 LSB | ≥ 1 LSB | schematic, loop bench, sim tt and CI |
-| count error over ten cycles after a ±20 ps step, whole transistor core | 0 | 0 | schematic, loop bench, sim tt and CI |
-| correction sign of both steps | 1 | 1 | schematic, loop bench, sim tt and CI |
-| reference spur over the locked cycles before the step | −56.3 dBc | ≤ −35 dBc (stretch) | schematic, loop bench, sim tt and CI |
-| drift before the step, whole transistor core | 0.87 ps a cycle | | schematic, loop bench, sim tt and CI |
-| step response, transistors against the model | 32.0% | ≤ 20% | schematic and model, loop bench, sim tt |
-| measured Icp up and down, Gm, DAC LSB | 38.7, 39.6 µA, 0.538 mS, 0.120 µA | | schematic, loop bench, sim tt and CI |
-| ring gain at 4 GHz (band 6), per mA of itune | 5.13 GHz | | schematic, loop bench, sim tt and CI |
-| model crossover and phase margin at N = 16, measured gains | 7.49 MHz, 66.0° | 4 to 12 MHz, ≥ 50° | model, loop bench, sim tt |
+| peak phase error over the last 40 of 48 cycles of the settling run (lock_typical) | 15.1 ps | ≤ 20 ps | schematic, loop bench, sim tt |
+| integral word moved towards the lock word within 60 cycles | 1 LSB | ≥ 1 LSB | schematic, loop bench, sim tt |
+| count error over ten cycles after a ±20 ps step, whole transistor core | 0 | 0 | schematic, loop bench, sim tt |
+| correction sign of both steps | 1 | 1 | schematic, loop bench, sim tt |
+| reference spur over the locked cycles before the step | −55.0 dBc | ≤ −35 dBc (stretch) | schematic, loop bench, sim tt |
+| drift before the step, whole transistor core | 0.94 ps a cycle | | schematic, loop bench, sim tt |
+| step response, transistors against the model, both started at the run's first error | 7.83% | ≤ 20% | schematic and model, loop bench, sim tt |
+| hold case: vp from vref, itune change, slips after release | 0.0061 mV, 0.022 LSB, 0 | ≤ 1 mV, ≤ 1 LSB, 0 | schematic, loop bench, sim tt |
+| measured Icp up and down, Gm, DAC LSB | 38.7, 39.6 µA, 0.543 mS, 0.121 µA | | schematic, loop bench, sim tt |
+| ring gain at 4 GHz (band 5), per mA of itune | 4.94 GHz | | schematic, loop bench, sim tt |
+| model crossover and phase margin at N = 16, measured gains | 7.32 MHz, 65.3° | 4 to 12 MHz, ≥ 50° | model, loop bench, sim tt |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus, logic bench, sim tt |
 | bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.10, 7.71 MHz | 4 to 12 MHz | model on blocks measured on the schematic, model bench, sim tt |
 | smallest phase margin over the same | 56.6° | ≥ 50° | model, model bench, sim tt |
@@ -41,7 +42,7 @@ Figures come from the schematic on the ASAP7 models (no analog layout exists on 
 | the same at 125 °C: lowest, highest, overlap | 1.57, 6.70 GHz, 0.495 | ≤ 2.4, ≥ 4.2 GHz, ≥ 0.25 | schematic, oscillator bench, sim tt |
 | up step of the 4 GHz band pair, change from 25 to 125 °C | 1.64% | within ±2% | schematic, oscillator bench, sim tt |
 
-The model and oscillator benches run at tt, ss and ff, and their figures at every corner are in doc/datasheet.md. The model figures were made after the tuning path's repair (every fixed part of itune on the DAC's reference, the ring's bleed resistor removed, the transconductor's bias mirror filtered at 400 kHz), which brought the jitter estimate at tt from 6.71 to 3.51 ps and the warm fast part's slowest band from 2.70 to 2.29 GHz. The loop figures come from a run of the loop bench at tt with its repairs of this tree (settling run of 48 cycles, whole transistor runs of 12 cycles with the step at cycle 2).
+The model and oscillator benches run at tt, ss and ff, and their figures at every corner are in doc/datasheet.md. The model figures were made after the tuning path's repair (every fixed part of itune on the DAC's reference, the ring's bleed resistor removed, the transconductor's bias mirror filtered at 400 kHz), which brought the jitter estimate at tt from 6.71 to 3.51 ps and the warm fast part's slowest band from 2.70 to 2.29 GHz. The loop figures come from one run of the loop bench at tt on the circuits of this tree. Development runs of the bench before the tuning path's repair gave lock errors of 15.2 ps at ss and 14.7 ps at ff, and at ff a count error of 0, correction sign 1 and a step agreement of 5.8% (doc/failures on the loop bench at ff).
 
 ![Settling run at tt](doc/plots/lock_transient.png)
 
@@ -53,10 +54,10 @@ The whole transistor loop cannot settle within CI's time, so the loop bench make
 
 - **Fit.** The ring, band bank, buffers, DAC, transconductor, pump (on hold) and bias run on transistors at three words of the band that holds 4 GHz. A parabola in word through their frequency, itune voltage and itune current gives the behavioural oscillator, the lock word, the ring gain and the LSB, and the same run gives Gm. The pump is run on its own for Icp up and down and its net charge a cycle, and the transistor divider must divide by exactly 16.
 - **Settling run.** The behavioural oscillator and divider close the loop with the PFD, charge pump, transconductor, DAC, bias and sampler on transistors and the integrator RTL in Icarus through d_cosim. It starts 4 LSB above the lock word with the divided edge about 100 ps late, and runs 48 cycles with 20 ps steps between reference edges and 3 ps steps around them. `lock_error_ps` is the peak phase error at the sampler inputs over the last 40 cycles, and `integral_pull_lsb` is how far the word moved towards the lock word.
-- **Transistor runs.** A probe of the whole core measures its own frequency at the lock word and corrects the word, and the reference is placed on the probe's divided edges at the static error that the pump's measured curve needs. Two runs of 12 reference cycles follow, side by side, with a ±20 ps reference step at cycle 2. `count_error` counts divided edges against reference edges over the ten cycles after the step, `correction_sign` is 1 when both steps are corrected in the right direction, and the spur is read over the locked cycles before the step.
+- **Transistor runs.** One probe of the whole core measures its own frequency at the lock word and corrects the word, and the reference is placed on the probe's divided edges at the static error that the pump's measured curve needs. Two runs of 12 reference cycles follow, side by side, with a ±20 ps reference step at cycle 2. `count_error` counts divided edges against reference edges over the ten cycles after the step, `correction_sign` is 1 when both steps are corrected in the right direction, and the spur is read over the locked cycles before the step.
 - **Model.** The z-domain model (doc/model.md) places Ki from the measured ring gain and DAC LSB and gives crossover and phase margin at N = 16 for the measured pump and transconductor, and the sign-sampler response to the same step for `step_agreement_pct`.
 
-BSIM-CMG returns NaN when a step of more than a few ps crosses an edge that no source announces, so every transistor deck runs Gear integration at 3 ps steps (2 ps for some decks at ff), which sets the bench's cost.
+BSIM-CMG returns NaN when a step of more than a few ps crosses an edge that no source announces, so every transistor deck runs Gear integration at 3 ps steps (2 ps at ff, and 1 ps for the divider deck there), which sets the bench's cost. ngspice cuts trtol to 1 in any deck with XSPICE devices, so the probe and the transistor runs set it back to 7. The hold case runs on the settling run's deck at tt only: hold is asserted with the reference 5% slow for 16 cycles, and the loop is then released for 24 cycles.
 
 The model bench measures Icp, R, Cripple, Gm, the DAC LSB and step, the band maps at both temperature ends, the ring's impulse sensitivity and the noise sources on transistors at its corner, and then runs the loop model over N = 10 to 16 and σ/2 to 2σ, the jitter estimate, the full-range temperature ramp with the model's copy of the logic, and the monitor RTL under cocotb. The logic bench runs `pll_logic` in Icarus under cocotb around a plant built from the model's equations (doc/logic.md).
 
@@ -64,8 +65,7 @@ The model bench measures Icp, R, Cripple, Gm, the DAC LSB and step, the band map
 
 | bench | CPU | run |
 |---|---|---|
-| loop, tt | 126 CPU-minutes (fit 14, settling run 12, two probes 14, two transistor runs 42 each) | CI |
-| loop, ss | 122 CPU-minutes (two transistor runs 35 each) | CI |
+| loop, tt | 103 CPU-minutes (fit 9.4, settling run 12.5, hold case 33.9, probe 3.4, two transistor runs 21.2 and 21.4) | sim, three workers |
 | model, tt, ss, ff | 18, 12, 25 CPU-minutes | sim, one worker |
 | oscillator, tt, ss, ff | 51, 48, 64 CPU-minutes | sim, three workers |
 | logic | 2 CPU-minutes | sim tt |
