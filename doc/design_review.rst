@@ -117,56 +117,62 @@ the open-items list ``signoff/pending`` under its own key until it does.
      - fatal
      - Drift at a fixed code held within ±15% and the slow end extended, with every corner covering 2.4 to
        4.2 GHz at both ends of its temperature range.
-     - Not mended yet. The oscillator bench prints the other end (1.82, 2.70 GHz lowest at 125 °C for tt and
-       ff); rows of the project's own for that end are not written yet.
+     - Mended. The ring's bleed resistor is gone and every fixed part of itune follows the DAC's reference.
+       Rows ``range_low_other``, ``range_high_other`` and ``band_overlap_other`` on the oscillator bench
+       are met at tt, ss and ff (ff at 125 °C reaches 2.29 GHz; oscillator bench runs by corner).
    * - 15
      - A step-table entry in LSB moves with the ratio of the fixed part of itune to the DAC LSB, so an
        entry calibrated at one end is up to 15 LSB short at the other, about 44 ps in a ramp.
      - fatal
      - Every fixed term of itune taken from the DAC's own reference.
-     - Not mended yet. The model bench's ramp uses band maps of both temperature ends and calibrates at the
-       ramp's start, so the effect shows in ``model.ramp_peak_error_ps``.
+     - Partly mended. Every fixed term follows the DAC's reference. Row ``step_drift`` is met at tt (1.64%)
+       and ss (0.34%) and missed at ff (7.23%), because the ring itself runs faster when hot. The ramp's
+       peak error is 80, 69 and 102 ps at tt, ss and ff (model bench runs), almost all of it stale entries.
    * - 16
      - The oscillator bench drove itune from an ideal source at the DAC's operating-point current.
      - serious
      - Range and overlap from decks in which the transistor bias, DAC and transconductor drive itune.
-     - Oscillator bench takes both ends of itune from the transistor tuning path; its band sweep still runs
-       the ring from a current source at those values (open).
+     - Mended. The oscillator bench drives itune from the transistor bias, DAC, transconductor and pump on
+       hold in every transient, with the word and band lines switched along each run.
    * - 17
      - The loop was placed from typed-in gains. The measured 5.13 GHz/mA put the model crossover at 9.5 MHz
        at N = 16, and the settling run decayed like a 12 MHz loop.
      - serious
      - Icp, Gm, DAC LSB and ring gain measured at the corner in the bench that uses them, and fc re-placed
        at 7.5 MHz at tt by the pump current (now about 39 µA).
-     - Loop bench prints the measured gains and ``model_crossover_mhz`` (7.49 MHz at tt). Model bench rows
-       at every corner.
+     - Loop bench prints the measured gains and ``model_crossover_mhz`` (7.32 MHz at tt after the tuning
+       path's repair). The model bench's bandwidth and phase-margin rows are met at tt, ss and ff.
    * - 18
      - The loop bench's fit stopped at ff with "timestep too small" in the PFD at band 0.
      - serious
      - The oscillator points ran at 5 ps, not 3 ps. At 3 ps band 0 runs; the divider deck then needs 1 ps and
        the fit at band 10, word 1023 needs 2 ps.
-     - Partly mended (band 0). ``lock_corners``, ``lock_count`` and ``lock_correction`` at ff stay open
-       (failure notes of the loop bench at ff).
+     - Mended by step limits by corner (2 ps, 1 ps for the divider deck at ff) and trtol 7 in the whole
+       decks. A run at ff before the tuning path's repair locked at 14.7 ps with count error 0 and
+       correction sign 1 (failure notes of the loop bench at ff).
    * - 19
      - A DAC that settles within 1 ns leaves the ring a band step off while it settles, a hand-over kick of
        9 to 25 ps against 5 ps.
      - serious
      - The first moment of the DAC's current step within 40 ps of the band switch's.
-     - Not built yet. The model bench measures both steps and its ramp applies the difference; the handover
-       bench is not built.
+     - Not built yet. The model bench measures the DAC's first moment 96 to 137 ps after the band switch's
+       over the corners, so the band lines need about 100 to 135 ps of matched delay; the handover bench is
+       not built.
    * - 20
      - No CI run showed the integral path's sign on transistors, since a reversed path also passes the lock
        rows.
      - serious
      - Settling run preset 4 LSB above the fitted lock word.
-     - Loop bench row ``integral_pull`` (at least 1 LSB towards the lock word within 60 cycles); met at tt.
+     - Loop bench row ``integral_pull`` (at least 1 LSB towards the lock word within 60 cycles); 1 LSB at
+       tt, and at ss and ff in development runs.
    * - 21
      - CI took about 80 minutes with the loop at two corners, and about 1,000 CPU-minutes with every bench
        of the plan.
      - serious
      - Transistor runs of 12 cycles, settling runs of 48 cycles with long steps between reference edges, runs
        side by side.
-     - Built. The loop bench still takes about 70 minutes a corner, over the 40 aimed at (README CPU table).
+     - Built. The loop bench takes 103 CPU-minutes at tt, a third of it the hold case, which runs at tt only
+       (README CPU table).
    * - 22
      - The spur was read over the settling after a 20 ps step.
      - minor
@@ -177,5 +183,6 @@ the open-items list ``signoff/pending`` under its own key until it does.
      - serious
      - Word corrected from a probe of the whole deck, and the remainder made up by vp on the measured pump
        curve.
-     - Loop bench prints ``drift_ps_per_cycle`` (0.87 ps at tt). The cause of a 16 LSB offset between the
-       fit's deck and the whole deck is not found (failure note on the transistor runs' start).
+     - Loop bench prints ``drift_ps_per_cycle`` (0.94 ps at tt). Most of the 16 LSB offset between the fit's
+       deck and the whole deck comes from trtol, which ngspice cuts to 1 in decks with XSPICE devices
+       (failure notes on the transistor runs' start and on trtol).

@@ -74,20 +74,23 @@ Each column is one run of `signoff sim signoff/hopvine.toml model --corner C` on
 
 ## Loop
 
-| figure | tt | ss | run |
-|---|---|---|---|
-| band, lock word for 4.0 GHz | 6, 385.1 | 6, 489.8 | loop bench fit |
-| ring gain at 4 GHz, per mA of itune | 5.13 GHz | 5.25 GHz | loop bench fit |
-| Gm at itune, DAC LSB | 0.538 mS, 0.120 µA | | loop bench fit |
-| Icp up, down | 38.7, 39.6 µA | 42.9, 42.7 µA | loop bench pump run |
-| pump net charge a cycle, centred | −0.039 fC | −0.105 fC | loop bench pump run |
-| divider latency at N = 16 | 78.4 ps | 103.9 ps | loop bench divider run |
-| model crossover, phase margin at N = 16 | 7.49 MHz, 66.0° | | loop bench model |
-| phase error at the first locked edge | 166 ps | 177 ps | settling run |
-| peak phase error, last 40 of 48 cycles | 17.6 ps | 20.1 ps | settling run |
-| word moved towards the lock word | 1 LSB | 1 LSB | settling run |
-| drift before the step | 0.87 ps a cycle | | whole transistor runs |
-| count error, correction sign | 0, 1 | | whole transistor runs |
-| reference spur | −56.3 dBc | | whole transistor runs |
+| figure | tt | run |
+|---|---|---|
+| band, lock word for 4.0 GHz | 5, 551.7 | loop bench fit |
+| ring gain at 4 GHz, per mA of itune | 4.94 GHz | loop bench fit |
+| Gm at itune, DAC LSB | 0.543 mS, 0.121 µA | loop bench fit |
+| Icp up, down | 38.7, 39.6 µA | loop bench pump run |
+| pump net charge a cycle, centred | −0.039 fC | loop bench pump run |
+| divider latency at N = 16 | 78.4 ps | loop bench divider run |
+| model crossover, phase margin at N = 16 | 7.32 MHz, 65.3° | loop bench model |
+| phase error at the first locked edge | 103 ps | settling run |
+| peak phase error, last 40 of 48 cycles | 15.1 ps | settling run |
+| word moved towards the lock word | 1 LSB | settling run |
+| hold: vp from vref, itune change, slips | 0.0061 mV, 0.022 LSB, 0 | hold case |
+| phase error 24 cycles after release | 73.8 ps | hold case |
+| drift before the step | 0.94 ps a cycle | whole transistor runs |
+| count error, correction sign | 0, 1 | whole transistor runs |
+| step response against the model | 7.83% | whole transistor runs and model |
+| reference spur | −55.0 dBc | whole transistor runs |
 
-The tt column is one run of `signoff sim signoff/hopvine.toml loop --corner tt` with the bench and circuits of this tree. The ss column was read with the bench's own functions from the files of a run at ss that was stopped in its whole transistor runs. The clean-clone CI run of this tree then ran ss whole and gave a lock error of 20.08 ps, count error 0, correction sign 1, a word moved by 1 LSB, a spur of −55.8 dBc and a step agreement of 36.7%. At ff the fit now passes band 0 at 3 ps steps but stops at band 10, word 1023, and the divider deck needs 1 ps steps there (failure notes of the loop bench at ff). The pump's source and sink were cut from 80 to 63 fins to bring the crossover from 9.4 to 7.5 MHz at tt.
+The column is one run of `signoff sim signoff/hopvine.toml loop --corner tt` on the circuits of this tree with three workers (103 CPU-minutes). Before the tuning path's repair, development runs gave a lock error of 15.2 ps at ss (settling run alone, on the fit of a CI run) and, at ff, a lock error of 14.7 ps, count error 0, correction sign 1 and a step agreement of 5.8%. The pump's source and sink were cut from 80 to 63 fins to bring the crossover from 9.4 to 7.5 MHz at tt.
