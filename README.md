@@ -40,7 +40,7 @@ Figures come from the schematic on the ASAP7 models (no analog layout exists on 
 | lowest and highest frequency of all bands | 1.34 and 6.14 GHz | ≤ 2.4 and ≥ 4.2 GHz | schematic, oscillator bench, sim tt |
 | smallest overlap of neighbouring bands | 0.431 | ≥ 0.25 | schematic, oscillator bench, sim tt |
 | the same at 125 °C: lowest, highest, overlap | 1.57, 6.70 GHz, 0.495 | ≤ 2.4, ≥ 4.2 GHz, ≥ 0.25 | schematic, oscillator bench, sim tt |
-| up step of the 4 GHz band pair, change from 25 to 125 °C | 1.64% | within ±2% | schematic, oscillator bench, sim tt |
+| up step of the 4 GHz band pair, change from 25 to 125 °C | 2.82% | within ±2% | schematic, oscillator bench, CI |
 
 The model and oscillator benches run at tt, ss and ff, and their figures at every corner are in doc/datasheet.md. The model figures were made after the tuning path's repair (every fixed part of itune on the DAC's reference, the ring's bleed resistor removed, the transconductor's bias mirror filtered at 400 kHz), which brought the jitter estimate at tt from 6.71 to 3.51 ps and the warm fast part's slowest band from 2.70 to 2.29 GHz. The loop figures come from one run of the loop bench at tt on the circuits of this tree. Development runs of the bench before the tuning path's repair gave lock errors of 15.2 ps at ss and 14.7 ps at ff, and at ff a count error of 0, correction sign 1 and a step agreement of 5.8% (doc/failures on the loop bench at ff). On the repaired tuning path the bench stops at ss and ff in its oscillator fit, where two points find no operating point (doc/failures on the loop fit's operating point), so the loop rows stay open there.
 

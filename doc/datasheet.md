@@ -41,7 +41,7 @@ Every figure here comes from the schematic (ASAP7 BSIM-CMG models in ngspice 45,
 | oscillator | smallest overlap of neighbouring bands | 0.431 | 0.418 | 0.585 | `signoff sim … oscillator` |
 | oscillator | lowest and highest at the other temperature end | 1.57, 6.70 GHz (125 °C) | 0.88, 5.24 GHz (−40 °C) | 2.29, 7.70 GHz (125 °C) | `signoff sim … oscillator` |
 | oscillator | smallest overlap at the other temperature end | 0.495 | 0.377 | 0.659 | `signoff sim … oscillator` |
-| oscillator | up step of the 4 GHz pair, at the corner and the other end | 444.6, 451.9 LSB (pair 5/6), 1.64% | 537.3, 535.5 LSB (pair 4/5), 0.34% | 313.6, 336.3 LSB (pair 8/9), 7.23% | `signoff sim … oscillator` |
+| oscillator | up step of the 4 GHz pair, at the corner and the other end | 442.2, 454.7 LSB (pair 5/6), 2.82% (CI; 1.64% in a run of an earlier bench revision) | 537.3, 535.5 LSB (pair 4/5), 0.34% | 313.6, 336.3 LSB (pair 8/9), 7.23% | `signoff sim … oscillator` |
 | oscillator | ring gain at the band nearest 4 GHz, per mA of itune | 4.96 GHz (band 5) | 5.61 GHz (band 4) | 4.05 GHz (band 8) | `signoff sim … oscillator` |
 | DAC | LSB, full scale | 0.121, 124 µA | | | `signoff sim … tuning` |
 | DAC | worst DNL, INL | 0.018, 0.42 LSB | | | `signoff sim … tuning` |
