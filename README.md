@@ -65,13 +65,14 @@ The model bench measures Icp, R, Cripple, Gm, the DAC LSB and step, the band map
 
 | bench | CPU | run |
 |---|---|---|
-| loop, tt | 103 CPU-minutes (fit 9.4, settling run 12.5, hold case 33.9, probe 3.4, two transistor runs 21.2 and 21.4) | sim, three workers |
-| model, tt, ss, ff | 18, 12, 25 CPU-minutes | sim, one worker |
-| oscillator, tt, ss, ff | 51, 48, 64 CPU-minutes | sim, three workers |
+| loop, tt | 100 CPU-minutes (fit 10, settling run 12, hold case 32, probe 3.6, two transistor runs 20.4 and 20.6) | CI |
+| loop, ss and ff | under 2 CPU-minutes each: the bench stops in its oscillator fit | CI |
+| model, tt, ss, ff | 20, 12, 26 CPU-minutes | CI |
+| oscillator, tt, ss, ff | 55, 47, 65 CPU-minutes | CI |
 | logic | 2 CPU-minutes | sim tt |
 | bias, pump, sampler, divider at tt (deck benches, elapsed seconds of their ngspice run) | 67, 363, 167, 490 s | sim tt |
 
-CI runs every bench at every corner side by side on 8 cores, and the loop bench's chain at one corner sets the wall time. The last clean-clone `.ci/run` took 76.6 minutes wall (378 CPU-minutes) and ended SIGNOFF OPEN. That is over the 30 minutes that CI aims at and over the project's 75.
+CI runs every bench at every corner side by side on 8 cores, and the loop bench's chain at tt sets the wall time. The last clean-clone `.ci/run` (of the tree before the loop rows at ss and ff went back on the open-items list) took 55.8 minutes wall, 2 of them for the tests and 53 for the sign-off's benches, and used about 330 CPU-minutes. It ended SIGNOFF FAIL, because the loop bench stopped at ss and ff in its oscillator fit and its five rows there were not on the list. Those rows are on the list now, and the run's report.json, read against it, shows every failing item listed and no listed row passing.
 
 ## Commands
 
