@@ -363,24 +363,8 @@ def locked_step_response(params, n, cycles, step_cycle, step_s, offset_s=0.0):
     if not (math.isfinite(step_s) and math.isfinite(offset_s)):
         raise ValueError(f"step_s and offset_s must be finite, got {step_s!r} and {offset_s!r}")
 
-    _, decay, _ = _coefficients(p, n)
-    advance_per_amp = p["kvco_hz_per_a"] * T_REF / n
+    return _sign_sampled_steps(p, n, int(cycles), step_cycle, step_s, offset_s, offset_s)
 
-    error = np.empty(int(cycles))
-    divided = 0.0
-    charge = 0.0
-    word = 0.0
-    for k in range(int(cycles)):
-        error[k] = offset_s - (step_s if k >= step_cycle else 0.0) - divided
-
-        charge += p["icp_a"] * (error[k] - offset_s)
-        advance = advance_per_amp * p["gm_s"] * p["r_ohm"] * charge * (1 - decay)
-        charge *= decay
-
-        advance += advance_per_amp * p["ilsb_a"] * math.floor(word) * T_REF
-        word += ki(p) * (1 if error[k] > 0 else -1)
-        divided += advance
-    return error
 
 def started_step_response(params, n, cycles, step_cycle, step_s, static_s, start_s):
     """As locked_step_response, for a loop whose pump balances at static_s but whose first edge is at
@@ -398,14 +382,20 @@ def started_step_response(params, n, cycles, step_cycle, step_s, static_s, start
     if not all(math.isfinite(value) for value in (step_s, static_s, start_s)):
         raise ValueError(f"step_s, static_s and start_s must be finite, got {step_s!r}, {static_s!r}, {start_s!r}")
 
+    return _sign_sampled_steps(p, n, int(cycles), step_cycle, step_s, static_s, start_s)
+
+
+def _sign_sampled_steps(p, n, cycles, step_cycle, step_s, static_s, start_s):
+    """Phase error at each reference edge of the sign-sampled loop, whose pump balances at static_s,
+    from a first edge at start_s, with a reference step of step_s from step_cycle on."""
     _, decay, _ = _coefficients(p, n)
     advance_per_amp = p["kvco_hz_per_a"] * T_REF / n
 
-    error = np.empty(int(cycles))
+    error = np.empty(cycles)
     divided = static_s - start_s
     charge = 0.0
     word = 0.0
-    for k in range(int(cycles)):
+    for k in range(cycles):
         error[k] = static_s - (step_s if k >= step_cycle else 0.0) - divided
 
         charge += p["icp_a"] * (error[k] - static_s)
