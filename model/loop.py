@@ -355,10 +355,7 @@ def locked_step_response(params, n, cycles, step_cycle, step_s, offset_s=0.0):
     """
     p = checked(params)
     n = _checked_n(n)
-    if isinstance(cycles, bool) or int(cycles) != cycles or cycles < 1:
-        raise ValueError(f"cycles must be a positive integer, got {cycles!r}")
-    if isinstance(step_cycle, bool) or int(step_cycle) != step_cycle or not 0 <= step_cycle < cycles:
-        raise ValueError(f"step_cycle must be an integer 0..{int(cycles) - 1}, got {step_cycle!r}")
+    _checked_cycles(cycles, step_cycle)
     step_s, offset_s = float(step_s), float(offset_s)
     if not (math.isfinite(step_s) and math.isfinite(offset_s)):
         raise ValueError(f"step_s and offset_s must be finite, got {step_s!r} and {offset_s!r}")
@@ -372,10 +369,7 @@ def started_step_response(params, n, cycles, step_cycle, step_s, static_s, start
     that starts a little off its planned static error does."""
     p = checked(params)
     n = _checked_n(n)
-    if isinstance(cycles, bool) or int(cycles) != cycles or cycles < 1:
-        raise ValueError(f"cycles must be a positive integer, got {cycles!r}")
-    if isinstance(step_cycle, bool) or int(step_cycle) != step_cycle or not 0 <= step_cycle < cycles:
-        raise ValueError(f"step_cycle must be an integer 0..{int(cycles) - 1}, got {step_cycle!r}")
+    _checked_cycles(cycles, step_cycle)
     if not all(isinstance(value, (int, float, np.floating)) for value in (step_s, static_s, start_s)):
         raise ValueError(f"step_s, static_s and start_s must be numbers, got {step_s!r}, {static_s!r}, {start_s!r}")
     step_s, static_s, start_s = float(step_s), float(static_s), float(start_s)
@@ -383,6 +377,13 @@ def started_step_response(params, n, cycles, step_cycle, step_s, static_s, start
         raise ValueError(f"step_s, static_s and start_s must be finite, got {step_s!r}, {static_s!r}, {start_s!r}")
 
     return _sign_sampled_steps(p, n, int(cycles), step_cycle, step_s, static_s, start_s)
+
+
+def _checked_cycles(cycles, step_cycle):
+    if isinstance(cycles, bool) or int(cycles) != cycles or cycles < 1:
+        raise ValueError(f"cycles must be a positive integer, got {cycles!r}")
+    if isinstance(step_cycle, bool) or int(step_cycle) != step_cycle or not 0 <= step_cycle < cycles:
+        raise ValueError(f"step_cycle must be an integer 0..{int(cycles) - 1}, got {step_cycle!r}")
 
 
 def _sign_sampled_steps(p, n, cycles, step_cycle, step_s, static_s, start_s):
