@@ -184,7 +184,7 @@ The steps, kicks and noise runs use the band nearest 4 GHz at word 512, taken fr
 The noise runs use the default sparse solver because KLU breaks `.noise`. ASAP7's cards set no flicker-noise parameters, so every flicker figure below rests on BSIM-CMG's defaults. The ring's latches give it more than one operating point, so the two runs with the ring set the ring nodes to half the supply by `.nodeset`. Each prints the ring nodes at its operating point, and the bench stops if they spread by more than 5% of the supply.
 
 - **itune.** The tuning path and the oscillator at the lock point, with a current injected into itune. The contributions are grouped as resistor (Rp), pump on hold, transconductor, DAC (pedestal and unit mirror) and bias.
-- **Ring.** The same operating point with the current injected into p0. It holds every stage at mid-rail, its switching point. Stage 0 (the inverters, latches, feet and heads that drive p0 and p4) stands for each of the four stages. The starving mirror (diode, leg, PMOS diode and bleed) drives every stage at once and is counted once.
+- **Ring.** The same operating point with the current injected into p0. It holds every stage at mid-rail, its switching point. Stage 0 (the inverters, latches, feet and heads that drive p0 and p4) stands for each of the four stages. The starving mirror (diode, leg and PMOS diode) drives every stage at once and is counted once.
 - **Pump.** Up and down both on, as during the reset pulse, with a current injected between vp and vref. The pump's own devices and the bias are counted.
 - **PFD, divider and sampler.** The sampler's first stage (n1, which follows div while ref is low), and the output inverters of the PFD (upb) and of the program counter (out), each swept to its trip point. The PFD's and the counter's clocked stages are latches whose trip point is metastable in `.noise`, so their output inverters stand in for them. The rms noise over 1 MHz to 1 THz, referred to the stage's input, divided by the slew of the reference edge (PFD and sampler) or of ph0 (divider) gives the timing error of one edge.
 
