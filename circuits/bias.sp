@@ -29,15 +29,18 @@ Nkick pg nst vss vss nmos_rvt nfin=1 l=21n
 N5 ny pg vdd vdd pmos_lvt nfin=1 l=42n            $ a quarter of the core current
 Na ny nx vss vss nmos_lvt nfin=4 l=42n            $ nmos.csv lvt-l42-vgs0.250: 0.43 uA/fin, deep weak inversion for a steep Vgs(T)
 Nb nc ny nx vss nmos_slvt nfin=8 l=42n            $ nmos.csv slvt-l42-vgs0.200: 0.62 uA/fin, low Vgs for headroom
-Rctat nx vss {49k*rfactor}
+Rctat nx vss {54k*rfactor}                        $ sets the reference at 25 C where it was
 * Cny is the dominant pole of the Na-Nb loop. Without it the loop's sub-fF nodes snap on
 * at start-up within one large simulator step and the models return NaN.
 Cny ny vss {20f*cfactor}
 Nc nc nc vdd vdd pmos_slvt nfin=4 l=42n           $ pmos.csv slvt-l42-vgs0.250: 1.3 uA/fin
 
-* PTAT PLUS CTAT
-N6 nsum pg vdd vdd pmos_lvt nfin=1 l=42n          $ PTAT, 1.3 uA
-N7 nsum nc vdd vdd pmos_slvt nfin=3 l=42n         $ CTAT, 3.6 uA
+* CTAT LESS PTAT
+* The reference falls 18% from -40 to 125 C, as fast as the ring speeds up at a fixed current, so a
+* band and word keep their frequency within 2% over the range and the word drifts by a fraction of
+* the DAC's span instead of a band.
+N6 nsum ng vss vss nmos_lvt nfin=1 l=84n          $ PTAT sink off the core, long for a small share
+N7 nsum nc vdd vdd pmos_slvt nfin=5 l=42n         $ CTAT
 No nsum nsum vss vss nmos_lvt nfin=4 l=42n
 
 * OUTPUTS
