@@ -3,7 +3,9 @@
 * PEDESTAL
 Nrefped iped iped vdd vdd pmos_lvt nfin=6 l=42n         $ pmos.csv lvt-l42-vgs0.325: 1.6 uA/fin, gm/ID 16
 Rped iped gped {20k*rfactor}
-Cped gped vdd {20p*cfactor}                             $ 400 kHz
+* The pedestal copies its reference 51 times, so this line's corner sets the bias block's share of
+* the jitter and that of Rped. Both fall with a larger Cped, which leaves every DC level in place.
+Cped gped vdd {80p*cfactor}                             $ 100 kHz, a quarter of the unit line's corner
 Nped itune gped vdd vdd pmos_lvt nfin=306 l=42n         $ 51 x Nrefped, plus about 4% from its higher Vds
 
 * UNIT MIRROR
