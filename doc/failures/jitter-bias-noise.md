@@ -10,7 +10,7 @@ The transconductor's bias mirror now has its own filter. `Rbias` (20 k) and `Cbi
 
 With the transconductor's line filtered, the estimate at ff was still 4.63 ps (clean-clone CI run), with the bias share at 3.31 ps and the DAC's at 2.55 ps. We reran that run's own itune noise deck at ff with the cells changed one at a time and integrated each device's share through the bench's loop at the run's placement (Ki 7·2^−7, σ 4.63 ps). The unchanged deck gives the run's shares back (3.32 and 2.56 ps).
 
-Both shares reach the ring through the pedestal. The bias block's noise current on ibias_ring (the summing diode `No`, the CTAT branch `N7`, `Nc`, `Rctat`, the core `N3`, `Rs` and the output `Nring`) enters the 6-fin diode `Nrefped`, and its gate voltage passes Rped and Cped to `Nped`, which copies it 51 times into itune. Rped's own thermal noise takes the same route and was the largest single device (2.13 ps). At ff the line's corner is about 450 kHz (16 k and 16 pF, plus the diode's 1/gm of about 6 k), while the loop's crossover is near 6 MHz. Of the bias share, 2.76 ps came from 1 to 10 MHz and 1.64 ps from 100 kHz to 1 MHz, so most of it is white noise above the corner. Flicker gave 0.84 ps of it.
+Both shares reach the ring through the pedestal. The bias block's noise current on ibias_ring (the summing diode `No`, the CTAT branch `N7`, `Nc`, `Rctat`, the core `N3`, `Rs` and the output `Nring`) enters the 6-fin diode `Nrefped`, and its gate voltage passes Rped and Cped to `Nped`, which copies it 51 times into itune. Rped's own thermal noise takes the same route and was the largest single device (2.13 ps). At ff the line's corner is about 500 kHz (16 k and 16 pF, plus the diode's 1/gm of 4.1 k at 12.7 µA), while the loop's crossover is near 6 MHz. Of the bias share, 2.76 ps came from 1 to 10 MHz and 1.64 ps from 100 kHz to 1 MHz, so most of it is white noise above the corner. Flicker gave 0.84 ps of it.
 
 | change at ff (itune deck only) | bias share (ps) | DAC share (ps) |
 |---|---|---|
@@ -24,7 +24,7 @@ Both shares reach the ring through the pedestal. The bias block's noise current 
 
 A larger Rped lowers the corner as well, but its own noise above the corner only falls as 1/√R, and the gate leakage of Nped would move the pedestal. Cped went from 20 pF to 80 pF (a 100 kHz corner). No DC level moves, and the unit and transconductor lines stay as they were, so the DAC's switching and its step response are not touched. What is left of the DAC's share is mostly the output devices themselves (`Nped` 0.89 ps, `Runit` 0.49 ps).
 
-The price is start-up. In a transient of the bias block, the DAC at word 512 and the transconductor into a 256-fin diode at tt, with en rising at 10 ns, itune came within 1% of its final value at 3.2 µs with 20 pF and at 12.6 µs with 80 pF (within 0.1% at 4.4 and 17.4 µs). The final current was the same to 0.1 nA. Cped is charged by the pedestal's reference of about 10 µA, which alone takes some 2.6 µs for 80 pF, so a clamp across Rped would shorten only part of the settling. Note that the sequencer's bias wait of 250 reference cycles (1 µs) was already shorter than the settling of the 400 kHz lines, when itune had reached 43% of its final value.
+The price is start-up. In a transient of the bias block, the DAC at word 512 and the transconductor into a 256-fin diode at tt, with en rising at 10 ns, itune came within 1% of its final value at 3.2 µs with 20 pF and at 12.6 µs with 80 pF (within 0.1% at 4.4 and 17.4 µs). The final current was the same to 0.1 nA. Cped is charged by the pedestal's reference current alone (12.7 µA at ff), which takes microseconds for 80 pF, so a clamp across Rped would shorten only part of the settling. Note that the sequencer's bias wait of 250 reference cycles (1 µs) was already shorter than the settling of the 400 kHz lines, when itune had reached 43% of its final value.
 
 The model bench on the 80 pF line (`HOPVINE_WORKERS=1 signoff sim signoff/hopvine.toml model --corner C`, tt and ff side by side) gave these estimates, from the schematic, with BSIM-CMG's default flicker noise.
 
