@@ -22,7 +22,7 @@ Both shares reach the ring through the pedestal. The bias block's noise current 
 | Cped 80 pF, Cbias 80 pF | 1.16 | 1.28 |
 | Cped 200 pF | 0.94 | 1.13 |
 
-A larger Rped lowers the corner as well, but its own noise above the corner only falls as 1/√R, and the gate leakage of Nped would move the pedestal. Cped went from 20 pF to 80 pF (a 100 kHz corner). No DC level moves, and the unit and transconductor lines stay as they were, so the DAC's switching and its step response are not touched. What is left of the DAC's share is mostly the output devices themselves (`Nped` 0.89 ps, `Runit` 0.49 ps).
+A larger Rped lowers the corner as well, but its own noise above the corner only falls as 1/√R (the Rped 80 k row). Cped went from 20 pF to 80 pF (100 kHz with Rped alone). No DC level moves, and the unit and transconductor lines and the DAC's switching stay as they were. What is left of the DAC's share is mostly the output devices themselves (`Nped` 0.89 ps, `Runit` 0.49 ps).
 
 The price is start-up. In a transient of the bias block, the DAC at word 512 and the transconductor into a 256-fin diode at tt, with en rising at 10 ns, itune came within 1% of its final value at 3.2 µs with 20 pF and at 12.6 µs with 80 pF (within 0.1% at 4.4 and 17.4 µs). The final current was the same to 0.1 nA. Cped is charged by the pedestal's reference current alone (12.7 µA at ff), which takes microseconds for 80 pF, so a clamp across Rped would shorten only part of the settling. Note that the sequencer's bias wait of 250 reference cycles (1 µs) was already shorter than the settling of the 400 kHz lines, when itune had reached 43% of its final value.
 
@@ -37,6 +37,7 @@ The model bench on the 80 pF line (`HOPVINE_WORKERS=1 signoff sim signoff/hopvin
 | `jitter_gm_ps` | 1.29 | 1.20 |
 | Ki | 1·2^−5 | 9·2^−8 |
 | `ramp_peak_error_ps` | 92 | 85 |
+| DAC step and band switch first moments (ps) | 132, 24 | 107, 17 |
 | `cpu_s` | 1296 | 1727 |
 
-The ring's mirror and the transconductor's own devices are now the largest shares. The smaller σ places a smaller Ki, and the ramp's peak error moved from 80 to 92 ps at tt and from 102 to 85 ps at ff, above the specification's 40 ps either way.
+The ring's mirror and the transconductor's own devices are now the largest shares. The smaller σ places a smaller Ki, and the ramp's peak error moved from 80 to 92 ps at tt and from 102 to 85 ps at ff, above the specification's 40 ps either way. The step moments at tt are those of the clean-clone CI run (132 and 24 ps). At ff they moved from 99 and 3 ps to 107 and 17 ps, which brings the two 6 ps closer.
