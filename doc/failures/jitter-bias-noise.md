@@ -26,18 +26,18 @@ A larger Rped lowers the corner as well, but its own noise above the corner only
 
 The price is start-up. In a transient of the bias block, the DAC at word 512 and the transconductor into a 256-fin diode at tt, with en rising at 10 ns, itune came within 1% of its final value at 3.2 µs with 20 pF and at 12.6 µs with 80 pF (within 0.1% at 4.4 and 17.4 µs). The final current was the same to 0.1 nA. Cped is charged by the pedestal's reference current alone (12.7 µA at ff), which takes microseconds for 80 pF, so a clamp across Rped would shorten only part of the settling. Note that the sequencer's bias wait of 250 reference cycles (1 µs) was already shorter than the settling of the 400 kHz lines, when itune had reached 43% of its final value.
 
-The model bench on the 80 pF line (`HOPVINE_WORKERS=1 signoff sim signoff/hopvine.toml model --corner C`, tt and ff side by side) gave these estimates, from the schematic, with BSIM-CMG's default flicker noise.
+The model bench on the 80 pF line (`HOPVINE_WORKERS=1 signoff sim signoff/hopvine.toml model --corner C`, tt and ff side by side, then ss) gave these estimates, from the schematic, with BSIM-CMG's default flicker noise.
 
-| figure | tt | ff |
-|---|---|---|
-| `jitter_ps` (estimate) | 2.53 | 2.90 |
-| `jitter_bias_ps` | 0.91 | 1.36 |
-| `jitter_dac_ps` | 1.14 | 1.27 |
-| `jitter_ring_mirror_ps` | 1.40 | 1.70 |
-| `jitter_gm_ps` | 1.29 | 1.20 |
-| Ki | 1·2^−5 | 9·2^−8 |
-| `ramp_peak_error_ps` | 92 | 85 |
-| DAC step and band switch first moments (ps) | 132, 24 | 107, 17 |
-| `cpu_s` | 1296 | 1727 |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| `jitter_ps` (estimate) | 2.53 | 2.59 | 2.90 |
+| `jitter_bias_ps` | 0.91 | 0.64 | 1.36 |
+| `jitter_dac_ps` | 1.14 | 1.12 | 1.27 |
+| `jitter_ring_mirror_ps` | 1.40 | 1.51 | 1.70 |
+| `jitter_gm_ps` | 1.29 | 1.38 | 1.20 |
+| Ki | 1·2^−5 | 1·2^−5 | 9·2^−8 |
+| `ramp_peak_error_ps` | 92 | 80 | 85 |
+| DAC step and band switch first moments (ps) | 132, 24 | 171, 34 | 107, 17 |
+| `cpu_s` | 1296 | 677 | 1727 |
 
-The ring's mirror and the transconductor's own devices are now the largest shares. The smaller σ places a smaller Ki, and the ramp's peak error moved from 80 to 92 ps at tt and from 102 to 85 ps at ff, above the specification's 40 ps either way. The step moments at tt are those of the clean-clone CI run (132 and 24 ps). At ff they moved from 99 and 3 ps to 107 and 17 ps, which brings the two 6 ps closer.
+The jitter row is met at every corner, and so is the 3 ps stretch goal. The smallest phase margin is 52.9° at ss. The ring's mirror and the transconductor's own devices are now the largest shares. The smaller σ places a smaller Ki, and the ramp's peak error moved from 80 to 92 ps at tt, from 69 to 80 ps at ss and from 102 to 85 ps at ff, above the specification's 40 ps either way. The step moments at tt and ss are those of the clean-clone CI run (132 and 24 ps, 171 and 34 ps). At ff they moved from 99 and 3 ps to 107 and 17 ps, which brings the two 6 ps closer.
