@@ -21,8 +21,8 @@ JITTER_CARRIER_HZ = 4.0e9
 JITTER_BAND_HZ = (10e3, 100e6)
 NOISE_SPAN_HZ = (1e3, 1e9)
 BITS, UNITS, PHASES = 10, 31, 8
-CELLS = ("bias", "pfd", "charge_pump", "transconductor", "integral_dac", "ring", "band_bank", "phase_buffer",
-         "prescaler", "program_counter", "swallow_counter", "bb_sampler")
+CELLS = ("bias", "pfd", "charge_pump", "transconductor", "integral_dac", "ring", "band_driver", "band_bank",
+         "phase_buffer", "prescaler", "program_counter", "swallow_counter", "bb_sampler")
 RANGE_C = (-40, 125)  # the band map covers both ends and the corner's own temperature
 
 # BAND MAP
@@ -113,10 +113,11 @@ vprobe tune itune 0
 
 
 def oscillator():
-    """Ring, band banks and buffers at the top level, so that a kick can reach a ring node."""
-    lines = [f"xring vdd 0 itune {nodes('p', PHASES)} ring"]
+    """Ring, band line drivers, band banks and buffers at the top level, so that a kick can reach a ring node."""
+    lines = [f"xring vdd 0 itune {nodes('p', PHASES)} ring",
+             f"xdriver vdd 0 {nodes('t', UNITS)} {nodes('g', UNITS)} band_driver"]
     for index in range(PHASES):
-        lines.append(f"xbank{index} p{index} 0 {nodes('t', UNITS)} band_bank")
+        lines.append(f"xbank{index} p{index} 0 {nodes('g', UNITS)} band_bank")
         lines.append(f"xbuffer{index} vdd 0 p{index} ph{index} phase_buffer")
         lines.append(f"cspine{index} ph{index} 0 20f")
     return "\n".join(lines)
