@@ -170,12 +170,12 @@ The model bench (`benches/model.py`, bench `model` in the sign-off configuration
 | pump on-time | the same run | longer of the up and down pulses at zero offset (the PFD's reset pulse) |
 | R, Cripple | pump on hold with the transconductor on vp, `.ac` | R from the real part of the admittance between vp and vref at 100 kHz, Cripple from its imaginary part at 30 MHz |
 | Gm | bias, transconductor, DAC at word 512 and the ring as its load, `.dc` | slope of the transconductor's current into itune over vp − vref = ±10 mV |
-| band map, ring gain, DAC LSB | bias, pump on hold, transconductor, DAC, ring, band banks and buffers | one transient per temperature, band and word lines stepped between windows; each window gives the frequency at ph0 and the mean current into itune |
-| DAC step and band switch | the same circuit at the band nearest 4 GHz | delay and time constant fitted to the ph0 edges around a word step of 300 LSB and a change of one band unit |
+| band map, ring gain, DAC LSB | bias, pump on hold, transconductor, DAC, ring, band line drivers, band banks and buffers | one transient per temperature, band and word lines stepped between windows; each window gives the frequency at ph0 and the mean current into itune |
+| DAC step and band switch | the same circuit at the band nearest 4 GHz | delay and time constant fitted to the ph0 edges around a word step of 300 LSB and a change of one band line at the drivers' input |
 | impulse sensitivity | the same run, after the steps | 20 kicks of 10 fC into p0, three cycles apart, each a twentieth of a cycle later in its cycle than the one before |
 | noise sources | `.noise` at the operating points below, with each device's contribution | see below |
 
-Two probe windows at word 512 (bands 4 and 24) at each temperature give 1/f as a linear function of the band code. A band is mapped when its estimate, widened by ±8.5% for the word range, holds a target. The ring gains are read at the corner's temperature, so its map holds the bands of 2.5 GHz there. The ramp runs at 4 GHz, so the maps at every temperature hold each band from the fastest to the slowest that holds 4.0 GHz at an end of the range. The map holds words 64 and 960, the two words that the step table matches across a hand-over. Each window waits 80 ps after the line change, several times the band switch's first moment, and reads one period. The ring gain at 2.5 and 4.0 GHz is the slope between the two words in the band that holds the target nearest mid-scale, taken against the measured itune current. The LSB is the mean itune step between the two words over all mapped bands, divided by 896.
+Two probe windows at word 512 (bands 4 and 24) at each temperature give 1/f as a linear function of the band code. A band is mapped when its estimate, widened by ±8.5% for the word range, holds a target. The ring gains are read at the corner's temperature, so its map holds the bands of 2.5 GHz there. The ramp runs at 4 GHz, so the maps at every temperature hold each band from the fastest to the slowest that holds 4.0 GHz at an end of the range. The map holds words 64 and 960, the two words that the step table matches across a hand-over. Each window waits 300 ps after the line change, which covers the band line drivers (about 105 ps at tt and 150 ps at ss to the middle of the line's edge) and the switch, and reads one period. The ring gain at 2.5 and 4.0 GHz is the slope between the two words in the band that holds the target nearest mid-scale, taken against the measured itune current. The LSB is the mean itune step between the two words over all mapped bands, divided by 896.
 
 The steps, kicks and noise runs use the band nearest 4 GHz at word 512, taken from the probe, so they run beside the band maps. Above 0 °C the ring starts from `.ic` levels on its nodes under the trap rule. At −40 °C no operating point holds those levels, so there it starts from the same levels as `.nodeset` under Gear integration with steps of 4 ps at most and is given 1.5 ns rather than 0.6 ns to start. A ring deck that fails at its operating point or on a time step is run again with the next start of a fixed list (`.ic` under Gear at 4 ps, then `.nodeset` under Gear at 2 ps), and later decks at that temperature begin with the start that worked. A step's first moment (delay plus time constant) is the delay of the instant step that leaves the edges after it where they are. The split between delay and time constant is the one that best fits the edges during the step.
 
