@@ -10,4 +10,22 @@ We tried the following:
 
 The rest of the drift comes from the band pair itself. At a fixed code the ring runs about 14% faster at 125 °C at tt and 22% faster at 125 than at −40 °C at ff, so the pair that holds 4 GHz at 25 °C runs at 4.2 to 4.9 GHz there, where the ring's frequency rises less steeply with current and more LSB are needed to cross one band. Holding the ring's frequency at a fixed code (a reference current that falls slightly with heat) would attack that cause, and would be the next attempt.
 
-In the clean-clone CI run the bench's final revision gave 442.2 to 454.7 LSB (+2.82%) for pair 5/6 at tt, so the figure at tt lies on either side of the 2% limit from run to run. The model bench reads A/L differently, as the word at which a band's frequency would fall to zero in its band map. Read that way, A/L rises about 15% from −40 to 125 °C at tt, which agrees with the ring's own speed-up and not with the −0.4% of the current ratio. The ring's speed-up at a fixed current is therefore the part left to mend.
+In the clean-clone CI run the bench's final revision gave 442.2 to 454.7 LSB (+2.82%) for pair 5/6 at tt, so the figure at tt lies on either side of the 2% limit from run to run. The model bench reads A/L differently, as the word at which a band's frequency would fall to zero in its band map. Read that way, A/L rises about 15% from −40 to 125 °C at tt, which agrees with the ring's own speed-up and not with the −0.4% of the current ratio. The ring's speed-up at a fixed current therefore looked like the part left to mend.
+
+2. A DAC reference that falls with heat, so that the ring holds its frequency at a fixed band and word. In `bias` the PTAT source N6 became a PTAT sink (one nmos_lvt fin of l = 84n on ng), the CTAT mirror N7 went from 3 to 5 fins and Rctat from 49k to 54k. A DC temperature sweep of the bias block alone, into diode loads, gave a reference falling from 11.45 µA at −40 °C through 10.60 µA at 25 °C to 9.34 µA at 125 °C at tt (10.26, 10.49 and 11.06 µA with the present block), and from 14.31 to 11.56 µA over the range at ff. We ran the oscillator bench's own transient and step functions on a netlist with that bias, one band or pair at a time, at the other end of each corner's range. The 25 °C figures at tt are those of the present block, whose reference there is 1% lower.
+   - tt, band 5: 3.740 and 4.307 GHz at words 0 and 1023 at 125 °C, against 3.669 and 4.279 GHz at 25 °C (4.218 and 4.855 GHz at 125 °C with the present block). The up step of pair 5/6 at 125 °C was 460.2 LSB, against 442.2 to 444.6 LSB at 25 °C, so the drift grew to 3.5 to 4.1%.
+   - ff, band 8: 4.020 and 4.661 GHz at −40 °C, 4.001 and 4.574 GHz at 125 °C. The up step of pair 8/9 moved from 312.2 to 336.6 LSB (+7.8%, against +7.2% with the present block).
+
+   The ring held its frequency at a fixed code within 2% at both corners, but the step drift did not fall, so the change was not kept.
+
+The same runs give the ring's exponent d ln f / d ln itune across one band. It is set by the temperature and not by where the ring runs, because a reference that holds the frequency leaves it where it was:
+
+| corner | band | cold end | hot end | hot end, reference falling with heat |
+|---|---|---|---|---|
+| tt | 5 | 0.814 (25 °C) | 0.741 (125 °C) | 0.744 |
+| ff | 8 | 0.812 (−40 °C) | 0.705 (125 °C) | 0.707 |
+| ss | 4 | 0.900 (−40 °C) | 0.788 (125 °C) | not run |
+
+A step in LSB is about (A/L + word)·ln(1/ρ) divided by that exponent, where ρ is the ratio of the two bands' frequencies at one current. At ss the exponent falls 12% with heat while the step holds within 0.34%, so by that reading the bands there draw closer with heat by about as much. At tt and ff they do not keep up, and the step rises with heat by about 2.2% from 25 to 125 °C at tt and by 7.2% from −40 to 125 °C at ff.
+
+A slope of A/L set in the bias block would be the same at every process, because the present reference drifts by +7.9% over the range at tt, ss and ff alike. It would add the same drift at every corner, and the −5% or more that ff needs would leave ss at about −5%. Neither the reference's slope nor a slope of A/L can hold all three corners, so `bias` is unchanged. The next attempt belongs in the ring or its band bank, with a band ratio that follows the ring's exponent over temperature at every process.
