@@ -15,8 +15,9 @@ In the clean-clone CI run the bench's final revision gave 442.2 to 454.7 LSB (+2
 2. A DAC reference that falls with heat, so that the ring holds its frequency at a fixed band and word. In `bias` the PTAT source N6 became a PTAT sink (one nmos_lvt fin of l = 84n on ng), the CTAT mirror N7 went from 3 to 5 fins and Rctat from 49k to 54k. A DC temperature sweep of the bias block alone, into diode loads, gave a reference falling from 11.45 µA at −40 °C through 10.60 µA at 25 °C to 9.34 µA at 125 °C at tt (10.26, 10.49 and 11.06 µA with the present block), and from 14.31 to 11.56 µA over the range at ff. We ran the oscillator bench's own transient and step functions on a netlist with that bias, one band or pair at a time, at the other end of each corner's range. The 25 °C figures at tt are those of the present block, whose reference there is 1% lower.
    - tt, band 5: 3.740 and 4.307 GHz at words 0 and 1023 at 125 °C, against 3.669 and 4.279 GHz at 25 °C (4.218 and 4.855 GHz at 125 °C with the present block). The up step of pair 5/6 at 125 °C was 460.2 LSB, against 442.2 to 444.6 LSB at 25 °C, so the drift grew to 3.5 to 4.1%.
    - ff, band 8: 4.020 and 4.661 GHz at −40 °C, 4.001 and 4.574 GHz at 125 °C. The up step of pair 8/9 moved from 312.2 to 336.6 LSB (+7.8%, against +7.2% with the present block).
+   - ss, band 4: 3.383 and 4.001 GHz at −40 °C, 3.376 and 3.923 GHz at 125 °C (3.057 and 3.626 GHz, 3.754 and 4.363 GHz with the present block). The up step of pair 4/5 was 548.5 LSB at 125 °C and 530.8 LSB at −40 °C, a drift of 3.2% against 0.34% with the present block.
 
-   The ring held its frequency at a fixed code within 2% at both corners, but the step drift did not fall, so the change was not kept.
+   The ring held its frequency at a fixed code within 2% at every corner, but the step drift grew at tt and ss and stayed at ff, so the change was not kept.
 
 The same runs give the ring's exponent d ln f / d ln itune across one band. It is set by the temperature and not by where the ring runs, because a reference that holds the frequency leaves it where it was:
 
@@ -24,8 +25,8 @@ The same runs give the ring's exponent d ln f / d ln itune across one band. It i
 |---|---|---|---|---|
 | tt | 5 | 0.814 (25 °C) | 0.741 (125 °C) | 0.744 |
 | ff | 8 | 0.812 (−40 °C) | 0.705 (125 °C) | 0.707 |
-| ss | 4 | 0.900 (−40 °C) | 0.788 (125 °C) | not run |
+| ss | 4 | 0.900 (−40 °C) | 0.788 (125 °C) | 0.787 (0.898 at −40 °C) |
 
-A step in LSB is about (A/L + word)·ln(1/ρ) divided by that exponent, where ρ is the ratio of the two bands' frequencies at one current. At ss the exponent falls 12% with heat while the step holds within 0.34%, so by that reading the bands there draw closer with heat by about as much. At tt and ff they do not keep up, and the step rises with heat by about 2.2% from 25 to 125 °C at tt and by 7.2% from −40 to 125 °C at ff.
+A step in LSB is about (A/L + word)·ln(1/ρ) divided by that exponent, where ρ is the ratio of the two bands' frequencies at one current. With the frequency held, the step rises with heat by 3.5 to 4.1% from 25 to 125 °C at tt, 3.2% at ss and 7.8% at ff from −40 to 125 °C, so the bands do not draw apart with heat as fast as the exponent falls. A ring that runs faster where it is hot shrinks the step there, which is why the present block does better at tt and ss. At ff the frequency hardly matters.
 
-A slope of A/L set in the bias block would be the same at every process, because the present reference drifts by +7.9% over the range at tt, ss and ff alike. It would add the same drift at every corner, and the −5% or more that ff needs would leave ss at about −5%. Neither the reference's slope nor a slope of A/L can hold all three corners, so `bias` is unchanged. The next attempt belongs in the ring or its band bank, with a band ratio that follows the ring's exponent over temperature at every process.
+A slope of A/L set in the bias block would be the same at every process, because the present reference drifts by +7.9% over the range at tt, ss and ff alike. It adds about the same drift at every corner, and it cannot bring drifts that lie 4.6 points apart (ff and ss with the frequency held) or 6.9 points apart (the present block) within ±2%. Within `bias` only a reference that falls faster than the ring speeds up, together with an A/L that falls with heat, is left, and these runs do not size it. It would also lower ss's highest frequency at 125 °C, and the subtraction adds the sink's noise to the DAC reference, so `bias` is unchanged. The next attempt belongs in the ring or its band bank, with a band ratio that follows the ring's exponent over temperature at every process.
