@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 
 module pll_logic #(
-    parameter int BIAS_CYCLES      = 250,
+    parameter int BIAS_CYCLES      = 5000,  // 20 us: the 80 pF pedestal line settles to 0.1% in about 17 us
     parameter int BAND_LOG2        = 8,
     parameter int TABLE_LOG2       = 13,
     parameter int SEARCH_LOG2      = 8,

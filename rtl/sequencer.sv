@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 
 module sequencer #(
-    parameter int BIAS_CYCLES   = 250,
+    parameter int BIAS_CYCLES   = 5000,
     parameter int BAND_TIMEOUT  = 4096,
     parameter int TABLE_TIMEOUT = 5_000_000,
     parameter int WORD_TIMEOUT  = 4096,

@@ -25,7 +25,7 @@ After reset the logic waits for enable. Every state below has its own limit, cou
 
 | state | what happens | limit (production lengths) | on failure |
 |---|---|---|---|
-| BIAS_WAIT | bias start-up | 250 cycles (1 µs) | none, the state simply ends |
+| BIAS_WAIT | bias start-up | 5,000 cycles (20 µs), for the pedestal's 80 pF gate line | none, the state simply ends |
 | BAND_SEARCH | five trials at word 512 with divclk counted over 256 cycles, then the bracketing pair counted again and the nearer kept if it reaches the target between words 64 and 960 (else the other) | 3,264 cycles | no oscillation, divider failing, out of range, timeout |
 | STEP_TABLE | every band counted at words 64 and 960 with div8 over 8,192 cycles, and each entry interpolated inside the band it lands in, counted once there and corrected along the same slope | 1,006,240 cycles (4.0 ms) | timeout |
 | WORD_SEARCH | ten trials, divclk counted over 256 cycles | 2,992 cycles | out of range after two repeated band searches, timeout |
@@ -110,23 +110,23 @@ It prints `failures` (cases that failed or gave no result), `reset_unknown_outpu
 
 ### Results
 
-These results come from `signoff sim signoff/hopvine.toml logic --corner tt`, run on RTL with the plant model, which took 109 CPU-s (111 s of wall time on one core). Every case passed, so `failures = 0` and `reset_unknown_outputs = 0`.
+These results come from `signoff sim signoff/hopvine.toml logic --corner tt`, run on RTL with the plant model, which took 136 CPU-s on one core. Every case passed, so `failures = 0` and `reset_unknown_outputs = 0`.
 
 | case | result |
 |---|---|
 | reset | no unknown output |
-| calibration_n16_production | tracking after 1,012,658 cycles (4.05 ms), worst table entry 1.65 LSB from the band map |
+| calibration_n16_production | tracking after 1,017,408 cycles (4.07 ms), worst table entry 1.19 LSB from the band map |
 | handovers_against_tracker | 3 up and 3 down over 139,008 cycles, no cycle different from `Tracker`, tables equal |
 | ramp_up_settles | −0.62, 0.08 and −0.40 LSB |
 | ramp_down_settles | 0.06, −0.32 and −0.54 LSB |
 | n_write_16_to_15, n_write_15_to_16, n_write_16_to_10 | tracking after 7,250, 8,274 and 8,274 cycles, word never at an end |
-| calibration_n10, calibration_n13 | tracking after 75,698 cycles each |
+| calibration_n10, calibration_n13 | tracking after 80,448 cycles each |
 | loss_of_lock_recalibrates | band search, word search, FLL, phase lock, tracking |
 | hold_through_calibration | states in order, no `hold` error |
 | refused_writes | every write refused with its reason |
-| start_plus_5_percent, start_minus_5_percent | tracking after 75,698 and 80,774 cycles (the second repeats band search once) |
+| start_plus_5_percent, start_minus_5_percent | tracking after 80,448 and 85,524 cycles (the second repeats band search once) |
 | band_bracket_sweep | bands 5, 5, 5, 5, 6, 6, 6, 6, each reaching 4 GHz |
-| dead_ring, divider_failing | reasons 1 and 2 after 2,122 cycles (limit 3,522 with the bias wait) |
-| target_above_fastest_band, target_below_slowest_band | reason 3 after 3,190 and 2,924 cycles |
+| dead_ring, divider_failing | reasons 1 and 2 after 6,872 cycles (limit 8,272 with the bias wait) |
+| target_above_fastest_band, target_below_slowest_band | reason 3 after 7,940 and 7,674 cycles |
 
 The module tests in `tests/logic/` cover band search, the step table, the sequencer, the registers, the monitor and the integrator. One more test runs the tracking path (integrator, drift tracker and table storage) against `Tracker` with random entries and decisions, where hand-overs follow each other 64 cycles apart and entries are refined. It fails when the model's hold-off or refinement delay is one cycle off. The model's own tests are in `tests/test_logic_model.py`. All run under pytest.
