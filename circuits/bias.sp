@@ -29,7 +29,7 @@ Nkick pg nst vss vss nmos_rvt nfin=1 l=21n
 N5 ny pg vdd vdd pmos_lvt nfin=1 l=42n            $ a quarter of the core current
 Na ny nx vss vss nmos_lvt nfin=4 l=42n            $ nmos.csv lvt-l42-vgs0.250: 0.43 uA/fin, deep weak inversion for a steep Vgs(T)
 Nb nc ny nx vss nmos_slvt nfin=8 l=42n            $ nmos.csv slvt-l42-vgs0.200: 0.62 uA/fin, low Vgs for headroom
-Rctat nx vss {54k*rfactor}                        $ sets the reference at 25 C where it was
+Rctat nx vss {54k*rfactor}                        $ 10.6 uA of reference at 25 C, 1% above the former PTAT plus CTAT sum
 * Cny is the dominant pole of the Na-Nb loop. Without it the loop's sub-fF nodes snap on
 * at start-up within one large simulator step and the models return NaN.
 Cny ny vss {20f*cfactor}
