@@ -17,7 +17,7 @@ In the clean-clone CI run the bench's final revision gave 442.2 to 454.7 LSB (+2
    - ff, band 8: 4.020 and 4.661 GHz at −40 °C, 4.001 and 4.574 GHz at 125 °C. The up step of pair 8/9 moved from 312.2 to 336.6 LSB (+7.8%, against +7.2% with the present block).
    - ss, band 4: 3.383 and 4.001 GHz at −40 °C, 3.376 and 3.923 GHz at 125 °C (3.057 and 3.626 GHz, 3.754 and 4.363 GHz with the present block). The up step of pair 4/5 was 548.5 LSB at 125 °C and 530.8 LSB at −40 °C, a drift of 3.2% against 0.34% with the present block.
 
-   The ring held its frequency at a fixed code within 2% at every corner, but the step drift grew at tt and ss and stayed at ff, so the change was not kept.
+   The ring held its frequency at a fixed code within 2% at every corner, so the word moves by at most about 140 LSB over the temperature range instead of crossing bands. `bias` keeps this reference for that reason. The step drift, though, grew at tt and ss and stayed at ff.
 
 The same runs give the ring's exponent d ln f / d ln itune across one band. It is set by the temperature and not by where the ring runs, because a reference that holds the frequency leaves it where it was:
 
@@ -29,4 +29,4 @@ The same runs give the ring's exponent d ln f / d ln itune across one band. It i
 
 A step in LSB is about (A/L + word)·ln(1/ρ) divided by that exponent, where ρ is the ratio of the two bands' frequencies at one current. With the frequency held, the step rises with heat by 3.5 to 4.1% from 25 to 125 °C at tt, 3.2% at ss and 7.8% at ff from −40 to 125 °C, so the bands do not draw apart with heat as fast as the exponent falls. A ring that runs faster where it is hot shrinks the step there, which is why the present block does better at tt and ss. At ff the frequency hardly matters.
 
-A slope of A/L set in the bias block would be the same at every process, because the present reference drifts by +7.9 to +8.0% over the range at tt, ss and ff alike (the same DC sweep). It adds about the same drift at every corner, and it cannot bring drifts that lie 4.6 points apart (ff and ss with the frequency held) or 6.9 points apart (the present block) within ±2%. Within `bias` only a reference that falls faster than the ring speeds up, together with an A/L that falls with heat, is left, and these runs do not size it. It would also lower ss's highest frequency at 125 °C, and the subtraction adds the sink's noise to the DAC reference, so `bias` is unchanged. The next attempt belongs in the ring or its band bank, with a band ratio that follows the ring's exponent over temperature at every process.
+A slope of A/L set in the bias block would be the same at every process, because the present reference drifts by +7.9 to +8.0% over the range at tt, ss and ff alike (the same DC sweep). It adds about the same drift at every corner, and it cannot bring drifts that lie 4.6 points apart (ff and ss with the frequency held) or 6.9 points apart (the present block) within ±2%. Within `bias` only a reference that falls faster than the ring speeds up, together with an A/L that falls with heat, is left, and these runs do not size it. It would also lower ss's highest frequency at 125 °C further. The next attempt belongs in the ring or its band bank, with a band ratio that follows the ring's exponent over temperature at every process.
