@@ -30,3 +30,5 @@ The same runs give the ring's exponent d ln f / d ln itune across one band. It i
 A step in LSB is about (A/L + word)·ln(1/ρ) divided by that exponent, where ρ is the ratio of the two bands' frequencies at one current. With the frequency held, the step rises with heat by 3.5 to 4.1% from 25 to 125 °C at tt, 3.2% at ss and 7.8% at ff from −40 to 125 °C, so the bands do not draw apart with heat as fast as the exponent falls. A ring that runs faster where it is hot shrinks the step there, which is why the present block does better at tt and ss. At ff the frequency hardly matters.
 
 A slope of A/L set in the bias block would be the same at every process, because the present reference drifts by +7.9 to +8.0% over the range at tt, ss and ff alike (the same DC sweep). It adds about the same drift at every corner, and it cannot bring drifts that lie 4.6 points apart (ff and ss with the frequency held) or 6.9 points apart (the present block) within ±2%. Within `bias` only a reference that falls faster than the ring speeds up, together with an A/L that falls with heat, is left, and these runs do not size it. It would also lower ss's highest frequency at 125 °C further. The next attempt belongs in the ring or its band bank, with a band ratio that follows the ring's exponent over temperature at every process.
+
+The oscillator bench on the tree with the falling reference (`signoff sim signoff/hopvine.toml oscillator --corner tt`, and likewise ss) gave 444.9 to 459.9 LSB for pair 5/6 at tt (3.37%) and 574.8 LSB at 125 °C to 556.8 LSB at −40 °C for pair 3/4 at ss (3.13%). The ff run had not finished its step runs when these figures were recorded.
