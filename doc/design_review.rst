@@ -155,9 +155,10 @@ the open-items list ``signoff/pending`` under its own key until it does.
        9 to 25 ps against 5 ps.
      - serious
      - The first moment of the DAC's current step within 40 ps of the band switch's.
-     - Not built yet. The model bench measures the DAC's first moment 96 to 137 ps after the band switch's
-       over the corners, so the band lines need about 100 to 135 ps of matched delay; the handover bench is
-       not built.
+     - Built. Band line drivers (``circuits/band_driver.sp``, a weak inverter into a wide one on each line)
+       delay the band switch to the DAC's step. The model bench reads the two first moments 0.2 ps
+       apart at tt and 1.7 ps apart at ff (runs by corner), against 107 and 96 ps without the drivers; ss
+       gave 6.6 ps in a development run. The handover bench is not built yet.
    * - 20
      - No CI run showed the integral path's sign on transistors, since a reversed path also passes the lock
        rows.

@@ -220,44 +220,46 @@ The measured parameter set, with the Ki code of this placement, is then passed t
 
 ### Results
 
-The figures below come from the model on block parameters measured on the schematic at each corner, with "model" as their source. They were made after the tuning path's repair (every fixed part of `itune` on the DAC's reference, the ring's bleed removed, the transconductor's bias filtered) by `HOPVINE_WORKERS=1 signoff sim signoff/hopvine.toml model --corner C`, with tt and ff side by side and ss after tt, one ngspice process each. Jitter and σ are estimates from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker noise. `cpu_s` counts the ngspice runs that finished, so a start that failed and was run again is not in it. The wall time includes the ramp and the monitor.
+The figures below come from the model on block parameters measured on the schematic at each corner. They were made on the tree with the band line drivers, the bias block's reference that falls with heat (CTAT less PTAT) and the pedestal's 100 kHz gate line, by `HOPVINE_WORKERS=1 signoff sim signoff/hopvine.toml model --corner C`, first ff and then tt, one ngspice process at a time. The ss run of this tree was not made, so the ss column holds the last run before these three changes and is marked as such. Jitter and σ are estimates from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker noise. `cpu_s` counts the ngspice runs that finished, so a start that failed and was run again is not in it. The wall time includes the ramp and the monitor.
 
-| figure | tt | ss | ff | limit |
+| figure | tt | ff | ss, earlier tree | limit |
 |---|---|---|---|---|
-| `bandwidth_min_mhz` | 7.10 | 8.02 | 6.14 | ≥ 4 |
-| `bandwidth_max_mhz` | 7.71 | 8.64 | 6.81 | ≤ 12 |
-| `phase_margin_deg` | 56.6 | 52.1 | 57.2 | ≥ 50 |
-| `jitter_ps` (estimate) | 3.51 | 3.03 | 4.63 | ≤ 4 |
-| `sigma_ps` (estimate) | 3.51 | 3.03 | 4.63 | |
-| `ramp_peak_error_ps` | 80 | 69 | 102 | ≤ 40 |
+| `bandwidth_min_mhz` | 7.08 | 5.67 | 8.02 | ≥ 4 |
+| `bandwidth_max_mhz` | 7.71 | 6.36 | 8.64 | ≤ 12 |
+| `phase_margin_deg` | 56.4 | 52.7 | 52.1 | ≥ 50 |
+| `jitter_ps` (estimate) | 2.53 | 2.75 | 3.03 | ≤ 4 |
+| `sigma_ps` (estimate) | 2.54 | 2.75 | 3.03 | |
+| `ramp_peak_error_ps` | 3.4 | 4.1 | 69 | ≤ 40 |
 | `ramp_cycle_slips` | 0 | 0 | 0 | 0 |
 | `monitor_detect_windows` | 2 | 2 | 2 | ≤ 2 |
 | `monitor_false_flags` | 0 | 0 | 0 | 0 |
-| `jitter_bias_ps` | 2.22 | 1.51 | 3.31 | |
-| `jitter_dac_ps` | 1.74 | 1.36 | 2.55 | |
-| `jitter_ring_mirror_ps` | 1.42 | 1.52 | 1.40 | |
-| `jitter_gm_ps` | 1.29 | 1.38 | 1.20 | |
-| `jitter_resistor_ps`, `jitter_pump_ps`, `jitter_ring_ps` | 0.55, 0.40, 0.45 | 0.57, 0.46, 0.55 | 0.50, 0.33, 0.41 | |
-| Icp up and down (µA) | 38.8, 39.0 | 42.6, 42.9 | 39.2, 39.4 | |
-| R (kΩ), Cripple (pF) | 7.00, 0.762 | 8.40, 0.914 | 5.60, 0.610 | |
-| Gm (mS), LSB (µA) | 0.551, 0.121 | 0.433, 0.107 | 0.709, 0.149 | |
-| ring gain at 2.5 and 4.0 GHz (GHz/mA) | 3.02, 4.94 | 3.42, 5.55 | 2.47, 4.08 | |
-| bands holding 2.5 and 4.0 GHz | 14, 5 | 11, 4 | 22, 8 | |
-| Ki | 11·2^−8 | 5·2^−7 | 7·2^−7 | |
-| DAC step and band switch first moments (ps) | 132, 24 | 171, 34 | 99, 3 | |
-| hand-overs in the ramp, heating and cooling | 3, 2 | 2, 2 | 4, 4 | |
-| `cpu_s` | 1105 | 732 | 1514 | |
-| wall time (minutes) | 22.5 | 16.9 | 28.9 | |
+| `jitter_bias_ps` | 0.97 | 1.42 | 1.51 | |
+| `jitter_dac_ps` | 1.14 | 1.26 | 1.36 | |
+| `jitter_ring_mirror_ps` | 1.36 | 1.44 | 1.52 | |
+| `jitter_gm_ps` | 1.29 | 1.16 | 1.38 | |
+| `jitter_resistor_ps`, `jitter_pump_ps`, `jitter_ring_ps` | 0.55, 0.40, 0.43 | 0.47, 0.32, 0.44 | 0.57, 0.46, 0.55 | |
+| Icp up and down (µA) | 38.8, 39.0 | 39.2, 39.4 | 42.6, 42.9 | |
+| R (kΩ), Cripple (pF) | 7.00, 0.762 | 5.60, 0.610 | 8.40, 0.914 | |
+| Gm (mS), LSB (µA) | 0.550, 0.122 | 0.706, 0.164 | 0.433, 0.107 | |
+| ring gain at 2.5 and 4.0 GHz (GHz/mA) | 3.01, 4.94 | 2.28, 3.65 | 3.42, 5.55 | |
+| bands holding 2.5 and 4.0 GHz | 14, 5 | 24, 10 | 11, 4 | |
+| Ki | 1·2^−5 | 9·2^−8 | 5·2^−7 | |
+| DAC step and band switch first moments (ps) | 145.0, 144.8 | 100.0, 101.7 | 171, 34 | within 40 of each other |
+| hand-overs in the ramp, heating and cooling | 0, 0 | 0, 0 | 2, 2 | |
+| `cpu_s` | 1314 | 1723 | 732 | |
+| wall time (minutes) | 25.4 | 33.7 | 16.9 | |
 
-The remaining jitter shares (PFD, divider, sampler, pump on hold) are below 0.02 ps at every corner. We draw these conclusions:
+The remaining jitter shares (PFD, divider, sampler, pump on hold) are below 0.01 ps in both runs. We draw these conclusions:
 
-- Bandwidth and phase margin hold at every corner. The smallest margin is 52.1° at ss, N = 16 with σ halved.
-- Filtering the transconductor's bias mirror took the bias share of the jitter from 5.74 to 2.22 ps at tt, and the estimate from 6.73 to 3.51 ps, within the specification's 4 ps. It is 3.03 ps at ss and 4.63 ps at ff, where the bias (3.31 ps) and the DAC's mirrors (2.55 ps) give more than at tt, so the row is still open at ff. The bias and the DAC's mirrors are still the two largest shares at every corner.
-- The ramp holds lock with no slip and the monitor meets both rows at every corner.
-- The ramp's peak error fell from 257 to 80 ps at tt with the repair, but it is still above 40 ps at every corner. The preload errors still grow with the distance from the start temperature (at tt −3, −16 and −24 LSB heating at 30, 79 and 125 °C; at ff −6 to −28 LSB; at ss +6 to +24 LSB, with the opposite sign), and each LSB costs 3.4 to 3.5 ps at tt and 3.6 to 3.9 ps at ff. From the tt band map, A/L is about 5,880 LSB at −40 °C, 6,160 at 25 °C and 6,750 at 125 °C (bands 4 to 8), a rise of 15% against the 2.3% that 40 ps needs (see below).
-- The DAC's first moment now lies 107 ps (tt), 137 ps (ss) and 96 ps (ff) after the band switch's, still beyond the 40 ps that the architecture allows. A band line delayed by 100 to 135 ps would bring every corner within it.
+- Bandwidth and phase margin hold at tt and ff. The smallest margin is 52.7° at ff, N = 16 with σ halved.
+- The pedestal's slower gate line took the bias share of the jitter at ff from 3.31 to 1.42 ps and the estimate from 4.63 to 2.75 ps, within the specification's 4 ps and its 3 ps stretch. At tt the estimate is 2.53 ps, with the bias share down from 2.22 to 0.97 ps.
+- With the band line drivers the DAC's first moment lies 0.2 ps after the band switch's at tt and 1.7 ps before it at ff, against 107 and 96 ps without them. Development runs of the same drivers on the tree before the bias change gave +8.9 ps at tt (152 and 143 ps), +6.6 ps at ss (187 and 181 ps) and −2.2 ps at ff (109 and 111 ps), from the band switch and word step of this bench's kicks run alone.
+- The bias block's new reference holds the ring within the word range of one band from −40 to 125 °C (band 5 at tt, band 10 at ff), so neither ramp makes a hand-over, and the peak errors (3.4 ps at tt, 4.1 ps at ff) are the bang-bang tracking alone. The ramp row is met at tt and ff, but these runs do not exercise the drivers or the step table.
+- The ramp holds lock with no slip and the monitor meets both rows in both runs.
 
-The bench's wall time on one ngspice process is 22.5 minutes at tt, 16.9 at ss and 28.9 at ff, with another corner's bench running beside it. Its `minutes` limit is 60, because in CI it runs beside every other bench and corner.
+A step's first moment is read from the ph0 edges around one step, and it moves with the ring's phase at the instant of the step. In two runs at tt and 125 °C the DAC's first moment read 163 and 130 ps, while the first moment of its output current into itune was 37 ps in both. We take about ±15 ps as the reading's spread.
+
+The bench's wall time on one ngspice process is 25.4 minutes at tt and 33.7 at ff, with other jobs on the machine. Against the runs before the drivers, `cpu_s` grew by about a third, from the drivers' 124 devices in every ring deck and the band map's longer windows (300 ps after each band change in place of 80 ps). Its `minutes` limit is 60, because in CI it runs beside every other bench and corner.
 
 ### Ramp error by hand-over
 
@@ -286,6 +288,7 @@ We read these results as follows:
 
 - **Stale entries.** The entries are counted at the start temperature and used up to 140 °C away from it. The error grows with that distance, and the refinement cannot help, because in a monotonic ramp each pair is used once in each direction. The cause is the fixed part A of `itune`. From the band map, A/L (the word at which a band's frequency would reach zero, taken negative) is about 5,470 LSB at −40 °C, 6,150 at 25 °C and 7,670 at 125 °C in bands 4 to 11, a rise of 40% over the range against the 2.5% that the architecture allows. A down entry moves by (1/r − 1) ≈ 0.064 LSB per LSB of A/L (r is the band ratio, 0.94), which gives the 80 to 100 LSB seen from end to end.
 - **DAC lag.** With fresh entries the kicks are 7.7 to 9.6 ps, and with the DAC given the band switch's step they fall to 2.4 to 4.2 ps. The DAC's first moment (123 ps) lies 118 ps after the band switch's (5 ps), and the band step is about 6% of the frequency, so each hand-over is kicked by about 6 ps. It does not set the peak while the entries are stale.
+- **Band line drivers.** The band line drivers were built later. On the measured set of a development tt run with the drivers (tree before the bias block's new reference), the ramp was rerun with every entry counted at its own hand-over, once with the band switch as measured (143 ps against the DAC's 152 ps) and once with the band switch of the run before the drivers (no delay, 24 ps). The kicks were 1.7 to 3.4 ps with the drivers and 8.1 to 9.6 ps without them, and the peak error 3.9 and 9.4 ps.
 - **Tracking.** Between hand-overs the error has a mean of 0.01 ps and an rms of 2.7 ps with σ = 6.7 ps at the sampler. The sign sampler's gain limits nothing at 5 °C/ms, because the word must move only 3·10^−4 LSB a cycle against Ki = 0.078 LSB a cycle.
 - **Band map in temperature.** Mapping −40 °C at tt lowers the figure from 290 to 257 ps, because the entries used below 25 °C are no longer extrapolated. Leaving out 25 °C changes it by 1 ps, so the drift of the entries is close to linear in temperature.
 
