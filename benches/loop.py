@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -22,7 +23,7 @@ LOCK_WINDOW = 40
 PULL_CYCLES = 60
 HOLD_CYCLES = 16
 HOLD_OFFSET = 0.05  # reference period longer than the divided clock's while held
-RELEASE_CYCLES = 24
+RELEASE_CYCLES = 48
 HOLD_SETTLED = 8  # last cycles of the release that must be back in lock
 PRESET_OFFSET = 4  # LSB above the lock word at the start of the settling run
 START_ERROR = 100e-12
@@ -145,7 +146,8 @@ def kick():
                              for index in range(8))
 
 
-def core():
+def core(start):
+    """The whole core. start holds the ring kick, and from held_start() every other node as well."""
     return f"""
 {FLOATING}
 {SOLVER}
@@ -156,8 +158,71 @@ vdd vdd 0 {{vdd}}
 {levels(bits(P, 4, "p") + [("s", S)])}
 xcore vdd 0 en ref hold {nodes("p", 4)} s {nodes("w", 10)} {nodes("t", 31)} div early vp vref itune {nodes("ph", 8)} pll_core
 {"".join(f"cspine{index} ph{index} 0 20f" + chr(10) for index in range(8))}
-{kick()}
+{start}
 """
+
+
+# HELD START
+# The probe and transistor decks start with the ring kicked. Where that operating point fails, the free
+# operating point of the core at the deck's band and word (the ring at its balance point) is found, and
+# every node of the core is held there by .ic with the ring nodes on their running waveform, so that the
+# operating point solves only the device-internal nodes and every filtered gate line starts where it
+# belongs. Where that fails too, the run starts from the same levels with uic.
+LEVEL = re.compile(r"^([a-z_][\w.]*) = ([-+0-9.e]+)\s*$", re.M | re.I)
+HELD = re.compile(r"^(xcore\.[\w.]+|vp|vref|itune)$")
+RING = re.compile(r"^xcore\.xosc\.p\d$")
+START_FAILURE = ("Transient op failed", "operating point could not be simulated")
+
+
+def free_levels(folder, band, word):
+    """Node voltages of the core at band and word, with the pump on hold, the reference low and the ring free."""
+    body = f"""
+{core(start="")}
+{levels([("hold", 1)] + bits(word, 10, "w") + therm(band))}
+vref_clk ref 0 0
+.control
+op
+print all
+.endc
+"""
+    text, used = simulate(folder, "free", body)
+    found = {match[1].lower(): float(match[2]) for match in LEVEL.finditer(text)}
+    missing = [name for name in ("itune", "vp", "vref", "xcore.xosc.p0") if name not in found]
+    if missing:
+        raise spice.SimulationError(f"{folder}: the free operating point gave no level for {' '.join(missing)}")
+    held = {name: level for name, level in found.items() if HELD.match(name) and not RING.match(name)}
+    return held, used
+
+
+def held_start(held):
+    names = sorted(held)
+    lines = [".ic " + " ".join(f"v({name})={held[name]:.9g}" for name in names[index:index + 8])
+             for index in range(0, len(names), 8)]
+    return "\n".join(lines) + "\n" + kick()
+
+
+def start_failed(error):
+    return any(text in str(error) for text in START_FAILURE)
+
+
+def started(folder, name, deck, free_levels_of):
+    """Log and CPU-s of deck(start, uic), started as the held start above says. The log names every
+    fallback. CPU-s of a failed attempt are not counted."""
+    try:
+        return simulate(folder, name, deck(kick(), False))
+    except spice.SimulationError as error:
+        if not start_failed(error):
+            raise
+        log(f"{folder}: no operating point with the ring kicked ({error}); holding the free operating point")
+    held, cpu = free_levels_of()
+    try:
+        text, used = simulate(folder, name, deck(held_start(held), False))
+    except spice.SimulationError as error:
+        if not start_failed(error):
+            raise
+        log(f"{folder}: the held start failed ({error}); starting with uic from the free operating point")
+        text, used = simulate(folder, name, deck(held_start(held), True))
+    return text, used + cpu
 
 
 # OSCILLATOR CHARACTERISATION (transistors)
@@ -167,16 +232,38 @@ xcore vdd 0 en ref hold {nodes("p", 4)} s {nodes("w", 10)} {nodes("t", 31)} div 
 RING_START = 0.6e-9
 RING_MARGIN = 1.2
 
+# POINTS WITHOUT AN OPERATING POINT
+# On the repaired tuning path the operating point with the ring kicked fails at a few words, with NaN
+# on every node (band 3, word 0 at ss and band 8, word 1023 at ff), while words close by converge.
+# Such a point is measured again further in from the end of the range, and the fit takes the word that
+# was run. The CPU-s of the failed attempt are not counted in the fit's.
+WORD_MOVES = (0, 32, 64)
+
 
 def ring_period(band):
     return 0.16e-9 + 0.019e-9 * band
 
 
-def oscillator_point(folder, band, word, rises=(4, 8), transconductance=False, longer=False):
-    """Ring frequency, itune voltage and itune current at one band and word, vp held at vref.
+def oscillator_point(folder, band, word, rises=(4, 8), transconductance=False):
+    """Ring frequency, itune voltage and itune current at one band and a word at or near word, vp held
+    at vref, with the word that was run.
 
     With transconductance set, vp is then forced GM_SWING above and below vref for a nanosecond
     each, and the change of itune current gives Gm with the ring as its load."""
+    inward = 1 if word < 512 else -1
+    for move in WORD_MOVES:
+        run_word = word + inward * move
+        try:
+            return ring_point(Path(f"{folder}_word{run_word}" if move else folder), band, run_word, rises,
+                              transconductance)
+        except spice.SimulationError as error:
+            if move == WORD_MOVES[-1] or not start_failed(error):
+                raise
+            log(f"band {band}, word {run_word}: no operating point ({error}); moving the point "
+                f"{WORD_MOVES[WORD_MOVES.index(move) + 1]} words in from {word}")
+
+
+def ring_point(folder, band, word, rises, transconductance, longer=False):
     vdd = spice.corner()["vdd"]
     first, last = rises
     stop = (RING_START + last * RING_MARGIN * ring_period(band)) * (2 if longer else 1)
@@ -189,7 +276,7 @@ def oscillator_point(folder, band, word, rises=(4, 8), transconductance=False, l
         extra = "wrdata gm.txt v(ph0) i(v.xcore.vsense) v(vp) v(vref)"
         stop += 2e-9
     body = f"""
-{core()}
+{core(kick())}
 {levels([("hold", 1)] + bits(word, 10, "w") + therm(band))}
 vref_clk ref 0 0
 {force}
@@ -214,12 +301,13 @@ meas tran i_itune avg i(v.xcore.vsense) from=$&t_first to=$&t_last
         if longer:
             raise
         log(f"band {band}, word {word}: {error}; running the point again at twice its length")
-        point = oscillator_point(folder, band, word, rises, transconductance, longer=True)
+        point = ring_point(folder, band, word, rises, transconductance, longer=True)
         point["cpu"] += used
         return point
-    point = {"frequency": found["frequency"], "voltage": found["v_itune"], "current": found["i_itune"], "cpu": used}
+    point = {"word": word, "frequency": found["frequency"], "voltage": found["v_itune"], "current": found["i_itune"],
+             "cpu": used}
     if transconductance:
-        point["gm"] = transconductance_from(Path(folder) / "gm.txt", stop - 2e-9)
+        point["gm"] = transconductance_from(folder / "gm.txt", stop - 2e-9)
     return point
 
 
@@ -272,7 +360,7 @@ def fit_oscillator(folder, band):
         raise spice.SimulationError(f"no band near {band} reaches {TARGET_HZ / 1e9:g} GHz")
 
     # The three points give a parabola in word, which follows the ring's bend between them.
-    words = np.array(WORDS, dtype=float)
+    words = np.array([point["word"] for point in points], dtype=float)
     of_frequency = np.polyfit(words, frequency, 2)
     of_current = np.polyfit(words, current, 2)
     roots = np.roots(np.polysub(of_frequency, [0, 0, TARGET_HZ]))
@@ -457,17 +545,14 @@ def clock(edges, name="ref"):
             f"x{name}drv vdd 0 {name}in {name} clock_driver\n")
 
 
-def windows(edges, stop, dense_from=None):
-    """A source whose breakpoints hold the step short around every reference edge, and everywhere
-    from dense_from on."""
+def windows(edges, stop):
+    """A source whose breakpoints hold the step short around every reference edge."""
     marks = [0.0, *edges, *falls(edges), *np.arange(FIRST_EDGE - PERIOD, stop, PERIOD / 2)]
     spacing = window_spacing()
     times = set()
     for mark in marks:
         begin, end = max(0.0, mark - WINDOW_BEFORE), min(stop, mark + WINDOW_AFTER)
         times.update(np.round(np.arange(begin, end, spacing) / 1e-15) * 1e-15)
-    if dense_from is not None:
-        times.update(np.round(np.arange(dense_from, stop, spacing) / 1e-15) * 1e-15)
     times = sorted(time for time in times if time > 0)
     points = " ".join(f"{time:.6e} {index % 2}m" for index, time in enumerate(times))
     return f"vwindow window 0 pwl(0 0 {points})\nrwindow window 0 1meg\n"
@@ -554,6 +639,11 @@ wrdata word.txt {" ".join(f"v(w{index})" for index in range(10))}
 
 
 # HOLD CASE (the settling run's deck)
+# After release the divided edges leave the windows that the settling run places around the reference
+# edges, and filling the release with window breakpoints started every interval at a tenth of its
+# length. The hold case therefore runs at the transistor decks' step limit throughout, with no windows.
+# The phase needs about 30 cycles to close after 0.8 of a cycle has slipped, so the loop is released
+# for 48 and must be back in lock over the last 8.
 
 def hold_reference():
     """Reference edges of the hold case: in phase with the divided clock up to FIRST_EDGE, HOLD_CYCLES
@@ -599,9 +689,8 @@ def hold_run(folder, fit, gains, word):
     edges, release, source = hold_reference()
     stop = edges[-1] + PERIOD * 0.6
     body = f"""
-{behavioural_deck(folder, fit, gains, word, source, windows(edges, stop, dense_from=release - PERIOD / 4), 0.0,
-                  FIRST_EDGE - PERIOD / 2, enable="enable")}
-.tran 1p {stop:.4e} 0 {LONG_STEP}
+{behavioural_deck(folder, fit, gains, word, source, "", 0.0, FIRST_EDGE - PERIOD / 2, enable="enable")}
+.tran 1p {stop:.4e} 0 {max_step()}
 .control
 run
 wrdata hold.txt v(ref) v(div)
@@ -645,19 +734,19 @@ def probe_run(folder, fit, gains, word):
     reference can be placed on these edges."""
     folder = Path(folder)
     stop = TRANSISTOR_START + 2.1e-9
-    body = f"""
-{core()}
+    deck = lambda start, uic: f"""
+{core(start)}
 {clock([PRESET_EDGE])}
 vhold hold 0 {{vdd}}
 {integrator(folder, word, fit["band"], gains["ki_mantissa"], gains["ki_exponent"], PRESET_EDGE + PERIOD / 2)}
-.tran 1p {stop:.6e} 0 {max_step()}
+.tran 1p {stop:.6e} 0 {max_step()}{" uic" if uic else ""}
 .control
 {KEEP_TRTOL}
 run
 wrdata probe.txt v(div) v(ph0)
 .endc
 """
-    used = simulate(folder, "probe", body)[1]
+    used = started(folder, "probe", deck, lambda: free_levels(folder, fit["band"], word))[1]
     data = measure.read_wrdata(folder / "probe.txt", ["v(div)", "v(ph0)"])
     vdd = spice.corner()["vdd"]
     divided = measure.crossings(data["time"], data["v(div)"], vdd / 2, +1)
@@ -683,11 +772,11 @@ def transistor_run(folder, fit, gains, word, first, step):
     folder = Path(folder)
     edges, release, source = reference(first, TRANSISTOR_CYCLES + 1, step)
     stop = edges[-1] + 0.15e-9
-    body = f"""
-{core()}
+    deck = lambda start, uic: f"""
+{core(start)}
 {source}
 {integrator(folder, word, fit["band"], gains["ki_mantissa"], gains["ki_exponent"], release)}
-.tran 1p {stop:.6e} 0 {max_step()}
+.tran 1p {stop:.6e} 0 {max_step()}{" uic" if uic else ""}
 .control
 {KEEP_TRTOL}
 run
@@ -695,7 +784,7 @@ wrdata transistor.txt v(ref) v(div)
 wrdata spur.txt v(ph0)
 .endc
 """
-    used = simulate(folder, "transistor", body)[1]
+    used = started(folder, "transistor", deck, lambda: free_levels(folder, fit["band"], word))[1]
     ref, div, errors = phase_record(folder, "transistor", first)
     # The closing edge's own divided edge may fall after the end of the run.
     if len(ref) != TRANSISTOR_CYCLES + 1 or len(errors) < TRANSISTOR_CYCLES:

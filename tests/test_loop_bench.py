@@ -63,3 +63,64 @@ def test_slips_before_the_start_are_not_counted():
 def test_cycle_slips_rejects_garbled_records(ref, div, after):
     with pytest.raises(ValueError):
         bench.cycle_slips(ref, div, after)
+
+
+# POINTS WITHOUT AN OPERATING POINT
+
+def no_operating_point_below(limit, calls):
+    def point(folder, band, word, rises, transconductance):
+        calls.append((Path(folder).name, word))
+        if word < limit:
+            raise bench.spice.SimulationError("deck: ['Error: Transient op failed, timestep too small']")
+        return {"word": word, "frequency": 4e9 + word, "cpu": 1.0}
+    return point
+
+
+def test_a_point_without_an_operating_point_moves_inward(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(bench, "ring_point", no_operating_point_below(40, calls))
+    monkeypatch.setattr(bench, "log", lambda *words: None)
+    point = bench.oscillator_point(tmp_path / "band3_word0", 3, 0)
+    assert point["word"] == 64
+    assert calls == [("band3_word0", 0), ("band3_word0_word32", 32), ("band3_word0_word64", 64)]
+
+
+def test_the_top_word_moves_down(monkeypatch):
+    calls = []
+
+    def point(folder, band, word, rises, transconductance):
+        calls.append((Path(folder).name, word))
+        if word > 1000:
+            raise bench.spice.SimulationError("deck: ['Error: The operating point could not be simulated successfully.']")
+        return {"word": word, "cpu": 1.0}
+
+    monkeypatch.setattr(bench, "ring_point", point)
+    monkeypatch.setattr(bench, "log", lambda *words: None)
+    assert bench.oscillator_point(Path("band8_word1023"), 8, 1023)["word"] == 991
+    assert calls == [("band8_word1023", 1023), ("band8_word1023_word991", 991)]
+
+
+def test_other_failures_and_the_last_move_are_not_hidden(monkeypatch, tmp_path):
+    def broken(folder, band, word, rises, transconductance):
+        raise bench.spice.SimulationError("measure frequency failed")
+
+    monkeypatch.setattr(bench, "ring_point", broken)
+    with pytest.raises(bench.spice.SimulationError, match="measure frequency"):
+        bench.oscillator_point(tmp_path / "a", 3, 0)
+
+    monkeypatch.setattr(bench, "ring_point", no_operating_point_below(2000, []))
+    monkeypatch.setattr(bench, "log", lambda *words: None)
+    with pytest.raises(bench.spice.SimulationError, match="Transient op failed"):
+        bench.oscillator_point(tmp_path / "b", 3, 0)
+
+
+# HELD START
+
+def test_held_start_holds_every_level_and_kicks_the_ring(monkeypatch):
+    monkeypatch.setattr(bench.spice, "corner", lambda: {"vdd": 0.7, "name": "tt"})
+    text = bench.held_start({f"xcore.n{index}": 0.1 * index for index in range(10)} | {"itune": 0.31})
+    lines = text.splitlines()
+    assert lines[0].startswith(".ic v(itune)=0.31 ")
+    assert len(lines) == 3 and lines[-1].startswith(".ic v(xcore.xosc.p0)=0.484 ")
+    assert "v(xcore.n9)=0.9" in lines[1]
+    assert text.count("v(xcore.n") == 10
