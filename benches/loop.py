@@ -915,8 +915,8 @@ def main():
                 ("transistor_early_step_cpu_s", f"{runs[1]['cpu']:.1f}")]
 
     # The hold case runs at the typical corner only, beside the settling run, because it costs about
-    # 34 CPU-minutes at tt and more than 45 at ss and ff. A failed branch leaves the figures of the
-    # others printed, and the bench then fails.
+    # 25 CPU-minutes at tt and more at ff. A failed branch leaves the figures of the others printed,
+    # and the bench then fails.
     cases = [("whole transistor runs", whole), ("settling run", settle)]
     if corner["name"] == "tt":
         cases.append(("hold case", hold))
