@@ -124,3 +124,33 @@ def test_held_start_holds_every_level_and_kicks_the_ring(monkeypatch):
     assert len(lines) == 3 and lines[-1].startswith(".ic v(xcore.xosc.p0)=0.484 ")
     assert "v(xcore.n9)=0.9" in lines[1]
     assert text.count("v(xcore.n") == 10
+
+
+def test_a_deck_that_fails_to_start_holds_the_free_levels_then_takes_uic(monkeypatch):
+    monkeypatch.setattr(bench.spice, "corner", lambda: {"vdd": 0.7, "name": "tt"})
+    monkeypatch.setattr(bench, "log", lambda *words: None)
+    decks = []
+
+    def simulate(folder, name, body):
+        decks.append(body)
+        if len(decks) < 3:
+            raise bench.spice.SimulationError("deck: ['Error: Transient op failed, timestep too small']")
+        return "log", 5.0
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    text, used = bench.started("folder", "probe", lambda start, uic: f"{start}\nuic={uic}", lambda: ({"vp": 0.3}, 2.0))
+    assert (text, used) == ("log", 7.0)
+    assert "v(vp)" not in decks[0] and decks[0].endswith("uic=False")
+    assert decks[1].startswith(".ic v(vp)=0.3\n") and decks[1].endswith("uic=False")
+    assert decks[2].startswith(".ic v(vp)=0.3\n") and decks[2].endswith("uic=True")
+
+
+def test_a_deck_that_fails_otherwise_is_not_restarted(monkeypatch):
+    monkeypatch.setattr(bench.spice, "corner", lambda: {"vdd": 0.7, "name": "tt"})
+
+    def simulate(folder, name, body):
+        raise bench.spice.SimulationError("deck: ['Error: measure t_last failed']")
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    with pytest.raises(bench.spice.SimulationError, match="t_last"):
+        bench.started("folder", "probe", lambda start, uic: start, lambda: pytest.fail("no free operating point needed"))
