@@ -23,6 +23,6 @@ The free operating point therefore mends ss but not ff, while a word 32 LSB furt
 
 A fit point whose operating point fails is run again 32 words further in from the end of the range, and then 64, and the fit's parabolas take the words that were run. The three points still span the band, so the target check and the lock word are unchanged in kind. The CPU-s of the failed attempt are not counted in `fit_cpu_s`.
 
-The probe and the whole transistor runs cannot move their word. Where one of them fails at its operating point, it finds the free operating point of the core at its band and word and holds every node there by `.ic`, with the ring nodes on their running waveform, and where that fails too it starts from the same levels with `uic`. The log names each fallback.
+The probe and the whole transistor runs cannot move their word. Where one of them fails at its operating point, it finds the free operating point of the core at its band and word and holds every node there by `.ic`, with the ring nodes on their running waveform, and where that fails too it starts from the same levels with `uic`. The log names each fallback. No probe or transistor run has needed it so far, and it is not proven: in a test at tt that forced the probe past its first start (band 5, word 552), the free operating point itself failed (gmin, source stepping and the transient operating point), so there the probe would stop with that error.
 
 Development runs of the band choice and the fit alone, on the tree before the repaired bias and band bank were merged, went through at both corners. At ff the point at band 8, word 1023 failed again and was run at word 991, and the fit placed 4 GHz at word 444.2 of band 8 (742 CPU-s, 11 minutes wall on two workers). At ss, in a run that held the free operating point at every point instead of moving any, band 3 did not reach down to 4 GHz and the fit placed it at word 399.9 of band 4 (1,259 CPU-s, 13 minutes wall on two workers).
