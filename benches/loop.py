@@ -140,9 +140,13 @@ def window_spacing():
 
 # RING START
 # The ring's latches hold a metastable operating point, so its nodes start on a running waveform.
-def kick():
+KICK_PHASE = 22.5  # degrees
+OTHER_KICK_PHASE = 0.0
+
+
+def kick(phase=KICK_PHASE):
     vdd = spice.corner()["vdd"]
-    return ".ic " + " ".join(f"v(xcore.xosc.p{index})={vdd * (0.5 + 0.5 * math.sin(math.radians(22.5 - 45 * index))):.3f}"
+    return ".ic " + " ".join(f"v(xcore.xosc.p{index})={vdd * (0.5 + 0.5 * math.sin(math.radians(phase - 45 * index))):.3f}"
                              for index in range(8))
 
 
@@ -163,11 +167,12 @@ xcore vdd 0 en ref hold {nodes("p", 4)} s {nodes("w", 10)} {nodes("t", 31)} div 
 
 
 # HELD START
-# The probe and transistor decks start with the ring kicked. Where that operating point fails, the free
-# operating point of the core at the deck's band and word (the ring at its balance point) is found, and
-# every node of the core is held there by .ic with the ring nodes on their running waveform, so that the
-# operating point solves only the device-internal nodes and every filtered gate line starts where it
-# belongs. Where that fails too, the run starts from the same levels with uic.
+# The probe and transistor decks start with the ring kicked. Their operating point sees band 0 and word 0,
+# because the integrator presets its word later. At ff that operating point failed with the kick at
+# 22.5 degrees and converged in 39 CPU-s with the kick at 0 degrees, so the other phase comes next. Where
+# that fails too, the free operating point of the core (the ring at its balance point) is found, and every
+# node of the core is held there by .ic with the ring nodes on their running waveform, and last the run
+# starts from the same levels with uic.
 LEVEL = re.compile(r"^([a-z_][\w.]*) = ([-+0-9.e]+)\s*$", re.M | re.I)
 HELD = re.compile(r"^(xcore\.[\w.]+|vp|vref|itune)$")
 RING = re.compile(r"^xcore\.xosc\.p\d$")
@@ -208,12 +213,14 @@ def start_failed(error):
 def started(folder, name, deck, free_levels_of):
     """Log and CPU-s of deck(start, uic), started as the held start above says. The log names every
     fallback. CPU-s of a failed attempt are not counted."""
-    try:
-        return simulate(folder, name, deck(kick(), False))
-    except spice.SimulationError as error:
-        if not start_failed(error):
-            raise
-        log(f"{folder}: no operating point with the ring kicked ({error}); holding the free operating point")
+    for phase in (KICK_PHASE, OTHER_KICK_PHASE):
+        try:
+            return simulate(folder, name, deck(kick(phase), False))
+        except spice.SimulationError as error:
+            if not start_failed(error):
+                raise
+            log(f"{folder}: no operating point with the ring kicked at {phase:g} degrees ({error})")
+    log(f"{folder}: holding the free operating point")
     held, cpu = free_levels_of()
     try:
         text, used = simulate(folder, name, deck(held_start(held), False))

@@ -133,16 +133,17 @@ def test_a_deck_that_fails_to_start_holds_the_free_levels_then_takes_uic(monkeyp
 
     def simulate(folder, name, body):
         decks.append(body)
-        if len(decks) < 3:
+        if len(decks) < 4:
             raise bench.spice.SimulationError("deck: ['Error: Transient op failed, timestep too small']")
         return "log", 5.0
 
     monkeypatch.setattr(bench, "simulate", simulate)
     text, used = bench.started("folder", "probe", lambda start, uic: f"{start}\nuic={uic}", lambda: ({"vp": 0.3}, 2.0))
     assert (text, used) == ("log", 7.0)
-    assert "v(vp)" not in decks[0] and decks[0].endswith("uic=False")
-    assert decks[1].startswith(".ic v(vp)=0.3\n") and decks[1].endswith("uic=False")
-    assert decks[2].startswith(".ic v(vp)=0.3\n") and decks[2].endswith("uic=True")
+    assert decks[0].startswith(".ic v(xcore.xosc.p0)=0.484 ") and decks[0].endswith("uic=False")
+    assert decks[1].startswith(".ic v(xcore.xosc.p0)=0.350 ") and decks[1].endswith("uic=False")
+    assert decks[2].startswith(".ic v(vp)=0.3\n") and decks[2].endswith("uic=False")
+    assert decks[3].startswith(".ic v(vp)=0.3\n") and decks[3].endswith("uic=True")
 
 
 def test_a_deck_that_fails_otherwise_is_not_restarted(monkeypatch):
