@@ -23,6 +23,11 @@ The free operating point therefore mends ss but not ff, while a word 32 LSB furt
 
 A fit point whose operating point fails is run again 32 words further in from the end of the range, and then 64, and the fit's parabolas take the words that were run. The three points still span the band, so the target check and the lock word are unchanged in kind. The CPU-s of the failed attempt are not counted in `fit_cpu_s`.
 
-The probe and the whole transistor runs cannot move their word. Where one of them fails at its operating point, it finds the free operating point of the core at its band and word and holds every node there by `.ic`, with the ring nodes on their running waveform, and where that fails too it starts from the same levels with `uic`. The log names each fallback. No probe or transistor run has needed it so far, and it is not proven: in a test at tt that forced the probe past its first start (band 5, word 552), the free operating point itself failed (gmin, source stepping and the transient operating point), so there the probe would stop with that error.
+The probe and the whole transistor runs cannot move their word. Their operating point sees band 0 and word 0, because the integrator presets its word only at the first reference edge. In `signoff sim` of the loop bench at ff on the tree with the repaired bias and band bank, the probe found no operating point with the ring kicked at 22.5 degrees, and the free operating point of the core at band 10 and word 502, which the first version of the fallback tried next, failed as well (gmin, source stepping and the transient operating point). The settling run of that run went on and printed its figures, but the bench exited non-zero, so none of its figures counted. On the same probe deck:
 
-Development runs of the band choice and the fit alone, on the tree before the repaired bias and band bank were merged, went through at both corners. At ff the point at band 8, word 1023 failed again and was run at word 991, and the fit placed 4 GHz at word 444.2 of band 8 (742 CPU-s, 11 minutes wall on two workers). At ss, in a run that held the free operating point at every point instead of moving any, band 3 did not reach down to 4 GHz and the fit placed it at word 399.9 of band 4 (1,259 CPU-s, 13 minutes wall on two workers).
+| start | result |
+|---|---|
+| ring kick given by `.nodeset` instead of `.ic` | failed gmin, source stepping and the transient operating point, 115 CPU-s |
+| ring kicked at 0 degrees instead of 22.5 (p0 at half the supply) | converged through dynamic gmin stepping, 39 CPU-s for the operating point and 30 ps |
+
+A deck that finds no operating point with the kick at 22.5 degrees now tries the kick at 0 degrees, then the free operating point of the core held by `.ic` on every node, and last `uic` from those levels. The log names each fallback. The free operating point is not proven as a fallback: besides ff, it also failed at tt (band 5, word 552) in a test that forced the probe past its first start.
