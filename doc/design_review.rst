@@ -117,17 +117,21 @@ the open-items list ``signoff/pending`` under its own key until it does.
      - fatal
      - Drift at a fixed code held within ±15% and the slow end extended, with every corner covering 2.4 to
        4.2 GHz at both ends of its temperature range.
-     - Mended. The ring's bleed resistor is gone and every fixed part of itune follows the DAC's reference.
-       Rows ``range_low_other``, ``range_high_other`` and ``band_overlap_other`` on the oscillator bench
-       are met at tt, ss and ff (ff at 125 °C reaches 2.29 GHz; oscillator bench runs by corner).
+     - Mended. The ring's bleed resistor is gone, every fixed part of itune follows the DAC's reference, and
+       that reference now falls 18% from −40 to 125 °C, so a band and word hold their frequency within
+       about 2% over the range. The other end's lowest and highest frequencies are 1.40 and 6.04 GHz at tt
+       and 0.97 and 5.73 GHz at ss (oscillator bench runs by corner), and 2.01 and 6.85 GHz at ff (end runs
+       of an ff run that did not finish its step runs).
    * - 15
      - A step-table entry in LSB moves with the ratio of the fixed part of itune to the DAC LSB, so an
        entry calibrated at one end is up to 15 LSB short at the other, about 44 ps in a ramp.
      - fatal
      - Every fixed term of itune taken from the DAC's own reference.
-     - Partly mended. Every fixed term follows the DAC's reference. Row ``step_drift`` is met at tt (1.64%)
-       and ss (0.34%) and missed at ff (7.23%), because the ring itself runs faster when hot. The ramp's
-       peak error is 80, 69 and 102 ps at tt, ss and ff (model bench runs), almost all of it stale entries.
+     - Partly mended. Every fixed term follows the DAC's reference, and the reference's fall with heat
+       keeps the ring within one band over the whole ramp, so the model's ramp makes no hand-over and its
+       peak error is 3.4 ps at tt and 4.1 ps at ff (model bench runs by corner). Row ``step_drift`` is
+       missed (3.37% at tt, 3.13% at ss), because the ring's exponent d ln f / d ln itune falls with heat
+       at every process (failure note on step drift).
    * - 16
      - The oscillator bench drove itune from an ideal source at the DAC's operating-point current.
      - serious
@@ -148,8 +152,9 @@ the open-items list ``signoff/pending`` under its own key until it does.
      - The oscillator points ran at 5 ps, not 3 ps. At 3 ps band 0 runs; the divider deck then needs 1 ps and
        the fit at band 10, word 1023 needs 2 ps.
      - Mended by step limits by corner (2 ps, 1 ps for the divider deck at ff) and trtol 7 in the whole
-       decks. A run at ff before the tuning path's repair locked at 14.7 ps with count error 0 and
-       correction sign 1 (failure notes of the loop bench at ff).
+       decks. On the repaired tuning path the fit moves a point without an operating point inward, and the
+       probe and transistor decks try a second kick phase before the free operating point (failure note on
+       the loop fit's operating point).
    * - 19
      - A DAC that settles within 1 ns leaves the ring a band step off while it settles, a hand-over kick of
        9 to 25 ps against 5 ps.
@@ -165,7 +170,7 @@ the open-items list ``signoff/pending`` under its own key until it does.
      - serious
      - Settling run preset 4 LSB above the fitted lock word.
      - Loop bench row ``integral_pull`` (at least 1 LSB towards the lock word within 60 cycles); 1 LSB at
-       tt, and at ss and ff in development runs.
+       tt, ss and ff (loop bench runs by corner).
    * - 21
      - CI took about 80 minutes with the loop at two corners, and about 1,000 CPU-minutes with every bench
        of the plan.

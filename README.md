@@ -42,7 +42,7 @@ Figures come from the schematic on the ASAP7 models (no analog layout exists on 
 | the same at 125 °C: lowest, highest, overlap | 1.57, 6.70 GHz, 0.495 | ≤ 2.4, ≥ 4.2 GHz, ≥ 0.25 | schematic, oscillator bench, sim tt |
 | up step of the 4 GHz band pair, change from 25 to 125 °C | 2.82% | within ±2% | schematic, oscillator bench, CI |
 
-The model and oscillator benches run at tt, ss and ff, and their figures at every corner are in doc/datasheet.md. The model figures were made after the tuning path's repair (every fixed part of itune on the DAC's reference, the ring's bleed resistor removed, the transconductor's bias mirror filtered at 400 kHz), which brought the jitter estimate at tt from 6.71 to 3.51 ps and the warm fast part's slowest band from 2.70 to 2.29 GHz. The loop figures come from one run of the loop bench at tt on the circuits of this tree. Development runs of the bench before the tuning path's repair gave lock errors of 15.2 ps at ss and 14.7 ps at ff, and at ff a count error of 0, correction sign 1 and a step agreement of 5.8% (doc/failures on the loop bench at ff). On the repaired tuning path the bench stops at ss and ff in its oscillator fit, where two points find no operating point (doc/failures on the loop fit's operating point), so the loop rows stay open there.
+The model and oscillator benches run at tt, ss and ff, and their figures at every corner are in doc/datasheet.md. The bias block's reference falls 18% from −40 to 125 °C, as fast as the ring speeds up at a fixed current, so a band and word hold their frequency within about 2% over the temperature range and the model's full-range ramp makes no hand-over at tt and ff. The pedestal's gate line is filtered at 100 kHz (80 pF), which took the jitter estimate at ff from 4.63 to 2.75 ps, and the sequencer waits 20 µs for it after reset. Band line drivers delay the band switch to the DAC's step, so the two first moments lie within 2 ps of each other at tt and ff. The up step of the 4 GHz band pair still moves 3.1 to 3.4% between the temperature ends, because the ring's exponent falls with heat (doc/failures on step drift). The loop bench runs whole at tt, ss and ff, with the hold case and its relock at tt.
 
 ![Settling run at tt](doc/plots/lock_transient.png)
 
@@ -57,7 +57,7 @@ The whole transistor loop cannot settle within CI's time, so the loop bench make
 - **Transistor runs.** One probe of the whole core measures its own frequency at the lock word and corrects the word, and the reference is placed on the probe's divided edges at the static error that the pump's measured curve needs. Two runs of 12 reference cycles follow, side by side, with a ±20 ps reference step at cycle 2. `count_error` counts divided edges against reference edges over the ten cycles after the step, `correction_sign` is 1 when both steps are corrected in the right direction, and the spur is read over the locked cycles before the step.
 - **Model.** The z-domain model (doc/model.md) places Ki from the measured ring gain and DAC LSB and gives crossover and phase margin at N = 16 for the measured pump and transconductor, and the sign-sampler response to the same step for `step_agreement_pct`.
 
-BSIM-CMG returns NaN when a step of more than a few ps crosses an edge that no source announces, so every transistor deck runs Gear integration at 3 ps steps (2 ps at ff, and 1 ps for the divider deck there), which sets the bench's cost. ngspice cuts trtol to 1 in any deck with XSPICE devices, so the probe and the transistor runs set it back to 7. The hold case runs on the settling run's deck at tt only: hold is asserted with the reference 5% slow for 16 cycles, and the loop is then released for 24 cycles.
+BSIM-CMG returns NaN when a step of more than a few ps crosses an edge that no source announces, so every transistor deck runs Gear integration at 3 ps steps (2 ps at ff, and 1 ps for the divider deck there), which sets the bench's cost. ngspice cuts trtol to 1 in any deck with XSPICE devices, so the probe and the transistor runs set it back to 7. The hold case runs on the settling run's deck at tt only: hold is asserted with the reference 5% slow for 16 cycles, and the loop is then released for 48 cycles at the 3 ps step limit, with no window breakpoints. Relock is the peak phase error over the last 8 released cycles.
 
 The model bench measures Icp, R, Cripple, Gm, the DAC LSB and step, the band maps at both temperature ends, the ring's impulse sensitivity and the noise sources on transistors at its corner, and then runs the loop model over N = 10 to 16 and σ/2 to 2σ, the jitter estimate, the full-range temperature ramp with the model's copy of the logic, and the monitor RTL under cocotb. The logic bench runs `pll_logic` in Icarus under cocotb around a plant built from the model's equations (doc/logic.md).
 

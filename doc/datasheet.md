@@ -53,24 +53,24 @@ The ring's bleed resistor was removed and every fixed part of itune comes from t
 
 ## Model
 
-| figure | tt | ff | limit |
-|---|---|---|---|
-| bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.08, 7.71 MHz | 5.67, 6.36 MHz | 4 to 12 MHz |
-| smallest phase margin over the same | 56.4° | 52.7° | ≥ 50° |
-| integrated jitter at 4 GHz, 10 kHz to 100 MHz (estimate) | 2.53 ps | 2.75 ps | ≤ 4 ps |
-| jitter shares: bias, DAC, ring mirror, Gm (estimate) | 0.97, 1.14, 1.36, 1.29 ps | 1.42, 1.26, 1.44, 1.16 ps | |
-| jitter shares: resistor, pump, ring (estimate) | 0.55, 0.40, 0.43 ps | 0.47, 0.32, 0.44 ps | |
-| peak phase error of the full-range ramp at 5 °C/ms | 3.4 ps | 4.1 ps | ≤ 40 ps |
-| cycle slips in the ramp, hand-overs heating and cooling | 0; 0, 0 | 0; 0, 0 | 0 slips |
-| windows to flag ±0.5%, flags during the ramp | 2, 0 | 2, 0 | ≤ 2, 0 |
-| Icp up, down | 38.8, 39.0 µA | 39.2, 39.4 µA | |
-| R, Cripple | 7.00 kΩ, 0.762 pF | 5.60 kΩ, 0.610 pF | |
-| Gm, DAC LSB | 0.550 mS, 0.122 µA | 0.706 mS, 0.164 µA | |
-| ring gain at 2.5 and 4.0 GHz, per mA of itune | 3.01, 4.94 GHz | 2.28, 3.65 GHz | |
-| first moments of the DAC step and the band switch | 145.0, 144.8 ps | 100.0, 101.7 ps | within 40 ps of each other |
-| CPU of the bench's ngspice runs | 1314 s | 1,723 s | |
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.08, 7.71 MHz | 8.87, 9.74 MHz | 5.67, 6.36 MHz | 4 to 12 MHz |
+| smallest phase margin over the same | 56.4° | 52.1° | 52.7° | ≥ 50° |
+| integrated jitter at 4 GHz, 10 kHz to 100 MHz (estimate) | 2.53 ps | 2.31 ps | 2.75 ps | ≤ 4 ps |
+| jitter shares: bias, DAC, ring mirror, Gm (estimate) | 0.97, 1.14, 1.36, 1.29 ps | 0.65, 1.11, 0.96, 1.44 ps | 1.42, 1.26, 1.44, 1.16 ps |  |
+| jitter shares: resistor, pump, ring (estimate) | 0.55, 0.40, 0.43 ps | 0.60, 0.48, 0.33 ps | 0.47, 0.32, 0.44 ps |  |
+| peak phase error of the full-range ramp at 5 °C/ms | 3.4 ps | 2.9 ps | 4.1 ps | ≤ 40 ps |
+| cycle slips in the ramp, hand-overs heating and cooling | 0; 0, 0 | 0; 0, 0 | 0; 0, 0 | 0 slips |
+| windows to flag ±0.5%, flags during the ramp | 2, 0 | 2, 0 | 2, 0 | ≤ 2, 0 |
+| Icp up, down | 38.8, 39.0 µA | 42.6, 42.9 µA | 39.2, 39.4 µA |  |
+| R, Cripple | 7.00 kΩ, 0.762 pF | 8.40 kΩ, 0.914 pF | 5.60 kΩ, 0.610 pF |  |
+| Gm, DAC LSB | 0.550 mS, 0.122 µA | 0.439 mS, 0.094 µA | 0.706 mS, 0.164 µA |  |
+| ring gain at 2.5 and 4.0 GHz, per mA of itune | 3.01, 4.94 GHz | 3.98, 6.05 GHz | 2.28, 3.65 GHz |  |
+| first moments of the DAC step and the band switch | 145.0, 144.8 ps | 183.9, 180.9 ps | 100.0, 101.7 ps | within 40 ps of each other |
+| CPU of the bench's ngspice runs | 1314 s | 846 s | 1,723 s |  |
 
-Each column is one run of `HOPVINE_WORKERS=1 signoff sim signoff/hopvine.toml model --corner C` on the circuits of this tree, with the band line drivers, the bias block's reference that falls with heat and the pedestal's 100 kHz gate line. The ss run of this tree was not made. The figures come from the model on block parameters measured on the schematic at the corner. Jitter is an estimate from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker parameters because the kit's cards set none. The loop model notes give the ramp error hand-over by hand-over.
+Each column is one run of `HOPVINE_WORKERS=1 signoff sim signoff/hopvine.toml model --corner C` on the circuits of this tree, with the band line drivers, the bias block's reference that falls with heat and the pedestal's 100 kHz gate line. The figures come from the model on block parameters measured on the schematic at the corner. Jitter is an estimate from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker parameters because the kit's cards set none. The loop model notes give the ramp error hand-over by hand-over.
 
 ## Loop
 

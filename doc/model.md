@@ -220,46 +220,46 @@ The measured parameter set, with the Ki code of this placement, is then passed t
 
 ### Results
 
-The figures below come from the model on block parameters measured on the schematic at each corner. They were made on the tree with the band line drivers, the bias block's reference that falls with heat (CTAT less PTAT) and the pedestal's 100 kHz gate line, by `HOPVINE_WORKERS=1 signoff sim signoff/hopvine.toml model --corner C`, first ff and then tt, one ngspice process at a time. The ss run of this tree was not made, so the ss column holds the last run before these three changes and is marked as such. Jitter and σ are estimates from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker noise. `cpu_s` counts the ngspice runs that finished, so a start that failed and was run again is not in it. The wall time includes the ramp and the monitor.
+The figures below come from the model on block parameters measured on the schematic at each corner. They were made on the tree with the band line drivers, the bias block's reference that falls with heat (CTAT less PTAT) and the pedestal's 100 kHz gate line, by `HOPVINE_WORKERS=1 signoff sim signoff/hopvine.toml model --corner C`, first ff and then tt, one ngspice process at a time, and ss after them beside the loop bench at tt. Jitter and σ are estimates from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker noise. `cpu_s` counts the ngspice runs that finished, so a start that failed and was run again is not in it. The wall time includes the ramp and the monitor.
 
-| figure | tt | ff | ss, earlier tree | limit |
+| figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| `bandwidth_min_mhz` | 7.08 | 5.67 | 8.02 | ≥ 4 |
-| `bandwidth_max_mhz` | 7.71 | 6.36 | 8.64 | ≤ 12 |
-| `phase_margin_deg` | 56.4 | 52.7 | 52.1 | ≥ 50 |
-| `jitter_ps` (estimate) | 2.53 | 2.75 | 3.03 | ≤ 4 |
-| `sigma_ps` (estimate) | 2.54 | 2.75 | 3.03 | |
-| `ramp_peak_error_ps` | 3.4 | 4.1 | 69 | ≤ 40 |
+| `bandwidth_min_mhz` | 7.08 | 8.87 | 5.67 | ≥ 4 |
+| `bandwidth_max_mhz` | 7.71 | 9.74 | 6.36 | ≤ 12 |
+| `phase_margin_deg` | 56.4 | 52.1 | 52.7 | ≥ 50 |
+| `jitter_ps` (estimate) | 2.53 | 2.31 | 2.75 | ≤ 4 |
+| `sigma_ps` (estimate) | 2.54 | 2.32 | 2.75 |  |
+| `ramp_peak_error_ps` | 3.4 | 2.9 | 4.1 | ≤ 40 |
 | `ramp_cycle_slips` | 0 | 0 | 0 | 0 |
 | `monitor_detect_windows` | 2 | 2 | 2 | ≤ 2 |
 | `monitor_false_flags` | 0 | 0 | 0 | 0 |
-| `jitter_bias_ps` | 0.97 | 1.42 | 1.51 | |
-| `jitter_dac_ps` | 1.14 | 1.26 | 1.36 | |
-| `jitter_ring_mirror_ps` | 1.36 | 1.44 | 1.52 | |
-| `jitter_gm_ps` | 1.29 | 1.16 | 1.38 | |
-| `jitter_resistor_ps`, `jitter_pump_ps`, `jitter_ring_ps` | 0.55, 0.40, 0.43 | 0.47, 0.32, 0.44 | 0.57, 0.46, 0.55 | |
-| Icp up and down (µA) | 38.8, 39.0 | 39.2, 39.4 | 42.6, 42.9 | |
-| R (kΩ), Cripple (pF) | 7.00, 0.762 | 5.60, 0.610 | 8.40, 0.914 | |
-| Gm (mS), LSB (µA) | 0.550, 0.122 | 0.706, 0.164 | 0.433, 0.107 | |
-| ring gain at 2.5 and 4.0 GHz (GHz/mA) | 3.01, 4.94 | 2.28, 3.65 | 3.42, 5.55 | |
-| bands holding 2.5 and 4.0 GHz | 14, 5 | 24, 10 | 11, 4 | |
-| Ki | 1·2^−5 | 9·2^−8 | 5·2^−7 | |
-| DAC step and band switch first moments (ps) | 145.0, 144.8 | 100.0, 101.7 | 171, 34 | within 40 of each other |
-| hand-overs in the ramp, heating and cooling | 0, 0 | 0, 0 | 2, 2 | |
-| `cpu_s` | 1314 | 1723 | 732 | |
-| wall time (minutes) | 25.4 | 33.7 | 16.9 | |
+| `jitter_bias_ps` | 0.97 | 0.65 | 1.42 |  |
+| `jitter_dac_ps` | 1.14 | 1.11 | 1.26 |  |
+| `jitter_ring_mirror_ps` | 1.36 | 0.96 | 1.44 |  |
+| `jitter_gm_ps` | 1.29 | 1.44 | 1.16 |  |
+| `jitter_resistor_ps`, `jitter_pump_ps`, `jitter_ring_ps` | 0.55, 0.40, 0.43 | 0.60, 0.48, 0.33 | 0.47, 0.32, 0.44 |  |
+| Icp up and down (µA) | 38.8, 39.0 | 42.6, 42.9 | 39.2, 39.4 |  |
+| R (kΩ), Cripple (pF) | 7.00, 0.762 | 8.40, 0.914 | 5.60, 0.610 |  |
+| Gm (mS), LSB (µA) | 0.550, 0.122 | 0.439, 0.094 | 0.706, 0.164 |  |
+| ring gain at 2.5 and 4.0 GHz (GHz/mA) | 3.01, 4.94 | 3.98, 6.05 | 2.28, 3.65 |  |
+| bands holding 2.5 and 4.0 GHz | 14, 5 | 9, 3 | 24, 10 |  |
+| Ki | 1·2^−5 | 1·2^−5 | 9·2^−8 |  |
+| DAC step and band switch first moments (ps) | 145.0, 144.8 | 183.9, 180.9 | 100.0, 101.7 | within 40 of each other |
+| hand-overs in the ramp, heating and cooling | 0, 0 | 0, 0 | 0, 0 |  |
+| `cpu_s` | 1314 | 846 | 1723 |  |
+| wall time (minutes) | 25.4 | 17 | 33.7 |  |
 
-The remaining jitter shares (PFD, divider, sampler, pump on hold) are below 0.01 ps in both runs. We draw these conclusions:
+The remaining jitter shares (PFD, divider, sampler, pump on hold) are below 0.01 ps in every run. We draw these conclusions:
 
-- Bandwidth and phase margin hold at tt and ff. The smallest margin is 52.7° at ff, N = 16 with σ halved.
+- Bandwidth and phase margin hold at every corner. The smallest margin is 52.1° at ss, N = 10 with σ halved.
 - The pedestal's slower gate line took the bias share of the jitter at ff from 3.31 to 1.42 ps and the estimate from 4.63 to 2.75 ps, within the specification's 4 ps and its 3 ps stretch. At tt the estimate is 2.53 ps, with the bias share down from 2.22 to 0.97 ps.
-- With the band line drivers the DAC's first moment lies 0.2 ps after the band switch's at tt and 1.7 ps before it at ff, against 107 and 96 ps without them. Development runs of the same drivers on the tree before the bias change gave +8.9 ps at tt (152 and 143 ps), +6.6 ps at ss (187 and 181 ps) and −2.2 ps at ff (109 and 111 ps), from the band switch and word step of this bench's kicks run alone.
-- The bias block's new reference holds the ring within the word range of one band from −40 to 125 °C (band 5 at tt, band 10 at ff), so neither ramp makes a hand-over, and the peak errors (3.4 ps at tt, 4.1 ps at ff) are the bang-bang tracking alone. The ramp row is met at tt and ff, but these runs do not exercise the drivers or the step table.
-- The ramp holds lock with no slip and the monitor meets both rows in both runs.
+- With the band line drivers the DAC's first moment lies 0.2 ps after the band switch's at tt, 3.0 ps after it at ss and 1.7 ps before it at ff, against 107 and 96 ps without them. Development runs of the same drivers on the tree before the bias change gave +8.9 ps at tt (152 and 143 ps), +6.6 ps at ss (187 and 181 ps) and −2.2 ps at ff (109 and 111 ps), from the band switch and word step of this bench's kicks run alone.
+- The bias block's new reference holds the ring within the word range of one band from −40 to 125 °C (band 5 at tt, band 3 at ss and band 10 at ff), so no ramp makes a hand-over, and the peak errors (3.4, 2.9 and 4.1 ps at tt, ss and ff) are the bang-bang tracking alone. The ramp row is met at every corner, but these runs do not exercise the drivers or the step table.
+- The ramp holds lock with no slip and the monitor meets both rows in every run.
 
 A step's first moment is read from the ph0 edges around one step, and it moves with the ring's phase at the instant of the step. In two runs at tt and 125 °C the DAC's first moment read 163 and 130 ps, while the first moment of its output current into itune was 37 ps in both. We take about ±15 ps as the reading's spread.
 
-The bench's wall time on one ngspice process is 25.4 minutes at tt and 33.7 at ff, with other jobs on the machine. Against the runs before the drivers, `cpu_s` grew by about a third, from the drivers' 124 devices in every ring deck and the band map's longer windows (300 ps after each band change in place of 80 ps). Its `minutes` limit is 60, because in CI it runs beside every other bench and corner.
+The bench's wall time on one ngspice process is 25.4 minutes at tt, 17 at ss and 33.7 at ff, with other jobs on the machine. Against the runs before the drivers, `cpu_s` grew by about a third, from the drivers' 124 devices in every ring deck and the band map's longer windows (300 ps after each band change in place of 80 ps). Its `minutes` limit is 60, because in CI it runs beside every other bench and corner.
 
 ### Ramp error by hand-over
 
