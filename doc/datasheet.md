@@ -29,9 +29,9 @@ Every figure here comes from the schematic (ASAP7 BSIM-CMG models in ngspice 45,
 
 | block | figure | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| bias | start-up after en | 0.72 ns | 6.78 ns | 0.48 ns | `signoff sim … bias` |
-| bias | DAC and pedestal reference | 10.19 µA | 8.86 µA | 12.64 µA | `signoff sim … bias` |
-| bias | drift of the DAC reference, −40 to 125 °C at tt | −1.9% / +5.1% | | | hand run of the bias bench at both ends |
+| bias | start-up after en | 6.45 ns | 7.34 ns | 5.12 ns | `signoff sim … bias` |
+| bias | DAC and pedestal reference | 10.29 µA | 7.69 µA | 13.95 µA | `signoff sim … bias` |
+| bias | DAC reference at −40 and 125 °C against 25 °C, tt | +8.0% / −11.9% | | | DC temperature sweep of the bias block into diode loads (failure note on step drift) |
 | divider | ratio at N = 16, 13, 10 | 16, 13, 10 | 16, 13, 10 | 16, 13, 10.0 | `signoff sim … divider` |
 | divider | worst duty of divclk | 53.7% | 53.6% | 53.7% | `signoff sim … divider` |
 | divider | divides by 13 at 7.2 GHz | yes | yes | yes | `signoff sim … divider` |
