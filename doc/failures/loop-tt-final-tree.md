@@ -5,6 +5,6 @@
 - The whole transistor run with the late step ended with "Timestep too small" at 41.5 ns, with no node named.
 - The hold case, 48 released cycles at the 3 ps step limit, ended with "Timestep too small" at 254 ns on the branch of the source that drives `hold`.
 
-The probe and the early-step run finished. The same bench ran whole at ss on this tree, and its probe and transistor runs at ff ran in a development run with the ring kicked at 0°. The hold case had run at tt on the tree before these circuit changes (1.28 ps over the last 8 released cycles).
+The same bench ran whole at ss on this tree, and its probe and transistor runs at ff ran in a development run with the ring kicked at 0°. The hold case had run at tt on the tree before these circuit changes (1.28 ps over the last 8 released cycles).
 
 Cause not found yet. Both decks now hold the band line drivers' 124 devices, and the hold case lost its window breakpoints, so the edges of `hold` and of the reference are announced to the solver only by their sources. Every loop row stays open with the tt figures of this run until the decks run through.
