@@ -19,30 +19,29 @@ Figures come from the schematic on the ASAP7 models (no analog layout exists on 
 
 | figure | tt | limit | source, run |
 |---|---|---|---|
-| peak phase error over the last 40 of 48 cycles of the settling run (lock_typical) | 15.1 ps | ≤ 20 ps | schematic, loop bench, sim tt |
-| integral word moved towards the lock word within 60 cycles | 1 LSB | ≥ 1 LSB | schematic, loop bench, sim tt |
-| count error over ten cycles after a ±20 ps step, whole transistor core | 0 | 0 | schematic, loop bench, sim tt |
-| correction sign of both steps | 1 | 1 | schematic, loop bench, sim tt |
-| reference spur over the locked cycles before the step | −55.0 dBc | ≤ −35 dBc (stretch) | schematic, loop bench, sim tt |
-| drift before the step, whole transistor core | 0.94 ps a cycle | | schematic, loop bench, sim tt |
-| step response, transistors against the model, both started at the run's first error | 7.83% | ≤ 20% | schematic and model, loop bench, sim tt |
-| hold case: vp from vref, itune change, slips after release | 0.0061 mV, 0.022 LSB, 0 | ≤ 1 mV, ≤ 1 LSB, 0 | schematic, loop bench, sim tt |
-| measured Icp up and down, Gm, DAC LSB | 38.7, 39.6 µA, 0.543 mS, 0.121 µA | | schematic, loop bench, sim tt |
+| peak phase error over the last 40 of 48 cycles of the settling run (lock_typical) | 13.7 ps | ≤ 20 ps | schematic, loop bench, sim tt (the bench then stops, see below) |
+| integral word moved towards the lock word within 60 cycles | 1 LSB | ≥ 1 LSB | schematic, loop bench, sim tt (the bench then stops) |
+| the same two at ss and ff | 15.5 ps, 1 LSB; 18.1 ps, 1 LSB | | schematic, loop bench, sim ss and sim ff |
+| count error and correction sign after a ±20 ps step, whole transistor core, at ss and ff | 0, 1; 0, 1 | 0, 1 | schematic, loop bench, sim ss and a development run at ff |
+| step response, transistors against the model, at ss and ff | 21.4%, 6.1% | ≤ 20% | schematic and model, loop bench, sim ss and a development run at ff |
+| reference spur over the locked cycles before the step, at ss and ff | −52.3, −55.7 dBc | ≤ −35 dBc (stretch) | schematic, loop bench, as above |
+| hold case: vp from vref, itune change, slips, peak error over the last 8 of 48 released cycles | 0.0054 mV, 0.022 LSB, 0, 1.28 ps | ≤ 1 mV, ≤ 1 LSB, 0, ≤ 20 ps | schematic, development run of the hold case on the tree before the bias and driver changes |
+| measured Icp up and down, Gm, DAC LSB | 38.7, 39.6 µA, 0.544 mS, 0.122 µA | | schematic, loop bench, sim tt |
 | ring gain at 4 GHz (band 5), per mA of itune | 4.94 GHz | | schematic, loop bench, sim tt |
-| model crossover and phase margin at N = 16, measured gains | 7.32 MHz, 65.3° | 4 to 12 MHz, ≥ 50° | model, loop bench, sim tt |
+| model crossover and phase margin at N = 16, measured gains | 7.33 MHz, 65.2° | 4 to 12 MHz, ≥ 50° | model, loop bench, sim tt |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus, logic bench, sim tt |
-| bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.10, 7.71 MHz | 4 to 12 MHz | model on blocks measured on the schematic, model bench, sim tt |
-| smallest phase margin over the same | 56.6° | ≥ 50° | model, model bench, sim tt |
-| integrated jitter, 10 kHz to 100 MHz (estimate) | 3.51 ps | ≤ 4 ps | model from .noise and impulse sensitivity, model bench, sim tt |
-| largest jitter shares: bias, DAC, ring mirror, Gm (estimate) | 2.22, 1.74, 1.42, 1.29 ps | | model bench, sim tt |
-| peak phase error of the full-range ramp at 5 °C/ms, cycle slips | 80 ps, 0 | ≤ 40 ps, 0 | model with the logic's copy, model bench, sim tt |
+| bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.08, 7.71 MHz | 4 to 12 MHz | model on blocks measured on the schematic, model bench, sim tt |
+| smallest phase margin over the same | 56.4° | ≥ 50° | model, model bench, sim tt |
+| integrated jitter, 10 kHz to 100 MHz (estimate) | 2.53 ps | ≤ 4 ps | model from .noise and impulse sensitivity, model bench, sim tt |
+| largest jitter shares: ring mirror, Gm, DAC, bias (estimate) | 1.36, 1.29, 1.14, 0.97 ps | | model bench, sim tt |
+| peak phase error of the full-range ramp at 5 °C/ms, cycle slips | 3.4 ps, 0 | ≤ 40 ps, 0 | model with the logic's copy, model bench, sim tt |
 | windows to flag ±0.5%, flags during the ramp | 2, 0 | ≤ 2, 0 | model with the monitor RTL under cocotb, model bench, sim tt |
-| lowest and highest frequency of all bands | 1.34 and 6.14 GHz | ≤ 2.4 and ≥ 4.2 GHz | schematic, oscillator bench, sim tt |
-| smallest overlap of neighbouring bands | 0.431 | ≥ 0.25 | schematic, oscillator bench, sim tt |
-| the same at 125 °C: lowest, highest, overlap | 1.57, 6.70 GHz, 0.495 | ≤ 2.4, ≥ 4.2 GHz, ≥ 0.25 | schematic, oscillator bench, sim tt |
-| up step of the 4 GHz band pair, change from 25 to 125 °C | 2.82% | within ±2% | schematic, oscillator bench, CI |
+| lowest and highest frequency of all bands | 1.35 and 6.19 GHz | ≤ 2.4 and ≥ 4.2 GHz | schematic, oscillator bench, sim tt |
+| smallest overlap of neighbouring bands | 0.435 | ≥ 0.25 | schematic, oscillator bench, sim tt |
+| the same at 125 °C: lowest, highest, overlap | 1.40, 6.04 GHz, 0.450 | ≤ 2.4, ≥ 4.2 GHz, ≥ 0.25 | schematic, oscillator bench, sim tt |
+| up step of the 4 GHz band pair, change from 25 to 125 °C | 3.37% | within ±2% | schematic, oscillator bench, sim tt |
 
-The model and oscillator benches run at tt, ss and ff, and their figures at every corner are in doc/datasheet.md. The bias block's reference falls 18% from −40 to 125 °C, as fast as the ring speeds up at a fixed current, so a band and word hold their frequency within about 2% over the temperature range and the model's full-range ramp makes no hand-over at tt and ff. The pedestal's gate line is filtered at 100 kHz (80 pF), which took the jitter estimate at ff from 4.63 to 2.75 ps, and the sequencer waits 20 µs for it after reset. Band line drivers delay the band switch to the DAC's step, so the two first moments lie within 2 ps of each other at tt and ff. The up step of the 4 GHz band pair still moves 3.1 to 3.4% between the temperature ends, because the ring's exponent falls with heat (doc/failures on step drift). The loop bench runs whole at tt, ss and ff, with the hold case and its relock at tt.
+The model and oscillator benches run at tt, ss and ff, and their figures at every corner are in doc/datasheet.md. The bias block's reference falls 18% from −40 to 125 °C, as fast as the ring speeds up at a fixed current, so a band and word hold their frequency within about 2% over the temperature range and the model's full-range ramp makes no hand-over at tt and ff. The pedestal's gate line is filtered at 100 kHz (80 pF), which took the jitter estimate at ff from 4.63 to 2.75 ps, and the sequencer waits 20 µs for it after reset. Band line drivers delay the band switch to the DAC's step, so the two first moments lie within 2 ps of each other at tt and ff. The up step of the 4 GHz band pair still moves 3.1 to 3.4% between the temperature ends, because the ring's exponent falls with heat (doc/failures on step drift). The loop bench runs whole at ss. At tt on this tree its settling run locks, but the transistor run with the late step and the 48-cycle hold case stop with "timestep too small" (doc/failures on the loop at tt on this tree), so every loop row stays on the open-items list. At ff the probe and transistor runs went through in a development run with the ring kicked at a second phase.
 
 ![Settling run at tt](doc/plots/lock_transient.png)
 

@@ -74,23 +74,21 @@ Each column is one run of `HOPVINE_WORKERS=1 signoff sim signoff/hopvine.toml mo
 
 ## Loop
 
-| figure | tt | run |
-|---|---|---|
-| band, lock word for 4.0 GHz | 5, 551.7 | loop bench fit |
-| ring gain at 4 GHz, per mA of itune | 4.94 GHz | loop bench fit |
-| Gm at itune, DAC LSB | 0.543 mS, 0.121 µA | loop bench fit |
-| Icp up, down | 38.7, 39.6 µA | loop bench pump run |
-| pump net charge a cycle, centred | −0.039 fC | loop bench pump run |
-| divider latency at N = 16 | 78.4 ps | loop bench divider run |
-| model crossover, phase margin at N = 16 | 7.32 MHz, 65.3° | loop bench model |
-| phase error at the first locked edge | 103 ps | settling run |
-| peak phase error, last 40 of 48 cycles | 15.1 ps | settling run |
-| word moved towards the lock word | 1 LSB | settling run |
-| hold: vp from vref, itune change, slips | 0.0061 mV, 0.022 LSB, 0 | hold case |
-| phase error 24 cycles after release | 73.8 ps | hold case |
-| drift before the step | 0.94 ps a cycle | whole transistor runs |
-| count error, correction sign | 0, 1 | whole transistor runs |
-| step response against the model | 7.83% | whole transistor runs and model |
-| reference spur | −55.0 dBc | whole transistor runs |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band, lock word for 4.0 GHz | 5, 499.1 | 3, 570.8 | 10, 501.9 |
+| ring gain at 4 GHz, per mA of itune | 4.94 GHz | 6.07 GHz | 3.64 GHz |
+| Gm at itune, DAC LSB | 0.544 mS, 0.122 µA | 0.430 mS, 0.094 µA | 0.697 mS, 0.164 µA |
+| Icp up, down | 38.7, 39.6 µA | 42.9, 42.7 µA | 39.9, 40.4 µA |
+| pump net charge a cycle, centred | −0.039 fC | −0.103 fC | 0.007 fC |
+| divider latency at N = 16 | 78.4 ps | 103.9 ps | 60.8 ps |
+| model crossover, phase margin at N = 16 | 7.33 MHz, 65.2° | 8.87 MHz, 59.8° | 5.87 MHz, 65.8° |
+| phase error at the first locked edge | 103 ps | 103 ps | 103 ps |
+| peak phase error, last 40 of 48 cycles | 13.7 ps | 15.5 ps | 18.1 ps |
+| word moved towards the lock word | 1 LSB | 1 LSB | 1 LSB |
+| drift before the step | stopped | 1.57 ps a cycle | 1.31 ps a cycle |
+| count error, correction sign | stopped | 0, 1 | 0, 1 |
+| step response against the model | stopped | 21.4% | 6.1% |
+| reference spur | stopped | −52.3 dBc | −55.7 dBc |
 
-The column is one run of `signoff sim signoff/hopvine.toml loop --corner tt` on the circuits of this tree with three workers (103 CPU-minutes). Before the tuning path's repair, development runs gave a lock error of 15.2 ps at ss (settling run alone, on the fit of a CI run) and, at ff, a lock error of 14.7 ps, count error 0, correction sign 1 and a step agreement of 5.8%. The pump's source and sink were cut from 80 to 63 fins to bring the crossover from 9.4 to 7.5 MHz at tt.
+Each column comes from `signoff sim signoff/hopvine.toml loop --corner C` on the circuits of this tree. At tt the settling run locked, but the transistor run with the late step and the hold case stopped with "timestep too small", so the bench gave no figure to the sign-off there (failure note on the loop at tt on this tree). The ss run went through whole with two workers (85 CPU-minutes). At ff the sign-off run stopped in its probe, and the probe and transistor columns come from a development run on the same fit with the ring kicked at a second phase. On the tree before the bias and driver changes, the hold case held vp within 0.0054 mV of vref and itune within 0.022 LSB with no slip, and 48 cycles after release the peak error over the last 8 was 1.28 ps (development run at tt). The pump's source and sink were cut from 80 to 63 fins to bring the crossover from 9.4 to 7.5 MHz at tt.
