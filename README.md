@@ -64,14 +64,16 @@ The model bench measures Icp, R, Cripple, Gm, the DAC LSB and step, the band map
 
 | bench | CPU | run |
 |---|---|---|
-| loop, tt | 100 CPU-minutes (fit 10, settling run 12, hold case 32, probe 3.6, two transistor runs 20.4 and 20.6) | CI |
-| loop, ss and ff | under 2 CPU-minutes each: the bench stops in its oscillator fit | CI |
-| model, tt, ss, ff | 20, 12, 26 CPU-minutes | CI |
-| oscillator, tt, ss, ff | 55, 47, 65 CPU-minutes | CI |
-| logic | 2 CPU-minutes | sim tt |
-| bias, pump, sampler, divider at tt (deck benches, elapsed seconds of their ngspice run) | 67, 363, 167, 490 s | sim tt |
+| loop, tt | fit 12, settling run 12, then the transistor runs and the hold case side by side until the late-step run and the hold case stopped, about 100 CPU-minutes in all | sim tt |
+| loop, ss | 85 CPU-minutes (fit 24, settling run 13, probe 4.6, two transistor runs 20.5 and 21.4), 52 minutes wall on two workers | sim ss |
+| loop, ff | fit 13, settling run 18 (sim ff, which then stopped in its probe); probe 3.7 and two transistor runs 29 and 30 in a development run | sim ff and development run |
+| model, tt, ss, ff | 22, 14, 29 CPU-minutes | sim tt, ss, ff |
+| oscillator, tt, ss | 61, 55 CPU-minutes | sim tt, ss |
+| logic | 2.3 CPU-minutes | sim tt |
+| bias at tt, ss, ff (deck bench, elapsed seconds of its ngspice run) | 51, 56, 55 s | sim tt, ss, ff |
+| pump, sampler, divider at tt (deck benches, elapsed seconds) | 363, 167, 490 s | sim tt of the tree before the bias change |
 
-CI runs every bench at every corner side by side on 8 cores, and the loop bench's chain at tt sets the wall time. The last clean-clone `.ci/run` (of the tree before the loop rows at ss and ff went back on the open-items list) took 55.8 minutes wall, 2 of them for the tests and 53 for the sign-off's benches, and used about 330 CPU-minutes. It ended SIGNOFF FAIL, because the loop bench stopped at ss and ff in its oscillator fit and its five rows there were not on the list. Those rows are on the list now, and the run's report.json, read against it, shows every failing item listed and no listed row passing.
+CI runs every bench at every corner side by side on 8 cores. The clean-clone `.ci/run` of the tree before this one took 63.4 minutes wall and ended SIGNOFF OPEN.
 
 ## Commands
 
