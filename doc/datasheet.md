@@ -35,21 +35,21 @@ Every figure here comes from the schematic (ASAP7 BSIM-CMG models in ngspice 45,
 | divider | ratio at N = 16, 13, 10 | 16, 13, 10 | 16, 13, 10 | 16, 13, 10.0 | `signoff sim … divider` |
 | divider | worst duty of divclk | 53.7% | 53.6% | 53.7% | `signoff sim … divider` |
 | divider | divides by 13 at 7.2 GHz | yes | yes | yes | `signoff sim … divider` |
-| tuning path | itune at words 0 and 1023, vp at vref | 0.599, 0.724 mA | 0.456, 0.552 mA | not finished | `signoff sim … oscillator` |
+| tuning path | itune at words 0 and 1023, vp at vref | 0.599, 0.724 mA | 0.456, 0.552 mA | 0.810, 0.979 mA | `signoff sim … oscillator` |
 | oscillator | lowest frequency of all bands | 1.35 GHz | 1.00 GHz | 1.98 GHz | `signoff sim … oscillator` |
-| oscillator | highest frequency of all bands | 6.19 GHz | 5.39 GHz | 6.86 GHz | `signoff sim … oscillator` |
-| oscillator | smallest overlap of neighbouring bands | 0.435 | 0.378 | not finished | `signoff sim … oscillator` |
+| oscillator | highest frequency of all bands | 6.19 GHz | 5.39 GHz | 7.12 GHz | `signoff sim … oscillator` |
+| oscillator | smallest overlap of neighbouring bands | 0.435 | 0.378 | 0.584 | `signoff sim … oscillator` |
 | oscillator | lowest and highest at the other temperature end | 1.40, 6.04 GHz (125 °C) | 0.97, 5.73 GHz (−40 °C) | 2.01, 6.85 GHz (125 °C) | `signoff sim … oscillator` |
-| oscillator | smallest overlap at the other temperature end | 0.450 | 0.403 | not finished | `signoff sim … oscillator` |
-| oscillator | up step of the 4 GHz pair, at the corner and the other end | 444.9, 459.9 LSB (pair 5/6), 3.37% | 574.8, 556.8 LSB (pair 3/4), 3.13% | not finished | `signoff sim … oscillator` |
-| oscillator | ring gain at the band nearest 4 GHz, per mA of itune | 4.95 GHz (band 5) | 6.12 GHz (band 3) | not finished | `signoff sim … oscillator` |
+| oscillator | smallest overlap at the other temperature end | 0.450 | 0.403 | 0.608 | `signoff sim … oscillator` |
+| oscillator | up step of the 4 GHz pair, at the corner and the other end | 444.9, 459.9 LSB (pair 5/6), 3.37% | 574.8, 556.8 LSB (pair 3/4), 3.13% | 287.3, 310.9 LSB (pair 10/11), 8.20% | `signoff sim … oscillator` |
+| oscillator | ring gain at the band nearest 4 GHz, per mA of itune | 4.95 GHz (band 5) | 6.12 GHz (band 3) | 3.62 GHz (band 10) | `signoff sim … oscillator` |
 | DAC | LSB, full scale | 0.121, 124 µA | | | `signoff sim … tuning` |
 | DAC | worst DNL, INL | 0.018, 0.42 LSB | | | `signoff sim … tuning` |
 | transconductor | Gm at itune, linearity over ±60 mV | 0.551 mS, 1.1% | | | `signoff sim … tuning` |
 
 The oscillator bench drives itune from the transistor bias, DAC, transconductor and charge pump (on hold), with the word and band lines switched by sources through 1 kΩ and an inverter. Each transient holds up to eight band settings at one word, and each setting is measured over at least three cycles after it settles. At the other end of the temperature range the bench sweeps only the bands that reach 2.4 to 4.2 GHz, with one more on either side, and takes the lowest and highest frequency from runs of the slowest and the fastest setting. The up step is the word of the faster band that matches word 960 of the slower one, found between words 256, 512 and 768 of a run of its own.
 
-The ring's bleed resistor was removed and every fixed part of itune comes from the DAC's reference. That reference now falls with heat (CTAT less PTAT in `bias`), so the slowest band at word 0 moves by only +3.3% from 25 to 125 °C at tt, +3.6% from −40 to 125 °C at ss and +1.5% at ff, against +17% at tt before. The oscillator rows come from one run of `signoff sim signoff/hopvine.toml oscillator --corner X` at each corner on this tree, with one ngspice process each (61 CPU-minutes at tt, 55 at ss). The ff run had not finished its step runs when these figures were taken, so its lowest and highest frequencies come from its end runs and its overlap, step and gain are missing. After that change the tuning bench was run at tt only, so the DAC and transconductor rows hold no ss and ff figures. Gm moved from 0.550 to 0.551 mS at tt, and the ring gain at the band nearest 4 GHz from 5.14 GHz/mA (band 6) to 4.96 GHz/mA (band 5).
+The ring's bleed resistor was removed and every fixed part of itune comes from the DAC's reference. That reference now falls with heat (CTAT less PTAT in `bias`), so the slowest band at word 0 moves by only +3.3% from 25 to 125 °C at tt, +3.6% from −40 to 125 °C at ss and +1.5% at ff, against +17% at tt before. The oscillator rows come from one run of `signoff sim signoff/hopvine.toml oscillator --corner X` at each corner on this tree, with one ngspice process each (61 CPU-minutes at tt, 55 at ss). The ff column comes from the oscillator bench of the clean-clone CI run of this tree. After that change the tuning bench was run at tt only, so the DAC and transconductor rows hold no ss and ff figures. Gm moved from 0.550 to 0.551 mS at tt, and the ring gain at the band nearest 4 GHz from 5.14 GHz/mA (band 6) to 4.96 GHz/mA (band 5).
 
 ## Model
 
