@@ -73,7 +73,7 @@ The model bench measures Icp, R, Cripple, Gm, the DAC LSB and step, the band map
 | bias at tt, ss, ff (deck bench, elapsed seconds of its ngspice run) | 51, 56, 55 s | sim tt, ss, ff |
 | pump, sampler, divider at tt (deck benches, elapsed seconds) | 363, 167, 490 s | sim tt of the tree before the bias change |
 
-CI runs every bench at every corner side by side on 8 cores. The clean-clone `.ci/run` of the tree before this one took 63.4 minutes wall and ended SIGNOFF OPEN.
+CI runs every bench at every corner side by side on 8 cores, about eight commands at once. The clean-clone `.ci/run` of this tree took 90 minutes wall and ended SIGNOFF OPEN, with 16 of 33 rows met and every failing row on the open-items list. The loop bench at ff sets the wall time, because it starts only when a slot frees, about an hour in.
 
 ## Commands
 
