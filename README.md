@@ -64,14 +64,14 @@ The model bench measures Icp, R, Cripple, Gm, the DAC LSB and step, the band map
 
 | bench | CPU | run |
 |---|---|---|
-| loop, tt | fit 12, settling run 12, then the transistor runs and the hold case side by side until the late-step run and the hold case stopped, about 100 CPU-minutes in all | sim tt |
-| loop, ss | 85 CPU-minutes (fit 24, settling run 13, probe 4.6, two transistor runs 20.5 and 21.4), 52 minutes wall on two workers | sim ss |
-| loop, ff | fit 13, settling run 18 (sim ff, which then stopped in its probe); probe 3.7 and two transistor runs 29 and 30 in a development run | sim ff and development run |
-| model, tt, ss, ff | 22, 14, 29 CPU-minutes | sim tt, ss, ff |
-| oscillator, tt, ss | 61, 55 CPU-minutes | sim tt, ss |
-| logic | 2.3 CPU-minutes | sim tt |
-| bias at tt, ss, ff (deck bench, elapsed seconds of its ngspice run) | 51, 56, 55 s | sim tt, ss, ff |
-| pump, sampler, divider at tt (deck benches, elapsed seconds) | 363, 167, 490 s | sim tt of the tree before the bias change |
+| loop, tt | fit 16, settling run 14, then the transistor runs and the hold case until the late-step run and the hold case stopped | CI |
+| loop, ss | 91 CPU-minutes (fit 28, settling run 13, probe 4.7, two transistor runs 22.0 and 21.8) | CI |
+| loop, ff | 91 CPU-minutes (fit 16, settling run 17, probe 4.3, two transistor runs 25.8 and 24.7) | CI |
+| model, tt, ss, ff | 27, 18, 32 CPU-minutes | CI |
+| oscillator, tt, ss, ff | 66, 61, 78 CPU-minutes | CI |
+| logic | 2.4 CPU-minutes | CI |
+| bias at tt, ss, ff (deck bench, elapsed seconds of its ngspice run) | 51, 56, 55 s | sim tt, ss, ff (not run in CI) |
+| pump, sampler, divider at tt (deck benches, elapsed seconds) | 363, 167, 490 s | sim tt of the tree before the bias change (not run in CI) |
 
 CI runs every bench at every corner side by side on 8 cores, about eight commands at once. The clean-clone `.ci/run` of this tree took 90 minutes wall and ended SIGNOFF OPEN, with 16 of 33 rows met and every failing row on the open-items list. The loop bench at ff sets the wall time, because it starts only when a slot frees, about an hour in.
 
