@@ -12,10 +12,10 @@ vlogic vlog 0 {vdd}
 ven enraw 0 pwl(0 0 10n 0 10.02n {vdd})
 Rsource enraw enin 1k
 Csource enin 0 1f
-Nen1n enmid enin 0 0 nmos_lvt nfin=2 l=21n
-Nen1p enmid enin vlog vlog pmos_lvt nfin=2 l=21n
-Nen2n en enmid 0 0 nmos_lvt nfin=2 l=21n
-Nen2p en enmid vlog vlog pmos_lvt nfin=2 l=21n
+Nen1n enmid enin 0 0 nmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
+Nen1p enmid enin vlog vlog pmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
+Nen2n en enmid 0 0 nmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
+Nen2p en enmid vlog vlog pmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
 
 Xbias vdd 0 en cp dac gm ring bias
 
@@ -24,10 +24,10 @@ vmcp cpload cp 0
 vmdac dacload dac 0
 vmgm gmload gm 0
 vmring ringload ring 0
-Nloadcp cpload cpload vdd vdd pmos_lvt nfin=4 l=42n
-Nloaddac dacload dacload vdd vdd pmos_lvt nfin=4 l=42n
-Nloadgm gmload gmload vdd vdd pmos_lvt nfin=8 l=42n
-Nloadring ringload ringload vdd vdd pmos_lvt nfin=4 l=42n
+Nloadcp cpload cpload vdd vdd pmos_lvt nfin=4 l=42n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nloaddac dacload dacload vdd vdd pmos_lvt nfin=4 l=42n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nloadgm gmload gmload vdd vdd pmos_lvt nfin=8 l=42n asej=8.58e-16 adej=8.58e-16 psej=2.64e-07 pdej=2.64e-07
+Nloadring ringload ringload vdd vdd pmos_lvt nfin=4 l=42n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
 
 .control
 * Steps of 100 ps or more can land the models on NaN while the core snaps on, so the step stays at 20 ps.

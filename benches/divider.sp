@@ -10,61 +10,61 @@ vclock source 0 pulse(0 {vdd} 0.5n 15p 15p 110p 250p)
 
 * N = 16 (P = 8, S = 0), div8 on the same clock
 rsource16 source in16 100
-Nfirst16n  mid16 in16  0   0   nmos_lvt nfin=4 l=21n
-Nfirst16p  mid16 in16  vdd vdd pmos_lvt nfin=4 l=21n
-Nsecond16n clk16 mid16 0   0   nmos_lvt nfin=16 l=21n
-Nsecond16p clk16 mid16 vdd vdd pmos_lvt nfin=16 l=21n
+Nfirst16n  mid16 in16  0   0   nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nfirst16p  mid16 in16  vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nsecond16n clk16 mid16 0   0   nmos_lvt nfin=16 l=21n asej=1.716e-15 adej=1.716e-15 psej=5.28e-07 pdej=5.28e-07
+Nsecond16p clk16 mid16 vdd vdd pmos_lvt nfin=16 l=21n asej=1.716e-15 adej=1.716e-15 psej=5.28e-07 pdej=5.28e-07
 cspine16 clk16 0 20f
 Xdivider16 vdd 0 clk16 0 0 0 vdd 0 div16 divider
 Xdiv8 vdd 0 clk16 mon div8
 
 * N = 13 (P = 6, S = 1)
 rsource13 source in13 100
-Nfirst13n  mid13 in13  0   0   nmos_lvt nfin=4 l=21n
-Nfirst13p  mid13 in13  vdd vdd pmos_lvt nfin=4 l=21n
-Nsecond13n clk13 mid13 0   0   nmos_lvt nfin=16 l=21n
-Nsecond13p clk13 mid13 vdd vdd pmos_lvt nfin=16 l=21n
+Nfirst13n  mid13 in13  0   0   nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nfirst13p  mid13 in13  vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nsecond13n clk13 mid13 0   0   nmos_lvt nfin=16 l=21n asej=1.716e-15 adej=1.716e-15 psej=5.28e-07 pdej=5.28e-07
+Nsecond13p clk13 mid13 vdd vdd pmos_lvt nfin=16 l=21n asej=1.716e-15 adej=1.716e-15 psej=5.28e-07 pdej=5.28e-07
 cspine13 clk13 0 20f
 Xdivider13 vdd 0 clk13 0 vdd vdd 0 vdd div13 divider
 
 * N = 10 (P = 5, S = 0)
 rsource10 source in10 100
-Nfirst10n  mid10 in10  0   0   nmos_lvt nfin=4 l=21n
-Nfirst10p  mid10 in10  vdd vdd pmos_lvt nfin=4 l=21n
-Nsecond10n clk10 mid10 0   0   nmos_lvt nfin=16 l=21n
-Nsecond10p clk10 mid10 vdd vdd pmos_lvt nfin=16 l=21n
+Nfirst10n  mid10 in10  0   0   nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nfirst10p  mid10 in10  vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nsecond10n clk10 mid10 0   0   nmos_lvt nfin=16 l=21n asej=1.716e-15 adej=1.716e-15 psej=5.28e-07 pdej=5.28e-07
+Nsecond10p clk10 mid10 vdd vdd pmos_lvt nfin=16 l=21n asej=1.716e-15 adej=1.716e-15 psej=5.28e-07 pdej=5.28e-07
 cspine10 clk10 0 20f
 Xdivider10 vdd 0 clk10 vdd 0 vdd 0 0 div10 divider
 
 * N = 13 AT 7.2 GHZ (1.2 times the top of the ring at tt)
 vfast fastsource 0 pulse(0 {vdd} 0.5n 8p 8p 61.4p 138.9p)
 rsourcefast fastsource infast 100
-Nfirstfastn  midfast infast  0   0   nmos_lvt nfin=4 l=21n
-Nfirstfastp  midfast infast  vdd vdd pmos_lvt nfin=4 l=21n
-Nsecondfastn clkfast midfast 0   0   nmos_lvt nfin=16 l=21n
-Nsecondfastp clkfast midfast vdd vdd pmos_lvt nfin=16 l=21n
+Nfirstfastn  midfast infast  0   0   nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nfirstfastp  midfast infast  vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nsecondfastn clkfast midfast 0   0   nmos_lvt nfin=16 l=21n asej=1.716e-15 adej=1.716e-15 psej=5.28e-07 pdej=5.28e-07
+Nsecondfastp clkfast midfast vdd vdd pmos_lvt nfin=16 l=21n asej=1.716e-15 adej=1.716e-15 psej=5.28e-07 pdej=5.28e-07
 cspinefast clkfast 0 20f
 Xdividerfast vdd 0 clkfast 0 vdd vdd 0 vdd divfast divider
 
 * NEXT STAGES (PFD and sampler inputs on divclk, a monitor flop on div8)
-Npfd16n  pfd16  div16 0   0   nmos_lvt nfin=4 l=21n
-Npfd16p  pfd16  div16 vdd vdd pmos_lvt nfin=4 l=21n
-Nbb16n   bb16   div16 0   0   nmos_lvt nfin=4 l=21n
-Nbb16p   bb16   div16 vdd vdd pmos_lvt nfin=4 l=21n
-Npfd13n  pfd13  div13 0   0   nmos_lvt nfin=4 l=21n
-Npfd13p  pfd13  div13 vdd vdd pmos_lvt nfin=4 l=21n
-Nbb13n   bb13   div13 0   0   nmos_lvt nfin=4 l=21n
-Nbb13p   bb13   div13 vdd vdd pmos_lvt nfin=4 l=21n
-Npfd10n  pfd10  div10 0   0   nmos_lvt nfin=4 l=21n
-Npfd10p  pfd10  div10 vdd vdd pmos_lvt nfin=4 l=21n
-Nbb10n   bb10   div10 0   0   nmos_lvt nfin=4 l=21n
-Nbb10p   bb10   div10 vdd vdd pmos_lvt nfin=4 l=21n
-Npfdfastn pfdfast divfast 0   0   nmos_lvt nfin=4 l=21n
-Npfdfastp pfdfast divfast vdd vdd pmos_lvt nfin=4 l=21n
-Nbbfastn  bbfast  divfast 0   0   nmos_lvt nfin=4 l=21n
-Nbbfastp  bbfast  divfast vdd vdd pmos_lvt nfin=4 l=21n
-Nmonn    monin  mon   0   0   nmos_lvt nfin=2 l=21n
-Nmonp    monin  mon   vdd vdd pmos_lvt nfin=2 l=21n
+Npfd16n  pfd16  div16 0   0   nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Npfd16p  pfd16  div16 vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nbb16n   bb16   div16 0   0   nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nbb16p   bb16   div16 vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Npfd13n  pfd13  div13 0   0   nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Npfd13p  pfd13  div13 vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nbb13n   bb13   div13 0   0   nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nbb13p   bb13   div13 vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Npfd10n  pfd10  div10 0   0   nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Npfd10p  pfd10  div10 vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nbb10n   bb10   div10 0   0   nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nbb10p   bb10   div10 vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Npfdfastn pfdfast divfast 0   0   nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Npfdfastp pfdfast divfast vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nbbfastn  bbfast  divfast 0   0   nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nbbfastp  bbfast  divfast vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nmonn    monin  mon   0   0   nmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
+Nmonp    monin  mon   vdd vdd pmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
 cwire16 div16 0 0.15f
 cwire13 div13 0 0.15f
 cwire10 div10 0 0.15f

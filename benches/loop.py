@@ -85,10 +85,10 @@ def parallel(jobs):
 # Bench clocks reach the blocks through a source resistance and an inverter pair, as from a clock tree.
 DRIVER = """
 .subckt clock_driver vdd vss in out
-Nn1 mid in vss vss nmos_lvt nfin=4 l=21n
-Np1 mid in vdd vdd pmos_lvt nfin=4 l=21n
-Nn2 out mid vss vss nmos_lvt nfin=8 l=21n
-Np2 out mid vdd vdd pmos_lvt nfin=8 l=21n
+Nn1 mid in vss vss nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Np1 mid in vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nn2 out mid vss vss nmos_lvt nfin=8 l=21n asej=8.58e-16 adej=8.58e-16 psej=2.64e-07 pdej=2.64e-07
+Np2 out mid vdd vdd pmos_lvt nfin=8 l=21n asej=8.58e-16 adej=8.58e-16 psej=2.64e-07 pdej=2.64e-07
 Cmid mid vss 0.15f
 .ends
 """
@@ -451,9 +451,9 @@ xbias vdd 0 en icp idac igm iring bias
 xpfd vdd 0 ref div up upb dn dnb pfd
 xcp vdd 0 up upb dn dnb hold icp vp vref charge_pump
 xsampler vdd 0 ref div early bb_sampler
-Nload_dac idac idac vdd vdd pmos_lvt nfin=4 l=42n
-Nload_gm igm igm vdd vdd pmos_lvt nfin=8 l=42n
-Nload_ring iring iring vdd vdd pmos_lvt nfin=4 l=42n
+Nload_dac idac idac vdd vdd pmos_lvt nfin=4 l=42n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nload_gm igm igm vdd vdd pmos_lvt nfin=8 l=42n asej=8.58e-16 adej=8.58e-16 psej=2.64e-07 pdej=2.64e-07
+Nload_ring iring iring vdd vdd pmos_lvt nfin=4 l=42n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
 vforce vp vref 0
 .tran 1p {stop:.4e} 0 {max_step()}
 .control

@@ -388,20 +388,20 @@ vsupply vdd 0 {vdd}
 {clock("div", div)}
 
 * DRIVERS
-Nref1p ref_i ref_s vdd vdd pmos_lvt nfin=2 l=21n
-Nref1n ref_i ref_s 0 0 nmos_lvt nfin=2 l=21n
-Nref2p ref ref_i vdd vdd pmos_lvt nfin=4 l=21n
-Nref2n ref ref_i 0 0 nmos_lvt nfin=4 l=21n
-Ndiv1p div_i div_s vdd vdd pmos_lvt nfin=2 l=21n
-Ndiv1n div_i div_s 0 0 nmos_lvt nfin=2 l=21n
-Ndiv2p div div_i vdd vdd pmos_lvt nfin=4 l=21n
-Ndiv2n div div_i 0 0 nmos_lvt nfin=4 l=21n
+Nref1p ref_i ref_s vdd vdd pmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
+Nref1n ref_i ref_s 0 0 nmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
+Nref2p ref ref_i vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nref2n ref ref_i 0 0 nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Ndiv1p div_i div_s vdd vdd pmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
+Ndiv1n div_i div_s 0 0 nmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
+Ndiv2p div div_i vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Ndiv2n div div_i 0 0 nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
 vhold hold 0 0
 
 xbias vdd 0 vdd icp idac igm iring bias
-Nloaddac idac idac vdd vdd pmos_lvt nfin=4 l=42n
-Nloadgm igm igm vdd vdd pmos_lvt nfin=8 l=42n
-Nloadring iring iring vdd vdd pmos_lvt nfin=4 l=42n
+Nloaddac idac idac vdd vdd pmos_lvt nfin=4 l=42n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nloadgm igm igm vdd vdd pmos_lvt nfin=8 l=42n asej=8.58e-16 adej=8.58e-16 psej=2.64e-07 pdej=2.64e-07
+Nloadring iring iring vdd vdd pmos_lvt nfin=4 l=42n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
 xpfd vdd 0 ref div up upb dn dnb pfd
 xpump vdd 0 up upb dn dnb hold icp vp vref charge_pump
 vforce vp vref 0
@@ -442,8 +442,8 @@ def filter_impedance(folder, vdd):
 {FLOATING}
 vsupply vdd 0 {vdd}
 xbias vdd 0 vdd icp idac igm iring bias
-Nloaddac idac idac vdd vdd pmos_lvt nfin=4 l=42n
-Nloadring iring iring vdd vdd pmos_lvt nfin=4 l=42n
+Nloaddac idac idac vdd vdd pmos_lvt nfin=4 l=42n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nloadring iring iring vdd vdd pmos_lvt nfin=4 l=42n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
 vhold hold 0 {vdd}
 vup up 0 0
 vupb upb 0 {vdd}
@@ -471,7 +471,7 @@ def transconductance(folder, vdd, word):
 {FLOATING}
 vsupply vdd 0 {vdd}
 xbias vdd 0 vdd icp idac igm iring bias
-Nloadcp icp icp vdd vdd pmos_lvt nfin=4 l=42n
+Nloadcp icp icp vdd vdd pmos_lvt nfin=4 l=42n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
 vreference vref 0 {vdd / 2}
 vdiff vp vref 0
 xgm vdd 0 vp vref igm gmout transconductor
@@ -574,9 +574,9 @@ def pump_noise(folder, vdd):
 {FLOATING}
 vsupply vdd 0 {vdd}
 xbias vdd 0 vdd icp idac igm iring bias
-Nloaddac idac idac vdd vdd pmos_lvt nfin=4 l=42n
-Nloadgm igm igm vdd vdd pmos_lvt nfin=8 l=42n
-Nloadring iring iring vdd vdd pmos_lvt nfin=4 l=42n
+Nloaddac idac idac vdd vdd pmos_lvt nfin=4 l=42n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nloadgm igm igm vdd vdd pmos_lvt nfin=8 l=42n asej=8.58e-16 adej=8.58e-16 psej=2.64e-07 pdej=2.64e-07
+Nloadring iring iring vdd vdd pmos_lvt nfin=4 l=42n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
 vhold hold 0 0
 vup up 0 {vdd}
 vupb upb 0 0

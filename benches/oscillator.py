@@ -92,8 +92,8 @@ def lines(prefix, count, levels, vdd):
         text += [
             f"v{prefix}{index} {prefix}raw{index} 0 pwl({pairs})",
             f"r{prefix}{index} {prefix}raw{index} {prefix}drive{index} {SOURCE_R}",
-            f"N{prefix}{index}n {prefix}{index} {prefix}drive{index} 0 0 nmos_lvt nfin=2 l=21n",
-            f"N{prefix}{index}p {prefix}{index} {prefix}drive{index} vlog vlog pmos_lvt nfin=2 l=21n",
+            f"N{prefix}{index}n {prefix}{index} {prefix}drive{index} 0 0 nmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08",
+            f"N{prefix}{index}p {prefix}{index} {prefix}drive{index} vlog vlog pmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08",
             f"c{prefix}{index} {prefix}{index} 0 {{0.15f*wire}}",
         ]
     return "\n".join(text)

@@ -40,18 +40,18 @@ Vdiv_src div_s 0 PWL(0 0
 Vhold_src hold_s 0 PWL(0 0 80.5n 0 {80.5n+tr} {vdd})
 
 * DRIVERS
-Nref1_p ref_i ref_s vdd vdd pmos_lvt nfin=2 l=21n
-Nref1_n ref_i ref_s 0 0 nmos_lvt nfin=2 l=21n
-Nref2_p ref ref_i vdd vdd pmos_lvt nfin=4 l=21n
-Nref2_n ref ref_i 0 0 nmos_lvt nfin=4 l=21n
-Ndiv1_p div_i div_s vdd vdd pmos_lvt nfin=2 l=21n
-Ndiv1_n div_i div_s 0 0 nmos_lvt nfin=2 l=21n
-Ndiv2_p div div_i vdd vdd pmos_lvt nfin=4 l=21n
-Ndiv2_n div div_i 0 0 nmos_lvt nfin=4 l=21n
-Nhold1_p hold_i hold_s vdd vdd pmos_lvt nfin=1 l=21n
-Nhold1_n hold_i hold_s 0 0 nmos_lvt nfin=1 l=21n
-Nhold2_p hold hold_i vdd vdd pmos_lvt nfin=2 l=21n
-Nhold2_n hold hold_i 0 0 nmos_lvt nfin=2 l=21n
+Nref1_p ref_i ref_s vdd vdd pmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
+Nref1_n ref_i ref_s 0 0 nmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
+Nref2_p ref ref_i vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nref2_n ref ref_i 0 0 nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Ndiv1_p div_i div_s vdd vdd pmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
+Ndiv1_n div_i div_s 0 0 nmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
+Ndiv2_p div div_i vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Ndiv2_n div div_i 0 0 nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nhold1_p hold_i hold_s vdd vdd pmos_lvt nfin=1 l=21n asej=1.073e-16 adej=2.145e-16 psej=3.3e-08 pdej=7.25e-08
+Nhold1_n hold_i hold_s 0 0 nmos_lvt nfin=1 l=21n asej=1.073e-16 adej=2.145e-16 psej=3.3e-08 pdej=7.25e-08
+Nhold2_p hold hold_i vdd vdd pmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
+Nhold2_n hold hold_i 0 0 nmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
 
 * DETECTOR
 Xpfd vdd 0 ref div up upb dn dnb pfd
@@ -60,9 +60,9 @@ Xpump vdd 0 up upb dn dnb hold ibias vp vref charge_pump
 * BIAS
 * Enabled from the start, so the operating point already holds the running reference.
 Xbias vdd 0 vdd ibias bias_dac bias_gm bias_ring bias
-Nload_dac bias_dac bias_dac vdd vdd pmos_lvt nfin=4 l=42n
-Nload_gm bias_gm bias_gm vdd vdd pmos_lvt nfin=8 l=42n
-Nload_ring bias_ring bias_ring vdd vdd pmos_lvt nfin=4 l=42n
+Nload_dac bias_dac bias_dac vdd vdd pmos_lvt nfin=4 l=42n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nload_gm bias_gm bias_gm vdd vdd pmos_lvt nfin=8 l=42n asej=8.58e-16 adej=8.58e-16 psej=2.64e-07 pdej=2.64e-07
+Nload_ring bias_ring bias_ring vdd vdd pmos_lvt nfin=4 l=42n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
 
 * SOLVER
 * The static latches of the PFD need more than the default 100 iterations to find the

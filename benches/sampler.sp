@@ -21,22 +21,22 @@ Vsearch_src search_s 0 PWL(0 0
 + {5n-lead-tr/2} 0 {5n-lead+tr/2} {vdd} {7n-tr/2} {vdd} {7n+tr/2} 0)
 
 * DRIVERS
-Nref1_p ref_i ref_s vdd vdd pmos_lvt nfin=2 l=21n
-Nref1_n ref_i ref_s 0 0 nmos_lvt nfin=2 l=21n
-Nref2_p ref ref_i vdd vdd pmos_lvt nfin=4 l=21n
-Nref2_n ref ref_i 0 0 nmos_lvt nfin=4 l=21n
-Ndiv1_p div_i div_s vdd vdd pmos_lvt nfin=2 l=21n
-Ndiv1_n div_i div_s 0 0 nmos_lvt nfin=2 l=21n
-Ndiv2_p div div_i vdd vdd pmos_lvt nfin=4 l=21n
-Ndiv2_n div div_i 0 0 nmos_lvt nfin=4 l=21n
-Nref3_p ref2_i ref_s vdd vdd pmos_lvt nfin=2 l=21n
-Nref3_n ref2_i ref_s 0 0 nmos_lvt nfin=2 l=21n
-Nref4_p ref2 ref2_i vdd vdd pmos_lvt nfin=4 l=21n
-Nref4_n ref2 ref2_i 0 0 nmos_lvt nfin=4 l=21n
-Nsearch1_p search_i search_s vdd vdd pmos_lvt nfin=2 l=21n
-Nsearch1_n search_i search_s 0 0 nmos_lvt nfin=2 l=21n
-Nsearch2_p search search_i vdd vdd pmos_lvt nfin=4 l=21n
-Nsearch2_n search search_i 0 0 nmos_lvt nfin=4 l=21n
+Nref1_p ref_i ref_s vdd vdd pmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
+Nref1_n ref_i ref_s 0 0 nmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
+Nref2_p ref ref_i vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nref2_n ref ref_i 0 0 nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Ndiv1_p div_i div_s vdd vdd pmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
+Ndiv1_n div_i div_s 0 0 nmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
+Ndiv2_p div div_i vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Ndiv2_n div div_i 0 0 nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nref3_p ref2_i ref_s vdd vdd pmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
+Nref3_n ref2_i ref_s 0 0 nmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
+Nref4_p ref2 ref2_i vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nref4_n ref2 ref2_i 0 0 nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nsearch1_p search_i search_s vdd vdd pmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
+Nsearch1_n search_i search_s 0 0 nmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
+Nsearch2_p search search_i vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nsearch2_n search search_i 0 0 nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
 
 * SAMPLERS
 * the second one only serves the switching-point search

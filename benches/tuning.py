@@ -76,8 +76,8 @@ def word_drivers(schedule, vdd, holds):
         rows = [" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
         lines.append(f"vword{bit} raw{bit} 0 pwl(" + "\n+ ".join(rows) + ")")
         lines.append(f"rword{bit} raw{bit} drive{bit} {SOURCE_R}")
-        lines.append(f"Nword{bit}n w{bit} drive{bit} 0 0 nmos_lvt nfin=2 l=21n")
-        lines.append(f"Nword{bit}p w{bit} drive{bit} vdd vdd pmos_lvt nfin=2 l=21n")
+        lines.append(f"Nword{bit}n w{bit} drive{bit} 0 0 nmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08")
+        lines.append(f"Nword{bit}p w{bit} drive{bit} vdd vdd pmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08")
     return "\n".join(lines)
 
 
@@ -87,7 +87,7 @@ def circuit(schedule, vdd, holds=HOLDS):
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
 xbias vdd 0 vdd ibias_cp ibias_dac ibias_gm ibias_ring bias
-Npumpload ibias_cp ibias_cp vdd vdd pmos_lvt nfin=4 l=42n  $ the charge pump's bias diode
+Npumpload ibias_cp ibias_cp vdd vdd pmos_lvt nfin=4 l=42n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07 $ the charge pump's bias diode
 
 * WORD
 {word_drivers(schedule, vdd, holds)}
@@ -103,10 +103,10 @@ vgm gmout itune 0
 * RING INPUT
 * The starving mirror's input as in the ring: diode, the PMOS leg and the gates of the twenty feet.
 * The ring itself is left out, so the staircase can take long steps.
-Nringdiode itune itune 0 0 nmos_lvt nfin=256 l=42n
-Nringleg pbias itune 0 0 nmos_lvt nfin=100 l=42n
-Nringpdiode pbias pbias vdd vdd pmos_lvt nfin=100 l=42n
-Nringfeet 0 itune 0 0 nmos_lvt nfin=3600 l=42n
+Nringdiode itune itune 0 0 nmos_lvt nfin=256 l=42n asej=2.746e-14 adej=2.746e-14 psej=8.448e-06 pdej=8.448e-06
+Nringleg pbias itune 0 0 nmos_lvt nfin=100 l=42n asej=1.073e-14 adej=1.073e-14 psej=3.3e-06 pdej=3.3e-06
+Nringpdiode pbias pbias vdd vdd pmos_lvt nfin=100 l=42n asej=1.073e-14 adej=1.073e-14 psej=3.3e-06 pdej=3.3e-06
+Nringfeet 0 itune 0 0 nmos_lvt nfin=3600 l=42n asej=3.861e-13 adej=3.861e-13 psej=0.0001188 pdej=0.0001188
 
 * At -40 C the operating point is not found from scratch, because nodes between two off devices
 * leak too little to be defined. 10 G to ground on every node settles them and costs itune 34 pA.

@@ -4,56 +4,56 @@
 * Each gate is skewed so that the incoming switch turns on before the outgoing one turns
 * off: pmos gates fall fast and rise slowly, nmos gates the other way round. A gap lets su
 * or sd jump by about 150 mV and dump that charge on the next edge.
-Nhb_p holdb hold vdd vdd pmos_lvt nfin=1 l=21n
-Nhb_n holdb hold vss vss nmos_lvt nfin=1 l=21n
-Ngup_pa gup up vdd vdd pmos_lvt nfin=1 l=21n
-Ngup_ph gup holdb vdd vdd pmos_lvt nfin=1 l=21n
-Ngup_na gup up gup_n vss nmos_lvt nfin=4 l=21n
-Ngup_nh gup_n holdb vss vss nmos_lvt nfin=4 l=21n
-Ngud_pa gud_p upb vdd vdd pmos_lvt nfin=2 l=21n
-Ngud_ph gud hold gud_p vdd pmos_lvt nfin=2 l=21n
-Ngud_na gud upb vss vss nmos_lvt nfin=4 l=21n
-Ngud_nh gud hold vss vss nmos_lvt nfin=4 l=21n
-Ngdn_pa gdn_p dnb vdd vdd pmos_lvt nfin=8 l=21n
-Ngdn_ph gdn hold gdn_p vdd pmos_lvt nfin=8 l=21n
-Ngdn_na gdn dnb vss vss nmos_lvt nfin=1 l=21n
-Ngdn_nh gdn hold vss vss nmos_lvt nfin=1 l=21n
-Ngdd_pa gdd dn vdd vdd pmos_lvt nfin=4 l=21n
-Ngdd_ph gdd holdb vdd vdd pmos_lvt nfin=4 l=21n
-Ngdd_na gdd dn gdd_n vss nmos_lvt nfin=1 l=21n
-Ngdd_nh gdd_n holdb vss vss nmos_lvt nfin=1 l=21n
+Nhb_p holdb hold vdd vdd pmos_lvt nfin=1 l=21n asej=1.073e-16 adej=2.145e-16 psej=3.3e-08 pdej=7.25e-08
+Nhb_n holdb hold vss vss nmos_lvt nfin=1 l=21n asej=1.073e-16 adej=2.145e-16 psej=3.3e-08 pdej=7.25e-08
+Ngup_pa gup up vdd vdd pmos_lvt nfin=1 l=21n asej=1.073e-16 adej=2.145e-16 psej=3.3e-08 pdej=7.25e-08
+Ngup_ph gup holdb vdd vdd pmos_lvt nfin=1 l=21n asej=1.073e-16 adej=2.145e-16 psej=3.3e-08 pdej=7.25e-08
+Ngup_na gup up gup_n vss nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Ngup_nh gup_n holdb vss vss nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Ngud_pa gud_p upb vdd vdd pmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
+Ngud_ph gud hold gud_p vdd pmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
+Ngud_na gud upb vss vss nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Ngud_nh gud hold vss vss nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Ngdn_pa gdn_p dnb vdd vdd pmos_lvt nfin=8 l=21n asej=8.58e-16 adej=8.58e-16 psej=2.64e-07 pdej=2.64e-07
+Ngdn_ph gdn hold gdn_p vdd pmos_lvt nfin=8 l=21n asej=8.58e-16 adej=8.58e-16 psej=2.64e-07 pdej=2.64e-07
+Ngdn_na gdn dnb vss vss nmos_lvt nfin=1 l=21n asej=1.073e-16 adej=2.145e-16 psej=3.3e-08 pdej=7.25e-08
+Ngdn_nh gdn hold vss vss nmos_lvt nfin=1 l=21n asej=1.073e-16 adej=2.145e-16 psej=3.3e-08 pdej=7.25e-08
+Ngdd_pa gdd dn vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Ngdd_ph gdd holdb vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Ngdd_na gdd dn gdd_n vss nmos_lvt nfin=1 l=21n asej=1.073e-16 adej=2.145e-16 psej=3.3e-08 pdej=7.25e-08
+Ngdd_nh gdd_n holdb vss vss nmos_lvt nfin=1 l=21n asej=1.073e-16 adej=1.073e-16 psej=3.3e-08 pdej=3.3e-08
 
 * MIRRORS
 * Every current device is a stack of four at 2x minimum length and low density, so that it
 * stays saturated with vp at vref + 60 mV at ss and 125 C.
-Npd1 ibias ibias pd1 vdd pmos_lvt nfin=16 l=42n   $ pmos.csv lvt-l42-vgs0.350: 2.4 uA/fin alone, 0.6 uA/fin in the stack
-Npd2 pd1 ibias pd2 vdd pmos_lvt nfin=16 l=42n
-Npd3 pd2 ibias pd3 vdd pmos_lvt nfin=16 l=42n
-Npd4 pd3 ibias vdd vdd pmos_lvt nfin=16 l=42n
-Npc1 nbias ibias pc1 vdd pmos_lvt nfin=16 l=42n
-Npc2 pc1 ibias pc2 vdd pmos_lvt nfin=16 l=42n
-Npc3 pc2 ibias pc3 vdd pmos_lvt nfin=16 l=42n
-Npc4 pc3 ibias vdd vdd pmos_lvt nfin=16 l=42n
-Nnd1 nbias nbias nd1 vss nmos_lvt nfin=16 l=42n   $ nmos.csv lvt-l42-vgs0.325: 2.5 uA/fin alone, 0.6 uA/fin in the stack
-Nnd2 nd1 nbias nd2 vss nmos_lvt nfin=16 l=42n
-Nnd3 nd2 nbias nd3 vss nmos_lvt nfin=16 l=42n
-Nnd4 nd3 nbias vss vss nmos_lvt nfin=16 l=42n
+Npd1 ibias ibias pd1 vdd pmos_lvt nfin=16 l=42n asej=1.716e-15 adej=1.716e-15 psej=5.28e-07 pdej=5.28e-07 $ pmos.csv lvt-l42-vgs0.350: 2.4 uA/fin alone, 0.6 uA/fin in the stack
+Npd2 pd1 ibias pd2 vdd pmos_lvt nfin=16 l=42n asej=1.716e-15 adej=1.716e-15 psej=5.28e-07 pdej=5.28e-07
+Npd3 pd2 ibias pd3 vdd pmos_lvt nfin=16 l=42n asej=1.716e-15 adej=1.716e-15 psej=5.28e-07 pdej=5.28e-07
+Npd4 pd3 ibias vdd vdd pmos_lvt nfin=16 l=42n asej=1.716e-15 adej=1.716e-15 psej=5.28e-07 pdej=5.28e-07
+Npc1 nbias ibias pc1 vdd pmos_lvt nfin=16 l=42n asej=1.716e-15 adej=1.716e-15 psej=5.28e-07 pdej=5.28e-07
+Npc2 pc1 ibias pc2 vdd pmos_lvt nfin=16 l=42n asej=1.716e-15 adej=1.716e-15 psej=5.28e-07 pdej=5.28e-07
+Npc3 pc2 ibias pc3 vdd pmos_lvt nfin=16 l=42n asej=1.716e-15 adej=1.716e-15 psej=5.28e-07 pdej=5.28e-07
+Npc4 pc3 ibias vdd vdd pmos_lvt nfin=16 l=42n asej=1.716e-15 adej=1.716e-15 psej=5.28e-07 pdej=5.28e-07
+Nnd1 nbias nbias nd1 vss nmos_lvt nfin=16 l=42n asej=1.716e-15 adej=1.716e-15 psej=5.28e-07 pdej=5.28e-07 $ nmos.csv lvt-l42-vgs0.325: 2.5 uA/fin alone, 0.6 uA/fin in the stack
+Nnd2 nd1 nbias nd2 vss nmos_lvt nfin=16 l=42n asej=1.716e-15 adej=1.716e-15 psej=5.28e-07 pdej=5.28e-07
+Nnd3 nd2 nbias nd3 vss nmos_lvt nfin=16 l=42n asej=1.716e-15 adej=1.716e-15 psej=5.28e-07 pdej=5.28e-07
+Nnd4 nd3 nbias vss vss nmos_lvt nfin=16 l=42n asej=1.716e-15 adej=1.716e-15 psej=5.28e-07 pdej=5.28e-07
 
 * SOURCE
-Nps1 su ibias ps1 vdd pmos_lvt nfin=63 l=42n      $ 63/16 x 10 uA = 39 uA, fc 7.5 MHz at tt with the measured ring gain
-Nps2 ps1 ibias ps2 vdd pmos_lvt nfin=63 l=42n
-Nps3 ps2 ibias ps3 vdd pmos_lvt nfin=63 l=42n
-Nps4 ps3 ibias vdd vdd pmos_lvt nfin=63 l=42n
-Nsu_main vp gup su vdd pmos_lvt nfin=16 l=21n     $ about 50 mV drop at 50 uA
-Nsu_dump vref gud su vdd pmos_lvt nfin=16 l=21n
+Nps1 su ibias ps1 vdd pmos_lvt nfin=63 l=42n asej=6.757e-15 adej=6.757e-15 psej=2.079e-06 pdej=2.079e-06 $ 63/16 x 10 uA = 39 uA, fc 7.5 MHz at tt with the measured ring gain
+Nps2 ps1 ibias ps2 vdd pmos_lvt nfin=63 l=42n asej=6.757e-15 adej=6.757e-15 psej=2.079e-06 pdej=2.079e-06
+Nps3 ps2 ibias ps3 vdd pmos_lvt nfin=63 l=42n asej=6.757e-15 adej=6.757e-15 psej=2.079e-06 pdej=2.079e-06
+Nps4 ps3 ibias vdd vdd pmos_lvt nfin=63 l=42n asej=6.757e-15 adej=6.757e-15 psej=2.079e-06 pdej=2.079e-06
+Nsu_main vp gup su vdd pmos_lvt nfin=16 l=21n asej=1.716e-15 adej=1.716e-15 psej=5.28e-07 pdej=5.28e-07 $ about 50 mV drop at 50 uA
+Nsu_dump vref gud su vdd pmos_lvt nfin=16 l=21n asej=1.716e-15 adej=1.716e-15 psej=5.28e-07 pdej=5.28e-07
 
 * SINK
-Nns1 sd nbias ns1 vss nmos_lvt nfin=63 l=42n      $ matches the source
-Nns2 ns1 nbias ns2 vss nmos_lvt nfin=63 l=42n
-Nns3 ns2 nbias ns3 vss nmos_lvt nfin=63 l=42n
-Nns4 ns3 nbias vss vss nmos_lvt nfin=63 l=42n
-Nsd_main vp gdn sd vss nmos_lvt nfin=12 l=21n
-Nsd_dump vref gdd sd vss nmos_lvt nfin=12 l=21n
+Nns1 sd nbias ns1 vss nmos_lvt nfin=63 l=42n asej=6.757e-15 adej=6.757e-15 psej=2.079e-06 pdej=2.079e-06 $ matches the source
+Nns2 ns1 nbias ns2 vss nmos_lvt nfin=63 l=42n asej=6.757e-15 adej=6.757e-15 psej=2.079e-06 pdej=2.079e-06
+Nns3 ns2 nbias ns3 vss nmos_lvt nfin=63 l=42n asej=6.757e-15 adej=6.757e-15 psej=2.079e-06 pdej=2.079e-06
+Nns4 ns3 nbias vss vss nmos_lvt nfin=63 l=42n asej=6.757e-15 adej=6.757e-15 psej=2.079e-06 pdej=2.079e-06
+Nsd_main vp gdn sd vss nmos_lvt nfin=12 l=21n asej=1.287e-15 adej=1.287e-15 psej=3.96e-07 pdej=3.96e-07
+Nsd_dump vref gdd sd vss nmos_lvt nfin=12 l=21n asej=1.287e-15 adej=1.287e-15 psej=3.96e-07 pdej=3.96e-07
 
 * FILTER
 Rp vp vref {7k*rfactor}

@@ -1,14 +1,14 @@
 .subckt phase_buffer vdd vss in out wire=1
 
 * CHAIN
-Nn1 stage1 in vss vss nmos_lvt nfin=4 l=21n   $ about 0.5 fF on the ring node
-Np1 stage1 in vdd vdd pmos_lvt nfin=4 l=21n
-Nn2 stage2 stage1 vss vss nmos_lvt nfin=10 l=21n   $ fanout 2.5 a stage
-Np2 stage2 stage1 vdd vdd pmos_lvt nfin=12 l=21n
-Nn3 stage3 stage2 vss vss nmos_lvt nfin=24 l=21n
-Np3 stage3 stage2 vdd vdd pmos_lvt nfin=28 l=21n
-Nn4 out stage3 vss vss nmos_lvt nfin=60 l=21n   $ 20 fF spine, as inverter.csv lvt-f16-c5 scaled 3.75x: 4.9 ps slew
-Np4 out stage3 vdd vdd pmos_lvt nfin=68 l=21n
+Nn1 stage1 in vss vss nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07 $ about 0.5 fF on the ring node
+Np1 stage1 in vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nn2 stage2 stage1 vss vss nmos_lvt nfin=10 l=21n asej=1.073e-15 adej=1.073e-15 psej=3.3e-07 pdej=3.3e-07 $ fanout 2.5 a stage
+Np2 stage2 stage1 vdd vdd pmos_lvt nfin=12 l=21n asej=1.287e-15 adej=1.287e-15 psej=3.96e-07 pdej=3.96e-07
+Nn3 stage3 stage2 vss vss nmos_lvt nfin=24 l=21n asej=2.574e-15 adej=2.574e-15 psej=7.92e-07 pdej=7.92e-07
+Np3 stage3 stage2 vdd vdd pmos_lvt nfin=28 l=21n asej=3.003e-15 adej=3.003e-15 psej=9.24e-07 pdej=9.24e-07
+Nn4 out stage3 vss vss nmos_lvt nfin=60 l=21n asej=6.435e-15 adej=6.435e-15 psej=1.98e-06 pdej=1.98e-06 $ 20 fF spine, as inverter.csv lvt-f16-c5 scaled 3.75x: 4.9 ps slew
+Np4 out stage3 vdd vdd pmos_lvt nfin=68 l=21n asej=7.293e-15 adej=7.293e-15 psej=2.244e-06 pdej=2.244e-06
 
 * WIRE LOADS
 Cwstage1 stage1 vss {0.15f*wire}

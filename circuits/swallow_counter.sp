@@ -3,21 +3,21 @@
 * rising edge that finds load and s high, and drives mc of the prescaler.
 
 * FLOP (mcb = not (load and s))
-Nsw_1a  sw_top load vdd    vdd pmos_lvt nfin=1 l=21n $ pmos.csv lvt-l21-vgs0.700
-Nsw_1b  sw_top s    vdd    vdd pmos_lvt nfin=1 l=21n
-Nsw_1c  sw_1   clk  sw_top vdd pmos_lvt nfin=1 l=21n
-Nsw_1d  sw_1   load sw_mid vss nmos_lvt nfin=1 l=21n $ nmos.csv lvt-l21-vgs0.700
-Nsw_1e  sw_mid s    vss    vss nmos_lvt nfin=1 l=21n
-Nsw_2p  sw_2   clk  vdd     vdd pmos_lvt nfin=1 l=21n
-Nsw_2n  sw_2   sw_1 sw_foot vss nmos_lvt nfin=1 l=21n
-Nsw_2c  sw_foot clk vss     vss nmos_lvt nfin=1 l=21n
-Nsw_3p  mcb    sw_2 vdd     vdd pmos_lvt nfin=1 l=21n
-Nsw_3c  mcb    clk  sw_low  vss nmos_lvt nfin=1 l=21n
-Nsw_3n  sw_low sw_2 vss     vss nmos_lvt nfin=1 l=21n
+Nsw_1a  sw_top load vdd    vdd pmos_lvt nfin=1 l=21n asej=1.073e-16 adej=2.145e-16 psej=3.3e-08 pdej=7.25e-08 $ pmos.csv lvt-l21-vgs0.700
+Nsw_1b  sw_top s    vdd    vdd pmos_lvt nfin=1 l=21n asej=1.073e-16 adej=2.145e-16 psej=3.3e-08 pdej=7.25e-08
+Nsw_1c  sw_1   clk  sw_top vdd pmos_lvt nfin=1 l=21n asej=2.145e-16 adej=2.145e-16 psej=7.25e-08 pdej=7.25e-08
+Nsw_1d  sw_1   load sw_mid vss nmos_lvt nfin=1 l=21n asej=1.073e-16 adej=2.145e-16 psej=3.3e-08 pdej=7.25e-08 $ nmos.csv lvt-l21-vgs0.700
+Nsw_1e  sw_mid s    vss    vss nmos_lvt nfin=1 l=21n asej=1.073e-16 adej=1.073e-16 psej=3.3e-08 pdej=3.3e-08
+Nsw_2p  sw_2   clk  vdd     vdd pmos_lvt nfin=1 l=21n asej=1.073e-16 adej=2.145e-16 psej=3.3e-08 pdej=7.25e-08
+Nsw_2n  sw_2   sw_1 sw_foot vss nmos_lvt nfin=1 l=21n asej=1.073e-16 adej=2.145e-16 psej=3.3e-08 pdej=7.25e-08
+Nsw_2c  sw_foot clk vss     vss nmos_lvt nfin=1 l=21n asej=1.073e-16 adej=1.073e-16 psej=3.3e-08 pdej=3.3e-08
+Nsw_3p  mcb    sw_2 vdd     vdd pmos_lvt nfin=1 l=21n asej=1.073e-16 adej=2.145e-16 psej=3.3e-08 pdej=7.25e-08
+Nsw_3c  mcb    clk  sw_low  vss nmos_lvt nfin=1 l=21n asej=1.073e-16 adej=2.145e-16 psej=3.3e-08 pdej=7.25e-08
+Nsw_3n  sw_low sw_2 vss     vss nmos_lvt nfin=1 l=21n asej=1.073e-16 adej=1.073e-16 psej=3.3e-08 pdej=3.3e-08
 
 * OUTPUT
-Noutp  out mcb vdd vdd pmos_lvt nfin=2 l=21n $ inverter.csv lvt-f2-c1
-Noutn  out mcb vss vss nmos_lvt nfin=2 l=21n
+Noutp  out mcb vdd vdd pmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08 $ inverter.csv lvt-f2-c1
+Noutn  out mcb vss vss nmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
 
 * WIRE LOAD
 Csw_top  sw_top  vss {0.15f*wire}
