@@ -1,26 +1,14 @@
-"""Junction areas and perimeters of every transistor, from its fin count and the kit's geometry.
-
-The kit's model cards set no junction parameters, so BSIM-CMG's own defaults apply (CJS 5e-4 F/m2,
-CJSWS 5e-10 F/m, MJS 0.5, MJSWS 0.33, PBS and PBSWS 1 V, and no temperature terms), and a device
-carries junction charge only through the asej, adej, psej and pdej that its instance line gives.
-The rule (circuits/README.md gives its derivation):
-
-    one source or drain region of one fin, between two gates:
-        area       W_FIN * L_SD
-        perimeter  2 * L_SD          the fin's two sides against the trench isolation
-    at a diffusion break the fin's cut end adds W_FIN to the perimeter.
-
-A region between two gates of the same or of two abutting devices is shared: each takes half.
-"""
-
 import re
 
+# GEOMETRY
+# The kit's cards set no junction parameters, so BSIM-CMG's defaults apply (circuits/README.md).
 W_FIN = 6.5e-9      # fin width (tfin of the kit's cards; the ASAP7 kit's paper gives 6.5 nm)
 FIN_PITCH = 27e-9   # fin pitch (fpitch of the cards); the junctions of neighbouring fins are apart
 GATE_PITCH = 54e-9  # contacted gate pitch of the kit's paper
 GATE_LENGTH = 21e-9  # gate length of the kit's paper, the l of every minimum device here
 L_SD = GATE_PITCH - GATE_LENGTH  # 33 nm of diffusion between two gates
 
+# ONE REGION OF ONE FIN
 AREA_FIN = W_FIN * L_SD          # one region of one fin
 SIDE_FIN = 2 * L_SD              # its perimeter away from the gates
 END_FIN = 2 * L_SD + W_FIN       # the same at a diffusion break, with the fin's cut end

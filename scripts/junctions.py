@@ -1,13 +1,3 @@
-"""Writes the junction rule's asej, adej, psej and pdej onto every transistor line that lacks them.
-
-    python scripts/junctions.py FILE [FILE ...]     annotate in place
-    python scripts/junctions.py --check FILE ...    list the transistor lines that lack one; exit 1 if any
-
-The rule and its derivation are in hopvine/junction.py and circuits/README.md. A line that already
-carries the four parameters is left as it is, so a hand-set value (for example a device drawn with
-a shared drain that the rule does not see) survives a second pass.
-"""
-
 import sys
 from pathlib import Path
 
@@ -15,12 +5,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from hopvine.junction import annotate, check  # noqa: E402
 
+USAGE = "usage: junctions.py [--check] FILE ...  (writes the junction rule onto lines that lack it)"
+
 
 def main(argv):
     checking = argv[:1] == ["--check"]
     paths = [Path(arg) for arg in (argv[1:] if checking else argv)]
     if not paths:
-        print(__doc__.strip(), file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     bad = 0
     for path in paths:
