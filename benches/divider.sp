@@ -93,6 +93,8 @@ cwiremon mon 0 0.15f
 .meas tran n10_fall when v(div10)={vdd/2} td=5n fall=1
 .meas tran div8_span trig v(mon) val={vdd/2} td=5n rise=1 targ v(mon) val={vdd/2} td=5n rise=4
 .meas tran nfast_span trig v(divfast) val={vdd/2} td=5n rise=1 targ v(divfast) val={vdd/2} td=5n rise=3
+.meas tran nfast_rise when v(divfast)={vdd/2} td=5n rise=1
+.meas tran nfast_fall when v(divfast)={vdd/2} td=5n fall=1
 
 * FIGURES
 .meas tran clock_period param='clock_span/40'
@@ -103,7 +105,8 @@ cwiremon mon 0 0.15f
 .meas tran n13_ratio param='n13_period/clock_period'
 .meas tran n10_ratio param='n10_period/clock_period'
 .meas tran div8_ratio param='div8_span/3/clock_period'
-.meas tran nfast_ratio param='nfast_span/2/(fast_span/40)'
+.meas tran nfast_period param='nfast_span/2'
+.meas tran nfast_ratio param='nfast_period/(fast_span/40)'
 .meas tran prescaler_ok_7ghz param='abs(nfast_ratio-13) < 0.01 ? 1 : 0'
 
 * High time is the fall after the rise, taken modulo one period since either may come first.
@@ -111,7 +114,9 @@ cwiremon mon 0 0.15f
 .meas tran n13_duty param='100*(n13_fall-n13_rise-floor((n13_fall-n13_rise)/n13_period)*n13_period)/n13_period'
 .meas tran n10_duty param='100*(n10_fall-n10_rise-floor((n10_fall-n10_rise)/n10_period)*n10_period)/n10_period'
 .meas tran duty_odd param='abs(n13_duty-50) > abs(n10_duty-50) ? n13_duty : n10_duty'
-.meas tran divclk_duty_pct param='abs(n16_duty-50) > abs(duty_odd-50) ? n16_duty : duty_odd'
+.meas tran nfast_duty param='100*(nfast_fall-nfast_rise-floor((nfast_fall-nfast_rise)/nfast_period)*nfast_period)/nfast_period'
+.meas tran duty_slow param='abs(n16_duty-50) > abs(duty_odd-50) ? n16_duty : duty_odd'
+.meas tran divclk_duty_pct param='abs(nfast_duty-50) > abs(duty_slow-50) ? nfast_duty : duty_slow'
 .meas tran latency_ps param='1e12*(n16_rise-clock_rise-floor((n16_rise-clock_rise)/clock_period)*clock_period)'
 
 * Batch mode runs the .tran line again after the control section unless it quits here.
