@@ -899,6 +899,7 @@ def main():
     crossovers = [row[2] for row in rows]
     margins = [row[3] for row in rows]
     worst = min(rows, key=lambda row: row[3])
+    at_16 = model.margins(dict(params, kvco_hz_per_a=kvco_at(16, kvco)), 16)
     log(f"Ki {params['ki_mantissa']}*2^-{params['ki_exponent']}, sigma {sigma * 1e12:.3f} ps; smallest margin at N = {worst[0]}, "
         f"sigma x{worst[1]:g}")
 
@@ -906,6 +907,10 @@ def main():
         "bandwidth_min_mhz": min(crossovers) / 1e6,
         "bandwidth_max_mhz": max(crossovers) / 1e6,
         "phase_margin_deg": min(margins),
+        "crossover_n16_mhz": at_16.crossover_hz / 1e6,
+        "phase_margin_n16_deg": at_16.phase_margin_deg,
+        "zero_factor": at_16.crossover_hz / model.zero_hz(params),
+        "pole_factor": model.ripple_pole_hz(params) / at_16.crossover_hz,
         "jitter_ps": total * 1e12,
         **{f"jitter_{name}_ps": share * 1e12 for name, share in shares.items()},
         "sigma_ps": sigma * 1e12,
