@@ -40,18 +40,18 @@ Nnd3 nd2 nbias nd3 vss nmos_lvt nfin=16 l=42n asej=1.716e-15 adej=1.716e-15 psej
 Nnd4 nd3 nbias vss vss nmos_lvt nfin=16 l=42n asej=1.716e-15 adej=1.716e-15 psej=5.28e-07 pdej=5.28e-07
 
 * SOURCE
-Nps1 su ibias ps1 vdd pmos_lvt nfin=63 l=42n asej=6.757e-15 adej=6.757e-15 psej=2.079e-06 pdej=2.079e-06 $ 63/16 x 10 uA = 39 uA, fc 7.5 MHz at tt with the measured ring gain
-Nps2 ps1 ibias ps2 vdd pmos_lvt nfin=63 l=42n asej=6.757e-15 adej=6.757e-15 psej=2.079e-06 pdej=2.079e-06
-Nps3 ps2 ibias ps3 vdd pmos_lvt nfin=63 l=42n asej=6.757e-15 adej=6.757e-15 psej=2.079e-06 pdej=2.079e-06
-Nps4 ps3 ibias vdd vdd pmos_lvt nfin=63 l=42n asej=6.757e-15 adej=6.757e-15 psej=2.079e-06 pdej=2.079e-06
+Nps1 su ibias ps1 vdd pmos_lvt nfin=69 l=42n asej=7.4e-15 adej=7.4e-15 psej=2.277e-06 pdej=2.277e-06 $ 69/16 x 10 uA = 43 uA, fc 7.5 MHz at N = 16 and tt with the junction-loaded ring (4.57 GHz/mA)
+Nps2 ps1 ibias ps2 vdd pmos_lvt nfin=69 l=42n asej=7.4e-15 adej=7.4e-15 psej=2.277e-06 pdej=2.277e-06
+Nps3 ps2 ibias ps3 vdd pmos_lvt nfin=69 l=42n asej=7.4e-15 adej=7.4e-15 psej=2.277e-06 pdej=2.277e-06
+Nps4 ps3 ibias vdd vdd pmos_lvt nfin=69 l=42n asej=7.4e-15 adej=7.4e-15 psej=2.277e-06 pdej=2.277e-06
 Nsu_main vp gup su vdd pmos_lvt nfin=16 l=21n asej=1.716e-15 adej=1.716e-15 psej=5.28e-07 pdej=5.28e-07 $ about 50 mV drop at 50 uA
 Nsu_dump vref gud su vdd pmos_lvt nfin=16 l=21n asej=1.716e-15 adej=1.716e-15 psej=5.28e-07 pdej=5.28e-07
 
 * SINK
-Nns1 sd nbias ns1 vss nmos_lvt nfin=63 l=42n asej=6.757e-15 adej=6.757e-15 psej=2.079e-06 pdej=2.079e-06 $ matches the source
-Nns2 ns1 nbias ns2 vss nmos_lvt nfin=63 l=42n asej=6.757e-15 adej=6.757e-15 psej=2.079e-06 pdej=2.079e-06
-Nns3 ns2 nbias ns3 vss nmos_lvt nfin=63 l=42n asej=6.757e-15 adej=6.757e-15 psej=2.079e-06 pdej=2.079e-06
-Nns4 ns3 nbias vss vss nmos_lvt nfin=63 l=42n asej=6.757e-15 adej=6.757e-15 psej=2.079e-06 pdej=2.079e-06
+Nns1 sd nbias ns1 vss nmos_lvt nfin=69 l=42n asej=7.4e-15 adej=7.4e-15 psej=2.277e-06 pdej=2.277e-06 $ matches the source
+Nns2 ns1 nbias ns2 vss nmos_lvt nfin=69 l=42n asej=7.4e-15 adej=7.4e-15 psej=2.277e-06 pdej=2.277e-06
+Nns3 ns2 nbias ns3 vss nmos_lvt nfin=69 l=42n asej=7.4e-15 adej=7.4e-15 psej=2.277e-06 pdej=2.277e-06
+Nns4 ns3 nbias vss vss nmos_lvt nfin=69 l=42n asej=7.4e-15 adej=7.4e-15 psej=2.277e-06 pdej=2.277e-06
 Nsd_main vp gdn sd vss nmos_lvt nfin=12 l=21n asej=1.287e-15 adej=1.287e-15 psej=3.96e-07 pdej=3.96e-07
 Nsd_dump vref gdd sd vss nmos_lvt nfin=12 l=21n asej=1.287e-15 adej=1.287e-15 psej=3.96e-07 pdej=3.96e-07
 
