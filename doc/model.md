@@ -66,17 +66,22 @@ With `--kvco-n10-hz-per-ua 2.5e6` added, the N = 10 rows equal those of N = 16.
 
 ## Figures with the gains measured at tt
 
-The loop bench measures the ring gain and DAC LSB (fit of the whole core at three words), Gm (vp forced 15 mV either side of vref with the ring as load) and the pump's up and down currents (PFD and pump with vp held at vref) at its corner, and reads the model's margins with them. R and Cripple are the drawn values times rfactor and cfactor. The figures below come from the model with the parameters of one `signoff sim signoff/hopvine.toml loop --corner tt` run, after the pump's current was set to 39 µA.
+The loop bench and the model bench both measure the ring gain, the DAC LSB, Gm and the pump's up and down currents at their corner and read the model's margins with them (the model bench's methods are given under Measurements below). Every transistor now carries its junction areas and perimeters, which slowed the ring and lowered its gain at 4 GHz. The pump's source and sink were then taken from 63 to 69 fins (39 to 43 µA) to bring the crossover at N = 16 back to 7.5 MHz. The figures below come from the model with the parameters of one `HOPVINE_WORKERS=2 signoff sim signoff/hopvine.toml model --corner tt` run on this tree, and the column before the change from the same command on the tree with the 63-fin pump. The loop bench has not been run on the junction-loaded circuits.
 
-| parameter or figure | value | source |
-|---|---|---|
-| KI at 4 GHz, per mA of itune | 5.128 GHz | schematic, loop bench fit |
-| DAC LSB at the lock word | 0.1195 µA | schematic, loop bench fit |
-| Gm | 0.5377 mS | schematic, loop bench fit |
-| Icp up and down | 38.68 and 39.55 µA | schematic, loop bench pump run |
-| Ki | 3·2^−7 | model, placed from the measured KI and LSB |
-| crossover at N = 16 | 7.49 MHz | model, measured parameters |
-| phase margin at N = 16 | 66.0° | model, measured parameters |
+| parameter or figure | 63 fins | 69 fins (this tree) | source |
+|---|---|---|---|
+| KI at 4 GHz (band 3), per mA of itune | 4.575 GHz | 4.578 GHz | schematic, model bench band map |
+| DAC LSB | 0.1219 µA | 0.1219 µA | schematic, model bench band map |
+| Gm | 0.5517 mS | 0.5517 mS | schematic, model bench |
+| Icp up and down | 38.80 and 38.96 µA | 42.48 and 42.66 µA | schematic, model bench pump run |
+| R and Cripple | 7.00 kΩ, 0.762 pF | 7.00 kΩ, 0.762 pF | schematic, model bench |
+| σ at the sampler (estimate) | 2.34 ps | 2.25 ps | model, noise estimate |
+| Ki | 1·2^−5 | 15·2^−9 | model, placed from the measured KI, LSB and σ |
+| crossover at N = 16 | 6.90 MHz | 7.47 MHz | model, measured parameters |
+| phase margin at N = 16 | 65.0° | 65.8° | model, measured parameters |
+| zero and ripple-pole factors at N = 16 | 5.01 and 4.33 | 6.07 and 3.99 | model, measured parameters |
+
+The bench did not yet print the N = 16 figures in the run with 63 fins, so that column was computed by `model.loop.margins()` from the run's saved measured set. The smaller σ with the larger pump current moved the placed Ki down by one step. Before the junction rule both benches measured 4.94 GHz/mA at tt, and the loop bench's model gave 7.33 MHz at N = 16 with the 63-fin pump.
 
 ## Step response
 
@@ -210,6 +215,7 @@ The measured parameter set, with the Ki code of this placement, is then passed t
 | figure | meaning |
 |---|---|
 | `bandwidth_min_mhz`, `bandwidth_max_mhz`, `phase_margin_deg` | extremes of the sampled loop over N and σ |
+| `crossover_n16_mhz`, `phase_margin_n16_deg`, `zero_factor`, `pole_factor` | the loop at N = 16 and the estimated σ, with fc/fz and the ripple pole over fc |
 | `jitter_ps`, `jitter_SOURCE_ps` | integrated jitter at 4 GHz and each source's share (estimate) |
 | `sigma_ps` | rms timing error at the sampler inputs (estimate) |
 | `ramp_peak_error_ps`, `ramp_cycle_slips`, `monitor_detect_windows`, `monitor_false_flags` | from the ramp and the monitor |
@@ -220,46 +226,49 @@ The measured parameter set, with the Ki code of this placement, is then passed t
 
 ### Results
 
-The figures below come from the model on block parameters measured on the schematic at each corner. They were made on the tree with the band line drivers, the bias block's reference that falls with heat (CTAT less PTAT) and the pedestal's 100 kHz gate line, by `HOPVINE_WORKERS=1 signoff sim signoff/hopvine.toml model --corner C`, first ff and then tt, one ngspice process at a time, and ss after them beside the loop bench at tt. Jitter and σ are estimates from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker noise. `cpu_s` counts the ngspice runs that finished, so a start that failed and was run again is not in it. The wall time includes the ramp and the monitor.
+The figures below come from the model on block parameters measured on the schematic at each corner. They were made on this tree, with junction areas and perimeters on every transistor and the pump at 69 fins, by `HOPVINE_WORKERS=2 signoff sim signoff/hopvine.toml model --corner C`, one corner after the other (sim tt, sim ss and sim ff). Jitter and σ are estimates from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker noise. `cpu_s` counts the ngspice runs that finished, so a start that failed and was run again is not in it. The wall time includes the ramp and the monitor. Figures given for the tree before the junction rule come from the same command with one worker on that tree.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| `bandwidth_min_mhz` | 7.08 | 8.87 | 5.67 | ≥ 4 |
-| `bandwidth_max_mhz` | 7.71 | 9.74 | 6.36 | ≤ 12 |
-| `phase_margin_deg` | 56.4 | 52.1 | 52.7 | ≥ 50 |
-| `jitter_ps` (estimate) | 2.53 | 2.31 | 2.75 | ≤ 4 |
-| `sigma_ps` (estimate) | 2.54 | 2.32 | 2.75 |  |
-| `ramp_peak_error_ps` | 3.4 | 2.9 | 4.1 | ≤ 40 |
+| `bandwidth_min_mhz` | 7.36 | 8.36 | 6.02 | ≥ 4 |
+| `bandwidth_max_mhz` | 7.97 | 10.10 | 6.74 | ≤ 12 |
+| `phase_margin_deg` | 57.0 | 50.9 | 56.0 | ≥ 50 |
+| `crossover_n16_mhz`, `phase_margin_n16_deg` | 7.47, 65.8 | 8.50, 59.7 | 6.33, 67.8 |  |
+| `zero_factor`, `pole_factor` | 6.07, 3.99 | 7.86, 2.44 | 4.18, 7.36 |  |
+| `jitter_ps` (estimate) | 2.24 | 2.49 | 2.39 | ≤ 4 |
+| `sigma_ps` (estimate) | 2.25 | 2.49 | 2.39 |  |
+| `ramp_peak_error_ps` | 3.1 | 2.8 | 3.7 | ≤ 40 |
 | `ramp_cycle_slips` | 0 | 0 | 0 | 0 |
 | `monitor_detect_windows` | 2 | 2 | 2 | ≤ 2 |
 | `monitor_false_flags` | 0 | 0 | 0 | 0 |
-| `jitter_bias_ps` | 0.97 | 0.65 | 1.42 |  |
-| `jitter_dac_ps` | 1.14 | 1.11 | 1.26 |  |
-| `jitter_ring_mirror_ps` | 1.36 | 0.96 | 1.44 |  |
-| `jitter_gm_ps` | 1.29 | 1.44 | 1.16 |  |
-| `jitter_resistor_ps`, `jitter_pump_ps`, `jitter_ring_ps` | 0.55, 0.40, 0.43 | 0.60, 0.48, 0.33 | 0.47, 0.32, 0.44 |  |
-| Icp up and down (µA) | 38.8, 39.0 | 42.6, 42.9 | 39.2, 39.4 |  |
+| `jitter_gm_ps` | 1.19 | 1.26 | 1.11 |  |
+| `jitter_ring_mirror_ps` | 1.07 | 1.58 | 0.86 |  |
+| `jitter_dac_ps` | 1.05 | 0.97 | 1.21 |  |
+| `jitter_bias_ps` | 0.90 | 0.58 | 1.36 |  |
+| `jitter_resistor_ps`, `jitter_pump_ps`, `jitter_ring_ps` | 0.51, 0.44, 0.34 | 0.53, 0.50, 0.54 | 0.45, 0.35, 0.26 |  |
+| Icp up and down (µA) | 42.48, 42.66 | 46.55, 46.91 | 42.92, 43.22 |  |
 | R (kΩ), Cripple (pF) | 7.00, 0.762 | 8.40, 0.914 | 5.60, 0.610 |  |
-| Gm (mS), LSB (µA) | 0.550, 0.122 | 0.439, 0.094 | 0.706, 0.164 |  |
-| ring gain at 2.5 and 4.0 GHz (GHz/mA) | 3.01, 4.94 | 3.98, 6.05 | 2.28, 3.65 |  |
-| bands holding 2.5 and 4.0 GHz | 14, 5 | 9, 3 | 24, 10 |  |
-| Ki | 1·2^−5 | 1·2^−5 | 9·2^−8 |  |
-| DAC step and band switch first moments (ps) | 145.0, 144.8 | 183.9, 180.9 | 100.0, 101.7 | within 40 of each other |
+| Gm (mS), LSB (µA) | 0.552, 0.1219 | 0.439, 0.0936 | 0.706, 0.1644 |  |
+| ring gain at 2.5 and 4.0 GHz (GHz/mA) | 2.93, 4.58 | 3.79, 5.16 | 2.22, 3.67 |  |
+| bands holding 2.5 and 4.0 GHz | 12, 3 | 7, 1 | 22, 7 |  |
+| Ki | 15·2^−9 | 5·2^−7 | 15·2^−9 |  |
+| DAC step and band switch first moments (ps) | 165.5, 140.4 | 192.8, 186.9 | 115.6, 100.7 | within 40 of each other |
 | hand-overs in the ramp, heating and cooling | 0, 0 | 0, 0 | 0, 0 |  |
-| `cpu_s` | 1314 | 846 | 1723 |  |
-| wall time (minutes) | 25.4 | 17 | 33.7 |  |
+| `cpu_s` | 1078 | 760 | 1891 |  |
+| CPU of the whole command (minutes) | 24.2 | 18.4 | 39.4 |  |
+| wall time with two workers (minutes) | 12.3 | 10.0 | 20.9 |  |
 
 The remaining jitter shares (PFD, divider, sampler, pump on hold) are below 0.01 ps in every run. We draw these conclusions:
 
-- Bandwidth and phase margin hold at every corner. The smallest margin is 52.1° at ss, N = 10 with σ halved.
-- The pedestal's slower gate line took the bias share of the jitter at ff from 3.31 to 1.42 ps and the estimate from 4.63 to 2.75 ps, within the specification's 4 ps and its 3 ps stretch. At tt the estimate is 2.53 ps, with the bias share down from 2.22 to 0.97 ps.
-- With the band line drivers the DAC's first moment lies 0.2 ps after the band switch's at tt, 3.0 ps after it at ss and 1.7 ps before it at ff, against 107 and 96 ps without them. Development runs of the same drivers on the tree before the bias change gave +8.9 ps at tt (152 and 143 ps), +6.6 ps at ss (187 and 181 ps) and −2.2 ps at ff (109 and 111 ps), from the band switch and word step of this bench's kicks run alone.
-- The bias block's new reference holds the ring within the word range of one band from −40 to 125 °C (band 5 at tt, band 3 at ss and band 10 at ff), so no ramp makes a hand-over, and the peak errors (3.4, 2.9 and 4.1 ps at tt, ss and ff) are the bang-bang tracking alone. The ramp row is met at every corner, but these runs do not exercise the drivers or the step table.
-- The ramp holds lock with no slip and the monitor meets both rows in every run.
+- Every model row is met at every corner. The smallest margin is 50.9° at ss, N = 10 with σ halved, 1.2° less than before the junction charge. The ss loop has its ripple pole only 2.4 times above crossover, because R and Cripple both sit 20% high there, and the larger pump current moved its crossover up with tt's.
+- The ring's gain at 4 GHz fell by 7% at tt (4.94 to 4.58 GHz/mA), 15% at ss (6.05 to 5.16) and not at ff (3.65 to 3.67), and 4 GHz now lies two or three bands faster (band 3 at tt, 1 at ss and 7 at ff). The pump's 9% more current restores tt's crossover at N = 16.
+- The jitter estimate is 2.24 to 2.49 ps, within the 4 ps row and the 3 ps stretch goal. Its largest shares are the transconductor at tt, the ring's mirror at ss and the bias block at ff.
+- The DAC's first moment now lies 25 ps after the band switch's at tt, 6 ps at ss and 15 ps at ff, against 0.2, 3.0 and −1.7 ps before the junction charge. All three are within 40 ps, and at tt the gap is larger than the reading's spread of about ±15 ps given below.
+- The bias block's reference still holds the ring within the word range of one band from −40 to 125 °C, so no ramp makes a hand-over, and the peak errors are the bang-bang tracking alone. The ramp row is met at every corner, but these runs do not exercise the drivers or the step table.
 
 A step's first moment is read from the ph0 edges around one step, and it moves with the ring's phase at the instant of the step. In two runs at tt and 125 °C the DAC's first moment read 163 and 130 ps, while the first moment of its output current into itune was 37 ps in both. We take about ±15 ps as the reading's spread.
 
-The bench's wall time on one ngspice process is 25.4 minutes at tt, 17 at ss and 33.7 at ff, with other jobs on the machine. Against the runs before the drivers, `cpu_s` grew by about a third, from the drivers' 124 devices in every ring deck and the band map's longer windows (300 ps after each band change in place of 80 ps). Its `minutes` limit is 60, because in CI it runs beside every other bench and corner.
+The wall times above are with two ngspice workers and other jobs on the machine. With the junction charge `cpu_s` rose by 10% at ff (1723 to 1891), where the corner's own decks run at −40 °C, and fell at tt and ss (1314 to 1078 and 846 to 760). The bench's `minutes` limit is 60, because in CI it runs beside every other bench and corner.
 
 ### Ramp error by hand-over
 
