@@ -6,7 +6,8 @@ cases through it by hand (headroom, range, stability, start-up, the logic's sequ
 of the longest run) and reported only faults that they could show. Every fault below was fixed in the
 plan before design work started. A second reading of the plan added cases 10 to 13, which were taken
 along with the first loop. Cases 14 to 23 come from a reading of the first loop as built (netlists,
-settling waveforms and the oscillator bench at every corner).
+settling waveforms and the oscillator bench at every corner). Cases 24 to 33 come from a reading of the
+logic, the model bench and the loop bench at three corners as built, with short checks of the readers' own.
 
 "Not built yet" means the part that the test guards does not exist in this tree, and the case stands in
 the open-items list ``signoff/pending`` under its own key until it does.
@@ -192,3 +193,68 @@ the open-items list ``signoff/pending`` under its own key until it does.
      - Loop bench prints ``drift_ps_per_cycle`` (0.94 ps at tt). Most of the 16 LSB offset between the fit's
        deck and the whole deck comes from trtol, which ngspice cuts to 1 in decks with XSPICE devices
        (failure notes on the transistor runs' start and on trtol).
+   * - 24
+     - No device carried a junction area, and the kit's cards set no junction parameters, so every drain
+       and source had no junction charge. A trial rule slowed a bare ring at band 5 from 4.00 to 3.20 GHz
+       at tt.
+     - fatal
+     - One rule gives every transistor its asej, adej, psej and pdej from its fin count and the kit's
+       geometry, with shared diffusion for folded and stacked devices (circuits/README.md), at BSIM-CMG's
+       default junction capacitance. Every block that moved was run again and the pump was resized.
+     - ``tests/test_junction.py`` fails on any transistor line of circuits/ without the four, with a
+       known-bad case. Oscillator, model and divider benches at tt, ss and ff and the bias, pump and
+       sampler benches at tt on the junction-loaded circuits (README and datasheet give the figures).
+   * - 25
+     - The loop bench stops with "timestep too small" at tt (whole transistor run and hold case), so
+       lock_typical went back on the open-items list.
+     - serious
+     - chgtol of 1e-16 C or less, logic inputs through drivers, divided edges announced as breakpoints.
+     - Not built yet (``hopvine:spec:lock_typical`` and the other loop rows in ``signoff/pending``). The
+       loop bench's divider deck starts its operating point with gmin stepping, because the direct start
+       returned NaN once junction charge was added.
+   * - 26
+     - The ramp makes no hand-over at any corner, so the ramp row tests only tracking.
+     - fatal
+     - Ramp cases that must hand over, in each direction at N = 10 and 16, on entries measured at the
+       start temperature.
+     - Not built yet (``case_ramp_handover``). The model bench prints the hand-overs of its ramp, 0 at
+       every corner on the junction-loaded circuits.
+   * - 27
+     - Ki is placed for a loop that does not exist, and the zero and ripple-pole factors were never
+       printed.
+     - serious
+     - Ki as the logic applies it, the factors printed at every corner, Cripple chosen for the margin at ss.
+     - Factors printed by the model bench (``model.zero_factor``, ``model.pole_factor``): 6.07 and 3.99 at
+       tt, 7.86 and 2.44 at ss, 4.18 and 7.36 at ff. Ki as the logic applies it is not built yet
+       (``case_ki_from_logic``).
+   * - 28
+     - The DAC's quantisation and the bang-bang limit cycle are missing from the jitter.
+     - serious
+     - A quantisation share from a seeded cycle-loop run, iterated into σ, and a reference noise transfer.
+     - Not built yet (``case_jitter_quantisation``).
+   * - 29
+     - N never reaches the divider from ``pll_logic``.
+     - fatal
+     - Registered program outputs P and S, changed only while hold is asserted, read by the plant.
+     - Not built yet (``case_divider_program``).
+   * - 30
+     - The stock flow's front end cannot read band_search.sv.
+     - serious
+     - Plain assignment, or the slang front end in the flow script.
+     - Not built yet (``hopvine:spec:flow_routing`` and the other flow rows).
+   * - 31
+     - A relock after loss of lock can fail at once, because the retry count is not cleared.
+     - serious
+     - Clear the count on reaching tracking and take a restart ahead of the increment.
+     - Not built yet (``case_relock_retry``).
+   * - 32
+     - DAC and pedestal sources sit in weak inversion as single instances, so about half the carries are
+       non-monotonic over mismatch.
+     - serious
+     - Sources in strong inversion at long stacked L, split into instances, with a DAC seed run.
+     - Not built yet (``case_dac_mismatch``).
+   * - 33
+     - Starving-device mismatch alone spends the phase-spacing limit.
+     - serious
+     - Starving devices at lower gm/ID and more instances, sized from a seed run of the phases bench.
+     - Not built yet (``hopvine:spec:phase_spacing``).
