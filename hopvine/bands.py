@@ -19,6 +19,61 @@ def window_frequency(time, voltage, level, start, stop, periods):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def phase_frequency(time, phases, level, start, stop, periods):
+    """Frequency from the rising and the falling crossings of level by every phase within [start, stop].
+
+    Each phase and direction with two or more crossings there adds its cycles, and together they must
+    hold at least periods cycles. Pooling them averages the interpolation error of the edges.
+    """
+    if phases is None or len(phases) == 0:
+        raise ValueError("no phases")
+    start, stop = _number("start", start), _number("stop", stop)
+    periods = _count("periods", periods, 1)
+    if stop <= start:
+        raise ValueError("the window ends before it starts")
+    cycles, span = 0, 0.0
+    for voltage in phases:
+        record, voltage = _waveform(time, voltage)
+        if start < record[0] or stop > record[-1]:
+            raise ValueError("the window runs outside the record")
+        for direction in (1, -1):
+            edges = crossings(record, voltage, level, direction)
+            edges = edges[(edges >= start) & (edges <= stop)]
+            if edges.size >= 2:
+                cycles += edges.size - 1
+                span += edges[-1] - edges[0]
+    if cycles < periods:
+        raise ValueError(f"{cycles} cycles in the window over every phase, {periods} needed")
+    return cycles / span
+
+
+def reaching_bands(codes, lows, highs, span):
+    """Band codes whose range meets span, as a range. codes must be consecutive and rising.
+
+    lows and highs are each band's frequency at the lowest and highest word.
+    """
+    codes = _vector("codes", codes, minimum=1)
+    lows = _vector("lows", lows, minimum=1)
+    highs = _vector("highs", highs, minimum=1)
+    if not lows.size == highs.size == codes.size:
+        raise ValueError(f"{codes.size} codes, {lows.size} low ends and {highs.size} high ends")
+    if np.any(np.diff(codes) != 1) or np.any(codes != np.round(codes)):
+        raise ValueError("codes are not consecutive")
+    if np.any(highs <= lows):
+        raise ValueError("a band does not rise with word")
+    if np.any(np.diff(lows) >= 0) or np.any(np.diff(highs) >= 0):
+        raise ValueError("frequency does not fall with band code")
+    if span is None or len(span) != 2:
+        raise ValueError("span must be (lowest, highest)")
+    bottom, top = (_number("span", value, positive=True) for value in span)
+    if top <= bottom:
+        raise ValueError("the span ends before it starts")
+    inside = np.flatnonzero((highs >= bottom) & (lows <= top))
+    if inside.size == 0:
+        raise ValueError(f"no band reaches {bottom:.6g} to {top:.6g}")
+    return range(int(codes[inside[0]]), int(codes[inside[-1]]) + 1)
+
+
 def window_mean(time, values, start, stop):
     """Time average of values over [start, stop], by the trapezoid rule."""
     time, values = _waveform(time, values)

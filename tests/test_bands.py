@@ -1,20 +1,26 @@
 import numpy as np
 import pytest
 
-from hopvine.bands import band_overlaps, matching_word, smallest_overlap, window_frequency, window_mean
+from hopvine.bands import (band_overlaps, matching_word, phase_frequency, reaching_bands, smallest_overlap,
+                           window_frequency, window_mean)
 
 VDD = 0.7
 
 
-def ring(frequencies, lengths, step=1e-12):
-    """Sine of piecewise constant frequency, continuous in phase, on an even grid."""
+def cycles(frequencies, lengths, step=1e-12):
+    """Time on an even grid and the phase in cycles of a piecewise constant frequency."""
     time = np.arange(0.0, sum(lengths) + step / 2, step)
     rate = np.full_like(time, frequencies[-1])
     edge = 0.0
     for frequency, length in zip(frequencies, lengths):
         rate[(time >= edge) & (time < edge + length)] = frequency
         edge += length
-    phase = np.concatenate([[0.0], np.cumsum(rate[1:] * np.diff(time))])
+    return time, np.concatenate([[0.0], np.cumsum(rate[1:] * np.diff(time))])
+
+
+def ring(frequencies, lengths, step=1e-12):
+    """Sine of piecewise constant frequency, continuous in phase, on an even grid."""
+    time, phase = cycles(frequencies, lengths, step)
     return time, VDD / 2 * (1 - np.cos(2 * np.pi * phase))
 
 
@@ -46,6 +52,66 @@ def test_window_frequency_rejects_garbled_record():
         window_frequency(time, wave, VDD / 2, 0.0, 3e-9, 2)
     with pytest.raises(ValueError):
         window_frequency(time[:-1], wave, VDD / 2, 0.0, 2e-9, 2)
+
+
+def phases(frequencies, lengths, step=1e-12):
+    """Eight such sines, 45 degrees apart."""
+    time, phase = cycles(frequencies, lengths, step)
+    return time, [VDD / 2 * (1 - np.cos(2 * np.pi * (phase - index / 8))) for index in range(8)]
+
+
+# PHASE FREQUENCY
+
+def test_phase_frequency_reads_a_short_window():
+    time, waves = phases([4e9, 2.5e9], [3e-9, 4e-9])
+    assert phase_frequency(time, waves, VDD / 2, 1.0e-9, 1.0e-9 + 1.25 / 4e9, 3) == pytest.approx(4e9, rel=1e-4)
+    assert phase_frequency(time, waves, VDD / 2, 3.2e-9, 3.2e-9 + 1.25 / 2.5e9, 3) == pytest.approx(2.5e9, rel=1e-4)
+
+
+def test_phase_frequency_needs_its_cycles():
+    time, waves = phases([2e9], [3e-9])
+    with pytest.raises(ValueError, match="cycles in the window"):
+        phase_frequency(time, waves, VDD / 2, 1e-9, 1.2e-9, 2)
+
+
+def test_phase_frequency_rejects_garbled_input():
+    time, waves = phases([2e9], [3e-9])
+    with pytest.raises(ValueError):
+        phase_frequency(time, [], VDD / 2, 0.0, 2e-9, 2)
+    with pytest.raises(ValueError):
+        phase_frequency(time, waves, VDD / 2, 2e-9, 1e-9, 2)
+    with pytest.raises(ValueError):
+        phase_frequency(time, waves, VDD / 2, 0.0, 4e-9, 2)
+    waves[3] = waves[3].copy()
+    waves[3][100] = np.nan
+    with pytest.raises(ValueError):
+        phase_frequency(time, waves, VDD / 2, 0.0, 2e-9, 2)
+    with pytest.raises(ValueError):
+        phase_frequency(time[:-1], waves, VDD / 2, 0.0, 2e-9, 2)
+
+
+# BANDS THAT REACH THE SPAN
+
+def test_reaching_bands_known_answer():
+    codes = [4, 5, 6, 7, 8]
+    lows = [4.6e9, 4.1e9, 3.6e9, 2.1e9, 1.7e9]
+    highs = [5.4e9, 4.8e9, 4.2e9, 2.39e9, 2.0e9]
+    assert reaching_bands(codes, lows, highs, (2.4e9, 4.2e9)) == range(5, 7)
+    highs[3] = 2.45e9
+    assert reaching_bands(codes, lows, highs, (2.4e9, 4.2e9)) == range(5, 8)
+
+
+@pytest.mark.parametrize("codes, lows, highs, span", [
+    ([0, 1], [3.0e9, 3.2e9], [3.5e9, 3.6e9], (2.4e9, 4.2e9)),     # frequency rises with band code
+    ([0, 2], [3.2e9, 3.0e9], [3.6e9, 3.5e9], (2.4e9, 4.2e9)),     # a code skipped
+    ([0, 1], [3.2e9, 3.0e9], [3.6e9], (2.4e9, 4.2e9)),
+    ([0, 1], [5.2e9, 5.0e9], [5.6e9, 5.5e9], (2.4e9, 4.2e9)),     # no band reaches
+    ([0, 1], [3.2e9, 3.0e9], [3.6e9, 3.5e9], (4.2e9, 2.4e9)),
+    ([0, 1], [3.2e9, float("nan")], [3.6e9, 3.5e9], (2.4e9, 4.2e9)),
+])
+def test_reaching_bands_rejects_bad_input(codes, lows, highs, span):
+    with pytest.raises(ValueError):
+        reaching_bands(codes, lows, highs, span)
 
 
 def test_window_mean_of_a_ramp():
