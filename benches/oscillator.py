@@ -3,13 +3,18 @@ import math
 import re
 import resource
 import sys
+import threading
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from hopvine import bands, measure, spice  # noqa: E402
 
-BANDS = 32
+# BANDS
+# Codes 0 to 30 only: the logic's band search and drift tracking stop at code 30 (SLOWEST in
+# band_search.sv and drift_tracker.sv) and its band register refuses a higher code, so the 31st unit
+# is never switched in and band 30 at word 0 is the slowest setting that the logic can select.
+BANDS = 31
 UNITS = 31
 BITS = 10
 WORDS = (0, 1023)
@@ -20,15 +25,19 @@ PATH_CELLS = ("ring", "band_bank", "phase_buffer", "bias", "integral_dac", "tran
 OTHER_TEMP = {"tt": 125, "ss": -40, "ff": 125}
 
 # WINDOWS
-# Each transient holds several band or word settings one after the other. A window is measured from
-# its settling time on, and its length is sized from a frequency guess below the true one.
-START_PERIODS = 3
-PERIODS = 3
-STEP_PERIODS = 12
-BAND_SETTLE = 0.3e-9
+# Each transient holds several band or word settings one after the other. A setting's window opens
+# after it settles and is sized from a frequency guess below the true one. Its frequency pools the
+# rising and falling edges of the eight ring nodes, whose slow edges interpolate to about 0.1 ps, so a
+# sweep window needs little more than one cycle. A band switch reaches the ring about 0.1 ns after
+# the line's edge at tt. The DAC settles to 0.02% of a full-scale step in 0.8 ns.
+START_PERIODS = 2
+SWEEP_CYCLES = 1.15           # window length in guessed cycles, about three cycles over the sixteen edges
+STEP_CYCLES = 2.0
+BAND_SETTLE = 0.2e-9
+JUMP_SETTLE = 1               # more cycles of the new band after a switch of more than one unit
 WORD_SETTLE = 1.0e-9
-GROUP = 8                     # bands a sweep run
-GUESS_MARGIN = 0.9
+GROUP_SPREAD = 1.5            # fastest over slowest setting of one run, since the fastest sets the time step
+GUESS_MARGIN = 0.93
 RANGE_RATIO = 0.86            # frequency at word 0 over word 1023 in one band, 0.85 to 0.88 in every run so far
 MAX_STEP = 8e-12
 SPINE = "20f"
@@ -48,15 +57,18 @@ EDGE = 10e-12
 SOURCE_R = "1k"
 
 # OTHER END
-# The other end sweeps only the bands that can hold 2.4 to 4.2 GHz. Its lowest and highest
-# frequencies come from the end runs, which are the slowest and the fastest settings.
+# The other end sweeps only the bands that reach 2.4 to 4.2 GHz, with one more on either side, and
+# the slowest and the fastest settings. The bands are chosen from the band map estimated from its own
+# end runs, widened by SPAN_MARGIN, and a band found missing is swept afterwards.
 LOCK_SPAN = (2.4e9, 4.2e9)
-SPAN_MARGIN = 1.1
+SPAN_MARGIN = 1.04
 
 # STEP TABLE
 # The up entry of a band pair: the word in the faster band that matches word 960 of the slower one.
+# It is found between two words of the faster band placed BRACKET LSB either side of the word
+# interpolated from the sweep's ends of that band, which lies within 10 LSB of the match.
 STEP_FROM = 960
-STEP_WORDS = (256, 512, 768)
+BRACKET = 48
 
 
 def log(*words):
@@ -146,10 +158,16 @@ ctune tune 0 {{0.15f*wire}}
 """
 
 
-def operating_point(folder, temp, word):
-    """Node voltages of the whole deck at word and band 0, with the ring at its balance point."""
+def operating_point(folder, temp, word, seed=None):
+    """Node voltages of the whole deck at word and band 0, with the ring at its balance point.
+
+    seed, the levels of another operating point, is given through .nodeset.
+    """
     vdd = spice.corner()["vdd"]
-    body = circuit([(0, word)], [0.0], vdd) + """
+    names = sorted(seed or {})
+    seeds = "\n".join(".nodeset " + " ".join(f"v({name})={seed[name]:.9g}" for name in names[index:index + 8])
+                      for index in range(0, len(names), 8))
+    body = circuit([(0, word)], [0.0], vdd) + seeds + """
 .control
 op
 print all
@@ -163,38 +181,79 @@ print all
     return {name: level for name, level in levels.items() if not FREE.match(name)}
 
 
-def schedule(points, guesses, periods):
+class Starts:
+    """Operating points by temperature and word, each found once by whichever run needs it first.
+
+    At -40 C gmin and source stepping both fail from scratch, and the transient search that follows
+    took over four CPU-minutes a point at ss. So only the warmer end is found from scratch. The colder
+    end at word 1023 is seeded with the warmer end's, and at word 0 with its own at word 1023, which
+    converge by gmin stepping in about 20 CPU-s (word 0 seeded from the warmer end failed as well).
+    """
+
+    def __init__(self, folder, temps):
+        self.folder = folder
+        self.warm, self.cold = sorted(temps, key=lambda temp: -spice_temp(temp))
+        self.lock = threading.Lock()
+        self.found = {}
+
+    def seed(self, temp, word):
+        if temp == self.warm:
+            return None
+        return self(self.warm, word) if word == WORDS[1] else self(temp, WORDS[1])
+
+    def __call__(self, temp, word):
+        with self.lock:
+            entry = self.found.setdefault((temp, word), {"lock": threading.Lock(), "levels": None})
+        with entry["lock"]:
+            if entry["levels"] is None:
+                name = f"{temp if temp is not None else 'corner'}_word{word}"
+                entry["levels"] = operating_point(self.folder / name, temp, word, self.seed(temp, word))
+            return entry["levels"]
+
+
+def spice_temp(temp):
+    """A run's temperature: None is the corner's own."""
+    return spice.corner()["temp"] if temp is None else temp
+
+
+def schedule(points, guesses, cycles):
     """Switch times and windows (settled start, stop) for points of (band, word) with frequency guesses."""
     switches, windows = [], []
     time = 0.0
     previous = None
-    for point, guess in zip(points, guesses):
+    for point, guess, length in zip(points, guesses, cycles):
         if previous is None:
             settle = START_PERIODS / guess
+        elif point[1] != previous[1]:
+            settle = WORD_SETTLE
+        elif abs(point[0] - previous[0]) > 1:
+            settle = BAND_SETTLE + JUMP_SETTLE / guess
         else:
-            settle = WORD_SETTLE if point[1] != previous[1] else BAND_SETTLE
-        stop = time + settle + (periods + 1) / guess
+            settle = BAND_SETTLE
+        stop = time + settle + length / guess
         switches.append(time)
         windows.append((time + settle, stop))
         time, previous = stop, point
     return switches, windows
 
 
-def transient(folder, points, guesses, temp, levels, periods=PERIODS, fastest=None):
+def transient(folder, points, guesses, temp, levels, cycles=SWEEP_CYCLES, fastest=None):
     """One transient through points of (band, word), started from levels. Returns a result for each point.
 
     guesses should not exceed the true frequencies, and fastest, which sets the time step, should not fall
-    below the highest one. A run whose window holds too few cycles is rerun
-    with windows twice as long, and one that stops on a short time step is rerun at half the step.
+    below the highest one. cycles is the window length in guessed cycles, for every point or a list. A run
+    whose window holds too few cycles is rerun with windows twice as long, and one that stops on a short
+    time step is rerun at half the step.
     """
     vdd = spice.corner()["vdd"]
     guesses = list(guesses)
+    cycles = list(cycles) if isinstance(cycles, (list, tuple)) else [cycles] * len(points)
     fastest = fastest or max(guesses) / GUESS_MARGIN
     step_scale = 1.0
     free = False
-    vectors = [f"v(ph{index})" for index in range(8)] + ["i(vprobe)", "i(vsupply)"]
+    vectors = [f"v(xosc.p{index})" for index in range(8)] + [f"v(ph{index})" for index in range(8)] + ["i(vprobe)", "i(vsupply)"]
     for attempt in range(3):
-        switches, windows = schedule(points, guesses, periods)
+        switches, windows = schedule(points, guesses, cycles)
         stop = windows[-1][1]
         step = min(1 / (50 * fastest), MAX_STEP) * step_scale
 
@@ -203,7 +262,7 @@ def transient(folder, points, guesses, temp, levels, periods=PERIODS, fastest=No
         names = sorted(name for name in levels if name not in ring)
         kind = ".ic" if free else ".nodeset"
         seeds = "\n".join(f"{kind} " + " ".join(f"v({name})={levels[name]:.9g}" for name in names[index:index + 8])
-                           for index in range(0, len(names), 8))
+                          for index in range(0, len(names), 8))
         body = circuit(points, switches, vdd) + f"""
 {seeds}
 .ic {" ".join(f"v({name})={level:.3f}" for name, level in ring.items())}
@@ -216,7 +275,7 @@ wrdata {folder}/windows.txt {" ".join(vectors)}
         try:
             spice.run(folder, "oscillator", body, netlist=cells(), temp=temp)
             data = measure.read_wrdata(folder / "windows.txt", vectors)
-            return [window(data, vdd, begin, end, periods) | {"band": band, "word": word}
+            return [window(data, vdd, begin, end) | {"band": band, "word": word}
                     for (band, word), (begin, end) in zip(points, windows)]
         except (spice.SimulationError, ValueError) as error:
             if attempt == 2:
@@ -232,24 +291,23 @@ wrdata {folder}/windows.txt {" ".join(vectors)}
             log(f"{folder}: rerun{' with uic from the free operating point' if free else ''} ({error})")
 
 
-def window(data, vdd, start, stop, periods):
-    """Frequency, tuning current, supply current and phase lags of one window."""
+def window(data, vdd, start, stop):
+    """Frequency, tuning current, supply current and lags of ph1..ph7 behind ph0 in one window."""
     time = data["time"]
-    frequency = bands.window_frequency(time, data["v(ph0)"], vdd / 2, start, stop, periods)
-    first = measure.crossings(time, data["v(ph0)"], vdd / 2, 1)
-    first = first[first >= start][0]
-    lags = []
-    for index in range(1, 8):
+    nodes = [data[f"v(xosc.p{index})"] for index in range(8)]
+    frequency = bands.phase_frequency(time, nodes, vdd / 2, start, stop, 2)
+    firsts = []
+    for index in range(8):
         edges = measure.crossings(time, data[f"v(ph{index})"], vdd / 2, 1)
-        edges = edges[(edges >= first) & (edges <= stop)]
+        edges = edges[edges >= start]
         if edges.size == 0:
-            raise ValueError(f"no rising edge of ph{index} in the window")
-        lags.append(((edges[0] - first) * frequency * 360) % 360)
+            raise ValueError(f"no rising edge of ph{index} after the window opens")
+        firsts.append(edges[0])
     return {
         "frequency": frequency,
         "itune": bands.window_mean(time, data["i(vprobe)"], start, stop),
         "supply": -bands.window_mean(time, data["i(vsupply)"], start, stop),
-        "lags": lags,
+        "lags": [((edge - firsts[0]) * frequency * 360) % 360 for edge in firsts[1:]],
     }
 
 
@@ -261,31 +319,43 @@ def estimate(low, high, band):
     return high / (1 + slope * band)
 
 
-def guess(top, bottom, band, word):
-    """Frequency guess below the true one, from the fastest and slowest settings."""
+def expected(top, bottom, band, word):
+    """Frequency expected at a setting from the fastest and the slowest settings."""
     if word == WORDS[0]:
-        return GUESS_MARGIN * estimate(bottom, RANGE_RATIO * top, band)
-    return GUESS_MARGIN * estimate(bottom / RANGE_RATIO, top, band)
+        return estimate(bottom, RANGE_RATIO * top, band)
+    return estimate(bottom / RANGE_RATIO, top, band)
+
+
+def groups(points, speeds):
+    """Consecutive points in as few runs as keep each within GROUP_SPREAD in frequency, of even length."""
+    spread = math.log(max(speeds) / min(speeds))
+    count = min(max(math.ceil(spread / math.log(GROUP_SPREAD) - 0.25), 1), len(points))
+    edges = [round(index * len(points) / count) for index in range(count + 1)]
+    return [points[first:last] for first, last in zip(edges, edges[1:])]
+
+
+def sweep_jobs(folder, temp, starts, speeds, settings):
+    """Runs over settings of (band, word), word by word and fastest band first, sized from speeds.
+
+    speeds maps a setting to its expected frequency.
+    """
+    jobs = []
+    for word in WORDS:
+        chosen = sorted(band for band, setting_word in settings if setting_word == word)
+        points = [(band, word) for band in chosen]
+        for run in groups(points, [speeds[point] for point in points]):
+            guesses = [GUESS_MARGIN * speeds[point] for point in run]
+            fastest = max(speeds[point] for point in run)
+            jobs.append(lambda run=run, guesses=guesses, fastest=fastest, word=word, name=f"word{word}_band{run[0][0]}":
+                        transient(folder / name, run, guesses, temp, starts(temp, word), fastest=fastest))
+    return jobs
 
 
 def end_jobs(folder, temp, starts):
-    """The fastest and slowest settings, which size the windows of the sweep."""
-    return [lambda: transient(folder / "top", [(0, WORDS[1])], [3e9], temp, starts[WORDS[1]], fastest=9e9)[0]["frequency"],
-            lambda: transient(folder / "bottom", [(BANDS - 1, WORDS[0])], [0.7e9], temp, starts[WORDS[0]],
-                              fastest=2.5e9)[0]["frequency"]]
-
-
-def sweep_jobs(folder, temp, starts, top, bottom, chosen=range(BANDS)):
-    """Runs of up to GROUP chosen bands each at both DAC ends, band lines switched along each run."""
-    chosen = list(chosen)
-    jobs = []
-    for word in WORDS:
-        for first in range(0, len(chosen), GROUP):
-            points = [(band, word) for band in chosen[first:first + GROUP]]
-            guesses = [guess(top, bottom, band, word) for band, _ in points]
-            jobs.append(lambda points=points, guesses=guesses, name=f"word{word}_band{points[0][0]}":
-                        transient(folder / name, points, guesses, temp, starts[points[0][1]]))
-    return jobs
+    """The fastest and the slowest settings that the logic can select, whose runs size every other window."""
+    top, bottom = (0, WORDS[1]), (BANDS - 1, WORDS[0])
+    return [lambda: transient(folder / "top", [top], [3.5e9], temp, starts(temp, top[1]), fastest=6.5e9)[0],
+            lambda: transient(folder / "bottom", [bottom], [0.85e9], temp, starts(temp, bottom[1]), fastest=2.5e9)[0]]
 
 
 def collect(runs):
@@ -296,20 +366,10 @@ def collect(runs):
     return results
 
 
-def lock_bands(top, bottom):
-    """Bands whose estimated range meets 2.4 to 4.2 GHz widened by SPAN_MARGIN, with one more on either side."""
-    near = [band for band in range(BANDS)
-            if estimate(bottom, RANGE_RATIO * top, band) <= LOCK_SPAN[1] * SPAN_MARGIN
-            and estimate(bottom / RANGE_RATIO, top, band) >= LOCK_SPAN[0] / SPAN_MARGIN]
-    if not near:
-        raise spice.SimulationError("no band can hold 2.4 to 4.2 GHz")
-    return range(max(near[0] - 1, 0), min(near[-1] + 2, BANDS))
-
-
 def check(results, chosen, label):
     for band in chosen:
         low, high = (results[(band, word)]["frequency"] for word in WORDS)
-        log(f"{label} band {band:2d}: {low / 1e9:.3f} to {high / 1e9:.3f} GHz")
+        log(f"{label} band {band:2d}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz")
         if high <= low:
             raise spice.SimulationError(f"{label}: frequency does not rise with itune at band {band}")
     for word in WORDS:
@@ -317,11 +377,13 @@ def check(results, chosen, label):
         if any(later >= earlier for earlier, later in zip(speeds, speeds[1:])):
             raise spice.SimulationError(f"{label}: frequency does not fall with band code at word {word}")
 
-    # The swept bands must reach past 2.4 to 4.2 GHz on both sides, or the overlap misses a pair in use.
-    if chosen[0] > 0 and results[(chosen[0], WORDS[0])]["frequency"] <= LOCK_SPAN[1]:
-        raise spice.SimulationError(f"{label}: band {chosen[0]} reaches below 4.2 GHz, so band {chosen[0] - 1} is needed")
-    if chosen[-1] < BANDS - 1 and results[(chosen[-1], WORDS[1])]["frequency"] >= LOCK_SPAN[0]:
-        raise spice.SimulationError(f"{label}: band {chosen[-1]} reaches above 2.4 GHz, so band {chosen[-1] + 1} is needed")
+
+def span_bands(results, chosen):
+    """The bands of chosen that reach 2.4 to 4.2 GHz, with one band beyond on each side within 0 to 30."""
+    lows = [results[(band, WORDS[0])]["frequency"] for band in chosen]
+    highs = [results[(band, WORDS[1])]["frequency"] for band in chosen]
+    reach = bands.reaching_bands(list(chosen), lows, highs, LOCK_SPAN)
+    return range(max(reach[0] - 1, 0), min(reach[-1] + 2, BANDS))
 
 
 def nearest_band(results):
@@ -332,98 +394,124 @@ def nearest_band(results):
     return min(range(BANDS - 1), key=distance)
 
 
+def bracket(results, band):
+    """Words of the faster band either side of its match to word 960 of the slower band, from the band's ends."""
+    slow_low, slow_high = (results[(band + 1, word)]["frequency"] for word in WORDS)
+    low, high = (results[(band, word)]["frequency"] for word in WORDS)
+    target = slow_low + (slow_high - slow_low) * STEP_FROM / WORDS[1]
+    middle = round(WORDS[1] * (target - low) / (high - low))
+    return target, max(middle - BRACKET, 1), min(middle + BRACKET, WORDS[1] - 1)
+
+
 def step_job(folder, temp, starts, results, band):
-    """Word 960 of the slower band, then the faster band at the inner words, in one run.
+    """Word 960 of the slower band, then the faster band at its two bracketing words, in one run.
 
     The run starts at word 1023 of the slower band, whose operating point is known, and its first window
     is dropped. The free operating point at word 960 failed at ff and -40 C.
     """
-    slow = results[(band + 1, WORDS[1])]["frequency"]
-    fast = results[(band, WORDS[0])]["frequency"]
-    points = [(band + 1, WORDS[1]), (band + 1, STEP_FROM)] + [(band, word) for word in STEP_WORDS]
-    guesses = [0.95 * results[(band + 1, WORDS[0])]["frequency"]] * 2 + [0.95 * fast] * len(STEP_WORDS)
-    log(f"{folder.name}: pair {band}/{band + 1}, slower band up to {slow / 1e9:.4f} GHz")
-    return lambda: transient(folder, points, guesses, temp, starts[WORDS[1]], STEP_PERIODS)[1:]
+    target, below, above = bracket(results, band)
+    slow_high = results[(band + 1, WORDS[1])]["frequency"]
+    points = [(band + 1, WORDS[1]), (band + 1, STEP_FROM), (band, above), (band, below)]
+    guesses = [GUESS_MARGIN * frequency for frequency in (slow_high, target, target, target)]
+    log(f"{folder.name}: pair {band}/{band + 1}, words {below} and {above} around {target / 1e9:.4f} GHz")
+    return lambda: transient(folder, points, guesses, temp, starts(temp, WORDS[1]), [SWEEP_CYCLES] + [STEP_CYCLES] * 3,
+                             fastest=slow_high * 1.05)[1:]
 
 
 def step_entry(results, run, band):
     """Step in LSB of the up entry: word 960 of the slower band less the matching word of the faster one."""
     target = run[0]["frequency"]
-    table = {WORDS[0]: results[(band, WORDS[0])]["frequency"], WORDS[1]: results[(band, WORDS[1])]["frequency"]}
+    table = {word: results[(band, word)]["frequency"] for word in WORDS}
     table.update({result["word"]: result["frequency"] for result in run[1:]})
     words = sorted(table)
     match = bands.matching_word(words, [table[word] for word in words], target)
+    inner = sorted(result["word"] for result in run[1:])
+    if not inner[0] <= match <= inner[1]:
+        log(f"pair {band}/{band + 1}: the match {match:.1f} lies outside words {inner[0]} to {inner[1]}")
     return STEP_FROM - match
 
 
-def summary(results, chosen=range(BANDS)):
+def summary(results, chosen):
     lows = [results[(band, WORDS[0])]["frequency"] for band in chosen]
     highs = [results[(band, WORDS[1])]["frequency"] for band in chosen]
     share, worst = bands.smallest_overlap(lows, highs)
-    return min(lows), max(highs), share, chosen[worst]
+    return share, chosen[worst]
 
 
 def main():
     corner = spice.corner()
     folder = corner["dir"]
     other = OTHER_TEMP[corner["name"]]
+    label, label_other = f"{corner['temp']:g} C", f"{other} C"
     cells()
+    starts = Starts(folder / "start", (None, other))
+    top_point, bottom_point = (0, WORDS[1]), (BANDS - 1, WORDS[0])
 
-    # OPERATING POINTS
-    keys = [(temp, word) for temp in (None, other) for word in WORDS]
-    levels = spice.parallel([lambda temp=temp, word=word: operating_point(folder / "start" / f"{temp or 'corner'}_word{word}", temp, word)
-                             for temp, word in keys])
-    starts = {word: level for (temp, word), level in zip(keys, levels) if temp is None}
-    starts_other = {word: level for (temp, word), level in zip(keys, levels) if temp is not None}
+    # ENDS AT BOTH TEMPERATURES
+    ends = spice.parallel(end_jobs(folder / "ends", None, starts) + end_jobs(folder / "ends_other", other, starts))
+    results, results_other = collect([ends[:2]]), collect([ends[2:]])
+    speeds, speeds_other = ({(band, word): expected(found[top_point]["frequency"], found[bottom_point]["frequency"], band, word)
+                             for band in range(BANDS) for word in WORDS} for found in (results, results_other))
+    for name, found in ((label, results), (label_other, results_other)):
+        log(f"ends at {name}: {found[bottom_point]['frequency'] / 1e9:.4f} to {found[top_point]['frequency'] / 1e9:.4f} GHz")
 
-    # WINDOW SIZES
-    jobs = end_jobs(folder / "ends", None, starts) + end_jobs(folder / "ends_other", other, starts_other)
-    top, bottom, top_other, bottom_other = spice.parallel(jobs)
-    log(f"ends: {bottom / 1e9:.3f} to {top / 1e9:.3f} GHz, other end {bottom_other / 1e9:.3f} to {top_other / 1e9:.3f} GHz")
+    # SWEEPS AT BOTH TEMPERATURES
+    here = [(band, word) for band in range(BANDS) for word in WORDS if (band, word) not in results]
+    wide = [band for band in range(BANDS) if speeds_other[(band, WORDS[0])] / SPAN_MARGIN <= LOCK_SPAN[1]
+            and speeds_other[(band, WORDS[1])] * SPAN_MARGIN >= LOCK_SPAN[0]]
+    chosen = range(max(wide[0] - 1, 0), min(wide[-1] + 2, BANDS))
+    there = [(band, word) for band in chosen for word in WORDS if (band, word) not in results_other]
+    jobs_here = sweep_jobs(folder / "sweep", None, starts, speeds, here)
+    jobs_there = sweep_jobs(folder / "sweep_other", other, starts, speeds_other, there)
+    runs = spice.parallel(jobs_here + jobs_there)
+    results.update(collect(runs[:len(jobs_here)]))
+    results_other.update(collect(runs[len(jobs_here):]))
+    check(results, range(BANDS), label)
 
-    # SWEEPS AT BOTH ENDS
-    chosen = lock_bands(top_other, bottom_other)
-    here = sweep_jobs(folder / "sweep", None, starts, top, bottom)
-    there = sweep_jobs(folder / "sweep_other", other, starts_other, top_other, bottom_other, chosen)
-    runs = spice.parallel(here + there)
-    results, results_other = collect(runs[:len(here)]), collect(runs[len(here):])
-    check(results, range(BANDS), f"{corner['temp']:g} C")
-    check(results_other, chosen, f"{other} C")
+    # A band beyond the span that the estimate left out is swept afterwards.
+    missing = [code for code in span_bands(results_other, chosen) if code not in chosen]
+    extra = [(code, word) for code in missing for word in WORDS if (code, word) not in results_other]
 
     # STEP OF THE 4 GHZ PAIR AT BOTH ENDS
     band = nearest_band(results)
-    if band not in chosen or band + 1 not in chosen:
-        raise spice.SimulationError(f"pair {band}/{band + 1} was not swept at {other} C")
     jobs = [step_job(folder / "step", None, starts, results, band),
-            step_job(folder / "step_other", other, starts_other, results_other, band)]
-    step_run, step_run_other = spice.parallel(jobs)
+            step_job(folder / "step_other", other, starts, results_other, band)]
+    if missing:
+        log(f"{label_other}: bands {missing} missing from the sweep, swept now")
+        jobs += sweep_jobs(folder / "sweep_other_extra", other, starts, speeds_other, extra)
+    step_run, step_run_other, *extra_runs = spice.parallel(jobs)
+    results_other.update(collect(extra_runs))
+    swept = range(min(chosen[0], *missing), max(chosen[-1], *missing) + 1) if missing else chosen
+    lock = span_bands(results_other, swept)
+    if lock[0] < swept[0] or lock[-1] > swept[-1]:
+        raise spice.SimulationError(f"{label_other}: bands {lock[0]} to {lock[-1]} reach the span, {swept[0]} to {swept[-1]} were swept")
+    check(results_other, lock, label_other)
     step = step_entry(results, step_run, band)
     step_other = step_entry(results_other, step_run_other, band)
-    log(f"pair {band}/{band + 1}: up step {step:.2f} LSB at {corner['temp']:g} C, {step_other:.2f} LSB at {other} C")
+    log(f"pair {band}/{band + 1}: up step {step:.2f} LSB at {label}, {step_other:.2f} LSB at {label_other}")
 
     # FIGURES
     low, high = (results[(band, word)] for word in WORDS)
     gain = (high["frequency"] - low["frequency"]) / (high["itune"] - low["itune"])
     log(f"band {band} nearest {TARGET_HZ / 1e9:g} GHz: lags of ph1..ph7 " + " ".join(f"{lag:.1f}" for lag in low["lags"]))
     order_error = max(abs(lag - 45 * (index + 1)) for index, lag in enumerate(low["lags"]))
-    lowest, highest, overlap, worst = summary(results)
-    _, _, overlap_other, worst_other = summary(results_other, chosen)
-    log(f"smallest overlap between bands {worst} and {worst + 1}, at {other} C between {worst_other} and {worst_other + 1}")
+    overlap, worst = summary(results, range(BANDS))
+    overlap_other, worst_other = summary(results_other, lock)
+    log(f"smallest overlap between bands {worst} and {worst + 1}, at {label_other} between {worst_other} and {worst_other + 1} "
+        f"(bands {lock[0]} to {lock[-1]})")
     low_other, high_other = (results_other[(band, word)] for word in WORDS)
 
     figures = {
-        "lowest_ghz": lowest / 1e9,
-        "highest_ghz": highest / 1e9,
+        "lowest_ghz": results[bottom_point]["frequency"] / 1e9,
+        "highest_ghz": results[top_point]["frequency"] / 1e9,
         "overlap_min": overlap,
-        "top_ghz": results[(0, WORDS[1])]["frequency"] / 1e9,
-        "band30_ghz": results[(30, WORDS[0])]["frequency"] / 1e9,
         "gain_band": band,
         "gain_ghz_per_ma": gain / 1e9 / 1e3,
         "ph2_lag_deg": low["lags"][1],
         "phase_order_error_deg": order_error,
         "power_mw": corner["vdd"] * (low["supply"] + high["supply"]) / 2 * 1e3,
-        "lowest_ghz_other": bottom_other / 1e9,
-        "highest_ghz_other": top_other / 1e9,
+        "lowest_ghz_other": results_other[bottom_point]["frequency"] / 1e9,
+        "highest_ghz_other": results_other[top_point]["frequency"] / 1e9,
         "overlap_min_other": overlap_other,
         "itune_low_ma": low["itune"] * 1e3,
         "itune_high_ma": high["itune"] * 1e3,
@@ -437,12 +525,14 @@ def main():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = children.ru_utime + children.ru_stime
     for name, value in figures.items():
+        if not math.isfinite(value):
+            raise spice.SimulationError(f"{name} is {value}")
         print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except spice.SimulationError as error:
-        log(f"oscillator bench failed: {error}")
+    except (spice.SimulationError, ValueError, KeyError) as error:
+        log(f"oscillator bench failed: {error!r}")
         sys.exit(1)
