@@ -123,6 +123,12 @@ def divider_step():
 # keep ngspice's choice.
 KEEP_TRTOL = "set xtrtol=7"
 
+# DIVIDER OPERATING POINT
+# With junction charge on every device, the direct Newton start of the divider deck's operating point
+# leaves BSIM-CMG at a NaN iterate, and gmin and source stepping then fail from it. Going straight to
+# gmin stepping finds the point (ratio 16 at tt in a run of this deck alone).
+DIVIDER_START = ".options noopiter"
+
 
 # LONG STEPS
 # The settling run allows 20 ps steps between reference edges. Every edge that the solver cannot see
@@ -407,6 +413,7 @@ def divider_latency(folder):
 {LEVELS}
 {FLOATING}
 {SOLVER}
+{DIVIDER_START}
 vdd vdd 0 {{vdd}}
 {levels(bits(P, 4, "p") + [("s", S)])}
 vclk source 0 pulse(0 {{vdd}} 0 10p 10p {ring_period / 2 - 10e-12:.4e} {ring_period:.4e})

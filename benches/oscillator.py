@@ -33,13 +33,17 @@ OTHER_TEMP = {"tt": 125, "ss": -40, "ff": 125}
 START_PERIODS = 2
 SWEEP_CYCLES = 1.15           # window length in guessed cycles, about three cycles over the sixteen edges
 STEP_CYCLES = 2.0
-BAND_SETTLE = 0.2e-9
+# A band switch settles within 0.2 ns at ss and 125 C, the slowest case of the band line drivers. The
+# drivers' first moments at tt and ff are 0.75 and 0.54 of that at ss (model bench), so the settling
+# time is scaled with some margin for their other end at 125 C.
+BAND_SETTLE = {"ss": 0.2e-9, "tt": 0.17e-9, "ff": 0.14e-9}
 JUMP_SETTLE = 1               # more cycles of the new band after a switch of more than one unit
 WORD_SETTLE = 1.0e-9
-GROUP_SPREAD = 1.5            # fastest over slowest setting of one run, since the fastest sets the time step
+GROUP_SPREAD = 2.2            # fastest over slowest setting of one run, since the fastest sets the time step
 GUESS_MARGIN = 0.93
 RANGE_RATIO = 0.86            # frequency at word 0 over word 1023 in one band, 0.85 to 0.88 in every run so far
 MAX_STEP = 8e-12
+BOTTOM_GUESS = {"ss": 0.85e9, "tt": 1.15e9, "ff": 1.65e9}   # 11 to 15% below the slowest setting at either end
 SPINE = "20f"
 
 # START
@@ -155,6 +159,10 @@ ctune tune 0 {{0.15f*wire}}
 * At -40 C the operating point is not found from scratch, because nodes between two off devices
 * leak too little to be defined. 10 G to ground on every node settles them.
 .options rshunt=1e10
+
+* KLU and a reltol of 2e-3 took 20% off the CPU of an ff sweep deck and moved its last ring edge
+* by 97 ppm of its time against the sparse solver at the default reltol.
+.options klu reltol=2e-3
 """
 
 
@@ -227,9 +235,9 @@ def schedule(points, guesses, cycles):
         elif point[1] != previous[1]:
             settle = WORD_SETTLE
         elif abs(point[0] - previous[0]) > 1:
-            settle = BAND_SETTLE + JUMP_SETTLE / guess
+            settle = BAND_SETTLE[spice.corner()["process"]] + JUMP_SETTLE / guess
         else:
-            settle = BAND_SETTLE
+            settle = BAND_SETTLE[spice.corner()["process"]]
         stop = time + settle + length / guess
         switches.append(time)
         windows.append((time + settle, stop))
@@ -354,8 +362,10 @@ def sweep_jobs(folder, temp, starts, speeds, settings):
 def end_jobs(folder, temp, starts):
     """The fastest and the slowest settings that the logic can select, whose runs size every other window."""
     top, bottom = (0, WORDS[1]), (BANDS - 1, WORDS[0])
+    bottom_guess = BOTTOM_GUESS[spice.corner()["process"]]
     return [lambda: transient(folder / "top", [top], [3.5e9], temp, starts(temp, top[1]), fastest=6.5e9)[0],
-            lambda: transient(folder / "bottom", [bottom], [0.85e9], temp, starts(temp, bottom[1]), fastest=2.5e9)[0]]
+            lambda: transient(folder / "bottom", [bottom], [bottom_guess], temp, starts(temp, bottom[1]),
+                              fastest=2.5e9)[0]]
 
 
 def collect(runs):

@@ -8,3 +8,5 @@
 The same bench ran whole at ss on this tree, and its probe and transistor runs at ff ran in a development run with the ring kicked at 0°. The hold case had run at tt on the tree before these circuit changes (1.28 ps over the last 8 released cycles).
 
 Cause not found yet. Both decks now hold the band line drivers' 124 devices, and the hold case lost its window breakpoints, so the edges of `hold` and of the reference are announced to the solver only by their sources. Every loop row stays open with the tt figures of this run until the decks run through.
+
+On the junction-loaded circuits the late-step run and the hold case ran through at tt with the same 3 ps step limit (failure note on the loop bench's divider deck without an operating point), so the stops did not recur there. Their cause on the bare circuits was not found.
