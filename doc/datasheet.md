@@ -1,6 +1,6 @@
 # hopvine-strobe datasheet
 
-Every figure here comes from the schematic (ASAP7 BSIM-CMG models in ngspice 45, estimated wire loads of 0.15 fF a local net, ideal resistors and capacitors scaled by the corner). Nothing analog is drawn on this kit, so no figure comes from an extracted layout. Each table names the run that made it. Figures of the loop bench and of the oscillator rows are the ones that `signoff run signoff/hopvine.toml` prints; the block figures come from `signoff sim signoff/hopvine.toml BENCH --corner X` runs of the block benches, which CI does not run yet.
+Every figure here comes from the schematic (ASAP7 BSIM-CMG models in ngspice 45, junction areas and perimeters on every transistor by the rule in circuits/README.md at BSIM-CMG's default junction capacitance, estimated wire loads of 0.15 fF a local net, ideal resistors and capacitors scaled by the corner). Nothing analog is drawn on this kit, so no figure comes from an extracted layout. Each table names the run that made it. Figures of the loop bench and of the oscillator rows are the ones that `signoff run signoff/hopvine.toml` prints; the block figures come from `signoff sim signoff/hopvine.toml BENCH --corner X` runs of the block benches, which CI does not run yet.
 
 ## Corners
 
@@ -29,12 +29,16 @@ Every figure here comes from the schematic (ASAP7 BSIM-CMG models in ngspice 45,
 
 | block | figure | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| bias | start-up after en | 6.45 ns | 7.34 ns | 5.12 ns | `signoff sim … bias` |
-| bias | DAC and pedestal reference | 10.29 µA | 7.69 µA | 13.95 µA | `signoff sim … bias` |
-| bias | DAC reference at −40 and 125 °C against 25 °C, tt | +8.0% / −11.9% | | | DC temperature sweep of the bias block into diode loads (failure note on step drift) |
-| divider | ratio at N = 16, 13, 10 | 16, 13, 10 | 16, 13, 10 | 16, 13, 10.0 | `signoff sim … divider` |
-| divider | worst duty of divclk | 53.7% | 53.6% | 53.7% | `signoff sim … divider` |
+| bias | start-up after en | 6.54 ns | | | `signoff sim … bias` |
+| bias | DAC and pedestal reference | 10.29 µA | | | `signoff sim … bias` |
+| bias | DAC reference at −40 and 125 °C against 25 °C, tt | +8.0% / −11.9% | | | DC temperature sweep of the bias block into diode loads, before the junction areas (failure note on step drift) |
+| pump | Icp up, down at vp = vref | 38.98, 38.77 µA | | | `signoff sim … pump`, before the pump's 69-fin mirrors |
+| pump | worst up/down mismatch over vp = vref ± 60 mV, leakage on hold | 2.93%, 0.0057 nA | | | `signoff sim … pump`, before the pump's 69-fin mirrors |
+| sampler | decisions on a lead and a lag, offset | right, −0.44 ps | | | `signoff sim … sampler` |
+| divider | ratio at N = 16, 13, 10 | 16, 13, 10 | 16, 13, 10 | 16, 13, 10 | `signoff sim … divider` |
+| divider | worst duty of divclk, N = 13 at 7.2 GHz included | 53.62% | 53.53% | 53.67% | `signoff sim … divider` |
 | divider | divides by 13 at 7.2 GHz | yes | yes | yes | `signoff sim … divider` |
+| divider | latency at N = 16 | 63.7 ps | 85.4 ps | 48.7 ps | `signoff sim … divider` |
 | tuning path | itune at words 0 and 1023, vp at vref | 0.599, 0.724 mA | 0.456, 0.552 mA | 0.810, 0.979 mA | `signoff sim … oscillator` |
 | oscillator | lowest frequency of all bands | 1.35 GHz | 1.00 GHz | 1.98 GHz | `signoff sim … oscillator` |
 | oscillator | highest frequency of all bands | 6.19 GHz | 5.39 GHz | 7.12 GHz | `signoff sim … oscillator` |
@@ -43,9 +47,9 @@ Every figure here comes from the schematic (ASAP7 BSIM-CMG models in ngspice 45,
 | oscillator | smallest overlap at the other temperature end | 0.450 | 0.403 | 0.608 | `signoff sim … oscillator` |
 | oscillator | up step of the 4 GHz pair, at the corner and the other end | 444.9, 459.9 LSB (pair 5/6), 3.37% | 574.8, 556.8 LSB (pair 3/4), 3.13% | 287.3, 310.9 LSB (pair 10/11), 8.20% | `signoff sim … oscillator` |
 | oscillator | ring gain at the band nearest 4 GHz, per mA of itune | 4.95 GHz (band 5) | 6.12 GHz (band 3) | 3.62 GHz (band 10) | `signoff sim … oscillator` |
-| DAC | LSB, full scale | 0.121, 124 µA | | | `signoff sim … tuning` |
-| DAC | worst DNL, INL | 0.018, 0.42 LSB | | | `signoff sim … tuning` |
-| transconductor | Gm at itune, linearity over ±60 mV | 0.551 mS, 1.1% | | | `signoff sim … tuning` |
+| DAC | LSB, full scale | 0.121, 124 µA | | | `signoff sim … tuning`, before the junction areas |
+| DAC | worst DNL, INL, no mismatch | 0.018, 0.42 LSB | | | `signoff sim … tuning`, before the junction areas |
+| transconductor | Gm at itune, linearity over ±60 mV | 0.551 mS, 1.1% | | | `signoff sim … tuning`, before the junction areas |
 
 The oscillator bench drives itune from the transistor bias, DAC, transconductor and charge pump (on hold), with the word and band lines switched by sources through 1 kΩ and an inverter. Each transient holds up to eight band settings at one word, and each setting is measured over at least three cycles after it settles. At the other end of the temperature range the bench sweeps only the bands that reach 2.4 to 4.2 GHz, with one more on either side, and takes the lowest and highest frequency from runs of the slowest and the fastest setting. The up step is the word of the faster band that matches word 960 of the slower one, found between words 256, 512 and 768 of a run of its own.
 
@@ -55,22 +59,23 @@ The ring's bleed resistor was removed and every fixed part of itune comes from t
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.08, 7.71 MHz | 8.87, 9.74 MHz | 5.67, 6.36 MHz | 4 to 12 MHz |
-| smallest phase margin over the same | 56.4° | 52.1° | 52.7° | ≥ 50° |
-| integrated jitter at 4 GHz, 10 kHz to 100 MHz (estimate) | 2.53 ps | 2.31 ps | 2.75 ps | ≤ 4 ps |
-| jitter shares: bias, DAC, ring mirror, Gm (estimate) | 0.97, 1.14, 1.36, 1.29 ps | 0.65, 1.11, 0.96, 1.44 ps | 1.42, 1.26, 1.44, 1.16 ps |  |
-| jitter shares: resistor, pump, ring (estimate) | 0.55, 0.40, 0.43 ps | 0.60, 0.48, 0.33 ps | 0.47, 0.32, 0.44 ps |  |
-| peak phase error of the full-range ramp at 5 °C/ms | 3.4 ps | 2.9 ps | 4.1 ps | ≤ 40 ps |
-| cycle slips in the ramp, hand-overs heating and cooling | 0; 0, 0 | 0; 0, 0 | 0; 0, 0 | 0 slips |
+| bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.36, 7.97 MHz | 8.36, 10.10 MHz | 6.02, 6.74 MHz | 4 to 12 MHz |
+| smallest phase margin over the same | 57.0° | 50.9° | 56.0° | ≥ 50° |
+| crossover and phase margin at N = 16 | 7.47 MHz, 65.8° | 8.50 MHz, 59.7° | 6.33 MHz, 67.8° | |
+| zero factor fc/fz and pole factor fp/fc at N = 16 | 6.07, 3.99 | 7.86, 2.44 | 4.18, 7.36 | |
+| integrated jitter at 4 GHz, 10 kHz to 100 MHz (estimate) | 2.24 ps | 2.49 ps | 2.39 ps | ≤ 4 ps |
+| largest jitter shares (estimate) | Gm 1.19, ring mirror 1.07, DAC 1.05, bias 0.90 ps | ring mirror 1.58, Gm 1.26, DAC 0.97, bias 0.58 ps | bias 1.36, DAC 1.21, Gm 1.11, ring mirror 0.86 ps | |
+| peak phase error of the full-range ramp at 5 °C/ms | 3.07 ps | 2.83 ps | 3.72 ps | ≤ 40 ps |
+| cycle slips in the ramp, hand-overs | 0, 0 | 0, 0 | 0, 0 | 0 slips |
 | windows to flag ±0.5%, flags during the ramp | 2, 0 | 2, 0 | 2, 0 | ≤ 2, 0 |
-| Icp up, down | 38.8, 39.0 µA | 42.6, 42.9 µA | 39.2, 39.4 µA |  |
-| R, Cripple | 7.00 kΩ, 0.762 pF | 8.40 kΩ, 0.914 pF | 5.60 kΩ, 0.610 pF |  |
-| Gm, DAC LSB | 0.550 mS, 0.122 µA | 0.439 mS, 0.094 µA | 0.706 mS, 0.164 µA |  |
-| ring gain at 2.5 and 4.0 GHz, per mA of itune | 3.01, 4.94 GHz | 3.98, 6.05 GHz | 2.28, 3.65 GHz |  |
-| first moments of the DAC step and the band switch | 145.0, 144.8 ps | 183.9, 180.9 ps | 100.0, 101.7 ps | within 40 ps of each other |
-| CPU of the bench's ngspice runs | 1314 s | 846 s | 1,723 s |  |
+| Icp up, down | 42.48, 42.66 µA | 46.55, 46.91 µA | 42.92, 43.22 µA | |
+| R, Cripple | 7.00 kΩ, 0.762 pF | 8.40 kΩ, 0.914 pF | 5.60 kΩ, 0.610 pF | |
+| Gm, DAC LSB | 0.552 mS, 0.122 µA | 0.439 mS, 0.094 µA | 0.706 mS, 0.164 µA | |
+| Ki placed by the bench | 15·2^−9 | 5·2^−7 | 15·2^−9 | |
+| ring gain at 2.5 and 4.0 GHz, per mA of itune | 2.93 GHz (band 12), 4.58 GHz (band 3) | 3.79 GHz (band 7), 5.16 GHz (band 1) | 2.22 GHz (band 22), 3.67 GHz (band 7) | |
+| first moments of the DAC step and the band switch | 165.5, 140.4 ps | 192.8, 186.9 ps | 115.6, 100.7 ps | within 40 ps of each other |
 
-Each column is one run of `HOPVINE_WORKERS=1 signoff sim signoff/hopvine.toml model --corner C` on the circuits of this tree, with the band line drivers, the bias block's reference that falls with heat and the pedestal's 100 kHz gate line. The figures come from the model on block parameters measured on the schematic at the corner. Jitter is an estimate from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker parameters because the kit's cards set none. The loop model notes give the ramp error hand-over by hand-over.
+Each column is one run of `HOPVINE_WORKERS=2 signoff sim signoff/hopvine.toml model --corner C` on the junction-loaded circuits with the pump's 69-fin mirrors (43 µA at tt), which put the crossover back at 7.5 MHz at N = 16 and tt after the junction charge had taken the ring gain at 4 GHz from 4.94 to 4.58 GHz/mA (failure note on the crossover below its placement). The figures come from the model on block parameters measured on the schematic at the corner. Jitter is an estimate from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker parameters because the kit's cards set none. The ramp makes no hand-over at any corner, because the bias block's falling reference keeps the 4 GHz word inside one band, so it does not exercise the step table yet.
 
 ## Loop
 
