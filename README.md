@@ -15,33 +15,33 @@ hopvine-strobe is clock IP for the controller side of an LPDDR5-class DRAM inter
 
 ## Results
 
-Figures come from the schematic on the ASAP7 models (no analog layout exists on this kit) or from the model, as the last column says. Jitter is an estimate from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker parameters because the kit's cards set none. The run of each figure is named in the last column: `sim tt` is `signoff sim signoff/hopvine.toml BENCH --corner tt` on this tree, and `CI` is the sign-off report of the clean-clone `.ci/run` of this tree.
+Figures come from the schematic on the ASAP7 models (no analog layout exists on this kit) or from the model, as the last column says. Every transistor carries junction areas and perimeters from its fin count and the kit's geometry (circuits/README.md), at BSIM-CMG's default junction capacitance because the kit's cards set none. Jitter is an estimate from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker parameters for the same reason. The run of each figure is named in the last column: `sim tt` is `signoff sim signoff/hopvine.toml BENCH --corner tt` on this tree, and `CI` is the sign-off report of the clean-clone `.ci/run` of this tree.
 
 | figure | tt | limit | source, run |
 |---|---|---|---|
-| peak phase error over the last 40 of 48 cycles of the settling run (lock_typical) | 13.7 ps | ≤ 20 ps | schematic, loop bench, sim tt (the bench then stops, see below) |
-| integral word moved towards the lock word within 60 cycles | 1 LSB | ≥ 1 LSB | schematic, loop bench, sim tt (the bench then stops) |
-| the same two at ss and ff | 15.5 ps, 1 LSB; 18.1 ps, 1 LSB | | schematic, loop bench, sim ss and sim ff |
-| count error and correction sign after a ±20 ps step, whole transistor core, at ss and ff | 0, 1; 0, 1 | 0, 1 | schematic, loop bench, sim ss and a development run at ff |
-| step response, transistors against the model, at ss and ff | 21.4%, 6.1% | ≤ 20% | schematic and model, loop bench, sim ss and a development run at ff |
-| reference spur over the locked cycles before the step, at ss and ff | −52.3, −55.7 dBc | ≤ −35 dBc (stretch) | schematic, loop bench, as above |
-| hold case: vp from vref, itune change, slips, peak error over the last 8 of 48 released cycles | 0.0054 mV, 0.022 LSB, 0, 1.28 ps | ≤ 1 mV, ≤ 1 LSB, 0, ≤ 20 ps | schematic, development run of the hold case on the tree before the bias and driver changes |
-| measured Icp up and down, Gm, DAC LSB | 38.7, 39.6 µA, 0.544 mS, 0.122 µA | | schematic, loop bench, sim tt |
-| ring gain at 4 GHz (band 5), per mA of itune | 4.94 GHz | | schematic, loop bench, sim tt |
-| model crossover and phase margin at N = 16, measured gains | 7.33 MHz, 65.2° | 4 to 12 MHz, ≥ 50° | model, loop bench, sim tt |
-| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus, logic bench, sim tt |
-| bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.08, 7.71 MHz | 4 to 12 MHz | model on blocks measured on the schematic, model bench, sim tt |
-| smallest phase margin over the same | 56.4° | ≥ 50° | model, model bench, sim tt |
-| integrated jitter, 10 kHz to 100 MHz (estimate) | 2.53 ps | ≤ 4 ps | model from .noise and impulse sensitivity, model bench, sim tt |
-| largest jitter shares: ring mirror, Gm, DAC, bias (estimate) | 1.36, 1.29, 1.14, 0.97 ps | | model bench, sim tt |
-| peak phase error of the full-range ramp at 5 °C/ms, cycle slips | 3.4 ps, 0 | ≤ 40 ps, 0 | model with the logic's copy, model bench, sim tt |
+| peak phase error over the last 40 of 48 cycles of the settling run (lock_typical) | 13.99 ps | ≤ 20 ps | schematic, loop bench, sim tt |
+| integral word moved towards the lock word within 60 cycles | 1 LSB | ≥ 1 LSB | schematic, loop bench, sim tt |
+| count error and correction sign after a ±20 ps step, whole transistor core | 0, 1 | 0, 1 | schematic, loop bench, sim tt |
+| step response, transistors against the model | 17.97% | ≤ 20% | schematic and model, loop bench, sim tt |
+| reference spur over the locked cycles before the step | −58.3 dBc | ≤ −35 dBc (stretch) | schematic, loop bench, sim tt |
+| hold case: vp from vref, itune change, slips, peak error over the last 8 of 48 released cycles | 0.0047 mV, 0.032 LSB, 0, 0.99 ps | ≤ 1 mV, ≤ 1 LSB, 0, ≤ 20 ps | schematic, loop bench, sim tt |
+| measured Icp up and down, Gm, DAC LSB | 43.0, 42.8 µA, 0.543 mS, 0.122 µA | | schematic, loop bench, sim tt |
+| ring gain at 4 GHz (band 3), per mA of itune | 4.54 GHz | | schematic, loop bench, sim tt |
+| model crossover and phase margin at N = 16, measured gains | 7.37 MHz, 65.4° | 4 to 12 MHz, ≥ 50° | model, loop bench, sim tt |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus, logic bench, CI |
+| bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.36, 7.97 MHz | 4 to 12 MHz | model on blocks measured on the schematic, model bench, sim tt |
+| smallest phase margin over the same | 57.0° | ≥ 50° | model, model bench, sim tt |
+| zero factor and pole factor at N = 16 | 6.07, 3.99 | | model, model bench, sim tt |
+| integrated jitter, 10 kHz to 100 MHz (estimate) | 2.24 ps | ≤ 4 ps | model from .noise and impulse sensitivity, model bench, sim tt |
+| largest jitter shares: Gm, ring mirror, DAC, bias (estimate) | 1.19, 1.07, 1.05, 0.90 ps | | model bench, sim tt |
+| peak phase error of the full-range ramp at 5 °C/ms, cycle slips | 3.07 ps, 0 | ≤ 40 ps, 0 | model with the logic's copy, model bench, sim tt |
 | windows to flag ±0.5%, flags during the ramp | 2, 0 | ≤ 2, 0 | model with the monitor RTL under cocotb, model bench, sim tt |
-| lowest and highest frequency of all bands | 1.35 and 6.19 GHz | ≤ 2.4 and ≥ 4.2 GHz | schematic, oscillator bench, sim tt |
-| smallest overlap of neighbouring bands | 0.435 | ≥ 0.25 | schematic, oscillator bench, sim tt |
-| the same at 125 °C: lowest, highest, overlap | 1.40, 6.04 GHz, 0.450 | ≤ 2.4, ≥ 4.2 GHz, ≥ 0.25 | schematic, oscillator bench, sim tt |
-| up step of the 4 GHz band pair, change from 25 to 125 °C | 3.37% | within ±2% | schematic, oscillator bench, sim tt |
+| lowest (band 30) and highest (band 0) frequency | 1.32 and 5.14 GHz | ≤ 2.4 and ≥ 4.2 GHz | schematic, oscillator bench, sim tt |
+| smallest overlap of neighbouring bands | 0.480 | ≥ 0.25 | schematic, oscillator bench, sim tt |
+| the same at 125 °C: lowest, highest, overlap | 1.36, 5.05 GHz, 0.465 | ≤ 2.4, ≥ 4.2 GHz, ≥ 0.25 | schematic, oscillator bench, sim tt |
+| up step of the 4 GHz band pair, change from 25 to 125 °C | 3.67% | within ±2% | schematic, oscillator bench, sim tt |
 
-The model and oscillator benches run at tt, ss and ff, and their figures at every corner are in doc/datasheet.md. The bias block's reference falls 18% from −40 to 125 °C, as fast as the ring speeds up at a fixed current, so a band and word hold their frequency within about 2% over the temperature range and the model's full-range ramp makes no hand-over at tt and ff. The pedestal's gate line is filtered at 100 kHz (80 pF), which took the jitter estimate at ff from 4.63 to 2.75 ps, and the sequencer waits 20 µs for it after reset. Band line drivers delay the band switch to the DAC's step, so the two first moments lie within 2 ps of each other at tt and ff. The up step of the 4 GHz band pair still moves 3.1 to 3.4% between the temperature ends, because the ring's exponent falls with heat (doc/failures on step drift). The loop bench runs whole at ss. At tt on this tree its settling run locks, but the transistor run with the late step and the 48-cycle hold case stop with "timestep too small" (doc/failures on the loop at tt on this tree), so every loop row stays on the open-items list. At ff the probe and transistor runs went through in a development run with the ring kicked at a second phase.
+The model and oscillator benches run at tt, ss and ff, and their figures at every corner are in doc/datasheet.md. Junction charge slowed the ring: the top band at ss fell from 5.39 to 4.40 GHz, still above 4.2 GHz, and the ring gain at 4 GHz at tt from 4.94 to 4.54 GHz/mA. The pump's mirrors went from 63 to 69 fins (43 µA) to put the crossover back at 7.5 MHz at N = 16 and tt. The bias block's reference falls 18% from −40 to 125 °C, as fast as the ring speeds up at a fixed current, so the model's full-range ramp makes no hand-over at any corner and does not yet exercise the step table. The up step of the 4 GHz band pair still moves 3 to 8% between the temperature ends, because the ring's exponent falls with heat (doc/failures on step drift). The loop bench now runs whole at tt, with its divider deck started by gmin stepping (doc/failures on the loop divider's operating point), and every loop row is met there.
 
 ![Settling run at tt](doc/plots/lock_transient.png)
 
@@ -56,7 +56,9 @@ The whole transistor loop cannot settle within CI's time, so the loop bench make
 - **Transistor runs.** One probe of the whole core measures its own frequency at the lock word and corrects the word, and the reference is placed on the probe's divided edges at the static error that the pump's measured curve needs. Two runs of 12 reference cycles follow, side by side, with a ±20 ps reference step at cycle 2. `count_error` counts divided edges against reference edges over the ten cycles after the step, `correction_sign` is 1 when both steps are corrected in the right direction, and the spur is read over the locked cycles before the step.
 - **Model.** The z-domain model (doc/model.md) places Ki from the measured ring gain and DAC LSB and gives crossover and phase margin at N = 16 for the measured pump and transconductor, and the sign-sampler response to the same step for `step_agreement_pct`.
 
-BSIM-CMG returns NaN when a step of more than a few ps crosses an edge that no source announces, so every transistor deck runs Gear integration at 3 ps steps (2 ps at ff, and 1 ps for the divider deck there), which sets the bench's cost. ngspice cuts trtol to 1 in any deck with XSPICE devices, so the probe and the transistor runs set it back to 7. The hold case runs on the settling run's deck at tt only: hold is asserted with the reference 5% slow for 16 cycles, and the loop is then released for 48 cycles at the 3 ps step limit, with no window breakpoints. Relock is the peak phase error over the last 8 released cycles.
+BSIM-CMG returns NaN when a step of more than a few ps crosses an edge that no source announces, so every transistor deck runs Gear integration at 3 ps steps (2 ps at ff, and 1 ps for the divider deck there), which sets the bench's cost. The divider deck skips ngspice's direct Newton start of the operating point, whose first iterate left BSIM-CMG at NaN once the junction areas were added, and goes straight to gmin stepping. ngspice cuts trtol to 1 in any deck with XSPICE devices, so the probe and the transistor runs set it back to 7. The hold case runs on the settling run's deck at tt only: hold is asserted with the reference 5% slow for 16 cycles, and the loop is then released for 48 cycles at the 3 ps step limit, with no window breakpoints. Relock is the peak phase error over the last 8 released cycles.
+
+The oscillator bench drives itune from the transistor bias, DAC, transconductor and pump on hold, and switches the word and band lines along each transient. It measures bands 0 to 30, the ones that the logic can select, at words 0 and 1023, at the corner's temperature and at the other end of its range over the bands that reach 2.4 to 4.2 GHz with one more on either side. Each setting's frequency pools the rising and falling edges of the eight ring nodes over about one cycle, and the up step of the 4 GHz pair is bracketed by two words of the faster band.
 
 The model bench measures Icp, R, Cripple, Gm, the DAC LSB and step, the band maps at both temperature ends, the ring's impulse sensitivity and the noise sources on transistors at its corner, and then runs the loop model over N = 10 to 16 and σ/2 to 2σ, the jitter estimate, the full-range temperature ramp with the model's copy of the logic, and the monitor RTL under cocotb. The logic bench runs `pll_logic` in Icarus under cocotb around a plant built from the model's equations (doc/logic.md).
 
