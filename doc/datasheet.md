@@ -39,21 +39,23 @@ Every figure here comes from the schematic (ASAP7 BSIM-CMG models in ngspice 45,
 | divider | worst duty of divclk, N = 13 at 7.2 GHz included | 53.62% | 53.53% | 53.67% | `signoff sim … divider` |
 | divider | divides by 13 at 7.2 GHz | yes | yes | yes | `signoff sim … divider` |
 | divider | latency at N = 16 | 63.7 ps | 85.4 ps | 48.7 ps | `signoff sim … divider` |
-| tuning path | itune at words 0 and 1023, vp at vref | 0.599, 0.724 mA | 0.456, 0.552 mA | 0.810, 0.979 mA | `signoff sim … oscillator` |
-| oscillator | lowest frequency of all bands | 1.35 GHz | 1.00 GHz | 1.98 GHz | `signoff sim … oscillator` |
-| oscillator | highest frequency of all bands | 6.19 GHz | 5.39 GHz | 7.12 GHz | `signoff sim … oscillator` |
-| oscillator | smallest overlap of neighbouring bands | 0.435 | 0.378 | 0.584 | `signoff sim … oscillator` |
-| oscillator | lowest and highest at the other temperature end | 1.40, 6.04 GHz (125 °C) | 0.97, 5.73 GHz (−40 °C) | 2.01, 6.85 GHz (125 °C) | `signoff sim … oscillator` |
-| oscillator | smallest overlap at the other temperature end | 0.450 | 0.403 | 0.608 | `signoff sim … oscillator` |
-| oscillator | up step of the 4 GHz pair, at the corner and the other end | 444.9, 459.9 LSB (pair 5/6), 3.37% | 574.8, 556.8 LSB (pair 3/4), 3.13% | 287.3, 310.9 LSB (pair 10/11), 8.20% | `signoff sim … oscillator` |
-| oscillator | ring gain at the band nearest 4 GHz, per mA of itune | 4.95 GHz (band 5) | 6.12 GHz (band 3) | 3.62 GHz (band 10) | `signoff sim … oscillator` |
+| tuning path | itune at words 0 and 1023, vp at vref | 0.599, 0.724 mA | 0.456, 0.552 mA | 0.810, 0.979 mA | CI |
+| oscillator | lowest frequency (band 30, word 0) | 1.316 GHz | 0.978 GHz | 1.916 GHz | CI |
+| oscillator | highest frequency (band 0, word 1023) | 5.141 GHz | 4.403 GHz | 6.168 GHz | CI |
+| oscillator | smallest overlap of neighbouring bands | 0.479 | 0.396 | 0.590 | CI |
+| oscillator | lowest and highest at the other temperature end | 1.356, 5.053 GHz (125 °C) | 0.947, 4.627 GHz (−40 °C) | 1.937, 5.852 GHz (125 °C) | CI |
+| oscillator | smallest overlap at the other temperature end | 0.465 (bands 0 to 15) | 0.417 (bands 0 to 10) | 0.643 (bands 4 to 27) | CI |
+| oscillator | up step of the 4 GHz pair, at the corner and the other end | 452.3, 469.0 LSB (pair 3/4), 3.69% | 622.4, 603.0 LSB (pair 0/1), 3.12% | 299.0, 323.7 LSB (pair 7/8), 8.26% | CI |
+| oscillator | ring gain at the band nearest 4 GHz, per mA of itune | 4.60 GHz (band 3) | 5.28 GHz (band 0) | 3.62 GHz (band 7) | CI |
+| oscillator | lag of ph2 behind ph0, worst phase-order error (no mismatch) | 89.98°, 0.45° | 90.86°, 1.30° | 90.19°, 0.47° | CI |
+| oscillator | power of the oscillator and its tuning path | 5.55 mW | 4.18 mW | 7.74 mW | CI |
 | DAC | LSB, full scale | 0.121, 124 µA | | | `signoff sim … tuning`, before the junction areas |
 | DAC | worst DNL, INL, no mismatch | 0.018, 0.42 LSB | | | `signoff sim … tuning`, before the junction areas |
 | transconductor | Gm at itune, linearity over ±60 mV | 0.551 mS, 1.1% | | | `signoff sim … tuning`, before the junction areas |
 
-The oscillator bench drives itune from the transistor bias, DAC, transconductor and charge pump (on hold), with the word and band lines switched by sources through 1 kΩ and an inverter. Each transient holds up to eight band settings at one word, and each setting is measured over at least three cycles after it settles. At the other end of the temperature range the bench sweeps only the bands that reach 2.4 to 4.2 GHz, with one more on either side, and takes the lowest and highest frequency from runs of the slowest and the fastest setting. The up step is the word of the faster band that matches word 960 of the slower one, found between words 256, 512 and 768 of a run of its own.
+The oscillator bench drives itune from the transistor bias, DAC, transconductor and charge pump (on hold), with the word and band lines switched by sources through 1 kΩ and an inverter. It measures bands 0 to 30, the ones that the logic can select, at words 0 and 1023. Each transient holds several band settings at one word, and each setting's frequency pools the rising and falling edges of the eight ring nodes over about one cycle after the band switch settles. At the other end of the temperature range the bench sweeps only the bands that reach 2.4 to 4.2 GHz, with one more on either side, and takes the lowest and highest frequency from runs of the slowest and the fastest setting. The up step is the word of the faster band that matches word 960 of the slower one, bracketed by two words 48 LSB either side of the word interpolated from that band's ends.
 
-The ring's bleed resistor was removed and every fixed part of itune comes from the DAC's reference. That reference now falls with heat (CTAT less PTAT in `bias`), so the slowest band at word 0 moves by only +3.3% from 25 to 125 °C at tt, +3.6% from −40 to 125 °C at ss and +1.5% at ff, against +17% at tt before. The oscillator rows come from one run of `signoff sim signoff/hopvine.toml oscillator --corner X` at each corner on this tree, with one ngspice process each (61 CPU-minutes at tt, 55 at ss). The ff column comes from the oscillator bench of the clean-clone CI run of this tree. After that change the tuning bench was run at tt only, so the DAC and transconductor rows hold no ss and ff figures. Gm moved from 0.550 to 0.551 mS at tt, and the ring gain at the band nearest 4 GHz from 5.14 GHz/mA (band 6) to 4.96 GHz/mA (band 5).
+Junction charge slowed every band by about 15% at its top: the highest frequency at ss fell from 5.39 to 4.40 GHz and at tt from 6.19 to 5.14 GHz, and the 4 GHz band moved from 5 to 3 at tt. Every range and overlap row still holds at both temperature ends of every corner, so no block was resized. The CI column is the sign-off report of the clean-clone `.ci/run` of this tree, in which the bench took 18.2, 18.1 and 20.5 CPU-minutes at tt, ss and ff (failure note on the oscillator bench's cost).
 
 ## Model
 

@@ -29,3 +29,7 @@ The bench prints its own CPU as `cpu_s`, the ngspice runs included. These runs a
 The machine was shared at a load of four to six on 8 cores, which raises the CPU of each run: the same step deck at ss took 77 CPU-s in one run and 106 CPU-s in another. An earlier revision of the bench took 1,372 CPU-s at ss at a lighter load. So the bench meets the 25-minute budget at ss only. At ff the other end (125 °C) needs bands 4 to 27, which all reach 2.4 to 4.2 GHz at the fast corner, so it sweeps 48 settings there against 22 at ss, and the corner's own runs at −40 °C cost more per simulated nanosecond.
 
 The transients' own operating points are the largest part left: the held operating point of one ss sweep deck, run alone, took 17 CPU-s, and a corner makes 17 runs. We tried seeding every run with a held operating point found once at each temperature and word. Of the first three runs one converged at once, one still needed dynamic gmin stepping, and the one at 25 °C fell from dynamic to true gmin stepping, so that change was dropped.
+
+Three more changes took ff under the budget. KLU with a reltol of 2e-3 took 20% off the CPU of an ff sweep deck and moved its last ring edge by 97 ppm of its time against the sparse solver at the default reltol (the deck run alone, both ways). A run now groups settings whose frequencies lie within a factor of 2.2 rather than 1.5, which leaves fewer runs and so fewer operating points. The band switch's settling time scales with the band line drivers' speed (0.2 ns at ss, 0.17 ns at tt, 0.14 ns at ff), and the slowest setting's window is sized from a guess by corner. The ff bench then took 1,437 CPU-s in a development run with four workers, with every figure within 0.05% of the run before.
+
+In the clean-clone CI run of this tree the bench took 1,091, 1,085 and 1,233 CPU-s (18.2, 18.1 and 20.5 CPU-minutes) at tt, ss and ff.
