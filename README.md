@@ -29,17 +29,17 @@ Figures come from the schematic on the ASAP7 models (no analog layout exists on 
 | ring gain at 4 GHz (band 3), per mA of itune | 4.54 GHz | | schematic, loop bench, sim tt |
 | model crossover and phase margin at N = 16, measured gains | 7.37 MHz, 65.4° | 4 to 12 MHz, ≥ 50° | model, loop bench, sim tt |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus, logic bench, CI |
-| bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.36, 7.97 MHz | 4 to 12 MHz | model on blocks measured on the schematic, model bench, sim tt |
-| smallest phase margin over the same | 57.0° | ≥ 50° | model, model bench, sim tt |
-| zero factor and pole factor at N = 16 | 6.07, 3.99 | | model, model bench, sim tt |
-| integrated jitter, 10 kHz to 100 MHz (estimate) | 2.24 ps | ≤ 4 ps | model from .noise and impulse sensitivity, model bench, sim tt |
-| largest jitter shares: Gm, ring mirror, DAC, bias (estimate) | 1.19, 1.07, 1.05, 0.90 ps | | model bench, sim tt |
-| peak phase error of the full-range ramp at 5 °C/ms, cycle slips | 3.07 ps, 0 | ≤ 40 ps, 0 | model with the logic's copy, model bench, sim tt |
-| windows to flag ±0.5%, flags during the ramp | 2, 0 | ≤ 2, 0 | model with the monitor RTL under cocotb, model bench, sim tt |
-| lowest (band 30) and highest (band 0) frequency | 1.32 and 5.14 GHz | ≤ 2.4 and ≥ 4.2 GHz | schematic, oscillator bench, sim tt |
-| smallest overlap of neighbouring bands | 0.480 | ≥ 0.25 | schematic, oscillator bench, sim tt |
-| the same at 125 °C: lowest, highest, overlap | 1.36, 5.05 GHz, 0.465 | ≤ 2.4, ≥ 4.2 GHz, ≥ 0.25 | schematic, oscillator bench, sim tt |
-| up step of the 4 GHz band pair, change from 25 to 125 °C | 3.67% | within ±2% | schematic, oscillator bench, sim tt |
+| bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.36, 7.97 MHz | 4 to 12 MHz | model on blocks measured on the schematic, model bench, CI |
+| smallest phase margin over the same | 57.0° | ≥ 50° | model, model bench, CI |
+| zero factor and pole factor at N = 16 | 6.07, 3.99 | | model, model bench, CI |
+| integrated jitter, 10 kHz to 100 MHz (estimate) | 2.24 ps | ≤ 4 ps | model from .noise and impulse sensitivity, model bench, CI |
+| largest jitter shares: Gm, ring mirror, DAC, bias (estimate) | 1.19, 1.07, 1.05, 0.90 ps | | model bench, CI |
+| peak phase error of the full-range ramp at 5 °C/ms, cycle slips | 3.07 ps, 0 | ≤ 40 ps, 0 | model with the logic's copy, model bench, CI |
+| windows to flag ±0.5%, flags during the ramp | 2, 0 | ≤ 2, 0 | model with the monitor RTL under cocotb, model bench, CI |
+| lowest (band 30) and highest (band 0) frequency | 1.32 and 5.14 GHz | ≤ 2.4 and ≥ 4.2 GHz | schematic, oscillator bench, CI |
+| smallest overlap of neighbouring bands | 0.479 | ≥ 0.25 | schematic, oscillator bench, CI |
+| the same at 125 °C: lowest, highest, overlap | 1.36, 5.05 GHz, 0.465 | ≤ 2.4, ≥ 4.2 GHz, ≥ 0.25 | schematic, oscillator bench, CI |
+| up step of the 4 GHz band pair, change from 25 to 125 °C | 3.69% | within ±2% | schematic, oscillator bench, CI |
 
 The model and oscillator benches run at tt, ss and ff, and their figures at every corner are in doc/datasheet.md. Junction charge slowed the ring: the top band at ss fell from 5.39 to 4.40 GHz, still above 4.2 GHz, and the ring gain at 4 GHz at tt from 4.94 to 4.54 GHz/mA. The pump's mirrors went from 63 to 69 fins (43 µA) to put the crossover back at 7.5 MHz at N = 16 and tt. The bias block's reference falls 18% from −40 to 125 °C, as fast as the ring speeds up at a fixed current, so the model's full-range ramp makes no hand-over at any corner and does not yet exercise the step table. The up step of the 4 GHz band pair still moves 3 to 8% between the temperature ends, because the ring's exponent falls with heat (doc/failures on step drift). The loop bench now runs whole at tt, with its divider deck started by gmin stepping (doc/failures on the loop divider's operating point), and every loop row is met there.
 

@@ -77,7 +77,7 @@ Junction charge slowed every band by about 15% at its top: the highest frequency
 | ring gain at 2.5 and 4.0 GHz, per mA of itune | 2.93 GHz (band 12), 4.58 GHz (band 3) | 3.79 GHz (band 7), 5.16 GHz (band 1) | 2.22 GHz (band 22), 3.67 GHz (band 7) | |
 | first moments of the DAC step and the band switch | 165.5, 140.4 ps | 192.8, 186.9 ps | 115.6, 100.7 ps | within 40 ps of each other |
 
-Each column is one run of `HOPVINE_WORKERS=2 signoff sim signoff/hopvine.toml model --corner C` on the junction-loaded circuits with the pump's 69-fin mirrors (43 µA at tt), which put the crossover back at 7.5 MHz at N = 16 and tt after the junction charge had taken the ring gain at 4 GHz from 4.94 to 4.58 GHz/mA (failure note on the crossover below its placement). The figures come from the model on block parameters measured on the schematic at the corner. Jitter is an estimate from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker parameters because the kit's cards set none. The ramp makes no hand-over at any corner, because the bias block's falling reference keeps the 4 GHz word inside one band, so it does not exercise the step table yet.
+Each column is one run of `HOPVINE_WORKERS=2 signoff sim signoff/hopvine.toml model --corner C` on the junction-loaded circuits, and the clean-clone CI run of this tree printed the same figures with the pump's 69-fin mirrors (43 µA at tt), which put the crossover back at 7.5 MHz at N = 16 and tt after the junction charge had taken the ring gain at 4 GHz from 4.94 to 4.58 GHz/mA (failure note on the crossover below its placement). The figures come from the model on block parameters measured on the schematic at the corner. Jitter is an estimate from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker parameters because the kit's cards set none. The ramp makes no hand-over at any corner, because the bias block's falling reference keeps the 4 GHz word inside one band, so it does not exercise the step table yet.
 
 ## Loop
 
