@@ -19,7 +19,7 @@ Figures come from the schematic on the ASAP7 models (no analog layout exists on 
 
 | figure | tt | limit | source, run |
 |---|---|---|---|
-| peak phase error over the last 40 of 48 cycles of the settling run (lock_typical) | 13.99 ps | ≤ 20 ps | schematic, loop bench, sim tt |
+| peak phase error over the last 40 of 48 cycles of the settling run (lock_typical) | 13.99 ps | ≤ 20 ps | schematic, loop bench, sim tt and CI |
 | integral word moved towards the lock word within 60 cycles | 1 LSB | ≥ 1 LSB | schematic, loop bench, sim tt |
 | count error and correction sign after a ±20 ps step, whole transistor core | 0, 1 | 0, 1 | schematic, loop bench, sim tt |
 | step response, transistors against the model | 17.97% | ≤ 20% | schematic and model, loop bench, sim tt |
@@ -41,7 +41,7 @@ Figures come from the schematic on the ASAP7 models (no analog layout exists on 
 | the same at 125 °C: lowest, highest, overlap | 1.36, 5.05 GHz, 0.465 | ≤ 2.4, ≥ 4.2 GHz, ≥ 0.25 | schematic, oscillator bench, CI |
 | up step of the 4 GHz band pair, change from 25 to 125 °C | 3.69% | within ±2% | schematic, oscillator bench, CI |
 
-The model and oscillator benches run at tt, ss and ff, and their figures at every corner are in doc/datasheet.md. Junction charge slowed the ring: the top band at ss fell from 5.39 to 4.40 GHz, still above 4.2 GHz, and the ring gain at 4 GHz at tt from 4.94 to 4.54 GHz/mA. The pump's mirrors went from 63 to 69 fins (43 µA) to put the crossover back at 7.5 MHz at N = 16 and tt. The bias block's reference falls 18% from −40 to 125 °C, as fast as the ring speeds up at a fixed current, so the model's full-range ramp makes no hand-over at any corner and does not yet exercise the step table. The up step of the 4 GHz band pair still moves 3 to 8% between the temperature ends, because the ring's exponent falls with heat (doc/failures on step drift). The loop bench now runs whole at tt, with its divider deck started by gmin stepping (doc/failures on the loop divider's operating point), and every loop row is met there.
+The model and oscillator benches run at tt, ss and ff, and their figures at every corner are in doc/datasheet.md. Junction charge slowed the ring: the top band at ss fell from 5.39 to 4.40 GHz, still above 4.2 GHz, and the ring gain at 4 GHz at tt from 4.94 to 4.54 GHz/mA. The pump's mirrors went from 63 to 69 fins (43 µA) to put the crossover back at 7.5 MHz at N = 16 and tt. The bias block's reference falls 18% from −40 to 125 °C, as fast as the ring speeds up at a fixed current, so the model's full-range ramp makes no hand-over at any corner and does not yet exercise the step table. The up step of the 4 GHz band pair still moves 3 to 8% between the temperature ends, because the ring's exponent falls with heat (doc/failures on step drift). The loop bench now runs whole at tt and ff, with its divider deck started by gmin stepping (doc/failures on the loop divider's operating point), and every loop row is met there (ff: lock 17.27 ps, count 0, sign 1, agreement 7.22%, pull 1 LSB, CI). At ss the late-step transistor run stops with "timestep too small" at 33.65 ns, so the loop rows that hold at every corner stay on the open-items list (doc/failures on the late-step run at ss).
 
 ![Settling run at tt](doc/plots/lock_transient.png)
 
@@ -64,18 +64,18 @@ The model bench measures Icp, R, Cripple, Gm, the DAC LSB and step, the band map
 
 ## CPU time
 
-| bench | CPU | run |
+| bench | CPU of its ngspice runs | run |
 |---|---|---|
-| loop, tt | fit 16, settling run 14, then the transistor runs and the hold case until the late-step run and the hold case stopped | CI |
-| loop, ss | 91 CPU-minutes (fit 28, settling run 13, probe 4.7, two transistor runs 22.0 and 21.8) | CI |
-| loop, ff | 91 CPU-minutes (fit 16, settling run 17, probe 4.3, two transistor runs 25.8 and 24.7) | CI |
-| model, tt, ss, ff | 27, 18, 32 CPU-minutes | CI |
-| oscillator, tt, ss, ff | 66, 61, 78 CPU-minutes | CI |
-| logic | 2.4 CPU-minutes | CI |
-| bias at tt, ss, ff (deck bench, elapsed seconds of its ngspice run) | 51, 56, 55 s | sim tt, ss, ff (not run in CI) |
-| pump, sampler, divider at tt (deck benches, elapsed seconds) | 363, 167, 490 s | sim tt of the tree before the bias change (not run in CI) |
+| loop, tt | 102 CPU-minutes (fit 14.4, divider 1.3, pump 0.8, settling run 11.4, probe 3.9, two transistor runs 22.1 and 22.8, hold case 24.8) | CI |
+| loop, ss | fit 16.1, divider 1.5, pump 0.8, settling run 11.9, then the probe and two transistor runs until the late-step run stopped at 33.65 ns | CI |
+| loop, ff | 100 CPU-minutes (fit 11.9, divider 1.6, pump 0.8, settling run 17.2, probe 3.5, two transistor runs 33.2 and 32.5) | CI |
+| model, tt, ss, ff | 21.7, 13.6, 25.7 CPU-minutes | CI |
+| oscillator, tt, ss, ff | 18.2, 18.1, 20.5 CPU-minutes | CI |
+| logic | 1.8 CPU-minutes | CI |
+| bias, pump, sampler at tt (deck benches, elapsed seconds of the ngspice run) | 77, 291, 163 s | sim tt, before the pump's 69-fin mirrors (not run in CI) |
+| divider at tt, ss, ff (deck bench, elapsed seconds) | 411, 393, 564 s | sim tt, ss and ff (not run in CI) |
 
-CI runs every bench at every corner side by side on 8 cores, about eight commands at once. The clean-clone `.ci/run` of this tree took 90 minutes wall and ended SIGNOFF OPEN, with 16 of 33 rows met and every failing row on the open-items list. The loop bench at ff sets the wall time, because it starts only when a slot frees, about an hour in.
+CI runs every bench at every corner side by side on 8 cores, about eight commands at once, and the loop bench adds two more workers of its own at each corner. The clean-clone `.ci/run` of this tree took 70 minutes wall and ended SIGNOFF OPEN, with 21 of 33 rows met and every failing row on the open-items list. The loop bench sets the wall time. The benches' ngspice runs add up to about 380 CPU-minutes, of which the loop bench takes about 260, so the sign-off run is still above the 360 CPU-minutes that it should keep within.
 
 ## Commands
 

@@ -83,19 +83,20 @@ Each column is one run of `HOPVINE_WORKERS=2 signoff sim signoff/hopvine.toml mo
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, lock word for 4.0 GHz | 5, 499.1 | 3, 570.8 | 10, 501.9 |
-| ring gain at 4 GHz, per mA of itune | 4.94 GHz | 6.07 GHz | 3.64 GHz |
-| Gm at itune, DAC LSB | 0.544 mS, 0.122 µA | 0.430 mS, 0.094 µA | 0.697 mS, 0.164 µA |
-| Icp up, down | 38.7, 39.6 µA | 42.9, 42.7 µA | 39.9, 40.4 µA |
-| pump net charge a cycle, centred | −0.039 fC | −0.103 fC | 0.007 fC |
-| divider latency at N = 16 | 78.4 ps | 103.9 ps | 60.8 ps |
-| model crossover, phase margin at N = 16 | 7.33 MHz, 65.2° | 8.87 MHz, 59.8° | 5.87 MHz, 65.8° |
-| phase error at the first locked edge | 103 ps | 103 ps | 103 ps |
-| peak phase error, last 40 of 48 cycles | 13.7 ps | 15.5 ps | 18.1 ps |
+| band, lock word for 4.0 GHz | 3, 647.6 | 0, 229.7 | 7, 397.6 |
+| ring gain at 4 GHz, per mA of itune | 4.54 GHz | 5.43 GHz | 3.64 GHz |
+| Gm at itune, DAC LSB | 0.543 mS, 0.122 µA | 0.430 mS, 0.094 µA | 0.697 mS, 0.164 µA |
+| Icp up, down | 43.0, 42.8 µA | 46.6, 47.0 µA | 42.9, 42.5 µA |
+| pump net charge a cycle, centred | −0.126 fC | −0.219 fC | −0.058 fC |
+| divider latency at N = 16 | 88.4 ps | 118.0 ps | 67.5 ps |
+| model crossover, phase margin at N = 16 | 7.37 MHz, 65.4° | 8.71 MHz, 59.7° | 6.18 MHz, 67.0° |
+| phase error at the first locked edge | 103 ps | 104 ps | 103 ps |
+| peak phase error, last 40 of 48 cycles | 13.99 ps | 13.90 ps | 17.27 ps |
 | word moved towards the lock word | 1 LSB | 1 LSB | 1 LSB |
-| drift before the step | stopped | 1.57 ps a cycle | 1.31 ps a cycle |
-| count error, correction sign | stopped | 0, 1 | 0, 1 |
-| step response against the model | stopped | 21.4% | 6.1% |
-| reference spur | stopped | −52.3 dBc | −55.7 dBc |
+| drift before the step | 0.62 ps a cycle | stopped | 0.70 ps a cycle |
+| count error, correction sign | 0, 1 | stopped | 0, 1 |
+| step response against the model | 17.97% | stopped | 7.22% |
+| reference spur | −58.3 dBc | stopped | −55.2 dBc |
+| hold case: vp from vref, itune change, slips, relock error | 0.0047 mV, 0.032 LSB, 0, 0.99 ps | | |
 
-Each column comes from `signoff sim signoff/hopvine.toml loop --corner C` on the circuits of this tree. At tt the settling run locked, but the transistor run with the late step and the hold case stopped with "timestep too small", so the bench gave no figure to the sign-off there (failure note on the loop at tt on this tree). The ss run went through whole with two workers (85 CPU-minutes). At ff the sign-off run stopped in its probe, and the probe and transistor columns come from a development run on the same fit with the ring kicked at a second phase. On the tree before the bias and driver changes, the hold case held vp within 0.0054 mV of vref and itune within 0.022 LSB with no slip, and 48 cycles after release the peak error over the last 8 was 1.28 ps (development run at tt). The pump's source and sink were cut from 80 to 63 fins to bring the crossover from 9.4 to 7.5 MHz at tt.
+Each column comes from the loop bench of the clean-clone CI run of this tree, on the junction-loaded circuits with the pump's 69-fin mirrors; the tt column is also what `signoff sim signoff/hopvine.toml loop --corner tt` printed on the same circuits. The ss run went through its fit, settling run, probe and early-step run, but the late-step transistor run stopped with "timestep too small" at 33.65 ns, so the bench gave the sign-off no ss figure; the ss cells are what it printed before it stopped (failure note on the late-step run at ss). The hold case runs at tt only.
