@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from hopvine import measure, spice  # noqa: E402
+from model import logic  # noqa: E402
 from model import loop as model  # noqa: E402
 
 REFERENCE_HZ = 250e6
@@ -27,9 +28,9 @@ RELEASE_CYCLES = 48
 HOLD_SETTLED = 8  # last cycles of the release that must be back in lock
 PRESET_OFFSET = 4  # LSB above the lock word at the start of the settling run
 START_ERROR = 100e-12
-TRANSISTOR_CYCLES = 12
+TRANSISTOR_CYCLES = 10
 STEP_CYCLE = 2
-COUNTED_CYCLES = 10
+COUNTED_CYCLES = TRANSISTOR_CYCLES  # the specification's ten cycles, step included
 STEP = 20e-12
 PUMP_OFFSET = 30e-12
 GM_SWING = 15e-3
@@ -54,8 +55,20 @@ def bits(value, width, prefix):
     return [(f"{prefix}{index}", (value >> index) & 1) for index in range(width)]
 
 
+# LOGIC LEVELS
+# A net that drives only gates carries nothing but Miller and tunnelling current, and on an ideal source
+# that branch is where BSIM-CMG's NaN first shows. Every level therefore reaches its gates through 1 kOhm.
+LEVEL_RESISTANCE = "1k"
+
+
 def levels(assignments):
-    return "\n".join(f"v{name} {name} 0 {{vdd*{level}}}" for name, level in assignments)
+    return "\n".join(f"v{name} {name}_level 0 {{vdd*{level}}}\nr{name} {name}_level {name} {LEVEL_RESISTANCE}"
+                     for name, level in assignments)
+
+
+def stepped(name, points):
+    """A logic input that follows pwl points, through the same resistance as the levels."""
+    return f"v{name} {name}_level 0 pwl({points})\nr{name} {name}_level {name} {LEVEL_RESISTANCE}\n"
 
 
 def therm(band):
@@ -99,28 +112,25 @@ Cmid mid vss 0.15f
 FLOATING = ".options rshunt=1e10"
 
 # INTEGRATION
-# Steps longer than a few ps across an edge that no source announces (a divided edge, a latch) let
-# BSIM-CMG return NaN, which ngspice reports as 'timestep too small' at a random node. Gear at 3 ps
-# runs every transistor deck of this bench, the oscillator points included. At ff (-40 C) the
-# wire-loaded nodes switch within about 1 ps, so the core decks take 2 ps and the divider deck 1 ps.
-SOLVER = ".options method=gear itl1=1000"
-STEP_LIMITS = {"ff": ("2p", "1p")}
-DEFAULT_LIMITS = ("3p", "2p")
+# Every deck of the bench runs Gear of order 2 with ngspice's default chgtol and reltol, trtol 7 and one
+# step limit a corner, because the ring's frequency moves with them: against chgtol 1e-16 (which sees the
+# charge of a 0.15 fF node) the tt ring runs 0.11% slow at 3 ps and 0.07% fast at 5 ps. The fit, probe and
+# transistor runs must therefore share the setting, and 1e-16 costs about three times the CPU. BSIM-CMG
+# returns NaN when a step of more than a few ps crosses an edge that no source announces, so the limit is
+# 3 ps, and 2 ps at ff (-40 C), where the wire-loaded nodes switch within about 1 ps. KLU gives the same
+# edges as the default solver in 22% less CPU on the whole core.
+SOLVER = ".options method=gear maxord=2 itl1=1000 klu"
+STEP_LIMITS = {"ff": "2p"}
+DEFAULT_LIMIT = "3p"
 
 
 def max_step():
-    return STEP_LIMITS.get(spice.corner()["name"], DEFAULT_LIMITS)[0]
-
-
-def divider_step():
-    return STEP_LIMITS.get(spice.corner()["name"], DEFAULT_LIMITS)[1]
+    return STEP_LIMITS.get(spice.corner()["name"], DEFAULT_LIMIT)
 
 
 # TRUNCATION ERROR WITH THE INTEGRATOR
 # ngspice cuts trtol from 7 to 1 for the whole circuit when it holds an XSPICE A device (the integrator
-# and its bridges). The whole transistor decks keep trtol at 7, as the oscillator points have it, which
-# takes 1.8 times fewer CPU-s under the same step limit. The behavioural decks gain nothing from it and
-# keep ngspice's choice.
+# and its bridges). Every deck with the integrator sets it back to 7, as the decks without it have it.
 KEEP_TRTOL = "set xtrtol=7"
 
 # DIVIDER OPERATING POINT
@@ -172,6 +182,52 @@ xcore vdd 0 en ref hold {nodes("p", 4)} s {nodes("w", 10)} {nodes("t", 31)} div 
 """
 
 
+# OSCILLATOR FIT CORE
+# The fit needs the ring, its tuning path and the pump's vp and vref, but not the divider, PFD, sampler
+# and monitor switching at 4 GHz beside them. ph0 keeps the load of the prescaler's and monitor's clock
+# gates (six 2-fin devices of each type, as drawn), with their channels held at the rails. The probe run
+# measures what the switching blocks move, on the whole core.
+FIT_CORE = """
+.subckt clock_gate_load vdd vss clk
+Nn0 vss clk vss vss nmos_lvt nfin=12 l=21n asej=1.287e-15 adej=1.287e-15 psej=3.96e-07 pdej=3.96e-07
+Np0 vdd clk vdd vdd pmos_lvt nfin=12 l=21n asej=1.287e-15 adej=1.287e-15 psej=3.96e-07 pdej=3.96e-07
+.ends
+
+.subckt fit_core vdd vss en hold w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
++ t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 up upb dn dnb vp vref itune ph0 ph1 ph2 ph3
++ ph4 ph5 ph6 ph7
+xbias vdd vss en icp idac igm iring bias
+xcp vdd vss up upb dn dnb hold icp vp vref charge_pump
+xgm vdd vss vp vref igm tune transconductor
+xdac vdd vss w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 idac iring tune integral_dac
+vsense tune itune 0
+xosc vdd vss itune t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24
++ t25 t26 t27 t28 t29 t30 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 oscillator
+xclock_gates vdd vss ph0 clock_gate_load
+cicp icp vss 0.15f
+cidac idac vss 0.15f
+cigm igm vss 0.15f
+ciring iring vss 0.15f
+ctune tune vss 0.15f
+.ends
+"""
+
+
+def fit_core(start):
+    """The ring and its tuning path with the pump on hold and idle, for the oscillator fit."""
+    return f"""
+{FLOATING}
+{SOLVER}
+{LEVELS}
+{FIT_CORE}
+vdd vdd 0 {{vdd}}
+{levels([("en", 1), ("hold", 1), ("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)])}
+xcore vdd 0 en hold {nodes("w", 10)} {nodes("t", 31)} up upb dn dnb vp vref itune {nodes("ph", 8)} fit_core
+{"".join(f"cspine{index} ph{index} 0 20f" + chr(10) for index in range(8))}
+{start}
+"""
+
+
 # HELD START
 # The probe and transistor decks start with the ring kicked. Their operating point sees band 0 and word 0,
 # because the integrator presets its word later. At ff that operating point failed with the kick at
@@ -190,7 +246,8 @@ def free_levels(folder, band, word):
     body = f"""
 {core(start="")}
 {levels([("hold", 1)] + bits(word, 10, "w") + therm(band))}
-vref_clk ref 0 0
+vref_clk ref_level 0 0
+rref_clk ref_level ref {LEVEL_RESISTANCE}
 .control
 op
 print all
@@ -289,9 +346,8 @@ def ring_point(folder, band, word, rises, transconductance, longer=False):
         extra = "wrdata gm.txt v(ph0) i(v.xcore.vsense) v(vp) v(vref)"
         stop += 2e-9
     body = f"""
-{core(kick())}
-{levels([("hold", 1)] + bits(word, 10, "w") + therm(band))}
-vref_clk ref 0 0
+{fit_core(kick())}
+{levels(bits(word, 10, "w") + therm(band))}
 {force}
 .tran 1p {stop:.4e} 0 {max_step()}
 .control
@@ -423,7 +479,7 @@ xbuffer vdd 0 clk clkbuf phase_buffer
 cspine clkbuf 0 20f
 xdivider vdd 0 clkbuf {nodes("p", 4)} s divraw divider
 xdivdrv vdd 0 divraw div clock_driver
-.tran 1p 18n 0 {divider_step()}
+.tran 1p 18n 0 {max_step()}
 .meas tran t_one when v(div)={{vdd/2}} rise=2
 .meas tran t_two when v(div)={{vdd/2}} rise=4
 .meas tran ratio param='(t_two-t_one)/2/{ring_period:.6e}'
@@ -528,10 +584,10 @@ aint [d_clk d_rst_n d_enable d_early d_preset {constant(word, 10)} {constant(ban
 + [{" ".join(f"d_w{index}" for index in reversed(range(10)))}
 + {" ".join(f"d_t{index}" for index in reversed(range(31)))} d_at_low d_at_high] integrator_rtl
 .model integrator_rtl d_cosim(simulation="ivlng" sim_args=["integrator.vvp"] delay=5p)
-adac_word [{" ".join(f"d_w{index}" for index in reversed(range(10)))}] [{" ".join(f"w{index}" for index in reversed(range(10)))}] dac_out
-adac_band [{" ".join(f"d_t{index}" for index in reversed(range(31)))}] [{" ".join(f"t{index}" for index in reversed(range(31)))}] dac_out
+adac_word [{" ".join(f"d_w{index}" for index in reversed(range(10)))}] [{" ".join(f"w{index}_bridge" for index in reversed(range(10)))}] dac_out
+adac_band [{" ".join(f"d_t{index}" for index in reversed(range(31)))}] [{" ".join(f"t{index}_bridge" for index in reversed(range(31)))}] dac_out
 .model dac_out dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10p t_fall=10p)
-"""
+{"".join(f"r{name} {name}_bridge {name} {LEVEL_RESISTANCE}" + chr(10) for name in [f"w{index}" for index in range(10)] + [f"t{index}" for index in range(31)])}"""
 
 
 def reference(first, count, step=0.0, step_cycle=STEP_CYCLE):
@@ -542,7 +598,7 @@ def reference(first, count, step=0.0, step_cycle=STEP_CYCLE):
     edges = [PRESET_EDGE] + [float(edge) for edge in np.arange(first - PERIOD, PRESET_EDGE + PERIOD / 2, -PERIOD)[::-1]]
     edges += [first + cycle * PERIOD + (step if cycle >= step_cycle else 0) for cycle in range(count)]
     release = first - PERIOD / 2
-    return edges, release, clock(edges) + f"vhold hold 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 10e-12:.6e} 0)\n"
+    return edges, release, clock(edges) + stepped("hold", f"0 {{vdd}} {release:.6e} {{vdd}} {release + 10e-12:.6e} 0")
 
 
 def falls(edges):
@@ -570,6 +626,17 @@ def windows(edges, stop):
     times = sorted(time for time in times if time > 0)
     points = " ".join(f"{time:.6e} {index % 2}m" for index, time in enumerate(times))
     return f"vwindow window 0 pwl(0 0 {points})\nrwindow window 0 1meg\n"
+
+
+def records_so_far(folder, name, first):
+    """What a stopped deck recorded before it stopped, for the log only."""
+    try:
+        ref, div, errors = phase_record(folder, name, first)
+        data = measure.read_wrdata(Path(folder) / f"{name}.txt", ["v(ref)", "v(div)"])
+    except (OSError, ValueError, KeyError, spice.SimulationError) as error:
+        return f"no record of the stopped run ({error})"
+    shown = " ".join(f"{error * 1e12:.2f}" for error in errors)
+    return f"the run recorded up to {data['time'][-1] * 1e9:.3f} ns, with phase errors {shown} ps at its {len(errors)} paired edges"
 
 
 def phase_record(folder, name, first):
@@ -641,6 +708,7 @@ def settling_run(folder, fit, gains, preset):
 {behavioural_deck(folder, fit, gains, preset, source, windows(edges, stop), START_ERROR, release)}
 .tran 1p {stop:.4e} 0 {LONG_STEP}
 .control
+{KEEP_TRTOL}
 run
 wrdata settle.txt v(ref) v(div)
 wrdata tuning.txt v(vp) v(vref) v(itune)
@@ -667,8 +735,8 @@ def hold_reference():
     edges += [FIRST_EDGE + cycle * PERIOD * (1 + HOLD_OFFSET) for cycle in range(HOLD_CYCLES)]
     release = edges[-1] + PERIOD / 2
     edges += [edges[-1] + cycle * PERIOD for cycle in range(1, RELEASE_CYCLES + 1)]
-    step = f"pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 10e-12:.6e} 0)"
-    source = clock(edges) + f"vhold hold 0 {step}\nvenable enable 0 pwl(0 0 {release:.6e} 0 {release + 10e-12:.6e} {{vdd}})\n"
+    source = (clock(edges) + stepped("hold", f"0 {{vdd}} {release:.6e} {{vdd}} {release + 10e-12:.6e} 0")
+              + f"venable enable 0 pwl(0 0 {release:.6e} 0 {release + 10e-12:.6e} {{vdd}})\n")
     return edges, release, source
 
 
@@ -706,6 +774,7 @@ def hold_run(folder, fit, gains, word):
 {behavioural_deck(folder, fit, gains, word, source, "", 0.0, FIRST_EDGE - PERIOD / 2, enable="enable")}
 .tran 1p {stop:.4e} 0 {max_step()}
 .control
+{KEEP_TRTOL}
 run
 wrdata hold.txt v(ref) v(div)
 wrdata tuning.txt v(vp) v(vref) v(itune)
@@ -751,7 +820,7 @@ def probe_run(folder, fit, gains, word):
     deck = lambda start, uic: f"""
 {core(start)}
 {clock([PRESET_EDGE])}
-vhold hold 0 {{vdd}}
+{levels([("hold", 1)])}
 {integrator(folder, word, fit["band"], gains["ki_mantissa"], gains["ki_exponent"], PRESET_EDGE + PERIOD / 2)}
 .tran 1p {stop:.6e} 0 {max_step()}{" uic" if uic else ""}
 .control
@@ -798,18 +867,38 @@ wrdata transistor.txt v(ref) v(div)
 wrdata spur.txt v(ph0)
 .endc
 """
-    used = started(folder, "transistor", deck, lambda: free_levels(folder, fit["band"], word))[1]
+    try:
+        used = started(folder, "transistor", deck, lambda: free_levels(folder, fit["band"], word))[1]
+    except spice.SimulationError:
+        log(f"{folder}: {records_so_far(folder, 'transistor', first)}")
+        raise
     ref, div, errors = phase_record(folder, "transistor", first)
     # The closing edge's own divided edge may fall after the end of the run.
     if len(ref) != TRANSISTOR_CYCLES + 1 or len(errors) < TRANSISTOR_CYCLES:
         raise spice.SimulationError(f"the transistor run paired {len(errors)} of {TRANSISTOR_CYCLES} reference edges")
-    count = measure.count_error(ref, div, ref[STEP_CYCLE] - PERIOD / 2, ref[STEP_CYCLE + COUNTED_CYCLES] - PERIOD / 2)
+    count = measure.count_error(ref, div, ref[0] - PERIOD / 2, ref[COUNTED_CYCLES] - PERIOD / 2)
 
     # The spur is read over the locked cycles ahead of the step, ending before the stepped edge.
     data = measure.read_wrdata(folder / "spur.txt", ["v(ph0)"])
     quiet = (data["time"] >= first - PERIOD / 2) & (data["time"] <= ref[STEP_CYCLE] - abs(step) - 20e-12)
     spur = measure.spur_dbc(data["time"][quiet], data["v(ph0)"][quiet], TARGET_HZ, REFERENCE_HZ)
     return {"ref": ref, "div": div, "errors": errors[:TRANSISTOR_CYCLES], "count": count, "spur": spur, "cpu": used}
+
+
+def step_agreement(late, early, model_late, model_early, step_cycle=STEP_CYCLE):
+    """Largest gap between the difference of the two runs' errors and the model's, from the step on, in
+    percent of the model's largest difference."""
+    arrays = [np.asarray(values, dtype=float) for values in (late, early, model_late, model_early)]
+    if any(values.ndim != 1 for values in arrays) or len({values.size for values in arrays}) != 1:
+        raise ValueError("step_agreement needs four error records of one length")
+    if not step_cycle < arrays[0].size or not all(np.all(np.isfinite(values)) for values in arrays):
+        raise ValueError("step_agreement needs finite records that reach past the step")
+    run = (arrays[0] - arrays[1])[step_cycle:]
+    expected = (arrays[2] - arrays[3])[step_cycle:]
+    scale = np.max(np.abs(expected))
+    if not scale > 0:
+        raise ValueError("the model's two step responses do not differ")
+    return float(100 * np.max(np.abs(run - expected)) / scale)
 
 
 def main():
@@ -832,13 +921,13 @@ def main():
         f"latency {latency * 1e12:.1f} ps")
 
     # MEASURED LOOP
-    # Ki is placed by the model from the measured ring gain and LSB; the margins use the pump, filter and
-    # transconductor measured or drawn at this corner.
+    # Ki is the control register's value after reset, which the logic applies; the margins use the pump,
+    # filter and transconductor measured or drawn at this corner.
     r_filter = R_FILTER * corner["rfactor"]
     icp = (pump["icp_up_a"] + pump["icp_down_a"]) / 2
-    gains = model.size(fit["kvco_hz_per_a"], n=N, ilsb_a=fit["ilsb_a"])
-    measured = dict(gains, icp_a=icp, r_ohm=r_filter, cripple_f=C_RIPPLE * corner["cfactor"], gm_s=fit["gm_s"],
-                    sigma_s=SIGMA)
+    gains = {"ki_mantissa": logic.RESET_KI_MANTISSA, "ki_exponent": logic.RESET_KI_EXPONENT}
+    measured = dict(model.PLAN, **gains, kvco_hz_per_a=fit["kvco_hz_per_a"], ilsb_a=fit["ilsb_a"], icp_a=icp,
+                    r_ohm=r_filter, cripple_f=C_RIPPLE * corner["cfactor"], gm_s=fit["gm_s"], sigma_s=SIGMA)
     margins = model.margins(measured, N)
 
     # LOCK WORD
@@ -894,7 +983,7 @@ def main():
         runs = parallel([lambda step=step: transistor_run(folder / f"step{'+' if step > 0 else '-'}", fit, gains, word,
                                                           first, step) for step in (STEP, -STEP)])
 
-        counts, signs, drifts, starts, spurs, agreements, model_drifts = [], [], [], [], [], [], []
+        counts, signs, drifts, starts, spurs = [], [], [], [], []
         for run, step in zip(runs, (STEP, -STEP)):
             step_errors = run["errors"]
             counts.append(abs(run["count"]))
@@ -903,15 +992,13 @@ def main():
             starts.append(float(step_errors[0] - static))
             spurs.append(run["spur"])
 
-            # The model starts where the run starts, with its pump balanced at the planned static error,
-            # so that the run's closing on that error before the step is not counted as disagreement.
-            baseline = float(np.mean(step_errors[:STEP_CYCLE]))
-            expected = model.started_step_response(measured, N, TRANSISTOR_CYCLES, STEP_CYCLE, step, static,
-                                                   step_errors[0])
-            model_drifts.append(float(np.mean(np.diff(expected[:STEP_CYCLE]))))
-            after = slice(STEP_CYCLE, TRANSISTOR_CYCLES)
-            difference = np.max(np.abs(step_errors[after] - expected[after]))
-            agreements.append(100 * difference / np.max(np.abs(expected[after] - baseline)))
+        # The two runs share their start, offset and drift, so their difference is the loop's answer to a
+        # 2*STEP reference step alone. The model's two runs start from the runs' mean first error.
+        start = float(np.mean([run["errors"][0] for run in runs]))
+        expected = [model.started_step_response(measured, N, TRANSISTOR_CYCLES, STEP_CYCLE, step, static, start)
+                    for step in (STEP, -STEP)]
+        model_drift = float(np.mean(np.diff(expected[0][:STEP_CYCLE])))
+        agreement = step_agreement(runs[0]["errors"], runs[1]["errors"], *expected)
         return [("transistor_word", f"{word}"),
                 ("probe_ring_ghz", f"{probe_hz / 1e9:.6f}"),
                 ("transistor_ring_ghz", f"{ring_hz / 1e9:.6f}"),
@@ -921,8 +1008,8 @@ def main():
                 ("drift_ps_per_cycle", f"{max(drifts, key=abs) * 1e12:.3f}"),
                 ("count_error", f"{max(counts)}"),
                 ("correction_sign", f"{min(signs)}"),
-                ("model_drift_ps_per_cycle", f"{max(model_drifts, key=abs) * 1e12:.3f}"),
-                ("step_agreement_pct", f"{max(agreements):.2f}"),
+                ("model_drift_ps_per_cycle", f"{model_drift * 1e12:.3f}"),
+                ("step_agreement_pct", f"{agreement:.2f}"),
                 ("reference_spur_dbc", f"{max(spurs):.2f}"),
                 ("probe_cpu_s", f"{probe_cpu:.1f}"),
                 ("transistor_late_step_cpu_s", f"{runs[0]['cpu']:.1f}"),

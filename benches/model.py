@@ -687,9 +687,11 @@ def kvco_at(n, kvco):
 
 
 def placed(measured, sigma):
-    gains = model.size(measured["kvco_hz_per_a"][TARGETS_HZ[1]], n=16, sigma_s=sigma, ilsb_a=measured["ilsb_a"])
+    """The measured loop with the Ki that the logic applies after reset."""
     icp = (measured["icp_up_a"] + measured["icp_down_a"]) / 2
-    return dict(gains, icp_a=icp, r_ohm=measured["r_ohm"], cripple_f=measured["cripple_f"], gm_s=measured["gm_s"])
+    return dict(model.PLAN, kvco_hz_per_a=measured["kvco_hz_per_a"][TARGETS_HZ[1]], ilsb_a=measured["ilsb_a"],
+                sigma_s=sigma, icp_a=icp, r_ohm=measured["r_ohm"], cripple_f=measured["cripple_f"],
+                gm_s=measured["gm_s"])
 
 
 def jitter(params, sources, n=16):
@@ -739,23 +741,13 @@ def noise_sources(measured, raw, kvco):
 
 
 def estimate(measured, sources, sigma=model.PLAN["sigma_s"]):
-    """Jitter by source, with sigma iterated until the loop placed from it gives it back within 1%.
-
-    Ki is a register value, so sigma can alternate between two codes. The iteration then stops when a code
-    comes back after another and keeps the placement whose sigma comes back nearest to its own."""
+    """Jitter by source, with sigma iterated until the loop that it gives returns it within 1%."""
     frequency = sources["frequency"]
-    tried = []
     for attempt in range(20):
         params = placed(measured, sigma)
         output, error = jitter(params, sources)
         new_sigma = math.sqrt(sum(noise.integrate(frequency, psd, frequency[0], frequency[-1]) for psd in error.values()))
-        code = (params["ki_mantissa"], params["ki_exponent"])
-        tried.append((abs(math.log(new_sigma / sigma)), new_sigma, params, output))
         if abs(new_sigma / sigma - 1) < 0.01:
-            break
-        if any(earlier[2]["ki_mantissa"] == code[0] and earlier[2]["ki_exponent"] == code[1] for earlier in tried[:-2]):
-            _, new_sigma, params, output = min(tried, key=lambda entry: entry[0])
-            log(f"sigma alternates between Ki codes; kept Ki {params['ki_mantissa']}*2^-{params['ki_exponent']}")
             break
         sigma = new_sigma
     else:

@@ -8,6 +8,8 @@ import control
 import numpy as np
 from scipy.optimize import brentq
 
+from model import logic
+
 T_REF = 4e-9  # reference period, s
 N_RANGE = range(10, 17)
 KI_MANTISSAS = range(1, 16)
@@ -22,8 +24,8 @@ PLAN = {
     "gm_s": 0.54e-3,
     "kvco_hz_per_a": 4e12,  # 0.8 GHz/mA at the ring
     "ilsb_a": 0.117e-6,
-    "ki_mantissa": 1,
-    "ki_exponent": 5,
+    "ki_mantissa": logic.RESET_KI_MANTISSA,
+    "ki_exponent": logic.RESET_KI_EXPONENT,
     "sigma_s": 2e-12,
 }
 

@@ -96,3 +96,29 @@ def test_monitor_window():
     assert monitor.window(1664, 512)[2] is False
     with pytest.raises(ValueError):
         monitor_window(2048, 512, 17)
+
+
+# KI AFTER RESET
+
+def reset_value(text, name):
+    import re
+    found = re.findall(rf"^\s*{name}\s*<=\s*4'd(\d+);", text, re.M)
+    if len(found) != 1:
+        raise ValueError(f"{name}: {len(found)} reset assignments with a 4-bit literal")
+    return int(found[0])
+
+
+def test_reset_ki_is_the_registers_own():
+    from pathlib import Path
+    from model import logic
+    text = (Path(__file__).resolve().parent.parent / "rtl" / "registers.sv").read_text()
+    block = text[text.index("if (!rst_n) begin"):text.index("end else begin")]
+    assert reset_value(block, "ki_mantissa") == logic.RESET_KI_MANTISSA
+    assert reset_value(block, "ki_exponent") == logic.RESET_KI_EXPONENT
+
+
+def test_reset_value_rejects_a_missing_or_doubled_assignment():
+    with pytest.raises(ValueError):
+        reset_value("ki_exponent <= 4'd5;", "ki_mantissa")
+    with pytest.raises(ValueError):
+        reset_value("ki_mantissa <= 4'd1;\nki_mantissa <= 4'd2;", "ki_mantissa")

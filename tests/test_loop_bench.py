@@ -155,3 +155,51 @@ def test_a_deck_that_fails_otherwise_is_not_restarted(monkeypatch):
     monkeypatch.setattr(bench, "simulate", simulate)
     with pytest.raises(bench.spice.SimulationError, match="t_last"):
         bench.started("folder", "probe", lambda start, uic: start, lambda: pytest.fail("no free operating point needed"))
+
+
+# STEP AGREEMENT
+
+def test_agreement_cancels_what_the_runs_share():
+    model_late = np.array([0.0, 0.0, -10.0, -6.0, -3.0])
+    model_early = -model_late
+    shared = np.array([4.0, 5.0, 6.0, 7.0, 8.0])  # start error, offset and drift
+    late, early = model_late + shared, model_early + shared
+    assert bench.step_agreement(late, early, model_late, model_early) == pytest.approx(0.0)
+
+
+def test_agreement_known_answer_and_sign():
+    model_late = np.array([0.0, 0.0, -10.0, -6.0, -3.0])
+    model_early = -model_late
+    late = model_late.copy()
+    late[3] += 2.0  # the difference of the runs is 2 off the model's 12 at cycle 3, of a largest 20
+    assert bench.step_agreement(late, model_early, model_late, model_early) == pytest.approx(10.0)
+    # Swapping the runs against the model puts them a whole step apart
+    assert bench.step_agreement(model_early, model_late, model_late, model_early) == pytest.approx(200.0)
+
+
+def test_agreement_takes_the_worst_cycle_in_either_order():
+    model_late = np.array([0.0, 0.0, -10.0, -6.0, -3.0])
+    model_early = -model_late
+    for gaps in ((1.0, 3.0), (3.0, 1.0)):
+        late = model_late.copy()
+        late[2] += gaps[0]
+        late[4] += gaps[1]
+        assert bench.step_agreement(late, model_early, model_late, model_early) == pytest.approx(15.0)
+
+
+def test_agreement_ignores_cycles_before_the_step():
+    model_late = np.array([0.0, 0.0, -10.0, -6.0, -3.0])
+    late = model_late.copy()
+    late[0] += 50.0
+    assert bench.step_agreement(late, -model_late, model_late, -model_late) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("records", [
+    ([1.0, 2.0, 3.0], [1.0, 2.0], [1.0, 2.0, 3.0], [1.0, 2.0, 3.0]),
+    ([1.0, 2.0, np.nan], [0.0, 0.0, 0.0], [1.0, 2.0, 3.0], [0.0, 0.0, 0.0]),
+    ([1.0, 2.0], [0.0, 0.0], [1.0, 2.0], [0.0, 0.0]),
+    ([1.0, 2.0, 3.0], [0.0, 0.0, 0.0], [1.0, 1.0, 1.0], [1.0, 1.0, 1.0]),
+])
+def test_agreement_rejects_garbled_records(records):
+    with pytest.raises(ValueError):
+        bench.step_agreement(*records)
