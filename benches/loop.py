@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import resource
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -639,12 +640,17 @@ def records_so_far(folder, name, first):
     return f"the run recorded up to {data['time'][-1] * 1e9:.3f} ns, with phase errors {shown} ps at its {len(errors)} paired edges"
 
 
-def phase_record(folder, name, first):
-    """Edges at the sampler inputs from the first locked reference edge on, and their phase errors."""
+def rising_edges(folder, name):
+    """Every rising edge at the sampler inputs over the whole record."""
     data = measure.read_wrdata(Path(folder) / f"{name}.txt", ["v(ref)", "v(div)"])
     vdd = spice.corner()["vdd"]
-    ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2, +1)
-    div = measure.crossings(data["time"], data["v(div)"], vdd / 2, +1)
+    return (measure.crossings(data["time"], data["v(ref)"], vdd / 2, +1),
+            measure.crossings(data["time"], data["v(div)"], vdd / 2, +1))
+
+
+def phase_record(folder, name, first):
+    """Edges at the sampler inputs from the first locked reference edge on, and their phase errors."""
+    ref, div = rising_edges(folder, name)
     ref, div = ref[ref > first - PERIOD / 4], div[div > first - PERIOD / 4]
     return ref, div, measure.phase_errors(ref, div, PERIOD)
 
@@ -876,7 +882,10 @@ wrdata spur.txt v(ph0)
     # The closing edge's own divided edge may fall after the end of the run.
     if len(ref) != TRANSISTOR_CYCLES + 1 or len(errors) < TRANSISTOR_CYCLES:
         raise spice.SimulationError(f"the transistor run paired {len(errors)} of {TRANSISTOR_CYCLES} reference edges")
-    count = measure.count_error(ref, div, ref[0] - PERIOD / 2, ref[COUNTED_CYCLES] - PERIOD / 2)
+    # The count's window opens half a period before the first locked edge, so it takes the whole record,
+    # whose in-phase edges before lock lie ahead of it.
+    whole_ref, whole_div = rising_edges(folder, "transistor")
+    count = measure.count_error(whole_ref, whole_div, ref[0] - PERIOD / 2, ref[COUNTED_CYCLES] - PERIOD / 2)
 
     # The spur is read over the locked cycles ahead of the step, ending before the stepped edge.
     data = measure.read_wrdata(folder / "spur.txt", ["v(ph0)"])
@@ -1048,6 +1057,9 @@ def main():
             except (spice.SimulationError, ValueError) as error:
                 failures.append(f"{name}: {error}")
 
+    # Every ngspice run of the bench, failed attempts included
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures.append(("cpu_s", f"{children.ru_utime + children.ru_stime:.1f}"))
     for name, value in figures:
         print(f"{name} = {value}")
     for failure in failures:

@@ -208,10 +208,15 @@ the open-items list ``signoff/pending`` under its own key until it does.
      - The loop bench stops with "timestep too small" at tt (whole transistor run and hold case), so
        lock_typical went back on the open-items list.
      - serious
-     - chgtol of 1e-16 C or less, logic inputs through drivers, divided edges announced as breakpoints.
-     - Not built yet (``hopvine:spec:lock_typical`` and the other loop rows in ``signoff/pending``). The
-       loop bench's divider deck starts its operating point with gmin stepping, because the direct start
-       returned NaN once junction charge was added.
+     - The repairs were tried one at a time as A/B runs on the ff divider deck and on the tt and ss
+       transistor decks (doc/failures on the solver tolerances). Every level input of the core and every
+       bridge output of the integrator reaches its gates through 1 kOhm. Every deck runs Gear of order 2
+       with one setting (default chgtol and reltol, trtol 7, KLU, one step limit a corner), because the
+       ring's frequency moves 0.1% with the setting and chgtol 1e-16 triples the CPU. A deck that stops
+       keeps its records and the bench prints them. Divided edges are not announced as breakpoints: a
+       d_osc clock was 36 to 66 ps off its own phase and was not used.
+     - The loop bench whole at tt, ss and ff in the clean-clone CI run (lock, count, sign, agreement,
+       pull at every corner and the hold rows at tt).
    * - 26
      - The ramp makes no hand-over at any corner, so the ramp row tests only tracking.
      - fatal
@@ -224,9 +229,10 @@ the open-items list ``signoff/pending`` under its own key until it does.
        printed.
      - serious
      - Ki as the logic applies it, the factors printed at every corner, Cripple chosen for the margin at ss.
-     - Factors printed by the model bench (``model.zero_factor``, ``model.pole_factor``): 6.07 and 3.99 at
-       tt, 7.86 and 2.44 at ss, 4.18 and 7.36 at ff. Ki as the logic applies it is not built yet
-       (``case_ki_from_logic``).
+     - The loop and model benches both use the control register's reset Ki (1·2^−5), with a project
+       test that the value is the RTL's own. Factors printed by the model bench (``model.zero_factor``,
+       ``model.pole_factor``). Placement that holds the zero at fc/6 within one register step and the
+       ripple capacitor for the margin at ss are not built yet (``case_ki_from_logic``).
    * - 28
      - The DAC's quantisation and the bang-bang limit cycle are missing from the jitter.
      - serious

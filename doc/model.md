@@ -93,7 +93,7 @@ The bench did not yet print the N = 16 figures in the run with 63 fins, so that 
 
 A transistor run does not start exactly on its static error. The probe places the reference a few ps off it, and the proportional path then closes on the static error from the first cycle on. `started_step_response()` is the same loop with the pump balanced at `static_s` and the first edge at `start_s`. With `start_s` equal to `static_s` it gives exactly the locked response.
 
-The loop bench compares the started response, with Icp, Gm, the DAC LSB and the ring gain measured at its corner, against each transistor run. The model starts at the run's first error and balances at the static error that the bench planned for the run, so only the run's first error goes into it. `step_agreement_pct` is the largest difference over the cycles from the step on, as a share of the model's largest departure from the mean error before the step.
+The loop bench runs the started response twice, for the +20 ps and the −20 ps step, both from the mean of the two transistor runs' first errors and with Icp, Gm, the DAC LSB and the ring gain measured at its corner. `step_agreement_pct` compares the difference of the two runs (e₊ − e₋) with the difference of the two model responses (m₊ − m₋). The start error, the static offset and the drift that the two runs share cancel in the difference, so the figure is the largest gap over the cycles from the step on, as a share of the model's largest difference.
 
 ## Functions
 
@@ -202,13 +202,13 @@ Every source is turned into a one-sided spectrum of edge time at 4 GHz:
 - Pump noise flows only during the on-time t_on, so it enters as a timing error of variance S·t_on/(2·Icp²) at each reference edge.
 - The PFD (both inputs), the divider and the sampler add a timing error at each edge, white up to 125 MHz.
 
-Sources at the ring and on itune reach the output through 1/(1 + L), and sources at the PFD through L/(1 + L), with L(z) from `model.loop` at N = 16. Divider noise reaches the sampler through 1/(1 + L), and the sampler's own noise acts on the integral path alone. The rms timing error at the sampler inputs, σ, integrates the error spectrum up to 125 MHz. Ki is placed with that σ, and the two are iterated until σ moves by less than 1%. `jitter_ps` integrates the output from 10 kHz to 100 MHz, and each source's share is printed as `jitter_SOURCE_ps`. The bang-bang limit cycle, the DAC's quantisation and the reference are not device noise of the IP and are left out. Jitter and σ are estimates from simulated sensitivities and device noise, not a transient noise simulation.
+Sources at the ring and on itune reach the output through 1/(1 + L), and sources at the PFD through L/(1 + L), with L(z) from `model.loop` at N = 16. Divider noise reaches the sampler through 1/(1 + L), and the sampler's own noise acts on the integral path alone. The rms timing error at the sampler inputs, σ, integrates the error spectrum up to 125 MHz. Kbb depends on σ, so σ and the loop are iterated until σ moves by less than 1%. `jitter_ps` integrates the output from 10 kHz to 100 MHz, and each source's share is printed as `jitter_SOURCE_ps`. The bang-bang limit cycle, the DAC's quantisation and the reference are not device noise of the IP and are left out. Jitter and σ are estimates from simulated sensitivities and device noise, not a transient noise simulation.
 
 ### Loop figures
 
-Ki is placed by `model.loop.size()` from the ring gain at 4.0 GHz, the LSB and σ, as the loop bench does, and the measured Icp (mean of up and down), R, Cripple and Gm then replace the placed values. Crossover and phase margin are read at N = 10 to 16, with KI linear in frequency between its 2.5 and 4.0 GHz values, and with σ halved, as estimated and doubled. `bandwidth_min_mhz`, `bandwidth_max_mhz` and `phase_margin_deg` are the extremes over those 21 cases.
+Ki is the value that the logic applies after reset, 1·2^−5 from the control register, in the model bench as in the loop bench. The measured Icp (mean of up and down), R, Cripple, Gm, DAC LSB and ring gain at 4.0 GHz complete the parameter set. Crossover and phase margin are read at N = 10 to 16, with KI linear in frequency between its 2.5 and 4.0 GHz values, and with σ halved, as estimated and doubled. `bandwidth_min_mhz`, `bandwidth_max_mhz` and `phase_margin_deg` are the extremes over those 21 cases.
 
-The measured parameter set, with the Ki code of this placement, is then passed to `model.ramp.run()`, `model.monitor.detect_windows()` and `model.monitor.false_flags()`, which give the ramp and monitor figures. The monitor's detection runs on Icarus while the ramp runs in Python.
+The measured parameter set, with that Ki, is then passed to `model.ramp.run()`, `model.monitor.detect_windows()` and `model.monitor.false_flags()`, which give the ramp and monitor figures. The monitor's detection runs on Icarus while the ramp runs in Python.
 
 ### Figures
 
