@@ -118,15 +118,13 @@ FLOATING = ".options rshunt=1e10"
 # charge of a 0.15 fF node) the tt ring runs 0.11% slow at 3 ps and 0.07% fast at 5 ps. The fit, probe and
 # transistor runs must therefore share the setting, and 1e-16 costs about three times the CPU. BSIM-CMG
 # returns NaN when a step of more than a few ps crosses an edge that no source announces, so the limit is
-# 3 ps, and 2 ps at ff (-40 C), where the wire-loaded nodes switch within about 1 ps. KLU gives the same
-# edges as the default solver in 22% less CPU on the whole core.
+# 3 ps at every corner. KLU gives the same edges as the default solver in 22% less CPU on the whole core.
 SOLVER = ".options method=gear maxord=2 itl1=1000 klu"
-STEP_LIMITS = {"ff": "2p"}
-DEFAULT_LIMIT = "3p"
+MAX_STEP = "3p"
 
 
 def max_step():
-    return STEP_LIMITS.get(spice.corner()["name"], DEFAULT_LIMIT)
+    return MAX_STEP
 
 
 # TRUNCATION ERROR WITH THE INTEGRATOR
@@ -142,17 +140,14 @@ DIVIDER_START = ".options noopiter"
 
 
 # LONG STEPS
-# The settling run allows 20 ps steps between reference edges. Every edge that the solver cannot see
-# coming lies within a window around a rising or falling reference edge, and each window is filled
-# with breakpoints 7 ps apart (4.7 ps at ff). ngspice starts every interval at a tenth of it and at
-# most doubles the step, so no step inside a window exceeds 2.8 ps (1.9 ps at ff).
+# The settling run allows 20 ps steps between reference edges, the one departure from the common step
+# limit. Every edge that the solver cannot see coming lies within a window around a rising or falling
+# reference edge, and each window is filled with breakpoints 7 ps apart. ngspice starts every interval
+# at a tenth of it and at most doubles the step, so no step inside a window exceeds 2.8 ps.
 LONG_STEP = "20p"
 WINDOW_BEFORE = 150e-12
 WINDOW_AFTER = 350e-12
-
-
-def window_spacing():
-    return 7e-12 * float(max_step().rstrip("p")) / 3
+WINDOW_SPACING = 7e-12
 
 
 # RING START
@@ -619,7 +614,7 @@ def clock(edges, name="ref"):
 def windows(edges, stop):
     """A source whose breakpoints hold the step short around every reference edge."""
     marks = [0.0, *edges, *falls(edges), *np.arange(FIRST_EDGE - PERIOD, stop, PERIOD / 2)]
-    spacing = window_spacing()
+    spacing = WINDOW_SPACING
     times = set()
     for mark in marks:
         begin, end = max(0.0, mark - WINDOW_BEFORE), min(stop, mark + WINDOW_AFTER)

@@ -152,8 +152,9 @@ the open-items list ``signoff/pending`` under its own key until it does.
      - serious
      - The oscillator points ran at 5 ps, not 3 ps. At 3 ps band 0 runs; the divider deck then needs 1 ps and
        the fit at band 10, word 1023 needs 2 ps.
-     - Mended by step limits by corner (2 ps, 1 ps for the divider deck at ff) and trtol 7 in the whole
-       decks. On the repaired tuning path the fit moves a point without an operating point inward, and the
+     - Mended first by step limits by corner (2 ps, 1 ps for the divider deck at ff) and trtol 7 in the
+       whole decks. With junction charge on every device and the levels through 1 kOhm, every deck now runs
+       at one 3 ps limit at every corner (row 25). On the repaired tuning path the fit moves a point without an operating point inward, and the
        probe and transistor decks try a second kick phase before the free operating point (failure note on
        the loop fit's operating point).
    * - 19
@@ -211,7 +212,7 @@ the open-items list ``signoff/pending`` under its own key until it does.
      - The repairs were tried one at a time as A/B runs on the ff divider deck and on the tt and ss
        transistor decks (doc/failures on the solver tolerances). Every level input of the core and every
        bridge output of the integrator reaches its gates through 1 kOhm. Every deck runs Gear of order 2
-       with one setting (default chgtol and reltol, trtol 7, KLU, one step limit a corner), because the
+       with one setting (default chgtol and reltol, trtol 7, KLU, a 3 ps step limit), because the
        ring's frequency moves 0.1% with the setting and chgtol 1e-16 triples the CPU. A deck that stops
        keeps its records and the bench prints them. Divided edges are not announced as breakpoints: a
        d_osc clock was 36 to 66 ps off its own phase and was not used.
