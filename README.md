@@ -41,7 +41,7 @@ Figures come from the schematic on the ASAP7 models (no analog layout exists on 
 | the same at 125 °C: lowest, highest, overlap | 1.36, 5.05 GHz, 0.465 | ≤ 2.4, ≥ 4.2 GHz, ≥ 0.25 | schematic, oscillator bench, CI |
 | up step of the 4 GHz band pair, change from 25 to 125 °C | 3.69% | within ±2% | schematic, oscillator bench, CI |
 
-The model and oscillator benches run at tt, ss and ff, and their figures at every corner are in doc/datasheet.md. Junction charge slowed the ring: the top band at ss fell from 5.39 to 4.40 GHz, still above 4.2 GHz, and the ring gain at 4 GHz at tt from 4.94 to 4.54 GHz/mA. The pump's mirrors went from 63 to 69 fins (43 µA) to put the crossover back at 7.5 MHz at N = 16 and tt. The bias block's reference falls 18% from −40 to 125 °C, as fast as the ring speeds up at a fixed current, so the model's full-range ramp makes no hand-over at any corner and does not yet exercise the step table. The up step of the 4 GHz band pair still moves 3 to 8% between the temperature ends, because the ring's exponent falls with heat (doc/failures on step drift). The loop bench now runs whole at tt and ff, with its divider deck started by gmin stepping (doc/failures on the loop divider's operating point), and every loop row is met there (ff: lock 17.27 ps, count 0, sign 1, agreement 7.22%, pull 1 LSB, CI). At ss the late-step transistor run stops with "timestep too small" at 33.65 ns, so the loop rows that hold at every corner stay on the open-items list (doc/failures on the late-step run at ss).
+The model and oscillator benches run at tt, ss and ff, and their figures at every corner are in doc/datasheet.md. Junction charge slowed the ring: the top band at ss fell from 5.39 to 4.40 GHz, still above 4.2 GHz, and the ring gain at 4 GHz at tt from 4.94 to 4.54 GHz/mA. The pump's mirrors went from 63 to 69 fins (43 µA) to put the crossover back at 7.5 MHz at N = 16 and tt. The bias block's reference falls 18% from −40 to 125 °C, as fast as the ring speeds up at a fixed current, so the model's full-range ramp makes no hand-over at any corner and does not yet exercise the step table. The up step of the 4 GHz band pair still moves 3 to 8% between the temperature ends, because the ring's exponent falls with heat (doc/failures on step drift). The loop bench runs whole at tt, ss and ff, and every loop row is met at every corner in the clean-clone CI run, on the schematic: lock 14.24, 13.97 and 15.95 ps, count 0, correction sign 1, step agreement 3.35, 3.42 and 0.90%, and a pull of 1 LSB at tt, ss and ff, with the hold rows at tt (vp within 0.0047 mV, itune within 0.032 LSB, no slip, relock 0.85 ps). The decks now run through, with every level input and integrator bridge reaching its gates through 1 kOhm and one solver setting shared by every deck (doc/failures on the solver tolerances).
 
 ![Settling run at tt](doc/plots/lock_transient.png)
 
@@ -65,18 +65,19 @@ The model bench measures Icp, R, Cripple, Gm, the DAC LSB and step, the band map
 
 ## CPU time
 
-| bench | CPU of its ngspice runs | run |
+| bench | CPU of its runs (minutes) | run |
 |---|---|---|
-| loop, tt | 102 CPU-minutes (fit 14.4, divider 1.3, pump 0.8, settling run 11.4, probe 3.9, two transistor runs 22.1 and 22.8, hold case 24.8) | CI |
-| loop, ss | fit 16.1, divider 1.5, pump 0.8, settling run 11.9, then the probe and two transistor runs until the late-step run stopped at 33.65 ns | CI |
-| loop, ff | 100 CPU-minutes (fit 11.9, divider 1.6, pump 0.8, settling run 17.2, probe 3.5, two transistor runs 33.2 and 32.5) | CI |
-| model, tt, ss, ff | 21.7, 13.6, 25.7 CPU-minutes | CI |
-| oscillator, tt, ss, ff | 18.2, 18.1, 20.5 CPU-minutes | CI |
-| logic | 1.8 CPU-minutes | CI |
+| loop, tt | 78.8 (fit 4.5, divider 0.8, pump 0.6, settling run 12.0, probe 2.6, two transistor runs 17.3 and 17.5, hold case 23.5) | CI |
+| loop, ss | 53.8 (fit 3.6, divider 0.8, pump 0.6, settling run 12.1, probe 2.6, two transistor runs 17.1 and 16.9) | CI |
+| loop, ff | 68.9 (fit 7.8, divider 0.9, pump 0.7, settling run 12.0, probe 3.2, two transistor runs 22.2 and 22.1) | CI |
+| model, tt, ss, ff | 20.0, 12.2, 25.5 | CI |
+| oscillator, tt, ss, ff | 16.1, 16.0, 19.1 | CI |
+| logic | 2.2 | CI |
+| total of the sign-off run | 312.7 | CI |
 | bias, pump, sampler at tt (deck benches, elapsed seconds of the ngspice run) | 77, 291, 163 s | sim tt, before the pump's 69-fin mirrors (not run in CI) |
 | divider at tt, ss, ff (deck bench, elapsed seconds) | 411, 393, 564 s | sim tt, ss and ff (not run in CI) |
 
-CI runs every bench at every corner side by side on 8 cores, about eight commands at once, and the loop bench adds two more workers of its own at each corner. The clean-clone `.ci/run` of this tree took 70 minutes wall and ended SIGNOFF OPEN, with 21 of 33 rows met and every failing row on the open-items list. The loop bench sets the wall time. The benches' ngspice runs add up to about 380 CPU-minutes, of which the loop bench takes about 260, so the sign-off run is still above the 360 CPU-minutes that it should keep within.
+Each command prints its own CPU (`cpu_s`, or `cpu_seconds` for the logic bench), which counts every ngspice or Icarus process that it started. CI runs every bench at every corner side by side on 8 cores, about eight commands at once, and the loop bench runs up to four workers of its own at each corner. The clean-clone `.ci/run` of this tree took 55 minutes wall and ended SIGNOFF OPEN, with 26 of 33 rows met and every failing row on the open-items list. The sign-off run's benches took 312.7 CPU-minutes, within the 360 that it must keep within, and the loop bench at ff set the wall time, because signoff started it about 15 minutes after the other loop corners.
 
 ## Commands
 

@@ -55,48 +55,49 @@ Every figure here comes from the schematic (ASAP7 BSIM-CMG models in ngspice 45,
 
 The oscillator bench drives itune from the transistor bias, DAC, transconductor and charge pump (on hold), with the word and band lines switched by sources through 1 kΩ and an inverter. It measures bands 0 to 30, the ones that the logic can select, at words 0 and 1023. Each transient holds several band settings at one word, and each setting's frequency pools the rising and falling edges of the eight ring nodes over about one cycle after the band switch settles. At the other end of the temperature range the bench sweeps only the bands that reach 2.4 to 4.2 GHz, with one more on either side, and takes the lowest and highest frequency from runs of the slowest and the fastest setting. The up step is the word of the faster band that matches word 960 of the slower one, bracketed by two words 48 LSB either side of the word interpolated from that band's ends.
 
-Junction charge slowed every band by about 15% at its top: the highest frequency at ss fell from 5.39 to 4.40 GHz and at tt from 6.19 to 5.14 GHz, and the 4 GHz band moved from 5 to 3 at tt. Every range and overlap row still holds at both temperature ends of every corner, so no block was resized. The CI column is the sign-off report of the clean-clone `.ci/run` of this tree, in which the bench took 18.2, 18.1 and 20.5 CPU-minutes at tt, ss and ff (failure note on the oscillator bench's cost).
+Junction charge slowed every band by about 15% at its top: the highest frequency at ss fell from 5.39 to 4.40 GHz and at tt from 6.19 to 5.14 GHz, and the 4 GHz band moved from 5 to 3 at tt. Every range and overlap row still holds at both temperature ends of every corner, so no block was resized. The CI column is the sign-off report of the clean-clone `.ci/run` of this tree, in which the bench took 16.1, 16.0 and 19.1 CPU-minutes at tt, ss and ff (failure note on the oscillator bench's cost).
 
 ## Model
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.36, 7.97 MHz | 8.36, 10.10 MHz | 6.02, 6.74 MHz | 4 to 12 MHz |
-| smallest phase margin over the same | 57.0° | 50.9° | 56.0° | ≥ 50° |
-| crossover and phase margin at N = 16 | 7.47 MHz, 65.8° | 8.50 MHz, 59.7° | 6.33 MHz, 67.8° | |
-| zero factor fc/fz and pole factor fp/fc at N = 16 | 6.07, 3.99 | 7.86, 2.44 | 4.18, 7.36 | |
-| integrated jitter at 4 GHz, 10 kHz to 100 MHz (estimate) | 2.24 ps | 2.49 ps | 2.39 ps | ≤ 4 ps |
-| largest jitter shares (estimate) | Gm 1.19, ring mirror 1.07, DAC 1.05, bias 0.90 ps | ring mirror 1.58, Gm 1.26, DAC 0.97, bias 0.58 ps | bias 1.36, DAC 1.21, Gm 1.11, ring mirror 0.86 ps | |
-| peak phase error of the full-range ramp at 5 °C/ms | 3.07 ps | 2.83 ps | 3.72 ps | ≤ 40 ps |
+| bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.37, 8.02 MHz | 8.34, 9.95 MHz | 6.03, 6.81 MHz | 4 to 12 MHz |
+| smallest phase margin over the same | 55.8° | 53.4° | 54.5° | ≥ 50° |
+| crossover and phase margin at N = 16 | 7.49 MHz, 65.1° | 8.44 MHz, 61.2° | 6.35 MHz, 66.8° | |
+| zero factor fc/fz and pole factor fp/fc at N = 16 | 5.66, 3.98 | 9.76, 2.46 | 3.90, 7.33 | |
+| integrated jitter at 4 GHz, 10 kHz to 100 MHz (estimate) | 2.23 ps | 2.49 ps | 2.36 ps | ≤ 4 ps |
+| largest jitter shares (estimate) | Gm 1.19, ring mirror 1.07, DAC 1.05, bias 0.87 ps | ring mirror 1.57, Gm 1.25, DAC 0.97, bias 0.64 ps | bias 1.32, DAC 1.20, Gm 1.11, ring mirror 0.86 ps | |
+| peak phase error of the full-range ramp at 5 °C/ms | 3.11 ps | 2.65 ps | 3.72 ps | ≤ 40 ps |
 | cycle slips in the ramp, hand-overs | 0, 0 | 0, 0 | 0, 0 | 0 slips |
 | windows to flag ±0.5%, flags during the ramp | 2, 0 | 2, 0 | 2, 0 | ≤ 2, 0 |
 | Icp up, down | 42.48, 42.66 µA | 46.55, 46.91 µA | 42.92, 43.22 µA | |
 | R, Cripple | 7.00 kΩ, 0.762 pF | 8.40 kΩ, 0.914 pF | 5.60 kΩ, 0.610 pF | |
 | Gm, DAC LSB | 0.552 mS, 0.122 µA | 0.439 mS, 0.094 µA | 0.706 mS, 0.164 µA | |
-| Ki placed by the bench | 15·2^−9 | 5·2^−7 | 15·2^−9 | |
+| Ki (control register after reset, as the logic applies it) | 1·2^−5 | 1·2^−5 | 1·2^−5 | |
 | ring gain at 2.5 and 4.0 GHz, per mA of itune | 2.93 GHz (band 12), 4.58 GHz (band 3) | 3.79 GHz (band 7), 5.16 GHz (band 1) | 2.22 GHz (band 22), 3.67 GHz (band 7) | |
 | first moments of the DAC step and the band switch | 165.5, 140.4 ps | 192.8, 186.9 ps | 115.6, 100.7 ps | within 40 ps of each other |
 
-Each column is one run of `HOPVINE_WORKERS=2 signoff sim signoff/hopvine.toml model --corner C` on the junction-loaded circuits, and the clean-clone CI run of this tree printed the same figures with the pump's 69-fin mirrors (43 µA at tt), which put the crossover back at 7.5 MHz at N = 16 and tt after the junction charge had taken the ring gain at 4 GHz from 4.94 to 4.58 GHz/mA (failure note on the crossover below its placement). The figures come from the model on block parameters measured on the schematic at the corner. Jitter is an estimate from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker parameters because the kit's cards set none. The ramp makes no hand-over at any corner, because the bias block's falling reference keeps the 4 GHz word inside one band, so it does not exercise the step table yet.
+Each column is the model bench of the clean-clone CI run of this tree, with the Ki that the logic applies after reset, on the junction-loaded circuits with the pump's 69-fin mirrors (43 µA at tt), which put the crossover back at 7.5 MHz at N = 16 and tt after the junction charge had taken the ring gain at 4 GHz from 4.94 to 4.58 GHz/mA (failure note on the crossover below its placement). The figures come from the model on block parameters measured on the schematic at the corner. Jitter is an estimate from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker parameters because the kit's cards set none. The ramp makes no hand-over at any corner, because the bias block's falling reference keeps the 4 GHz word inside one band, so it does not exercise the step table yet.
 
 ## Loop
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, lock word for 4.0 GHz | 3, 647.6 | 0, 229.7 | 7, 397.6 |
-| ring gain at 4 GHz, per mA of itune | 4.54 GHz | 5.43 GHz | 3.64 GHz |
-| Gm at itune, DAC LSB | 0.543 mS, 0.122 µA | 0.430 mS, 0.094 µA | 0.697 mS, 0.164 µA |
-| Icp up, down | 43.0, 42.8 µA | 46.6, 47.0 µA | 42.9, 42.5 µA |
-| pump net charge a cycle, centred | −0.126 fC | −0.219 fC | −0.058 fC |
-| divider latency at N = 16 | 88.4 ps | 118.0 ps | 67.5 ps |
-| model crossover, phase margin at N = 16 | 7.37 MHz, 65.4° | 8.71 MHz, 59.7° | 6.18 MHz, 67.0° |
+| band, lock word for 4.0 GHz | 3, 647.6 | 0, 229.7 | 7, 396.0 |
+| ring gain at 4 GHz, per mA of itune | 4.54 GHz | 5.43 GHz | 3.65 GHz |
+| Gm at itune, DAC LSB | 0.543 mS, 0.122 µA | 0.430 mS, 0.094 µA | 0.697 mS, 0.165 µA |
+| Icp up, down | 43.3, 42.5 µA | 46.8, 46.7 µA | 43.4, 41.7 µA |
+| pump net charge a cycle, centred | −0.129 fC | −0.223 fC | −0.073 fC |
+| divider latency at N = 16 | 89.7 ps | 119.2 ps | 69.4 ps |
+| Ki (control register after reset) | 1·2^−5 | 1·2^−5 | 1·2^−5 |
+| model crossover, phase margin at N = 16 | 7.41 MHz, 64.0° | 8.73 MHz, 59.2° | 6.26 MHz, 63.9° |
 | phase error at the first locked edge | 103 ps | 104 ps | 103 ps |
-| peak phase error, last 40 of 48 cycles | 13.99 ps | 13.90 ps | 17.27 ps |
+| peak phase error, last 40 of 48 cycles | 14.24 ps | 13.97 ps | 15.95 ps |
 | word moved towards the lock word | 1 LSB | 1 LSB | 1 LSB |
-| drift before the step | 0.62 ps a cycle | stopped | 0.70 ps a cycle |
-| count error, correction sign | 0, 1 | stopped | 0, 1 |
-| step response against the model | 17.97% | stopped | 7.22% |
-| reference spur | −58.3 dBc | stopped | −55.2 dBc |
-| hold case: vp from vref, itune change, slips, relock error | 0.0047 mV, 0.032 LSB, 0, 0.99 ps | | |
+| drift before the step | 0.63 ps a cycle | 0.36 ps a cycle | 1.17 ps a cycle |
+| count error, correction sign | 0, 1 | 0, 1 | 0, 1 |
+| step response against the model (e₊ − e₋ against m₊ − m₋) | 3.35% | 3.42% | 0.90% |
+| reference spur | −58.2 dBc | −64.3 dBc | −57.0 dBc |
+| hold case: vp from vref, itune change, slips, relock error | 0.0047 mV, 0.032 LSB, 0, 0.85 ps | | |
 
-Each column comes from the loop bench of the clean-clone CI run of this tree, on the junction-loaded circuits with the pump's 69-fin mirrors; the tt column is also what `signoff sim signoff/hopvine.toml loop --corner tt` printed on the same circuits. The ss run went through its fit, settling run, probe and early-step run, but the late-step transistor run stopped with "timestep too small" at 33.65 ns, so the bench gave the sign-off no ss figure; the ss cells are what it printed before it stopped (failure note on the late-step run at ss). The hold case runs at tt only.
+Each column comes from the loop bench of the clean-clone CI run of this tree, on the junction-loaded circuits with the pump's 69-fin mirrors, every deck at a 3 ps step limit with KLU and the default tolerances. The figures come from the schematic. The transistor runs are ten reference cycles each, with the ±20 ps step at cycle 2, and the step response is scored on the difference of the two runs against the model's. The hold case runs at tt only.

@@ -224,9 +224,26 @@ The measured parameter set, with that Ki, is then passed to `model.ramp.run()`, 
 | `dac_step_moment_ps`, `band_switch_moment_ps` | first moments of the two steps |
 | `cpu_s` | CPU seconds of the bench's ngspice runs; Python and Icarus are not counted |
 
-### Results
+### Results with the register's Ki
 
-The figures below come from the model on block parameters measured on the schematic at each corner. They were made on this tree, with junction areas and perimeters on every transistor and the pump at 69 fins, by `HOPVINE_WORKERS=2 signoff sim signoff/hopvine.toml model --corner C`, one corner after the other (sim tt, sim ss and sim ff). Jitter and σ are estimates from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker noise. `cpu_s` counts the ngspice runs that finished, so a start that failed and was run again is not in it. The wall time includes the ramp and the monitor. Figures given for the tree before the junction rule come from the same command with one worker on that tree.
+Both the model and loop benches now judge the loop with the Ki that the logic applies after reset, 1·2^−5. The clean-clone CI run of the tree that made that change gave these figures (model on block parameters measured on the schematic, jitter and σ estimates as below).
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| `bandwidth_min_mhz`, `bandwidth_max_mhz` | 7.37, 8.02 | 8.34, 9.95 | 6.03, 6.81 | ≥ 4, ≤ 12 |
+| `phase_margin_deg` | 55.8 | 53.4 | 54.5 | ≥ 50 |
+| `crossover_n16_mhz`, `phase_margin_n16_deg` | 7.49, 65.1 | 8.44, 61.2 | 6.35, 66.8 |  |
+| `zero_factor`, `pole_factor` | 5.66, 3.98 | 9.76, 2.46 | 3.90, 7.33 |  |
+| `jitter_ps`, `sigma_ps` (estimates) | 2.23, 2.24 | 2.49, 2.50 | 2.36, 2.36 | jitter ≤ 4 |
+| `ramp_peak_error_ps`, `ramp_cycle_slips` | 3.1, 0 | 2.7, 0 | 3.7, 0 | ≤ 40, 0 |
+| `monitor_detect_windows`, `monitor_false_flags` | 2, 0 | 2, 0 | 2, 0 | ≤ 2, 0 |
+| `cpu_s` | 1202 | 732 | 1532 |  |
+
+The register's Ki puts the zero 5.7 times below the crossover at tt, 9.8 times at ss and 3.9 times at ff, so the margin rises at ss (50.9 to 53.4°) and falls a little at tt and ff.
+
+### Results with the placed Ki
+
+The figures below come from the model on block parameters measured on the schematic at each corner, with Ki placed by `size()` as the bench did before. They were made on the tree before that change, with junction areas and perimeters on every transistor and the pump at 69 fins, by `HOPVINE_WORKERS=2 signoff sim signoff/hopvine.toml model --corner C`, one corner after the other (sim tt, sim ss and sim ff). Jitter and σ are estimates from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker noise. `cpu_s` counts the ngspice runs that finished, so a start that failed and was run again is not in it. The wall time includes the ramp and the monitor. Figures given for the tree before the junction rule come from the same command with one worker on that tree.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
