@@ -19,22 +19,22 @@ Figures come from the schematic on the ASAP7 models (no analog layout exists on 
 
 | figure | tt | limit | source, run |
 |---|---|---|---|
-| peak phase error over the last 40 of 48 cycles of the settling run (lock_typical) | 13.99 ps | ≤ 20 ps | schematic, loop bench, sim tt and CI |
-| integral word moved towards the lock word within 60 cycles | 1 LSB | ≥ 1 LSB | schematic, loop bench, sim tt |
-| count error and correction sign after a ±20 ps step, whole transistor core | 0, 1 | 0, 1 | schematic, loop bench, sim tt |
-| step response, transistors against the model | 17.97% | ≤ 20% | schematic and model, loop bench, sim tt |
-| reference spur over the locked cycles before the step | −58.3 dBc | ≤ −35 dBc (stretch) | schematic, loop bench, sim tt |
-| hold case: vp from vref, itune change, slips, peak error over the last 8 of 48 released cycles | 0.0047 mV, 0.032 LSB, 0, 0.99 ps | ≤ 1 mV, ≤ 1 LSB, 0, ≤ 20 ps | schematic, loop bench, sim tt |
-| measured Icp up and down, Gm, DAC LSB | 43.0, 42.8 µA, 0.543 mS, 0.122 µA | | schematic, loop bench, sim tt |
-| ring gain at 4 GHz (band 3), per mA of itune | 4.54 GHz | | schematic, loop bench, sim tt |
-| model crossover and phase margin at N = 16, measured gains | 7.37 MHz, 65.4° | 4 to 12 MHz, ≥ 50° | model, loop bench, sim tt |
+| peak phase error over the last 40 of 48 cycles of the settling run (lock_typical) | 14.24 ps | ≤ 20 ps | schematic, loop bench, CI |
+| integral word moved towards the lock word within 60 cycles | 1 LSB | ≥ 1 LSB | schematic, loop bench, CI |
+| count error and correction sign over ten cycles with a ±20 ps step, whole transistor core | 0, 1 | 0, 1 | schematic, loop bench, CI |
+| step response, difference of the two transistor runs against the model's | 3.35% | ≤ 20% | schematic and model, loop bench, CI |
+| reference spur over the locked cycles before the step | −58.2 dBc | ≤ −35 dBc (stretch) | schematic, loop bench, CI |
+| hold case: vp from vref, itune change, slips, peak error over the last 8 of 48 released cycles | 0.0047 mV, 0.032 LSB, 0, 0.85 ps | ≤ 1 mV, ≤ 1 LSB, 0, ≤ 20 ps | schematic, loop bench, CI |
+| measured Icp up and down, Gm, DAC LSB | 43.3, 42.5 µA, 0.543 mS, 0.122 µA | | schematic, loop bench, CI |
+| ring gain at 4 GHz (band 3), per mA of itune | 4.54 GHz | | schematic, loop bench, CI |
+| model crossover and phase margin at N = 16, measured gains, Ki 1·2^−5 | 7.41 MHz, 64.0° | 4 to 12 MHz, ≥ 50° | model, loop bench, CI |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus, logic bench, CI |
-| bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.36, 7.97 MHz | 4 to 12 MHz | model on blocks measured on the schematic, model bench, CI |
-| smallest phase margin over the same | 57.0° | ≥ 50° | model, model bench, CI |
-| zero factor and pole factor at N = 16 | 6.07, 3.99 | | model, model bench, CI |
-| integrated jitter, 10 kHz to 100 MHz (estimate) | 2.24 ps | ≤ 4 ps | model from .noise and impulse sensitivity, model bench, CI |
-| largest jitter shares: Gm, ring mirror, DAC, bias (estimate) | 1.19, 1.07, 1.05, 0.90 ps | | model bench, CI |
-| peak phase error of the full-range ramp at 5 °C/ms, cycle slips | 3.07 ps, 0 | ≤ 40 ps, 0 | model with the logic's copy, model bench, CI |
+| bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.37, 8.02 MHz | 4 to 12 MHz | model on blocks measured on the schematic, model bench, CI |
+| smallest phase margin over the same | 55.8° | ≥ 50° | model, model bench, CI |
+| zero factor and pole factor at N = 16 | 5.66, 3.98 | | model, model bench, CI |
+| integrated jitter, 10 kHz to 100 MHz (estimate) | 2.23 ps | ≤ 4 ps | model from .noise and impulse sensitivity, model bench, CI |
+| largest jitter shares: Gm, ring mirror, DAC, bias (estimate) | 1.19, 1.07, 1.05, 0.87 ps | | model bench, CI |
+| peak phase error of the full-range ramp at 5 °C/ms, cycle slips | 3.11 ps, 0 | ≤ 40 ps, 0 | model with the logic's copy, model bench, CI |
 | windows to flag ±0.5%, flags during the ramp | 2, 0 | ≤ 2, 0 | model with the monitor RTL under cocotb, model bench, CI |
 | lowest (band 30) and highest (band 0) frequency | 1.32 and 5.14 GHz | ≤ 2.4 and ≥ 4.2 GHz | schematic, oscillator bench, CI |
 | smallest overlap of neighbouring bands | 0.479 | ≥ 0.25 | schematic, oscillator bench, CI |
