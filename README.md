@@ -77,7 +77,7 @@ The model bench measures Icp, R, Cripple, Gm, the DAC LSB and step, the band map
 | bias, pump, sampler at tt (deck benches, elapsed seconds of the ngspice run) | 77, 291, 163 s | sim tt, before the pump's 69-fin mirrors (not run in CI) |
 | divider at tt, ss, ff (deck bench, elapsed seconds) | 411, 393, 564 s | sim tt, ss and ff (not run in CI) |
 
-Each command prints its own CPU (`cpu_s`, or `cpu_seconds` for the logic bench), which counts every ngspice or Icarus process that it started. CI runs every bench at every corner side by side on 8 cores, about eight commands at once, and the loop bench runs up to four workers of its own at each corner. The clean-clone `.ci/run` of this tree took 55 minutes wall and ended SIGNOFF OPEN, with 26 of 33 rows met and every failing row on the open-items list. The sign-off run's benches took 312.7 CPU-minutes, within the 360 that it must keep within, and the loop bench at ff set the wall time, because signoff started it about 15 minutes after the other loop corners.
+Each command prints its own CPU (`cpu_s`, or `cpu_seconds` for the logic bench), which counts every ngspice or Icarus process that it started. CI runs every bench at every corner side by side on 8 cores, about eight commands at once, and the loop bench runs up to four workers of its own at each corner. The clean-clone `.ci/run` of this tree took 55 minutes wall and ended SIGNOFF OPEN, with 26 of 33 rows met and every failing row on the open-items list. The sign-off run's benches took 312.7 CPU-minutes, within the 360 that it must keep within, and the loop bench at ff set the wall time, because signoff started it about 15 minutes after the other loop corners. On the same clean clone, `make loop` then ran the loop bench alone at tt in 26 minutes wall and 75.8 CPU-minutes, with every loop row met.
 
 ## Commands
 
