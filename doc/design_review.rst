@@ -215,7 +215,7 @@ the open-items list ``signoff/pending`` under its own key until it does.
        with one setting (default chgtol and reltol, trtol 7, KLU, a 3 ps step limit), because the
        ring's frequency moves 0.1% with the setting and chgtol 1e-16 triples the CPU. A deck that stops
        keeps its records and the bench prints them. Divided edges are not announced as breakpoints: a
-       d_osc clock was 36 to 66 ps off its own phase and was not used.
+       d_osc clock was −39 to +80 ps off its own phase and was not used.
      - The loop bench whole at tt, ss and ff in the clean-clone CI run (lock, count, sign, agreement,
        pull at every corner and the hold rows at tt).
    * - 26

@@ -53,7 +53,7 @@ This is the ss late-step deck of the clean-clone CI run, which had stopped at 33
 The ff decks ran at 2 ps (1 ps for the divider deck) before the junction areas. The ff late-step deck of a development loop run on the junction-loaded circuits, with the levels through 1 kOhm and KLU, ran through all 47.6 ns at 3 ps in 1,368 CPU-s, where that run's two decks at 2 ps had each taken about 32 CPU-minutes by the process table. Junction charge slows the fast corner's edges enough for the common limit.
 
 ## A divided clock whose edges are breakpoints
-XSPICE's d_osc queues its next edge from the present frequency, so its edges are breakpoints. We ran it alone for 400 ns with its control frequency modulated ±10% at 20 MHz (a peak phase excursion of 800 ps). It gave all 100 edges, but they lay −36 to +66 ps from the exact integral of its own frequency, so it is far less accurate than the settling run's integrated phase. We did not use it.
+XSPICE's d_osc queues its next edge from the present frequency, so its edges are breakpoints. We ran it alone for 400 ns with its control frequency modulated ±10% at 20 MHz (a peak phase excursion of 800 ps). It gave all 100 edges, but they lay −39 to +80 ps from the exact integral of its own frequency (its 1 ps output delay and 10 ps ramp included), so it is far less accurate than the settling run's integrated phase. We did not use it.
 
 ## What the bench uses
 Every deck runs Gear of order 2 with the default chgtol and reltol, trtol 7 (set back after ngspice cuts it for the XSPICE devices), KLU, every level and bridge through 1 kOhm, and a 3 ps step limit at every corner, the divider deck included. The ring then runs about 0.1% slow against chgtol 1e-16, about 8 LSB at 4 GHz at tt. The fit, probe and transistor runs share that setting, so the lock word that the fit gives and the frequency that the probe measures agree within the bench. chgtol 1e-16 would have tripled the cost of the probe, fit and transistor runs, well over 100 CPU-minutes more across the three corners, which the sign-off run does not have. The settling run keeps its breakpoint windows, which hold the step within the 3 ps limit around every edge and allow 20 ps between them.
