@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from hopvine import measure, noise, spice  # noqa: E402
 from model import loop as model  # noqa: E402
+from model import quantisation  # noqa: E402
 
 REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ
@@ -679,6 +680,15 @@ def save(path, value):
 ITUNE_SOURCES = ("resistor", "pump_hold", "gm", "dac", "bias")
 RING_SOURCES = {"ring": 4, "ring_mirror": 1}  # nodes that each group's noise reaches
 
+# White edge jitter of the 250 MHz reference. A crystal oscillator with a phase-noise floor of -160 dBc/Hz
+# gives 100 fs over the 125 MHz that the loop samples.
+REFERENCE_JITTER_S = 100e-15
+
+# SIGMA
+SIGMA_TOLERANCE = 0.01
+SIGMA_PASSES = 12
+
+
 def kvco_at(n, kvco):
     """Ring gain at N*250 MHz, linear in frequency between the two measured targets."""
     frequency = n * REFERENCE_HZ
@@ -695,7 +705,7 @@ def placed(measured, sigma):
 
 
 def jitter(params, sources, n=16):
-    """Output edge-time PSD by source at N, and the rms timing error at the sampler inputs."""
+    """Output edge-time PSD by source at N, and the PSD of the timing error at the sampler inputs."""
     gain_tf = model.loop_gain(params, n)
     numerator, denominator = gain_tf.num[0][0], gain_tf.den[0][0]
     frequency = sources["frequency"]
@@ -711,7 +721,8 @@ def jitter(params, sources, n=16):
         elif kind == "input":
             output[name] = noise.shaped(gain, input_psd=psd)
             error[name] = output[name]
-        elif kind == "divider":
+        elif kind == "edge":
+            # On the reference or divided edge, which the PFD and the sampler both see
             output[name] = noise.shaped(gain, input_psd=psd)
             error[name] = noise.shaped(gain, oscillator_psd=psd)
         else:
@@ -735,26 +746,36 @@ def noise_sources(measured, raw, kvco):
                                                       raw["sensitivity_rms"], raw["sensitivity_mean"], count))
     psd["pump"] = ("input", noise.pump_input(frequency, raw["pump_on"][nyquist], raw["on_time_s"], icp, PERIOD))
     psd["pfd"] = ("input", noise.sampled_white(frequency, math.sqrt(2) * raw["pfd_s"], PERIOD))
-    psd["divider"] = ("divider", noise.sampled_white(frequency, raw["divider_s"], PERIOD))
+    psd["divider"] = ("edge", noise.sampled_white(frequency, raw["divider_s"], PERIOD))
     psd["sampler"] = ("sampler", noise.sampled_white(frequency, raw["sampler_s"], PERIOD))
+    psd["reference"] = ("edge", noise.sampled_white(frequency, REFERENCE_JITTER_S, PERIOD))
     return {"frequency": frequency, "psd": psd}
 
 
-def estimate(measured, sources, sigma=model.PLAN["sigma_s"]):
-    """Jitter by source, with sigma iterated until the loop that it gives returns it within 1%."""
+def estimate(measured, sources, sigma=model.PLAN["sigma_s"], cycle_loop=quantisation.shares):
+    """Jitter by source and sigma at the sampler, iterated until the loop that sigma gives returns it within 1%.
+
+    The linear shares come from the sampled loop at Kbb(sigma). The quantisation share is the error of the
+    cycle loop, whose sampler sees its own error plus a Gaussian error of the linear shares' rms, so sigma
+    is the quadrature sum of the two. Returns sigma, the loop, the shares, the total and the linear rms."""
     frequency = sources["frequency"]
-    for attempt in range(20):
+    for passes in range(1, SIGMA_PASSES + 1):
         params = placed(measured, sigma)
         output, error = jitter(params, sources)
-        new_sigma = math.sqrt(sum(noise.integrate(frequency, psd, frequency[0], frequency[-1]) for psd in error.values()))
-        if abs(new_sigma / sigma - 1) < 0.01:
+        linear = math.sqrt(sum(noise.integrate(frequency, psd, frequency[0], frequency[-1]) for psd in error.values()))
+        at_sampler, at_output = cycle_loop(measured, linear, (params["ki_mantissa"], params["ki_exponent"]))
+        new_sigma = math.hypot(linear, at_sampler)
+        if abs(new_sigma / sigma - 1) < SIGMA_TOLERANCE:
             break
         sigma = new_sigma
     else:
-        raise ValueError(f"sampler sigma does not settle (last {sigma * 1e12:.3f} ps)")
+        raise ValueError(f"sampler sigma does not settle in {SIGMA_PASSES} passes (last {sigma * 1e12:.3f} ps, "
+                         f"then {new_sigma * 1e12:.3f} ps)")
+    log(f"sigma settled in {passes} passes")
     shares = {name: noise.rms(frequency, psd, *JITTER_BAND_HZ) for name, psd in output.items()}
+    shares["quantisation"] = at_output
     total = math.sqrt(sum(share ** 2 for share in shares.values()))
-    return new_sigma, params, shares, total
+    return new_sigma, params, shares, total, linear
 
 
 def margins_over(params, kvco):
@@ -876,15 +897,21 @@ def main():
 
     # NOISE ESTIMATE
     sources = noise_sources(measured, raw, kvco[TARGETS_HZ[1]])
-    sigma, params, shares, total = estimate(measured, sources)
+    sigma, params, shares, total, linear = estimate(measured, sources)
+    code = (params["ki_mantissa"], params["ki_exponent"])
+    continuous = quantisation.shares(measured, linear, code, dac="continuous")[1]
     measured["sigma_s"] = sigma
     measured["noise"] = {
         **{name: {"freq_hz": raw["frequency"], "psd": raw[name], "unit": "A^2/Hz at itune"} for name in ITUNE_SOURCES},
         **{name: {"freq_hz": raw["frequency"], "psd": raw[name]["total"], "unit": "A^2/Hz at p0"} for name in RING_SOURCES},
         "pump": {"freq_hz": raw["frequency"], "psd": raw["pump_on"], "unit": "A^2/Hz at vp, pump on"},
     }
-    log("jitter and sigma are estimates from .noise and the ring's impulse sensitivity; ASAP7's cards set no "
-        "flicker parameters, so BSIM-CMG's defaults apply")
+    log("jitter, every share of it and sigma are estimates: device noise from .noise and the ring's impulse "
+        "sensitivity (ASAP7's cards set no flicker parameters, so BSIM-CMG's defaults apply), quantisation from a "
+        f"seeded cycle loop with the lock halfway between two DAC words, reference from an assumed "
+        f"{REFERENCE_JITTER_S * 1e15:g} fs white edge jitter")
+    log(f"sigma {sigma * 1e12:.3f} ps from {linear * 1e12:.3f} ps of linear shares and the cycle loop's "
+        f"{math.sqrt(max(sigma ** 2 - linear ** 2, 0.0)) * 1e12:.3f} ps at the sampler")
 
     # LOOP
     rows = margins_over(params, kvco)
@@ -905,6 +932,7 @@ def main():
         "pole_factor": model.ripple_pole_hz(params) / at_16.crossover_hz,
         "jitter_ps": total * 1e12,
         **{f"jitter_{name}_ps": share * 1e12 for name, share in shares.items()},
+        "quantisation_continuous_dac_ps": continuous * 1e12,
         "sigma_ps": sigma * 1e12,
         "icp_up_ua": measured["icp_up_a"] * 1e6,
         "icp_down_ua": measured["icp_down_a"] * 1e6,

@@ -4,6 +4,7 @@ import math
 from pathlib import Path
 
 import numpy as np
+from scipy import signal
 
 BOLTZMANN = 1.380649e-23
 
@@ -225,6 +226,38 @@ def step_moment(edges, switch_s, settle=3, window=4):
             best = (error, tau)
     tau = float(best[1])
     return moment - tau, tau, f_before, f_after
+
+
+def sampled_rms(samples, rate_hz, low, high, segment=1 << 16):
+    """Rms of a uniformly sampled record between low and high (Hz), from its Welch spectrum.
+
+    Hann window, segments of `segment` samples overlapping by half, each with its own mean removed. A bin
+    counts for the part of its width that lies inside the band. The band must start at least two bins above
+    zero, where the window's main lobe no longer holds the removed mean, and end at half the rate or below."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size == 0:
+        raise ValueError("samples must be a non-empty 1-D record")
+    if not np.all(np.isfinite(samples)):
+        raise ValueError("samples: NaN or infinite value")
+    rate = _positive("rate_hz", rate_hz)
+    if isinstance(segment, bool) or int(segment) != segment or segment < 16:
+        raise ValueError(f"segment must be an integer of at least 16, got {segment!r}")
+    segment = int(segment)
+    if samples.size < segment:
+        raise ValueError(f"{samples.size} samples are fewer than one segment of {segment}")
+    low, high = _positive("low", low), _positive("high", high)
+    width = rate / segment
+    if not low < high:
+        raise ValueError(f"band {low:g} to {high:g} Hz is not rising")
+    if high > rate / 2 * (1 + 1e-12):
+        raise ValueError(f"band ends at {high:g} Hz, above half the rate ({rate / 2:g} Hz)")
+    if low < 2 * width:
+        raise ValueError(f"band starts at {low:g} Hz, within two bins ({2 * width:g} Hz) of zero")
+
+    freq, psd = signal.welch(samples, fs=rate, window="hann", nperseg=segment, noverlap=segment // 2,
+                             detrend="constant", scaling="density")
+    inside = np.clip(np.minimum(freq + width / 2, high) - np.maximum(freq - width / 2, low), 0.0, None)
+    return math.sqrt(float(np.sum(psd * inside)))
 
 
 # NGSPICE RAW FILES

@@ -165,6 +165,60 @@ def test_step_moment_without_a_step_fails():
         noise.step_moment(edges, 3e-9)
 
 
+# SAMPLED RECORDS
+
+RATE = 250e6
+
+
+def test_sine_reads_its_rms_inside_the_band_and_nothing_outside():
+    time = np.arange(1 << 18) / RATE
+    amplitude = 3e-12
+    record = 5e-12 + amplitude * np.sin(2 * math.pi * 1.37e6 * time + 0.4)
+    assert noise.sampled_rms(record, RATE, 10e3, 100e6) == pytest.approx(amplitude / math.sqrt(2), rel=0.01)
+    assert noise.sampled_rms(record, RATE, 10e3, 1e6) < 0.01 * amplitude
+    assert noise.sampled_rms(record, RATE, 2e6, 100e6) < 0.01 * amplitude
+
+
+def test_two_sines_in_either_band_are_kept_apart():
+    time = np.arange(1 << 17) / RATE
+    record = 1e-12 * np.sin(2 * math.pi * 50e3 * time) + 4e-12 * np.sin(2 * math.pi * 20e6 * time)
+    assert noise.sampled_rms(record, RATE, 10e3, 1e6) == pytest.approx(1e-12 / math.sqrt(2), rel=0.02)
+    assert noise.sampled_rms(record, RATE, 1e6, 100e6) == pytest.approx(4e-12 / math.sqrt(2), rel=0.01)
+
+
+def test_white_record_spreads_its_variance_evenly_up_to_half_the_rate():
+    record = np.random.default_rng(5).standard_normal(1 << 18) * 2e-12
+    assert noise.sampled_rms(record, RATE, 10e3, RATE / 2) == pytest.approx(2e-12, rel=0.02)
+    assert noise.sampled_rms(record, RATE, 10e3, RATE / 8) == pytest.approx(2e-12 / 2, rel=0.02)
+
+
+@pytest.mark.parametrize("record, low, high", [
+    ([], 10e3, 100e6),
+    (np.full(1 << 16, math.nan), 10e3, 100e6),
+    (np.append(np.zeros((1 << 16) - 1), math.inf), 10e3, 100e6),
+    (np.zeros((2, 1 << 16)), 10e3, 100e6),
+    (np.zeros(1 << 15), 10e3, 100e6),
+    (np.zeros(1 << 16), 100e6, 10e3),
+    (np.zeros(1 << 16), 10e3, 200e6),
+    (np.zeros(1 << 16), 5e3, 100e6),
+    (np.zeros(1 << 16), 0.0, 100e6),
+    (np.zeros(1 << 16), math.nan, 100e6),
+])
+def test_garbled_record_or_band_fails(record, low, high):
+    with pytest.raises(ValueError):
+        noise.sampled_rms(record, RATE, low, high)
+
+
+def test_bad_rate_or_segment_fails():
+    record = np.zeros(1 << 16)
+    for rate in (0.0, -RATE, math.nan):
+        with pytest.raises(ValueError):
+            noise.sampled_rms(record, rate, 10e3, 100e6)
+    for segment in (8, 1.5, True):
+        with pytest.raises(ValueError):
+            noise.sampled_rms(record, RATE, 10e3, 100e6, segment=segment)
+
+
 # RAW FILES
 
 RAW = """Title: * noise
