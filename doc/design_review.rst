@@ -238,7 +238,9 @@ the open-items list ``signoff/pending`` under its own key until it does.
      - The DAC's quantisation and the bang-bang limit cycle are missing from the jitter.
      - serious
      - A quantisation share from a seeded cycle-loop run, iterated into σ, and a reference noise transfer.
-     - Not built yet (``case_jitter_quantisation``).
+     - Built. The model bench prints ``model.jitter_quantisation_ps`` and ``model.jitter_reference_ps`` at
+       every corner, adds both to ``model.jitter_ps`` and iterates σ with the cycle loop's part
+       (``tests/test_quantisation.py``, ``tests/test_noise.py``).
    * - 29
      - N never reaches the divider from ``pll_logic``.
      - fatal

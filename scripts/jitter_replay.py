@@ -4,6 +4,7 @@ import json
 import math
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -78,18 +79,29 @@ def main(argv=None):
     bench.run = replay
 
     sources = sources_of(folder, measured)
+    started = time.process_time()
     sigma, params, shares, total, linear = bench.estimate(measured, sources)
     code = (params["ki_mantissa"], params["ki_exponent"])
     continuous = bench.quantisation.shares(measured, linear, code, dac="continuous")[1]
-    at_16 = bench.model.margins(dict(params, kvco_hz_per_a=bench.kvco_at(16, measured["kvco_hz_per_a"])), 16)
+    bench.log(f"estimate and the continuous DAC's run: {time.process_time() - started:.1f} CPU-s")
+
+    kvco = measured["kvco_hz_per_a"]
+    rows = bench.margins_over(params, kvco)
+    at_16 = bench.model.margins(dict(params, kvco_hz_per_a=bench.kvco_at(16, kvco)), 16)
+
+    print(f"bandwidth_min_mhz = {min(row[2] for row in rows) / 1e6:.6g}")
+    print(f"bandwidth_max_mhz = {max(row[2] for row in rows) / 1e6:.6g}")
+    print(f"phase_margin_deg = {min(row[3] for row in rows):.6g}")
     print(f"jitter_ps = {total * 1e12:.6g}")
     for name, share in shares.items():
         print(f"jitter_{name}_ps = {share * 1e12:.6g}")
     print(f"quantisation_continuous_dac_ps = {continuous * 1e12:.6g}")
     print(f"sigma_ps = {sigma * 1e12:.6g}")
     print(f"linear_sigma_ps = {linear * 1e12:.6g}")
-    print(f"zero_factor = {at_16.crossover_hz / bench.model.zero_hz(params):.6g}")
+    print(f"crossover_n16_mhz = {at_16.crossover_hz / 1e6:.6g}")
     print(f"phase_margin_n16_deg = {at_16.phase_margin_deg:.6g}")
+    print(f"zero_factor = {at_16.crossover_hz / bench.model.zero_hz(params):.6g}")
+    print(f"pole_factor = {bench.model.ripple_pole_hz(params) / at_16.crossover_hz:.6g}")
     return 0
 
 

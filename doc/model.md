@@ -201,8 +201,78 @@ Every source is turned into a one-sided spectrum of edge time at 4 GHz:
 - Ring noise gives S_t = n·(S_white·⟨h²⟩ + S_flicker·⟨h⟩²)/(2πf)², where h is the edge advance per injected charge from the kicks, averaged over the cycle, and n is 4 for the stage group and 1 for the mirror.
 - Pump noise flows only during the on-time t_on, so it enters as a timing error of variance S·t_on/(2·Icp²) at each reference edge.
 - The PFD (both inputs), the divider and the sampler add a timing error at each edge, white up to 125 MHz.
+- The reference adds a white timing error at each of its edges (see below).
 
-Sources at the ring and on itune reach the output through 1/(1 + L), and sources at the PFD through L/(1 + L), with L(z) from `model.loop` at N = 16. Divider noise reaches the sampler through 1/(1 + L), and the sampler's own noise acts on the integral path alone. The rms timing error at the sampler inputs, σ, integrates the error spectrum up to 125 MHz. Kbb depends on σ, so σ and the loop are iterated until σ moves by less than 1%. `jitter_ps` integrates the output from 10 kHz to 100 MHz, and each source's share is printed as `jitter_SOURCE_ps`. The bang-bang limit cycle, the DAC's quantisation and the reference are not device noise of the IP and are left out. Jitter and σ are estimates from simulated sensitivities and device noise, not a transient noise simulation.
+Sources at the ring and on itune reach the output through 1/(1 + L), and sources at the PFD through L/(1 + L), with L(z) from `model.loop` at N = 16. The divider and the reference move edges that the PFD and the sampler both see, so they reach the output through L/(1 + L) and the sampler through 1/(1 + L). The sampler's own noise acts on the integral path alone. The rms timing error at the sampler inputs, σ, integrates the error spectrum up to 125 MHz and adds the cycle loop's error below. `jitter_ps` integrates the output from 10 kHz to 100 MHz and adds the quantisation share in quadrature, and each share is printed as `jitter_SOURCE_ps`. Jitter, every share and σ are estimates from simulated sensitivities, device noise, an assumed reference and a cycle loop, not a transient noise simulation, and the bench's log says so.
+
+#### Reference
+
+We take the reference as a white edge jitter of 100 fs rms (`REFERENCE_JITTER_S` in the bench). That is what a crystal oscillator with a phase-noise floor of −160 dBc/Hz gives at 250 MHz over the 125 MHz that the loop samples. Through L/(1 + L) it gives 32 to 36 fs at the output over the corners, within the plan's 0.1 ps for the reference.
+
+#### Quantisation and the limit cycle
+
+The sampled loop treats the sampler as the gain Kbb and the word as continuous. The sign decisions and the integer DAC add an error of their own, which `model/quantisation.py` finds by running the locked loop cycle by cycle:
+
+- The loop is held at N = 16 in the band that holds 4 GHz at the corner's temperature, with the measured Icp (up and down apart), R, Cripple, Gm, DAC LSB and DAC step, and the band map's slope at the lock word as the ring gain of both paths.
+- The sampler decides on the error plus a seeded Gaussian timing error with the rms of the linear shares at the sampler. The decision is retimed by one edge and moves the accumulator by Ki with the logic's nine fraction bits, and the DAC takes the integer part of the word.
+- N·250 MHz is placed halfway between two DAC words. Where it really falls is set by the part and its temperature, and halfway is where the word's limit cycle is largest (table below).
+- The loop settles for 2^13 cycles and is then recorded for 2^18 cycles with seed 1.
+
+The model's reference is clean, so the recorded error at the sampler is also the output's edge-time error. `hopvine.noise.sampled_rms()` reads its spectrum by Welch's method with a Hann window, over segments of 2^16 cycles that overlap by half, each with its mean removed (bins of 3.8 kHz). The rms over 10 kHz to 100 MHz is `jitter_quantisation_ps`, and the rms over 10 kHz to 125 MHz is the cycle loop's part of σ. A band that starts within two bins of zero, ends above 125 MHz or is reversed raises an error, as do an empty record, a NaN and a record shorter than one segment.
+
+σ is iterated. Each pass builds the sampled loop with Kbb(σ), integrates the linear shares' error at the sampler, runs the cycle loop with that rms as its Gaussian error, and takes σ² as the linear part squared plus the cycle loop's part squared. The passes stop when σ moves by less than 1%, and the bench stops with an error if that takes more than 12 passes. The bench then runs the same record once with a continuous DAC and prints its share as `quantisation_continuous_dac_ps`. A cycle-loop run costs about half a CPU-second, and the estimate with all its passes about 2 CPU-s a corner.
+
+The share also holds the loop's response to the Gaussian error that stands in for the other sources, which the linear shares already count in their own way. By the sampled loop it is 0.28 ps at tt, 0.26 ps at ss and 0.33 ps at ff, which adds less than 0.05 ps to the share in quadrature. We leave it in, and the share errs high by that much.
+
+| function | returns |
+|---|---|
+| `quantisation.locked_errors(measured, dither_s, code, n=16, cycles=2**18, settle=2**13, seed=1, dac="integer", fraction=0.5)` | e[k] in seconds over the recorded cycles |
+| `quantisation.shares(measured, dither_s, code, n=16, dac="integer", cycles=2**18, seed=1, fraction=0.5)` | rms of e at the sampler and at the output, in seconds |
+| `noise.sampled_rms(samples, rate_hz, low, high, segment=2**16)` | rms of a sampled record between low and high |
+
+The tests in `tests/test_quantisation.py` pin these answers on a synthetic ring of 5% band steps with a loop close to tt's:
+
+- With a continuous DAC and 2 ps of Gaussian error, each decision is a white ±1 and the sampled loop predicts the error's spectrum. The cycle loop gives 0.346 ps over 10 kHz to 100 MHz, 0.9% below the prediction, and the test holds it to 5%.
+- With the integer DAC, the share on a DAC word equals the continuous DAC's within 10%, and it grows to 0.84 ps a quarter LSB off and 0.96 ps halfway.
+- With a stand-in for the cycle loop, σ settles on the quadrature sum of its two parts, and a cycle loop whose error keeps growing stops the iteration with an error.
+
+The sampled-record measurement is tested in `tests/test_noise.py` on a sine of known amplitude inside and outside the band, two sines in two bands, white noise over the whole and an eighth of the band, and garbled records and bands.
+
+#### Figures on the measured sets of the CI run
+
+The figures below come from the model on the block parameters measured on the schematic in the clean-clone CI run (`measured.json` and the noise decks in the model bench's folder at each corner). `scripts/jitter_replay.py FOLDER` runs the bench's noise estimate on the decks of an earlier run, reading every deck's output back instead of simulating it, and refuses a deck that differs from the one that ran. On the tree before this change it reproduces the CI run's jitter, shares, σ and zero factor to all six printed digits. Jitter and σ are estimates.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| `jitter_ps` without and with the two new shares | 2.23, 2.46 | 2.49, 2.64 | 2.36, 2.66 |
+| `jitter_quantisation_ps` | 0.99 | 0.86 | 1.13 |
+| `quantisation_continuous_dac_ps` | 0.37 | 0.33 | 0.43 |
+| `jitter_reference_ps` | 0.034 | 0.036 | 0.032 |
+| `sigma_ps` without and with the cycle loop | 2.24, 2.46 | 2.50, 2.64 | 2.36, 2.66 |
+| linear part of σ | 2.25 | 2.50 | 2.41 |
+| passes of the iteration | 3 | 2 | 3 |
+| `zero_factor` | 6.24 | 10.31 | 4.36 |
+| `phase_margin_deg` | 57.5 | 54.0 | 56.9 |
+| `bandwidth_min_mhz`, `bandwidth_max_mhz` | 7.36, 7.94 | 8.33, 9.92 | 6.02, 6.70 |
+
+A `HOPVINE_WORKERS=3 signoff sim signoff/hopvine.toml model --corner tt` run of this tree printed the same tt figures to all six digits. Its ramp, which now runs at the larger σ, peaked at 3.15 ps (3.11 ps before) with no slip, the monitor figures stayed at 2 windows and 0 flags, and `cpu_s` was 1091 in 9 minutes of wall time with three workers. The ss and ff columns were not rerun on transistors.
+
+The share depends on where N·250 MHz falls between two DAC words. With the linear part of σ of the table:
+
+| lock above a DAC word | tt | ss | ff |
+|---|---|---|---|
+| 0 | 0.36 ps | 0.36 ps | 0.40 ps |
+| 1/4 LSB | 0.87 ps | 0.75 ps | 1.00 ps |
+| 1/2 LSB | 0.99 ps | 0.86 ps | 1.13 ps |
+
+A sweep in sixteenths of an LSB is symmetric about the half. In the CI run's own band maps the lock lies 0.37 LSB above its word at tt, 0.24 LSB below at ss and 0.01 LSB above at ff, so the ff figure would have read 0.41 ps at the map's own point. Seeds 1 to 4 give 0.987 to 0.990 ps at tt, and a record of 2^16 or 2^20 cycles moves the share by less than 1%.
+
+We draw these conclusions:
+
+- The specification's jitter row (4 ps) holds at every corner, and so does its 3 ps stretch row, with 2.66 ps at ff the worst.
+- The quantisation share is now among the four largest at every corner. The integer DAC gives 2.6 to 2.7 times the error of a continuous one.
+- σ rises by 6 to 13%, which lowers Kbb and moves the zero further below crossover (fc/fz 5.66 to 6.24 at tt, 9.76 to 10.31 at ss and 3.90 to 4.36 at ff). The smallest margins rise a little (55.8 to 57.5° at tt, 53.4 to 54.0° at ss, 54.5 to 56.9° at ff).
+- The design review's own check found about 1.05 ps at tt with an integer DAC and 0.41 ps with a continuous one. We get 0.99 and 0.37 ps.
 
 ### Loop figures
 
@@ -216,8 +286,9 @@ The measured parameter set, with that Ki, is then passed to `model.ramp.run()`, 
 |---|---|
 | `bandwidth_min_mhz`, `bandwidth_max_mhz`, `phase_margin_deg` | extremes of the sampled loop over N and σ |
 | `crossover_n16_mhz`, `phase_margin_n16_deg`, `zero_factor`, `pole_factor` | the loop at N = 16 and the estimated σ, with fc/fz and the ripple pole over fc |
-| `jitter_ps`, `jitter_SOURCE_ps` | integrated jitter at 4 GHz and each source's share (estimate) |
-| `sigma_ps` | rms timing error at the sampler inputs (estimate) |
+| `jitter_ps`, `jitter_SOURCE_ps` | integrated jitter at 4 GHz and each share, with `jitter_quantisation_ps` and `jitter_reference_ps` among them (estimate) |
+| `quantisation_continuous_dac_ps` | the quantisation share's cycle loop with a continuous DAC, for comparison (estimate) |
+| `sigma_ps` | rms timing error at the sampler inputs, with the cycle loop's part (estimate) |
 | `ramp_peak_error_ps`, `ramp_cycle_slips`, `monitor_detect_windows`, `monitor_false_flags` | from the ramp and the monitor |
 | `icp_up_ua`, `icp_down_ua`, `r_kohm`, `cripple_pf`, `gm_ms`, `ilsb_ua` | the measured blocks |
 | `kvco_ghz_per_ma_2g5`, `kvco_ghz_per_ma_4g0`, `band_2g5`, `band_4g0` | ring gain per mA of itune, and the band that holds each target |
@@ -226,7 +297,7 @@ The measured parameter set, with that Ki, is then passed to `model.ramp.run()`, 
 
 ### Results with the register's Ki
 
-Both the model and loop benches now judge the loop with the Ki that the logic applies after reset, 1·2^−5. The clean-clone CI run of the tree that made that change gave these figures (model on block parameters measured on the schematic, jitter and σ estimates as below).
+Both the model and loop benches now judge the loop with the Ki that the logic applies after reset, 1·2^−5. The clean-clone CI run of the tree that made that change gave these figures (model on block parameters measured on the schematic, jitter and σ estimates as below but without the quantisation and reference shares, which came later).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
