@@ -3,6 +3,7 @@ import json
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -792,18 +793,47 @@ def margins_over(params, kvco):
 def ramp_and_monitor(measured, folder):
     from model import monitor, ramp
 
-    # The ramp's two directions run in two processes, then the monitor's two Icarus runs of the ramp
-    record = ramp.run(measured, workers=2)
+    # The mid-scale ramp and the hand-over cases at N = 10 and 16 run side by side, each direction in
+    # a process of its own, then the monitor's Icarus runs of every ramp
+    cases = {"mid-scale": (16, False), **{f"hand-over N = {n}": (n, True) for n in ramp.HANDOVER_N}}
+    with ThreadPoolExecutor(max_workers=len(cases)) as pool:
+        records = dict(zip(cases, pool.map(lambda case: ramp.run(measured, n=case[0], workers=2, handover=case[1]),
+                                           cases.values())))
+
+    kicks = []
+    for name, record in records.items():
+        for direction in ("heating", "cooling"):
+            item = record[direction]
+            start = item.get("start")
+            where = (f" from band {start['band']}, word {start['word']}, band map x{start['scale']:.4f}"
+                     f" ({'placed' if start['placed'] else 'as the bracket leaves it'})" if start else "")
+            worst = max(item["kicks_ps"], key=abs) if item["kicks_ps"] else 0.0
+            kicks += item["kicks_ps"]
+            log(f"ramp {name}, {direction}{where}: {item['handovers']} hand-overs "
+                f"{' '.join(f'{old}>{new}' for old, new in item['bands'])}, preload errors "
+                f"{' '.join(f'{value:+.1f}' for value in item['preload_error_lsb'])} LSB, worst kick {worst:+.1f} ps, "
+                f"peak {item['peak_error_ps']:.2f} ps, {item['cycle_slips']} slips")
+    log(f"ramps with Ki {records['mid-scale']['ki_mantissa']}*2^-{records['mid-scale']['ki_exponent']}"
+        + (", band map extrapolated in temperature" if records["mid-scale"]["extrapolated"] else ""))
+
     detect = monitor.detect_windows(measured)
-    log(f"ramp at N = {record['n']}: {record['handovers']} hand-overs, Ki {record['ki_mantissa']}*2^-{record['ki_exponent']}"
-        + (", band map extrapolated in temperature" if record["extrapolated"] else ""))
-    summary = {key: value for key, value in record.items() if key not in ("heating", "cooling")}
-    for direction in ("heating", "cooling"):
-        summary[direction] = {key: value for key, value in record[direction].items()
-                              if key not in ("window_ring_cycles", "settle_ring_cycles", "window_early", "div8_counts")}
+    flags = sum(monitor.false_flags(record) for record in records.values())
+    summary = {}
+    for name, record in records.items():
+        summary[name] = {key: value for key, value in record.items() if key not in ("heating", "cooling")}
+        for direction in ("heating", "cooling"):
+            summary[name][direction] = {key: value for key, value in record[direction].items()
+                                        if key not in ("window_ring_cycles", "settle_ring_cycles", "window_early",
+                                                       "div8_counts")}
     save(folder / "ramp.json", summary)
-    return {"ramp_peak_error_ps": record["peak_error_ps"], "ramp_cycle_slips": record["cycle_slips"],
-            "monitor_detect_windows": detect, "monitor_false_flags": monitor.false_flags(record)}
+    handover = [record[direction] for name, record in records.items() if record["handover"]
+                for direction in ("heating", "cooling")]
+    return {"ramp_peak_error_ps": max(record["peak_error_ps"] for record in records.values()),
+            "ramp_cycle_slips": sum(record["heating"]["cycle_slips"] + record["cooling"]["cycle_slips"]
+                                    for record in records.values()),
+            "ramp_handovers_fewest": min(item["handovers"] for item in handover),
+            "ramp_worst_kick_ps": max(kicks, key=abs),
+            "monitor_detect_windows": detect, "monitor_false_flags": flags}
 
 
 # MAIN
@@ -827,15 +857,17 @@ def main():
     done = dict(zip(jobs, spice.parallel(list(jobs.values()))))
 
     # BAND MAPS AND THE 4 GHZ POINT
-    # The ring gains are read at the corner's own temperature, so only its map holds the bands of
-    # 2.5 GHz. The ramp runs at 4 GHz and needs every band that holds it somewhere in the range, at
-    # every mapped temperature. The kicks, steps and noise runs take the band nearest 4 GHz at mid-scale
-    # from the probe, so they can run beside the band maps.
+    # The ramps run at 2.5 and 4 GHz and need every band that holds either somewhere in the range,
+    # with one more on each side for the hand-over cases, at every mapped temperature. The kicks,
+    # steps and noise runs take the band nearest 4 GHz at mid-scale from the probe, so they can run
+    # beside the band maps.
     estimates = [done["probe"]] + [done[f"probe_{end}"] for end in others]
-    # The ramp passes every band between those that hold 4 GHz at the ends
-    ends_4g0 = chosen_bands(estimates, TARGETS_HZ[1])
-    ramp_bands = list(range(ends_4g0[0], ends_4g0[-1] + 1))
-    bands = sorted(set(ramp_bands) | set(chosen_bands(estimates[:1], TARGETS_HZ[0])))
+    ramp_bands = set()
+    for target in TARGETS_HZ:
+        ends = chosen_bands(estimates, target)
+        ramp_bands |= set(range(max(ends[0] - 1, 0), min(ends[-1] + 1, UNITS - 1) + 1))
+    ramp_bands = sorted(ramp_bands)
+    bands = ramp_bands
     near = min(range(UNITS), key=lambda band: abs(math.log(done["probe"](band) / TARGETS_HZ[1])))
     log(f"band map over bands {' '.join(map(str, bands))} at {temp:g} C and {' '.join(map(str, ramp_bands))} at "
         f"{' and '.join(f'{end:g} C' for end in others)}, words {MAP_WORDS}; kicks and noise at band {near}, word {PROBE_WORD}")

@@ -5,6 +5,11 @@ WORD_LOW = 64                 # below this the band moves slower
 WORD_HIGH = 960               # at or above this the band moves faster
 BAND_SLOWEST = 30
 HOLDOFF_CYCLES = 64
+# After a hand-over the accumulator moves by these steps (fraction LSB a decision) while the
+# hold-off count stays at or above each bound, then by Ki again. A stale step entry leaves the
+# ring a few MHz off, and Ki alone would take hundreds of cycles to take it up.
+GEAR = ((HOLDOFF_CYCLES - 3, 8 << FRACTION_BITS), (HOLDOFF_CYCLES - 16, 4 << FRACTION_BITS),
+        (HOLDOFF_CYCLES - 32, 1 << FRACTION_BITS))
 REFINE_CYCLES = 4096
 
 RESET_KI_MANTISSA = 1        # Ki of the control register after reset, 2^-5
@@ -68,10 +73,12 @@ class Tracker:
         elif down:
             self.accumulator = self.step_down[self.band] << FRACTION_BITS
             source, self.band = self.band, self.band + 1
-        elif early:
-            self.accumulator = max(self.accumulator - self.step, 0)
         else:
-            self.accumulator = min(self.accumulator + self.step, FULL_SCALE)
+            step = next((gear for bound, gear in GEAR if self.holdoff >= bound), self.step)
+            if early:
+                self.accumulator = max(self.accumulator - step, 0)
+            else:
+                self.accumulator = min(self.accumulator + step, FULL_SCALE)
 
         if refine_write is not None:
             table, band, value = refine_write

@@ -201,6 +201,73 @@ def lock_point(measured, n, temp_c):
     return band, word
 
 
+# HAND-OVER CASES
+
+HANDOVER_N = (10, 16)
+PLACED_TRAVEL = 0.75  # of the word's travel over the ramp, where a placed start reaches the end
+
+
+def _word(frequency, target):
+    """Word (continuous, extrapolated past the ends) at which one band's word table reaches target."""
+    every = np.arange(WORDS)
+    if target <= frequency[0]:
+        return float((target - frequency[0]) / (frequency[1] - frequency[0]))
+    if target >= frequency[-1]:
+        return float(WORDS - 1 + (target - frequency[-1]) / (frequency[-1] - frequency[-2]))
+    return float(np.interp(target, frequency, every))
+
+
+def handover_start(measured, n, start_c, stop_c):
+    """Start of a ramp that must hand over, and the band map scale that it needs.
+
+    The bracket search can leave the word in either band that holds n times the reference, and in
+    the band one step off the mid-scale choice, on the side towards which the drift moves the word,
+    the word starts nearer that end. Where that band does not reach the end within the ramp, the ring
+    is taken faster or slower by a scale on the whole band map (a process spread of a few percent)
+    until the word meets the end at PLACED_TRAVEL of its travel, in that band or in the mid-scale one,
+    whichever needs the smaller scale. Returns (band, word, scale, placed).
+    """
+    band_map = measured["band_map"]
+    tables = word_tables(band_map)
+    rows = {int(band): row for row, band in enumerate(band_map["bands"])}
+    target = n * REFERENCE_HZ
+    mid, _ = lock_point(measured, n, start_c)
+    at_start = at_temperature(band_map, tables, start_c)
+    at_stop = at_temperature(band_map, tables, stop_c)
+    rising = _word(at_stop[rows[mid]], target) > _word(at_start[rows[mid]], target)
+    end = HIGH_WORD if rising else LOW_WORD - 1
+
+    # A rising word ends at HIGH_WORD and then moves to the faster band, so it starts in the slower one
+    off = mid + 1 if rising else mid - 1
+    if off in rows:
+        first, last = _word(at_start[rows[off]], target), _word(at_stop[rows[off]], target)
+        if LOW_WORD <= first < HIGH_WORD and (last >= end if rising else last <= end):
+            return off, int(round(first)), 1.0, False
+
+    choices = []
+    for band in (off, mid):
+        if band not in rows:
+            continue
+        first, last = _word(at_start[rows[band]], target), _word(at_stop[rows[band]], target)
+        travel = abs(last - first)
+        if travel < 8:
+            continue
+        want = end - PLACED_TRAVEL * travel if rising else end + PLACED_TRAVEL * travel
+        scale = target / float(np.interp(want, np.arange(WORDS), at_start[rows[band]]))
+        choices.append((abs(math.log(scale)), band, int(round(want)), scale))
+    if not choices:
+        raise ValueError(f"no mapped band next to band {mid} carries the word far enough to hand over at "
+                         f"{target / 1e9:g} GHz from {start_c:g} C to {stop_c:g} C")
+    _, band, word, scale = min(choices)
+    return band, word, scale, True
+
+
+def scaled(measured, scale):
+    """The measured set with every band's frequency multiplied by scale."""
+    band_map = dict(measured["band_map"], hz=measured["band_map"]["hz"] * scale)
+    return dict(measured, band_map=band_map)
+
+
 # INTEGRAL GAIN
 
 def _ki_codes():
@@ -247,7 +314,7 @@ def _step_split(response):
     return delay + tau - tail, tail, math.exp(-T_REF / tau)
 
 
-def _direction(measured, n, start_c, stop_c, ramp_cycles, seed, code):
+def _direction(measured, n, start_c, stop_c, ramp_cycles, seed, code, start=None):
     from model.logic import Tracker
 
     band_map = measured["band_map"]
@@ -256,7 +323,7 @@ def _direction(measured, n, start_c, stop_c, ramp_cycles, seed, code):
     temps = band_map["temps_c"]
     rows = {int(band): row for row, band in enumerate(band_map["bands"])}
 
-    band, word = lock_point(measured, n, start_c)
+    band, word = lock_point(measured, n, start_c) if start is None else start
     step_up, step_down = step_tables(measured, start_c)
 
     # Pairs outside the band map get mid-scale, and the ramp stops on the first edge in such a band
@@ -434,12 +501,16 @@ def _summary(errors, noise, wraps, handovers, n, start_c, stop_c, ramp_cycles, s
     }
 
 
-def run(measured: dict, n: int = 16, rate_c_per_ms: float = 5.0, seed: int = 1, workers: int = 1) -> dict:
+def run(measured: dict, n: int = 16, rate_c_per_ms: float = 5.0, seed: int = 1, workers: int = 1,
+        handover: bool = False) -> dict:
     """Full-range temperature ramp, heating from -40 C to 125 C and cooling back, each from lock.
 
     The figures at the top are the worse of the two directions. Each direction keeps its own
     record (per-window ring cycles for the monitor, hand-overs and their kicks). With two workers
     the directions run in two processes and give the same records.
+
+    By default each direction starts at the mid-scale lock point. With handover set, each starts
+    where handover_start() puts it and must hand over at least once, or the run fails.
     """
     measured = checked(measured)
     n = loop._checked_n(n)
@@ -452,8 +523,14 @@ def run(measured: dict, n: int = 16, rate_c_per_ms: float = 5.0, seed: int = 1, 
 
     cold, hot = RANGE_C
     cycles = int(round((hot - cold) / rate * 1e-3 / T_REF))
-    directions = [(measured, n, cold, hot, cycles, [int(seed), 0], code),
-                  (measured, n, hot, cold, cycles, [int(seed), 1], code)]
+    directions, starts = [], []
+    for index, (begin, end) in enumerate(((cold, hot), (hot, cold))):
+        if handover:
+            band, word, scale, placed = handover_start(measured, n, begin, end)
+            starts.append({"band": band, "word": word, "scale": scale, "placed": placed})
+            directions.append((scaled(measured, scale), n, begin, end, cycles, [int(seed), index], code, (band, word)))
+        else:
+            directions.append((measured, n, begin, end, cycles, [int(seed), index], code))
     if workers > 1:
         # Spawned, not forked, because the caller may hold threads
         with ProcessPoolExecutor(max_workers=2, mp_context=multiprocessing.get_context("spawn")) as pool:
@@ -461,6 +538,11 @@ def run(measured: dict, n: int = 16, rate_c_per_ms: float = 5.0, seed: int = 1, 
     else:
         heating, cooling = (_direction(*arguments) for arguments in directions)
     both = (heating, cooling)
+    for name, record, start in zip(("heating", "cooling"), both, starts):
+        record["start"] = start
+        if record["handovers"] == 0:
+            raise ValueError(f"the {name} ramp at N = {n} from band {start['band']}, word {start['word']} "
+                             f"made no hand-over")
     return {
         "corner": measured["corner"],
         "n": n,
@@ -473,6 +555,7 @@ def run(measured: dict, n: int = 16, rate_c_per_ms: float = 5.0, seed: int = 1, 
         "cycle_slips": max(item["cycle_slips"] for item in both),
         "count_slips": max(item["count_slips"] for item in both),
         "handovers": max(item["handovers"] for item in both),
+        "handover": bool(handover),
         "heating": heating,
         "cooling": cooling,
     }

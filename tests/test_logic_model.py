@@ -56,10 +56,24 @@ def test_entry_refined_4096_cycles_after_its_handover():
     for _ in range(4095):
         t.clock(False)
         assert t.step_up[10] == 610
-    assert t.word == 617
+    # 3 decisions of 8 LSB, 13 of 4 and 16 of 1 in the gear, then 4063 of 1/512
+    assert t.word == 610 + 24 + 52 + 16 + 7
     t.clock(False)
-    assert t.step_up[10] == 617
+    assert t.step_up[10] == 709
     assert t.step_down == DOWN, "the other direction moved"
+
+
+def test_gear_steps_after_a_handover():
+    t = tracker(10, 960, mantissa=1, exponent=9)
+    t.clock(False)
+    words = [t.clock(False)[0] for _ in range(40)]
+    assert words[:4] == [618, 626, 634, 638]
+    assert words[15:17] == [686, 687]
+    assert words[31] == 702 and words[32] == 702 and words[39] == 702
+
+    early = tracker(10, 960, mantissa=1, exponent=9)
+    early.clock(False)
+    assert [early.clock(True)[0] for _ in range(4)] == [602, 594, 586, 582]
 
 
 def test_later_handover_cancels_pending_refinement():

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy.special import erfinv
 
-from model import ramp
+from model import logic, ramp
 
 T = 4e-9
 BANDS = list(range(12, 31))
@@ -73,9 +73,11 @@ def test_tracking_error_doubles_with_sigma():
     assert ratio == pytest.approx(2, rel=0.15)
 
 
-def test_dac_lag_kicks_the_phase_at_each_handover():
+def test_dac_lag_kicks_the_phase_at_each_handover(monkeypatch):
+    # The gear after a hand-over is taken out, so that the kick is the DAC's lag alone.
     # The band switches at once and the DAC's current follows 300 ps later, so for that time the
     # ring is a band step (5%) off: +15 ps when the band slows, -15.8 ps when it speeds up.
+    monkeypatch.setattr(logic, "GEAR", ())
     measured = synthetic(drift_lsb=1200.0, sigma_s=1e-12, ki=(1, 6),
                          dac_step={"delay_s": 100e-12, "tau_s": 200e-12},
                          band_switch={"delay_s": 0.0, "tau_s": 0.0})
@@ -90,24 +92,39 @@ def test_dac_lag_kicks_the_phase_at_each_handover():
     assert np.median(cooling["kicks_ps"]) == pytest.approx(-300e-12 * (1 / 0.95 - 1) * 1e12, abs=2.5)
 
 
-def test_stale_step_entry_gives_a_known_kick():
+def stale_case():
     # Band 17 alone runs faster at the hot end, so the entry calibrated cold lies above the word
-    # that band 17 needs when the hand-over comes. The divided clock then leads, and the
-    # proportional path holds the frequency error at error/Kp until the integral path moves.
-    shift = 30.0
-    measured = synthetic(drift_lsb=500.0, sigma_s=1e-12, ki=(1, 9), cripple_f=0.0, hot_shift_lsb={17: shift})
-    result = ramp.run(measured, rate_c_per_ms=100.0)
-    heating = result["heating"]
+    # that band 17 needs when the hand-over comes.
+    measured = synthetic(drift_lsb=500.0, sigma_s=1e-12, ki=(1, 9), cripple_f=0.0, hot_shift_lsb={17: 30.0})
+    return measured, ramp.run(measured, rate_c_per_ms=100.0)["heating"]
+
+
+def test_stale_step_entry_gives_a_known_kick(monkeypatch):
+    # Without the gear the divided clock leads, and the proportional path holds the frequency
+    # error at error/Kp until Ki moves the word.
+    monkeypatch.setattr(logic, "GEAR", ())
+    measured, heating = stale_case()
     assert heating["bands"][0] == (16, 17)
 
     fraction = heating["handover_cycles"][0] / heating["cycles"]
-    stale = shift * fraction
+    stale = 30.0 * fraction
     assert heating["preload_error_lsb"][0] == pytest.approx(stale, abs=1.5)
 
     per_cycle = heating["preload_error_lsb"][0] * LSB_HZ / 4e9 * T
     expected = -per_cycle / proportional_gain(measured) * 1e12
     assert expected < -20
     assert heating["kicks_ps"][0] == pytest.approx(expected, rel=0.12)
+
+
+def test_gear_takes_up_a_stale_entry():
+    # The same stale entry with the gear after the hand-over: the word moves 8 LSB a decision at
+    # first, so the kick stays well under the error/Kp that the proportional path alone would hold.
+    measured, heating = stale_case()
+    per_cycle = heating["preload_error_lsb"][0] * LSB_HZ / 4e9 * T
+    alone = per_cycle / proportional_gain(measured) * 1e12
+    assert heating["preload_error_lsb"][0] > 20
+    assert abs(heating["kicks_ps"][0]) < 0.5 * alone
+    assert heating["cycle_slips"] == 0
 
 
 def test_pump_mismatch_moves_the_lock_point():
@@ -295,3 +312,43 @@ def test_ramp_beyond_the_mapped_bands_fails():
     band_map["hz"] = band_map["hz"][:, 2:7, :]
     with pytest.raises(RuntimeError, match="band map"):
         ramp.run(measured, rate_c_per_ms=500.0)
+
+
+# HAND-OVER CASES
+
+def test_handover_start_takes_the_band_off_mid_scale_towards_the_drift():
+    # The ring speeds up with heat, so heating lowers the word and the case starts in the faster band
+    measured = ramp.checked(synthetic(drift_lsb=700.0))
+    mid, mid_word = ramp.lock_point(measured, 16, -40.0)
+    band, word, scale, placed = ramp.handover_start(measured, 16, -40.0, 125.0)
+    assert (band, scale, placed) == (mid - 1, 1.0, False)
+    assert word < mid_word
+
+    # Cooling raises the word, so the case starts in the slower band or, placed, in the mid-scale one
+    band, word, scale, placed = ramp.handover_start(measured, 16, 125.0, -40.0)
+    mid = ramp.lock_point(measured, 16, 125.0)[0]
+    assert band == (mid if placed else mid + 1)
+
+
+def test_handover_case_hands_over_towards_the_mid_scale_band():
+    result = ramp.run(synthetic(drift_lsb=700.0, sigma_s=1e-12), rate_c_per_ms=500.0, handover=True)
+    heating, cooling = result["heating"], result["cooling"]
+    assert heating["bands"][0] == (heating["start"]["band"], heating["start"]["band"] + 1)
+    assert cooling["bands"][0] == (cooling["start"]["band"], cooling["start"]["band"] - 1)
+    assert result["cycle_slips"] == 0 and result["handover"]
+
+
+def test_placed_case_hands_over_near_three_quarters_of_the_travel():
+    # 60 LSB of drift cannot carry the word from the off band to its end, so the map is scaled
+    result = ramp.run(synthetic(drift_lsb=60.0, sigma_s=1e-12), rate_c_per_ms=500.0, handover=True)
+    for direction in ("heating", "cooling"):
+        item = result[direction]
+        assert item["start"]["placed"] and item["start"]["scale"] != 1.0
+        assert abs(item["start"]["scale"] - 1) < 0.05
+        assert item["handovers"] >= 1
+        assert item["handover_cycles"][0] / item["cycles"] == pytest.approx(ramp.PLACED_TRAVEL, abs=0.1)
+
+
+def test_a_case_that_cannot_hand_over_fails():
+    with pytest.raises(ValueError, match="hand over"):
+        ramp.handover_start(ramp.checked(synthetic(drift_lsb=2.0)), 16, -40.0, 125.0)
