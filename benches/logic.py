@@ -21,17 +21,18 @@ RTL = ["integrator", "gray_counter", "frequency_counter", "band_search", "step_t
 BUILDS = {
     "production": dict(parameters={}, tests=["reset_outputs", "production_sequence"]),
     "short_table": dict(parameters=dict(TABLE_LOG2=9), tests=[
-        "lock_n10_and_loss_of_lock", "lock_n13_hold_and_registers", "start_plus_5_percent", "start_minus_5_percent",
-        "band_bracket_sweep", "dead_ring", "divider_failing", "target_above_fastest_band",
-        "target_below_slowest_band"]),
+        "lock_n10_and_loss_of_lock", "relock_after_two_retries", "lock_n13_hold_and_registers",
+        "start_plus_5_percent", "start_minus_5_percent", "band_bracket_sweep", "dead_ring", "divider_failing",
+        "dead_div8", "target_above_fastest_band", "target_below_slowest_band"]),
 }
 
 CASES = [
     "reset", "calibration_n16_production", "handovers_against_tracker", "ramp_up_settles", "ramp_down_settles",
-    "n_write_16_to_15", "n_write_15_to_16", "n_write_16_to_10", "calibration_n10", "loss_of_lock_recalibrates",
-    "calibration_n13",
+    "pair_crossed_twice", "n_write_16_to_15", "n_write_15_to_16", "n_write_16_to_10", "n_write_as_band_search_ends",
+    "calibration_n10", "loss_of_lock_recalibrates", "relock_after_two_retries", "calibration_n13",
     "hold_through_calibration", "refused_writes", "start_plus_5_percent", "start_minus_5_percent",
-    "band_bracket_sweep", "dead_ring", "divider_failing", "target_above_fastest_band", "target_below_slowest_band",
+    "band_bracket_sweep", "dead_ring", "divider_failing", "dead_div8", "target_above_fastest_band",
+    "target_below_slowest_band",
 ]
 
 

@@ -10,7 +10,7 @@ from model.loop import PLAN, T_REF
 ILSB_A = PLAN["ilsb_a"]
 FIXED_LSB = 7900
 BAND_UNIT = 0.101
-RING_HZ_PER_A = 6.34e12          # band 0; 1.46 to 6.62 GHz over the bands and the word
+RING_HZ_PER_A = 6.34e12          # band 0; 1.42 to 6.62 GHz over the bands and the word
 GM_LIMIT_V = 0.06                # linear range of the transconductor
 SIGMA_S = 2e-12                  # rms timing error at the sampler inputs
 SLIP_FRACTION = 0.9              # largest error the PFD turns into pump charge, of a reference period
@@ -18,14 +18,14 @@ SLIP_FRACTION = 0.9              # largest error the PFD turns into pump charge,
 WORD_LOW, WORD_HIGH = 64, 960
 
 
-def band_frequency(band, word, scale=1.0, itune_extra_a=0.0):
+def band_frequency(band, word, scale=1.0, itune_extra_a=0.0, band_unit=BAND_UNIT):
     itune = (FIXED_LSB + word) * ILSB_A + itune_extra_a
-    return scale * RING_HZ_PER_A * itune / (1 + BAND_UNIT * band)
+    return scale * RING_HZ_PER_A * itune / (1 + band_unit * band)
 
 
-def word_for(band, frequency_hz, scale=1.0):
+def word_for(band, frequency_hz, scale=1.0, band_unit=BAND_UNIT):
     """Word (not rounded) at which the band runs at frequency_hz."""
-    itune = frequency_hz * (1 + BAND_UNIT * band) / (scale * RING_HZ_PER_A)
+    itune = frequency_hz * (1 + band_unit * band) / (scale * RING_HZ_PER_A)
     return itune / ILSB_A - FIXED_LSB
 
 
@@ -50,6 +50,8 @@ class Plant:
         self.n = n
         self.scale = 1.0                 # temperature and process on every band alike
         self.ramp = 0.0                  # relative change of scale each reference cycle
+        self.band_unit = BAND_UNIT
+        self.slips = 0
         self.sigma_s = sigma_s
         self.noise = random.Random(seed)
         self.phase_s = 0.0               # divided edge minus reference edge, + when divided lags
@@ -63,10 +65,19 @@ class Plant:
 
     def frequency(self, band, word, vp_v=0.0):
         vp_v = min(max(vp_v, -GM_LIMIT_V), GM_LIMIT_V)
-        return band_frequency(band, word, self.scale, PLAN["gm_s"] * vp_v)
+        return band_frequency(band, word, self.scale, PLAN["gm_s"] * vp_v, self.band_unit)
 
     def ideal_word(self, band):
-        return word_for(band, self.target_hz, self.scale)
+        return word_for(band, self.target_hz, self.scale, self.band_unit)
+
+    def move_bands(self, band_unit, band):
+        """New band unit, with the scale moved so that band keeps its frequency.
+
+        This stands for the drift of the band ratio against the ring's gain with temperature, which moves
+        every step in LSB and so leaves the step table stale.
+        """
+        self.scale *= (1 + band_unit * band) / (1 + self.band_unit * band)
+        self.band_unit = band_unit
 
     def release(self):
         """Pump leaves hold with vp at vref and an arbitrary phase."""
@@ -88,7 +99,9 @@ class Plant:
         self.phase_s += self.n / frequency - T_REF
         if self.phase_s > T_REF:
             self.phase_s -= T_REF
+            self.slips += 1
         elif self.phase_s < -T_REF:
             self.phase_s += T_REF
+            self.slips += 1
         self.scale *= 1 + self.ramp
         return frequency, early

@@ -9,7 +9,7 @@ module logic_top #(
     parameter int FLL_LOG2         = 6,
     parameter int LOCK_LOG2        = 10,
     parameter int MONITOR_WINDOW   = 1024,
-    parameter int REFINE_CYCLES    = 4096
+    parameter int REFINE_CYCLES    = 1024
 );
 
     logic        refclk = 1'b0;
@@ -22,18 +22,30 @@ module logic_top #(
     logic        div8 = 1'b0;
 
     // PLANT CONTROLS
-    // Half periods in ns, set by the testbench for every reference cycle or
-    // whenever the word or band changes.
-    real  divclk_half = 2.0;
-    real  div8_half   = 1.0;
+    // The ring's period in ns, set by the testbench for every reference cycle
+    // or whenever the word or band changes. The divider divides it by the N of
+    // the logic's own program outputs.
+    real  ring_period     = 0.25;
     logic ring_running    = 1'b1;
     logic divider_running = 1'b1;
+    logic div8_running    = 1'b1;
+
+    logic [31:0] reg_read_data;
+    logic [9:0]  word;
+    logic [30:0] band_therm;
+    logic [3:0]  divider_p;
+    logic        divider_s;
+    logic        hold, cal_fail, locked, monitor_flag;
+    int          divide;
+
+    assign divide = 2 * divider_p + divider_s;
 
     always #2 refclk = ~refclk;
 
+    // Before reset reaches the program flops, divide is 0 and the divider waits
     always begin
-        if (ring_running && divider_running) begin
-            #(divclk_half) divclk = ~divclk;
+        if (ring_running && divider_running && divide > 0) begin
+            #(ring_period * divide / 2.0) divclk = ~divclk;
         end else begin
             divclk = 1'b0;
             #1;
@@ -41,18 +53,26 @@ module logic_top #(
     end
 
     always begin
-        if (ring_running) begin
-            #(div8_half) div8 = ~div8;
+        if (ring_running && div8_running) begin
+            #(ring_period * 4.0) div8 = ~div8;
         end else begin
             div8 = 1'b0;
             #1;
         end
     end
 
-    logic [31:0] reg_read_data;
-    logic [9:0]  word;
-    logic [30:0] band_therm;
-    logic        hold, cal_fail, locked, monitor_flag;
+    // PROGRAM CHECK
+    // P and S may move only on an edge at which hold was asserted before it.
+    int         program_errors = 0;
+    logic [4:0] program_last = 5'd16;
+    logic       hold_last = 1'b0;
+
+    always @(posedge refclk) begin
+        if (rst_n && {divider_p, divider_s} != program_last && !hold_last)
+            program_errors++;
+        program_last = {divider_p, divider_s};
+        hold_last    = hold;
+    end
 
     pll_logic #(
         .BIAS_CYCLES(BIAS_CYCLES), .BAND_LOG2(BAND_LOG2), .TABLE_LOG2(TABLE_LOG2),
@@ -61,7 +81,7 @@ module logic_top #(
     ) logic_under_test (
         .refclk, .rst_n, .divclk, .div8, .early,
         .reg_address, .reg_write, .reg_write_data, .reg_read_data,
-        .word, .band_therm, .hold, .cal_fail, .locked, .monitor_flag
+        .word, .band_therm, .hold, .divider_p, .divider_s, .cal_fail, .locked, .monitor_flag
     );
 
 endmodule

@@ -243,17 +243,20 @@ the open-items list ``signoff/pending`` under its own key until it does.
      - N never reaches the divider from ``pll_logic``.
      - fatal
      - Registered program outputs P and S, changed only while hold is asserted, read by the plant.
-     - Not built yet (``case_divider_program``).
+     - Logic bench cases n_write_16_to_15, n_write_15_to_16 and n_write_16_to_10, whose plant divides by
+       the N of the program outputs, with every change of P and S outside hold counted.
    * - 30
      - The stock flow's front end cannot read band_search.sv.
      - serious
      - Plain assignment, or the slang front end in the flow script.
-     - Not built yet (``hopvine:spec:flow_routing`` and the other flow rows).
+     - ``scripts/build_rtl.sh`` fails when ``read_verilog -sv`` refuses a file of rtl/. The flow rows are
+       not built yet (``hopvine:spec:flow_routing`` and the other flow rows).
    * - 31
      - A relock after loss of lock can fail at once, because the retry count is not cleared.
      - serious
      - Clear the count on reaching tracking and take a restart ahead of the increment.
-     - Not built yet (``case_relock_retry``).
+     - Logic bench case relock_after_two_retries, which failed on the sequencer before the repair, and
+       the sequencer's module tests.
    * - 32
      - DAC and pedestal sources sit in weak inversion as single instances, so about half the carries are
        non-monotonic over mismatch.

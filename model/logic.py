@@ -3,9 +3,9 @@ WORD_MAX = 1023
 FULL_SCALE = ((WORD_MAX + 1) << FRACTION_BITS) - 1
 WORD_LOW = 64                 # below this the band moves slower
 WORD_HIGH = 960               # at or above this the band moves faster
-BAND_SLOWEST = 30
+BAND_SLOWEST = 31
 HOLDOFF_CYCLES = 64
-REFINE_CYCLES = 4096
+REFINE_CYCLES = 1024          # from a hand-over to the refinement of its entry
 
 RESET_KI_MANTISSA = 1        # Ki of the control register after reset, 2^-5
 RESET_KI_EXPONENT = 5
@@ -20,6 +20,15 @@ def integrator_step(ki_mantissa, ki_exponent):
         raise ValueError(f"Ki fields out of their 4-bit range: m = {ki_mantissa}, e = {ki_exponent}")
     exponent = min(max(ki_exponent, 2), 9)
     return ki_mantissa << (FRACTION_BITS - exponent)
+
+
+# DIVIDER PROGRAM
+
+def divider_program(n):
+    """P and S of the divider's program pins for a divide ratio N = 2P + S."""
+    if isinstance(n, bool) or int(n) != n or not 10 <= n <= 16:
+        raise ValueError(f"N must be an integer 10..16, got {n!r}")
+    return int(n) >> 1, int(n) & 1
 
 
 # TRACKING

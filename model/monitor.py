@@ -13,6 +13,7 @@ WINDOW = ramp.WINDOW
 LOCKED_WINDOWS = 3  # before the error begins
 DETECT_LIMIT = 12  # windows simulated from the one where the error begins
 ONSETS = (0, 341, 682, 1016)  # reference cycle of its window at which the error begins
+DETECT_N = (10, 16)  # the ends of the divide range
 
 # In lock the div8 edges fall on reference edges, so each count may take or miss one edge at
 # either end of its window, in the RTL through its synchroniser and in the model through the
@@ -144,9 +145,14 @@ def detect_cases(measured, n=16, error=0.005):
     return cases
 
 
-def detect_windows(measured: dict, n: int = 16, error: float = 0.005) -> int:
-    """Windows until a frequency error of +error and of -error is flagged, the worse of both."""
-    return max(detect_cases(measured, n, error).values())
+def detect_windows(measured: dict, n: int | None = None, error: float = 0.005) -> int:
+    """Windows until a frequency error of +error and of -error is flagged, the worse of both.
+
+    With no n, the worse of N = 10 and N = 16. N = 10 is the tighter of the two, because the same
+    error gives 128 N times error counts against a tolerance that does not scale with N.
+    """
+    ratios = DETECT_N if n is None else (n,)
+    return max(max(detect_cases(measured, ratio, error).values()) for ratio in ratios)
 
 
 # LOCKED RAMP

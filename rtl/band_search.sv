@@ -24,7 +24,7 @@ module band_search #(
 
     localparam logic [15:0] TARGET    = 16'(1) << LENGTH_LOG2;
     localparam logic [15:0] DIV8_MIN  = 16'd8;    // fewer div8 edges than this is no oscillation
-    localparam logic [4:0]  SLOWEST   = 5'd30;
+    localparam logic [4:0]  SLOWEST   = 5'd31;
     localparam logic [2:0]  NO_OSCILLATION  = 3'd1;
     localparam logic [2:0]  DIVIDER_FAILING = 3'd2;
     localparam logic [2:0]  OUT_OF_RANGE    = 3'd3;
@@ -65,8 +65,9 @@ module band_search #(
     logic        dead, divider_bad, a_nearer;
     logic [15:0] distance_a, distance_b;
 
+    // Assigned to the function's name, not returned: the stock flow's read_verilog -sv has no return
     function automatic logic divider_low(input logic [15:0] divided, input logic [15:0] ring, input logic [4:0] ratio);
-        return ring >= DIV8_MIN && 21'(divided) * 21'(ratio) < 21'(ring) * 21'd4;
+        divider_low = ring >= DIV8_MIN && 21'(divided) * 21'(ratio) < 21'(ring) * 21'd4;
     endfunction
 
     assign dead        = count_a == 0 && divclk_count == 0 && div8_a < DIV8_MIN && div8_count < DIV8_MIN;
@@ -114,19 +115,10 @@ module band_search #(
             if (step == FINISHED) begin
                 // hold the result
             end else if (!waiting) begin
-                if (step == SEARCH && trial > SLOWEST) begin
-                    bit_index <= bit_index - 1'b1;
-                    if (bit_index == 0) begin
-                        band_a <= (code == SLOWEST) ? SLOWEST - 5'd1 : code;
-                        band_b <= (code == SLOWEST) ? SLOWEST : code + 1'b1;
-                        step   <= BRACKET_A;
-                    end
-                end else begin
-                    band        <= point_band;
-                    word        <= point_word;
-                    count_start <= 1'b1;
-                    waiting     <= 1'b1;
-                end
+                band        <= point_band;
+                word        <= point_word;
+                count_start <= 1'b1;
+                waiting     <= 1'b1;
             end else if (count_done) begin
                 waiting <= 1'b0;
                 case (step)

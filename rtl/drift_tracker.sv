@@ -3,7 +3,7 @@
 
 module drift_tracker #(
     parameter int HOLDOFF = 64,
-    parameter int REFINE  = 4096
+    parameter int REFINE  = 1024
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -23,7 +23,7 @@ module drift_tracker #(
     output logic [9:0] refine_word
 );
 
-    localparam logic [4:0] SLOWEST = 5'd30;
+    localparam logic [4:0] SLOWEST = 5'd31;
 
     logic [6:0]  holdoff;
     logic [12:0] countdown;

@@ -29,7 +29,7 @@ module lock_detector #(
     assign close        = error >= -17'sd1 && error <= 17'sd1;
     assign far          = error >= 17'sd3 || error <= -17'sd3;
     assign balanced     = balance_last >= -BALANCE && balance_last <= BALANCE;
-    assign stuck        = (word == 10'd1023 && band == 5'd0) || (word == 10'd0 && band == 5'd30);
+    assign stuck        = (word == 10'd1023 && band == 5'd0) || (word == 10'd0 && band == 5'd31);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

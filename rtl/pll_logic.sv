@@ -9,7 +9,7 @@ module pll_logic #(
     parameter int FLL_LOG2         = 6,
     parameter int LOCK_LOG2        = 10,
     parameter int MONITOR_WINDOW   = 1024,
-    parameter int REFINE_CYCLES    = 4096
+    parameter int REFINE_CYCLES    = 1024   // 32 LSB of integral slew at the reset Ki, 2^-5 LSB a cycle
 ) (
     input  logic        refclk,
     input  logic        rst_n,
@@ -23,6 +23,8 @@ module pll_logic #(
     output logic [9:0]  word,
     output logic [30:0] band_therm,
     output logic        hold,
+    output logic [3:0]  divider_p,          // N = 2P + S at the divider's p0..p3 and s
+    output logic        divider_s,
     output logic        cal_fail,
     output logic        locked,
     output logic        monitor_flag
@@ -32,7 +34,7 @@ module pll_logic #(
     localparam int COUNT_OVERHEAD = 16;
     localparam int FLL_WINDOWS    = 256;
     localparam int BAND_TIMEOUT   = 12 * ((1 << BAND_LOG2) + COUNT_OVERHEAD);
-    localparam int TABLE_TIMEOUT  = 122 * ((1 << TABLE_LOG2) + COUNT_OVERHEAD) + 120 * 32 + 1024;
+    localparam int TABLE_TIMEOUT  = 126 * ((1 << TABLE_LOG2) + COUNT_OVERHEAD) + 124 * 32 + 1024;
     localparam int WORD_TIMEOUT   = 11 * ((1 << SEARCH_LOG2) + COUNT_OVERHEAD);
     localparam int FLL_TIMEOUT    = (FLL_WINDOWS + 2) << FLL_LOG2;
     localparam int LOCK_TIMEOUT   = 16 << LOCK_LOG2;
@@ -88,7 +90,7 @@ module pll_logic #(
     logic entry;
     logic band_done, band_fail;
     logic [2:0] band_reason;
-    logic table_done;
+    logic table_done, table_fail;
     logic fll_looping, fll_unreachable, fll_done, fll_fail;
     logic lost;
 
@@ -97,7 +99,8 @@ module pll_logic #(
         .WORD_TIMEOUT(WORD_TIMEOUT), .FLL_TIMEOUT(FLL_TIMEOUT), .LOCK_TIMEOUT(LOCK_TIMEOUT)
     ) sequencer (
         .clk(refclk), .rst_n, .enable, .n_changed,
-        .band_done, .band_fail, .band_reason, .table_done, .fll_looping, .fll_unreachable, .fll_done, .fll_fail,
+        .band_done, .band_fail, .band_reason, .table_done, .table_fail,
+        .fll_looping, .fll_unreachable, .fll_done, .fll_fail,
         .locked, .lost, .state, .entry, .reason, .fail_state, .hold, .table_valid
     );
 
@@ -129,10 +132,10 @@ module pll_logic #(
     logic [4:0]  refine_band;
     logic [9:0]  refine_word;
 
-    step_table step_table (
+    step_table #(.LENGTH_LOG2(TABLE_LOG2)) step_table (
         .clk(refclk), .rst_n, .run(state == STEP_TABLE), .entry,
         .count_start(table_start), .count_done, .div8_count,
-        .word(table_word), .band(table_band), .done(table_done),
+        .word(table_word), .band(table_band), .done(table_done), .fail(table_fail),
         .refine_write, .refine_up, .refine_band, .refine_word,
         .current_band(band), .up_entry, .down_entry,
         .read_up(step_read_up), .read_band(step_read_band), .read_entry(step_entry)
@@ -200,6 +203,19 @@ module pll_logic #(
             band <= 5'd16;
         else if (preset)
             band <= preset_band;
+    end
+
+    // DIVIDER PROGRAM
+    // P and S load only while hold is asserted, so a new N reaches the divider
+    // at the start of band search and never while the loop is closed.
+    always_ff @(posedge refclk or negedge rst_n) begin
+        if (!rst_n) begin
+            divider_p <= 4'd8;
+            divider_s <= 1'b0;
+        end else if (hold) begin
+            divider_p <= n[4:1];
+            divider_s <= n[0];
+        end
     end
 
     // LOCK AND MONITOR

@@ -47,16 +47,16 @@ module registers (
     localparam logic [2:0] STEP_DOWN     = 3'b011;      // 0x60 + band
 
     localparam logic [1:0] N_OUT_OF_RANGE = 2'd1;
-    localparam logic [1:0] BAND_TOO_SLOW  = 2'd2;
-    localparam logic [1:0] READ_ONLY      = 2'd3;
+    localparam logic [1:0] READ_ONLY      = 2'd3;   // 2 is no longer used, every band code is a band
 
     logic [1:0]  refused;
     logic [4:0]  n_new;
-    logic [4:0]  band_new;
+    logic        n_bad;
     logic [31:0] ctrl, status;
 
+    // N is checked only in a write that enables, so that CTRL = 0 always disables
     assign n_new    = write_data[5:1];
-    assign band_new = write_data[19:15];
+    assign n_bad    = write_data[0] && (n_new < 5'd10 || n_new > 5'd16);
     assign ctrl     = {12'd0, override_band, override, ki_exponent, ki_mantissa, n, enable};
     assign status   = {16'd0, fail_state, table_valid, locked, 1'b0, refused, reason, state};
 
@@ -77,10 +77,8 @@ module registers (
             n_changed <= 1'b0;
             if (write && address != CTRL) begin
                 refused <= READ_ONLY;
-            end else if (write && (n_new < 5'd10 || n_new > 5'd16)) begin
+            end else if (write && n_bad) begin
                 refused <= N_OUT_OF_RANGE;
-            end else if (write && band_new > 5'd30) begin
-                refused <= BAND_TOO_SLOW;
             end else if (write) begin
                 refused       <= '0;
                 enable        <= write_data[0];
@@ -88,7 +86,7 @@ module registers (
                 ki_mantissa   <= write_data[9:6];
                 ki_exponent   <= write_data[13:10];
                 override      <= write_data[14];
-                override_band <= band_new;
+                override_band <= write_data[19:15];
                 ki_load       <= 1'b1;
                 n_changed     <= n_new != n;
             end
@@ -97,7 +95,7 @@ module registers (
 
     // READS
     assign step_read_up   = address[7:5] == STEP_UP;
-    assign step_read_band = (address[4:0] == 5'd31) ? 5'd30 : address[4:0];
+    assign step_read_band = address[4:0];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -113,7 +111,7 @@ module registers (
                 MON_FLAGS:     read_data <= {29'd0, monitor_run, monitor_miss, monitor_flag};
                 default: begin
                     if (address[7:5] == STEP_UP || address[7:5] == STEP_DOWN)
-                        read_data <= (address[4:0] == 5'd31) ? '0 : 32'(step_entry);
+                        read_data <= 32'(step_entry);
                     else
                         read_data <= '0;
                 end

@@ -17,6 +17,7 @@ module sequencer #(
     input  logic       band_fail,
     input  logic [2:0] band_reason,
     input  logic       table_done,
+    input  logic       table_fail,
     input  logic       fll_looping,
     input  logic       fll_unreachable,
     input  logic       fll_done,
@@ -45,6 +46,7 @@ module sequencer #(
     localparam logic [2:0] NO_LOCK = 3'd4;
     localparam logic [1:0] RETRIES = 2'd2;
     localparam logic [2:0] TIMEOUT = 3'd5;
+    localparam logic [2:0] BAD_COUNT = 3'd6;
 
     logic [23:0] timer;
     logic [23:0] limit;
@@ -69,6 +71,24 @@ module sequencer #(
     assign expired = timer == limit;
     assign restart = n_changed && state != IDLE && state != BIAS_WAIT;
 
+    // SUB-BLOCK RESULTS
+    // A sub-block clears its done and fail only at the end of the entry cycle,
+    // so in that cycle they still hold the last run's outcome. They are ignored
+    // there, or a restart in the cycle in which band search finishes would be
+    // taken as the end of the new search.
+    logic band_over, band_failed, table_over, table_failed;
+    logic word_looping, word_unreachable, fll_over, fll_failed, lock_reached;
+
+    assign band_over        = !entry && band_done;
+    assign band_failed      = !entry && band_fail;
+    assign table_over       = !entry && table_done;
+    assign table_failed     = !entry && table_fail;
+    assign word_looping     = !entry && fll_looping;
+    assign word_unreachable = !entry && fll_unreachable;
+    assign fll_over         = !entry && fll_done;
+    assign fll_failed       = !entry && fll_fail;
+    assign lock_reached     = !entry && locked;
+
     // NEXT STATE
     always_comb begin
         next        = state;
@@ -82,10 +102,10 @@ module sequencer #(
                 IDLE:        next = BIAS_WAIT;
                 BIAS_WAIT:   if (expired) next = BAND_SEARCH;
                 BAND_SEARCH: begin
-                    if (band_fail) begin
+                    if (band_failed) begin
                         next        = CAL_FAIL;
                         next_reason = band_reason;
-                    end else if (band_done) begin
+                    end else if (band_over) begin
                         next = table_valid ? WORD_SEARCH : STEP_TABLE;
                     end else if (expired) begin
                         next        = CAL_FAIL;
@@ -93,7 +113,10 @@ module sequencer #(
                     end
                 end
                 STEP_TABLE: begin
-                    if (table_done) begin
+                    if (table_failed) begin
+                        next        = CAL_FAIL;
+                        next_reason = BAD_COUNT;
+                    end else if (table_over) begin
                         next = WORD_SEARCH;
                     end else if (expired) begin
                         next        = CAL_FAIL;
@@ -101,12 +124,12 @@ module sequencer #(
                     end
                 end
                 WORD_SEARCH: begin
-                    if (fll_unreachable && retries == RETRIES) begin
+                    if (word_unreachable && retries == RETRIES) begin
                         next        = CAL_FAIL;
                         next_reason = OUT_OF_RANGE;
-                    end else if (fll_unreachable) begin
+                    end else if (word_unreachable) begin
                         next = BAND_SEARCH;
-                    end else if (fll_looping) begin
+                    end else if (word_looping) begin
                         next = FLL;
                     end else if (expired) begin
                         next        = CAL_FAIL;
@@ -114,15 +137,15 @@ module sequencer #(
                     end
                 end
                 FLL: begin
-                    if (fll_done) begin
+                    if (fll_over) begin
                         next = PHASE_LOCK;
-                    end else if (fll_fail || expired) begin
+                    end else if (fll_failed || expired) begin
                         next        = CAL_FAIL;
                         next_reason = NO_LOCK;
                     end
                 end
                 PHASE_LOCK: begin
-                    if (locked) begin
+                    if (lock_reached) begin
                         next = TRACKING;
                     end else if (expired) begin
                         next        = CAL_FAIL;
@@ -160,14 +183,16 @@ module sequencer #(
                 fail_state <= '0;
             end
 
-            if (state == WORD_SEARCH && next == BAND_SEARCH)
-                retries <= retries + 1'b1;
-            else if (state == BIAS_WAIT || restart)
+            // A restart out of WORD_SEARCH also leads to BAND_SEARCH, so it is
+            // taken first, or it would count as a retry.
+            if (restart || state == BIAS_WAIT || next == TRACKING)
                 retries <= '0;
+            else if (state == WORD_SEARCH && next == BAND_SEARCH)
+                retries <= retries + 1'b1;
 
             if (next == IDLE)
                 table_valid <= 1'b0;
-            else if (state == STEP_TABLE && table_done)
+            else if (state == STEP_TABLE && next == WORD_SEARCH)
                 table_valid <= 1'b1;
         end
     end

@@ -1,7 +1,9 @@
 // Band-step table of both directions, measured by counting and refined in tracking.
 `timescale 1ns/1ps
 
-module step_table (
+module step_table #(
+    parameter int LENGTH_LOG2 = 13
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        run,
@@ -12,6 +14,7 @@ module step_table (
     output logic [9:0]  word,
     output logic [4:0]  band,
     output logic        done,
+    output logic        fail,               // a count below its minimum or a flat band
 
     input  logic        refine_write,
     input  logic        refine_up,
@@ -26,15 +29,17 @@ module step_table (
     output logic [9:0]  read_entry
 );
 
-    localparam logic [4:0] LAST_PAIR = 5'd29;
-    localparam logic [9:0] WORD_LOW  = 10'd64;
-    localparam logic [9:0] WORD_HIGH = 10'd960;
-    localparam int         SPAN      = 896;         // WORD_HIGH - WORD_LOW
-    localparam int         BITS      = 26;          // dividend of a count difference times SPAN
+    localparam logic [4:0]  LAST_PAIR = 5'd30;
+    localparam logic [9:0]  WORD_LOW  = 10'd64;
+    localparam logic [9:0]  WORD_HIGH = 10'd960;
+    localparam int          SPAN      = 896;         // WORD_HIGH - WORD_LOW
+    localparam int          BITS      = 26;          // dividend of a count difference times SPAN
+    localparam logic [15:0] DIV8_MIN  = 16'(1) << (LENGTH_LOG2 - 1);  // a ring at 1 GHz
 
     // STORAGE
-    logic [9:0] up_table [31];
-    logic [9:0] down_table [31];
+    // step_up[0] and step_down[31] have no band to go to and stay at zero.
+    logic [9:0] up_table [32];
+    logic [9:0] down_table [32];
 
     assign up_entry   = up_table[current_band];
     assign down_entry = down_table[current_band];
@@ -43,9 +48,11 @@ module step_table (
     // SEQUENCE
     // Every band is counted at words 64 and 960. An entry is first interpolated
     // between the two counts of the band it lands in, then counted once at that
-    // word and corrected along the same slope.
+    // word and corrected along the same slope. A count below DIV8_MIN, or a band
+    // whose count does not rise from word 64 to 960, ends the table as failed,
+    // so a dead div8 or DAC cannot leave a table of flat entries marked valid.
     typedef enum logic [3:0] {LOW_FIRST, HIGH_FIRST, LOW_NEXT, HIGH_NEXT, UP_GUESS, UP_COUNT, UP_FIX,
-                              DOWN_GUESS, DOWN_COUNT, DOWN_FIX, FINISHED} step_t;
+                              DOWN_GUESS, DOWN_COUNT, DOWN_FIX, FINISHED, FAILED} step_t;
 
     step_t       step;
     logic        waiting;
@@ -58,7 +65,6 @@ module step_table (
     typedef enum logic [1:0] {SETUP, DIVIDE, RESULT} phase_t;
 
     phase_t             phase;
-    logic               flat;                   // band counts not rising with the word
     logic [15:0]        target, from;
     logic [15:0]        slope_low, slope_high;
     logic [9:0]         base;
@@ -88,7 +94,6 @@ module step_table (
         end
     end
 
-    assign flat       = slope_high <= slope_low;
     assign difference = $signed({2'b0, target}) - $signed({2'b0, from});
     assign shifted    = {remainder[BITS-1:0], dividend[bit_index]};
     assign moved      = $signed({2'b0, base}) + (negative ? -$signed({2'b0, quotient}) : $signed({2'b0, quotient}));
@@ -96,7 +101,7 @@ module step_table (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            for (int b = 0; b < 31; b++) begin
+            for (int b = 0; b < 32; b++) begin
                 up_table[b]   <= '0;
                 down_table[b] <= '0;
             end
@@ -120,6 +125,7 @@ module step_table (
             word          <= 10'd512;
             band          <= 5'd16;
             done          <= 1'b0;
+            fail          <= 1'b0;
         end else if (!run || entry) begin
             step          <= LOW_FIRST;
             waiting       <= 1'b0;
@@ -127,6 +133,7 @@ module step_table (
             phase         <= SETUP;
             count_start   <= 1'b0;
             done          <= 1'b0;
+            fail          <= 1'b0;
             if (refine_write) begin
                 if (refine_up)
                     up_table[refine_band] <= refine_word;
@@ -137,6 +144,7 @@ module step_table (
             count_start <= 1'b0;
             case (step)
                 FINISHED: done <= 1'b1;
+                FAILED:   fail <= 1'b1;
 
                 // Counts at a fixed point or at the interpolated word
                 LOW_FIRST, HIGH_FIRST, LOW_NEXT, HIGH_NEXT, UP_COUNT, DOWN_COUNT: begin
@@ -161,6 +169,10 @@ module step_table (
                             UP_COUNT:   begin trial_count <= div8_count; step <= UP_FIX;   end
                             default:    begin trial_count <= div8_count; step <= DOWN_FIX; end
                         endcase
+                        if (div8_count < DIV8_MIN
+                                || (step == HIGH_FIRST && div8_count <= low_a)
+                                || (step == HIGH_NEXT && div8_count <= low_b))
+                            step <= FAILED;
                     end
                 end
 
@@ -194,19 +206,19 @@ module step_table (
                             phase <= SETUP;
                             case (step)
                                 UP_GUESS: begin
-                                    guess <= flat ? WORD_LOW : landed;
+                                    guess <= landed;
                                     step  <= UP_COUNT;
                                 end
                                 UP_FIX: begin
-                                    up_table[pair + 1] <= flat ? guess : landed;
+                                    up_table[pair + 1] <= landed;
                                     step <= DOWN_GUESS;
                                 end
                                 DOWN_GUESS: begin
-                                    guess <= flat ? WORD_LOW : landed;
+                                    guess <= landed;
                                     step  <= DOWN_COUNT;
                                 end
                                 default: begin
-                                    down_table[pair] <= flat ? guess : landed;
+                                    down_table[pair] <= landed;
                                     low_a  <= low_b;
                                     high_a <= high_b;
                                     pair   <= pair + 1'b1;

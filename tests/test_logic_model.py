@@ -1,9 +1,9 @@
 import pytest
 
-from model.logic import Monitor, Tracker, monitor_window
+from model.logic import REFINE_CYCLES, Monitor, Tracker, divider_program, monitor_window
 
-UP = {b: 600 + b for b in range(1, 31)}
-DOWN = {b: 400 - b for b in range(30)}
+UP = {b: 600 + b for b in range(1, 32)}
+DOWN = {b: 400 - b for b in range(31)}
 
 
 def tracker(band, word, mantissa=4, exponent=2):
@@ -44,16 +44,26 @@ def test_ends_saturate_with_no_band_left():
     for _ in range(10):
         word, band = t.clock(False)
     assert (word, band) == (1023, 0)
-    t = tracker(30, 3, mantissa=15, exponent=2)
+    t = tracker(31, 3, mantissa=15, exponent=2)
     for _ in range(10):
         word, band = t.clock(True)
-    assert (word, band) == (0, 30)
+    assert (word, band) == (0, 31)
 
 
-def test_entry_refined_4096_cycles_after_its_handover():
-    t = tracker(10, 960, mantissa=1, exponent=9)
+def test_band_31_is_reached_and_left():
+    t = tracker(30, 64)
+    assert t.clock(True) == (63, 30)
+    assert t.clock(True) == (370, 31)
+    t = tracker(31, 959)
+    assert t.clock(False) == (960, 31)
+    assert t.clock(False) == (631, 30)
+
+
+def test_entry_refined_1024_cycles_after_its_handover():
+    assert REFINE_CYCLES == 1024
+    t = tracker(10, 960, mantissa=1, exponent=7)
     assert t.clock(False) == (610, 9)
-    for _ in range(4095):
+    for _ in range(1023):
         t.clock(False)
         assert t.step_up[10] == 610
     assert t.word == 617
@@ -76,13 +86,23 @@ def test_later_handover_cancels_pending_refinement():
 
 def test_bad_arguments_fail():
     with pytest.raises(ValueError):
-        Tracker(31, 500, UP, DOWN, 1, 5)
+        Tracker(32, 500, UP, DOWN, 1, 5)
     with pytest.raises(ValueError):
         Tracker(3, 1024, UP, DOWN, 1, 5)
     with pytest.raises(KeyError):
         Tracker(3, 500, {1: 5}, DOWN, 1, 5)
     with pytest.raises(ValueError):
         Tracker(3, 500, UP, DOWN, 16, 5)
+
+
+def test_divider_program():
+    assert divider_program(16) == (8, 0)
+    assert divider_program(13) == (6, 1)
+    assert divider_program(10) == (5, 0)
+    assert all(2 * p + s == n for n in range(10, 17) for p, s in [divider_program(n)])
+    for bad in (9, 17, 12.5, True):
+        with pytest.raises(ValueError):
+            divider_program(bad)
 
 
 def test_monitor_window():

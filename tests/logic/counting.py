@@ -35,7 +35,8 @@ async def reset(dut):
     await FallingEdge(dut.clk)
 
 
-async def respond(dut, running, length_log2, n, scale=1.0, divclk_alive=True, ring_alive=True):
+async def respond(dut, running, length_log2, n, scale=1.0, divclk_alive=True, ring_alive=True, div8_alive=True,
+                  flat_band=None):
     """Answers every count_start after a few cycles, as the frequency counter would, without counting."""
     dut.count_done.value = 0
     while running:
@@ -45,12 +46,14 @@ async def respond(dut, running, length_log2, n, scale=1.0, divclk_alive=True, ri
         for _ in range(3):
             await FallingEdge(dut.clk)
         length = 1 << (length_log2 if isinstance(length_log2, int) else dut.count_length_log2.value.to_unsigned())
-        f = frequency(dut.band.value.to_unsigned(), dut.word.value.to_unsigned(), scale) if ring_alive else 0.0
+        band = dut.band.value.to_unsigned()
+        word = 512 if band == flat_band else dut.word.value.to_unsigned()
+        f = frequency(band, word, scale) if ring_alive else 0.0
         window_s = length * PERIOD_NS * 1e-9
         if hasattr(dut, "divclk_count"):
             dut.divclk_count.value = int(f * window_s / n) if divclk_alive else 0
         if hasattr(dut, "div8_count"):
-            dut.div8_count.value = int(f * window_s / 8)
+            dut.div8_count.value = int(f * window_s / 8) if div8_alive else 0
         dut.count_done.value = 1
         await FallingEdge(dut.clk)
         dut.count_done.value = 0

@@ -43,6 +43,16 @@ async def nearer_bracket_band_is_kept(dut):
 
 
 @cocotb.test()
+async def slowest_band_is_31(dut):
+    start_clock(dut)
+    # At scale 1.655 band 31 runs at 2.50 GHz at mid-scale and band 30 at 2.57 GHz
+    done, fail, _, band = await search(dut, n=10, scale=1.655)
+    assert (done, fail, band) == (1, 0, 31) and reaches(31, 2.5e9, 1.655)
+    done, fail, _, band = await search(dut, n=10, scale=1.655, override=31)
+    assert (done, fail, band) == (1, 0, 31)
+
+
+@cocotb.test()
 async def override_band_is_checked_for_reach(dut):
     start_clock(dut)
     done, fail, _, band = await search(dut, override=5)

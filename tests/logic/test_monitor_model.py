@@ -48,6 +48,19 @@ def test_half_percent_is_flagged_within_two_windows(n):
     assert monitor.detect_windows(synthetic(sigma_s=2e-12), n) == 2
 
 
+def test_detection_takes_the_worse_of_n_10_and_16(monkeypatch):
+    seen = []
+
+    def cases(measured, n, error):
+        seen.append(n)
+        return {(1, 0): 1, (-1, 0): {10: 3, 16: 2}[n]}
+
+    monkeypatch.setattr(monitor, "detect_cases", cases)
+    assert monitor.detect_windows(synthetic()) == 3
+    assert sorted(seen) == [10, 16]
+    assert monitor.detect_windows(synthetic(), 16) == 2
+
+
 def test_small_error_is_never_flagged():
     assert monitor.detect_windows(synthetic(sigma_s=2e-12), 10, error=0.001) == monitor.DETECT_LIMIT + 1
 

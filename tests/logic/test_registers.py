@@ -52,19 +52,31 @@ async def reset_values(dut):
 async def refused_writes_keep_ctrl(dut):
     await begin(dut)
     assert await write(dut, CTRL, ctrl(13)) == (1, 1)
-    for data, reason in ((ctrl(9), 1), (ctrl(17), 1), (ctrl(31), 1), (ctrl(13, override=1, band=31), 2),
-                         (ctrl(13, override=0, band=31), 2)):
+    for data in (ctrl(9), ctrl(17), ctrl(31), ctrl(0)):
         assert await write(dut, CTRL, data) == (0, 0)
         assert await read(dut, CTRL) == ctrl(13)
-        assert refused(await read(dut, STATUS)) == reason, hex(data)
+        assert refused(await read(dut, STATUS)) == 1, hex(data)
     await write(dut, STATUS, 0)
     assert refused(await read(dut, STATUS)) == 3
 
     # Ki alone loads the gain without a restart, and an accepted write clears the reason
     assert await write(dut, CTRL, ctrl(13, mantissa=3)) == (1, 0)
     assert refused(await read(dut, STATUS)) == 0
-    assert await write(dut, CTRL, ctrl(10, mantissa=3, override=1, band=30)) == (1, 1)
-    assert await read(dut, CTRL) == ctrl(10, mantissa=3, override=1, band=30)
+    assert await write(dut, CTRL, ctrl(10, mantissa=3, override=1, band=31)) == (1, 1)
+    assert await read(dut, CTRL) == ctrl(10, mantissa=3, override=1, band=31)
+
+
+@cocotb.test()
+async def n_is_checked_only_when_enabling(dut):
+    await begin(dut)
+    assert await write(dut, CTRL, ctrl(13)) == (1, 1)
+    assert await write(dut, CTRL, 0) == (1, 1)
+    assert await read(dut, CTRL) == 0
+    assert refused(await read(dut, STATUS)) == 0
+    assert await write(dut, CTRL, ctrl(17, enable=0)) == (1, 1)
+    assert await write(dut, CTRL, ctrl(17)) == (0, 0)
+    assert refused(await read(dut, STATUS)) == 1
+    assert await read(dut, CTRL) == ctrl(17, enable=0)
 
 
 @cocotb.test()

@@ -4,7 +4,7 @@ from cocotb.triggers import ClockCycles, FallingEdge
 from counting import reset, run_cocotb, start_clock
 
 IDLE, BIAS_WAIT, BAND_SEARCH, STEP_TABLE, WORD_SEARCH, FLL, PHASE_LOCK, TRACKING, CAL_FAIL = range(9)
-INPUTS = ("enable", "n_changed", "band_done", "band_fail", "band_reason", "table_done", "fll_looping",
+INPUTS = ("enable", "n_changed", "band_done", "band_fail", "band_reason", "table_done", "table_fail", "fll_looping",
           "fll_unreachable", "fll_done", "fll_fail", "locked", "lost")
 
 
@@ -18,6 +18,9 @@ async def begin(dut, clock=True):
 
 
 async def pulse(dut, name, value=1):
+    """One cycle of an input, after the entry cycle, in which a sub-block's result is never fresh."""
+    if dut.entry.value:
+        await FallingEdge(dut.clk)
     getattr(dut, name).value = value
     await FallingEdge(dut.clk)
     getattr(dut, name).value = 0
@@ -92,6 +95,84 @@ async def word_out_of_reach_retries_twice(dut):
         assert state(dut) == WORD_SEARCH
     await pulse(dut, "fll_unreachable")
     assert state(dut) == CAL_FAIL and dut.reason.value.to_unsigned() == 3
+
+
+@cocotb.test()
+async def table_fail_names_its_own_reason(dut):
+    await begin(dut)
+    await ClockCycles(dut.clk, 20)
+    await FallingEdge(dut.clk)
+    await pulse(dut, "band_done")
+    assert state(dut) == STEP_TABLE
+    await pulse(dut, "table_fail")
+    assert state(dut) == CAL_FAIL and dut.reason.value.to_unsigned() == 6
+    assert dut.fail_state.value.to_unsigned() == STEP_TABLE and dut.table_valid.value == 0
+
+
+@cocotb.test()
+async def results_in_the_entry_cycle_are_ignored(dut):
+    # A restart in the cycle in which band search finishes: done stays high through the entry cycle
+    await begin(dut)
+    await to_phase_lock(dut)
+    await pulse(dut, "locked")
+    await pulse(dut, "n_changed")
+    await ClockCycles(dut.clk, 5)
+    await FallingEdge(dut.clk)
+    dut.band_done.value = 1
+    dut.n_changed.value = 1
+    await FallingEdge(dut.clk)
+    assert state(dut) == BAND_SEARCH and dut.entry.value == 1
+    dut.n_changed.value = 0
+    await FallingEdge(dut.clk)
+    dut.band_done.value = 0
+    assert state(dut) == BAND_SEARCH and dut.entry.value == 0
+    await ClockCycles(dut.clk, 3)
+    await FallingEdge(dut.clk)
+    assert state(dut) == BAND_SEARCH
+
+
+@cocotb.test()
+async def retries_clear_in_tracking(dut):
+    # Two retries in the calibration, then lock: a relock may still retry twice
+    await begin(dut)
+    await ClockCycles(dut.clk, 20)
+    await FallingEdge(dut.clk)
+    await pulse(dut, "band_done")
+    await pulse(dut, "table_done")
+    for _ in range(2):
+        await pulse(dut, "fll_unreachable")
+        await pulse(dut, "band_done")
+    await pulse(dut, "fll_looping")
+    await pulse(dut, "fll_done")
+    await pulse(dut, "locked")
+    assert state(dut) == TRACKING
+    await pulse(dut, "lost")
+    assert state(dut) == BAND_SEARCH
+    await pulse(dut, "band_done")
+    for _ in range(2):
+        await pulse(dut, "fll_unreachable")
+        assert state(dut) == BAND_SEARCH
+        await pulse(dut, "band_done")
+    await pulse(dut, "fll_unreachable")
+    assert state(dut) == CAL_FAIL and dut.reason.value.to_unsigned() == 3
+
+
+@cocotb.test()
+async def restart_in_word_search_is_no_retry(dut):
+    await begin(dut)
+    await ClockCycles(dut.clk, 20)
+    await FallingEdge(dut.clk)
+    await pulse(dut, "band_done")
+    await pulse(dut, "table_done")
+    for _ in range(2):
+        await pulse(dut, "fll_unreachable")
+        await pulse(dut, "band_done")
+    assert state(dut) == WORD_SEARCH
+    await pulse(dut, "n_changed")
+    assert state(dut) == BAND_SEARCH
+    await pulse(dut, "band_done")
+    await pulse(dut, "fll_unreachable")
+    assert state(dut) == BAND_SEARCH, "the restart was counted as a retry"
 
 
 # PYTEST ENTRY

@@ -4,23 +4,23 @@ from cocotb.triggers import FallingEdge, RisingEdge
 from counting import ideal_down, ideal_up, reset, respond, run_cocotb, start_clock
 
 
-async def measure(dut):
+async def measure(dut, **plant):
     await reset(dut)
     for name in ("refine_write", "refine_up", "refine_band", "refine_word", "current_band", "read_up", "read_band"):
         getattr(dut, name).value = 0
     running = [True]
-    cocotb.start_soon(respond(dut, running, 13, 16))
+    cocotb.start_soon(respond(dut, running, 13, 16, **plant))
     dut.run.value = 1
     dut.entry.value = 1
     await FallingEdge(dut.clk)
     dut.entry.value = 0
-    for _ in range(20000):
+    for cycle in range(20000):
         await RisingEdge(dut.clk)
-        if dut.done.value:
+        if dut.done.value or dut.fail.value:
             break
     running.clear()
     await FallingEdge(dut.clk)
-    assert dut.done.value == 1, "the table did not finish"
+    return cycle
 
 
 async def entry(dut, up, band):
@@ -35,16 +35,30 @@ async def entry(dut, up, band):
 async def entries_match_the_band_map(dut):
     start_clock(dut)
     await measure(dut)
+    assert dut.done.value == 1 and dut.fail.value == 0, "the table did not finish"
     worst = 0.0
-    for band in range(1, 31):
+    for band in range(1, 32):
         worst = max(worst, abs(await entry(dut, 1, band) - ideal_up(band)))
-    for band in range(30):
+    for band in range(31):
         worst = max(worst, abs(await entry(dut, 0, band) - ideal_down(band)))
     assert worst <= 1.0, f"worst entry {worst:.2f} LSB from the band map"
+    assert await entry(dut, 1, 0) == 0 and await entry(dut, 0, 31) == 0
 
     # Both directions differ: band 6 up is about 403, band 5 down about 598
     assert abs(await entry(dut, 1, 6) - 402.8) <= 1
     assert abs(await entry(dut, 0, 5) - 598.5) <= 1
+
+
+@cocotb.test()
+async def dead_div8_or_flat_band_fails(dut):
+    start_clock(dut)
+    # A dead div8 fails at the first count, a band that does not rise with the word at its own
+    await measure(dut, div8_alive=False)
+    assert (dut.done.value, dut.fail.value) == (0, 1) and dut.band.value.to_unsigned() == 0
+    await measure(dut, flat_band=3)
+    assert (dut.done.value, dut.fail.value) == (0, 1) and dut.band.value.to_unsigned() == 3
+    await measure(dut, flat_band=31)
+    assert (dut.done.value, dut.fail.value) == (0, 1) and dut.band.value.to_unsigned() == 31
 
 
 @cocotb.test()

@@ -21,8 +21,8 @@ async def begin(dut, draw, mantissa, exponent, band, word):
     await reset(dut)
 
     # Tables and gain, then the starting point
-    up = {b: draw.randrange(40, 990) for b in range(1, 31)}
-    down = {b: draw.randrange(40, 990) for b in range(30)}
+    up = {b: draw.randrange(40, 990) for b in range(1, 32)}
+    down = {b: draw.randrange(40, 990) for b in range(31)}
     dut.load.value = 1
     for table, flag in ((up, 1), (down, 0)):
         for b, value in table.items():
@@ -72,7 +72,7 @@ async def fast_gain_chains_handovers(dut):
     # Entries near the ends make hand-overs follow each other as fast as the hold-off allows
     draw = random.Random(3)
     tracker = await begin(dut, draw, 15, 2, band=15, word=500)
-    handovers, _ = await compare(dut, draw, tracker, 6000, lean_period=700)
+    handovers, _ = await compare(dut, draw, tracker, 8000, lean_period=700)
     gaps = [b - a for a, b in zip(handovers, handovers[1:])]
     assert len(handovers) >= 15 and min(gaps) == 64, f"hand-overs at {handovers}"
 

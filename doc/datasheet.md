@@ -53,7 +53,7 @@ Every figure here comes from the schematic (ASAP7 BSIM-CMG models in ngspice 45,
 | DAC | worst DNL, INL, no mismatch | 0.018, 0.42 LSB | | | `signoff sim … tuning`, before the junction areas |
 | transconductor | Gm at itune, linearity over ±60 mV | 0.551 mS, 1.1% | | | `signoff sim … tuning`, before the junction areas |
 
-The oscillator bench drives itune from the transistor bias, DAC, transconductor and charge pump (on hold), with the word and band lines switched by sources through 1 kΩ and an inverter. It measures bands 0 to 30, the ones that the logic can select, at words 0 and 1023. Each transient holds several band settings at one word, and each setting's frequency pools the rising and falling edges of the eight ring nodes over about one cycle after the band switch settles. At the other end of the temperature range the bench sweeps only the bands that reach 2.4 to 4.2 GHz, with one more on either side, and takes the lowest and highest frequency from runs of the slowest and the fastest setting. The up step is the word of the faster band that matches word 960 of the slower one, bracketed by two words 48 LSB either side of the word interpolated from that band's ends.
+The oscillator bench drives itune from the transistor bias, DAC, transconductor and charge pump (on hold), with the word and band lines switched by sources through 1 kΩ and an inverter. It measures bands 0 to 30 at words 0 and 1023. Band 31, which the logic can also select, is not measured yet. Each transient holds several band settings at one word, and each setting's frequency pools the rising and falling edges of the eight ring nodes over about one cycle after the band switch settles. At the other end of the temperature range the bench sweeps only the bands that reach 2.4 to 4.2 GHz, with one more on either side, and takes the lowest and highest frequency from runs of the slowest and the fastest setting. The up step is the word of the faster band that matches word 960 of the slower one, bracketed by two words 48 LSB either side of the word interpolated from that band's ends.
 
 Junction charge slowed every band by about 15% at its top: the highest frequency at ss fell from 5.39 to 4.40 GHz and at tt from 6.19 to 5.14 GHz, and the 4 GHz band moved from 5 to 3 at tt. Every range and overlap row still holds at both temperature ends of every corner, so no block was resized. The CI column is the sign-off report of the clean-clone `.ci/run` of this tree, in which the bench took 16.1, 16.0 and 19.1 CPU-minutes at tt, ss and ff (failure note on the oscillator bench's cost).
 

@@ -4,13 +4,23 @@ The logic of hopvine-strobe is one synthesisable SystemVerilog top, `pll_logic`,
 
 Word and band leave through one final flop bank. That bank is the accumulator and band register of `integrator`, so calibration drives word and band through the integrator's preset and a hand-over changes both on the same reference edge.
 
+The logic also programs the divider. P and S are registered outputs that load from N only while `hold` is asserted, so a written N reaches the divider as band search begins and never while the loop is closed.
+
+| output | to | meaning |
+|---|---|---|
+| `word[9:0]` | integral DAC | DAC word |
+| `band_therm[30:0]` | band line drivers | band b switches in units 0 to b − 1, so band 31 switches in all 31 |
+| `hold` | charge pump | pump held with vp at vref while the logic counts |
+| `divider_p[3:0]`, `divider_s` | p0 to p3 and s of pll_core | N = 2P + S, P in binary (5 to 8), reset value 16 (P = 8, S = 0) |
+| `cal_fail`, `locked`, `monitor_flag` | host | state summaries, also in STATUS |
+
 ## Modules
 
 | module | function |
 |---|---|
 | `sequencer` | states, timeouts, failure reason, `hold` and the restart on an N write |
 | `band_search` | binary search of the band code at mid-scale, the two-band bracket and the reach check |
-| `step_table` | the 60 entries (up and down for each of the 30 band pairs), their storage and their refinement |
+| `step_table` | the 62 entries (up and down for each of the 31 band pairs), the check of their counts, their storage and their refinement |
 | `fll` | binary word search by count, then the frequency loop on the count error |
 | `integrator` | accumulator, saturation, Ki and the final flop bank (unchanged, shared with the loop bench's d_cosim run) |
 | `drift_tracker` | hand-over at words 960 and 64, preload, hold-off and entry refinement |
@@ -21,19 +31,23 @@ Word and band leave through one final flop bank. That bank is the accumulator an
 
 ## Calibration sequence
 
-After reset the logic waits for enable. Every state below has its own limit, counted in reference cycles, and a calibration that cannot finish ends in CAL_FAIL with its reason in STATUS. `hold` is asserted from band search to the end of the FLL, so the pump keeps vp at vref while the logic counts, and it is released for phase lock.
+After reset the logic waits for enable. Every state below has its own limit, counted in reference cycles, and a calibration that cannot finish ends in CAL_FAIL with its reason in STATUS. `hold` is asserted from band search to the end of the FLL, so the pump keeps vp at vref while the logic counts, and it is released for phase lock. The bands run from 0 (fastest) to 31 (slowest, every unit switched in).
 
 | state | what happens | limit (production lengths) | on failure |
 |---|---|---|---|
 | BIAS_WAIT | bias start-up | 5,000 cycles (20 µs), for the pedestal's 80 pF gate line | none, the state simply ends |
 | BAND_SEARCH | five trials at word 512 with divclk counted over 256 cycles, then the bracketing pair counted again and the nearer kept if it reaches the target between words 64 and 960 (else the other) | 3,264 cycles | no oscillation, divider failing, out of range, timeout |
-| STEP_TABLE | every band counted at words 64 and 960 with div8 over 8,192 cycles, and each entry interpolated inside the band it lands in, counted once there and corrected along the same slope | 1,006,240 cycles (4.0 ms) | timeout |
+| STEP_TABLE | every band counted at words 64 and 960 with div8 over 8,192 cycles, and each entry interpolated inside the band it lands in, counted once there and corrected along the same slope | 1,039,200 cycles (4.2 ms) | count below its minimum or flat band, timeout |
 | WORD_SEARCH | ten trials, divclk counted over 256 cycles | 2,992 cycles | out of range after two repeated band searches, timeout |
 | FLL | word moved by 32 LSB a count of error over 64-cycle windows, until two windows in a row are within one count | 16,512 cycles (256 windows) | no lock |
 | PHASE_LOCK | the sampler drives the accumulator until two 1024-cycle windows in a row hold the divclk count within 1 of 1024 and early minus late within 128 | 16,384 cycles | no lock |
 | TRACKING | drift tracking and the monitor run | none | loss of lock returns to band search |
 
-The step table is measured once after enable. A later N write returns to band search and goes on to the word search with the table it has. A word search that ends outside words 64 to 959 means the ring has moved since band search, so band search is repeated up to twice before the calibration fails as out of range.
+The step table is measured once after enable. A later N write returns to band search and goes on to the word search with the table it has. A word search that ends outside words 64 to 959 means the ring has moved since band search, so band search is repeated up to twice before the calibration fails as out of range. The count of repeats is cleared on reaching TRACKING and by a restart, so a relock after loss of lock has two repeats of its own, and a restart out of WORD_SEARCH is not counted as one.
+
+Every sub-block clears its done and fail at the end of the cycle in which its state is entered, so in that cycle they still hold the last run's outcome. The sequencer ignores them there. Without this, an N written in the cycle in which band search finishes would restart band search for one cycle and then take the old search's done as the new one's.
+
+A div8 count of the step table below its minimum, or a band whose count does not rise with the word, ends the table at once with reason 6. A dead div8 with a running divclk passes band search, which judges reach by divclk, so this is where it is caught.
 
 Failures are named by these codes in STATUS:
 
@@ -44,26 +58,29 @@ Failures are named by these codes in STATUS:
 | 3 | out of range | neither bracketing band reaches the target between words 64 and 960 |
 | 4 | no lock | the FLL or phase lock ran out of windows |
 | 5 | timeout | a counting state overran its limit (STATUS names the state) |
+| 6 | bad band count | a div8 count of the step table below 4,096 (half the 8,192-cycle window, a ring below 1 GHz), or a band whose count at word 960 is not above its count at word 64 |
 
 ## Drift tracking
 
-In TRACKING the accumulator is driven by the sampler. When the word is at 960 or above in band b (b > 0), the next reference edge presets the word to step_up[b] and the band to b − 1. When it is below 64 in band b (b < 30), the word goes to step_down[b] and the band to b + 1. At most one hand-over is taken in 64 cycles. 4096 cycles after a hand-over the word then driving the DAC is written into the entry that hand-over used, unless another hand-over came first. `model/logic.py` holds `Tracker`, a cycle-by-cycle copy of this path, which the bench compares with the RTL.
+In TRACKING the accumulator is driven by the sampler. When the word is at 960 or above in band b (b > 0), the next reference edge presets the word to step_up[b] and the band to b − 1. When it is below 64 in band b (b < 31), the word goes to step_down[b] and the band to b + 1. At most one hand-over is taken in 64 cycles. 1024 cycles after a hand-over the word then driving the DAC is written into the entry that hand-over used, unless another hand-over came first. `model/logic.py` holds `Tracker`, a cycle-by-cycle copy of this path, which the bench compares with the RTL.
+
+The refinement wait is set by the integral path's slew, not by the loop's small-signal settling, which takes a few hundred nanoseconds. An entry that temperature has left stale preloads the word off the lock word, and the proportional path holds lock while the accumulator slews Ki LSB a cycle towards it. The step drift of the oscillator bench (step_drift row, 3.1 to 8.3% between the temperature ends) makes an entry up to 25 LSB stale. At the reset Ki of 2^−5, 1024 cycles slew 32 LSB, so the word has arrived before it is taken. Any ramp drift over the wait enters the entry, and at the model's ramp of 5 °C/ms that is well under 1 LSB in 4.1 µs.
 
 ## Register map
 
-The port is synchronous to refclk. Read data follow the address by one cycle. A write to any address but CTRL is refused, and so is a CTRL write with N outside 10 to 16 or an override band above 30. A refused write leaves CTRL as it was and sets STATUS.refused. The next accepted write clears it.
+The port is synchronous to refclk. Read data follow the address by one cycle. A write to any address but CTRL is refused, and so is a CTRL write that sets enable with N outside 10 to 16. N is not checked in a write that clears enable, so CTRL = 0 always disables the logic, and N is checked again by the write that enables it. Every 5-bit override band is a band. A refused write leaves CTRL as it was and sets STATUS.refused. The next accepted write clears it.
 
 | address | register | field | bits | access | reset |
 |---|---|---|---|---|---|
 | 0x00 | CTRL | enable | 0 | rw | 0 |
-| | | N | 5:1 | rw | 16 |
+| | | N, checked against 10 to 16 only when enable is set | 5:1 | rw | 16 |
 | | | Ki mantissa | 9:6 | rw | 1 |
 | | | Ki exponent | 13:10 | rw | 5 |
 | | | band override | 14 | rw | 0 |
-| | | override band | 19:15 | rw | 0 |
+| | | override band, 0 to 31 | 19:15 | rw | 0 |
 | 0x01 | STATUS | state (0 IDLE, 1 to 7 as in the sequence above, 8 CAL_FAIL) | 3:0 | ro | 0 |
-| | | failure reason | 6:4 | ro | 0 |
-| | | refused (1 N out of range, 2 band beyond 30, 3 read-only address) | 8:7 | ro | 0 |
+| | | failure reason (1 to 6, table above) | 6:4 | ro | 0 |
+| | | refused (1 N out of range with enable set, 3 read-only address, 2 not used) | 8:7 | ro | 0 |
 | | | locked | 10 | ro | 0 |
 | | | table valid | 11 | ro | 0 |
 | | | failing state | 15:12 | ro | 0 |
@@ -72,18 +89,24 @@ The port is synchronous to refclk. Read data follow the address by one cycle. A 
 | 0x04 | MON_COUNT | div8 edges in the last window | 13:0 | ro | 0 |
 | 0x05 | MON_IMBALANCE | early minus late in the last window, sign-extended | 31:0 | ro | 0 |
 | 0x06 | MON_FLAGS | sticky flag, last window off, monitor running | 2:0 | ro | 0 |
-| 0x40 + b | STEP_UP | step_up[b], b = 1 to 30 | 9:0 | ro | 0 |
-| 0x60 + b | STEP_DOWN | step_down[b], b = 0 to 29 | 9:0 | ro | 0 |
+| 0x40 + b | STEP_UP | step_up[b], b = 1 to 31 (0x40 reads 0) | 9:0 | ro | 0 |
+| 0x60 + b | STEP_DOWN | step_down[b], b = 0 to 30 (0x7F reads 0) | 9:0 | ro | 0 |
 
 A write of CTRL that changes N restarts the calibration at band search and clears the monitor, which runs only in TRACKING. A write that changes Ki alone loads the accumulator's gain with no restart. With the band override set, band search skips its binary search and checks the given band for reach.
 
 ## Monitor
 
-Every 1024 reference cycles the monitor compares the div8 edges with 128·N and raises its sticky flag when they differ by more than 3. It also counts early minus late decisions. Its ports are listed at the top of `rtl/monitor.sv`, which stands alone so that the model bench can run it under cocotb.
+Every 1024 reference cycles the monitor compares the div8 edges with 128·N and raises its sticky flag when they differ by more than 3. It also counts early minus late decisions. Its ports are listed at the top of `rtl/monitor.sv`, which stands alone so that the model bench can run it under cocotb. The tolerance does not scale with N, so N = 10 is the tighter case (0.5% is 6.4 counts there against 10.24 at N = 16). The model's `monitor.detect_windows()` therefore runs the detection at N = 10 and N = 16 and returns the worse.
 
 ## Testbench
 
-`benches/logic.py` is the command bench `logic`. It runs `pll_logic` under cocotb on Icarus inside a behavioural wrapper (`benches/logic_top.sv`) that generates refclk and toggles divclk and div8 from real-valued half periods. The plant (`benches/logic_plant.py`) takes its pump, filter, transconductor and DAC values from the plan values of the loop model. Its ring runs at a gain over `itune` divided by one plus 0.101 per band unit, which gives 1.46 to 6.62 GHz over the bands and the word. With `hold` released, the plant steps once a reference cycle with the pump's charge, R ∥ Cripple, the transconductor's ±60 mV range, PFD cycle slips and a sampler with 2 ps rms of seeded timing noise. With `hold` asserted, the divided clocks are set only when word or band change. Every seed is fixed. The bench's temperature ramp scales every band alike, so it leaves the entries in LSB where they were. The drift of the fixed current against the LSB, which does move them, belongs to the model's ramp.
+`benches/logic.py` is the command bench `logic`. It runs `pll_logic` under cocotb on Icarus inside a behavioural wrapper (`benches/logic_top.sv`) that generates refclk and toggles divclk and div8 from a real-valued ring period. divclk divides that period by the N of the logic's own program outputs (2P + S), so a written N reaches the plant only through the divider program, as on the chip. The wrapper also counts every change of P and S on an edge before which `hold` was low, which must stay at zero.
+
+The plant (`benches/logic_plant.py`) takes its pump, filter, transconductor and DAC values from the plan values of the loop model. Its ring runs at a gain over `itune` divided by one plus 0.101 per band unit, which gives 1.42 to 6.62 GHz over the bands and the word. With `hold` released, the plant steps once a reference cycle with the pump's charge, R ∥ Cripple, the transconductor's ±60 mV range, PFD cycle slips and a sampler with 2 ps rms of seeded timing noise. With `hold` asserted, the ring period is set only when word or band change. Every seed is fixed.
+
+The bench's temperature ramp scales every band alike, so on its own it would leave the entries in LSB where they were. After the production calibration the band unit is therefore moved from 0.101 to 0.1086, with the scale moved so that the locked band keeps its frequency. This stands for the drift of the band ratio against the ring's gain with temperature. Every step of bands 3 to 6 grows by 4.5 to 5.4%, so each entry measured at calibration preloads 26 to 35 LSB short, about the step drift that the oscillator bench finds between the temperature ends.
+
+The ramp moves the lock word by 1/48 LSB a cycle, a third of the integral path's slew at Ki = 2^−4. From 16 LSB before a hand-over until its entry is refined it slows to 1/768 LSB a cycle. The refined entry then carries 1.3 LSB of ramp drift, as a temperature ramp would leave it, and not the 21 LSB of the fast rate, which no real ramp reaches.
 
 The bench runs two builds:
 
@@ -95,38 +118,52 @@ It prints `failures` (cases that failed or gave no result), `reset_unknown_outpu
 | case | check |
 |---|---|
 | reset | no X or Z on any output, or on any register read, in reset and for 300 cycles after it |
-| calibration_n16_production | tracking reached at production lengths, all 60 entries within 2 LSB of the band map, four quiet monitor windows, `hold` right in every state |
-| handovers_against_tracker | three hand-overs each way on a temperature ramp of 1/48 LSB a cycle at Ki = 2^−4, word and band equal to `Tracker` on every cycle, table equal after its refinements, word and band moving on the same edge |
-| ramp_up_settles, ramp_down_settles | after each hand-over the mean word over cycles 1024 to 3072, less the ramp's own drift, within 2 LSB of the entry preloaded |
-| n_write_16_to_15, n_write_15_to_16, n_write_16_to_10 | back in tracking, monitor quiet, the word never at 0 or 1023 |
+| calibration_n16_production | tracking reached at production lengths, all 62 entries within 2 LSB of the band map, four quiet monitor windows, `hold` right in every state, the divider at N = 16 |
+| handovers_against_tracker | four hand-overs each way on the ramp at Ki = 2^−4 with stale entries, word and band equal to `Tracker` on every cycle, table equal after its refinements, word and band moving on the same edge, lock held (no cycle slip, no state change) |
+| ramp_up_settles, ramp_down_settles | for each of the first three hand-overs in a direction: the preload off the plant's step by 3 to 8% of the step, then the mean word over cycles 1024 to 3072, less the plant's lock word, within 2 LSB, and the refined entry within 2 LSB of the lock word at the moment it is written |
+| pair_crossed_twice | the fourth hand-over each way crosses a pair already crossed in that direction, and its preload (the entry refined at the first crossing) lies within 3 LSB of the plant's step: 2 LSB and the slow ramp's 1.3 LSB over the wait |
+| n_write_16_to_15, n_write_15_to_16, n_write_16_to_10 | back in tracking with the divider's P and S at the new N and never moved outside `hold`, monitor quiet at 128 times the new N, the word never at 0 or 1023 |
+| n_write_as_band_search_ends | from a write of N = 13, N = 16 is written so that the restart meets band search's done in one cycle, and band search runs again: no word search out of reach, tracking at N = 16, monitor quiet |
 | calibration_n10, calibration_n13 | calibration and lock from reset, monitor quiet |
 | loss_of_lock_recalibrates | after lock at N = 10 the ring steps 10% fast, and the logic returns to band search and to tracking |
+| relock_after_two_retries | at N = 13 the ring moves 12% (more than words 64 to 960 span) as the first two word searches begin, so the calibration repeats band search twice. After lock the ring steps 10% fast, and the relock's first word search is moved again. The relock must repeat band search once and reach tracking |
 | hold_through_calibration | states in order from IDLE to TRACKING with `hold` asserted exactly in the four calibration states |
-| refused_writes | N of 9, 17 and 0, override band 31 and a STATUS write refused with their reasons while tracking, CTRL and state unchanged |
+| refused_writes | N of 9, 17 and 0 with enable set and a STATUS write refused with their reasons while tracking, CTRL and state unchanged; override band 31 accepted; CTRL = 0 accepted, with the logic back in IDLE |
 | start_plus_5_percent, start_minus_5_percent | the plant moved by ±5% as band search ends, then lock |
 | band_bracket_sweep | eight plant scales over one band step, each of which must end band search in a band that reaches 4 GHz between words 64 and 960 |
 | dead_ring, divider_failing | CAL_FAIL with reason 1 and 2 within the band search limit |
-| target_above_fastest_band, target_below_slowest_band | CAL_FAIL with reason 3 (band 0 at word 960 below 4 GHz, band 30 at word 64 above 2.5 GHz) |
+| dead_div8 | div8 stopped with divclk running: CAL_FAIL in STEP_TABLE with reason 6 within one table count of the band search limit, table not valid |
+| target_above_fastest_band, target_below_slowest_band | CAL_FAIL with reason 3 (band 0 at word 960 below 4 GHz, band 31 at word 64 above 2.5 GHz) |
 
 ### Results
 
-These results come from `signoff sim signoff/hopvine.toml logic --corner tt`, run on RTL with the plant model, which took 136 CPU-s on one core. Every case passed, so `failures = 0` and `reset_unknown_outputs = 0`.
+These results come from `signoff sim signoff/hopvine.toml logic --corner tt`, run on RTL with the plant model, which took 168 CPU-s on one core. Every case passed, so `failures = 0` and `reset_unknown_outputs = 0`.
 
 | case | result |
 |---|---|
 | reset | no unknown output |
-| calibration_n16_production | tracking after 1,017,408 cycles (4.07 ms), worst table entry 1.19 LSB from the band map |
-| handovers_against_tracker | 3 up and 3 down over 139,008 cycles, no cycle different from `Tracker`, tables equal |
-| ramp_up_settles | −0.62, 0.08 and −0.40 LSB |
-| ramp_down_settles | 0.06, −0.32 and −0.54 LSB |
-| n_write_16_to_15, n_write_15_to_16, n_write_16_to_10 | tracking after 7,250, 8,274 and 8,274 cycles, word never at an end |
-| calibration_n10, calibration_n13 | tracking after 80,448 cycles each |
+| calibration_n16_production | tracking after 1,049,308 cycles (4.20 ms), worst table entry 1.38 LSB from the band map |
+| handovers_against_tracker | 4 up and 4 down over 264,384 cycles, no cycle different from `Tracker`, tables equal, no slip |
+| ramp_up_settles | preloads 26.3, 29.3 and 34.5 LSB off (4.5 to 5.1%), settled −0.31, −0.31 and 0.31 LSB, refined 0.00, −0.01 and −0.24 LSB |
+| ramp_down_settles | preloads −35.3, −29.8 and −26.2 LSB off (4.7 to 5.4%), settled 0.32, 0.30 and −0.31 LSB, refined 0.10, −0.40 and −0.58 LSB |
+| pair_crossed_twice | pair 6/5 up 26.3 LSB off at the first crossing, 1.5 LSB at the second; pair 5/6 down −26.2 and 0.6 LSB |
+| n_write_16_to_15, n_write_15_to_16, n_write_16_to_10 | tracking after 8,274 cycles each, P and S (7, 1), (8, 0) and (5, 0), no program change outside `hold`, word never at an end |
+| n_write_as_band_search_ends | done and the restart in one cycle, then word search, FLL, phase lock and tracking after 8,278 cycles |
+| calibration_n10, calibration_n13 | tracking after 81,628 and 82,652 cycles |
 | loss_of_lock_recalibrates | band search, word search, FLL, phase lock, tracking |
+| relock_after_two_retries | calibration with two repeats in 92,806 cycles; relock through band search, word search, band search, word search, FLL and phase lock to tracking |
 | hold_through_calibration | states in order, no `hold` error |
-| refused_writes | every write refused with its reason |
-| start_plus_5_percent, start_minus_5_percent | tracking after 80,448 and 85,524 cycles (the second repeats band search once) |
+| refused_writes | every write refused with its reason, band 31 and CTRL = 0 accepted |
+| start_plus_5_percent, start_minus_5_percent | tracking after 82,652 and 87,728 cycles (the second repeats band search once) |
 | band_bracket_sweep | bands 5, 5, 5, 5, 6, 6, 6, 6, each reaching 4 GHz |
 | dead_ring, divider_failing | reasons 1 and 2 after 6,872 cycles (limit 8,272 with the bias wait) |
-| target_above_fastest_band, target_below_slowest_band | reason 3 after 7,940 and 7,674 cycles |
+| dead_div8 | reason 6 in STEP_TABLE after 7,932 cycles (limit 8,800) |
+| target_above_fastest_band, target_below_slowest_band | reason 3 after 7,940 cycles each |
+
+In the plant the stale preloads moved the phase by 62 to 87 ps at most after the hand-over (no slip). That figure belongs to the plant's plan values, not to the transistor loop.
+
+Two cases were also run on the sequencer as it stood before the retry count and the entry cycle were repaired. relock_after_two_retries ended in CAL_FAIL with reason 3 at the relock's first word search, and n_write_as_band_search_ends went on to a word search with the band found for N = 13, which ended out of reach (failure note on the sequencer's retry count and entry cycle).
 
 The module tests in `tests/logic/` cover band search, the step table, the sequencer, the registers, the monitor and the integrator. One more test runs the tracking path (integrator, drift tracker and table storage) against `Tracker` with random entries and decisions, where hand-overs follow each other 64 cycles apart and entries are refined. It fails when the model's hold-off or refinement delay is one cycle off. The model's own tests are in `tests/test_logic_model.py`. All run under pytest.
+
+`scripts/build_rtl.sh` builds the Icarus images and reads every file of `rtl/` with yosys's `read_verilog -sv`, the front end of the stock OpenROAD flow, and the build fails on a file that it refuses. The files also read with yosys's built-in `read_slang`.

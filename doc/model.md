@@ -145,7 +145,7 @@ Ki comes from `ki_mantissa` and `ki_exponent` in the measured dict. Without them
 |---|---|
 | `ramp.run(measured, n=16, rate_c_per_ms=5.0, seed=1, workers=1)` | the dict above; with two workers the directions run in two processes |
 | `ramp.hold(measured, n=16, temp_c=None, windows=4, seed=1)` | one direction's record at a fixed temperature |
-| `monitor.detect_windows(measured, n=16, error=0.005)` | windows until ±error is flagged, worse sign and start |
+| `monitor.detect_windows(measured, n=None, error=0.005)` | windows until ±error is flagged, worse sign and start; with no n, the worse of N = 10 and N = 16 |
 | `monitor.false_flags(ramp_record)` | windows flagged during both ramp directions |
 
 A missing key, a NaN, a band map of the wrong shape, a band map whose frequency does not rise with the word or fall with the band code, and a DAC or band step delay of a whole reference period or more all raise an error. A ramp that needs a band outside the map stops with an error that names the band, because the map holds only the bands that can reach 2.4 to 4.2 GHz.
@@ -320,6 +320,6 @@ We read these results as follows:
 
 To meet 40 ps the preload error must stay within about 9 LSB after the DAC's kick and the tracking error, so A/L must hold within about 140 LSB (2.3%) over −40 to 125 °C. That is a change of the tuning path, not of the model or the logic.
 
-The logic can take back part of the drift, but not all of it. We ran the same ramp with a `Tracker` whose refinement also moves every other entry of its direction by the correction it found (the breakdown script's last variant, a change of the script's copy only). The peak fell from 257 to 101 ps, because each hand-over after the first then carries only the drift since the one before (7 to 27 LSB). The first hand-over of each direction keeps its full error (101 ps heating), since nothing has been learnt before it. The change is not built into the RTL. The logic bench's ramp moves the word by 1/48 LSB a cycle, so the word drifts by about 85 LSB within a band in the 4096 cycles before a refinement, and the shift would take that drift for a stale table.
+The logic can take back part of the drift, but not all of it. We ran the same ramp with a `Tracker` whose refinement also moves every other entry of its direction by the correction it found (the breakdown script's last variant, a change of the script's copy only). The peak fell from 257 to 101 ps, because each hand-over after the first then carries only the drift since the one before (7 to 27 LSB). The first hand-over of each direction keeps its full error (101 ps heating), since nothing has been learnt before it. The change is not built into the RTL. The logic bench's ramp moves the word by 1/48 LSB a cycle between hand-overs but only 1/768 LSB a cycle from just before a hand-over until the refinement 1024 cycles after it, so the word drifts by about 1.3 LSB before an entry is refined, and the shift would take little of that drift for a stale table.
 
 The band maps also showed how well a single ring period measures a frequency. The frequencies at each word, fitted by a cubic in the band code, left residuals of up to 30 LSB in the fast bands under the trap rule at 8 ps (an earlier run at tt) and of at most 5.3 LSB under Gear at 4 ps (the run above). Every map deck now runs Gear at 4 ps.
