@@ -260,7 +260,7 @@ def probe(folder, temp, vdd):
 
 def chosen_bands(estimates, target):
     """Bands that may hold target between the mapped words at any of the estimates' temperatures."""
-    return sorted({band for estimate in estimates for band in range(UNITS)
+    return sorted({band for estimate in estimates for band in range(UNITS + 1)
                    if estimate(band) * (1 - BAND_REACH) <= target <= estimate(band) * (1 + BAND_REACH)})
 
 
@@ -303,7 +303,7 @@ def kicks_and_steps(folder, band, word, frequency, vdd):
     low_word = max(0, int(round(word)) - WORD_STEP)
     word = int(round(word))
     cycle = 1 / frequency
-    neighbour = band + 1 if band < UNITS - 1 else band - 1
+    neighbour = band + 1 if band < UNITS else band - 1
 
     def timeline(start_up):
         band_switch = start_up + STEP_WAIT
@@ -793,11 +793,11 @@ def margins_over(params, kvco):
 def ramp_and_monitor(measured, folder):
     from model import monitor, ramp
 
-    # The mid-scale ramp and the hand-over cases at N = 10 and 16 run side by side, each direction in
-    # a process of its own, then the monitor's Icarus runs of every ramp
-    cases = {"mid-scale": (16, False), **{f"hand-over N = {n}": (n, True) for n in ramp.HANDOVER_N}}
+    # The hand-over cases at N = 10 and 16 run side by side, each direction in a process of its own,
+    # then the monitor's Icarus runs of the ramp at 4 GHz
+    cases = {f"N = {n}": n for n in ramp.HANDOVER_N}
     with ThreadPoolExecutor(max_workers=len(cases)) as pool:
-        records = dict(zip(cases, pool.map(lambda case: ramp.run(measured, n=case[0], workers=2, handover=case[1]),
+        records = dict(zip(cases, pool.map(lambda n: ramp.run(measured, n=n, workers=2, handover=True),
                                            cases.values())))
 
     kicks = []
@@ -809,15 +809,16 @@ def ramp_and_monitor(measured, folder):
                      f" ({'placed' if start['placed'] else 'as the bracket leaves it'})" if start else "")
             worst = max(item["kicks_ps"], key=abs) if item["kicks_ps"] else 0.0
             kicks += item["kicks_ps"]
-            log(f"ramp {name}, {direction}{where}: {item['handovers']} hand-overs "
+            log(f"ramp at {name}, {direction}{where}: {item['handovers']} hand-overs "
                 f"{' '.join(f'{old}>{new}' for old, new in item['bands'])}, preload errors "
                 f"{' '.join(f'{value:+.1f}' for value in item['preload_error_lsb'])} LSB, worst kick {worst:+.1f} ps, "
                 f"peak {item['peak_error_ps']:.2f} ps, {item['cycle_slips']} slips")
-    log(f"ramps with Ki {records['mid-scale']['ki_mantissa']}*2^-{records['mid-scale']['ki_exponent']}"
-        + (", band map extrapolated in temperature" if records["mid-scale"]["extrapolated"] else ""))
+    first = next(iter(records.values()))
+    log(f"ramps with Ki {first['ki_mantissa']}*2^-{first['ki_exponent']}"
+        + (", band map extrapolated in temperature" if first["extrapolated"] else ""))
 
     detect = monitor.detect_windows(measured)
-    flags = sum(monitor.false_flags(record) for record in records.values())
+    flags = monitor.false_flags(records[f"N = {ramp.HANDOVER_N[-1]}"])
     summary = {}
     for name, record in records.items():
         summary[name] = {key: value for key, value in record.items() if key not in ("heating", "cooling")}
@@ -826,8 +827,7 @@ def ramp_and_monitor(measured, folder):
                                         if key not in ("window_ring_cycles", "settle_ring_cycles", "window_early",
                                                        "div8_counts")}
     save(folder / "ramp.json", summary)
-    handover = [record[direction] for name, record in records.items() if record["handover"]
-                for direction in ("heating", "cooling")]
+    handover = [record[direction] for record in records.values() for direction in ("heating", "cooling")]
     return {"ramp_peak_error_ps": max(record["peak_error_ps"] for record in records.values()),
             "ramp_cycle_slips": sum(record["heating"]["cycle_slips"] + record["cooling"]["cycle_slips"]
                                     for record in records.values()),
@@ -865,10 +865,10 @@ def main():
     ramp_bands = set()
     for target in TARGETS_HZ:
         ends = chosen_bands(estimates, target)
-        ramp_bands |= set(range(max(ends[0] - 1, 0), min(ends[-1] + 1, UNITS - 1) + 1))
+        ramp_bands |= set(range(max(ends[0] - 1, 0), min(ends[-1] + 1, UNITS) + 1))
     ramp_bands = sorted(ramp_bands)
     bands = ramp_bands
-    near = min(range(UNITS), key=lambda band: abs(math.log(done["probe"](band) / TARGETS_HZ[1])))
+    near = min(range(UNITS + 1), key=lambda band: abs(math.log(done["probe"](band) / TARGETS_HZ[1])))
     log(f"band map over bands {' '.join(map(str, bands))} at {temp:g} C and {' '.join(map(str, ramp_bands))} at "
         f"{' and '.join(f'{end:g} C' for end in others)}, words {MAP_WORDS}; kicks and noise at band {near}, word {PROBE_WORD}")
     ends = {"map": (done["probe"], None, bands), **{f"map_{end}": (done[f"probe_{end}"], end, ramp_bands) for end in others}}

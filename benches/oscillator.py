@@ -11,10 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hopvine import bands, measure, spice  # noqa: E402
 
 # BANDS
-# Codes 0 to 30 only: the logic's band search and drift tracking stop at code 30 (SLOWEST in
-# band_search.sv and drift_tracker.sv) and its band register refuses a higher code, so the 31st unit
-# is never switched in and band 30 at word 0 is the slowest setting that the logic can select.
-BANDS = 31
+# Codes 0 to 31, every code that the logic's band search and drift tracking can select; band 31
+# at word 0 is the slowest setting.
+BANDS = 32
 UNITS = 31
 BITS = 10
 WORDS = (0, 1023)

@@ -13,7 +13,7 @@ RANGE_C = (-40.0, 125.0)
 WORDS = 1024
 HIGH_WORD = 960
 LOW_WORD = 64
-BANDS = 31
+BANDS = 32
 WINDOW = 1024  # reference cycles a monitor or lock-detector window
 SETTLE_WINDOWS = 8  # at the start temperature, before the ramp
 KICK_CYCLES = 256  # either side of a hand-over
@@ -204,7 +204,8 @@ def lock_point(measured, n, temp_c):
 # HAND-OVER CASES
 
 HANDOVER_N = (10, 16)
-PLACED_TRAVEL = 0.75  # of the word's travel over the ramp, where a placed start reaches the end
+PLACED_TRAVEL = 0.75  # of the word's furthest move over the ramp, where a placed start reaches the end
+PATH_STEP_C = 5.0
 
 
 def _word(frequency, target):
@@ -217,43 +218,51 @@ def _word(frequency, target):
     return float(np.interp(target, frequency, every))
 
 
+def _path(band_map, tables, row, target, start_c, stop_c):
+    """Word that one band needs for target along the ramp, every PATH_STEP_C at most."""
+    count = max(int(math.ceil(abs(stop_c - start_c) / PATH_STEP_C)), 1) + 1
+    return np.array([_word(at_temperature(band_map, tables, temp)[row], target)
+                     for temp in np.linspace(start_c, stop_c, count)])
+
+
 def handover_start(measured, n, start_c, stop_c):
     """Start of a ramp that must hand over, and the band map scale that it needs.
 
-    The bracket search can leave the word in either band that holds n times the reference, and in
-    the band one step off the mid-scale choice, on the side towards which the drift moves the word,
-    the word starts nearer that end. Where that band does not reach the end within the ramp, the ring
-    is taken faster or slower by a scale on the whole band map (a process spread of a few percent)
-    until the word meets the end at PLACED_TRAVEL of its travel, in that band or in the mid-scale one,
-    whichever needs the smaller scale. Returns (band, word, scale, placed).
+    The word need not move one way all through the ramp, so the drift's direction is the way that
+    the word in the mid-scale band moves furthest from where it starts. The bracket search can leave
+    the word in either band that holds n times the reference, and in the band one step off the
+    mid-scale choice, on that side, the word starts nearer the end that the drift moves it towards.
+    Where the word there does not meet its end within PLACED_TRAVEL of its furthest move, the ring is
+    taken faster or slower by a scale on the whole band map (a process spread of a few percent)
+    until it does, in that band or in the mid-scale one, whichever needs the smaller scale.
+    Returns (band, word, scale, placed).
     """
     band_map = measured["band_map"]
     tables = word_tables(band_map)
     rows = {int(band): row for row, band in enumerate(band_map["bands"])}
     target = n * REFERENCE_HZ
     mid, _ = lock_point(measured, n, start_c)
-    at_start = at_temperature(band_map, tables, start_c)
-    at_stop = at_temperature(band_map, tables, stop_c)
-    rising = _word(at_stop[rows[mid]], target) > _word(at_start[rows[mid]], target)
+    moves = _path(band_map, tables, rows[mid], target, start_c, stop_c)
+    moves -= moves[0]
+    rising = moves.max() >= -moves.min()
     end = HIGH_WORD if rising else LOW_WORD - 1
+    sign = 1 if rising else -1
 
     # A rising word ends at HIGH_WORD and then moves to the faster band, so it starts in the slower one
     off = mid + 1 if rising else mid - 1
-    if off in rows:
-        first, last = _word(at_start[rows[off]], target), _word(at_stop[rows[off]], target)
-        if LOW_WORD <= first < HIGH_WORD and (last >= end if rising else last <= end):
-            return off, int(round(first)), 1.0, False
-
     choices = []
     for band in (off, mid):
         if band not in rows:
             continue
-        first, last = _word(at_start[rows[band]], target), _word(at_stop[rows[band]], target)
-        travel = abs(last - first)
-        if travel < 8:
+        path = _path(band_map, tables, rows[band], target, start_c, stop_c)
+        furthest = sign * (path - path[0]).max() if rising else sign * (path - path[0]).min()
+        if band == off and LOW_WORD <= path[0] < HIGH_WORD and 0 < sign * (end - path[0]) <= PLACED_TRAVEL * furthest:
+            return off, int(round(path[0])), 1.0, False
+        if furthest < 8:
             continue
-        want = end - PLACED_TRAVEL * travel if rising else end + PLACED_TRAVEL * travel
-        scale = target / float(np.interp(want, np.arange(WORDS), at_start[rows[band]]))
+        want = end - sign * PLACED_TRAVEL * furthest
+        at_start = at_temperature(band_map, tables, start_c)[rows[band]]
+        scale = target / float(np.interp(want, np.arange(WORDS), at_start))
         choices.append((abs(math.log(scale)), band, int(round(want)), scale))
     if not choices:
         raise ValueError(f"no mapped band next to band {mid} carries the word far enough to hand over at "

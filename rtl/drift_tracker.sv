@@ -3,7 +3,7 @@
 
 module drift_tracker #(
     parameter int HOLDOFF = 64,
-    parameter int REFINE  = 4096
+    parameter int REFINE  = 1024
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -20,10 +20,11 @@ module drift_tracker #(
     output logic       refine_write,
     output logic       refine_up,
     output logic [4:0] refine_band,
-    output logic [9:0] refine_word
+    output logic [9:0] refine_word,
+    output logic [1:0] gear              // 3, 2, 1: 8, 4, 1 LSB a decision after a hand-over
 );
 
-    localparam logic [4:0] SLOWEST = 5'd30;
+    localparam logic [4:0] SLOWEST = 5'd31;
 
     logic [6:0]  holdoff;
     logic [12:0] countdown;
@@ -36,6 +37,22 @@ module drift_tracker #(
     assign handover    = up || down;
     assign preset_word = up ? up_entry : down_entry;
     assign preset_band = up ? band - 1'b1 : band + 1'b1;
+
+    // GEAR
+    // A stale entry leaves the ring a few MHz off, which Ki alone takes hundreds of cycles to
+    // take up, so the word moves in whole LSB for the first 32 cycles of the hold-off.
+    always_comb begin
+        if (!run)
+            gear = 2'd0;
+        else if (holdoff >= 7'(HOLDOFF - 3))
+            gear = 2'd3;
+        else if (holdoff >= 7'(HOLDOFF - 16))
+            gear = 2'd2;
+        else if (holdoff >= 7'(HOLDOFF - 32))
+            gear = 2'd1;
+        else
+            gear = 2'd0;
+    end
 
     // REFINEMENT
     assign refine_write = pending && countdown == 0;

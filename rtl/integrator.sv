@@ -12,6 +12,7 @@ module integrator (
     input  logic        ki_load,
     input  logic [3:0]  ki_mantissa,
     input  logic [3:0]  ki_exponent,
+    input  logic [1:0]  gear,           // from drift_tracker, 0 outside a hand-over's first cycles
     output logic [9:0]  word,
     output logic [30:0] band_therm,
     output logic        at_low,
@@ -64,15 +65,25 @@ module integrator (
     // ACCUMULATE AND SATURATE
     logic             carry;
     logic [WIDTH-1:0] sum;
+    logic [WIDTH-1:0] applied;
 
-    assign {carry, sum} = {1'b0, accumulator} + (WIDTH + 1)'(step);
+    always_comb begin
+        case (gear)
+            2'd3:    applied = WIDTH'(8) << FRACTION_BITS;
+            2'd2:    applied = WIDTH'(4) << FRACTION_BITS;
+            2'd1:    applied = WIDTH'(1) << FRACTION_BITS;
+            default: applied = WIDTH'(step);
+        endcase
+    end
+
+    assign {carry, sum} = {1'b0, accumulator} + {1'b0, applied};
 
     always_comb begin
         accumulator_next = accumulator;
         if (preset)
             accumulator_next = {preset_word, {FRACTION_BITS{1'b0}}};
         else if (enable && early)
-            accumulator_next = (accumulator < WIDTH'(step)) ? '0 : accumulator - WIDTH'(step);
+            accumulator_next = (accumulator < applied) ? '0 : accumulator - applied;
         else if (enable)
             accumulator_next = carry ? FULL_SCALE : sum;
     end

@@ -45,7 +45,8 @@ class Reference:
 
 # BENCH HELPERS
 def idle():
-    return dict(enable=0, early=0, preset=0, preset_word=0, preset_band=0, ki_load=0, ki_mantissa=0, ki_exponent=0)
+    return dict(enable=0, early=0, preset=0, preset_word=0, preset_band=0, ki_load=0, ki_mantissa=0, ki_exponent=0,
+                gear=0)
 
 
 def therm(band):
@@ -154,6 +155,19 @@ async def thirty_two_cycles_raise_one_lsb(dut):
     await load_gain(dut, 1, 5)
     await run(dut, 32, early=0)
     assert word(dut) == 302
+
+
+@cocotb.test()
+async def gear_steps_whole_lsb_either_way(dut):
+    await start(dut)
+    await preset(dut, 500)
+    for gear, lsb in ((3, 8), (2, 4), (1, 1)):
+        await cycle(dut, enable=1, early=0, gear=gear)
+        assert word(dut) == 500 + lsb
+        await cycle(dut, enable=1, early=1, gear=gear)
+        assert word(dut) == 500
+    await cycle(dut, enable=0, early=0, gear=3)
+    assert word(dut) == 500, "the gear moved a disabled accumulator"
 
 
 @cocotb.test()

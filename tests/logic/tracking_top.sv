@@ -25,11 +25,12 @@ module tracking_top (
     logic [9:0] up_entry, down_entry, handover_word, refine_word, unused_word, unused_entry;
     logic [4:0] handover_band, refine_band, unused_band;
     logic       refine_write, refine_up, unused_done, unused_start;
+    logic [1:0] gear;
 
     drift_tracker drift_tracker (
         .clk, .rst_n, .run, .word, .band, .at_low, .at_high, .up_entry, .down_entry, .handover,
         .preset_word(handover_word), .preset_band(handover_band),
-        .refine_write, .refine_up, .refine_band, .refine_word
+        .refine_write, .refine_up, .refine_band, .refine_word, .gear
     );
 
     step_table step_table (
@@ -43,7 +44,7 @@ module tracking_top (
     integrator integrator (
         .clk, .rst_n, .enable(run), .early, .preset(start || handover),
         .preset_word(start ? start_word : handover_word), .preset_band(start ? start_band : handover_band),
-        .ki_load, .ki_mantissa, .ki_exponent, .word, .band_therm, .at_low, .at_high
+        .ki_load, .ki_mantissa, .ki_exponent, .gear, .word, .band_therm, .at_low, .at_high
     );
 
     always_ff @(posedge clk or negedge rst_n) begin

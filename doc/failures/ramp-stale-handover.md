@@ -1,0 +1,23 @@
+# Ramp: a hand-over on a step entry gone stale with temperature
+
+The step table is measured during band search, at the temperature of calibration. The band step in LSB moves 3 to 8% between the ends of the range (the step_drift row), so after a large temperature change an entry can be 17 to 25 LSB off the word that the new band needs. At the hand-over the ring is then a few MHz off, and the proportional path holds the phase error at that error over Kp until the integral path has moved the word. At Ki = 1·2^−5 the word moves 1/32 LSB a decision, so the proportional path carries the error for hundreds of cycles, and its peak is the whole of error over Kp (about 2.7 ps a stale LSB at tt).
+
+We ran the ramp model's hand-over cases on the measured sets of the clean-clone CI run of commit dcf71f7, at N = 16 and seed 1, with the band one step off the mid-scale choice (placed by a band map scale where that band does not reach its end, see the model notes). These are development runs of the model, not of the bench.
+
+| attempt | tt heating | tt cooling | ff heating | ff cooling |
+|---|---|---|---|---|
+| preload error (LSB) | +1.9 | +24.9 | +17.3 | +18.7 |
+| no gear | −5.4 ps | −67.7 ps | −66.3 ps | −64.1 ps |
+| 4 LSB a decision for 64 cycles | +25.1 ps | −31.2 ps | −23.9 ps | −34.1 ps |
+| step doubled with each repeated decision, from Ki, up to 4 LSB | −47.5 ps | −58.6 ps | +72.1 ps | +64.3 ps |
+| 4 LSB only when two decisions in a row agree | −22.6 ps | −29.4 ps | −42.6 ps | +32.2 ps |
+| 8 LSB for 3 cycles, 4 for 13, 1 for 16 | +31.2 ps | −26.5 ps | −32.9 ps | −32.6 ps |
+
+The figures are the worst kick of each direction, which was also its peak. The ss cases need band 0, which the CI run did not map.
+
+- A gear of 4 LSB a decision takes up 25 LSB in about 8 cycles, against the 5 cycles of the proportional path's own response, so it halves the stale kicks. On a fresh entry (tt heating) the same gear throws the word about by its own steps, with the two-cycle delay of the integral path, and makes a kick of its own of 20 to 31 ps over four seeds.
+- Doubling the step on each repeated decision overshoots: by the time the delayed decisions turn, the step has grown to its largest, and the word rings about the right value.
+- Gating the gear on two agreeing decisions halves its use on a fresh entry but also delays it on a stale one by a cycle, and ff heating grew to 42.6 ps.
+- We kept the schedule of the last row. After a hand-over the accumulator moves 8 LSB a decision for 3 cycles, 4 LSB for the next 13 and 1 LSB for the next 16, then Ki again, all within the 64 cycles of the hand-over's hold-off. Its worst figure was 32.9 ps at ff.
+
+A smaller band step or a step that drifts less would shrink the stale error itself, and the gear would then have less to take up. Neither was tried here.
