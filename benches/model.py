@@ -2,6 +2,7 @@ import functools
 import json
 import math
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -857,15 +858,16 @@ def main():
     done = dict(zip(jobs, spice.parallel(list(jobs.values()))))
 
     # BAND MAPS AND THE 4 GHZ POINT
-    # The ramps run at 2.5 and 4 GHz and need every band that holds either somewhere in the range,
-    # with one more on each side for the hand-over cases, at every mapped temperature. The kicks,
-    # steps and noise runs take the band nearest 4 GHz at mid-scale from the probe, so they can run
-    # beside the band maps.
+    # The ramps run at 2.5 and 4 GHz and need every band that holds either somewhere in the range, at
+    # every mapped temperature. Where fewer than three bands hold a target, a hand-over case can move
+    # out of them, so one more band on each side is mapped. The kicks, steps and noise runs take the
+    # band nearest 4 GHz at mid-scale from the probe, so they can run beside the band maps.
     estimates = [done["probe"]] + [done[f"probe_{end}"] for end in others]
     ramp_bands = set()
     for target in TARGETS_HZ:
         ends = chosen_bands(estimates, target)
-        ramp_bands |= set(range(max(ends[0] - 1, 0), min(ends[-1] + 1, UNITS) + 1))
+        extra = 1 if ends[-1] - ends[0] < 2 else 0
+        ramp_bands |= set(range(max(ends[0] - extra, 0), min(ends[-1] + extra, UNITS) + 1))
     ramp_bands = sorted(ramp_bands)
     bands = ramp_bands
     near = min(range(UNITS + 1), key=lambda band: abs(math.log(done["probe"](band) / TARGETS_HZ[1])))
@@ -989,6 +991,9 @@ def main():
     for name, value in ramp_and_monitor(measured, folder).items():
         print(f"{name} = {value:.6g}", flush=True)
     print(f"cpu_s = {sum(CPU):.1f}")
+    # Everything the bench used, its own Python, the ramp's processes and Icarus included
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_total_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
     return 0
 
 

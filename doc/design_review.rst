@@ -222,18 +222,24 @@ the open-items list ``signoff/pending`` under its own key until it does.
      - The ramp makes no hand-over at any corner, so the ramp row tests only tracking.
      - fatal
      - Ramp cases that must hand over, in each direction at N = 10 and 16, on entries measured at the
-       start temperature.
-     - Not built yet (``case_ramp_handover``). The model bench prints the hand-overs of its ramp, 0 at
-       every corner on the junction-loaded circuits.
+       start temperature, and a gear of whole-LSB steps for the first 32 cycles after each hand-over.
+     - Built. The model bench runs the hand-over cases at every corner and prints each direction's start,
+       hand-overs, preload errors and worst kick (``model.ramp_handovers_fewest``,
+       ``model.ramp_worst_kick_ps``), with ``tests/test_ramp.py`` and ``tests/test_logic_model.py``
+       for the cases and the gear and the logic bench's stale-entry hand-overs for the RTL. The gear
+       about halves a stale kick. The ramp row's figures on these cases are in the model notes, and the
+       attempts in the failure note on stale hand-overs.
    * - 27
      - Ki is placed for a loop that does not exist, and the zero and ripple-pole factors were never
        printed.
      - serious
      - Ki as the logic applies it, the factors printed at every corner, Cripple chosen for the margin at ss.
-     - The loop and model benches both use the control register's reset Ki (1·2^−5), with a project
-       test that the value is the RTL's own. Factors printed by the model bench (``model.zero_factor``,
-       ``model.pole_factor``). Placement that holds the zero at fc/6 within one register step and the
-       ripple capacitor for the margin at ss are not built yet (``case_ki_from_logic``).
+     - Built. The loop and model benches both use the control register's reset Ki (1·2^−5), which the
+       logic applies at every corner, with a project test that the value is the RTL's own. The model
+       bench prints ``model.zero_factor`` and ``model.pole_factor`` at N = 16. At tt they are 6.24 and
+       4.00 with the quantisation share in σ (``sim tt``), and 1·2^−5 is the register step nearest a
+       factor of 6 (9·2^−8 gives 5.55). The margin at ss stays above 50° with the ripple capacitor as it
+       is, so Cripple and the spur that it sets are unchanged.
    * - 28
      - The DAC's quantisation and the bang-bang limit cycle are missing from the jitter.
      - serious

@@ -252,7 +252,8 @@ def handover_start(measured, n, start_c, stop_c):
     off = mid + 1 if rising else mid - 1
     choices = []
     for band in (off, mid):
-        if band not in rows:
+        # The band that the hand-over moves to must be mapped too
+        if band not in rows or (band - 1 if rising else band + 1) not in rows:
             continue
         path = _path(band_map, tables, rows[band], target, start_c, stop_c)
         furthest = sign * (path - path[0]).max() if rising else sign * (path - path[0]).min()

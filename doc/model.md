@@ -112,7 +112,22 @@ A parameter set is a dict with the keys of `PLAN`, in SI units. A missing or unk
 
 ## Temperature ramp and monitor
 
-`model/ramp.py` runs the loop cycle by cycle at 250 MHz through the full range, heating from −40 to 125 °C and then cooling back, at 5 °C/ms unless told otherwise (about 8.25 million reference cycles a direction). Each direction starts in lock at its own end temperature. The band is the one that band search would leave (the band holding N·250 MHz nearest mid-scale), and the step table is calibrated from the band map at that temperature, as the logic counts it at start-up. The loop then settles for eight windows before the temperature starts to move.
+`model/ramp.py` runs the loop cycle by cycle at 250 MHz through the full range, heating from −40 to 125 °C and then cooling back, at 5 °C/ms unless told otherwise (about 8.25 million reference cycles a direction). Each direction starts in lock at its own end temperature, and the step table is calibrated from the band map at that temperature, as the logic counts it at start-up. The loop then settles for eight windows before the temperature starts to move. By default the band is the one that band search would leave (the band holding N·250 MHz nearest mid-scale). The model bench runs the hand-over cases below instead.
+
+### Hand-over cases
+
+The bias block's reference holds the ring's frequency at a fixed code within about 2% over the range, so a word near mid-scale never reaches an end of its range, and the mid-scale ramp makes no hand-over at any corner. The bench therefore judges the ramp on cases that must hand over, at N = 10 and N = 16, each direction on its own:
+
+- The drift's direction is the way that the word in the mid-scale band moves furthest from its start over the ramp, read from the band map every 5 °C. The word need not move one way all through the ramp (at tt and N = 10 it rises by about 105 LSB from 125 to 25 °C and falls back by −40 °C).
+- The case starts in the band one step off the mid-scale choice on that side, which the bracket search can leave, so that the word lies nearer the end that the drift moves it towards. It is taken as the bracket leaves it when the word there meets its end within 75% of its furthest move.
+- Otherwise the whole band map is scaled, as a ring a little faster or slower than the one measured, until the word meets its end at 75% of its furthest move, in that band or in the mid-scale one, whichever needs the smaller scale. The bench prints every scale.
+- The step table stays the one measured at the start temperature, so every entry used is as stale as the temperature change since then makes it. A case that makes no hand-over stops the bench with an error.
+
+The ramp figures are the worst over the four cases, and the bench prints each direction's start (band, word, scale, and whether it was placed), its hand-overs, the preload error of each in LSB, its worst kick and its peak. `model.ramp_handovers_fewest` and `model.ramp_worst_kick_ps` are printed beside the rows. The monitor's false flags are counted on both directions at N = 16.
+
+### Gear after a hand-over
+
+An entry that is k LSB stale leaves the ring k·Kdac off at the hand-over, and the proportional path alone holds the phase at that error over Kp, about 2.7 ps a stale LSB at tt. At Ki = 1·2^−5 the integral path takes hundreds of cycles to move the word by k. After each hand-over the accumulator therefore moves by 8 LSB a decision for 3 cycles, 4 LSB for the next 13 and 1 LSB for the next 16, then by Ki again, within the 64 cycles of the hand-over's hold-off (`GEAR` in `model/logic.py`, the `gear` output of `rtl/drift_tracker.sv`). The failure note on stale hand-overs keeps the schedules that were tried and their kicks. The first cycles after a hand-over still carry the whole stale error, because the decision reaches the word a cycle later, so the gear about halves a stale kick but cannot remove it.
 
 Each cycle runs these steps:
 
@@ -129,8 +144,8 @@ Ki comes from `ki_mantissa` and `ki_exponent` in the measured dict. Without them
 
 `model/monitor.py` runs `rtl/monitor.sv` on Icarus under cocotb. The testbench `model/monitor_bench.sv` generates a 250 MHz reference and a div8 clock whose period is set for each window from the model's ring cycles in that window. It holds `early` high for the window's count of early decisions. The periods and counts are written to a table before the run, and the testbench steps through it on the monitor's own window edges, so Python takes no part while the simulation runs. Every window's count must agree with the model's div8 count within 2 (an edge may fall on either end of a window in lock), and its imbalance must equal the fed early decisions exactly, or the run stops with an error.
 
-- **Detection.** The loop is held in lock for three windows at the corner's temperature, and then the ring runs open at (1 ± 0.5%)·N·250 MHz from cycle 0, 341, 682 or 1016 of a window. The window in which the error begins counts as the first. The figure is the worst over sign and start. A case that is not flagged within 12 windows reads 13.
-- **False flags.** Every window of both ramp directions is fed to the monitor, and the windows it flags are summed.
+- **Detection.** The loop is held in lock for three windows at the corner's temperature, and then the ring runs open at (1 ± 0.5%)·N·250 MHz from cycle 0, 341, 682 or 1016 of a window. The window in which the error begins counts as the first. The figure is the worst over sign and start. A case that is not flagged within 12 windows reads 13. The detection runs at N = 10 and N = 16, and the figure is the worse of the two, because N = 10 is the tighter case (128·N·0.5% is 6.4 counts against 10.24).
+- **False flags.** Every window of both ramp directions at N = 16 is fed to the monitor, and the windows it flags are summed.
 
 ### Results
 
@@ -180,7 +195,7 @@ The model bench (`benches/model.py`, bench `model` in the sign-off configuration
 | impulse sensitivity | the same run, after the steps | 20 kicks of 10 fC into p0, three cycles apart, each a twentieth of a cycle later in its cycle than the one before |
 | noise sources | `.noise` at the operating points below, with each device's contribution | see below |
 
-Two probe windows at word 512 (bands 4 and 24) at each temperature give 1/f as a linear function of the band code. A band is mapped when its estimate, widened by ±8.5% for the word range, holds a target. The ring gains are read at the corner's temperature, so its map holds the bands of 2.5 GHz there. The ramp runs at 4 GHz, so the maps at every temperature hold each band from the fastest to the slowest that holds 4.0 GHz at an end of the range. The map holds words 64 and 960, the two words that the step table matches across a hand-over. Each window waits 300 ps after the line change, which covers the band line drivers (about 105 ps at tt and 150 ps at ss to the middle of the line's edge) and the switch, and reads one period. The ring gain at 2.5 and 4.0 GHz is the slope between the two words in the band that holds the target nearest mid-scale, taken against the measured itune current. The LSB is the mean itune step between the two words over all mapped bands, divided by 896.
+Two probe windows at word 512 (bands 4 and 24) at each temperature give 1/f as a linear function of the band code. A band is mapped when its estimate, widened by ±8.5% for the word range, holds a target. The hand-over cases run at 2.5 and 4.0 GHz, so the maps at every temperature hold each band from the fastest to the slowest that holds either target at any of the mapped temperatures, and, where fewer than three bands hold a target, one more band on each side for the hand-over that a case may make out of them. The map holds words 64 and 960, the two words that the step table matches across a hand-over. Each window waits 300 ps after the line change, which covers the band line drivers (about 105 ps at tt and 150 ps at ss to the middle of the line's edge) and the switch, and reads one period. The ring gain at 2.5 and 4.0 GHz is the slope between the two words in the band that holds the target nearest mid-scale, taken against the measured itune current. The LSB is the mean itune step between the two words over all mapped bands, divided by 896.
 
 The steps, kicks and noise runs use the band nearest 4 GHz at word 512, taken from the probe, so they run beside the band maps. Above 0 °C the ring starts from `.ic` levels on its nodes under the trap rule. At −40 °C no operating point holds those levels, so there it starts from the same levels as `.nodeset` under Gear integration with steps of 4 ps at most and is given 1.5 ns rather than 0.6 ns to start. A ring deck that fails at its operating point or on a time step is run again with the next start of a fixed list (`.ic` under Gear at 4 ps, then `.nodeset` under Gear at 2 ps), and later decks at that temperature begin with the start that worked. A step's first moment (delay plus time constant) is the delay of the instant step that leaves the edges after it where they are. The split between delay and time constant is the one that best fits the edges during the step.
 
