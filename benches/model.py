@@ -808,6 +808,8 @@ def ramp_and_monitor(measured, folder):
             start = item.get("start")
             where = (f" from band {start['band']}, word {start['word']}, band map x{start['scale']:.4f}"
                      f" ({'placed' if start['placed'] else 'as the bracket leaves it'})" if start else "")
+            if start and start["reason"]:
+                where += f" (mid-scale, because {start['reason']})"
             worst = max(item["kicks_ps"], key=abs) if item["kicks_ps"] else 0.0
             kicks += item["kicks_ps"]
             log(f"ramp at {name}, {direction}{where}: {item['handovers']} hand-overs "
@@ -832,7 +834,8 @@ def ramp_and_monitor(measured, folder):
     return {"ramp_peak_error_ps": max(record["peak_error_ps"] for record in records.values()),
             "ramp_cycle_slips": sum(record["heating"]["cycle_slips"] + record["cooling"]["cycle_slips"]
                                     for record in records.values()),
-            "ramp_handovers_fewest": min(item["handovers"] for item in handover),
+            "ramp_handovers_fewest": min(item["handovers"] for item in handover if not item["start"]["reason"]),
+            "ramp_directions_without_handover": sum(1 for item in handover if item["start"]["reason"]),
             "ramp_worst_kick_ps": max(kicks, key=abs),
             "monitor_detect_windows": detect, "monitor_false_flags": flags}
 

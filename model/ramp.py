@@ -204,8 +204,11 @@ def lock_point(measured, n, temp_c):
 # HAND-OVER CASES
 
 HANDOVER_N = (10, 16)
-PLACED_TRAVEL = 0.75  # of the word's furthest move over the ramp, where a placed start reaches the end
+PLACED_TRAVEL = 0.75  # of the ramp, by which a case's word must reach its end
 PATH_STEP_C = 5.0
+PAST_END_LSB = 2.0  # beyond the end, so that the tracking lag cannot hold the word short of it
+SCALE_REACH = 0.15  # largest band map scale tried, as a natural log
+SCALE_STEPS = 1501
 
 
 def _word(frequency, target):
@@ -218,58 +221,52 @@ def _word(frequency, target):
     return float(np.interp(target, frequency, every))
 
 
-def _path(band_map, tables, row, target, start_c, stop_c):
-    """Word that one band needs for target along the ramp, every PATH_STEP_C at most."""
-    count = max(int(math.ceil(abs(stop_c - start_c) / PATH_STEP_C)), 1) + 1
-    return np.array([_word(at_temperature(band_map, tables, temp)[row], target)
-                     for temp in np.linspace(start_c, stop_c, count)])
+class NoHandover(ValueError):
+    """No start of the ramp in the mapped bands makes a hand-over."""
 
 
 def handover_start(measured, n, start_c, stop_c):
     """Start of a ramp that must hand over, and the band map scale that it needs.
 
-    The word need not move one way all through the ramp, so the drift's direction is the way that
-    the word in the mid-scale band moves furthest from where it starts. The bracket search can leave
-    the word in either band that holds n times the reference, and in the band one step off the
-    mid-scale choice, on that side, the word starts nearer the end that the drift moves it towards.
-    Where the word there does not meet its end within PLACED_TRAVEL of its furthest move, the ring is
-    taken faster or slower by a scale on the whole band map (a process spread of a few percent)
-    until it does, in that band or in the mid-scale one, whichever needs the smaller scale.
-    Returns (band, word, scale, placed).
+    The bracket search can leave the word in either band that holds n times the reference, so a case
+    starts in a band next to the mid-scale choice, or in that choice itself, where the drift carries
+    the word to an end of its range by PLACED_TRAVEL of the ramp and at least PAST_END_LSB beyond it.
+    The word need not move one way all through the ramp, so its path is read from the band map every
+    PATH_STEP_C. A band next to the mid-scale one that does so as measured is taken as it is.
+    Otherwise the ring is taken faster or slower by a scale on the whole band map (a process spread),
+    the smallest that makes such a case, because the path itself changes with the scale. The band
+    that the hand-over moves to must be mapped. Returns (band, word, scale, placed).
     """
     band_map = measured["band_map"]
     tables = word_tables(band_map)
     rows = {int(band): row for row, band in enumerate(band_map["bands"])}
     target = n * REFERENCE_HZ
     mid, _ = lock_point(measured, n, start_c)
-    moves = _path(band_map, tables, rows[mid], target, start_c, stop_c)
-    moves -= moves[0]
-    rising = moves.max() >= -moves.min()
-    end = HIGH_WORD if rising else LOW_WORD - 1
-    sign = 1 if rising else -1
+    count = max(int(math.ceil(abs(stop_c - start_c) / PATH_STEP_C)), 1) + 1
+    along = [at_temperature(band_map, tables, temp) for temp in np.linspace(start_c, stop_c, count)]
+    last = int(math.floor(PLACED_TRAVEL * (count - 1)))
 
-    # A rising word ends at HIGH_WORD and then moves to the faster band, so it starts in the slower one
-    off = mid + 1 if rising else mid - 1
-    choices = []
-    for band in (off, mid):
-        # The band that the hand-over moves to must be mapped too
-        if band not in rows or (band - 1 if rising else band + 1) not in rows:
-            continue
-        path = _path(band_map, tables, rows[band], target, start_c, stop_c)
-        furthest = sign * (path - path[0]).max() if rising else sign * (path - path[0]).min()
-        if band == off and LOW_WORD <= path[0] < HIGH_WORD and 0 < sign * (end - path[0]) <= PLACED_TRAVEL * furthest:
-            return off, int(round(path[0])), 1.0, False
-        if furthest < 8:
-            continue
-        want = end - sign * PLACED_TRAVEL * furthest
-        at_start = at_temperature(band_map, tables, start_c)[rows[band]]
-        scale = target / float(np.interp(want, np.arange(WORDS), at_start))
-        choices.append((abs(math.log(scale)), band, int(round(want)), scale))
-    if not choices:
-        raise ValueError(f"no mapped band next to band {mid} carries the word far enough to hand over at "
-                         f"{target / 1e9:g} GHz from {start_c:g} C to {stop_c:g} C")
-    _, band, word, scale = min(choices)
-    return band, word, scale, True
+    def case(band, scale):
+        """The start word, if the path in band at scale hands over in time, else None."""
+        path = np.array([_word(frequency[rows[band]], target / scale) for frequency in along])
+        if not LOW_WORD <= path[0] < HIGH_WORD:
+            return None
+        for sign, end, next_band in ((1, HIGH_WORD, band - 1), (-1, LOW_WORD - 1, band + 1)):
+            past = sign * (path - end)
+            if next_band in rows and np.any(past[:last + 1] >= 0) and past.max() >= PAST_END_LSB:
+                return int(round(path[0]))
+        return None
+
+    for band in (mid - 1, mid + 1):
+        if band in rows and (word := case(band, 1.0)) is not None:
+            return band, word, 1.0, False
+    scales = sorted(np.exp(np.linspace(-SCALE_REACH, SCALE_REACH, SCALE_STEPS)), key=lambda value: abs(math.log(value)))
+    for scale in scales:
+        for band in (mid, mid - 1, mid + 1):
+            if band in rows and (word := case(band, scale)) is not None:
+                return band, word, float(scale), bool(scale != 1.0)
+    raise NoHandover(f"no mapped band next to band {mid} hands over at {target / 1e9:g} GHz from {start_c:g} C to "
+                     f"{stop_c:g} C within a band map scale of {math.exp(-SCALE_REACH):.2f} to {math.exp(SCALE_REACH):.2f}")
 
 
 def scaled(measured, scale):
@@ -536,8 +533,14 @@ def run(measured: dict, n: int = 16, rate_c_per_ms: float = 5.0, seed: int = 1, 
     directions, starts = [], []
     for index, (begin, end) in enumerate(((cold, hot), (hot, cold))):
         if handover:
-            band, word, scale, placed = handover_start(measured, n, begin, end)
-            starts.append({"band": band, "word": word, "scale": scale, "placed": placed})
+            # Where no start can hand over, the direction runs from the mid-scale choice and says so
+            try:
+                band, word, scale, placed = handover_start(measured, n, begin, end)
+                starts.append({"band": band, "word": word, "scale": scale, "placed": placed, "reason": ""})
+            except NoHandover as reason:
+                band, word = lock_point(measured, n, begin)
+                scale = 1.0
+                starts.append({"band": band, "word": word, "scale": scale, "placed": False, "reason": str(reason)})
             directions.append((scaled(measured, scale), n, begin, end, cycles, [int(seed), index], code, (band, word)))
         else:
             directions.append((measured, n, begin, end, cycles, [int(seed), index], code))
@@ -550,7 +553,7 @@ def run(measured: dict, n: int = 16, rate_c_per_ms: float = 5.0, seed: int = 1, 
     both = (heating, cooling)
     for name, record, start in zip(("heating", "cooling"), both, starts):
         record["start"] = start
-        if record["handovers"] == 0:
+        if record["handovers"] == 0 and not start["reason"]:
             raise ValueError(f"the {name} ramp at N = {n} from band {start['band']}, word {start['word']} "
                              f"made no hand-over")
     return {

@@ -324,10 +324,12 @@ def test_handover_start_takes_the_band_off_mid_scale_towards_the_drift():
     assert (band, scale, placed) == (mid - 1, 1.0, False)
     assert word < mid_word
 
-    # Cooling raises the word, so the case starts in the slower band or, placed, in the mid-scale one
+    # Cooling raises the word, so the case starts in the slower band or in the mid-scale one
     band, word, scale, placed = ramp.handover_start(measured, 16, 125.0, -40.0)
-    mid = ramp.lock_point(measured, 16, 125.0)[0]
-    assert band == (mid if placed else mid + 1)
+    mid, mid_word = ramp.lock_point(measured, 16, 125.0)
+    assert band in (mid, mid + 1)
+    if band == mid:
+        assert word >= mid_word
 
 
 def test_handover_case_hands_over_towards_the_mid_scale_band():
@@ -349,6 +351,13 @@ def test_placed_case_hands_over_near_three_quarters_of_the_travel():
         assert item["handover_cycles"][0] / item["cycles"] == pytest.approx(ramp.PLACED_TRAVEL, abs=0.1)
 
 
-def test_a_case_that_cannot_hand_over_fails():
-    with pytest.raises(ValueError, match="hand over"):
-        ramp.handover_start(ramp.checked(synthetic(drift_lsb=2.0)), 16, -40.0, 125.0)
+def test_a_case_that_cannot_hand_over_says_so():
+    measured = synthetic(drift_lsb=1.0, sigma_s=1e-12)
+    with pytest.raises(ramp.NoHandover, match="hands over"):
+        ramp.handover_start(ramp.checked(measured), 16, -40.0, 125.0)
+
+    # The ramp then runs from the mid-scale choice and gives the reason
+    result = ramp.run(measured, rate_c_per_ms=500.0, handover=True)
+    for direction in ("heating", "cooling"):
+        assert result[direction]["handovers"] == 0
+        assert "hands over" in result[direction]["start"]["reason"]

@@ -118,10 +118,10 @@ A parameter set is a dict with the keys of `PLAN`, in SI units. A missing or unk
 
 The bias block's reference holds the ring's frequency at a fixed code within about 2% over the range, so a word near mid-scale never reaches an end of its range, and the mid-scale ramp makes no hand-over at any corner. The bench therefore judges the ramp on cases that must hand over, at N = 10 and N = 16, each direction on its own:
 
-- The drift's direction is the way that the word in the mid-scale band moves furthest from its start over the ramp, read from the band map every 5 °C. The word need not move one way all through the ramp (at tt and N = 10 it rises by about 105 LSB from 125 to 25 °C and falls back by −40 °C).
-- The case starts in the band one step off the mid-scale choice on that side, which the bracket search can leave, so that the word lies nearer the end that the drift moves it towards. It is taken as the bracket leaves it when the word there meets its end within 75% of its furthest move.
-- Otherwise the whole band map is scaled, as a ring a little faster or slower than the one measured, until the word meets its end at 75% of its furthest move, in that band or in the mid-scale one, whichever needs the smaller scale. The bench prints every scale.
-- The step table stays the one measured at the start temperature, so every entry used is as stale as the temperature change since then makes it. A case that makes no hand-over stops the bench with an error.
+- The case starts in a band next to the mid-scale choice, which the bracket search can leave, where the drift carries the word to an end of its range by 75% of the ramp and at least 2 LSB past it. The word need not move one way all through the ramp (at tt and N = 10 it rises by about 105 LSB from 125 to 25 °C and falls back by −40 °C), so its path is read from the band map every 5 °C.
+- Where no such band exists as measured, the whole band map is scaled, as a ring a little faster or slower than the one measured, by the smallest factor (in steps of 0.02%, up to 0.86 to 1.16) that makes such a case in the mid-scale band or a neighbour. The path is read again at every scale, because it changes with the word at which the target sits. The bench prints every scale.
+- The step table stays the one measured at the start temperature, so every entry used is as stale as the temperature change since then makes it. A case that should hand over and does not stops the bench with an error.
+- Where no start within that scale hands over, the direction runs from the mid-scale choice, the bench prints the reason, and `model.ramp_directions_without_handover` counts it. At ss and ff the word moves towards the middle of its band at every word as the ring cools at N = 10, so the cooling ramp at N = 10 cannot hand over there.
 
 The ramp figures are the worst over the four cases, and the bench prints each direction's start (band, word, scale, and whether it was placed), its hand-overs, the preload error of each in LSB, its worst kick and its peak. `model.ramp_handovers_fewest` and `model.ramp_worst_kick_ps` are printed beside the rows. The monitor's false flags are counted on both directions at N = 16.
 

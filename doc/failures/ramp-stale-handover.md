@@ -20,4 +20,19 @@ The figures are the worst kick of each direction, which was also its peak. The s
 - Gating the gear on two agreeing decisions halves its use on a fresh entry but also delays it on a stale one by a cycle, and ff heating grew to 42.6 ps.
 - We kept the schedule of the last row. After a hand-over the accumulator moves 8 LSB a decision for 3 cycles, 4 LSB for the next 13 and 1 LSB for the next 16, then Ki again, all within the 64 cycles of the hand-over's hold-off. Its worst figure was 32.9 ps at ff.
 
-A smaller band step or a step that drifts less would shrink the stale error itself, and the gear would then have less to take up. Neither was tried here.
+## With the quantisation share in σ and the hand-over cases as built
+
+The model bench's hand-over cases were then run on the measured sets of three `signoff sim signoff/hopvine.toml model --corner C` runs of this tree (tt, ss and ff, whose band maps hold the 2.5 GHz bands too), with σ raised by the quantisation share (2.46, 2.65 and 2.66 ps) and the gear of the last row. These too are development runs of the model.
+
+| case | tt | ss | ff |
+|---|---|---|---|
+| N = 10 heating | 28.1 ps (+7.6 LSB) | 30.1 ps (−2.5 LSB) | 18.2 ps (+11.0 LSB) |
+| N = 10 cooling | 25.0 ps (−15.6 LSB) | no hand-over | no hand-over |
+| N = 16 heating | 25.7 ps (+4.0 LSB) | 22.2 ps (+19.4 LSB) | 30.9 ps (+14.2 LSB) |
+| N = 16 cooling | 33.8 ps (+20.3 LSB) | 20.0 ps (+21.8 LSB) | 42.6 ps (+23.9 LSB) |
+
+Each figure is the direction's peak, with its preload error. At ss and ff the word moves towards the middle of its band at every word as the ring cools at N = 10, so no start hands over in that direction.
+
+The ff case at N = 16 cooling misses the 40 ps row. We ran four gear schedules on it and on the ff heating case, with three seeds each (8 LSB for 3 cycles, 4 for 13 and 1 for 16; 8 for 4, 4 for 12 and 1 for 16; 8 for 3, 4 for 5 and 1 for 24; 12 for 2, 4 for 14 and 1 for 16). The cooling case stayed between 43.1 and 49.6 ps with every schedule and seed, and the heating case moved between 18.4 and 45.1 ps with the seed. The decision of the first cycle after the hand-over reaches the word a cycle later, so the phase grows by the whole stale error for the first two cycles whatever the gear does after them. We kept the first schedule.
+
+A smaller band step, or a band step in LSB that drifts less with temperature (the step_drift row), would shrink the stale error itself. Neither was tried here, so the ramp row stays open with these figures.
