@@ -237,7 +237,7 @@ the open-items list ``signoff/pending`` under its own key until it does.
      - Built. The loop and model benches both use the control register's reset Ki (1·2^−5), which the
        logic applies at every corner, with a project test that the value is the RTL's own. The model
        bench prints ``model.zero_factor`` and ``model.pole_factor`` at N = 16. At tt they are 6.24 and
-       4.00 with the quantisation share in σ (``sim tt``), and 1·2^−5 is the register step nearest a
+       4.00 with the quantisation share in σ (clean-clone CI run), and 1·2^−5 is the register step nearest a
        factor of 6 (9·2^−8 gives 5.55). The margin at ss stays above 50° with the ripple capacitor as it
        is, so Cripple and the spur that it sets are unchanged.
    * - 28

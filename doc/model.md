@@ -140,6 +140,19 @@ A phase error beyond half a reference period counts as a cycle slip and is wrapp
 
 Ki comes from `ki_mantissa` and `ki_exponent` in the measured dict. Without them, `integral_code()` takes the register value that puts the zero nearest fc/6 at the ring gain interpolated for N·250 MHz.
 
+### Results on the hand-over cases
+
+The clean-clone CI run of the tree that built these cases gave the figures below (model on block parameters measured on the schematic, σ with the quantisation share). Each cell is the direction's peak, with the preload error of its hand-over and the band map scale of its start.
+
+| case | tt | ss | ff |
+|---|---|---|---|
+| N = 10 heating | 20.0 ps (+6.4 LSB, ×0.9904) | 18.7 ps (+0.1 LSB, ×0.9964) | 44.1 ps (+12.8 LSB, ×0.9720) |
+| N = 10 cooling | 25.3 ps (−15.8 LSB, ×0.9904) | no start hands over, 2.8 ps | no start hands over, 3.8 ps |
+| N = 16 heating | 31.2 ps (+1.9 LSB, as measured) | 23.2 ps (+20.0 LSB, ×0.9771) | 33.6 ps (+18.0 LSB, ×0.9810) |
+| N = 16 cooling | 34.8 ps (+20.8 LSB, ×1.0107) | 20.0 ps (+21.8 LSB, as measured) | 30.7 ps (+17.2 LSB, ×1.0109) |
+
+No case slipped a cycle, and the monitor raised no flag on the N = 16 cases. The ramp row (40 ps) is met at tt and ss and missed at ff. The gear's own steps make kicks of 20 to 30 ps even on an entry that is nearly right (tt, N = 16 heating), and the ff case at N = 10 adds a 12.8 LSB stale entry to them. The row stands open in `signoff/pending`, and the failure note on stale hand-overs keeps the schedules tried.
+
 ### Monitor
 
 `model/monitor.py` runs `rtl/monitor.sv` on Icarus under cocotb. The testbench `model/monitor_bench.sv` generates a 250 MHz reference and a div8 clock whose period is set for each window from the model's ring cycles in that window. It holds `early` high for the window's count of early decisions. The periods and counts are written to a table before the run, and the testbench steps through it on the monitor's own window edges, so Python takes no part while the simulation runs. Every window's count must agree with the model's div8 count within 2 (an edge may fall on either end of a window in lock), and its imbalance must equal the fed early decisions exactly, or the run stops with an error.
@@ -293,7 +306,7 @@ We draw these conclusions:
 
 Ki is the value that the logic applies after reset, 1·2^−5 from the control register, in the model bench as in the loop bench. The measured Icp (mean of up and down), R, Cripple, Gm, DAC LSB and ring gain at 4.0 GHz complete the parameter set. Crossover and phase margin are read at N = 10 to 16, with KI linear in frequency between its 2.5 and 4.0 GHz values, and with σ halved, as estimated and doubled. `bandwidth_min_mhz`, `bandwidth_max_mhz` and `phase_margin_deg` are the extremes over those 21 cases.
 
-The measured parameter set, with that Ki, is then passed to `model.ramp.run()`, `model.monitor.detect_windows()` and `model.monitor.false_flags()`, which give the ramp and monitor figures. The monitor's detection runs on Icarus while the ramp runs in Python.
+The measured parameter set, with that Ki, is then passed to `model.ramp.run(handover=True)` at N = 10 and 16, `model.monitor.detect_windows()` and `model.monitor.false_flags()`, which give the ramp and monitor figures. The monitor runs on Icarus and the ramp in Python.
 
 ### Figures
 
@@ -304,11 +317,13 @@ The measured parameter set, with that Ki, is then passed to `model.ramp.run()`, 
 | `jitter_ps`, `jitter_SOURCE_ps` | integrated jitter at 4 GHz and each share, with `jitter_quantisation_ps` and `jitter_reference_ps` among them (estimate) |
 | `quantisation_continuous_dac_ps` | the quantisation share's cycle loop with a continuous DAC, for comparison (estimate) |
 | `sigma_ps` | rms timing error at the sampler inputs, with the cycle loop's part (estimate) |
-| `ramp_peak_error_ps`, `ramp_cycle_slips`, `monitor_detect_windows`, `monitor_false_flags` | from the ramp and the monitor |
+| `ramp_peak_error_ps`, `ramp_cycle_slips`, `monitor_detect_windows`, `monitor_false_flags` | from the ramp's hand-over cases and the monitor |
+| `ramp_handovers_fewest`, `ramp_worst_kick_ps`, `ramp_directions_without_handover` | the fewest hand-overs of a direction that can hand over, the largest kick, and the directions that cannot hand over from any start |
 | `icp_up_ua`, `icp_down_ua`, `r_kohm`, `cripple_pf`, `gm_ms`, `ilsb_ua` | the measured blocks |
 | `kvco_ghz_per_ma_2g5`, `kvco_ghz_per_ma_4g0`, `band_2g5`, `band_4g0` | ring gain per mA of itune, and the band that holds each target |
 | `dac_step_moment_ps`, `band_switch_moment_ps` | first moments of the two steps |
 | `cpu_s` | CPU seconds of the bench's ngspice runs; Python and Icarus are not counted |
+| `cpu_total_s` | CPU seconds of the whole bench, its own Python, the ramp's processes, ngspice and Icarus |
 
 ### Results with the register's Ki
 

@@ -35,4 +35,6 @@ Each figure is the direction's peak, with its preload error. At ss and ff the wo
 
 The ff case at N = 16 cooling misses the 40 ps row. We ran four gear schedules on it and on the ff heating case, with three seeds each (8 LSB for 3 cycles, 4 for 13 and 1 for 16; 8 for 4, 4 for 12 and 1 for 16; 8 for 3, 4 for 5 and 1 for 24; 12 for 2, 4 for 14 and 1 for 16). The cooling case stayed between 43.1 and 49.6 ps with every schedule and seed, and the heating case moved between 18.4 and 45.1 ps with the seed. The decision of the first cycle after the hand-over reaches the word a cycle later, so the phase grows by the whole stale error for the first two cycles whatever the gear does after them. We kept the first schedule.
 
+In the clean-clone CI run of this tree, whose band maps hold fewer neighbour bands, the cases started a little differently. The worst were 34.8 ps at tt (N = 16 cooling, +20.8 LSB), 23.2 ps at ss and 44.1 ps at ff, the last on N = 10 heating with an entry only 12.8 LSB stale, so the gear's own steps, not the stale entry alone, set the ff figure (model notes, results on the hand-over cases).
+
 A smaller band step, or a band step in LSB that drifts less with temperature (the step_drift row), would shrink the stale error itself. Neither was tried here, so the ramp row stays open with these figures.
