@@ -20,15 +20,6 @@ DACS = ("integer", "continuous")
 FRACTION = 0.5
 
 
-def _lag(response):
-    """Share of a delayed first-order step lost in its first cycle and later, and the decay per cycle."""
-    delay, tau = response["delay_s"], response["tau_s"]
-    if tau == 0:
-        return delay, 0.0, 0.0
-    tail = tau * math.exp(-(T_REF - delay) / tau)
-    return delay + tau - tail, tail, math.exp(-T_REF / tau)
-
-
 def _count(name, value, least):
     if isinstance(value, bool) or int(value) != value or value < least:
         raise ValueError(f"{name} must be an integer of at least {least}, got {value!r}")
@@ -70,7 +61,7 @@ def locked_errors(measured, dither_s, code, n=16, cycles=RECORD_CYCLES, settle=S
     tau = measured["r_ohm"] * measured["cripple_f"]
     decay = math.exp(-T_REF / tau) if tau > 0 else 0.0
     pulse = slope * measured["gm_s"] * measured["r_ohm"] * (1 - decay) / measured["ilsb_a"]  # ring cycles per C
-    first, tail, settling = _lag(measured["dac_step"])
+    first, tail, settling = ramp._step_split(measured["dac_step"])
     step = logic.integrator_step(mantissa, exponent)
     scale = 1 << logic.FRACTION_BITS
     integer = dac == "integer"

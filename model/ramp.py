@@ -517,7 +517,9 @@ def run(measured: dict, n: int = 16, rate_c_per_ms: float = 5.0, seed: int = 1, 
     the directions run in two processes and give the same records.
 
     By default each direction starts at the mid-scale lock point. With handover set, each starts
-    where handover_start() puts it and must hand over at least once, or the run fails.
+    where handover_start() puts it and must hand over at least once, or the run fails. A direction
+    in which no start can hand over (NoHandover) runs from the mid-scale lock point instead, and its
+    record's start gives the reason.
     """
     measured = checked(measured)
     n = loop._checked_n(n)

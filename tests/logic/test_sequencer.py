@@ -45,6 +45,19 @@ async def to_phase_lock(dut):
 
 
 # KNOWN ANSWERS
+async def to_word_search_after_retries(dut, retries):
+    """From reset through the table to word search, after `retries` out-of-reach word searches."""
+    await ClockCycles(dut.clk, 20)
+    await FallingEdge(dut.clk)
+    await pulse(dut, "band_done")
+    await pulse(dut, "table_done")
+    for _ in range(retries):
+        await pulse(dut, "fll_unreachable")
+        assert state(dut) == BAND_SEARCH
+        await pulse(dut, "band_done")
+        assert state(dut) == WORD_SEARCH
+
+
 @cocotb.test()
 async def phase_lock_times_out_as_no_lock(dut):
     await begin(dut)
@@ -84,15 +97,7 @@ async def n_write_returns_to_band_search_and_keeps_the_table(dut):
 @cocotb.test()
 async def word_out_of_reach_retries_twice(dut):
     await begin(dut)
-    await ClockCycles(dut.clk, 20)
-    await FallingEdge(dut.clk)
-    await pulse(dut, "band_done")
-    await pulse(dut, "table_done")
-    for _ in range(2):
-        await pulse(dut, "fll_unreachable")
-        assert state(dut) == BAND_SEARCH
-        await pulse(dut, "band_done")
-        assert state(dut) == WORD_SEARCH
+    await to_word_search_after_retries(dut, 2)
     await pulse(dut, "fll_unreachable")
     assert state(dut) == CAL_FAIL and dut.reason.value.to_unsigned() == 3
 
@@ -135,13 +140,7 @@ async def results_in_the_entry_cycle_are_ignored(dut):
 async def retries_clear_in_tracking(dut):
     # Two retries in the calibration, then lock: a relock may still retry twice
     await begin(dut)
-    await ClockCycles(dut.clk, 20)
-    await FallingEdge(dut.clk)
-    await pulse(dut, "band_done")
-    await pulse(dut, "table_done")
-    for _ in range(2):
-        await pulse(dut, "fll_unreachable")
-        await pulse(dut, "band_done")
+    await to_word_search_after_retries(dut, 2)
     await pulse(dut, "fll_looping")
     await pulse(dut, "fll_done")
     await pulse(dut, "locked")
@@ -160,14 +159,7 @@ async def retries_clear_in_tracking(dut):
 @cocotb.test()
 async def restart_in_word_search_is_no_retry(dut):
     await begin(dut)
-    await ClockCycles(dut.clk, 20)
-    await FallingEdge(dut.clk)
-    await pulse(dut, "band_done")
-    await pulse(dut, "table_done")
-    for _ in range(2):
-        await pulse(dut, "fll_unreachable")
-        await pulse(dut, "band_done")
-    assert state(dut) == WORD_SEARCH
+    await to_word_search_after_retries(dut, 2)
     await pulse(dut, "n_changed")
     assert state(dut) == BAND_SEARCH
     await pulse(dut, "band_done")

@@ -62,9 +62,9 @@ Failures are named by these codes in STATUS:
 
 ## Drift tracking
 
-In TRACKING the accumulator is driven by the sampler. When the word is at 960 or above in band b (b > 0), the next reference edge presets the word to step_up[b] and the band to b − 1. When it is below 64 in band b (b < 31), the word goes to step_down[b] and the band to b + 1. At most one hand-over is taken in 64 cycles. 1024 cycles after a hand-over the word then driving the DAC is written into the entry that hand-over used, unless another hand-over came first. `model/logic.py` holds `Tracker`, a cycle-by-cycle copy of this path, which the bench compares with the RTL.
+In TRACKING the accumulator is driven by the sampler. When the word is at 960 or above in band b (b > 0), the next reference edge presets the word to step_up[b] and the band to b − 1. When it is below 64 in band b (b < 31), the word goes to step_down[b] and the band to b + 1. At most one hand-over is taken in 64 cycles. For the first 32 of them the accumulator moves 8 LSB a decision for 3 cycles, 4 LSB for 13 and 1 LSB for 16 (the `gear` output of `drift_tracker`), then by Ki again, so that a stale entry is taken up in a few cycles rather than hundreds. 1024 cycles after a hand-over the word then driving the DAC is written into the entry that hand-over used, unless another hand-over came first. `model/logic.py` holds `Tracker`, a cycle-by-cycle copy of this path, which the bench compares with the RTL.
 
-The refinement wait is set by the integral path's slew, not by the loop's small-signal settling, which takes a few hundred nanoseconds. An entry that temperature has left stale preloads the word off the lock word, and the proportional path holds lock while the accumulator slews Ki LSB a cycle towards it. The step drift of the oscillator bench (step_drift row, 3.1 to 8.3% between the temperature ends) makes an entry up to 25 LSB stale. At the reset Ki of 2^−5, 1024 cycles slew 32 LSB, so the word has arrived before it is taken. Any ramp drift over the wait enters the entry, and at the model's ramp of 5 °C/ms that is well under 1 LSB in 4.1 µs.
+The refinement wait is set by the integral path's slew, not by the loop's small-signal settling, which takes a few hundred nanoseconds. An entry that temperature has left stale preloads the word off the lock word, and the proportional path holds lock while the accumulator moves towards it. The step drift of the oscillator bench (step_drift row, 3.1 to 8.3% between the temperature ends) makes an entry up to 25 LSB stale. The gear alone moves the word 92 LSB, and at the reset Ki of 2^−5 the rest of the 1024 cycles slew another 31 LSB, so the word has arrived before it is taken. Any ramp drift over the wait enters the entry, and at the model's ramp of 5 °C/ms that is well under 1 LSB in 4.1 µs.
 
 ## Register map
 
@@ -137,7 +137,7 @@ It prints `failures` (cases that failed or gave no result), `reset_unknown_outpu
 
 ### Results
 
-These results come from `signoff sim signoff/hopvine.toml logic --corner tt`, run on RTL with the plant model, which took 168 CPU-s on one core. Every case passed, so `failures = 0` and `reset_unknown_outputs = 0`.
+These results come from the logic bench of the clean-clone CI run, on RTL with the plant model, which took 141 CPU-s on one core. The plant's phase peaked at 26.4 to 55.8 ps after the stale hand-overs of `ramp_up_settles` and `ramp_down_settles`, with the gear. Every case passed, so `failures = 0` and `reset_unknown_outputs = 0`.
 
 | case | result |
 |---|---|
