@@ -28,7 +28,7 @@ test: venv rtl
 loop: venv rtl
 	signoff sim $(CONFIG) loop --corner tt
 
-# The logic bench on RTL, about two minutes on one core
+# The logic bench on RTL, about two and a half minutes on one core
 logic: venv rtl
 	signoff sim $(CONFIG) logic --corner tt
 

@@ -19,7 +19,7 @@ RTL = ["integrator", "gray_counter", "frequency_counter", "band_search", "step_t
 # step table's counts from 8192 to 512 reference cycles, where one div8 count
 # is about 8 LSB, and serves only the cases that judge no hand-over.
 BUILDS = {
-    "production": dict(parameters={}, tests=["reset_outputs", "production_sequence"]),
+    "production": dict(parameters={}, tests=["reset_outputs", "production_sequence", "slow_part_n10", "slow_part_n16"]),
     "short_table": dict(parameters=dict(TABLE_LOG2=9), tests=[
         "lock_n10_and_loss_of_lock", "relock_after_two_retries", "lock_n13_hold_and_registers",
         "start_plus_5_percent", "start_minus_5_percent", "band_bracket_sweep", "dead_ring", "divider_failing",
@@ -29,8 +29,8 @@ BUILDS = {
 CASES = [
     "reset", "calibration_n16_production", "handovers_against_tracker", "ramp_up_settles", "ramp_down_settles",
     "pair_crossed_twice", "n_write_16_to_15", "n_write_15_to_16", "n_write_16_to_10", "n_write_as_band_search_ends",
-    "calibration_n10", "loss_of_lock_recalibrates", "relock_after_two_retries", "calibration_n13",
-    "hold_through_calibration", "refused_writes", "start_plus_5_percent", "start_minus_5_percent",
+    "slow_part_n10", "slow_part_n16", "calibration_n10", "loss_of_lock_recalibrates", "relock_after_two_retries",
+    "calibration_n13", "hold_through_calibration", "refused_writes", "start_plus_5_percent", "start_minus_5_percent",
     "band_bracket_sweep", "dead_ring", "divider_failing", "dead_div8", "target_above_fastest_band",
     "target_below_slowest_band",
 ]

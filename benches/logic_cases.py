@@ -24,7 +24,7 @@ CALIBRATING = (BAND_SEARCH, STEP_TABLE, WORD_SEARCH, FLL)
 NO_OSCILLATION, DIVIDER_FAILING, OUT_OF_RANGE, BAD_COUNT = 1, 2, 3, 6
 CTRL, STATUS, BAND, WORD, MON_COUNT, MON_IMBALANCE, MON_FLAGS = range(7)
 STEP_UP, STEP_DOWN = 0x40, 0x60
-N_OUT_OF_RANGE, READ_ONLY = 1, 3
+N_OUT_OF_RANGE, KI_ZERO, READ_ONLY = 1, 2, 3
 FIRST_HIGH, SECOND_HIGH = 4, 6            # steps of band_search
 
 OUTPUTS = ("reg_read_data", "word", "band_therm", "hold", "divider_p", "divider_s", "cal_fail", "locked",
@@ -470,6 +470,43 @@ async def write_as_band_search_ends(bench, data):
     return False
 
 
+# SLOW PART
+# The band map is scaled so that band 31 runs at 0.92 GHz at word 64, as at the slow corner. 4.0 GHz then lies in
+# band 0 and 2.5 GHz in band 6, and the whole table is counted at the production length.
+SLOW_SCALE = 0.92e9 / band_frequency(31, 64)
+
+
+async def slow_part(dut, n, seed, case):
+    bench = Bench(dut, n, seed)
+    bench.plant.scale = SLOW_SCALE
+    await bench.reset()
+    cycles = await calibrate(bench, n)
+    up, down = bench.table()
+    errors = [(abs(up[b] - step_up(b)), f"up {b}") for b in range(1, 32)]
+    errors += [(abs(down[b] - step_down(b)), f"down {b}") for b in range(31)]
+    residual, worst = max(errors)
+    quiet, count, flags = await monitor_quiet(bench, n) if cycles is not None else (False, 0, 0)
+    status = await bench.status()
+    passed = (cycles is not None and status["state"] == TRACKING and status["locked"] and quiet
+              and bench.saturated == 0 and not bench.hold_errors and bench.divider_n() == n)
+    record(case, passed,
+           f"{cycles} cycles to tracking or failure, band {bench.band()}, table residual {residual:.2f} LSB "
+           f"({worst}), monitor count {count} flags {flags}, status {status}", cycles=cycles,
+           table_residual_lsb=residual)
+    bench.stop()
+    return passed
+
+
+@cocotb.test()
+async def slow_part_n10(dut):
+    assert await slow_part(dut, 10, 60, "slow_part_n10")
+
+
+@cocotb.test()
+async def slow_part_n16(dut):
+    assert await slow_part(dut, 16, 61, "slow_part_n16")
+
+
 # SHORTENED TABLE: LOCK FROM RESET, START ERRORS, BRACKET, FAILURES, HOLD, REGISTERS
 async def lock_from_reset(dut, n, seed, case):
     bench = Bench(dut, n, seed)
@@ -551,7 +588,8 @@ async def lock_n13_hold_and_registers(dut):
     # Refused writes leave CTRL and the loop alone
     refused = []
     before = await bench.read(CTRL)
-    for data, reason in ((ctrl(9), N_OUT_OF_RANGE), (ctrl(17), N_OUT_OF_RANGE), (ctrl(0), N_OUT_OF_RANGE)):
+    for data, reason in ((ctrl(9), N_OUT_OF_RANGE), (ctrl(17), N_OUT_OF_RANGE), (ctrl(0), N_OUT_OF_RANGE),
+                         (ctrl(13, mantissa=0), KI_ZERO), (ctrl(13, mantissa=0, exponent=2), KI_ZERO)):
         await bench.write(CTRL, data)
         status = await bench.status()
         after = await bench.read(CTRL)

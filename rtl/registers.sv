@@ -47,16 +47,19 @@ module registers (
     localparam logic [2:0] STEP_DOWN     = 3'b011;      // 0x60 + band
 
     localparam logic [1:0] N_OUT_OF_RANGE = 2'd1;
-    localparam logic [1:0] READ_ONLY      = 2'd3;   // 2 is no longer used, every band code is a band
+    localparam logic [1:0] KI_ZERO        = 2'd2;
+    localparam logic [1:0] READ_ONLY      = 2'd3;
 
     logic [1:0]  refused;
     logic [4:0]  n_new;
-    logic        n_bad;
+    logic        n_bad, ki_bad;
     logic [31:0] ctrl, status;
 
-    // N is checked only in a write that enables, so that CTRL = 0 always disables
+    // N and Ki are checked only in a write that enables, so that CTRL = 0 always
+    // disables. A Ki mantissa of 0 would leave the loop with no integral path.
     assign n_new    = write_data[5:1];
     assign n_bad    = write_data[0] && (n_new < 5'd10 || n_new > 5'd16);
+    assign ki_bad   = write_data[0] && write_data[9:6] == 4'd0;
     assign ctrl     = {12'd0, override_band, override, ki_exponent, ki_mantissa, n, enable};
     assign status   = {16'd0, fail_state, table_valid, locked, 1'b0, refused, reason, state};
 
@@ -79,6 +82,8 @@ module registers (
                 refused <= READ_ONLY;
             end else if (write && n_bad) begin
                 refused <= N_OUT_OF_RANGE;
+            end else if (write && ki_bad) begin
+                refused <= KI_ZERO;
             end else if (write) begin
                 refused       <= '0;
                 enable        <= write_data[0];

@@ -34,7 +34,7 @@ module step_table #(
     localparam logic [9:0]  WORD_HIGH = 10'd960;
     localparam int          SPAN      = 896;         // WORD_HIGH - WORD_LOW
     localparam int          BITS      = 26;          // dividend of a count difference times SPAN
-    localparam logic [15:0] DIV8_MIN  = 16'(1) << (LENGTH_LOG2 - 1);  // a ring at 1 GHz
+    localparam logic [15:0] DIV8_MIN  = 16'(1) << (LENGTH_LOG2 - 3);  // a ring at 250 MHz
 
     // STORAGE
     // step_up[0] and step_down[31] have no band to go to and stay at zero.
@@ -51,6 +51,8 @@ module step_table #(
     // word and corrected along the same slope. A count below DIV8_MIN, or a band
     // whose count does not rise from word 64 to 960, ends the table as failed,
     // so a dead div8 or DAC cannot leave a table of flat entries marked valid.
+    // The minimum sits well below the slowest band of a slow part (about
+    // 0.92 GHz at word 64), so it catches a stopped div8 and not a slow ring.
     typedef enum logic [3:0] {LOW_FIRST, HIGH_FIRST, LOW_NEXT, HIGH_NEXT, UP_GUESS, UP_COUNT, UP_FIX,
                               DOWN_GUESS, DOWN_COUNT, DOWN_FIX, FINISHED, FAILED} step_t;
 

@@ -80,6 +80,25 @@ async def n_is_checked_only_when_enabling(dut):
 
 
 @cocotb.test()
+async def ki_mantissa_zero_is_refused_when_enabling(dut):
+    await begin(dut)
+    assert await write(dut, CTRL, ctrl(13, mantissa=2)) == (1, 1)
+    for data in (ctrl(13, mantissa=0), ctrl(13, mantissa=0, exponent=9), ctrl(16, mantissa=0)):
+        assert await write(dut, CTRL, data) == (0, 0)
+        assert await read(dut, CTRL) == ctrl(13, mantissa=2)
+        assert refused(await read(dut, STATUS)) == 2, hex(data)
+
+    # N out of range is named first, and a disabling write may carry Ki = 0
+    assert await write(dut, CTRL, ctrl(9, mantissa=0)) == (0, 0)
+    assert refused(await read(dut, STATUS)) == 1
+    assert await write(dut, CTRL, ctrl(13, enable=0, mantissa=0)) == (1, 0)
+    assert refused(await read(dut, STATUS)) == 0
+    assert await write(dut, CTRL, 0) == (1, 1)
+    assert await read(dut, CTRL) == 0
+    assert refused(await read(dut, STATUS)) == 0
+
+
+@cocotb.test()
 async def monitor_imbalance_is_sign_extended(dut):
     await begin(dut)
     dut.monitor_imbalance.value = -5

@@ -1,7 +1,9 @@
 import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge
 
-from counting import ideal_down, ideal_up, reset, respond, run_cocotb, start_clock
+from counting import frequency, ideal_down, ideal_up, reset, respond, run_cocotb, start_clock
+
+SLOW_SCALE = 0.92e9 / frequency(31, 64)         # band 31 at 0.92 GHz at word 64
 
 
 async def measure(dut, **plant):
@@ -59,6 +61,29 @@ async def dead_div8_or_flat_band_fails(dut):
     assert (dut.done.value, dut.fail.value) == (0, 1) and dut.band.value.to_unsigned() == 3
     await measure(dut, flat_band=31)
     assert (dut.done.value, dut.fail.value) == (0, 1) and dut.band.value.to_unsigned() == 31
+
+
+@cocotb.test()
+async def slow_part_passes(dut):
+    start_clock(dut)
+    await measure(dut, scale=SLOW_SCALE)
+    assert dut.done.value == 1 and dut.fail.value == 0, "the table failed on a slow part"
+
+    # One div8 count is about 2 LSB at band 31 here, against 1.4 LSB at the typical scale
+    worst = 0.0
+    for band in range(1, 32):
+        worst = max(worst, abs(await entry(dut, 1, band) - ideal_up(band)))
+    for band in range(31):
+        worst = max(worst, abs(await entry(dut, 0, band) - ideal_down(band)))
+    assert worst <= 2.0, f"worst entry {worst:.2f} LSB from the band map"
+
+
+@cocotb.test()
+async def ring_below_250_mhz_fails(dut):
+    start_clock(dut)
+    # At this scale band 27 runs at 254 MHz at word 64 and band 28 at 247 MHz
+    await measure(dut, scale=0.16)
+    assert (dut.done.value, dut.fail.value) == (0, 1) and dut.band.value.to_unsigned() == 28
 
 
 @cocotb.test()

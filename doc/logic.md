@@ -47,7 +47,7 @@ The step table is measured once after enable. A later N write returns to band se
 
 Every sub-block clears its done and fail at the end of the cycle in which its state is entered, so in that cycle they still hold the last run's outcome. The sequencer ignores them there. Without this, an N written in the cycle in which band search finishes would restart band search for one cycle and then take the old search's done as the new one's.
 
-A div8 count of the step table below its minimum, or a band whose count does not rise with the word, ends the table at once with reason 6. A dead div8 with a running divclk passes band search, which judges reach by divclk, so this is where it is caught.
+A div8 count of the step table below its minimum, or a band whose count does not rise with the word, ends the table at once with reason 6. A dead div8 with a running divclk passes band search, which judges reach by divclk, so this is where it is caught. The minimum is an eighth of the window, a ring at 250 MHz. It must lie well below the slowest band of a slow part, which runs at about 0.92 GHz at word 64, or the table would fail every calibration there.
 
 Failures are named by these codes in STATUS:
 
@@ -58,7 +58,7 @@ Failures are named by these codes in STATUS:
 | 3 | out of range | neither bracketing band reaches the target between words 64 and 960 |
 | 4 | no lock | the FLL or phase lock ran out of windows |
 | 5 | timeout | a counting state overran its limit (STATUS names the state) |
-| 6 | bad band count | a div8 count of the step table below 4,096 (half the 8,192-cycle window, a ring below 1 GHz), or a band whose count at word 960 is not above its count at word 64 |
+| 6 | bad band count | a div8 count of the step table below 1,024 (an eighth of the 8,192-cycle window, a ring below 250 MHz), or a band whose count at word 960 is not above its count at word 64 |
 
 ## Drift tracking
 
@@ -68,19 +68,27 @@ The refinement wait is set by the integral path's slew, not by the loop's small-
 
 ## Register map
 
-The port is synchronous to refclk. Read data follow the address by one cycle. A write to any address but CTRL is refused, and so is a CTRL write that sets enable with N outside 10 to 16. N is not checked in a write that clears enable, so CTRL = 0 always disables the logic, and N is checked again by the write that enables it. Every 5-bit override band is a band. A refused write leaves CTRL as it was and sets STATUS.refused. The next accepted write clears it.
+The port is synchronous to refclk. Read data follow the address by one cycle. A refused write leaves CTRL as it was and sets STATUS.refused, and the next accepted write clears it. These writes are refused:
+
+| write | STATUS.refused |
+|---|---|
+| CTRL with enable set and N outside 10 to 16 | 1 |
+| CTRL with enable set, N in range and a Ki mantissa of 0, which would leave the loop with no integral path | 2 |
+| any address but CTRL | 3 |
+
+N and Ki are not checked in a write that clears enable, so CTRL = 0 is accepted and always disables the logic. Both are checked again by the write that enables it. Every 5-bit override band is a band.
 
 | address | register | field | bits | access | reset |
 |---|---|---|---|---|---|
 | 0x00 | CTRL | enable | 0 | rw | 0 |
 | | | N, checked against 10 to 16 only when enable is set | 5:1 | rw | 16 |
-| | | Ki mantissa | 9:6 | rw | 1 |
+| | | Ki mantissa, not 0 when enable is set | 9:6 | rw | 1 |
 | | | Ki exponent | 13:10 | rw | 5 |
 | | | band override | 14 | rw | 0 |
 | | | override band, 0 to 31 | 19:15 | rw | 0 |
 | 0x01 | STATUS | state (0 IDLE, 1 to 7 as in the sequence above, 8 CAL_FAIL) | 3:0 | ro | 0 |
 | | | failure reason (1 to 6, table above) | 6:4 | ro | 0 |
-| | | refused (1 N out of range with enable set, 3 read-only address, 2 not used) | 8:7 | ro | 0 |
+| | | refused (table above) | 8:7 | ro | 0 |
 | | | locked | 10 | ro | 0 |
 | | | table valid | 11 | ro | 0 |
 | | | failing state | 15:12 | ro | 0 |
@@ -110,7 +118,7 @@ The ramp moves the lock word by 1/48 LSB a cycle, a third of the integral path's
 
 The bench runs two builds:
 
-- production, with every length of the design, which holds the reset test, one calibration at N = 16 and everything that follows it on the same part;
+- production, with every length of the design, which holds the reset test, one calibration at N = 16 and everything that follows it on the same part, and the slow part's calibrations at N = 10 and 16;
 - short table, with the step table's counts shortened from 8,192 to 512 cycles (one div8 count is then about 8 LSB), for the cases that judge no hand-over.
 
 It prints `failures` (cases that failed or gave no result), `reset_unknown_outputs`, the production calibration time and the table's worst residual against the plant's band map, and its CPU seconds. One line a case goes to stderr.
@@ -124,11 +132,12 @@ It prints `failures` (cases that failed or gave no result), `reset_unknown_outpu
 | pair_crossed_twice | the fourth hand-over each way crosses a pair already crossed in that direction, and its preload (the entry refined at the first crossing) lies within 3 LSB of the plant's step: 2 LSB and the slow ramp's 1.3 LSB over the wait |
 | n_write_16_to_15, n_write_15_to_16, n_write_16_to_10 | back in tracking with the divider's P and S at the new N and never moved outside `hold`, monitor quiet at 128 times the new N, the word never at 0 or 1023 |
 | n_write_as_band_search_ends | from a write of N = 13, N = 16 is written so that the restart meets band search's done in one cycle, and band search runs again: no word search out of reach, tracking at N = 16, monitor quiet |
+| slow_part_n10, slow_part_n16 | the plant's band map scaled by 0.643, so that band 31 runs at 0.92 GHz at word 64 as at the slow corner (4.0 GHz lies in band 0): calibration from reset at production lengths, then tracking, lock and a quiet monitor |
 | calibration_n10, calibration_n13 | calibration and lock from reset, monitor quiet |
 | loss_of_lock_recalibrates | after lock at N = 10 the ring steps 10% fast, and the logic returns to band search and to tracking |
 | relock_after_two_retries | at N = 13 the ring moves 12% (more than words 64 to 960 span) as the first two word searches begin, so the calibration repeats band search twice. After lock the ring steps 10% fast, and the relock's first word search is moved again. The relock must repeat band search once and reach tracking |
 | hold_through_calibration | states in order from IDLE to TRACKING with `hold` asserted exactly in the four calibration states |
-| refused_writes | N of 9, 17 and 0 with enable set and a STATUS write refused with their reasons while tracking, CTRL and state unchanged; override band 31 accepted; CTRL = 0 accepted, with the logic back in IDLE |
+| refused_writes | N of 9, 17 and 0 with enable set, a Ki mantissa of 0 with enable set (exponents 5 and 2) and a STATUS write refused with their reasons while tracking, CTRL and state unchanged; override band 31 accepted; CTRL = 0 accepted, with the logic back in IDLE |
 | start_plus_5_percent, start_minus_5_percent | the plant moved by ±5% as band search ends, then lock |
 | band_bracket_sweep | eight plant scales over one band step, each of which must end band search in a band that reaches 4 GHz between words 64 and 960 |
 | dead_ring, divider_failing | CAL_FAIL with reason 1 and 2 within the band search limit |
@@ -161,6 +170,16 @@ These results come from the logic bench of the clean-clone CI run, on RTL with t
 | target_above_fastest_band, target_below_slowest_band | reason 3 after 7,940 cycles each |
 
 In the plant the stale preloads moved the phase by 62 to 87 ps at most after the hand-over (no slip). That figure belongs to the plant's plan values, not to the transistor loop.
+
+The slow-part cases and the refusal of a Ki mantissa of 0 came after that run. A run of the logic bench on this tree with them, on one core, passed every case with `failures = 0` and `reset_unknown_outputs = 0` and took 133 CPU-s, of which the two slow-part calibrations took about 48. The other cases gave the figures above.
+
+| case | result |
+|---|---|
+| slow_part_n10 | tracking in band 6 after 1,050,332 cycles, worst table entry 3.24 LSB from the band map (step_up of band 29) |
+| slow_part_n16 | tracking in band 0 after 1,050,332 cycles, the same table |
+| refused_writes | every write refused with its reason, the Ki mantissa of 0 with reason 2, band 31 and CTRL = 0 accepted |
+
+A div8 count is worth about 2 LSB at band 31 of the slow part, against 1.4 LSB on the typical part, so its table lies further from the band map than the production calibration's. On the step table as it stood before, with a minimum of 4,096 counts, both slow-part cases ended in CAL_FAIL with reason 6 in STEP_TABLE after 920,966 cycles, at the first count of band 28 (failure note on the step table on a slow part).
 
 Two cases were also run on the sequencer as it stood before the retry count and the entry cycle were repaired. relock_after_two_retries ended in CAL_FAIL with reason 3 at the relock's first word search, and n_write_as_band_search_ends went on to a word search with the band found for N = 13, which ended out of reach (failure note on the sequencer's retry count and entry cycle).
 
