@@ -65,6 +65,7 @@ class Bench:
         self.saturated = 0
         self.last = None
         self.early = False
+        self.boost = False
         self.stopped = False
 
     # Signals
@@ -169,6 +170,7 @@ class Bench:
                 if not self.closed:
                     self.closed = True
                     self.last = None
+                    self.boost = False
                     self.plant.release()
                     await FallingEdge(dut.refclk)
                     continue
@@ -196,6 +198,10 @@ class Bench:
             expected = self.tracker.clock(self.early)
             if expected != (word, band):
                 self.tracker_errors.append((self.cycles, expected, (word, band)))
+
+            # The boost launched on the edge before covers this edge's pump pulse
+            if self.tracker.boost != self.boost:
+                self.tracker_errors.append((self.cycles, "boost", self.tracker.boost, self.boost))
         elif self.track and state == TRACKING:
             up, down = self.table()
             mantissa = self.logic.ki_mantissa.value.to_unsigned()
@@ -230,7 +236,8 @@ class Bench:
         if self.trace is not None:
             self.trace.append((word, band, plant.scale))
 
-        frequency, early = self.plant.cycle(band, word)
+        frequency, early = self.plant.cycle(band, word, self.boost)
+        self.boost = bool(dut.boost.value)
         dut.early.value = int(early)
         self.early = early
         self.set_frequency(frequency)

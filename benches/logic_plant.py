@@ -13,6 +13,7 @@ BAND_UNIT = 0.101
 RING_HZ_PER_A = 6.34e12          # band 0; 1.42 to 6.62 GHz over the bands and the word
 GM_LIMIT_V = 0.06                # linear range of the transconductor
 SIGMA_S = 2e-12                  # rms timing error at the sampler inputs
+BOOST = 3.0                      # pump current with the boost leg on, of the main leg's
 SLIP_FRACTION = 0.9              # largest error the PFD turns into pump charge, of a reference period
 
 WORD_LOW, WORD_HIGH = 64, 960
@@ -84,14 +85,15 @@ class Plant:
         self.phase_s = self.noise.uniform(-0.5, 0.5) * T_REF
         self.ripple_v = 0.0
 
-    def cycle(self, band, word):
-        """One reference cycle from edge k. Returns the ring frequency and the sampler's decision at edge k."""
+    def cycle(self, band, word, boost=False):
+        """One reference cycle from edge k. Returns the ring frequency and the sampler's decision at edge k.
+        boost is the pump's boost leg over this edge's pulse."""
         wrapped = (self.phase_s + T_REF / 2) % T_REF - T_REF / 2
         early = wrapped + self.noise.gauss(0.0, self.sigma_s) < 0
 
         # Pump charge at the edge, then the ring integrates the average of vp
         error = min(max(self.phase_s, -SLIP_FRACTION * T_REF), SLIP_FRACTION * T_REF)
-        self.ripple_v += PLAN["icp_a"] * error / PLAN["cripple_f"]
+        self.ripple_v += PLAN["icp_a"] * (BOOST if boost else 1.0) * error / PLAN["cripple_f"]
         vp_average = self.ripple_v * self.tau_s * (1 - self.decay) / T_REF
         self.ripple_v *= self.decay
         frequency = self.frequency(band, word, vp_average)

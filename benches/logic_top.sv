@@ -35,7 +35,7 @@ module logic_top #(
     logic [30:0] band_therm;
     logic [3:0]  divider_p;
     logic        divider_s;
-    logic        hold, cal_fail, locked, monitor_flag;
+    logic        hold, boost, cal_fail, locked, monitor_flag;
     int          divide;
 
     assign divide = 2 * divider_p + divider_s;
@@ -81,7 +81,7 @@ module logic_top #(
     ) logic_under_test (
         .refclk, .rst_n, .divclk, .div8, .early,
         .reg_address, .reg_write, .reg_write_data, .reg_read_data,
-        .word, .band_therm, .hold, .divider_p, .divider_s, .cal_fail, .locked, .monitor_flag
+        .word, .band_therm, .hold, .boost, .divider_p, .divider_s, .cal_fail, .locked, .monitor_flag
     );
 
 endmodule

@@ -170,9 +170,9 @@ def core(start):
 {DRIVER}
 {LEVELS}
 vdd vdd 0 {{vdd}}
-{levels([("en", 1)])}
+{levels([("en", 1), ("boost", 0)])}
 {levels(bits(P, 4, "p") + [("s", S)])}
-xcore vdd 0 en ref hold {nodes("p", 4)} s {nodes("w", 10)} {nodes("t", 31)} div early vp vref itune {nodes("ph", 8)} pll_core
+xcore vdd 0 en ref hold boost {nodes("p", 4)} s {nodes("w", 10)} {nodes("t", 31)} div early vp vref itune {nodes("ph", 8)} pll_core
 {"".join(f"cspine{index} ph{index} 0 20f" + chr(10) for index in range(8))}
 {start}
 """
@@ -189,11 +189,11 @@ Nn0 vss clk vss vss nmos_lvt nfin=12 l=21n asej=1.287e-15 adej=1.287e-15 psej=3.
 Np0 vdd clk vdd vdd pmos_lvt nfin=12 l=21n asej=1.287e-15 adej=1.287e-15 psej=3.96e-07 pdej=3.96e-07
 .ends
 
-.subckt fit_core vdd vss en hold w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
+.subckt fit_core vdd vss en hold boost w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 + t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 up upb dn dnb vp vref itune ph0 ph1 ph2 ph3
 + ph4 ph5 ph6 ph7
 xbias vdd vss en icp idac igm iring bias
-xcp vdd vss up upb dn dnb hold icp vp vref charge_pump
+xcp vdd vss up upb dn dnb hold boost icp vp vref charge_pump
 xgm vdd vss vp vref igm tune transconductor
 xdac vdd vss w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 idac iring tune integral_dac
 vsense tune itune 0
@@ -217,8 +217,8 @@ def fit_core(start):
 {LEVELS}
 {FIT_CORE}
 vdd vdd 0 {{vdd}}
-{levels([("en", 1), ("hold", 1), ("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)])}
-xcore vdd 0 en hold {nodes("w", 10)} {nodes("t", 31)} up upb dn dnb vp vref itune {nodes("ph", 8)} fit_core
+{levels([("en", 1), ("hold", 1), ("boost", 0), ("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)])}
+xcore vdd 0 en hold boost {nodes("w", 10)} {nodes("t", 31)} up upb dn dnb vp vref itune {nodes("ph", 8)} fit_core
 {"".join(f"cspine{index} ph{index} 0 20f" + chr(10) for index in range(8))}
 {start}
 """
@@ -503,12 +503,12 @@ def pump_run(folder):
 {FLOATING}
 {SOLVER}
 vdd vdd 0 {{vdd}}
-{levels([("en", 1), ("hold", 0)])}
+{levels([("en", 1), ("hold", 0), ("boost", 0)])}
 {clock(ref_edges, "ref")}
 {clock(div_edges, "div")}
 xbias vdd 0 en icp idac igm iring bias
 xpfd vdd 0 ref div up upb dn dnb pfd
-xcp vdd 0 up upb dn dnb hold icp vp vref charge_pump
+xcp vdd 0 up upb dn dnb hold boost icp vp vref charge_pump
 xsampler vdd 0 ref div early bb_sampler
 Nload_dac idac idac vdd vdd pmos_lvt nfin=4 l=42n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
 Nload_gm igm igm vdd vdd pmos_lvt nfin=8 l=42n asej=8.58e-16 adej=8.58e-16 psej=2.64e-07 pdej=2.64e-07
@@ -576,7 +576,7 @@ vlo_logic lo_logic 0 0
 aadc [ref rst_n {enable} early preset hi lo_logic] [d_clk d_rst_n d_enable d_early d_preset d_hi d_lo] adc_in
 .model adc_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=5p fall_delay=5p)
 aint [d_clk d_rst_n d_enable d_early d_preset {constant(word, 10)} {constant(band, 5)} d_preset
-+ {constant(mantissa, 4)} {constant(exponent, 4)} {constant(0, 2)}]
++ {constant(mantissa, 4)} {constant(exponent, 4)} {constant(0, 1)}]
 + [{" ".join(f"d_w{index}" for index in reversed(range(10)))}
 + {" ".join(f"d_t{index}" for index in reversed(range(31)))} d_at_low d_at_high] integrator_rtl
 .model integrator_rtl d_cosim(simulation="ivlng" sim_args=["integrator.vvp"] delay=5p)
@@ -673,7 +673,7 @@ def behavioural_deck(folder, fit, gains, word, source, windows_text, start_error
 {FLOATING}
 {SOLVER}
 vdd vdd 0 {{vdd}}
-{levels([("en", 1)])}
+{levels([("en", 1), ("boost", 0)])}
 {source}
 {windows_text}
 
@@ -694,7 +694,7 @@ xdivdrv vdd 0 divraw div clock_driver
 * TRANSISTOR BLOCKS
 xbias vdd 0 en icp idac igm iring bias
 xpfd vdd 0 ref div up upb dn dnb pfd
-xcp vdd 0 up upb dn dnb hold icp vp vref charge_pump
+xcp vdd 0 up upb dn dnb hold boost icp vp vref charge_pump
 xgm vdd 0 vp vref igm itune transconductor
 xdac vdd 0 {nodes("w", 10)} idac iring itune integral_dac
 xsampler vdd 0 ref div early bb_sampler

@@ -102,11 +102,12 @@ xbias vdd 0 en icp idac igm iring bias
 
 * PUMP ON HOLD
 vhold hold 0 {vdd}
+vboost boost 0 0
 vup up 0 0
 vupb upb 0 {vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
-xpump vdd 0 up upb dn dnb hold icp vp vref charge_pump
+xpump vdd 0 up upb dn dnb hold boost icp vp vref charge_pump
 
 * SUMMING NODE
 xgm vdd 0 vp vref igm tune transconductor
@@ -368,8 +369,9 @@ def cycle_mean(phases, values):
 
 # PUMP, FILTER AND TRANSCONDUCTOR
 
-def pump(folder, vdd):
-    """Icp up and down from the extra charge of a 100 ps offset, on-time at zero offset, and reference slew."""
+def pump(folder, vdd, boost=False):
+    """Icp up and down from the extra charge of a 100 ps offset, on-time at zero offset, and reference slew,
+    with the boost leg steered into vp when boost is set."""
     edge = 20e-12
     offsets = (0.0, 0.0, PUMP_OFFSET, -PUMP_OFFSET, 0.0)
     ref = [1e-9 + PERIOD * cycle for cycle in range(len(offsets))]
@@ -400,13 +402,15 @@ Ndiv1n div_i div_s 0 0 nmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=
 Ndiv2p div div_i vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
 Ndiv2n div div_i 0 0 nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
 vhold hold 0 0
+vboost boost_level 0 {vdd if boost else 0}
+rboost boost_level boost 1k
 
 xbias vdd 0 vdd icp idac igm iring bias
 Nloaddac idac idac vdd vdd pmos_lvt nfin=4 l=42n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
 Nloadgm igm igm vdd vdd pmos_lvt nfin=8 l=42n asej=8.58e-16 adej=8.58e-16 psej=2.64e-07 pdej=2.64e-07
 Nloadring iring iring vdd vdd pmos_lvt nfin=4 l=42n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
 xpfd vdd 0 ref div up upb dn dnb pfd
-xpump vdd 0 up upb dn dnb hold icp vp vref charge_pump
+xpump vdd 0 up upb dn dnb hold boost icp vp vref charge_pump
 vforce vp vref 0
 .tran 1p {stop:.6e} 0 {PUMP_STEP}
 .control
@@ -448,11 +452,12 @@ xbias vdd 0 vdd icp idac igm iring bias
 Nloaddac idac idac vdd vdd pmos_lvt nfin=4 l=42n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
 Nloadring iring iring vdd vdd pmos_lvt nfin=4 l=42n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
 vhold hold 0 {vdd}
+vboost boost 0 0
 vup up 0 0
 vupb upb 0 {vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
-xpump vdd 0 up upb dn dnb hold icp vp vref charge_pump
+xpump vdd 0 up upb dn dnb hold boost icp vp vref charge_pump
 xgm vdd 0 vp vref igm gmout transconductor
 vgmload gmout 0 {vdd / 2}
 iac vref vp dc 0 ac 1
@@ -581,11 +586,12 @@ Nloaddac idac idac vdd vdd pmos_lvt nfin=4 l=42n asej=4.29e-16 adej=4.29e-16 pse
 Nloadgm igm igm vdd vdd pmos_lvt nfin=8 l=42n asej=8.58e-16 adej=8.58e-16 psej=2.64e-07 pdej=2.64e-07
 Nloadring iring iring vdd vdd pmos_lvt nfin=4 l=42n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
 vhold hold 0 0
+vboost boost 0 0
 vup up 0 {vdd}
 vupb upb 0 0
 vdn dn 0 {vdd}
 vdnb dnb 0 0
-xpump vdd 0 up upb dn dnb hold icp vp vref charge_pump
+xpump vdd 0 up upb dn dnb hold boost icp vp vref charge_pump
 iinject vref vp dc 0 ac 1
 """
     table, devices = noise_deck(folder, "pump_on", "v(vp,vref)", "iinject", body)
@@ -852,6 +858,7 @@ def main():
     # BLOCKS AND BAND PROBES
     jobs = {
         "pump": lambda: pump(folder / "pump", vdd),
+        "pump_boost": lambda: pump(folder / "pump_boost", vdd, boost=True),
         "probe": lambda: probe(folder / "probe", None, vdd),
         **{f"probe_{end}": (lambda end=end: probe(folder / f"probe_{end}", end, vdd)) for end in others},
         "filter": lambda: filter_impedance(folder / "filter", vdd),
@@ -922,6 +929,7 @@ def main():
     measured = {
         "corner": corner["name"], "temp_c": temp, "vdd": vdd,
         "icp_up_a": done["pump"]["icp_up_a"], "icp_down_a": done["pump"]["icp_down_a"],
+        "icp_boost_up_a": done["pump_boost"]["icp_up_a"], "icp_boost_down_a": done["pump_boost"]["icp_down_a"],
         "r_ohm": done["filter"]["r_ohm"], "cripple_f": done["filter"]["cripple_f"], "gm_s": gm, "ilsb_a": ilsb,
         "kvco_hz_per_a": kvco,
         "band_map": {"temps_c": sorted(hz_by_temp), "bands": ramp_bands, "words": list(MAP_WORDS),
@@ -929,7 +937,8 @@ def main():
         "dac_step": {"delay_s": steps["word_step"][0], "tau_s": steps["word_step"][1]},
         "band_switch": {"delay_s": steps["band_step"][0], "tau_s": steps["band_step"][1]},
     }
-    log(f"Icp {measured['icp_up_a'] * 1e6:.2f} up, {measured['icp_down_a'] * 1e6:.2f} down uA; R {measured['r_ohm'] / 1e3:.3f} kOhm; "
+    log(f"Icp {measured['icp_up_a'] * 1e6:.2f} up, {measured['icp_down_a'] * 1e6:.2f} down uA, boosted "
+        f"{measured['icp_boost_up_a'] * 1e6:.2f} up, {measured['icp_boost_down_a'] * 1e6:.2f} down uA; R {measured['r_ohm'] / 1e3:.3f} kOhm; "
         f"Cripple {measured['cripple_f'] * 1e12:.3f} pF; Gm {gm * 1e3:.4f} mS; LSB {ilsb * 1e6:.4f} uA")
 
     # NOISE ESTIMATE
@@ -956,6 +965,10 @@ def main():
     margins = [row[3] for row in rows]
     worst = min(rows, key=lambda row: row[3])
     at_16 = model.margins(dict(params, kvco_hz_per_a=kvco_at(16, kvco)), 16)
+
+    # The loop through a hand-over's hold-off, with the pump's boost leg on
+    boosted = dict(params, icp_a=(measured["icp_boost_up_a"] + measured["icp_boost_down_a"]) / 2)
+    boosted_rows = margins_over(boosted, kvco)
     log(f"Ki {params['ki_mantissa']}*2^-{params['ki_exponent']}, sigma {sigma * 1e12:.3f} ps; smallest margin at N = {worst[0]}, "
         f"sigma x{worst[1]:g}")
 
@@ -966,6 +979,8 @@ def main():
         "crossover_n16_mhz": at_16.crossover_hz / 1e6,
         "phase_margin_n16_deg": at_16.phase_margin_deg,
         "zero_factor": at_16.crossover_hz / model.zero_hz(params),
+        "boost_bandwidth_max_mhz": max(row[2] for row in boosted_rows) / 1e6,
+        "boost_phase_margin_deg": min(row[3] for row in boosted_rows),
         "pole_factor": model.ripple_pole_hz(params) / at_16.crossover_hz,
         "jitter_ps": total * 1e12,
         **{f"jitter_{name}_ps": share * 1e12 for name, share in shares.items()},
@@ -973,6 +988,8 @@ def main():
         "sigma_ps": sigma * 1e12,
         "icp_up_ua": measured["icp_up_a"] * 1e6,
         "icp_down_ua": measured["icp_down_a"] * 1e6,
+        "icp_boost_up_ua": measured["icp_boost_up_a"] * 1e6,
+        "icp_boost_down_ua": measured["icp_boost_down_a"] * 1e6,
         "r_kohm": measured["r_ohm"] / 1e3,
         "cripple_pf": measured["cripple_f"] * 1e12,
         "gm_ms": gm * 1e3,

@@ -131,11 +131,13 @@ xbias vdd 0 en ibias_cp ibias_dac ibias_gm ibias_ring bias
 
 * PUMP ON HOLD
 vhold hold 0 {vdd}
+vboost boost_level 0 0
+rboost boost_level boost 1k
 vup up 0 0
 vupb upb 0 {vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
-xpump vdd 0 up upb dn dnb hold ibias_cp vp vref charge_pump
+xpump vdd 0 up upb dn dnb hold boost ibias_cp vp vref charge_pump
 
 * WORD AND BAND LINES
 {lines("w", BITS, words, vdd)}

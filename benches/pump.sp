@@ -55,7 +55,9 @@ Nhold2_n hold hold_i 0 0 nmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 pse
 
 * DETECTOR
 Xpfd vdd 0 ref div up upb dn dnb pfd
-Xpump vdd 0 up upb dn dnb hold ibias vp vref charge_pump
+Vboost boost_s 0 0
+Rboost boost_s boost 1k
+Xpump vdd 0 up upb dn dnb hold boost ibias vp vref charge_pump
 
 * BIAS
 * Enabled from the start, so the operating point already holds the running reference.

@@ -1,4 +1,4 @@
-.subckt charge_pump vdd vss up upb dn dnb hold ibias vp vref wire=1
+.subckt charge_pump vdd vss up upb dn dnb hold boost ibias vp vref wire=1
 
 * SWITCH DRIVE
 * Each gate is skewed so that the incoming switch turns on before the outgoing one turns
@@ -55,6 +55,38 @@ Nns4 ns3 nbias vss vss nmos_lvt nfin=69 l=42n asej=7.4e-15 adej=7.4e-15 psej=2.2
 Nsd_main vp gdn sd vss nmos_lvt nfin=12 l=21n asej=1.287e-15 adej=1.287e-15 psej=3.96e-07 pdej=3.96e-07
 Nsd_dump vref gdd sd vss nmos_lvt nfin=12 l=21n asej=1.287e-15 adej=1.287e-15 psej=3.96e-07 pdej=3.96e-07
 
+* BOOST LEG
+* Twice the main leg's current, switched beside the main switches while boost is asserted and
+* steered into vref otherwise, so its mirrors stay biased and enabling it starts no transient.
+* Its gates follow gup and gdn through one gate and one inverter, each gate rising or falling
+* slowly where its switch must turn off late, so steering overlaps as in the main leg.
+Nbb_p boostb boost vdd vdd pmos_lvt nfin=1 l=21n asej=1.073e-16 adej=2.145e-16 psej=3.3e-08 pdej=7.25e-08
+Nbb_n boostb boost vss vss nmos_lvt nfin=1 l=21n asej=1.073e-16 adej=2.145e-16 psej=3.3e-08 pdej=7.25e-08
+Nbu_pa bu_p gup vdd vdd pmos_lvt nfin=1 l=21n asej=1.073e-16 adej=1.073e-16 psej=3.3e-08 pdej=3.3e-08 $ weak series pull-up, the dump turns off slowly
+Nbu_pb bud boostb bu_p vdd pmos_lvt nfin=1 l=21n asej=1.073e-16 adej=2.145e-16 psej=3.3e-08 pdej=7.25e-08
+Nbu_na bud gup vss vss nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07 $ dump back on at once when up ends
+Nbu_nb bud boostb vss vss nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nbu_ip bup bud vdd vdd pmos_lvt nfin=1 l=21n asej=1.073e-16 adej=2.145e-16 psej=3.3e-08 pdej=7.25e-08 $ slow rise, the switch turns off after the dump is on
+Nbu_in bup bud vss vss nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nbd_pa bdd gdn vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nbd_pb bdd boost vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07 $ dump back on at once when dn ends
+Nbd_na bdd gdn bd_n vss nmos_lvt nfin=1 l=21n asej=1.073e-16 adej=2.145e-16 psej=3.3e-08 pdej=7.25e-08 $ weak series pull-down, the dump turns off slowly
+Nbd_nb bd_n boost vss vss nmos_lvt nfin=1 l=21n asej=1.073e-16 adej=1.073e-16 psej=3.3e-08 pdej=3.3e-08
+Nbd_ip bdn bdd vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nbd_in bdn bdd vss vss nmos_lvt nfin=1 l=21n asej=1.073e-16 adej=2.145e-16 psej=3.3e-08 pdej=7.25e-08 $ slow fall, the switch turns off after the dump is on
+Nbs1 sb ibias bs1 vdd pmos_lvt nfin=138 l=42n asej=1.48e-14 adej=1.48e-14 psej=4.554e-06 pdej=4.554e-06 $ twice the main source, Icp x3 while boosted
+Nbs2 bs1 ibias bs2 vdd pmos_lvt nfin=138 l=42n asej=1.48e-14 adej=1.48e-14 psej=4.554e-06 pdej=4.554e-06
+Nbs3 bs2 ibias bs3 vdd pmos_lvt nfin=138 l=42n asej=1.48e-14 adej=1.48e-14 psej=4.554e-06 pdej=4.554e-06
+Nbs4 bs3 ibias vdd vdd pmos_lvt nfin=138 l=42n asej=1.48e-14 adej=1.48e-14 psej=4.554e-06 pdej=4.554e-06
+Nsb_main vp bup sb vdd pmos_lvt nfin=32 l=21n asej=3.432e-15 adej=3.432e-15 psej=1.056e-06 pdej=1.056e-06 $ twice the main switch, the same 50 mV drop
+Nsb_dump vref bud sb vdd pmos_lvt nfin=32 l=21n asej=3.432e-15 adej=3.432e-15 psej=1.056e-06 pdej=1.056e-06
+Nbn1 tb nbias bn1 vss nmos_lvt nfin=138 l=42n asej=1.48e-14 adej=1.48e-14 psej=4.554e-06 pdej=4.554e-06 $ matches the boost source
+Nbn2 bn1 nbias bn2 vss nmos_lvt nfin=138 l=42n asej=1.48e-14 adej=1.48e-14 psej=4.554e-06 pdej=4.554e-06
+Nbn3 bn2 nbias bn3 vss nmos_lvt nfin=138 l=42n asej=1.48e-14 adej=1.48e-14 psej=4.554e-06 pdej=4.554e-06
+Nbn4 bn3 nbias vss vss nmos_lvt nfin=138 l=42n asej=1.48e-14 adej=1.48e-14 psej=4.554e-06 pdej=4.554e-06
+Ntb_main vp bdn tb vss nmos_lvt nfin=24 l=21n asej=2.574e-15 adej=2.574e-15 psej=7.92e-07 pdej=7.92e-07
+Ntb_dump vref bdd tb vss nmos_lvt nfin=24 l=21n asej=2.574e-15 adej=2.574e-15 psej=7.92e-07 pdej=7.92e-07
+
 * FILTER
 Rp vp vref {7k*rfactor}
 Cripple vp vref {0.76p*cfactor}
@@ -92,4 +124,19 @@ Cw_ns1 ns1 vss {0.15f*wire}
 Cw_ns2 ns2 vss {0.15f*wire}
 Cw_ns3 ns3 vss {0.15f*wire}
 Cw_sd sd vss {0.15f*wire}
+Cw_boostb boostb vss {0.15f*wire}
+Cw_bu_p bu_p vss {0.15f*wire}
+Cw_bud bud vss {0.15f*wire}
+Cw_bup bup vss {0.15f*wire}
+Cw_bdd bdd vss {0.15f*wire}
+Cw_bd_n bd_n vss {0.15f*wire}
+Cw_bdn bdn vss {0.15f*wire}
+Cw_bs1 bs1 vss {0.15f*wire}
+Cw_bs2 bs2 vss {0.15f*wire}
+Cw_bs3 bs3 vss {0.15f*wire}
+Cw_sb sb vss {0.15f*wire}
+Cw_bn1 bn1 vss {0.15f*wire}
+Cw_bn2 bn2 vss {0.15f*wire}
+Cw_bn3 bn3 vss {0.15f*wire}
+Cw_tb tb vss {0.15f*wire}
 .ends

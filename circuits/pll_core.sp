@@ -1,4 +1,4 @@
-.subckt pll_core vdd vss en ref hold p0 p1 p2 p3 s
+.subckt pll_core vdd vss en ref hold boost p0 p1 p2 p3 s
 + w0 w1 w2 w3 w4 w5 w6 w7 w8 w9
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
 + div early vp vref itune ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 wire=1
@@ -8,7 +8,7 @@ xbias vdd vss en icp idac igm iring bias wire={wire}
 
 * PROPORTIONAL PATH
 xpfd vdd vss ref div up upb dn dnb pfd wire={wire}
-xcp vdd vss up upb dn dnb hold icp vp vref charge_pump wire={wire}
+xcp vdd vss up upb dn dnb hold boost icp vp vref charge_pump wire={wire}
 xgm vdd vss vp vref igm tune transconductor wire={wire}
 
 * INTEGRAL PATH

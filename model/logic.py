@@ -8,8 +8,7 @@ HOLDOFF_CYCLES = 64
 # After a hand-over the accumulator moves by these steps (fraction LSB a decision) while the
 # hold-off count stays at or above each bound, then by Ki again. A stale step entry leaves the
 # ring a few MHz off, and Ki alone would take hundreds of cycles to take it up.
-GEAR = ((HOLDOFF_CYCLES - 3, 8 << FRACTION_BITS), (HOLDOFF_CYCLES - 16, 4 << FRACTION_BITS),
-        (HOLDOFF_CYCLES - 32, 1 << FRACTION_BITS))
+GEAR = ((1, 1 << FRACTION_BITS),)
 REFINE_CYCLES = 1024          # from a hand-over to the refinement of its entry
 
 RESET_KI_MANTISSA = 1        # Ki of the control register after reset, 2^-5
@@ -62,6 +61,12 @@ class Tracker:
     @property
     def word(self):
         return self.accumulator >> FRACTION_BITS
+
+    @property
+    def boost(self):
+        """The pump's boost leg over the pulses of this cycle, from the edge after a hand-over to the
+        end of its hold-off."""
+        return 0 < self.holdoff < HOLDOFF_CYCLES - 1
 
     def clock(self, early):
         word = self.word

@@ -21,8 +21,9 @@ LOCK_COUNT_LIMIT = 3  # the lock detector drops lock at |count - 1024| >= 3
 NOISE_BLOCK = 1 << 16
 BLOCK_WINDOWS = NOISE_BLOCK // WINDOW
 
-SCALARS = ("temp_c", "vdd", "icp_up_a", "icp_down_a", "r_ohm", "cripple_f", "gm_s", "ilsb_a", "sigma_s")
-POSITIVE = ("vdd", "icp_up_a", "icp_down_a", "r_ohm", "gm_s", "ilsb_a", "sigma_s")
+SCALARS = ("temp_c", "vdd", "icp_up_a", "icp_down_a", "icp_boost_up_a", "icp_boost_down_a", "r_ohm", "cripple_f",
+           "gm_s", "ilsb_a", "sigma_s")
+POSITIVE = ("vdd", "icp_up_a", "icp_down_a", "icp_boost_up_a", "icp_boost_down_a", "r_ohm", "gm_s", "ilsb_a", "sigma_s")
 KVCO_KEYS = (2.5e9, 4.0e9)
 
 
@@ -345,6 +346,7 @@ def _direction(measured, n, start_c, stop_c, ramp_cycles, seed, code, start=None
 
     # Loop constants
     icp_up, icp_down = measured["icp_up_a"], measured["icp_down_a"]
+    boost_up, boost_down = measured["icp_boost_up_a"], measured["icp_boost_down_a"]
     tau = measured["r_ohm"] * measured["cripple_f"]
     decay = math.exp(-T_REF / tau) if tau > 0 else 0.0
     proportional = measured["gm_s"] * measured["r_ohm"] * (1 - decay) / measured["ilsb_a"]  # LSB s per C
@@ -437,7 +439,10 @@ def _direction(measured, n, start_c, stop_c, ramp_cycles, seed, code, start=None
                 record(error)
 
                 # Pump charge into R || Cripple, then the ring over this cycle
-                charge += (icp_up if error > 0 else icp_down) * error
+                if tracker.boost:
+                    charge += (boost_up if error > 0 else boost_down) * error
+                else:
+                    charge += (icp_up if error > 0 else icp_down) * error
                 cycles = base + pulse * charge - lost
                 charge *= decay
                 error += (n - cycles) * seconds_per_cycle

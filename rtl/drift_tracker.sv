@@ -21,7 +21,8 @@ module drift_tracker #(
     output logic       refine_up,
     output logic [4:0] refine_band,
     output logic [9:0] refine_word,
-    output logic [1:0] gear              // 3, 2, 1: 8, 4, 1 LSB a decision after a hand-over
+    output logic       gear,             // whole LSB a decision through the hold-off
+    output logic       boost             // the pump's boost leg, through the hold-off
 );
 
     localparam logic [4:0] SLOWEST = 5'd31;
@@ -38,21 +39,12 @@ module drift_tracker #(
     assign preset_word = up ? up_entry : down_entry;
     assign preset_band = up ? band - 1'b1 : band + 1'b1;
 
-    // GEAR
-    // A stale entry leaves the ring a few MHz off, which Ki alone takes hundreds of cycles to
-    // take up, so the word moves in whole LSB for the first 32 cycles of the hold-off.
-    always_comb begin
-        if (!run)
-            gear = 2'd0;
-        else if (holdoff >= 7'(HOLDOFF - 3))
-            gear = 2'd3;
-        else if (holdoff >= 7'(HOLDOFF - 16))
-            gear = 2'd2;
-        else if (holdoff >= 7'(HOLDOFF - 32))
-            gear = 2'd1;
-        else
-            gear = 2'd0;
-    end
+    // GEAR AND BOOST
+    // A stale entry leaves the ring a few MHz off. Through the hold-off the pump runs at three
+    // times its current, which cuts the phase error that a frequency error holds by three, and the
+    // word moves one whole LSB a decision to take the error up. Larger steps kick on their own.
+    assign gear  = run && holdoff != 0;
+    assign boost = run && (handover || holdoff > 7'd2);
 
     // REFINEMENT
     assign refine_write = pending && countdown == 0;

@@ -23,6 +23,7 @@ module pll_logic #(
     output logic [9:0]  word,
     output logic [30:0] band_therm,
     output logic        hold,
+    output logic        boost,              // the pump's boost leg, after a hand-over
     output logic [3:0]  divider_p,          // N = 2P + S at the divider's p0..p3 and s
     output logic        divider_s,
     output logic        cal_fail,
@@ -164,13 +165,14 @@ module pll_logic #(
     // DRIFT TRACKING
     logic       at_low, at_high, handover;
     logic [9:0] handover_word;
-    logic [1:0] gear;
+    logic       gear, boost_next;
     logic [4:0] handover_band;
 
     drift_tracker #(.REFINE(REFINE_CYCLES)) drift_tracker (
         .clk(refclk), .rst_n, .run(state == TRACKING), .word, .band, .at_low, .at_high,
         .up_entry, .down_entry, .handover, .preset_word(handover_word), .preset_band(handover_band),
-        .refine_write, .refine_up, .refine_band, .refine_word, .gear
+        .refine_write, .refine_up, .refine_band, .refine_word, .gear,
+        .boost(boost_next)
     );
 
     // FINAL FLOP BANK
@@ -204,6 +206,14 @@ module pll_logic #(
             band <= 5'd16;
         else if (preset)
             band <= preset_band;
+    end
+
+    // Boost leaves the bank on the hand-over's edge with the band and word.
+    always_ff @(posedge refclk or negedge rst_n) begin
+        if (!rst_n)
+            boost <= 1'b0;
+        else
+            boost <= boost_next;
     end
 
     // DIVIDER PROGRAM

@@ -182,7 +182,8 @@ vupb upb 0 {vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
 vhold hold 0 {vdd}
-xcp vdd 0 up upb dn dnb hold icp vp vref charge_pump
+vboost boost 0 0
+xcp vdd 0 up upb dn dnb hold boost icp vp vref charge_pump
 vforce vp vref 0
 xgm vdd 0 vp vref igm gm_out transconductor
 vmgm_out gm_out itune 0
@@ -249,7 +250,8 @@ vdd vdd 0 {{vdd}}
 xpfd vdd 0 ref div up upb dn dnb pfd
 ibias icp 0 {bias_cp:.6e}
 vhold hold 0 0
-xcp vdd 0 up upb dn dnb hold icp vp vref charge_pump
+vboost boost 0 0
+xcp vdd 0 up upb dn dnb hold boost icp vp vref charge_pump
 xsampler vdd 0 ref div early bb_sampler
 .tran 1p {stop:.6e} 0 {loop.MAX_STEP}
 .control
@@ -296,7 +298,8 @@ xpfd vdd 0 pfd_ref pfd_div pfd_up pfd_upb pfd_dn pfd_dnb pfd
 xsampler vdd 0 sampler_ref sampler_div sampler_early bb_sampler
 ibias icp 0 {bias_cp:.6e}
 vhold hold 0 0
-xcp vdd 0 pump_up pump_upb pump_dn pump_dnb hold icp vp vref charge_pump
+vboost boost 0 0
+xcp vdd 0 pump_up pump_upb pump_dn pump_dnb hold boost icp vp vref charge_pump
 .ac lin 1 1e9 1e9
 .control
 run
@@ -381,7 +384,7 @@ asample_out [sample_early] [early] swap_dac
 
 TRANSISTORS = {
     "pfd": "xpfd vdd 0 ref div up upb dn dnb pfd",
-    "pump": "xcp vdd 0 up upb dn dnb hold icp vp vref charge_pump",
+    "pump": "xcp vdd 0 up upb dn dnb hold boost icp vp vref charge_pump",
     "transconductor": "xgm vdd 0 vp vref igm itune transconductor",
     "dac": f"xdac vdd 0 {loop.nodes('w', 10)} idac iring itune integral_dac",
     "bias": "xbias vdd 0 en icp idac igm iring bias",

@@ -66,24 +66,35 @@ def test_entry_refined_1024_cycles_after_its_handover():
     for _ in range(1023):
         t.clock(False)
         assert t.step_up[10] == 610
-    # 3 decisions of 8 LSB, 13 of 4 and 16 of 1 in the gear, then 991 of 1/128
-    assert t.word == 610 + 24 + 52 + 16 + 7
+    # 63 decisions of 1 LSB in the gear, then 960 of 1/128
+    assert t.word == 610 + 63 + 7
     t.clock(False)
-    assert t.step_up[10] == 709
+    assert t.step_up[10] == 680
     assert t.step_down == DOWN, "the other direction moved"
 
 
 def test_gear_steps_after_a_handover():
     t = tracker(10, 960, mantissa=1, exponent=9)
     t.clock(False)
-    words = [t.clock(False)[0] for _ in range(40)]
-    assert words[:4] == [618, 626, 634, 638]
-    assert words[15:17] == [686, 687]
-    assert words[31] == 702 and words[32] == 702 and words[39] == 702
+    words = [t.clock(False)[0] for _ in range(70)]
+    assert words[:3] == [611, 612, 613]
+    assert words[62] == 673 and words[63:] == [673] * 7
 
     early = tracker(10, 960, mantissa=1, exponent=9)
     early.clock(False)
-    assert [early.clock(True)[0] for _ in range(4)] == [602, 594, 586, 582]
+    assert [early.clock(True)[0] for _ in range(4)] == [609, 608, 607, 606]
+
+
+def test_boost_covers_the_pulses_of_the_holdoff():
+    t = tracker(10, 960)
+    assert not t.boost
+    t.clock(False)
+    assert t.band == 9 and not t.boost, "the hand-over's own pulse starts before the boost"
+    boosted = []
+    for _ in range(70):
+        t.clock(False)
+        boosted.append(t.boost)
+    assert boosted == [True] * 62 + [False] * 8
 
 
 def test_later_handover_cancels_pending_refinement():

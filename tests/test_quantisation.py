@@ -35,7 +35,8 @@ def synthetic(**changes):
     ilsb = 0.12e-6
     measured = {
         "corner": "tt", "temp_c": 25.0, "vdd": 0.7,
-        "icp_up_a": 42e-6, "icp_down_a": 42e-6, "r_ohm": 7e3, "cripple_f": 0.76e-12, "gm_s": 0.55e-3,
+        "icp_up_a": 42e-6, "icp_down_a": 42e-6, "icp_boost_up_a": 126e-6, "icp_boost_down_a": 126e-6,
+        "r_ohm": 7e3, "cripple_f": 0.76e-12, "gm_s": 0.55e-3,
         "ilsb_a": ilsb,
         "kvco_hz_per_a": {2.5e9: LSB_HZ / ilsb, 4.0e9: LSB_HZ / ilsb},
         "band_map": {"temps_c": [-40.0, 125.0], "bands": BANDS, "words": WORDS, "hz": np.array([hz, hz])},

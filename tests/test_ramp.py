@@ -30,7 +30,8 @@ def synthetic(drift_lsb=300.0, sigma_s=10e-12, ki=(1, 7), hot_shift_lsb=None, **
             hot[BANDS.index(band)] += shift * LSB_HZ
     measured = {
         "corner": "tt", "temp_c": 25.0, "vdd": 0.7,
-        "icp_up_a": 50e-6, "icp_down_a": 50e-6, "r_ohm": 7e3, "cripple_f": 0.76e-12, "gm_s": 0.55e-3,
+        "icp_up_a": 50e-6, "icp_down_a": 50e-6, "icp_boost_up_a": 150e-6, "icp_boost_down_a": 150e-6,
+        "r_ohm": 7e3, "cripple_f": 0.76e-12, "gm_s": 0.55e-3,
         "ilsb_a": 0.12e-6,
         "kvco_hz_per_a": {2.5e9: 4.5e12, 4.0e9: 4.6e12},
         "band_map": {"temps_c": [-40.0, 125.0], "bands": BANDS, "words": WORDS, "hz": np.array([cold, hot])},

@@ -25,12 +25,12 @@ module tracking_top (
     logic [9:0] up_entry, down_entry, handover_word, refine_word, unused_word, unused_entry;
     logic [4:0] handover_band, refine_band, unused_band;
     logic       refine_write, refine_up, unused_done, unused_start;
-    logic [1:0] gear;
+    logic       gear, boost;
 
     drift_tracker drift_tracker (
         .clk, .rst_n, .run, .word, .band, .at_low, .at_high, .up_entry, .down_entry, .handover,
         .preset_word(handover_word), .preset_band(handover_band),
-        .refine_write, .refine_up, .refine_band, .refine_word, .gear
+        .refine_write, .refine_up, .refine_band, .refine_word, .gear, .boost
     );
 
     step_table step_table (
