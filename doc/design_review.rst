@@ -8,6 +8,9 @@ plan before design work started. A second reading of the plan added cases 10 to 
 along with the first loop. Cases 14 to 23 come from a reading of the first loop as built (netlists,
 settling waveforms and the oscillator bench at every corner). Cases 24 to 33 come from a reading of the
 logic, the model bench and the loop bench at three corners as built, with short checks of the readers' own.
+Cases 34 to 39 come from a reading of the loop at every corner, the hand-over cases and the logic's
+repairs as built, beside a clean-clone CI run, a logic-bench case, ramp cases and a loop-bench case at
+N = 12.
 
 "Not built yet" means the part that the test guards does not exist in this tree, and the case stands in
 the open-items list ``signoff/pending`` under its own key until it does.
@@ -276,3 +279,43 @@ the open-items list ``signoff/pending`` under its own key until it does.
      - serious
      - Starving devices at lower gm/ID and more instances, sized from a seed run of the phases bench.
      - Not built yet (``hopvine:spec:phase_spacing``).
+   * - 34
+     - The step table fails every calibration on a slow part, because its dead-div8 test is a ring
+       below 1 GHz and band 31 runs at 0.92 to 0.95 GHz at ss.
+     - fatal
+     - The dead-div8 test is a count below a ring at 250 MHz, beside the flatness test.
+     - Logic bench cases slow_part_n10 and slow_part_n16 (plant scaled so that band 31 runs at
+       0.92 GHz), which ended in CAL_FAIL with reason 6 before the repair, and dead_div8; step table
+       module tests.
+   * - 35
+     - At ss and ff the ramp's band map holds only the two ends of the range, and the ramp draws a
+       straight line between them.
+     - serious
+     - −40, 25 and 125 °C mapped at every corner.
+     - Model bench at tt, ss and ff, whose band maps and hand-over search use three temperatures.
+   * - 36
+     - The ramp's hand-over cases come near 75% of the ramp, so the stalest entries are never tried.
+     - serious
+     - Each direction at N = 10 and 16 judged at the start whose hand-over comes latest, by 95% of the
+       ramp, with each case's hand-over point, preload error and kick printed.
+     - ``ramp_phase_error`` and ``ramp_lock_held`` on those cases (model bench at tt, ss and ff).
+   * - 37
+     - The gear makes a kick of its own (31.2 ps on an entry 1.9 LSB off), and no gear can remove the
+       first cycles of a stale entry's kick.
+     - serious
+     - A boost leg in the pump, three times its current through the hand-over's hold-off, with the word
+       moved 1 LSB a decision over the same cycles. The kick of a stale entry falls by the boost, and
+       a fresh entry is no longer thrown about by large gear steps.
+     - Model bench: kick against preload error for every case, the fresh-entry case (``fresh_kick``
+       row, at most 10 ps) and the boosted loop's margin; ``ramp_phase_error``; logic bench case
+       handovers_against_tracker, which compares the RTL's boost line with ``Tracker`` cycle by cycle.
+   * - 38
+     - A CTRL write that enables the loop with a Ki mantissa of 0 kills the integral path.
+     - minor
+     - Refused with STATUS.refused 2.
+     - Logic bench case refused_writes; register module tests.
+   * - 39
+     - The whole transistor runs start in lock only at N = 16.
+     - serious
+     - The start of the whole transistor runs made to hold at any N.
+     - Not built yet (``case_transistor_runs_n10``).

@@ -11,6 +11,7 @@ The logic also programs the divider. P and S are registered outputs that load fr
 | `word[9:0]` | integral DAC | DAC word |
 | `band_therm[30:0]` | band line drivers | band b switches in units 0 to b − 1, so band 31 switches in all 31 |
 | `hold` | charge pump | pump held with vp at vref while the logic counts |
+| `boost` | charge pump | boost leg on (pump current three times its own) from a hand-over's edge through its hold-off |
 | `divider_p[3:0]`, `divider_s` | p0 to p3 and s of pll_core | N = 2P + S, P in binary (5 to 8), reset value 16 (P = 8, S = 0) |
 | `cal_fail`, `locked`, `monitor_flag` | host | state summaries, also in STATUS |
 
@@ -23,7 +24,7 @@ The logic also programs the divider. P and S are registered outputs that load fr
 | `step_table` | the 62 entries (up and down for each of the 31 band pairs), the check of their counts, their storage and their refinement |
 | `fll` | binary word search by count, then the frequency loop on the count error |
 | `integrator` | accumulator, saturation, Ki and the final flop bank (unchanged, shared with the loop bench's d_cosim run) |
-| `drift_tracker` | hand-over at words 960 and 64, preload, hold-off and entry refinement |
+| `drift_tracker` | hand-over at words 960 and 64, preload, hold-off, gear, boost and entry refinement |
 | `lock_detector` | lock and loss of lock from divclk counts and the early/late balance |
 | `monitor` | div8 count against 128·N and early minus late over 1024 cycles, with a sticky flag |
 | `registers` | host port with CTRL, STATUS, read-back of band, word, table and monitor |
@@ -62,9 +63,9 @@ Failures are named by these codes in STATUS:
 
 ## Drift tracking
 
-In TRACKING the accumulator is driven by the sampler. When the word is at 960 or above in band b (b > 0), the next reference edge presets the word to step_up[b] and the band to b − 1. When it is below 64 in band b (b < 31), the word goes to step_down[b] and the band to b + 1. At most one hand-over is taken in 64 cycles. For the first 32 of them the accumulator moves 8 LSB a decision for 3 cycles, 4 LSB for 13 and 1 LSB for 16 (the `gear` output of `drift_tracker`), then by Ki again, so that a stale entry is taken up in a few cycles rather than hundreds. 1024 cycles after a hand-over the word then driving the DAC is written into the entry that hand-over used, unless another hand-over came first. `model/logic.py` holds `Tracker`, a cycle-by-cycle copy of this path, which the bench compares with the RTL.
+In TRACKING the accumulator is driven by the sampler. When the word is at 960 or above in band b (b > 0), the next reference edge presets the word to step_up[b] and the band to b − 1. When it is below 64 in band b (b < 31), the word goes to step_down[b] and the band to b + 1. At most one hand-over is taken in 64 cycles. Through that hold-off the pump's boost leg is on (`boost`, launched from a flop beside the word and band on the hand-over's edge), so the proportional path holds a stale entry's frequency error at a third of the phase error, and the accumulator moves 1 LSB a decision (the `gear` output of `drift_tracker`), then by Ki again. A stale entry is therefore taken up in a few tens of cycles rather than hundreds. The choice of boost and gear is argued in the model notes (gear and boost after a hand-over). 1024 cycles after a hand-over the word then driving the DAC is written into the entry that hand-over used, unless another hand-over came first. `model/logic.py` holds `Tracker`, a cycle-by-cycle copy of this path, which the bench compares with the RTL.
 
-The refinement wait is set by the integral path's slew, not by the loop's small-signal settling, which takes a few hundred nanoseconds. An entry that temperature has left stale preloads the word off the lock word, and the proportional path holds lock while the accumulator moves towards it. The step drift of the oscillator bench (step_drift row, 3.1 to 8.3% between the temperature ends) makes an entry up to 25 LSB stale. The gear alone moves the word 92 LSB, and at the reset Ki of 2^−5 the rest of the 1024 cycles slew another 31 LSB, so the word has arrived before it is taken. Any ramp drift over the wait enters the entry, and at the model's ramp of 5 °C/ms that is well under 1 LSB in 4.1 µs.
+The refinement wait is set by the integral path's slew, not by the loop's small-signal settling, which takes a few hundred nanoseconds. An entry that temperature has left stale preloads the word off the lock word, and the proportional path holds lock while the accumulator moves towards it. The step drift of the oscillator bench (step_drift row, 3.1 to 8.3% between the temperature ends) makes an entry up to 25 LSB stale. The gear alone can move the word 63 LSB, and at the reset Ki of 2^−5 the rest of the 1024 cycles slew another 31 LSB, so the word has arrived before it is taken. Any ramp drift over the wait enters the entry, and at the model's ramp of 5 °C/ms that is well under 1 LSB in 4.1 µs.
 
 ## Register map
 
