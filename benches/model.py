@@ -1,6 +1,7 @@
 import functools
 import json
 import math
+import os
 import re
 import resource
 import sys
@@ -26,7 +27,7 @@ NOISE_SPAN_HZ = (1e3, 1e9)
 BITS, UNITS, PHASES = 10, 31, 8
 CELLS = ("bias", "pfd", "charge_pump", "transconductor", "integral_dac", "ring", "band_driver", "band_bank",
          "phase_buffer", "prescaler", "program_counter", "swallow_counter", "bb_sampler")
-RANGE_C = (-40, 125)  # the band map covers both ends and the corner's own temperature
+MAP_TEMPS_C = (-40, 25, 125)  # band maps of the ramp, the corner's own temperature among them
 
 # BAND MAP
 MAP_WORDS = (64, 960)         # the words that the step table matches across a hand-over
@@ -794,34 +795,51 @@ def margins_over(params, kvco):
 def ramp_and_monitor(measured, folder):
     from model import monitor, ramp
 
-    # The hand-over cases at N = 10 and 16 run side by side, each direction in a process of its own,
-    # then the monitor's Icarus runs of the ramp at 4 GHz
+    # The hand-over cases at N = 10 and 16, each direction in a process of its own, run side by side
+    # when the bench has four workers, then the monitor's Icarus runs of the ramp at 4 GHz
     cases = {f"N = {n}": n for n in ramp.HANDOVER_N}
-    with ThreadPoolExecutor(max_workers=len(cases)) as pool:
-        records = dict(zip(cases, pool.map(lambda n: ramp.run(measured, n=n, workers=2, handover=True),
-                                           cases.values())))
+    fresh_n = ramp.HANDOVER_N[-1]
+    workers = int(os.environ.get("HOPVINE_WORKERS", "4"))
+    with ThreadPoolExecutor(max_workers=max(1, min(len(cases), workers // 2))) as pool:
+        records = dict(zip(cases, pool.map(lambda n: ramp.run(measured, n=n, workers=2, handover=True,
+                                                              fresh=n == fresh_n), cases.values())))
 
-    kicks = []
+    kicks, shares, fresh = [], [], []
     for name, record in records.items():
         for direction in ("heating", "cooling"):
             item = record[direction]
-            start = item.get("start")
-            where = (f" from band {start['band']}, word {start['word']}, band map x{start['scale']:.4f}"
-                     f" ({'placed' if start['placed'] else 'as the bracket leaves it'})" if start else "")
-            if start and start["reason"]:
+            start = item["start"]
+            where = f" from band {start['band']}, word {start['word']}, band map x{start['scale']:.4f}"
+            if start["reason"]:
                 where += f" (mid-scale, because {start['reason']})"
-            worst = max(item["kicks_ps"], key=abs) if item["kicks_ps"] else 0.0
+            else:
+                where += (f", hand-over predicted at {start['predicted_share']:.1%}"
+                          + (f" after {start['step_backs']} steps back" if start["step_backs"] else ""))
             kicks += item["kicks_ps"]
-            log(f"ramp at {name}, {direction}{where}: {item['handovers']} hand-overs "
-                f"{' '.join(f'{old}>{new}' for old, new in item['bands'])}, preload errors "
-                f"{' '.join(f'{value:+.1f}' for value in item['preload_error_lsb'])} LSB, worst kick {worst:+.1f} ps, "
-                f"peak {item['peak_error_ps']:.2f} ps, {item['cycle_slips']} slips")
+            first = ""
+            if item["handovers"]:
+                share = item["handover_cycles"][0] / item["cycles"]
+                if not start["reason"]:
+                    shares.append(share)
+                first = (f", first at {share:.1%} of the ramp ({item['bands'][0][0]}>{item['bands'][0][1]}, "
+                         f"preload error {item['preload_error_lsb'][0]:+.1f} LSB, kick {item['kicks_ps'][0]:+.1f} ps)")
+            log(f"ramp at {name}, {direction}{where}: {item['handovers']} hand-overs{first}, peak "
+                f"{item['peak_error_ps']:.2f} ps, {item['cycle_slips']} slips")
+            if "fresh" in item and item["fresh"]["kicks_ps"]:
+                entry = item["fresh"]
+                fresh.append(entry["kicks_ps"][0])
+                log(f"ramp at {name}, {direction}, table counted at {entry['table_c']:.1f} C: first hand-over at "
+                    f"{entry['handover_cycles'][0] / item['cycles']:.1%}, preload error "
+                    f"{entry['preload_error_lsb'][0]:+.1f} LSB, kick {entry['kicks_ps'][0]:+.1f} ps, peak "
+                    f"{entry['peak_error_ps']:.2f} ps, {entry['cycle_slips']} slips")
+    if not shares or not fresh:
+        raise ValueError("no hand-over case handed over, so the ramp's hand-over figures cannot be read")
     first = next(iter(records.values()))
-    log(f"ramps with Ki {first['ki_mantissa']}*2^-{first['ki_exponent']}"
+    log(f"ramps with Ki {first['ki_mantissa']}*2^-{first['ki_exponent']}, step entries as the logic counts them"
         + (", band map extrapolated in temperature" if first["extrapolated"] else ""))
 
     detect = monitor.detect_windows(measured)
-    flags = monitor.false_flags(records[f"N = {ramp.HANDOVER_N[-1]}"])
+    flags = monitor.false_flags(records[f"N = {fresh_n}"])
     summary = {}
     for name, record in records.items():
         summary[name] = {key: value for key, value in record.items() if key not in ("heating", "cooling")}
@@ -836,7 +854,9 @@ def ramp_and_monitor(measured, folder):
                                     for record in records.values()),
             "ramp_handovers_fewest": min(item["handovers"] for item in handover if not item["start"]["reason"]),
             "ramp_directions_without_handover": sum(1 for item in handover if item["start"]["reason"]),
+            "ramp_handover_latest_share": min(shares),
             "ramp_worst_kick_ps": max(kicks, key=abs),
+            "fresh_kick_ps": max(abs(kick) for kick in fresh),
             "monitor_detect_windows": detect, "monitor_false_flags": flags}
 
 
@@ -845,7 +865,7 @@ def ramp_and_monitor(measured, folder):
 def main():
     corner = spice.corner()
     folder, vdd, temp = corner["dir"], corner["vdd"], corner["temp"]
-    others = [end for end in RANGE_C if end != temp]
+    others = [end for end in MAP_TEMPS_C if end != temp]
     cells()
     log(f"model bench at {corner['name']}, {temp:g} C and {' and '.join(f'{end:g} C' for end in others)}")
 

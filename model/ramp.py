@@ -164,15 +164,18 @@ def _inverse(frequencies, target):
     return float(np.interp(target, frequencies, np.arange(WORDS)))
 
 
-def step_tables(measured, temp_c):
-    """Step-table entries of every mapped band pair, as a count at temp_c would give them.
+def step_tables(measured, temp_c, counted=True):
+    """Step-table entries of every mapped band pair, as the logic's count at temp_c leaves them.
 
     step_up[b] is the word of band b-1 at the frequency of word 960 in band b, and step_down[b]
-    the word of band b+1 at the frequency of word 64 in band b.
+    the word of band b+1 at the frequency of word 64 in band b. With counted unset the entries are
+    the band map's own words, rounded, with none of the count's quantisation.
     """
     band_map = measured["band_map"]
     frequency = at_temperature(band_map, word_tables(band_map), temp_c)
     index = {int(band): row for row, band in enumerate(band_map["bands"])}
+    if counted:
+        return counted_table({band: frequency[row] for band, row in index.items()})
 
     step_up, step_down = {}, {}
     for band, row in index.items():
@@ -180,6 +183,71 @@ def step_tables(measured, temp_c):
             step_up[band] = int(round(_inverse(frequency[index[band - 1]], frequency[row][HIGH_WORD])))
         if band + 1 in index:
             step_down[band] = int(round(_inverse(frequency[index[band + 1]], frequency[row][LOW_WORD])))
+    return step_up, step_down
+
+
+# COUNTED STEP TABLE
+
+TABLE_LENGTH_LOG2 = 13  # count window of 2^13 reference cycles, TABLE_LOG2 of pll_logic
+DIV8_MIN = 1 << (TABLE_LENGTH_LOG2 - 1)
+DIVIDEND_BITS = 26
+COUNT_SPAN = HIGH_WORD - LOW_WORD
+
+
+class CountFailure(ValueError):
+    """The step table's count ends failed, as the logic's calibration would."""
+
+
+def div8_count(hz):
+    """div8 edges in one count window of a ring at hz, with the window's first edge just after a div8 edge."""
+    return int(math.floor(hz * (1 << TABLE_LENGTH_LOG2) * T_REF / 8))
+
+
+def _interpolated(base, target, start, slope_low, slope_high):
+    """Word that moves base's count from start to target along the slope of the counts at words 64 and 960.
+
+    The magnitude is rounded by adding half the divisor before a floor division, as the RTL's
+    restoring divider does, and the word is clipped to the DAC."""
+    difference = target - start
+    divisor = slope_high - slope_low
+    dividend = (abs(difference) * COUNT_SPAN + (divisor >> 1)) & ((1 << DIVIDEND_BITS) - 1)
+    quotient = dividend // divisor
+    moved = base - quotient if difference < 0 else base + quotient
+    return min(max(moved, 0), WORDS - 1)
+
+
+def counted_table(frequencies):
+    """Step entries as the logic's step_table counts them, from each band's frequency at every word (Hz).
+
+    frequencies maps a band code to its 1024 frequencies. Each pair of neighbouring bands present
+    gives an up entry for the slower band and a down entry for the faster one. Every band is counted
+    at words 64 and 960, an entry is interpolated between the counts of the band it lands in, then
+    counted at that word and corrected along the same slope, all in integers. A count below the
+    minimum or a band that does not rise from word 64 to 960 raises CountFailure.
+    """
+    counts = {}
+    for band, hz in sorted(frequencies.items()):
+        low, high = div8_count(hz[LOW_WORD]), div8_count(hz[HIGH_WORD])
+        if min(low, high) < DIV8_MIN or high <= low:
+            raise CountFailure(f"band {band} counts {low} at word {LOW_WORD} and {high} at word {HIGH_WORD} "
+                               f"(at least {DIV8_MIN}, rising)")
+        counts[band] = (low, high)
+
+    step_up, step_down = {}, {}
+    for band in sorted(counts):
+        if band + 1 not in counts:
+            continue
+        (low_a, high_a), (low_b, high_b) = counts[band], counts[band + 1]
+
+        # Up entry of the slower band, in the faster one
+        guess = _interpolated(LOW_WORD, high_b, low_a, low_a, high_a)
+        trial = div8_count(frequencies[band][guess])
+        step_up[band + 1] = _interpolated(guess, high_b, trial, low_a, high_a)
+
+        # Down entry of the faster band, in the slower one
+        guess = _interpolated(LOW_WORD, low_a, low_b, low_b, high_b)
+        trial = div8_count(frequencies[band + 1][guess])
+        step_down[band] = _interpolated(guess, low_a, trial, low_b, high_b)
     return step_up, step_down
 
 
@@ -204,69 +272,85 @@ def lock_point(measured, n, temp_c):
 # HAND-OVER CASES
 
 HANDOVER_N = (10, 16)
-PLACED_TRAVEL = 0.75  # of the ramp, by which a case's word must reach its end
-PATH_STEP_C = 5.0
-PAST_END_LSB = 2.0  # beyond the end, so that the tracking lag cannot hold the word short of it
+LATEST_SHARE = 0.95  # of the ramp, by which a case's hand-over must come
+PAST_END_LSB = 2.0  # beyond the end by LATEST_SHARE, so that the tracking lag cannot hold the word short of it
+SHARE_STEPS = 200  # path samples along the ramp
 SCALE_REACH = 0.15  # largest band map scale tried, as a natural log
 SCALE_STEPS = 1501
+STEP_BACK_SHARE = 0.02  # earlier by this after a cycle run whose hand-over came late
+STEP_BACKS = 3
+LEAD_LSB = 3.0  # how far the word may run ahead of its path at the hand-over
 
 
-def _word(frequency, target):
-    """Word (continuous, extrapolated past the ends) at which one band's word table reaches target."""
-    every = np.arange(WORDS)
-    if target <= frequency[0]:
-        return float((target - frequency[0]) / (frequency[1] - frequency[0]))
-    if target >= frequency[-1]:
-        return float(WORDS - 1 + (target - frequency[-1]) / (frequency[-1] - frequency[-2]))
-    return float(np.interp(target, frequency, every))
+def _words(frequency, targets):
+    """Words (continuous, extrapolated past the ends) at which one band's word table reaches each target."""
+    words = np.interp(targets, frequency, np.arange(WORDS, dtype=float))
+    low, high = targets < frequency[0], targets > frequency[-1]
+    words[low] = (targets[low] - frequency[0]) / (frequency[1] - frequency[0])
+    words[high] = WORDS - 1 + (targets[high] - frequency[-1]) / (frequency[-1] - frequency[-2])
+    return words
 
 
 class NoHandover(ValueError):
     """No start of the ramp in the mapped bands makes a hand-over."""
 
 
-def handover_start(measured, n, start_c, stop_c):
-    """Start of a ramp that must hand over, and the band map scale that it needs.
+def handover_start(measured, n, start_c, stop_c, latest=LATEST_SHARE):
+    """Start of a ramp whose first hand-over comes as late as it can, but by latest of the ramp.
 
     The bracket search can leave the word in either band that holds n times the reference, so a case
-    starts in a band next to the mid-scale choice, or in that choice itself, where the drift carries
-    the word to an end of its range by PLACED_TRAVEL of the ramp and at least PAST_END_LSB beyond it.
-    The word need not move one way all through the ramp, so its path is read from the band map every
-    PATH_STEP_C. A band next to the mid-scale one that does so as measured is taken as it is.
-    Otherwise the ring is taken faster or slower by a scale on the whole band map (a process spread),
-    the smallest that makes such a case, because the path itself changes with the scale. The band
-    that the hand-over moves to must be mapped. Returns (band, word, scale, placed).
+    starts in the mid-scale choice or a band next to it, with the whole band map scaled as a ring a
+    little faster or slower than the one measured (a process spread). The word need not move one way
+    all through the ramp, so its path is read from the band maps at SHARE_STEPS points, at every scale
+    of a grid and at the scales that put the path exactly PAST_END_LSB beyond an end at latest. A
+    start qualifies when its word lies inside its range, the band it hands over to is mapped, and its
+    path is PAST_END_LSB beyond the end by latest. Of those, the one whose path first reaches the end
+    latest is taken, then the scale nearest 1. Returns a dict of band, word, scale, the predicted
+    share of the ramp at the hand-over, the end word and its side, and the path.
     """
     band_map = measured["band_map"]
     tables = word_tables(band_map)
     rows = {int(band): row for row, band in enumerate(band_map["bands"])}
     target = n * REFERENCE_HZ
     mid, _ = lock_point(measured, n, start_c)
-    count = max(int(math.ceil(abs(stop_c - start_c) / PATH_STEP_C)), 1) + 1
-    along = [at_temperature(band_map, tables, temp) for temp in np.linspace(start_c, stop_c, count)]
-    last = int(math.floor(PLACED_TRAVEL * (count - 1)))
+    shares = np.union1d(np.linspace(0.0, 1.0, SHARE_STEPS + 1), [latest])
+    limit = int(np.searchsorted(shares, latest))
+    along = [at_temperature(band_map, tables, start_c + share * (stop_c - start_c)) for share in shares]
+    grid = np.exp(np.linspace(-SCALE_REACH, SCALE_REACH, SCALE_STEPS))
 
-    def case(band, scale):
-        """The start word, if the path in band at scale hands over in time, else None."""
-        path = np.array([_word(frequency[rows[band]], target / scale) for frequency in along])
-        if not LOW_WORD <= path[0] < HIGH_WORD:
-            return None
-        for sign, end, next_band in ((1, HIGH_WORD, band - 1), (-1, LOW_WORD - 1, band + 1)):
-            past = sign * (path - end)
-            if next_band in rows and np.any(past[:last + 1] >= 0) and past.max() >= PAST_END_LSB:
-                return int(round(path[0]))
-        return None
-
-    for band in (mid - 1, mid + 1):
-        if band in rows and (word := case(band, 1.0)) is not None:
-            return band, word, 1.0, False
-    scales = sorted(np.exp(np.linspace(-SCALE_REACH, SCALE_REACH, SCALE_STEPS)), key=lambda value: abs(math.log(value)))
-    for scale in scales:
-        for band in (mid, mid - 1, mid + 1):
-            if band in rows and (word := case(band, scale)) is not None:
-                return band, word, float(scale), bool(scale != 1.0)
-    raise NoHandover(f"no mapped band next to band {mid} hands over at {target / 1e9:g} GHz from {start_c:g} C to "
-                     f"{stop_c:g} C within a band map scale of {math.exp(-SCALE_REACH):.2f} to {math.exp(SCALE_REACH):.2f}")
+    best = None
+    for band in (mid - 1, mid, mid + 1):
+        if band not in rows:
+            continue
+        row = rows[band]
+        for sign, end, next_band in ((1, HIGH_WORD, band - 1), (-1, LOW_WORD, band + 1)):
+            if next_band not in rows:
+                continue
+            # Scales that put the path exactly PAST_END_LSB beyond the end at latest
+            exact = target / np.interp(end + sign * PAST_END_LSB, np.arange(WORDS), along[limit][row])
+            scales = np.append(grid, exact)
+            scales = scales[np.abs(np.log(scales)) <= SCALE_REACH]
+            paths = np.array([_words(frequency[row], target / scales) for frequency in along])
+            past = sign * (paths - end)
+            usable = ((paths[0] >= LOW_WORD) & (paths[0] < HIGH_WORD)
+                      & (past[:limit + 1].max(axis=0) >= PAST_END_LSB - 1e-6))
+            for column in np.flatnonzero(usable):
+                index = int(np.argmax(past[:, column] >= 0))
+                if index == 0:
+                    share = 0.0
+                else:
+                    before, after = past[index - 1, column], past[index, column]
+                    share = shares[index - 1] + (shares[index] - shares[index - 1]) * before / (before - after)
+                key = (share, -abs(math.log(scales[column])))
+                if best is None or key > best[0]:
+                    best = (key, {"band": band, "word": int(round(paths[0, column])), "scale": float(scales[column]),
+                                  "predicted_share": float(share), "latest_share": float(latest), "end": end,
+                                  "sign": sign, "shares": shares, "path": paths[:, column]})
+    if best is None:
+        raise NoHandover(f"no mapped band next to band {mid} hands over at {target / 1e9:g} GHz from {start_c:g} C "
+                         f"to {stop_c:g} C by {latest:.0%} of the ramp within a band map scale of "
+                         f"{math.exp(-SCALE_REACH):.2f} to {math.exp(SCALE_REACH):.2f}")
+    return best[1]
 
 
 def scaled(measured, scale):
@@ -321,7 +405,7 @@ def _step_split(response):
     return delay + tau - tail, tail, math.exp(-T_REF / tau)
 
 
-def _direction(measured, n, start_c, stop_c, ramp_cycles, seed, code, start=None):
+def _direction(measured, n, start_c, stop_c, ramp_cycles, seed, code, start=None, table_c=None):
     from model.logic import Tracker
 
     band_map = measured["band_map"]
@@ -331,7 +415,7 @@ def _direction(measured, n, start_c, stop_c, ramp_cycles, seed, code, start=None
     rows = {int(band): row for row, band in enumerate(band_map["bands"])}
 
     band, word = lock_point(measured, n, start_c) if start is None else start
-    step_up, step_down = step_tables(measured, start_c)
+    step_up, step_down = step_tables(measured, start_c if table_c is None else table_c)
 
     # Pairs outside the band map get mid-scale, and the ramp stops on the first edge in such a band
     step_up = {key: step_up.get(key, WORDS // 2) for key in range(1, BANDS)}
@@ -508,8 +592,87 @@ def _summary(errors, noise, wraps, handovers, n, start_c, stop_c, ramp_cycles, s
     }
 
 
+def _runs(arguments, workers):
+    """_direction on each argument tuple, in up to two spawned processes (the caller may hold threads)."""
+    if workers > 1 and len(arguments) > 1:
+        with ProcessPoolExecutor(max_workers=2, mp_context=multiprocessing.get_context("spawn")) as pool:
+            return list(pool.map(_direction, *zip(*arguments)))
+    return [_direction(*item) for item in arguments]
+
+
+def _start(measured, n, begin, end, latest):
+    """handover_start() as a record, or the mid-scale choice with the reason where no start hands over."""
+    try:
+        start = handover_start(measured, n, begin, end, latest)
+    except NoHandover as reason:
+        band, word = lock_point(measured, n, begin)
+        return {"band": band, "word": word, "scale": 1.0, "reason": str(reason), "step_backs": 0}
+    return dict(start, reason="", step_backs=0)
+
+
+def _lead(start, share):
+    """LSB by which the word ran ahead of its path when it handed over at share of the ramp."""
+    return start["sign"] * (start["end"] - float(np.interp(share, start["shares"], start["path"])))
+
+
+def _handover_runs(measured, n, cycles, seed, code, workers, fresh):
+    ends = (RANGE_C, RANGE_C[::-1])
+    starts = [_start(measured, n, begin, end, LATEST_SHARE) for begin, end in ends]
+    records = [None, None]
+
+    def arguments(index, table_c=None):
+        start, (begin, end) = starts[index], ends[index]
+        return (scaled(measured, start["scale"]), n, begin, end, cycles, [int(seed), index], code,
+                (start["band"], start["word"]), table_c)
+
+    # Stale cases, with a start moved earlier where the tracking lag took the hand-over past latest
+    pending = [0, 1]
+    while pending:
+        for index, record in zip(pending, _runs([arguments(index) for index in pending], workers)):
+            records[index] = record
+        late = []
+        for index in pending:
+            start, record = starts[index], records[index]
+            if start["reason"]:
+                continue
+            share = record["handover_cycles"][0] / cycles if record["handovers"] else None
+            if share is None or share > LATEST_SHARE:
+                if start["step_backs"] == STEP_BACKS:
+                    raise ValueError(f"the ramp at N = {n} from {ends[index][0]:g} C made no hand-over by "
+                                     f"{start['latest_share']:.0%} after {STEP_BACKS} steps back")
+                steps = start["step_backs"] + 1
+                starts[index] = dict(_start(measured, n, *ends[index], LATEST_SHARE - steps * STEP_BACK_SHARE),
+                                     step_backs=steps)
+                if starts[index]["reason"]:
+                    raise ValueError(f"the ramp at N = {n} from {ends[index][0]:g} C: {starts[index]['reason']}")
+                late.append(index)
+                continue
+            lead = _lead(start, share)
+            if lead > LEAD_LSB:
+                raise ValueError(f"the ramp at N = {n} from {ends[index][0]:g} C handed over at {share:.1%} of the "
+                                 f"ramp, {lead:.1f} LSB before its path reached the end (predicted "
+                                 f"{start['predicted_share']:.1%})")
+            start["handover_share"], start["lead_lsb"] = share, lead
+        pending = late
+
+    # Fresh entries: the same starts with the table counted at the hand-over's own temperature
+    if fresh:
+        judged = [index for index in (0, 1) if not starts[index]["reason"]]
+        tables = {index: ends[index][0] + (ends[index][1] - ends[index][0]) * starts[index]["handover_share"]
+                  for index in judged}
+        for index, record in zip(judged, _runs([arguments(index, tables[index]) for index in judged], workers)):
+            records[index]["fresh"] = {"table_c": tables[index], "kicks_ps": record["kicks_ps"],
+                                       "preload_error_lsb": record["preload_error_lsb"],
+                                       "handover_cycles": record["handover_cycles"],
+                                       "peak_error_ps": record["peak_error_ps"], "cycle_slips": record["cycle_slips"]}
+
+    for record, start in zip(records, starts):
+        record["start"] = {key: value for key, value in start.items() if key not in ("shares", "path")}
+    return records
+
+
 def run(measured: dict, n: int = 16, rate_c_per_ms: float = 5.0, seed: int = 1, workers: int = 1,
-        handover: bool = False) -> dict:
+        handover: bool = False, fresh: bool = False) -> dict:
     """Full-range temperature ramp, heating from -40 C to 125 C and cooling back, each from lock.
 
     The figures at the top are the worse of the two directions. Each direction keeps its own
@@ -517,9 +680,13 @@ def run(measured: dict, n: int = 16, rate_c_per_ms: float = 5.0, seed: int = 1, 
     the directions run in two processes and give the same records.
 
     By default each direction starts at the mid-scale lock point. With handover set, each starts
-    where handover_start() puts it and must hand over at least once, or the run fails. A direction
-    in which no start can hand over (NoHandover) runs from the mid-scale lock point instead, and its
-    record's start gives the reason.
+    where handover_start() puts it, so that its first hand-over comes as late as it can by
+    LATEST_SHARE of the ramp. The cycle run must hand over by then, or the start is moved earlier by
+    STEP_BACK_SHARE, at most STEP_BACKS times, and a hand-over more than LEAD_LSB ahead of the
+    predicted path stops the run. A direction in which no start can hand over (NoHandover) runs from
+    the mid-scale lock point instead, and its record's start gives the reason. With fresh also set,
+    each direction that hands over runs again from the same start with the table counted at the
+    temperature of its first hand-over, kept under "fresh" in its record.
     """
     measured = checked(measured)
     n = loop._checked_n(n)
@@ -532,32 +699,12 @@ def run(measured: dict, n: int = 16, rate_c_per_ms: float = 5.0, seed: int = 1, 
 
     cold, hot = RANGE_C
     cycles = int(round((hot - cold) / rate * 1e-3 / T_REF))
-    directions, starts = [], []
-    for index, (begin, end) in enumerate(((cold, hot), (hot, cold))):
-        if handover:
-            # Where no start can hand over, the direction runs from the mid-scale choice and says so
-            try:
-                band, word, scale, placed = handover_start(measured, n, begin, end)
-                starts.append({"band": band, "word": word, "scale": scale, "placed": placed, "reason": ""})
-            except NoHandover as reason:
-                band, word = lock_point(measured, n, begin)
-                scale = 1.0
-                starts.append({"band": band, "word": word, "scale": scale, "placed": False, "reason": str(reason)})
-            directions.append((scaled(measured, scale), n, begin, end, cycles, [int(seed), index], code, (band, word)))
-        else:
-            directions.append((measured, n, begin, end, cycles, [int(seed), index], code))
-    if workers > 1:
-        # Spawned, not forked, because the caller may hold threads
-        with ProcessPoolExecutor(max_workers=2, mp_context=multiprocessing.get_context("spawn")) as pool:
-            heating, cooling = pool.map(_direction, *zip(*directions))
+    if handover:
+        heating, cooling = _handover_runs(measured, n, cycles, seed, code, workers, fresh)
     else:
-        heating, cooling = (_direction(*arguments) for arguments in directions)
+        heating, cooling = _runs([(measured, n, begin, end, cycles, [int(seed), index], code)
+                                  for index, (begin, end) in enumerate(((cold, hot), (hot, cold)))], workers)
     both = (heating, cooling)
-    for name, record, start in zip(("heating", "cooling"), both, starts):
-        record["start"] = start
-        if record["handovers"] == 0 and not start["reason"]:
-            raise ValueError(f"the {name} ramp at N = {n} from band {start['band']}, word {start['word']} "
-                             f"made no hand-over")
     return {
         "corner": measured["corner"],
         "n": n,

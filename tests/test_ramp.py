@@ -172,7 +172,7 @@ def test_two_workers_give_the_same_ramp():
 
 def test_step_entries_match_the_band_map():
     measured = ramp.checked(synthetic())
-    step_up, step_down = ramp.step_tables(measured, -40.0)
+    step_up, step_down = ramp.step_tables(measured, -40.0, counted=False)
     assert set(step_up) == set(BANDS[1:]) and set(step_down) == set(BANDS[:-1])
 
     # Word of the faster band at the frequency of word 960, and of the slower band at word 64
@@ -181,6 +181,48 @@ def test_step_entries_match_the_band_map():
     assert step_up[16] == round(up)
     assert step_down[16] == round(down)
     assert ramp.lock_point(measured, 16, -40.0) == (16, 512)
+
+    # The count leaves every entry within 2 LSB of the band map's own word
+    counted_up, counted_down = ramp.step_tables(measured, -40.0)
+    assert set(counted_up) == set(step_up) and set(counted_down) == set(step_down)
+    assert max(abs(counted_up[band] - step_up[band]) for band in step_up) <= 2
+    assert max(abs(counted_down[band] - step_down[band]) for band in step_down) <= 2
+
+
+def counts_to_hz(counts):
+    """Frequencies at words 64, 512 and 960 that count exactly as given, half a count above the edge."""
+    return [(count + 0.5) / ((1 << ramp.TABLE_LENGTH_LOG2) * T / 8) for count in counts]
+
+
+def counted_pair(fast, slow):
+    band_map = {"temps_c": np.array([25.0, 125.0]), "bands": np.array([5, 6]), "words": np.array([64, 512, 960]),
+                "hz": np.array([[counts_to_hz(fast), counts_to_hz(slow)]] * 2)}
+    tables = ramp.word_tables(band_map)[0]
+    return ramp.counted_table({5: tables[0], 6: tables[1]})
+
+
+def test_counted_entries_follow_the_logic():
+    # Band 5 counts 16000, 17000 and 17792 at words 64, 512 and 960, band 6 counts 15000, 15900
+    # and 16700. Up entry of band 6: (16700 - 16000)*896 + 896 over 1792 gives 350, so the guess
+    # is word 414. Band 5 counts 16781 there (16000 + 350*1000/448), and the correction
+    # (81*896 + 896)/1792 = 41 takes 41 off: 373. The band map's own word is 377.6, because the
+    # correction runs along the chord of words 64 and 960 and band 5 is steeper below 512.
+    step_up, step_down = counted_pair((16000, 17000, 17792), (15000, 15900, 16700))
+    assert step_up == {6: 373}
+
+    # Down entry of band 5: (16000 - 15000)*896 + 850 over 1700 gives 527, guess 591. Band 6 counts
+    # 15900 + 79*800/448 = 16041 there, and (41*896 + 850)/1700 = 22 takes 22 off: 569.
+    assert step_down == {5: 569}
+
+
+def test_counts_the_logic_refuses_fail():
+    # A band that does not rise from word 64 to 960, and a ring under 1 GHz, end the table as the logic does
+    with pytest.raises(ramp.CountFailure, match="band 6"):
+        counted_pair((16000, 17000, 17792), (15000, 15900, 15000))
+    with pytest.raises(ramp.CountFailure, match="band 5"):
+        counted_pair((4000, 4050, 4095), (3900, 3950, 4000))
+    with pytest.raises(ValueError):
+        counted_pair((16000, 16000, 16000), (15000, 15900, 16700))
 
 
 def with_middle(measured, shift_lsb=0.0):
@@ -316,39 +358,64 @@ def test_ramp_beyond_the_mapped_bands_fails():
 
 # HAND-OVER CASES
 
-def test_handover_start_takes_the_band_off_mid_scale_towards_the_drift():
-    # The ring speeds up with heat, so heating lowers the word and the case starts in the faster band
+def test_handover_start_puts_the_hand_over_at_the_latest_share():
+    # The ring speeds up with heat, so heating lowers the word and the case ends at word 64; the
+    # path must be 2 LSB past the end at 95% of the ramp and reach the end just before
     measured = ramp.checked(synthetic(drift_lsb=700.0))
-    mid, mid_word = ramp.lock_point(measured, 16, -40.0)
-    band, word, scale, placed = ramp.handover_start(measured, 16, -40.0, 125.0)
-    assert (band, scale, placed) == (mid - 1, 1.0, False)
-    assert word < mid_word
+    start = ramp.handover_start(measured, 16, -40.0, 125.0)
+    assert (start["end"], start["sign"]) == (ramp.LOW_WORD, -1)
+    assert start["predicted_share"] == pytest.approx(ramp.LATEST_SHARE - 2.0 / 700.0, abs=0.002)
+    at_latest = np.interp(ramp.LATEST_SHARE, start["shares"], start["path"])
+    assert at_latest == pytest.approx(ramp.LOW_WORD - ramp.PAST_END_LSB, abs=0.01)
+    assert start["band"] in (15, 16, 17) and abs(math.log(start["scale"])) <= ramp.SCALE_REACH
 
-    # Cooling raises the word, so the case starts in the slower band or in the mid-scale one
-    band, word, scale, placed = ramp.handover_start(measured, 16, 125.0, -40.0)
-    mid, mid_word = ramp.lock_point(measured, 16, 125.0)
-    assert band in (mid, mid + 1)
-    if band == mid:
-        assert word >= mid_word
+    # Cooling raises the word to 960, and an earlier limit gives an earlier hand-over
+    start = ramp.handover_start(measured, 16, 125.0, -40.0, latest=0.8)
+    assert (start["end"], start["sign"]) == (ramp.HIGH_WORD, 1)
+    assert start["predicted_share"] == pytest.approx(0.8 - 2.0 / 700.0, abs=0.002)
 
 
-def test_handover_case_hands_over_towards_the_mid_scale_band():
-    result = ramp.run(synthetic(drift_lsb=700.0, sigma_s=1e-12), rate_c_per_ms=500.0, handover=True)
+def test_handover_case_hands_over_late_and_towards_the_path():
+    result = ramp.run(synthetic(drift_lsb=700.0, sigma_s=1e-12, ki=(1, 5)), rate_c_per_ms=500.0, handover=True)
     heating, cooling = result["heating"], result["cooling"]
     assert heating["bands"][0] == (heating["start"]["band"], heating["start"]["band"] + 1)
     assert cooling["bands"][0] == (cooling["start"]["band"], cooling["start"]["band"] - 1)
+    for item in (heating, cooling):
+        share = item["handover_cycles"][0] / item["cycles"]
+        assert item["start"]["handover_share"] == share
+        assert item["start"]["predicted_share"] - 0.01 <= share <= ramp.LATEST_SHARE
+        assert item["start"]["step_backs"] == 0
     assert result["cycle_slips"] == 0 and result["handover"]
 
 
-def test_placed_case_hands_over_near_three_quarters_of_the_travel():
-    # 60 LSB of drift cannot carry the word from the off band to its end, so the map is scaled
-    result = ramp.run(synthetic(drift_lsb=60.0, sigma_s=1e-12), rate_c_per_ms=500.0, handover=True)
+def test_late_hand_over_steps_back(monkeypatch):
+    # A search that aims 4% later than asked hands over after 95% at first, so the start is moved
+    # back twice before the cycle run hands over in time
+    original = ramp.handover_start
+    monkeypatch.setattr(ramp, "handover_start",
+                        lambda measured, n, start_c, stop_c, latest: original(measured, n, start_c, stop_c,
+                                                                              latest + 0.04))
+    result = ramp.run(synthetic(drift_lsb=700.0, sigma_s=1e-12, ki=(1, 5)), rate_c_per_ms=500.0, handover=True)
     for direction in ("heating", "cooling"):
+        start = result[direction]["start"]
+        assert start["step_backs"] == 2 and start["latest_share"] == pytest.approx(0.95)
+        assert start["handover_share"] <= ramp.LATEST_SHARE
+
+
+def test_fresh_entry_takes_the_stale_error_away():
+    # Band 17 alone runs 30 LSB faster at the hot end, so an entry into or out of it counted at the
+    # start is about 28 LSB stale at a hand-over late in the ramp, and one counted at the hand-over
+    # is off by the count's quantisation only. The gear still kicks on the fresh entry.
+    measured = synthetic(drift_lsb=500.0, sigma_s=1e-12, ki=(1, 9), cripple_f=0.0, hot_shift_lsb={17: 30.0})
+    result = ramp.run(measured, rate_c_per_ms=100.0, handover=True, fresh=True)
+    for direction, begin, end in (("heating", -40.0, 125.0), ("cooling", 125.0, -40.0)):
         item = result[direction]
-        assert item["start"]["placed"] and item["start"]["scale"] != 1.0
-        assert abs(item["start"]["scale"] - 1) < 0.05
-        assert item["handovers"] >= 1
-        assert item["handover_cycles"][0] / item["cycles"] == pytest.approx(ramp.PLACED_TRAVEL, abs=0.1)
+        assert 17 in item["bands"][0] and abs(item["preload_error_lsb"][0]) > 20
+        fresh = item["fresh"]
+        assert fresh["table_c"] == pytest.approx(begin + (end - begin) * item["start"]["handover_share"])
+        assert fresh["handover_cycles"][0] == pytest.approx(item["handover_cycles"][0], abs=1000)
+        assert abs(fresh["preload_error_lsb"][0]) <= 2.5
+        assert abs(fresh["kicks_ps"][0]) < 0.6 * abs(item["kicks_ps"][0])
 
 
 def test_a_case_that_cannot_hand_over_says_so():

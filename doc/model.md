@@ -112,18 +112,25 @@ A parameter set is a dict with the keys of `PLAN`, in SI units. A missing or unk
 
 ## Temperature ramp and monitor
 
-`model/ramp.py` runs the loop cycle by cycle at 250 MHz through the full range, heating from −40 to 125 °C and then cooling back, at 5 °C/ms unless told otherwise (about 8.25 million reference cycles a direction). Each direction starts in lock at its own end temperature, and the step table is calibrated from the band map at that temperature, as the logic counts it at start-up. The loop then settles for eight windows before the temperature starts to move. By default the band is the one that band search would leave (the band holding N·250 MHz nearest mid-scale). The model bench runs the hand-over cases below instead.
+`model/ramp.py` runs the loop cycle by cycle at 250 MHz through the full range, heating from −40 to 125 °C and then cooling back, at 5 °C/ms unless told otherwise (about 8.25 million reference cycles a direction). Each direction starts in lock at its own end temperature, and the step table is calibrated from the band map at that temperature, as the logic counts it at start-up (see the step table below). The loop then settles for eight windows before the temperature starts to move. By default the band is the one that band search would leave (the band holding N·250 MHz nearest mid-scale). The model bench runs the hand-over cases below instead.
 
 ### Hand-over cases
 
-The bias block's reference holds the ring's frequency at a fixed code within about 2% over the range, so a word near mid-scale never reaches an end of its range, and the mid-scale ramp makes no hand-over at any corner. The bench therefore judges the ramp on cases that must hand over, at N = 10 and N = 16, each direction on its own:
+The bias block's reference holds the ring's frequency at a fixed code within about 2% over the range, so a word near mid-scale never reaches an end of its range, and the mid-scale ramp makes no hand-over at any corner. The bench therefore judges the ramp on cases that must hand over, at N = 10 and N = 16, each direction on its own. An entry goes staler the further the temperature has moved since calibration, so each case is the start whose first hand-over comes latest in the ramp, but by 95% of it.
 
-- The case starts in a band next to the mid-scale choice, which the bracket search can leave, where the drift carries the word to an end of its range by 75% of the ramp and at least 2 LSB past it. The word need not move one way all through the ramp (at tt and N = 10 it rises by about 105 LSB from 125 to 25 °C and falls back by −40 °C), so its path is read from the band map every 5 °C.
-- Where no such band exists as measured, the whole band map is scaled, as a ring a little faster or slower than the one measured, by the smallest factor (in steps of 0.02%, up to 0.86 to 1.16) that makes such a case in the mid-scale band or a neighbour. The path is read again at every scale, because it changes with the word at which the target sits. The bench prints every scale.
-- The step table stays the one measured at the start temperature, so every entry used is as stale as the temperature change since then makes it. A case that should hand over and does not stops the bench with an error.
-- Where no start within that scale hands over, the direction runs from the mid-scale choice, the bench prints the reason, and `model.ramp_directions_without_handover` counts it. At ss and ff the word moves towards the middle of its band at every word as the ring cools at N = 10, so the cooling ramp at N = 10 cannot hand over there.
+- A start is a band (the mid-scale choice or a band next to it, which the bracket search can leave) and a scale on the whole band map, as a ring a little faster or slower than the one measured (0.86 to 1.16). The word need not move one way all through the ramp (at tt and N = 10 it rises by about 105 LSB from 125 to 25 °C and falls back by −40 °C), so its path is read from the band maps at 200 points along the ramp, for every scale of a grid in steps of 0.02% and for the scales that put the path exactly 2 LSB past an end at 95%.
+- A start qualifies when its word lies between 64 and 960, the band it hands over to is mapped, and its path is at least 2 LSB past the end by 95% of the ramp, so that the tracking lag cannot hold the word short of it. Of those, the start whose path first reaches the end latest is taken, and of equal ones the scale nearest 1. The bench prints the predicted share.
+- The cycle run must then hand over by 95% of the ramp. If the hand-over comes later or not at all, the start is moved back by 2% of the ramp and run again, at most three times. A hand-over that comes more than 3 LSB of path before the predicted point stops the bench, because the search would then no longer find the latest start.
+- The step table stays the one counted at the start temperature, so every entry used is as stale as the temperature change since then makes it.
+- Where no start hands over by 95%, the direction runs from the mid-scale choice, the bench prints the reason, and `model.ramp_directions_without_handover` counts it.
 
-The ramp figures are the worst over the four cases, and the bench prints each direction's start (band, word, scale, and whether it was placed), its hand-overs, the preload error of each in LSB, its worst kick and its peak. `model.ramp_handovers_fewest` and `model.ramp_worst_kick_ps` are printed beside the rows. The monitor's false flags are counted on both directions at N = 16.
+The ramp figures are the worst over the four cases. For each direction the bench prints the start (band, word, scale and the predicted share), the share of the ramp at which the first hand-over came, its preload error in LSB, its kick and the direction's peak. `model.ramp_handover_latest_share` is the earliest of these shares over the judged cases, so it shows how late the hand-overs are. `model.ramp_handovers_fewest` and `model.ramp_worst_kick_ps` are printed beside the rows. The monitor's false flags are counted on both directions at N = 16.
+
+At N = 16 each direction that hands over also runs a fresh-entry case, from the same start with the step table counted at the temperature of its first hand-over. Its preload error is then the count's quantisation alone, and its kick is what the gear and the DAC's lag make on a nearly right entry. `model.fresh_kick_ps` is the larger magnitude of the two directions' first kicks.
+
+### Step table
+
+`step_tables()` counts the entries as `rtl/step_table.sv` does, from the band map at the calibration temperature. Every mapped band is counted at words 64 and 960 over 2^13 reference cycles (a div8 count of the ring's frequency times 8192·4 ns/8, rounded down). An entry is interpolated in integers between the two counts of the band it lands in, counted once at that word, and corrected along the same slope. The divider rounds by adding half the divisor, and the word is clipped to 0 to 1023. A count below 4096 (a ring under 1 GHz) or a band whose count does not rise from word 64 to 960 ends the table with an error, as it ends calibration in the logic. The count leaves entries up to about 2 LSB from the band map's own word. On the logic bench's plant the 62 entries agree exactly with those of the RTL run in Icarus.
 
 ### Gear after a hand-over
 
@@ -167,11 +174,13 @@ No case slipped a cycle, and the monitor raised no flag on the N = 16 cases. The
 | `peak_error_ps` | largest \|e\| over the ramp, worse direction |
 | `cycle_slips`, `count_slips` | slips by phase and by lock-detector count, worse direction |
 | `handovers` | band changes during the ramp, worse direction |
+| `heating.start`, `cooling.start` | with handover set: band, word, scale, predicted and actual share of the first hand-over, steps back, or the reason no start hands over |
 | `heating`, `cooling` | each direction's record: the figures above, mean and rms error, each hand-over's cycle, bands, kick and preload error in LSB, and the per-window ring cycles, early decisions and div8 counts that the monitor needs |
 
 | function | returns |
 |---|---|
-| `ramp.run(measured, n=16, rate_c_per_ms=5.0, seed=1, workers=1)` | the dict above; with two workers the directions run in two processes |
+| `ramp.run(measured, n=16, rate_c_per_ms=5.0, seed=1, workers=1, handover=False, fresh=False)` | the dict above; with two workers the directions run in two processes; handover runs the hand-over cases, fresh adds their fresh-entry runs under `fresh` in each direction's record |
+| `ramp.step_tables(measured, temp_c, counted=True)` | up and down entries of every mapped band pair, as the logic counts them at temp_c, or the band map's own rounded words with counted unset |
 | `ramp.hold(measured, n=16, temp_c=None, windows=4, seed=1)` | one direction's record at a fixed temperature |
 | `monitor.detect_windows(measured, n=None, error=0.005)` | windows until ±error is flagged, worse sign and start; with no n, the worse of N = 10 and N = 16 |
 | `monitor.false_flags(ramp_record)` | windows flagged during both ramp directions |
@@ -187,13 +196,16 @@ The figures below come from running the functions with the tests' inputs.
 - With no hand-over, the word must move r LSB a cycle, so the mean sampler decision is r/Ki and the mean phase error is σ·√2·erfinv(r/Ki), negative while heating speeds the ring up. We get −5.93 ps heating and +6.22 ps cooling against ±6.21 ps (σ = 10 ps, seed 3).
 - A band switch with no delay and a DAC 300 ps behind it kick the phase by 5% of 300 ps when the band slows (+15.0 ps) and by 5.3% when it speeds up (−15.8 ps). We get +14.7 and −15.7 ps.
 - A step entry that has gone stale by k LSB holds the phase at −k·(LSB/f)·T/Kp until the integral path moves. With band 17 alone made 30 LSB faster at the hot end, the hand-over at 96% of the ramp preloads 29.4 LSB high, and we get −69.3 ps against −73.2 ps (no ripple capacitor, Ki = 2^−9).
+- A pair of bands that count 16000, 17000 and 17792 (the faster) and 15000, 15900 and 16700 (the slower) at words 64, 512 and 960 gives, by the RTL's arithmetic worked by hand, an up entry of 373 and a down entry of 569. The band map's own up word is 377.6, because the correction runs along the chord of words 64 and 960. A band whose count does not rise and a ring under 1 GHz both fail.
+- With a drift of 700 LSB over the range, the search puts the path's first crossing of the end 2 LSB of drift before 95% of the ramp (94.7%), and the cycle run hands over between that point and 95%. A search that aims 4% too late is stepped back twice.
+- With band 17 alone 30 LSB faster at the hot end, the latest hand-over out of or into band 17 preloads −28.6 LSB heating and +26.2 LSB cooling and kicks +44.7 and −40.4 ps. With the table counted at the hand-over the preload errors are +1.4 and +0.2 LSB and the kicks +20.1 and −15.3 ps, which are the gear's own.
 - The monitor flags ±0.5% in one window when the error begins at a window edge and in two when it begins late in a window, at N = 10 and N = 16. An error of 0.2% is flagged at N = 16 (4.1 counts) and not at N = 10 (2.6 counts).
 
 On the same ring with a drift of 2000 LSB over the range and σ = 2 ps, `run()` at 5 °C/ms took 76 CPU-s for both directions (four hand-overs each, peak error 2.9 ps), `false_flags()` took 225 CPU-s of Icarus for its 16,116 windows and found none, and `detect_windows()` took 8 s. The machine was shared with other simulations at a load of about 9 on 8 cores, so these times are on the high side. The monitor's share is set by Icarus, at about 14 ms a window.
 
 ## Model bench
 
-The model bench (`benches/model.py`, bench `model` in the sign-off configuration) measures every block that the loop depends on at its own corner, on transistors, and runs the loop model, the noise estimate, the ramp and the monitor on what it measured. No measured quantity is typed in. Each deck includes the corner's header and the configuration's netlist. The decks at other temperatures use the same header with its temperature replaced. The band map is measured at −40 and 125 °C and at the corner's own temperature, so at tt it holds −40, 25 and 125 °C and at ss and ff the two ends.
+The model bench (`benches/model.py`, bench `model` in the sign-off configuration) measures every block that the loop depends on at its own corner, on transistors, and runs the loop model, the noise estimate, the ramp and the monitor on what it measured. No measured quantity is typed in. Each deck includes the corner's header and the configuration's netlist. The decks at other temperatures use the same header with its temperature replaced. The band map is measured at −40, 25 and 125 °C at every corner, the corner's own temperature among them. Each temperature has its own probe and its own map decks, and they all run side by side.
 
 ### Measurements
 
