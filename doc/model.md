@@ -132,14 +132,26 @@ At N = 16 each direction that hands over also runs a fresh-entry case, from the 
 
 `step_tables()` counts the entries as `rtl/step_table.sv` does, from the band map at the calibration temperature. Every mapped band is counted at words 64 and 960 over 2^13 reference cycles (a div8 count of the ring's frequency times 8192·4 ns/8, rounded down). An entry is interpolated in integers between the two counts of the band it lands in, counted once at that word, and corrected along the same slope. The divider rounds by adding half the divisor, and the word is clipped to 0 to 1023. A count below 4096 (a ring under 1 GHz) or a band whose count does not rise from word 64 to 960 ends the table with an error, as it ends calibration in the logic. The count leaves entries up to about 2 LSB from the band map's own word. On the logic bench's plant the 62 entries agree exactly with those of the RTL run in Icarus.
 
-### Gear after a hand-over
+### Boost and gear after a hand-over
 
-An entry that is k LSB stale leaves the ring k·Kdac off at the hand-over, and the proportional path alone holds the phase at that error over Kp, about 2.7 ps a stale LSB at tt. At Ki = 1·2^−5 the integral path takes hundreds of cycles to move the word by k. After each hand-over the accumulator therefore moves by 8 LSB a decision for 3 cycles, 4 LSB for the next 13 and 1 LSB for the next 16, then by Ki again, within the 64 cycles of the hand-over's hold-off (`GEAR` in `model/logic.py`, the `gear` output of `rtl/drift_tracker.sv`). The failure note on stale hand-overs keeps the schedules that were tried and their kicks. The first cycles after a hand-over still carry the whole stale error, because the decision reaches the word a cycle later, so the gear about halves a stale kick but cannot remove it.
+A hand-over on an entry that is k LSB stale leaves the ring off by Δf = k·KI·Ilsb (0.56 MHz a LSB at 4 GHz and tt). The proportional path turns a phase error into a frequency correction with the loop's crossover fc, so within a few cycles (its time constant 1/(2π·fc) is about five reference cycles at 7.5 MHz) the phase settles at
+
+e ≈ Δf / (2π·fc·f0),
+
+and stays there until the word has moved k LSB. At tt and N = 16 that is 3.0 ps a stale LSB, so an entry 25 LSB stale holds about 74 ps. The integral path at Ki = 1·2^−5 needs hundreds of cycles to move the word by k. The levers are therefore a smaller k (a step in LSB that drifts less with temperature, or finer bands), a larger fc for the cycles after the hand-over, and a faster word.
+
+- **Faster word alone.** A gear of g LSB a decision moves the word in k/g cycles, but each decision reaches the DAC two edges after the error that made it. The word overshoots by about 2g, which is itself a frequency error of 2g LSB held for a few cycles. With g = 8 the last landing's gear took a stale kick from about 70 to 35 to 45 ps, and threw a fresh entry about by 25 to 37 ps.
+- **Larger crossover.** fc must stay inside 4 to 12 MHz in lock, and the bandwidth rows reach 9.9 MHz at ss already, so a permanent change buys little.
+- **Boost.** A second leg of the pump, switched on by the logic for the 64 cycles of the hand-over's hold-off, raises Icp and fc by B for those cycles only. The stale kick falls to about e/B, and the gear can then be small, because its overshoot is also held at a third of the phase.
+
+We built B = 3 (the pump's boost leg carries twice the main leg's current) with a gear of 1 LSB a decision through the same 63 cycles, which takes up to 63 stale LSB before the boost ends. The boosted loop has a crossover of about 19 MHz at N = 16 and tt, where the ripple pole (30 MHz) still leaves about 54° of margin, and the model bench prints the boosted loop's largest crossover and smallest margin over N = 10 to 16 and σ/2 to 2σ (`model.boost_bandwidth_max_mhz`, `model.boost_phase_margin_deg`). A boost of 4 would take a 30 LSB stale kick from about 35 to 30 ps, but its margin falls under 50° at tt. The gear of 1 LSB stays because without it the word has not moved when the boost ends, and the kick returns in full (84 ps on a 30 LSB stale entry at tt). `scripts/handover_study.py` runs every design on a measured set through the hand-over of each direction's stalest start with the entry set 0 and ±30 LSB from its fresh value. Its results are in the failure note on stale hand-overs.
+
+The boost is `boost` of `pll_logic` (one flop beside the word and band of the final bank, launched on the hand-over's edge), `Tracker.boost` in `model/logic.py`, and the boost leg of `circuits/charge_pump.sp`, which steers its current into vref while boost is low so that its mirrors stay biased. The model bench measures the boosted pump's up and down currents in the same deck as the main leg's.
 
 Each cycle runs these steps:
 
 - The sampler decides early or late on the phase error plus a seeded Gaussian timing error of rms `sigma_s`. The decision is retimed by one edge and then clocks `model.logic.Tracker`, the logic's own copy of accumulation, drift tracking, preload, hold-off and entry refinement. Tracker gives the word and band for the cycle.
-- The pump adds Icp·e to R ∥ Cripple, with the up current for a late divided clock and the down current for an early one. The charge is turned into ring cycles as in `step_response()`.
+- The pump adds Icp·e to R ∥ Cripple, with the up current for a late divided clock and the down current for an early one, and the boosted pump's currents while `Tracker.boost` is set. The charge is turned into ring cycles as in `step_response()`.
 - The ring frequency is read from the band map at the word and temperature. Frequencies are linear in word between the measured words and linear in temperature between the map's temperatures (two or more), and extrapolated beyond its ends. The transconductor's current is converted at the band map's local slope divided by the DAC LSB, so both paths share one ring gain.
 - A word change makes the DAC current follow as a delayed first-order step (`dac_step`), and a band change does the same with `band_switch`. The cycles lost while they settle are taken from the cycle in which they fall. At a hand-over the two steps nearly cancel, so the phase is kicked by the difference of their first moments times the band's frequency step.
 
