@@ -17,6 +17,7 @@ Every figure here comes from the schematic (ASAP7 BSIM-CMG models in ngspice 45,
 | en | in | bias enable |
 | ref | in | 250 MHz reference, CMOS |
 | hold | in | blocks both pump outputs so that vp returns to vref (calibration) |
+| boost | in | switches the pump's boost leg into vp beside the main switches, three times the pump current (after a hand-over) |
 | p0..p3, s | in | program and swallow counts, N = 2P + S, P = 5..8, S = 0 or 1 |
 | w0..w9 | in | integral word from the integrator, w0 the LSB |
 | t0..t30 | in | thermometer band lines, code b drives t0..t(b−1) high |
@@ -32,8 +33,8 @@ Every figure here comes from the schematic (ASAP7 BSIM-CMG models in ngspice 45,
 | bias | start-up after en | 6.54 ns | | | `signoff sim … bias` |
 | bias | DAC and pedestal reference | 10.29 µA | | | `signoff sim … bias` |
 | bias | DAC reference at −40 and 125 °C against 25 °C, tt | +8.0% / −11.9% | | | DC temperature sweep of the bias block into diode loads, before the junction areas (failure note on step drift) |
-| pump | Icp up, down at vp = vref | 38.98, 38.77 µA | | | `signoff sim … pump`, before the pump's 69-fin mirrors |
-| pump | worst up/down mismatch over vp = vref ± 60 mV, leakage on hold | 2.93%, 0.0057 nA | | | `signoff sim … pump`, before the pump's 69-fin mirrors |
+| pump | Icp up, down at vp = vref, boost leg off | 42.68, 42.42 µA | | | `signoff sim … pump` |
+| pump | worst up/down mismatch over vp = vref ± 60 mV, dead zone, leakage on hold | 2.86%, 0 ps, 0.016 nA | | | `signoff sim … pump` |
 | sampler | decisions on a lead and a lag, offset | right, −0.44 ps | | | `signoff sim … sampler` |
 | divider | ratio at N = 16, 13, 10 | 16, 13, 10 | 16, 13, 10 | 16, 13, 10 | `signoff sim … divider` |
 | divider | worst duty of divclk, N = 13 at 7.2 GHz included | 53.62% | 53.53% | 53.67% | `signoff sim … divider` |

@@ -38,3 +38,23 @@ The ff case at N = 16 cooling misses the 40 ps row. We ran four gear schedules o
 In the clean-clone CI run of this tree, whose band maps hold fewer neighbour bands, the cases started a little differently. The worst were 34.8 ps at tt (N = 16 cooling, +20.8 LSB), 23.2 ps at ss and 44.1 ps at ff, the last on N = 10 heating with an entry only 12.8 LSB stale, so the gear's own steps, not the stale entry alone, set the ff figure (model notes, results on the hand-over cases).
 
 A smaller band step, or a band step in LSB that drifts less with temperature (the step_drift row), would shrink the stale error itself. Neither was tried here, so the ramp row stays open with these figures.
+
+## Judged on the stalest hand-over, with a boost leg in the pump
+
+The bench now judges each direction at the start whose hand-over comes latest, by 95% of the ramp, on band maps at three temperatures and with entries counted as the logic counts them. On the measured sets of a clean-clone CI run, such starts put the hand-over at 91 to 94% of the ramp with the entries 22 to 27 LSB stale, and the gear of the last row kicked 42.3 ps at tt, 45.2 ps at ss and 48.9 ps at ff. The kick of a stale entry is about its frequency error over 2π·fc·f0, 3.0 ps a stale LSB at tt, and no gear removes the first cycles of it (model notes, boost and gear after a hand-over).
+
+We tried these designs with `scripts/handover_study.py` on the measured set of a `signoff sim signoff/hopvine.toml model --corner tt` run, through the hand-over of each direction's stalest start at N = 10 and 16, with the entry used set to its value counted at the hand-over's temperature (fresh) and 30 LSB either side of it, two seeds each. The boosted currents are those of the boost leg in the model bench's pump deck at tt (129.2 µA up, 129.0 µA down, three times the main leg's 42.5 and 42.6 µA). These are development runs of the model, not of the bench.
+
+| attempt | worst fresh kick | worst kick, 30 LSB stale |
+|---|---|---|
+| no boost, gear 8/4/1 LSB (the last landing) | 27.8 ps | 58.8 ps |
+| no boost, gear 1 LSB through the hold-off | 12.7 ps | 74.8 ps |
+| boost ×3 through the hold-off, no gear | 2.7 ps | 84.0 ps |
+| boost ×3, gear 8/4/1 LSB | 14.4 ps | 39.3 ps |
+| boost ×2, gear 1 LSB | 7.5 ps | 47.5 ps |
+| boost ×3, gear 1 LSB (built) | 7.5 ps | 36.4 ps |
+| boost ×4, gear 1 LSB | 7.5 ps | 31.3 ps |
+
+- A boost with no gear holds the stale kick at a third only while it lasts. The word has hardly moved when the hold-off ends, and the kick returns at the main leg's gain.
+- The gear of 8, 4 and 1 LSB keeps throwing a nearly right word about, with or without the boost.
+- A boost of 4 lowers the stale kick by another 5 ps, but the boosted loop's margin falls under 50° at tt (47.5° at N = 10 and 48.0° at N = 16, at the estimated σ), so we built 3.
