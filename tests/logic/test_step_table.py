@@ -32,17 +32,23 @@ async def entry(dut, up, band):
     return dut.read_entry.value.to_unsigned()
 
 
+async def worst_entry(dut):
+    """Largest distance of an entry of either direction from the band map, in LSB."""
+    worst = 0.0
+    for band in range(1, 32):
+        worst = max(worst, abs(await entry(dut, 1, band) - ideal_up(band)))
+    for band in range(31):
+        worst = max(worst, abs(await entry(dut, 0, band) - ideal_down(band)))
+    return worst
+
+
 # KNOWN ANSWERS
 @cocotb.test()
 async def entries_match_the_band_map(dut):
     start_clock(dut)
     await measure(dut)
     assert dut.done.value == 1 and dut.fail.value == 0, "the table did not finish"
-    worst = 0.0
-    for band in range(1, 32):
-        worst = max(worst, abs(await entry(dut, 1, band) - ideal_up(band)))
-    for band in range(31):
-        worst = max(worst, abs(await entry(dut, 0, band) - ideal_down(band)))
+    worst = await worst_entry(dut)
     assert worst <= 1.0, f"worst entry {worst:.2f} LSB from the band map"
     assert await entry(dut, 1, 0) == 0 and await entry(dut, 0, 31) == 0
 
@@ -70,11 +76,7 @@ async def slow_part_passes(dut):
     assert dut.done.value == 1 and dut.fail.value == 0, "the table failed on a slow part"
 
     # One div8 count is about 2 LSB at band 31 here, against 1.4 LSB at the typical scale
-    worst = 0.0
-    for band in range(1, 32):
-        worst = max(worst, abs(await entry(dut, 1, band) - ideal_up(band)))
-    for band in range(31):
-        worst = max(worst, abs(await entry(dut, 0, band) - ideal_down(band)))
+    worst = await worst_entry(dut)
     assert worst <= 2.0, f"worst entry {worst:.2f} LSB from the band map"
 
 
