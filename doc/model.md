@@ -128,6 +128,8 @@ The ramp figures are the worst over the four cases. For each direction the bench
 
 At N = 16 each direction that hands over also runs a fresh-entry case, from the same start with the step table counted at the temperature of its first hand-over. Its preload error is then the count's quantisation alone, and its kick is what the gear and the DAC's lag make on a nearly right entry. `model.fresh_kick_ps` is the larger magnitude of the two directions' first kicks.
 
+Each direction runs in a process of its own. The two values of N run side by side when the bench has four workers (`HOPVINE_WORKERS`, 4 by default) and one after the other with fewer, so the ramp never holds more processes than the bench's workers. A cycle run takes about 20 CPU-s, so the six runs of a corner (eight with two steps back) cost about 2 to 3 CPU-minutes.
+
 ### Step table
 
 `step_tables()` counts the entries as `rtl/step_table.sv` does, from the band map at the calibration temperature. Every mapped band is counted at words 64 and 960 over 2^13 reference cycles (a div8 count of the ring's frequency times 8192·4 ns/8, rounded down). An entry is interpolated in integers between the two counts of the band it lands in, counted once at that word, and corrected along the same slope. The divider rounds by adding half the divisor, and the word is clipped to 0 to 1023. A count below 4096 (a ring under 1 GHz) or a band whose count does not rise from word 64 to 960 ends the table with an error, as it ends calibration in the logic. The count leaves entries up to about 2 LSB from the band map's own word. On the logic bench's plant the 62 entries agree exactly with those of the RTL run in Icarus.
@@ -149,16 +151,22 @@ Ki comes from `ki_mantissa` and `ki_exponent` in the measured dict. Without them
 
 ### Results on the hand-over cases
 
-The clean-clone CI run of the tree that built these cases gave the figures below (model on block parameters measured on the schematic, σ with the quantisation share). Each cell is the direction's peak, with the preload error of its hand-over and the band map scale of its start.
+The figures below are the model on block parameters measured on the schematic, `signoff sim signoff/hopvine.toml model --corner C` on this tree at tt, ss and ff (σ with the quantisation share, band maps at −40, 25 and 125 °C, entries as the logic counts them). Each cell gives the share of the ramp at the first hand-over, its preload error, its kick, the direction's peak and the band map scale of the start.
 
 | case | tt | ss | ff |
 |---|---|---|---|
-| N = 10 heating | 20.0 ps (+6.4 LSB, ×0.9904) | 18.7 ps (+0.1 LSB, ×0.9964) | 44.1 ps (+12.8 LSB, ×0.9720) |
-| N = 10 cooling | 25.3 ps (−15.8 LSB, ×0.9904) | no start hands over, 2.8 ps | no start hands over, 3.8 ps |
-| N = 16 heating | 31.2 ps (+1.9 LSB, as measured) | 23.2 ps (+20.0 LSB, ×0.9771) | 33.6 ps (+18.0 LSB, ×0.9810) |
-| N = 16 cooling | 34.8 ps (+20.8 LSB, ×1.0107) | 20.0 ps (+21.8 LSB, as measured) | 30.7 ps (+17.2 LSB, ×1.0109) |
+| N = 10 heating | 94.2%, −22.9 LSB, +25.5 ps, peak 25.5 ps (×1.1067) | 94.0%, −28.2 LSB, +31.3 ps, peak 31.3 ps (×1.0582) | 94.1%, −13.2 LSB, +25.4 ps, peak 25.5 ps (×1.0962) |
+| N = 10 cooling | 57.7%, −17.2 LSB, −31.1 ps, peak 31.2 ps (×0.9114) | 57.4%, −15.8 LSB, −25.3 ps, peak 25.5 ps (×0.9990) | 57.3%, −14.1 LSB, −26.2 ps, peak 26.5 ps (×0.9591) |
+| N = 16 heating | 92.1%, +19.5 LSB, −36.1 ps, peak 36.4 ps (×0.9644) | 93.1%, +27.3 LSB, −45.5 ps, peak 45.6 ps (×0.9873) | 91.4%, +24.4 LSB, −33.3 ps, peak 33.5 ps (×0.9113) |
+| N = 16 cooling | 94.5%, +25.9 LSB, −29.4 ps, peak 29.5 ps (×0.9974) | 94.6%, +27.0 LSB, −30.3 ps, peak 30.5 ps (×0.9935) | 94.4%, +21.9 LSB, −38.0 ps, peak 37.8 ps (×1.0094) |
+| N = 16 heating, fresh entry | +0.5 LSB, +20.9 ps | +0.3 LSB, −23.3 ps | +0.4 LSB, −34.8 ps |
+| N = 16 cooling, fresh entry | +0.9 LSB, +22.9 ps | +1.0 LSB, −20.7 ps | +0.9 LSB, −23.3 ps |
 
-No case slipped a cycle, and the monitor raised no flag on the N = 16 cases. The ramp row (40 ps) is met at tt and ss and missed at ff. The gear's own steps make kicks of 20 to 30 ps even on an entry that is nearly right (tt, N = 16 heating), and the ff case at N = 10 adds a 12.8 LSB stale entry to them. The row stands open in `signoff/pending`, and the failure note on stale hand-overs keeps the schedules tried.
+- Every direction hands over, with no step back and no slip, and the monitor raised no flag on the N = 16 cases. With the 25 °C map the N = 10 cooling ramp hands over at ss and ff as well. Its word rises from 125 to about 25 °C and falls back after, so its latest hand-over comes near 57% of the ramp at every corner.
+- The ramp row (40 ps) is met at tt (36.4 ps) and ff (37.8 ps) and missed at ss (45.6 ps, N = 16 heating, 27.3 LSB stale).
+- The fresh-entry kicks are 20.7 to 34.8 ps on entries within 1 LSB, so the gear's own steps, not the stale entry, set most of every kick. The ff heating case kicks more on its fresh entry (−34.8 ps) than on its stale one (−33.3 ps).
+- The largest scales (×1.107 at tt, ×1.096 at ff, both N = 10 heating) are a ring 10 to 11% faster than the one measured.
+- The bench's whole CPU (`cpu_total_s`) was 910, 806 and 1373 s at tt, ss and ff, of which the ngspice decks (`cpu_s`) took 694, 574 and 1102 s.
 
 ### Monitor
 
