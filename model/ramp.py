@@ -190,7 +190,7 @@ def step_tables(measured, temp_c, counted=True):
 # COUNTED STEP TABLE
 
 TABLE_LENGTH_LOG2 = 13  # count window of 2^13 reference cycles, TABLE_LOG2 of pll_logic
-DIV8_MIN = 1 << (TABLE_LENGTH_LOG2 - 1)
+DIV8_MIN = 1 << (TABLE_LENGTH_LOG2 - 3)  # a ring at 250 MHz, which no running ring reaches
 DIVIDEND_BITS = 26
 COUNT_SPAN = HIGH_WORD - LOW_WORD
 

@@ -217,11 +217,14 @@ def test_counted_entries_follow_the_logic():
 
 
 def test_counts_the_logic_refuses_fail():
-    # A band that does not rise from word 64 to 960, and a ring under 1 GHz, end the table as the logic does
+    # A band that does not rise from word 64 to 960, and a ring under 250 MHz, end the table as the logic does
     with pytest.raises(ramp.CountFailure, match="band 6"):
         counted_pair((16000, 17000, 17792), (15000, 15900, 15000))
     with pytest.raises(ramp.CountFailure, match="band 5"):
-        counted_pair((4000, 4050, 4095), (3900, 3950, 4000))
+        counted_pair((1000, 1010, 1020), (900, 950, 1000))
+
+    # A slow part's bands under 1 GHz count on
+    counted_pair((4000, 4050, 4095), (3700, 3750, 3800))
     with pytest.raises(ValueError):
         counted_pair((16000, 16000, 16000), (15000, 15900, 16700))
 

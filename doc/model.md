@@ -132,7 +132,7 @@ Each direction runs in a process of its own. The two values of N run side by sid
 
 ### Step table
 
-`step_tables()` counts the entries as `rtl/step_table.sv` does, from the band map at the calibration temperature. Every mapped band is counted at words 64 and 960 over 2^13 reference cycles (a div8 count of the ring's frequency times 8192·4 ns/8, rounded down). An entry is interpolated in integers between the two counts of the band it lands in, counted once at that word, and corrected along the same slope. The divider rounds by adding half the divisor, and the word is clipped to 0 to 1023. A count below 4096 (a ring under 1 GHz) or a band whose count does not rise from word 64 to 960 ends the table with an error, as it ends calibration in the logic. The count leaves entries up to about 2 LSB from the band map's own word. On the logic bench's plant the 62 entries agree exactly with those of the RTL run in Icarus.
+`step_tables()` counts the entries as `rtl/step_table.sv` does, from the band map at the calibration temperature. Every mapped band is counted at words 64 and 960 over 2^13 reference cycles (a div8 count of the ring's frequency times 8192·4 ns/8, rounded down). An entry is interpolated in integers between the two counts of the band it lands in, counted once at that word, and corrected along the same slope. The divider rounds by adding half the divisor, and the word is clipped to 0 to 1023. A count below 1024 (a ring under 250 MHz) or a band whose count does not rise from word 64 to 960 ends the table with an error, as it ends calibration in the logic. The count leaves entries up to about 2 LSB from the band map's own word. On the logic bench's plant the 62 entries agree exactly with those of the RTL run in Icarus.
 
 ### Boost and gear after a hand-over
 
@@ -216,7 +216,7 @@ The figures below come from running the functions with the tests' inputs.
 - With no hand-over, the word must move r LSB a cycle, so the mean sampler decision is r/Ki and the mean phase error is σ·√2·erfinv(r/Ki), negative while heating speeds the ring up. We get −5.93 ps heating and +6.22 ps cooling against ±6.21 ps (σ = 10 ps, seed 3).
 - A band switch with no delay and a DAC 300 ps behind it kick the phase by 5% of 300 ps when the band slows (+15.0 ps) and by 5.3% when it speeds up (−15.8 ps). We get +14.7 and −15.7 ps.
 - A step entry that has gone stale by k LSB holds the phase at −k·(LSB/f)·T/Kp until the integral path moves. With band 17 alone made 30 LSB faster at the hot end, the hand-over at 96% of the ramp preloads 29.4 LSB high, and we get −69.3 ps against −73.2 ps (no ripple capacitor, Ki = 2^−9).
-- A pair of bands that count 16000, 17000 and 17792 (the faster) and 15000, 15900 and 16700 (the slower) at words 64, 512 and 960 gives, by the RTL's arithmetic worked by hand, an up entry of 373 and a down entry of 569. The band map's own up word is 377.6, because the correction runs along the chord of words 64 and 960. A band whose count does not rise and a ring under 1 GHz both fail.
+- A pair of bands that count 16000, 17000 and 17792 (the faster) and 15000, 15900 and 16700 (the slower) at words 64, 512 and 960 gives, by the RTL's arithmetic worked by hand, an up entry of 373 and a down entry of 569. The band map's own up word is 377.6, because the correction runs along the chord of words 64 and 960. A band whose count does not rise and a ring under 250 MHz both fail, and a pair under 1 GHz counts on.
 - With a drift of 700 LSB over the range, the search puts the path's first crossing of the end 2 LSB of drift before 95% of the ramp (94.7%), and the cycle run hands over between that point and 95%. A search that aims 4% too late is stepped back twice.
 - With band 17 alone 30 LSB faster at the hot end, the latest hand-over out of or into band 17 preloads −28.6 LSB heating and +26.2 LSB cooling and kicks +44.7 and −40.4 ps. With the table counted at the hand-over the preload errors are +1.4 and +0.2 LSB and the kicks +20.1 and −15.3 ps, which are the gear's own.
 - The monitor flags ±0.5% in one window when the error begins at a window edge and in two when it begins late in a window, at N = 10 and N = 16. An error of 0.2% is flagged at N = 16 (4.1 counts) and not at N = 10 (2.6 counts).
