@@ -494,8 +494,18 @@ def main():
     results_other.update(collect(extra_runs))
     swept = range(min(chosen[0], *missing), max(chosen[-1], *missing) + 1) if missing else chosen
     lock = span_bands(results_other, swept)
-    if lock[0] < swept[0] or lock[-1] > swept[-1]:
-        raise spice.SimulationError(f"{label_other}: bands {lock[0]} to {lock[-1]} reach the span, {swept[0]} to {swept[-1]} were swept")
+
+    # A band swept late can itself reach the span, so the band beyond it is swept in turn.
+    rounds = 0
+    while lock[0] < swept[0] or lock[-1] > swept[-1]:
+        rounds += 1
+        beyond = [code for code in lock if code not in swept]
+        log(f"{label_other}: bands {beyond} at the edge of the span missing, swept now")
+        extra = [(code, word) for code in beyond for word in WORDS if (code, word) not in results_other]
+        results_other.update(collect(spice.parallel(sweep_jobs(folder / f"sweep_other_beyond{rounds}", other, starts,
+                                                                speeds_other, extra))))
+        swept = range(min(swept[0], *beyond), max(swept[-1], *beyond) + 1)
+        lock = span_bands(results_other, swept)
     check(results_other, lock, label_other)
     step = step_entry(results, step_run, band)
     step_other = step_entry(results_other, step_run_other, band)
