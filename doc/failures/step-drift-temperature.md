@@ -32,3 +32,44 @@ A step in LSB is about (A/L + word)·ln(1/ρ) divided by that exponent, where ρ
 A slope of A/L set in the bias block would be the same at every process, because the present reference drifts by +7.9 to +8.0% over the range at tt, ss and ff alike (the same DC sweep). It adds about the same drift at every corner, and it cannot bring drifts that lie 4.6 points apart (ff and ss with the frequency held) or 6.9 points apart (the present block) within ±2%. Within `bias` only a reference that falls faster than the ring speeds up, together with an A/L that falls with heat, is left, and these runs do not size it. It would also lower ss's highest frequency at 125 °C further. The next attempt belongs in the ring or its band bank, with a band ratio that follows the ring's exponent over temperature at every process.
 
 The oscillator bench on the tree with the falling reference (`signoff sim signoff/hopvine.toml oscillator --corner tt`, and likewise ss) gave 444.9 to 459.9 LSB for pair 5/6 at tt (3.37%) and 574.8 LSB at 125 °C to 556.8 LSB at −40 °C for pair 3/4 at ss (3.13%). The ff run had not finished its step runs when these figures were recorded.
+
+3. Band switches that trim their units more when hot. Each unit of `band_bank` is 14.6 fF (times cfactor) in series with an nmos_lvt switch, whose on-resistance rises with heat. The unit's share of the node falls as that resistance grows, so ln(1/ρ) shrinks with heat, which is the direction that cancels the exponent's fall. The switch went from 8 fins to 4 fins, and then to 5 fins.
+
+   DC and AC runs of one unit on the kit's cards, outside the benches, size the effect (switch at Vds near 0, a 5 GHz signal on the node). The 8-fin switch is 603, 664 and 757 Ω on at −40, 25 and 125 °C at tt, 502 to 624 Ω at ff and 739 to 937 Ω at ss. The unit's capacitance with the switch on, less that with it off, falls with heat by:
+
+   | switch | tt, 25 to 125 °C | ff, −40 to 125 °C | ss, −40 to 125 °C |
+   |---|---|---|---|
+   | 8 fins | 2.6% | 1.9% | 8.6% |
+   | 5 fins | 5.8% | 4.5% | 16.9% |
+   | 4 fins | 8.0% | 6.6% | 21.9% |
+
+   The fall grows with the unit's RC product, which is largest at ss (the slowest switch and cfactor 1.2) and smallest at ff. The switch therefore acts most at ss, where the drift is least, and least at ff, where it is most.
+
+   We ran the oscillator bench with two workers on a tree with each bank (schematic, `signoff sim signoff/hopvine.toml oscillator --corner C` on a tree with 4-fin or 5-fin band switches, for C of ff, tt and ss). The 8-fin figures are those of the clean-clone CI run. Each step is given at the corner's temperature and then at the other end, and the drift is signed positive where the step is larger when hot.
+
+   | corner | switch | pair | up step (LSB) | drift |
+   |---|---|---|---|---|
+   | tt | 8 fins (CI) | 3/4 | 452.3, 469.0 | +3.69% |
+   | tt | 5 fins | 3/4 | 393.6, 400.0 | +1.63% |
+   | tt | 4 fins | 4/5 | 337.3, 337.8 | +0.14% |
+   | ss | 8 fins (CI) | 0/1 | 622.4, 603.0 | +3.12% |
+   | ss | 5 fins | 1/2 | 425.3, 430.2 | −1.15% |
+   | ss | 4 fins | 1/2 | 323.0, 340.3 | −5.36% |
+   | ff | 8 fins (CI) | 7/8 | 299.0, 323.7 | +8.26% |
+   | ff | 5 fins | 8/9 | 276.7, 295.4 | +6.76% |
+   | ff | 4 fins | 9/10 | 256.8, 271.5 | +5.71% |
+
+   The same runs give the range rows, which hold at both ends with either bank:
+
+   | corner | switch | lowest, highest | overlap | lowest, highest at the other end | overlap there | CPU |
+   |---|---|---|---|---|---|---|
+   | tt | 5 fins | 1.300, 5.216 GHz | 0.586 | 1.344, 5.124 GHz | 0.586 | 484 s |
+   | tt | 4 fins | 1.315, 5.243 GHz | 0.650 | 1.363, 5.148 GHz | 0.656 | 484 s |
+   | ss | 5 fins | 0.974, 4.469 GHz | 0.574 | 0.937, 4.701 GHz | 0.573 | 588 s |
+   | ss | 4 fins | 0.993, 4.492 GHz | 0.671 | 0.950, 4.727 GHz | 0.660 | 630 s |
+   | ff | 5 fins | 1.889, 6.253 GHz | 0.644 | 1.918, 5.927 GHz | 0.669 | 515 s |
+   | ff | 4 fins | 1.903, 6.282 GHz | 0.685 | 1.938, 5.953 GHz | 0.707 | 538 s |
+
+   Against the 8-fin bank, 4 fins moved the drift by −2.55 points at ff, −3.55 at tt and −8.48 at ss, and 5 fins by −1.50, −2.06 and −4.27. These are 0.5 to 0.66 of the single-unit figures and keep about their proportions. A switch weak enough to bring ff within 2% (6.3 points there) would move ss by 18 to 21 points, and ss stays above −2% only while ff keeps about 6.5% or more. No size of this switch meets the row at every corner. The 5-fin bank meets it at tt and ss and leaves ff at 6.76%. What is left at ff needs a term that acts most at the fast corner, which a series switch, whose RC is smallest there, cannot give.
+
+   With the weaker switch an on unit loads the node less, so the 4 GHz pair moved up by one or two band codes and a step spans fewer LSB. At ss and −40 °C the bench's linear band map missed two bands at the edge of the span with 4 fins, and the first run stopped because a band swept late itself reached the span. The bench now sweeps the band beyond such a band in turn, which the 4-fin run at ss above needed. The band lines carry 5/8 or half of their former gate load, so the band drivers' delay, which is matched to the DAC's step, has moved. The loop, model and logic benches have not been run with either bank.
