@@ -73,3 +73,5 @@ The oscillator bench on the tree with the falling reference (`signoff sim signof
    Against the 8-fin bank, 4 fins moved the drift by −2.55 points at ff, −3.55 at tt and −8.48 at ss, and 5 fins by −1.50, −2.06 and −4.27. These are 0.5 to 0.66 of the single-unit figures and keep about their proportions. A switch weak enough to bring ff within 2% (6.3 points there) would move ss by 18 to 21 points, and ss stays above −2% only while ff keeps about 6.5% or more. No size of this switch meets the row at every corner. The 5-fin bank meets it at tt and ss and leaves ff at 6.76%. What is left at ff needs a term that acts most at the fast corner, which a series switch, whose RC is smallest there, cannot give.
 
    With the weaker switch an on unit loads the node less, so the 4 GHz pair moved up by one or two band codes and a step spans fewer LSB. At ss and −40 °C the bench's linear band map missed two bands at the edge of the span with 4 fins, and the first run stopped because a band swept late itself reached the span. The bench now sweeps the band beyond such a band in turn, which the 4-fin run at ss above needed. The band lines carry 5/8 or half of their former gate load, so the band drivers' delay, which is matched to the DAC's step, has moved. The loop, model and logic benches have not been run with either bank.
+
+   The bank keeps its 8-fin switches. The 5-fin bank would leave the row open at ff and move the band of 4 GHz, the ring gain and the band drivers' match to the DAC at every corner, which the loop, model and logic benches would have to carry again before any figure of this tree could stand. The step drift row therefore stays open with its best figures from these runs (1.63% at tt and 1.15% at ss with 5 fins, 5.71% at ff with 4 fins), and the ramp is held within its row by the boost leg instead (failure note on stale hand-overs).
