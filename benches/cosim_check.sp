@@ -28,7 +28,7 @@ aint [d_clk d_rst_n d_enable d_early d_preset
 + d_lo
 + d_lo d_lo d_lo d_lo
 + d_lo d_lo d_lo d_lo
-+ d_lo]
++ d_lo d_lo]
 + [d_w9 d_w8 d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0
 + d_bt30 d_bt29 d_bt28 d_bt27 d_bt26 d_bt25 d_bt24 d_bt23 d_bt22 d_bt21 d_bt20
 + d_bt19 d_bt18 d_bt17 d_bt16 d_bt15 d_bt14 d_bt13 d_bt12 d_bt11 d_bt10

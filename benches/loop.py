@@ -576,7 +576,7 @@ vlo_logic lo_logic 0 0
 aadc [ref rst_n {enable} early preset hi lo_logic] [d_clk d_rst_n d_enable d_early d_preset d_hi d_lo] adc_in
 .model adc_in adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=5p fall_delay=5p)
 aint [d_clk d_rst_n d_enable d_early d_preset {constant(word, 10)} {constant(band, 5)} d_preset
-+ {constant(mantissa, 4)} {constant(exponent, 4)} {constant(0, 1)}]
++ {constant(mantissa, 4)} {constant(exponent, 4)} {constant(0, 2)}]
 + [{" ".join(f"d_w{index}" for index in reversed(range(10)))}
 + {" ".join(f"d_t{index}" for index in reversed(range(31)))} d_at_low d_at_high] integrator_rtl
 .model integrator_rtl d_cosim(simulation="ivlng" sim_args=["integrator.vvp"] delay=5p)

@@ -8,7 +8,8 @@ HOLDOFF_CYCLES = 64
 # After a hand-over the accumulator moves by these steps (fraction LSB a decision) while the
 # hold-off count stays at or above each bound, then by Ki again. A stale step entry leaves the
 # ring a few MHz off, and Ki alone would take hundreds of cycles to take it up.
-GEAR = ((1, 1 << FRACTION_BITS),)
+GEAR = ((HOLDOFF_CYCLES - 32, 1 << FRACTION_BITS), (HOLDOFF_CYCLES - 48, 1 << (FRACTION_BITS - 1)),
+        (1, 1 << (FRACTION_BITS - 2)))
 REFINE_CYCLES = 1024          # from a hand-over to the refinement of its entry
 
 RESET_KI_MANTISSA = 1        # Ki of the control register after reset, 2^-5

@@ -21,7 +21,7 @@ module drift_tracker #(
     output logic       refine_up,
     output logic [4:0] refine_band,
     output logic [9:0] refine_word,
-    output logic       gear,             // whole LSB a decision through the hold-off
+    output logic [1:0] gear,             // 3, 2, 1: 1, 1/2, 1/4 LSB a decision through the hold-off
     output logic       boost             // the pump's boost leg, through the hold-off
 );
 
@@ -42,8 +42,20 @@ module drift_tracker #(
     // GEAR AND BOOST
     // A stale entry leaves the ring a few MHz off. Through the hold-off the pump runs at three
     // times its current, which cuts the phase error that a frequency error holds by three, and the
-    // word moves one whole LSB a decision to take the error up. Larger steps kick on their own.
-    assign gear  = run && holdoff != 0;
+    // word moves one LSB a decision to take the error up. Larger steps kick on their own. The step
+    // then falls to 1/2 and 1/4 LSB, so that the word sits within a fraction of an LSB when the
+    // boost ends and its last error is not tripled.
+    always_comb begin
+        if (!run || holdoff == 0)
+            gear = 2'd0;
+        else if (holdoff >= 7'(HOLDOFF - 32))
+            gear = 2'd3;
+        else if (holdoff >= 7'(HOLDOFF - 48))
+            gear = 2'd2;
+        else
+            gear = 2'd1;
+    end
+
     assign boost = run && (handover || holdoff > 7'd2);
 
     // REFINEMENT

@@ -12,7 +12,7 @@ module integrator (
     input  logic        ki_load,
     input  logic [3:0]  ki_mantissa,
     input  logic [3:0]  ki_exponent,
-    input  logic        gear,           // from drift_tracker, low outside a hand-over's hold-off
+    input  logic [1:0]  gear,           // from drift_tracker, 0 outside a hand-over's hold-off
     output logic [9:0]  word,
     output logic [30:0] band_therm,
     output logic        at_low,
@@ -67,7 +67,14 @@ module integrator (
     logic [WIDTH-1:0] sum;
     logic [WIDTH-1:0] applied;
 
-    assign applied = gear ? WIDTH'(1) << FRACTION_BITS : WIDTH'(step);
+    always_comb begin
+        case (gear)
+            2'd3:    applied = WIDTH'(1) << FRACTION_BITS;
+            2'd2:    applied = WIDTH'(1) << (FRACTION_BITS - 1);
+            2'd1:    applied = WIDTH'(1) << (FRACTION_BITS - 2);
+            default: applied = WIDTH'(step);
+        endcase
+    end
 
     assign {carry, sum} = {1'b0, accumulator} + {1'b0, applied};
 

@@ -165,7 +165,8 @@ module pll_logic #(
     // DRIFT TRACKING
     logic       at_low, at_high, handover;
     logic [9:0] handover_word;
-    logic       gear, boost_next;
+    logic [1:0] gear;
+    logic       boost_next;
     logic [4:0] handover_band;
 
     drift_tracker #(.REFINE(REFINE_CYCLES)) drift_tracker (

@@ -13,22 +13,24 @@ from model import logic, ramp  # noqa: E402
 
 SPAN_C = 6.0          # of ramp either side of the hand-over
 OFFSETS_LSB = (0, -30, 30)
-SEEDS = (1, 2)
+SEEDS = (1, 2, 3, 4, 5, 6)
 OLD_GEAR = ((logic.HOLDOFF_CYCLES - 3, 8 << logic.FRACTION_BITS),
             (logic.HOLDOFF_CYCLES - 16, 4 << logic.FRACTION_BITS),
             (logic.HOLDOFF_CYCLES - 32, 1 << logic.FRACTION_BITS))
+WHOLE_GEAR = ((1, 1 << logic.FRACTION_BITS),)
 
 # DESIGNS
 # Boost as a factor on the measured boosted pump over the main leg's current, and the gear as the
-# schedule of model.logic.GEAR. The built design is boost 3 with the 1 LSB gear.
+# schedule of model.logic.GEAR. The built design is boost 3 with the tapered gear of model.logic.
 DESIGNS = {
     "no boost, gear 8/4/1 LSB": (0.0, OLD_GEAR),
-    "no boost, gear 1 LSB": (0.0, logic.GEAR),
+    "no boost, gear 1 LSB": (0.0, WHOLE_GEAR),
     "boost x3, no gear": (1.0, ()),
     "boost x3, gear 8/4/1 LSB": (1.0, OLD_GEAR),
-    "boost x2, gear 1 LSB": (2.0, logic.GEAR),
-    "boost x3, gear 1 LSB (built)": (1.0, logic.GEAR),
-    "boost x4, gear 1 LSB": (4.0, logic.GEAR),
+    "boost x2, gear 1 LSB": (2.0, WHOLE_GEAR),
+    "boost x3, gear 1 LSB": (1.0, WHOLE_GEAR),
+    "boost x4, gear 1 LSB": (4.0, WHOLE_GEAR),
+    "boost x3, gear 1, 1/2, 1/4 LSB (built)": (1.0, logic.GEAR),
 }
 
 

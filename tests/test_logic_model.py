@@ -66,10 +66,10 @@ def test_entry_refined_1024_cycles_after_its_handover():
     for _ in range(1023):
         t.clock(False)
         assert t.step_up[10] == 610
-    # 63 decisions of 1 LSB in the gear, then 960 of 1/128
-    assert t.word == 610 + 63 + 7
+    # 32 decisions of 1 LSB, 16 of 1/2 and 15 of 1/4 in the gear, then 960 of 1/128
+    assert t.word == 610 + 32 + 8 + 3 + 8
     t.clock(False)
-    assert t.step_up[10] == 680
+    assert t.step_up[10] == 661
     assert t.step_down == DOWN, "the other direction moved"
 
 
@@ -77,8 +77,9 @@ def test_gear_steps_after_a_handover():
     t = tracker(10, 960, mantissa=1, exponent=9)
     t.clock(False)
     words = [t.clock(False)[0] for _ in range(70)]
-    assert words[:3] == [611, 612, 613]
-    assert words[62] == 673 and words[63:] == [673] * 7
+    assert words[:3] == [611, 612, 613] and words[31] == 642
+    assert words[32:36] == [642, 643, 643, 644] and words[47] == 650
+    assert words[62] == 653 and words[63:] == [653] * 7
 
     early = tracker(10, 960, mantissa=1, exponent=9)
     early.clock(False)

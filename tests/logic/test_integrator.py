@@ -161,12 +161,14 @@ async def thirty_two_cycles_raise_one_lsb(dut):
 async def gear_steps_whole_lsb_either_way(dut):
     await start(dut)
     await preset(dut, 500)
-    for _ in range(3):
-        await cycle(dut, enable=1, early=0, gear=1)
+    for gear, decisions in ((3, 1), (2, 2), (1, 4)):
+        for _ in range(decisions):
+            await cycle(dut, enable=1, early=0, gear=gear)
         assert word(dut) == 501
-        await cycle(dut, enable=1, early=1, gear=1)
+        for _ in range(decisions):
+            await cycle(dut, enable=1, early=1, gear=gear)
         assert word(dut) == 500
-    await cycle(dut, enable=0, early=0, gear=1)
+    await cycle(dut, enable=0, early=0, gear=3)
     assert word(dut) == 500, "the gear moved a disabled accumulator"
 
 

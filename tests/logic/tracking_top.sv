@@ -25,7 +25,8 @@ module tracking_top (
     logic [9:0] up_entry, down_entry, handover_word, refine_word, unused_word, unused_entry;
     logic [4:0] handover_band, refine_band, unused_band;
     logic       refine_write, refine_up, unused_done, unused_start;
-    logic       gear, boost;
+    logic [1:0] gear;
+    logic       boost;
 
     drift_tracker drift_tracker (
         .clk, .rst_n, .run, .word, .band, .at_low, .at_high, .up_entry, .down_entry, .handover,
