@@ -229,9 +229,10 @@ the open-items list ``signoff/pending`` under its own key until it does.
      - Built. The model bench runs the hand-over cases at every corner and prints each direction's start,
        hand-overs, preload errors and worst kick (``model.ramp_handovers_fewest``,
        ``model.ramp_worst_kick_ps``), with ``tests/test_ramp.py`` and ``tests/test_logic_model.py``
-       for the cases and the gear and the logic bench's stale-entry hand-overs for the RTL. The gear
-       about halves a stale kick. The ramp row's figures on these cases are in the model notes, and the
-       attempts in the failure note on stale hand-overs.
+       for the cases and the gear and the logic bench's stale-entry hand-overs for the RTL. The cases
+       now start where the hand-over comes latest (case 36), and the gear became part of the boost after
+       a hand-over (case 37). The ramp row's figures are in the model notes, and the attempts in the
+       failure note on stale hand-overs.
    * - 27
      - Ki is placed for a loop that does not exist, and the zero and ripple-pole factors were never
        printed.

@@ -1,6 +1,6 @@
 # hopvine-strobe
 
-hopvine-strobe is clock IP for the controller side of an LPDDR5-class DRAM interface. It is a hybrid PLL on the ASAP7 predictive FinFET kit (0.7 V ±5%, −40 to 125 °C) that multiplies a 250 MHz reference by N = 10 to 16 into eight phases 45° apart at 2.5 to 4.0 GHz. The controller takes its write clock from ph0 and the strobe from ph2, a quarter cycle later. The loop has an analog proportional path and a digital integral word, so it has no integrating capacitor and nothing leaks. When the word nears either end of its range, the logic steps the band and preloads the word with the step measured for that band pair and direction (drift tracking), so the loop stays locked through temperature drift. For the 64 cycles after each hand-over a boost leg triples the pump current and the word moves one LSB a decision, so a step entry that temperature has left stale kicks the phase by a third of what the plain loop would hold.
+hopvine-strobe is clock IP for the controller side of an LPDDR5-class DRAM interface. It is a hybrid PLL on the ASAP7 predictive FinFET kit (0.7 V ±5%, −40 to 125 °C) that multiplies a 250 MHz reference by N = 10 to 16 into eight phases 45° apart at 2.5 to 4.0 GHz. The controller takes its write clock from ph0 and the strobe from ph2, a quarter cycle later. The loop has an analog proportional path and a digital integral word, so it has no integrating capacitor and nothing leaks. When the word nears either end of its range, the logic steps the band and preloads the word with the step measured for that band pair and direction (drift tracking), so the loop stays locked through temperature drift. For the 64 cycles after each hand-over a boost leg triples the pump current and the word moves 1 LSB a decision, then 1/2 and 1/4 LSB, so a step entry that temperature has left stale kicks the phase by a third of what the plain loop would hold.
 
 ```
  refclk ─┬─► PFD ─► charge pump ─► R ∥ Cripple ─vp─► Gm ─────────────┐ itune

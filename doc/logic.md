@@ -63,9 +63,9 @@ Failures are named by these codes in STATUS:
 
 ## Drift tracking
 
-In TRACKING the accumulator is driven by the sampler. When the word is at 960 or above in band b (b > 0), the next reference edge presets the word to step_up[b] and the band to b − 1. When it is below 64 in band b (b < 31), the word goes to step_down[b] and the band to b + 1. At most one hand-over is taken in 64 cycles. Through that hold-off the pump's boost leg is on (`boost`, launched from a flop beside the word and band on the hand-over's edge), so the proportional path holds a stale entry's frequency error at a third of the phase error, and the accumulator moves 1 LSB a decision (the `gear` output of `drift_tracker`), then by Ki again. A stale entry is therefore taken up in a few tens of cycles rather than hundreds. The choice of boost and gear is argued in the model notes (gear and boost after a hand-over). 1024 cycles after a hand-over the word then driving the DAC is written into the entry that hand-over used, unless another hand-over came first. `model/logic.py` holds `Tracker`, a cycle-by-cycle copy of this path, which the bench compares with the RTL.
+In TRACKING the accumulator is driven by the sampler. When the word is at 960 or above in band b (b > 0), the next reference edge presets the word to step_up[b] and the band to b − 1. When it is below 64 in band b (b < 31), the word goes to step_down[b] and the band to b + 1. At most one hand-over is taken in 64 cycles. Through that hold-off the pump's boost leg is on (`boost`, launched from a flop beside the word and band on the hand-over's edge), so the proportional path holds a stale entry's frequency error at a third of the phase error. The accumulator moves 1 LSB a decision for 32 cycles, 1/2 LSB for 16 and 1/4 LSB for the last 15 (the `gear` output of `drift_tracker`), then by Ki again, so the word sits within a fraction of an LSB when the boost ends. A stale entry is therefore taken up in a few tens of cycles rather than hundreds. The choice of boost and gear is argued in the model notes (gear and boost after a hand-over). 1024 cycles after a hand-over the word then driving the DAC is written into the entry that hand-over used, unless another hand-over came first. `model/logic.py` holds `Tracker`, a cycle-by-cycle copy of this path, which the bench compares with the RTL.
 
-The refinement wait is set by the integral path's slew, not by the loop's small-signal settling, which takes a few hundred nanoseconds. An entry that temperature has left stale preloads the word off the lock word, and the proportional path holds lock while the accumulator moves towards it. The step drift of the oscillator bench (step_drift row, 3.1 to 8.3% between the temperature ends) makes an entry up to 25 LSB stale. The gear alone can move the word 63 LSB, and at the reset Ki of 2^−5 the rest of the 1024 cycles slew another 31 LSB, so the word has arrived before it is taken. Any ramp drift over the wait enters the entry, and at the model's ramp of 5 °C/ms that is well under 1 LSB in 4.1 µs.
+The refinement wait is set by the integral path's slew, not by the loop's small-signal settling, which takes a few hundred nanoseconds. An entry that temperature has left stale preloads the word off the lock word, and the proportional path holds lock while the accumulator moves towards it. The step drift of the oscillator bench (step_drift row, 3.1 to 8.3% between the temperature ends) makes an entry up to 25 LSB stale. The gear alone can move the word 43 LSB, and at the reset Ki of 2^−5 the rest of the 1024 cycles slew another 31 LSB, so the word has arrived before it is taken. Any ramp drift over the wait enters the entry, and at the model's ramp of 5 °C/ms that is well under 1 LSB in 4.1 µs.
 
 ## Register map
 

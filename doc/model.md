@@ -146,7 +146,7 @@ and stays there until the word has moved k LSB. At tt and N = 16 that is 3.0 ps 
 - **Larger crossover.** fc must stay inside 4 to 12 MHz in lock, and the bandwidth rows reach 9.9 MHz at ss already, so a permanent change buys little.
 - **Boost.** A second leg of the pump, switched on by the logic for the 64 cycles of the hand-over's hold-off, raises Icp and fc by B for those cycles only. The stale kick falls to about e/B, and the gear can then be small, because its overshoot is also held at a third of the phase.
 
-We built B = 3 (the pump's boost leg carries twice the main leg's current) with a gear of 1 LSB a decision through the same 63 cycles, which takes up to 63 stale LSB before the boost ends. The boosted loop has a crossover of about 19 MHz at N = 16 and tt, where the ripple pole (30 MHz) still leaves about 54° of margin, and the model bench prints the boosted loop's largest crossover and smallest margin over N = 10 to 16 and σ/2 to 2σ (`model.boost_bandwidth_max_mhz`, `model.boost_phase_margin_deg`). A boost of 4 would take a 30 LSB stale kick from about 35 to 30 ps, but its margin falls under 50° at tt. The gear of 1 LSB stays because without it the word has not moved when the boost ends, and the kick returns in full (84 ps on a 30 LSB stale entry at tt). `scripts/handover_study.py` runs every design on a measured set through the hand-over of each direction's stalest start with the entry set 0 and ±30 LSB from its fresh value. Its results are in the failure note on stale hand-overs.
+We built B = 3 (the pump's boost leg carries twice the main leg's current) with a gear of 1 LSB a decision for 32 cycles, then 1/2 LSB for 16 and 1/4 LSB for the last 15 cycles of the hold-off, which takes up to 43 stale LSB before the boost ends. A gear of 1 LSB all through the hold-off leaves the word wandering by an LSB or two on a fresh entry when the boost ends, and the error that the word then holds is tripled at once (fresh kicks of up to 13.7 ps at tt and 13.6 ps at ff in development runs). The taper leaves a quarter LSB. The model bench prints the boosted loop's largest crossover and smallest margin over N = 10 to 16 and σ/2 to 2σ (`model.boost_bandwidth_max_mhz`, `model.boost_phase_margin_deg`). In `signoff sim signoff/hopvine.toml model` runs of this tree at tt, ss and ff they were 19.9 MHz and 51.8°, 22.3 MHz and 39.5°, and 17.8 MHz and 63.6° (model on block parameters measured on the schematic). At ss the ripple pole sits at only 2.4 times the plain loop's crossover, so the boosted loop has the least margin there. It rings a little for the few tens of cycles of the boost, which the ramp's cycle loop includes, and the plain loop's rows are not judged on it. A boost of 4 would take a 30 LSB stale kick from about 35 to 30 ps, but its margin falls under 50° at tt. The gear stays because without it the word has not moved when the boost ends, and the kick returns in full (84 ps on a 30 LSB stale entry at tt). `scripts/handover_study.py` runs every design on a measured set through the hand-over of each direction's stalest start with the entry set 0 and ±30 LSB from its fresh value. Its results are in the failure note on stale hand-overs.
 
 The boost is `boost` of `pll_logic` (one flop beside the word and band of the final bank, launched on the hand-over's edge), `Tracker.boost` in `model/logic.py`, and the boost leg of `circuits/charge_pump.sp`, which steers its current into vref while boost is low so that its mirrors stay biased. The model bench measures the boosted pump's up and down currents in the same deck as the main leg's.
 
