@@ -43,18 +43,20 @@ A smaller band step, or a band step in LSB that drifts less with temperature (th
 
 The bench now judges each direction at the start whose hand-over comes latest, by 95% of the ramp, on band maps at three temperatures and with entries counted as the logic counts them. On the measured sets of a clean-clone CI run, such starts put the hand-over at 91 to 94% of the ramp with the entries 22 to 27 LSB stale, and the gear of the last row kicked 42.3 ps at tt, 45.2 ps at ss and 48.9 ps at ff. The kick of a stale entry is about its frequency error over 2π·fc·f0, 3.0 ps a stale LSB at tt, and no gear removes the first cycles of it (model notes, boost and gear after a hand-over).
 
-We tried these designs with `scripts/handover_study.py` on the measured set of a `signoff sim signoff/hopvine.toml model --corner tt` run, through the hand-over of each direction's stalest start at N = 10 and 16, with the entry used set to its value counted at the hand-over's temperature (fresh) and 30 LSB either side of it, two seeds each. The boosted currents are those of the boost leg in the model bench's pump deck at tt (129.2 µA up, 129.0 µA down, three times the main leg's 42.5 and 42.6 µA). These are development runs of the model, not of the bench.
+We tried these designs with `scripts/handover_study.py` on the measured set of a `signoff sim signoff/hopvine.toml model --corner tt` run of this tree, with the boost leg's currents as that run measured them (129.2 µA up and 129.0 µA down, three times the main leg's 42.5 and 42.6 µA). Each design ran through the hand-over of each direction's stalest start at N = 10 and 16, with the entry used set to its value counted at the hand-over's temperature (fresh) and 30 LSB either side of it, six seeds each. These are development runs of the model, not of the bench.
 
 | attempt | worst fresh kick | worst kick, 30 LSB stale |
 |---|---|---|
-| no boost, gear 8/4/1 LSB (the last landing) | 27.8 ps | 58.8 ps |
-| no boost, gear 1 LSB through the hold-off | 12.7 ps | 74.8 ps |
-| boost ×3 through the hold-off, no gear | 2.7 ps | 84.0 ps |
-| boost ×3, gear 8/4/1 LSB | 14.4 ps | 39.3 ps |
-| boost ×2, gear 1 LSB | 7.5 ps | 47.5 ps |
-| boost ×3, gear 1 LSB (built) | 7.5 ps | 36.4 ps |
-| boost ×4, gear 1 LSB | 7.5 ps | 31.3 ps |
+| no boost, gear 8/4/1 LSB (the last landing) | 36.0 ps | 58.4 ps |
+| no boost, gear 1 LSB through the hold-off | 13.7 ps | 73.9 ps |
+| boost ×3 through the hold-off, no gear | 3.1 ps | 84.4 ps |
+| boost ×3, gear 8/4/1 LSB | 23.6 ps | 39.1 ps |
+| boost ×2, gear 1 LSB | 7.8 ps | 46.8 ps |
+| boost ×3, gear 1 LSB | 7.8 ps | 36.2 ps |
+| boost ×4, gear 1 LSB | 7.8 ps | 31.0 ps |
+| boost ×3, gear 1, 1/2 and 1/4 LSB (built) | 5.7 ps | 36.2 ps |
 
 - A boost with no gear holds the stale kick at a third only while it lasts. The word has hardly moved when the hold-off ends, and the kick returns at the main leg's gain.
 - The gear of 8, 4 and 1 LSB keeps throwing a nearly right word about, with or without the boost.
 - A boost of 4 lowers the stale kick by another 5 ps, but the boosted loop's margin falls under 50° at tt (47.5° at N = 10 and 48.0° at N = 16, at the estimated σ), so we built 3.
+- With a gear of 1 LSB all through the hold-off, the word still wanders by an LSB or two on a fresh entry when the boost ends, and that error is tripled at once. The model bench's own fresh-entry case at ff gave 11.9 ps with it, over the 10 ps row. Tapering the gear to 1/2 and then 1/4 LSB over the last 31 cycles brought every fresh case of the bench under 5 ps and left the stale kicks as they were.
