@@ -19,30 +19,32 @@ Figures come from the schematic on the ASAP7 models (no analog layout exists on 
 
 | figure | tt | limit | source, run |
 |---|---|---|---|
-| peak phase error over the last 40 of 48 cycles of the settling run (lock_typical) | 14.24 ps | ≤ 20 ps | schematic, loop bench, CI |
+| peak phase error over the last 40 of 48 cycles of the settling run (lock_typical) | 13.83 ps | ≤ 20 ps | schematic, loop bench, CI |
 | integral word moved towards the lock word within 60 cycles | 1 LSB | ≥ 1 LSB | schematic, loop bench, CI |
 | count error and correction sign over ten cycles with a ±20 ps step, whole transistor core | 0, 1 | 0, 1 | schematic, loop bench, CI |
-| step response, difference of the two transistor runs against the model's | 3.35% | ≤ 20% | schematic and model, loop bench, CI |
-| reference spur over the locked cycles before the step | −58.2 dBc | ≤ −35 dBc (stretch) | schematic, loop bench, CI |
-| hold case: vp from vref, itune change, slips, peak error over the last 8 of 48 released cycles | 0.0047 mV, 0.032 LSB, 0, 0.85 ps | ≤ 1 mV, ≤ 1 LSB, 0, ≤ 20 ps | schematic, loop bench, CI |
-| measured Icp up and down, Gm, DAC LSB | 43.3, 42.5 µA, 0.543 mS, 0.122 µA | | schematic, loop bench, CI |
+| step response, difference of the two transistor runs against the model's | 3.11% | ≤ 20% | schematic and model, loop bench, CI |
+| reference spur over the locked cycles before the step | −58.0 dBc | ≤ −35 dBc (stretch) | schematic, loop bench, CI |
+| hold case: vp from vref, itune change, slips, peak error over the last 8 of 48 released cycles | 0.0048 mV, 0.032 LSB, 0, 1.12 ps | ≤ 1 mV, ≤ 1 LSB, 0, ≤ 20 ps | schematic, loop bench, CI |
+| measured Icp up and down, Gm, DAC LSB | 43.1, 42.4 µA, 0.543 mS, 0.122 µA | | schematic, loop bench, CI |
 | ring gain at 4 GHz (band 3), per mA of itune | 4.54 GHz | | schematic, loop bench, CI |
-| model crossover and phase margin at N = 16, measured gains, Ki 1·2^−5 | 7.41 MHz, 64.0° | 4 to 12 MHz, ≥ 50° | model, loop bench, CI |
-| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus, logic bench, CI |
-| bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.36, 7.94 MHz | 4 to 12 MHz | model on blocks measured on the schematic, model bench, CI |
+| model crossover and phase margin at N = 16, measured gains, Ki 1·2^−5 | 7.38 MHz, 63.9° | 4 to 12 MHz, ≥ 50° | model, loop bench, CI |
+| logic bench failures (slow part at 0.92 GHz and a Ki write of 0 among the cases), unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus, logic bench, CI |
+| bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.35, 7.94 MHz | 4 to 12 MHz | model on blocks measured on the schematic, model bench, CI |
 | smallest phase margin over the same | 57.5° | ≥ 50° | model, model bench, CI |
-| zero factor and pole factor at N = 16, Ki 1·2^−5 from the control register | 6.24, 4.00 | | model, model bench, CI |
+| zero factor and pole factor at N = 16, Ki 1·2^−5 from the control register | 6.25, 3.99 | | model, model bench, CI |
 | integrated jitter, 10 kHz to 100 MHz (estimate) | 2.46 ps | ≤ 4 ps | model from .noise and impulse sensitivity, model bench, CI |
 | largest jitter shares: Gm, ring mirror, DAC, DAC quantisation and limit cycle, bias (estimate) | 1.19, 1.07, 1.05, 0.99, 0.91 ps | | model bench, CI |
 | reference share, from 100 fs of white edge jitter at the reference (estimate) | 0.034 ps | | model bench, CI |
-| peak phase error of the full-range ramp at 5 °C/ms over the hand-over cases at N = 10 and 16, cycle slips | 34.8 ps, 0 (ff 44.1 ps, open) | ≤ 40 ps, 0 | model with the logic's copy, model bench, CI |
+| peak phase error of the full-range ramp at 5 °C/ms, each direction at N = 10 and 16 from the start whose hand-over comes latest, cycle slips | 31.7 ps, 0 (ss 31.0 ps, ff 33.8 ps) | ≤ 40 ps, 0 | model with the logic's copy, model bench, CI |
+| first kick of the same N = 16 cases with the step table counted at the hand-over's temperature (fresh entry) | 3.7 ps (ss 4.5 ps, ff 4.8 ps) | ≤ 10 ps (row of the project) | model, model bench, CI |
+| pump current with the boost leg on, up and down; boosted loop's largest crossover and smallest margin over N = 10 to 16 and σ/2 to 2σ | 129.2, 129.0 µA; 19.9 MHz, 51.8° (ss 22.3 MHz, 39.5°) | | schematic and model, model bench, CI |
 | windows to flag ±0.5% (worse of N = 10 and 16), flags during the ramp | 2, 0 | ≤ 2, 0 | model with the monitor RTL under cocotb, model bench, CI |
 | lowest (band 31) and highest (band 0) frequency | 1.29 and 5.14 GHz | ≤ 2.4 and ≥ 4.2 GHz | schematic, oscillator bench, CI |
 | smallest overlap of neighbouring bands | 0.479 | ≥ 0.25 | schematic, oscillator bench, CI |
 | the same at 125 °C: lowest, highest, overlap | 1.33, 5.05 GHz, 0.465 | ≤ 2.4, ≥ 4.2 GHz, ≥ 0.25 | schematic, oscillator bench, CI |
 | up step of the 4 GHz band pair, change from 25 to 125 °C | 3.69% | within ±2% | schematic, oscillator bench, CI |
 
-The model and oscillator benches run at tt, ss and ff, and their figures at every corner are in doc/datasheet.md. Junction charge slowed the ring: the top band at ss fell from 5.39 to 4.40 GHz, still above 4.2 GHz, and the ring gain at 4 GHz at tt from 4.94 to 4.54 GHz/mA. The pump's mirrors went from 63 to 69 fins (43 µA) to put the crossover back at 7.5 MHz at N = 16 and tt. The bias block's reference falls 18% from −40 to 125 °C, as fast as the ring speeds up at a fixed current, so a word near mid-scale never reaches an end of its range. The model bench therefore judges the ramp on cases that must hand over, at N = 10 and 16, started in the band next to the mid-scale choice with the step table measured at the start temperature (doc/model.md). The up step of the 4 GHz band pair moves 3 to 8% between the temperature ends, because the ring's exponent falls with heat (doc/failures on step drift), so an entry is 13 to 22 LSB stale when its hand-over comes. After a hand-over the accumulator moves in whole LSB for 32 cycles, which about halves such a kick. The ramp row is met at tt (34.8 ps) and ss (23.2 ps) but not at ff (44.1 ps), and it stands open in signoff/pending with its attempts (doc/failures on stale hand-overs). At ss and ff the cooling ramp at N = 10 cannot hand over from any start, and runs from mid-scale. The loop bench runs whole at tt, ss and ff, and every loop row is met at every corner in the clean-clone CI run, on the schematic: lock 14.24, 13.97 and 15.95 ps, count 0, correction sign 1, step agreement 3.35, 3.42 and 0.90%, and a pull of 1 LSB at tt, ss and ff, with the hold rows at tt (vp within 0.0047 mV, itune within 0.032 LSB, no slip, relock 0.85 ps). The decks now run through, with every level input and integrator bridge reaching its gates through 1 kOhm and one solver setting shared by every deck (doc/failures on the solver tolerances).
+The model and oscillator benches run at tt, ss and ff, and their figures at every corner are in doc/datasheet.md. The bias block's reference falls with heat about as fast as the ring speeds up at a fixed current, so a word near mid-scale never reaches an end of its range. The model bench therefore judges the ramp on cases that must hand over, at N = 10 and 16 in each direction, each from the start (a band next to the mid-scale choice and a band-map scale) whose first hand-over comes latest in the ramp, by 95% of it, on band maps at −40, 25 and 125 °C and with the step table counted as the logic counts it at the start temperature (doc/model.md). The up step of the 4 GHz band pair moves 3 to 8% between the temperature ends (step_drift row, open with three attempts in the failure note on step drift), so these entries are up to 28 LSB stale when their hand-over comes. A stale entry holds the phase at about its frequency error over 2π·fc·f0, 3 ps a stale LSB at tt. For the 64 cycles of each hand-over's hold-off the pump's boost leg therefore triples Icp, and the word moves 1 LSB a decision for 32 cycles, then 1/2 and 1/4 LSB. The ramp row is met at every corner (31.7, 31.0 and 33.8 ps at tt, ss and ff, no slip), and a fresh entry kicks by under 5 ps. The boosted loop keeps 39.5° of margin at ss, where its crossover reaches 22.3 MHz, for the few tens of cycles that it runs. A slow part whose band 31 runs at 0.92 GHz now calibrates, because the step table's dead-div8 test is a ring below 250 MHz. The loop bench runs whole at tt, ss and ff, and every loop row is met at every corner in the clean-clone CI run, on the schematic with the boost leg off: lock 13.83, 14.06 and 15.99 ps, count 0, correction sign 1, step agreement 3.11, 3.37 and 1.75%, and a pull of 1 LSB at tt, ss and ff, with the hold rows at tt (vp within 0.0048 mV, itune within 0.032 LSB, no slip, relock 1.12 ps). Every level input and integrator bridge of the loop decks reaches its gates through 1 kOhm, the boost line included, and one solver setting is shared by every deck (doc/failures on the solver tolerances).
 
 ![Settling run at tt](doc/plots/lock_transient.png)
 
@@ -68,17 +70,18 @@ The model bench measures Icp, R, Cripple, Gm, the DAC LSB and step, the band map
 
 | bench | CPU of its runs (minutes) | run |
 |---|---|---|
-| loop, tt | 62.3 (fit 4.7, divider 0.7, pump 0.6, settling run 10.0, probe 2.7, two transistor runs 13.0 and 12.6, hold case 18.1) | CI |
-| loop, ss | 44.0 (fit 3.8, divider 0.9, pump 0.5, settling run 10.2, probe 2.8, two transistor runs 12.8 and 13.0) | CI |
-| loop, ff | 49.6 (fit 6.1, divider 0.6, pump 0.5, settling run 8.0, probe 2.4, two transistor runs 16.1 and 15.9) | CI |
-| model, tt, ss, ff: ngspice alone, and the whole bench with its Python ramp and Icarus | 23.5, 14.2, 25.6; 28.6, 19.9, 31.5 | CI |
-| oscillator, tt, ss, ff | 15.3, 15.2, 17.4 | CI |
-| logic | 2.4 | CI |
-| every process of the sign-off run, as `.ci/run` measures it | 286.8 | CI |
-| bias, pump, sampler at tt (deck benches, elapsed seconds of the ngspice run) | 77, 291, 163 s | sim tt, before the pump's 69-fin mirrors (not run in CI) |
+| loop, tt | 47.2 (fit 3.2, divider 0.5, pump 0.4, settling run 6.9, probe 2.1, two transistor runs 10.4 and 10.4, hold case 13.3) | CI |
+| loop, ss | 32.1 (fit 2.6, divider 0.5, pump 0.4, settling run 7.0, probe 1.6, two transistor runs 10.0 and 9.8) | CI |
+| loop, ff | 35.3 (fit 3.8, divider 0.4, pump 0.3, settling run 6.5, probe 1.9, two transistor runs 11.2 and 11.2) | CI |
+| model, tt, ss, ff: ngspice alone, and the whole bench with its Python ramp and Icarus | 17.2, 12.9, 26.1; 21.2, 17.4, 30.1 | CI |
+| oscillator, tt, ss, ff | 9.9, 10.0, 11.7 | CI |
+| logic | 2.3 | CI |
+| every process of the sign-off run, as `.ci/run` measures it | 217.6 | CI |
+| pump at tt (deck bench, elapsed seconds of the ngspice run) | 156 s | sim tt, with the boost leg (not run in CI) |
+| bias, sampler at tt (deck benches, elapsed seconds of the ngspice run) | 77, 163 s | sim tt, before the junction areas (not run in CI) |
 | divider at tt, ss, ff (deck benches, elapsed seconds) | 411, 393, 564 s | sim tt, ss and ff (not run in CI) |
 
-Each command prints its own CPU (`cpu_s`, or `cpu_seconds` for the logic bench), which counts the ngspice or Icarus processes that it started, and the model bench also prints `cpu_total_s`, which counts the whole bench. `.ci/run` takes the CPU of every process that the sign-off run started, Python included, from the shell's own accounting. CI runs every bench at every corner side by side on 8 cores, about eight commands at once, and the loop bench runs up to four workers of its own at each corner. The clean-clone `.ci/run` of this tree took 47 minutes wall and ended SIGNOFF OPEN, with 25 of 33 rows met and every failing row on the open-items list. The sign-off run took 286.8 CPU-minutes, within the 360 that it must keep within. The loop bench ran the same decks as in the run before, with the same figures, and took less CPU (62.3 against 78.8 CPU-minutes at tt).
+Each command prints its own CPU (`cpu_s`, or `cpu_seconds` for the logic bench), which counts the ngspice or Icarus processes that it started, and the model bench also prints `cpu_total_s`, which counts the whole bench. `.ci/run` takes the CPU of every process that the sign-off run started, Python included, from the shell's own accounting. CI runs every bench at every corner side by side on 8 cores, about eight commands at once, and the loop bench runs up to four workers of its own at each corner. The clean-clone `.ci/run` of this tree, with an empty HOME, took 33 minutes wall and ended SIGNOFF OPEN, with 27 of 34 rows met and every failing row on the open-items list. The sign-off run took 217.6 CPU-minutes, within the 360 that it must keep within, and `.ci/run` must stay under 60 minutes wall on 8 cores. The run before took 286.8 CPU-minutes on largely the same decks, and we have not found out why this one took less.
 
 ## Commands
 

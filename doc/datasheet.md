@@ -62,44 +62,48 @@ Junction charge slowed every band by about 15% at its top: the highest frequency
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.36, 7.94 MHz | 8.45, 9.92 MHz | 6.02, 6.70 MHz | 4 to 12 MHz |
-| smallest phase margin over the same | 57.5° | 54.1° | 56.9° | ≥ 50° |
-| crossover and phase margin at N = 16 | 7.47 MHz, 66.0° | 8.55 MHz, 61.4° | 6.32 MHz, 68.4° | |
-| zero factor fc/fz and pole factor fp/fc at N = 16 | 6.24, 4.00 | 10.49, 2.43 | 4.36, 7.38 | |
-| integrated jitter at 4 GHz, 10 kHz to 100 MHz (estimate) | 2.46 ps | 2.65 ps | 2.66 ps | ≤ 4 ps |
-| largest jitter shares (estimate) | Gm 1.19, ring mirror 1.07, DAC 1.05, quantisation 0.99 ps | ring mirror 1.56, Gm 1.26, DAC 0.98, quantisation 0.86 ps | bias 1.38, DAC 1.22, quantisation 1.13, Gm 1.11 ps | |
-| DAC quantisation and limit-cycle share, continuous DAC beside it, reference share (estimate) | 0.99, 0.37, 0.034 ps | 0.86, 0.33, 0.037 ps | 1.13, 0.43, 0.032 ps | |
-| peak phase error of the full-range ramp at 5 °C/ms, worst hand-over case | 34.8 ps | 23.2 ps | 44.1 ps (open) | ≤ 40 ps |
-| cycle slips in the ramp, fewest hand-overs of a direction, directions that cannot hand over | 0, 1, 0 | 0, 1, 1 | 0, 1, 1 | 0 slips |
+| bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.35, 7.94 MHz | 8.45, 9.92 MHz | 6.02, 6.61 MHz | 4 to 12 MHz |
+| smallest phase margin over the same | 57.5° | 54.0° | 58.7° | ≥ 50° |
+| crossover and phase margin at N = 16 | 7.46 MHz, 66.0° | 8.55 MHz, 61.3° | 6.28 MHz, 69.5° | |
+| zero factor fc/fz and pole factor fp/fc at N = 16 | 6.25, 3.99 | 10.46, 2.42 | 4.77, 7.40 | |
+| boosted loop (after a hand-over): largest crossover and smallest margin over N and σ | 19.9 MHz, 51.8° | 22.3 MHz, 39.5° | 17.8 MHz, 63.6° | |
+| integrated jitter at 4 GHz, 10 kHz to 100 MHz (estimate) | 2.46 ps | 2.64 ps | 2.92 ps | ≤ 4 ps |
+| largest jitter shares (estimate) | Gm 1.19, ring mirror 1.09, DAC 1.05, quantisation 0.99 ps | ring mirror 1.56, Gm 1.27, DAC 0.98, quantisation 0.86 ps | bias 1.44, ring mirror 1.36, DAC 1.24, quantisation 1.16 ps | |
+| DAC quantisation and limit-cycle share, continuous DAC beside it, reference share (estimate) | 0.99, 0.37, 0.034 ps | 0.86, 0.33, 0.037 ps | 1.16, 0.46, 0.032 ps | |
+| peak phase error of the full-range ramp at 5 °C/ms, stalest hand-over case | 31.7 ps | 31.0 ps | 33.8 ps | ≤ 40 ps |
+| preload error of the stalest case, its share of the ramp | 27.4 LSB, 94.5% | 28.2 LSB, 94.0% | 26.5 LSB, 91.6% | |
+| first kick with the table counted at the hand-over's temperature (N = 16) | 3.7 ps | 4.5 ps | 4.8 ps | ≤ 10 ps (project) |
+| cycle slips in the ramp, fewest hand-overs of a direction, directions that cannot hand over | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0 slips |
 | windows to flag ±0.5%, flags during the ramp | 2, 0 | 2, 0 | 2, 0 | ≤ 2, 0 |
-| Icp up, down | 42.48, 42.66 µA | 46.55, 46.91 µA | 42.92, 43.22 µA | |
-| R, Cripple | 7.00 kΩ, 0.762 pF | 8.40 kΩ, 0.914 pF | 5.60 kΩ, 0.610 pF | |
+| Icp up, down | 42.49, 42.63 µA | 46.58, 46.87 µA | 42.92, 43.20 µA | |
+| Icp up, down with the boost leg on | 129.19, 129.01 µA | 142.63, 142.21 µA | 130.03, 130.42 µA | |
+| R, Cripple | 7.00 kΩ, 0.763 pF | 8.40 kΩ, 0.915 pF | 5.60 kΩ, 0.611 pF | |
 | Gm, DAC LSB | 0.552 mS, 0.122 µA | 0.439 mS, 0.094 µA | 0.706 mS, 0.164 µA | |
 | Ki (control register after reset, as the logic applies it) | 1·2^−5 | 1·2^−5 | 1·2^−5 | |
-| ring gain at 2.5 and 4.0 GHz, per mA of itune | 2.93 GHz (band 12), 4.58 GHz (band 3) | 3.79 GHz (band 7), 5.24 GHz (band 0) | 2.22 GHz (band 22), 3.67 GHz (band 7) | |
-| first moments of the DAC step and the band switch | 165.5, 140.4 ps | 192.8, 186.9 ps | 115.6, 100.7 ps | within 40 ps of each other |
+| ring gain at 2.5 and 4.0 GHz, per mA of itune | 2.93 GHz (band 12), 4.58 GHz (band 3) | 3.79 GHz (band 7), 5.24 GHz (band 0) | 2.23 GHz (band 22), 3.66 GHz (band 7) | |
+| first moments of the DAC step and the band switch | 177.2, 141.0 ps | 192.9, 186.9 ps | 117.6, 101.9 ps | within 40 ps of each other |
 
-Each column is the model bench of the clean-clone CI run of this tree, with the Ki that the logic applies after reset, on the junction-loaded circuits with the pump's 69-fin mirrors (43 µA at tt), which put the crossover back at 7.5 MHz at N = 16 and tt after the junction charge had taken the ring gain at 4 GHz from 4.94 to 4.58 GHz/mA (failure note on the crossover below its placement). The figures come from the model on block parameters measured on the schematic at the corner. Jitter is an estimate from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker parameters because the kit's cards set none. The ramp runs the hand-over cases at N = 10 and 16, started in the band next to the mid-scale choice with the step table measured at the start temperature and, where needed, a band map scaled by up to 2.8%, and its figure is the worst case (doc/model.md). Each direction that can hand over does so once, and at ss and ff the cooling ramp at N = 10 cannot hand over from any start. The ramp row misses at ff, where a hand-over on an entry 12.8 LSB stale peaked at 44.1 ps, and stands open. The band map now holds band 0 at ss, where it holds 4 GHz nearer mid-scale than band 1.
+Each column is the model bench of the clean-clone CI run of this tree, with the Ki that the logic applies after reset. The figures come from the model on block parameters measured on the schematic at the corner. Jitter is an estimate from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker parameters because the kit's cards set none. The estimate at ff rose from 2.66 to 2.92 ps with this tree, because the kick deck there took another start and measured a larger impulse sensitivity (failure note on the impulse sensitivity at ff). The ramp runs each direction at N = 10 and 16 from the start whose first hand-over comes latest, by 95% of the ramp, with band maps at −40, 25 and 125 °C and the step table counted at the start temperature (doc/model.md). For the 64 cycles after a hand-over the pump runs with its boost leg and the word moves 1, then 1/2 and 1/4 LSB a decision. The DAC step's first moment at tt moved from 165.5 to 177.2 ps with this tree, which we have not explained.
 
 ## Loop
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, lock word for 4.0 GHz | 3, 647.6 | 0, 229.7 | 7, 396.0 |
+| band, lock word for 4.0 GHz | 3, 647.6 | 0, 229.7 | 7, 395.6 |
 | ring gain at 4 GHz, per mA of itune | 4.54 GHz | 5.43 GHz | 3.65 GHz |
 | Gm at itune, DAC LSB | 0.543 mS, 0.122 µA | 0.430 mS, 0.094 µA | 0.697 mS, 0.165 µA |
-| Icp up, down | 43.3, 42.5 µA | 46.8, 46.7 µA | 43.4, 41.7 µA |
-| pump net charge a cycle, centred | −0.129 fC | −0.223 fC | −0.073 fC |
+| Icp up, down | 43.1, 42.4 µA | 46.8, 46.7 µA | 43.3, 41.9 µA |
+| pump net charge a cycle, centred | −0.137 fC | −0.219 fC | −0.081 fC |
 | divider latency at N = 16 | 89.7 ps | 119.2 ps | 69.4 ps |
 | Ki (control register after reset) | 1·2^−5 | 1·2^−5 | 1·2^−5 |
-| model crossover, phase margin at N = 16 | 7.41 MHz, 64.0° | 8.73 MHz, 59.2° | 6.26 MHz, 63.9° |
+| model crossover, phase margin at N = 16 | 7.38 MHz, 63.9° | 8.73 MHz, 59.2° | 6.27 MHz, 63.9° |
 | phase error at the first locked edge | 103 ps | 104 ps | 103 ps |
-| peak phase error, last 40 of 48 cycles | 14.24 ps | 13.97 ps | 15.95 ps |
+| peak phase error, last 40 of 48 cycles | 13.83 ps | 14.06 ps | 15.99 ps |
 | word moved towards the lock word | 1 LSB | 1 LSB | 1 LSB |
-| drift before the step | 0.63 ps a cycle | 0.36 ps a cycle | 1.17 ps a cycle |
+| drift before the step | 0.66 ps a cycle | 0.34 ps a cycle | 1.25 ps a cycle |
 | count error, correction sign | 0, 1 | 0, 1 | 0, 1 |
-| step response against the model (e₊ − e₋ against m₊ − m₋) | 3.35% | 3.42% | 0.90% |
-| reference spur | −58.2 dBc | −64.3 dBc | −57.0 dBc |
-| hold case: vp from vref, itune change, slips, relock error | 0.0047 mV, 0.032 LSB, 0, 0.85 ps | | |
+| step response against the model (e₊ − e₋ against m₊ − m₋) | 3.11% | 3.37% | 1.75% |
+| reference spur | −58.0 dBc | −64.3 dBc | −56.2 dBc |
+| hold case: vp from vref, itune change, slips, relock error | 0.0048 mV, 0.032 LSB, 0, 1.12 ps | | |
 
-Each column comes from the loop bench of the clean-clone CI run of this tree, on the junction-loaded circuits with the pump's 69-fin mirrors, every deck at a 3 ps step limit with KLU and the default tolerances. The figures come from the schematic. The transistor runs are ten reference cycles each, with the ±20 ps step at cycle 2, and the step response is scored on the difference of the two runs against the model's. The hold case runs at tt only.
+Each column comes from the loop bench of the clean-clone CI run of this tree, on the junction-loaded circuits with the pump's 69-fin mirrors and its boost leg held off, every deck at a 3 ps step limit with KLU and the default tolerances. The figures come from the schematic. The transistor runs are ten reference cycles each, with the ±20 ps step at cycle 2, and the step response is scored on the difference of the two runs against the model's. The hold case runs at tt only.

@@ -147,15 +147,15 @@ It prints `failures` (cases that failed or gave no result), `reset_unknown_outpu
 
 ### Results
 
-These results come from the logic bench of the clean-clone CI run, on RTL with the plant model, which took 141 CPU-s on one core. The plant's phase peaked at 26.4 to 55.8 ps after the stale hand-overs of `ramp_up_settles` and `ramp_down_settles`, with the gear. Every case passed, so `failures = 0` and `reset_unknown_outputs = 0`.
+These results come from the logic bench of the clean-clone CI run, on RTL with the plant model, which took 138 CPU-s on one core. The plant's phase peaked at 24.4 to 34.6 ps after the stale hand-overs of `ramp_up_settles` and `ramp_down_settles`, with the boost and the gear, and `handovers_against_tracker` compared the RTL's boost line with `Tracker` on every cycle as well as word and band. Every case passed, so `failures = 0` and `reset_unknown_outputs = 0`.
 
 | case | result |
 |---|---|
 | reset | no unknown output |
 | calibration_n16_production | tracking after 1,049,308 cycles (4.20 ms), worst table entry 1.38 LSB from the band map |
 | handovers_against_tracker | 4 up and 4 down over 264,384 cycles, no cycle different from `Tracker`, tables equal, no slip |
-| ramp_up_settles | preloads 26.3, 29.3 and 34.5 LSB off (4.5 to 5.1%), settled −0.31, −0.31 and 0.31 LSB, refined 0.00, −0.01 and −0.24 LSB |
-| ramp_down_settles | preloads −35.3, −29.8 and −26.2 LSB off (4.7 to 5.4%), settled 0.32, 0.30 and −0.31 LSB, refined 0.10, −0.40 and −0.58 LSB |
+| ramp_up_settles | preloads 26.3, 29.3 and 34.5 LSB off (4.5 to 5.2%), settled −0.32, −0.31 and 0.28 LSB, refined 0.00, −0.04 and −0.28 LSB, phase peaks 24.4, 29.1 and 34.5 ps |
+| ramp_down_settles | preloads −35.1, −29.8 and −26.2 LSB off (4.7 to 5.4%), settled 0.30, 0.31 and −0.31 LSB, refined −0.70, 0.55 and −0.57 LSB, phase peaks 34.6, 29.4 and 25.9 ps |
 | pair_crossed_twice | pair 6/5 up 26.3 LSB off at the first crossing, 1.5 LSB at the second; pair 5/6 down −26.2 and 0.6 LSB |
 | n_write_16_to_15, n_write_15_to_16, n_write_16_to_10 | tracking after 8,274 cycles each, P and S (7, 1), (8, 0) and (5, 0), no program change outside `hold`, word never at an end |
 | n_write_as_band_search_ends | done and the restart in one cycle, then word search, FLL, phase lock and tracking after 8,278 cycles |
@@ -170,9 +170,9 @@ These results come from the logic bench of the clean-clone CI run, on RTL with t
 | dead_div8 | reason 6 in STEP_TABLE after 7,932 cycles (limit 8,800) |
 | target_above_fastest_band, target_below_slowest_band | reason 3 after 7,940 cycles each |
 
-In the plant the stale preloads moved the phase by 62 to 87 ps at most after the hand-over (no slip). That figure belongs to the plant's plan values, not to the transistor loop.
+The plant's phase figures belong to its plan values, not to the transistor loop.
 
-The slow-part cases and the refusal of a Ki mantissa of 0 came after that run. A run of the logic bench on this tree with them, on one core, passed every case with `failures = 0` and `reset_unknown_outputs = 0` and took 133 CPU-s, of which the two slow-part calibrations took about 48. The other cases gave the figures above.
+The same run holds the slow-part cases and the refusal of a Ki mantissa of 0:
 
 | case | result |
 |---|---|

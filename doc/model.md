@@ -163,22 +163,23 @@ Ki comes from `ki_mantissa` and `ki_exponent` in the measured dict. Without them
 
 ### Results on the hand-over cases
 
-The figures below are the model on block parameters measured on the schematic, `signoff sim signoff/hopvine.toml model --corner C` on this tree at tt, ss and ff (σ with the quantisation share, band maps at −40, 25 and 125 °C, entries as the logic counts them). Each cell gives the share of the ramp at the first hand-over, its preload error, its kick, the direction's peak and the band map scale of the start.
+The figures below are the model on block parameters measured on the schematic, from the model bench of a clean-clone `.ci/run` of this tree at tt, ss and ff (σ with the quantisation share, band maps at −40, 25 and 125 °C, entries as the logic counts them, the boost leg's currents as measured). Each cell gives the share of the ramp at the first hand-over, its preload error, its kick, the direction's peak and the band map scale of the start.
 
 | case | tt | ss | ff |
 |---|---|---|---|
-| N = 10 heating | 94.2%, −22.9 LSB, +25.5 ps, peak 25.5 ps (×1.1067) | 94.0%, −28.2 LSB, +31.3 ps, peak 31.3 ps (×1.0582) | 94.1%, −13.2 LSB, +25.4 ps, peak 25.5 ps (×1.0962) |
-| N = 10 cooling | 57.7%, −17.2 LSB, −31.1 ps, peak 31.2 ps (×0.9114) | 57.4%, −15.8 LSB, −25.3 ps, peak 25.5 ps (×0.9990) | 57.3%, −14.1 LSB, −26.2 ps, peak 26.5 ps (×0.9591) |
-| N = 16 heating | 92.1%, +19.5 LSB, −36.1 ps, peak 36.4 ps (×0.9644) | 93.1%, +27.3 LSB, −45.5 ps, peak 45.6 ps (×0.9873) | 91.4%, +24.4 LSB, −33.3 ps, peak 33.5 ps (×0.9113) |
-| N = 16 cooling | 94.5%, +25.9 LSB, −29.4 ps, peak 29.5 ps (×0.9974) | 94.6%, +27.0 LSB, −30.3 ps, peak 30.5 ps (×0.9935) | 94.4%, +21.9 LSB, −38.0 ps, peak 37.8 ps (×1.0094) |
-| N = 16 heating, fresh entry | +0.5 LSB, +20.9 ps | +0.3 LSB, −23.3 ps | +0.4 LSB, −34.8 ps |
-| N = 16 cooling, fresh entry | +0.9 LSB, +22.9 ps | +1.0 LSB, −20.7 ps | +0.9 LSB, −23.3 ps |
+| N = 10 heating | 94.2%, −22.3 LSB, +25.4 ps, peak 25.4 ps (×1.1067) | 94.0%, −28.2 LSB, +30.9 ps, peak 31.0 ps (×1.0582) | 94.1%, −16.3 LSB, +21.5 ps, peak 21.5 ps (×1.0962) |
+| N = 10 cooling | 57.9%, −15.4 LSB, +14.5 ps, peak 14.3 ps (×0.9904) | 57.4%, −15.8 LSB, +17.1 ps, peak 17.0 ps (×0.9990) | 57.4%, −12.2 LSB, +13.6 ps, peak 13.6 ps (×0.9591) |
+| N = 16 heating | 92.1%, +26.5 LSB, −31.5 ps, peak 31.7 ps (×0.9644) | 93.1%, +27.3 LSB, −29.2 ps, peak 29.2 ps (×0.9873) | 91.6%, +26.5 LSB, −33.5 ps, peak 33.8 ps (×0.9115) |
+| N = 16 cooling | 94.5%, +27.4 LSB, −28.9 ps, peak 29.0 ps (×0.9974) | 94.6%, +27.2 LSB, −26.5 ps, peak 26.7 ps (×0.9935) | 94.4%, +25.0 LSB, −30.6 ps, peak 30.7 ps (×1.0554) |
+| N = 16 heating, fresh entry | +0.5 LSB, −3.7 ps | +0.3 LSB, −4.2 ps | +0.5 LSB, +4.8 ps |
+| N = 16 cooling, fresh entry | +1.4 LSB, −3.6 ps | +1.2 LSB, +4.5 ps | +1.0 LSB, +4.4 ps |
 
 - Every direction hands over, with no step back and no slip, and the monitor raised no flag on the N = 16 cases. With the 25 °C map the N = 10 cooling ramp hands over at ss and ff as well. Its word rises from 125 to about 25 °C and falls back after, so its latest hand-over comes near 57% of the ramp at every corner.
-- The ramp row (40 ps) is met at tt (36.4 ps) and ff (37.8 ps) and missed at ss (45.6 ps, N = 16 heating, 27.3 LSB stale).
-- The fresh-entry kicks are 20.7 to 34.8 ps on entries within 1 LSB, so the gear's own steps, not the stale entry, set most of every kick. The ff heating case kicks more on its fresh entry (−34.8 ps) than on its stale one (−33.3 ps).
+- The ramp row (40 ps) is met at every corner, with 31.7, 31.0 and 33.8 ps at tt, ss and ff, on entries up to 28.2 LSB stale.
+- The fresh-entry kicks are 3.6 to 4.8 ps (the project's own row allows 10 ps), so the boost and the tapered gear add little of their own.
+- Before the boost, with the gear of 8, 4 and 1 LSB, the same kind of run of the model bench gave 36.4, 45.6 and 37.8 ps and fresh kicks of 20.7 to 34.8 ps (failure note on stale hand-overs).
 - The largest scales (×1.107 at tt, ×1.096 at ff, both N = 10 heating) are a ring 10 to 11% faster than the one measured.
-- The bench's whole CPU (`cpu_total_s`) was 910, 806 and 1373 s at tt, ss and ff, of which the ngspice decks (`cpu_s`) took 694, 574 and 1102 s.
+- The bench's whole CPU (`cpu_total_s`) was 1272, 1042 and 1807 s at tt, ss and ff, of which the ngspice decks (`cpu_s`) took 1032, 774 and 1567 s, with the bench beside every other one of the sign-off run.
 
 ### Monitor
 
