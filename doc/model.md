@@ -142,11 +142,11 @@ e ≈ Δf / (2π·fc·f0),
 
 and stays there until the word has moved k LSB. At tt and N = 16 that is 3.0 ps a stale LSB, so an entry 25 LSB stale holds about 74 ps. The integral path at Ki = 1·2^−5 needs hundreds of cycles to move the word by k. The levers are therefore a smaller k (a step in LSB that drifts less with temperature, or finer bands), a larger fc for the cycles after the hand-over, and a faster word.
 
-- **Faster word alone.** A gear of g LSB a decision moves the word in k/g cycles, but each decision reaches the DAC two edges after the error that made it. The word overshoots by about 2g, which is itself a frequency error of 2g LSB held for a few cycles. With g = 8 the last landing's gear took a stale kick from about 70 to 35 to 45 ps, and threw a fresh entry about by 25 to 37 ps.
+- **Faster word alone.** A gear of g LSB a decision moves the word in k/g cycles, but each decision reaches the DAC two edges after the error that made it. The word overshoots by about 2g, which is itself a frequency error of 2g LSB held for a few cycles. With g = 8 the last landing's gear brought a stale kick from about 70 ps down to 35 to 45 ps, and made a fresh entry kick by 25 to 37 ps.
 - **Larger crossover.** fc must stay inside 4 to 12 MHz in lock, and the bandwidth rows reach 9.9 MHz at ss already, so a permanent change buys little.
 - **Boost.** A second leg of the pump, switched on by the logic for the 64 cycles of the hand-over's hold-off, raises Icp and fc by B for those cycles only. The stale kick falls to about e/B, and the gear can then be small, because its overshoot is also held at a third of the phase.
 
-We built B = 3 (the pump's boost leg carries twice the main leg's current) with a gear of 1 LSB a decision for 32 cycles, then 1/2 LSB for 16 and 1/4 LSB for the last 15 cycles of the hold-off, which takes up to 43 stale LSB before the boost ends. A gear of 1 LSB all through the hold-off leaves the word wandering by an LSB or two on a fresh entry when the boost ends, and the error that the word then holds is tripled at once (fresh kicks of up to 13.7 ps at tt and 13.6 ps at ff in development runs). The taper leaves a quarter LSB. The model bench prints the boosted loop's largest crossover and smallest margin over N = 10 to 16 and σ/2 to 2σ (`model.boost_bandwidth_max_mhz`, `model.boost_phase_margin_deg`). In `signoff sim signoff/hopvine.toml model` runs of this tree at tt, ss and ff they were 19.9 MHz and 51.8°, 22.3 MHz and 39.5°, and 17.8 MHz and 63.6° (model on block parameters measured on the schematic). At ss the ripple pole sits at only 2.4 times the plain loop's crossover, so the boosted loop has the least margin there. It rings a little for the few tens of cycles of the boost, which the ramp's cycle loop includes, and the plain loop's rows are not judged on it. A boost of 4 would take a 30 LSB stale kick from about 35 to 30 ps, but its margin falls under 50° at tt. The gear stays because without it the word has not moved when the boost ends, and the kick returns in full (84 ps on a 30 LSB stale entry at tt). `scripts/handover_study.py` runs every design on a measured set through the hand-over of each direction's stalest start with the entry set 0 and ±30 LSB from its fresh value. Its results are in the failure note on stale hand-overs.
+We built B = 3 (the pump's boost leg carries twice the main leg's current) with a gear of 1 LSB a decision for 32 cycles, then 1/2 LSB for 16 and 1/4 LSB for the last 15 cycles of the hold-off, which takes up to 43 stale LSB before the boost ends. A gear of 1 LSB all through the hold-off leaves the word wandering by an LSB or two on a fresh entry when the boost ends, and the error that the word then holds is tripled at once (the model bench's fresh-entry case at ff gave 11.9 ps with that gear, in a `signoff sim signoff/hopvine.toml model --corner ff` run). The taper leaves a quarter LSB. The model bench prints the boosted loop's largest crossover and smallest margin over N = 10 to 16 and σ/2 to 2σ (`model.boost_bandwidth_max_mhz`, `model.boost_phase_margin_deg`). In `signoff sim signoff/hopvine.toml model` runs of this tree at tt, ss and ff they were 19.9 MHz and 51.8°, 22.3 MHz and 39.5°, and 17.8 MHz and 63.6° (model on block parameters measured on the schematic). At ss the ripple pole sits at only 2.4 times the plain loop's crossover, so the boosted loop has the least margin there. The boosted loop runs only for the 62 pulses of the hold-off, and the ramp's cycle loop carries its response. The bandwidth and margin rows judge the plain loop. A boost of 4 would take a 30 LSB stale kick from about 35 to 30 ps, but its margin falls under 50° at tt. The gear stays because without it the word has not moved when the boost ends, and the kick returns in full (84 ps on a 30 LSB stale entry at tt). `scripts/handover_study.py` runs every design on a measured set through the hand-over of each direction's stalest start with the entry set 0 and ±30 LSB from its fresh value. Its results are in the failure note on stale hand-overs.
 
 The boost is `boost` of `pll_logic` (one flop beside the word and band of the final bank, launched on the hand-over's edge), `Tracker.boost` in `model/logic.py`, and the boost leg of `circuits/charge_pump.sp`, which steers its current into vref while boost is low so that its mirrors stay biased. The model bench measures the boosted pump's up and down currents in the same deck as the main leg's.
 
