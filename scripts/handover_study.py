@@ -1,5 +1,4 @@
 import argparse
-import json
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -10,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import logic, ramp  # noqa: E402
+from scripts import ramp_breakdown  # noqa: E402
 
 SPAN_C = 6.0          # of ramp either side of the hand-over
 OFFSETS_LSB = (0, -30, 30)
@@ -35,10 +35,7 @@ DESIGNS = {
 
 
 def load(path):
-    measured = json.loads(Path(path).read_text())
-    measured["kvco_hz_per_a"] = {float(key): value for key, value in measured["kvco_hz_per_a"].items()}
-    measured["band_map"]["hz"] = np.array(measured["band_map"]["hz"])
-    return ramp.checked(measured)
+    return ramp.checked(ramp_breakdown.load(path))
 
 
 def with_boost(measured, factor):
