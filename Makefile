@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CONFIG := signoff/hopvine.toml
 
-.PHONY: all venv tables rtl test loop logic swaps signoff plots clean
+.PHONY: all venv tables rtl test loop logic swaps signoff plots clean crossings wires
 
 all: venv rtl
 
@@ -35,6 +35,14 @@ logic: venv rtl
 # Swap study of the settling run at tt, written to doc/loop-swaps.md (about an hour of CPU on one core)
 swaps: venv rtl
 	$(PYTHON) scripts/swaps.py
+
+# Each block's shortest bench at the crossings of the ranges, written to doc/crossings.md (outside CI)
+crossings: venv rtl
+	$(PYTHON) scripts/crossings.py --workers 6
+
+# Every bench at tt with doubled wire loads beside the committed loads, written to doc/wire-loads.md (outside CI)
+wires: venv rtl
+	$(PYTHON) scripts/wires.py --workers 4
 
 signoff: venv rtl
 	signoff run $(CONFIG)
