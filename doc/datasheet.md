@@ -83,7 +83,7 @@ Junction charge slowed every band by about 15% at its top: the highest frequency
 | ring gain at 2.5 and 4.0 GHz, per mA of itune | 2.93 GHz (band 12), 4.58 GHz (band 3) | 3.79 GHz (band 7), 5.24 GHz (band 0) | 2.23 GHz (band 22), 3.66 GHz (band 7) | |
 | first moments of the DAC step and the band switch | 177.2, 141.0 ps | 192.9, 186.9 ps | 117.6, 101.9 ps | within 40 ps of each other |
 
-Each column is the model bench of the clean-clone CI run of this tree, with the Ki that the logic applies after reset. The figures come from the model on block parameters measured on the schematic at the corner. Jitter is an estimate from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker parameters because the kit's cards set none. The estimate at ff rose from 2.66 to 2.92 ps with this tree, because the kick deck there took another start and measured a larger impulse sensitivity (failure note on the impulse sensitivity at ff). The ramp runs each direction at N = 10 and 16 from the start whose first hand-over comes latest, by 95% of the ramp, with band maps at −40, 25 and 125 °C and the step table counted at the start temperature (doc/model.md). For the 64 cycles after a hand-over the pump runs with its boost leg and the word moves 1, then 1/2 and 1/4 LSB a decision. The DAC step's first moment at tt moved from 165.5 to 177.2 ps with this tree, which we have not explained.
+Each column is the model bench of the clean-clone CI run of this tree, with the Ki that the logic applies after reset. The figures come from the model on block parameters measured on the schematic at the corner. Jitter is an estimate from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker parameters because the kit's cards set none. The estimate at ff rose from 2.66 to 2.92 ps with this tree, because the kick deck there took another start and measured a larger impulse sensitivity (failure note on the impulse sensitivity at ff). The ramp runs each direction at N = 10 and 16 from the start whose first hand-over comes latest, by 95% of the ramp, with band maps at −40, 25 and 125 °C and the step table counted at the start temperature (doc/model.md). The maps hold only the bands that N = 10 and N = 16 use (2.5 and 4 GHz), so the ramp and the monitor are judged at those two ratios and not at N = 11 to 15. For the 64 cycles after a hand-over the pump runs with its boost leg and the word moves 1, then 1/2 and 1/4 LSB a decision. The DAC step's first moment at tt moved from 165.5 to 177.2 ps with this tree, which we have not explained.
 
 ## Loop
 
