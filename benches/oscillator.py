@@ -161,9 +161,8 @@ ctune tune 0 {{0.15f*wire}}
 * leak too little to be defined. 10 G to ground on every node settles them.
 .options rshunt=1e10
 
-* KLU and a reltol of 2e-3 took 20% off the CPU of an ff sweep deck and moved its last ring edge
-* by 97 ppm of its time against the sparse solver at the default reltol.
-.options klu reltol=2e-3
+* KLU at the default reltol, as the loop bench runs
+.options klu
 """
 
 
