@@ -62,7 +62,7 @@ The whole transistor loop cannot settle within CI's time, so the loop bench make
 
 Every deck of the loop bench runs Gear of order 2 with ngspice's default chgtol and reltol, trtol 7 and KLU, at a 3 ps step limit at every corner, the divider deck included. BSIM-CMG returns NaN when a long step crosses an edge that no source announces, so the limit stays short. chgtol 1e-16 runs the ring about 0.1% faster (8 LSB at 4 GHz at tt) at three times the CPU, and the fit, probe and transistor runs share one setting so that the bench agrees with itself (doc/failures on the solver tolerances). Every level input of the core (en, hold, p0 to p3, s) and every bridge output of the integrator reaches its gates through 1 kOhm, never straight from an ideal source. The divider deck skips ngspice's direct Newton start of the operating point and goes straight to gmin stepping. A deck that stops keeps its records, and the bench prints where it stopped and the phase errors that it had recorded, but no figure. The hold case runs on the settling run's deck at tt only: hold is asserted with the reference 5% slow for 16 cycles, and the loop is then released for 48 cycles at the step limit, with no window breakpoints. Relock is the peak phase error over the last 8 released cycles.
 
-The oscillator bench drives itune from the transistor bias, DAC, transconductor and pump on hold, and switches the word and band lines along each transient. It measures bands 0 to 30 at words 0 and 1023 (band 31, which the logic can also select, is not measured yet), at the corner's temperature and at the other end of its range over the bands that reach 2.4 to 4.2 GHz with one more on either side. Each setting's frequency pools the rising and falling edges of the eight ring nodes over about one cycle, and the up step of the 4 GHz pair is bracketed by two words of the faster band. It runs KLU at ngspice's default reltol, as the loop bench does. Against the reltol of 2e-3 that it ran before, a run at tt moved the overlap from 0.4793 to 0.4801, the range ends by under 0.2 MHz and step drift from 3.69 to 3.67%, each under a hundredth of its row's margin, at 580 CPU-s (`signoff sim` at tt, against the CI run of the tree before).
+The oscillator bench drives itune from the transistor bias, DAC, transconductor and pump on hold, and switches the word and band lines along each transient. It measures bands 0 to 30 at words 0 and 1023 (band 31, which the logic can also select, is not measured yet), at the corner's temperature and at the other end of its range over the bands that reach 2.4 to 4.2 GHz with one more on either side. Each setting's frequency pools the rising and falling edges of the eight ring nodes over about one cycle, and the up step of the 4 GHz pair is bracketed by two words of the faster band. It runs KLU at ngspice's default reltol, as the loop bench does. Against the reltol of 2e-3 that it ran before, a run at tt moved the overlap from 0.4793 to 0.4801, the range ends by under 0.2 MHz and step drift from 3.69 to 3.67%, each under 2% of the distance to its bound, at 580 CPU-s (`signoff sim` at tt, against the CI run of the tree before).
 
 The model bench measures Icp, R, Cripple, Gm, the DAC LSB and step, the band maps at both temperature ends, the ring's impulse sensitivity and the noise sources on transistors at its corner, and then runs the loop model over N = 10 to 16 and σ/2 to 2σ, the jitter estimate, the full-range temperature ramp with the model's copy of the logic, and the monitor RTL under cocotb. The logic bench runs `pll_logic` in Icarus under cocotb around a plant built from the model's equations (doc/logic.md).
 
