@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hopvine import measure, noise, spice  # noqa: E402
+from hopvine import handover, kick, measure, noise, spice  # noqa: E402
 from model import loop as model  # noqa: E402
 from model import quantisation  # noqa: E402
 
@@ -911,7 +911,9 @@ def main():
                                   map_word(folder / f"{name}_{word}", mapped, estimate_hz, end, vdd, word))
     jobs["noise"] = lambda: tuning_noise(folder / "noise", near, PROBE_WORD, vdd)
     jobs["gm"] = lambda: transconductance(folder / "gm", vdd, PROBE_WORD)
+    jobs["handover"] = lambda: handover.measure_handover(folder / "handover", cells(), corner["name"], log=log)
     done.update(zip(jobs, spice.parallel(list(jobs.values()))))
+    CPU.append(done["handover"]["cpu"])
     hz, amps = band_map(folder / "map", bands, {word: done[("map", word)] for word in MAP_WORDS})
     hz_by_temp = {temp: hz[[bands.index(band) for band in ramp_bands]]}
     for end in others:
@@ -919,6 +921,21 @@ def main():
                                    {word: done[(f"map_{end}", word)] for word in MAP_WORDS})[0]
     steps, (frequency, itune, ring), gm = done["kicks"], done["noise"], done["gm"]
     log(f"kicks at {1 / steps['period'] / 1e9:.3f} GHz")
+
+    # HAND-OVER
+    # The ramp takes the band switch's first moment as the DAC step's plus the difference that a fresh
+    # hand-over through the final flop bank leaves, in place of the moment fitted to the band switch
+    # alone. The switch's own fitted time constant is kept.
+    turned = done["handover"]
+    direction, difference = kick.moment_difference(
+        {name: turned["run"][name]["settled_s"] for name in handover.DIRECTIONS}, turned["step"]["slower_hz"],
+        turned["step"]["slope_hz"] * turned["step"]["step_lsb"])
+    dac_moment = sum(steps["word_step"][:2])
+    band_moment = max(dac_moment + difference, 0.0)
+    band_tau = min(steps["band_step"][1], band_moment)
+    band_switch = {"delay_s": band_moment - band_tau, "tau_s": band_tau}
+    log(f"hand-over: band switch {difference * 1e12:+.1f} ps after the DAC step ({direction}), so its first moment "
+        f"in the ramp is {band_moment * 1e12:.1f} ps against {sum(steps['band_step'][:2]) * 1e12:.1f} ps fitted alone")
 
     span = MAP_WORDS[1] - MAP_WORDS[0]
     ilsb = float(np.mean((amps[:, 1] - amps[:, 0]) / span))
@@ -955,7 +972,7 @@ def main():
         "band_map": {"temps_c": sorted(hz_by_temp), "bands": ramp_bands, "words": list(MAP_WORDS),
                      "hz": np.array([hz_by_temp[end] for end in sorted(hz_by_temp)])},
         "dac_step": {"delay_s": steps["word_step"][0], "tau_s": steps["word_step"][1]},
-        "band_switch": {"delay_s": steps["band_step"][0], "tau_s": steps["band_step"][1]},
+        "band_switch": band_switch,
     }
     log(f"Icp {measured['icp_up_a'] * 1e6:.2f} up, {measured['icp_down_a'] * 1e6:.2f} down uA, boosted "
         f"{measured['icp_boost_up_a'] * 1e6:.2f} up, {measured['icp_boost_down_a'] * 1e6:.2f} down uA; R {measured['r_ohm'] / 1e3:.3f} kOhm; "
@@ -1022,6 +1039,9 @@ def main():
         "ki_exponent": params["ki_exponent"],
         "dac_step_moment_ps": sum(steps["word_step"][:2]) * 1e12,
         "band_switch_moment_ps": sum(steps["band_step"][:2]) * 1e12,
+        "handover_kick_ps": abs(turned["kick_s"]) * 1e12,
+        "handover_moment_difference_ps": difference * 1e12,
+        "ramp_band_switch_moment_ps": band_moment * 1e12,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)

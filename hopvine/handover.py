@@ -157,8 +157,7 @@ def started(folder, name, build, netlist, temp=None):
         except spice.SimulationError as error:
             if phase == KICK_PHASES[-1] or not any(text in str(error) for text in START_FAILURE):
                 raise
-            print(f"{folder}: {name} failed with the ring kicked at {phase:g} degrees ({error})", flush=True,
-                  file=sys.stderr)
+            stderr(f"{folder}: {name} failed with the ring kicked at {phase:g} degrees ({error})")
 
 
 # STEP
@@ -291,7 +290,11 @@ wrdata handover.txt {" ".join(vectors)}
     return results
 
 
-def measure_handover(folder, netlist, corner_name, temp=None, log=print):
+def stderr(*words):
+    print(*words, file=sys.stderr, flush=True)
+
+
+def measure_handover(folder, netlist, corner_name, temp=None, log=stderr):
     """Step run, then both hand-overs with the word preloaded by the measured step, at one corner."""
     folder = Path(folder)
     faster = FASTER_BAND[corner_name]

@@ -155,7 +155,7 @@ Each cycle runs these steps:
 - The sampler decides early or late on the phase error plus a seeded Gaussian timing error of rms `sigma_s`. The decision is retimed by one edge and then clocks `model.logic.Tracker`, the logic's own copy of accumulation, drift tracking, preload, hold-off and entry refinement. Tracker gives the word and band for the cycle.
 - The pump adds Icp·e to R ∥ Cripple, with the up current for a late divided clock and the down current for an early one, and the boosted pump's currents while `Tracker.boost` is set. The charge is turned into ring cycles as in `step_response()`.
 - The ring frequency is read from the band map at the word and temperature. Frequencies are linear in word between the measured words and linear in temperature between the map's temperatures (two or more), and extrapolated beyond its ends. The transconductor's current is converted at the band map's local slope divided by the DAC LSB, so both paths share one ring gain.
-- A word change makes the DAC current follow as a delayed first-order step (`dac_step`), and a band change does the same with `band_switch`. The cycles lost while they settle are taken from the cycle in which they fall. At a hand-over the two steps nearly cancel, so the phase is kicked by the difference of their first moments times the band's frequency step.
+- A word change makes the DAC current follow as a delayed first-order step (`dac_step`), and a band change does the same with `band_switch`. The cycles lost while they settle are taken from the cycle in which they fall. At a hand-over the two steps nearly cancel, so the phase is kicked by the difference of their first moments times the band's frequency step. The band switch's first moment is the DAC step's plus the difference that the bench's own hand-over run leaves (Hand-over kick, Measurement), not the moment fitted to a band switch alone.
 
 A phase error beyond half a reference period counts as a cycle slip and is wrapped. The count that the lock detector would read (divided edges in each 1024-cycle window) is kept as well, and a window with |count − 1024| ≥ 3 counts as a count slip.
 
@@ -238,6 +238,7 @@ The model bench (`benches/model.py`, bench `model` in the sign-off configuration
 | Gm | bias, transconductor, DAC at word 512 and the ring as its load, `.dc` | slope of the transconductor's current into itune over vp − vref = ±10 mV |
 | band map, ring gain, DAC LSB | bias, pump on hold, transconductor, DAC, ring, band line drivers, band banks and buffers | one transient per temperature, band and word lines stepped between windows; each window gives the frequency at ph0 and the mean current into itune |
 | DAC step and band switch | the same circuit at the band nearest 4 GHz | delay and time constant fitted to the ph0 edges around a word step of 300 LSB and a change of one band line at the drivers' input |
+| hand-over | the hand-over bench's decks at the 4 GHz pair, with the integrator RTL in Icarus | settled phase errors of a fresh hand-over in each direction (Hand-over kick, Measurement), which set the band switch's first moment in the ramp |
 | impulse sensitivity | the same run, after the steps | 20 kicks of 10 fC into p0, three cycles apart, each a twentieth of a cycle later in its cycle than the one before |
 | noise sources | `.noise` at the operating points below, with each device's contribution | see below |
 
@@ -355,6 +356,7 @@ The measured parameter set, with that Ki, is then passed to `model.ramp.run(hand
 | `icp_up_ua`, `icp_down_ua`, `r_kohm`, `cripple_pf`, `gm_ms`, `ilsb_ua` | the measured blocks |
 | `kvco_ghz_per_ma_2g5`, `kvco_ghz_per_ma_4g0`, `band_2g5`, `band_4g0` | ring gain per mA of itune, and the band that holds each target |
 | `dac_step_moment_ps`, `band_switch_moment_ps` | first moments of the two steps |
+| `handover_kick_ps`, `handover_moment_difference_ps`, `ramp_band_switch_moment_ps` | peak kick of the hand-over run, worst of both directions, the band switch's first moment less the DAC step's from it, and the band switch's first moment that the ramp uses |
 | `cpu_s` | CPU seconds of the bench's ngspice runs; Python and Icarus are not counted |
 | `cpu_total_s` | CPU seconds of the whole bench, its own Python, the ramp's processes, ngspice and Icarus |
 
