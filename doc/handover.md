@@ -39,3 +39,14 @@ The row (at most 5 ps) is met at every corner. The up steps agree within 3.1 LSB
 ## Model bench
 
 The model bench runs the same two decks through `hopvine/handover.py` at its own corner and prints `handover_kick_ps`. From the settled errors it takes the band switch's first moment less the DAC step's as the error over the band step's share of the period, worst of both directions (`handover_moment_difference_ps`). The ramp then takes the band switch's first moment as the DAC step's plus that difference (`ramp_band_switch_moment_ps`) with the switch's own fitted time constant, in place of the moment fitted to a band switch alone.
+
+At tt (`signoff sim signoff/hopvine.toml model --corner tt` on this tree) the model bench's own hand-over run gave the same kicks as the hand-over bench (0.88 ps), and a band switch 13.5 ps ahead of the DAC step, so the ramp's band switch moment became 163.7 ps against the 141.0 ps fitted to the switch alone. Every model row stayed met: the ramp's peak was 31.57 ps with no slip and the fresh kick 3.57 ps, against 31.7 and 3.7 ps of the CI run with the fitted moment. The hand-over run added about 2.4 CPU-minutes to the bench.
+
+The model bench was not run at ss and ff with this change. As a development run of the model, we ran the ramp's hand-over cases on the measured sets of the clean-clone CI run at ss and ff, once as measured and once with the band switch's first moment set from this tree's hand-over bench figures at the corner (band step taken as the ring gain at 4 GHz times the LSB times the up step). The monitor's false flags were not rerun.
+
+| corner | moment difference | band switch moment, fitted and from the hand-over | ramp peak, fitted and from the hand-over | fresh kick, fitted and from the hand-over |
+|---|---|---|---|---|
+| ss | −28.0 ps | 186.9, 164.9 ps | 30.95, 31.28 ps | 4.54, 4.54 ps |
+| ff | −10.2 ps | 101.9, 107.4 ps | 33.82, 33.80 ps | 4.82, 4.82 ps |
+
+No slip occurred in any case, so the ramp rows (40 ps, no slip) and the fresh kick row (10 ps) hold at both corners in these runs.
