@@ -893,9 +893,21 @@ wrdata probe.txt v(div) v(ph0)
 
     # The run stops before the divided edge that the locked run starts on. With the pump on hold the ring
     # runs at a constant frequency, so that edge lies whole divided periods after the last one seen.
-    period = fit["n"] / ring_hz
-    following = divided[-1] + max(0, math.ceil((TRANSISTOR_START - divided[-1]) / period)) * period
-    return following, ring_hz, used
+    return locked_edge(divided, fit["n"] / ring_hz), ring_hz, used
+
+
+def locked_edge(divided, period):
+    """The divided edge that the locked run starts on, from the probe's divided edges after start-up.
+
+    The preset edge leaves the PFD's up state set, and only a divided edge with its in-phase reference
+    edge clears it before the pump is released. The locked run therefore starts on or after
+    TRANSISTOR_START and at least one divided period after the first divided edge of the probe."""
+    divided = np.asarray(divided, dtype=float)
+    if divided.ndim != 1 or divided.size < 1 or not np.all(np.isfinite(divided)) or not period > 0:
+        raise ValueError(f"no locked edge from divided edges {divided!r} at a period of {period!r} s")
+    last = divided[-1]
+    periods = max(0, math.ceil((TRANSISTOR_START - last) / period), round((divided[0] - last) / period) + 1)
+    return float(last + periods * period)
 
 
 def transistor_run(folder, fit, gains, word, first, step):
@@ -1133,8 +1145,8 @@ def main():
         return figures + whole(base, other_fit, pump, gains, other_measured, other_lock_word)
 
     # The hold case and the runs at N = 10 run at the typical corner only, beside the settling run,
-    # because they cost about 25 CPU-minutes each at tt. A failed branch leaves the figures of the others
-    # printed, and the bench then fails.
+    # because they cost about 14 and 21 CPU-minutes at tt. A failed branch leaves the figures of the
+    # others printed, and the bench then fails.
     cases = [("whole transistor runs", lambda: whole(folder, fit, pump, gains, measured, lock_word)),
              ("settling run", settle)]
     if corner["name"] == "tt":

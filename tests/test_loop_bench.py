@@ -325,3 +325,23 @@ def test_a_falling_current_fails(monkeypatch, tmp_path):
     start = forced_record(tmp_path / "gm.txt", 4e9, 1e-9, -0.5e-3)
     with pytest.raises(bench.spice.SimulationError, match="fell as vp rose"):
         bench.transconductance_from(tmp_path / "gm.txt", start, 1e-9)
+
+
+# LOCKED EDGE
+
+def test_locked_edge_at_n16_follows_the_start():
+    # The CI run's probe at tt saw one divided edge at 3.700 ns, and the locked run started a period later
+    assert bench.locked_edge([3.69975e-9], 4e-9) == pytest.approx(7.69975e-9)
+
+
+def test_locked_edge_keeps_a_pair_ahead_of_the_release():
+    # At N = 10 the probe's only divided edge fell after the start, so the run starts one period on
+    assert bench.locked_edge([5.187e-9], 4e-9) == pytest.approx(9.187e-9)
+    assert bench.locked_edge([2.5e-9, 6.5e-9], 4e-9) == pytest.approx(6.5e-9)
+    assert bench.locked_edge([2.5e-9, 3.5e-9], 1e-9) == pytest.approx(4.5e-9)
+
+
+@pytest.mark.parametrize("divided, period", [([], 4e-9), ([float("nan")], 4e-9), ([5e-9], 0.0), ([[5e-9]], 4e-9)])
+def test_locked_edge_rejects_garbled_input(divided, period):
+    with pytest.raises(ValueError):
+        bench.locked_edge(divided, period)
