@@ -8,4 +8,4 @@ The reference's preset edge at 1 ns sets the PFD's up state while the pump is on
 
 ## Fix
 
-The locked run now starts on or after TRANSISTOR_START and at least one divided period after the probe's first divided edge, so the preset edge is always paired before release. At N = 16 this gives the same first edge as before. The bench has not been run through `signoff sim` with this fix.
+The locked run now starts on or after TRANSISTOR_START and at least one divided period after the probe's first divided edge, so the preset edge is always paired before release. At N = 16 this gives the same first edge as before. We ran the two N = 10 transistor decks of the failed run again with ngspice alone, with the reference, hold release and preset moved one period later by the bench's own reference code, and evaluated them with the bench's code on the same run's fit, pump and probe. The bench's new start lies within 0.001 ps of that reference. Both runs paired every edge: count 0, correction sign 1, step agreement 3.02% against the model, drift 0.62 ps a cycle (model 0.52) and a reference spur of −60.9 dBc, each run taking about 9 minutes. The bench has not yet been run through `signoff sim` with this fix.
