@@ -354,3 +354,49 @@ def window_charges(time, current, starts, stops):
         samples = np.interp(grid, time, current)
         charges.append(float(np.sum(np.diff(grid) * (samples[1:] + samples[:-1]) / 2)))
     return np.array(charges)
+
+
+# LOCK POINT AND SPREAD OVER SEEDS
+
+def lock_point(skews, early, checks, resolution):
+    """Skew at which a bang-bang sampler's decision flips, from cycles of known skew and decision.
+
+    skews are divided minus reference edge (positive when div lags) and early is the decision of the
+    same cycle. The first checks cycles lie far from the flip and must read early exactly when div
+    leads, so a sampler that does not flip between them fails there. Every early cycle must lie below every late one, and the closest pair must be within
+    resolution. Returns the midpoint of that pair."""
+    skews = _vector("skews", skews, minimum=2)
+    if early is None or isinstance(early, (str, bytes)):
+        raise ValueError("early is missing")
+    early = np.asarray(early)
+    if early.dtype != bool or early.shape != skews.shape:
+        raise ValueError(f"early must be {skews.size} booleans, got {early.dtype} of shape {early.shape}")
+    checks = _count("checks", checks, 2)
+    resolution = _number("resolution", resolution, positive=True)
+    if skews.size <= checks:
+        raise ValueError(f"{skews.size} cycles leave none after the {checks} checks")
+
+    wrong = early[:checks] != (skews[:checks] < 0)
+    if np.any(wrong):
+        index = int(np.flatnonzero(wrong)[0])
+        side = "early" if early[index] else "late"
+        raise ValueError(f"check cycle {index} at {skews[index]:.4g} s reads {side}")
+
+    latest_early = np.max(skews[early])
+    earliest_late = np.min(skews[~early])
+    if latest_early >= earliest_late:
+        raise ValueError(f"an early decision at {latest_early:.4g} s lies past a late one at {earliest_late:.4g} s")
+    if earliest_late - latest_early > resolution:
+        raise ValueError(f"the flip lies between {latest_early:.4g} and {earliest_late:.4g} s, "
+                         f"wider than {resolution:.4g} s")
+    return float((latest_early + earliest_late) / 2)
+
+
+def seed_spread(values):
+    """|mean| + 3 sigma over seeds (sample sigma), with the mean, sigma and the seed farthest from zero."""
+    values = _vector("values", values, minimum=2)
+    mean = float(np.mean(values))
+    sigma = float(np.std(values, ddof=1))
+    worst = int(np.argmax(np.abs(values)))
+    return {"error": abs(mean) + 3 * sigma, "mean": mean, "sigma": sigma, "worst": float(values[worst]),
+            "worst_index": worst}

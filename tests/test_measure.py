@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from hopvine.measure import (bus_values, correction_sign, count_error, crossings, peak_error, phase_errors,
-                             read_wrdata, spur_dbc, window_charges)
+from hopvine.measure import (bus_values, correction_sign, count_error, crossings, lock_point, peak_error,
+                             phase_errors, read_wrdata, seed_spread, spur_dbc, window_charges)
 
 PS = 1e-12
 VDD = 0.7
@@ -503,3 +503,119 @@ def test_window_charges_rejects_bad_windows(rng):
             window_charges(time, current, starts, stops)
     with pytest.raises(ValueError):
         window_charges(time, current[:-1], [0.0], [1e-9])
+
+
+# LOCK POINT
+
+def bisection(flip, low=-32 * PS, high=32 * PS, rounds=10):
+    """Check cycles at both ends, then the rounds of a bisection on a sampler that flips at flip."""
+    skews = [low, high]
+    for _ in range(rounds):
+        middle = (low + high) / 2
+        skews.append(middle)
+        if middle < flip:
+            low = middle
+        else:
+            high = middle
+    skews = np.array(skews)
+    return skews, skews < flip
+
+
+@pytest.mark.parametrize("flip", [-7.3 * PS, -0.04 * PS, 2.6 * PS, 19.9 * PS])
+def test_lock_point_of_a_bisection(flip):
+    skews, early = bisection(flip)
+    assert lock_point(skews, early, 2, 0.1 * PS) == pytest.approx(flip, abs=0.05 * PS)
+
+
+def test_lock_point_keeps_its_sign():
+    skews, early = bisection(3 * PS)
+    assert lock_point(skews, early, 2, 0.1 * PS) > 2.9 * PS
+    skews, early = bisection(-3 * PS)
+    assert lock_point(skews, early, 2, 0.1 * PS) < -2.9 * PS
+
+
+def test_lock_point_does_not_depend_on_order():
+    skews, early = bisection(1.3 * PS)
+    order = np.r_[0, 1, np.arange(skews.size - 1, 1, -1)]
+    assert lock_point(skews[order], early[order], 2, 0.1 * PS) == lock_point(skews, early, 2, 0.1 * PS)
+
+
+def test_lock_point_rejects_swapped_decisions():
+    skews, early = bisection(1.3 * PS)
+    with pytest.raises(ValueError, match="check cycle 0"):
+        lock_point(skews, ~early, 2, 0.1 * PS)
+
+
+def test_lock_point_rejects_a_wrong_check():
+    skews, early = bisection(1.3 * PS)
+    early[1] = True
+    with pytest.raises(ValueError, match="check cycle 1"):
+        lock_point(skews, early, 2, 0.1 * PS)
+
+
+def test_lock_point_rejects_a_sampler_that_never_flips():
+    skews, _ = bisection(40 * PS)
+    with pytest.raises(ValueError, match="check cycle 1"):
+        lock_point(skews, np.ones(skews.size, dtype=bool), 2, 0.1 * PS)
+    with pytest.raises(ValueError, match="check cycle 0"):
+        lock_point(skews, np.zeros(skews.size, dtype=bool), 2, 0.1 * PS)
+
+
+def test_lock_point_rejects_overlapping_decisions():
+    skews = np.array([-30, 30, 0.0, 0.01, 0.02]) * PS
+    early = np.array([True, False, True, False, True])
+    with pytest.raises(ValueError, match="lies past"):
+        lock_point(skews, early, 2, 0.1 * PS)
+
+
+def test_lock_point_rejects_a_coarse_search():
+    skews, early = bisection(1.3 * PS, rounds=6)
+    with pytest.raises(ValueError, match="wider than"):
+        lock_point(skews, early, 2, 0.1 * PS)
+
+
+@pytest.mark.parametrize("skews, early, checks, resolution", [
+    (None, [True, False, True], 2, 0.1 * PS),
+    ([-30 * PS, 30 * PS, 0.0], None, 2, 0.1 * PS),
+    ([-30 * PS, 30 * PS, 0.0], [1, 0, 1], 2, 0.1 * PS),
+    ([-30 * PS, 30 * PS, 0.0], [True, False], 2, 0.1 * PS),
+    ([-30 * PS, 30 * PS, float("nan")], [True, False, True], 2, 0.1 * PS),
+    ([-30 * PS, 30 * PS], [True, False], 2, 0.1 * PS),
+    ([-30 * PS, 30 * PS, 0.0], [True, False, True], 1, 0.1 * PS),
+    ([-30 * PS, 30 * PS, 0.0], [True, False, True], 2, 0.0),
+    ([-30 * PS, 30 * PS, 0.0], "yes", 2, 0.1 * PS),
+])
+def test_lock_point_rejects_bad_input(skews, early, checks, resolution):
+    with pytest.raises(ValueError):
+        lock_point(skews, early, checks, resolution)
+
+
+# SPREAD OVER SEEDS
+
+def test_seed_spread_known_answer():
+    values = np.array([1.0, 2.0, 3.0, 4.0, 10.0]) * PS
+    summary = seed_spread(values)
+    assert summary["mean"] == pytest.approx(4 * PS)
+    assert summary["sigma"] == pytest.approx(np.sqrt(50 / 4) * PS)
+    assert summary["error"] == pytest.approx((4 + 3 * np.sqrt(12.5)) * PS)
+    assert summary["worst"] == pytest.approx(10 * PS)
+    assert summary["worst_index"] == 4
+
+
+def test_seed_spread_takes_the_magnitude_of_a_negative_mean():
+    summary = seed_spread(np.array([-1.0, -2.0, -3.0]) * PS)
+    assert summary["error"] == pytest.approx((2 + 3 * 1.0) * PS)
+
+
+def test_seed_spread_worst_in_both_orders():
+    values = np.array([0.5, -6.0, 2.0, 5.5]) * PS
+    assert seed_spread(values)["worst"] == pytest.approx(-6 * PS)
+    assert seed_spread(values[::-1])["worst"] == pytest.approx(-6 * PS)
+    assert seed_spread(values[::-1])["worst_index"] == 2
+    assert seed_spread(-values)["worst"] == pytest.approx(6 * PS)
+
+
+@pytest.mark.parametrize("values", [None, [], [1e-12], [1e-12, float("nan")], ["a", "b"], [[1e-12, 2e-12]]])
+def test_seed_spread_rejects_bad_input(values):
+    with pytest.raises(ValueError):
+        seed_spread(values)

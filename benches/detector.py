@@ -1,0 +1,256 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from hopvine import measure, spice  # noqa: E402
+
+PERIOD = 4e-9  # reference at 250 MHz, N = 16 at 4 GHz
+FIRST_EDGE = 1e-9
+SEEDS = range(1, 31)
+SIGMA = 0.015  # delvtrand on every transistor instance, V
+BRACKET = 32e-12  # either side of CENTRE at the sources
+CENTRE = -10e-12  # the divided clock's driver is about 10 ps slower at tt
+ROUNDS = 10  # halvings of the bracket, 0.0625 ps at the end
+CHECK_CYCLES = 3  # settling at the late end, then the early end and the late end
+CYCLES = CHECK_CYCLES + ROUNDS
+DECISION_DELAY = 0.75 * PERIOD  # early is retimed on the falling reference edge
+RESOLUTION = 0.1e-12
+WORKERS = int(os.environ.get("HOPVINE_WORKERS", "1"))
+BLOCKS = ("bias", "pfd", "charge_pump", "transconductor", "bb_sampler")
+
+
+def log(*words):
+    print(*words, file=sys.stderr, flush=True)
+
+
+# INTEGRATION
+# The loop bench's solver. Its 3 ps step limit holds within windows around every reference edge, and
+# between them the step may grow to LONG_STEP, because nothing switches there and the filter's
+# 5 ns relaxation is smooth. ngspice starts every interval between breakpoints at a tenth of it and
+# at most doubles the step, so no step inside a window exceeds 2.8 ps.
+SOLVER = ".options method=gear maxord=2 itl1=1000 klu"
+
+# OPERATING POINT
+# TSPC nodes float while their clocks are low, so a shunt on every node makes the point defined.
+# With 10 GOhm, direct Newton and gmin stepping fail on this deck and cost about 5 CPU-s before
+# source stepping finds the point, and at some seeds every method fails. 1 GOhm lets source stepping
+# alone find it in under 1 CPU-s. The shunt leaks 0.7 nA, which moves a floating TSPC node by about
+# 1 mV over the 2 ns that it holds.
+START = ".options rshunt=1e9 noopiter gminsteps=0"
+STEP_LIMIT = os.environ.get("HOPVINE_DETECTOR_STEP", "100p")
+WINDOW_BEFORE = 40e-12  # ahead of the earliest divided edge
+RISE_WINDOW_AFTER = 200e-12  # PFD reset and pump switching
+FALL_WINDOW_AFTER = 120e-12  # retiming
+WINDOW_SPACING = 7e-12
+
+# NEIGHBOURS
+# The reference arrives through a clock driver as in the loop bench. The divided clock leaves the
+# program counter through its 4-fin output inverter, driven by a 2-fin stage. Each driver is its own
+# subcircuit, so the seeded offsets differ between them.
+NEIGHBOURS = """
+.subckt reference_driver vdd vss in out
+Nn1 mid in vss vss nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Np1 mid in vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nn2 out mid vss vss nmos_lvt nfin=8 l=21n asej=8.58e-16 adej=8.58e-16 psej=2.64e-07 pdej=2.64e-07
+Np2 out mid vdd vdd pmos_lvt nfin=8 l=21n asej=8.58e-16 adej=8.58e-16 psej=2.64e-07 pdej=2.64e-07
+Cmid mid vss 0.15f
+.ends
+
+.subckt divided_driver vdd vss in out
+Nn1 mid in vss vss nmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
+Np1 mid in vdd vdd pmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
+Nn2 out mid vss vss nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Np2 out mid vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Cmid mid vss 0.15f
+.ends
+
+* The DAC and ring mirrors take their bias currents, and itune flows into the ring's diode.
+.subckt detector_loads vdd vss idac iring itune early
+Nload_dac idac idac vdd vdd pmos_lvt nfin=4 l=42n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nload_ring iring iring vdd vdd pmos_lvt nfin=4 l=42n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nring_diode itune itune vss vss nmos_lvt nfin=256 l=42n asej=2.746e-14 adej=2.746e-14 psej=8.448e-06 pdej=8.448e-06
+Nretime_n earlyb early vss vss nmos_lvt nfin=1 l=21n asej=1.073e-16 adej=2.145e-16 psej=3.3e-08 pdej=7.25e-08
+Nretime_p earlyb early vdd vdd pmos_lvt nfin=1 l=21n asej=1.073e-16 adej=2.145e-16 psej=3.3e-08 pdej=7.25e-08
+Cearlyb earlyb vss 0.15f
+.ends
+"""
+
+
+def rising_edges():
+    return [FIRST_EDGE + cycle * PERIOD for cycle in range(CYCLES)]
+
+
+def decision_times():
+    return [edge + DECISION_DELAY for edge in rising_edges()]
+
+
+def stop_time():
+    return decision_times()[-1] + 0.05 * PERIOD
+
+
+def reference_source():
+    points = ["0 0"]
+    for edge in rising_edges():
+        fall = edge + PERIOD / 2
+        points += [f"{edge - 5e-12:.6e} 0", f"{edge + 5e-12:.6e} {{vdd}}", f"{fall - 5e-12:.6e} {{vdd}}",
+                   f"{fall + 5e-12:.6e} 0"]
+    return f"vref_clk refsource 0 pwl({' '.join(points)})\nrref refsource refin 100\n"
+
+
+def divided_source():
+    """The divided clock follows the same pattern shifted by v(skew), which the search moves while the
+    clock is low. The shift is not a breakpoint, so an RC of 10 ps smooths the edge inside its window."""
+    points = ["-1e-9,0"]
+    for edge in rising_edges():
+        fall = edge + PERIOD / 2
+        points += [f"{edge - 5e-12:.6e},0", f"{edge + 5e-12:.6e},{{vdd}}", f"{fall - 5e-12:.6e},{{vdd}}",
+                   f"{fall + 5e-12:.6e},0"]
+    points.append(f"{stop_time() + PERIOD:.6e},0")
+    return (f"vskew skew 0 dc {CENTRE + BRACKET:.4e}\n"
+            f"bdiv divpattern 0 v=pwl(time-v(skew),{','.join(points)})\n"
+            f"rdiv divpattern divin 1k\ncdiv divin 0 10f\n")
+
+
+def windows():
+    times = set()
+    for edge in rising_edges():
+        for mark, after in ((edge, RISE_WINDOW_AFTER), (edge + PERIOD / 2, FALL_WINDOW_AFTER)):
+            begin = mark + CENTRE - BRACKET - WINDOW_BEFORE
+            times.update(np.round(np.arange(begin, mark + after, WINDOW_SPACING) / 1e-15) * 1e-15)
+    points = " ".join(f"{time:.6e} {index % 2}m" for index, time in enumerate(sorted(times)))
+    return f"vwindow window 0 pwl(0 0 {points})\nrwindow window 0 1meg\n"
+
+
+def levels(assignments):
+    return "\n".join(f"v{name} {name}_level 0 {{vdd*{level}}}\nr{name} {name}_level {name} 1k"
+                     for name, level in assignments)
+
+
+# SEARCH
+# One transient a seed. It stops after the retimed decision of every cycle, halves the bracket on
+# the side that the decision gives and moves the next divided edge, so every round costs one cycle.
+def search():
+    times = decision_times()
+    return f"""
+.control
+set num_threads=1
+set times = ( {" ".join(f"{time:.6e}" for time in times[1:-1])} )
+stop when time > {times[0]:.6e}
+tran 1p {stop_time():.6e} 0 {STEP_LIMIT}
+let low = {CENTRE - BRACKET:.4e}
+let high = {CENTRE + BRACKET:.4e}
+let middle = {CENTRE:.4e}
+let cycle = 1
+foreach time $times
+  if cycle = 1
+    alter vskew dc = {CENTRE - BRACKET:.4e}
+  end
+  if cycle = 2
+    alter vskew dc = {CENTRE + BRACKET:.4e}
+  end
+  if cycle = 3
+    alter vskew dc = {CENTRE:.4e}
+  end
+  if cycle > 3
+    if v(early)[length(v(early)) - 1] > v(vdd)[0]/2
+      let low = middle
+    else
+      let high = middle
+    end
+    let middle = (low + high)/2
+    alter vskew dc = $&middle
+  end
+  delete all
+  stop when time > $time
+  resume
+  let cycle = cycle + 1
+end
+if cycle > 3
+  if v(early)[length(v(early)) - 1] > v(vdd)[0]/2
+    let low = middle
+  else
+    let high = middle
+  end
+  let middle = (low + high)/2
+  alter vskew dc = $&middle
+end
+delete all
+resume
+wrdata detector.txt v(ref) v(div) v(early)
+rusage totalcputime
+.endc
+"""
+
+
+def deck():
+    return f"""
+{SOLVER}
+{START}
+vdd vdd 0 {{vdd}}
+{levels([("en", 1), ("hold", 0), ("boost", 0)])}
+{reference_source()}
+{divided_source()}
+{windows()}
+xrefdrv vdd 0 refin ref reference_driver
+xdivdrv vdd 0 divin div divided_driver
+
+* BLOCKS
+xbias vdd 0 en icp idac igm iring bias
+xpfd vdd 0 ref div up upb dn dnb pfd
+xcp vdd 0 up upb dn dnb hold boost icp vp vref charge_pump
+xgm vdd 0 vp vref igm itune transconductor
+xsampler vdd 0 ref div early bb_sampler
+xloads vdd 0 idac iring itune early detector_loads
+
+* WIRE LOAD
+{chr(10).join(f"cw{net} {net} 0 0.15f" for net in ("ref", "div", "up", "upb", "dn", "dnb", "icp", "idac", "igm", "iring", "itune", "early"))}
+{search()}
+"""
+
+
+def cells():
+    text = spice.corner()["netlist"].read_text()
+    for name in BLOCKS:
+        if not re.search(rf"(?im)^\.subckt\s+{name}\s", text):
+            raise spice.SimulationError(f"{name} is not in the bench's netlist")
+    return text + NEIGHBOURS
+
+
+def seed_run(folder, seed):
+    """The lock point of one seed at the sampler inputs, with the CPU of its run."""
+    folder = Path(folder) / f"seed{seed}"
+    netlist = spice.with_mismatch(cells(), seed, SIGMA)
+    _, used = spice.run_timed(folder, "detector", deck(), netlist=netlist)
+    data = measure.read_wrdata(folder / "detector.txt", ["v(ref)", "v(div)", "v(early)"])
+    vdd = spice.corner()["vdd"]
+    ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2, +1)
+    div = measure.crossings(data["time"], data["v(div)"], vdd / 2, +1)
+    skews = measure.phase_errors(ref, div, PERIOD)
+    if skews.size != CYCLES:
+        raise spice.SimulationError(f"seed {seed}: {skews.size} paired edges for {CYCLES} cycles")
+    early = measure.bus_values(data["time"], [data["v(early)"]], vdd / 2, decision_times()) == 1
+    point = measure.lock_point(skews[1:], early[1:], checks=CHECK_CYCLES - 1, resolution=RESOLUTION)
+    log(f"seed {seed}: lock point {point * 1e12:+.3f} ps, {used:.1f} CPU-s")
+    return point, used
+
+
+def main():
+    folder = spice.corner()["dir"] / "detector"
+    results = spice.parallel([lambda seed=seed: seed_run(folder, seed) for seed in SEEDS], workers=WORKERS)
+    points = np.array([point for point, _ in results])
+    summary = measure.seed_spread(points)
+    print(f"static_phase_error_ps = {summary['error'] * 1e12:.3f}")
+    print(f"static_phase_error_mean_ps = {summary['mean'] * 1e12:.3f}")
+    print(f"static_phase_error_sigma_ps = {summary['sigma'] * 1e12:.3f}")
+    print(f"static_phase_error_worst_ps = {summary['worst'] * 1e12:.3f}")
+    print(f"static_phase_error_worst_seed = {SEEDS[summary['worst_index']]}")
+    print(f"cpu_s = {sum(used for _, used in results):.1f}")
+
+
+if __name__ == "__main__":
+    main()
