@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -35,13 +36,17 @@ def log(*words):
 # at most doubles the step, so no step inside a window exceeds 2.8 ps.
 SOLVER = ".options method=gear maxord=2 itl1=1000 klu"
 
-# OPERATING POINT
-# TSPC nodes float while their clocks are low, so a shunt on every node makes the point defined.
-# With 10 GOhm, direct Newton and gmin stepping fail on this deck and cost about 5 CPU-s before
-# source stepping finds the point, and at some seeds every method fails. 1 GOhm lets source stepping
-# alone find it in under 1 CPU-s. The shunt leaks 0.7 nA, which moves a floating TSPC node by about
-# 1 mV over the 2 ns that it holds.
-START = ".options rshunt=1e9 noopiter gminsteps=0"
+# START
+# TSPC nodes float while their clocks are low, so a 10 GOhm shunt on every node makes the operating
+# point defined. Even so, the operating point of a seeded deck is found by chance: at tt one seed in
+# ten failed every method after 30 CPU-s of trying, and removing the offsets of any one of several
+# blocks mended it. The deck without offsets converges by source stepping, and from its levels as
+# nodesets direct Newton finds every seeded point in a few iterations. gminsteps=0 leaves source
+# stepping as the one fallback, because gmin stepping has never converged on this deck. Starting
+# from .ic levels is no way out: the first resume then stops with a NaN.
+SHUNT = ".options rshunt=1e10 gminsteps=0"
+STARTS = (".options noopiter", "")
+LEVEL = re.compile(r"^([a-z_][\w.]*) = ([-+0-9.e]+)$", re.M | re.I)
 STEP_LIMIT = os.environ.get("HOPVINE_DETECTOR_STEP", "100p")
 WINDOW_BEFORE = 40e-12  # ahead of the earliest divided edge
 RISE_WINDOW_AFTER = 200e-12  # PFD reset and pump switching
@@ -102,17 +107,55 @@ def reference_source():
     return f"vref_clk refsource 0 pwl({' '.join(points)})\nrref refsource refin 100\n"
 
 
+# SEARCH
+# One transient a seed, and every round costs one cycle. The divided clock is the reference's pattern
+# delayed by v(skew), in ps: two check cycles at the ends of the bracket, then a bisection from the
+# centre. After each retimed decision a current pulse moves the bisection node sar by half the last
+# step, up when early and down when late. The decision reaches the pulse through a tanh of 20 mV, so it
+# is exactly +1 or -1 once early has settled. Every change falls while the divided clock is low.
+# sar holds its charge on 100 pF, so the 10 GOhm shunt moves it by 1e-5 ps a cycle.
+SAR_FARAD = 1e-10
+PULSE_DELAY = 0.6 * PERIOD
+PULSE_RAMP = 20e-12
+PULSE_FLAT = 160e-12
+
+
+def schedule():
+    """Skews in ps of the fixed part, by cycle: settling and checks, then the bisection's centre."""
+    ends = [CENTRE + BRACKET, CENTRE - BRACKET, CENTRE + BRACKET]
+    return [skew * 1e12 for skew in ends] + [CENTRE * 1e12] * ROUNDS
+
+
 def divided_source():
-    """The divided clock follows the same pattern shifted by v(skew), which the search moves while the
-    clock is low. The shift is not a breakpoint, so an RC of 10 ps smooths the edge inside its window."""
+    """The divided clock's pattern, shifted by v(skew) in ps. The shift is not a breakpoint, so an RC
+    of 10 ps smooths the edge inside its window."""
+    edges = rising_edges()
     points = ["-1e-9,0"]
-    for edge in rising_edges():
+    for edge in edges:
         fall = edge + PERIOD / 2
         points += [f"{edge - 5e-12:.6e},0", f"{edge + 5e-12:.6e},{{vdd}}", f"{fall - 5e-12:.6e},{{vdd}}",
                    f"{fall + 5e-12:.6e},0"]
     points.append(f"{stop_time() + PERIOD:.6e},0")
-    return (f"vskew skew 0 dc {CENTRE + BRACKET:.4e}\n"
-            f"bdiv divpattern 0 v=pwl(time-v(skew),{','.join(points)})\n"
+
+    skews = schedule()
+    fixed = [f"0 {skews[0]:.4f}"]
+    for edge, before, after in zip(edges, skews, skews[1:]):
+        fixed += [f"{edge + PULSE_DELAY:.6e} {before:.4f}", f"{edge + PULSE_DELAY + PULSE_RAMP:.6e} {after:.4f}"]
+
+    # A pulse of height h for PULSE_RAMP + PULSE_FLAT moves sar by h ps.
+    pulse = ["0 0"]
+    for round_ in range(1, ROUNDS):
+        start = edges[CHECK_CYCLES + round_ - 1] + PULSE_DELAY
+        height = BRACKET * 1e12 / 2 ** round_
+        pulse += [f"{start:.6e} 0", f"{start + PULSE_RAMP:.6e} {height:.6f}",
+                  f"{start + PULSE_RAMP + PULSE_FLAT:.6e} {height:.6f}", f"{start + 2 * PULSE_RAMP + PULSE_FLAT:.6e} 0"]
+    per_second = SAR_FARAD / (PULSE_RAMP + PULSE_FLAT)
+    return (f"vfixed fixed 0 pwl({' '.join(fixed)})\n"
+            f"vpulse pulse 0 pwl({' '.join(pulse)})\n"
+            f"bsar 0 sar i={per_second:.6e}*v(pulse)*tanh((v(early)-{{vdd/2}})/20m)\n"
+            f"csar sar 0 {SAR_FARAD:.1e}\n"
+            f"bskew skew 0 v=v(fixed)+v(sar)\n"
+            f"bdiv divpattern 0 v=pwl(time-1e-12*v(skew),{','.join(points)})\n"
             f"rdiv divpattern divin 1k\ncdiv divin 0 10f\n")
 
 
@@ -131,66 +174,22 @@ def levels(assignments):
                      for name, level in assignments)
 
 
-# SEARCH
-# One transient a seed. It stops after the retimed decision of every cycle, halves the bracket on
-# the side that the decision gives and moves the next divided edge, so every round costs one cycle.
 def search():
-    times = decision_times()
     return f"""
 .control
 set num_threads=1
-set times = ( {" ".join(f"{time:.6e}" for time in times[1:-1])} )
-stop when time > {times[0]:.6e}
 tran 1p {stop_time():.6e} 0 {STEP_LIMIT}
-let low = {CENTRE - BRACKET:.4e}
-let high = {CENTRE + BRACKET:.4e}
-let middle = {CENTRE:.4e}
-let cycle = 1
-foreach time $times
-  if cycle = 1
-    alter vskew dc = {CENTRE - BRACKET:.4e}
-  end
-  if cycle = 2
-    alter vskew dc = {CENTRE + BRACKET:.4e}
-  end
-  if cycle = 3
-    alter vskew dc = {CENTRE:.4e}
-  end
-  if cycle > 3
-    if v(early)[length(v(early)) - 1] > v(vdd)[0]/2
-      let low = middle
-    else
-      let high = middle
-    end
-    let middle = (low + high)/2
-    alter vskew dc = $&middle
-  end
-  delete all
-  stop when time > $time
-  resume
-  let cycle = cycle + 1
-end
-if cycle > 3
-  if v(early)[length(v(early)) - 1] > v(vdd)[0]/2
-    let low = middle
-  else
-    let high = middle
-  end
-  let middle = (low + high)/2
-  alter vskew dc = $&middle
-end
-delete all
-resume
-wrdata detector.txt v(ref) v(div) v(early)
+wrdata detector.txt v(ref) v(div) v(early) v(skew)
 rusage totalcputime
 .endc
 """
 
 
-def deck():
+def deck(levels_text, analysis):
     return f"""
 {SOLVER}
-{START}
+{SHUNT}
+{levels_text}
 vdd vdd 0 {{vdd}}
 {levels([("en", 1), ("hold", 0), ("boost", 0)])}
 {reference_source()}
@@ -209,7 +208,7 @@ xloads vdd 0 idac iring itune early detector_loads
 
 * WIRE LOAD
 {chr(10).join(f"cw{net} {net} 0 0.15f" for net in ("ref", "div", "up", "upb", "dn", "dnb", "icp", "idac", "igm", "iring", "itune", "early"))}
-{search()}
+{analysis}
 """
 
 
@@ -221,12 +220,28 @@ def cells():
     return text + NEIGHBOURS
 
 
-def seed_run(folder, seed):
+def start_levels(folder):
+    """Node voltages of the deck without offsets at its operating point, as nodesets."""
+    analysis = ".control\nset num_threads=1\nop\nprint all\n.endc"
+    for start in STARTS:
+        try:
+            text = spice.run(Path(folder) / "start", "start", deck(start, analysis), netlist=cells())
+        except spice.SimulationError as error:
+            log(f"operating point without offsets failed ({error}), next start")
+            continue
+        found = [(name, value) for name, value in LEVEL.findall(text) if name.lower() != "totalcputime"]
+        if len(found) < 50:
+            raise spice.SimulationError(f"the operating point printed only {len(found)} node voltages")
+        return "\n".join(f".nodeset v({name})={value}" for name, value in found)
+    raise spice.SimulationError("no start found the operating point of the deck without offsets")
+
+
+def seed_run(folder, seed, levels_text):
     """The lock point of one seed at the sampler inputs, with the CPU of its run."""
     folder = Path(folder) / f"seed{seed}"
     netlist = spice.with_mismatch(cells(), seed, SIGMA)
-    _, used = spice.run_timed(folder, "detector", deck(), netlist=netlist)
-    data = measure.read_wrdata(folder / "detector.txt", ["v(ref)", "v(div)", "v(early)"])
+    _, used = spice.run_timed(folder, "detector", deck(levels_text, search()), netlist=netlist)
+    data = measure.read_wrdata(folder / "detector.txt", ["v(ref)", "v(div)", "v(early)", "v(skew)"])
     vdd = spice.corner()["vdd"]
     ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2, +1)
     div = measure.crossings(data["time"], data["v(div)"], vdd / 2, +1)
@@ -241,7 +256,9 @@ def seed_run(folder, seed):
 
 def main():
     folder = spice.corner()["dir"] / "detector"
-    results = spice.parallel([lambda seed=seed: seed_run(folder, seed) for seed in SEEDS], workers=WORKERS)
+    levels_text = start_levels(folder)
+    results = spice.parallel([lambda seed=seed: seed_run(folder, seed, levels_text) for seed in SEEDS],
+                             workers=WORKERS)
     points = np.array([point for point, _ in results])
     summary = measure.seed_spread(points)
     print(f"static_phase_error_ps = {summary['error'] * 1e12:.3f}")
@@ -249,7 +266,9 @@ def main():
     print(f"static_phase_error_sigma_ps = {summary['sigma'] * 1e12:.3f}")
     print(f"static_phase_error_worst_ps = {summary['worst'] * 1e12:.3f}")
     print(f"static_phase_error_worst_seed = {SEEDS[summary['worst_index']]}")
-    print(f"cpu_s = {sum(used for _, used in results):.1f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
+    print(f"cpu_seed_max_s = {max(used for _, used in results):.1f}")
 
 
 if __name__ == "__main__":
