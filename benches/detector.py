@@ -31,26 +31,28 @@ def log(*words):
 
 # INTEGRATION
 # The loop bench's solver. Its 3 ps step limit holds within windows around every reference edge, and
-# between them the step may grow to LONG_STEP, because nothing switches there and the filter's
-# 5 ns relaxation is smooth. ngspice starts every interval between breakpoints at a tenth of it and
-# at most doubles the step, so no step inside a window exceeds 2.8 ps.
+# between them the step may grow to STEP_LIMIT, because nothing switches there and the filter's 5 ns
+# relaxation is smooth. ngspice starts every interval between breakpoints at a tenth of it and at most
+# doubles the step, so no step inside a window exceeds 2.8 ps. HOPVINE_DETECTOR_STEP=3p runs the loop
+# bench's limit throughout, at about four times the CPU, to compare the two.
 SOLVER = ".options method=gear maxord=2 itl1=1000 klu"
 
 # START
 # TSPC nodes float while their clocks are low, so a 10 GOhm shunt on every node makes the operating
 # point defined. Even so, the operating point of a seeded deck is found by chance: at tt one seed in
-# ten failed every method after 30 CPU-s of trying, and removing the offsets of any one of several
-# blocks mended it. The deck without offsets converges by source stepping, and from its levels as
-# nodesets direct Newton finds every seeded point in a few iterations. gminsteps=0 leaves source
-# stepping as the one fallback, because gmin stepping has never converged on this deck. Starting
-# from .ic levels is no way out: the first resume then stops with a NaN.
+# ten failed direct Newton, gmin and source stepping after 30 CPU-s, and removing the offsets of any
+# one of several blocks mended it. The deck without offsets converges by source stepping, and from its
+# levels as nodesets direct Newton finds each seeded point in a few iterations, with source stepping
+# left as the fallback. Nodesets rule out stopping and resuming the transient, which then ends in a
+# NaN on the first step after the stop, so the search runs inside the deck.
 SHUNT = ".options rshunt=1e10 gminsteps=0"
 STARTS = (".options noopiter", "")
 LEVEL = re.compile(r"^([a-z_][\w.]*) = ([-+0-9.e]+)$", re.M | re.I)
 STEP_LIMIT = os.environ.get("HOPVINE_DETECTOR_STEP", "100p")
 WINDOW_BEFORE = 40e-12  # ahead of the earliest divided edge
-RISE_WINDOW_AFTER = 200e-12  # PFD reset and pump switching
-FALL_WINDOW_AFTER = 120e-12  # retiming
+RISE_WINDOW_AFTER = 300e-12  # PFD reset and pump switching
+FALL_WINDOW_AFTER = 150e-12  # retiming
+SETTLING_WINDOW_AFTER = 1e-9  # the first cycle from the operating point
 WINDOW_SPACING = 7e-12
 
 # NEIGHBOURS
@@ -161,8 +163,9 @@ def divided_source():
 
 def windows():
     times = set()
-    for edge in rising_edges():
-        for mark, after in ((edge, RISE_WINDOW_AFTER), (edge + PERIOD / 2, FALL_WINDOW_AFTER)):
+    for cycle, edge in enumerate(rising_edges()):
+        rise_after = SETTLING_WINDOW_AFTER if cycle == 0 else RISE_WINDOW_AFTER
+        for mark, after in ((edge, rise_after), (edge + PERIOD / 2, FALL_WINDOW_AFTER)):
             begin = mark + CENTRE - BRACKET - WINDOW_BEFORE
             times.update(np.round(np.arange(begin, mark + after, WINDOW_SPACING) / 1e-15) * 1e-15)
     points = " ".join(f"{time:.6e} {index % 2}m" for index, time in enumerate(sorted(times)))
@@ -179,7 +182,7 @@ def search():
 .control
 set num_threads=1
 tran 1p {stop_time():.6e} 0 {STEP_LIMIT}
-wrdata detector.txt v(ref) v(div) v(early) v(skew)
+wrdata detector.txt v(ref) v(div) v(early)
 rusage totalcputime
 .endc
 """
@@ -241,7 +244,7 @@ def seed_run(folder, seed, levels_text):
     folder = Path(folder) / f"seed{seed}"
     netlist = spice.with_mismatch(cells(), seed, SIGMA)
     _, used = spice.run_timed(folder, "detector", deck(levels_text, search()), netlist=netlist)
-    data = measure.read_wrdata(folder / "detector.txt", ["v(ref)", "v(div)", "v(early)", "v(skew)"])
+    data = measure.read_wrdata(folder / "detector.txt", ["v(ref)", "v(div)", "v(early)"])
     vdd = spice.corner()["vdd"]
     ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2, +1)
     div = measure.crossings(data["time"], data["v(div)"], vdd / 2, +1)
