@@ -35,6 +35,9 @@ def log(*words):
 # relaxation is smooth. ngspice starts every interval between breakpoints at a tenth of it and at most
 # doubles the step, so no step inside a window exceeds 2.8 ps. HOPVINE_DETECTOR_STEP=3p runs the loop
 # bench's limit throughout, at about four times the CPU, to compare the two.
+# Near the lock point the sampler's n2 hangs half way for the whole high phase and its master follows
+# qb in its high-gain region, and at ss one seed in three stopped there with a NaN under 100 ps steps.
+# A seed that stops so runs again with the limit at 20 ps, the settling run's, which ran it through.
 SOLVER = ".options method=gear maxord=2 itl1=1000 klu"
 
 # START
@@ -48,7 +51,7 @@ SOLVER = ".options method=gear maxord=2 itl1=1000 klu"
 SHUNT = ".options rshunt=1e10 gminsteps=0"
 STARTS = (".options noopiter", "")
 LEVEL = re.compile(r"^([a-z_][\w.]*) = ([-+0-9.e]+)$", re.M | re.I)
-STEP_LIMIT = os.environ.get("HOPVINE_DETECTOR_STEP", "100p")
+STEP_LIMITS = (os.environ.get("HOPVINE_DETECTOR_STEP", "100p"), "20p")
 WINDOW_BEFORE = 40e-12  # ahead of the earliest divided edge
 RISE_WINDOW_AFTER = 300e-12  # PFD reset and pump switching
 FALL_WINDOW_AFTER = 150e-12  # retiming
@@ -177,11 +180,11 @@ def levels(assignments):
                      for name, level in assignments)
 
 
-def search():
+def search(step_limit):
     return f"""
 .control
 set num_threads=1
-tran 1p {stop_time():.6e} 0 {STEP_LIMIT}
+tran 1p {stop_time():.6e} 0 {step_limit}
 wrdata detector.txt v(ref) v(div) v(early)
 rusage totalcputime
 .endc
@@ -243,7 +246,14 @@ def seed_run(folder, seed, levels_text):
     """The lock point of one seed at the sampler inputs, with the CPU of its run."""
     folder = Path(folder) / f"seed{seed}"
     netlist = spice.with_mismatch(cells(), seed, SIGMA)
-    _, used = spice.run_timed(folder, "detector", deck(levels_text, search()), netlist=netlist)
+    for step_limit in STEP_LIMITS:
+        try:
+            _, used = spice.run_timed(folder, "detector", deck(levels_text, search(step_limit)), netlist=netlist)
+            break
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or step_limit == STEP_LIMITS[-1]:
+                raise
+            log(f"seed {seed} stopped with a {step_limit} step limit ({error}), again at the next")
     data = measure.read_wrdata(folder / "detector.txt", ["v(ref)", "v(div)", "v(early)"])
     vdd = spice.corner()["vdd"]
     ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2, +1)
