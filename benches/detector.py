@@ -31,13 +31,13 @@ def log(*words):
 
 # INTEGRATION
 # The loop bench's solver. Its 3 ps step limit holds within windows around every reference edge, and
-# between them the step may grow to STEP_LIMIT, because nothing switches there and the filter's 5 ns
-# relaxation is smooth. ngspice starts every interval between breakpoints at a tenth of it and at most
-# doubles the step, so no step inside a window exceeds 2.8 ps. HOPVINE_DETECTOR_STEP=3p runs the loop
-# bench's limit throughout, at about four times the CPU, to compare the two.
-# Near the lock point the sampler's n2 hangs half way for the whole high phase and its master follows
-# qb in its high-gain region, and at ss one seed in three stopped there with a NaN under 100 ps steps.
-# A seed that stops so runs again with the limit at 20 ps, the settling run's, which ran it through.
+# between them the step may grow to the first of STEP_LIMITS, because nothing switches fast there and
+# the filter's 5 ns relaxation is smooth. ngspice starts every interval between breakpoints at a tenth
+# of it and at most doubles the step, so no step inside a window exceeds 2.8 ps. HOPVINE_DETECTOR_STEP=3p
+# runs the loop bench's limit throughout, at about four times the CPU, to compare the two.
+# Near the lock point the sampler's n2 hangs half way through the high phase while the master follows qb
+# in its high-gain region. At ss seed 3 stopped there with a NaN under 100 ps steps and ran through at
+# 10 ps, so a seed that stops runs once more with the limit at 20 ps, the loop's settling run's.
 SOLVER = ".options method=gear maxord=2 itl1=1000 klu"
 
 # START
@@ -232,8 +232,8 @@ def start_levels(folder):
     for start in STARTS:
         try:
             text = spice.run(Path(folder) / "start", "start", deck(start, analysis), netlist=cells())
-        except spice.SimulationError as error:
-            log(f"operating point without offsets failed ({error}), next start")
+        except spice.SimulationError:
+            log(f"operating point without offsets not found with {start or 'the default start'}, next start")
             continue
         found = [(name, value) for name, value in LEVEL.findall(text) if name.lower() != "totalcputime"]
         if len(found) < 50:
@@ -253,7 +253,7 @@ def seed_run(folder, seed, levels_text):
         except spice.SimulationError as error:
             if "Timestep too small" not in str(error) or step_limit == STEP_LIMITS[-1]:
                 raise
-            log(f"seed {seed} stopped with a {step_limit} step limit ({error}), again at the next")
+            log(f"seed {seed} ended early with a {step_limit} step limit, so it runs again at the next")
     data = measure.read_wrdata(folder / "detector.txt", ["v(ref)", "v(div)", "v(early)"])
     vdd = spice.corner()["vdd"]
     ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2, +1)
