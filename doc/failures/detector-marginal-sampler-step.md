@@ -5,3 +5,5 @@ The first detector run at ss stopped at seed 3 with "Timestep too small" at 26.1
 The search drives most of its rounds into this state, so it is the sampler's normal behaviour at lock and not a fault of the design.
 
 Every seed still runs first with 100 ps steps between the windows, and a seed that stops with "Timestep too small" runs once more with the limit at 20 ps, the loop bench's settling run's. Seed 3 at ss then read −2.467 ps in 22.9 CPU-s. A seed that stops again fails the bench.
+
+The first ss run with the retry still printed no figure: signoff read the retry's message, which quoted ngspice's "Timestep too small", as an error of the bench, although every seed had ended with a lock point. The message now names the seed and the step limit only.
