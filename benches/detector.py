@@ -46,9 +46,11 @@ SOLVER = ".options method=gear maxord=2 itl1=1000 klu"
 # ten failed direct Newton, gmin and source stepping after 30 CPU-s, and removing the offsets of any
 # one of several blocks mended it. The deck without offsets converges by source stepping, and from its
 # levels as nodesets direct Newton finds each seeded point in a few iterations, with source stepping
-# left as the fallback. Nodesets rule out stopping and resuming the transient, which then ends in a
+# left as the fallback. At ff seed 6 still failed every method, and with a 1 GOhm shunt source stepping
+# found it, so a seed whose point is not found runs again with that shunt. It leaks 0.7 nA, which moves
+# a floating TSPC node by about 1 mV over the 2 ns that it holds. Nodesets rule out stopping and resuming the transient, which then ends in a
 # NaN on the first step after the stop, so the search runs inside the deck.
-SHUNT = ".options rshunt=1e10 gminsteps=0"
+SHUNTS = ("1e10", "1e9")
 STARTS = (".options noopiter", "")
 LEVEL = re.compile(r"^([a-z_][\w.]*) = ([-+0-9.e]+)$", re.M | re.I)
 STEP_LIMITS = (os.environ.get("HOPVINE_DETECTOR_STEP", "100p"), "20p")
@@ -191,10 +193,10 @@ rusage totalcputime
 """
 
 
-def deck(levels_text, analysis):
+def deck(levels_text, analysis, shunt=SHUNTS[0]):
     return f"""
 {SOLVER}
-{SHUNT}
+.options rshunt={shunt} gminsteps=0
 {levels_text}
 vdd vdd 0 {{vdd}}
 {levels([("en", 1), ("hold", 0), ("boost", 0)])}
@@ -246,14 +248,24 @@ def seed_run(folder, seed, levels_text):
     """The lock point of one seed at the sampler inputs, with the CPU of its run."""
     folder = Path(folder) / f"seed{seed}"
     netlist = spice.with_mismatch(cells(), seed, SIGMA)
-    for step_limit in STEP_LIMITS:
-        try:
-            _, used = spice.run_timed(folder, "detector", deck(levels_text, search(step_limit)), netlist=netlist)
+    used = None
+    for shunt in SHUNTS:
+        for step_limit in STEP_LIMITS:
+            try:
+                _, used = spice.run_timed(folder, "detector", deck(levels_text, search(step_limit), shunt),
+                                          netlist=netlist)
+                break
+            except spice.SimulationError as error:
+                if "operating point" in str(error):
+                    log(f"seed {seed} found no operating point with a {shunt} Ohm shunt")
+                    break
+                if "Timestep too small" not in str(error):
+                    raise
+                log(f"seed {seed} ended early with a {step_limit} step limit")
+        if used is not None:
             break
-        except spice.SimulationError as error:
-            if "Timestep too small" not in str(error) or step_limit == STEP_LIMITS[-1]:
-                raise
-            log(f"seed {seed} ended early with a {step_limit} step limit, so it runs again at the next")
+    if used is None:
+        raise spice.SimulationError(f"seed {seed}: no shunt and step limit of the bench ran the deck through")
     data = measure.read_wrdata(folder / "detector.txt", ["v(ref)", "v(div)", "v(early)"])
     vdd = spice.corner()["vdd"]
     ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2, +1)
