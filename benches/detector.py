@@ -47,10 +47,11 @@ SOLVER = ".options method=gear maxord=2 itl1=1000 klu"
 # one of several blocks mended it. The deck without offsets converges by source stepping, and from its
 # levels as nodesets direct Newton finds each seeded point in a few iterations, with source stepping
 # left as the fallback. At ff seed 6 still failed every method, and with a 1 GOhm shunt source stepping
-# found it, so a seed whose point is not found runs again with that shunt. It leaks 0.7 nA, which moves
-# a floating TSPC node by about 1 mV over the 2 ns that it holds. Nodesets rule out stopping and resuming the transient, which then ends in a
+# found it, and at ff seed 28 needed gmin stepping from the nodesets with that shunt, so a seed whose
+# point is not found runs again with each in turn. The shunt leaks 0.7 nA, which moves a floating TSPC
+# node by about 1 mV over the 2 ns that it holds. Nodesets rule out stopping and resuming the transient, which then ends in a
 # NaN on the first step after the stop, so the search runs inside the deck.
-SHUNTS = ("1e10", "1e9")
+SEED_STARTS = (("1e10", "gminsteps=0"), ("1e9", "gminsteps=0"), ("1e9", "noopiter"))  # shunt, then method
 STARTS = (".options noopiter", "")
 LEVEL = re.compile(r"^([a-z_][\w.]*) = ([-+0-9.e]+)$", re.M | re.I)
 STEP_LIMITS = (os.environ.get("HOPVINE_DETECTOR_STEP", "100p"), "20p")
@@ -193,10 +194,10 @@ rusage totalcputime
 """
 
 
-def deck(levels_text, analysis, shunt=SHUNTS[0]):
+def deck(levels_text, analysis, start=SEED_STARTS[0]):
     return f"""
 {SOLVER}
-.options rshunt={shunt} gminsteps=0
+.options rshunt={start[0]} {start[1]}
 {levels_text}
 vdd vdd 0 {{vdd}}
 {levels([("en", 1), ("hold", 0), ("boost", 0)])}
@@ -249,15 +250,15 @@ def seed_run(folder, seed, levels_text):
     folder = Path(folder) / f"seed{seed}"
     netlist = spice.with_mismatch(cells(), seed, SIGMA)
     used = None
-    for shunt in SHUNTS:
+    for start in SEED_STARTS:
         for step_limit in STEP_LIMITS:
             try:
-                _, used = spice.run_timed(folder, "detector", deck(levels_text, search(step_limit), shunt),
+                _, used = spice.run_timed(folder, "detector", deck(levels_text, search(step_limit), start),
                                           netlist=netlist)
                 break
             except spice.SimulationError as error:
                 if "operating point" in str(error):
-                    log(f"seed {seed} found no operating point with a {shunt} Ohm shunt")
+                    log(f"seed {seed} found no operating point with a {start[0]} Ohm shunt and {start[1]}")
                     break
                 if "Timestep too small" not in str(error):
                     raise
@@ -265,7 +266,7 @@ def seed_run(folder, seed, levels_text):
         if used is not None:
             break
     if used is None:
-        raise spice.SimulationError(f"seed {seed}: no shunt and step limit of the bench ran the deck through")
+        raise spice.SimulationError(f"seed {seed}: no start and step limit of the bench ran the deck through")
     data = measure.read_wrdata(folder / "detector.txt", ["v(ref)", "v(div)", "v(early)"])
     vdd = spice.corner()["vdd"]
     ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2, +1)
