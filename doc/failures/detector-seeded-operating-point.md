@@ -7,3 +7,5 @@ Two workarounds failed. Starting the transient with uic from zero stopped after 
 We now find the operating point of the deck without offsets once a corner (source stepping, 0.2 CPU-s at tt) and give its node voltages to every seed as nodesets, with gmin stepping skipped. Direct Newton then converges at seeds 1 and 8 in a few iterations. The bisection runs inside the deck with no stop: a current pulse after each retimed decision moves the divided edge by half the last step, with the sign of the decision. At tt seed 1 reads −1.553 ps this way, against −1.570 ps from the stopped and resumed bisection with the 10 GOhm shunt.
 
 At ff seed 6 failed again, from the nodesets and with every method, after about 7 CPU-s. With a 1 GOhm shunt source stepping found its point at once, so a seed whose operating point is not found now runs once more with that shunt. The leak of 0.7 nA moves a floating TSPC node by about 1 mV over the 2 ns that it holds.
+
+At ff seed 28 failed with both shunts under source stepping, and gmin stepping from the nodesets with the 1 GOhm shunt found its point. That is the third and last start a seed gets.
