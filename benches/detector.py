@@ -121,7 +121,7 @@ def reference_source():
 # centre. After each retimed decision a current pulse moves the bisection node sar by half the last
 # step, up when early and down when late. The decision reaches the pulse through a tanh of 20 mV, so it
 # is exactly +1 or -1 once early has settled. Every change falls while the divided clock is low.
-# sar holds its charge on 100 pF, so the 10 GOhm shunt moves it by 1e-5 ps a cycle.
+# sar holds its charge on 100 pF, so the shunt moves it by less than 1e-5 ps a cycle.
 SAR_FARAD = 1e-10
 PULSE_DELAY = 0.6 * PERIOD
 PULSE_RAMP = 20e-12
