@@ -1,7 +1,7 @@
 * bias reference start-up and output currents
 
 .param vdd=0.7 rfactor=1 cfactor=1
-.options method=trap
+.options method=gear maxord=2 itl1=1000 klu
 
 * SUPPLIES
 * The consumer diodes hang on vsupply too, so power_uw includes the 50 uA that the outputs sink.
@@ -34,7 +34,7 @@ Nloadring ringload ringload vdd vdd pmos_lvt nfin=4 l=42n asej=4.29e-16 adej=4.2
 tran 10p 2u 0 20p
 
 * FINAL VALUES
-* Trap rule leaves a two-step ripple of about 3% on the branch currents, so each is averaged over 100 ns.
+* Each branch current is averaged over the last 100 ns.
 let cp_current = i(vmcp)*1e6
 let dac_current = i(vmdac)*1e6
 let gm_current = i(vmgm)*1e6

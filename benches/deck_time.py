@@ -13,9 +13,15 @@ def main():
         sys.exit("deck_time: SIGNOFF_DIR is not set")
     log = Path(folder) / "run.log"
     try:
-        seconds = elapsed.elapsed_seconds(log.read_text())
+        text = log.read_text()
+        seconds = elapsed.elapsed_seconds(text)
+        failed = elapsed.failed_measures(text)
     except (OSError, ValueError) as error:
         sys.exit(f"deck_time: {log}: {error}")
+
+    # A failed measure keeps no value, or an old one, so the run counts for nothing.
+    if failed:
+        sys.exit(f"deck_time: {log}: failed measures {' '.join(failed)}")
     print(f"elapsed_s = {seconds:.1f}")
 
 

@@ -67,9 +67,9 @@ Nload_gm bias_gm bias_gm vdd vdd pmos_lvt nfin=8 l=42n asej=8.58e-16 adej=8.58e-
 Nload_ring bias_ring bias_ring vdd vdd pmos_lvt nfin=4 l=42n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
 
 * SOLVER
-* The static latches of the PFD need more than the default 100 iterations to find the
-* operating point at ss and -40 C.
-.options itl1=1000
+* The loop bench's setting. The static latches of the PFD need more than the default 100
+* iterations to find the operating point at ss and -40 C.
+.options method=gear maxord=2 itl1=1000 klu
 
 * VP FORCED AGAINST VREF
 * The pump charge of each cycle is the integral of this source's current.

@@ -1,4 +1,5 @@
 import functools
+import os
 import re
 import resource
 import sys
@@ -13,7 +14,7 @@ from hopvine import measure, spice  # noqa: E402
 BITS = 10
 CODES = 1 << BITS
 MIDSCALE = CODES // 2
-WORKERS = 2
+WORKERS = int(os.environ.get("HOPVINE_WORKERS", "2"))
 
 # WORD EDGES
 # An edge that flips more than one bit is followed by breakpoints that hold the time step short
@@ -35,6 +36,14 @@ STAIRCASE_STEP = 250e-12
 SETTLE_START = 1e-9
 SETTLE_WINDOW = 4e-9          # one reference period
 SETTLE_STEP = 5e-12
+
+# MISMATCH AT THE SEGMENT CARRIES
+# Every transistor of the cells takes a seeded threshold offset of sigma 15 mV (spice.MISMATCH_SIGMA), one
+# ngspice run a seed. Each run steps through code 0, both codes of every carry of the thermometer segment
+# (32k - 1 and 32k) and code 1023, so the LSB of each seed comes from its own end points.
+SEEDS = range(1, 31)
+SEGMENT = 32
+CARRY_CODES = [0] + [code for unit in range(1, CODES // SEGMENT) for code in (unit * SEGMENT - 1, unit * SEGMENT)] + [CODES - 1]
 
 # TRANSCONDUCTOR
 GM_SPAN = 0.1
@@ -116,10 +125,10 @@ Nringfeet 0 itune 0 0 nmos_lvt nfin=3600 l=42n asej=3.861e-13 adej=3.861e-13 pse
 
 # RUNS
 
-def staircase(folder, first, last, vdd):
-    """DAC output current sampled at the end of every code from first to last, and again a little earlier."""
-    schedule = [((code - first) * CODE_TIME, code) for code in range(first, last + 1)]
-    stop = (last - first + 1) * CODE_TIME
+def staircase(folder, codes, vdd, netlist=None):
+    """DAC output current sampled at the end of every code in turn, and again a little earlier."""
+    schedule = [(index * CODE_TIME, code) for index, code in enumerate(codes)]
+    stop = len(codes) * CODE_TIME
     for holds in (HOLDS, RETRY_HOLDS):
         body = circuit(schedule, vdd, holds) + f"""
 * Trap rule rings on the long steps between codes and moves the sampled current by several LSB,
@@ -132,7 +141,7 @@ wrdata {folder}/staircase.txt i(vdac)
 .endc
 """
         try:
-            spice.run(folder, "staircase", body, netlist=cells())
+            spice.run(folder, "staircase", body, netlist=netlist or cells())
             break
         except spice.SimulationError as error:
             if holds is RETRY_HOLDS or "Timestep too small" not in str(error):
@@ -199,6 +208,41 @@ def dac_figures(current):
         "dac_inl_lsb": float(np.max(np.abs(inl))),
         "dac_monotonic": 1 if np.all(steps > 0) else 0,
         "pedestal_ua": current[0] * 1e6,
+    }
+
+
+def carry_steps(current):
+    """DNL in LSB of every segment carry, from currents at CARRY_CODES."""
+    current = np.asarray(current, dtype=float)
+    if current.shape != (len(CARRY_CODES),) or not np.all(np.isfinite(current)):
+        raise ValueError(f"expected {len(CARRY_CODES)} finite currents at the carry codes, got {current.shape}")
+    lsb = (current[-1] - current[0]) / (CODES - 1)
+    if lsb <= 0:
+        raise ValueError("the DAC current does not rise from code 0 to full scale")
+    steps = current[2:-1:2] - current[1:-1:2]
+    return steps / lsb - 1
+
+
+def carry_figures(seeds):
+    """Figures over seeds, from each seed's currents at CARRY_CODES: the spread of the worst carry DNL
+    (signed) as |mean| + 3 sigma, the worst seed, the count of carries that do not rise, and the
+    pedestal's spread."""
+    if len(seeds) < 2:
+        raise ValueError("the carry figures need at least two seeds")
+    worst, falls, pedestal = [], 0, []
+    for current in seeds:
+        dnl = carry_steps(current)
+        worst.append(dnl[int(np.argmax(np.abs(dnl)))])
+        falls += int(np.sum(dnl <= -1))
+        pedestal.append(current[0])
+    worst, pedestal = np.array(worst), np.array(pedestal)
+    return {
+        "dac_carry_dnl_lsb": abs(worst.mean()) + 3 * worst.std(ddof=1),
+        "dac_carry_dnl_worst_lsb": float(np.max(np.abs(worst))),
+        "dac_carry_nonmonotonic": falls,
+        "pedestal_mean_ua": pedestal.mean() * 1e6,
+        "pedestal_sigma_ua": pedestal.std(ddof=1) * 1e6,
+        "pedestal_sigma_pct": 100 * pedestal.std(ddof=1) / abs(pedestal.mean()),
     }
 
 
@@ -279,15 +323,18 @@ def main():
 
     # Staircase pieces share their end codes, so each major carry of a quarter falls inside one run.
     bounds = [index * CODES // PIECES for index in range(PIECES)] + [CODES - 1]
-    jobs = [lambda first=first, last=last: staircase(root / f"staircase-{first}", first, last, vdd)
+    jobs = [lambda first=first, last=last: staircase(root / f"staircase-{first}", range(first, last + 1), vdd)
             for first, last in zip(bounds[:-1], bounds[1:])]
+    jobs += [lambda seed=seed: staircase(root / f"seed-{seed}", CARRY_CODES, vdd, spice.with_mismatch(cells(), seed))
+             for seed in SEEDS]
     jobs += [
         lambda: settling(root / "settling", vdd),
         lambda: transconductor(root / "gm-midscale", MIDSCALE, vdd),
         lambda: transconductor(root / "gm-fullscale", CODES - 1, vdd),
     ]
     results = spice.parallel(jobs, workers=WORKERS)
-    pieces, (settle_run, midscale, fullscale) = results[:PIECES], results[PIECES:]
+    pieces, seeds = results[:PIECES], results[PIECES:PIECES + len(SEEDS)]
+    settle_run, midscale, fullscale = results[PIECES + len(SEEDS):]
 
     # CONSISTENCY
     current = pieces[0][0]
@@ -307,6 +354,14 @@ def main():
     log(f"mid-scale DAC current: DC sweep and staircase differ by {dc_gap:.3f} LSB")
     if dc_gap > 1:
         raise spice.SimulationError("the DC operating point and the staircase disagree at mid-scale")
+
+    # SEEDS
+    for seed, (sample, check) in zip(SEEDS, seeds):
+        moved = float(np.max(np.abs(sample - check))) / lsb
+        if moved > 0.25:
+            raise spice.SimulationError(f"seed {seed}: a carry code moved {moved:.3f} LSB in its last samples")
+    log(f"carries over {len(SEEDS)} seeds at a threshold sigma of {spice.MISMATCH_SIGMA * 1e3:g} mV")
+    figures.update(carry_figures([sample for sample, _ in seeds]))
 
     time, settle_current, msb = settle_run
     figures["dac_settle_ns"] = settle_figure(time, settle_current, msb, lsb, vdd) * 1e9

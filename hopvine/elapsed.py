@@ -21,3 +21,24 @@ def elapsed_seconds(text):
     if not math.isfinite(seconds) or seconds <= 0:
         raise ValueError(f"elapsed time out of range: {found[0]!r}")
     return seconds
+
+
+# FAILED MEASURES
+# ngspice keeps going when a measure fails and reports it in one of three forms.
+FAILED = (
+    re.compile(r"^Error: measure\s+(\w+)", re.MULTILINE),
+    re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\w+)\b.*\bfailed!\s*$", re.MULTILINE | re.IGNORECASE),
+    re.compile(r"^\s*(\w+)\s*=\s*failed\s*$", re.MULTILINE),
+)
+
+
+def failed_measures(text):
+    """Names of the measures that a deck's ngspice output reports as failed, in order of first report."""
+    if text is None:
+        raise ValueError("no ngspice output")
+    names = []
+    for pattern in FAILED:
+        for match in pattern.finditer(text):
+            if match[1] not in names:
+                names.append(match[1])
+    return names

@@ -27,3 +27,29 @@ def test_analysis_time_is_not_taken():
 def test_missing_garbled_or_repeated_fails(text):
     with pytest.raises(ValueError):
         elapsed.elapsed_seconds(text)
+
+
+# FAILED MEASURES
+
+FAILED_LOG = """Error: measure  bad  when(WHEN) : out of interval
+ .meas tran bad when v(b)=0.5 rise=9 failed!
+good                =   2.23448e-09
+uses                =   failed
+"""
+
+
+def test_failed_measures_are_named_once_each():
+    assert elapsed.failed_measures(FAILED_LOG) == ["bad", "uses"]
+
+
+def test_good_measures_give_no_failure():
+    assert elapsed.failed_measures("good                =   2.23448e-09\ncount_error = 0\n") == []
+
+
+def test_control_section_failure_is_caught():
+    assert elapsed.failed_measures(" meas tran startup_delay trig v(en) val=0.35 rise=1 failed!\n") == ["startup_delay"]
+
+
+def test_missing_output_fails():
+    with pytest.raises(ValueError):
+        elapsed.failed_measures(None)
