@@ -12,8 +12,8 @@ Vsupply vdd 0 {vdd}
 *   21, 22    +100, -100 ps at 0 mV with hold high
 * Cycles 0, 12, 16 and 20 start the run or carry the steps and are not measured.
 .param tr=20p
-Vref_src ref_s 0 PULSE(0 {vdd} {1n-tr/2} {tr} {tr} {2n-tr} 4n)
-Vdiv_src div_s 0 PWL(0 0
+Vref_src ref_src 0 PULSE(0 {vdd} {1n-tr/2} {tr} {tr} {2n-tr} 4n)
+Vdiv_src div_src 0 PWL(0 0
 + {1n-tr/2} 0 {1n+tr/2} {vdd} {3n-tr/2} {vdd} {3n+tr/2} 0
 + {5n-tr/2} 0 {5n+tr/2} {vdd} {7n-tr/2} {vdd} {7n+tr/2} 0
 + {9n+100p-tr/2} 0 {9n+100p+tr/2} {vdd} {11n-tr/2} {vdd} {11n+tr/2} 0
@@ -37,9 +37,14 @@ Vdiv_src div_s 0 PWL(0 0
 + {81n-tr/2} 0 {81n+tr/2} {vdd} {83n-tr/2} {vdd} {83n+tr/2} 0
 + {85n+100p-tr/2} 0 {85n+100p+tr/2} {vdd} {87n-tr/2} {vdd} {87n+tr/2} 0
 + {89n-100p-tr/2} 0 {89n-100p+tr/2} {vdd} {91n-tr/2} {vdd} {91n+tr/2} 0)
-Vhold_src hold_s 0 PWL(0 0 80.5n 0 {80.5n+tr} {vdd})
+Vhold_src hold_src 0 PWL(0 0 80.5n 0 {80.5n+tr} {vdd})
 
 * DRIVERS
+* Each source reaches its first inverter through 1 kOhm. Straight from the source, the gate-only net
+* carried BSIM-CMG's NaN into the operating point at ff.
+Rref_src ref_src ref_s 1k
+Rdiv_src div_src div_s 1k
+Rhold_src hold_src hold_s 1k
 Nref1_p ref_i ref_s vdd vdd pmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
 Nref1_n ref_i ref_s 0 0 nmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
 Nref2_p ref ref_i vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
@@ -70,6 +75,9 @@ Nload_ring bias_ring bias_ring vdd vdd pmos_lvt nfin=4 l=42n asej=4.29e-16 adej=
 * The loop bench's setting. The static latches of the PFD need more than the default 100
 * iterations to find the operating point at ss and -40 C.
 .options method=gear maxord=2 itl1=1000 klu
+* At ff and -40 C the operating point ran into NaN on every node. 10 GOhm from every node to ground,
+* as in the loop bench, lets it converge and moves no figure.
+.options rshunt=1e10
 
 * VP FORCED AGAINST VREF
 * The pump charge of each cycle is the integral of this source's current.
