@@ -354,3 +354,48 @@ def window_charges(time, current, starts, stops):
         samples = np.interp(grid, time, current)
         charges.append(float(np.sum(np.diff(grid) * (samples[1:] + samples[:-1]) / 2)))
     return np.array(charges)
+
+
+# PHASE SPACING
+
+def phase_spacing(phase_edges, cycles):
+    """Spacing errors of neighbouring phases against an eighth of the cycle, over the last cycles.
+
+    phase_edges holds the rising (or falling) edges of ph0 to ph7, each phase 45 degrees behind the one
+    before. A cycle runs from one ph0 edge to the next, so its last pair is ph7 to the next ph0, and each
+    spacing is judged against an eighth of that cycle's own period. Returns the errors (cycles by eight,
+    pair k being phk to the next phase), their mean over the cycles for each pair, and the pair whose
+    mean error is largest in magnitude.
+    """
+    if phase_edges is None or isinstance(phase_edges, (str, bytes)) or len(phase_edges) != 8:
+        raise ValueError("phase_edges must hold the edges of exactly eight phases")
+    cycles = _count("cycles", cycles, 1)
+    edges = [_edges(f"ph{index} edges", values) for index, values in enumerate(phase_edges)]
+
+    # Cycles are counted back from the last ph0 edge that has a ph7 edge before it.
+    starts = edges[0]
+    ends = np.flatnonzero(starts > edges[7][0])
+    if ends.size == 0 or ends[-1] < cycles:
+        raise ValueError(f"the record holds fewer than {cycles} whole cycles of ph0")
+    last = ends[-1]
+
+    errors = []
+    for index in range(last - cycles, last):
+        begin, end = starts[index], starts[index + 1]
+        period = end - begin
+        times = [begin]
+        for phase in range(1, 8):
+            inside = edges[phase][(edges[phase] > begin) & (edges[phase] < end)]
+            if inside.size != 1:
+                raise ValueError(f"ph{phase} has {inside.size} edges in the cycle from {begin:.6g} s")
+            times.append(inside[0])
+        times.append(end)
+        spacing = np.diff(times)
+        if np.any(spacing <= 0) or np.any(spacing >= period / 4):
+            raise ValueError(f"phases out of order in the cycle from {begin:.6g} s: spacings {spacing}")
+        errors.append(spacing - period / 8)
+
+    errors = np.array(errors)
+    mean = errors.mean(axis=0)
+    worst = int(np.argmax(np.abs(mean)))
+    return {"errors": errors, "mean": mean, "worst_pair": worst, "worst": float(mean[worst])}

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from hopvine.measure import (bus_values, correction_sign, count_error, crossings, peak_error, phase_errors,
-                             read_wrdata, spur_dbc, window_charges)
+                             phase_spacing, read_wrdata, spur_dbc, window_charges)
 
 PS = 1e-12
 VDD = 0.7
@@ -503,3 +503,115 @@ def test_window_charges_rejects_bad_windows(rng):
             window_charges(time, current, starts, stops)
     with pytest.raises(ValueError):
         window_charges(time, current[:-1], [0.0], [1e-9])
+
+
+# PHASE SPACING
+
+SPACING_PERIOD = 250 * PS
+
+
+def phase_edges(offsets=(0.0,) * 8, cycles=6, start=40 * PS, period=SPACING_PERIOD):
+    """Rising edges of ph0 to ph7, phase k at k/8 of the period plus offsets[k]."""
+    base = start + np.arange(cycles) * period
+    return [base + index * period / 8 + offsets[index] for index in range(8)]
+
+
+def test_phase_spacing_of_even_phases_is_zero():
+    found = phase_spacing(phase_edges(), 3)
+    assert found["errors"].shape == (3, 8)
+    assert np.max(np.abs(found["errors"])) < 1e-3 * PS
+
+
+def test_phase_spacing_known_answer():
+    # ph3 late by 2 ps: ph2 to ph3 opens by 2 ps and ph3 to ph4 closes by 2 ps
+    offsets = [0, 0, 0, 2 * PS, 0, 0, 0, 0]
+    found = phase_spacing(phase_edges(offsets), 3)
+    expected = np.array([0, 0, 2, -2, 0, 0, 0, 0]) * PS
+    assert np.max(np.abs(found["mean"] - expected)) < 1e-3 * PS
+    assert found["worst_pair"] in (2, 3)
+    assert abs(found["worst"]) == pytest.approx(2 * PS, abs=1e-3 * PS)
+
+
+def test_phase_spacing_pair_across_the_cycle():
+    # ph0 late by 3 ps: ph7 to the next ph0 opens, ph0 to ph1 closes, against the cycle's own period
+    offsets = [3 * PS, 0, 0, 0, 0, 0, 0, 0]
+    found = phase_spacing(phase_edges(offsets), 2)
+    assert found["mean"][7] == pytest.approx(3 * PS, abs=1e-3 * PS)
+    assert found["mean"][0] == pytest.approx(-3 * PS, abs=1e-3 * PS)
+    assert np.max(np.abs(found["mean"][1:7])) < 1e-3 * PS
+
+
+PAIR_ERRORS = np.array([0.5, -1.0, 3.5, -0.5, 0.0, -2.0, -0.5, 0.0]) * PS
+
+
+def with_pair_errors(errors, cycles=6):
+    offsets = np.concatenate([[0.0], np.cumsum(errors[:-1])])
+    return phase_edges(offsets, cycles)
+
+
+@pytest.mark.parametrize("errors, pair, worst", [
+    (PAIR_ERRORS, 2, 3.5 * PS),
+    (PAIR_ERRORS[::-1], 5, 3.5 * PS),
+    (-PAIR_ERRORS, 2, -3.5 * PS),
+    (-PAIR_ERRORS[::-1], 5, -3.5 * PS),
+])
+def test_phase_spacing_finds_the_worst_in_both_orders(errors, pair, worst):
+    found = phase_spacing(with_pair_errors(errors), 3)
+    assert np.max(np.abs(found["mean"] - errors)) < 1e-3 * PS
+    assert found["worst_pair"] == pair
+    assert found["worst"] == pytest.approx(worst, abs=1e-3 * PS)
+
+
+def test_phase_spacing_uses_the_last_cycles():
+    edges = phase_edges(cycles=8)
+    edges[2] = edges[2] + np.where(np.arange(8) < 4, 5 * PS, 0.0)  # settles after the fourth cycle
+    assert np.max(np.abs(phase_spacing(edges, 3)["errors"])) < 1e-3 * PS
+    assert np.max(np.abs(phase_spacing(edges, 7)["errors"])) == pytest.approx(5 * PS, abs=1e-3 * PS)
+
+
+def test_phase_spacing_follows_a_changing_period():
+    period = SPACING_PERIOD * (1 + 0.02 * np.arange(6))
+    starts = 40 * PS + np.concatenate([[0], np.cumsum(period[:-1])])
+    edges = [starts + index * period / 8 for index in range(8)]
+    assert np.max(np.abs(phase_spacing(edges, 4)["errors"])) < 1e-3 * PS
+
+
+def swapped():
+    edges = phase_edges()
+    edges[3], edges[4] = edges[4], edges[3]
+    return edges
+
+
+def missing_in_a_cycle():
+    edges = phase_edges()
+    edges[5] = np.delete(edges[5], 3)
+    return edges
+
+
+def doubled_in_a_cycle():
+    edges = phase_edges()
+    edges[6] = np.sort(np.append(edges[6], edges[6][2] + 10 * PS))
+    return edges
+
+
+@pytest.mark.parametrize("edges, cycles", [
+    (None, 2),
+    ("ph0", 2),
+    (phase_edges()[:7], 2),
+    (phase_edges() + [phase_edges()[0]], 2),
+    (phase_edges()[:3] + [None] + phase_edges()[4:], 2),
+    (phase_edges()[:3] + [[]] + phase_edges()[4:], 2),
+    (phase_edges()[:3] + [np.array([1e-10, float("nan")])] + phase_edges()[4:], 2),
+    (phase_edges()[:3] + [phase_edges()[3][::-1]] + phase_edges()[4:], 2),
+    (phase_edges(), 6),
+    (phase_edges(cycles=1), 1),
+    (phase_edges(), 0),
+    (phase_edges(), 2.0),
+    (swapped(), 2),
+    (missing_in_a_cycle(), 5),
+    (doubled_in_a_cycle(), 5),
+    (phase_edges(period=SPACING_PERIOD / 2)[:4] + phase_edges()[4:], 2),
+])
+def test_phase_spacing_rejects_bad_input(edges, cycles):
+    with pytest.raises(ValueError):
+        phase_spacing(edges, cycles)
