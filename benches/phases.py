@@ -20,9 +20,9 @@ PATH_CELLS = ("ring", "band_driver", "band_bank", "phase_buffer", "bias", "integ
 
 # SEEDS
 # Every transistor of the oscillator and of the clock inputs on ph0 gets its own threshold offset, drawn
-# with sigma MISMATCH_SIGMA (15 mV) from the seed. The tuning path runs without offsets. With them the
-# same word ran seeds at 1.6 to 4.5 GHz at tt, while the loop locks each part at 4 GHz with whatever word
-# and band its own tuning path needs, which gives the ring the same itune as without them.
+# with sigma MISMATCH_SIGMA (15 mV) from the seed. The tuning path runs without offsets, because the loop
+# locks each part at 4 GHz with whatever word and band its own tuning path needs, which gives the ring
+# the itune that it has without them.
 SEEDS = range(1, 31)
 WORKERS = 2
 TUNING_CELLS = ("bias", "integral_dac", "transconductor", "charge_pump")
