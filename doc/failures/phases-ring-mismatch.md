@@ -17,7 +17,7 @@ We tried the following:
 
    With offsets on the feet and heads alone, pairs k and k + 4 carried about the same error, so each stage's delay moved as a whole. We think the cause is that the head takes its current through the leg and the pmos diode while the foot mirrors itune directly. Nothing holds a stage's common mode, so a head that offsets leave weaker or stronger than its foot moves the stage's outputs towards one rail until the two currents agree, and that stage's delay changes. The mirror devices do the same to every stage at once, which is why they move the frequency so far.
 
-2. Every foot and head split into 20 instances of 45 fins, the mirror diode into 8 of 32 fins and the leg and pmos diode into 4 of 25 fins, at the same length. The total fins and the junction rule are linear, so the deck without offsets did not move (3.6365 and 4.2058 GHz at words 0 and 1023 of band 3, word 653, 0.23 ps), nor did the oscillator bench's figures at tt. The bench gave 16.1 ps (|mean| 8.76 ps, σ 2.44 ps), a worst seed of 12.5 ps (seed 8), and seeds at 2.75 to 4.71 GHz. The ring keeps this sizing, because the row moved from 55.0 to 16.1 ps and nothing else moved. Seed 8 with its offsets on one group at a time:
+2. Every foot and head split into 20 instances of 45 fins, the mirror diode into 8 of 32 fins and the leg and pmos diode into 4 of 25 fins, at the same length. The total fins and the junction rule are linear, so the deck without offsets did not move (3.6365 and 4.2058 GHz at words 0 and 1023 of band 3, word 653, 0.23 ps), nor did any figure of the oscillator bench at tt (`signoff sim signoff/hopvine.toml oscillator --corner tt`: 1.2856 and 5.1410 GHz, overlap 0.479, and at 125 °C 1.3250 and 5.0531 GHz, overlap 0.465, step 452.34 to 469.03 LSB, as before). The phases bench gave 16.1 ps (|mean| 8.76 ps, σ 2.44 ps), a worst seed of 12.5 ps (seed 8), and seeds at 2.75 to 4.71 GHz. At ss, though, the oscillator bench stopped on its first operating point at −40 °C (word 1023, seeded from 125 °C), where gmin stepping, source stepping and the transient start all failed, so its range and overlap rows could not be shown at ss. The split was taken back for that reason, and the ring keeps five instances. Seed 8 of the split ring with its offsets on one group at a time:
 
    | offsets on | frequency | largest mean error of a pair, rising and falling |
    |---|---|---|
@@ -28,4 +28,4 @@ We tried the following:
 
    No group alone slows seed 8 much, while all of them together run it at 2.75 GHz, so the slowdown comes from the offsets together and not from one group.
 
-The row is still missed by a factor of 2.7 at tt. The starving devices are still the largest share, but the inverters, latches and phase buffers would spend most of the 6 ps on their own. A stage whose head current follows its own foot, from common-mode feedback or a replica bias, would remove the head and foot imbalance at its cause, starving devices at a lower gm/ID would reduce each offset's share, and the buffers' first stage would need to be split or made larger as well. None of these has been tried yet.
+The row is missed by a factor of 9 at tt with the present ring, and by 2.7 with the split. The starving devices are still the largest share, but the inverters, latches and phase buffers would spend most of the 6 ps on their own. A stage whose head current follows its own foot, from common-mode feedback or a replica bias, would remove the head and foot imbalance at its cause, starving devices at a lower gm/ID would reduce each offset's share, and the buffers' first stage would need to be split or made larger as well. None of these has been tried yet.
