@@ -391,7 +391,7 @@ def phase_spacing(phase_edges, cycles):
             times.append(inside[0])
         times.append(end)
         spacing = np.diff(times)
-        if np.any(spacing <= 0) or np.any(spacing >= period / 4):
+        if np.any(spacing <= 0):
             raise ValueError(f"phases out of order in the cycle from {begin:.6g} s: spacings {spacing}")
         errors.append(spacing - period / 8)
 

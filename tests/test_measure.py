@@ -562,6 +562,14 @@ def test_phase_spacing_finds_the_worst_in_both_orders(errors, pair, worst):
     assert found["worst"] == pytest.approx(worst, abs=1e-3 * PS)
 
 
+def test_phase_spacing_measures_an_error_beyond_an_eighth():
+    # ph2 to ph3 opens to 71.25 ps, more than a quarter of the period, with the order kept
+    offsets = np.array([0, 0, -10, 30, 25, 0, 0, 0]) * PS
+    found = phase_spacing(phase_edges(offsets), 3)
+    assert np.max(np.abs(found["mean"] - np.array([0, -10, 40, -5, -25, 0, 0, 0]) * PS)) < 1e-3 * PS
+    assert found["worst_pair"] == 2
+
+
 def test_phase_spacing_uses_the_last_cycles():
     edges = phase_edges(cycles=8)
     edges[2] = edges[2] + np.where(np.arange(8) < 4, 5 * PS, 0.0)  # settles after the fourth cycle
