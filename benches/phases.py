@@ -40,6 +40,7 @@ WORD_TOLERANCE = 2e-3  # of the target frequency
 # In the first seed runs at tt every pair held its error to 0.3 ps from the second cycle on.
 RUN_LENGTH = 1.6e-9
 CYCLES = 3
+LONGEST = 6.4e-9  # seed 2 at ff runs at 1.18 GHz, and a run with one ph0 edge would otherwise guess 0.31 GHz
 
 # SOLVER
 # The loop bench's setting: Gear of order 2, KLU and a 3 ps step limit. The deck has no XSPICE device,
@@ -235,9 +236,9 @@ def run(folder, band, word, seed=None, levels=None, stop=RUN_LENGTH):
     data = measure.read_wrdata(folder / "phases.txt", names)
     starts = measure.crossings(data["time"], data["v(ph0)"], vdd / 2, 1)
 
-    # A seed whose ring runs far below 4 GHz is run again long enough for its cycles.
+    # A seed whose ring runs far below 4 GHz is run again long enough for its cycles, up to LONGEST.
     frequency = (starts.size - 1) / (starts[-1] - starts[0]) if starts.size > 1 else 0.5 / stop
-    needed = (CYCLES + 2.5) / frequency
+    needed = min((CYCLES + 2.5) / frequency, LONGEST)
     if starts.size < CYCLES + 2 and stop == RUN_LENGTH:
         log(f"{folder}: {starts.size} rising edges of ph0 at about {frequency / 1e9:.2f} GHz, run again over {needed * 1e9:.2f} ns")
         result = run(folder, band, word, seed, levels, stop=max(needed, RUN_LENGTH))
