@@ -28,4 +28,4 @@ We tried the following:
 
    No group alone slows seed 8 much, while all of them together run it at 2.75 GHz, so the slowdown comes from the offsets together and not from one group.
 
-With the present ring the bench gave 50.9 ps at ss (band 0, word 235, |mean| 14.9 ps, σ 12.0 ps, worst seed 67.5 ps, seed 2, seeds at 2.07 to 5.45 GHz) and 79.8 ps at ff (band 7, word 400, |mean| 18.1 ps, σ 20.6 ps, worst seed 108.0 ps, seed 2 at 1.18 GHz, seeds at 1.18 to 6.30 GHz). The row is missed by a factor of 9 at tt with the present ring, and by 2.7 with the split. The starving devices are still the largest share, but the inverters, latches and phase buffers would spend most of the 6 ps on their own. A stage whose head current follows its own foot, from common-mode feedback or a replica bias, would remove the head and foot imbalance at its cause, starving devices at a lower gm/ID would reduce each offset's share, and the buffers' first stage would need to be split or made larger as well. None of these has been tried yet.
+With the present ring the bench gave 50.9 ps at ss (band 0, word 235, |mean| 14.9 ps, σ 12.0 ps, worst seed 67.5 ps, seed 2, seeds at 2.07 to 5.45 GHz) and 79.9 ps at ff (band 7, word 400, |mean| 18.1 ps, σ 20.6 ps, worst seed 108.2 ps, seed 2 at 1.18 GHz, seeds at 1.18 to 6.30 GHz). The row is missed by a factor of 9 at tt with the present ring, and by 2.7 with the split. The starving devices are still the largest share, but the inverters, latches and phase buffers would spend most of the 6 ps on their own. A stage whose head current follows its own foot, from common-mode feedback or a replica bias, would remove the head and foot imbalance at its cause, starving devices at a lower gm/ID would reduce each offset's share, and the buffers' first stage would need to be split or made larger as well. None of these has been tried yet.
