@@ -65,23 +65,7 @@ WINDOW_SPACING = 7e-12
 # The reference arrives through a clock driver as in the loop bench. The divided clock leaves the
 # program counter through its 4-fin output inverter, driven by a 2-fin stage. Each driver is its own
 # subcircuit, so the seeded offsets differ between them.
-NEIGHBOURS = """
-.subckt reference_driver vdd vss in out
-Nn1 mid in vss vss nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
-Np1 mid in vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
-Nn2 out mid vss vss nmos_lvt nfin=8 l=21n asej=8.58e-16 adej=8.58e-16 psej=2.64e-07 pdej=2.64e-07
-Np2 out mid vdd vdd pmos_lvt nfin=8 l=21n asej=8.58e-16 adej=8.58e-16 psej=2.64e-07 pdej=2.64e-07
-Cmid mid vss 0.15f
-.ends
-
-.subckt divided_driver vdd vss in out
-Nn1 mid in vss vss nmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
-Np1 mid in vdd vdd pmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
-Nn2 out mid vss vss nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
-Np2 out mid vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
-Cmid mid vss 0.15f
-.ends
-
+NEIGHBOURS = spice.inverter_pair("reference_driver", 4, 8) + "\n" + spice.inverter_pair("divided_driver", 2, 4) + """
 * The DAC and ring mirrors take their bias currents, and itune flows into the ring's diode.
 .subckt detector_loads vdd vss idac iring itune early
 Nload_dac idac idac vdd vdd pmos_lvt nfin=4 l=42n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
@@ -222,11 +206,7 @@ xloads vdd 0 idac iring itune early detector_loads
 
 
 def cells():
-    text = spice.corner()["netlist"].read_text()
-    for name in BLOCKS:
-        if not re.search(rf"(?im)^\.subckt\s+{name}\s", text):
-            raise spice.SimulationError(f"{name} is not in the bench's netlist")
-    return text + NEIGHBOURS
+    return spice.netlist_with(BLOCKS) + NEIGHBOURS
 
 
 def start_levels(folder):

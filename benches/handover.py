@@ -1,5 +1,3 @@
-import math
-import resource
 import sys
 from pathlib import Path
 
@@ -20,10 +18,7 @@ def log(*words):
 
 def main():
     corner = spice.corner()
-    netlist = corner["netlist"].read_text()
-    missing = [name for name in CELLS if f".subckt {name} " not in netlist.lower()]
-    if missing:
-        raise spice.SimulationError(f"not in the bench's netlist: {' '.join(missing)}")
+    netlist = spice.netlist_with(CELLS)
 
     found = handover.measure_handover(corner["dir"], netlist, corner["name"], log=log)
     run = found["run"]
@@ -39,17 +34,8 @@ def main():
         "residual_down_ppm": (run["down"]["after_hz"] / run["down"]["before_hz"] - 1) * 1e6,
         "residual_up_ppm": (run["up"]["after_hz"] / run["up"]["before_hz"] - 1) * 1e6,
     }
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = children.ru_utime + children.ru_stime
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise spice.SimulationError(f"{name} is {value}")
-        print(f"{name} = {value:.6g}")
+    spice.report(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError, KeyError) as error:
-        log(f"hand-over bench failed: {error!r}")
-        sys.exit(1)
+    spice.bench_main(main, "hand-over")

@@ -97,15 +97,7 @@ def parallel(jobs):
 
 # CLOCK DRIVER
 # Bench clocks reach the blocks through a source resistance and an inverter pair, as from a clock tree.
-DRIVER = """
-.subckt clock_driver vdd vss in out
-Nn1 mid in vss vss nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
-Np1 mid in vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
-Nn2 out mid vss vss nmos_lvt nfin=8 l=21n asej=8.58e-16 adej=8.58e-16 psej=2.64e-07 pdej=2.64e-07
-Np2 out mid vdd vdd pmos_lvt nfin=8 l=21n asej=8.58e-16 adej=8.58e-16 psej=2.64e-07 pdej=2.64e-07
-Cmid mid vss 0.15f
-.ends
-"""
+DRIVER = "\n" + spice.inverter_pair("clock_driver", 4, 8)
 
 # FLOATING NODES
 # TSPC nodes float while their clocks are low, which leaves the operating point singular. A 10 GOhm

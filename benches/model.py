@@ -72,11 +72,7 @@ def log(*words):
 
 @functools.cache
 def cells():
-    text = spice.corner()["netlist"].read_text()
-    missing = [name for name in CELLS if not re.search(rf"(?im)^\.subckt\s+{name}\s", text)]
-    if missing:
-        raise spice.SimulationError(f"not in the bench's netlist: {' '.join(missing)}")
-    return text
+    return spice.netlist_with(CELLS)
 
 
 CPU = []

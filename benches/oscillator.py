@@ -1,7 +1,6 @@
 import functools
 import math
 import re
-import resource
 import sys
 import threading
 from pathlib import Path
@@ -541,18 +540,8 @@ def main():
         "step_lsb_other": step_other,
         "step_drift_pct": abs(step_other - step) / step * 100,
     }
-    # ngspice runs are reaped by wait4, so their time adds to the children's usage
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = children.ru_utime + children.ru_stime
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise spice.SimulationError(f"{name} is {value}")
-        print(f"{name} = {value:.6g}")
+    spice.report(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError, KeyError) as error:
-        log(f"oscillator bench failed: {error!r}")
-        sys.exit(1)
+    spice.bench_main(main, "oscillator")

@@ -1,6 +1,5 @@
 import math
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -72,11 +71,7 @@ def log(*words):
 # NETLIST
 
 def cells():
-    text = spice.corner()["netlist"].read_text()
-    missing = [name for name in PATH_CELLS if not re.search(rf"(?im)^\.subckt\s+{name}\s", text)]
-    if missing:
-        raise spice.SimulationError(f"not in the bench's netlist: {' '.join(missing)}")
-    return text
+    return spice.netlist_with(PATH_CELLS)
 
 
 def subckt(text, name):
@@ -333,18 +328,8 @@ def main():
         "search_cpu_s": search_cpu + start_cpu,
         "seed_cpu_s": seed_cpu,
     }
-    # ngspice runs are reaped by wait4, so their time adds to the children's usage
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = children.ru_utime + children.ru_stime
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise spice.SimulationError(f"{name} is {value}")
-        print(f"{name} = {value:.6g}")
+    spice.report(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError, KeyError) as error:
-        log(f"phases bench failed: {error!r}")
-        sys.exit(1)
+    spice.bench_main(main, "phases")

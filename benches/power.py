@@ -1,5 +1,4 @@
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -228,15 +227,8 @@ def main():
     figures["logic_estimate_mw"] = LOGIC_ESTIMATE_MW
     figures["with_logic_mw"] = core_mw + LOGIC_ESTIMATE_MW
 
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = children.ru_utime + children.ru_stime
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    spice.report(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        log(f"power bench failed: {error}")
-        sys.exit(1)
+    spice.bench_main(main, "power")

@@ -1,7 +1,6 @@
 import functools
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -372,16 +371,8 @@ def main():
     figures.update(gm_figures(midscale))
     figures.update(headroom_figures(fullscale))
 
-    # ngspice runs are reaped by wait4, so their time adds to the children's usage
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = children.ru_utime + children.ru_stime
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    spice.report(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        log(f"tuning bench failed: {error}")
-        sys.exit(1)
+    spice.bench_main(main, "tuning")

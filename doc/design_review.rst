@@ -274,12 +274,15 @@ the open-items list ``signoff/pending`` under its own key until it does.
        non-monotonic over mismatch.
      - serious
      - Sources in strong inversion at long stacked L, split into instances, with a DAC seed run.
-     - Not built yet (``case_dac_mismatch``).
+     - The tuning bench judges every carry over 30 seeds (rows ``dac_carry_dnl`` and
+       ``dac_carry_monotonic``). The seed run confirms the case (505 of 930 carries fall at tt); the
+       sources are not resized yet (``case_dac_mismatch``).
    * - 33
      - Starving-device mismatch alone spends the phase-spacing limit.
      - serious
      - Starving devices at lower gm/ID and more instances, sized from a seed run of the phases bench.
-     - Not built yet (``hopvine:spec:phase_spacing``).
+     - The phases bench confirms the case (55.0 ps at tt). Split instances gave 16.1 ps but stopped
+       the oscillator bench's cold start at ss and were taken back (``hopvine:spec:phase_spacing``).
    * - 34
      - The step table fails every calibration on a slow part, because its dead-div8 test is a ring
        below 1 GHz and band 31 runs at 0.92 to 0.95 GHz at ss.
@@ -319,4 +322,5 @@ the open-items list ``signoff/pending`` under its own key until it does.
      - The whole transistor runs start in lock only at N = 16.
      - serious
      - The start of the whole transistor runs made to hold at any N.
-     - Not built yet (``case_transistor_runs_n10``).
+     - Built and run at tt, then taken back after it stopped the settling run at ff
+       (``case_transistor_runs_n10``).

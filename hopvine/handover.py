@@ -172,15 +172,7 @@ def step_run(folder, netlist, faster, guess, temp=None):
     ring = [f"v(xcore.xosc.p{index})" for index in range(PHASES)]
 
     def build(start):
-        return f"""
-{core(switched_lines(schedule), start)}
-.tran 1p {stop:.6e} 0 {MAX_STEP}
-.control
-save {" ".join(ring)}
-run
-wrdata step.txt {" ".join(ring)}
-.endc
-"""
+        return core(switched_lines(schedule), start) + transient(stop, ring, "step.txt")
 
     _, cpu = started(folder, "step", build, netlist, temp)
     data = measure.read_wrdata(Path(folder) / "step.txt", ring)
@@ -254,22 +246,27 @@ adac_band [{lines}] [{" ".join(f"t{index}_bridge" for index in reversed(range(UN
 """
 
 
+def transient(stop, vectors, data_file):
+    """The run and its saved vectors, at the loop bench's step limit and trtol."""
+    names = " ".join(vectors)
+    return f"""
+.tran 1p {stop:.6e} 0 {MAX_STEP}
+.control
+{KEEP_TRTOL}
+save {names}
+run
+wrdata {data_file} {names}
+.endc
+"""
+
+
 def handover_run(folder, netlist, faster, preload, temp=None):
     """Both hand-overs of the pair through the flop bank: kicks, periods and settled errors by direction."""
     vdd = spice.corner()["vdd"]
     vectors = ["v(ph0)", "v(ref)"]
 
     def build(start):
-        return f"""
-{core(flop_bank(folder, faster, preload), start)}
-.tran 1p {STOP:.6e} 0 {MAX_STEP}
-.control
-{KEEP_TRTOL}
-save {" ".join(vectors)}
-run
-wrdata handover.txt {" ".join(vectors)}
-.endc
-"""
+        return core(flop_bank(folder, faster, preload), start) + transient(STOP, vectors, "handover.txt")
 
     _, cpu = started(folder, "handover", build, netlist, temp)
     data = measure.read_wrdata(Path(folder) / "handover.txt", vectors)

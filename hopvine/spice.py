@@ -4,9 +4,13 @@ import math
 import os
 import random
 import re
+import resource
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from hopvine import junction
 
 ROOT = Path(__file__).resolve().parent.parent
 MISMATCH_SIGMA = 0.015  # threshold offset, V
@@ -107,3 +111,43 @@ def parallel(jobs, workers=None):
     workers = workers or int(os.environ.get("HOPVINE_WORKERS", "4"))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(lambda job: job(), jobs))
+
+
+def netlist_with(names):
+    """The configuration's netlist. A block of the bench that it lacks is an error."""
+    text = corner()["netlist"].read_text()
+    missing = [name for name in names if not re.search(rf"(?im)^\.subckt\s+{name}\s", text)]
+    if missing:
+        raise SimulationError(f"not in the bench's netlist: {' '.join(missing)}")
+    return text
+
+
+def inverter_pair(name, first, second):
+    """A two-stage clock driver of minimum-length lvt inverters, with a wire load on its middle node."""
+    lines = [f".subckt {name} vdd vss in out"]
+    for stage, (source, sink, fins) in enumerate((("in", "mid", first), ("mid", "out", second)), start=1):
+        area, perimeter = junction.region(fins, junction.SHARED)
+        sizes = f"nfin={fins} l=21n asej={area:.4g} adej={area:.4g} psej={perimeter:.4g} pdej={perimeter:.4g}"
+        lines.append(f"Nn{stage} {sink} {source} vss vss nmos_lvt {sizes}")
+        lines.append(f"Np{stage} {sink} {source} vdd vdd pmos_lvt {sizes}")
+    lines += ["Cmid mid vss 0.15f", ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+def report(figures):
+    """Print each figure as name = value, with the CPU of the ngspice runs that this process reaped."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = children.ru_utime + children.ru_stime
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise SimulationError(f"{name} is {value}")
+        print(f"{name} = {value:.6g}")
+
+
+def bench_main(main, bench):
+    """Run a bench's main; a failed simulation or measurement ends it with exit code 1."""
+    try:
+        main()
+    except (SimulationError, ValueError, KeyError) as error:
+        print(f"{bench} bench failed: {error!r}", file=sys.stderr, flush=True)
+        sys.exit(1)

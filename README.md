@@ -15,7 +15,7 @@ hopvine-strobe is clock IP for the controller side of an LPDDR5-class DRAM inter
 
 ## Results
 
-Figures come from the schematic on the ASAP7 models (no analog layout exists on this kit) or from the model, as the last column says. Every transistor carries junction areas and perimeters from its fin count and the kit's geometry (circuits/README.md), at BSIM-CMG's default junction capacitance because the kit's cards set none. Jitter is an estimate from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker parameters for the same reason. The run of each figure is named in the last column: `sim tt` is `signoff sim signoff/hopvine.toml BENCH --corner tt` on this tree, and `CI` is the sign-off report of the clean-clone `.ci/run` of this tree.
+Figures come from the schematic on the ASAP7 models (no analog layout exists on this kit) or from the model, as the last column says. Every transistor carries junction areas and perimeters from its fin count and the kit's geometry (circuits/README.md), at BSIM-CMG's default junction capacitance because the kit's cards set none. Jitter is an estimate from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker parameters for the same reason. The run of each figure is named in the last column: `sim tt` is `signoff sim signoff/hopvine.toml BENCH --corner tt` on this tree, and `CI` is the sign-off report of a clean-clone `.ci/run`. The rows of the detector, phases, hand-over and block benches come from the clean-clone run of commit d3292c6, which ended SIGNOFF FAIL because the loop bench's settling run at ff did not find its operating point and the power bench called a name that that tree's loop bench no longer had. Both came from the whole transistor runs at N = 10, which were taken back after that run (failure note on the loop at N = 10 and ff). The other rows come from the clean-clone run of commit fd63a4d, whose benches those changes did not touch, apart from the oscillator bench's tolerance (figures above from the d3292c6 run).
 
 | figure | tt | limit | source, run |
 |---|---|---|---|
@@ -42,13 +42,32 @@ Figures come from the schematic on the ASAP7 models (no analog layout exists on 
 | lowest (band 31) and highest (band 0) frequency | 1.29 and 5.14 GHz | ≤ 2.4 and ≥ 4.2 GHz | schematic, oscillator bench, CI |
 | smallest overlap of neighbouring bands | 0.479 | ≥ 0.25 | schematic, oscillator bench, CI |
 | the same at 125 °C: lowest, highest, overlap | 1.33, 5.05 GHz, 0.465 | ≤ 2.4, ≥ 4.2 GHz, ≥ 0.25 | schematic, oscillator bench, CI |
-| up step of the 4 GHz band pair, change from 25 to 125 °C | 3.69% | within ±2% | schematic, oscillator bench, CI |
+| up step of the 4 GHz band pair, change from 25 to 125 °C | 3.67% | within ±2% | schematic, oscillator bench, CI |
+| static phase error at the sampler inputs, \|mean\| + 3σ over 30 seeds at 15 mV (ss, ff) | 2.46 ps (5.47, 2.35 ps) | ≤ 12 ps | schematic, detector bench, CI |
+| worst neighbouring phase spacing error at the buffers, \|mean\| + 3σ over 30 seeds (ss, ff) | 55.0 ps (50.9, 79.9 ps) | ≤ 6 ps (not met) | schematic, phases bench, CI |
+| power of the core at 4 GHz with the word held (ring 4.30, buffers 0.66, DAC 0.49 mW), and with the logic's 1.0 mW estimate | 5.75 mW, 6.75 mW | ≤ 20 mW | schematic, power bench, sim tt |
+| peak phase error of a hand-over through the final flops and the transistor DAC, worse direction (ss, ff) | 0.88 ps (2.14, 0.47 ps) | ≤ 5 ps (row of the project) | schematic, hand-over bench, CI |
+| bias start-up; pump up/down mismatch over vref ± 60 mV; pump leak on hold | 6.6 ns; 2.84%; 0.19 nA (ss 7.5 ns, 3.71%, 0.12 nA; ff 5.2 ns, 2.64%, 0.21 nA) | ≤ 1 µs, ≤ 5%, ≤ 119 nA (rows of the project) | schematic, bias and pump benches, CI |
+| divider count error and duty over N = 10 to 16 at 5.04 GHz; Gm linearity over ±60 mV | 0, 49.7 to 54.8%; 1.08% (ss not measured, ff 0.66%) | 0, 40 to 60%, ≤ 2% (rows of the project) | schematic, divider and tuning benches, CI |
+| DAC carries over 30 seeds: worst DNL \|mean\| + 3σ, carries that fall | 128 LSB, 505 of 930 (ff 161 LSB, 521; ss not measured) | ≤ 0.5 LSB, 0 (not met) | schematic, tuning bench, CI |
 
 The model and oscillator benches run at tt, ss and ff, and their figures at every corner are in doc/datasheet.md. The bias block's reference falls with heat about as fast as the ring speeds up at a fixed current, so a word near mid-scale never reaches an end of its range. The model bench therefore judges the ramp on cases that must hand over, at N = 10 and 16 in each direction, each from the start (a band next to the mid-scale choice and a band-map scale) whose first hand-over comes latest in the ramp, by 95% of it, on band maps at −40, 25 and 125 °C and with the step table counted as the logic counts it at the start temperature (doc/model.md). The up step of the 4 GHz band pair moves 3 to 8% between the temperature ends (step_drift row, open with three attempts in the failure note on step drift), so these entries are up to 28 LSB stale when their hand-over comes. A stale entry holds the phase at about its frequency error over 2π·fc·f0, 3 ps a stale LSB at tt. For the 64 cycles of each hand-over's hold-off the pump's boost leg therefore triples Icp, and the word moves 1 LSB a decision for 32 cycles, then 1/2 and 1/4 LSB. The ramp row is met at every corner (31.7, 31.0 and 33.8 ps at tt, ss and ff, no slip), and a fresh entry kicks by under 5 ps. The boosted loop keeps 39.5° of margin at ss, where its crossover reaches 22.3 MHz, for the few tens of cycles that it runs. A slow part whose band 31 runs at 0.92 GHz now calibrates, because the step table's dead-div8 test is a ring below 250 MHz. The loop bench runs whole at tt, ss and ff, and every loop row is met at every corner in the clean-clone CI run, on the schematic with the boost leg off: lock 13.83, 14.06 and 15.99 ps, count 0, correction sign 1, step agreement 3.11, 3.37 and 1.75%, and a pull of 1 LSB at tt, ss and ff, with the hold rows at tt (vp within 0.0048 mV, itune within 0.032 LSB, no slip, relock 1.12 ps). Every level input and integrator bridge of the loop decks reaches its gates through 1 kOhm, the boost line included, and one solver setting is shared by every deck (doc/failures on the solver tolerances).
 
 ![Settling run at tt](doc/plots/lock_transient.png)
 
 Rows of the specification that are not met or not built yet stand in `signoff/pending` with their reasons, and CI prints that list before the sign-off report. That list is the one list of what is still open.
+
+## Transistor benches
+
+Each bench below runs at tt, ss and ff in CI, except the power bench, whose row is set at tt. The seed benches draw a Gaussian threshold offset of σ = 15 mV for every transistor instance from fixed seeds, run one ngspice process a seed, and print |mean| + 3σ over 30 seeds with the worst seed beside it.
+
+- **detector.** Bias, PFD, charge pump (hold and boost low) into its filter and the transconductor, and the bang-bang sampler, with the reference through the loop bench's clock driver and the divided clock through the program counter's output stages. One transient a seed holds two check cycles (the divided edge 31 ps early and 33 ps late at the sampler inputs, which must give opposite decisions of the right sign) and ten bisection cycles, in which each retimed decision moves the next divided edge by half the last step. The lock point is the skew at the sampler inputs where the decision flips, to 0.06 ps.
+- **phases.** Ring, band line drivers, band banks and buffers into 20 fF a phase, with itune from the bias, DAC, transconductor and pump on hold, at the band and word that give 4 GHz without offsets. ph0 drives the real prescaler, counters and div8. The tuning path carries no offsets, because the loop relocks around them. Each seed's figure is the worse of its rising and falling edges' worst neighbouring spacing error over three settled cycles, against an eighth of each cycle's period (`hopvine.measure.phase_spacing`). The seeds run at their own frequency at that word, from 1.2 to 6.3 GHz.
+- **power.** The whole core at the 4 GHz lock point with hold asserted and the integrator held on its preset, each block on its own supply branch, averaged over one reference cycle. The shares must add up to the total within 1%.
+- **handover.** Bias, pump on hold, transconductor, DAC and oscillator with the prescaler's and monitor's clock gates on ph0, and the integrator RTL through d_cosim, whose preset loads word 960 of the slower band of the 4 GHz pair, the matching word of the faster band, and back, on three reference edges. The matching word comes from a step run on the same deck. The kick is the largest error of the ph0 edges against the clock that the old period extrapolates to the edge and the new period carries on, so the preload's quantisation is taken out. The model bench runs the same decks and takes the band switch's first moment in its ramp from them.
+- **Block benches.** Bias start-up, the pump's mismatch over vref ± 60 mV and its leak on hold, the divider at N = 10 to 16 on a 5.04 GHz input, and the tuning bench's Gm sweep and DAC carries over 30 seeds are rows of the project. The sampler bench has no row of its own and runs by hand, since the detector bench judges the sampler in place.
+
+The loop, detector, phases, power, hand-over, pump, bias and divider decks run the loop bench's solver setting (Gear of order 2, KLU, trtol 7). The detector bench keeps steps within 2.8 ps around every reference edge and allows 100 ps between them; two seeds at tt moved by under 0.07 ps at a 3 ps limit throughout. The bias bench keeps a 20 ps limit, which moved start-up by 0.013 ns against a 3 ps limit.
 
 ## How the loop is checked
 
@@ -81,7 +100,7 @@ The model bench measures Icp, R, Cripple, Gm, the DAC LSB and step, the band map
 | bias, sampler at tt (deck benches, elapsed seconds of the ngspice run) | 77, 163 s | sim tt, before the junction areas (not run in CI) |
 | divider at tt, ss, ff (deck benches, elapsed seconds) | 411, 393, 564 s | sim tt, ss and ff (not run in CI) |
 
-Each command prints its own CPU (`cpu_s`, or `cpu_seconds` for the logic bench), which counts the ngspice or Icarus processes that it started, and the model bench also prints `cpu_total_s`, which counts the whole bench. `.ci/run` takes the CPU of every process that the sign-off run started, Python included, from the shell's own accounting. CI runs every bench at every corner side by side on 8 cores, about eight commands at once, and the loop bench runs up to four workers of its own at each corner. The clean-clone `.ci/run` of this tree, with an empty HOME, took 33 minutes wall and ended SIGNOFF OPEN, with 27 of 34 rows met and every failing row on the open-items list. The sign-off run took 217.6 CPU-minutes, within the 360 that it must keep within, and `.ci/run` must stay under 60 minutes wall on 8 cores. The run before took 286.8 CPU-minutes on largely the same decks, and we have not found out why this one took less.
+Each command prints its own CPU (`cpu_s`, or `cpu_seconds` for the logic bench), which counts the ngspice or Icarus processes that it started, and the model bench also prints `cpu_total_s`, which counts the whole bench. `.ci/run` takes the CPU of every process that the sign-off run started, Python included, from the shell's own accounting. CI runs every bench at every corner side by side on 8 cores, about eight commands at once, and the loop bench runs up to four workers of its own at each corner. The clean-clone `.ci/run` of this tree, with an empty HOME, took 33 minutes wall and ended SIGNOFF OPEN, with 27 of 34 rows met and every failing row on the open-items list. The sign-off run took 217.6 CPU-minutes, within the 360 that it must keep within, and `.ci/run` must stay under 60 minutes wall on 8 cores. The run before took 286.8 CPU-minutes on largely the same decks, and we have not found out why this one took less. The clean-clone run of commit d3292c6, with the detector, phases, hand-over, power and block benches and the whole transistor runs at N = 10, took 50 minutes wall and 364.2 CPU-minutes, while the crossing study ran beside it at low priority. Its detector, phases and tuning benches cost about 9, 11 to 16 and 15 CPU-minutes a corner (sim runs). The sign-off run must keep within 450 CPU-minutes, and `.ci/run` within 75 minutes wall on 8 cores.
 
 ## Commands
 
@@ -93,6 +112,8 @@ Each command prints its own CPU (`cpu_s`, or `cpu_seconds` for the logic bench),
 | sign-off, every bench at every corner | `make signoff` |
 | the swap study of the settling run, written to doc/loop-swaps.md | `make swaps` |
 | the sizing tables (committed) | `make tables` |
+| each block's shortest bench at the crossings of the ranges, written to doc/crossings.md | `make crossings` |
+| every bench at tt with the wire loads doubled, written to doc/wire-loads.md | `make wires` |
 
 `make` builds the Python environment in `.venv` and the RTL images for the simulator. CI runs `.ci/run`, which installs what it needs, runs `make test` and then `signoff run signoff/hopvine.toml`.
 
@@ -111,7 +132,8 @@ The project needs ngspice 45 with the ASAP7 models under `$PDK_ROOT`, Icarus Ver
 | rtl/ | synthesisable SystemVerilog, `pll_logic` and its modules |
 | model/ | the sampled loop model, the temperature ramp, the model's copy of the tracking logic and the monitor run |
 | hopvine/ | the ngspice runner and the measurement code of the benches |
-| scripts/ | the table sweep, the RTL build, plots and the swap study |
+| scripts/ | the table sweep, the RTL build, plots, the swap study and the crossing and wire-load studies |
+| studies/ | the configuration of the crossing corners, run by `make crossings` outside CI |
 | tables/ | gm/ID, current density, fT and inverter delay of the kit's devices, made by `scripts/tables.py` |
 | tests/ | pytest and cocotb tests; cases/ holds inputs that the project writes, fixtures/ files from elsewhere |
 | doc/ | datasheet, design notes, the design review table and notes of failures met on the way |
