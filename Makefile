@@ -40,9 +40,10 @@ swaps: venv rtl
 crossings: venv rtl
 	$(PYTHON) scripts/crossings.py --workers 6
 
-# Every bench at tt with doubled wire loads beside the committed loads, written to doc/wire-loads.md (outside CI)
+# Every bench at tt with doubled wire loads, written to doc/wire-loads.md (outside CI, about 4 CPU-hours).
+# The 1x figures come from a sign-off run's values.csv, given later to --page-only --baseline.
 wires: venv rtl
-	$(PYTHON) scripts/wires.py --workers 4
+	HOPVINE_WORKERS=1 nice $(PYTHON) scripts/wires.py --workers 2
 
 signoff: venv rtl
 	signoff run $(CONFIG)

@@ -1,8 +1,10 @@
 """Runs of `signoff sim` for the studies outside CI, and what they printed."""
 
+import os
 import re
 import shlex
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -26,9 +28,20 @@ def run(bench, corner, settings, out, root=ROOT, config=CONFIG):
     """One bench at one corner. Returns the command, its printed figures and signoff's own table rows."""
     out = Path(out)
     words = command(bench, corner, settings, out, config)
-    result = subprocess.run(words, cwd=root, capture_output=True, text=True)
-    (out.parent / f"{out.name}.log").write_text(result.stdout + result.stderr)
-    figures = [line for line in result.stdout.splitlines() if line.startswith(f"{bench} {corner}")]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    printed, errors = out.parent / f"{out.name}.stdout", out.parent / f"{out.name}.stderr"
+
+    # wait4 gives this run's own CPU, with the ngspice processes that signoff reaped
+    started = time.monotonic()
+    with open(printed, "w") as stdout, open(errors, "w") as stderr:
+        process = subprocess.Popen(words, cwd=root, stdout=stdout, stderr=stderr)
+        _, status, usage = os.wait4(process.pid, 0)
+    wall = time.monotonic() - started
+    output, error = printed.read_text(), errors.read_text()
+    printed.unlink()
+    errors.unlink()
+    (out.parent / f"{out.name}.log").write_text(output + error)
+    figures = [line for line in output.splitlines() if line.startswith(f"{bench} {corner}")]
     table = out / "spec" / "table.md"
     rows = []
     if table.exists():
@@ -42,10 +55,12 @@ def run(bench, corner, settings, out, root=ROOT, config=CONFIG):
         "corner": corner,
         "settings": settings,
         "command": shlex.join(words[:6] + words[8:]),
-        "status": result.returncode,
+        "status": os.waitstatus_to_exitcode(status),
         "figures": figures[-1] if figures else "",
         "rows": rows,
-        "tail": result.stdout.strip().splitlines()[-3:] + result.stderr.strip().splitlines()[-3:],
+        "tail": output.strip().splitlines()[-3:] + error.strip().splitlines()[-3:],
+        "cpu_s": usage.ru_utime + usage.ru_stime,
+        "wall_s": wall,
     }
 
 

@@ -2,6 +2,8 @@
 
 import argparse
 import csv
+import json
+import os
 import re
 import shutil
 import subprocess
@@ -15,43 +17,82 @@ import study  # noqa: E402
 
 SCALE = 2
 MOVED = 0.25  # share of a margin worth a note
+OUT = study.ROOT / "build" / "wires"
+NOTES = "studies/wire-notes.toml"
+SOURCES = ("circuits/*.sp", "benches/*.sp", "benches/*.py", "hopvine/*.py", "model/*.py")
+FROM = {"model": "model on schematic measurements", "logic": "RTL and plant model"}
+
+# WIRE LOADS
+# A block's default, a bench's .param and an instance line that passes wire=1 all scale. A capacitor
+# written as a bare 0.15f (a bench's own net, a driver in hopvine/) scales too, and one written through
+# the parameter is counted. Any other spelling of 0.15 fF stops the study, since it would stay unscaled.
+WIRE_PARAMETER = re.compile(r"\bwire\s*=\s*1(?![\w.])")
+WIRE_CAPACITOR = re.compile(r"(?<![\w.])0\.15f(?![\w*])(?!\s*\*\s*wire)")
+THROUGH_PARAMETER = re.compile(r"(?<![\w.])0\.15f\s*\*\s*wire\b")
+OTHER_SPELLING = re.compile(r"(?<![\w.])(0\.15e-15|1\.5e-16|150e-18|150a)(?![\w.])", re.I)
 
 
-def limits():
-    """Each row's bound, from the configuration and the limits file it includes."""
-    rows = {}
+def scaled(text):
+    """The text with its wire loads scaled, and how many of each kind it held."""
+    new, parameters = WIRE_PARAMETER.subn(f"wire={SCALE}", text)
+    new, capacitors = WIRE_CAPACITOR.subn(f"{0.15 * SCALE:g}f", new)
+    return new, {"parameters": parameters, "capacitors": capacitors, "through_parameter": len(THROUGH_PARAMETER.findall(text))}
+
+
+def commit():
+    return subprocess.run(["git", "rev-parse", "HEAD"], cwd=study.ROOT, capture_output=True, text=True,
+                          check=True).stdout.strip()
+
+
+def doubled_tree(head):
+    """A copy of the committed tree at head with its wire loads scaled, made once a commit."""
+    folder = OUT / f"tree-{head[:12]}"
+    record = folder / "scaled.json"
+    if record.exists():
+        return folder, json.loads(record.read_text())
+
+    partial = OUT / f"tree-{head[:12]}.partial-{os.getpid()}"
+    if partial.exists():
+        shutil.rmtree(partial)
+    partial.mkdir(parents=True)
+    archive = subprocess.run(["git", "archive", head], cwd=study.ROOT, capture_output=True, check=True).stdout
+    subprocess.run(["tar", "-x", "-C", str(partial)], input=archive, check=True)
+    (partial / ".venv").symlink_to(study.ROOT / ".venv")
+
+    files = {}
+    for pattern in SOURCES:
+        for path in sorted(partial.glob(pattern)):
+            text = path.read_text()
+            found = OTHER_SPELLING.findall(text)
+            if found:
+                raise study.StudyError(f"{path.relative_to(partial)}: wire load written as {found[0]}, not scaled")
+            new, counts = scaled(text)
+            if any(counts.values()):
+                files[str(path.relative_to(partial))] = counts
+            if new != text:
+                path.write_text(new)
+    if not any(counts["parameters"] + counts["capacitors"] for counts in files.values()):
+        raise study.StudyError("no wire load found to scale")
+    subprocess.run(["make", "-s", "rtl"], cwd=partial, check=True)
+
+    record = partial / "scaled.json"
+    record.write_text(json.dumps(files, indent=1))
+    try:
+        partial.rename(folder)
+    except OSError:
+        shutil.rmtree(partial)  # another run made it first
+    return folder, json.loads((folder / "scaled.json").read_text())
+
+
+# ROWS AND RUNS
+
+def configuration():
+    """Each row of the configuration and its limits file, and the benches in running order."""
     config = tomllib.loads((study.ROOT / study.CONFIG).read_text())
     included = tomllib.loads((study.ROOT / config["include"]).read_text())
-    for spec in included.get("spec", []) + config.get("spec", []):
-        rows[spec["name"]] = spec
-    return rows, [bench["name"] for bench in config["bench"]]
-
-
-def doubled_tree(folder):
-    """A copy of the committed tree whose wire loads are scaled."""
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    archive = subprocess.run(["git", "archive", "HEAD"], cwd=study.ROOT, capture_output=True, check=True).stdout
-    subprocess.run(["tar", "-x", "-C", str(folder)], input=archive, check=True)
-    (folder / ".venv").symlink_to(study.ROOT / ".venv")
-    changed = 0
-    for path in list((folder / "circuits").glob("*.sp")) + list((folder / "benches").glob("*")):
-        if path.suffix not in (".sp", ".py"):
-            continue
-        text = path.read_text()
-        # subcircuit defaults and global parameters
-        new = re.sub(r"\bwire=1\b", f"wire={SCALE}", text)
-        # a bench's own wire capacitors, written as plain 0.15f
-        new = re.sub(r"(?m)^(\s*c\w*\s+\S+\s+\S+\s+)0\.15f\b", rf"\g<1>{0.15 * SCALE:g}f", new, flags=re.I)
-        new = re.sub(r"(\\nc\w*\s+\S+\s+\S+\s+)0\.15f\b", rf"\g<1>{0.15 * SCALE:g}f", new, flags=re.I)
-        if new != text:
-            path.write_text(new)
-            changed += 1
-    if changed == 0:
-        raise study.StudyError("no wire load found to scale")
-    subprocess.run(["make", "-s", "rtl"], cwd=folder, check=True)
-    return changed
+    rows = {spec["name"]: spec for spec in included.get("spec", []) + config.get("spec", [])}
+    benches = sorted(config["bench"], key=lambda bench: (bench["name"] != "loop", -bench.get("minutes", 10)))
+    return rows, [bench["name"] for bench in benches]
 
 
 def values(path):
@@ -63,6 +104,40 @@ def values(path):
     return table
 
 
+def stored(bench):
+    """A bench's stored doubled run, or None when it is missing."""
+    record = OUT / f"{bench}.json"
+    if not record.exists():
+        return None
+    run = json.loads(record.read_text())
+    table = OUT / f"{bench}.doubled" / "spec" / "values.csv"
+    run["values"] = values(table) if run["status"] == 0 and table.exists() else {}
+    run["printed"] = dict(re.findall(r"(?m)^\s*(\w+) = (\S+)\s*$", run.get("printed_text", "")))
+    return run
+
+
+def run_benches(benches, workers, head, tree):
+    for bench in benches:
+        (OUT / f"{bench}.json").unlink(missing_ok=True)
+    jobs = [(bench, "tt", (), OUT / f"{bench}.doubled", tree) for bench in benches]
+
+    def one(job):
+        result = study.run(*job)
+        log = OUT / f"{job[0]}.doubled.log"
+        result["printed_text"] = log.read_text() if log.exists() else ""
+        result["commit"] = head
+        (OUT / f"{job[0]}.json").write_text(json.dumps(result, indent=1))
+        state = "ran" if result["status"] == 0 else f"failed (exit {result['status']})"
+        print(f"{job[0]}: {state}, {result['cpu_s'] / 60:.1f} CPU-min", flush=True)
+        return result
+
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, jobs))
+
+
+# PAGE
+
 def margin(spec, value):
     if value is None:
         return None
@@ -71,67 +146,162 @@ def margin(spec, value):
     return value - spec["min"]
 
 
-def page(results, base, doubled, rows, baseline_name, changed):
+def cell(value):
+    return f"{value:.4g}" if value is not None else ""
+
+
+def page(rows, benches, runs, base, baseline_name, scaled_files, notes):
+    """The page, and the rows that moved by more than MOVED or fail doubled but have no note."""
+    parameters = sum(counts["parameters"] for counts in scaled_files.values())
+    capacitors = sum(counts["capacitors"] for counts in scaled_files.values())
+    through = sum(counts["through_parameter"] for counts in scaled_files.values())
+    measured = base is not None
+    base = base or {}
+
     lines = [
         "# Wire loads doubled",
         "",
-        f"Every bench was run at tt on the schematic with every estimated wire load doubled ({changed} files of a copy "
-        f"of the committed tree: the `wire` parameter of each block and the benches' own 0.15 fF wire capacitors, "
-        f"scaled by {SCALE}). The 1× figures come from {baseline_name}. The command that made this page is "
-        f"`make wires` (scripts/wires.py); each run's own command is given below. A margin is the distance to the "
-        f"row's bound, and a move of more than a quarter of the 1× margin is marked.",
+        "On ASAP7 nothing analog is drawn, so every schematic carries an estimated wire load of 0.15 fF on each "
+        "local net, written either through the `wire` parameter that every block carries or as a bench's own "
+        "capacitor. We double every one of them and run each bench of the sign-off configuration at tt on that "
+        "copy of the tree. A row that fails with doubled loads is mended in the circuit so that it holds with both.",
         "",
-        "| row | bound | 1× | 2× | margin 1× | margin 2× | moved |",
-        "|---|---|---|---|---|---|---|",
+        f"The copy is the committed tree with `wire` set to {SCALE} in {parameters} places (block defaults, bench "
+        f"parameters and instance lines), which scales the {through} capacitors written as `{{0.15f*wire}}`, and "
+        f"{capacitors} capacitors written as a bare 0.15f (benches' own nets and the clock drivers of the benches) "
+        f"set to {0.15 * SCALE:g}f, over {len(scaled_files)} files. The 20 fF clock spine on each phase is the "
+        "specification's load, not an estimate, and stays.",
+        "",
+        f"The 1× figures come from {baseline_name}. The 2× figures come from the runs listed under Runs, each in "
+        "the copy. A margin is the distance to the row's bound (negative fails), and a margin that moved by more "
+        f"than a quarter of its 1× value has a note below. The page is written by `make wires` (scripts/wires.py), "
+        "and remade from the stored runs by `.venv/bin/python scripts/wires.py --page-only --baseline FILE "
+        "--baseline-name TEXT`.",
+        "",
+        "## Rows",
+        "",
+        "| row | from | bound | 1× | 2× | margin 1× | margin 2× | moved | met at 2× |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
+    moved, failing, unrun = [], [], []
     for name, spec in rows.items():
-        if name not in base and name not in doubled:
+        bench = spec["figure"].split(".")[0]
+        if bench not in benches:
             continue
-        bound = f"≤ {spec['max']:g}" if "max" in spec else f"≥ {spec['min']:g}"
-        one, two = base.get(name), doubled.get(name)
+        if "tt" not in spec.get("corners", ["tt"]):
+            unrun.append(name)
+            continue
+        run = runs.get(bench)
+        one = base.get(name)
+        two = run["values"].get(name) if run else None
         first, second = margin(spec, one), margin(spec, two)
-        moved = ""
+        change = ""
         if first is not None and second is not None and first != 0 and abs(second - first) > MOVED * abs(first):
-            moved = f"{(second - first) / abs(first):+.0%}"
-        cells = [name, f"{bound} {spec.get('unit', '')}".strip()]
-        cells += [f"{value:.4g}" if value is not None else "not measured" for value in (one, two, first, second)]
-        lines.append("| " + " | ".join(cells + [moved]) + " |")
-    lines += ["", "## Runs", ""]
-    for result in results:
-        state = "ran" if result["status"] == 0 else f"failed (exit {result['status']})"
-        lines.append(f"- `{result['command']}` (in the copy): {state}")
-    return "\n".join(lines) + "\n"
+            change = f"{(second - first) / abs(first):+.0%}"
+            moved.append(name)
+        if two is None:
+            held = "failed"
+        else:
+            held = "yes" if second >= 0 else "**no**"
+            if second < 0:
+                failing.append(name)
+        bound = f"≤ {spec['max']:g}" if "max" in spec else f"≥ {spec['min']:g}"
+        missing_one = "" if measured else "not measured"
+        lines.append("| " + " | ".join([
+            name, FROM.get(bench, "schematic"), f"{bound} {spec.get('unit', '')}".strip(),
+            cell(one) or missing_one, cell(two) or "failed", cell(first) or missing_one, cell(second) or "failed",
+            change, held]) + " |")
+    if unrun:
+        lines += ["", f"Rows judged at other corners only ({', '.join(unrun)}) are left out."]
+
+    lines += ["", "## Loop bandwidth with the doubled-load oscillator gain", ""]
+    lines += bandwidth(rows, runs.get("model"))
+
+    unnoted = [name for name in moved + failing if name not in notes]
+    lines += ["", "## Moved and failing margins", ""]
+    if moved or failing:
+        for name in dict.fromkeys(failing + moved):
+            lines.append(f"- {name}: {notes.get(name, 'no note yet')}")
+    elif measured:
+        lines.append(f"No margin moved by more than a quarter, and every row holds with doubled loads.")
+    else:
+        lines.append("The 1× figures are not measured yet, so no move is judged.")
+        for name in failing:
+            lines.append(f"- {name}: {notes.get(name, 'no note yet')}")
+
+    lines += ["", "## Runs", "", "| bench | command in the copy | state | commit | CPU-min | wall-min |",
+              "|---|---|---|---|---|---|"]
+    for bench in benches:
+        run = runs.get(bench)
+        if run is None:
+            lines.append(f"| {bench} | | failed (no stored run) | | | |")
+            continue
+        state = "ran" if run["status"] == 0 else f"failed (exit {run['status']})"
+        lines.append(f"| {bench} | `{run['command']}` | {state} | {run['commit'][:12]} | {run['cpu_s'] / 60:.1f} | "
+                     f"{run['wall_s'] / 60:.1f} |")
+    return "\n".join(lines) + "\n", unnoted
+
+
+def bandwidth(rows, run):
+    if run is None or not run["values"]:
+        return ["The model bench's doubled run is missing or failed, so the loop bandwidth with the doubled-load "
+                "oscillator gain is not known, and counts as failed."]
+    low, high = run["values"].get("bandwidth_low"), run["values"].get("bandwidth_high")
+    gains = [run["printed"].get(name) for name in ("kvco_ghz_per_ma_2g5", "kvco_ghz_per_ma_4g0")]
+    if low is None or high is None or None in gains:
+        return ["The model bench's doubled run printed no bandwidth or ring gain, so the loop bandwidth with the "
+                "doubled-load oscillator gain counts as failed."]
+    within = low >= rows["bandwidth_low"]["min"] and high <= rows["bandwidth_high"]["max"]
+    return [
+        "The model bench measures the ring's gain on the schematic oscillator of the same copy (its band map "
+        "around 2.5 and 4 GHz, referred to itune), so the doubled run's loop rows use the doubled-load gain. No "
+        "committed table enters it, because the sizing tables are read only when a device is sized.",
+        "",
+        "| ring gain at 2.5 GHz | ring gain at 4 GHz | lowest crossover | highest crossover | within 4 to 12 MHz |",
+        "|---|---|---|---|---|",
+        f"| {float(gains[0]):.4g} GHz/mA | {float(gains[1]):.4g} GHz/mA | {low:.4g} MHz | {high:.4g} MHz | "
+        f"{'yes' if within else '**no**'} |",
+        "",
+        "The crossovers span N = 10 to 16 and the bench's sampler sigma factors, from the loop model with the "
+        f"pump, filter, transconductor, DAC and ring measured on the schematic (`{run['command']}`, in the copy).",
+    ]
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--bench", action="append", help="run only these benches and keep the others' stored runs")
+    parser.add_argument("--page-only", action="store_true", help="write the page from the stored runs alone")
     parser.add_argument("--baseline", help="values.csv of the run that gives the 1x figures")
-    parser.add_argument("--baseline-name", default="the same script's runs of the committed tree at tt")
-    parser.add_argument("--bench", action="append", help="only these benches")
+    parser.add_argument("--baseline-name", help="where the baseline comes from, in words")
     parser.add_argument("--output", default=str(study.ROOT / "doc" / "wire-loads.md"))
     arguments = parser.parse_args()
+    if arguments.baseline and not arguments.baseline_name:
+        parser.error("--baseline needs --baseline-name")
 
-    rows, benches = limits()
-    benches = arguments.bench or benches
-    out = study.ROOT / "build" / "wires"
-    tree = out / "tree"
-    changed = doubled_tree(tree)
+    rows, benches = configuration()
+    unknown = sorted(set(arguments.bench or []) - set(benches))
+    if unknown:
+        parser.error(f"no such bench: {' '.join(unknown)}")
 
-    jobs = [(bench, "tt", (), out / f"{bench}.doubled", tree) for bench in benches]
-    if not arguments.baseline:
-        jobs += [(bench, "tt", (), out / f"{bench}.single", study.ROOT) for bench in benches]
-    results = study.run_all(jobs, arguments.workers)
-    doubled, base = {}, {}
-    for result, job in zip(results, jobs):
-        table = Path(job[3]) / "spec" / "values.csv"
-        if result["status"] == 0 and table.exists():
-            (doubled if job[3].name.endswith("doubled") else base).update(values(table))
-    if arguments.baseline:
-        base = values(arguments.baseline)
-    Path(arguments.output).write_text(page(results[:len(benches)], base, doubled, rows, arguments.baseline_name, changed))
-    failed = [item["command"] for item in results if item["status"] != 0]
-    print(f"{len(results)} runs, {len(failed)} failed")
+    head = commit()
+    tree, scaled_files = doubled_tree(head)
+    if not arguments.page_only:
+        chosen = [bench for bench in benches if bench in (arguments.bench or benches)]
+        run_benches(chosen, arguments.workers, head, tree)
+
+    runs = {bench: run for bench in benches if (run := stored(bench)) is not None}
+    base = values(arguments.baseline) if arguments.baseline else None
+    name = arguments.baseline_name or "no run yet (not measured)"
+    notes = tomllib.loads((study.ROOT / NOTES).read_text()) if (study.ROOT / NOTES).exists() else {}
+    text, unnoted = page(rows, benches, runs, base, name, scaled_files, notes)
+    Path(arguments.output).write_text(text)
+
+    failed = [bench for bench in benches if bench not in runs or runs[bench]["status"] != 0]
+    print(f"{len(runs)} stored runs of {len(benches)} benches, failed or missing: {' '.join(failed) or 'none'}")
+    if unnoted:
+        print(f"margins that moved or fail without a note in {NOTES}: {' '.join(unnoted)}")
+    sys.exit(1 if failed or unnoted else 0)
 
 
 if __name__ == "__main__":
