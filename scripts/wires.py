@@ -3,7 +3,6 @@
 import argparse
 import csv
 import json
-import os
 import re
 import shutil
 import subprocess
@@ -51,37 +50,32 @@ def doubled_tree(head):
     if record.exists():
         return folder, json.loads(record.read_text())
 
-    partial = OUT / f"tree-{head[:12]}.partial-{os.getpid()}"
-    if partial.exists():
-        shutil.rmtree(partial)
-    partial.mkdir(parents=True)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
     archive = subprocess.run(["git", "archive", head], cwd=study.ROOT, capture_output=True, check=True).stdout
-    subprocess.run(["tar", "-x", "-C", str(partial)], input=archive, check=True)
-    (partial / ".venv").symlink_to(study.ROOT / ".venv")
+    subprocess.run(["tar", "-x", "-C", str(folder)], input=archive, check=True)
+    (folder / ".venv").symlink_to(study.ROOT / ".venv")
 
     files = {}
     for pattern in SOURCES:
-        for path in sorted(partial.glob(pattern)):
+        for path in sorted(folder.glob(pattern)):
             text = path.read_text()
             found = OTHER_SPELLING.findall(text)
             if found:
-                raise study.StudyError(f"{path.relative_to(partial)}: wire load written as {found[0]}, not scaled")
+                raise study.StudyError(f"{path.relative_to(folder)}: wire load written as {found[0]}, not scaled")
             new, counts = scaled(text)
             if any(counts.values()):
-                files[str(path.relative_to(partial))] = counts
+                files[str(path.relative_to(folder))] = counts
             if new != text:
                 path.write_text(new)
     if not any(counts["parameters"] + counts["capacitors"] for counts in files.values()):
         raise study.StudyError("no wire load found to scale")
-    subprocess.run(["make", "-s", "rtl"], cwd=partial, check=True)
+    subprocess.run(["make", "-s", "rtl"], cwd=folder, check=True)
 
-    record = partial / "scaled.json"
+    # written last, so a copy cut short is made again
     record.write_text(json.dumps(files, indent=1))
-    try:
-        partial.rename(folder)
-    except OSError:
-        shutil.rmtree(partial)  # another run made it first
-    return folder, json.loads((folder / "scaled.json").read_text())
+    return folder, files
 
 
 # ROWS AND RUNS
