@@ -105,8 +105,12 @@ def stored(bench):
         return None
     run = json.loads(record.read_text())
     table = OUT / f"{bench}.doubled" / "spec" / "values.csv"
-    run["values"] = values(table) if run["status"] == 0 and table.exists() else {}
-    run["printed"] = dict(re.findall(r"(?m)^\s*(\w+) = (\S+)\s*$", run.get("printed_text", "")))
+
+    # signoff exits 1 for a missed row as well as for a run that broke, whose summary holds no figures
+    run["ran"] = bool(re.fullmatch(rf"{bench} tt[^:]*: \w+=\S+(, \w+=\S+)*( and \d+ more)?", run["figures"])) and table.exists()
+    run["values"] = values(table) if run["ran"] else {}
+    printed = OUT / f"{bench}.doubled" / "spec" / bench / "tt" / "command.log"
+    run["printed"] = dict(re.findall(r"(?m)^(\w+) = (\S+)$", printed.read_text())) if printed.exists() else {}
     return run
 
 
@@ -117,8 +121,6 @@ def run_benches(benches, workers, head, tree):
 
     def one(job):
         result = study.run(*job)
-        log = OUT / f"{job[0]}.doubled.log"
-        result["printed_text"] = log.read_text() if log.exists() else ""
         result["commit"] = head
         (OUT / f"{job[0]}.json").write_text(json.dumps(result, indent=1))
         state = "ran" if result["status"] == 0 else f"failed (exit {result['status']})"
@@ -230,7 +232,7 @@ def page(rows, benches, runs, base, baseline_name, scaled_files, notes):
         if run is None:
             lines.append(f"| {bench} | | failed (no stored run) | | | |")
             continue
-        state = "ran" if run["status"] == 0 else f"failed (exit {run['status']})"
+        state = "ran" if run["status"] == 0 else "ran, a row missed" if run["ran"] else "failed"
         lines.append(f"| {bench} | `{run['command']}` | {state} | {run['commit'][:12]} | {run['cpu_s'] / 60:.1f} | "
                      f"{run['wall_s'] / 60:.1f} |")
     return "\n".join(lines) + "\n", unnoted
@@ -291,7 +293,7 @@ def main():
     text, unnoted = page(rows, benches, runs, base, name, scaled_files, notes)
     Path(arguments.output).write_text(text)
 
-    failed = [bench for bench in benches if bench not in runs or runs[bench]["status"] != 0]
+    failed = [bench for bench in benches if bench not in runs or not runs[bench]["ran"]]
     print(f"{len(runs)} stored runs of {len(benches)} benches, failed or missing: {' '.join(failed) or 'none'}")
     if unnoted:
         print(f"margins that moved or fail without a note in {NOTES}: {' '.join(unnoted)}")
