@@ -164,11 +164,12 @@ def page(rows, benches, runs, base, baseline_name, scaled_files, notes):
         "",
         f"The copy is the committed tree with `wire` set to {SCALE} in {parameters} places (block defaults, bench "
         f"parameters and instance lines), which scales the {through} capacitors written as `{{0.15f*wire}}`, and "
-        f"{capacitors} capacitors written as a bare 0.15f (benches' own nets and the clock drivers of the benches) "
+        f"{capacitors} places that write a capacitor as a bare 0.15f (benches' own nets and their clock drivers) "
         f"set to {0.15 * SCALE:g}f, over {len(scaled_files)} files. The 20 fF clock spine on each phase is the "
         "specification's load, not an estimate, and stays.",
         "",
-        f"The 1× figures come from {baseline_name}. The 2× figures come from the runs listed under Runs, each in "
+        (f"The 1× figures come from {baseline_name}. " if measured else "The 1× figures are not measured yet. ")
+        + "The 2× figures come from the runs listed under Runs, each in "
         "the copy. A margin is the distance to the row's bound (negative fails), and a margin that moved by more "
         f"than a quarter of its 1× value has a note below. The page is written by `make wires` (scripts/wires.py), "
         "and remade from the stored runs by `.venv/bin/python scripts/wires.py --page-only --baseline FILE "
@@ -180,6 +181,7 @@ def page(rows, benches, runs, base, baseline_name, scaled_files, notes):
         "|---|---|---|---|---|---|---|---|---|",
     ]
     moved, failing, unrun = [], [], []
+    pending = set(re.findall(r"(?m)^\w[\w-]*:spec:(\w+)", (study.ROOT / "signoff" / "pending").read_text()))
     for name, spec in rows.items():
         bench = spec["figure"].split(".")[0]
         if bench not in benches:
@@ -197,10 +199,15 @@ def page(rows, benches, runs, base, baseline_name, scaled_files, notes):
             moved.append(name)
         if two is None:
             held = "failed"
+        elif second >= 0:
+            held = "yes"
+        elif spec.get("stretch"):
+            held = "no (stretch row)"
+        elif name in pending:
+            held = "no (open at 1×)"
         else:
-            held = "yes" if second >= 0 else "**no**"
-            if second < 0:
-                failing.append(name)
+            held = "**no**"
+            failing.append(name)
         bound = f"≤ {spec['max']:g}" if "max" in spec else f"≥ {spec['min']:g}"
         missing_one = "" if measured else "not measured"
         lines.append("| " + " | ".join([
@@ -288,9 +295,8 @@ def main():
 
     runs = {bench: run for bench in benches if (run := stored(bench)) is not None}
     base = values(arguments.baseline) if arguments.baseline else None
-    name = arguments.baseline_name or "no run yet (not measured)"
     notes = tomllib.loads((study.ROOT / NOTES).read_text()) if (study.ROOT / NOTES).exists() else {}
-    text, unnoted = page(rows, benches, runs, base, name, scaled_files, notes)
+    text, unnoted = page(rows, benches, runs, base, arguments.baseline_name, scaled_files, notes)
     Path(arguments.output).write_text(text)
 
     failed = [bench for bench in benches if bench not in runs or not runs[bench]["ran"]]
