@@ -46,7 +46,7 @@ def run(bench, corner, settings, out, root=ROOT, config=CONFIG):
     rows = []
     if table.exists():
         for match in ROW.finditer(table.read_text()):
-            cells = [cell.strip() for cell in match[1].rstrip("|").split("|")]
+            cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", match[1].rstrip("|"))]
             if len(cells) != 8:
                 raise StudyError(f"{table}: row of {len(cells)} cells")
             rows.append(cells)

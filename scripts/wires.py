@@ -120,7 +120,11 @@ def run_benches(benches, workers, head, tree):
     jobs = [(bench, "tt", (), OUT / f"{bench}.doubled", tree) for bench in benches]
 
     def one(job):
-        result = study.run(*job)
+        try:
+            result = study.run(*job)
+        except Exception as error:  # recorded as a failed run, so the others go on
+            result = {"bench": job[0], "command": " ".join(study.command(*job[:4])), "status": -1, "figures": "",
+                      "tail": [str(error)], "cpu_s": 0.0, "wall_s": 0.0}
         result["commit"] = head
         (OUT / f"{job[0]}.json").write_text(json.dumps(result, indent=1))
         state = "ran" if result["status"] == 0 else f"failed (exit {result['status']})"
