@@ -8,6 +8,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -131,7 +132,6 @@ def run_benches(benches, workers, head, tree):
         print(f"{job[0]}: {state}, {result['cpu_s'] / 60:.1f} CPU-min", flush=True)
         return result
 
-    from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(one, jobs))
 
@@ -222,7 +222,7 @@ def page(rows, benches, runs, base, baseline_name, scaled_files, notes):
         lines += ["", f"Rows judged at other corners only ({', '.join(unrun)}) are left out."]
 
     lines += ["", "## Loop bandwidth with the doubled-load oscillator gain", ""]
-    lines += bandwidth(rows, runs.get("model"))
+    lines += bandwidth(rows, runs.get("model"), runs.get("loop"))
 
     unnoted = [name for name in moved + failing if name not in notes]
     lines += ["", "## Moved and failing margins", ""]
@@ -244,12 +244,14 @@ def page(rows, benches, runs, base, baseline_name, scaled_files, notes):
             lines.append(f"| {bench} | | failed (no stored run) | | | |")
             continue
         state = "ran" if run["status"] == 0 else "ran, a row missed" if run["ran"] else "failed"
+        if "recovered" in run:
+            state += f" ({run['recovered']})"
         lines.append(f"| {bench} | `{run['command']}` | {state} | {run['commit'][:12]} | {run['cpu_s'] / 60:.1f} | "
                      f"{run['wall_s'] / 60:.1f} |")
     return "\n".join(lines) + "\n", unnoted
 
 
-def bandwidth(rows, run):
+def bandwidth(rows, run, loop):
     if run is None or not run["values"]:
         return ["The model bench's doubled run is missing or failed, so the loop bandwidth with the doubled-load "
                 "oscillator gain is not known, and counts as failed."]
@@ -259,19 +261,27 @@ def bandwidth(rows, run):
         return ["The model bench's doubled run printed no bandwidth or ring gain, so the loop bandwidth with the "
                 "doubled-load oscillator gain counts as failed."]
     within = low >= rows["bandwidth_low"]["min"] and high <= rows["bandwidth_high"]["max"]
-    return [
+    lines = [
         "The model bench measures the ring's gain on the schematic oscillator of the same copy (its band map "
         "around 2.5 and 4 GHz, referred to itune), so the doubled run's loop rows use the doubled-load gain. No "
         "committed table enters it, because the sizing tables are read only when a device is sized.",
         "",
         "| ring gain at 2.5 GHz | ring gain at 4 GHz | lowest crossover | highest crossover | within 4 to 12 MHz |",
         "|---|---|---|---|---|",
-        f"| {float(gains[0]):.4g} GHz/mA | {float(gains[1]):.4g} GHz/mA | {low:.4g} MHz | {high:.4g} MHz | "
+        f"| {float(gains[0]):.4g} GHz/mA (band {run['printed'].get('band_2g5', '?')}) | {float(gains[1]):.4g} GHz/mA "
+        f"(band {run['printed'].get('band_4g0', '?')}) | {low:.4g} MHz | {high:.4g} MHz | "
         f"{'yes' if within else '**no**'} |",
         "",
         "The crossovers span N = 10 to 16 and the bench's sampler sigma factors, from the loop model with the "
         f"pump, filter, transconductor, DAC and ring measured on the schematic (`{run['command']}`, in the copy).",
     ]
+    found = loop["printed"] if loop and loop["ran"] else {}
+    if all(name in found for name in ("kvco_ghz_per_ma", "band", "model_crossover_mhz", "model_phase_margin_deg")):
+        lines += ["", f"The loop bench's own fit of the doubled-load ring gives {float(found['kvco_ghz_per_ma']):.4g} GHz/mA "
+                  f"at band {found['band']} and 4 GHz, and its model crossover at N = 16 with that gain is "
+                  f"{float(found['model_crossover_mhz']):.4g} MHz at {float(found['model_phase_margin_deg']):.3g}° "
+                  f"(`{loop['command']}`, in the copy)."]
+    return lines
 
 
 def main():
