@@ -203,6 +203,7 @@ def page(rows, benches, runs, base, baseline_name, scaled_files, notes):
             moved.append(name)
         if two is None:
             held = "failed"
+            failing.append(name)
         elif second >= 0:
             held = "yes"
         elif spec.get("stretch"):
