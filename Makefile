@@ -40,7 +40,7 @@ swaps: venv rtl
 crossings: venv rtl
 	$(PYTHON) scripts/crossings.py --workers 6
 
-# Every bench at tt with doubled wire loads, written to doc/wire-loads.md (outside CI, about 4 CPU-hours).
+# Every bench at tt with doubled wire loads, written to doc/wire-loads.md (outside CI, about 3.5 CPU-hours).
 # The 1x figures come from a sign-off run's values.csv, given later to --page-only --baseline.
 wires: venv rtl
 	HOPVINE_WORKERS=1 nice $(PYTHON) scripts/wires.py --workers 2

@@ -164,7 +164,7 @@ def page(rows, benches, runs, base, baseline_name, scaled_files, notes):
         "On ASAP7 nothing analog is drawn, so every schematic carries an estimated wire load of 0.15 fF on each "
         "local net, written either through the `wire` parameter that every block carries or as a bench's own "
         "capacitor. We double every one of them and run each bench of the sign-off configuration at tt on that "
-        "copy of the tree. A row that fails with doubled loads is mended in the circuit so that it holds with both.",
+        "copy of the tree. A row that fails with doubled loads must be mended in the circuit so that it holds with both.",
         "",
         f"The copy is the committed tree with `wire` set to {SCALE} in {parameters} places (block defaults, bench "
         f"parameters and instance lines), which scales the {through} capacitors written as `{{0.15f*wire}}`, and "

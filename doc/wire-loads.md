@@ -1,6 +1,6 @@
 # Wire loads doubled
 
-On ASAP7 nothing analog is drawn, so every schematic carries an estimated wire load of 0.15 fF on each local net, written either through the `wire` parameter that every block carries or as a bench's own capacitor. We double every one of them and run each bench of the sign-off configuration at tt on that copy of the tree. A row that fails with doubled loads is mended in the circuit so that it holds with both.
+On ASAP7 nothing analog is drawn, so every schematic carries an estimated wire load of 0.15 fF on each local net, written either through the `wire` parameter that every block carries or as a bench's own capacitor. We double every one of them and run each bench of the sign-off configuration at tt on that copy of the tree. A row that fails with doubled loads must be mended in the circuit so that it holds with both.
 
 The copy is the committed tree with `wire` set to 2 in 22 places (block defaults, bench parameters and instance lines), which scales the 559 capacitors written as `{0.15f*wire}`, and 37 places that write a capacitor as a bare 0.15f (benches' own nets and their clock drivers) set to 0.3f, over 25 files. The 20 fF clock spine on each phase is the specification's load, not an estimate, and stays.
 
