@@ -1,7 +1,9 @@
 """Each block's shortest bench at the crossings of the specification's ranges, written to doc/crossings.md."""
 
 import argparse
+import json
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -41,21 +43,41 @@ is given with it.
 """
 
 
-def page(results, workers):
+def note(bench, crossing):
+    """Title of the failure note on this run, if one is written."""
+    path = study.ROOT / "doc" / "failures" / f"crossing-{bench}-{crossing}.md"
+    if not path.exists():
+        return ""
+    return path.read_text().splitlines()[0].lstrip("# ").strip()
+
+
+def missed(result):
+    return [cells[0] for cells in result["rows"] if cells[7].lower() not in ("pass", "met", "ok")]
+
+
+def page(results):
     lines = [HEADER.rstrip("\n")]
     for name, text in CROSSINGS.items():
         lines.append(f"| {name} | {text} |")
-    lines.append("")
-    lines.append(f"The runs went {workers} at a time.")
     for bench, blocks in BENCHES.items():
         lines += ["", f"## {bench} ({', '.join(blocks)})"]
-        for result in (item for item in results if item["bench"] == bench):
-            crossing = result["crossing"]
-            lines += ["", f"### {crossing}", "", f"`{result['command']}`", ""]
+        for crossing in CROSSINGS:
+            result = results.get((bench, crossing))
+            lines += ["", f"### {crossing}", ""]
+            if result is None:
+                lines.append("Not run yet.")
+                continue
+            lines += [f"`{result['command']}`", ""]
+            title = note(bench, crossing)
+            pointer = f" The failure note \"{title}\" gives the cause and a mend." if title else ""
             if result["status"] != 0:
-                lines.append(f"The run failed (exit {result['status']}):")
+                lines.append(f"The run failed (exit {result['status']}).{pointer}")
                 lines += ["", "```", *result["tail"], "```"]
                 continue
+            misses = missed(result)
+            if misses:
+                lines.append(f"Rows missed: {', '.join(misses)}.{pointer}")
+                lines.append("")
             lines.append(f"Printed: `{result['figures'] or 'nothing'}`")
             if result["rows"]:
                 lines += ["", "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |",
@@ -66,25 +88,42 @@ def page(results, workers):
     return "\n".join(lines) + "\n"
 
 
+def stored(out):
+    """Every run kept under build/crossings, by bench and crossing."""
+    results = {}
+    for path in out.glob("*.json"):
+        result = json.loads(path.read_text())
+        results[(result["bench"], result["crossing"])] = result
+    return results
+
+
+def run(bench, crossing, out):
+    # KEEP EACH RUN
+    # Each run is stored as it ends, so that a later run of one bench replaces only its own results.
+    result = study.run(bench, crossing, (), out / f"{bench}.{crossing}", study.ROOT, CONFIG)
+    result["crossing"] = crossing
+    (out / f"{bench}.{crossing}.json").write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--workers", type=int, default=4)
     parser.add_argument("--bench", action="append", help="only these benches")
+    parser.add_argument("--crossing", action="append", help="only these crossings")
+    parser.add_argument("--page", action="store_true", help="only write the page from the stored runs")
     parser.add_argument("--output", default=str(study.ROOT / "doc" / "crossings.md"))
     arguments = parser.parse_args()
 
     out = study.ROOT / "build" / "crossings"
     out.mkdir(parents=True, exist_ok=True)
-    benches = arguments.bench or list(BENCHES)
-    jobs, names = [], []
-    for bench in benches:
-        for crossing in CROSSINGS:
-            jobs.append((bench, crossing, (), out / f"{bench}.{crossing}", study.ROOT, CONFIG))
-            names.append(crossing)
-    results = study.run_all(jobs, arguments.workers)
-    for result, crossing in zip(results, names):
-        result["crossing"] = crossing
-    Path(arguments.output).write_text(page(results, arguments.workers))
+    results = []
+    if not arguments.page:
+        jobs = [(bench, crossing, out) for bench in arguments.bench or list(BENCHES)
+                for crossing in arguments.crossing or list(CROSSINGS)]
+        with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
+            results = list(pool.map(lambda job: run(*job), jobs))
+    Path(arguments.output).write_text(page(stored(out)))
     failed = [f"{item['bench']} {item['crossing']}" for item in results if item["status"] != 0]
     print(f"{len(results)} runs, {len(failed)} failed: {', '.join(failed) or 'none'}")
 
