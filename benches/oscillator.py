@@ -20,7 +20,10 @@ TARGET_HZ = 4e9
 PATH_CELLS = ("ring", "band_bank", "phase_buffer", "bias", "integral_dac", "transconductor", "charge_pump")
 
 # OTHER END OF THE TEMPERATURE RANGE
-OTHER_TEMP = {"tt": 125, "ss": -40, "ff": 125}
+# The end of -40 to 125 C farther from the corner's own temperature, which is 125 C at tt and ff and
+# -40 C at ss. It is found from the temperature and not the corner's name, so that the crossings'
+# corners have one too.
+TEMP_ENDS = (-40, 125)
 
 # WINDOWS
 # Each transient holds several band or word settings one after the other. A setting's window opens
@@ -450,7 +453,7 @@ def summary(results, chosen):
 def main():
     corner = spice.corner()
     folder = corner["dir"]
-    other = OTHER_TEMP[corner["name"]]
+    other = max(TEMP_ENDS, key=lambda end: abs(end - corner["temp"]))
     label, label_other = f"{corner['temp']:g} C", f"{other} C"
     cells()
     starts = Starts(folder / "start", (None, other))
