@@ -51,8 +51,13 @@ def note(bench, crossing):
     return path.read_text().splitlines()[0].lstrip("# ").strip()
 
 
+def verdicts(log):
+    """signoff's own line on each row, such as "row bias_startup, met on the schematic: ..."."""
+    return [line for line in log.read_text().splitlines() if line.startswith("row ")]
+
+
 def missed(result):
-    return [cells[0] for cells in result["rows"] if cells[7].lower() not in ("pass", "met", "ok")]
+    return [line for line in result["verdicts"] if not line.split(", ", 1)[1].startswith("met")]
 
 
 def page(results):
@@ -76,8 +81,8 @@ def page(results):
                 continue
             misses = missed(result)
             if misses:
-                lines.append(f"Rows missed: {', '.join(misses)}.{pointer}")
-                lines.append("")
+                lines.append(f"Rows missed or not measured.{pointer}")
+                lines += ["", "```", *misses, "```", ""]
             lines.append(f"Printed: `{result['figures'] or 'nothing'}`")
             if result["rows"]:
                 lines += ["", "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |",
@@ -93,6 +98,9 @@ def stored(out):
     results = {}
     for path in out.glob("*.json"):
         result = json.loads(path.read_text())
+        if "verdicts" not in result:
+            result["verdicts"] = verdicts(path.parent / f"{path.stem}.log")
+            path.write_text(json.dumps(result, indent=1) + "\n")
         results[(result["bench"], result["crossing"])] = result
     return results
 
@@ -102,6 +110,7 @@ def run(bench, crossing, out):
     # Each run is stored as it ends, so that a later run of one bench replaces only its own results.
     result = study.run(bench, crossing, (), out / f"{bench}.{crossing}", study.ROOT, CONFIG)
     result["crossing"] = crossing
+    result["verdicts"] = verdicts(out / f"{bench}.{crossing}.log")
     (out / f"{bench}.{crossing}.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
 
