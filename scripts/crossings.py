@@ -31,15 +31,35 @@ BENCHES = {
     "oscillator": ["ring", "band_driver", "band_bank", "phase_buffer"],
 }
 
-HEADER = """# Crossings
+# OWN DECISIONS
+# The sampler bench has no row, so its printed decisions are judged here, as at its own corners.
+DECISIONS = {"sampler": {"early_lead": 1, "early_lag": 0}}
 
-Each block's shortest bench was run once at the crossings of the specification's ranges, outside CI, on the schematic:
-slow and cold, fast and hot at low supply, and passives against transistors. The tables are signoff's own, as it printed
-them for each run. The command that made this page is `make crossings` (scripts/crossings.py); each run's own command
-is given with it.
+DESIGN = """# Crossings
 
-| crossing | process, supply, temperature and passives |
-|---|---|
+The sign-off corners pull process, supply, temperature and passives the same way (ss at 0.665 V and 125 C with
+passives +20%, ff at 0.735 V and -40 C with passives -20%). A block that works only while these move together can
+still fail where the specification's ranges cross, so we ran each block's shortest bench once at four crossings,
+outside CI and on the schematic:
+
+| Crossing | Process | Supply | Temperature | Passives (rfactor, cfactor) |
+|---|---|---|---|---|
+| slow_cold | ss | 0.665 V | -40 C | +20% |
+| fast_hot_low_supply | ff | 0.665 V | 125 C | -20% |
+| slow_passives_low | ss | 0.665 V | 125 C | -20% |
+| fast_passives_high | ff | 0.735 V | -40 C | +20% |
+
+| Block | Bench | Cells |
+|---|---|---|
+{blocks}
+
+The crossings are the corners of the study's own configuration, which includes the sign-off configuration, so every
+bench runs with its sign-off rows and limits. Every run is
+`signoff sim studies/crossings.toml BENCH --corner CROSSING --out build/crossings/BENCH.CROSSING`, started by
+`HOPVINE_WORKERS=1 nice .venv/bin/python scripts/crossings.py --workers 2` (two ngspice runs at a time, one thread
+each). `make crossings` runs the same script. Each run's result is kept in build/crossings, and this page is built
+from all kept results, so a later run of one bench (`--bench oscillator`) replaces only that bench's runs. The sampler
+bench has no row, so its own decisions are judged from what it prints (early_lead = 1, early_lag = 0).
 """
 
 
@@ -56,40 +76,94 @@ def verdicts(log):
     return [line for line in log.read_text().splitlines() if line.startswith("row ")]
 
 
-def missed(result):
-    return [line for line in result["verdicts"] if not line.split(", ", 1)[1].startswith("met")]
+def printed(result):
+    """Figures of the run's printed line, by name."""
+    text = result["figures"].split(": ", 1)[-1]
+    return dict(item.split("=", 1) for item in text.split(", ") if "=" in item)
+
+
+def misses(result):
+    found = [line for line in result["verdicts"] if not line.split(", ", 1)[1].startswith("met")]
+    figures = printed(result)
+    for name, wanted in DECISIONS.get(result["bench"], {}).items():
+        value = figures.get(name)
+        if value is None or float(value) != wanted:
+            found.append(f"{name} = {value} (the bench's own decision, {wanted} when read right)")
+    return found
+
+
+def outcome(result):
+    if result is None:
+        return "not run"
+    if result["status"] != 0:
+        return f"failed (exit {result['status']})"
+    missed = misses(result)
+    return f"{len(missed)} missed" if missed else "met"
+
+
+def row_table(bench, results):
+    """Each row's worst figure at every crossing, from signoff's own table."""
+    names, limits, cells = [], {}, {}
+    for crossing in CROSSINGS:
+        result = results.get((bench, crossing))
+        if result is None or result["status"] != 0:
+            continue
+        if len(result["verdicts"]) != len(result["rows"]):
+            raise study.StudyError(f"{bench} {crossing}: {len(result['verdicts'])} verdicts for {len(result['rows'])} rows")
+        for line, row in zip(result["verdicts"], result["rows"]):
+            name = line.split(",", 1)[0].removeprefix("row ")
+            if name not in names:
+                names.append(name)
+            limits[name] = (row[1], row[3])
+            mark = "" if row[7].startswith("met") else f" ({row[7]})"
+            cells[(name, crossing)] = f"{row[2]}{mark}"
+    if not names:
+        return []
+    lines = ["| Row | Limit | Unit | " + " | ".join(CROSSINGS) + " |", "|---" * (3 + len(CROSSINGS)) + "|"]
+    for name in names:
+        values = [cells.get((name, crossing), "") for crossing in CROSSINGS]
+        lines.append(f"| {name} | {limits[name][0]} | {limits[name][1]} | " + " | ".join(values) + " |")
+    return lines
 
 
 def page(results):
-    lines = [HEADER.rstrip("\n")]
-    for name, text in CROSSINGS.items():
-        lines.append(f"| {name} | {text} |")
-    for bench, blocks in BENCHES.items():
-        lines += ["", f"## {bench} ({', '.join(blocks)})"]
+    blocks = "\n".join(f"| {bench} | {bench} | {', '.join(cells)} |" for bench, cells in BENCHES.items())
+    lines = [DESIGN.replace("{blocks}", blocks).rstrip("\n")]
+
+    # OUTCOME
+    lines += ["", "## Outcome", "", "| Bench | " + " | ".join(CROSSINGS) + " |", "|---" * (1 + len(CROSSINGS)) + "|"]
+    for bench in BENCHES:
+        lines.append(f"| {bench} | " + " | ".join(outcome(results.get((bench, crossing))) for crossing in CROSSINGS) + " |")
+
+    # ROWS
+    lines += ["", "## Rows", "", "The worst figure of each row at each crossing, as signoff printed it."]
+    for bench in BENCHES:
+        table = row_table(bench, results)
+        if table:
+            lines += ["", f"### {bench}", "", *table]
+
+    # FAILURES AND MISSES
+    bad = [(bench, crossing) for bench in BENCHES for crossing in CROSSINGS
+           if results.get((bench, crossing)) and outcome(results[(bench, crossing)]) != "met"]
+    if bad:
+        lines += ["", "## Failures and misses"]
+    for bench, crossing in bad:
+        result = results[(bench, crossing)]
+        title = note(bench, crossing)
+        lines += ["", f"### {bench} at {crossing}", "", f"`{result['command']}`", ""]
+        if result["status"] != 0:
+            lines += [f"The run failed with exit {result['status']}. Its last lines:", "", "```", *result["tail"], "```"]
+        else:
+            lines += ["Missed or not measured:", "", "```", *misses(result), "```"]
+        lines += ["", f"The failure note \"{title}\" gives the cause and a mend." if title else "No failure note yet."]
+
+    # PRINTED FIGURES
+    lines += ["", "## Printed figures", "", "What each run printed, after its command (elapsed_s and cpu_s are wall and CPU seconds)."]
+    for bench in BENCHES:
         for crossing in CROSSINGS:
             result = results.get((bench, crossing))
-            lines += ["", f"### {crossing}", ""]
-            if result is None:
-                lines.append("Not run yet.")
-                continue
-            lines += [f"`{result['command']}`", ""]
-            title = note(bench, crossing)
-            pointer = f" The failure note \"{title}\" gives the cause and a mend." if title else ""
-            if result["status"] != 0:
-                lines.append(f"The run failed (exit {result['status']}).{pointer}")
-                lines += ["", "```", *result["tail"], "```"]
-                continue
-            misses = missed(result)
-            if misses:
-                lines.append(f"Rows missed or not measured.{pointer}")
-                lines += ["", "```", *misses, "```", ""]
-            lines.append(f"Printed: `{result['figures'] or 'nothing'}`")
-            if result["rows"]:
-                lines += ["", "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |",
-                          "|---|---|---|---|---|---|---|---|"]
-                lines += ["| " + " | ".join(cells) + " |" for cells in result["rows"]]
-            else:
-                lines += ["", "The bench has no rows of its own."]
+            if result:
+                lines += ["", f"`{result['command']}`", "", "```", result["figures"] or "nothing", "```"]
     return "\n".join(lines) + "\n"
 
 
