@@ -92,10 +92,16 @@ def misses(result):
     return found
 
 
+def failed(result):
+    """A run that measured nothing or not every row; signoff also exits 1 on a row that is only missed."""
+    unmeasured = [line for line in result["verdicts"] if ", not measured" in line]
+    return not result["figures"] or bool(unmeasured) or (result["status"] != 0 and not misses(result))
+
+
 def outcome(result):
     if result is None:
         return "not run"
-    if result["status"] != 0:
+    if failed(result):
         return f"failed (exit {result['status']})"
     missed = misses(result)
     return f"{len(missed)} missed" if missed else "met"
@@ -106,7 +112,7 @@ def row_table(bench, results):
     names, limits, cells = [], {}, {}
     for crossing in CROSSINGS:
         result = results.get((bench, crossing))
-        if result is None or result["status"] != 0:
+        if result is None or failed(result):
             continue
         if len(result["verdicts"]) != len(result["rows"]):
             raise study.StudyError(f"{bench} {crossing}: {len(result['verdicts'])} verdicts for {len(result['rows'])} rows")
@@ -151,11 +157,21 @@ def page(results):
         result = results[(bench, crossing)]
         title = note(bench, crossing)
         lines += ["", f"### {bench} at {crossing}", "", f"`{result['command']}`", ""]
-        if result["status"] != 0:
+        if failed(result):
             lines += [f"The run failed with exit {result['status']}. Its last lines:", "", "```", *result["tail"], "```"]
         else:
             lines += ["Missed or not measured:", "", "```", *misses(result), "```"]
         lines += ["", f"The failure note \"{title}\" gives the cause and a mend." if title else "No failure note yet."]
+
+    # MENDED
+    # A note whose run now meets every row tells of a bench mended on the way.
+    mended = [(bench, crossing) for bench in BENCHES for crossing in CROSSINGS
+              if note(bench, crossing) and (bench, crossing) not in bad]
+    if mended:
+        lines += ["", "## Mended on the way", ""]
+        lines += [f"- {bench} at {crossing}: the failure note \"{note(bench, crossing)}\" gives the cause and the mend."
+                  + ("" if (bench, crossing) in results else " Not run again yet.")
+                  for bench, crossing in mended]
 
     # PRINTED FIGURES
     lines += ["", "## Printed figures", "", "What each run printed, after its command (elapsed_s and cpu_s are wall and CPU seconds)."]

@@ -1,0 +1,152 @@
+# Crossings
+
+The sign-off corners pull process, supply, temperature and passives the same way (ss at 0.665 V and 125 C with
+passives +20%, ff at 0.735 V and -40 C with passives -20%). A block that works only while these move together can
+still fail where the specification's ranges cross, so we ran each block's shortest bench once at four crossings,
+outside CI and on the schematic:
+
+| Crossing | Process | Supply | Temperature | Passives (rfactor, cfactor) |
+|---|---|---|---|---|
+| slow_cold | ss | 0.665 V | -40 C | +20% |
+| fast_hot_low_supply | ff | 0.665 V | 125 C | -20% |
+| slow_passives_low | ss | 0.665 V | 125 C | -20% |
+| fast_passives_high | ff | 0.735 V | -40 C | +20% |
+
+| Block | Bench | Cells |
+|---|---|---|
+| bias | bias | bias |
+| pump | pump | pfd, charge_pump |
+| sampler | sampler | bb_sampler |
+| tuning | tuning | integral_dac, transconductor |
+| divider | divider | prescaler, program_counter, swallow_counter, div8 |
+| oscillator | oscillator | ring, band_driver, band_bank, phase_buffer |
+
+The crossings are the corners of the study's own configuration, which includes the sign-off configuration, so every
+bench runs with its sign-off rows and limits. Every run is
+`signoff sim studies/crossings.toml BENCH --corner CROSSING --out build/crossings/BENCH.CROSSING`, started by
+`HOPVINE_WORKERS=1 nice .venv/bin/python scripts/crossings.py --workers 2` (two ngspice runs at a time, one thread
+each). `make crossings` runs the same script. Each run's result is kept in build/crossings, and this page is built
+from all kept results, so a later run of one bench (`--bench oscillator`) replaces only that bench's runs. The sampler
+bench has no row, so its own decisions are judged from what it prints (early_lead = 1, early_lag = 0).
+
+## Outcome
+
+| Bench | slow_cold | fast_hot_low_supply | slow_passives_low | fast_passives_high |
+|---|---|---|---|---|
+| bias | met | met | met | met |
+| pump | met | met | 1 missed | met |
+| sampler | met | met | met | met |
+| tuning | not run | not run | not run | not run |
+| divider | not run | not run | not run | not run |
+| oscillator | not run | not run | not run | not run |
+
+## Rows
+
+The worst figure of each row at each crossing, as signoff printed it.
+
+### bias
+
+| Row | Limit | Unit | slow_cold | fast_hot_low_supply | slow_passives_low | fast_passives_high |
+|---|---|---|---|---|---|---|
+| bias_startup | at most 1000 | ns | 12.796 | 3.4159 | 3.9451 | 11.049 |
+
+### pump
+
+| Row | Limit | Unit | slow_cold | fast_hot_low_supply | slow_passives_low | fast_passives_high |
+|---|---|---|---|---|---|---|
+| pump_mismatch | at most 5 | % | 3.29 | 3.3958 | 6.8627 (missed on the schematic) | 3.7433 |
+| pump_hold_leak | at most 119 | nA | 0.17622 | 0.13189 | 0.06213 | 0.20606 |
+
+## Failures and misses
+
+### pump at slow_passives_low
+
+`signoff sim studies/crossings.toml pump --corner slow_passives_low`
+
+Missed or not measured:
+
+```
+row pump_mismatch, missed on the schematic: 6.862669 % (at most 5) at slow_passives_low
+```
+
+The failure note "Pump mismatch at ss and 125 C with passives at -20%" gives the cause and a mend.
+
+## Mended on the way
+
+- oscillator at slow_cold: the failure note "Oscillator bench had no other temperature at the crossings" gives the cause and the mend. Not run again yet.
+
+## Printed figures
+
+What each run printed, after its command (elapsed_s and cpu_s are wall and CPU seconds).
+
+`signoff sim studies/crossings.toml bias --corner slow_cold`
+
+```
+bias slow_cold: i_cp_ua=6.1705, i_dac_ua=9.3057, i_gm_ua=18.611, i_ring_ua=9.3057, power_uw=39.879, startup_delay=1.2796e-08, startup_ns=12.796, elapsed_s=42.8
+```
+
+`signoff sim studies/crossings.toml bias --corner fast_hot_low_supply`
+
+```
+bias fast_hot_low_supply: i_cp_ua=16.839, i_dac_ua=10.841, i_gm_ua=21.681, i_ring_ua=10.841, power_uw=60.153, startup_delay=3.4159e-09, startup_ns=3.4159, elapsed_s=44.5
+```
+
+`signoff sim studies/crossings.toml bias --corner slow_passives_low`
+
+```
+bias slow_passives_low: i_cp_ua=17.351, i_dac_ua=11.996, i_gm_ua=23.992, i_ring_ua=11.996, power_uw=65.631, startup_delay=3.9451e-09, startup_ns=3.9451, elapsed_s=44.5
+```
+
+`signoff sim studies/crossings.toml bias --corner fast_passives_high`
+
+```
+bias fast_passives_high: i_cp_ua=6.2374, i_dac_ua=9.1311, i_gm_ua=18.262, i_ring_ua=9.1311, power_uw=43.005, startup_delay=1.1049e-08, startup_ns=11.049, elapsed_s=43.4
+```
+
+`signoff sim studies/crossings.toml pump --corner slow_cold`
+
+```
+pump slow_cold: icp_up_ua=26.559, icp_dn_ua=26.327, mismatch_pct=3.29, dead_zone_ps=0, gain_min_pct=99.976, gain_max_pct=104.43, hold_leak_na=0.17622, elapsed_s=306.5
+```
+
+`signoff sim studies/crossings.toml pump --corner fast_hot_low_supply`
+
+```
+pump fast_hot_low_supply: icp_up_ua=71.791, icp_dn_ua=71.482, mismatch_pct=3.3958, dead_zone_ps=0, gain_min_pct=100.19, gain_max_pct=105.28, hold_leak_na=0.13189, elapsed_s=276.8
+```
+
+`signoff sim studies/crossings.toml pump --corner slow_passives_low`
+
+```
+pump slow_passives_low: icp_up_ua=70.408, icp_dn_ua=70.601, mismatch_pct=6.8627, dead_zone_ps=0, gain_min_pct=98.923, gain_max_pct=102.32, hold_leak_na=0.06213, elapsed_s=313.9
+```
+
+`signoff sim studies/crossings.toml pump --corner fast_passives_high`
+
+```
+pump fast_passives_high: icp_up_ua=26.976, icp_dn_ua=27.081, mismatch_pct=3.7433, dead_zone_ps=0, gain_min_pct=100.31, gain_max_pct=104.42, hold_leak_na=0.20606, elapsed_s=318.8
+```
+
+`signoff sim studies/crossings.toml sampler --corner slow_cold`
+
+```
+sampler slow_cold: early_lead=1, early_lag=0, sampler_offset_ps=-0.76293, elapsed_s=143.1
+```
+
+`signoff sim studies/crossings.toml sampler --corner fast_hot_low_supply`
+
+```
+sampler fast_hot_low_supply: early_lead=1, early_lag=0, sampler_offset_ps=0.4967, elapsed_s=123.4
+```
+
+`signoff sim studies/crossings.toml sampler --corner slow_passives_low`
+
+```
+sampler slow_passives_low: early_lead=1, early_lag=0, sampler_offset_ps=0.19062, elapsed_s=149.1
+```
+
+`signoff sim studies/crossings.toml sampler --corner fast_passives_high`
+
+```
+sampler fast_passives_high: early_lead=1, early_lag=0, sampler_offset_ps=-0.43414, elapsed_s=143.3
+```
