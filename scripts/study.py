@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/hopvine.toml"
 ROW = re.compile(r"^\| (?!Row \|)(?!---)(.+)$", re.M)
+CELL = re.compile(r"(?<!\\)\|")  # a cell may hold an escaped bar, as in |mean|
 
 
 class StudyError(RuntimeError):
@@ -33,7 +34,7 @@ def run(bench, corner, settings, out, root=ROOT, config=CONFIG):
     rows = []
     if table.exists():
         for match in ROW.finditer(table.read_text()):
-            cells = [cell.strip() for cell in match[1].rstrip("|").split("|")]
+            cells = [cell.strip() for cell in CELL.split(match[1].rstrip("|"))]
             if len(cells) != 8:
                 raise StudyError(f"{table}: row of {len(cells)} cells")
             rows.append(cells)
