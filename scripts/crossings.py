@@ -27,7 +27,7 @@ BENCHES = {
     "pump": ["pfd", "charge_pump"],
     "sampler": ["bb_sampler"],
     "tuning": ["integral_dac", "transconductor"],
-    "divider": ["prescaler", "program_counter", "swallow_counter", "div8"],
+    "divider": ["prescaler", "program_counter", "swallow_counter"],
     "oscillator": ["ring", "band_driver", "band_bank", "phase_buffer"],
 }
 
@@ -57,9 +57,11 @@ The crossings are the corners of the study's own configuration, which includes t
 bench runs with its sign-off rows and limits. Every run is
 `signoff sim studies/crossings.toml BENCH --corner CROSSING --out build/crossings/BENCH.CROSSING`, started by
 `HOPVINE_WORKERS=1 nice .venv/bin/python scripts/crossings.py --workers 2` (two ngspice runs at a time, one thread
-each). `make crossings` runs the same script. Each run's result is kept in build/crossings, and this page is built
+each). The study's configuration triples every time-out, since a bench on one worker takes longer than in the
+sign-off run. `make crossings` runs the same script. Each run's result is kept in build/crossings, and this page is built
 from all kept results, so a later run of one bench (`--bench oscillator`) replaces only that bench's runs. The sampler
-bench has no row, so its own decisions are judged from what it prints (early_lead = 1, early_lag = 0).
+bench has no row, so its own decisions are judged from what it prints (early_lead = 1, early_lag = 0). The monitor
+divider (div8) has no bench shorter than the phases bench and is not part of this study.
 """
 
 
