@@ -18,16 +18,18 @@ outside CI and on the schematic:
 | pump | pump | pfd, charge_pump |
 | sampler | sampler | bb_sampler |
 | tuning | tuning | integral_dac, transconductor |
-| divider | divider | prescaler, program_counter, swallow_counter, div8 |
+| divider | divider | prescaler, program_counter, swallow_counter |
 | oscillator | oscillator | ring, band_driver, band_bank, phase_buffer |
 
 The crossings are the corners of the study's own configuration, which includes the sign-off configuration, so every
 bench runs with its sign-off rows and limits. Every run is
 `signoff sim studies/crossings.toml BENCH --corner CROSSING --out build/crossings/BENCH.CROSSING`, started by
 `HOPVINE_WORKERS=1 nice .venv/bin/python scripts/crossings.py --workers 2` (two ngspice runs at a time, one thread
-each). `make crossings` runs the same script. Each run's result is kept in build/crossings, and this page is built
+each). The study's configuration triples every time-out, since a bench on one worker takes longer than in the
+sign-off run. `make crossings` runs the same script. Each run's result is kept in build/crossings, and this page is built
 from all kept results, so a later run of one bench (`--bench oscillator`) replaces only that bench's runs. The sampler
-bench has no row, so its own decisions are judged from what it prints (early_lead = 1, early_lag = 0).
+bench has no row, so its own decisions are judged from what it prints (early_lead = 1, early_lag = 0). The monitor
+divider (div8) has no bench shorter than the phases bench and is not part of this study.
 
 ## Outcome
 
@@ -37,7 +39,7 @@ bench has no row, so its own decisions are judged from what it prints (early_lea
 | pump | met | met | 1 missed | met |
 | sampler | met | met | met | met |
 | tuning | not run | not run | not run | not run |
-| divider | not run | not run | not run | not run |
+| divider | met | met | met | met |
 | oscillator | not run | not run | not run | not run |
 
 ## Rows
@@ -57,6 +59,14 @@ The worst figure of each row at each crossing, as signoff printed it.
 | pump_mismatch | at most 5 | % | 3.29 | 3.3958 | 6.8627 (missed on the schematic) | 3.7433 |
 | pump_hold_leak | at most 119 | nA | 0.17622 | 0.13189 | 0.06213 | 0.20606 |
 
+### divider
+
+| Row | Limit | Unit | slow_cold | fast_hot_low_supply | slow_passives_low | fast_passives_high |
+|---|---|---|---|---|---|---|
+| divider_count | at most 0 |  | 0 | 0 | 0 | 0 |
+| divider_duty_low | at least 40 | % | 49.627 | 49.704 | 49.568 | 49.756 |
+| divider_duty_high | at most 60 | % | 54.842 | 54.772 | 54.887 | 54.718 |
+
 ## Failures and misses
 
 ### pump at slow_passives_low
@@ -73,6 +83,7 @@ The failure note "Pump mismatch at ss and 125 C with passives at -20%" gives the
 
 ## Mended on the way
 
+- tuning at slow_cold: the failure note "Tuning bench timed out on one worker at the crossings" gives the cause and the mend. Not run again yet.
 - oscillator at slow_cold: the failure note "Oscillator bench had no other temperature at the crossings" gives the cause and the mend. Not run again yet.
 
 ## Printed figures
@@ -149,4 +160,28 @@ sampler slow_passives_low: early_lead=1, early_lag=0, sampler_offset_ps=0.19062,
 
 ```
 sampler fast_passives_high: early_lead=1, early_lag=0, sampler_offset_ps=-0.43414, elapsed_s=143.3
+```
+
+`signoff sim studies/crossings.toml divider --corner slow_cold`
+
+```
+divider slow_cold: clock_span=3.968e-09, clock_period=1.984e-10, n10_span=1.984e-09, n10_rise=4.7753e-09, n10_fall=3.7897e-09, n10_ratio=10, n10_count_error=0, n10_duty=50.321, n11_span=2.1824e-09, n11_rise=5.172e-09, n11_fall=4.1865e-09, n11_ratio=11, n11_count_error=0, n11_duty=54.842, n12_span=2.3808e-09, n12_rise=3.1878e-09, n12_fall=4.3694e-09, n12_ratio=12, n12_count_error=0, n12_duty=49.627, n13_span=2.5792e-09, n13_rise=3.3861e-09, n13_fall=4.7662e-09, n13_ratio=13, n13_count_error=0, n13_duty=53.506, n14_span=2.7776e-09, n14_rise=3.5848e-09, n14_fall=4.9801e-09, n14_ratio=14 and 28 more
+```
+
+`signoff sim studies/crossings.toml divider --corner fast_hot_low_supply`
+
+```
+divider fast_hot_low_supply: clock_span=3.968e-09, clock_period=1.984e-10, n10_span=1.984e-09, n10_rise=3.566e-09, n10_fall=4.5628e-09, n10_ratio=10, n10_count_error=0, n10_duty=50.242, n11_span=2.1824e-09, n11_rise=3.5659e-09, n11_fall=4.7612e-09, n11_ratio=11, n11_count_error=0, n11_duty=54.772, n12_span=2.3808e-09, n12_rise=3.5657e-09, n12_fall=4.7491e-09, n12_ratio=12, n12_count_error=0, n12_duty=49.704, n13_span=2.5792e-09, n13_rise=3.5656e-09, n13_fall=4.9475e-09, n13_ratio=13, n13_count_error=0, n13_duty=53.579, n14_span=2.7776e-09, n14_rise=3.5659e-09, n14_fall=4.9597e-09, n14_ratio=14 and 28 more
+```
+
+`signoff sim studies/crossings.toml divider --corner slow_passives_low`
+
+```
+divider slow_passives_low: clock_span=3.968e-09, clock_period=1.984e-10, n10_span=1.984e-09, n10_rise=4.3937e-09, n10_fall=3.409e-09, n10_ratio=10, n10_count_error=0, n10_duty=50.368, n11_span=2.1824e-09, n11_rise=3.7983e-09, n11_fall=4.9962e-09, n11_ratio=11, n11_count_error=0, n11_duty=54.887, n12_span=2.3808e-09, n12_rise=3.9965e-09, n12_fall=5.1766e-09, n12_ratio=12, n12_count_error=0, n12_duty=49.568, n13_span=2.5792e-09, n13_rise=4.1948e-09, n13_fall=5.5734e-09, n13_ratio=13, n13_count_error=0, n13_duty=53.453, n14_span=2.7776e-09, n14_rise=5.1871e-09, n14_fall=3.8058e-09, n14_ratio=14 and 28 more
+```
+
+`signoff sim studies/crossings.toml divider --corner fast_passives_high`
+
+```
+divider fast_passives_high: clock_span=3.968e-09, clock_period=1.984e-10, n10_span=1.984e-09, n10_rise=4.7388e-09, n10_fall=3.7505e-09, n10_ratio=10, n10_count_error=0, n10_duty=50.185, n11_span=2.1824e-09, n11_rise=5.1355e-09, n11_fall=4.1473e-09, n11_ratio=11, n11_count_error=0, n11_duty=54.718, n12_span=2.3808e-09, n12_rise=3.1514e-09, n12_fall=4.336e-09, n12_ratio=12, n12_count_error=0, n12_duty=49.756, n13_span=2.5792e-09, n13_rise=3.3497e-09, n13_fall=4.7328e-09, n13_ratio=13, n13_count_error=0, n13_duty=53.625, n14_span=2.7776e-09, n14_rise=3.5483e-09, n14_fall=4.9409e-09, n14_ratio=14 and 28 more
 ```
