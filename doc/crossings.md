@@ -38,7 +38,7 @@ divider (div8) has no bench shorter than the phases bench and is not part of thi
 | bias | met | met | met | met |
 | pump | met | met | 1 missed | met |
 | sampler | met | met | met | met |
-| tuning | not run | not run | not run | not run |
+| tuning | failed (exit 1) | 3 missed | not run | not run |
 | divider | met | met | met | met |
 | oscillator | not run | not run | not run | not run |
 
@@ -58,6 +58,14 @@ The worst figure of each row at each crossing, as signoff printed it.
 |---|---|---|---|---|---|---|
 | pump_mismatch | at most 5 | % | 3.29 | 3.3958 | 6.8627 (missed on the schematic) | 3.7433 |
 | pump_hold_leak | at most 119 | nA | 0.17622 | 0.13189 | 0.06213 | 0.20606 |
+
+### tuning
+
+| Row | Limit | Unit | slow_cold | fast_hot_low_supply | slow_passives_low | fast_passives_high |
+|---|---|---|---|---|---|---|
+| gm_linearity | at most 2 | % |  | 3.5168 (missed on the schematic) |  |  |
+| dac_carry_dnl | at most 0.5 | LSB |  | 98.548 (missed on the schematic) |  |  |
+| dac_carry_monotonic | at most 0 |  |  | 491 (missed on the schematic) |  |  |
 
 ### divider
 
@@ -81,9 +89,36 @@ row pump_mismatch, missed on the schematic: 6.862669 % (at most 5) at slow_passi
 
 The failure note "Pump mismatch at ss and 125 C with passives at -20%" gives the cause and a mend.
 
+### tuning at slow_cold
+
+`signoff sim studies/crossings.toml tuning --corner slow_cold`
+
+The run failed with exit 1. Its last lines:
+
+```
+row dac_carry_dnl, not measured: 1 of 1 runs gave no value: at slow_cold, the command of bench tuning exited with 1: tuning bench failed: SimulationError('seed 6: a carry code moved 0.571 LSB in its last samples'); see build/crossings/tuning.slow_cold/spec/tuning/slow_cold/command.log
+row dac_carry_monotonic, not measured: 1 of 1 runs gave no value: at slow_cold, the command of bench tuning exited with 1: tuning bench failed: SimulationError('seed 6: a carry code moved 0.571 LSB in its last samples'); see build/crossings/tuning.slow_cold/spec/tuning/slow_cold/command.log
+Not a sign-off. Schematic of integral_dac, transconductor, bias; runs in build/crossings/tuning.slow_cold/spec
+```
+
+The failure note "Tuning bench timed out on one worker at the crossings" gives the cause and a mend.
+
+### tuning at fast_hot_low_supply
+
+`signoff sim studies/crossings.toml tuning --corner fast_hot_low_supply`
+
+Missed or not measured:
+
+```
+row gm_linearity, missed on the schematic: 3.51685 % (at most 2) at fast_hot_low_supply
+row dac_carry_dnl, missed on the schematic: 98.5481 LSB (at most 0.5) at fast_hot_low_supply
+row dac_carry_monotonic, missed on the schematic: 491 (at most 0) at fast_hot_low_supply
+```
+
+The failure note "Tuning rows at ff, 125 C and 0.665 V" gives the cause and a mend.
+
 ## Mended on the way
 
-- tuning at slow_cold: the failure note "Tuning bench timed out on one worker at the crossings" gives the cause and the mend. Not run again yet.
 - oscillator at slow_cold: the failure note "Oscillator bench had no other temperature at the crossings" gives the cause and the mend. Not run again yet.
 
 ## Printed figures
@@ -160,6 +195,18 @@ sampler slow_passives_low: early_lead=1, early_lag=0, sampler_offset_ps=0.19062,
 
 ```
 sampler fast_passives_high: early_lead=1, early_lag=0, sampler_offset_ps=-0.43414, elapsed_s=143.3
+```
+
+`signoff sim studies/crossings.toml tuning --corner slow_cold`
+
+```
+tuning slow_cold: the command of bench tuning exited with 1: tuning bench failed: SimulationError('seed 6: a carry code moved 0.571 LSB in its last samples'); see build/crossings/tuning.slow_cold/spec/tuning/slow_cold/command.log
+```
+
+`signoff sim studies/crossings.toml tuning --corner fast_hot_low_supply`
+
+```
+tuning fast_hot_low_supply: dac_lsb_ua=0.13291, dac_fullscale_ua=135.97, dac_dnl_lsb=0.057646, dac_inl_lsb=0.45608, dac_monotonic=1, pedestal_ua=577.44, dac_carry_dnl_lsb=98.548, dac_carry_dnl_worst_lsb=60.724, dac_carry_nonmonotonic=491, pedestal_mean_ua=563.38, pedestal_sigma_ua=311.37, pedestal_sigma_pct=55.269, dac_settle_ns=0.073993, gm_ms=0.65794, gm_linearity_pct=3.5168, iq_ua=70.186, itune_v=0.29998, pedestal_headroom_mv=198.95, dac_headroom_mv=225.96, gm_headroom_mv=205.07, cpu_s=1646.7
 ```
 
 `signoff sim studies/crossings.toml divider --corner slow_cold`
