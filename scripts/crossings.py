@@ -143,6 +143,10 @@ def page(results):
     for bench in BENCHES:
         lines.append(f"| {bench} | " + " | ".join(outcome(results.get((bench, crossing))) for crossing in CROSSINGS) + " |")
 
+    missing = [f"{bench} at {crossing}" for bench in BENCHES for crossing in CROSSINGS if (bench, crossing) not in results]
+    if missing:
+        lines += ["", f"Not run yet: {', '.join(missing)}. Each is made by the script with `--bench BENCH --crossing CROSSING`."]
+
     # ROWS
     lines += ["", "## Rows", "", "The worst figure of each row at each crossing, as signoff printed it."]
     for bench in BENCHES:

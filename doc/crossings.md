@@ -42,6 +42,8 @@ divider (div8) has no bench shorter than the phases bench and is not part of thi
 | divider | met | met | met | met |
 | oscillator | not run | not run | not run | not run |
 
+Not run yet: tuning at slow_passives_low, tuning at fast_passives_high, oscillator at slow_cold, oscillator at fast_hot_low_supply, oscillator at slow_passives_low, oscillator at fast_passives_high. Each is made by the script with `--bench BENCH --crossing CROSSING`.
+
 ## Rows
 
 The worst figure of each row at each crossing, as signoff printed it.
@@ -101,7 +103,7 @@ row dac_carry_monotonic, not measured: 1 of 1 runs gave no value: at slow_cold, 
 Not a sign-off. Schematic of integral_dac, transconductor, bias; runs in build/crossings/tuning.slow_cold/spec
 ```
 
-The failure note "Tuning bench timed out on one worker at the crossings" gives the cause and a mend.
+The failure note "Tuning bench at the slow_cold crossing: a time-out and an unsettled seed" gives the cause and a mend.
 
 ### tuning at fast_hot_low_supply
 
