@@ -94,8 +94,8 @@ The model bench measures Icp, R, Cripple, Gm, the DAC LSB and step, the band map
 | loop, ff | 35.3 (fit 3.8, divider 0.4, pump 0.3, settling run 6.5, probe 1.9, two transistor runs 11.2 and 11.2) | CI |
 | model, tt, ss, ff: ngspice alone, and the whole bench with its Python ramp and Icarus | 17.2, 12.9, 26.1; 21.2, 17.4, 30.1 | CI |
 | oscillator, tt, ss, ff | 9.9, 10.0, 11.7 | CI |
-| oscillator with the ring's parallel instances, tt, ss (one worker, the ss run with a failed cold start) | 20.6, 26.3 | sim tt, ss |
-| phases, tt (each seed at its own band and word, with a start run for each new setting) | 37.8 | sim tt |
+| oscillator with the ring's parallel instances, tt, ss, ff (one worker, the ss run with a failed cold start) | 20.6, 26.3, 22.5 | sim tt, ss, ff |
+| phases, tt, ss (each seed at its own band and word, with a start run for each new setting) | 37.8, 77.5 | sim tt, ss |
 | logic | 2.3 | CI |
 | every process of the sign-off run, as `.ci/run` measures it | 217.6 | CI |
 | pump at tt (deck bench, elapsed seconds of the ngspice run) | 156 s | sim tt, with the boost leg (not run in CI) |

@@ -47,16 +47,17 @@ Three things changed together.
 | latch devices | 1 × 325 fins | unchanged |
 | buffer first stage, n and p | 1 × 4 fins | 2 × 2 fins |
 
-The ring went from 75 to 372 transistors and each buffer from 8 to 10, so the core went from 1,358 to 1,671 (23% more). The deck without offsets stayed where it was: band 3 runs 3.6365 to 4.2058 GHz over the word and 4.0036 GHz at word 653 (4.0035 GHz before, from the rounding of the junction values), with its worst spacing 0.23 ps from T/8. The oscillator bench (`signoff sim signoff/hopvine.toml oscillator --corner tt`) gave 1.2855 and 5.1409 GHz with overlap 0.4807, at 125 °C 1.3251 and 5.0531 GHz with overlap 0.4652, and a step of 452.37 and 468.92 LSB (drift 3.66%, against 3.67% before, on the open-items list). It took 1,239 CPU-s at tt, about twice the 580 CPU-s that it took before. At ss the cold operating point at word 0, seeded from the one at word 1023, failed after about six CPU-minutes, as in the second attempt. The bench now walks such a point over from the warm end at the same word in three steps of temperature, each seeded with the one before, which converged. The ss run then gave 0.9537 and 4.4031 GHz with overlap 0.3962, at −40 °C 0.9232 and 4.6265 GHz with overlap 0.4168, and a step of 622.40 and 603.32 LSB (drift 3.07%), each within 0.01 GHz, 0.001 and 0.3 LSB of the CI run before, in 1,576 CPU-s with the failed start. OSC_FF
+The ring went from 75 to 372 transistors and each buffer from 8 to 10, so the core went from 1,358 to 1,671 (23% more). The deck without offsets stayed where it was: band 3 runs 3.6365 to 4.2058 GHz over the word and 4.0036 GHz at word 653 (4.0035 GHz before, from the rounding of the junction values), with its worst spacing 0.23 ps from T/8. The oscillator bench (`signoff sim signoff/hopvine.toml oscillator --corner tt`) gave 1.2855 and 5.1409 GHz with overlap 0.4807, at 125 °C 1.3251 and 5.0531 GHz with overlap 0.4652, and a step of 452.37 and 468.92 LSB (drift 3.66%, against 3.67% before, on the open-items list). It took 1,239 CPU-s at tt, about twice the 580 CPU-s that it took before. At ss the cold operating point at word 0, seeded from the one at word 1023, failed after about six CPU-minutes, as in the second attempt. The bench now walks such a point over from the warm end at the same word in three steps of temperature, each seeded with the one before, which converged. The ss run then gave 0.9537 and 4.4031 GHz with overlap 0.3962, at −40 °C 0.9232 and 4.6265 GHz with overlap 0.4168, and a step of 622.40 and 603.32 LSB (drift 3.07%), each within 0.01 GHz, 0.001 and 0.3 LSB of the CI run before, in 1,576 CPU-s with the failed start. At ff it gave 1.8773 and 6.1680 GHz with overlap 0.5886, at 125 °C 1.8990 and 5.8516 GHz with overlap 0.6422, and a step of 298.96 and 323.60 LSB (drift 8.24%, 8.26% before), in 1,348 CPU-s. Every range and overlap row is met at tt, ss and ff as before.
 
 The phases bench (`signoff sim signoff/hopvine.toml phases --corner CORNER`) then gave:
 
 | corner | figure | \|mean\| | σ | worst seed | seed frequencies | bands | CPU |
 |---|---|---|---|---|---|---|---|
 | tt | 11.36 ps | 6.20 ps | 1.72 ps | 10.67 ps (seed 13) | 3.973 to 4.036 GHz | 1 to 4 | 37.8 min |
-PHASES_SS
-PHASES_FF
+| ss | 11.18 ps | 6.06 ps | 1.70 ps | 10.40 ps (seed 13) | 3.962 to 4.039 GHz | 0 to 1 | 77.5 min |
 
-At the nominal setting the seeds ran 3.59 to 4.43 GHz at tt, against 1.6 to 5.9 GHz with the five-instance ring, so the split mirror took most of the frequency spread. Each seed needed two or three runs (66 in all at tt). A seed run takes about 40 CPU-s against 27 CPU-s before the split, and each new band and word needs a start run of its own without offsets, so the bench now costs more than the 30 CPU-minutes a corner that it was meant to keep within.
+The ff corner has not been run on this design yet.
 
-The row is still missed, by a factor of about 1.9 at tt. In the worst seed the pairs k and k + 4 carry about the same error and the sign alternates from pair to pair (−7.6, +4.9, −2.6, +6.8, −5.9, +4.3, −6.8 and +7.0 ps on rising edges), so each stage's delay still moves as a whole. The figure is set mostly by |mean|, the worst of sixteen pair errors, so each pair's spread must fall by about half again. Splitting the starving devices further costs transistors in every bench that runs the core. A stage whose head current follows its own foot, or starving devices at a lower gm/ID, would attack the stage delay at its cause, and the buffers' first stage would need to be larger as well, which loads the ring. These change the deck without offsets and have not been tried.
+At the nominal setting the seeds ran 3.59 to 4.43 GHz at tt, against 1.6 to 5.9 GHz with the five-instance ring, so the split mirror took most of the frequency spread. Each seed needed two or three runs (66 in all at tt). A seed run takes about 40 CPU-s against 27 CPU-s before the split, and each new band and word needs a start run of its own without offsets, so the bench now costs more than the 30 CPU-minutes a corner that it was meant to keep within. At ss the start runs alone took 47.7 CPU-minutes, against 29.7 for the seed runs.
+
+The row is still missed, by a factor of about 1.9 at tt and ss. In the worst seed the pairs k and k + 4 carry about the same error and the sign alternates from pair to pair (−7.6, +4.9, −2.6, +6.8, −5.9, +4.3, −6.8 and +7.0 ps on rising edges), so each stage's delay still moves as a whole. The figure is set mostly by |mean|, the worst of sixteen pair errors, so each pair's spread must fall by about half again. Splitting the starving devices further costs transistors in every bench that runs the core. A stage whose head current follows its own foot, or starving devices at a lower gm/ID, would attack the stage delay at its cause, and the buffers' first stage would need to be larger as well, which loads the ring. These change the deck without offsets and have not been tried.
