@@ -44,7 +44,7 @@ Figures come from the schematic on the ASAP7 models (no analog layout exists on 
 | the same at 125 °C: lowest, highest, overlap | 1.33, 5.05 GHz, 0.465 | ≤ 2.4, ≥ 4.2 GHz, ≥ 0.25 | schematic, oscillator bench, CI |
 | up step of the 4 GHz band pair, change from 25 to 125 °C | 3.67% | within ±2% | schematic, oscillator bench, CI |
 | static phase error at the sampler inputs, \|mean\| + 3σ over 30 seeds at 15 mV (ss, ff) | 2.46 ps (5.47, 2.35 ps) | ≤ 12 ps | schematic, detector bench, CI |
-| worst neighbouring phase spacing error at the buffers, \|mean\| + 3σ over 30 seeds, each at 4 GHz with its own band and word | 11.36 ps | ≤ 6 ps (not met) | schematic, phases bench, sim tt |
+| worst neighbouring phase spacing error at the buffers, \|mean\| + 3σ over 30 seeds, each at 4 GHz with its own band and word (ss) | 11.36 ps (11.18 ps) | ≤ 6 ps (not met) | schematic, phases bench, sim tt and ss |
 | power of the core at 4 GHz with the word held (ring 4.30, buffers 0.66, DAC 0.49 mW), and with the logic's 1.0 mW estimate | 5.75 mW, 6.75 mW | ≤ 20 mW | schematic, power bench, sim tt |
 | peak phase error of a hand-over through the final flops and the transistor DAC, worse direction (ss, ff) | 0.88 ps (2.14, 0.47 ps) | ≤ 5 ps (row of the project) | schematic, hand-over bench, CI |
 | bias start-up; pump up/down mismatch over vref ± 60 mV; pump leak on hold | 6.6 ns; 2.84%; 0.19 nA (ss 7.5 ns, 3.71%, 0.12 nA; ff 5.2 ns, 2.64%, 0.21 nA) | ≤ 1 µs, ≤ 5%, ≤ 119 nA (rows of the project) | schematic, bias and pump benches, CI |
