@@ -700,7 +700,28 @@ def words_at(folder, ref):
 
 # SETTLING RUN (behavioural oscillator and divider, every other block on transistors)
 
-def behavioural_deck(folder, fit, gains, word, source, windows_text, start_error, integrator_until, enable="hi"):
+# BEHAVIOURAL START
+# The operating point of the behavioural decks finds itune only through gmin stepping, and at ff that
+# failed with NaN from a fit that differed by microvolts from fits that converged. The DAC sees word 0
+# during the operating point, so itune is seeded by .nodeset at the fitted level of word 0, which is
+# where the operating point lies. A deck whose seeded start still fails runs once more without the seed.
+SEEDED_STARTS = (True, False)
+
+
+def behavioural_run(folder, name, body):
+    """Log and CPU-s of the deck body(seeded), from the seeded start and then the unseeded one. The log
+    names the fallback, and the CPU-s of a failed attempt are not counted."""
+    for seeded in SEEDED_STARTS:
+        try:
+            return simulate(folder, name, body(seeded))
+        except spice.SimulationError as error:
+            if seeded == SEEDED_STARTS[-1] or not start_failed(error):
+                raise
+            log(f"{folder}: no operating point with itune seeded ({error}); running without the seed")
+
+
+def behavioural_deck(folder, fit, gains, word, source, windows_text, start_error, integrator_until, enable="hi",
+                     seeded=True):
     """The settling run's deck up to its analysis: the fitted oscillator and divider, every other block
     on transistors and the integrator RTL."""
     volts, amps, hertz = (fit["curve"][name] for name in ("voltage", "current", "frequency"))
@@ -730,6 +751,7 @@ rdivided divided divraw 1k
 cdivided divraw 0 10f
 xdivdrv vdd 0 divraw div clock_driver
 .ic v(phase)=0
+{f".nodeset v(itune)={volts[0]:.6g}" if seeded else ""}
 
 * TRANSISTOR BLOCKS
 xbias vdd 0 en icp idac igm iring bias
@@ -745,8 +767,8 @@ xsampler vdd 0 ref div early bb_sampler
 def settling_run(folder, fit, gains, preset):
     edges, release, source = reference(FIRST_EDGE, SETTLE_CYCLES, step_cycle=SETTLE_CYCLES)
     stop = edges[-1] + PERIOD * 0.9
-    body = f"""
-{behavioural_deck(folder, fit, gains, preset, source, windows(edges, stop), START_ERROR, release)}
+    body = lambda seeded: f"""
+{behavioural_deck(folder, fit, gains, preset, source, windows(edges, stop), START_ERROR, release, seeded=seeded)}
 .tran 1p {stop:.4e} 0 {LONG_STEP}
 .control
 {KEEP_TRTOL}
@@ -756,7 +778,7 @@ wrdata tuning.txt v(vp) v(vref) v(itune)
 wrdata word.txt {" ".join(f"v(w{index})" for index in range(10))}
 .endc
 """
-    used = simulate(folder, "settle", body)[1]
+    used = behavioural_run(folder, "settle", body)[1]
     ref, div, errors = phase_record(folder, "settle", FIRST_EDGE)
     return errors, words_at(folder, ref), used
 
@@ -811,8 +833,8 @@ def cycle_slips(ref_edges, div_edges, after):
 def hold_run(folder, fit, gains, word):
     edges, release, source = hold_reference()
     stop = edges[-1] + PERIOD * 0.6
-    body = f"""
-{behavioural_deck(folder, fit, gains, word, source, "", 0.0, FIRST_EDGE - PERIOD / 2, enable="enable")}
+    body = lambda seeded: f"""
+{behavioural_deck(folder, fit, gains, word, source, "", 0.0, FIRST_EDGE - PERIOD / 2, enable="enable", seeded=seeded)}
 .tran 1p {stop:.4e} 0 {max_step()}
 .control
 {KEEP_TRTOL}
@@ -821,7 +843,7 @@ wrdata hold.txt v(ref) v(div)
 wrdata tuning.txt v(vp) v(vref) v(itune)
 .endc
 """
-    used = simulate(folder, "hold", body)[1]
+    used = behavioural_run(folder, "hold", body)[1]
     vdd = spice.corner()["vdd"]
     folder = Path(folder)
     data = measure.read_wrdata(folder / "hold.txt", ["v(ref)", "v(div)"])

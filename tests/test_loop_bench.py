@@ -157,6 +157,63 @@ def test_a_deck_that_fails_otherwise_is_not_restarted(monkeypatch):
         bench.started("folder", "probe", lambda start, uic: start, lambda: pytest.fail("no free operating point needed"))
 
 
+# BEHAVIOURAL START
+
+def behavioural_fit():
+    words = np.linspace(0, 1023, 12)
+    return {"n": 16, "target_hz": 4e9, "band": 7,
+            "curve": {"voltage": 0.3315 + 9.6e-6 * words, "current": 810e-6 + 0.17e-6 * words,
+                      "frequency": 3.76e9 + 0.6e6 * words}}
+
+
+def test_behavioural_deck_seeds_itune_at_word_0(tmp_path):
+    gains = {"ki_mantissa": 3, "ki_exponent": 7}
+    seeded = bench.behavioural_deck(tmp_path, behavioural_fit(), gains, 400, "", "", 100e-12, 3e-9)
+    assert ".nodeset v(itune)=0.3315\n" in seeded
+    plain = bench.behavioural_deck(tmp_path, behavioural_fit(), gains, 400, "", "", 100e-12, 3e-9, seeded=False)
+    assert ".nodeset" not in plain
+    assert plain.replace("\n", "") == seeded.replace(".nodeset v(itune)=0.3315", "").replace("\n", "")
+
+
+def test_a_behavioural_deck_without_an_operating_point_runs_unseeded(monkeypatch):
+    monkeypatch.setattr(bench, "log", lambda *words: None)
+    decks = []
+
+    def simulate(folder, name, body):
+        decks.append(body)
+        if len(decks) == 1:
+            raise bench.spice.SimulationError("deck: ['Error: Transient op failed, timestep too small']")
+        return "log", 5.0
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    assert bench.behavioural_run("folder", "settle", lambda seeded: f"seeded={seeded}") == ("log", 5.0)
+    assert decks == ["seeded=True", "seeded=False"]
+
+
+def test_a_behavioural_deck_fails_after_both_starts_or_otherwise(monkeypatch):
+    monkeypatch.setattr(bench, "log", lambda *words: None)
+    decks = []
+
+    def no_start(folder, name, body):
+        decks.append(body)
+        raise bench.spice.SimulationError("deck: ['Error: Transient op failed, timestep too small']")
+
+    monkeypatch.setattr(bench, "simulate", no_start)
+    with pytest.raises(bench.spice.SimulationError, match="op failed"):
+        bench.behavioural_run("folder", "settle", lambda seeded: f"seeded={seeded}")
+    assert decks == ["seeded=True", "seeded=False"]
+
+    def no_measure(folder, name, body):
+        decks.append(body)
+        raise bench.spice.SimulationError("deck: ['Error: measure t_last failed']")
+
+    decks.clear()
+    monkeypatch.setattr(bench, "simulate", no_measure)
+    with pytest.raises(bench.spice.SimulationError, match="t_last"):
+        bench.behavioural_run("folder", "settle", lambda seeded: f"seeded={seeded}")
+    assert decks == ["seeded=True"]
+
+
 # STEP AGREEMENT
 
 def test_agreement_cancels_what_the_runs_share():
