@@ -28,3 +28,17 @@ These starts did not help on the failing deck:
 The DAC sees word 0 during the operating point, so the settling and hold decks seed itune by `.nodeset` at the fitted level of word 0, which is where the operating point lies. The seed only starts the Newton iterations, and the solution is still the deck's own operating point. The failing deck converged with the seed, and so did every one of the 22 perturbed decks. A deck whose seeded start still fails runs once more without the seed, and the log names that fallback.
 
 The power bench now takes the divider program at N = 16 from the loop bench's program of N.
+
+In `signoff sim signoff/hopvine.toml loop --corner ff` of this tree, the settling deck started from the seed through dynamic gmin stepping, and every loop row at ff was met on the schematic:
+
+| figure | ff |
+|---|---|
+| band, lock word, preset | 7, 395.89, 400 |
+| lock error over the last 40 cycles | 15.41 ps |
+| integral word moved towards the lock word | 1 LSB |
+| count error, correction sign | 0, 1 |
+| step agreement against the model | 1.34% |
+| reference spur | −55.3 dBc |
+| CPU, whole bench (settling run) | 58.8 min (9.8 min) |
+
+The run shared the machine with other runs at a load of about 10 on 8 cores. Its two transistor runs took 18.3 and 17.5 CPU-minutes, against 11.2 each in the last clean-clone run.
