@@ -23,6 +23,7 @@ Figures come from the schematic on the ASAP7 models (no analog layout exists on 
 | integral word moved towards the lock word within 60 cycles | 1 LSB | ≥ 1 LSB | schematic, loop bench, CI |
 | count error and correction sign over ten cycles with a ±20 ps step, whole transistor core | 0, 1 | 0, 1 | schematic, loop bench, CI |
 | step response, difference of the two transistor runs against the model's | 3.11% | ≤ 20% | schematic and model, loop bench, CI |
+| count error, correction sign and step agreement at N = 10 (2.5 GHz, band 12), whole transistor core | 0, 1, 3.02% | 0, 1, ≤ 20% | schematic and model, loop bench, sim tt |
 | reference spur over the locked cycles before the step | −58.0 dBc | ≤ −35 dBc (stretch) | schematic, loop bench, CI |
 | hold case: vp from vref, itune change, slips, peak error over the last 8 of 48 released cycles | 0.0048 mV, 0.032 LSB, 0, 1.12 ps | ≤ 1 mV, ≤ 1 LSB, 0, ≤ 20 ps | schematic, loop bench, CI |
 | measured Icp up and down, Gm, DAC LSB | 43.1, 42.4 µA, 0.543 mS, 0.122 µA | | schematic, loop bench, CI |
