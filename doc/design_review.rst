@@ -322,7 +322,5 @@ the open-items list ``signoff/pending`` under its own key until it does.
      - The whole transistor runs start in lock only at N = 16.
      - serious
      - The start of the whole transistor runs made to hold at any N.
-     - Rows lock_count_n10, lock_correction_n10 and model_agreement_n10 at tt, met in
-       ``signoff sim`` (count 0, sign 1, agreement 3.02%). The settling deck's operating point at ff
-       is seeded at word 0, and every loop row at ff is met in ``signoff sim``. No clean-clone run yet
+     - Built and run at tt, then taken back after it stopped the settling run at ff
        (``case_transistor_runs_n10``).
