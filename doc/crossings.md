@@ -38,11 +38,11 @@ divider (div8) has no bench shorter than the phases bench and is not part of thi
 | bias | met | met | met | met |
 | pump | met | met | 1 missed | met |
 | sampler | met | met | met | met |
-| tuning | failed (exit 1) | 3 missed | not run | not run |
+| tuning | failed (exit 1) | 3 missed | failed (exit 1) | failed (exit 1) |
 | divider | met | met | met | met |
 | oscillator | not run | not run | not run | not run |
 
-Not run yet: tuning at slow_passives_low, tuning at fast_passives_high, oscillator at slow_cold, oscillator at fast_hot_low_supply, oscillator at slow_passives_low, oscillator at fast_passives_high. Each is made by the script with `--bench BENCH --crossing CROSSING`.
+Not run yet: oscillator at slow_cold, oscillator at fast_hot_low_supply, oscillator at slow_passives_low, oscillator at fast_passives_high. Each is made by the script with `--bench BENCH --crossing CROSSING`.
 
 ## Rows
 
@@ -118,6 +118,34 @@ row dac_carry_monotonic, missed on the schematic: 491 (at most 0) at fast_hot_lo
 ```
 
 The failure note "Tuning rows at ff, 125 C and 0.665 V" gives the cause and a mend.
+
+### tuning at slow_passives_low
+
+`signoff sim studies/crossings.toml tuning --corner slow_passives_low`
+
+The run failed with exit 1. Its last lines:
+
+```
+row dac_carry_dnl, not measured: 1 of 1 runs gave no value: at slow_passives_low, the command of bench tuning exited with 1: tuning bench failed: SimulationError('seed 3: a carry code moved 0.563 LSB in its last samples'); see build/crossings/tuning.slow_passives_low/spec/tuning/slow_passives_low/command.log
+row dac_carry_monotonic, not measured: 1 of 1 runs gave no value: at slow_passives_low, the command of bench tuning exited with 1: tuning bench failed: SimulationError('seed 3: a carry code moved 0.563 LSB in its last samples'); see build/crossings/tuning.slow_passives_low/spec/tuning/slow_passives_low/command.log
+Not a sign-off. Schematic of integral_dac, transconductor, bias; runs in build/crossings/tuning.slow_passives_low/spec
+```
+
+No failure note yet.
+
+### tuning at fast_passives_high
+
+`signoff sim studies/crossings.toml tuning --corner fast_passives_high`
+
+The run failed with exit 1. Its last lines:
+
+```
+row dac_carry_dnl, not measured: 1 of 1 runs gave no value: at fast_passives_high, the command of bench tuning exited with 1: tuning bench failed: SimulationError('seed 9: a carry code moved 0.508 LSB in its last samples'); see build/crossings/tuning.fast_passives_high/spec/tuning/fast_passives_high/command.log
+row dac_carry_monotonic, not measured: 1 of 1 runs gave no value: at fast_passives_high, the command of bench tuning exited with 1: tuning bench failed: SimulationError('seed 9: a carry code moved 0.508 LSB in its last samples'); see build/crossings/tuning.fast_passives_high/spec/tuning/fast_passives_high/command.log
+Not a sign-off. Schematic of integral_dac, transconductor, bias; runs in build/crossings/tuning.fast_passives_high/spec
+```
+
+No failure note yet.
 
 ## Mended on the way
 
@@ -209,6 +237,18 @@ tuning slow_cold: the command of bench tuning exited with 1: tuning bench failed
 
 ```
 tuning fast_hot_low_supply: dac_lsb_ua=0.13291, dac_fullscale_ua=135.97, dac_dnl_lsb=0.057646, dac_inl_lsb=0.45608, dac_monotonic=1, pedestal_ua=577.44, dac_carry_dnl_lsb=98.548, dac_carry_dnl_worst_lsb=60.724, dac_carry_nonmonotonic=491, pedestal_mean_ua=563.38, pedestal_sigma_ua=311.37, pedestal_sigma_pct=55.269, dac_settle_ns=0.073993, gm_ms=0.65794, gm_linearity_pct=3.5168, iq_ua=70.186, itune_v=0.29998, pedestal_headroom_mv=198.95, dac_headroom_mv=225.96, gm_headroom_mv=205.07, cpu_s=1646.7
+```
+
+`signoff sim studies/crossings.toml tuning --corner slow_passives_low`
+
+```
+tuning slow_passives_low: the command of bench tuning exited with 1: tuning bench failed: SimulationError('seed 3: a carry code moved 0.563 LSB in its last samples'); see build/crossings/tuning.slow_passives_low/spec/tuning/slow_passives_low/command.log
+```
+
+`signoff sim studies/crossings.toml tuning --corner fast_passives_high`
+
+```
+tuning fast_passives_high: the command of bench tuning exited with 1: tuning bench failed: SimulationError('seed 9: a carry code moved 0.508 LSB in its last samples'); see build/crossings/tuning.fast_passives_high/spec/tuning/fast_passives_high/command.log
 ```
 
 `signoff sim studies/crossings.toml divider --corner slow_cold`
