@@ -64,6 +64,54 @@ def with_mismatch(netlist, seed, sigma=MISMATCH_SIGMA):
     return re.sub(r"(?im)^N\S*\s.*$", offset, netlist)
 
 
+# PARALLEL INSTANCES
+# A device split into parallel instances only so that seeded offsets average is simulated as one
+# device of the summed fins and junction areas whenever a deck carries no offsets. BSIM-CMG scales
+# exactly with nfin and the junction terms are linear, so the deck is the same at a fraction of the cost.
+SUMMED = ("nfin", "asej", "adej", "psej", "pdej")
+DEVICE = re.compile(r"^(N\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)((?:\s+[A-Za-z]\w*=\S+)*)\s*(\$.*)?$")
+
+
+def merged_parallel(netlist):
+    """The netlist with each group of identical transistors on the same four nodes of one subcircuit as one device."""
+    lines = netlist.split("\n")
+    groups, order, cell = {}, [], ""
+    for index, line in enumerate(lines):
+        head = line.split()[0].lower() if line.strip() else ""
+        if head == ".subckt":
+            cell = line.split()[1].lower()
+        elif head == ".ends":
+            cell = ""
+        match = DEVICE.match(line)
+        following = lines[index + 1] if index + 1 < len(lines) else ""
+        if match is None or following.startswith("+"):
+            continue
+        parameters = [item.split("=", 1) for item in match[7].split()]
+        fixed = tuple(sorted((name.lower(), value) for name, value in parameters if name.lower() not in SUMMED))
+        key = (cell, *(field.lower() for field in match.groups()[1:6]), fixed)
+        if key not in groups:
+            groups[key] = []
+            order.append(key)
+        groups[key].append((index, match, parameters))
+    dropped = set()
+    for key in order:
+        members = groups[key]
+        if len(members) < 2:
+            continue
+        index, match, parameters = members[0]
+        totals = {}
+        for _, _, others in members:
+            for name, value in others:
+                if name.lower() in SUMMED:
+                    totals[name.lower()] = totals.get(name.lower(), 0.0) + float(value)
+        words = [f"{name}={totals[name.lower()]:.6g}" if name.lower() in SUMMED else f"{name}={value}"
+                 for name, value in parameters]
+        comment = f" {match[8]}" if match[8] else ""
+        lines[index] = " ".join(match.groups()[:6]) + " " + " ".join(words) + comment
+        dropped.update(member[0] for member in members[1:])
+    return "\n".join(line for index, line in enumerate(lines) if index not in dropped)
+
+
 def run(folder, name, body, netlist=None, temp=None):
     """Run one deck in its own folder and return the log. Any ngspice error raises SimulationError."""
     return run_timed(folder, name, body, netlist, temp)[0]
@@ -74,6 +122,8 @@ def run_timed(folder, name, body, netlist=None, temp=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cells = netlist if netlist is not None else corner()["netlist"].read_text()
+    if "delvtrand" not in cells:
+        cells = merged_parallel(cells)
     (folder / "cells.spice").write_text(cells)
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name}\n{header(temp)}.include {folder / 'cells.spice'}\n{body}\n.end\n")
