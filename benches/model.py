@@ -569,7 +569,7 @@ def tuning_noise(folder, band, word, vdd):
     table, devices = noise_deck(folder / "node", "node", "v(p0)", "iinject",
                                 base + "iinject 0 p0 dc 0 ac 1\n", ring_vdd=vdd)
     _, node = grouped(table, devices, {"ring": r"n\.xring\.n(inv[np][04]|lat[np][04]|foot0|head0)",
-                                       "ring_mirror": r"(n|r)\.xring\.(ndiode|nleg|npdiode)$"})
+                                       "ring_mirror": r"(n|r)\.xring\.(ndiode|nleg|npdiode)(_\d+)?$"})
     return frequency, itune, node
 
 

@@ -57,6 +57,10 @@ SPINE = "20f"
 LEVEL = re.compile(r"^([a-z_][\w.]*) = ([-+0-9.e]+)\s*$", re.M | re.I)
 FREE = re.compile(r"^(t(raw|drive)?\d+|xosc\.xbank\d\.x\d+)$")
 
+# A colder operating point that its seed does not reach is walked over from the warmer end through
+# LADDER temperatures between the two.
+LADDER = 3
+
 # LINE DRIVERS
 EDGE = 10e-12
 SOURCE_R = "1k"
@@ -198,6 +202,8 @@ class Starts:
     took over four CPU-minutes a point at ss. So only the warmer end is found from scratch. The colder
     end at word 1023 is seeded with the warmer end's, and at word 0 with its own at word 1023, which
     converge by gmin stepping in about 20 CPU-s (word 0 seeded from the warmer end failed as well).
+    Where a seeded point still fails, it is walked over from the warmer end at the same word in steps
+    of temperature, each seeded with the one before.
     """
 
     def __init__(self, folder, temps):
@@ -217,8 +223,24 @@ class Starts:
         with entry["lock"]:
             if entry["levels"] is None:
                 name = f"{temp if temp is not None else 'corner'}_word{word}"
-                entry["levels"] = operating_point(self.folder / name, temp, word, self.seed(temp, word))
+                try:
+                    entry["levels"] = operating_point(self.folder / name, temp, word, self.seed(temp, word))
+                except spice.SimulationError as error:
+                    if temp == self.warm:
+                        raise
+                    log(f"{name}: no operating point from its seed, walked over from {spice_temp(self.warm):g} C ({error})")
+                    entry["levels"] = self.ladder(temp, word)
             return entry["levels"]
+
+    def ladder(self, temp, word):
+        """The colder end's operating point reached in LADDER steps of temperature from the warmer end's."""
+        warm, cold = spice_temp(self.warm), spice_temp(temp)
+        levels = self(self.warm, word)
+        for step in range(1, LADDER + 2):
+            between = warm + (cold - warm) * step / (LADDER + 1)
+            name = f"ladder{between:g}_word{word}" if step <= LADDER else f"{temp}_word{word}_ladder"
+            levels = operating_point(self.folder / name, between, word, levels)
+        return levels
 
 
 def spice_temp(temp):

@@ -1,13 +1,14 @@
 import math
 import re
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hopvine import measure, spice  # noqa: E402
+from hopvine import bands, measure, spice  # noqa: E402
 
 TARGET_HZ = 4e9
 BITS = 10
@@ -27,12 +28,29 @@ WORKERS = 2
 TUNING_CELLS = ("bias", "integral_dac", "transconductor", "charge_pump")
 
 # SEARCH
-# Band and word are searched on the deck without offsets. A band that misses 4 GHz at both words moves
-# one code towards it, and the word then follows the secant of the two nearest runs.
+# Band and word are first searched on the deck without offsets. A band that misses 4 GHz at both words
+# moves one code towards it, and the word then follows the secant of the two nearest runs.
 BAND_GUESS = {"tt": 3, "ss": 0, "ff": 7}
 BAND_MOVES = 4
 WORD_ROUNDS = 4
 WORD_TOLERANCE = 2e-3  # of the target frequency
+BAND_SPAN = 4  # codes between the two bands that give the band map its slope
+
+# SEED SEARCH
+# Each seed is then brought to 4 GHz with its own band and word, as calibration and the loop would put
+# that part. The runs aim on the band map of the deck without offsets, scaled by the seed's own
+# frequency ratio, and from the second run on by the secant of the seed's two nearest runs. A seed that
+# ends outside SEED_TOLERANCE after SEED_ROUNDS runs, or that misses 4 GHz at the fastest or slowest
+# setting, is printed and fails the bench.
+#
+# The first run of a seed, at the nominal setting, only aims the next. It is cut to FIRST_LENGTH and
+# pools the edges of all eight phases. The errors are judged against each cycle's own eighth, so a seed
+# within 1% of 4 GHz has its spacing errors within about 1% of their value at 4 GHz.
+SEED_ROUNDS = 5
+SEED_TOLERANCE = 1e-2  # of the target frequency
+FIRST_LENGTH = 0.6e-9
+AIM_SETTLE = 0.1e-9
+WORD_MARGIN = 0.1  # of the band, kept from either word end where a neighbouring band reaches as well
 
 # RUN LENGTH
 # The ring starts on evenly spaced sine levels, and the spacing is read over the last cycles of the run.
@@ -58,9 +76,13 @@ KICK_PHASES = (22.5, 0.0)  # degrees; the second start is tried where the first 
 
 # HELD START
 # With offsets on every device the operating point with the ring kicked failed at tt (seed 1, both kick
-# phases, 40 CPU-s each, NaN on every node), and so did the free operating point without offsets. Each
-# seed therefore starts with every node held by .ic at the kicked operating point of the deck without
-# offsets, which converges in a few CPU-s, and the offsets then act from the first step.
+# phases, 40 CPU-s each, NaN on every node), and so did the free operating point without offsets. At the
+# nominal setting each seed therefore starts with every node held by .ic at the kicked operating point of
+# the deck without offsets, and the offsets then act from the first step.
+#
+# Every other band and word gets a start of its own, whose operating point is given the nominal levels
+# through .nodeset. Holding the nominal levels of the ring and the bias lines at another word instead,
+# with the rest as .nodeset, sent the DAC's operating point into gmin and source stepping for minutes.
 NODE = re.compile(r"^[a-z_][\w.]*$")
 
 
@@ -171,17 +193,22 @@ run
 """
 
 
-def held(levels):
+def held(levels, kind=".ic"):
     names = sorted(levels)
-    return "\n".join(".ic " + " ".join(f"v({name})={levels[name]:.9g}" for name in names[index:index + 8])
+    return "\n".join(f"{kind} " + " ".join(f"v({name})={levels[name]:.9g}" for name in names[index:index + 8])
                      for index in range(0, len(names), 8))
 
 
-def start_levels(folder, band, word):
-    """Node voltages of the kicked operating point without offsets, and the CPU-s that it took."""
+def start_levels(folder, band, word, guess=None):
+    """Node voltages of the kicked operating point without offsets, and the CPU-s that it took.
+
+    guess, the levels of another setting's start, is given through .nodeset."""
+    hints = ""
+    if guess is not None:
+        hints = held({name: level for name, level in guess.items() if not re.match(r"xosc\.p\d$", name)}, ".nodeset")
     for phase in KICK_PHASES:
         try:
-            _, cpu = spice.run_timed(folder, "start", deck(band, word, kick(phase), stop=2e-12, step="1p",
+            _, cpu = spice.run_timed(folder, "start", deck(band, word, kick(phase) + "\n" + hints, stop=2e-12, step="1p",
                                                            output="wrdata start.txt all"), netlist=own_copies(cells()))
             break
         except spice.SimulationError as error:
@@ -207,10 +234,11 @@ def start_levels(folder, band, word):
 
 
 
-def run(folder, band, word, seed=None, levels=None, stop=RUN_LENGTH):
+def run(folder, band, word, seed=None, levels=None, stop=RUN_LENGTH, stretch=True):
     """Frequency, spacing errors of rising and falling edges, and CPU-s of one run.
 
-    Without levels the run starts from the kicked operating point, with them from those levels held."""
+    Without levels the run starts from the kicked operating point, with them from those levels held. A run
+    with too few cycles is run again for longer if stretch is set, and otherwise returns its frequency only."""
     netlist = own_copies(cells())
     if seed is not None:
         netlist = with_offsets(netlist, seed)
@@ -231,10 +259,18 @@ def run(folder, band, word, seed=None, levels=None, stop=RUN_LENGTH):
     data = measure.read_wrdata(folder / "phases.txt", names)
     starts = measure.crossings(data["time"], data["v(ph0)"], vdd / 2, 1)
 
-    # A seed whose ring runs far below 4 GHz is run again long enough for its cycles, up to LONGEST.
+    # A seed whose ring runs far below 4 GHz is run again long enough for its cycles, up to LONGEST. A
+    # run that only aims takes its frequency from the edges of all eight phases after AIM_SETTLE.
     frequency = (starts.size - 1) / (starts[-1] - starts[0]) if starts.size > 1 else 0.5 / stop
-    needed = min((CYCLES + 2.5) / frequency, LONGEST)
-    if starts.size < CYCLES + 2 and stop == RUN_LENGTH:
+    if starts.size < CYCLES + 2:
+        if not stretch or stop != RUN_LENGTH:
+            try:
+                frequency = bands.phase_frequency(data["time"], [data[name] for name in names], vdd / 2, AIM_SETTLE,
+                                                  data["time"][-1], 1)
+            except ValueError:
+                log(f"{folder}: too few edges to aim by, {frequency / 1e9:.2f} GHz taken from ph0")
+            return {"cpu": used, "frequency": frequency}
+        needed = min((CYCLES + 2.5) / frequency, LONGEST)
         log(f"{folder}: {starts.size} rising edges of ph0 at about {frequency / 1e9:.2f} GHz, run again over {needed * 1e9:.2f} ns")
         result = run(folder, band, word, seed, levels, stop=max(needed, RUN_LENGTH))
         result["cpu"] += used
@@ -249,14 +285,44 @@ def run(folder, band, word, seed=None, levels=None, stop=RUN_LENGTH):
 
 
 def describe(result):
+    if "rising" not in result:
+        return f"{result['frequency'] / 1e9:.4f} GHz, too few cycles to measure"
     pairs = " ".join(f"{value * 1e12:+.2f}" for value in result["rising"]["mean"])
     return f"{result['frequency'] / 1e9:.4f} GHz, rising spacing errors (ph0-ph1 .. ph7-ph0) {pairs} ps, worst {result['worst'] * 1e12:.2f} ps"
+
+
+def near(result, tolerance):
+    return abs(result["frequency"] / TARGET_HZ - 1) <= tolerance
+
+
+class Starts:
+    """Held start levels of the deck without offsets, one start run for each band and word, shared by the seeds.
+
+    Every setting but the nominal one starts its operating point from the nominal levels."""
+
+    def __init__(self, folder, nominal):
+        self.folder = folder
+        self.nominal = nominal
+        self.lock = threading.Lock()
+        self.found = {}
+        self.cpu = 0.0
+
+    def __call__(self, band, word):
+        guess = None if (band, word) == self.nominal else self(*self.nominal)
+        with self.lock:
+            entry = self.found.setdefault((band, word), {"lock": threading.Lock(), "levels": None})
+        with entry["lock"]:
+            if entry["levels"] is None:
+                entry["levels"], cpu = start_levels(self.folder / f"band{band}_word{word}", band, word, guess)
+                with self.lock:
+                    self.cpu += cpu
+            return entry["levels"]
 
 
 # SEARCH
 
 def search(folder):
-    """Band and word that give 4 GHz on the deck without offsets, with the run nearest the target."""
+    """Band and word that give 4 GHz on the deck without offsets, the words run in that band, and the CPU-s."""
     band = BAND_GUESS[spice.corner()["process"]]
     runs = []
     for _ in range(BAND_MOVES + 1):
@@ -284,12 +350,83 @@ def search(folder):
         runs.append(result)
         points.append((word, result))
         log(f"band {band}, word {word}: {describe(result)}")
-        if abs(result["frequency"] / TARGET_HZ - 1) < WORD_TOLERANCE:
+        if near(result, WORD_TOLERANCE):
             break
     word, nominal = min(points, key=lambda point: abs(point[1]["frequency"] - TARGET_HZ))
-    if abs(nominal["frequency"] / TARGET_HZ - 1) > 5 * WORD_TOLERANCE:
+    if not near(nominal, 5 * WORD_TOLERANCE):
         raise spice.SimulationError(f"the word search ended {nominal['frequency'] / 1e9:.4f} GHz at band {band}")
-    return band, word, nominal, sum(result["cpu"] for result in runs)
+    table = sorted((word, result["frequency"]) for word, result in points)
+    return band, word, nominal, table, sum(result["cpu"] for result in runs)
+
+
+class BandMap:
+    """Frequency of the deck without offsets at any band and word, from the words run in one band and a
+    second band at the nominal word, with the band capacitance taken as linear in code."""
+
+    def __init__(self, band, table, word, other_band, other_frequency):
+        self.band = band
+        self.words = np.array([known for known, _ in table], dtype=float)
+        self.speeds = np.array([frequency for _, frequency in table])
+        if np.any(np.diff(self.speeds) <= 0):
+            raise spice.SimulationError(f"frequency does not rise with the word at band {band}")
+        self.slope = 0.0
+        self.slope = (self.at(band, word) / other_frequency - 1) / (other_band - band)
+        if self.slope <= 0:
+            raise spice.SimulationError(f"frequency does not fall from band {band} to band {other_band}")
+
+    def scale(self, band):
+        return 1 + self.slope * (band - self.band)
+
+    def at(self, band, word):
+        return float(np.interp(word, self.words, self.speeds)) / self.scale(band)
+
+    def setting(self, frequency, band_now):
+        """Band and word nearest a frequency, in the present band where it lies inside WORD_MARGIN."""
+        fractions = {}
+        for band in range(UNITS + 1):
+            needed = frequency * self.scale(band)
+            if self.speeds[0] <= needed <= self.speeds[-1]:
+                fractions[band] = float(np.interp(needed, self.speeds, self.words)) / WORDS[1]
+        if not fractions:
+            fastest = self.at(0, WORDS[1])
+            return (0, WORDS[1]) if frequency > fastest else (UNITS, WORDS[0])
+        inside = [band for band, fraction in fractions.items() if WORD_MARGIN <= fraction <= 1 - WORD_MARGIN]
+        if band_now in inside:
+            band = band_now
+        else:
+            band = min(inside or fractions, key=lambda code: abs(fractions[code] - 0.5))
+        return band, round(fractions[band] * WORDS[1])
+
+
+def seed_search(folder, seed, band_map, starts, first):
+    """Runs of one seed towards 4 GHz, the last one measured. Returns the runs and whether 4 GHz was met."""
+    runs = []
+    band, word = first
+    for round in range(SEED_ROUNDS):
+        stop = FIRST_LENGTH if round == 0 else RUN_LENGTH
+        result = run(folder / f"band{band}_word{word}", band, word, seed, starts(band, word), stop, stretch=False)
+        result |= {"band": band, "word": word, "map": band_map.at(band, word)}
+        runs.append(result)
+        if near(result, SEED_TOLERANCE) and "rising" in result and round > 0:
+            return runs, True
+
+        # Secant of log frequency on the log of the map's frequency, through the seed's two nearest runs
+        ranked = sorted(runs, key=lambda entry: abs(math.log(entry["frequency"] / TARGET_HZ)))
+        x_a, y_a = math.log(ranked[0]["map"]), math.log(ranked[0]["frequency"])
+        slope = 1.0
+        if len(ranked) > 1 and ranked[1]["map"] != ranked[0]["map"]:
+            secant = (math.log(ranked[1]["frequency"]) - y_a) / (math.log(ranked[1]["map"]) - x_a)
+            if 0.25 <= secant <= 4:
+                slope = secant
+        aim = math.exp(x_a + (math.log(TARGET_HZ) - y_a) / slope)
+        setting = band_map.setting(aim, band)
+        extreme = setting in ((0, WORDS[1]), (UNITS, WORDS[0]))
+        if setting == (band, word) and extreme:
+            return runs, False
+        if any((entry["band"], entry["word"]) == setting for entry in runs[1:]):
+            break
+        band, word = setting
+    return runs, False
 
 
 def main():
@@ -297,24 +434,49 @@ def main():
     folder = corner["dir"]
     cells()
 
-    band, word, nominal, search_cpu = search(folder / "search")
+    # NOMINAL SETTING AND BAND MAP
+    band, word, nominal, table, search_cpu = search(folder / "search")
     log(f"band {band}, word {word} without offsets: {describe(nominal)}")
+    other = band + BAND_SPAN if band + BAND_SPAN <= UNITS else band - BAND_SPAN
+    slope_run = run(folder / "search" / f"band{other}_word{word}", other, word)
+    band_map = BandMap(band, table, word, other, slope_run["frequency"])
+    log(f"band {other}, word {word}: {slope_run['frequency'] / 1e9:.4f} GHz, band slope {band_map.slope:.4f} a code")
 
-    levels, start_cpu = start_levels(folder / "start", band, word)
-    results = spice.parallel([lambda seed=seed: run(folder / f"seed{seed}", band, word, seed, levels) for seed in SEEDS],
-                             workers=WORKERS)
-    for seed, result in zip(SEEDS, results):
-        log(f"seed {seed}: {describe(result)}, falling worst {result['falling']['worst'] * 1e12:+.2f} ps, "
-            f"{result['cpu']:.1f} CPU-s")
+    # SEEDS AT 4 GHZ
+    starts = Starts(folder / "start", (band, word))
+    searches = spice.parallel([lambda seed=seed: seed_search(folder / f"seed{seed}", seed, band_map, starts, (band, word))
+                               for seed in SEEDS], workers=WORKERS)
+    missed = []
+    for seed, (runs, met) in zip(SEEDS, searches):
+        last = runs[-1]
+        trail = ", ".join(f"{entry['band']}/{entry['word']} {entry['frequency'] / 1e9:.4f}" for entry in runs)
+        cpu = sum(entry["cpu"] for entry in runs)
+        if met:
+            log(f"seed {seed}: band {last['band']}, word {last['word']}, {describe(last)}, falling worst "
+                f"{last['falling']['worst'] * 1e12:+.2f} ps, {len(runs)} runs ({trail} GHz), {cpu:.1f} CPU-s")
+        else:
+            missed.append(seed)
+            log(f"seed {seed}: 4 GHz not reached, {len(runs)} runs ({trail} GHz), {cpu:.1f} CPU-s")
+    if missed:
+        reached = np.array([runs[-1]["worst"] for runs, met in searches if met])
+        if reached.size > 1:
+            log(f"{reached.size} seeds at 4 GHz: |mean| + 3 sigma {(abs(reached.mean()) + 3 * reached.std(ddof=1)) * 1e12:.2f} ps, "
+                f"worst {reached.max() * 1e12:.2f} ps")
+        raise spice.SimulationError(f"seeds {missed} did not reach 4 GHz within {SEED_TOLERANCE:g} in {SEED_ROUNDS} runs")
+    results = [runs[-1] for runs, _ in searches]
 
     # FIGURES
     worst = np.array([result["worst"] for result in results])
     frequency = np.array([result["frequency"] for result in results])
-    seed_cpu = sum(result["cpu"] for result in results)
+    seed_bands = np.array([result["band"] for result in results])
+    worst_index = int(np.argmax(worst))
+    log(f"worst seed {SEEDS[worst_index]}: band {results[worst_index]['band']}, word {results[worst_index]['word']}, "
+        f"{describe(results[worst_index])}")
+    seed_cpu = sum(entry["cpu"] for runs, _ in searches for entry in runs)
     figures = {
         "spacing_error_ps": (abs(worst.mean()) + 3 * worst.std(ddof=1)) * 1e12,
         "worst_seed_ps": worst.max() * 1e12,
-        "worst_seed": SEEDS[int(np.argmax(worst))],
+        "worst_seed": SEEDS[worst_index],
         "mean_error_ps": worst.mean() * 1e12,
         "sigma_error_ps": worst.std(ddof=1) * 1e12,
         "nominal_error_ps": nominal["worst"] * 1e12,
@@ -323,9 +485,12 @@ def main():
         "frequency_ghz": nominal["frequency"] / 1e9,
         "seed_frequency_low_ghz": frequency.min() / 1e9,
         "seed_frequency_high_ghz": frequency.max() / 1e9,
+        "seed_band_low": seed_bands.min(),
+        "seed_band_high": seed_bands.max(),
+        "seed_runs": sum(len(runs) for runs, _ in searches),
         "mismatch_sigma_mv": spice.MISMATCH_SIGMA * 1e3,
         "seeds": len(SEEDS),
-        "search_cpu_s": search_cpu + start_cpu,
+        "search_cpu_s": search_cpu + slope_run["cpu"] + starts.cpu,
         "seed_cpu_s": seed_cpu,
     }
     spice.report(figures)

@@ -57,9 +57,11 @@ def with_mismatch(netlist, seed, sigma=MISMATCH_SIGMA):
     """The netlist with a seeded Gaussian threshold offset on every transistor instance."""
     draw = random.Random(seed)
 
+    # The offset goes ahead of an inline comment, where ngspice would read it as part of the comment.
     def offset(match):
-        line = re.sub(r"\s+delvtrand=\S+", "", match[0])
-        return f"{line} delvtrand={draw.gauss(0.0, sigma):.6f}"
+        line, dollar, comment = match[0].partition(" $")
+        line = re.sub(r"\s+delvtrand=\S+", "", line)
+        return f"{line} delvtrand={draw.gauss(0.0, sigma):.6f}{dollar}{comment}"
 
     return re.sub(r"(?im)^N\S*\s.*$", offset, netlist)
 

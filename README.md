@@ -44,7 +44,7 @@ Figures come from the schematic on the ASAP7 models (no analog layout exists on 
 | the same at 125 °C: lowest, highest, overlap | 1.33, 5.05 GHz, 0.465 | ≤ 2.4, ≥ 4.2 GHz, ≥ 0.25 | schematic, oscillator bench, CI |
 | up step of the 4 GHz band pair, change from 25 to 125 °C | 3.67% | within ±2% | schematic, oscillator bench, CI |
 | static phase error at the sampler inputs, \|mean\| + 3σ over 30 seeds at 15 mV (ss, ff) | 2.46 ps (5.47, 2.35 ps) | ≤ 12 ps | schematic, detector bench, CI |
-| worst neighbouring phase spacing error at the buffers, \|mean\| + 3σ over 30 seeds (ss, ff) | 55.0 ps (50.9, 79.9 ps) | ≤ 6 ps (not met) | schematic, phases bench, CI |
+| worst neighbouring phase spacing error at the buffers, \|mean\| + 3σ over 30 seeds, each at 4 GHz with its own band and word (ss) | 11.36 ps (11.18 ps) | ≤ 6 ps (not met) | schematic, phases bench, sim tt and ss |
 | power of the core at 4 GHz with the word held (ring 4.30, buffers 0.66, DAC 0.49 mW), and with the logic's 1.0 mW estimate | 5.75 mW, 6.75 mW | ≤ 20 mW | schematic, power bench, sim tt |
 | peak phase error of a hand-over through the final flops and the transistor DAC, worse direction (ss, ff) | 0.88 ps (2.14, 0.47 ps) | ≤ 5 ps (row of the project) | schematic, hand-over bench, CI |
 | bias start-up; pump up/down mismatch over vref ± 60 mV; pump leak on hold | 6.6 ns; 2.84%; 0.19 nA (ss 7.5 ns, 3.71%, 0.12 nA; ff 5.2 ns, 2.64%, 0.21 nA) | ≤ 1 µs, ≤ 5%, ≤ 119 nA (rows of the project) | schematic, bias and pump benches, CI |
@@ -62,7 +62,7 @@ Rows of the specification that are not met or not built yet stand in `signoff/pe
 Each bench below runs at tt, ss and ff in CI, except the power bench, whose row is set at tt. The seed benches draw a Gaussian threshold offset of σ = 15 mV for every transistor instance from fixed seeds, run one ngspice process a seed, and print |mean| + 3σ over 30 seeds with the worst seed beside it.
 
 - **detector.** Bias, PFD, charge pump (hold and boost low) into its filter and the transconductor, and the bang-bang sampler, with the reference through the loop bench's clock driver and the divided clock through the program counter's output stages. One transient a seed holds two check cycles (the divided edge 31 ps early and 33 ps late at the sampler inputs, which must give opposite decisions of the right sign) and ten bisection cycles, in which each retimed decision moves the next divided edge by half the last step. The lock point is the skew at the sampler inputs where the decision flips, to 0.06 ps.
-- **phases.** Ring, band line drivers, band banks and buffers into 20 fF a phase, with itune from the bias, DAC, transconductor and pump on hold, at the band and word that give 4 GHz without offsets. ph0 drives the real prescaler, counters and div8. The tuning path carries no offsets, because the loop relocks around them. Each seed's figure is the worse of its rising and falling edges' worst neighbouring spacing error over three settled cycles, against an eighth of each cycle's period (`hopvine.measure.phase_spacing`). The seeds run at their own frequency at that word, from 1.2 to 6.3 GHz.
+- **phases.** Ring, band line drivers, band banks and buffers into 20 fF a phase, with itune from the bias, DAC, transconductor and pump on hold. ph0 drives the real prescaler, counters and div8. The tuning path carries no offsets, because the loop relocks around them. The band and word that give 4 GHz are first found without offsets, and each seed is then brought to 4 GHz within 1% with its own band and word, as calibration and the loop would put that part. The seed's runs aim on the band map without offsets scaled by the seed's own frequency ratio, then on the secant of its two nearest runs, five runs at most. A seed that misses 4 GHz at the fastest or slowest setting, or within the five runs, is printed and fails the bench. Each seed's figure is the worse of its rising and falling edges' worst neighbouring spacing error over three settled cycles, against an eighth of each cycle's period (`hopvine.measure.phase_spacing`).
 - **power.** The whole core at the 4 GHz lock point with hold asserted and the integrator held on its preset, each block on its own supply branch, averaged over one reference cycle. The shares must add up to the total within 1%.
 - **handover.** Bias, pump on hold, transconductor, DAC and oscillator with the prescaler's and monitor's clock gates on ph0, and the integrator RTL through d_cosim, whose preset loads word 960 of the slower band of the 4 GHz pair, the matching word of the faster band, and back, on three reference edges. The matching word comes from a step run on the same deck. The kick is the largest error of the ph0 edges against the clock that the old period extrapolates to the edge and the new period carries on, so the preload's quantisation is taken out. The model bench runs the same decks and takes the band switch's first moment in its ramp from them.
 - **Block benches.** Bias start-up, the pump's mismatch over vref ± 60 mV and its leak on hold, the divider at N = 10 to 16 on a 5.04 GHz input, and the tuning bench's Gm sweep and DAC carries over 30 seeds are rows of the project. The sampler bench has no row of its own and runs by hand, since the detector bench judges the sampler in place.
@@ -94,6 +94,8 @@ The model bench measures Icp, R, Cripple, Gm, the DAC LSB and step, the band map
 | loop, ff | 35.3 (fit 3.8, divider 0.4, pump 0.3, settling run 6.5, probe 1.9, two transistor runs 11.2 and 11.2) | CI |
 | model, tt, ss, ff: ngspice alone, and the whole bench with its Python ramp and Icarus | 17.2, 12.9, 26.1; 21.2, 17.4, 30.1 | CI |
 | oscillator, tt, ss, ff | 9.9, 10.0, 11.7 | CI |
+| oscillator with the ring's parallel instances, tt, ss, ff (one worker, the ss run with a failed cold start) | 20.6, 26.3, 22.5 | sim tt, ss, ff |
+| phases, tt, ss (each seed at its own band and word, with a start run for each new setting) | 37.8, 77.5 | sim tt, ss |
 | logic | 2.3 | CI |
 | every process of the sign-off run, as `.ci/run` measures it | 217.6 | CI |
 | pump at tt (deck bench, elapsed seconds of the ngspice run) | 156 s | sim tt, with the boost leg (not run in CI) |

@@ -17,7 +17,7 @@ The kit's model cards set no junction parameters, so BSIM-CMG's own defaults app
 With this rule a 100-fin nmos drain at tt and Vds = 0.35 V goes from 1.15 fF to 2.65 fF (op run of one device on the kit's cards, cjdt 1.50 fF). The rule leaves out the outer source regions of a folded device that end at a diffusion break (at most 1/F of its source junction for F fingers), which sit on rails or feet.
 
 **Where the rule is loose.** Two cases are counted by the rule as shared although a drawn device would not share them.
-- An odd fin count of three or more (25 of the 1,085 transistor lines) is taken at the same share a fin as an even count, as if the device were two fingers of nfin/2 fins. A drawn odd device is one finger, or two fingers of one fin more in all, so its drain sits at an edge. If that edge ends at a diffusion break, the drain owns up to twice the rule's area and a little more perimeter.
+- An odd fin count of three or more (25 of the 1,384 transistor lines) is taken at the same share a fin as an even count, as if the device were two fingers of nfin/2 fins. A drawn odd device is one finger, or two fingers of one fin more in all, so its drain sits at an edge. If that edge ends at a diffusion break, the drain owns up to twice the rule's area and a little more perimeter.
 - A source of two or more fins that is neither on a rail nor on a net shared by another device has nothing to abut, so its outer regions end at diffusion breaks. In the circuits here these are only the two resistor-degenerated devices of the bias core (N2 on ns, 16 fins, and Nb on nx, 8 fins). Their sources move only with the bias point, so the charge left out there does not enter any switching edge.
 
 `scripts/junctions.py` writes the rule's values (hopvine/junction.py) onto every transistor line that lacks them and leaves a line that has all four as it is; the bench drivers in benches/ carry the same rule.
