@@ -32,10 +32,10 @@ Figures come from the schematic on the ASAP7 models (no analog layout exists on 
 | bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.35, 7.94 MHz | 4 to 12 MHz | model on blocks measured on the schematic, model bench, CI |
 | smallest phase margin over the same | 57.5° | ≥ 50° | model, model bench, CI |
 | zero factor and pole factor at N = 16, Ki 1·2^−5 from the control register | 6.25, 3.99 | | model, model bench, CI |
-| integrated jitter, 10 kHz to 100 MHz (estimate) | 2.46 ps | ≤ 4 ps | model from .noise and impulse sensitivity, model bench, CI |
+| integrated jitter, 10 kHz to 100 MHz (estimate, DAC without carry errors) | 2.46 ps | ≤ 4 ps | model from .noise and impulse sensitivity, model bench, CI |
 | largest jitter shares: Gm, ring mirror, DAC, DAC quantisation and limit cycle, bias (estimate) | 1.19, 1.07, 1.05, 0.99, 0.91 ps | | model bench, CI |
 | reference share, from 100 fs of white edge jitter at the reference (estimate) | 0.034 ps | | model bench, CI |
-| peak phase error of the full-range ramp at 5 °C/ms, each direction at N = 10 and 16 from the start whose hand-over comes latest, cycle slips | 31.7 ps, 0 (ss 31.0 ps, ff 33.8 ps) | ≤ 40 ps, 0 | model with the logic's copy, model bench, CI |
+| peak phase error of the full-range ramp at 5 °C/ms, each direction at N = 10 and 16 from the start whose hand-over comes latest, cycle slips, DAC without carry errors | 31.7 ps, 0 (ss 31.0 ps, ff 33.8 ps) | ≤ 40 ps, 0 | model with the logic's copy, model bench, CI |
 | first kick of the same N = 16 cases with the step table counted at the hand-over's temperature (fresh entry) | 3.7 ps (ss 4.5 ps, ff 4.8 ps) | ≤ 10 ps (row of the project) | model, model bench, CI |
 | pump current with the boost leg on, up and down; boosted loop's largest crossover and smallest margin over N = 10 to 16 and σ/2 to 2σ | 129.2, 129.0 µA; 19.9 MHz, 51.8° (ss 22.3 MHz, 39.5°) | | schematic and model, model bench, CI |
 | windows to flag ±0.5% (worse of N = 10 and 16), flags during the ramp | 2, 0 | ≤ 2, 0 | model with the monitor RTL under cocotb, model bench, CI |
@@ -51,7 +51,7 @@ Figures come from the schematic on the ASAP7 models (no analog layout exists on 
 | divider count error and duty over N = 10 to 16 at 5.04 GHz; Gm linearity over ±60 mV | 0, 49.7 to 54.8%; 1.08% (ss not measured, ff 0.66%) | 0, 40 to 60%, ≤ 2% (rows of the project) | schematic, divider and tuning benches, CI |
 | DAC carries over 30 seeds: worst DNL \|mean\| + 3σ, carries that fall | 128 LSB, 505 of 930 (ff 161 LSB, 521; ss not measured) | ≤ 0.5 LSB, 0 (not met) | schematic, tuning bench, CI |
 
-The model and oscillator benches run at tt, ss and ff, and their figures at every corner are in doc/datasheet.md. The bias block's reference falls with heat about as fast as the ring speeds up at a fixed current, so a word near mid-scale never reaches an end of its range. The model bench therefore judges the ramp on cases that must hand over, at N = 10 and 16 in each direction, each from the start (a band next to the mid-scale choice and a band-map scale) whose first hand-over comes latest in the ramp, by 95% of it, on band maps at −40, 25 and 125 °C and with the step table counted as the logic counts it at the start temperature (doc/model.md). The up step of the 4 GHz band pair moves 3 to 8% between the temperature ends (step_drift row, open with three attempts in the failure note on step drift), so these entries are up to 28 LSB stale when their hand-over comes. A stale entry holds the phase at about its frequency error over 2π·fc·f0, 3 ps a stale LSB at tt. For the 64 cycles of each hand-over's hold-off the pump's boost leg therefore triples Icp, and the word moves 1 LSB a decision for 32 cycles, then 1/2 and 1/4 LSB. The ramp row is met at every corner (31.7, 31.0 and 33.8 ps at tt, ss and ff, no slip), and a fresh entry kicks by under 5 ps. The boosted loop keeps 39.5° of margin at ss, where its crossover reaches 22.3 MHz, for the few tens of cycles that it runs. A slow part whose band 31 runs at 0.92 GHz now calibrates, because the step table's dead-div8 test is a ring below 250 MHz. The loop bench runs whole at tt, ss and ff, and every loop row is met at every corner in the clean-clone CI run, on the schematic with the boost leg off: lock 13.83, 14.06 and 15.99 ps, count 0, correction sign 1, step agreement 3.11, 3.37 and 1.75%, and a pull of 1 LSB at tt, ss and ff, with the hold rows at tt (vp within 0.0048 mV, itune within 0.032 LSB, no slip, relock 1.12 ps). Every level input and integrator bridge of the loop decks reaches its gates through 1 kOhm, the boost line included, and one solver setting is shared by every deck (doc/failures on the solver tolerances).
+The model and oscillator benches run at tt, ss and ff, and their figures at every corner are in doc/datasheet.md. The bias block's reference falls with heat about as fast as the ring speeds up at a fixed current, so a word near mid-scale never reaches an end of its range. The model bench therefore judges the ramp on cases that must hand over, at N = 10 and 16 in each direction, each from the start (a band next to the mid-scale choice and a band-map scale) whose first hand-over comes latest in the ramp, by 95% of it, on band maps at −40, 25 and 125 °C and with the step table counted as the logic counts it at the start temperature (doc/model.md). The up step of the 4 GHz band pair moves 3 to 8% between the temperature ends (step_drift row, open with three attempts in the failure note on step drift), so these entries are up to 28 LSB stale when their hand-over comes. A stale entry holds the phase at about its frequency error over 2π·fc·f0, 3 ps a stale LSB at tt. For the 64 cycles of each hand-over's hold-off the pump's boost leg therefore triples Icp, and the word moves 1 LSB a decision for 32 cycles, then 1/2 and 1/4 LSB. The ramp row is met at every corner (31.7, 31.0 and 33.8 ps at tt, ss and ff, no slip), and a fresh entry kicks by under 5 ps. The ramp, the quantisation loop and the jitter estimate take the DAC as ideal, one LSB a code with no carry error, while the DAC's carries fall on seeded parts (carry rows below, design review finding 41), so the ramp and jitter figures hold for a monotonic DAC only. The boosted loop keeps 39.5° of margin at ss, where its crossover reaches 22.3 MHz, for the few tens of cycles that it runs. A slow part whose band 31 runs at 0.92 GHz now calibrates, because the step table's dead-div8 test is a ring below 250 MHz. The loop bench runs whole at tt, ss and ff, and every loop row is met at every corner in the clean-clone CI run, on the schematic with the boost leg off: lock 13.83, 14.06 and 15.99 ps, count 0, correction sign 1, step agreement 3.11, 3.37 and 1.75%, and a pull of 1 LSB at tt, ss and ff, with the hold rows at tt (vp within 0.0048 mV, itune within 0.032 LSB, no slip, relock 1.12 ps). Every level input and integrator bridge of the loop decks reaches its gates through 1 kOhm, the boost line included, and one solver setting is shared by every deck (doc/failures on the solver tolerances).
 
 ![Settling run at tt](doc/plots/lock_transient.png)
 

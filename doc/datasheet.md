@@ -67,10 +67,10 @@ Junction charge slowed every band by about 15% at its top: the highest frequency
 | crossover and phase margin at N = 16 | 7.46 MHz, 66.0° | 8.55 MHz, 61.3° | 6.28 MHz, 69.5° | |
 | zero factor fc/fz and pole factor fp/fc at N = 16 | 6.25, 3.99 | 10.46, 2.42 | 4.77, 7.40 | |
 | boosted loop (after a hand-over): largest crossover and smallest margin over N and σ | 19.9 MHz, 51.8° | 22.3 MHz, 39.5° | 17.8 MHz, 63.6° | |
-| integrated jitter at 4 GHz, 10 kHz to 100 MHz (estimate) | 2.46 ps | 2.64 ps | 2.92 ps | ≤ 4 ps |
+| integrated jitter at 4 GHz, 10 kHz to 100 MHz (estimate, DAC without carry errors) | 2.46 ps | 2.64 ps | 2.92 ps | ≤ 4 ps |
 | largest jitter shares (estimate) | Gm 1.19, ring mirror 1.09, DAC 1.05, quantisation 0.99 ps | ring mirror 1.56, Gm 1.27, DAC 0.98, quantisation 0.86 ps | bias 1.44, ring mirror 1.36, DAC 1.24, quantisation 1.16 ps | |
 | DAC quantisation and limit-cycle share, continuous DAC beside it, reference share (estimate) | 0.99, 0.37, 0.034 ps | 0.86, 0.33, 0.037 ps | 1.16, 0.46, 0.032 ps | |
-| peak phase error of the full-range ramp at 5 °C/ms, stalest hand-over case | 31.7 ps | 31.0 ps | 33.8 ps | ≤ 40 ps |
+| peak phase error of the full-range ramp at 5 °C/ms, stalest hand-over case, DAC without carry errors | 31.7 ps | 31.0 ps | 33.8 ps | ≤ 40 ps |
 | preload error of the stalest case, its share of the ramp | 27.4 LSB, 94.5% | 28.2 LSB, 94.0% | 26.5 LSB, 91.6% | |
 | first kick with the table counted at the hand-over's temperature (N = 16) | 3.7 ps | 4.5 ps | 4.8 ps | ≤ 10 ps (project) |
 | cycle slips in the ramp, fewest hand-overs of a direction, directions that cannot hand over | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0 slips |
@@ -83,7 +83,7 @@ Junction charge slowed every band by about 15% at its top: the highest frequency
 | ring gain at 2.5 and 4.0 GHz, per mA of itune | 2.93 GHz (band 12), 4.58 GHz (band 3) | 3.79 GHz (band 7), 5.24 GHz (band 0) | 2.23 GHz (band 22), 3.66 GHz (band 7) | |
 | first moments of the DAC step and the band switch | 177.2, 141.0 ps | 192.9, 186.9 ps | 117.6, 101.9 ps | within 40 ps of each other |
 
-Each column is the model bench of the clean-clone CI run of this tree, with the Ki that the logic applies after reset. The figures come from the model on block parameters measured on the schematic at the corner. Jitter is an estimate from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker parameters because the kit's cards set none. The estimate at ff rose from 2.66 to 2.92 ps with this tree, because the kick deck there took another start and measured a larger impulse sensitivity (failure note on the impulse sensitivity at ff). The ramp runs each direction at N = 10 and 16 from the start whose first hand-over comes latest, by 95% of the ramp, with band maps at −40, 25 and 125 °C and the step table counted at the start temperature (doc/model.md). The maps hold only the bands that N = 10 and N = 16 use (2.5 and 4 GHz), so the ramp and the monitor are judged at those two ratios and not at N = 11 to 15. For the 64 cycles after a hand-over the pump runs with its boost leg and the word moves 1, then 1/2 and 1/4 LSB a decision. The DAC step's first moment at tt moved from 165.5 to 177.2 ps with this tree, which we have not explained.
+Each column is the model bench of the clean-clone CI run of this tree, with the Ki that the logic applies after reset. The figures come from the model on block parameters measured on the schematic at the corner. Jitter is an estimate from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker parameters because the kit's cards set none. The estimate at ff rose from 2.66 to 2.92 ps with this tree, because the kick deck there took another start and measured a larger impulse sensitivity (failure note on the impulse sensitivity at ff). The ramp runs each direction at N = 10 and 16 from the start whose first hand-over comes latest, by 95% of the ramp, with band maps at −40, 25 and 125 °C and the step table counted at the start temperature (doc/model.md). The maps hold only the bands that N = 10 and N = 16 use (2.5 and 4 GHz), so the ramp and the monitor are judged at those two ratios and not at N = 11 to 15. The ramp, the quantisation loop and the jitter estimate take the DAC as ideal, exactly one LSB a code with no carry error. The tuning bench's seeds show carries that fall by up to 128 LSB at tt (3σ), so these figures hold only for a part whose DAC is monotonic, which the DAC as built is not (design review, finding 41, and the open carry rows). For the 64 cycles after a hand-over the pump runs with its boost leg and the word moves 1, then 1/2 and 1/4 LSB a decision. The DAC step's first moment at tt moved from 165.5 to 177.2 ps with this tree, which we have not explained.
 
 ## Loop
 
