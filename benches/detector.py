@@ -51,8 +51,16 @@ SOLVER = ".options method=gear maxord=2 itl1=1000 klu"
 # point is not found runs again with each in turn. The shunt leaks 0.7 nA, which moves a floating TSPC
 # node by about 1 mV over the 2 ns that it holds. Nodesets rule out stopping and resuming the transient, which then ends in a
 # NaN on the first step after the stop, so the search runs inside the deck.
+# A nodeset only guides the search and is released once the point is found, so every seed's transient
+# starts from its own operating point. vref shows it: at tt seed 1 starts at 461.4 mV, its own .op
+# level, where the nodeset says 347.7 mV.
+# With both clocks low either state of the PFD's flops is a DC solution, and at tt seed 29 came up with
+# up asserted, which put the pump's source on vp and walked vref by 129 mV over the run. .ic holds ub
+# and db high while the point is found, so every seed starts between edges as it runs at lock, and a
+# run whose vref moves by more than VREF_DRIFT fails.
 SEED_STARTS = (("1e10", "gminsteps=0"), ("1e9", "gminsteps=0"), ("1e9", "noopiter"))  # shunt, then method
 STARTS = (".options noopiter", "")
+VREF_DRIFT = 2e-3
 LEVEL = re.compile(r"^([a-z_][\w.]*) = ([-+0-9.e]+)$", re.M | re.I)
 STEP_LIMITS = (os.environ.get("HOPVINE_DETECTOR_STEP", "100p"), "20p")
 WINDOW_BEFORE = 40e-12  # ahead of the earliest divided edge
@@ -60,6 +68,12 @@ RISE_WINDOW_AFTER = 300e-12  # PFD reset and pump switching
 FALL_WINDOW_AFTER = 150e-12  # retiming
 SETTLING_WINDOW_AFTER = 1e-9  # the first cycle from the operating point
 WINDOW_SPACING = 7e-12
+
+# RECORD
+# The pump's net charge into its filter is the current through Rp and Cripple over one reference
+# period from a quarter period ahead of each rising edge of the bisection, so that no edge lies on
+# either end of a window.
+RECORDED = ["v(ref)", "v(div)", "v(early)", "v(up)", "v(dn)", "v(vref)", "@r.xcp.rp[i]", "@c.xcp.cripple[i]"]
 
 # NEIGHBOURS
 # The reference arrives through a clock driver as in the loop bench. The divided clock leaves the
@@ -168,11 +182,14 @@ def levels(assignments):
 
 
 def search(step_limit):
+    vdd = spice.corner()["vdd"]
     return f"""
+.ic v(xpfd.ub)={vdd} v(xpfd.db)={vdd}
 .control
 set num_threads=1
+save {" ".join(RECORDED)}
 tran 1p {stop_time():.6e} 0 {step_limit}
-wrdata detector.txt v(ref) v(div) v(early)
+wrdata detector.txt {" ".join(RECORDED)}
 rusage totalcputime
 .endc
 """
@@ -210,7 +227,7 @@ def cells():
 
 
 def start_levels(folder):
-    """Node voltages of the deck without offsets at its operating point, as nodesets."""
+    """Node voltages of the deck without offsets at its operating point, as nodesets, with vref's level."""
     analysis = ".control\nset num_threads=1\nop\nprint all\n.endc"
     for start in STARTS:
         try:
@@ -221,12 +238,18 @@ def start_levels(folder):
         found = [(name, value) for name, value in LEVEL.findall(text) if name.lower() != "totalcputime"]
         if len(found) < 50:
             raise spice.SimulationError(f"the operating point printed only {len(found)} node voltages")
-        return "\n".join(f".nodeset v({name})={value}" for name, value in found)
+        named = {name.lower(): float(value) for name, value in found}
+        missing = [name for name in ("vref", "up", "dn") if name not in named]
+        if missing:
+            raise spice.SimulationError(f"the operating point printed no {' or '.join(missing)}")
+        if max(named["up"], named["dn"]) > spice.corner()["vdd"] / 2:
+            raise spice.SimulationError("the operating point without offsets has up or dn asserted")
+        return "\n".join(f".nodeset v({name})={value}" for name, value in found), named["vref"]
     raise spice.SimulationError("no start found the operating point of the deck without offsets")
 
 
 def seed_run(folder, seed, levels_text):
-    """The lock point of one seed at the sampler inputs, with the CPU of its run."""
+    """The lock point of one seed at the sampler inputs, vref and the pump's charge, and the CPU of its run."""
     folder = Path(folder) / f"seed{seed}"
     netlist = spice.with_mismatch(cells(), seed, SIGMA)
     used = None
@@ -247,7 +270,7 @@ def seed_run(folder, seed, levels_text):
             break
     if used is None:
         raise spice.SimulationError(f"seed {seed}: no start and step limit of the bench ran the deck through")
-    data = measure.read_wrdata(folder / "detector.txt", ["v(ref)", "v(div)", "v(early)"])
+    data = measure.read_wrdata(folder / "detector.txt", RECORDED)
     vdd = spice.corner()["vdd"]
     ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2, +1)
     div = measure.crossings(data["time"], data["v(div)"], vdd / 2, +1)
@@ -256,25 +279,71 @@ def seed_run(folder, seed, levels_text):
         raise spice.SimulationError(f"seed {seed}: {skews.size} paired edges for {CYCLES} cycles")
     early = measure.bus_values(data["time"], [data["v(early)"]], vdd / 2, decision_times()) == 1
     point = measure.lock_point(skews[1:], early[1:], checks=CHECK_CYCLES - 1, resolution=RESOLUTION)
-    log(f"seed {seed}: lock point {point * 1e12:+.3f} ps, {used:.1f} CPU-s")
-    return point, used
+
+    # VREF AND CHARGE
+    if data["time"][0] != 0:
+        raise spice.SimulationError(f"seed {seed}: the record starts at {data['time'][0]:.4g} s")
+    if max(data["v(up)"][0], data["v(dn)"][0]) > vdd / 2:
+        raise spice.SimulationError(f"seed {seed}: up or dn asserted at the operating point")
+    vref = data["v(vref)"]
+    if abs(vref[-1] - vref[0]) > VREF_DRIFT:
+        raise spice.SimulationError(f"seed {seed}: vref moves from {vref[0] * 1e3:.1f} to {vref[-1] * 1e3:.1f} mV "
+                                    f"over the run, so it did not start at its own operating point")
+    edges = np.array(rising_edges()[CHECK_CYCLES:])
+    current = data["@r.xcp.rp[i]"] + data["@c.xcp.cripple[i]"]
+    charges = measure.window_charges(data["time"], current, edges - PERIOD / 4, edges + 3 * PERIOD / 4)
+    pump = measure.charge_at_lock(skews[CHECK_CYCLES:], charges, point)
+    result = {"point": point, "vref": float(vref[0]), "drift": float(vref[-1] - vref[0]),
+              "charge": pump["charge"], "current": pump["current"], "cpu": used}
+    log(f"seed {seed}: lock point {point * 1e12:+.3f} ps, vref {result['vref'] * 1e3:.1f} mV "
+        f"(moves {result['drift'] * 1e3:+.2f} mV over the run), net charge {result['charge'] * 1e15:+.4f} fC a cycle "
+        f"at lock, pump gain {result['current'] * 1e6:.1f} uA, {used:.1f} CPU-s")
+    return result
 
 
 def main():
     folder = spice.corner()["dir"] / "detector"
-    levels_text = start_levels(folder)
+    levels_text, nominal_vref = start_levels(folder)
+    log(f"vref without offsets {nominal_vref * 1e3:.1f} mV")
     results = spice.parallel([lambda seed=seed: seed_run(folder, seed, levels_text) for seed in SEEDS],
                              workers=WORKERS)
-    points = np.array([point for point, _ in results])
+    points = np.array([result["point"] for result in results])
     summary = measure.seed_spread(points)
     print(f"static_phase_error_ps = {summary['error'] * 1e12:.3f}")
     print(f"static_phase_error_mean_ps = {summary['mean'] * 1e12:.3f}")
     print(f"static_phase_error_sigma_ps = {summary['sigma'] * 1e12:.3f}")
     print(f"static_phase_error_worst_ps = {summary['worst'] * 1e12:.3f}")
     print(f"static_phase_error_worst_seed = {SEEDS[summary['worst_index']]}")
+
+    # VREF
+    vrefs = np.array([result["vref"] for result in results])
+    shift = measure.level_shift(vrefs, nominal_vref)
+    print(f"vref_shift_mv = {shift['error'] * 1e3:.2f}")
+    print(f"vref_shift_mean_mv = {shift['mean'] * 1e3:.2f}")
+    print(f"vref_shift_sigma_mv = {shift['sigma'] * 1e3:.2f}")
+    print(f"vref_shift_worst_mv = {shift['worst'] * 1e3:.2f}")
+    print(f"vref_shift_worst_seed = {SEEDS[shift['worst_index']]}")
+    print(f"vref_nominal_mv = {nominal_vref * 1e3:.2f}")
+    print(f"vref_min_mv = {vrefs.min() * 1e3:.2f}")
+    print(f"vref_max_mv = {vrefs.max() * 1e3:.2f}")
+    drifts = np.array([result["drift"] for result in results])
+    print(f"vref_drift_worst_mv = {drifts[np.argmax(np.abs(drifts))] * 1e3:.3f}")
+
+    # PUMP CHARGE AT LOCK
+    charges = measure.seed_spread(np.array([result["charge"] for result in results]))
+    print(f"pump_charge_fc = {charges['error'] * 1e15:.4f}")
+    print(f"pump_charge_mean_fc = {charges['mean'] * 1e15:.4f}")
+    print(f"pump_charge_sigma_fc = {charges['sigma'] * 1e15:.4f}")
+    print(f"pump_charge_worst_fc = {charges['worst'] * 1e15:.4f}")
+    print(f"pump_charge_worst_seed = {SEEDS[charges['worst_index']]}")
+    gains = np.array([result["current"] for result in results])
+    print(f"pump_gain_min_ua = {gains.min() * 1e6:.2f}")
+    print(f"pump_gain_min_seed = {SEEDS[int(np.argmin(gains))]}")
+    print(f"pump_gain_max_ua = {gains.max() * 1e6:.2f}")
+
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
-    print(f"cpu_seed_max_s = {max(used for _, used in results):.1f}")
+    print(f"cpu_seed_max_s = {max(result['cpu'] for result in results):.1f}")
 
 
 if __name__ == "__main__":

@@ -402,6 +402,34 @@ def seed_spread(values):
             "worst_index": worst}
 
 
+def level_shift(values, nominal):
+    """seed_spread of each seed's level minus the level without offsets."""
+    values = _vector("values", values, minimum=2)
+    nominal = _number("nominal", nominal)
+    return seed_spread(values - nominal)
+
+
+def charge_at_lock(skews, charges, point):
+    """Net charge a cycle at the lock point, from a straight line through cycles of known skew.
+
+    skews are divided minus reference edge and charges the pump's net charge into its filter in the same
+    cycles. The point must lie inside the span of skews. Returns the charge at the point and the slope
+    of the line, which is the pump current and must be positive: a divided edge that lags widens up."""
+    skews = _vector("skews", skews, minimum=3)
+    charges = _vector("charges", charges, minimum=3)
+    if charges.size != skews.size:
+        raise ValueError(f"{charges.size} charges for {skews.size} skews")
+    point = _number("point", point)
+    if not skews.min() <= point <= skews.max():
+        raise ValueError(f"point {point:.4g} s lies outside the skews, {skews.min():.4g} to {skews.max():.4g} s")
+    if np.unique(skews).size < 2:
+        raise ValueError("every cycle has the same skew, so no slope can be found")
+    slope, intercept = np.polyfit(skews, charges, 1)
+    if slope <= 0:
+        raise ValueError(f"the charge falls by {-slope:.4g} A as the divided edge lags")
+    return {"charge": float(intercept + slope * point), "current": float(slope)}
+
+
 # PHASE SPACING
 
 def phase_spacing(phase_edges, cycles):

@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from hopvine.measure import (bus_values, correction_sign, count_error, crossings, lock_point, peak_error,
-                             phase_errors, phase_spacing, read_wrdata, seed_spread, spur_dbc, window_charges)
+from hopvine.measure import (bus_values, charge_at_lock, correction_sign, count_error, crossings, level_shift,
+                             lock_point, peak_error, phase_errors, phase_spacing, read_wrdata, seed_spread, spur_dbc,
+                             window_charges)
 
 PS = 1e-12
 VDD = 0.7
@@ -619,6 +620,82 @@ def test_seed_spread_worst_in_both_orders():
 def test_seed_spread_rejects_bad_input(values):
     with pytest.raises(ValueError):
         seed_spread(values)
+
+
+# LEVEL SHIFT
+
+MV = 1e-3
+
+
+def test_level_shift_known_answer():
+    values = np.array([350.0, 360.0, 330.0, 340.0]) * MV
+    summary = level_shift(values, 340 * MV)
+    sigma = np.std([10.0, 20.0, -10.0, 0.0], ddof=1)
+    assert summary["mean"] == pytest.approx(5 * MV)
+    assert summary["error"] == pytest.approx((5 + 3 * sigma) * MV)
+    assert summary["worst"] == pytest.approx(20 * MV)
+
+
+def test_level_shift_worst_in_both_orders():
+    values = np.array([300.0, 410.0, 395.0]) * MV
+    assert level_shift(values, 350 * MV)["worst"] == pytest.approx(60 * MV)
+    assert level_shift(values[::-1], 350 * MV)["worst"] == pytest.approx(60 * MV)
+    assert level_shift(values[::-1], 350 * MV)["worst_index"] == 1
+    assert level_shift(values, 390 * MV)["worst"] == pytest.approx(-90 * MV)
+
+
+@pytest.mark.parametrize("values, nominal", [
+    (None, 0.35), ([], 0.35), ([0.35], 0.35), ([0.35, float("nan")], 0.35), (["a", "b"], 0.35),
+    ([0.3, 0.4], None), ([0.3, 0.4], "vref"), ([0.3, 0.4], float("inf")),
+])
+def test_level_shift_rejects_bad_input(values, nominal):
+    with pytest.raises(ValueError):
+        level_shift(values, nominal)
+
+
+# CHARGE AT LOCK
+
+FC = 1e-15
+ICP = 43e-6
+
+
+def test_charge_at_lock_known_answer():
+    skews, _ = bisection(1.5 * PS)
+    charges = 0.2 * FC + ICP * skews
+    result = charge_at_lock(skews[2:], charges[2:], 1.5 * PS)
+    assert result["charge"] == pytest.approx(0.2 * FC + ICP * 1.5 * PS, rel=1e-6)
+    assert result["current"] == pytest.approx(ICP, rel=1e-6)
+
+
+def test_charge_at_lock_in_both_orders():
+    skews, _ = bisection(-4.0 * PS)
+    charges = -0.3 * FC + ICP * skews
+    forward = charge_at_lock(skews[2:], charges[2:], -4.0 * PS)
+    backward = charge_at_lock(skews[:1:-1], charges[:1:-1], -4.0 * PS)
+    assert forward["charge"] == pytest.approx(backward["charge"], rel=1e-9)
+    assert forward["charge"] == pytest.approx(-0.3 * FC - ICP * 4.0 * PS, rel=1e-6)
+
+
+def test_charge_at_lock_rejects_a_swapped_pump():
+    skews, _ = bisection(1.5 * PS)
+    with pytest.raises(ValueError, match="falls"):
+        charge_at_lock(skews[2:], 0.2 * FC - ICP * skews[2:], 1.5 * PS)
+
+
+@pytest.mark.parametrize("skews, charges, point", [
+    (None, [0.0, 1 * FC, 2 * FC], 0.0),
+    ([-PS, 0.0, PS], None, 0.0),
+    ([-PS, 0.0, PS], [0.0, 1 * FC], 0.0),
+    ([-PS, 0.0, PS], [0.0, float("nan"), 2 * FC], 0.0),
+    ([-PS, 0.0, PS], ["a", "b", "c"], 0.0),
+    ([-PS, PS], [0.0, 2 * FC], 0.0),
+    ([PS, PS, PS], [0.0, 1 * FC, 2 * FC], PS),
+    ([-PS, 0.0, PS], [0.0, 1 * FC, 2 * FC], 3 * PS),
+    ([-PS, 0.0, PS], [0.0, 1 * FC, 2 * FC], None),
+])
+def test_charge_at_lock_rejects_bad_input(skews, charges, point):
+    with pytest.raises(ValueError):
+        charge_at_lock(skews, charges, point)
 
 
 # PHASE SPACING
