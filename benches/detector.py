@@ -60,7 +60,7 @@ SOLVER = ".options method=gear maxord=2 itl1=1000 klu"
 # run whose vref moves by more than VREF_DRIFT fails.
 SEED_STARTS = (("1e10", "gminsteps=0"), ("1e9", "gminsteps=0"), ("1e9", "noopiter"))  # shunt, then method
 STARTS = (".options noopiter", "")
-VREF_DRIFT = 2e-3
+VREF_DRIFT = 2e-3  # V, over the whole run
 LEVEL = re.compile(r"^([a-z_][\w.]*) = ([-+0-9.e]+)$", re.M | re.I)
 STEP_LIMITS = (os.environ.get("HOPVINE_DETECTOR_STEP", "100p"), "20p")
 WINDOW_BEFORE = 40e-12  # ahead of the earliest divided edge

@@ -1,0 +1,20 @@
+# Bias: the core current collapses at some seeds
+
+The detector bench now prints the pump's gain at every seed, as the slope of its net charge a cycle against the skew of the bisection cycles. We ran `signoff sim signoff/hopvine.toml detector` at each corner on the schematic (30 seeds, 15 mV threshold sigma on every transistor). At tt the gain runs from 0.0 to 142 uA, and four seeds barely pump at all:
+
+| seed | core current at tt (uA) | pump gain tt (uA) | ss (uA) | ff (uA) |
+|---|---|---|---|---|
+| 4 | 0.14 | 1.2 | 6.6 | 1.4 |
+| 5 | 0.43 | 2.7 | 12.2 | 2.1 |
+| 15 | 0.05 | 0.0 | 0.3 | 0.8 |
+| 20 | 0.36 | 2.5 | 13.4 | 0.7 |
+
+The core current is the voltage on Rs over 11 kOhm, from `op` on the bench's own seeded decks at tt. Without offsets it is 4.74 uA, and over the 30 seeds it runs from 0.05 to 10.66 uA (seed 6). The static_phase_error row does not see this, because the lock point is set by the sampler alone.
+
+## Cause
+
+The pump's mirror takes its current from ng, the nmos side of the beta multiplier. The core's current is set by the difference in gate voltage of N1 and N2 (K = 4) across Rs, about 52 mV without offsets, and the pmos mirror N3 and N4 runs in weak inversion. Each of these four devices is one instance, and their 15 mV offsets add up to about 30 mV sigma on that difference by hand. A seed at about −1.7 sigma has no working point left, and only the start-up's kick holds a little current in the core. In the same `op` runs the CTAT branch keeps running at those seeds (2.3 to 3.5 uA in Rctat against 4.4 uA), so the DAC, transconductor and ring references stay up while the pump's stops.
+
+## Fix
+
+Not made here. N1 to N4 need enough instances, or a larger gate-voltage difference, that the difference holds at more than 3 sigma. The pump's gain is printed by the detector bench at every corner (pump_gain_min_ua) to follow it.
