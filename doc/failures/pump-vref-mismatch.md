@@ -12,13 +12,13 @@ The detector bench reads vref at each seed's own operating point (30 seeds, 15 m
 
 The row misses by a factor of 13 to 20. The pump is designed for vp within vref ± 60 mV, and at 3 sigma vref itself sits 300 mV or more from its design level, where a source or sink has no headroom left.
 
-Every seed's vref moved by less than 0.11 mV over its 52 ns run, so the run starts where it stays. The seeds whose bias core has collapsed (4, 5, 15 and 20, failure note on the bias core under mismatch) dump almost nothing and sit near vdd/2, so the spread of the others is, if anything, understated.
+Every seed's vref moved by less than 0.11 mV over its 52 ns run, so the run starts where it stays. The seeds whose bias core has collapsed (4, 5, 15 and 20, failure note on the bias core under mismatch) dump almost nothing and sit near vdd/2, so they narrow the spread.
 
 The bench also prints the pump's net charge a reference cycle at the sampler's lock point, from a straight line through the charges of the ten bisection cycles. |mean| + 3 sigma is 2.60, 2.62 and 2.82 fC at tt, ss and ff (worst seeds 26 with −1.50 fC, 16 with −1.52 fC and 28 with −1.95 fC). The charge tends to follow vref, negative where vref is low and positive where it is high (seed 27 at tt: 533.7 mV, +1.35 fC). At tt, 1.5 fC a cycle holds vp about 2.6 mV from vref through Rp.
 
 ## Cause
 
-Each source and sink is one stack of four devices, so its current carries the offsets of four instances. A sigma of about 100 mV at tt is about 20 uA of net current, against 43 uA in each main and 86 uA in each boost current. To hold |mean| + 3 sigma under 20 mV the net must stay within about 1.3 uA sigma, well under 1% of the 258 uA that the four currents carry. No practical number of instances brings four independent current sources that close at 15 mV a device, so the node needs a design change, not resizing.
+Each source and sink is one stack of four devices, so its current carries the offsets of four instances. A sigma of about 100 mV at tt is about 20 uA of net current, against 43 uA in each main and 86 uA in each boost current. To hold |mean| + 3 sigma under 20 mV the net must stay within about 1.3 uA sigma, well under 1% of the 258 uA that the four currents carry. That is a factor of 15 in sigma, or about 230 times the instances in every source and sink, so the node needs a design change, not resizing.
 
 ## Fix
 
