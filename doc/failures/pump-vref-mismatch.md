@@ -14,7 +14,7 @@ The row misses by a factor of 13 to 20. The pump is designed for vp within vref 
 
 Every seed's vref moved by less than 0.11 mV over its 52 ns run, so the run starts where it stays. The seeds whose bias core has collapsed (4, 5, 15 and 20, failure note on the bias core under mismatch) dump almost nothing and sit near vdd/2, so they narrow the spread.
 
-The bench also prints the pump's net charge a reference cycle at the sampler's lock point, from a straight line through the charges of the ten bisection cycles. |mean| + 3 sigma is 2.60, 2.62 and 2.82 fC at tt, ss and ff (worst seeds 26 with −1.50 fC, 16 with −1.52 fC and 28 with −1.95 fC). The charge tends to follow vref, negative where vref is low and positive where it is high (seed 27 at tt: 533.7 mV, +1.35 fC). At tt, 1.5 fC a cycle holds vp about 2.6 mV from vref through Rp.
+The bench also prints the pump's net charge a reference cycle at the sampler's lock point, from a straight line through the charges of the ten bisection cycles. |mean| + 3 sigma is 2.60, 2.62 and 2.82 fC at tt, ss and ff (worst seeds 26 with −1.50 fC, 16 with −1.52 fC and 28 with −1.95 fC). The charge tends to follow vref, negative where vref is low and positive where it is high (seed 27 at tt: 533.7 mV, +1.35 fC). At tt, 1.5 fC a cycle holds vp about 2.6 mV from vref through Rp. The same measurement on the bench's deck without offsets at tt gives −0.135 fC and a pump gain of 42.2 uA, beside the pump bench's 42.7 uA up and 42.4 uA down.
 
 ## Cause
 
