@@ -43,7 +43,9 @@ Figures come from the schematic on the ASAP7 models (no analog layout exists on 
 | smallest overlap of neighbouring bands | 0.479 | ≥ 0.25 | schematic, oscillator bench, CI |
 | the same at 125 °C: lowest, highest, overlap | 1.33, 5.05 GHz, 0.465 | ≤ 2.4, ≥ 4.2 GHz, ≥ 0.25 | schematic, oscillator bench, CI |
 | up step of the 4 GHz band pair, change from 25 to 125 °C | 3.67% | within ±2% | schematic, oscillator bench, CI |
-| static phase error at the sampler inputs, \|mean\| + 3σ over 30 seeds at 15 mV (ss, ff) | 2.46 ps (5.47, 2.35 ps) | ≤ 12 ps | schematic, detector bench, CI |
+| static phase error at the sampler inputs, \|mean\| + 3σ over 30 seeds at 15 mV, each seed from its own operating point (ss, ff) | 2.46 ps (5.47, 2.36 ps) | ≤ 12 ps | schematic, detector bench, sim tt, ss and ff |
+| vref's shift from its level without offsets, \|mean\| + 3σ over the same seeds (ss, ff) | 350.7 mV (259.0, 404.6 mV) | ≤ 20 mV (row of the project, not met) | schematic, detector bench, sim tt, ss and ff |
+| pump's net charge a cycle at the lock point, \|mean\| + 3σ over the same seeds (ss, ff); pump gain over the seeds | 2.60 fC (2.62, 2.82 fC); 0.0 to 142 µA (0.3 to 99, 0.7 to 206 µA) | | schematic, detector bench, sim tt, ss and ff |
 | worst neighbouring phase spacing error at the buffers, \|mean\| + 3σ over 30 seeds, each at 4 GHz with its own band and word (ss) | 11.36 ps (11.18 ps) | ≤ 6 ps (not met) | schematic, phases bench, sim tt and ss |
 | power of the core at 4 GHz with the word held (ring 4.30, buffers 0.66, DAC 0.49 mW), and with the logic's 1.0 mW estimate | 5.75 mW, 6.75 mW | ≤ 20 mW | schematic, power bench, sim tt |
 | peak phase error of a hand-over through the final flops and the transistor DAC, worse direction (ss, ff) | 0.88 ps (2.14, 0.47 ps) | ≤ 5 ps (row of the project) | schematic, hand-over bench, CI |
@@ -61,7 +63,7 @@ Rows of the specification that are not met or not built yet stand in `signoff/pe
 
 Each bench below runs at tt, ss and ff in CI, except the power bench, whose row is set at tt. The seed benches draw a Gaussian threshold offset of σ = 15 mV for every transistor instance from fixed seeds, run one ngspice process a seed, and print |mean| + 3σ over 30 seeds with the worst seed beside it.
 
-- **detector.** Bias, PFD, charge pump (hold and boost low) into its filter and the transconductor, and the bang-bang sampler, with the reference through the loop bench's clock driver and the divided clock through the program counter's output stages. One transient a seed holds two check cycles (the divided edge 31 ps early and 33 ps late at the sampler inputs, which must give opposite decisions of the right sign) and ten bisection cycles, in which each retimed decision moves the next divided edge by half the last step. The lock point is the skew at the sampler inputs where the decision flips, to 0.06 ps.
+- **detector.** Bias, PFD, charge pump (hold and boost low) into its filter and the transconductor, and the bang-bang sampler, with the reference through the loop bench's clock driver and the divided clock through the program counter's output stages. One transient a seed holds two check cycles (the divided edge 31 ps early and 33 ps late at the sampler inputs, which must give opposite decisions of the right sign) and ten bisection cycles, in which each retimed decision moves the next divided edge by half the last step. The lock point is the skew at the sampler inputs where the decision flips, to 0.06 ps. Each seed starts from its own operating point, found with the PFD's flops held reset, and a run whose vref moves by more than 2 mV fails. The bench reads vref there, and takes the pump's net charge a cycle at the lock point from a straight line through the bisection cycles' charges (the current through Rp and Cripple). At 4 of 30 seeds the bias core's current collapses and the pump gives under 3 µA at tt (failure note on the bias core under mismatch), which no row judges yet.
 - **phases.** Ring, band line drivers, band banks and buffers into 20 fF a phase, with itune from the bias, DAC, transconductor and pump on hold. ph0 drives the real prescaler, counters and div8. The tuning path carries no offsets, because the loop relocks around them. The band and word that give 4 GHz are first found without offsets, and each seed is then brought to 4 GHz within 1% with its own band and word, as calibration and the loop would put that part. The seed's runs aim on the band map without offsets scaled by the seed's own frequency ratio, then on the secant of its two nearest runs, five runs at most. A seed that misses 4 GHz at the fastest or slowest setting, or within the five runs, is printed and fails the bench. Each seed's figure is the worse of its rising and falling edges' worst neighbouring spacing error over three settled cycles, against an eighth of each cycle's period (`hopvine.measure.phase_spacing`).
 - **power.** The whole core at the 4 GHz lock point with hold asserted and the integrator held on its preset, each block on its own supply branch, averaged over one reference cycle. The shares must add up to the total within 1%.
 - **handover.** Bias, pump on hold, transconductor, DAC and oscillator with the prescaler's and monitor's clock gates on ph0, and the integrator RTL through d_cosim, whose preset loads word 960 of the slower band of the 4 GHz pair, the matching word of the faster band, and back, on three reference edges. The matching word comes from a step run on the same deck. The kick is the largest error of the ph0 edges against the clock that the old period extrapolates to the edge and the new period carries on, so the preload's quantisation is taken out. The model bench runs the same decks and takes the band switch's first moment in its ramp from them.

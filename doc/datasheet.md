@@ -35,6 +35,7 @@ Every figure here comes from the schematic (ASAP7 BSIM-CMG models in ngspice 45,
 | bias | DAC reference at −40 and 125 °C against 25 °C, tt | +8.0% / −11.9% | | | DC temperature sweep of the bias block into diode loads, before the junction areas (failure note on step drift) |
 | pump | Icp up, down at vp = vref, boost leg off | 42.68, 42.42 µA | | | `signoff sim … pump` |
 | pump | worst up/down mismatch over vp = vref ± 60 mV, dead zone, leakage on hold | 2.86%, 0 ps, 0.016 nA | | | `signoff sim … pump` |
+| pump | vref over 30 seeds at 15 mV (\|mean\| + 3σ shift from its level without offsets); net charge a cycle at lock | 128 to 534 mV (350.7 mV); 2.60 fC | 174 to 451 mV (259.0 mV); 2.62 fC | 103 to 584 mV (404.6 mV); 2.82 fC | `signoff sim … detector` |
 | sampler | decisions on a lead and a lag, offset | right, −0.44 ps | | | `signoff sim … sampler` |
 | divider | ratio at N = 16, 13, 10 | 16, 13, 10 | 16, 13, 10 | 16, 13, 10 | `signoff sim … divider` |
 | divider | worst duty of divclk, N = 13 at 7.2 GHz included | 53.62% | 53.53% | 53.67% | `signoff sim … divider` |
