@@ -17,8 +17,8 @@ from model import loop as model  # noqa: E402
 
 REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ
-N, P, S = 16, 8, 0
-TARGET_HZ = N * REFERENCE_HZ
+N = 16
+OTHER_N = 10  # whole transistor runs of their own at tt
 WORDS = (0, 512, 1023)
 SETTLE_CYCLES = 48
 LOCK_WINDOW = 40
@@ -78,6 +78,37 @@ def therm(band):
 
 def nodes(prefix, count):
     return " ".join(f"{prefix}{index}" for index in range(count))
+
+
+# DIVIDER PROGRAM
+
+def program(n):
+    """P and S of the divider for N = 2P + S, with P from 5 to 8 and S 0 or 1."""
+    if isinstance(n, bool) or not isinstance(n, int) or not 10 <= n <= 16:
+        raise ValueError(f"N must be an integer from 10 to 16, got {n!r}")
+    return n // 2, n % 2
+
+
+def program_levels(n):
+    divider_p, divider_s = program(n)
+    return levels(bits(divider_p, 4, "p") + [("s", divider_s)])
+
+
+def target_hz(n):
+    return n * REFERENCE_HZ
+
+
+UNITS = ("pct", "ps", "ghz", "mhz", "mv", "dbc", "deg", "lsb", "cpu", "ua", "ms")
+
+
+def named(name, n):
+    """A figure's name at N, with the N of its own ahead of the unit, and unchanged at N = 16."""
+    program(n)
+    if n == N:
+        return name
+    words = name.split("_")
+    at = next((index for index, word in enumerate(words) if index and word in UNITS), len(words))
+    return "_".join(words[:at] + [f"n{n}"] + words[at:])
 
 
 # SIMULATOR SLOTS
@@ -154,8 +185,8 @@ def kick(phase=KICK_PHASE):
                              for index in range(8))
 
 
-def core(start):
-    """The whole core. start holds the ring kick, and from held_start() every other node as well."""
+def core(start, n):
+    """The whole core at N. start holds the ring kick, and from held_start() every other node as well."""
     return f"""
 {FLOATING}
 {SOLVER}
@@ -163,7 +194,7 @@ def core(start):
 {LEVELS}
 vdd vdd 0 {{vdd}}
 {levels([("en", 1), ("boost", 0)])}
-{levels(bits(P, 4, "p") + [("s", S)])}
+{program_levels(n)}
 xcore vdd 0 en ref hold boost {nodes("p", 4)} s {nodes("w", 10)} {nodes("t", 31)} div early vp vref itune {nodes("ph", 8)} pll_core
 {"".join(f"cspine{index} ph{index} 0 20f" + chr(10) for index in range(8))}
 {start}
@@ -171,19 +202,18 @@ xcore vdd 0 en ref hold boost {nodes("p", 4)} s {nodes("w", 10)} {nodes("t", 31)
 
 
 # OSCILLATOR FIT CORE
-# The fit needs the ring, its tuning path and the pump's vp and vref, but not the divider, PFD, sampler
-# and monitor switching at 4 GHz beside them. ph0 keeps the load of the prescaler's and monitor's clock
-# gates (six 2-fin devices of each type, as drawn), with their channels held at the rails. The probe run
-# measures what the switching blocks move, on the whole core.
+# The fit needs the ring, its tuning path and the pump's vp and vref, but not the PFD and sampler. ph0
+# drives the divider and the monitor's div8 at the fit's N, so the ring sees the same switching drains
+# as in the probe and transistor runs. div carries a 12-fin gate pair for the PFD and sampler inputs.
 FIT_CORE = """
 .subckt clock_gate_load vdd vss clk
 Nn0 vss clk vss vss nmos_lvt nfin=12 l=21n asej=1.287e-15 adej=1.287e-15 psej=3.96e-07 pdej=3.96e-07
 Np0 vdd clk vdd vdd pmos_lvt nfin=12 l=21n asej=1.287e-15 adej=1.287e-15 psej=3.96e-07 pdej=3.96e-07
 .ends
 
-.subckt fit_core vdd vss en hold boost w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
-+ t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 up upb dn dnb vp vref itune ph0 ph1 ph2 ph3
-+ ph4 ph5 ph6 ph7
+.subckt fit_core vdd vss en hold boost p0 p1 p2 p3 s w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9
++ t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 up upb dn dnb vp vref itune
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 xbias vdd vss en icp idac igm iring bias
 xcp vdd vss up upb dn dnb hold boost icp vp vref charge_pump
 xgm vdd vss vp vref igm tune transconductor
@@ -191,18 +221,23 @@ xdac vdd vss w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 idac iring tune integral_dac
 vsense tune itune 0
 xosc vdd vss itune t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24
 + t25 t26 t27 t28 t29 t30 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 oscillator
-xclock_gates vdd vss ph0 clock_gate_load
+xdivider vdd vss ph0 p0 p1 p2 p3 s div divider
+xmonitor vdd vss ph0 monitor_clock div8
+xdivided_load vdd vss div clock_gate_load
 cicp icp vss 0.15f
 cidac idac vss 0.15f
 cigm igm vss 0.15f
 ciring iring vss 0.15f
 ctune tune vss 0.15f
+cdiv div vss 0.15f
+cmonitor monitor_clock vss 0.15f
 .ends
 """
 
 
-def fit_core(start):
-    """The ring and its tuning path with the pump on hold and idle, for the oscillator fit."""
+def fit_core(start, n):
+    """The ring and its tuning path with the pump on hold and idle, and the dividers at N, for the
+    oscillator fit."""
     return f"""
 {FLOATING}
 {SOLVER}
@@ -210,7 +245,8 @@ def fit_core(start):
 {FIT_CORE}
 vdd vdd 0 {{vdd}}
 {levels([("en", 1), ("hold", 1), ("boost", 0), ("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)])}
-xcore vdd 0 en hold boost {nodes("w", 10)} {nodes("t", 31)} up upb dn dnb vp vref itune {nodes("ph", 8)} fit_core
+{program_levels(n)}
+xcore vdd 0 en hold boost {nodes("p", 4)} s {nodes("w", 10)} {nodes("t", 31)} up upb dn dnb vp vref itune {nodes("ph", 8)} fit_core
 {"".join(f"cspine{index} ph{index} 0 20f" + chr(10) for index in range(8))}
 {start}
 """
@@ -229,10 +265,10 @@ RING = re.compile(r"^xcore\.xosc\.p\d$")
 START_FAILURE = ("Transient op failed", "operating point could not be simulated")
 
 
-def free_levels(folder, band, word):
-    """Node voltages of the core at band and word, with the pump on hold, the reference low and the ring free."""
+def free_levels(folder, band, word, n):
+    """Node voltages of the core at band, word and N, with the pump on hold, the reference low and the ring free."""
     body = f"""
-{core(start="")}
+{core("", n)}
 {levels([("hold", 1)] + bits(word, 10, "w") + therm(band))}
 vref_clk ref_level 0 0
 rref_clk ref_level ref {LEVEL_RESISTANCE}
@@ -302,7 +338,15 @@ def ring_period(band):
     return 0.16e-9 + 0.019e-9 * band
 
 
-def oscillator_point(folder, band, word, rises=(4, 8), transconductance=False):
+# GM SEGMENTS
+# Each forced level of vp lasts 1 ns at N = 16 and longer in proportion at a lower N. Gm is read over
+# whole ring cycles from 0.4 to 1.0 of each segment, which must hold at least two rising edges.
+
+def gm_segment(n):
+    return 1e-9 * N / n
+
+
+def oscillator_point(folder, band, word, rises=(4, 8), transconductance=False, n=N):
     """Ring frequency, itune voltage and itune current at one band and a word at or near word, vp held
     at vref, with the word that was run.
 
@@ -313,7 +357,7 @@ def oscillator_point(folder, band, word, rises=(4, 8), transconductance=False):
         run_word = word + inward * move
         try:
             return ring_point(Path(f"{folder}_word{run_word}" if move else folder), band, run_word, rises,
-                              transconductance)
+                              transconductance, n)
         except spice.SimulationError as error:
             if move == WORD_MOVES[-1] or not start_failed(error):
                 raise
@@ -321,20 +365,21 @@ def oscillator_point(folder, band, word, rises=(4, 8), transconductance=False):
                 f"{WORD_MOVES[WORD_MOVES.index(move) + 1]} words in from {word}")
 
 
-def ring_point(folder, band, word, rises, transconductance, longer=False):
+def ring_point(folder, band, word, rises, transconductance, n, longer=False):
     vdd = spice.corner()["vdd"]
     first, last = rises
     stop = (RING_START + last * RING_MARGIN * ring_period(band)) * (2 if longer else 1)
+    segment = gm_segment(n)
     force, extra = "", ""
     if transconductance:
-        points = [(0, 0), (stop, 0), (stop + 20e-12, GM_SWING), (stop + 1e-9, GM_SWING),
-                  (stop + 1.02e-9, -GM_SWING), (stop + 2e-9, -GM_SWING)]
+        points = [(0, 0), (stop, 0), (stop + 20e-12, GM_SWING), (stop + segment, GM_SWING),
+                  (stop + segment + 20e-12, -GM_SWING), (stop + 2 * segment, -GM_SWING)]
         force = (f"vforce vp forced pwl({' '.join(f'{time:.4e} {value:.4g}' for time, value in points)})\n"
                  "rforce forced vref 1")
         extra = "wrdata gm.txt v(ph0) i(v.xcore.vsense) v(vp) v(vref)"
-        stop += 2e-9
+        stop += 2 * segment
     body = f"""
-{fit_core(kick())}
+{fit_core(kick(), n)}
 {levels(bits(word, 10, "w") + therm(band))}
 {force}
 .tran 1p {stop:.4e} 0 {max_step()}
@@ -352,30 +397,30 @@ meas tran i_itune avg i(v.xcore.vsense) from=$&t_first to=$&t_last
     text, used = simulate(folder, "oscillator", body)
     try:
         found = spice.measures(text, ["frequency", "v_itune", "i_itune", "t_last"])
-        if transconductance and found["t_last"] > stop - 2e-9:
+        if transconductance and found["t_last"] > stop - 2 * segment:
             raise spice.SimulationError("the last measured edge falls after vp is forced")
     except spice.SimulationError as error:
         if longer:
             raise
         log(f"band {band}, word {word}: {error}; running the point again at twice its length")
-        point = ring_point(folder, band, word, rises, transconductance, longer=True)
+        point = ring_point(folder, band, word, rises, transconductance, n, longer=True)
         point["cpu"] += used
         return point
     point = {"word": word, "frequency": found["frequency"], "voltage": found["v_itune"], "current": found["i_itune"],
              "cpu": used}
     if transconductance:
-        point["gm"] = transconductance_from(folder / "gm.txt", stop - 2e-9)
+        point["gm"] = transconductance_from(folder / "gm.txt", stop - 2 * segment, segment)
     return point
 
 
-def transconductance_from(path, start):
+def transconductance_from(path, start, segment):
     """Gm from the itune current averaged over whole ring cycles in each forced segment."""
     data = measure.read_wrdata(path, ["v(ph0)", "i(v.xcore.vsense)", "v(vp)", "v(vref)"])
     time = data["time"]
     rises = measure.crossings(time, data["v(ph0)"], spice.corner()["vdd"] / 2, +1)
     levels_seen = []
-    for begin in (start + 0.4e-9, start + 1.4e-9):
-        inside = rises[(rises >= begin) & (rises <= begin + 0.6e-9)]
+    for begin in (start + 0.4 * segment, start + 1.4 * segment):
+        inside = rises[(rises >= begin) & (rises <= begin + 0.6 * segment)]
         if len(inside) < 2:
             raise spice.SimulationError(f"fewer than two ring cycles in the Gm segment from {begin:.3e} s")
         span = (time >= inside[0]) & (time <= inside[-1])
@@ -393,37 +438,38 @@ def transconductance_from(path, start):
     return gm
 
 
-def choose_band(points):
+def choose_band(points, n=N):
     """Band expected to hold the target at mid-scale, taking the band capacitance as linear in code."""
     fast, slow = points[0]["frequency"], points[30]["frequency"]
-    share = (1 / TARGET_HZ - 1 / fast) / (1 / slow - 1 / fast)
+    share = (1 / target_hz(n) - 1 / fast) / (1 / slow - 1 / fast)
     return min(30, max(0, round(30 * share)))
 
 
-def fit_oscillator(folder, band):
+def fit_oscillator(folder, band, n=N):
+    target = target_hz(n)
     cpu = 0.0
     for attempt in range(4):
         points = parallel([lambda word=word: oscillator_point(folder / f"band{band}_word{word}", band, word,
-                                                              transconductance=word == WORDS[1]) for word in WORDS])
+                                                              transconductance=word == WORDS[1], n=n) for word in WORDS])
         cpu += sum(point["cpu"] for point in points)
         frequency, voltage, current = (np.array([point[key] for point in points]) for key in ("frequency", "voltage", "current"))
         if not (np.all(np.diff(voltage) > 0) and np.all(np.diff(frequency) > 0) and np.all(np.diff(current) > 0)):
             raise spice.SimulationError(f"tuning curve not monotonic at band {band}: f {frequency}, v {voltage}, i {current}")
-        if frequency[0] <= TARGET_HZ <= frequency[-1]:
+        if frequency[0] <= target <= frequency[-1]:
             break
-        band += 1 if TARGET_HZ < frequency[0] else -1
+        band += 1 if target < frequency[0] else -1
         log(f"target outside the band, trying band {band}")
     else:
-        raise spice.SimulationError(f"no band near {band} reaches {TARGET_HZ / 1e9:g} GHz")
+        raise spice.SimulationError(f"no band near {band} reaches {target / 1e9:g} GHz")
 
     # The three points give a parabola in word, which follows the ring's bend between them.
     words = np.array([point["word"] for point in points], dtype=float)
     of_frequency = np.polyfit(words, frequency, 2)
     of_current = np.polyfit(words, current, 2)
-    roots = np.roots(np.polysub(of_frequency, [0, 0, TARGET_HZ]))
+    roots = np.roots(np.polysub(of_frequency, [0, 0, target]))
     roots = [root.real for root in roots if abs(root.imag) < 1e-9 and -0.5 <= root.real <= 1023.5]
     if len(roots) != 1:
-        raise spice.SimulationError(f"the fitted tuning curve crosses {TARGET_HZ / 1e9:g} GHz {len(roots)} times")
+        raise spice.SimulationError(f"the fitted tuning curve crosses {target / 1e9:g} GHz {len(roots)} times")
     target_word = roots[0]
     hertz_per_lsb = np.polyval(np.polyder(of_frequency), target_word)
     ilsb = np.polyval(np.polyder(of_current), target_word)
@@ -435,7 +481,8 @@ def fit_oscillator(folder, band):
              for name, values in (("voltage", voltage), ("current", current), ("frequency", frequency))}
     if not all(np.all(np.diff(values) > 0) for values in curve.values()):
         raise spice.SimulationError(f"the fitted tuning parabolas are not monotonic at band {band}")
-    return {"band": band, "target_word": target_word, "curve": curve, "hz_per_lsb": hertz_per_lsb, "ilsb_a": ilsb,
+    return {"n": n, "target_hz": target, "band": band, "target_word": target_word, "curve": curve,
+            "of_frequency": of_frequency, "hz_per_lsb": hertz_per_lsb, "ilsb_a": ilsb,
             "kvco_hz_per_a": hertz_per_lsb / ilsb, "gm_s": points[1]["gm"], "volts_per_lsb": volts_per_lsb, "cpu": cpu}
 
 
@@ -449,9 +496,9 @@ def table(x, y, margin):
 
 # DIVIDER CHARACTERISATION (transistors)
 
-def divider_latency(folder):
-    """Time from a clock edge to the divided edge that it causes, and the measured ratio."""
-    ring_period = 1 / TARGET_HZ
+def divider_latency(folder, n=N):
+    """Time from a clock edge to the divided edge that it causes, and the measured ratio, at N."""
+    ring_period = 1 / target_hz(n)
     body = f"""
 {DRIVER}
 {LEVELS}
@@ -459,7 +506,7 @@ def divider_latency(folder):
 {SOLVER}
 {DIVIDER_START}
 vdd vdd 0 {{vdd}}
-{levels(bits(P, 4, "p") + [("s", S)])}
+{program_levels(n)}
 vclk source 0 pulse(0 {{vdd}} 0 10p 10p {ring_period / 2 - 10e-12:.4e} {ring_period:.4e})
 rclk source clkin 100
 xdrive vdd 0 clkin clk clock_driver
@@ -653,13 +700,35 @@ def words_at(folder, ref):
 
 # SETTLING RUN (behavioural oscillator and divider, every other block on transistors)
 
-def behavioural_deck(folder, fit, gains, word, source, windows_text, start_error, integrator_until, enable="hi"):
+# BEHAVIOURAL START
+# The operating point of the behavioural decks finds itune only through gmin stepping, and at ff that
+# failed with NaN from a fit that differed by microvolts from fits that converged. The DAC sees word 0
+# during the operating point, so itune is seeded by .nodeset at the fitted level of word 0, which is
+# where the operating point lies. A deck whose seeded start still fails runs once more without the seed.
+SEEDED_STARTS = (True, False)
+
+
+def behavioural_run(folder, name, body):
+    """Log and CPU-s of the deck body(seeded), from the seeded start and then the unseeded one. The log
+    names the fallback, and the CPU-s of a failed attempt are not counted."""
+    for seeded in SEEDED_STARTS:
+        try:
+            return simulate(folder, name, body(seeded))
+        except spice.SimulationError as error:
+            if seeded == SEEDED_STARTS[-1] or not start_failed(error):
+                raise
+            log(f"{folder}: no operating point with itune seeded ({error}); running without the seed")
+
+
+def behavioural_deck(folder, fit, gains, word, source, windows_text, start_error, integrator_until, enable="hi",
+                     seeded=True):
     """The settling run's deck up to its analysis: the fitted oscillator and divider, every other block
     on transistors and the integrator RTL."""
     volts, amps, hertz = (fit["curve"][name] for name in ("voltage", "current", "frequency"))
     margin = 0.1
     # The divided edge lands start_error after the reference edges; phase counts ring cycles.
-    offset = -(TARGET_HZ * (FIRST_EDGE + start_error)) % N
+    n, target = fit["n"], fit["target_hz"]
+    offset = -(target * (FIRST_EDGE + start_error)) % n
     return f"""
 {DRIVER}
 {FLOATING}
@@ -674,14 +743,15 @@ vdd vdd 0 {{vdd}}
 * The DAC sees word 0 until the integrator's preset lands on the first reference edge, so phase is
 * counted only once the preset word has reached itune. The run then starts with the preset in place.
 bdiode itune 0 i=pwl(v(itune), {table(volts, amps, margin)})
-bphase 0 phase i=(pwl(v(itune), {table(volts, hertz, margin)}) - {TARGET_HZ:.6e})*1e-9*0.5*(1+tanh((time-{PHASE_START:.4e})/5e-12))
+bphase 0 phase i=(pwl(v(itune), {table(volts, hertz, margin)}) - {target:.6e})*1e-9*0.5*(1+tanh((time-{PHASE_START:.4e})/5e-12))
 cphase phase 0 1e-9
-bdivided divided 0 v={{vdd}}*0.5*(1+tanh({EDGE_SHARPNESS}*sin(2*pi*({TARGET_HZ:.6e}*time + v(phase) + {offset:.6f})/{N})))
+bdivided divided 0 v={{vdd}}*0.5*(1+tanh({EDGE_SHARPNESS}*sin(2*pi*({target:.6e}*time + v(phase) + {offset:.6f})/{n})))
 * The source moves with time alone, which the step control does not see: an RC of 10 ps makes it see the edge.
 rdivided divided divraw 1k
 cdivided divraw 0 10f
 xdivdrv vdd 0 divraw div clock_driver
 .ic v(phase)=0
+{f".nodeset v(itune)={volts[0]:.6g}" if seeded else ""}
 
 * TRANSISTOR BLOCKS
 xbias vdd 0 en icp idac igm iring bias
@@ -697,8 +767,8 @@ xsampler vdd 0 ref div early bb_sampler
 def settling_run(folder, fit, gains, preset):
     edges, release, source = reference(FIRST_EDGE, SETTLE_CYCLES, step_cycle=SETTLE_CYCLES)
     stop = edges[-1] + PERIOD * 0.9
-    body = f"""
-{behavioural_deck(folder, fit, gains, preset, source, windows(edges, stop), START_ERROR, release)}
+    body = lambda seeded: f"""
+{behavioural_deck(folder, fit, gains, preset, source, windows(edges, stop), START_ERROR, release, seeded=seeded)}
 .tran 1p {stop:.4e} 0 {LONG_STEP}
 .control
 {KEEP_TRTOL}
@@ -708,7 +778,7 @@ wrdata tuning.txt v(vp) v(vref) v(itune)
 wrdata word.txt {" ".join(f"v(w{index})" for index in range(10))}
 .endc
 """
-    used = simulate(folder, "settle", body)[1]
+    used = behavioural_run(folder, "settle", body)[1]
     ref, div, errors = phase_record(folder, "settle", FIRST_EDGE)
     return errors, words_at(folder, ref), used
 
@@ -763,8 +833,8 @@ def cycle_slips(ref_edges, div_edges, after):
 def hold_run(folder, fit, gains, word):
     edges, release, source = hold_reference()
     stop = edges[-1] + PERIOD * 0.6
-    body = f"""
-{behavioural_deck(folder, fit, gains, word, source, "", 0.0, FIRST_EDGE - PERIOD / 2, enable="enable")}
+    body = lambda seeded: f"""
+{behavioural_deck(folder, fit, gains, word, source, "", 0.0, FIRST_EDGE - PERIOD / 2, enable="enable", seeded=seeded)}
 .tran 1p {stop:.4e} 0 {max_step()}
 .control
 {KEEP_TRTOL}
@@ -773,7 +843,7 @@ wrdata hold.txt v(ref) v(div)
 wrdata tuning.txt v(vp) v(vref) v(itune)
 .endc
 """
-    used = simulate(folder, "hold", body)[1]
+    used = behavioural_run(folder, "hold", body)[1]
     vdd = spice.corner()["vdd"]
     folder = Path(folder)
     data = measure.read_wrdata(folder / "hold.txt", ["v(ref)", "v(div)"])
@@ -811,7 +881,7 @@ def probe_run(folder, fit, gains, word):
     folder = Path(folder)
     stop = TRANSISTOR_START + 2.1e-9
     deck = lambda start, uic: f"""
-{core(start)}
+{core(start, fit["n"])}
 {clock([PRESET_EDGE])}
 {levels([("hold", 1)])}
 {integrator(folder, word, fit["band"], gains["ki_mantissa"], gains["ki_exponent"], PRESET_EDGE + PERIOD / 2)}
@@ -822,7 +892,7 @@ run
 wrdata probe.txt v(div) v(ph0)
 .endc
 """
-    used = started(folder, "probe", deck, lambda: free_levels(folder, fit["band"], word))[1]
+    used = started(folder, "probe", deck, lambda: free_levels(folder, fit["band"], word, fit["n"]))[1]
     data = measure.read_wrdata(folder / "probe.txt", ["v(div)", "v(ph0)"])
     vdd = spice.corner()["vdd"]
     divided = measure.crossings(data["time"], data["v(div)"], vdd / 2, +1)
@@ -837,9 +907,21 @@ wrdata probe.txt v(div) v(ph0)
 
     # The run stops before the divided edge that the locked run starts on. With the pump on hold the ring
     # runs at a constant frequency, so that edge lies whole divided periods after the last one seen.
-    period = N / ring_hz
-    following = divided[-1] + max(0, math.ceil((TRANSISTOR_START - divided[-1]) / period)) * period
-    return following, ring_hz, used
+    return locked_edge(divided, fit["n"] / ring_hz), ring_hz, used
+
+
+def locked_edge(divided, period):
+    """The divided edge that the locked run starts on, from the probe's divided edges after start-up.
+
+    The preset edge leaves the PFD's up state set, and only a divided edge with its in-phase reference
+    edge clears it before the pump is released. The locked run therefore starts on or after
+    TRANSISTOR_START and at least one divided period after the first divided edge of the probe."""
+    divided = np.asarray(divided, dtype=float)
+    if divided.ndim != 1 or divided.size < 1 or not np.all(np.isfinite(divided)) or not period > 0:
+        raise ValueError(f"no locked edge from divided edges {divided!r} at a period of {period!r} s")
+    last = divided[-1]
+    periods = max(0, math.ceil((TRANSISTOR_START - last) / period), round((divided[0] - last) / period) + 1)
+    return float(last + periods * period)
 
 
 def transistor_run(folder, fit, gains, word, first, step):
@@ -849,7 +931,7 @@ def transistor_run(folder, fit, gains, word, first, step):
     edges, release, source = reference(first, TRANSISTOR_CYCLES + 1, step)
     stop = edges[-1] + 0.15e-9
     deck = lambda start, uic: f"""
-{core(start)}
+{core(start, fit["n"])}
 {source}
 {integrator(folder, word, fit["band"], gains["ki_mantissa"], gains["ki_exponent"], release)}
 .tran 1p {stop:.6e} 0 {max_step()}{" uic" if uic else ""}
@@ -861,7 +943,7 @@ wrdata spur.txt v(ph0)
 .endc
 """
     try:
-        used = started(folder, "transistor", deck, lambda: free_levels(folder, fit["band"], word))[1]
+        used = started(folder, "transistor", deck, lambda: free_levels(folder, fit["band"], word, fit["n"]))[1]
     except spice.SimulationError:
         log(f"{folder}: {records_so_far(folder, 'transistor', first)}")
         raise
@@ -877,7 +959,7 @@ wrdata spur.txt v(ph0)
     # The spur is read over the locked cycles ahead of the step, ending before the stepped edge.
     data = measure.read_wrdata(folder / "spur.txt", ["v(ph0)"])
     quiet = (data["time"] >= first - PERIOD / 2) & (data["time"] <= ref[STEP_CYCLE] - abs(step) - 20e-12)
-    spur = measure.spur_dbc(data["time"][quiet], data["v(ph0)"][quiet], TARGET_HZ, REFERENCE_HZ)
+    spur = measure.spur_dbc(data["time"][quiet], data["v(ph0)"][quiet], fit["target_hz"], REFERENCE_HZ)
     return {"ref": ref, "div": div, "errors": errors[:TRANSISTOR_CYCLES], "count": count, "spur": spur, "cpu": used}
 
 
@@ -897,6 +979,117 @@ def step_agreement(late, early, model_late, model_early, step_cycle=STEP_CYCLE):
     return float(100 * np.max(np.abs(run - expected)) / scale)
 
 
+def ring_gains(fit, pump, gains, corner):
+    """The model's parameters for the pump, filter and transconductor measured or drawn at this corner
+    and the ring fitted at the fit's N."""
+    icp = (pump["icp_up_a"] + pump["icp_down_a"]) / 2
+    return dict(model.PLAN, **gains, kvco_hz_per_a=fit["kvco_hz_per_a"], ilsb_a=fit["ilsb_a"], icp_a=icp,
+                r_ohm=R_FILTER * corner["rfactor"], cripple_f=C_RIPPLE * corner["cfactor"], gm_s=fit["gm_s"],
+                sigma_s=SIGMA)
+
+
+def lock_word_of(fit, pump, measured):
+    """Word at which the loop locks at the fit's N.
+
+    With the sampler centred the pump still delivers its net charge each cycle, which holds vp above
+    vref and adds Gm times that to itune, so the loop settles that many LSB below the fitted word."""
+    pump_share = fit["gm_s"] * measured["r_ohm"] * pump["net_charge_c"] / PERIOD / fit["ilsb_a"]
+    return fit["target_word"] - pump_share
+
+
+def fit_figures(fit, measured, lock_word, latency, cpu):
+    n = fit["n"]
+    margins = model.margins(measured, n)
+    figures = [("band", f"{fit['band']}"),
+               ("lock_word", f"{lock_word:.2f}"),
+               ("kvco_ghz_per_ma", f"{fit['kvco_hz_per_a'] * 1e-12:.4f}"),
+               ("ilsb_ua", f"{fit['ilsb_a'] * 1e6:.4f}"),
+               ("itune_mv_per_lsb", f"{fit['volts_per_lsb'] * 1e3:.4f}"),
+               ("gm_ms", f"{fit['gm_s'] * 1e3:.4f}"),
+               ("divider_latency_ps", f"{latency * 1e12:.2f}"),
+               ("model_crossover_mhz", f"{margins.crossover_hz / 1e6:.3f}"),
+               ("model_phase_margin_deg", f"{margins.phase_margin_deg:.2f}"),
+               ("fit_cpu_s", f"{cpu:.1f}")]
+    return [(named(name, n), value) for name, value in figures]
+
+
+def fit_probe_lsb(fit, word, probe_hz):
+    """The probe's ring frequency less the fit's at the same word, in LSB of the fit."""
+    if not (math.isfinite(probe_hz) and probe_hz > 0 and fit["hz_per_lsb"] > 0 and 0 <= word <= 1023):
+        raise ValueError(f"no agreement of fit and probe from {probe_hz!r} Hz at word {word!r} "
+                         f"and {fit['hz_per_lsb']!r} Hz a LSB")
+    return float((probe_hz - np.polyval(fit["of_frequency"], word)) / fit["hz_per_lsb"])
+
+
+def whole(folder, fit, pump, gains, measured, lock_word):
+    """The probe and the two whole transistor runs at the fit's N, started in lock, and their figures."""
+    folder = Path(folder)
+    n, target = fit["n"], fit["target_hz"]
+    r_filter = measured["r_ohm"]
+
+    # The probe gives the whole deck's own frequency at the chosen word; what is left over from the
+    # target is made up by vp, through the static phase error at which the pump supplies it.
+    word = int(round(lock_word))
+    divided, ring_hz, probe_cpu = probe_run(folder / "probe", fit, gains, word)
+    probe_hz = ring_hz
+    agreement_lsb = fit_probe_lsb(fit, word, probe_hz)
+    residual = (target - ring_hz) / fit["hz_per_lsb"]
+    if abs(residual) > 1.5:
+        # The corrected word changes the ring's frequency from the moment the preset lands, so the
+        # divided edge moves by the ring cycles that the change gains up to it.
+        correction = int(round(residual))
+        word += correction
+        moved_hz = ring_hz + correction * fit["hz_per_lsb"]
+        divided = PHASE_START + (divided - PHASE_START) * ring_hz / moved_hz
+        log(f"N = {n}: probe at {ring_hz / 1e9:.5f} GHz, {residual:.2f} LSB off: word {word}, "
+            f"expected at {moved_hz / 1e9:.5f} GHz")
+        ring_hz = moved_hz
+    vp_offset = (target - ring_hz) / fit["kvco_hz_per_a"] / fit["gm_s"]
+    static = error_for_charge(pump, vp_offset * PERIOD / r_filter)
+    first = divided - static - pump["driver_delay"]
+    runs = parallel([lambda step=step: transistor_run(folder / f"step{'+' if step > 0 else '-'}", fit, gains, word,
+                                                      first, step) for step in (STEP, -STEP)])
+
+    counts, signs, drifts, starts, spurs = [], [], [], [], []
+    for run, step in zip(runs, (STEP, -STEP)):
+        step_errors = run["errors"]
+        counts.append(abs(run["count"]))
+        signs.append(measure.correction_sign(step_errors, STEP_CYCLE, step))
+        drifts.append(float(np.mean(np.diff(step_errors[:STEP_CYCLE]))))
+        starts.append(float(step_errors[0] - static))
+        spurs.append(run["spur"])
+
+    # The two runs share their start, offset and drift, so their difference is the loop's answer to a
+    # 2*STEP reference step alone. The model's two runs start from the runs' mean first error.
+    start = float(np.mean([run["errors"][0] for run in runs]))
+    expected = [model.started_step_response(measured, n, TRANSISTOR_CYCLES, STEP_CYCLE, step, static, start)
+                for step in (STEP, -STEP)]
+    model_drift = float(np.mean(np.diff(expected[0][:STEP_CYCLE])))
+    agreement = step_agreement(runs[0]["errors"], runs[1]["errors"], *expected)
+    figures = [("transistor_word", f"{word}"),
+               ("probe_ring_ghz", f"{probe_hz / 1e9:.6f}"),
+               ("fit_probe_lsb", f"{agreement_lsb:.2f}"),
+               ("transistor_ring_ghz", f"{ring_hz / 1e9:.6f}"),
+               ("lock_vp_offset_mv", f"{vp_offset * 1e3:.3f}"),
+               ("lock_static_error_ps", f"{static * 1e12:.2f}"),
+               ("transistor_start_offset_ps", f"{max(starts, key=abs) * 1e12:.2f}"),
+               ("drift_ps_per_cycle", f"{max(drifts, key=abs) * 1e12:.3f}"),
+               ("count_error", f"{max(counts)}"),
+               ("correction_sign", f"{min(signs)}"),
+               ("model_drift_ps_per_cycle", f"{model_drift * 1e12:.3f}"),
+               ("step_agreement_pct", f"{agreement:.2f}"),
+               ("reference_spur_dbc", f"{max(spurs):.2f}"),
+               ("probe_cpu_s", f"{probe_cpu:.1f}"),
+               ("transistor_late_step_cpu_s", f"{runs[0]['cpu']:.1f}"),
+               ("transistor_early_step_cpu_s", f"{runs[1]['cpu']:.1f}")]
+    return [(named(name, n), value) for name, value in figures]
+
+
+def checked_ratio(ratio, n):
+    if abs(ratio - n) > 0.01:
+        raise spice.SimulationError(f"the transistor divider divides by {ratio:.3f}, not {n}")
+
+
 def main():
     corner = spice.corner()
     folder = corner["dir"]
@@ -906,8 +1099,7 @@ def main():
     jobs = [lambda band=band: oscillator_point(folder / "oscillator" / f"band{band}", band, 512, rises=(3, 5)) for band in (0, 30)]
     jobs += [lambda: divider_latency(folder / "divider"), lambda: pump_run(folder / "pump")]
     fast, slow, (ratio, latency, divider_cpu), pump = parallel(jobs)
-    if abs(ratio - N) > 0.01:
-        raise spice.SimulationError(f"the transistor divider divides by {ratio:.3f}, not {N}")
+    checked_ratio(ratio, N)
     band = choose_band({0: fast, 30: slow})
 
     # OSCILLATOR FIT
@@ -917,20 +1109,12 @@ def main():
         f"latency {latency * 1e12:.1f} ps")
 
     # MEASURED LOOP
-    # Ki is the control register's value after reset, which the logic applies; the margins use the pump,
-    # filter and transconductor measured or drawn at this corner.
-    r_filter = R_FILTER * corner["rfactor"]
-    icp = (pump["icp_up_a"] + pump["icp_down_a"]) / 2
+    # Ki is the control register's value after reset, which the logic applies.
     gains = {"ki_mantissa": logic.RESET_KI_MANTISSA, "ki_exponent": logic.RESET_KI_EXPONENT}
-    measured = dict(model.PLAN, **gains, kvco_hz_per_a=fit["kvco_hz_per_a"], ilsb_a=fit["ilsb_a"], icp_a=icp,
-                    r_ohm=r_filter, cripple_f=C_RIPPLE * corner["cfactor"], gm_s=fit["gm_s"], sigma_s=SIGMA)
-    margins = model.margins(measured, N)
+    measured = ring_gains(fit, pump, gains, corner)
 
     # LOCK WORD
-    # With the sampler centred the pump still delivers its net charge each cycle, which holds vp above
-    # vref and adds Gm times that to itune, so the loop settles that many LSB below the fitted word.
-    pump_share = fit["gm_s"] * r_filter * pump["net_charge_c"] / PERIOD / fit["ilsb_a"]
-    lock_word = fit["target_word"] - pump_share
+    lock_word = lock_word_of(fit, pump, measured)
     preset = int(round(lock_word)) + PRESET_OFFSET
     word = int(round(lock_word))
     if not (0 <= word and preset <= 1023):
@@ -957,86 +1141,41 @@ def main():
                 ("hold_settled_error_ps", f"{held['settled_s'] * 1e12:.2f}"),
                 ("hold_cpu_s", f"{held['cpu']:.1f}")]
 
-    def whole():
-        # The probe gives the whole deck's own frequency at the chosen word; what is left over from the
-        # target is made up by vp, through the static phase error at which the pump supplies it.
-        word = int(round(lock_word))
-        divided, ring_hz, probe_cpu = probe_run(folder / "probe", fit, gains, word)
-        probe_hz = ring_hz
-        residual = (TARGET_HZ - ring_hz) / fit["hz_per_lsb"]
-        if abs(residual) > 1.5:
-            # The corrected word changes the ring's frequency from the moment the preset lands, so the
-            # divided edge moves by the ring cycles that the change gains up to it.
-            correction = int(round(residual))
-            word += correction
-            moved_hz = ring_hz + correction * fit["hz_per_lsb"]
-            divided = PHASE_START + (divided - PHASE_START) * ring_hz / moved_hz
-            log(f"probe at {ring_hz / 1e9:.5f} GHz, {residual:.2f} LSB off: word {word}, expected at {moved_hz / 1e9:.5f} GHz")
-            ring_hz = moved_hz
-        vp_offset = (TARGET_HZ - ring_hz) / fit["kvco_hz_per_a"] / fit["gm_s"]
-        static = error_for_charge(pump, vp_offset * PERIOD / r_filter)
-        first = divided - static - pump["driver_delay"]
-        runs = parallel([lambda step=step: transistor_run(folder / f"step{'+' if step > 0 else '-'}", fit, gains, word,
-                                                          first, step) for step in (STEP, -STEP)])
+    def other():
+        # The other N has a fit, divider deck and lock word of its own, from the same band choice and pump.
+        base = folder / f"n{OTHER_N}"
+        (other_ratio, other_latency, other_divider_cpu), other_fit = parallel([
+            lambda: divider_latency(base / "divider", OTHER_N),
+            lambda: fit_oscillator(base / "oscillator", choose_band({0: fast, 30: slow}, OTHER_N), OTHER_N)])
+        checked_ratio(other_ratio, OTHER_N)
+        other_measured = ring_gains(other_fit, pump, gains, corner)
+        other_lock_word = lock_word_of(other_fit, pump, other_measured)
+        if not 0 <= round(other_lock_word) <= 1023:
+            raise spice.SimulationError(f"lock word {other_lock_word:.2f} at N = {OTHER_N} lies outside the DAC")
+        log(f"N = {OTHER_N}: band {other_fit['band']}, word {other_fit['target_word']:.2f}, "
+            f"kvco {other_fit['kvco_hz_per_a'] * 1e-12:.3f} GHz/mA")
+        figures = fit_figures(other_fit, other_measured, other_lock_word, other_latency, other_fit["cpu"])
+        figures.append((named("divider_cpu_s", OTHER_N), f"{other_divider_cpu:.1f}"))
+        return figures + whole(base, other_fit, pump, gains, other_measured, other_lock_word)
 
-        counts, signs, drifts, starts, spurs = [], [], [], [], []
-        for run, step in zip(runs, (STEP, -STEP)):
-            step_errors = run["errors"]
-            counts.append(abs(run["count"]))
-            signs.append(measure.correction_sign(step_errors, STEP_CYCLE, step))
-            drifts.append(float(np.mean(np.diff(step_errors[:STEP_CYCLE]))))
-            starts.append(float(step_errors[0] - static))
-            spurs.append(run["spur"])
-
-        # The two runs share their start, offset and drift, so their difference is the loop's answer to a
-        # 2*STEP reference step alone. The model's two runs start from the runs' mean first error.
-        start = float(np.mean([run["errors"][0] for run in runs]))
-        expected = [model.started_step_response(measured, N, TRANSISTOR_CYCLES, STEP_CYCLE, step, static, start)
-                    for step in (STEP, -STEP)]
-        model_drift = float(np.mean(np.diff(expected[0][:STEP_CYCLE])))
-        agreement = step_agreement(runs[0]["errors"], runs[1]["errors"], *expected)
-        return [("transistor_word", f"{word}"),
-                ("probe_ring_ghz", f"{probe_hz / 1e9:.6f}"),
-                ("transistor_ring_ghz", f"{ring_hz / 1e9:.6f}"),
-                ("lock_vp_offset_mv", f"{vp_offset * 1e3:.3f}"),
-                ("lock_static_error_ps", f"{static * 1e12:.2f}"),
-                ("transistor_start_offset_ps", f"{max(starts, key=abs) * 1e12:.2f}"),
-                ("drift_ps_per_cycle", f"{max(drifts, key=abs) * 1e12:.3f}"),
-                ("count_error", f"{max(counts)}"),
-                ("correction_sign", f"{min(signs)}"),
-                ("model_drift_ps_per_cycle", f"{model_drift * 1e12:.3f}"),
-                ("step_agreement_pct", f"{agreement:.2f}"),
-                ("reference_spur_dbc", f"{max(spurs):.2f}"),
-                ("probe_cpu_s", f"{probe_cpu:.1f}"),
-                ("transistor_late_step_cpu_s", f"{runs[0]['cpu']:.1f}"),
-                ("transistor_early_step_cpu_s", f"{runs[1]['cpu']:.1f}")]
-
-    # The hold case runs at the typical corner only, beside the settling run, because it costs about
-    # 25 CPU-minutes at tt and more at ff. A failed branch leaves the figures of the others printed,
-    # and the bench then fails.
-    cases = [("whole transistor runs", whole), ("settling run", settle)]
+    # The hold case and the runs at N = 10 run at the typical corner only, beside the settling run,
+    # because they cost about 14 and 21 CPU-minutes at tt. A failed branch leaves the figures of the
+    # others printed, and the bench then fails.
+    cases = [("whole transistor runs", lambda: whole(folder, fit, pump, gains, measured, lock_word)),
+             ("settling run", settle)]
     if corner["name"] == "tt":
-        cases.append(("hold case", hold))
+        cases += [("hold case", hold), (f"whole transistor runs at N = {OTHER_N}", other)]
     with ThreadPoolExecutor(max_workers=len(cases)) as branches:
         running = [(name, branches.submit(case)) for name, case in cases]
-        figures = [("band", f"{fit['band']}"),
-                   ("lock_word", f"{lock_word:.2f}"),
-                   ("settle_preset_word", f"{preset}"),
-                   ("kvco_ghz_per_ma", f"{fit['kvco_hz_per_a'] * 1e-12:.4f}"),
-                   ("ilsb_ua", f"{fit['ilsb_a'] * 1e6:.4f}"),
-                   ("itune_mv_per_lsb", f"{fit['volts_per_lsb'] * 1e3:.4f}"),
-                   ("gm_ms", f"{fit['gm_s'] * 1e3:.4f}"),
-                   ("icp_up_ua", f"{pump['icp_up_a'] * 1e6:.3f}"),
-                   ("icp_down_ua", f"{pump['icp_down_a'] * 1e6:.3f}"),
-                   ("pump_net_charge_fc", f"{pump['net_charge_c'] * 1e15:.4f}"),
-                   ("divider_latency_ps", f"{latency * 1e12:.2f}"),
-                   ("ki_mantissa", f"{gains['ki_mantissa']}"),
-                   ("ki_exponent", f"{gains['ki_exponent']}"),
-                   ("model_crossover_mhz", f"{margins.crossover_hz / 1e6:.3f}"),
-                   ("model_phase_margin_deg", f"{margins.phase_margin_deg:.2f}"),
-                   ("fit_cpu_s", f"{fit_cpu:.1f}"),
-                   ("divider_cpu_s", f"{divider_cpu:.1f}"),
-                   ("pump_cpu_s", f"{pump['cpu']:.1f}")]
+        figures = fit_figures(fit, measured, lock_word, latency, fit_cpu)
+        figures += [("settle_preset_word", f"{preset}"),
+                    ("icp_up_ua", f"{pump['icp_up_a'] * 1e6:.3f}"),
+                    ("icp_down_ua", f"{pump['icp_down_a'] * 1e6:.3f}"),
+                    ("pump_net_charge_fc", f"{pump['net_charge_c'] * 1e15:.4f}"),
+                    ("ki_mantissa", f"{gains['ki_mantissa']}"),
+                    ("ki_exponent", f"{gains['ki_exponent']}"),
+                    ("divider_cpu_s", f"{divider_cpu:.1f}"),
+                    ("pump_cpu_s", f"{pump['cpu']:.1f}")]
         failures = []
         for name, branch in running:
             try:

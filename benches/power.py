@@ -121,7 +121,7 @@ vcore vdd_core 0 {{vdd}}
 
 * LEVELS AND REFERENCE
 {loop.levels([("en", 1), ("boost", 0), ("hold", 1)])}
-{loop.levels(loop.bits(loop.P, 4, "p") + [("s", loop.S)])}
+{loop.program_levels(loop.N)}
 {loop.clock([FIRST_EDGE + index * PERIOD for index in range(WINDOW_CYCLES + 1)])}
 {loop.integrator(folder, word, band, KI_MANTISSA, KI_EXPONENT, STOP + PERIOD)}
 

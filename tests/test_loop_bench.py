@@ -68,7 +68,7 @@ def test_cycle_slips_rejects_garbled_records(ref, div, after):
 # POINTS WITHOUT AN OPERATING POINT
 
 def no_operating_point_below(limit, calls):
-    def point(folder, band, word, rises, transconductance):
+    def point(folder, band, word, rises, transconductance, n):
         calls.append((Path(folder).name, word))
         if word < limit:
             raise bench.spice.SimulationError("deck: ['Error: Transient op failed, timestep too small']")
@@ -88,7 +88,7 @@ def test_a_point_without_an_operating_point_moves_inward(monkeypatch, tmp_path):
 def test_the_top_word_moves_down(monkeypatch):
     calls = []
 
-    def point(folder, band, word, rises, transconductance):
+    def point(folder, band, word, rises, transconductance, n):
         calls.append((Path(folder).name, word))
         if word > 1000:
             raise bench.spice.SimulationError("deck: ['Error: The operating point could not be simulated successfully.']")
@@ -101,7 +101,7 @@ def test_the_top_word_moves_down(monkeypatch):
 
 
 def test_other_failures_and_the_last_move_are_not_hidden(monkeypatch, tmp_path):
-    def broken(folder, band, word, rises, transconductance):
+    def broken(folder, band, word, rises, transconductance, n):
         raise bench.spice.SimulationError("measure frequency failed")
 
     monkeypatch.setattr(bench, "ring_point", broken)
@@ -157,6 +157,63 @@ def test_a_deck_that_fails_otherwise_is_not_restarted(monkeypatch):
         bench.started("folder", "probe", lambda start, uic: start, lambda: pytest.fail("no free operating point needed"))
 
 
+# BEHAVIOURAL START
+
+def behavioural_fit():
+    words = np.linspace(0, 1023, 12)
+    return {"n": 16, "target_hz": 4e9, "band": 7,
+            "curve": {"voltage": 0.3315 + 9.6e-6 * words, "current": 810e-6 + 0.17e-6 * words,
+                      "frequency": 3.76e9 + 0.6e6 * words}}
+
+
+def test_behavioural_deck_seeds_itune_at_word_0(tmp_path):
+    gains = {"ki_mantissa": 3, "ki_exponent": 7}
+    seeded = bench.behavioural_deck(tmp_path, behavioural_fit(), gains, 400, "", "", 100e-12, 3e-9)
+    assert ".nodeset v(itune)=0.3315\n" in seeded
+    plain = bench.behavioural_deck(tmp_path, behavioural_fit(), gains, 400, "", "", 100e-12, 3e-9, seeded=False)
+    assert ".nodeset" not in plain
+    assert plain.replace("\n", "") == seeded.replace(".nodeset v(itune)=0.3315", "").replace("\n", "")
+
+
+def test_a_behavioural_deck_without_an_operating_point_runs_unseeded(monkeypatch):
+    monkeypatch.setattr(bench, "log", lambda *words: None)
+    decks = []
+
+    def simulate(folder, name, body):
+        decks.append(body)
+        if len(decks) == 1:
+            raise bench.spice.SimulationError("deck: ['Error: Transient op failed, timestep too small']")
+        return "log", 5.0
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    assert bench.behavioural_run("folder", "settle", lambda seeded: f"seeded={seeded}") == ("log", 5.0)
+    assert decks == ["seeded=True", "seeded=False"]
+
+
+def test_a_behavioural_deck_fails_after_both_starts_or_otherwise(monkeypatch):
+    monkeypatch.setattr(bench, "log", lambda *words: None)
+    decks = []
+
+    def no_start(folder, name, body):
+        decks.append(body)
+        raise bench.spice.SimulationError("deck: ['Error: Transient op failed, timestep too small']")
+
+    monkeypatch.setattr(bench, "simulate", no_start)
+    with pytest.raises(bench.spice.SimulationError, match="op failed"):
+        bench.behavioural_run("folder", "settle", lambda seeded: f"seeded={seeded}")
+    assert decks == ["seeded=True", "seeded=False"]
+
+    def no_measure(folder, name, body):
+        decks.append(body)
+        raise bench.spice.SimulationError("deck: ['Error: measure t_last failed']")
+
+    decks.clear()
+    monkeypatch.setattr(bench, "simulate", no_measure)
+    with pytest.raises(bench.spice.SimulationError, match="t_last"):
+        bench.behavioural_run("folder", "settle", lambda seeded: f"seeded={seeded}")
+    assert decks == ["seeded=True"]
+
+
 # STEP AGREEMENT
 
 def test_agreement_cancels_what_the_runs_share():
@@ -203,3 +260,145 @@ def test_agreement_ignores_cycles_before_the_step():
 def test_agreement_rejects_garbled_records(records):
     with pytest.raises(ValueError):
         bench.step_agreement(*records)
+
+
+# DIVIDER PROGRAM AND NAMES AT N
+
+@pytest.mark.parametrize("n, counts", [(10, (5, 0)), (11, (5, 1)), (13, (6, 1)), (16, (8, 0))])
+def test_program_gives_n_as_2p_plus_s(n, counts):
+    assert bench.program(n) == counts
+
+
+@pytest.mark.parametrize("n", [9, 17, 12.0, "10", None, True])
+def test_program_rejects_n_outside_the_range(n):
+    with pytest.raises(ValueError):
+        bench.program(n)
+
+
+def test_program_levels_set_p_and_s():
+    text = bench.program_levels(13)
+    assert "vp0 p0_level 0 {vdd*0}" in text and "vp1 p1_level 0 {vdd*1}" in text and "vp2 p2_level 0 {vdd*1}" in text
+    assert "vp3 p3_level 0 {vdd*0}" in text and "vs s_level 0 {vdd*1}" in text
+
+
+def test_names_at_n10_carry_n_ahead_of_the_unit():
+    assert bench.named("count_error", 10) == "count_error_n10"
+    assert bench.named("correction_sign", 10) == "correction_sign_n10"
+    assert bench.named("step_agreement_pct", 10) == "step_agreement_n10_pct"
+    assert bench.named("drift_ps_per_cycle", 10) == "drift_n10_ps_per_cycle"
+    assert bench.named("fit_probe_lsb", 13) == "fit_probe_n13_lsb"
+    assert bench.named("probe_cpu_s", 10) == "probe_n10_cpu_s"
+
+
+def test_names_at_n16_are_unchanged():
+    for name in ("count_error", "step_agreement_pct", "fit_cpu_s"):
+        assert bench.named(name, 16) == name
+
+
+def test_names_reject_an_n_outside_the_range():
+    with pytest.raises(ValueError):
+        bench.named("count_error", 20)
+
+
+def test_target_follows_n():
+    assert bench.target_hz(10) == pytest.approx(2.5e9)
+    assert bench.target_hz(16) == pytest.approx(4.0e9)
+
+
+# FIT AGAINST PROBE
+
+FIT = {"of_frequency": np.array([0.0, 2e6, 3.0e9]), "hz_per_lsb": 2e6}
+
+
+def test_fit_probe_known_answer_and_sign():
+    # The fit gives 3.8 GHz at word 400, so a probe 3 MHz faster is 1.5 LSB above it
+    assert bench.fit_probe_lsb(FIT, 400, 3.803e9) == pytest.approx(1.5)
+    assert bench.fit_probe_lsb(FIT, 400, 3.797e9) == pytest.approx(-1.5)
+
+
+@pytest.mark.parametrize("word, probe_hz", [(400, float("nan")), (400, 0.0), (-1, 3.8e9), (1024, 3.8e9)])
+def test_fit_probe_rejects_garbled_input(word, probe_hz):
+    with pytest.raises(ValueError):
+        bench.fit_probe_lsb(FIT, word, probe_hz)
+
+
+def test_fit_probe_rejects_a_flat_fit():
+    with pytest.raises(ValueError):
+        bench.fit_probe_lsb(dict(FIT, hz_per_lsb=0.0), 400, 3.8e9)
+
+
+# DIVIDER RATIO
+
+def test_ratio_check_passes_n_and_fails_another():
+    bench.checked_ratio(10.004, 10)
+    with pytest.raises(bench.spice.SimulationError, match="divides by 16.000, not 10"):
+        bench.checked_ratio(16.0, 10)
+
+
+# FIT CORE
+
+def test_the_fit_ring_drives_the_dividers_at_its_n():
+    text = bench.fit_core("", 10)
+    assert "xdivider vdd vss ph0 p0 p1 p2 p3 s div divider" in text
+    assert "xmonitor vdd vss ph0 monitor_clock div8" in text
+    assert "vp0 p0_level 0 {vdd*1}" in text and "vp2 p2_level 0 {vdd*1}" in text and "vs s_level 0 {vdd*0}" in text
+    assert "xcore vdd 0 en hold boost p0 p1 p2 p3 s w0 " in text
+
+
+# GM SEGMENTS
+
+def forced_record(path, ring_hz, segment, gm, start=1e-9):
+    time = np.arange(0.0, start + 2 * segment, 1e-12)
+    drive = np.where(time < start, 0.0, np.where(time < start + segment, 15e-3, -15e-3))
+    ph0 = 0.35 + 0.35 * np.sin(2 * np.pi * ring_hz * time)
+    current = 30e-6 + gm * drive
+    columns = np.column_stack([time, ph0, current, 0.3 + drive, np.full(time.size, 0.3)])
+    np.savetxt(path, columns)
+    return start
+
+
+@pytest.mark.parametrize("n, ring_hz", [(16, 4.0e9), (10, 2.47e9)])
+def test_gm_known_answer_at_either_n(monkeypatch, tmp_path, n, ring_hz):
+    monkeypatch.setattr(bench.spice, "corner", lambda: {"vdd": 0.7, "name": "tt"})
+    segment = bench.gm_segment(n)
+    start = forced_record(tmp_path / "gm.txt", ring_hz, segment, 0.5e-3)
+    assert bench.transconductance_from(tmp_path / "gm.txt", start, segment) == pytest.approx(0.5e-3, rel=1e-3)
+
+
+def test_gm_segments_grow_as_n_falls():
+    assert bench.gm_segment(16) == pytest.approx(1e-9)
+    assert bench.gm_segment(10) == pytest.approx(1.6e-9)
+
+
+def test_a_slow_ring_in_a_short_segment_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench.spice, "corner", lambda: {"vdd": 0.7, "name": "tt"})
+    start = forced_record(tmp_path / "gm.txt", 2.47e9, 1e-9, 0.5e-3)
+    with pytest.raises(bench.spice.SimulationError, match="fewer than two ring cycles"):
+        bench.transconductance_from(tmp_path / "gm.txt", start, 1e-9)
+
+
+def test_a_falling_current_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench.spice, "corner", lambda: {"vdd": 0.7, "name": "tt"})
+    start = forced_record(tmp_path / "gm.txt", 4e9, 1e-9, -0.5e-3)
+    with pytest.raises(bench.spice.SimulationError, match="fell as vp rose"):
+        bench.transconductance_from(tmp_path / "gm.txt", start, 1e-9)
+
+
+# LOCKED EDGE
+
+def test_locked_edge_at_n16_follows_the_start():
+    # The CI run's probe at tt saw one divided edge at 3.700 ns, and the locked run started a period later
+    assert bench.locked_edge([3.69975e-9], 4e-9) == pytest.approx(7.69975e-9)
+
+
+def test_locked_edge_keeps_a_pair_ahead_of_the_release():
+    # At N = 10 the probe's only divided edge fell after the start, so the run starts one period on
+    assert bench.locked_edge([5.187e-9], 4e-9) == pytest.approx(9.187e-9)
+    assert bench.locked_edge([2.5e-9, 6.5e-9], 4e-9) == pytest.approx(6.5e-9)
+    assert bench.locked_edge([2.5e-9, 3.5e-9], 1e-9) == pytest.approx(4.5e-9)
+
+
+@pytest.mark.parametrize("divided, period", [([], 4e-9), ([float("nan")], 4e-9), ([5e-9], 0.0), ([[5e-9]], 4e-9)])
+def test_locked_edge_rejects_garbled_input(divided, period):
+    with pytest.raises(ValueError):
+        bench.locked_edge(divided, period)
