@@ -29,9 +29,9 @@ RELEASE_CYCLES = 48
 HOLD_SETTLED = 8  # last cycles of the release that must be back in lock
 PRESET_OFFSET = 4  # LSB above the lock word at the start of the settling run
 START_ERROR = 100e-12
-TRANSISTOR_CYCLES = 10
+TRANSISTOR_CYCLES = 10  # the specification's ten cycles, step included, all of them counted
 STEP_CYCLE = 2
-COUNTED_CYCLES = TRANSISTOR_CYCLES  # the specification's ten cycles, step included
+COUNT_MARGIN = 0.15e-9  # record kept past the count window's close
 STEP = 20e-12
 PUMP_OFFSET = 30e-12
 GM_SWING = 15e-3
@@ -682,6 +682,11 @@ def rising_edges(folder, name):
             measure.crossings(data["time"], data["v(div)"], vdd / 2, +1))
 
 
+def record_end(folder, name):
+    """Time of the last point of a deck's clock record."""
+    return float(measure.read_wrdata(Path(folder) / f"{name}.txt", ["v(ref)", "v(div)"])["time"][-1])
+
+
 def phase_record(folder, name, first):
     """Edges at the sampler inputs from the first locked reference edge on, and their phase errors."""
     ref, div = rising_edges(folder, name)
@@ -924,12 +929,17 @@ def locked_edge(divided, period):
     return float(last + periods * period)
 
 
+def count_close(edges):
+    """End of the count window, half a period after the last reference edge of the run."""
+    return float(edges[-1]) + PERIOD / 2
+
+
 def transistor_run(folder, fit, gains, word, first, step):
-    """TRANSISTOR_CYCLES reference cycles from lock with a reference phase step at STEP_CYCLE. One more edge
-    closes the count window, and the run stops as soon as it has crossed."""
+    """TRANSISTOR_CYCLES reference cycles from lock with a reference phase step at STEP_CYCLE. The run
+    stops just after the count window closes, half a period after the last counted edge."""
     folder = Path(folder)
-    edges, release, source = reference(first, TRANSISTOR_CYCLES + 1, step)
-    stop = edges[-1] + 0.15e-9
+    edges, release, source = reference(first, TRANSISTOR_CYCLES, step)
+    stop = count_close(edges) + COUNT_MARGIN
     deck = lambda start, uic: f"""
 {core(start, fit["n"])}
 {source}
@@ -948,13 +958,13 @@ wrdata spur.txt v(ph0)
         log(f"{folder}: {records_so_far(folder, 'transistor', first)}")
         raise
     ref, div, errors = phase_record(folder, "transistor", first)
-    # The closing edge's own divided edge may fall after the end of the run.
-    if len(ref) != TRANSISTOR_CYCLES + 1 or len(errors) < TRANSISTOR_CYCLES:
+    if len(ref) != TRANSISTOR_CYCLES or len(errors) != TRANSISTOR_CYCLES:
         raise spice.SimulationError(f"the transistor run paired {len(errors)} of {TRANSISTOR_CYCLES} reference edges")
     # The count's window opens half a period before the first locked edge, so it takes the whole record,
     # whose in-phase edges before lock lie ahead of it.
     whole_ref, whole_div = rising_edges(folder, "transistor")
-    count = measure.count_error(whole_ref, whole_div, ref[0] - PERIOD / 2, ref[COUNTED_CYCLES] - PERIOD / 2)
+    count = measure.count_error(whole_ref, whole_div, ref[0] - PERIOD / 2, count_close(ref),
+                                recorded=record_end(folder, "transistor"))
 
     # The spur is read over the locked cycles ahead of the step, ending before the stepped edge.
     data = measure.read_wrdata(folder / "spur.txt", ["v(ph0)"])

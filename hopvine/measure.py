@@ -217,17 +217,24 @@ def peak_error(errors, last):
     return float(np.max(np.abs(errors[-last:])))
 
 
-def count_error(ref_edges, div_edges, start, stop):
-    """Divided edges minus reference edges in [start, stop)."""
+def count_error(ref_edges, div_edges, start, stop, recorded=None):
+    """Divided edges minus reference edges in [start, stop). The window must lie inside the records,
+    which run from the first reference edge to the last one, or to recorded when given (the time up to
+    which both clocks were recorded)."""
     ref = _edges("reference edges", ref_edges)
     div = _edges("divided edges", div_edges)
     start = _number("start", start)
     stop = _number("stop", stop)
+    end = ref[-1]
+    if recorded is not None:
+        end = _number("recorded", recorded)
+        if end < max(ref[-1], div[-1]):
+            raise ValueError(f"the records end at {end:.6g} s, before their own last edge")
     if stop <= start:
         raise ValueError(f"window [{start}, {stop}) is empty")
-    if start < ref[0] or stop > ref[-1]:
+    if start < ref[0] or stop > end:
         raise ValueError(f"window [{start:.6g}, {stop:.6g}) runs outside the reference record "
-                         f"[{ref[0]:.6g}, {ref[-1]:.6g}]")
+                         f"[{ref[0]:.6g}, {end:.6g}]")
 
     def inside(edges):
         return int(np.searchsorted(edges, stop, side="left") - np.searchsorted(edges, start, side="left"))

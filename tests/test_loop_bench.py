@@ -402,3 +402,25 @@ def test_locked_edge_keeps_a_pair_ahead_of_the_release():
 def test_locked_edge_rejects_garbled_input(divided, period):
     with pytest.raises(ValueError):
         bench.locked_edge(divided, period)
+
+
+# COUNT WINDOW
+
+def test_transistor_run_stops_just_after_its_count_window():
+    edges, release, _ = bench.reference(7.7e-9, bench.TRANSISTOR_CYCLES, 20e-12)
+    close = bench.count_close(edges)
+    assert close == pytest.approx(7.7e-9 + 9 * P + 20e-12 + P / 2)
+
+    # The next reference edge, which the run no longer needs, would come half a period later
+    assert close + bench.COUNT_MARGIN < edges[-1] + P
+    assert release < 7.7e-9
+
+
+def test_record_end_reads_the_last_point(tmp_path):
+    (tmp_path / "transistor.txt").write_text("time v(ref) v(div)\n0 0 0\n1e-9 0.7 0\n2.5e-9 0.7 0.7\n")
+    assert bench.record_end(tmp_path, "transistor") == pytest.approx(2.5e-9)
+
+
+def test_record_end_of_a_missing_record_fails(tmp_path):
+    with pytest.raises(ValueError):
+        bench.record_end(tmp_path, "transistor")

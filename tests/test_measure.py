@@ -307,6 +307,27 @@ def test_count_error_sign_and_size():
     assert count_error(ref, np.delete(div, 20), ref[5], ref[15]) == 0
 
 
+def test_count_error_closes_after_the_last_reference_edge_where_the_record_runs_on():
+    ref = np.arange(10) * REF_PERIOD
+    div = ref + DELAY
+    start, stop, recorded = -REF_PERIOD / 2, ref[-1] + REF_PERIOD / 2, ref[-1] + 0.55 * REF_PERIOD
+    assert count_error(ref, div, start + REF_PERIOD, stop, recorded=recorded) == 0
+    assert count_error(ref, np.append(div, ref[-1] + 0.4 * REF_PERIOD), REF_PERIOD / 2, stop, recorded=recorded) == 1
+    assert count_error(ref, div[:-1], REF_PERIOD / 2, stop, recorded=recorded) == -1
+
+    # Without the record's end the window runs past the last reference edge
+    with pytest.raises(ValueError):
+        count_error(ref, div, REF_PERIOD / 2, stop)
+
+
+@pytest.mark.parametrize("recorded", [9.2 * REF_PERIOD, 9.0 * REF_PERIOD - PS, float("nan"), "late"])
+def test_count_error_rejects_a_record_that_ends_too_soon(recorded):
+    ref = np.arange(10) * REF_PERIOD
+    div = ref + 2 * DELAY
+    with pytest.raises(ValueError):
+        count_error(ref, div, REF_PERIOD / 2, 9.5 * REF_PERIOD, recorded=recorded)
+
+
 @pytest.mark.parametrize("ref, div, start, stop", [
     (np.arange(10) * REF_PERIOD, np.arange(10) * REF_PERIOD, 5 * REF_PERIOD, 5 * REF_PERIOD),
     (np.arange(10) * REF_PERIOD, np.arange(10) * REF_PERIOD, 6 * REF_PERIOD, 2 * REF_PERIOD),
