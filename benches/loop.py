@@ -1169,7 +1169,7 @@ def main():
         return figures + whole(base, other_fit, pump, gains, other_measured, other_lock_word)
 
     # The hold case and the runs at N = 10 run at the typical corner only, beside the settling run,
-    # because they cost about 14 and 21 CPU-minutes at tt. A failed branch leaves the figures of the
+    # because they cost about 10 and 17 CPU-minutes at tt. A failed branch leaves the figures of the
     # others printed, and the bench then fails.
     cases = [("whole transistor runs", lambda: whole(folder, fit, pump, gains, measured, lock_word)),
              ("settling run", settle)]

@@ -16,3 +16,39 @@ The CPU went into the phases bench (39.9, 72.9 and 45.0 CPU-minutes at tt, ss an
 ## Fix
 
 The four changes were taken back, so the tree is again the one whose clean-clone run passed. They come back one at a time, each with its own CPU figure: the phases bench needs its start runs for each band and word made cheaper (47.7 of its 77.5 CPU-minutes at ss in a `signoff sim` run), and the runs at N = 10 need the loop bench's CPU at tt brought back near its old figure.
+
+## The runs at N = 10 back
+
+The loop bench with the whole transistor runs at N = 10 came back on its own, on the tree with the ring's parallel instances merged in every deck without offsets. We ran it with `signoff sim signoff/hopvine.toml loop --corner tt` and two workers, while other benches' sim runs kept the machine at a load of about 5 to 6 on 8 cores. Every loop row was met, and the figures are the same in both runs below:
+
+| figure | N = 16 | N = 10 |
+|---|---|---|
+| band, lock word | 3, 647.88 | 12, 596.30 |
+| fit against probe | −0.63 LSB | 0.03 LSB |
+| count error, correction sign | 0, 1 | 0, 1 |
+| step agreement against the model | 3.02% | 2.73% |
+| reference spur | −57.75 dBc | −60.83 dBc |
+
+The settling run gave 13.126 ps over the last 40 cycles and an integral pull of 1 LSB, and the hold case 0.0048 mV, 0.032 LSB, no slip and 1.98 ps.
+
+Each run's CPU-s, as the bench prints them:
+
+| run | first run | second run (count window) |
+|---|---|---|
+| fit, divider, pump at N = 16 | 152.8, 19.2, 18.4 | 160.8, 18.9, 16.5 |
+| settling run | 294.1 | 284.4 |
+| hold case | 594.9 | 604.6 |
+| probe and two transistor runs at N = 16 | 60.0, 414.3, 414.6 | 63.4, 442.0, 422.3 |
+| fit and divider at N = 10 | 133.7, 15.1 | 143.7, 14.6 |
+| probe and two transistor runs at N = 10 | 59.3, 410.2, 402.4 | 59.1, 394.1, 399.1 |
+| whole bench (`cpu_s`) | 2,989.2 (49.8 min) | 3,023.4 (50.4 min) |
+
+The four transistor runs take 55% of the bench, the hold case 20% and the settling run 10%. The runs at N = 10 add about 17 CPU-minutes. The part at N = 16 alone cost 32.8 CPU-minutes here, against 47.2 in the clean-clone run before the four changes on largely the same decks, so that run's load of about 16 raised every process's CPU by about 1.4 on this machine. By that factor the bench would take about 70 CPU-minutes at tt in a clean-clone run, and 107.8 was measured at a load near 18. Only a clean-clone run alone on the machine gives the figure that counts against the budget.
+
+In the second run the transistor runs stop 0.15 ns after the count window closes, half a period after the tenth reference edge, and the count takes the record's end in place of an eleventh reference edge. Each run is then 2.0 ns shorter (45.8 ns in place of 47.8 at N = 16 and 47.3 in place of 49.3 at N = 10), about 4% of its length, and every figure stayed the same. The CPU of single runs moved by up to 5% between the two runs with the load, so the sim runs do not resolve that saving.
+
+We looked at three more savings and made none of them:
+
+- A probe shared by both N cannot place the reference. The reference goes on the probe's own divided edges, so the probe must be the same deck as the locked runs up to their first edge, and band, word and divider program differ between N.
+- The locked runs cannot start sooner. They start one divided period after the probe's first divided edge so that the preset edge is paired before release (failure note on the unpaired preset edge at N = 10), which is 7.7 ns at N = 16 and 9.2 ns at N = 10 here.
+- Windows in the hold case would save few steps. While held, the four edges of each cycle (both clocks, rising and falling) would each need a window, which fills about half of each cycle, and after release the divided edges move by up to 0.8 of a cycle, where no window can be placed ahead of them.
