@@ -42,3 +42,17 @@ In `signoff sim signoff/hopvine.toml loop --corner ff` of this tree, the settlin
 | CPU, whole bench (settling run) | 58.8 min (9.8 min) |
 
 The run shared the machine with other runs at a load of about 10 on 8 cores. Its two transistor runs took 18.3 and 17.5 CPU-minutes, against 11.2 each in the last clean-clone run.
+
+On the tree with the ring's parallel instances merged in every deck without offsets, and with the transistor runs stopped once their count window closes, `signoff sim signoff/hopvine.toml loop --corner ff` started the settling deck from the seed through dynamic gmin stepping again, with no fallback, and met every loop row that is judged at ff on the schematic:
+
+| figure | ff |
+|---|---|
+| band, lock word, preset | 7, 395.62, 400 |
+| lock error over the last 40 cycles | 15.979 ps |
+| integral word moved towards the lock word | 1 LSB |
+| count error, correction sign | 0, 1 |
+| step agreement against the model | 1.10% |
+| reference spur | −55.65 dBc |
+| CPU, whole bench (settling run, two transistor runs) | 29.8 min (5.2, 9.6 and 9.7 min) |
+
+That run had two workers and shared the machine with other benches' sim runs at a load of about 6.
