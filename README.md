@@ -22,6 +22,7 @@ Figures come from the schematic on the ASAP7 models (no analog layout exists on 
 | peak phase error over the last 40 of 48 cycles of the settling run (lock_typical) | 13.83 ps | ≤ 20 ps | schematic, loop bench, CI |
 | integral word moved towards the lock word within 60 cycles | 1 LSB | ≥ 1 LSB | schematic, loop bench, CI |
 | count error and correction sign over ten cycles with a ±20 ps step, whole transistor core | 0, 1 | 0, 1 | schematic, loop bench, CI |
+| count error, correction sign and step agreement at N = 10 (2.5 GHz, band 12), whole transistor core | 0, 1, 2.73% | 0, 1, ≤ 20% (rows of the project) | schematic and model, loop bench, sim tt |
 | step response, difference of the two transistor runs against the model's | 3.11% | ≤ 20% | schematic and model, loop bench, CI |
 | reference spur over the locked cycles before the step | −58.0 dBc | ≤ −35 dBc (stretch) | schematic, loop bench, CI |
 | hold case: vp from vref, itune change, slips, peak error over the last 8 of 48 released cycles | 0.0048 mV, 0.032 LSB, 0, 1.12 ps | ≤ 1 mV, ≤ 1 LSB, 0, ≤ 20 ps | schematic, loop bench, CI |
@@ -75,13 +76,14 @@ The loop, detector, phases, power, hand-over, pump, bias and divider decks run t
 
 The whole transistor loop cannot settle within CI's time, so the loop bench makes the two runs that the specification allows, at every corner:
 
-- **Fit.** The ring, band bank, buffers, DAC, transconductor, pump (on hold) and bias run on transistors at three words of the band that holds 4 GHz. The divider, PFD, sampler and monitor are left out, and ph0 carries the gates of the prescaler's and monitor's clock devices instead. A parabola in word through their frequency, itune voltage and itune current gives the behavioural oscillator, the lock word, the ring gain and the LSB, and the same run gives Gm. The pump is run on its own for Icp up and down and its net charge a cycle, and the transistor divider must divide by exactly 16.
+- **Fit.** The ring, band bank, buffers, DAC, transconductor, pump (on hold) and bias run on transistors at three words of the band that holds 4 GHz. The PFD and sampler are left out. ph0 drives the transistor divider and the monitor's div8 at the fit's N, so the ring sees the switching drains that it sees in the whole core, and div carries the gates of the PFD and sampler inputs. A parabola in word through their frequency, itune voltage and itune current gives the behavioural oscillator, the lock word, the ring gain and the LSB, and the same run gives Gm. The pump is run on its own for Icp up and down and its net charge a cycle, and the transistor divider must divide by exactly N.
 - **Settling run.** The behavioural oscillator and divider close the loop with the PFD, charge pump, transconductor, DAC, bias and sampler on transistors and the integrator RTL in Icarus through d_cosim. It starts 4 LSB above the lock word with the divided edge about 100 ps late, and runs 48 cycles with 20 ps steps between reference edges and steps within the 3 ps limit around them. `lock_error_ps` is the peak phase error at the sampler inputs over the last 40 cycles, and `integral_pull_lsb` is how far the word moved towards the lock word.
-- **Transistor runs.** One probe of the whole core measures its own frequency at the lock word and corrects the word, and the reference is placed on the probe's divided edges at the static error that the pump's measured curve needs. Two runs of the specification's ten reference cycles follow, side by side, with a ±20 ps reference step at cycle 2. The spur is read over the locked cycles before the step.
+- **Transistor runs.** One probe of the whole core measures its own frequency at the lock word and corrects the word, and the reference is placed on the probe's divided edges at the static error that the pump's measured curve needs. Two runs of the specification's ten reference cycles follow, side by side, with a ±20 ps reference step at cycle 2. Each stops 0.15 ns after its count window closes, half a period after its tenth reference edge. They start on a divided edge at or after 4 ns and at least one divided period after the probe's first one, so that the integrator's preset edge is paired before the pump is released, and this holds at any N. The spur is read over the locked cycles before the step.
+- **N = 10.** At tt the fit, divider deck, probe and both transistor runs are repeated at N = 10 (2.5 GHz) with a band and lock word of their own, and their figures carry `n10` ahead of the unit.
 - **Count and sign.** `count_error` is the pairing's slip check over the ten cycles. A lost divided edge stops the pairing with an error, so the bench fails and prints no count, and an extra divided edge counts 1. `correction_sign` is 1 when both steps are corrected in the right direction. A loop that does not correct (a dead pump or transconductor) leaves the step in place and gives a sign of 0, and a loop that slips a cycle gives a count of 1 or stops the pairing.
 - **Model.** The z-domain model (doc/model.md) uses the Ki that the logic applies after reset (1·2^−5), the same in the loop and model benches, and gives crossover and phase margin at N = 16 for the measured pump and transconductor. `step_agreement_pct` compares the difference of the two runs' errors (e₊ − e₋) with the model's (m₊ − m₋), both started from the runs' mean first error, over the cycles from the step on. The start error, static offset and drift that the two runs share cancel in the difference, so the figure is the loop's answer to a 40 ps step alone, as a share of the model's largest difference.
 
-Every deck of the loop bench runs Gear of order 2 with ngspice's default chgtol and reltol, trtol 7 and KLU, at a 3 ps step limit at every corner, the divider deck included. BSIM-CMG returns NaN when a long step crosses an edge that no source announces, so the limit stays short. chgtol 1e-16 runs the ring about 0.1% faster (8 LSB at 4 GHz at tt) at three times the CPU, and the fit, probe and transistor runs share one setting so that the bench agrees with itself (doc/failures on the solver tolerances). Every level input of the core (en, hold, p0 to p3, s) and every bridge output of the integrator reaches its gates through 1 kOhm, never straight from an ideal source. The divider deck skips ngspice's direct Newton start of the operating point and goes straight to gmin stepping. A deck that stops keeps its records, and the bench prints where it stopped and the phase errors that it had recorded, but no figure. The hold case runs on the settling run's deck at tt only: hold is asserted with the reference 5% slow for 16 cycles, and the loop is then released for 48 cycles at the step limit, with no window breakpoints. Relock is the peak phase error over the last 8 released cycles.
+Every deck of the loop bench runs Gear of order 2 with ngspice's default chgtol and reltol, trtol 7 and KLU, at a 3 ps step limit at every corner, the divider deck included. BSIM-CMG returns NaN when a long step crosses an edge that no source announces, so the limit stays short. chgtol 1e-16 runs the ring about 0.1% faster (8 LSB at 4 GHz at tt) at three times the CPU, and the fit, probe and transistor runs share one setting so that the bench agrees with itself (doc/failures on the solver tolerances). Every level input of the core (en, hold, p0 to p3, s) and every bridge output of the integrator reaches its gates through 1 kOhm, never straight from an ideal source. The divider deck skips ngspice's direct Newton start of the operating point and goes straight to gmin stepping. The settling and hold decks seed itune by `.nodeset` at the fitted level of word 0, which the DAC holds during the operating point, because their gmin stepping failed at ff from some fits (failure note on the loop at N = 10 and ff). A deck that stops keeps its records, and the bench prints where it stopped and the phase errors that it had recorded, but no figure. The hold case runs on the settling run's deck at tt only: hold is asserted with the reference 5% slow for 16 cycles, and the loop is then released for 48 cycles at the step limit, with no window breakpoints. Relock is the peak phase error over the last 8 released cycles.
 
 The oscillator bench drives itune from the transistor bias, DAC, transconductor and pump on hold, and switches the word and band lines along each transient. It measures bands 0 to 30 at words 0 and 1023 (band 31, which the logic can also select, is not measured yet), at the corner's temperature and at the other end of its range over the bands that reach 2.4 to 4.2 GHz with one more on either side. Each setting's frequency pools the rising and falling edges of the eight ring nodes over about one cycle, and the up step of the 4 GHz pair is bracketed by two words of the faster band. It runs KLU at ngspice's default reltol, as the loop bench does. Against the reltol of 2e-3 that it ran before, a run at tt moved the overlap from 0.4793 to 0.4801, the range ends by under 0.2 MHz and step drift from 3.69 to 3.67%, each under 2% of the distance to its bound, at 580 CPU-s (`signoff sim` at tt, against the CI run of the tree before).
 
@@ -91,7 +93,9 @@ The model bench measures Icp, R, Cripple, Gm, the DAC LSB and step, the band map
 
 | bench | CPU of its runs (minutes) | run |
 |---|---|---|
-| loop, tt | 47.2 (fit 3.2, divider 0.5, pump 0.4, settling run 6.9, probe 2.1, two transistor runs 10.4 and 10.4, hold case 13.3) | CI |
+| loop, tt | 47.2 (fit 3.2, divider 0.5, pump 0.4, settling run 6.9, probe 2.1, two transistor runs 10.4 and 10.4, hold case 13.3) | CI, before the runs at N = 10 |
+| loop, tt, with the runs at N = 10 (two workers, load about 6) | 50.4 (fit 2.7, divider 0.3, pump 0.3, settling run 4.7, hold case 10.1, probe 1.1, two transistor runs 7.4 and 7.0; at N = 10 fit 2.4, divider 0.2, probe 1.0, two transistor runs 6.6 and 6.7) | sim tt |
+| loop, ff (two workers, load about 6) | 29.8 (fit 3.4, divider 0.3, pump 0.3, settling run 5.2, probe 1.4, two transistor runs 9.6 and 9.7) | sim ff |
 | loop, ss | 32.1 (fit 2.6, divider 0.5, pump 0.4, settling run 7.0, probe 1.6, two transistor runs 10.0 and 9.8) | CI |
 | loop, ff | 35.3 (fit 3.8, divider 0.4, pump 0.3, settling run 6.5, probe 1.9, two transistor runs 11.2 and 11.2) | CI |
 | model, tt, ss, ff: ngspice alone, and the whole bench with its Python ramp and Icarus | 17.2, 12.9, 26.1; 21.2, 17.4, 30.1 | CI |
