@@ -322,5 +322,15 @@ the open-items list ``signoff/pending`` under its own key until it does.
      - The whole transistor runs start in lock only at N = 16.
      - serious
      - The start of the whole transistor runs made to hold at any N.
-     - Built and run at tt, then taken back after it stopped the settling run at ff
-       (``case_transistor_runs_n10``).
+     - Rows ``lock_count_n10``, ``lock_correction_n10`` and ``model_agreement_n10`` at tt (loop
+       bench), met in ``signoff sim`` at tt (count 0, sign 1, agreement 2.73%). The settling deck's
+       operating point at ff is seeded at the fitted itune of word 0, and every loop row judged at ff
+       is met in ``signoff sim`` at ff.
+   * - 42
+     - The pump's vref node follows its mismatch, and the boost leg's own charge is never measured.
+     - fatal
+     - Not yet fixed in the circuit. The detector bench starts each seed from its own operating point
+       with the PFD reset, prints vref and the pump's net charge a cycle at lock for every seed, and
+       judges vref's shift from its level without offsets.
+     - ``vref_shift`` (detector bench at tt, ss and ff), open with its figures. The model bench's
+       ramp with the boosted pump's net charge is not built.
