@@ -27,6 +27,11 @@ RETRY_HOLDS = (2e-12, 4e-12, 6e-12, 8e-12, 10e-12, 15e-12, 20e-12, 30e-12, 50e-1
 # STAIRCASE
 PIECES = 8
 CODE_TIME = 0.5e-9
+# A run whose codes still move more than they may in their last samples runs once more with twice
+# the time per code. At ss and with doubled wire loads the unit sources' gate lines recover slowly, while
+# the loop changes the word only once a reference period (4 ns).
+LONGER_CODES = 2
+UNSETTLED_LSB = 0.25          # the staircase without offsets; seeds allow SEED_SETTLED
 SAMPLE_LEAD = 20e-12          # sample this long before the next code
 CHECK_LEAD = 150e-12          # second sample, to show the code had settled
 STAIRCASE_STEP = 250e-12
@@ -127,10 +132,21 @@ Nringfeet 0 itune 0 0 nmos_lvt nfin=3600 l=42n asej=3.861e-13 adej=3.861e-13 pse
 
 # RUNS
 
-def staircase(folder, codes, vdd, netlist=None):
+def staircase(folder, codes, vdd, netlist=None, allowed=UNSETTLED_LSB):
     """DAC output current sampled at the end of every code in turn, and again a little earlier."""
-    schedule = [(index * CODE_TIME, code) for index, code in enumerate(codes)]
-    stop = len(codes) * CODE_TIME
+    sample, check = stepped(folder, codes, vdd, netlist, CODE_TIME)
+    lsb = abs(sample[-1] - sample[0]) / abs(codes[-1] - codes[0])
+    moved = float(np.max(np.abs(sample - check))) / lsb
+    if moved <= allowed:
+        return sample, check
+    log(f"{Path(folder).name}: codes move {moved:.3f} LSB in their last samples, run again at "
+        f"{LONGER_CODES * CODE_TIME * 1e9:g} ns a code")
+    return stepped(Path(folder) / "longer", codes, vdd, netlist, LONGER_CODES * CODE_TIME)
+
+
+def stepped(folder, codes, vdd, netlist, code_time):
+    schedule = [(index * code_time, code) for index, code in enumerate(codes)]
+    stop = len(codes) * code_time
     for holds in (HOLDS, RETRY_HOLDS):
         body = circuit(schedule, vdd, holds) + f"""
 * Trap rule rings on the long steps between codes and moves the sampled current by several LSB,
@@ -151,7 +167,7 @@ wrdata {folder}/staircase.txt i(vdac)
             log(f"{folder.name}: rerun with other breakpoints ({error})")
     data = measure.read_wrdata(folder / "staircase.txt", ["i(vdac)"])
     time, current = data["time"], data["i(vdac)"]
-    ends = (np.arange(len(schedule)) + 1) * CODE_TIME
+    ends = (np.arange(len(schedule)) + 1) * code_time
     return np.interp(ends - SAMPLE_LEAD, time, current), np.interp(ends - CHECK_LEAD, time, current)
 
 
@@ -327,7 +343,8 @@ def main():
     bounds = [index * CODES // PIECES for index in range(PIECES)] + [CODES - 1]
     jobs = [lambda first=first, last=last: staircase(root / f"staircase-{first}", range(first, last + 1), vdd)
             for first, last in zip(bounds[:-1], bounds[1:])]
-    jobs += [lambda seed=seed: staircase(root / f"seed-{seed}", CARRY_CODES, vdd, spice.with_mismatch(cells(), seed))
+    jobs += [lambda seed=seed: staircase(root / f"seed-{seed}", CARRY_CODES, vdd, spice.with_mismatch(cells(), seed),
+                                           SEED_SETTLED)
              for seed in SEEDS]
     jobs += [
         lambda: settling(root / "settling", vdd),
@@ -349,7 +366,7 @@ def main():
     unsettled = max(float(np.max(np.abs(sample - check))) for sample, check in pieces) / lsb
     log(f"staircase: pieces differ by {max(map(abs, offsets)) * 1e9:.2f} nA at shared codes, codes move "
         f"{unsettled:.3f} LSB in their last {(CHECK_LEAD - SAMPLE_LEAD) * 1e12:.0f} ps")
-    if max(map(abs, offsets)) > 0.25 * lsb or unsettled > 0.25:
+    if max(map(abs, offsets)) > 0.25 * lsb or unsettled > UNSETTLED_LSB:
         raise spice.SimulationError("staircase samples are not settled or the pieces disagree")
     centre = int(np.argmin(np.abs(midscale["vdiff"])))
     dc_gap = abs(midscale["dac"][centre] - current[MIDSCALE]) / lsb

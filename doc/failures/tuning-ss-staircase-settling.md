@@ -3,3 +3,7 @@
 At ss the tuning bench stopped on its own staircase check before any figure: a code moved 0.607 LSB between its samples 150 and 20 ps before the next code (the check allows 0.25 LSB), and the pieces differed by 20.2 nA at their shared codes. The worst nominal DNL of that run was +0.194 LSB, from code 767 to 768. The nominal staircase is the same as before the carry seeds were added, so the check would stop the bench at ss without them.
 
 The slow DAC at ss (LSB 0.094 uA, so a small nA tail is a large share of an LSB) and the junction charge now on every device are the likely cause, as in the note on the major carries' dip. It has not been mended. The ss figures of the tuning bench, the Gm linearity and both carry rows among them, are therefore not measured.
+
+## Fix
+
+A staircase run whose codes still move more than the check allows in their last samples now runs once more at 1 ns a code, twice the first time, for the pieces without offsets (0.25 LSB) and for each seed (0.5 LSB) alike. The loop changes the word only once a reference period (4 ns), so a code that settles within 1 ns is settled for the loop. Neither check was eased. A first run with every code at 1 ns (`signoff sim signoff/hopvine.toml tuning --corner ss`, 1,721 CPU-s) passed both checks and measured the ss rows for the first time: Gm linearity 2.33% (over its 2% bound), nominal DNL 0.019 LSB, carry DNL 95.6 LSB and 490 falling carries over the 30 seeds. The same slow recovery stopped the bench with doubled wire loads at tt (0.297 LSB at the carry from code 159 to 160) and at the slow and cold crossing (a seed at 0.571 LSB), and the retry serves both.
