@@ -241,23 +241,32 @@ def carry_steps(current):
     return steps / lsb - 1
 
 
-def carry_figures(seeds):
+def carry_figures(seeds, names=None):
     """Figures over seeds, from each seed's currents at CARRY_CODES: the spread of the worst carry DNL
     (signed) as |mean| + 3 sigma, the worst seed, the count of carries that do not rise, and the
-    pedestal's spread."""
+    spreads of the LSB and the pedestal."""
     if len(seeds) < 2:
         raise ValueError("the carry figures need at least two seeds")
-    worst, falls, pedestal = [], 0, []
+    names = list(range(1, len(seeds) + 1)) if names is None else list(names)
+    if len(names) != len(seeds):
+        raise ValueError(f"{len(names)} seed names for {len(seeds)} seeds")
+    worst, falls, pedestal, lsb = [], 0, [], []
     for current in seeds:
         dnl = carry_steps(current)
         worst.append(dnl[int(np.argmax(np.abs(dnl)))])
         falls += int(np.sum(dnl <= -1))
         pedestal.append(current[0])
-    worst, pedestal = np.array(worst), np.array(pedestal)
+        lsb.append((current[-1] - current[0]) / (CODES - 1))
+    worst, pedestal, lsb = np.array(worst), np.array(pedestal), np.array(lsb)
+    worst_seed = int(np.argmax(np.abs(worst)))
     return {
         "dac_carry_dnl_lsb": abs(worst.mean()) + 3 * worst.std(ddof=1),
         "dac_carry_dnl_worst_lsb": float(np.max(np.abs(worst))),
+        "dac_carry_worst_seed": names[worst_seed],
         "dac_carry_nonmonotonic": falls,
+        "dac_lsb_mean_ua": lsb.mean() * 1e6,
+        "dac_lsb_sigma_ua": lsb.std(ddof=1) * 1e6,
+        "dac_lsb_sigma_pct": 100 * lsb.std(ddof=1) / abs(lsb.mean()),
         "pedestal_mean_ua": pedestal.mean() * 1e6,
         "pedestal_sigma_ua": pedestal.std(ddof=1) * 1e6,
         "pedestal_sigma_pct": 100 * pedestal.std(ddof=1) / abs(pedestal.mean()),
@@ -381,7 +390,7 @@ def main():
         if movement > SEED_SETTLED:
             raise spice.SimulationError(f"seed {seed}: a carry code moved {movement:.3f} LSB in its last samples")
     log(f"carries over {len(SEEDS)} seeds at a threshold sigma of {spice.MISMATCH_SIGMA * 1e3:g} mV")
-    figures.update(carry_figures([sample for sample, _ in seeds]))
+    figures.update(carry_figures([sample for sample, _ in seeds], SEEDS))
 
     time, settle_current, msb = settle_run
     figures["dac_settle_ns"] = settle_figure(time, settle_current, msb, lsb, vdd) * 1e9

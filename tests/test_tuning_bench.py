@@ -89,3 +89,23 @@ def test_pedestal_spread():
 def test_one_seed_is_not_enough():
     with pytest.raises(ValueError):
         bench.carry_figures([ideal()])
+
+
+def test_lsb_spread_over_seeds():
+    seeds = [ideal(), PEDESTAL + CODES * 2 * LSB]
+    figures = bench.carry_figures(seeds)
+    assert figures["dac_lsb_mean_ua"] == pytest.approx(0.18)
+    assert figures["dac_lsb_sigma_ua"] == pytest.approx(np.std([0.12, 0.24], ddof=1))
+    assert figures["dac_lsb_sigma_pct"] == pytest.approx(100 * np.std([0.12, 0.24], ddof=1) / 0.18)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_seed_is_named_in_either_order(order):
+    seeds = [with_carry(9, 0.3), with_carry(9, -0.45)][::order]
+    names = [7, 12][::order]
+    assert bench.carry_figures(seeds, names)["dac_carry_worst_seed"] == 12
+
+
+def test_seed_names_must_match_seeds():
+    with pytest.raises(ValueError):
+        bench.carry_figures([ideal(), ideal()], [1])
