@@ -29,7 +29,8 @@ PIECES = 8
 CODE_TIME = 0.5e-9
 # A run whose codes still move more than they may in their last samples runs once more with twice
 # the time per code. At ss and with doubled wire loads the unit sources' gate lines recover slowly, while
-# the loop changes the word only once a reference period (4 ns).
+# the loop changes the word only once a reference period (4 ns). The rerun is decided on the same LSB
+# as the final check, so a run cannot pass the first and fail the second.
 LONGER_CODES = 2
 UNSETTLED_LSB = 0.25          # the staircase without offsets; seeds allow SEED_SETTLED
 SAMPLE_LEAD = 20e-12          # sample this long before the next code
@@ -48,7 +49,8 @@ SETTLE_STEP = 5e-12
 SEEDS = range(1, 31)
 SEGMENT = 32
 # A seed's sample must move less than the row's 0.5 LSB over its last 130 ps. The gate line's kick from a
-# mismatched carry has left 0.29 LSB of tail there, far below the carry DNL that the seeds show.
+# mismatched carry has left 0.29 LSB of tail there, far below the carry DNL that the seeds show. The LSB
+# is the smaller of the seed's own and the one without offsets, because the seeds' LSB spreads widely.
 SEED_SETTLED = 0.5
 CARRY_CODES = [0] + [code for unit in range(1, CODES // SEGMENT) for code in (unit * SEGMENT - 1, unit * SEGMENT)] + [CODES - 1]
 
@@ -132,16 +134,32 @@ Nringfeet 0 itune 0 0 nmos_lvt nfin=3600 l=42n asej=3.861e-13 adej=3.861e-13 pse
 
 # RUNS
 
-def staircase(folder, codes, vdd, netlist=None, allowed=UNSETTLED_LSB):
+def staircase(folder, codes, vdd, netlist=None, code_time=CODE_TIME):
     """DAC output current sampled at the end of every code in turn, and again a little earlier."""
-    sample, check = stepped(folder, codes, vdd, netlist, CODE_TIME)
-    lsb = abs(sample[-1] - sample[0]) / abs(codes[-1] - codes[0])
-    moved = float(np.max(np.abs(sample - check))) / lsb
-    if moved <= allowed:
-        return sample, check
-    log(f"{Path(folder).name}: codes move {moved:.3f} LSB in their last samples, run again at "
-        f"{LONGER_CODES * CODE_TIME * 1e9:g} ns a code")
-    return stepped(Path(folder) / "longer", codes, vdd, netlist, LONGER_CODES * CODE_TIME)
+    folder = Path(folder) if code_time == CODE_TIME else Path(folder) / "longer"
+    return stepped(folder, codes, vdd, netlist, code_time)
+
+
+def movement(sample, check, lsb):
+    """Largest change of any code over its last samples, in LSB."""
+    if not lsb > 0:
+        raise ValueError(f"the LSB must be positive, got {lsb}")
+    sample, check = np.asarray(sample, dtype=float), np.asarray(check, dtype=float)
+    if sample.shape != check.shape or sample.size == 0 or not np.all(np.isfinite(sample - check)):
+        raise ValueError("the staircase samples are missing or garbled")
+    return float(np.max(np.abs(sample - check))) / lsb
+
+
+def seed_lsb(sample, nominal):
+    """The smaller of a seed's own LSB, from its end codes, and the LSB without offsets."""
+    own = (sample[-1] - sample[0]) / (CODES - 1)
+    if not own > 0:
+        raise ValueError("the seed's DAC current does not rise from code 0 to full scale")
+    return min(own, nominal)
+
+
+def nominal_lsb(pieces):
+    return (pieces[-1][0][-1] - pieces[0][0][0]) / (CODES - 1)
 
 
 def stepped(folder, codes, vdd, netlist, code_time):
@@ -350,19 +368,36 @@ def main():
 
     # Staircase pieces share their end codes, so each major carry of a quarter falls inside one run.
     bounds = [index * CODES // PIECES for index in range(PIECES)] + [CODES - 1]
-    jobs = [lambda first=first, last=last: staircase(root / f"staircase-{first}", range(first, last + 1), vdd)
-            for first, last in zip(bounds[:-1], bounds[1:])]
-    jobs += [lambda seed=seed: staircase(root / f"seed-{seed}", CARRY_CODES, vdd, spice.with_mismatch(cells(), seed),
-                                           SEED_SETTLED)
-             for seed in SEEDS]
+    staircases = [(f"staircase-{first}", range(first, last + 1), None) for first, last in zip(bounds[:-1], bounds[1:])]
+    staircases += [(f"seed-{seed}", CARRY_CODES, seed) for seed in SEEDS]
+
+    def job(name, codes, seed, code_time=CODE_TIME):
+        netlist = None if seed is None else spice.with_mismatch(cells(), seed)
+        return lambda: staircase(root / name, codes, vdd, netlist, code_time)
+
+    jobs = [job(*entry) for entry in staircases]
     jobs += [
         lambda: settling(root / "settling", vdd),
         lambda: transconductor(root / "gm-midscale", MIDSCALE, vdd),
         lambda: transconductor(root / "gm-fullscale", CODES - 1, vdd),
     ]
     results = spice.parallel(jobs, workers=WORKERS)
-    pieces, seeds = results[:PIECES], results[PIECES:PIECES + len(SEEDS)]
-    settle_run, midscale, fullscale = results[PIECES + len(SEEDS):]
+    runs, (settle_run, midscale, fullscale) = results[:len(staircases)], results[len(staircases):]
+
+    # LONGER CODES
+    lsb = nominal_lsb(runs[:PIECES])
+    again = []
+    for index, ((name, _, seed), (sample, check)) in enumerate(zip(staircases, runs)):
+        limit, allowed = (lsb, UNSETTLED_LSB) if seed is None else (seed_lsb(sample, lsb), SEED_SETTLED)
+        moved = movement(sample, check, limit)
+        if moved > allowed:
+            log(f"{name}: codes move {moved:.3f} LSB in their last samples, run again at "
+                f"{LONGER_CODES * CODE_TIME * 1e9:g} ns a code")
+            again.append(index)
+    longer = spice.parallel([job(*staircases[index], LONGER_CODES * CODE_TIME) for index in again], workers=WORKERS)
+    for index, run in zip(again, longer):
+        runs[index] = run
+    pieces, seeds = runs[:PIECES], runs[PIECES:]
 
     # CONSISTENCY
     current = pieces[0][0]
@@ -384,11 +419,11 @@ def main():
         raise spice.SimulationError("the DC operating point and the staircase disagree at mid-scale")
 
     # SEEDS
-    moved = [float(np.max(np.abs(sample - check))) / lsb for sample, check in seeds]
+    moved = [movement(sample, check, seed_lsb(sample, lsb)) for sample, check in seeds]
     log(f"seeds: carry codes move up to {max(moved):.3f} LSB in their last {(CHECK_LEAD - SAMPLE_LEAD) * 1e12:.0f} ps")
-    for seed, movement in zip(SEEDS, moved):
-        if movement > SEED_SETTLED:
-            raise spice.SimulationError(f"seed {seed}: a carry code moved {movement:.3f} LSB in its last samples")
+    for seed, seed_moved in zip(SEEDS, moved):
+        if seed_moved > SEED_SETTLED:
+            raise spice.SimulationError(f"seed {seed}: a carry code moved {seed_moved:.3f} LSB in its last samples")
     log(f"carries over {len(SEEDS)} seeds at a threshold sigma of {spice.MISMATCH_SIGMA * 1e3:g} mV")
     figures.update(carry_figures([sample for sample, _ in seeds], SEEDS))
 

@@ -109,3 +109,35 @@ def test_worst_seed_is_named_in_either_order(order):
 def test_seed_names_must_match_seeds():
     with pytest.raises(ValueError):
         bench.carry_figures([ideal(), ideal()], [1])
+
+
+# SETTLING OF THE STAIRCASE
+
+def test_movement_in_lsb():
+    sample = np.array([1.0, 2.0, 3.0]) * LSB
+    check = sample - np.array([0.0, 0.6, 0.1]) * LSB
+    assert bench.movement(sample, check, LSB) == pytest.approx(0.6)
+    assert bench.movement(check, sample, LSB) == pytest.approx(0.6)
+    assert bench.movement(sample, check, 2 * LSB) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("check", [np.zeros(2), np.full(3, np.nan), np.array([])])
+def test_garbled_samples_fail(check):
+    with pytest.raises(ValueError):
+        bench.movement(np.zeros(3), check, LSB)
+
+
+def test_zero_lsb_fails():
+    with pytest.raises(ValueError):
+        bench.movement(np.zeros(3), np.zeros(3), 0.0)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_seed_is_judged_on_the_smaller_lsb(scale):
+    seed = PEDESTAL + CODES * scale * LSB
+    assert bench.seed_lsb(seed, LSB) == pytest.approx(min(scale, 1.0) * LSB)
+
+
+def test_falling_seed_has_no_lsb():
+    with pytest.raises(ValueError):
+        bench.seed_lsb(ideal()[::-1], LSB)
