@@ -15,3 +15,5 @@ With the retry in place, a `signoff sim signoff/hopvine.toml tuning --corner ss`
 The bench now runs every staircase once at 0.5 ns a code, takes the LSB without offsets from the pieces, and then reruns at 1 ns a code each run that moves more than its check allows. The final checks use the same measure. A seed is judged on the smaller of its own LSB and the one without offsets, which is stricter than either check alone and eases neither.
 
 At ss this run reran 4 of the 8 pieces and 27 of the 30 seeds and passed both checks (pieces 0.181 LSB, seeds 0.473 LSB at most, seed 4, which was not rerun). It gave Gm linearity 2.33%, which misses its 2% bound, so the row stays open at ss. The carry rows gave 95.6 LSB (worst seed 11 at 58.6 LSB) and 490 falling carries of 930. These are the figures of the run at 1 ns a code for every code, so the shorter first run does not move them. The bench took 1,485 CPU-s, against 1,721 CPU-s for the run at 1 ns a code throughout.
+
+At tt the same bench reran seeds 9, 11 and 15, whose own LSBs are small, and no piece (`signoff sim` at tt, 921 CPU-s). The rerun moves the carry DNL from 128.1 to 128.0 LSB and seed 11's worst carry from 89.3 to 88.9 LSB, and 505 carries still fall. Gm linearity stays at 1.08%. The bench has not been run at ff since this change.
