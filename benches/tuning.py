@@ -27,6 +27,12 @@ RETRY_HOLDS = (2e-12, 4e-12, 6e-12, 8e-12, 10e-12, 15e-12, 20e-12, 30e-12, 50e-1
 # STAIRCASE
 PIECES = 8
 CODE_TIME = 0.5e-9
+# A run whose codes still move more than they may in their last samples runs once more with twice
+# the time per code. At ss and with doubled wire loads the unit sources' gate lines recover slowly, while
+# the loop changes the word only once a reference period (4 ns). The rerun is decided on the same LSB
+# as the final check, so a run cannot pass the first and fail the second.
+LONGER_CODES = 2
+UNSETTLED_LSB = 0.25          # the staircase without offsets; seeds allow SEED_SETTLED
 SAMPLE_LEAD = 20e-12          # sample this long before the next code
 CHECK_LEAD = 150e-12          # second sample, to show the code had settled
 STAIRCASE_STEP = 250e-12
@@ -43,7 +49,8 @@ SETTLE_STEP = 5e-12
 SEEDS = range(1, 31)
 SEGMENT = 32
 # A seed's sample must move less than the row's 0.5 LSB over its last 130 ps. The gate line's kick from a
-# mismatched carry has left 0.29 LSB of tail there, far below the carry DNL that the seeds show.
+# mismatched carry has left 0.29 LSB of tail there, far below the carry DNL that the seeds show. The LSB
+# is the smaller of the seed's own and the one without offsets, because the seeds' LSB spreads widely.
 SEED_SETTLED = 0.5
 CARRY_CODES = [0] + [code for unit in range(1, CODES // SEGMENT) for code in (unit * SEGMENT - 1, unit * SEGMENT)] + [CODES - 1]
 
@@ -127,10 +134,37 @@ Nringfeet 0 itune 0 0 nmos_lvt nfin=3600 l=42n asej=3.861e-13 adej=3.861e-13 pse
 
 # RUNS
 
-def staircase(folder, codes, vdd, netlist=None):
+def staircase(folder, codes, vdd, netlist=None, code_time=CODE_TIME):
     """DAC output current sampled at the end of every code in turn, and again a little earlier."""
-    schedule = [(index * CODE_TIME, code) for index, code in enumerate(codes)]
-    stop = len(codes) * CODE_TIME
+    folder = Path(folder) if code_time == CODE_TIME else Path(folder) / "longer"
+    return stepped(folder, codes, vdd, netlist, code_time)
+
+
+def movement(sample, check, lsb):
+    """Largest change of any code over its last samples, in LSB."""
+    if not lsb > 0:
+        raise ValueError(f"the LSB must be positive, got {lsb}")
+    sample, check = np.asarray(sample, dtype=float), np.asarray(check, dtype=float)
+    if sample.shape != check.shape or sample.size == 0 or not np.all(np.isfinite(sample - check)):
+        raise ValueError("the staircase samples are missing or garbled")
+    return float(np.max(np.abs(sample - check))) / lsb
+
+
+def seed_lsb(sample, nominal):
+    """The smaller of a seed's own LSB, from its end codes, and the LSB without offsets."""
+    own = (sample[-1] - sample[0]) / (CODES - 1)
+    if not own > 0:
+        raise ValueError("the seed's DAC current does not rise from code 0 to full scale")
+    return min(own, nominal)
+
+
+def nominal_lsb(pieces):
+    return (pieces[-1][0][-1] - pieces[0][0][0]) / (CODES - 1)
+
+
+def stepped(folder, codes, vdd, netlist, code_time):
+    schedule = [(index * code_time, code) for index, code in enumerate(codes)]
+    stop = len(codes) * code_time
     for holds in (HOLDS, RETRY_HOLDS):
         body = circuit(schedule, vdd, holds) + f"""
 * Trap rule rings on the long steps between codes and moves the sampled current by several LSB,
@@ -151,7 +185,7 @@ wrdata {folder}/staircase.txt i(vdac)
             log(f"{folder.name}: rerun with other breakpoints ({error})")
     data = measure.read_wrdata(folder / "staircase.txt", ["i(vdac)"])
     time, current = data["time"], data["i(vdac)"]
-    ends = (np.arange(len(schedule)) + 1) * CODE_TIME
+    ends = (np.arange(len(schedule)) + 1) * code_time
     return np.interp(ends - SAMPLE_LEAD, time, current), np.interp(ends - CHECK_LEAD, time, current)
 
 
@@ -225,23 +259,32 @@ def carry_steps(current):
     return steps / lsb - 1
 
 
-def carry_figures(seeds):
+def carry_figures(seeds, names=None):
     """Figures over seeds, from each seed's currents at CARRY_CODES: the spread of the worst carry DNL
     (signed) as |mean| + 3 sigma, the worst seed, the count of carries that do not rise, and the
-    pedestal's spread."""
+    spreads of the LSB and the pedestal."""
     if len(seeds) < 2:
         raise ValueError("the carry figures need at least two seeds")
-    worst, falls, pedestal = [], 0, []
+    names = list(range(1, len(seeds) + 1)) if names is None else list(names)
+    if len(names) != len(seeds):
+        raise ValueError(f"{len(names)} seed names for {len(seeds)} seeds")
+    worst, falls, pedestal, lsb = [], 0, [], []
     for current in seeds:
         dnl = carry_steps(current)
         worst.append(dnl[int(np.argmax(np.abs(dnl)))])
         falls += int(np.sum(dnl <= -1))
         pedestal.append(current[0])
-    worst, pedestal = np.array(worst), np.array(pedestal)
+        lsb.append((current[-1] - current[0]) / (CODES - 1))
+    worst, pedestal, lsb = np.array(worst), np.array(pedestal), np.array(lsb)
+    worst_seed = int(np.argmax(np.abs(worst)))
     return {
         "dac_carry_dnl_lsb": abs(worst.mean()) + 3 * worst.std(ddof=1),
         "dac_carry_dnl_worst_lsb": float(np.max(np.abs(worst))),
+        "dac_carry_worst_seed": names[worst_seed],
         "dac_carry_nonmonotonic": falls,
+        "dac_lsb_mean_ua": lsb.mean() * 1e6,
+        "dac_lsb_sigma_ua": lsb.std(ddof=1) * 1e6,
+        "dac_lsb_sigma_pct": 100 * lsb.std(ddof=1) / abs(lsb.mean()),
         "pedestal_mean_ua": pedestal.mean() * 1e6,
         "pedestal_sigma_ua": pedestal.std(ddof=1) * 1e6,
         "pedestal_sigma_pct": 100 * pedestal.std(ddof=1) / abs(pedestal.mean()),
@@ -325,18 +368,36 @@ def main():
 
     # Staircase pieces share their end codes, so each major carry of a quarter falls inside one run.
     bounds = [index * CODES // PIECES for index in range(PIECES)] + [CODES - 1]
-    jobs = [lambda first=first, last=last: staircase(root / f"staircase-{first}", range(first, last + 1), vdd)
-            for first, last in zip(bounds[:-1], bounds[1:])]
-    jobs += [lambda seed=seed: staircase(root / f"seed-{seed}", CARRY_CODES, vdd, spice.with_mismatch(cells(), seed))
-             for seed in SEEDS]
+    staircases = [(f"staircase-{first}", range(first, last + 1), None) for first, last in zip(bounds[:-1], bounds[1:])]
+    staircases += [(f"seed-{seed}", CARRY_CODES, seed) for seed in SEEDS]
+
+    def job(name, codes, seed, code_time=CODE_TIME):
+        netlist = None if seed is None else spice.with_mismatch(cells(), seed)
+        return lambda: staircase(root / name, codes, vdd, netlist, code_time)
+
+    jobs = [job(*entry) for entry in staircases]
     jobs += [
         lambda: settling(root / "settling", vdd),
         lambda: transconductor(root / "gm-midscale", MIDSCALE, vdd),
         lambda: transconductor(root / "gm-fullscale", CODES - 1, vdd),
     ]
     results = spice.parallel(jobs, workers=WORKERS)
-    pieces, seeds = results[:PIECES], results[PIECES:PIECES + len(SEEDS)]
-    settle_run, midscale, fullscale = results[PIECES + len(SEEDS):]
+    runs, (settle_run, midscale, fullscale) = results[:len(staircases)], results[len(staircases):]
+
+    # LONGER CODES
+    lsb = nominal_lsb(runs[:PIECES])
+    again = []
+    for index, ((name, _, seed), (sample, check)) in enumerate(zip(staircases, runs)):
+        limit, allowed = (lsb, UNSETTLED_LSB) if seed is None else (seed_lsb(sample, lsb), SEED_SETTLED)
+        moved = movement(sample, check, limit)
+        if moved > allowed:
+            log(f"{name}: codes move {moved:.3f} LSB in their last samples, run again at "
+                f"{LONGER_CODES * CODE_TIME * 1e9:g} ns a code")
+            again.append(index)
+    longer = spice.parallel([job(*staircases[index], LONGER_CODES * CODE_TIME) for index in again], workers=WORKERS)
+    for index, run in zip(again, longer):
+        runs[index] = run
+    pieces, seeds = runs[:PIECES], runs[PIECES:]
 
     # CONSISTENCY
     current = pieces[0][0]
@@ -349,7 +410,7 @@ def main():
     unsettled = max(float(np.max(np.abs(sample - check))) for sample, check in pieces) / lsb
     log(f"staircase: pieces differ by {max(map(abs, offsets)) * 1e9:.2f} nA at shared codes, codes move "
         f"{unsettled:.3f} LSB in their last {(CHECK_LEAD - SAMPLE_LEAD) * 1e12:.0f} ps")
-    if max(map(abs, offsets)) > 0.25 * lsb or unsettled > 0.25:
+    if max(map(abs, offsets)) > 0.25 * lsb or unsettled > UNSETTLED_LSB:
         raise spice.SimulationError("staircase samples are not settled or the pieces disagree")
     centre = int(np.argmin(np.abs(midscale["vdiff"])))
     dc_gap = abs(midscale["dac"][centre] - current[MIDSCALE]) / lsb
@@ -358,13 +419,13 @@ def main():
         raise spice.SimulationError("the DC operating point and the staircase disagree at mid-scale")
 
     # SEEDS
-    moved = [float(np.max(np.abs(sample - check))) / lsb for sample, check in seeds]
+    moved = [movement(sample, check, seed_lsb(sample, lsb)) for sample, check in seeds]
     log(f"seeds: carry codes move up to {max(moved):.3f} LSB in their last {(CHECK_LEAD - SAMPLE_LEAD) * 1e12:.0f} ps")
-    for seed, movement in zip(SEEDS, moved):
-        if movement > SEED_SETTLED:
-            raise spice.SimulationError(f"seed {seed}: a carry code moved {movement:.3f} LSB in its last samples")
+    for seed, seed_moved in zip(SEEDS, moved):
+        if seed_moved > SEED_SETTLED:
+            raise spice.SimulationError(f"seed {seed}: a carry code moved {seed_moved:.3f} LSB in its last samples")
     log(f"carries over {len(SEEDS)} seeds at a threshold sigma of {spice.MISMATCH_SIGMA * 1e3:g} mV")
-    figures.update(carry_figures([sample for sample, _ in seeds]))
+    figures.update(carry_figures([sample for sample, _ in seeds], SEEDS))
 
     time, settle_current, msb = settle_run
     figures["dac_settle_ns"] = settle_figure(time, settle_current, msb, lsb, vdd) * 1e9

@@ -89,3 +89,55 @@ def test_pedestal_spread():
 def test_one_seed_is_not_enough():
     with pytest.raises(ValueError):
         bench.carry_figures([ideal()])
+
+
+def test_lsb_spread_over_seeds():
+    seeds = [ideal(), PEDESTAL + CODES * 2 * LSB]
+    figures = bench.carry_figures(seeds)
+    assert figures["dac_lsb_mean_ua"] == pytest.approx(0.18)
+    assert figures["dac_lsb_sigma_ua"] == pytest.approx(np.std([0.12, 0.24], ddof=1))
+    assert figures["dac_lsb_sigma_pct"] == pytest.approx(100 * np.std([0.12, 0.24], ddof=1) / 0.18)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_seed_is_named_in_either_order(order):
+    seeds = [with_carry(9, 0.3), with_carry(9, -0.45)][::order]
+    names = [7, 12][::order]
+    assert bench.carry_figures(seeds, names)["dac_carry_worst_seed"] == 12
+
+
+def test_seed_names_must_match_seeds():
+    with pytest.raises(ValueError):
+        bench.carry_figures([ideal(), ideal()], [1])
+
+
+# SETTLING OF THE STAIRCASE
+
+def test_movement_in_lsb():
+    sample = np.array([1.0, 2.0, 3.0]) * LSB
+    check = sample - np.array([0.0, 0.6, 0.1]) * LSB
+    assert bench.movement(sample, check, LSB) == pytest.approx(0.6)
+    assert bench.movement(check, sample, LSB) == pytest.approx(0.6)
+    assert bench.movement(sample, check, 2 * LSB) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("check", [np.zeros(2), np.full(3, np.nan), np.array([])])
+def test_garbled_samples_fail(check):
+    with pytest.raises(ValueError):
+        bench.movement(np.zeros(3), check, LSB)
+
+
+def test_zero_lsb_fails():
+    with pytest.raises(ValueError):
+        bench.movement(np.zeros(3), np.zeros(3), 0.0)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_seed_is_judged_on_the_smaller_lsb(scale):
+    seed = PEDESTAL + CODES * scale * LSB
+    assert bench.seed_lsb(seed, LSB) == pytest.approx(min(scale, 1.0) * LSB)
+
+
+def test_falling_seed_has_no_lsb():
+    with pytest.raises(ValueError):
+        bench.seed_lsb(ideal()[::-1], LSB)
