@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import sys
 import threading
@@ -24,8 +25,9 @@ PATH_CELLS = ("ring", "band_driver", "band_bank", "phase_buffer", "bias", "integ
 # locks each part at 4 GHz with whatever word and band its own tuning path needs, which gives the ring
 # the itune that it has without them.
 SEEDS = range(1, 31)
-WORKERS = 2
+WORKERS = int(os.environ.get("HOPVINE_WORKERS", "2"))
 TUNING_CELLS = ("bias", "integral_dac", "transconductor", "charge_pump")
+TUNING_SEEDS = 1000  # the tuning path of seed s draws its offsets from seed 1000 + s
 
 # SEARCH
 # Band and word are first searched on the deck without offsets. A band that misses 4 GHz at both words
@@ -40,8 +42,7 @@ BAND_SPAN = 4  # codes between the two bands that give the band map its slope
 # Each seed is then brought to 4 GHz with its own band and word, as calibration and the loop would put
 # that part. The runs aim on the band map of the deck without offsets, scaled by the seed's own
 # frequency ratio, and from the second run on by the secant of the seed's two nearest runs. A seed that
-# ends outside SEED_TOLERANCE after SEED_ROUNDS runs, or that misses 4 GHz at the fastest or slowest
-# setting, is printed and fails the bench.
+# ends outside SEED_TOLERANCE after SEED_ROUNDS runs is printed and fails the bench.
 #
 # The first run of a seed, at the nominal setting, only aims the next. It is cut to FIRST_LENGTH and
 # pools the edges of all eight phases. The errors are judged against each cycle's own eighth, so a seed
@@ -51,6 +52,39 @@ SEED_TOLERANCE = 1e-2  # of the target frequency
 FIRST_LENGTH = 0.6e-9
 AIM_SETTLE = 0.1e-9
 WORD_MARGIN = 0.1  # of the band, kept from either word end where a neighbouring band reaches as well
+
+# SWITCHED START
+# Every seed run starts with each node held at the kicked operating point of the nominal setting
+# without offsets, and its band and word lines switch to the run's own setting at LINE_SWITCH. A start
+# run of its own for each band and word cost 47.7 of the bench's 77.5 CPU-minutes at ss. Seed 13 at tt
+# and band 2, word 500 gave the same frequency within 0.003% and the same spacing errors within 0.02 ps
+# either way, because the DAC settles from the nominal word well inside the cycles before the last three.
+LINE_SWITCH = 1e-12
+LINE_EDGE = 10e-12
+
+# RANGE
+# Every seed also runs with its tuning path seeded, at the fastest setting and then at the slowest, in
+# one transient started held at the fastest setting's levels without offsets. The part must reach
+# RANGE_SPAN at the corner's temperature. The first cycles from the held start ran 0.3% slow (seed 13 at
+# tt and ss), so the fast window opens after FAST_SETTLE. The slow window opens SLOW_SETTLE after the
+# switch, which covers the band drivers and the DAC's full-scale step. The windows are sized from the
+# same run without offsets, taken down by FAST_MARGIN and SLOW_MARGIN, because the seeded tuning path
+# spreads itune at word 0 from 440 to 1040 uA at tt. A slow window that still holds too few cycles is
+# run again at twice its length. The pump's vref starts at its level without offsets and moves little
+# within the run, because its time constant is 20 ns.
+#
+# These runs judge a range against limits 5% or more away, so they take the oscillator bench's looser
+# setting of reltol 2e-3 and an 8 ps step limit.
+FASTEST = (0, WORDS[1])
+SLOWEST = (UNITS, WORDS[0])
+RANGE_SPAN = (2.4e9, 4.2e9)
+FAST_SETTLE = 0.45e-9
+FAST_CYCLES = 2.0
+FAST_MARGIN = 0.8
+SLOW_SETTLE = 0.4e-9
+SLOW_CYCLES = 1.15
+SLOW_MARGIN = 0.7
+RANGE_PERIODS = 8  # cycles pooled over the eight phases and both edges
 
 # RUN LENGTH
 # The ring starts on evenly spaced sine levels, and the spacing is read over the last cycles of the run.
@@ -65,6 +99,8 @@ LONGEST = 6.4e-9  # seed 2 at ff runs at 1.18 GHz, and a run with one ph0 edge w
 SOLVER = ".options method=gear maxord=2 itl1=1000 klu"
 MAX_STEP = "3p"
 KEEP_TRTOL = "set xtrtol=7"
+RANGE_SOLVER = SOLVER + " reltol=2e-3"
+RANGE_STEP = "8p"
 
 # TSPC nodes of the prescaler and div8 float while their clocks are low, which leaves the operating point
 # singular. 10 GOhm on every node lets it converge.
@@ -80,9 +116,10 @@ KICK_PHASES = (22.5, 0.0)  # degrees; the second start is tried where the first 
 # nominal setting each seed therefore starts with every node held by .ic at the kicked operating point of
 # the deck without offsets, and the offsets then act from the first step.
 #
-# Every other band and word gets a start of its own, whose operating point is given the nominal levels
-# through .nodeset. Holding the nominal levels of the ring and the bias lines at another word instead,
-# with the rest as .nodeset, sent the DAC's operating point into gmin and source stepping for minutes.
+# The fastest setting, where every seed's range run begins, gets a start of its own, whose operating
+# point is given the nominal levels through .nodeset. Holding the nominal levels of the ring and the bias
+# lines at another word instead, with the rest as .nodeset, sent the DAC's operating point into gmin and
+# source stepping for minutes.
 NODE = re.compile(r"^[a-z_][\w.]*$")
 
 
@@ -120,12 +157,17 @@ def own_copies(text):
     return text + "\n" + "\n".join(copies) + "\n" + oscillator + "\n" + divider
 
 
-def with_offsets(text, seed):
-    """The netlist with seeded offsets on every cell except the tuning path's."""
-    tuning = [subckt(text, cell) for cell in TUNING_CELLS]
-    for block in tuning:
+def with_offsets(text, seed, tuning=False):
+    """The netlist with seeded offsets on every cell except the tuning path's, which gets offsets of its own if tuning is set.
+
+    The other cells draw the same offsets either way, so a seed is the same part in both."""
+    blocks = [subckt(text, cell) for cell in TUNING_CELLS]
+    for block in blocks:
         text = text.replace(block, "")
-    return spice.with_mismatch(text, seed) + "\n" + "\n".join(tuning)
+    path = "\n".join(blocks)
+    if tuning:
+        path = spice.with_mismatch(path, TUNING_SEEDS + seed)
+    return spice.with_mismatch(text, seed) + "\n" + path
 
 
 # DECK
@@ -133,6 +175,28 @@ def with_offsets(text, seed):
 def levels(assignments):
     return "\n".join(f"v{name} {name}_level 0 {{vdd*{level}}}\nr{name} {name}_level {name} {LEVEL_RESISTANCE}"
                      for name, level in assignments)
+
+
+def switched_levels(name, steps):
+    """A line driven through LEVEL_RESISTANCE by a source that takes each level of steps, (time, level), in turn."""
+    vdd = spice.corner()["vdd"]
+    if len({level for _, level in steps}) == 1:
+        return levels([(name, steps[0][1])])
+    points = [(0.0, steps[0][1])]
+    for time, level in steps[1:]:
+        if level != points[-1][1]:
+            points += [(time, points[-1][1]), (time + LINE_EDGE, level)]
+    pairs = " ".join(f"{time:.6g} {vdd * level:.4g}" for time, level in points)
+    return f"v{name} {name}_level 0 pwl({pairs})\nr{name} {name}_level {name} {LEVEL_RESISTANCE}"
+
+
+def setting_lines(schedule):
+    """Word and band lines for a schedule of (time, band, word), the first entry at time 0."""
+    if not schedule or schedule[0][0] != 0 or any(later[0] <= earlier[0] for earlier, later in zip(schedule, schedule[1:])):
+        raise spice.SimulationError(f"a schedule must start at time 0 and rise: {schedule}")
+    words = [switched_levels(f"w{bit}", [(time, (word >> bit) & 1) for time, _, word in schedule]) for bit in range(BITS)]
+    units = [switched_levels(f"t{index}", [(time, int(index < band)) for time, band, _ in schedule]) for index in range(UNITS)]
+    return "\n".join(words + units)
 
 
 def nodes(prefix, count):
@@ -145,16 +209,16 @@ def kick(phase):
                              for index in range(8))
 
 
-def deck(band, word, start, stop=RUN_LENGTH, step=MAX_STEP, output="wrdata phases.txt " + " ".join(f"v(ph{index})" for index in range(8))):
+def deck(schedule, start, stop=RUN_LENGTH, step=MAX_STEP, output="wrdata phases.txt " + " ".join(f"v(ph{index})" for index in range(8)),
+         solver=SOLVER):
     program = [(f"p{index}", (N_PROGRAM >> index) & 1) for index in range(4)] + [("s", S_SWALLOW)]
     return f"""
 {FLOATING}
-{SOLVER}
+{solver}
 .param wire=1
 vdd vdd 0 {{vdd}}
 {levels([("en", 1), ("hold", 1), ("boost", 0), ("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)])}
-{levels([(f"w{bit}", (word >> bit) & 1) for bit in range(BITS)])}
-{levels([(f"t{index}", int(index < band)) for index in range(UNITS)])}
+{setting_lines(schedule)}
 {levels(program)}
 
 * TUNING PATH
@@ -208,7 +272,7 @@ def start_levels(folder, band, word, guess=None):
         hints = held({name: level for name, level in guess.items() if not re.match(r"xosc\.p\d$", name)}, ".nodeset")
     for phase in KICK_PHASES:
         try:
-            _, cpu = spice.run_timed(folder, "start", deck(band, word, kick(phase) + "\n" + hints, stop=2e-12, step="1p",
+            _, cpu = spice.run_timed(folder, "start", deck([(0, band, word)], kick(phase) + "\n" + hints, stop=2e-12, step="1p",
                                                            output="wrdata start.txt all"), netlist=own_copies(cells()))
             break
         except spice.SimulationError as error:
@@ -234,20 +298,24 @@ def start_levels(folder, band, word, guess=None):
 
 
 
-def run(folder, band, word, seed=None, levels=None, stop=RUN_LENGTH, stretch=True):
+def run(folder, band, word, seed=None, levels=None, stop=RUN_LENGTH, stretch=True, origin=None):
     """Frequency, spacing errors of rising and falling edges, and CPU-s of one run.
 
-    Without levels the run starts from the kicked operating point, with them from those levels held. A run
-    with too few cycles is run again for longer if stretch is set, and otherwise returns its frequency only."""
+    Without levels the run starts from the kicked operating point, with them from those levels held, and
+    the lines then switch from origin, the setting that the levels belong to. A run with too few cycles is
+    run again for longer if stretch is set, and otherwise returns its frequency only."""
     netlist = own_copies(cells())
     if seed is not None:
         netlist = with_offsets(netlist, seed)
+    schedule = [(0, band, word)]
+    if origin is not None and tuple(origin) != (band, word):
+        schedule = [(0, *origin), (LINE_SWITCH, band, word)]
     if levels is not None:
-        _, used = spice.run_timed(folder, "phases", deck(band, word, held(levels), stop), netlist=netlist)
+        _, used = spice.run_timed(folder, "phases", deck(schedule, held(levels), stop), netlist=netlist)
     else:
         for phase in KICK_PHASES:
             try:
-                _, used = spice.run_timed(folder, "phases", deck(band, word, kick(phase), stop), netlist=netlist)
+                _, used = spice.run_timed(folder, "phases", deck(schedule, kick(phase), stop), netlist=netlist)
                 break
             except spice.SimulationError as error:
                 if "operating point" not in str(error) or phase == KICK_PHASES[-1]:
@@ -272,7 +340,7 @@ def run(folder, band, word, seed=None, levels=None, stop=RUN_LENGTH, stretch=Tru
             return {"cpu": used, "frequency": frequency}
         needed = min((CYCLES + 2.5) / frequency, LONGEST)
         log(f"{folder}: {starts.size} rising edges of ph0 at about {frequency / 1e9:.2f} GHz, run again over {needed * 1e9:.2f} ns")
-        result = run(folder, band, word, seed, levels, stop=max(needed, RUN_LENGTH))
+        result = run(folder, band, word, seed, levels, stop=max(needed, RUN_LENGTH), origin=origin)
         result["cpu"] += used
         return result
 
@@ -293,30 +361,6 @@ def describe(result):
 
 def near(result, tolerance):
     return abs(result["frequency"] / TARGET_HZ - 1) <= tolerance
-
-
-class Starts:
-    """Held start levels of the deck without offsets, one start run for each band and word, shared by the seeds.
-
-    Every setting but the nominal one starts its operating point from the nominal levels."""
-
-    def __init__(self, folder, nominal):
-        self.folder = folder
-        self.nominal = nominal
-        self.lock = threading.Lock()
-        self.found = {}
-        self.cpu = 0.0
-
-    def __call__(self, band, word):
-        guess = None if (band, word) == self.nominal else self(*self.nominal)
-        with self.lock:
-            entry = self.found.setdefault((band, word), {"lock": threading.Lock(), "levels": None})
-        with entry["lock"]:
-            if entry["levels"] is None:
-                entry["levels"], cpu = start_levels(self.folder / f"band{band}_word{word}", band, word, guess)
-                with self.lock:
-                    self.cpu += cpu
-            return entry["levels"]
 
 
 # SEARCH
@@ -398,13 +442,15 @@ class BandMap:
         return band, round(fractions[band] * WORDS[1])
 
 
-def seed_search(folder, seed, band_map, starts, first):
-    """Runs of one seed towards 4 GHz, the last one measured. Returns the runs and whether 4 GHz was met."""
+def seed_search(folder, seed, band_map, levels, first):
+    """Runs of one seed towards 4 GHz, the last one measured. Returns the runs and whether 4 GHz was met.
+
+    Every run starts from levels, those of the nominal setting first."""
     runs = []
     band, word = first
     for round in range(SEED_ROUNDS):
         stop = FIRST_LENGTH if round == 0 else RUN_LENGTH
-        result = run(folder / f"band{band}_word{word}", band, word, seed, starts(band, word), stop, stretch=False)
+        result = run(folder / f"band{band}_word{word}", band, word, seed, levels, stop, stretch=False, origin=first)
         result |= {"band": band, "word": word, "map": band_map.at(band, word)}
         runs.append(result)
         if near(result, SEED_TOLERANCE) and "rising" in result and round > 0:
@@ -420,13 +466,58 @@ def seed_search(folder, seed, band_map, starts, first):
                 slope = secant
         aim = math.exp(x_a + (math.log(TARGET_HZ) - y_a) / slope)
         setting = band_map.setting(aim, band)
-        extreme = setting in ((0, WORDS[1]), (UNITS, WORDS[0]))
+        extreme = setting in (FASTEST, SLOWEST)
         if setting == (band, word) and extreme:
             return runs, False
         if any((entry["band"], entry["word"]) == setting for entry in runs[1:]):
             break
         band, word = setting
     return runs, False
+
+
+# RANGE
+
+def range_run(folder, seed, levels, guesses, slow_scale=1.0):
+    """Frequency and itune at the fastest and the slowest setting, and the CPU-s.
+
+    A seed runs with its tuning path seeded too, and without a seed the deck has no offsets. guesses holds
+    the frequencies that size the two windows."""
+    fast_open = FAST_SETTLE
+    fast_close = fast_open + FAST_CYCLES / guesses[0]
+    slow_open = fast_close + SLOW_SETTLE
+    slow_close = slow_open + slow_scale * SLOW_CYCLES / guesses[1]
+    netlist = own_copies(cells())
+    if seed is not None:
+        netlist = with_offsets(netlist, seed, tuning=True)
+    names = [f"v(ph{index})" for index in range(8)]
+    output = "wrdata phases.txt " + " ".join(names) + " i(vsense)"
+    _, used = spice.run_timed(folder, "range", deck([(0, *FASTEST), (fast_close, *SLOWEST)], held(levels), slow_close,
+                                                    step=RANGE_STEP, output=output, solver=RANGE_SOLVER), netlist=netlist)
+    data = measure.read_wrdata(folder / "phases.txt", names + ["i(vsense)"])
+    vdd = spice.corner()["vdd"]
+    phases = [data[name] for name in names]
+    result = {"cpu": used}
+    for label, start, stop in (("fastest", fast_open, fast_close), ("slowest", slow_open, slow_close)):
+        try:
+            result[label] = bands.phase_frequency(data["time"], phases, vdd / 2, start, stop, RANGE_PERIODS)
+        except ValueError as error:
+            if label != "slowest" or slow_scale > 1:
+                raise ValueError(f"{folder}: {label} setting, {error}") from None
+            log(f"{folder}: slowest setting, {error}, run again with a window twice as long")
+            again = range_run(folder, seed, levels, guesses, 2 * slow_scale)
+            again["cpu"] += used
+            return again
+        result[f"{label}_itune"] = bands.window_mean(data["time"], data["i(vsense)"], start, stop)
+    return result
+
+
+def seed_part(folder, seed, band_map, nominal_levels, nominal, fastest_levels, guesses):
+    """A seed's range run and its runs towards 4 GHz."""
+    reach = range_run(folder / "range", seed, fastest_levels, guesses)
+    log(f"seed {seed}: {reach['fastest'] / 1e9:.4f} GHz at the fastest setting, {reach['slowest'] / 1e9:.4f} GHz at the "
+        f"slowest, itune {reach['fastest_itune'] * 1e6:.1f} and {reach['slowest_itune'] * 1e6:.1f} uA, {reach['cpu']:.1f} CPU-s")
+    runs, met = seed_search(folder, seed, band_map, nominal_levels, nominal)
+    return reach, runs, met
 
 
 def main():
@@ -442,10 +533,30 @@ def main():
     band_map = BandMap(band, table, word, other, slope_run["frequency"])
     log(f"band {other}, word {word}: {slope_run['frequency'] / 1e9:.4f} GHz, band slope {band_map.slope:.4f} a code")
 
-    # SEEDS AT 4 GHZ
-    starts = Starts(folder / "start", (band, word))
-    searches = spice.parallel([lambda seed=seed: seed_search(folder / f"seed{seed}", seed, band_map, starts, (band, word))
-                               for seed in SEEDS], workers=WORKERS)
+    # SEEDS AT 4 GHZ AND AT THE ENDS OF THEIR RANGE
+    start_folder = folder / "start"
+    nominal_levels, nominal_cpu = start_levels(start_folder / f"band{band}_word{word}", band, word)
+    fastest_levels, fastest_cpu = start_levels(start_folder / "fastest", *FASTEST, nominal_levels)
+    plain = range_run(folder / "search" / "range", None, fastest_levels,
+                      (FAST_MARGIN * band_map.at(*FASTEST), SLOW_MARGIN * band_map.at(*SLOWEST)))
+    log(f"without offsets: {plain['fastest'] / 1e9:.4f} GHz at the fastest setting, {plain['slowest'] / 1e9:.4f} GHz at the "
+        f"slowest, itune {plain['fastest_itune'] * 1e6:.1f} and {plain['slowest_itune'] * 1e6:.1f} uA, {plain['cpu']:.1f} CPU-s")
+    guesses = (FAST_MARGIN * plain["fastest"], SLOW_MARGIN * plain["slowest"])
+    parts = spice.parallel([lambda seed=seed: seed_part(folder / f"seed{seed}", seed, band_map, nominal_levels, (band, word),
+                                                        fastest_levels, guesses) for seed in SEEDS], workers=WORKERS)
+    searches = [(runs, met) for _, runs, met in parts]
+    reaches = [reach for reach, _, _ in parts]
+
+    # RANGE
+    fastest = np.array([reach["fastest"] for reach in reaches])
+    slowest = np.array([reach["slowest"] for reach in reaches])
+    span = bands.range_misses(fastest, slowest, RANGE_SPAN[1], RANGE_SPAN[0])
+    for index in span["misses"]:
+        log(f"seed {SEEDS[index]} misses {RANGE_SPAN[0] / 1e9:g} to {RANGE_SPAN[1] / 1e9:g} GHz: {fastest[index] / 1e9:.4f} GHz "
+            f"at the fastest setting, {slowest[index] / 1e9:.4f} GHz at the slowest")
+    log(f"slowest fastest setting: seed {SEEDS[span['slowest_top']]}, {fastest.min() / 1e9:.4f} GHz; fastest slowest setting: "
+        f"seed {SEEDS[span['fastest_bottom']]}, {slowest.max() / 1e9:.4f} GHz")
+
     missed = []
     for seed, (runs, met) in zip(SEEDS, searches):
         last = runs[-1]
@@ -462,6 +573,8 @@ def main():
         if reached.size > 1:
             log(f"{reached.size} seeds at 4 GHz: |mean| + 3 sigma {(abs(reached.mean()) + 3 * reached.std(ddof=1)) * 1e12:.2f} ps, "
                 f"worst {reached.max() * 1e12:.2f} ps")
+        log(f"range: {len(span['misses'])} seeds miss, fastest setting {fastest.min() / 1e9:.4f} GHz at worst, slowest "
+            f"{slowest.max() / 1e9:.4f} GHz at worst")
         raise spice.SimulationError(f"seeds {missed} did not reach 4 GHz within {SEED_TOLERANCE:g} in {SEED_ROUNDS} runs")
     results = [runs[-1] for runs, _ in searches]
 
@@ -490,8 +603,16 @@ def main():
         "seed_runs": sum(len(runs) for runs, _ in searches),
         "mismatch_sigma_mv": spice.MISMATCH_SIGMA * 1e3,
         "seeds": len(SEEDS),
-        "search_cpu_s": search_cpu + slope_run["cpu"] + starts.cpu,
+        "range_misses": len(span["misses"]),
+        "range_fastest_low_ghz": fastest.min() / 1e9,
+        "range_fastest_low_seed": SEEDS[span["slowest_top"]],
+        "range_slowest_high_ghz": slowest.max() / 1e9,
+        "range_slowest_high_seed": SEEDS[span["fastest_bottom"]],
+        "range_fastest_plain_ghz": plain["fastest"] / 1e9,
+        "range_slowest_plain_ghz": plain["slowest"] / 1e9,
+        "search_cpu_s": search_cpu + slope_run["cpu"] + nominal_cpu + fastest_cpu + plain["cpu"],
         "seed_cpu_s": seed_cpu,
+        "range_cpu_s": sum(reach["cpu"] for reach in reaches),
     }
     spice.report(figures)
 

@@ -128,3 +128,23 @@ def smallest_overlap(lows, highs):
     shares = band_overlaps(lows, highs)
     worst = int(np.argmin(shares))
     return float(shares[worst]), worst
+
+
+def range_misses(fastest, slowest, top, bottom):
+    """Parts whose fastest setting runs under top or whose slowest runs over bottom.
+
+    fastest and slowest hold each part's frequency at its fastest and slowest setting. Returns the
+    indices of the parts that miss, the part whose fastest setting is slowest and the part whose slowest
+    setting is fastest."""
+    fastest = _vector("fastest", fastest)
+    slowest = _vector("slowest", slowest)
+    if fastest.size != slowest.size:
+        raise ValueError(f"{fastest.size} fastest settings for {slowest.size} slowest")
+    top, bottom = _number("top", top, positive=True), _number("bottom", bottom, positive=True)
+    if bottom >= top:
+        raise ValueError("the span ends before it starts")
+    if np.any(slowest <= 0) or np.any(fastest <= slowest):
+        raise ValueError("a part's slowest setting does not run below its fastest")
+    misses = np.flatnonzero((fastest < top) | (slowest > bottom))
+    return {"misses": [int(index) for index in misses], "slowest_top": int(np.argmin(fastest)),
+            "fastest_bottom": int(np.argmax(slowest))}

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from hopvine.bands import (band_overlaps, matching_word, phase_frequency, reaching_bands, smallest_overlap,
-                           window_frequency, window_mean)
+from hopvine.bands import (band_overlaps, matching_word, phase_frequency, range_misses, reaching_bands,
+                           smallest_overlap, window_frequency, window_mean)
 
 VDD = 0.7
 
@@ -179,3 +179,39 @@ def test_smallest_overlap_in_both_orders(lows, highs, worst):
 def test_band_overlaps_rejects_bad_input(lows, highs):
     with pytest.raises(ValueError):
         band_overlaps(lows, highs)
+
+
+# RANGE OF THE SEEDS
+
+def test_range_misses_known_answer():
+    fastest = [4.6e9, 4.19e9, 5.0e9, 4.4e9]
+    slowest = [1.2e9, 1.1e9, 2.41e9, 1.3e9]
+    found = range_misses(fastest, slowest, 4.2e9, 2.4e9)
+    assert found == {"misses": [1, 2], "slowest_top": 1, "fastest_bottom": 2}
+    assert range_misses([4.2e9, 4.3e9], [2.4e9, 1e9], 4.2e9, 2.4e9)["misses"] == []
+
+
+@pytest.mark.parametrize("fastest, slowest, worst_top, worst_bottom", [
+    ([4.3e9, 4.5e9], [1.0e9, 1.2e9], 0, 1),
+    ([4.5e9, 4.3e9], [1.2e9, 1.0e9], 1, 0),
+])
+def test_range_misses_in_both_orders(fastest, slowest, worst_top, worst_bottom):
+    found = range_misses(fastest, slowest, 4.2e9, 2.4e9)
+    assert found["misses"] == []
+    assert found["slowest_top"] == worst_top
+    assert found["fastest_bottom"] == worst_bottom
+
+
+@pytest.mark.parametrize("fastest, slowest, top, bottom", [
+    ([4.5e9], [1.0e9, 1.1e9], 4.2e9, 2.4e9),
+    ([1.0e9, 4.5e9], [4.5e9, 1.0e9], 4.2e9, 2.4e9),
+    ([4.5e9, np.nan], [1.0e9, 1.1e9], 4.2e9, 2.4e9),
+    ([4.5e9], [-1.0e9], 4.2e9, 2.4e9),
+    ([4.5e9], [1.0e9], 2.4e9, 4.2e9),
+    ([], [], 4.2e9, 2.4e9),
+    (None, [1.0e9], 4.2e9, 2.4e9),
+    (["fast"], [1.0e9], 4.2e9, 2.4e9),
+])
+def test_range_misses_rejects_garbled_input(fastest, slowest, top, bottom):
+    with pytest.raises(ValueError):
+        range_misses(fastest, slowest, top, bottom)
