@@ -45,11 +45,12 @@ BAND_SPAN = 4  # codes between the two bands that give the band map its slope
 # ends outside SEED_TOLERANCE after SEED_ROUNDS runs is printed and fails the bench.
 #
 # The first run of a seed, at the nominal setting, only aims the next. It is cut to FIRST_LENGTH and
-# pools the edges of all eight phases. The errors are judged against each cycle's own eighth, so a seed
-# within 1% of 4 GHz has its spacing errors within about 1% of their value at 4 GHz.
+# pools the edges of all eight phases over the cycle or so after AIM_SETTLE. The errors are judged
+# against each cycle's own eighth, so a seed within 1% of 4 GHz has its spacing errors within about 1%
+# of their value at 4 GHz.
 SEED_ROUNDS = 5
 SEED_TOLERANCE = 1e-2  # of the target frequency
-FIRST_LENGTH = 0.6e-9
+FIRST_LENGTH = 0.4e-9
 AIM_SETTLE = 0.1e-9
 WORD_MARGIN = 0.1  # of the band, kept from either word end where a neighbouring band reaches as well
 
@@ -63,28 +64,35 @@ LINE_SWITCH = 1e-12
 LINE_EDGE = 10e-12
 
 # RANGE
-# Every seed also runs with its tuning path seeded, at the fastest setting and then at the slowest, in
-# one transient started held at the fastest setting's levels without offsets. The part must reach
-# RANGE_SPAN at the corner's temperature. The first cycles from the held start ran 0.3% slow (seed 13 at
-# tt and ss), so the fast window opens after FAST_SETTLE. The slow window opens SLOW_SETTLE after the
-# switch, which covers the band drivers and the DAC's full-scale step. The windows are sized from the
-# same run without offsets, taken down by FAST_MARGIN and SLOW_MARGIN, because the seeded tuning path
-# spreads itune at word 0 from 440 to 1040 uA at tt. A slow window that still holds too few cycles is
-# run again at twice its length. The pump's vref starts at its level without offsets and moves little
-# within the run, because its time constant is 20 ns.
+# Every seed also runs with its tuning path seeded, at the fastest setting and then at the slowest, each
+# started held at the fastest setting's levels without offsets. The part must reach RANGE_SPAN at the
+# corner's temperature. The first cycles from the held start ran 0.3% slow (seed 13 at tt and ss), so
+# the fast window opens after FAST_SETTLE. It still read seed 13 at tt 0.2% under its frequency after
+# 1.2 ns, which errs towards a miss. The slow run switches its lines at once, and its window opens
+# after SLOW_SETTLE, which covers the band drivers and the DAC's full-scale step. The windows are sized
+# from the same runs without offsets, taken down by FAST_MARGIN and SLOW_MARGIN, although the seeded
+# tuning path spreads itune at word 0 from 440 to 1040 uA at tt, where the slowest seed ran at 0.78 of
+# the slowest setting without offsets. A slow window that still holds too few
+# cycles is run again at twice its length. The pump's vref starts at its level without offsets and moves
+# little within the runs, because its time constant is 20 ns.
 #
-# These runs judge a range against limits 5% or more away, so they take the oscillator bench's looser
-# setting of reltol 2e-3 and an 8 ps step limit.
+# These runs leave out the divider, div8 and their next stages on ph0, as the oscillator bench does, which
+# saves their 200 devices.
+#
+# The slow run's step limit is 8 ps, 50 steps a cycle at 2.5 GHz, so a seed near the 2.4 GHz limit is
+# measured as finely as the 3 ps limit of the fast run measures the fastest setting. The oscillator bench's looser
+# setting (reltol 2e-3 and 8 ps) ran seeds 1, 2 and 4 about 1% slower at the fastest setting, so the fast
+# run keeps the loop bench's setting.
 FASTEST = (0, WORDS[1])
 SLOWEST = (UNITS, WORDS[0])
 RANGE_SPAN = (2.4e9, 4.2e9)
 FAST_SETTLE = 0.45e-9
-FAST_CYCLES = 2.0
+FAST_CYCLES = 1.5
 FAST_MARGIN = 0.8
 SLOW_SETTLE = 0.4e-9
 SLOW_CYCLES = 1.15
-SLOW_MARGIN = 0.7
-RANGE_PERIODS = 8  # cycles pooled over the eight phases and both edges
+SLOW_MARGIN = 0.8
+RANGE_PERIODS = 2  # cycles pooled over the eight phases and both edges
 
 # RUN LENGTH
 # The ring starts on evenly spaced sine levels, and the spacing is read over the last cycles of the run.
@@ -99,14 +107,15 @@ LONGEST = 6.4e-9  # seed 2 at ff runs at 1.18 GHz, and a run with one ph0 edge w
 SOLVER = ".options method=gear maxord=2 itl1=1000 klu"
 MAX_STEP = "3p"
 KEEP_TRTOL = "set xtrtol=7"
-RANGE_SOLVER = SOLVER + " reltol=2e-3"
-RANGE_STEP = "8p"
+SLOW_STEP = "8p"
+RANGE_TAIL = 10e-12  # past the slow window, since the deck gives the stop time to four places
 
 # TSPC nodes of the prescaler and div8 float while their clocks are low, which leaves the operating point
 # singular. 10 GOhm on every node lets it converge.
 FLOATING = ".options rshunt=1e10"
 
 LEVEL_RESISTANCE = "1k"
+CLOCK_NETS = ("div", "monitor_clock", "pfd_in", "bb_in", "monitor_in")
 SPINE = "20f"
 KICK_PHASES = (22.5, 0.0)  # degrees; the second start is tried where the first has no operating point
 
@@ -210,11 +219,23 @@ def kick(phase):
 
 
 def deck(schedule, start, stop=RUN_LENGTH, step=MAX_STEP, output="wrdata phases.txt " + " ".join(f"v(ph{index})" for index in range(8)),
-         solver=SOLVER):
+         clocked=True):
+    """The deck, with the divider, div8 and their next stages on ph0 where clocked is set."""
     program = [(f"p{index}", (N_PROGRAM >> index) & 1) for index in range(4)] + [("s", S_SWALLOW)]
+    clock_inputs = f"""xdivider vdd 0 ph0 {nodes("p", 4)} s div divider
+xmonitor vdd 0 ph0 monitor_clock div8
+
+* NEXT STAGES (PFD and sampler inputs on div, a monitor flop on div8)
+Npfdn pfd_in div 0 0 nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Npfdp pfd_in div vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nbbn bb_in div 0 0 nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nbbp bb_in div vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
+Nmonn monitor_in monitor_clock 0 0 nmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
+Nmonp monitor_in monitor_clock vdd vdd pmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08"""
+    wired = ("icp", "idac", "igm", "iring", "tune") + (CLOCK_NETS if clocked else ())
     return f"""
 {FLOATING}
-{solver}
+{SOLVER}
 .param wire=1
 vdd vdd 0 {{vdd}}
 {levels([("en", 1), ("hold", 1), ("boost", 0), ("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)])}
@@ -231,19 +252,10 @@ vsense tune itune 0
 * OSCILLATOR, SPINES AND THE CLOCK INPUTS ON PH0
 xosc vdd 0 itune {nodes("t", UNITS)} {nodes("ph", 8)} oscillator
 {chr(10).join(f"cspine{index} ph{index} 0 {SPINE}" for index in range(8))}
-xdivider vdd 0 ph0 {nodes("p", 4)} s div divider
-xmonitor vdd 0 ph0 monitor_clock div8
-
-* NEXT STAGES (PFD and sampler inputs on div, a monitor flop on div8)
-Npfdn pfd_in div 0 0 nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
-Npfdp pfd_in div vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
-Nbbn bb_in div 0 0 nmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
-Nbbp bb_in div vdd vdd pmos_lvt nfin=4 l=21n asej=4.29e-16 adej=4.29e-16 psej=1.32e-07 pdej=1.32e-07
-Nmonn monitor_in monitor_clock 0 0 nmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
-Nmonp monitor_in monitor_clock vdd vdd pmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
+{clock_inputs if clocked else ""}
 
 * WIRE LOAD
-{chr(10).join(f"c{name} {name} 0 {{0.15f*wire}}" for name in ("icp", "idac", "igm", "iring", "tune", "div", "monitor_clock", "pfd_in", "bb_in", "monitor_in"))}
+{chr(10).join(f"c{name} {name} 0 {{0.15f*wire}}" for name in wired)}
 
 {start}
 .tran 1p {stop:.4e} 0 {step}
@@ -482,30 +494,32 @@ def range_run(folder, seed, levels, guesses, slow_scale=1.0):
 
     A seed runs with its tuning path seeded too, and without a seed the deck has no offsets. guesses holds
     the frequencies that size the two windows."""
-    fast_open = FAST_SETTLE
-    fast_close = fast_open + FAST_CYCLES / guesses[0]
-    slow_open = fast_close + SLOW_SETTLE
-    slow_close = slow_open + slow_scale * SLOW_CYCLES / guesses[1]
     netlist = own_copies(cells())
     if seed is not None:
         netlist = with_offsets(netlist, seed, tuning=True)
     names = [f"v(ph{index})" for index in range(8)]
     output = "wrdata phases.txt " + " ".join(names) + " i(vsense)"
-    _, used = spice.run_timed(folder, "range", deck([(0, *FASTEST), (fast_close, *SLOWEST)], held(levels), slow_close,
-                                                    step=RANGE_STEP, output=output, solver=RANGE_SOLVER), netlist=netlist)
-    data = measure.read_wrdata(folder / "phases.txt", names + ["i(vsense)"])
     vdd = spice.corner()["vdd"]
-    phases = [data[name] for name in names]
-    result = {"cpu": used}
-    for label, start, stop in (("fastest", fast_open, fast_close), ("slowest", slow_open, slow_close)):
+    result = {"cpu": 0.0}
+    fast = (FAST_SETTLE, FAST_SETTLE + FAST_CYCLES / guesses[0])
+    slow = (SLOW_SETTLE, SLOW_SETTLE + slow_scale * SLOW_CYCLES / guesses[1])
+    runs = (("fastest", [(0, *FASTEST)], fast, MAX_STEP), ("slowest", [(0, *FASTEST), (LINE_SWITCH, *SLOWEST)], slow, SLOW_STEP))
+    unclocked = {name: level for name, level in levels.items()
+                 if name not in CLOCK_NETS and not name.startswith(("xdivider.", "xmonitor."))}
+    for label, schedule, (start, stop), step in runs:
+        _, used = spice.run_timed(folder / label, "range", deck(schedule, held(unclocked), stop + RANGE_TAIL, step, output,
+                                                                clocked=False), netlist=netlist)
+        result["cpu"] += used
+        data = measure.read_wrdata(folder / label / "phases.txt", names + ["i(vsense)"])
         try:
-            result[label] = bands.phase_frequency(data["time"], phases, vdd / 2, start, stop, RANGE_PERIODS)
+            result[label] = bands.phase_frequency(data["time"], [data[name] for name in names], vdd / 2, start, stop,
+                                                  RANGE_PERIODS)
         except ValueError as error:
             if label != "slowest" or slow_scale > 1:
                 raise ValueError(f"{folder}: {label} setting, {error}") from None
             log(f"{folder}: slowest setting, {error}, run again with a window twice as long")
             again = range_run(folder, seed, levels, guesses, 2 * slow_scale)
-            again["cpu"] += used
+            again["cpu"] += result["cpu"]
             return again
         result[f"{label}_itune"] = bands.window_mean(data["time"], data["i(vsense)"], start, stop)
     return result
