@@ -45,12 +45,12 @@ BAND_SPAN = 4  # codes between the two bands that give the band map its slope
 # ends outside SEED_TOLERANCE after SEED_ROUNDS runs is printed and fails the bench.
 #
 # The first run of a seed, at the nominal setting, only aims the next. It is cut to FIRST_LENGTH and
-# pools the edges of all eight phases over the cycle or so after AIM_SETTLE. The errors are judged
-# against each cycle's own eighth, so a seed within 1% of 4 GHz has its spacing errors within about 1%
-# of their value at 4 GHz.
+# pools the edges of all eight phases after AIM_SETTLE. A 0.4 ns run read seeds at ss up to about 2%
+# fast, and seven of them then missed 4 GHz in five runs. The errors are judged against each cycle's own
+# eighth, so a seed within 1% of 4 GHz has its spacing errors within about 1% of their value at 4 GHz.
 SEED_ROUNDS = 5
 SEED_TOLERANCE = 1e-2  # of the target frequency
-FIRST_LENGTH = 0.4e-9
+FIRST_LENGTH = 0.6e-9
 AIM_SETTLE = 0.1e-9
 WORD_MARGIN = 0.1  # of the band, kept from either word end where a neighbouring band reaches as well
 
