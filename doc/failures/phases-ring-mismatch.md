@@ -56,8 +56,19 @@ The phases bench (`signoff sim signoff/hopvine.toml phases --corner CORNER`) the
 | tt | 11.36 ps | 6.20 ps | 1.72 ps | 10.67 ps (seed 13) | 3.973 to 4.036 GHz | 1 to 4 | 37.8 min |
 | ss | 11.18 ps | 6.06 ps | 1.70 ps | 10.40 ps (seed 13) | 3.962 to 4.039 GHz | 0 to 1 | 77.5 min |
 
-The ff corner has not been run on this design yet.
+The ff corner was first run on this design in the clean-clone run over its CPU budget (11.81 ps, failure note on the sign-off run over its CPU budget).
 
 At the nominal setting the seeds ran 3.59 to 4.43 GHz at tt, against 1.6 to 5.9 GHz with the five-instance ring, so the split mirror took most of the frequency spread. Each seed needed two or three runs (66 in all at tt). A seed run takes about 40 CPU-s against 27 CPU-s before the split, and each new band and word needs a start run of its own without offsets, so the bench now costs more than the 30 CPU-minutes a corner that it was meant to keep within. At ss the start runs alone took 47.7 CPU-minutes, against 29.7 for the seed runs.
 
 The row is still missed, by a factor of about 1.9 at tt and ss. In the worst seed the pairs k and k + 4 carry about the same error and the sign alternates from pair to pair (−7.6, +4.9, −2.6, +6.8, −5.9, +4.3, −6.8 and +7.0 ps on rising edges), so each stage's delay still moves as a whole. The figure is set mostly by |mean|, the worst of sixteen pair errors, so each pair's spread must fall by about half again. Splitting the starving devices further costs transistors in every bench that runs the core. A stage whose head current follows its own foot, or starving devices at a lower gm/ID, would attack the stage delay at its cause, and the buffers' first stage would need to be larger as well, which loads the ring. These change the deck without offsets and have not been tried.
+
+## Third ring on the cheaper bench
+
+The bench was then made cheaper without changing the spacing measure (failure note on the phases bench's cost). Each seed run now starts from the nominal setting's levels and switches its lines to its own band and word, and each seed also runs its range with the tuning path seeded (failure note on the seeds' range). The ring is the third attempt's.
+
+| corner | figure | \|mean\| | σ | worst seed | seed frequencies | bands | seed runs | CPU | run |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 11.33 ps | 6.19 ps | 1.71 ps | 10.59 ps (seed 13) | 3.973 to 4.037 GHz | 1 to 4 | 66 | 29.0 min | sim tt, one range run a seed with the divider |
+| ss | 11.20 ps | 6.07 ps | 1.71 ps | 10.42 ps (seed 13) | 3.962 to 4.039 GHz | 0 to 1 | 73 | 28.7 min | sim ss |
+
+Each figure is within 0.03 ps of the third attempt's own, so the switched start does not move the measure. The row is still missed by a factor of about 1.9.

@@ -1,0 +1,29 @@
+# Seeded parts miss the ring's range
+
+The range_seeds row counts the phases bench's 30 seeds (15 mV, the tuning path seeded as well) whose fastest setting (band 0, word 1023) runs under 4.2 GHz or whose slowest setting (band 31, word 0) runs over 2.4 GHz at the corner's temperature. Such a part cannot lock at every N and temperature, and the row allows none. The bench runs each seed's fastest and slowest setting, and one run without offsets beside them.
+
+| corner | without offsets, fastest and slowest | seeds that miss | slowest fastest setting | fastest slowest setting | run |
+|---|---|---|---|---|---|
+| tt | 5.129 and 1.285 GHz | 1 (seed 9, 3.894 GHz) | 3.894 GHz (seed 9) | 1.904 GHz (seed 4) | sim tt, one range run a seed with the divider |
+| ss | 4.398 and 0.952 GHz | 8 | 3.600 GHz (seed 9) | 1.269 GHz (seed 4) | sim ss, the bench failed on its 4 GHz search |
+
+At ss the seeds that miss are all slow at the fastest setting:
+
+| seed | fastest | slowest | itune at word 1023 |
+|---|---|---|---|
+| 3 | 3.819 GHz | 0.787 GHz | 479 µA |
+| 5 | 4.029 GHz | 0.833 GHz | 459 µA |
+| 8 | 4.127 GHz | 0.880 GHz | |
+| 9 | 3.600 GHz | 0.731 GHz | 440 µA |
+| 19 | 4.116 GHz | 0.870 GHz | |
+| 22 | 4.097 GHz | 0.890 GHz | |
+| 25 | 4.141 GHz | 0.883 GHz | |
+| 30 | 3.995 GHz | 0.831 GHz | 527 µA |
+
+## Cause
+
+The tuning path sets the spread. Without offsets itune is 551 µA at word 1023 at ss, and the seeded tuning paths give 440 to 809 µA. Seed 9's ring alone, with the tuning path free of offsets, runs only 3% under the deck without offsets at the nominal setting (3.880 against 4.005 GHz at band 0 and word 235), while its seeded tuning path leaves it 20% short of itune at word 1023. The integral DAC's units and pedestal are single devices in weak inversion, which the open DAC carry rows and the DAC mismatch case already show. At ss the deck without offsets runs only 4.7% above 4.2 GHz at its fastest setting, so a few percent less itune takes a part out of range.
+
+## Fix
+
+None here. The DAC and pedestal built from instances enough for their mismatch, and range enough for 3σ of it, are the repair, and they change the deck without offsets. The row stays open until they are built.
