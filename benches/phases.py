@@ -68,8 +68,8 @@ LINE_EDGE = 10e-12
 # started held at the fastest setting's levels without offsets. The part must reach RANGE_SPAN at the
 # corner's temperature. The first cycles from the held start ran 0.3% slow (seed 13 at tt and ss), so
 # the fast window opens after FAST_SETTLE. It still read seed 13 at tt 0.2% under its frequency after
-# 1.2 ns, which errs towards a miss. The slow run switches its lines at once, and its window opens
-# after SLOW_SETTLE, which covers the band drivers and the DAC's full-scale step. The windows are sized
+# 1.2 ns, which errs towards a miss. The slow run switches its lines at SLOW_SWITCH, and its window
+# opens SLOW_SETTLE later, which covers the band drivers and the DAC's full-scale step. The windows are sized
 # from the same runs without offsets, taken down by FAST_MARGIN and SLOW_MARGIN, although the seeded
 # tuning path spreads itune at word 0 from 440 to 1040 uA at tt, where the slowest seed ran at 0.78 of
 # the slowest setting without offsets. A slow window that still holds too few
@@ -89,6 +89,7 @@ RANGE_SPAN = (2.4e9, 4.2e9)
 FAST_SETTLE = 0.45e-9
 FAST_CYCLES = 1.5
 FAST_MARGIN = 0.8
+SLOW_SWITCH = 0.1e-9  # switched 1 ps in, seed 14 at ff stopped on a NaN (timestep too small) at 16 ps
 SLOW_SETTLE = 0.4e-9
 SLOW_CYCLES = 1.15
 SLOW_MARGIN = 0.8
@@ -502,8 +503,8 @@ def range_run(folder, seed, levels, guesses, slow_scale=1.0):
     vdd = spice.corner()["vdd"]
     result = {"cpu": 0.0}
     fast = (FAST_SETTLE, FAST_SETTLE + FAST_CYCLES / guesses[0])
-    slow = (SLOW_SETTLE, SLOW_SETTLE + slow_scale * SLOW_CYCLES / guesses[1])
-    runs = (("fastest", [(0, *FASTEST)], fast, MAX_STEP), ("slowest", [(0, *FASTEST), (LINE_SWITCH, *SLOWEST)], slow, SLOW_STEP))
+    slow = (SLOW_SWITCH + SLOW_SETTLE, SLOW_SWITCH + SLOW_SETTLE + slow_scale * SLOW_CYCLES / guesses[1])
+    runs = (("fastest", [(0, *FASTEST)], fast, MAX_STEP), ("slowest", [(0, *FASTEST), (SLOW_SWITCH, *SLOWEST)], slow, SLOW_STEP))
     unclocked = {name: level for name, level in levels.items()
                  if name not in CLOCK_NETS and not name.startswith(("xdivider.", "xmonitor."))}
     for label, schedule, (start, stop), step in runs:

@@ -5,7 +5,7 @@ With the third ring the phases bench took 37.8 and 77.5 CPU-minutes at tt and ss
 ## Fix
 
 - Every seed run now starts held at the levels of the nominal setting's start, and its band and word lines switch to the run's own setting 1 ps into the run. Only the nominal setting and the fastest setting get start runs. Seed 13 at tt, at band 2 and word 500, gave 4.2966 GHz switched against 4.2965 GHz from a start of its own, and its rising and falling spacing errors agreed within 0.02 ps. The last three cycles of the 1.6 ns run lie well after the DAC has settled from the nominal word.
-- The range runs (failure note on the seeds' range) leave out the divider, div8 and their next stages, as the oscillator bench does, and measure the fastest and the slowest setting in two runs. The slow run takes an 8 ps step limit (50 steps a cycle at 2.5 GHz), while the fast run keeps 3 ps.
+- The range runs (failure note on the seeds' range) leave out the divider, div8 and their next stages, as the oscillator bench does, and measure the fastest and the slowest setting in two runs. The slow run takes an 8 ps step limit (50 steps a cycle at 2.5 GHz), while the fast run keeps 3 ps. At ss each seed's two range runs took 15 to 21 CPU-s, against 21 to 24 CPU-s for one run with the divider.
 
 ## What did not work
 
@@ -18,6 +18,6 @@ With the third ring the phases bench took 37.8 and 77.5 CPU-minutes at tt and ss
 | corner | version | spacing runs | range runs | search and starts | total | run |
 |---|---|---|---|---|---|---|
 | tt | one range run a seed with the divider | 833 s | 786 s | 121 s | 1,740 s (29.0 min) | sim tt |
-| ss | as built | 962 s | 526 s | 233 s | 1,720 s (28.7 min) | sim ss |
+| ss | fast and slow range runs without the divider, slow lines switched at 1 ps | 962 s | 526 s | 233 s | 1,720 s (28.7 min) | sim ss |
 
-The machine ran at a load of five to eight on 8 cores during these runs. The bench is still above the 20 CPU-minutes a corner that the sign-off budget leaves it. The 1.6 ns spacing run of each seed is about half of the whole, and the range runs about a third.
+The ff run stopped on a NaN in a range run before it printed its CPU (failure note on the range run's NaN at ff). The machine ran at a load of five to eight on 8 cores during these runs. The bench is still above the 20 CPU-minutes a corner that the sign-off budget leaves it. The 1.6 ns spacing run of each seed is about half of the whole, and the range runs about a third.

@@ -71,4 +71,4 @@ The bench was then made cheaper without changing the spacing measure (failure no
 | tt | 11.33 ps | 6.19 ps | 1.71 ps | 10.59 ps (seed 13) | 3.973 to 4.037 GHz | 1 to 4 | 66 | 29.0 min | sim tt, one range run a seed with the divider |
 | ss | 11.20 ps | 6.07 ps | 1.71 ps | 10.42 ps (seed 13) | 3.962 to 4.039 GHz | 0 to 1 | 73 | 28.7 min | sim ss |
 
-Each figure is within 0.03 ps of the third attempt's own, so the switched start does not move the measure. The row is still missed by a factor of about 1.9.
+Each figure is within 0.03 ps of the third attempt's own, so the switched start does not move the measure. The ff run stopped in a range run before its spacing figure (failure note on the range run's NaN at ff). The row is still missed by a factor of about 1.9.

@@ -5,7 +5,8 @@ The range_seeds row counts the phases bench's 30 seeds (15 mV, the tuning path s
 | corner | without offsets, fastest and slowest | seeds that miss | slowest fastest setting | fastest slowest setting | run |
 |---|---|---|---|---|---|
 | tt | 5.129 and 1.285 GHz | 1 (seed 9, 3.894 GHz) | 3.894 GHz (seed 9) | 1.904 GHz (seed 4) | sim tt, one range run a seed with the divider |
-| ss | 4.398 and 0.952 GHz | 8 | 3.600 GHz (seed 9) | 1.269 GHz (seed 4) | sim ss, the bench failed on its 4 GHz search |
+| ss | 4.398 and 0.952 GHz | 8 | 3.600 GHz (seed 9) | 1.269 GHz (seed 4) | sim ss |
+| ff, seeds 1 to 13 and 15 to 17 | 6.172 and 1.870 GHz | 3 (seeds 4, 11, 12) | 4.404 GHz (seed 9) | 3.033 GHz (seed 4) | sim ff, stopped at seed 14 (failure note on the range run's NaN at ff) |
 
 At ss the seeds that miss are all slow at the fastest setting:
 
@@ -20,9 +21,11 @@ At ss the seeds that miss are all slow at the fastest setting:
 | 25 | 4.141 GHz | 0.883 GHz | |
 | 30 | 3.995 GHz | 0.831 GHz | 527 µA |
 
+At ff the parts that miss are fast at the slowest setting (seed 4 at 3.033 GHz, seed 12 at 2.763 GHz and seed 11 at 2.674 GHz), and seed 15 came within 1% of the limit at 2.382 GHz.
+
 ## Cause
 
-The tuning path sets the spread. Without offsets itune is 551 µA at word 1023 at ss, and the seeded tuning paths give 440 to 809 µA. Seed 9's ring alone, with the tuning path free of offsets, runs only 3% under the deck without offsets at the nominal setting (3.880 against 4.005 GHz at band 0 and word 235), while its seeded tuning path leaves it 20% short of itune at word 1023. The integral DAC's units and pedestal are single devices in weak inversion, which the open DAC carry rows and the DAC mismatch case already show. At ss the deck without offsets runs only 4.7% above 4.2 GHz at its fastest setting, so a few percent less itune takes a part out of range.
+The tuning path sets the spread. Without offsets itune is 551 µA at word 1023 at ss, and the seeded tuning paths give 440 to 809 µA. Seed 9's ring alone, with the tuning path free of offsets, runs only 3% under the deck without offsets at the nominal setting (3.880 against 4.005 GHz at band 0 and word 235), while its seeded tuning path leaves it 20% short of itune at word 1023. The integral DAC's units and pedestal are single devices in weak inversion, which the open DAC carry rows and the DAC mismatch case already show. At ss the deck without offsets runs only 4.7% above 4.2 GHz at its fastest setting, so a few percent less itune takes a part out of range. At ff the slowest setting without offsets runs 22% under 2.4 GHz, and seed 4's tuning path gives 1,553 µA at word 0 against 811 µA without offsets.
 
 ## Fix
 
