@@ -51,8 +51,8 @@ Figures come from the schematic on the ASAP7 models (no analog layout exists on 
 | power of the core at 4 GHz with the word held (ring 4.30, buffers 0.66, DAC 0.49 mW), and with the logic's 1.0 mW estimate | 5.75 mW, 6.75 mW | ≤ 20 mW | schematic, power bench, sim tt |
 | peak phase error of a hand-over through the final flops and the transistor DAC, worse direction (ss, ff) | 0.88 ps (2.14, 0.47 ps) | ≤ 5 ps (row of the project) | schematic, hand-over bench, CI |
 | bias start-up; pump up/down mismatch over vref ± 60 mV; pump leak on hold | 6.6 ns; 2.84%; 0.19 nA (ss 7.5 ns, 3.71%, 0.12 nA; ff 5.2 ns, 2.64%, 0.21 nA) | ≤ 1 µs, ≤ 5%, ≤ 119 nA (rows of the project) | schematic, bias and pump benches, CI |
-| divider count error and duty over N = 10 to 16 at 5.04 GHz; Gm linearity over ±60 mV | 0, 49.7 to 54.8%; 1.08% (ss not measured, ff 0.66%) | 0, 40 to 60%, ≤ 2% (rows of the project) | schematic, divider and tuning benches, CI |
-| DAC carries over 30 seeds: worst DNL \|mean\| + 3σ, carries that fall | 128 LSB, 505 of 930 (ff 161 LSB, 521; ss not measured) | ≤ 0.5 LSB, 0 (not met) | schematic, tuning bench, CI |
+| divider count error and duty over N = 10 to 16 at 5.04 GHz; Gm linearity over ±60 mV | 0, 49.7 to 54.8%; 1.08% (ss 2.33%, ff 0.66%) | 0, 40 to 60%, ≤ 2% (rows of the project) | schematic, divider bench in CI, tuning bench in sim tt, ss and ff |
+| DAC carries over 30 seeds: worst DNL \|mean\| + 3σ, carries that fall | 128 LSB, 505 of 930 (ss 95.6 LSB, 490; ff 161 LSB, 521) | ≤ 0.5 LSB, 0 (not met) | schematic, tuning bench, sim tt, ss and ff |
 
 The model and oscillator benches run at tt, ss and ff, and their figures at every corner are in doc/datasheet.md. The bias block's reference falls with heat about as fast as the ring speeds up at a fixed current, so a word near mid-scale never reaches an end of its range. The model bench therefore judges the ramp on cases that must hand over, at N = 10 and 16 in each direction, each from the start (a band next to the mid-scale choice and a band-map scale) whose first hand-over comes latest in the ramp, by 95% of it, on band maps at −40, 25 and 125 °C and with the step table counted as the logic counts it at the start temperature (doc/model.md). The up step of the 4 GHz band pair moves 3 to 8% between the temperature ends (step_drift row, open with three attempts in the failure note on step drift), so these entries are up to 28 LSB stale when their hand-over comes. A stale entry holds the phase at about its frequency error over 2π·fc·f0, 3 ps a stale LSB at tt. For the 64 cycles of each hand-over's hold-off the pump's boost leg therefore triples Icp, and the word moves 1 LSB a decision for 32 cycles, then 1/2 and 1/4 LSB. The ramp row is met at every corner (31.7, 31.0 and 33.8 ps at tt, ss and ff, no slip), and a fresh entry kicks by under 5 ps. The ramp, the quantisation loop and the jitter estimate take the DAC as ideal, one LSB a code with no carry error, while the DAC's carries fall on seeded parts (carry rows below, design review finding 41), so the ramp and jitter figures hold for a monotonic DAC only. The boosted loop keeps 39.5° of margin at ss, where its crossover reaches 22.3 MHz, for the few tens of cycles that it runs. A slow part whose band 31 runs at 0.92 GHz now calibrates, because the step table's dead-div8 test is a ring below 250 MHz. The loop bench runs whole at tt, ss and ff, and every loop row is met at every corner in the clean-clone CI run, on the schematic with the boost leg off: lock 13.83, 14.06 and 15.99 ps, count 0, correction sign 1, step agreement 3.11, 3.37 and 1.75%, and a pull of 1 LSB at tt, ss and ff, with the hold rows at tt (vp within 0.0048 mV, itune within 0.032 LSB, no slip, relock 1.12 ps). Every level input and integrator bridge of the loop decks reaches its gates through 1 kOhm, the boost line included, and one solver setting is shared by every deck (doc/failures on the solver tolerances).
 
@@ -65,7 +65,7 @@ Rows of the specification that are not met or not built yet stand in `signoff/pe
 Each bench below runs at tt, ss and ff in CI, except the power bench, whose row is set at tt. The seed benches draw a Gaussian threshold offset of σ = 15 mV for every transistor instance from fixed seeds, run one ngspice process a seed, and print |mean| + 3σ over 30 seeds with the worst seed beside it.
 
 - **detector.** Bias, PFD, charge pump (hold and boost low) into its filter and the transconductor, and the bang-bang sampler, with the reference through the loop bench's clock driver and the divided clock through the program counter's output stages. One transient a seed holds two check cycles (the divided edge 31 ps early and 33 ps late at the sampler inputs, which must give opposite decisions of the right sign) and ten bisection cycles, in which each retimed decision moves the next divided edge by half the last step. The lock point is the skew at the sampler inputs where the decision flips, to 0.06 ps. Each seed starts from its own operating point, found with the PFD's flops held reset, and a run whose vref moves by more than 2 mV fails. The bench reads vref there, and takes the pump's net charge a cycle at the lock point from a straight line through the bisection cycles' charges (the current through Rp and Cripple). At 4 of 30 seeds the bias core's current collapses and the pump gives under 3 µA at tt (failure note on the bias core under mismatch), which no row judges yet.
-- **phases.** Ring, band line drivers, band banks and buffers into 20 fF a phase, with itune from the bias, DAC, transconductor and pump on hold. ph0 drives the real prescaler, counters and div8. The tuning path carries no offsets, because the loop relocks around them. The band and word that give 4 GHz are first found without offsets, and each seed is then brought to 4 GHz within 1% with its own band and word, as calibration and the loop would put that part. The seed's runs aim on the band map without offsets scaled by the seed's own frequency ratio, then on the secant of its two nearest runs, five runs at most. A seed that misses 4 GHz at the fastest or slowest setting, or within the five runs, is printed and fails the bench. Each seed's figure is the worse of its rising and falling edges' worst neighbouring spacing error over three settled cycles, against an eighth of each cycle's period (`hopvine.measure.phase_spacing`).
+- **phases.** Ring, band line drivers, band banks and buffers into 20 fF a phase, with itune from the bias, DAC, transconductor and pump on hold. ph0 drives the real prescaler, counters and div8. The tuning path carries no offsets, because the loop relocks around them. The band and word that give 4 GHz are first found without offsets, and each seed is then brought to 4 GHz within 1% with its own band and word, as calibration and the loop would put that part. The seed's runs aim on the band map without offsets scaled by the seed's own frequency ratio, then on the secant of its two nearest runs, five runs at most. A seed that misses 4 GHz at the fastest or slowest setting, or within the five runs, is printed and fails the bench. Each seed run starts held at the nominal setting's levels and switches its band and word lines to its own setting. Each seed also runs its fastest setting (band 0, word 1023) and its slowest (band 31, word 0) with the tuning path seeded too, on a deck without the divider, and the range_seeds row counts the seeds whose fastest setting runs under 4.2 GHz or whose slowest runs over 2.4 GHz. Each seed's figure is the worse of its rising and falling edges' worst neighbouring spacing error over three settled cycles, against an eighth of each cycle's period (`hopvine.measure.phase_spacing`).
 - **power.** The whole core at the 4 GHz lock point with hold asserted and the integrator held on its preset, each block on its own supply branch, averaged over one reference cycle. The shares must add up to the total within 1%.
 - **handover.** Bias, pump on hold, transconductor, DAC and oscillator with the prescaler's and monitor's clock gates on ph0, and the integrator RTL through d_cosim, whose preset loads word 960 of the slower band of the 4 GHz pair, the matching word of the faster band, and back, on three reference edges. The matching word comes from a step run on the same deck. The kick is the largest error of the ph0 edges against the clock that the old period extrapolates to the edge and the new period carries on, so the preload's quantisation is taken out. The model bench runs the same decks and takes the band switch's first moment in its ramp from them.
 - **Block benches.** Bias start-up, the pump's mismatch over vref ± 60 mV and its leak on hold, the divider at N = 10 to 16 on a 5.04 GHz input, and the tuning bench's Gm sweep and DAC carries over 30 seeds are rows of the project. The sampler bench has no row of its own and runs by hand, since the detector bench judges the sampler in place.
