@@ -334,3 +334,11 @@ the open-items list ``signoff/pending`` under its own key until it does.
        judges vref's shift from its level without offsets.
      - ``vref_shift`` (detector bench at tt, ss and ff), open with its figures. The model bench's
        ramp with the boosted pump's net charge is not built.
+   * - 43
+     - Mismatch takes parts out of the ring's range.
+     - fatal
+     - Not yet fixed in the circuit. The ring's mirror, starving devices and inverters are parallel
+       instances, each phases seed is brought to 4 GHz with its own band and word, and every seed runs
+       its fastest and slowest setting with the tuning path seeded too.
+     - ``range_seeds`` (phases bench at tt, ss and ff), open with its figures (1, 8 and 6 seeds of 30
+       miss in ``signoff sim``); ``phase_spacing`` on the same seeds.

@@ -47,7 +47,8 @@ Figures come from the schematic on the ASAP7 models (no analog layout exists on 
 | static phase error at the sampler inputs, \|mean\| + 3σ over 30 seeds at 15 mV, each seed from its own operating point (ss, ff) | 2.46 ps (5.47, 2.36 ps) | ≤ 12 ps | schematic, detector bench, sim tt, ss and ff |
 | vref's shift from its level without offsets, \|mean\| + 3σ over the same seeds (ss, ff) | 350.7 mV (259.0, 404.6 mV) | ≤ 20 mV (row of the project, not met) | schematic, detector bench, sim tt, ss and ff |
 | pump's net charge a cycle at the lock point, \|mean\| + 3σ over the same seeds (ss, ff); pump gain over the seeds | 2.60 fC (2.62, 2.82 fC); 0.0 to 142 µA (0.3 to 99, 0.7 to 206 µA) | | schematic, detector bench, sim tt, ss and ff |
-| worst neighbouring phase spacing error at the buffers, \|mean\| + 3σ over 30 seeds, each at 4 GHz with its own band and word (ss) | 11.36 ps (11.18 ps) | ≤ 6 ps (not met) | schematic, phases bench, sim tt and ss |
+| worst neighbouring phase spacing error at the buffers, \|mean\| + 3σ over 30 seeds, each at 4 GHz with its own band and word (ss, ff) | 11.33 ps (11.20, 11.82 ps) | ≤ 6 ps (not met) | schematic, phases bench, sim tt, ss and ff |
+| seeds of 30, tuning path seeded too, whose fastest setting runs under 4.2 GHz or slowest over 2.4 GHz (ss, ff) | 1 (8, 6) | 0 (row of the project, not met) | schematic, phases bench, sim tt, ss and ff |
 | power of the core at 4 GHz with the word held (ring 4.30, buffers 0.66, DAC 0.49 mW), and with the logic's 1.0 mW estimate | 5.75 mW, 6.75 mW | ≤ 20 mW | schematic, power bench, sim tt |
 | peak phase error of a hand-over through the final flops and the transistor DAC, worse direction (ss, ff) | 0.88 ps (2.14, 0.47 ps) | ≤ 5 ps (row of the project) | schematic, hand-over bench, CI |
 | bias start-up; pump up/down mismatch over vref ± 60 mV; pump leak on hold | 6.6 ns; 2.84%; 0.19 nA (ss 7.5 ns, 3.71%, 0.12 nA; ff 5.2 ns, 2.64%, 0.21 nA) | ≤ 1 µs, ≤ 5%, ≤ 119 nA (rows of the project) | schematic, bias and pump benches, CI |
@@ -101,7 +102,7 @@ The model bench measures Icp, R, Cripple, Gm, the DAC LSB and step, the band map
 | model, tt, ss, ff: ngspice alone, and the whole bench with its Python ramp and Icarus | 17.2, 12.9, 26.1; 21.2, 17.4, 30.1 | CI |
 | oscillator, tt, ss, ff | 9.9, 10.0, 11.7 | CI |
 | oscillator with the ring's parallel instances, tt, ss, ff (one worker, the ss run with a failed cold start) | 20.6, 26.3, 22.5 | sim tt, ss, ff |
-| phases, tt, ss (each seed at its own band and word, with a start run for each new setting) | 37.8, 77.5 | sim tt, ss |
+| phases, tt, ss, ff (seeds switched from the nominal start, range runs with the tuning path seeded; tt with the range runs on the divider) | 29.0, 28.7, 33.9 | sim tt, ss, ff |
 | logic | 2.3 | CI |
 | every process of the sign-off run, as `.ci/run` measures it | 217.6 | CI |
 | pump at tt (deck bench, elapsed seconds of the ngspice run) | 156 s | sim tt, with the boost leg (not run in CI) |
