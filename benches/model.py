@@ -37,7 +37,7 @@ BAND_REACH = 0.085            # half the word range of a band, with room for the
 SETTLE = 300e-12             # the band line drivers (up to about 150 ps at ss) and the switch after them
 MAP_EDGES = 2
 START_UP = 0.6e-9
-MAP_STEP = 4e-12              # under Gear; the trap rule at 8 ps scattered the fast bands by 10 to 30 LSB
+MAP_STEP = 3e-12              # the loop bench's limit; 4 ps moved the ramp's stale entries by up to 3.6 LSB
 MAP_METHOD = "gear"
 LINE_EDGE = 10e-12
 

@@ -458,4 +458,4 @@ To meet 40 ps the preload error must stay within about 9 LSB after the DAC's kic
 
 The logic can take back part of the drift, but not all of it. We ran the same ramp with a `Tracker` whose refinement also moves every other entry of its direction by the correction it found (the breakdown script's last variant, a change of the script's copy only). The peak fell from 257 to 101 ps, because each hand-over after the first then carries only the drift since the one before (7 to 27 LSB). The first hand-over of each direction keeps its full error (101 ps heating), since nothing has been learnt before it. The change is not built into the RTL. The logic bench's ramp moves the word by 1/48 LSB a cycle between hand-overs but only 1/768 LSB a cycle from just before a hand-over until the refinement 1024 cycles after it, so the word drifts by about 1.3 LSB before an entry is refined, and the shift would take little of that drift for a stale table.
 
-The band maps also showed how well a single ring period measures a frequency. The frequencies at each word, fitted by a cubic in the band code, left residuals of up to 30 LSB in the fast bands under the trap rule at 8 ps (an earlier run at tt) and of at most 5.3 LSB under Gear at 4 ps (the run above). Every map deck now runs Gear at 4 ps.
+The band maps also showed how well a single ring period measures a frequency. The frequencies at each word, fitted by a cubic in the band code, left residuals of up to 30 LSB in the fast bands under the trap rule at 8 ps (an earlier run at tt) and of at most 5.3 LSB under Gear at 4 ps (the run above). Every map deck now runs Gear at 3 ps, the loop bench's step limit (failure note on the band map's step limit).
