@@ -31,23 +31,33 @@ TUNING_SEEDS = 1000  # the tuning path of seed s draws its offsets from seed 100
 
 # SEARCH
 # Band and word are first searched on the deck without offsets. A band that misses 4 GHz at both words
-# moves one code towards it, and the word then follows the secant of the two nearest runs.
+# moves one code towards it, and the word then follows the secant of the two nearest runs. These runs
+# start held at the levels of the guessed band at mid word (switched start below), because the kicked
+# operating point of each run took most of its 27 to 55 CPU-s at ss.
+#
+# The band map takes its band scale from runs at the nominal word in the bands next to the nominal one
+# and BAND_SPAN away. A scale taken as linear from the far band alone read band 1 at ss 0.8 to 1.1% slow
+# at words 292 and 600, and all 16 seeds whose first whole run was in band 1 then ran fast, six of them
+# by more than 1%.
 BAND_GUESS = {"tt": 3, "ss": 0, "ff": 7}
+START_WORD = 511
 BAND_MOVES = 4
 WORD_ROUNDS = 4
 WORD_TOLERANCE = 2e-3  # of the target frequency
-BAND_SPAN = 4  # codes between the two bands that give the band map its slope
+BAND_SPAN = 4
 
 # SEED SEARCH
 # Each seed is then brought to 4 GHz with its own band and word, as calibration and the loop would put
 # that part. The runs aim on the band map of the deck without offsets, scaled by the seed's own
-# frequency ratio, and from the second run on by the secant of the seed's two nearest runs. A seed that
+# frequency ratio, and once two whole runs exist by the secant of the seed's two nearest. A seed that
 # ends outside SEED_TOLERANCE after SEED_ROUNDS runs is printed and fails the bench.
 #
 # The first run of a seed, at the nominal setting, only aims the next. It is cut to FIRST_LENGTH and
 # pools the edges of all eight phases after AIM_SETTLE. A 0.4 ns run read seeds at ss up to about 2%
-# fast, and seven of them then missed 4 GHz in five runs. The errors are judged against each cycle's own
-# eighth, so a seed within 1% of 4 GHz has its spacing errors within about 1% of their value at 4 GHz.
+# fast, and seven of them then missed 4 GHz in five runs. The 0.6 ns run still read the deck without
+# offsets 1.0% fast at ss, so the seed's ratio is taken against the same short run without offsets. The
+# errors are judged against each cycle's own eighth, so a seed within 1% of 4 GHz has its spacing errors
+# within about 1% of their value at 4 GHz.
 SEED_ROUNDS = 5
 SEED_TOLERANCE = 1e-2  # of the target frequency
 FIRST_LENGTH = 0.6e-9
@@ -55,11 +65,12 @@ AIM_SETTLE = 0.1e-9
 WORD_MARGIN = 0.1  # of the band, kept from either word end where a neighbouring band reaches as well
 
 # SWITCHED START
-# Every seed run starts with each node held at the kicked operating point of the nominal setting
-# without offsets, and its band and word lines switch to the run's own setting at LINE_SWITCH. A start
-# run of its own for each band and word cost 47.7 of the bench's 77.5 CPU-minutes at ss. Seed 13 at tt
-# and band 2, word 500 gave the same frequency within 0.003% and the same spacing errors within 0.02 ps
-# either way, because the DAC settles from the nominal word well inside the cycles before the last three.
+# Every search and seed run starts with each node held at the kicked operating point of the guessed band
+# at START_WORD without offsets, and its band and word lines switch to the run's own setting at
+# LINE_SWITCH. A start run of its own for each band and word cost 47.7 of the bench's 77.5 CPU-minutes at
+# ss. Seed 13 at tt and band 2, word 500 gave the same frequency within 0.003% and the same spacing errors
+# within 0.02 ps either way, because the DAC settles from the starting word well inside the cycles before
+# the last three.
 LINE_SWITCH = 1e-12
 LINE_EDGE = 10e-12
 
@@ -122,14 +133,14 @@ KICK_PHASES = (22.5, 0.0)  # degrees; the second start is tried where the first 
 
 # HELD START
 # With offsets on every device the operating point with the ring kicked failed at tt (seed 1, both kick
-# phases, 40 CPU-s each, NaN on every node), and so did the free operating point without offsets. At the
-# nominal setting each seed therefore starts with every node held by .ic at the kicked operating point of
-# the deck without offsets, and the offsets then act from the first step.
+# phases, 40 CPU-s each, NaN on every node), and so did the free operating point without offsets. Each
+# seed therefore starts with every node held by .ic at the kicked operating point of the deck without
+# offsets, and the offsets then act from the first step.
 #
 # The fastest setting, where every seed's range run begins, gets a start of its own, whose operating
-# point is given the nominal levels through .nodeset. Holding the nominal levels of the ring and the bias
-# lines at another word instead, with the rest as .nodeset, sent the DAC's operating point into gmin and
-# source stepping for minutes.
+# point is given the levels of the first start through .nodeset. Holding those levels of the ring and
+# the bias lines at another word instead, with the rest as .nodeset, sent the DAC's operating point into
+# gmin and source stepping for minutes.
 NODE = re.compile(r"^[a-z_][\w.]*$")
 
 
@@ -378,13 +389,15 @@ def near(result, tolerance):
 
 # SEARCH
 
-def search(folder):
-    """Band and word that give 4 GHz on the deck without offsets, the words run in that band, and the CPU-s."""
-    band = BAND_GUESS[spice.corner()["process"]]
+def search(folder, levels, origin):
+    """Band and word that give 4 GHz on the deck without offsets, the words run in that band, and the CPU-s.
+
+    Every run starts from levels, those of the setting origin."""
+    band = origin[0]
     runs = []
     for _ in range(BAND_MOVES + 1):
-        low, high = spice.parallel([lambda word=word: run(folder / f"band{band}_word{word}", band, word) for word in WORDS],
-                                   workers=WORKERS)
+        low, high = spice.parallel([lambda word=word: run(folder / f"band{band}_word{word}", band, word, levels=levels,
+                                                          origin=origin) for word in WORDS], workers=WORKERS)
         runs += [low, high]
         log(f"band {band}: {low['frequency'] / 1e9:.4f} GHz at word 0, {high['frequency'] / 1e9:.4f} GHz at word 1023")
         if low["frequency"] <= TARGET_HZ <= high["frequency"]:
@@ -403,7 +416,7 @@ def search(folder):
         word = min(max(round(word), WORDS[0]), WORDS[1])
         if any(word == known for known, _ in points):
             break
-        result = run(folder / f"band{band}_word{word}", band, word)
+        result = run(folder / f"band{band}_word{word}", band, word, levels=levels, origin=origin)
         runs.append(result)
         points.append((word, result))
         log(f"band {band}, word {word}: {describe(result)}")
@@ -417,22 +430,34 @@ def search(folder):
 
 
 class BandMap:
-    """Frequency of the deck without offsets at any band and word, from the words run in one band and a
-    second band at the nominal word, with the band capacitance taken as linear in code."""
+    """Frequency of the deck without offsets at any band and word, from the words run in one band and
+    other bands run at the nominal word. The scale between bands is linear between the bands run and
+    carries on with the slope of the end pieces beyond them."""
 
-    def __init__(self, band, table, word, other_band, other_frequency):
+    def __init__(self, band, table, word, others):
         self.band = band
         self.words = np.array([known for known, _ in table], dtype=float)
         self.speeds = np.array([frequency for _, frequency in table])
         if np.any(np.diff(self.speeds) <= 0):
             raise spice.SimulationError(f"frequency does not rise with the word at band {band}")
-        self.slope = 0.0
-        self.slope = (self.at(band, word) / other_frequency - 1) / (other_band - band)
-        if self.slope <= 0:
-            raise spice.SimulationError(f"frequency does not fall from band {band} to band {other_band}")
+        if not others or any(other == band for other, _ in others) or len({other for other, _ in others}) != len(others):
+            raise spice.SimulationError(f"the band map needs other bands than {band}, each once: {others}")
+        nominal = float(np.interp(word, self.words, self.speeds))
+        points = sorted([(band, 1.0)] + [(other, nominal / frequency) for other, frequency in others])
+        self.codes = np.array([code for code, _ in points], dtype=float)
+        self.scales = np.array([scale for _, scale in points])
+        if np.any(np.diff(self.scales) <= 0):
+            raise spice.SimulationError(f"frequency does not fall with the band at the bands run: {points}")
 
     def scale(self, band):
-        return 1 + self.slope * (band - self.band)
+        if band < self.codes[0]:
+            ends = slice(0, 2)
+        elif band > self.codes[-1]:
+            ends = slice(-2, None)
+        else:
+            return float(np.interp(band, self.codes, self.scales))
+        (code_a, code_b), (scale_a, scale_b) = self.codes[ends], self.scales[ends]
+        return float(scale_a + (band - code_a) * (scale_b - scale_a) / (code_b - code_a))
 
     def at(self, band, word):
         return float(np.interp(word, self.words, self.speeds)) / self.scale(band)
@@ -455,22 +480,25 @@ class BandMap:
         return band, round(fractions[band] * WORDS[1])
 
 
-def seed_search(folder, seed, band_map, levels, first):
+def seed_search(folder, seed, band_map, levels, origin, first, first_plain):
     """Runs of one seed towards 4 GHz, the last one measured. Returns the runs and whether 4 GHz was met.
 
-    Every run starts from levels, those of the nominal setting first."""
+    Every run starts from levels, those of the setting origin. The first run, at the setting first, is
+    placed on the map at first_plain, the frequency of the same run without offsets."""
     runs = []
     band, word = first
     for round in range(SEED_ROUNDS):
         stop = FIRST_LENGTH if round == 0 else RUN_LENGTH
-        result = run(folder / f"band{band}_word{word}", band, word, seed, levels, stop, stretch=False, origin=first)
-        result |= {"band": band, "word": word, "map": band_map.at(band, word)}
+        result = run(folder / f"band{band}_word{word}", band, word, seed, levels, stop, stretch=False, origin=origin)
+        result |= {"band": band, "word": word, "map": first_plain if round == 0 else band_map.at(band, word)}
         runs.append(result)
         if near(result, SEED_TOLERANCE) and "rising" in result and round > 0:
             return runs, True
 
-        # Secant of log frequency on the log of the map's frequency, through the seed's two nearest runs
-        ranked = sorted(runs, key=lambda entry: abs(math.log(entry["frequency"] / TARGET_HZ)))
+        # Secant of log frequency on the log of the map's frequency, through the seed's two nearest runs.
+        # The aiming run is left out once a whole run exists, because the secant through it sent seeds 7
+        # and 13 at ss 1.6% past 4 GHz the other way.
+        ranked = sorted(runs[1:] or runs, key=lambda entry: abs(math.log(entry["frequency"] / TARGET_HZ)))
         x_a, y_a = math.log(ranked[0]["map"]), math.log(ranked[0]["frequency"])
         slope = 1.0
         if len(ranked) > 1 and ranked[1]["map"] != ranked[0]["map"]:
@@ -526,12 +554,12 @@ def range_run(folder, seed, levels, guesses, slow_scale=1.0):
     return result
 
 
-def seed_part(folder, seed, band_map, nominal_levels, nominal, fastest_levels, guesses):
-    """A seed's range run and its runs towards 4 GHz."""
+def seed_part(folder, seed, band_map, start, nominal, first_plain, fastest_levels, guesses):
+    """A seed's range run and its runs towards 4 GHz. start holds the levels of the held start and its setting."""
     reach = range_run(folder / "range", seed, fastest_levels, guesses)
     log(f"seed {seed}: {reach['fastest'] / 1e9:.4f} GHz at the fastest setting, {reach['slowest'] / 1e9:.4f} GHz at the "
         f"slowest, itune {reach['fastest_itune'] * 1e6:.1f} and {reach['slowest_itune'] * 1e6:.1f} uA, {reach['cpu']:.1f} CPU-s")
-    runs, met = seed_search(folder, seed, band_map, nominal_levels, nominal)
+    runs, met = seed_search(folder, seed, band_map, *start, nominal, first_plain)
     return reach, runs, met
 
 
@@ -540,25 +568,34 @@ def main():
     folder = corner["dir"]
     cells()
 
+    # HELD START
+    start_folder = folder / "start"
+    origin = (BAND_GUESS[corner["process"]], START_WORD)
+    origin_levels, origin_cpu = start_levels(start_folder / f"band{origin[0]}_word{origin[1]}", *origin)
+
     # NOMINAL SETTING AND BAND MAP
-    band, word, nominal, table, search_cpu = search(folder / "search")
+    band, word, nominal, table, search_cpu = search(folder / "search", origin_levels, origin)
     log(f"band {band}, word {word} without offsets: {describe(nominal)}")
-    other = band + BAND_SPAN if band + BAND_SPAN <= UNITS else band - BAND_SPAN
-    slope_run = run(folder / "search" / f"band{other}_word{word}", other, word)
-    band_map = BandMap(band, table, word, other, slope_run["frequency"])
-    log(f"band {other}, word {word}: {slope_run['frequency'] / 1e9:.4f} GHz, band slope {band_map.slope:.4f} a code")
+    far = band + BAND_SPAN if band + BAND_SPAN <= UNITS else band - BAND_SPAN
+    others = sorted({code for code in (band - 1, band + 1, far) if 0 <= code <= UNITS})
+    band_runs = spice.parallel([lambda code=code: run(folder / "search" / f"band{code}_word{word}", code, word, levels=origin_levels,
+                                                      origin=origin) for code in others], workers=WORKERS)
+    band_map = BandMap(band, table, word, [(code, result["frequency"]) for code, result in zip(others, band_runs)])
+    log("band scale at word " + str(word) + ": " + ", ".join(f"band {code:.0f} {scale:.4f}"
+                                                             for code, scale in zip(band_map.codes, band_map.scales)))
+    aim = run(folder / "search" / "aim", band, word, None, origin_levels, FIRST_LENGTH, stretch=False, origin=origin)
+    log(f"aiming run without offsets: {aim['frequency'] / 1e9:.4f} GHz")
 
     # SEEDS AT 4 GHZ AND AT THE ENDS OF THEIR RANGE
-    start_folder = folder / "start"
-    nominal_levels, nominal_cpu = start_levels(start_folder / f"band{band}_word{word}", band, word)
-    fastest_levels, fastest_cpu = start_levels(start_folder / "fastest", *FASTEST, nominal_levels)
+    fastest_levels, fastest_cpu = start_levels(start_folder / "fastest", *FASTEST, origin_levels)
     plain = range_run(folder / "search" / "range", None, fastest_levels,
                       (FAST_MARGIN * band_map.at(*FASTEST), SLOW_MARGIN * band_map.at(*SLOWEST)))
     log(f"without offsets: {plain['fastest'] / 1e9:.4f} GHz at the fastest setting, {plain['slowest'] / 1e9:.4f} GHz at the "
         f"slowest, itune {plain['fastest_itune'] * 1e6:.1f} and {plain['slowest_itune'] * 1e6:.1f} uA, {plain['cpu']:.1f} CPU-s")
     guesses = (FAST_MARGIN * plain["fastest"], SLOW_MARGIN * plain["slowest"])
-    parts = spice.parallel([lambda seed=seed: seed_part(folder / f"seed{seed}", seed, band_map, nominal_levels, (band, word),
-                                                        fastest_levels, guesses) for seed in SEEDS], workers=WORKERS)
+    parts = spice.parallel([lambda seed=seed: seed_part(folder / f"seed{seed}", seed, band_map, (origin_levels, origin), (band, word),
+                                                        aim["frequency"], fastest_levels, guesses) for seed in SEEDS],
+                           workers=WORKERS)
     searches = [(runs, met) for _, runs, met in parts]
     reaches = [reach for reach, _, _ in parts]
 
@@ -625,7 +662,7 @@ def main():
         "range_slowest_high_seed": SEEDS[span["fastest_bottom"]],
         "range_fastest_plain_ghz": plain["fastest"] / 1e9,
         "range_slowest_plain_ghz": plain["slowest"] / 1e9,
-        "search_cpu_s": search_cpu + slope_run["cpu"] + nominal_cpu + fastest_cpu + plain["cpu"],
+        "search_cpu_s": search_cpu + sum(result["cpu"] for result in band_runs) + aim["cpu"] + origin_cpu + fastest_cpu + plain["cpu"],
         "seed_cpu_s": seed_cpu,
         "range_cpu_s": sum(reach["cpu"] for reach in reaches),
     }

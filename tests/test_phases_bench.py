@@ -96,3 +96,31 @@ def test_a_seed_is_the_same_part_with_its_tuning_path_seeded():
 def test_offsets_need_every_tuning_cell():
     with pytest.raises(bench.spice.SimulationError):
         bench.with_offsets(NETLIST.replace("integral_dac", "other_dac"), 7, tuning=True)
+
+
+# BAND MAP
+
+TABLE = [(0, 3.0e9), (500, 4.0e9), (1023, 5.0e9)]
+
+
+def test_band_scale_follows_the_bands_run(corner):
+    band_map = bench.BandMap(3, TABLE, 500, [(4, 4.0e9 / 1.08), (7, 4.0e9 / 1.4), (2, 4.0e9 / 0.9)])
+    assert band_map.scale(3) == pytest.approx(1.0)
+    assert band_map.scale(4) == pytest.approx(1.08)
+    assert band_map.scale(5) == pytest.approx(1.08 + 0.32 / 3)
+    assert band_map.scale(9) == pytest.approx(1.4 + 2 * 0.32 / 3)
+    assert band_map.scale(0) == pytest.approx(0.7)
+    assert band_map.at(4, 500) == pytest.approx(4.0e9 / 1.08)
+
+
+def test_band_scale_does_not_depend_on_the_order_of_the_bands(corner):
+    others = [(4, 4.0e9 / 1.08), (7, 4.0e9 / 1.4), (2, 4.0e9 / 0.9)]
+    forward = bench.BandMap(3, TABLE, 500, others)
+    backward = bench.BandMap(3, TABLE, 500, others[::-1])
+    assert [forward.scale(code) for code in range(32)] == pytest.approx([backward.scale(code) for code in range(32)])
+
+
+@pytest.mark.parametrize("others", [[], [(3, 3.7e9)], [(4, 3.7e9), (4, 3.6e9)], [(4, 4.1e9)], [(4, 3.7e9), (7, 3.8e9)]])
+def test_band_map_rejects_garbled_bands(corner, others):
+    with pytest.raises(bench.spice.SimulationError):
+        bench.BandMap(3, TABLE, 500, others)

@@ -66,7 +66,7 @@ Rows of the specification that are not met or not built yet stand in `signoff/pe
 Each bench below runs at tt, ss and ff in CI, except the power bench, whose row is set at tt. The seed benches draw a Gaussian threshold offset of σ = 15 mV for every transistor instance from fixed seeds, run one ngspice process a seed, and print |mean| + 3σ over 30 seeds with the worst seed beside it.
 
 - **detector.** Bias, PFD, charge pump (hold and boost low) into its filter and the transconductor, and the bang-bang sampler, with the reference through the loop bench's clock driver and the divided clock through the program counter's output stages. One transient a seed holds two check cycles (the divided edge 31 ps early and 33 ps late at the sampler inputs, which must give opposite decisions of the right sign) and ten bisection cycles, in which each retimed decision moves the next divided edge by half the last step. The lock point is the skew at the sampler inputs where the decision flips, to 0.06 ps. Each seed starts from its own operating point, found with the PFD's flops held reset, and a run whose vref moves by more than 2 mV fails. The bench reads vref there, and takes the pump's net charge a cycle at the lock point from a straight line through the bisection cycles' charges (the current through Rp and Cripple). At 4 of 30 seeds the bias core's current collapses and the pump gives under 3 µA at tt (failure note on the bias core under mismatch), which no row judges yet.
-- **phases.** Ring, band line drivers, band banks and buffers into 20 fF a phase, with itune from the bias, DAC, transconductor and pump on hold. ph0 drives the real prescaler, counters and div8. The tuning path carries no offsets, because the loop relocks around them. The band and word that give 4 GHz are first found without offsets, and each seed is then brought to 4 GHz within 1% with its own band and word, as calibration and the loop would put that part. The seed's runs aim on the band map without offsets scaled by the seed's own frequency ratio, then on the secant of its two nearest runs, five runs at most. A seed that misses 4 GHz at the fastest or slowest setting, or within the five runs, is printed and fails the bench. Each seed run starts held at the nominal setting's levels and switches its band and word lines to its own setting. Each seed also runs its fastest setting (band 0, word 1023) and its slowest (band 31, word 0) with the tuning path seeded too, on a deck without the divider, and the range_seeds row counts the seeds whose fastest setting runs under 4.2 GHz or whose slowest runs over 2.4 GHz. Each seed's figure is the worse of its rising and falling edges' worst neighbouring spacing error over three settled cycles, against an eighth of each cycle's period (`hopvine.measure.phase_spacing`).
+- **phases.** Ring, band line drivers, band banks and buffers into 20 fF a phase, with itune from the bias, DAC, transconductor and pump on hold. ph0 drives the real prescaler, counters and div8. The tuning path carries no offsets, because the loop relocks around them. The band and word that give 4 GHz are first found without offsets, and each seed is then brought to 4 GHz within 1% with its own band and word, as calibration and the loop would put that part. The seed's runs aim on the band map without offsets, scaled by the seed's frequency ratio against the same short run without offsets, then on the secant of its two nearest whole runs, five runs at most. A seed that misses 4 GHz at the fastest or slowest setting, or within the five runs, is printed and fails the bench. Every search and seed run starts held at the levels of the guessed band at mid word and switches its band and word lines to its own setting. Each seed also runs its fastest setting (band 0, word 1023) and its slowest (band 31, word 0) with the tuning path seeded too, on a deck without the divider, and the range_seeds row counts the seeds whose fastest setting runs under 4.2 GHz or whose slowest runs over 2.4 GHz. Each seed's figure is the worse of its rising and falling edges' worst neighbouring spacing error over three settled cycles, against an eighth of each cycle's period (`hopvine.measure.phase_spacing`).
 - **power.** The whole core at the 4 GHz lock point with hold asserted and the integrator held on its preset, each block on its own supply branch, averaged over one reference cycle. The shares must add up to the total within 1%.
 - **handover.** Bias, pump on hold, transconductor, DAC and oscillator with the prescaler's and monitor's clock gates on ph0, and the integrator RTL through d_cosim, whose preset loads word 960 of the slower band of the 4 GHz pair, the matching word of the faster band, and back, on three reference edges. The matching word comes from a step run on the same deck. The kick is the largest error of the ph0 edges against the clock that the old period extrapolates to the edge and the new period carries on, so the preload's quantisation is taken out. The model bench runs the same decks and takes the band switch's first moment in its ramp from them.
 - **Block benches.** Bias start-up, the pump's mismatch over vref ± 60 mV and its leak on hold, the divider at N = 10 to 16 on a 5.04 GHz input, and the tuning bench's Gm sweep and DAC carries over 30 seeds are rows of the project. The sampler bench has no row of its own and runs by hand, since the detector bench judges the sampler in place.
