@@ -6,6 +6,12 @@ With the third ring the phases bench took 37.8 and 77.5 CPU-minutes at tt and ss
 
 - Every seed run now starts held at the levels of the nominal setting's start, and its band and word lines switch to the run's own setting 1 ps into the run. Only the nominal setting and the fastest setting get start runs. Seed 13 at tt, at band 2 and word 500, gave 4.2966 GHz switched against 4.2965 GHz from a start of its own, and its rising and falling spacing errors agreed within 0.02 ps. The last three cycles of the 1.6 ns run lie well after the DAC has settled from the nominal word.
 - The range runs (failure note on the seeds' range) leave out the divider, div8 and their next stages, as the oscillator bench does, and measure the fastest and the slowest setting in two runs. The slow run takes an 8 ps step limit (50 steps a cycle at 2.5 GHz), while the fast run keeps 3 ps. At ss each seed's two range runs took 15 to 21 CPU-s, against 21 to 24 CPU-s for one run with the divider.
+- The search runs now start held at the kicked operating point of the guessed band at word 511, as the seed runs do, and switch their lines. From the kicked operating point each run without offsets took 27 to 55 CPU-s at ss for the same 543 time points. The seeds start from the same held levels, and the nominal setting needs no start of its own. In `signoff sim signoff/hopvine.toml phases --corner ss` the search and starts took 149 CPU-s, against 248 CPU-s for commit d667f37. The nominal setting read 4.0050 against 4.0047 GHz and its worst spacing error 0.48 against 0.46 ps.
+- The band map takes its scale from runs at the nominal word in the neighbouring bands and in the band four codes away, linear between them. The scale taken as linear from band 4 alone read band 1 at ss 0.8% slow at word 292 and 1.05% slow at word 600 (decks without offsets run alone with ngspice), and all 16 seeds whose first whole run was in band 1 ran fast, six of them by more than 1%. The scale at ss is 1.0800 for band 1 against 1.0880 from the straight line.
+- The aiming run of a seed is compared with the same 0.6 ns run without offsets, switched from the same start. That run reads the deck 1.0% fast at ss (4.0441 against 4.0050 GHz), and the seeds' aiming runs carry the same bias.
+- Once a seed has a whole run, the next aim comes from its whole runs only. The secant through the aiming run sent seeds 7 and 13 at ss 1.6% past 4 GHz the other way, and each took four runs.
+
+With the held search, the band scale and the aiming ratio, the ss run took 66 seed runs against 73, and 25 of the 30 seeds met 4 GHz on their first whole run. At tt, with the whole-run secant as well, 27 of 30 did (63 seed runs).
 
 ## What did not work
 
@@ -13,11 +19,35 @@ With the third ring the phases bench took 37.8 and 77.5 CPU-minutes at tt and ss
 - The oscillator bench's looser solver setting (reltol 2e-3, 8 ps step limit) on the whole range run read seeds 1, 2 and 4 about 1% slower at the fastest setting (seed 1 4.960 against 5.010 GHz at tt).
 - Sizing the slow window from the band map's extrapolation to band 31 left too few cycles in it for seeds 1, 3, 5, 8 and 9 at tt, because the map put the slowest setting well above the 1.28 GHz that it runs without offsets. Each window is now sized from one range run without offsets. The deck's stop time, given to four places, also fell short of the slow window's end, and the runs now stop 10 ps after it.
 
+- A shorter spacing run. Cutting the waveforms of the 30 seeds' last runs in the ss run before the change (`signoff sim signoff/hopvine.toml phases --corner ss` of commit d667f37) one cycle earlier (1.5 ns) moved a neighbouring pair's error by up to 0.39 ps, and at 1.35 ns by up to 0.74 ps (seed 28), against the 0.05 ps that a shorter run may move it. The spacing errors are still settling over the last cycles of the 1.6 ns run, so the run stays at 1.6 ns.
+- Shorter range windows and settles, read from the range waveforms of the same run. A fast window opening at 0.35 ns instead of 0.45 ns read seeds 9 and 3 0.48% and 0.40% faster, because itune is still falling from the start's level without offsets towards the seed's own. A fast window of one cycle instead of 1.5 read seed 25 0.24% faster. A slow window of one cycle instead of 1.15, or opening 0.1 ns earlier, read most seeds 0.01 to 0.12% slower. Each errs towards hiding a miss, so the windows and settle times stay.
+- The range run's fastest frequency as the seed's first aim. Its ratio to the deck without offsets, corrected by itune to the power 0.6, still spread 1.5% (σ) about the aiming run's ratio at ss, because the seeded tuning path moves itune from 440 to 809 µA. The aiming run costs about 5 CPU-s and a missed whole run about 19, so the aiming run stays.
+- The slow range run's step limit was not raised above 8 ps. The oscillator bench's looser setting read the fastest setting about 1% slow, and a slow reading at the slowest setting would hide a miss.
+
 ## CPU
 
-| corner | version | spacing runs | range runs | search and starts | total | run |
-|---|---|---|---|---|---|---|
-| tt | one range run a seed with the divider | 833 s | 786 s | 121 s | 1,740 s (29.0 min) | sim tt |
-| ss | fast and slow range runs without the divider, slow lines switched at 1 ps | 962 s | 526 s | 233 s | 1,720 s (28.7 min) | sim ss |
+Each figure is the bench's own cpu_s and its parts, from `signoff sim signoff/hopvine.toml phases --corner CORNER` with two workers. The load is the one-minute load average on 8 cores at the start and at the end of the run, and other work ran beside every run.
 
-The ff run stopped on a NaN in a range run before it printed its CPU (failure note on the range run's NaN at ff). The machine ran at a load of five to eight on 8 cores during these runs. The bench is still above the 20 CPU-minutes a corner that the sign-off budget leaves it. The 1.6 ns spacing run of each seed is about half of the whole, and the range runs about a third.
+| corner | version | spacing runs | range runs | search and starts | total | load | run |
+|---|---|---|---|---|---|---|---|
+| tt | one range run a seed with the divider | 833 s | 786 s | 121 s | 1,740 s (29.0 min) | 5 to 8 | sim tt |
+| ss | fast and slow range runs without the divider, slow lines switched at 1 ps | 962 s | 526 s | 233 s | 1,720 s (28.7 min) | 5 to 8 | sim ss |
+| tt, ss, ff | commit d667f37 | | | | 1,748, 1,839, 2,105 s | about eight commands at once | clean-clone CI run |
+| ss | commit d667f37 | 973 s (73 runs) | 568 s | 248 s | 1,789 s (29.8 min) | 4.4 to 3.8 | sim ss |
+| ss | held search, band scale and aiming ratio | 937 s (66 runs) | 659 s | 149 s | 1,745 s (29.1 min) | 5.6 to 7.8 | sim ss |
+| tt | this tree | 820 s (63 runs) | 609 s | 120 s | 1,550 s (25.8 min) | 4.4 to 1.6 | sim tt |
+| ff | this tree | 1,158 s (61 runs) | 888 s | 155 s | 2,201 s (36.7 min) | 7.1 to 10.7 | sim ff |
+
+The two ss runs ran the same range decks and read the same frequencies, and their range runs still took 568 and 659 CPU-s. Load alone moves a figure by that much, so the seed runs' count is the better measure of the change. At tt and ff a seed took 2.1 and 2.0 runs on average, against 2.4 in the ss run of commit d667f37.
+
+The bench is still above the 20 CPU-minutes a corner that the sign-off budget leaves it, by about 6 CPU-minutes at tt and more at ff under a load of ten. A seed now costs an aiming run (about 5 CPU-s at ss) and one whole run (about 19 CPU-s) in most cases, and its two range runs cost as much again. What is left to cut lies in the range runs and the spacing run's length, which the notes above show cannot be shortened without moving the figures.
+
+## Figures
+
+| corner | phase_spacing, commit d667f37 | phase_spacing, this tree | range_seeds, commit d667f37 | range_seeds, this tree | run |
+|---|---|---|---|---|---|
+| tt | 11.33 ps | 11.55 ps | 1 | 1 (seed 9, 3.8966 GHz at the fastest setting) | clean-clone CI run, then sim tt |
+| ss | 11.20 ps (11.204 ps in sim ss) | 11.26 ps (without the whole-run secant) | 8 | 8 (seeds 3, 5, 8, 9, 19, 22, 25 and 30, fastest setting 3.60 to 4.14 GHz) | clean-clone CI run and sim ss, then sim ss |
+| ff | 11.82 ps | 11.87 ps | 6 | 6 (seeds 4, 10, 11, 12, 18 and 21, slowest setting 2.66 to 3.03 GHz) | clean-clone CI run, then sim ff |
+
+The figures come from the schematic. The range runs are the same decks as before, so the range counts cannot move, and the ss run read every seed's fastest and slowest setting to the same four decimals. The seeds now land on other bands and words within 1% of 4 GHz. At ss, where both runs exist seed by seed, no seed's worst spacing error moved by more than 0.24 ps (seed 3, at 3.9686 against 4.0334 GHz), and the figure moved by 0.06 ps. At tt it rose by 0.22 ps against the clean-clone run, for which no seed-by-seed record is kept.
