@@ -18,7 +18,6 @@ With the held search, the band scale and the aiming ratio, the ss run took 66 se
 - Cutting the aiming run from 0.6 to 0.4 ns read seeds at ss up to about 2% fast. Their secants then pointed the wrong way (seed 4 ran 3.98 GHz in the aiming run at word 235 and 3.92 GHz at word 275), and seeds 3, 4, 7, 9, 10, 13 and 17 missed 4 GHz in five runs, so the bench failed at ss. The aiming run is back at 0.6 ns.
 - The oscillator bench's looser solver setting (reltol 2e-3, 8 ps step limit) on the whole range run read seeds 1, 2 and 4 about 1% slower at the fastest setting (seed 1 4.960 against 5.010 GHz at tt).
 - Sizing the slow window from the band map's extrapolation to band 31 left too few cycles in it for seeds 1, 3, 5, 8 and 9 at tt, because the map put the slowest setting well above the 1.28 GHz that it runs without offsets. Each window is now sized from one range run without offsets. The deck's stop time, given to four places, also fell short of the slow window's end, and the runs now stop 10 ps after it.
-
 - A shorter spacing run. Cutting the waveforms of the 30 seeds' last runs in the ss run before the change (`signoff sim signoff/hopvine.toml phases --corner ss` of commit d667f37) one cycle earlier (1.5 ns) moved a neighbouring pair's error by up to 0.39 ps, and at 1.35 ns by up to 0.74 ps (seed 28), against the 0.05 ps that a shorter run may move it. The spacing errors are still settling over the last cycles of the 1.6 ns run, so the run stays at 1.6 ns.
 - Shorter range windows and settles, read from the range waveforms of the same run. A fast window opening at 0.35 ns instead of 0.45 ns read seeds 9 and 3 0.48% and 0.40% faster, because itune is still falling from the start's level without offsets towards the seed's own. A fast window of one cycle instead of 1.5 read seed 25 0.24% faster. A slow window of one cycle instead of 1.15, or opening 0.1 ns earlier, read most seeds 0.01 to 0.12% slower. Each errs towards hiding a miss, so the windows and settle times stay.
 - The range run's fastest frequency as the seed's first aim. Its ratio to the deck without offsets, corrected by itune to the power 0.6, still spread 1.5% (σ) about the aiming run's ratio at ss, because the seeded tuning path moves itune from 440 to 809 µA. The aiming run costs about 5 CPU-s and a missed whole run about 19, so the aiming run stays.
@@ -32,7 +31,7 @@ Each figure is the bench's own cpu_s and its parts, from `signoff sim signoff/ho
 |---|---|---|---|---|---|---|---|
 | tt | one range run a seed with the divider | 833 s | 786 s | 121 s | 1,740 s (29.0 min) | 5 to 8 | sim tt |
 | ss | fast and slow range runs without the divider, slow lines switched at 1 ps | 962 s | 526 s | 233 s | 1,720 s (28.7 min) | 5 to 8 | sim ss |
-| tt, ss, ff | commit d667f37 | | | | 1,748, 1,839, 2,105 s | about eight commands at once | clean-clone CI run |
+| tt, ss, ff | before this change | | | | 1,748, 1,839, 2,105 s | about eight commands at once | last clean-clone CI run |
 | ss | commit d667f37 | 973 s (73 runs) | 568 s | 248 s | 1,789 s (29.8 min) | 4.4 to 3.8 | sim ss |
 | ss | held search, band scale and aiming ratio | 937 s (66 runs) | 659 s | 149 s | 1,745 s (29.1 min) | 5.6 to 7.8 | sim ss |
 | tt | this tree | 820 s (63 runs) | 609 s | 120 s | 1,550 s (25.8 min) | 4.4 to 1.6 | sim tt |
@@ -44,10 +43,10 @@ The bench is still above the 20 CPU-minutes a corner that the sign-off budget le
 
 ## Figures
 
-| corner | phase_spacing, commit d667f37 | phase_spacing, this tree | range_seeds, commit d667f37 | range_seeds, this tree | run |
+| corner | phase_spacing before | phase_spacing, this tree | range_seeds before | range_seeds, this tree | run |
 |---|---|---|---|---|---|
-| tt | 11.33 ps | 11.55 ps | 1 | 1 (seed 9, 3.8966 GHz at the fastest setting) | clean-clone CI run, then sim tt |
-| ss | 11.20 ps (11.204 ps in sim ss) | 11.26 ps (without the whole-run secant) | 8 | 8 (seeds 3, 5, 8, 9, 19, 22, 25 and 30, fastest setting 3.60 to 4.14 GHz) | clean-clone CI run and sim ss, then sim ss |
-| ff | 11.82 ps | 11.87 ps | 6 | 6 (seeds 4, 10, 11, 12, 18 and 21, slowest setting 2.66 to 3.03 GHz) | clean-clone CI run, then sim ff |
+| tt | 11.33 ps | 11.55 ps | 1 | 1 (seed 9, 3.8966 GHz at the fastest setting) | last clean-clone CI run, then sim tt |
+| ss | 11.20 ps (11.204 ps in sim ss) | 11.26 ps (without the whole-run secant) | 8 | 8 (seeds 3, 5, 8, 9, 19, 22, 25 and 30, fastest setting 3.60 to 4.14 GHz) | last clean-clone CI run and sim ss of commit d667f37, then sim ss |
+| ff | 11.82 ps | 11.87 ps | 6 | 6 (seeds 4, 10, 11, 12, 18 and 21, slowest setting 2.66 to 3.03 GHz) | last clean-clone CI run, then sim ff |
 
-The figures come from the schematic. The range runs are the same decks as before, so the range counts cannot move, and the ss run read every seed's fastest and slowest setting to the same four decimals. The seeds now land on other bands and words within 1% of 4 GHz. At ss, where both runs exist seed by seed, no seed's worst spacing error moved by more than 0.24 ps (seed 3, at 3.9686 against 4.0334 GHz), and the figure moved by 0.06 ps. At tt it rose by 0.22 ps against the clean-clone run, for which no seed-by-seed record is kept.
+The figures come from the schematic. The range decks are unchanged apart from the .nodeset hint of the fastest setting's start, and the ss run read every seed's fastest and slowest setting to the same four decimals as commit d667f37, so no range count moved. The seeds now land on other bands and words within 1% of 4 GHz. At ss, where both runs exist seed by seed, no seed's worst spacing error moved by more than 0.24 ps (seed 3, at 3.9686 against 4.0334 GHz), and the figure moved by 0.06 ps. At tt it rose by 0.22 ps against the last clean-clone CI run, for which no seed-by-seed record is kept.
