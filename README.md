@@ -102,7 +102,7 @@ The model bench measures Icp, R, Cripple, Gm, the DAC LSB and step, the band map
 | model, tt, ss, ff: ngspice alone, and the whole bench with its Python ramp and Icarus | 17.2, 12.9, 26.1; 21.2, 17.4, 30.1 | CI |
 | oscillator, tt, ss, ff | 9.9, 10.0, 11.7 | CI |
 | oscillator with the ring's parallel instances, tt, ss, ff (one worker, the ss run with a failed cold start) | 20.6, 26.3, 22.5 | sim tt, ss, ff |
-| phases, tt, ss, ff (search and seeds switched from the guessed band's start, band scale from the neighbouring bands; ss without the whole-run secant; loads of 2 to 11 on 8 cores) | 25.8, 29.1, 36.7 | sim tt, ss, ff |
+| phases, tt, ss, ff (search and seeds switched from the guessed band's start, band scale from the neighbouring bands; loads of 2 to 11 on 8 cores) | 25.8, 26.7, 36.7 | sim tt, ss, ff |
 | logic | 2.3 | CI |
 | every process of the sign-off run, as `.ci/run` measures it | 217.6 | CI |
 | pump at tt (deck bench, elapsed seconds of the ngspice run) | 156 s | sim tt, with the boost leg (not run in CI) |

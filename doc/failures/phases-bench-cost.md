@@ -11,7 +11,7 @@ With the third ring the phases bench took 37.8 and 77.5 CPU-minutes at tt and ss
 - The aiming run of a seed is compared with the same 0.6 ns run without offsets, switched from the same start. That run reads the deck 1.0% fast at ss (4.0441 against 4.0050 GHz), and the seeds' aiming runs carry the same bias.
 - Once a seed has a whole run, the next aim comes from its whole runs only. The secant through the aiming run sent seeds 7 and 13 at ss 1.6% past 4 GHz the other way, and each took four runs.
 
-With the held search, the band scale and the aiming ratio, the ss run took 66 seed runs against 73, and 25 of the 30 seeds met 4 GHz on their first whole run. At tt, with the whole-run secant as well, 27 of 30 did (63 seed runs).
+With the held search, the band scale and the aiming ratio, the ss run took 66 seed runs against 73, and 25 of the 30 seeds met 4 GHz on their first whole run. With the whole-run secant as well, seeds 7 and 13 at ss took three runs instead of four (64 seed runs), and at tt 27 of 30 seeds met 4 GHz on their first whole run (63 seed runs).
 
 ## What did not work
 
@@ -36,17 +36,18 @@ Each figure is the bench's own cpu_s and its parts, from `signoff sim signoff/ho
 | ss | held search, band scale and aiming ratio | 937 s (66 runs) | 659 s | 149 s | 1,745 s (29.1 min) | 5.6 to 7.8 | sim ss |
 | tt | this tree | 820 s (63 runs) | 609 s | 120 s | 1,550 s (25.8 min) | 4.4 to 1.6 | sim tt |
 | ff | this tree | 1,158 s (61 runs) | 888 s | 155 s | 2,201 s (36.7 min) | 7.1 to 10.7 | sim ff |
+| ss | this tree | 845 s (64 runs) | 574 s | 185 s | 1,604 s (26.7 min) | 10.5 to 5.2 | sim ss |
 
-The two ss runs ran the same range decks and read the same frequencies, and their range runs still took 568 and 659 CPU-s. Load alone moves a figure by that much, so the seed runs' count is the better measure of the change. At tt and ff a seed took 2.1 and 2.0 runs on average, against 2.4 in the ss run of commit d667f37.
+The two ss runs ran the same range decks and read the same frequencies, and their range runs still took 568 and 659 CPU-s. Load alone moves a figure by that much, so the seed runs' count is the better measure of the change. At tt, ss and ff a seed took 2.1, 2.1 and 2.0 runs on average, against 2.4 in the ss run of commit d667f37.
 
-The bench is still above the 20 CPU-minutes a corner that the sign-off budget leaves it, by about 6 CPU-minutes at tt and more at ff under a load of ten. A seed now costs an aiming run (about 5 CPU-s at ss) and one whole run (about 19 CPU-s) in most cases, and its two range runs cost as much again. What is left to cut lies in the range runs and the spacing run's length, which the notes above show cannot be shortened without moving the figures.
+The bench is still above the 20 CPU-minutes a corner that the sign-off budget leaves it, by about 6 and 7 CPU-minutes at tt and ss and by 17 at ff under a load of ten. A seed now costs an aiming run (about 5 CPU-s at ss) and one whole run (about 19 CPU-s) in most cases, and its two range runs cost as much again. What is left to cut lies in the range runs and the spacing run's length, which the notes above show cannot be shortened without moving the figures.
 
 ## Figures
 
 | corner | phase_spacing before | phase_spacing, this tree | range_seeds before | range_seeds, this tree | run |
 |---|---|---|---|---|---|
 | tt | 11.33 ps | 11.55 ps | 1 | 1 (seed 9, 3.8966 GHz at the fastest setting) | last clean-clone CI run, then sim tt |
-| ss | 11.20 ps (11.204 ps in sim ss) | 11.26 ps (without the whole-run secant) | 8 | 8 (seeds 3, 5, 8, 9, 19, 22, 25 and 30, fastest setting 3.60 to 4.14 GHz) | last clean-clone CI run and sim ss of commit d667f37, then sim ss |
+| ss | 11.20 ps (11.204 ps in sim ss) | 11.25 ps | 8 | 8 (seeds 3, 5, 8, 9, 19, 22, 25 and 30, fastest setting 3.60 to 4.14 GHz) | last clean-clone CI run and sim ss of commit d667f37, then sim ss |
 | ff | 11.82 ps | 11.87 ps | 6 | 6 (seeds 4, 10, 11, 12, 18 and 21, slowest setting 2.66 to 3.03 GHz) | last clean-clone CI run, then sim ff |
 
-The figures come from the schematic. The range decks are unchanged apart from the .nodeset hint of the fastest setting's start, and the ss run read every seed's fastest and slowest setting to the same four decimals as commit d667f37, so no range count moved. The seeds now land on other bands and words within 1% of 4 GHz. At ss, where both runs exist seed by seed, no seed's worst spacing error moved by more than 0.24 ps (seed 3, at 3.9686 against 4.0334 GHz), and the figure moved by 0.06 ps. At tt it rose by 0.22 ps against the last clean-clone CI run, for which no seed-by-seed record is kept.
+The figures come from the schematic. The range decks are unchanged apart from the .nodeset hint of the fastest setting's start, and the ss run read every seed's fastest and slowest setting to the same four decimals as commit d667f37, so no range count moved. The seeds now land on other bands and words within 1% of 4 GHz. At ss, where both runs exist seed by seed, no seed's worst spacing error moved by more than 0.24 ps (seed 3, at 3.9686 against 4.0334 GHz, seed 30 0.15 ps, every other seed 0.14 ps or less), and the figure moved by 0.04 ps. At tt it rose by 0.22 ps against the last clean-clone CI run, for which no seed-by-seed record is kept.
