@@ -320,11 +320,20 @@ def started(folder, name, deck, free_levels_of):
 
 
 # OSCILLATOR CHARACTERISATION (transistors)
-# A point stops a little after the last rising edge that it measures, from a period that is slower
-# than every corner's (0.73 ns at band 30 and 0.27 ns at band 6 at ss, word 0). A point whose
-# edges come later still is run again at twice the length.
+# A point stops a little after the last rising edge that it measures, from a period no shorter than
+# the band's estimate or the target's (0.73 ns at band 30, 0.258 ns at band 0 and word 0 at ss). A point
+# whose edges come later still is run again at twice the length.
 RING_START = 0.6e-9
 RING_MARGIN = 1.2
+
+# FIT WINDOW
+# From the kicked start the ring runs fast for its first nanoseconds: at ss, band 0 and word 230 its
+# cycles fell from 4.011 to 4.000 GHz by the ninth rising edge, with itune steady to 0.01%. Edges 4 to 8
+# read 4.0012 GHz, 2.3 LSB above the probe of the whole core at the same word, and edges 12 to 20 read
+# 4.00004 GHz against the probe's 3.99998 GHz. At ff and -40 C single cycles scatter by about 0.1%
+# (2.5 LSB), so the fit reads the eight cycles from edge 10 to edge 18.
+FIT_RISES = (10, 18)
+CLOSE_WORDS = 16  # a fitted word this near the target word needs no fourth point
 
 # POINTS WITHOUT AN OPERATING POINT
 # On the repaired tuning path the operating point with the ring kicked fails at a few words, with NaN
@@ -368,7 +377,8 @@ def oscillator_point(folder, band, word, rises=(4, 8), transconductance=False, n
 def ring_point(folder, band, word, rises, transconductance, n, longer=False):
     vdd = spice.corner()["vdd"]
     first, last = rises
-    stop = (RING_START + last * RING_MARGIN * ring_period(band)) * (2 if longer else 1)
+    period = max(ring_period(band), 1 / target_hz(n))
+    stop = (RING_START + last * RING_MARGIN * period) * (2 if longer else 1)
     segment = gm_segment(n)
     force, extra = "", ""
     if transconductance:
@@ -449,7 +459,7 @@ def fit_oscillator(folder, band, n=N):
     target = target_hz(n)
     cpu = 0.0
     for attempt in range(4):
-        points = parallel([lambda word=word: oscillator_point(folder / f"band{band}_word{word}", band, word,
+        points = parallel([lambda word=word: oscillator_point(folder / f"band{band}_word{word}", band, word, FIT_RISES,
                                                               transconductance=word == WORDS[1], n=n) for word in WORDS])
         cpu += sum(point["cpu"] for point in points)
         frequency, voltage, current = (np.array([point[key] for point in points]) for key in ("frequency", "voltage", "current"))
@@ -462,28 +472,46 @@ def fit_oscillator(folder, band, n=N):
     else:
         raise spice.SimulationError(f"no band near {band} reaches {target / 1e9:g} GHz")
 
-    # The three points give a parabola in word, which follows the ring's bend between them.
+    # The three points give a parabola in word. A fourth point at the parabola's target word makes it a
+    # cubic through all four, because at ff the parabola alone read that word about 0.7 LSB slow.
     words = np.array([point["word"] for point in points], dtype=float)
-    of_frequency = np.polyfit(words, frequency, 2)
-    of_current = np.polyfit(words, current, 2)
-    roots = np.roots(np.polysub(of_frequency, [0, 0, target]))
+    gm = points[1]["gm"]
+    near = int(round(crossing(np.polyfit(words, frequency, 2), target)))
+    if np.min(np.abs(words - near)) > CLOSE_WORDS:
+        extra = oscillator_point(folder / f"band{band}_word{near}", band, near, FIT_RISES, n=n)
+        cpu += extra["cpu"]
+        words = np.append(words, extra["word"])
+        frequency, voltage, current = (np.append(values, extra[key]) for values, key in
+                                       ((frequency, "frequency"), (voltage, "voltage"), (current, "current")))
+    degree = len(words) - 1
+    of_frequency = np.polyfit(words, frequency, degree)
+    of_current = np.polyfit(words, current, degree)
+    of_voltage = np.polyfit(words, voltage, degree)
+    target_word = crossing(of_frequency, target)
+    hertz_per_lsb = np.polyval(np.polyder(of_frequency), target_word)
+    ilsb = np.polyval(np.polyder(of_current), target_word)
+    volts_per_lsb = np.polyval(np.polyder(of_voltage), target_word)
+
+    # The settling run's behavioural ring follows the same curves, so that both runs share a lock word.
+    dense = np.linspace(0, 1023, 12)
+    curve = {name: np.polyval(fitted, dense)
+             for name, fitted in (("voltage", of_voltage), ("current", of_current), ("frequency", of_frequency))}
+    if not all(np.all(np.diff(values) > 0) for values in curve.values()):
+        raise spice.SimulationError(f"the fitted tuning curves are not monotonic at band {band}")
+    return {"n": n, "target_hz": target, "band": band, "target_word": target_word, "curve": curve,
+            "of_frequency": of_frequency, "hz_per_lsb": hertz_per_lsb, "ilsb_a": ilsb,
+            "kvco_hz_per_a": hertz_per_lsb / ilsb, "gm_s": gm, "volts_per_lsb": volts_per_lsb, "cpu": cpu}
+
+
+def crossing(polynomial, target):
+    """The one word from 0 to 1023 at which a fitted frequency curve reaches target."""
+    offset = np.zeros_like(polynomial)
+    offset[-1] = target
+    roots = np.roots(np.polysub(polynomial, offset))
     roots = [root.real for root in roots if abs(root.imag) < 1e-9 and -0.5 <= root.real <= 1023.5]
     if len(roots) != 1:
         raise spice.SimulationError(f"the fitted tuning curve crosses {target / 1e9:g} GHz {len(roots)} times")
-    target_word = roots[0]
-    hertz_per_lsb = np.polyval(np.polyder(of_frequency), target_word)
-    ilsb = np.polyval(np.polyder(of_current), target_word)
-    volts_per_lsb = np.polyval(np.polyder(np.polyfit(words, voltage, 2)), target_word)
-
-    # The settling run's behavioural ring follows the same parabolas, so that both runs share a lock word.
-    dense = np.linspace(0, 1023, 12)
-    curve = {name: np.polyval(np.polyfit(words, values, 2), dense)
-             for name, values in (("voltage", voltage), ("current", current), ("frequency", frequency))}
-    if not all(np.all(np.diff(values) > 0) for values in curve.values()):
-        raise spice.SimulationError(f"the fitted tuning parabolas are not monotonic at band {band}")
-    return {"n": n, "target_hz": target, "band": band, "target_word": target_word, "curve": curve,
-            "of_frequency": of_frequency, "hz_per_lsb": hertz_per_lsb, "ilsb_a": ilsb,
-            "kvco_hz_per_a": hertz_per_lsb / ilsb, "gm_s": points[1]["gm"], "volts_per_lsb": volts_per_lsb, "cpu": cpu}
+    return float(roots[0])
 
 
 def table(x, y, margin):

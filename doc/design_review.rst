@@ -10,7 +10,8 @@ settling waveforms and the oscillator bench at every corner). Cases 24 to 33 com
 logic, the model bench and the loop bench at three corners as built, with short checks of the readers' own.
 Cases 34 to 39 come from a reading of the loop at every corner, the hand-over cases and the logic's
 repairs as built, beside a clean-clone CI run, a logic-bench case, ramp cases and a loop-bench case at
-N = 12.
+N = 12. Cases 40 to 43 come from a reading of the slow-part and hand-over repairs and the first
+transistor rows with mismatch, beside a clean-clone CI run and the seeded decks' operating points.
 
 "Not built yet" means the part that the test guards does not exist in this tree, and the case stands in
 the open-items list ``signoff/pending`` under its own key until it does.
@@ -342,3 +343,21 @@ the open-items list ``signoff/pending`` under its own key until it does.
        its fastest and slowest setting with the tuning path seeded too.
      - ``range_seeds`` (phases bench at tt, ss and ff), open with its figures (1, 8 and 6 seeds of 30
        miss in ``signoff sim``); ``phase_spacing`` on the same seeds.
+
+Minor findings
+--------------
+
+The minor findings of the reading of the loop at every corner (cases 34 to 39) went as follows.
+
+- The ramp's step entries are counted as the logic counts them at the start temperature, not exact
+  (model bench, ``ramp_phase_error``).
+- The oscillator fit carries the divider and div8 on ph0 and a gate pair on div, as the core does. Its
+  points read the ring over eight settled cycles, and a fourth point at the target word makes the
+  fitted curve a cubic, so the fit and the probe of the whole core agree within 1 LSB at tt, ss and ff
+  (``fit_probe_lsb``, loop bench; failure note on the fit's window).
+- The oscillator bench runs KLU at ngspice's default reltol, and the model bench's band maps run at the
+  loop bench's 3 ps step limit. The 4 ps limit had moved the ramp's peak at tt by 2.9 ps, more than a
+  tenth of its margin (failure note on the band map's step limit).
+- The junction rule's loose cases (odd fin counts, an off-rail source with nothing abutting it) are
+  stated beside the rule in the circuits.
+

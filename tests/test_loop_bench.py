@@ -424,3 +424,17 @@ def test_record_end_reads_the_last_point(tmp_path):
 def test_record_end_of_a_missing_record_fails(tmp_path):
     with pytest.raises(ValueError):
         bench.record_end(tmp_path, "transistor")
+
+
+def test_crossing_of_a_line_and_a_cubic():
+    assert bench.crossing(np.array([1e6, 3.8e9]), 4.0e9) == pytest.approx(200.0)
+    cubic = np.polyfit([0, 300, 600, 1023], [3.80e9, 3.95e9, 4.08e9, 4.20e9], 3)
+    word = bench.crossing(cubic, 4.0e9)
+    assert 300 < word < 600
+    assert np.polyval(cubic, word) == pytest.approx(4.0e9)
+
+
+@pytest.mark.parametrize("polynomial", [np.array([1e5, 3.0e9]), np.array([-1e3, 1.0e6, 3.9e9])])
+def test_crossing_outside_or_twice_fails(polynomial):
+    with pytest.raises(bench.spice.SimulationError):
+        bench.crossing(polynomial, 4.0e9)
