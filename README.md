@@ -15,47 +15,47 @@ hopvine-strobe is clock IP for the controller side of an LPDDR5-class DRAM inter
 
 ## Results
 
-Figures come from the schematic on the ASAP7 models (no analog layout exists on this kit) or from the model, as the last column says. Every transistor carries junction areas and perimeters from its fin count and the kit's geometry (circuits/README.md), at BSIM-CMG's default junction capacitance because the kit's cards set none. Jitter is an estimate from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker parameters for the same reason. The run of each figure is named in the last column: `sim tt` is `signoff sim signoff/hopvine.toml BENCH --corner tt` on this tree, and `CI` is the sign-off report of a clean-clone `.ci/run`. The rows of the detector, phases, hand-over and block benches come from the clean-clone run of commit d3292c6, which ended SIGNOFF FAIL because the loop bench's settling run at ff did not find its operating point and the power bench called a name that that tree's loop bench no longer had. Both came from the whole transistor runs at N = 10, which were taken back after that run (failure note on the loop at N = 10 and ff). The other rows come from the clean-clone run of commit fd63a4d, whose benches those changes did not touch, apart from the oscillator bench's tolerance (figures above from the d3292c6 run).
+Figures come from the schematic on the ASAP7 models (no analog layout exists on this kit) or from the model, as the last column says. Every transistor carries junction areas and perimeters from its fin count and the kit's geometry (circuits/README.md), at BSIM-CMG's default junction capacitance because the kit's cards set none. Jitter is an estimate from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker parameters for the same reason. The run of each figure is named in the last column: `sim tt` is `signoff sim signoff/hopvine.toml BENCH --corner tt` on this tree, and `CI` is the sign-off report of the clean-clone `.ci/run` of commit c923796, whose benches are those of this tree.
 
 | figure | tt | limit | source, run |
 |---|---|---|---|
-| peak phase error over the last 40 of 48 cycles of the settling run (lock_typical) | 13.83 ps | ≤ 20 ps | schematic, loop bench, CI |
+| peak phase error over the last 40 of 48 cycles of the settling run (lock_typical) | 11.64 ps | ≤ 20 ps | schematic, loop bench, CI |
 | integral word moved towards the lock word within 60 cycles | 1 LSB | ≥ 1 LSB | schematic, loop bench, CI |
 | count error and correction sign over ten cycles with a ±20 ps step, whole transistor core | 0, 1 | 0, 1 | schematic, loop bench, CI |
-| count error, correction sign and step agreement at N = 10 (2.5 GHz, band 12), whole transistor core | 0, 1, 2.73% | 0, 1, ≤ 20% (rows of the project) | schematic and model, loop bench, sim tt |
-| step response, difference of the two transistor runs against the model's | 3.11% | ≤ 20% | schematic and model, loop bench, CI |
-| reference spur over the locked cycles before the step | −58.0 dBc | ≤ −35 dBc (stretch) | schematic, loop bench, CI |
-| hold case: vp from vref, itune change, slips, peak error over the last 8 of 48 released cycles | 0.0048 mV, 0.032 LSB, 0, 1.12 ps | ≤ 1 mV, ≤ 1 LSB, 0, ≤ 20 ps | schematic, loop bench, CI |
+| count error, correction sign and step agreement at N = 10 (2.5 GHz, band 12), whole transistor core | 0, 1, 2.70% | 0, 1, ≤ 20% (rows of the project) | schematic and model, loop bench, CI |
+| step response, difference of the two transistor runs against the model's | 3.42% | ≤ 20% | schematic and model, loop bench, CI |
+| reference spur over the locked cycles before the step | −57.7 dBc | ≤ −35 dBc (stretch) | schematic, loop bench, CI |
+| hold case: vp from vref, itune change, slips, peak error over the last 8 of 48 released cycles | 0.0048 mV, 0.032 LSB, 0, 3.56 ps | ≤ 1 mV, ≤ 1 LSB, 0, ≤ 20 ps | schematic, loop bench, CI |
 | measured Icp up and down, Gm, DAC LSB | 43.1, 42.4 µA, 0.543 mS, 0.122 µA | | schematic, loop bench, CI |
-| ring gain at 4 GHz (band 3), per mA of itune | 4.54 GHz | | schematic, loop bench, CI |
-| model crossover and phase margin at N = 16, measured gains, Ki 1·2^−5 | 7.38 MHz, 63.9° | 4 to 12 MHz, ≥ 50° | model, loop bench, CI |
+| ring gain at 4 GHz (band 3), per mA of itune | 4.53 GHz | | schematic, loop bench, CI |
+| model crossover and phase margin at N = 16, measured gains, Ki 1·2^−5 | 7.37 MHz, 63.9° | 4 to 12 MHz, ≥ 50° | model, loop bench, CI |
 | logic bench failures (slow part at 0.92 GHz and a Ki write of 0 among the cases), unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus, logic bench, CI |
-| bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.35, 7.94 MHz | 4 to 12 MHz | model on blocks measured on the schematic, model bench, CI |
-| smallest phase margin over the same | 57.5° | ≥ 50° | model, model bench, CI |
-| zero factor and pole factor at N = 16, Ki 1·2^−5 from the control register | 6.25, 3.99 | | model, model bench, CI |
-| integrated jitter, 10 kHz to 100 MHz (estimate, DAC without carry errors) | 2.46 ps | ≤ 4 ps | model from .noise and impulse sensitivity, model bench, CI |
-| largest jitter shares: Gm, ring mirror, DAC, DAC quantisation and limit cycle, bias (estimate) | 1.19, 1.07, 1.05, 0.99, 0.91 ps | | model bench, CI |
+| bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.32, 7.93 MHz | 4 to 12 MHz | model on blocks measured on the schematic, model bench, CI |
+| smallest phase margin over the same | 57.4° | ≥ 50° | model, model bench, CI |
+| zero factor and pole factor at N = 16, Ki 1·2^−5 from the control register | 6.18, 4.01 | | model, model bench, CI |
+| integrated jitter, 10 kHz to 100 MHz (estimate, DAC without carry errors) | 2.45 ps | ≤ 4 ps | model from .noise and impulse sensitivity, model bench, CI |
+| largest jitter shares: Gm, ring mirror, DAC, DAC quantisation and limit cycle, bias (estimate) | 1.19, 1.06, 1.05, 0.99, 0.91 ps | | model bench, CI |
 | reference share, from 100 fs of white edge jitter at the reference (estimate) | 0.034 ps | | model bench, CI |
-| peak phase error of the full-range ramp at 5 °C/ms, each direction at N = 10 and 16 from the start whose hand-over comes latest, cycle slips, DAC without carry errors | 31.7 ps, 0 (ss 31.0 ps, ff 33.8 ps) | ≤ 40 ps, 0 | model with the logic's copy, model bench, CI |
-| first kick of the same N = 16 cases with the step table counted at the hand-over's temperature (fresh entry) | 3.7 ps (ss 4.5 ps, ff 4.8 ps) | ≤ 10 ps (row of the project) | model, model bench, CI |
-| pump current with the boost leg on, up and down; boosted loop's largest crossover and smallest margin over N = 10 to 16 and σ/2 to 2σ | 129.2, 129.0 µA; 19.9 MHz, 51.8° (ss 22.3 MHz, 39.5°) | | schematic and model, model bench, CI |
+| peak phase error of the full-range ramp at 5 °C/ms, each direction at N = 10 and 16 from the start whose hand-over comes latest, cycle slips, DAC without carry errors | 31.8 ps, 0 (ss 30.7 ps, ff 31.7 ps) | ≤ 40 ps, 0 | model with the logic's copy, model bench, CI |
+| kick of a fresh entry at N = 16, the step table counted at the hand-over's temperature | 2.8 ps (ss 4.7 ps, ff 5.9 ps) | ≤ 10 ps (row of the project) | model, model bench, CI |
+| pump current with the boost leg on, up and down; boosted loop's largest crossover and smallest margin over N = 10 to 16 and σ/2 to 2σ | 129.2, 129.0 µA; 19.8 MHz, 51.8° (ss 22.4 MHz, 39.5°) | | schematic and model, model bench, CI |
 | windows to flag ±0.5% (worse of N = 10 and 16), flags during the ramp | 2, 0 | ≤ 2, 0 | model with the monitor RTL under cocotb, model bench, CI |
 | lowest (band 31) and highest (band 0) frequency | 1.29 and 5.14 GHz | ≤ 2.4 and ≥ 4.2 GHz | schematic, oscillator bench, CI |
-| smallest overlap of neighbouring bands | 0.479 | ≥ 0.25 | schematic, oscillator bench, CI |
+| smallest overlap of neighbouring bands | 0.482 | ≥ 0.25 | schematic, oscillator bench, CI |
 | the same at 125 °C: lowest, highest, overlap | 1.33, 5.05 GHz, 0.465 | ≤ 2.4, ≥ 4.2 GHz, ≥ 0.25 | schematic, oscillator bench, CI |
-| up step of the 4 GHz band pair, change from 25 to 125 °C | 3.67% | within ±2% | schematic, oscillator bench, CI |
-| static phase error at the sampler inputs, \|mean\| + 3σ over 30 seeds at 15 mV, each seed from its own operating point (ss, ff) | 2.46 ps (5.47, 2.36 ps) | ≤ 12 ps | schematic, detector bench, sim tt, ss and ff |
-| vref's shift from its level without offsets, \|mean\| + 3σ over the same seeds (ss, ff) | 350.7 mV (259.0, 404.6 mV) | ≤ 20 mV (row of the project, not met) | schematic, detector bench, sim tt, ss and ff |
+| up step of the 4 GHz band pair, change from 25 to 125 °C (ss 3.06%, ff 8.23%) | 3.66% | within ±2% | schematic, oscillator bench, CI |
+| static phase error at the sampler inputs, \|mean\| + 3σ over 30 seeds at 15 mV, each seed from its own operating point (ss, ff) | 2.46 ps (5.47, 2.36 ps) | ≤ 12 ps | schematic, detector bench, CI |
+| vref's shift from its level without offsets, \|mean\| + 3σ over the same seeds (ss, ff) | 350.7 mV (259.0, 404.6 mV) | ≤ 20 mV (row of the project, not met) | schematic, detector bench, CI |
 | pump's net charge a cycle at the lock point, \|mean\| + 3σ over the same seeds (ss, ff); pump gain over the seeds | 2.60 fC (2.62, 2.82 fC); 0.0 to 142 µA (0.3 to 99, 0.7 to 206 µA) | | schematic, detector bench, sim tt, ss and ff |
-| worst neighbouring phase spacing error at the buffers, \|mean\| + 3σ over 30 seeds, each at 4 GHz with its own band and word (ss, ff) | 11.33 ps (11.20, 11.82 ps) | ≤ 6 ps (not met) | schematic, phases bench, sim tt, ss and ff |
-| seeds of 30, tuning path seeded too, whose fastest setting runs under 4.2 GHz or slowest over 2.4 GHz (ss, ff) | 1 (8, 6) | 0 (row of the project, not met) | schematic, phases bench, sim tt, ss and ff |
-| power of the core at 4 GHz with the word held (ring 4.30, buffers 0.66, DAC 0.49 mW), and with the logic's 1.0 mW estimate | 5.75 mW, 6.75 mW | ≤ 20 mW | schematic, power bench, sim tt |
-| peak phase error of a hand-over through the final flops and the transistor DAC, worse direction (ss, ff) | 0.88 ps (2.14, 0.47 ps) | ≤ 5 ps (row of the project) | schematic, hand-over bench, CI |
+| worst neighbouring phase spacing error at the buffers, \|mean\| + 3σ over 30 seeds, each at 4 GHz with its own band and word (ss, ff) | 11.55 ps (11.25, 11.87 ps) | ≤ 6 ps (not met) | schematic, phases bench, CI |
+| seeds of 30, tuning path seeded too, whose fastest setting runs under 4.2 GHz or slowest over 2.4 GHz (ss, ff) | 1 (8, 6) | 0 (row of the project, not met) | schematic, phases bench, CI |
+| power of the core at 4 GHz with the word held (ring 4.30, buffers 0.66, DAC 0.49 mW), and with the logic's 1.0 mW estimate | 5.74 mW, 6.74 mW | ≤ 20 mW | schematic, power bench, CI |
+| peak phase error of a hand-over through the final flops and the transistor DAC, worse direction (ss, ff) | 0.88 ps (2.13, 0.43 ps) | ≤ 5 ps (row of the project) | schematic, hand-over bench, CI |
 | bias start-up; pump up/down mismatch over vref ± 60 mV; pump leak on hold | 6.6 ns; 2.84%; 0.19 nA (ss 7.5 ns, 3.71%, 0.12 nA; ff 5.2 ns, 2.64%, 0.21 nA) | ≤ 1 µs, ≤ 5%, ≤ 119 nA (rows of the project) | schematic, bias and pump benches, CI |
-| divider count error and duty over N = 10 to 16 at 5.04 GHz; Gm linearity over ±60 mV | 0, 49.7 to 54.8%; 1.08% (ss 2.33%, ff 0.66%) | 0, 40 to 60%, ≤ 2% (rows of the project) | schematic, divider bench in CI, tuning bench in sim tt, ss and ff |
-| DAC carries over 30 seeds: worst DNL \|mean\| + 3σ, carries that fall | 128 LSB, 505 of 930 (ss 95.6 LSB, 490; ff 161 LSB, 521) | ≤ 0.5 LSB, 0 (not met) | schematic, tuning bench, sim tt, ss and ff |
+| divider count error and duty over N = 10 to 16 at 5.04 GHz; Gm linearity over ±60 mV | 0, 49.7 to 54.8%; 1.08% (ss 2.33%, ff 0.66%) | 0, 40 to 60%, ≤ 2% (rows of the project) | schematic, divider and tuning benches, CI |
+| DAC carries over 30 seeds: worst DNL \|mean\| + 3σ, carries that fall | 128 LSB, 505 of 930 (ss 95.6 LSB, 490; ff 161 LSB, 521) | ≤ 0.5 LSB, 0 (not met) | schematic, tuning bench, CI |
 
-The model and oscillator benches run at tt, ss and ff, and their figures at every corner are in doc/datasheet.md. The bias block's reference falls with heat about as fast as the ring speeds up at a fixed current, so a word near mid-scale never reaches an end of its range. The model bench therefore judges the ramp on cases that must hand over, at N = 10 and 16 in each direction, each from the start (a band next to the mid-scale choice and a band-map scale) whose first hand-over comes latest in the ramp, by 95% of it, on band maps at −40, 25 and 125 °C and with the step table counted as the logic counts it at the start temperature (doc/model.md). The up step of the 4 GHz band pair moves 3 to 8% between the temperature ends (step_drift row, open with three attempts in the failure note on step drift), so these entries are up to 28 LSB stale when their hand-over comes. A stale entry holds the phase at about its frequency error over 2π·fc·f0, 3 ps a stale LSB at tt. For the 64 cycles of each hand-over's hold-off the pump's boost leg therefore triples Icp, and the word moves 1 LSB a decision for 32 cycles, then 1/2 and 1/4 LSB. The ramp row is met at every corner (31.7, 31.0 and 33.8 ps at tt, ss and ff, no slip), and a fresh entry kicks by under 5 ps. The ramp, the quantisation loop and the jitter estimate take the DAC as ideal, one LSB a code with no carry error, while the DAC's carries fall on seeded parts (carry rows below, design review finding 41), so the ramp and jitter figures hold for a monotonic DAC only. The boosted loop keeps 39.5° of margin at ss, where its crossover reaches 22.3 MHz, for the few tens of cycles that it runs. A slow part whose band 31 runs at 0.92 GHz now calibrates, because the step table's dead-div8 test is a ring below 250 MHz. The loop bench runs whole at tt, ss and ff, and every loop row is met at every corner in the clean-clone CI run, on the schematic with the boost leg off: lock 13.83, 14.06 and 15.99 ps, count 0, correction sign 1, step agreement 3.11, 3.37 and 1.75%, and a pull of 1 LSB at tt, ss and ff, with the hold rows at tt (vp within 0.0048 mV, itune within 0.032 LSB, no slip, relock 1.12 ps). Every level input and integrator bridge of the loop decks reaches its gates through 1 kOhm, the boost line included, and one solver setting is shared by every deck (doc/failures on the solver tolerances).
+The model and oscillator benches run at tt, ss and ff, and their figures at every corner are in doc/datasheet.md. The bias block's reference falls with heat about as fast as the ring speeds up at a fixed current, so a word near mid-scale never reaches an end of its range. The model bench therefore judges the ramp on cases that must hand over, at N = 10 and 16 in each direction, each from the start (a band next to the mid-scale choice and a band-map scale) whose first hand-over comes latest in the ramp, by 95% of it, on band maps at −40, 25 and 125 °C and with the step table counted as the logic counts it at the start temperature (doc/model.md). The up step of the 4 GHz band pair moves 3 to 8% between the temperature ends (step_drift row, open with three attempts in the failure note on step drift), so these entries are up to 30 LSB stale when their hand-over comes. A stale entry holds the phase at about its frequency error over 2π·fc·f0, 3 ps a stale LSB at tt. For the 64 cycles of each hand-over's hold-off the pump's boost leg therefore triples Icp, and the word moves 1 LSB a decision for 32 cycles, then 1/2 and 1/4 LSB. The ramp row is met at every corner (31.8, 30.7 and 31.7 ps at tt, ss and ff, no slip), and a fresh entry kicks by under 6 ps. The ramp, the quantisation loop and the jitter estimate take the DAC as ideal, one LSB a code with no carry error, while the DAC's carries fall on seeded parts (carry rows below, design review finding 41), so the ramp and jitter figures hold for a monotonic DAC only. The boosted loop keeps 39.5° of margin at ss, where its crossover reaches 22.4 MHz, for the few tens of cycles that it runs. A slow part whose band 31 runs at 0.92 GHz now calibrates, because the step table's dead-div8 test is a ring below 250 MHz. The loop bench runs whole at tt, ss and ff, and every loop row is met at every corner in the clean-clone CI run, on the schematic with the boost leg off: lock 11.64, 13.50 and 17.65 ps, count 0, correction sign 1, step agreement 3.42, 3.41 and 1.02%, and a pull of 1 LSB at tt, ss and ff, with the hold rows at tt (vp within 0.0048 mV, itune within 0.032 LSB, no slip, relock 3.56 ps). The oscillator fit behind the settling run agrees with a probe of the whole core at the lock word within 0.15 LSB at every corner (failure note on the fit's window). Every level input and integrator bridge of the loop decks reaches its gates through 1 kOhm, the boost line included, and one solver setting is shared by every deck (doc/failures on the solver tolerances).
 
 ![Settling run at tt](doc/plots/lock_transient.png)
 
@@ -92,24 +92,19 @@ The model bench measures Icp, R, Cripple, Gm, the DAC LSB and step, the band map
 
 ## CPU time
 
-| bench | CPU of its runs (minutes) | run |
-|---|---|---|
-| loop, tt | 47.2 (fit 3.2, divider 0.5, pump 0.4, settling run 6.9, probe 2.1, two transistor runs 10.4 and 10.4, hold case 13.3) | CI, before the runs at N = 10 |
-| loop, tt, with the runs at N = 10 (two workers, load about 6) | 50.4 (fit 2.7, divider 0.3, pump 0.3, settling run 4.7, hold case 10.1, probe 1.1, two transistor runs 7.4 and 7.0; at N = 10 fit 2.4, divider 0.2, probe 1.0, two transistor runs 6.6 and 6.7) | sim tt |
-| loop, ff (two workers, load about 6) | 29.8 (fit 3.4, divider 0.3, pump 0.3, settling run 5.2, probe 1.4, two transistor runs 9.6 and 9.7) | sim ff |
-| loop, ss | 32.1 (fit 2.6, divider 0.5, pump 0.4, settling run 7.0, probe 1.6, two transistor runs 10.0 and 9.8) | CI |
-| loop, ff | 35.3 (fit 3.8, divider 0.4, pump 0.3, settling run 6.5, probe 1.9, two transistor runs 11.2 and 11.2) | CI |
-| model, tt, ss, ff: ngspice alone, and the whole bench with its Python ramp and Icarus | 17.2, 12.9, 26.1; 21.2, 17.4, 30.1 | CI |
-| oscillator, tt, ss, ff | 9.9, 10.0, 11.7 | CI |
-| oscillator with the ring's parallel instances, tt, ss, ff (one worker, the ss run with a failed cold start) | 20.6, 26.3, 22.5 | sim tt, ss, ff |
-| phases, tt, ss, ff (search and seeds switched from the guessed band's start, band scale from the neighbouring bands; loads of 2 to 11 on 8 cores) | 25.8, 26.7, 36.7 | sim tt, ss, ff |
-| logic | 2.3 | CI |
-| every process of the sign-off run, as `.ci/run` measures it | 217.6 | CI |
-| pump at tt (deck bench, elapsed seconds of the ngspice run) | 156 s | sim tt, with the boost leg (not run in CI) |
-| bias, sampler at tt (deck benches, elapsed seconds of the ngspice run) | 77, 163 s | sim tt, before the junction areas (not run in CI) |
-| divider at tt, ss, ff (deck benches, elapsed seconds) | 411, 393, 564 s | sim tt, ss and ff (not run in CI) |
+| bench | tt | ss | ff |
+|---|---|---|---|
+| loop (tt with the runs at N = 10 and the hold case) | 69.3 | 29.6 | 41.0 |
+| phases | 35.7 | 35.4 | 48.9 |
+| tuning | 24.6 | 38.4 | 24.3 |
+| model, the whole bench with its Python ramp and Icarus | 19.4 | 17.3 | 27.8 |
+| detector | 8.2 | 10.8 | 9.0 |
+| oscillator | 8.1 | 8.0 | 9.6 |
+| hand-over | 2.9 | 2.7 | 3.8 |
+| power | 2.2 | | |
+| logic | 2.1 | | |
 
-Each command prints its own CPU (`cpu_s`, or `cpu_seconds` for the logic bench), which counts the ngspice or Icarus processes that it started, and the model bench also prints `cpu_total_s`, which counts the whole bench. `.ci/run` takes the CPU of every process that the sign-off run started, Python included, from the shell's own accounting. CI runs every bench at every corner side by side on 8 cores, about eight commands at once, and the loop bench runs up to four workers of its own at each corner. The clean-clone `.ci/run` of this tree, with an empty HOME, took 33 minutes wall and ended SIGNOFF OPEN, with 27 of 34 rows met and every failing row on the open-items list. The sign-off run took 217.6 CPU-minutes, within the 360 that it must keep within, and `.ci/run` must stay under 60 minutes wall on 8 cores. The run before took 286.8 CPU-minutes on largely the same decks, and we have not found out why this one took less. The clean-clone run of commit d3292c6, with the detector, phases, hand-over, power and block benches and the whole transistor runs at N = 10, took 50 minutes wall and 364.2 CPU-minutes, while the crossing study ran beside it at low priority. Its detector, phases and tuning benches cost about 9, 11 to 16 and 15 CPU-minutes a corner (sim runs). The sign-off run must keep within 450 CPU-minutes, and `.ci/run` within 75 minutes wall on 8 cores.
+The table gives CPU-minutes from each command's own `cpu_s` (`cpu_seconds` for the logic bench, `cpu_total_s` for the model bench) in the clean-clone `.ci/run` of commit c923796 with an empty HOME. That run took 70 minutes wall and ended SIGNOFF OPEN, with 39 of 49 rows met and every failing row on the open-items list. `.ci/run` takes the CPU of every process that the sign-off run started, Python and the deck benches included, from the shell's own accounting: 507.8 CPU-minutes, over the 450 that the sign-off run must keep within, while the wall time stays under its 75 minutes on 8 cores. The overrun stands in the open-items list. CI runs about eight commands at once and each bench two workers of its own, so the machine ran at a load of 13 to 18 on 8 cores for most of the run, and load raises every process's CPU. The tuning bench, which this tree did not change, took 24.6, 38.4 and 24.3 CPU-minutes against 16.4, 26.1 and 15.8 in the clean-clone run of commit d6465ad, and the phases bench took 35.7, 35.4 and 48.9 against 25.8, 26.7 and 36.7 in `signoff sim` runs of this tree at a load of 2 to 11. The oscillator fit of the loop bench now reads eight settled cycles and a fourth point, which took 5.5, 5.7 and 7.6 CPU-minutes a fit at tt, ss and ff against 3.2, 2.6 and 3.8 in an earlier clean-clone run (failure note on the fit's window).
 
 ## Commands
 

@@ -44,10 +44,10 @@ Every figure here comes from the schematic (ASAP7 BSIM-CMG models in ngspice 45,
 | tuning path | itune at words 0 and 1023, vp at vref | 0.599, 0.724 mA | 0.456, 0.552 mA | 0.810, 0.979 mA | CI |
 | oscillator | lowest frequency (band 31, word 0) | 1.286 GHz | 0.954 GHz | 1.877 GHz | CI |
 | oscillator | highest frequency (band 0, word 1023) | 5.141 GHz | 4.403 GHz | 6.168 GHz | CI |
-| oscillator | smallest overlap of neighbouring bands | 0.479 | 0.396 | 0.590 | CI |
+| oscillator | smallest overlap of neighbouring bands | 0.482 | 0.396 | 0.589 | CI |
 | oscillator | lowest and highest at the other temperature end | 1.325, 5.053 GHz (125 °C) | 0.923, 4.627 GHz (−40 °C) | 1.898, 5.852 GHz (125 °C) | CI |
 | oscillator | smallest overlap at the other temperature end | 0.465 (bands 0 to 15) | 0.417 (bands 0 to 10) | 0.643 (bands 4 to 27) | CI |
-| oscillator | up step of the 4 GHz pair, at the corner and the other end | 452.3, 469.0 LSB (pair 3/4), 3.69% | 622.4, 603.0 LSB (pair 0/1), 3.12% | 299.0, 323.7 LSB (pair 7/8), 8.26% | CI |
+| oscillator | up step of the 4 GHz pair, at the corner and the other end | 452.4, 468.9 LSB (pair 3/4), 3.66% | 622.4, 603.4 LSB (pair 0/1), 3.06% | 299.0, 323.6 LSB (pair 7/8), 8.23% | CI |
 | oscillator | ring gain at the band nearest 4 GHz, per mA of itune | 4.60 GHz (band 3) | 5.28 GHz (band 0) | 3.62 GHz (band 7) | CI |
 | oscillator | lag of ph2 behind ph0, worst phase-order error (no mismatch) | 89.98°, 0.45° | 90.86°, 1.30° | 90.19°, 0.47° | CI |
 | oscillator | power of the oscillator and its tuning path | 5.55 mW | 4.18 mW | 7.74 mW | CI |
@@ -63,17 +63,17 @@ Junction charge slowed every band by about 15% at its top: the highest frequency
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.35, 7.94 MHz | 8.45, 9.92 MHz | 6.02, 6.61 MHz | 4 to 12 MHz |
-| smallest phase margin over the same | 57.5° | 54.0° | 58.7° | ≥ 50° |
-| crossover and phase margin at N = 16 | 7.46 MHz, 66.0° | 8.55 MHz, 61.3° | 6.28 MHz, 69.5° | |
-| zero factor fc/fz and pole factor fp/fc at N = 16 | 6.25, 3.99 | 10.46, 2.42 | 4.77, 7.40 | |
-| boosted loop (after a hand-over): largest crossover and smallest margin over N and σ | 19.9 MHz, 51.8° | 22.3 MHz, 39.5° | 17.8 MHz, 63.6° | |
-| integrated jitter at 4 GHz, 10 kHz to 100 MHz (estimate, DAC without carry errors) | 2.46 ps | 2.64 ps | 2.92 ps | ≤ 4 ps |
-| largest jitter shares (estimate) | Gm 1.19, ring mirror 1.09, DAC 1.05, quantisation 0.99 ps | ring mirror 1.56, Gm 1.27, DAC 0.98, quantisation 0.86 ps | bias 1.44, ring mirror 1.36, DAC 1.24, quantisation 1.16 ps | |
-| DAC quantisation and limit-cycle share, continuous DAC beside it, reference share (estimate) | 0.99, 0.37, 0.034 ps | 0.86, 0.33, 0.037 ps | 1.16, 0.46, 0.032 ps | |
-| peak phase error of the full-range ramp at 5 °C/ms, stalest hand-over case, DAC without carry errors | 31.7 ps | 31.0 ps | 33.8 ps | ≤ 40 ps |
-| preload error of the stalest case, its share of the ramp | 27.4 LSB, 94.5% | 28.2 LSB, 94.0% | 26.5 LSB, 91.6% | |
-| first kick with the table counted at the hand-over's temperature (N = 16) | 3.7 ps | 4.5 ps | 4.8 ps | ≤ 10 ps (project) |
+| bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.32, 7.93 MHz | 8.50, 9.93 MHz | 6.02, 6.59 MHz | 4 to 12 MHz |
+| smallest phase margin over the same | 57.4° | 54.0° | 58.3° | ≥ 50° |
+| crossover and phase margin at N = 16 | 7.43 MHz, 66.0° | 8.60 MHz, 61.3° | 6.24 MHz, 69.2° | |
+| zero factor fc/fz and pole factor fp/fc at N = 16 | 6.18, 4.01 | 10.58, 2.41 | 4.62, 7.44 | |
+| boosted loop (after a hand-over): largest crossover and smallest margin over N and σ | 19.8 MHz, 51.8° | 22.4 MHz, 39.5° | 17.7 MHz, 63.7° | |
+| integrated jitter at 4 GHz, 10 kHz to 100 MHz (estimate, DAC without carry errors) | 2.45 ps | 2.65 ps | 2.85 ps | ≤ 4 ps |
+| largest jitter shares (estimate) | Gm 1.19, ring mirror 1.06, DAC 1.05, quantisation 0.99 ps | ring mirror 1.57, Gm 1.27, DAC 0.99, quantisation 0.87 ps | bias 1.42, ring mirror 1.24, DAC 1.23, quantisation 1.15 ps | |
+| DAC quantisation and limit-cycle share, continuous DAC beside it, reference share (estimate) | 0.99, 0.37, 0.034 ps | 0.87, 0.33, 0.037 ps | 1.15, 0.45, 0.032 ps | |
+| peak phase error of the full-range ramp at 5 °C/ms, stalest hand-over case, DAC without carry errors | 31.8 ps | 30.7 ps | 31.7 ps | ≤ 40 ps |
+| preload error of the stalest case, its share of the ramp | 29.8 LSB, 94.5% | 27.7 LSB, 94.0% | 25.9 LSB, 94.4% | |
+| fresh-entry kick, the table counted at the hand-over's temperature (N = 16) | 2.8 ps | 4.7 ps | 5.9 ps | ≤ 10 ps (project) |
 | cycle slips in the ramp, fewest hand-overs of a direction, directions that cannot hand over | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0 slips |
 | windows to flag ±0.5%, flags during the ramp | 2, 0 | 2, 0 | 2, 0 | ≤ 2, 0 |
 | Icp up, down | 42.49, 42.63 µA | 46.58, 46.87 µA | 42.92, 43.20 µA | |
@@ -81,30 +81,31 @@ Junction charge slowed every band by about 15% at its top: the highest frequency
 | R, Cripple | 7.00 kΩ, 0.763 pF | 8.40 kΩ, 0.915 pF | 5.60 kΩ, 0.611 pF | |
 | Gm, DAC LSB | 0.552 mS, 0.122 µA | 0.439 mS, 0.094 µA | 0.706 mS, 0.164 µA | |
 | Ki (control register after reset, as the logic applies it) | 1·2^−5 | 1·2^−5 | 1·2^−5 | |
-| ring gain at 2.5 and 4.0 GHz, per mA of itune | 2.93 GHz (band 12), 4.58 GHz (band 3) | 3.79 GHz (band 7), 5.24 GHz (band 0) | 2.23 GHz (band 22), 3.66 GHz (band 7) | |
-| first moments of the DAC step and the band switch | 177.2, 141.0 ps | 192.9, 186.9 ps | 117.6, 101.9 ps | within 40 ps of each other |
+| ring gain at 2.5 and 4.0 GHz, per mA of itune | 2.93 GHz (band 12), 4.57 GHz (band 3) | 3.79 GHz (band 7), 5.28 GHz (band 0) | 2.23 GHz (band 22), 3.64 GHz (band 7) | |
+| first moments of the DAC step and the band switch | 163.9, 154.2 ps | 193.1, 187.1 ps | 106.3, 104.2 ps | within 40 ps of each other |
 
-Each column is the model bench of the clean-clone CI run of this tree, with the Ki that the logic applies after reset. The figures come from the model on block parameters measured on the schematic at the corner. Jitter is an estimate from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker parameters because the kit's cards set none. The estimate at ff rose from 2.66 to 2.92 ps with this tree, because the kick deck there took another start and measured a larger impulse sensitivity (failure note on the impulse sensitivity at ff). The ramp runs each direction at N = 10 and 16 from the start whose first hand-over comes latest, by 95% of the ramp, with band maps at −40, 25 and 125 °C and the step table counted at the start temperature (doc/model.md). The maps hold only the bands that N = 10 and N = 16 use (2.5 and 4 GHz), so the ramp and the monitor are judged at those two ratios and not at N = 11 to 15. The ramp, the quantisation loop and the jitter estimate take the DAC as ideal, exactly one LSB a code with no carry error. The tuning bench's seeds show carries that fall by up to 128 LSB at tt (3σ), so these figures hold only for a part whose DAC is monotonic, which the DAC as built is not (design review, finding 41, and the open carry rows). For the 64 cycles after a hand-over the pump runs with its boost leg and the word moves 1, then 1/2 and 1/4 LSB a decision. The DAC step's first moment at tt moved from 165.5 to 177.2 ps with this tree, which we have not explained.
+Each column is the model bench of the clean-clone CI run of this tree, with the Ki that the logic applies after reset. The figures come from the model on block parameters measured on the schematic at the corner. Jitter is an estimate from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker parameters because the kit's cards set none. The ramp runs each direction at N = 10 and 16 from the start whose first hand-over comes latest, by 95% of the ramp, with band maps at −40, 25 and 125 °C and the step table counted at the start temperature (doc/model.md). The maps hold only the bands that N = 10 and N = 16 use (2.5 and 4 GHz), so the ramp and the monitor are judged at those two ratios and not at N = 11 to 15. The ramp, the quantisation loop and the jitter estimate take the DAC as ideal, exactly one LSB a code with no carry error. The tuning bench's seeds show carries that fall by up to 128 LSB at tt (3σ), so these figures hold only for a part whose DAC is monotonic, which the DAC as built is not (design review, finding 41, and the open carry rows). For the 64 cycles after a hand-over the pump runs with its boost leg and the word moves 1, then 1/2 and 1/4 LSB a decision. The band maps run at the loop bench's 3 ps step limit, which moved the ramp's peak at tt from 29.0 to 31.8 ps (failure note on the band map's step limit).
 
 ## Loop
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| band, lock word for 4.0 GHz | 3, 647.6 | 0, 229.7 | 7, 395.6 |
-| ring gain at 4 GHz, per mA of itune | 4.54 GHz | 5.43 GHz | 3.65 GHz |
+| band, lock word for 4.0 GHz | 3, 648.4 | 0, 231.9 | 7, 395.4 |
+| ring gain at 4 GHz, per mA of itune | 4.53 GHz | 5.43 GHz | 3.62 GHz |
 | Gm at itune, DAC LSB | 0.543 mS, 0.122 µA | 0.430 mS, 0.094 µA | 0.697 mS, 0.165 µA |
 | Icp up, down | 43.1, 42.4 µA | 46.8, 46.7 µA | 43.3, 41.9 µA |
 | pump net charge a cycle, centred | −0.137 fC | −0.219 fC | −0.081 fC |
 | divider latency at N = 16 | 89.7 ps | 119.2 ps | 69.4 ps |
 | Ki (control register after reset) | 1·2^−5 | 1·2^−5 | 1·2^−5 |
-| model crossover, phase margin at N = 16 | 7.38 MHz, 63.9° | 8.73 MHz, 59.2° | 6.27 MHz, 63.9° |
-| phase error at the first locked edge | 103 ps | 104 ps | 103 ps |
-| peak phase error, last 40 of 48 cycles | 13.83 ps | 14.06 ps | 15.99 ps |
+| model crossover, phase margin at N = 16 | 7.37 MHz, 63.9° | 8.73 MHz, 59.2° | 6.22 MHz, 63.9° |
+| fit against the probe of the whole core at the lock word | −0.07 LSB (+0.15 LSB at N = 10) | −0.12 LSB | +0.12 LSB |
+| phase error at the first locked edge | 104 ps | 104 ps | 103 ps |
+| peak phase error, last 40 of 48 cycles | 11.64 ps | 13.50 ps | 17.65 ps |
 | word moved towards the lock word | 1 LSB | 1 LSB | 1 LSB |
-| drift before the step | 0.66 ps a cycle | 0.34 ps a cycle | 1.25 ps a cycle |
+| drift before the step | 0.74 ps a cycle | 0.43 ps a cycle | 0.97 ps a cycle |
 | count error, correction sign | 0, 1 | 0, 1 | 0, 1 |
-| step response against the model (e₊ − e₋ against m₊ − m₋) | 3.11% | 3.37% | 1.75% |
-| reference spur | −58.0 dBc | −64.3 dBc | −56.2 dBc |
-| hold case: vp from vref, itune change, slips, relock error | 0.0048 mV, 0.032 LSB, 0, 1.12 ps | | |
+| step response against the model (e₊ − e₋ against m₊ − m₋) | 3.42% (2.70% at N = 10) | 3.41% | 1.02% |
+| reference spur | −57.7 dBc | −63.4 dBc | −54.2 dBc |
+| hold case: vp from vref, itune change, slips, relock error | 0.0048 mV, 0.032 LSB, 0, 3.56 ps | | |
 
 Each column comes from the loop bench of the clean-clone CI run of this tree, on the junction-loaded circuits with the pump's 69-fin mirrors and its boost leg held off, every deck at a 3 ps step limit with KLU and the default tolerances. The figures come from the schematic. The transistor runs are ten reference cycles each, with the ±20 ps step at cycle 2, and the step response is scored on the difference of the two runs against the model's. The hold case runs at tt only.

@@ -163,23 +163,23 @@ Ki comes from `ki_mantissa` and `ki_exponent` in the measured dict. Without them
 
 ### Results on the hand-over cases
 
-The figures below are the model on block parameters measured on the schematic, from the model bench of a clean-clone `.ci/run` of this tree at tt, ss and ff (σ with the quantisation share, band maps at −40, 25 and 125 °C, entries as the logic counts them, the boost leg's currents as measured). Each cell gives the share of the ramp at the first hand-over, its preload error, its kick, the direction's peak and the band map scale of the start.
+The figures below are the model on block parameters measured on the schematic, from the model bench of the clean-clone `.ci/run` of commit c923796 at tt, ss and ff (σ with the quantisation share, band maps at −40, 25 and 125 °C, entries as the logic counts them, the boost leg's currents as measured). Each cell gives the share of the ramp at the first hand-over, its preload error, its kick, the direction's peak and the band map scale of the start.
 
 | case | tt | ss | ff |
 |---|---|---|---|
-| N = 10 heating | 94.2%, −22.3 LSB, +25.4 ps, peak 25.4 ps (×1.1067) | 94.0%, −28.2 LSB, +30.9 ps, peak 31.0 ps (×1.0582) | 94.1%, −16.3 LSB, +21.5 ps, peak 21.5 ps (×1.0962) |
-| N = 10 cooling | 57.9%, −15.4 LSB, +14.5 ps, peak 14.3 ps (×0.9904) | 57.4%, −15.8 LSB, +17.1 ps, peak 17.0 ps (×0.9990) | 57.4%, −12.2 LSB, +13.6 ps, peak 13.6 ps (×0.9591) |
-| N = 16 heating | 92.1%, +26.5 LSB, −31.5 ps, peak 31.7 ps (×0.9644) | 93.1%, +27.3 LSB, −29.2 ps, peak 29.2 ps (×0.9873) | 91.6%, +26.5 LSB, −33.5 ps, peak 33.8 ps (×0.9115) |
-| N = 16 cooling | 94.5%, +27.4 LSB, −28.9 ps, peak 29.0 ps (×0.9974) | 94.6%, +27.2 LSB, −26.5 ps, peak 26.7 ps (×0.9935) | 94.4%, +25.0 LSB, −30.6 ps, peak 30.7 ps (×1.0554) |
-| N = 16 heating, fresh entry | +0.5 LSB, −3.7 ps | +0.3 LSB, −4.2 ps | +0.5 LSB, +4.8 ps |
-| N = 16 cooling, fresh entry | +1.4 LSB, −3.6 ps | +1.2 LSB, +4.5 ps | +1.0 LSB, +4.4 ps |
+| N = 10 heating | 94.2%, −22.6 LSB, +25.4 ps, peak 25.5 ps (×1.1062) | 94.0%, −27.7 LSB, +30.7 ps, peak 30.7 ps (×1.0576) | 94.1%, −15.7 LSB, +20.6 ps, peak 20.8 ps (×1.0954) |
+| N = 10 cooling | 57.5%, −15.9 LSB, +17.5 ps, peak 17.3 ps (×0.9114) | 58.2%, −15.7 LSB, +16.7 ps, peak 16.5 ps (×0.9986) | 57.3%, −11.0 LSB, +12.2 ps, peak 12.1 ps (×0.9343) |
+| N = 16 heating | 91.1%, +23.1 LSB, −25.6 ps, peak 25.6 ps (×0.9639) | 93.1%, +19.5 LSB, −20.2 ps, peak 20.4 ps (×0.9855) | 91.0%, +23.5 LSB, −29.8 ps, peak 29.8 ps (×0.9122) |
+| N = 16 cooling | 94.5%, +29.8 LSB, −31.8 ps, peak 31.8 ps (×0.9993) | 94.6%, +24.1 LSB, −22.8 ps, peak 23.1 ps (×0.9920) | 94.4%, +25.9 LSB, −31.8 ps, peak 31.7 ps (×1.0109) |
+| N = 16 heating, fresh entry | +0.1 LSB, −2.8 ps | +0.5 LSB, +3.4 ps | −0.5 LSB, −5.8 ps |
+| N = 16 cooling, fresh entry | +0.8 LSB, −2.1 ps | +1.1 LSB, +4.7 ps | +0.9 LSB, −5.9 ps |
 
 - Every direction hands over, with no step back and no slip, and the monitor raised no flag on the N = 16 cases. With the 25 °C map the N = 10 cooling ramp hands over at ss and ff as well. Its word rises from 125 to about 25 °C and falls back after, so its latest hand-over comes near 57% of the ramp at every corner.
-- The ramp row (40 ps) is met at every corner, with 31.7, 31.0 and 33.8 ps at tt, ss and ff, on entries up to 28.2 LSB stale.
-- The fresh-entry kicks are 3.6 to 4.8 ps (the project's own row allows 10 ps), so the boost and the tapered gear add little of their own.
+- The ramp row (40 ps) is met at every corner, with 31.8, 30.7 and 31.7 ps at tt, ss and ff, on entries up to 29.8 LSB stale, with the band maps at the loop bench's 3 ps step limit (failure note on the band map's step limit).
+- The fresh-entry kicks are 2.1 to 5.9 ps (the project's own row allows 10 ps), so the boost and the tapered gear add little of their own.
 - Before the boost, with the gear of 8, 4 and 1 LSB, the same kind of run of the model bench gave 36.4, 45.6 and 37.8 ps and fresh kicks of 20.7 to 34.8 ps (failure note on stale hand-overs).
-- The largest scales (×1.107 at tt, ×1.096 at ff, both N = 10 heating) are a ring 10 to 11% faster than the one measured.
-- The bench's whole CPU (`cpu_total_s`) was 1272, 1042 and 1807 s at tt, ss and ff, of which the ngspice decks (`cpu_s`) took 1032, 774 and 1567 s, with the bench beside every other one of the sign-off run.
+- The largest scales (×1.106 at tt, ×1.095 at ff, both N = 10 heating) are a ring 10 to 11% faster than the one measured.
+- The bench's whole CPU (`cpu_total_s`) was 1164, 1037 and 1670 s at tt, ss and ff, of which the ngspice decks (`cpu_s`) took 931, 792 and 1429 s, with the bench beside every other one of the sign-off run.
 
 ### Monitor
 

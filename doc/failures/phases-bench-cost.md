@@ -37,6 +37,9 @@ Each figure is the bench's own cpu_s and its parts, from `signoff sim signoff/ho
 | tt | this tree | 820 s (63 runs) | 609 s | 120 s | 1,550 s (25.8 min) | 4.4 to 1.6 | sim tt |
 | ff | this tree | 1,158 s (61 runs) | 888 s | 155 s | 2,201 s (36.7 min) | 7.1 to 10.7 | sim ff |
 | ss | this tree | 845 s (64 runs) | 574 s | 185 s | 1,604 s (26.7 min) | 10.5 to 5.2 | sim ss |
+| tt | this tree | 1,142 s | 852 s | 146 s | 2,141 s (35.7 min) | 13 to 18 | clean-clone CI run of commit c923796 |
+| ss | this tree | 1,141 s | 809 s | 173 s | 2,123 s (35.4 min) | 13 to 18 | the same run |
+| ff | this tree | 1,566 s | 1,191 s | 181 s | 2,937 s (48.9 min) | 13 to 18 | the same run |
 
 The two ss runs ran the same range decks and read the same frequencies, and their range runs still took 568 and 659 CPU-s. Load alone moves a figure by that much, so the seed runs' count is the better measure of the change. At tt, ss and ff a seed took 2.1, 2.1 and 2.0 runs on average, against 2.4 in the ss run of commit d667f37.
 
