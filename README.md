@@ -59,6 +59,8 @@ The model and oscillator benches run at tt, ss and ff, and their figures at ever
 
 ![Settling run at tt](doc/plots/lock_transient.png)
 
+The plot is made by `make plots` (scripts/plots.py) from the loop bench's settling run at tt in the clean-clone CI run of commit c923796.
+
 Rows of the specification that are not met or not built yet stand in `signoff/pending` with their reasons, and CI prints that list before the sign-off report. That list is the one list of what is still open.
 
 ## Transistor benches
