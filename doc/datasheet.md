@@ -1,6 +1,6 @@
 # hopvine-strobe datasheet
 
-Every figure here comes from the schematic (ASAP7 BSIM-CMG models in ngspice 45, junction areas and perimeters on every transistor by the rule in circuits/README.md at BSIM-CMG's default junction capacitance, estimated wire loads of 0.15 fF a local net, ideal resistors and capacitors scaled by the corner). Nothing analog is drawn on this kit, so no figure comes from an extracted layout. Each table names the run that made it. Figures of the loop bench and of the oscillator rows are the ones that `signoff run signoff/hopvine.toml` prints; the block figures come from `signoff sim signoff/hopvine.toml BENCH --corner X` runs of the block benches, which CI does not run yet.
+Every figure here comes from the schematic (ASAP7 BSIM-CMG models in ngspice 45, junction areas and perimeters on every transistor by the rule in circuits/README.md at BSIM-CMG's default junction capacitance, estimated wire loads of 0.15 fF a local net, ideal resistors and capacitors scaled by the corner). Nothing analog is drawn on this kit, so no figure comes from an extracted layout. Each table names the run that made it. Figures of the loop bench and of the oscillator rows are the ones that `signoff run signoff/hopvine.toml` prints; the block figures come from `signoff sim signoff/hopvine.toml BENCH --corner X` runs of the block benches where the run column says so. A row marked CI comes from the clean-clone `.ci/run` of commit c923796.
 
 ## Corners
 
@@ -48,9 +48,9 @@ Every figure here comes from the schematic (ASAP7 BSIM-CMG models in ngspice 45,
 | oscillator | lowest and highest at the other temperature end | 1.325, 5.053 GHz (125 °C) | 0.923, 4.627 GHz (−40 °C) | 1.898, 5.852 GHz (125 °C) | CI |
 | oscillator | smallest overlap at the other temperature end | 0.465 (bands 0 to 15) | 0.417 (bands 0 to 10) | 0.643 (bands 4 to 27) | CI |
 | oscillator | up step of the 4 GHz pair, at the corner and the other end | 452.4, 468.9 LSB (pair 3/4), 3.66% | 622.4, 603.4 LSB (pair 0/1), 3.06% | 299.0, 323.6 LSB (pair 7/8), 8.23% | CI |
-| oscillator | ring gain at the band nearest 4 GHz, per mA of itune | 4.60 GHz (band 3) | 5.28 GHz (band 0) | 3.62 GHz (band 7) | CI |
-| oscillator | lag of ph2 behind ph0, worst phase-order error (no mismatch) | 89.98°, 0.45° | 90.86°, 1.30° | 90.19°, 0.47° | CI |
-| oscillator | power of the oscillator and its tuning path | 5.55 mW | 4.18 mW | 7.74 mW | CI |
+| oscillator | ring gain at the band nearest 4 GHz, per mA of itune | 4.59 GHz (band 3) | 5.28 GHz (band 0) | 3.62 GHz (band 7) | CI |
+| oscillator | lag of ph2 behind ph0, worst phase-order error (no mismatch) | 89.97°, 0.36° | 90.85°, 1.29° | 90.37°, 0.37° | CI |
+| oscillator | power of the oscillator and its tuning path | 5.61 mW | 4.25 mW | 7.81 mW | CI |
 | DAC | LSB, full scale | 0.121, 124 µA | | | `signoff sim … tuning`, before the junction areas |
 | DAC | worst DNL, INL, no mismatch | 0.018, 0.42 LSB | | | `signoff sim … tuning`, before the junction areas |
 | transconductor | Gm at itune, linearity over ±60 mV | 0.551 mS, 1.1% | | | `signoff sim … tuning`, before the junction areas |
