@@ -54,3 +54,15 @@ The bench is still above the 20 CPU-minutes a corner that the sign-off budget le
 | ff | 11.82 ps | 11.87 ps | 6 | 6 (seeds 4, 10, 11, 12, 18 and 21, slowest setting 2.66 to 3.03 GHz) | last clean-clone CI run, then sim ff |
 
 The figures come from the schematic. The range decks are unchanged apart from the .nodeset hint of the fastest setting's start, and the ss run read every seed's fastest and slowest setting to the same four decimals as commit d667f37, so no range count moved. The seeds now land on other bands and words within 1% of 4 GHz. At ss, where both runs exist seed by seed, no seed's worst spacing error moved by more than 0.24 ps (seed 3, at 3.9686 against 4.0334 GHz, seed 30 0.15 ps, every other seed 0.14 ps or less), and the figure moved by 0.04 ps. At tt it rose by 0.22 ps against the last clean-clone CI run, for which no seed-by-seed record is kept.
+
+## Fourth ring attempt
+
+The tt run on a tree with the ring's common-mode sense (failure note on ring offsets, fourth attempt) took 1,785 s (29.8 CPU-minutes) at a load of 5.1 to 5.9, with 910 s in 60 seed runs, 716 s in the range runs and 159 s in the search and starts. That ring was not committed, and the bench itself is unchanged.
+
+We looked for a cut that leaves every figure where it is, at tt on decks and the netlist of the clean-clone CI run of commit c923796, run outside signoff:
+
+- The held start's operating point and the parse take 0.57 CPU-s of a 17.6 CPU-s whole run (seed 13, band 3, word 455). The cost is the transient, and it scales with the simulated time and the device count.
+- Saving only the eight phases (`.save`) wrote the same waveforms to the last digit. The whole run took 16.6 and 22.2 CPU-s with it and 17.8 and 18.2 CPU-s without, in alternate runs at a load of 4 to 5, so any saving lies within the spread that load gives. It was not taken.
+- The aiming run at an 8 ps step limit instead of 3 ps. The 30 seeds' ratios to the same run without offsets agreed with those of the CI run within 0.25% (σ 0.11%), so the aim would not suffer. But the run still took 172 time points against 218, because the truncation error and not the step limit sets most steps, and the 31 runs took 293.7 CPU-s against 249.5 CPU-s for the same runs at 3 ps, both at a load of 4 to 5. We think the larger steps need more Newton iterations each. It was not taken.
+
+Nothing here reaches the 20 CPU-minutes a corner. The spacing and aiming runs carry the tuning path without offsets, and its DAC alone is 453 of about 1,590 devices there, with no parallel instances to merge. The range runs are about 40% of the bench and must keep the seeded tuning path. These are where a cut would have to come from.

@@ -72,3 +72,57 @@ The bench was then made cheaper without changing the spacing measure (failure no
 | ss | 11.20 ps | 6.07 ps | 1.71 ps | 10.42 ps (seed 13) | 3.962 to 4.039 GHz | 0 to 1 | 73 | 28.7 min | sim ss |
 
 Each figure is within 0.03 ps of the third attempt's own, so the switched start does not move the measure. The ff run stopped in a range run before its spacing figure (failure note on the range run's NaN at ff). The row is still missed by a factor of about 1.9.
+
+## Fourth attempt
+
+We first split the error of the third ring by group again, now with every line carrying its offset. Seeds 1 to 8 ran at tt at the band and word that the clean-clone CI run of commit c923796 gave each of them, through the bench's own run function on this tree's netlist (schematic), with the offsets of one group at a time. With all offsets on, these runs repeat that CI run's worst errors to 0.01 ps.
+
+| offsets on | mean of the seeds' worst pair error |
+|---|---|
+| every device | 6.34 ps |
+| starving feet | 3.66 ps |
+| starving heads | 2.24 ps |
+| ring inverters | 2.29 ps |
+| latches | 0.67 ps |
+| buffers' first stage | 2.53 ps |
+| buffers' other stages | 1.24 ps |
+| mirror diode, leg and pmos diode | 0.24 ps |
+| band driver, band banks, prescaler, counters and div8 | 0.24 ps |
+
+The deck without offsets gives 0.23 ps at band 3 and word 653, so the last two groups add nothing.
+
+With offsets on the feet alone the rising and falling errors of a pair have opposite signs, and both alternate from pair to pair (seed 1 rising +2.63, −2.16, +1.97 and −2.36 ps, falling −3.28, +2.77, −2.96 and +3.41 ps over the first four pairs). The ring carries two trains of edges, the rising edges of the even phases with the falling edges of the odd ones, and the rising edges of the odd phases with the falling edges of the even ones. Each train is driven by the heads of one parity of stage and the feet of the other, and only the latches hold the two trains together. A stage whose head and foot differ therefore hurries one train and holds back the other, and the two trains slide apart by the alternating sum of the four stages' head-to-foot imbalances. An error common to every head, such as that of the mirror, cancels in that sum, which is why the mirror group gives only the floor. The stage delays themselves move far less (seed 1, feet alone, 0.33 ps as the mean of the rising and falling errors of the first pair against 2.95 ps as half their difference).
+
+We then tried the following on the ring:
+
+1. One head node and one foot node shared by all four stages, so that every head and foot offset is common. The deck without offsets ran at 9.98 GHz at band 3 and word 653. We think each edge then drew on the charge of all four stages' nodes and was hardly starved. This was not taken further.
+2. Common-mode sense on each stage. The gates of each stage's 30 heads were taken off pbias and driven from the midpoint of two resistors from the stage's own outputs (p0 and p4 for stage 0). The leg and pmos diode stayed in place. A head that is stronger than its foot lifts the outputs' common mode and so its own gate. Seeds 1 to 8 at the settings above gave:
+
+   | sense | deck without offsets at band 3, word 653 | its worst error | mean of the seeds' worst error |
+   |---|---|---|---|
+   | none (third ring) | 4.0034 GHz | 0.23 ps | 6.34 ps |
+   | 20 kΩ from each output | 4.3877 GHz | 0.83 ps | 3.73 ps |
+   | 5 kΩ from each output | 4.4304 GHz | 0.24 ps | 3.61 ps |
+   | 20 kΩ from each output and 10 kΩ from pbias | 4.4294 GHz | 0.46 ps | 4.13 ps |
+
+   At these settings the seeds with the sense ran at 4.2 to 4.9 GHz, and each error is judged against its own cycle's eighth. With the 5 kΩ sense the seeds gave 2.47 ps with every offset but the buffers' and 1.54 ps with offsets on the inverters alone (2.29 ps without the sense). The sense therefore takes out the feet and heads' share and part of the inverters', and the buffers are left as the largest single group.
+
+   The phases bench on a tree with the 5 kΩ sense (`signoff sim signoff/hopvine.toml phases --corner tt`, schematic) gave:
+
+   | figure | third ring, clean-clone CI run of commit c923796 | 5 kΩ sense, sim tt |
+   |---|---|---|
+   | phase_spacing | 11.55 ps | 7.82 ps |
+   | \|mean\|, σ | 6.23 ps, 1.78 ps | 4.26 ps, 1.19 ps |
+   | worst seed | 10.55 ps (seed 13) | 7.77 ps (seed 30) |
+   | nominal setting without offsets | band 3, word 653, 4.0034 GHz, 0.23 ps | band 4, word 304, 4.0071 GHz, 0.24 ps |
+   | seeds' bands | 1 to 4 | 3 to 6 |
+   | fastest and slowest setting without offsets | 5.129 and 1.285 GHz | 5.548 and 1.447 GHz |
+   | range_seeds | 1 (seed 9, 3.897 GHz at the fastest setting) | 0 (seed 9 slowest at the fastest setting, 4.784 GHz, seed 4 fastest at the slowest, 1.946 GHz) |
+   | seed runs | 63 | 60 |
+   | CPU | 2,141 s at a load of 13 to 18 | 1,785 s at a load of 5.1 to 5.9 |
+
+   The row is still missed by 1.8 ps at tt. The deck without offsets runs 8 to 13% faster at every setting that was run. We think the cause is that the resistors also carry current from a stage's high output to its low one and so weaken the latch, since holding the midpoint towards pbias (the last variant) did not bring the frequency back. The band of 4 GHz, the band maps, the loop's fit and the model would all move with it, and ss, ff and the oscillator bench were not run, so the ring keeps its third design and the sense is not committed.
+
+3. The buffers' first stage as four instances of one fin instead of two of two, on the ring with the 5 kΩ sense (same seeds and settings as above). The seeds gave 3.69 ps against 3.61 ps. The extra lines change the offsets drawn for every later device, so eight seeds cannot show a change of this size, and the split was not taken further.
+
+The sense is the lever that works, and the next attempt should keep it and give the ring back its frequency at every band and corner, for example by sensing through capacitors with a weak resistor for the level, or by resizing the heads or the latch against the extra load, and then take the buffers' share down. If σ keeps its proportion to the mean, the figure reaches 6 ps at a mean of about 3.3 ps over the 30 seeds, about 2.8 ps on seeds 1 to 8. The ring with the sense already gives 2.47 ps there without the buffers, so the buffers' share (about 2.6 ps with the sense) must fall to about 1.2 ps.
