@@ -57,7 +57,7 @@ The figures come from the schematic. The range decks are unchanged apart from th
 
 ## Fourth ring attempt
 
-The tt run on a tree with the ring's common-mode sense (failure note on ring offsets, fourth attempt) took 1,785 s (29.8 CPU-minutes) at a load of 5.1 to 5.9, with 910 s in 60 seed runs, 716 s in the range runs and 159 s in the search and starts. That ring was not committed, and the bench itself is unchanged.
+The tt run on a tree with the ring's common-mode sense (failure note on ring offsets, fourth attempt) took 1,785 s (29.8 CPU-minutes) at a load of 5.1 to 5.9, with 910 s in 60 seed runs, 716 s in the range runs and 159 s in the search and starts. The ss run took 1,659 s (27.7 CPU-minutes) at a load of 4.5 to 4.3, with 824 s in 61 seed runs, 621 s in the range runs and 215 s in the search and starts. That ring was not committed, and the bench itself is unchanged.
 
 We looked for a cut that leaves every figure where it is, at tt on decks and the netlist of the clean-clone CI run of commit c923796, run outside signoff:
 

@@ -107,21 +107,23 @@ We then tried the following on the ring:
 
    At these settings the seeds with the sense ran at 4.2 to 4.9 GHz, and each error is judged against its own cycle's eighth. With the 5 kΩ sense the seeds gave 2.47 ps with every offset but the buffers' and 1.54 ps with offsets on the inverters alone (2.29 ps without the sense). The sense therefore takes out the feet and heads' share and part of the inverters', and the buffers are left as the largest single group.
 
-   The phases bench on a tree with the 5 kΩ sense (`signoff sim signoff/hopvine.toml phases --corner tt`, schematic) gave:
+   The phases bench on a tree with the 5 kΩ sense (schematic) gave:
 
-   | figure | third ring, clean-clone CI run of commit c923796 | 5 kΩ sense, sim tt |
-   |---|---|---|
-   | phase_spacing | 11.55 ps | 7.82 ps |
-   | \|mean\|, σ | 6.23 ps, 1.78 ps | 4.26 ps, 1.19 ps |
-   | worst seed | 10.55 ps (seed 13) | 7.77 ps (seed 30) |
-   | nominal setting without offsets | band 3, word 653, 4.0034 GHz, 0.23 ps | band 4, word 304, 4.0071 GHz, 0.24 ps |
-   | seeds' bands | 1 to 4 | 3 to 6 |
-   | fastest and slowest setting without offsets | 5.129 and 1.285 GHz | 5.548 and 1.447 GHz |
-   | range_seeds | 1 (seed 9, 3.897 GHz at the fastest setting) | 0 (seed 9 slowest at the fastest setting, 4.784 GHz, seed 4 fastest at the slowest, 1.946 GHz) |
-   | seed runs | 63 | 60 |
-   | CPU | 2,141 s at a load of 13 to 18 | 1,785 s at a load of 5.1 to 5.9 |
+   | figure | third ring at tt, clean-clone CI run of commit c923796 | 5 kΩ sense at tt | third ring at ss, the same CI run | 5 kΩ sense at ss |
+   |---|---|---|---|---|
+   | phase_spacing | 11.55 ps | 7.82 ps | 11.25 ps | 9.24 ps |
+   | \|mean\|, σ | 6.23 ps, 1.78 ps | 4.26 ps, 1.19 ps | 6.07 ps, 1.73 ps | 4.87 ps, 1.46 ps |
+   | worst seed | 10.55 ps (seed 13) | 7.77 ps (seed 30) | 10.43 ps (seed 13) | 9.80 ps (seed 30) |
+   | nominal setting without offsets | band 3, word 653, 4.0034 GHz, 0.23 ps | band 4, word 304, 4.0071 GHz, 0.24 ps | band 0, word 235, 4.0050 GHz, 0.48 ps | band 2, word 438, 4.0002 GHz, 0.40 ps |
+   | seeds' bands | 1 to 4 | 3 to 6 | 0 to 1 | 1 to 3 |
+   | fastest and slowest setting without offsets | 5.129 and 1.285 GHz | 5.548 and 1.447 GHz | 4.398 and 0.952 GHz | 4.819 and 1.075 GHz |
+   | range_seeds | 1 (seed 9, 3.897 GHz at the fastest setting) | 0 (seed 9 slowest at the fastest setting, 4.784 GHz, seed 4 fastest at the slowest, 1.946 GHz) | 8 (down to 3.600 GHz at the fastest setting) | 0 (seed 9, 4.316 GHz, seed 4, 1.345 GHz) |
+   | seed runs | 63 | 60 | 64 | 61 |
+   | CPU | 2,141 s at a load of 13 to 18 | 1,785 s at a load of 5.1 to 5.9 | 2,123 s at a load of 13 to 18 | 1,659 s at a load of 4.5 to 4.3 |
 
-   The row is still missed by 1.8 ps at tt. The deck without offsets runs 8 to 13% faster at every setting that was run. We think the cause is that the resistors also carry current from a stage's high output to its low one and so weaken the latch, since holding the midpoint towards pbias (the last variant) did not bring the frequency back. The band of 4 GHz, the band maps, the loop's fit and the model would all move with it, and ss, ff and the oscillator bench were not run, so the ring keeps its third design and the sense is not committed.
+   The sense columns come from `signoff sim signoff/hopvine.toml phases --corner tt` and `--corner ss` on that tree. At ss the worst seed is the same seed 30 as at tt, and the figure improved by less (18% against 32%).
+
+   The row is still missed, by 1.8 ps at tt and 3.2 ps at ss. The range_seeds row is met at both corners on that tree, because the deck without offsets runs 8 to 13% faster at every setting that was run, so its fastest setting has more room above 4.2 GHz. We think the cause is that the resistors also carry current from a stage's high output to its low one and so weaken the latch, since holding the midpoint towards pbias (the last variant) did not bring the frequency back. The band of 4 GHz, the band maps, the loop's fit and the model would all move with it, and ff and the oscillator bench were not run, so the ring keeps its third design and the sense is not committed.
 
 3. The buffers' first stage as four instances of one fin instead of two of two, on the ring with the 5 kΩ sense (same seeds and settings as above). The seeds gave 3.69 ps against 3.61 ps. The extra lines change the offsets drawn for every later device, so eight seeds cannot show a change of this size, and the split was not taken further.
 
