@@ -327,6 +327,16 @@ the open-items list ``signoff/pending`` under its own key until it does.
        bench), met in ``signoff sim`` at tt (count 0, sign 1, agreement 2.73%). The settling deck's
        operating point at ff is seeded at the fitted itune of word 0, and every loop row judged at ff
        is met in ``signoff sim`` at ff.
+   * - 41
+     - The DAC's carries are not in the loop.
+     - serious
+     - Not yet fixed in the circuit. A segmented DAC whose carries cannot fall (the unit being filled
+       reaches itune through five binary buses) was built and taken back, because its buses did not
+       settle at the staircase's 0.5 ns a code and its 1-LSB dummies would need about 45 instances each
+       for the carry row. Splitting the pedestal and unit references into instances left the spread
+       where it was, since the bias core's own offsets set it (failure note on DAC carry mismatch).
+     - ``dac_carry_dnl`` and ``dac_carry_monotonic`` (tuning bench at tt, ss and ff), open with their
+       figures. The ramp and quantisation loop on seeded DAC transfers are not built.
    * - 42
      - The pump's vref node follows its mismatch, and the boost leg's own charge is never measured.
      - fatal
@@ -340,7 +350,10 @@ the open-items list ``signoff/pending`` under its own key until it does.
      - fatal
      - Not yet fixed in the circuit. The ring's mirror, starving devices and inverters are parallel
        instances, each phases seed is brought to 4 GHz with its own band and word, and every seed runs
-       its fastest and slowest setting with the tuning path seeded too.
+       its fastest and slowest setting with the tuning path seeded too. Each stage's heads driven from
+       a common-mode sense of its own outputs brought every seed into range at tt and ss, but the deck
+       without offsets ran 8 to 13% faster, so the sense is not committed (failure note on ring
+       offsets, fourth attempt).
      - ``range_seeds`` (phases bench at tt, ss and ff), open with its figures (1, 8 and 6 seeds of 30
        miss in ``signoff sim``); ``phase_spacing`` on the same seeds.
 
