@@ -342,7 +342,10 @@ the open-items list ``signoff/pending`` under its own key until it does.
      - fatal
      - Not yet fixed in the circuit. The detector bench starts each seed from its own operating point
        with the PFD reset, prints vref and the pump's net charge a cycle at lock for every seed, and
-       judges vref's shift from its level without offsets.
+       judges vref's shift from its level without offsets. Dumps held at vp by a follower met the row
+       at tt, ss and ff, but the seeded decks cost three times their CPU and the follower is too weak
+       for the boosted legs, so that cell is not in the tree (failure note on vref following the
+       pump's mismatch).
      - ``vref_shift`` (detector bench at tt, ss and ff), open with its figures. The model bench's
        ramp with the boosted pump's net charge is not built.
    * - 43

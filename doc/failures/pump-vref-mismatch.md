@@ -23,3 +23,25 @@ Each source and sink is one stack of four devices, so its current carries the of
 ## Fix
 
 Not made here. The level at which the dumps land must be held by something other than their own balance: vref driven by a buffer from the divider, or the dumps steered into a node that a unity-gain buffer holds at vp, so that the current switched away from vp never changes vref. Both legs should also come from instances, and the boosted pump's net charge at zero error must then be measured and carried in the ramp. The vref_shift row stays open with the figures above.
+
+## Attempt: a dump node held at vp, not in the tree
+
+We built the second of these and ran it, and it is kept out of the tree for its CPU. Both legs' dump switches went to a new node, vdump, which a five-transistor OTA held at vp as a unity-gain follower (nmos slvt input pair of 32 one-fin instances a side, pmos mirror of 8 four-fin instances a side, an 80 uA tail copied from nbias, 1 pF on vdump). The main and boost legs and their reference stacks were built from instances (6 or 12 × 23 fins in the sources, 3 or 6 × 23 in the sinks, 8 instances a position in the reference stacks), with the pmos side at half its density for the crossing (failure note on the pump's mismatch at ss and 125 C with passives at -20%). The bias core was rebuilt with it (failure note on the bias core under mismatch).
+
+`signoff sim signoff/hopvine.toml detector` at each corner on that cell (schematic, 30 seeds, two workers):
+
+| corner | vref without offsets | vref_shift | worst drift over a run | static_phase_error | pump gain over seeds | cpu_s |
+|---|---|---|---|---|---|---|
+| tt | 350.0 mV | 0.00 mV | −1.16 mV | 2.189 ps | 30.1 to 56.1 uA | 1649 |
+| ss | 332.5 mV | 0.00 mV | −1.57 mV | 4.827 ps | 35.8 to 56.4 uA | 1993 |
+| ff | 367.5 mV | 0.00 mV | −0.80 mV | 2.259 ps | 28.1 to 63.6 uA | 1718 |
+
+Every seed's vref sat at its level without offsets, so the row was met at every corner. The pump bench kept its rows (mismatch 1.15%, 1.96% and 0.67% at tt, ss and ff), with Icp without offsets 1.0%, 1.7% and 0.8% higher than before.
+
+The cell was not committed for three reasons:
+
+- Each seeded detector deck took 50 to 75 CPU-s against about 20 before, so the bench took 27.5, 33.2 and 28.6 CPU-minutes against 8.2, 10.8 and 9.0 in the last clean-clone CI run. The pump and bias benches run their decks with the instances unmerged and took 742 s and 185 s at tt against 159 s and 28 s. Together that is about 110 CPU-minutes more for the sign-off run, which is already over its budget.
+- The follower's 80 uA tail is less than the current it must take while boost is asserted (three times Icp in each leg), where the 1 pF on vdump covers only short pulses.
+- The loop, model, oscillator and power benches were not run on the new cells.
+
+The row stays open with the figures of the tree. The cell comes back with seeded decks that fit the budget and a follower sized for the boosted legs.
