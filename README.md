@@ -96,17 +96,19 @@ The model bench measures Icp, R, Cripple, Gm, the DAC LSB and step, the band map
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop (tt with the runs at N = 10 and the hold case) | 69.3 | 29.6 | 41.0 |
-| phases | 35.7 | 35.4 | 48.9 |
-| tuning | 24.6 | 38.4 | 24.3 |
-| model, the whole bench with its Python ramp and Icarus | 19.4 | 17.3 | 27.8 |
-| detector | 8.2 | 10.8 | 9.0 |
+| loop (tt with the runs at N = 10 and the hold case) | 60.8 | 27.9 | 34.7 |
+| phases | 26.1 | 25.4 | 33.2 |
+| model, the whole bench with its Python ramp and Icarus | 18.4 | 16.4 | 25.6 |
+| tuning | 14.6 | 23.7 | 14.1 |
 | oscillator | 8.1 | 8.0 | 9.6 |
-| hand-over | 2.9 | 2.7 | 3.8 |
-| power | 2.2 | | |
+| detector | 7.5 | 9.7 | 7.9 |
+| hand-over | 2.2 | 2.0 | 2.5 |
+| power | 2.1 | | |
 | logic | 2.1 | | |
 
-The table gives CPU-minutes from each command's own `cpu_s` (`cpu_seconds` for the logic bench, `cpu_total_s` for the model bench) in the clean-clone `.ci/run` of commit c923796 with an empty HOME. That run took 70 minutes wall and ended SIGNOFF OPEN, with 39 of 49 rows met and every failing row on the open-items list. `.ci/run` takes the CPU of every process that the sign-off run started, Python and the deck benches included, from the shell's own accounting: 507.8 CPU-minutes, over the 450 that the sign-off run must keep within, while the wall time stays under its 75 minutes on 8 cores. The overrun stands in the open-items list. CI runs about eight commands at once and each bench two workers of its own, so the machine ran at a load of 13 to 18 on 8 cores for most of the run, and load raises every process's CPU. The tuning bench, which this tree did not change, took 24.6, 38.4 and 24.3 CPU-minutes against 16.4, 26.1 and 15.8 in the clean-clone run of commit d6465ad, and the phases bench took 35.7, 35.4 and 48.9 against 25.8, 26.7 and 36.7 in `signoff sim` runs of this tree at a load of 2 to 11. The oscillator fit of the loop bench now reads eight settled cycles and a fourth point, which took 5.5, 5.7 and 7.6 CPU-minutes a fit at tt, ss and ff against 3.2, 2.6 and 3.8 in an earlier clean-clone run (failure note on the fit's window).
+The table gives CPU-minutes from each command's own `cpu_s` (`cpu_seconds` for the logic bench, `cpu_total_s` for the model bench) in the clean-clone `.ci/run` of commit ea0dc7c with an empty HOME. That run took 61 minutes wall (the sign-off run 60 minutes) and ended SIGNOFF OPEN, with 39 of 49 rows met and every failing row on the open-items list. Its circuits and benches are those of commit c923796, and every figure of its report is the same as in that commit's run. `.ci/run` takes the CPU of every process that the sign-off run started, Python and the deck benches included, from the shell's own accounting: 402.4 CPU-minutes, within the 450 that the sign-off run must keep within.
+
+CI gives each bench one worker of its own and the loop bench three, and lists the longest benches first. With two workers a bench, the run of commit c923796 held the machine at a load of 13 to 18 on 8 cores and took 507.8 CPU-minutes in 70 minutes wall. This run stayed at a load of about 12 in its first half and under 10 after that. The loop bench took 123.4 CPU-minutes against 139.9 and the tuning bench 52.4 against 87.3, while the oscillator bench took the same. The phases bench is still over the 20 CPU-minutes a corner that the budget leaves it (failure note on the phases bench's cost).
 
 ## Commands
 

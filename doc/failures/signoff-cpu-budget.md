@@ -52,3 +52,20 @@ We looked at three more savings and made none of them:
 - A probe shared by both N cannot place the reference. The reference goes on the probe's own divided edges, so the probe must be the same deck as the locked runs up to their first edge, and band, word and divider program differ between N.
 - The locked runs cannot start sooner. They start one divided period after the probe's first divided edge so that the preset edge is paired before release (failure note on the unpaired preset edge at N = 10), which is 7.7 ns at N = 16 and 9.2 ns at N = 10 here.
 - Windows in the hold case would save few steps. While held, the four edges of each cycle (both clocks, rising and falling) would each need a window, which fills about half of each cycle, and after release the divided edges move by up to 0.8 of a cycle, where no window can be placed ahead of them.
+
+## Over the budget again at a load of 13 to 18
+
+The clean-clone run of commit c923796 took 507.8 CPU-minutes in 70 minutes wall, again over the 450. Its benches each ran two workers beside signoff's own commands, and the loop bench four, so the machine stayed at a load of 13 to 18 on 8 cores. The tuning bench, which had not changed, took about 50% more CPU than in an earlier run.
+
+CI now gives every bench one worker (`HOPVINE_WORKERS=1` in `.ci/run`) and the loop bench three, the tuning bench's time-out allows for its one worker, and the configuration lists the model and tuning benches after the phases bench. The clean-clone run of commit ea0dc7c, on the same circuits and benches, took 402.4 CPU-minutes in 61 minutes wall, with every figure of its report the same as in the run of c923796. Its load was about 12 in the first half and under 10 after that.
+
+| bench | c923796, CPU-minutes | ea0dc7c, CPU-minutes |
+|---|---|---|
+| loop, three corners | 139.9 | 123.4 |
+| phases | 120.0 | 84.7 |
+| tuning | 87.3 | 52.4 |
+| model | 64.5 | 60.4 |
+| detector | 28.0 | 25.1 |
+| oscillator | 25.7 | 25.7 |
+
+The oscillator bench, which runs first, took the same CPU in both runs, so the saving comes from the later part of the run, where the load fell. The phases bench is still over its 20 CPU-minutes a corner (failure note on the phases bench's cost).
