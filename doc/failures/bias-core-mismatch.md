@@ -21,6 +21,6 @@ Not made here. N1 to N4 need enough instances, or a larger gate-voltage differen
 
 ## Attempt: the core from instances, not in the tree
 
-We ran the core at eight times its current with Rs at 1.92 kOhm, so that ng and pg keep their levels, with K = 8 (73 mV on Rs against 52 mV). N1, N3 and N4 were 32 one-fin instances each, N2 64 four-fin instances and Ncp 8 one-fin instances. The bias bench's outputs without offsets stayed within 0.6% (i_cp 9.885, 10.996 and 9.925 uA at tt, ss and ff), and the core added about 66 uA at tt. The detector bench on that cell and the new pump (failure note on vref following the pump's mismatch) printed the core current's spread, 3 sigma over the mean, at 14.04%, 9.96% and 18.13% at tt, ss and ff, with no seed under 91% of the mean at tt and a pump gain of at least 28.1 uA at every seed.
+We ran the core at eight times its current with Rs at 1.92 kOhm, so that ng and pg keep their levels, with K = 8 (73 mV on Rs against 52 mV). N1, N3 and N4 were 32 one-fin instances each, N2 64 four-fin instances and Ncp 8 one-fin instances. On that cell (commit 5c48a16, not merged) the bias bench's outputs without offsets stayed within 0.6% (`signoff sim signoff/hopvine.toml bias` at each corner, schematic: i_cp 9.885, 10.996 and 9.925 uA at tt, ss and ff), and the core added about 66 uA at tt. `signoff sim signoff/hopvine.toml detector` on that cell and the new pump (failure note on vref following the pump's mismatch) printed the core current's spread, 3 sigma over the mean, at 14.04%, 9.96% and 18.13% at tt, ss and ff, with no seed under 91% of the mean at tt and a pump gain of at least 28.1 uA at every seed.
 
 It is kept out of the tree with the pump, for the CPU of the seeded and unmerged decks (the bias bench took 185 to 215 s against 28 s). The case stays open.

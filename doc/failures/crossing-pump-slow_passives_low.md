@@ -30,4 +30,4 @@ Whichever is chosen, the pump bench must be run again at tt, ss, ff and this cro
 
 ## Attempt, not in the tree
 
-The pmos side of the pump at half its density (Npd and Npc at 32 fins a position, the source at 138, the same ratio) with the dump node held at vp (failure note on vref following the pump's mismatch) gave 4.91% at this crossing (up 73.85 uA, down 71.44 uA; `signoff sim studies/crossings.toml pump --corner slow_passives_low`, schematic), 0.09 points inside the row. Up switches at 32 fins with a weaker follower gave 7.69%. That cell is not in the tree, so the case stays open.
+The pmos side of the pump at half its density (Npd and Npc at 32 fins a position, the source at 138, the same ratio) with the dump node held at vp (failure note on vref following the pump's mismatch) gave 4.91% at this crossing on commit 5c48a16 (not merged) (up 73.85 uA, down 71.44 uA; `signoff sim studies/crossings.toml pump --corner slow_passives_low`, schematic), 0.09 points inside the row. Up switches at 32 fins with a weaker follower gave 7.69%. That cell is not in the tree, so the case stays open.

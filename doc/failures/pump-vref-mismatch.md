@@ -28,7 +28,7 @@ Not made here. The level at which the dumps land must be held by something other
 
 We built the second of these and ran it, and it is kept out of the tree for its CPU. Both legs' dump switches went to a new node, vdump, which a five-transistor OTA held at vp as a unity-gain follower (nmos slvt input pair of 32 one-fin instances a side, pmos mirror of 8 four-fin instances a side, an 80 uA tail copied from nbias, 1 pF on vdump). The main and boost legs and their reference stacks were built from instances (6 or 12 × 23 fins in the sources, 3 or 6 × 23 in the sinks, 8 instances a position in the reference stacks), with the pmos side at half its density for the crossing (failure note on the pump's mismatch at ss and 125 C with passives at -20%). The bias core was rebuilt with it (failure note on the bias core under mismatch).
 
-`signoff sim signoff/hopvine.toml detector` at each corner on that cell (schematic, 30 seeds, two workers):
+`signoff sim signoff/hopvine.toml detector` at each corner on that cell (commit 5c48a16, kept on its own branch and not merged; schematic, 30 seeds, two workers):
 
 | corner | vref without offsets | vref_shift | worst drift over a run | static_phase_error | pump gain over seeds | cpu_s |
 |---|---|---|---|---|---|---|
@@ -36,7 +36,7 @@ We built the second of these and ran it, and it is kept out of the tree for its 
 | ss | 332.5 mV | 0.00 mV | −1.57 mV | 4.827 ps | 35.8 to 56.4 uA | 1993 |
 | ff | 367.5 mV | 0.00 mV | −0.80 mV | 2.259 ps | 28.1 to 63.6 uA | 1718 |
 
-Every seed's vref sat at its level without offsets, so the row was met at every corner. The pump bench kept its rows (mismatch 1.15%, 1.96% and 0.67% at tt, ss and ff), with Icp without offsets 1.0%, 1.7% and 0.8% higher than before.
+Every seed's vref sat at its level without offsets, so the row was met at every corner. The pump bench kept its rows on the same cell (`signoff sim signoff/hopvine.toml pump` at each corner, schematic: mismatch 1.15%, 1.96% and 0.67% at tt, ss and ff), with Icp without offsets 1.0%, 1.7% and 0.8% higher than before.
 
 The cell was not committed for three reasons:
 
