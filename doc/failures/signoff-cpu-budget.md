@@ -68,4 +68,4 @@ CI now gives every bench one worker (`HOPVINE_WORKERS=1` in `.ci/run`) and the l
 | detector | 28.0 | 25.1 |
 | oscillator | 25.7 | 25.7 |
 
-The oscillator bench, which runs first, took the same CPU in both runs, so the saving comes from the later part of the run, where the load fell. The phases bench is still over its 20 CPU-minutes a corner (failure note on the phases bench's cost).
+The oscillator bench, which ran in the first 15 minutes, took the same CPU in both runs. We think the saving comes from the later part of the run, where the load fell, but no run separates the load from the worker count. The phases bench is still over its 20 CPU-minutes a corner (failure note on the phases bench's cost).
