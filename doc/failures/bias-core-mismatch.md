@@ -24,3 +24,9 @@ Not made here. N1 to N4 need enough instances, or a larger gate-voltage differen
 We ran the core at eight times its current with Rs at 1.92 kOhm, so that ng and pg keep their levels, with K = 8 (73 mV on Rs against 52 mV). N1, N3 and N4 were 32 one-fin instances each, N2 64 four-fin instances and Ncp 8 one-fin instances. On that cell (commit 5c48a16, not merged) the bias bench's outputs without offsets stayed within 0.6% (`signoff sim signoff/hopvine.toml bias` at each corner, schematic: i_cp 9.885, 10.996 and 9.925 uA at tt, ss and ff), and the core added about 66 uA at tt. `signoff sim signoff/hopvine.toml detector` on that cell and the new pump (failure note on vref following the pump's mismatch) printed the core current's spread, 3 sigma over the mean, at 14.04%, 9.96% and 18.13% at tt, ss and ff, with no seed under 91% of the mean at tt and a pump gain of at least 28.1 uA at every seed.
 
 It is kept out of the tree with the pump, for the CPU of the seeded and unmerged decks (the bias bench took 185 to 215 s against 28 s). The case stays open.
+
+## Second attempt: the core at K = 8 with a mirror of 2, not in the tree
+
+On the branch of the second vref attempt (branch chain26, commit 12573a9, not merged) the core's gate-voltage difference was raised to about 95 mV by K = 8 and a pmos mirror ratio of 2 (n Vt ln 16), Rs at 19.4 kOhm, with N1, N2 and N4 as 8 instances and N3 as 4. The CTAT branch (Na, Nc, N7), the sum diode No and the four outputs were split into 4 to 8 instances. The bias bench without offsets gave i_cp 10.07 uA at 19.1 kOhm against 9.91 uA in the tree and the other outputs within 0.1%, at 87 s against 30 s (tt; Rs then set to 19.4 kOhm, not rerun).
+
+The detector bench at tt (`signoff sim`, schematic, 30 seeds) printed the core's current at 3.12 to 6.02 uA (mean 4.66 uA, 3σ over the mean 49.9%), so no seed collapsed, and the pump's gain at 14.5 to 70.8 uA against 0.2 to 147 uA; vref_shift was 0.58 mV and static_phase_error 3.084 ps. The bench took 789.5 CPU-s against 519.7 s without the split. Only tt was run, the pump's own stacks still spread its gain by a factor of five, and the loop was not run, so the case stays open.

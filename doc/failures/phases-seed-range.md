@@ -30,3 +30,7 @@ The tuning path sets the spread. Without offsets itune is 551 µA at word 1023 a
 ## Fix
 
 None here. The DAC and pedestal built from instances enough for their mismatch, and range enough for 3σ of it, are the repair, and they change the deck without offsets. The row stays open until they are built.
+
+## Attempt: the reference chain from instances, not in the tree
+
+With the bias core, CTAT branch and outputs split into instances (failure note on the bias core under mismatch), the DAC's pedestal pair as 6 instances, its unit reference as 8 and the transconductor's standing-current path as 4 each (branch chain26, commit 12573a9, not merged), `signoff sim signoff/hopvine.toml phases --corner ss` (schematic) gave range_seeds 5 against 8: seeds 23, 28, 3, 9 and 7 at 3.953 to 4.189 GHz at the fastest setting, with itune at word 1023 over the seeds at 485 to 682 uA against 440 to 809 uA. The deck without offsets kept 4.397 and 0.952 GHz. phase_spacing stayed at 11.25 ps and the bench took 1,592 CPU-s. Seed 23 reached only 3.953 GHz with 485 uA, where seed 2 ran 4.616 GHz on 530 uA, so the ring's own spread now counts as much as the tuning path's, and at ss the deck without offsets has only 4.7% above 4.2 GHz. tt and ff were not run. The chain is not in the tree: the row is still missed at ss and the other benches were not run on it. The range at ss needs more room above 4.2 GHz as well, which the ring's common-mode sense gave (failure note on ring offsets).

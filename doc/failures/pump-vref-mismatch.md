@@ -45,3 +45,22 @@ The cell was not committed for three reasons:
 - The loop, model, oscillator and power benches were not run on the new cells.
 
 The row stays open with the figures of the tree. The cell comes back with seeded decks that fit the budget and a follower sized for the boosted legs.
+
+## Second attempt: the follower from a few instances, not in the tree
+
+The follower's offset only moves vdump from vp, and a source or sink jumps by that much when it steers (60 mV on about 20 fF is about 1 fC an edge), so the second cell (branch vref26, commits bac3f21 and 6b00634, not merged) built it from a few instances: a tail of 8 × 8 fins at nbias (160 uA, above the 130 uA dumped while boost is on and only one of up and dn is), a slvt pair of 4 × 18 fins a side and a pmos mirror of 4 × 16 fins a side, 24 devices against 81, with 1 pF on vdump. The legs and the bias core stayed as in the tree.
+
+With no dumped current in vref, the pump's net charge a cycle at lock now leaves vp through Rp into the divider. At 10 kOhm a side (5 kOhm Thevenin, 20 ns) seed 6 at tt moved vref by 2.2 mV over its run, over the bench's 2 mV drift check, so the divider went to 2.5 kOhm a side (1.25 kOhm, 5 ns, about 0.6 mV for 2 fC a cycle, 98 uW more). The detector bench then judged each seed's vref at the farther of its start and its end from the level without offsets (a measurement with its own tests). At ff seed 21 left the bisection's flip 0.17 ps wide under the 100 ps step limit; run again at 3 ps it read 0.085 ps, so a seed whose flip is wider than the resolution runs once more at 3 ps.
+
+`signoff sim signoff/hopvine.toml BENCH --corner CORNER` on that branch (schematic):
+
+| bench, corner | figures | CPU |
+|---|---|---|
+| detector tt (bac3f21 with the 2.5 kOhm divider) | vref_shift 1.02 mV, static_phase_error 2.665 ps, worst drift −0.95 mV | 519.7 s (451.3 s in the clean-clone CI run of ea0dc7c) |
+| detector ss (bac3f21) | vref_shift 1.33 mV, static_phase_error 5.097 ps | 717.1 s (582 s) |
+| detector ff (6b00634) | vref_shift 0.73 mV, static_phase_error 2.312 ps, seed 21 run again at 3 ps | 536.6 s (474 s) |
+| pump tt | mismatch 1.35%, hold leak 0.26 nA | 154 s |
+| loop tt | all 14 rows met, lock_error 11.80 ps | 3,585 s |
+| loop ss | stopped: the probe deck found no operating point with the ring kicked at 22.5 or 0 degrees, nor the free operating point | |
+
+vref_shift was met at every corner at about 15 to 23% more detector CPU, but the cell is not in the tree: the loop bench stopped at ss. The same probe deck, run alone from its folder with the tree's pump in place of the follower, failed in the same way, so the cause is not yet found. The loop at ff and the model, hand-over and power benches were not run on it. The pump's gain still runs from 0.2 to 210 uA over the seeds, from the bias core (failure note on the bias core under mismatch).
