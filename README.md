@@ -96,19 +96,19 @@ The model bench measures Icp, R, Cripple, Gm, the DAC LSB and step, the band map
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop (tt with the runs at N = 10 and the hold case) | 60.8 | 27.9 | 34.7 |
-| phases | 26.1 | 25.4 | 33.2 |
-| model, the whole bench with its Python ramp and Icarus | 18.4 | 16.4 | 25.6 |
-| tuning | 14.6 | 23.7 | 14.1 |
-| oscillator | 8.1 | 8.0 | 9.6 |
-| detector | 7.5 | 9.7 | 7.9 |
-| hand-over | 2.2 | 2.0 | 2.5 |
-| power | 2.1 | | |
-| logic | 2.1 | | |
+| loop (tt with the runs at N = 10 and the hold case) | 59.3 | 28.3 | 32.4 |
+| phases | 24.4 | 23.6 | 31.6 |
+| model, the whole bench with its Python ramp and Icarus | 18.4 | 16.3 | 24.9 |
+| tuning | 13.9 | 23.2 | 13.6 |
+| oscillator | 8.7 | 8.5 | 9.8 |
+| detector | 7.1 | 9.0 | 7.4 |
+| hand-over | 1.9 | 1.8 | 2.4 |
+| power | 1.9 | | |
+| logic | 1.8 | | |
 
-The table gives CPU-minutes from each command's own `cpu_s` (`cpu_seconds` for the logic bench, `cpu_total_s` for the model bench) in the clean-clone `.ci/run` of commit ea0dc7c with an empty HOME. That run took 61 minutes wall (the sign-off run 60 minutes) and ended SIGNOFF OPEN, with 39 of 49 rows met and every failing row on the open-items list. Its circuits and benches are those of commit c923796, and every figure of its report is the same as in that commit's run. `.ci/run` takes the CPU of every process that the sign-off run started, Python and the deck benches included, from the shell's own accounting: 402.4 CPU-minutes, within the 450 that the sign-off run must keep within.
+The table gives CPU-minutes from each command's own `cpu_s` (`cpu_seconds` for the logic bench, `cpu_total_s` for the model bench) in the clean-clone `.ci/run` of commit 21ef003 with an empty HOME, alone on the machine. That run took 59.5 minutes wall (the spec check 58 minutes) and ended SIGNOFF OPEN, with 39 of 49 rows met and every failing row on the open-items list. Its circuits and benches are those of commit c923796, and every figure of its report is the same as in that commit's run. `.ci/run` takes the CPU of every process that the sign-off run started, Python and the deck benches included, from the shell's own accounting: 388.3 CPU-minutes, within the 450 that the sign-off run must keep within (402.4 in the run of commit ea0dc7c).
 
-CI gives each bench one worker of its own and the loop bench three, and lists the longest benches first. With two workers a bench, the run of commit c923796 held the machine at a load of 13 to 18 on 8 cores and took 507.8 CPU-minutes in 70 minutes wall. This run stayed at a load of about 12 in its first half and under 10 after that. The loop bench took 123.4 CPU-minutes against 139.9 and the tuning bench 52.4 against 87.3, while the oscillator bench took the same. The phases bench is still over the 20 CPU-minutes a corner that the budget leaves it (failure note on the phases bench's cost).
+CI gives each bench one worker of its own and the loop bench three, and lists the longest benches first. With two workers a bench, the run of commit c923796 held the machine at a load of 13 to 18 on 8 cores and took 507.8 CPU-minutes in 70 minutes wall. With one worker a bench, the run of commit ea0dc7c stayed at a load of about 12 in its first half and under 10 after that; there the loop bench took 123.4 CPU-minutes against 139.9 and the tuning bench 52.4 against 87.3, while the oscillator bench took the same. The machine's load was not recorded in the run of commit 21ef003. The phases bench is still over the 20 CPU-minutes a corner that the budget leaves it (failure note on the phases bench's cost).
 
 ## Commands
 

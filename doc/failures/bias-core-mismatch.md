@@ -29,4 +29,4 @@ It is kept out of the tree with the pump, for the CPU of the seeded and unmerged
 
 On the branch of the second vref attempt (branch chain26, commit 12573a9, not merged) the core's gate-voltage difference was raised to about 95 mV by K = 8 and a pmos mirror ratio of 2 (n Vt ln 16), Rs at 19.4 kOhm, with N1, N2 and N4 as 8 instances and N3 as 4. The CTAT branch (Na, Nc, N7), the sum diode No and the four outputs were split into 4 to 8 instances. The bias bench without offsets gave i_cp 10.07 uA at 19.1 kOhm against 9.91 uA in the tree and the other outputs within 0.1%, at 87 s against 30 s (tt; Rs then set to 19.4 kOhm, not rerun).
 
-The detector bench at tt (`signoff sim`, schematic, 30 seeds) printed the core's current at 3.12 to 6.02 uA (mean 4.66 uA, 3σ over the mean 49.9%), so no seed collapsed, and the pump's gain at 14.5 to 70.8 uA against 0.2 to 147 uA; vref_shift was 0.58 mV and static_phase_error 3.084 ps. The bench took 789.5 CPU-s against 519.7 s without the split. Only tt was run, the pump's own stacks still spread its gain by a factor of five, and the loop was not run, so the case stays open.
+The detector bench at tt (`signoff sim`, schematic, 30 seeds) printed the core's current at 3.12 to 6.02 uA (mean 4.66 uA, 3σ over the mean 49.9%), so no seed collapsed, and the pump's gain at 14.5 to 70.8 uA against 0.23 to 146.6 uA in the same bench at tt on the branch without the split (failure note on vref following the pump's mismatch); vref_shift was 0.58 mV and static_phase_error 3.084 ps. The bench took 789.5 CPU-s against 519.7 s without the split. Only tt was run, the pump's own stacks still spread its gain by a factor of five, and the loop was not run, so the case stays open.

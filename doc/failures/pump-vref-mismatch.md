@@ -56,11 +56,11 @@ With no dumped current in vref, the pump's net charge a cycle at lock now leaves
 
 | bench, corner | figures | CPU |
 |---|---|---|
-| detector tt (bac3f21 with the 2.5 kOhm divider) | vref_shift 1.02 mV, static_phase_error 2.665 ps, worst drift −0.95 mV | 519.7 s (451.3 s in the clean-clone CI run of ea0dc7c) |
-| detector ss (bac3f21) | vref_shift 1.33 mV, static_phase_error 5.097 ps | 717.1 s (582 s) |
-| detector ff (6b00634) | vref_shift 0.73 mV, static_phase_error 2.312 ps, seed 21 run again at 3 ps | 536.6 s (474 s) |
-| pump tt | mismatch 1.35%, hold leak 0.26 nA | 154 s |
-| loop tt | all 14 rows met, lock_error 11.80 ps | 3,585 s |
-| loop ss | stopped: the probe deck found no operating point with the ring kicked at 22.5 or 0 degrees, nor the free operating point | |
+| detector tt (bac3f21 with the 2.5 kOhm divider) | vref_shift 1.02 mV, static_phase_error 2.665 ps, worst drift −0.95 mV | 519.7 s (7.5 CPU-minutes, 451.3 s, in the clean-clone CI run of ea0dc7c) |
+| detector ss (bac3f21) | vref_shift 1.33 mV, static_phase_error 5.097 ps | 717.1 s (9.7 CPU-minutes in that run) |
+| detector ff (6b00634) | vref_shift 0.73 mV, static_phase_error 2.312 ps, seed 21 run again at 3 ps | 536.6 s (7.9 CPU-minutes in that run) |
+| pump tt (bac3f21) | mismatch 1.35%, hold leak 0.26 nA | 154 s |
+| loop tt (bac3f21) | all 14 rows met, lock_error 11.80 ps | 3,585 s |
+| loop ss (bac3f21) | stopped: the probe deck found no operating point with the ring kicked at 22.5 or 0 degrees, nor the free operating point | |
 
-vref_shift was met at every corner at about 15 to 23% more detector CPU, but the cell is not in the tree: the loop bench stopped at ss. The same probe deck, run alone from its folder with the tree's pump in place of the follower, failed in the same way, so the cause is not yet found. The loop at ff and the model, hand-over and power benches were not run on it. The pump's gain still runs from 0.2 to 210 uA over the seeds, from the bias core (failure note on the bias core under mismatch).
+vref_shift was met at every corner at 13 to 23% more detector CPU, but the cell is not in the tree: the loop bench stopped at ss. The same probe deck, run alone from its folder with the tree's pump in place of the follower, failed in the same way, so the cause is not yet found. The loop at ff and the model, hand-over and power benches were not run on it. The pump's gain over the seeds still ran 0.23 to 146.6 uA at tt, 0.32 to 98.9 uA at ss and 0.66 to 210.5 uA at ff in those detector runs, from the bias core (failure note on the bias core under mismatch).
