@@ -130,6 +130,16 @@ def parallel(jobs):
 # Bench clocks reach the blocks through a source resistance and an inverter pair, as from a clock tree.
 DRIVER = "\n" + spice.inverter_pair("clock_driver", 4, 8)
 
+# LOGIC INPUT
+# div8 leaves the core for pll_logic, whose input is one clock buffer (about 0.5 fF, a 2-fin inverter).
+LOGIC_INPUT = """
+.subckt logic_clock_input vdd vss clk
+Nn0 buffered clk vss vss nmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
+Np0 buffered clk vdd vdd pmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
+cbuffered buffered vss 0.15f
+.ends
+"""
+
 # FLOATING NODES
 # TSPC nodes float while their clocks are low, which leaves the operating point singular. A 10 GOhm
 # shunt on every node (70 pA at the supply) lets it converge without moving any waveform.
@@ -195,7 +205,8 @@ def core(start, n):
 vdd vdd 0 {{vdd}}
 {levels([("en", 1), ("boost", 0)])}
 {program_levels(n)}
-xcore vdd 0 en ref hold boost {nodes("p", 4)} s {nodes("w", 10)} {nodes("t", 31)} div early vp vref itune {nodes("ph", 8)} pll_core
+xcore vdd 0 en ref hold boost {nodes("p", 4)} s {nodes("w", 10)} {nodes("t", 31)} div div8 early vp vref itune {nodes("ph", 8)} pll_core
+{LOGIC_INPUT}xlogic_div8 vdd 0 div8 logic_clock_input
 {"".join(f"cspine{index} ph{index} 0 20f" + chr(10) for index in range(8))}
 {start}
 """
@@ -204,8 +215,9 @@ xcore vdd 0 en ref hold boost {nodes("p", 4)} s {nodes("w", 10)} {nodes("t", 31)
 # OSCILLATOR FIT CORE
 # The fit needs the ring, its tuning path and the pump's vp and vref, but not the PFD and sampler. ph0
 # drives the divider and the monitor's div8 at the fit's N, so the ring sees the same switching drains
-# as in the probe and transistor runs. div carries a 12-fin gate pair for the PFD and sampler inputs.
-FIT_CORE = """
+# as in the probe and transistor runs, and div8 drives the logic's clock input. div carries a 12-fin
+# gate pair for the PFD and sampler inputs.
+FIT_CORE = LOGIC_INPUT + """
 .subckt clock_gate_load vdd vss clk
 Nn0 vss clk vss vss nmos_lvt nfin=12 l=21n asej=1.287e-15 adej=1.287e-15 psej=3.96e-07 pdej=3.96e-07
 Np0 vdd clk vdd vdd pmos_lvt nfin=12 l=21n asej=1.287e-15 adej=1.287e-15 psej=3.96e-07 pdej=3.96e-07
@@ -222,7 +234,8 @@ vsense tune itune 0
 xosc vdd vss itune t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24
 + t25 t26 t27 t28 t29 t30 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 oscillator
 xdivider vdd vss ph0 p0 p1 p2 p3 s div divider
-xmonitor vdd vss ph0 monitor_clock div8
+xmonitor vdd vss ph0 div8 div8
+xlogic_div8 vdd vss div8 logic_clock_input
 xdivided_load vdd vss div clock_gate_load
 cicp icp vss 0.15f
 cidac idac vss 0.15f
@@ -230,7 +243,7 @@ cigm igm vss 0.15f
 ciring iring vss 0.15f
 ctune tune vss 0.15f
 cdiv div vss 0.15f
-cmonitor monitor_clock vss 0.15f
+cdiv8 div8 vss 0.15f
 .ends
 """
 

@@ -1,7 +1,7 @@
 .subckt pll_core vdd vss en ref hold boost p0 p1 p2 p3 s
 + w0 w1 w2 w3 w4 w5 w6 w7 w8 w9
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
-+ div early vp vref itune ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 wire=1
++ div div8 early vp vref itune ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 wire=1
 
 * BIAS
 xbias vdd vss en icp idac igm iring bias wire={wire}
@@ -22,7 +22,7 @@ xosc vdd vss itune
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 oscillator wire={wire}
 xdivider vdd vss ph0 p0 p1 p2 p3 s div divider wire={wire}
-xmonitor vdd vss ph0 monitor_clock div8 wire={wire}
+xmonitor vdd vss ph0 div8 div8 wire={wire}
 
 * WIRE LOAD
 cicp icp vss {0.15f*wire}
@@ -34,5 +34,5 @@ cupb upb vss {0.15f*wire}
 cdn dn vss {0.15f*wire}
 cdnb dnb vss {0.15f*wire}
 ctune tune vss {0.15f*wire}
-cmonitor monitor_clock vss {0.15f*wire}
+cdiv8 div8 vss {0.15f*wire}
 .ends

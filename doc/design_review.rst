@@ -12,6 +12,7 @@ Cases 34 to 39 come from a reading of the loop at every corner, the hand-over ca
 repairs as built, beside a clean-clone CI run, a logic-bench case, ramp cases and a loop-bench case at
 N = 12. Cases 40 to 43 come from a reading of the slow-part and hand-over repairs and the first
 transistor rows with mismatch, beside a clean-clone CI run and the seeded decks' operating points.
+Case 48 comes from a check of the core's ports against the logic's.
 
 "Not built yet" means the part that the test guards does not exist in this tree, and the case stands in
 the open-items list ``signoff/pending`` under its own key until it does.
@@ -359,6 +360,11 @@ the open-items list ``signoff/pending`` under its own key until it does.
        offsets, fourth attempt).
      - ``range_seeds`` (phases bench at tt, ss and ff), open with its figures (1, 8 and 6 seeds of 30
        miss in ``signoff sim``); ``phase_spacing`` on the same seeds.
+   * - 48
+     - The ÷8 on ph0 drives no port of the core, so the logic's div8 is dead.
+     - fatal
+     - ``xmonitor``'s output is the core's port ``div8``, loaded by a 2-fin inverter in the decks.
+     - ``tests/test_core_ports.py``; loop and power benches at tt.
 
 Minor findings
 --------------

@@ -340,7 +340,7 @@ def test_ratio_check_passes_n_and_fails_another():
 def test_the_fit_ring_drives_the_dividers_at_its_n():
     text = bench.fit_core("", 10)
     assert "xdivider vdd vss ph0 p0 p1 p2 p3 s div divider" in text
-    assert "xmonitor vdd vss ph0 monitor_clock div8" in text
+    assert "xmonitor vdd vss ph0 div8 div8" in text
     assert "vp0 p0_level 0 {vdd*1}" in text and "vp2 p2_level 0 {vdd*1}" in text and "vs s_level 0 {vdd*0}" in text
     assert "xcore vdd 0 en hold boost p0 p1 p2 p3 s w0 " in text
 

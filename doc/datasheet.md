@@ -22,6 +22,7 @@ Every figure here comes from the schematic (ASAP7 BSIM-CMG models in ngspice 45,
 | w0..w9 | in | integral word from the integrator, w0 the LSB |
 | t0..t30 | in | thermometer band lines, code b drives t0..t(b−1) high |
 | div | out | divided clock at the PFD and the sampler |
+| div8 | out | ph0 divided by 8, to pll_logic's div8 (band search, step table and monitor) |
 | early | out | bang-bang decision, 1 when div led ref |
 | vp, vref, itune | out | loop filter and tuning node, for observation |
 | ph0..ph7 | out | eight phases 45° apart, each into 20 fF of spine |
