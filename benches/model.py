@@ -366,7 +366,7 @@ def cycle_mean(phases, values):
 
 # PUMP, FILTER AND TRANSCONDUCTOR
 
-def pump(folder, vdd, boost=False):
+def pump(folder, vdd, boost=False, temp=None):
     """Icp up and down from the extra charge of a 100 ps offset, on-time at zero offset, and reference slew,
     with the boost leg steered into vp when boost is set."""
     edge = 20e-12
@@ -415,7 +415,7 @@ run
 wrdata pump.txt i(vforce) v(up) v(dn) v(ref)
 .endc
 """
-    run(folder, "pump", body)
+    run(folder, "pump", body, temp=temp)
     data = measure.read_wrdata(Path(folder) / "pump.txt", ["i(vforce)", "v(up)", "v(dn)", "v(ref)"])
     time = data["time"]
     charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (data["i(vforce)"][1:] + data["i(vforce)"][:-1]) / 2)])
@@ -469,7 +469,7 @@ print y_real_{index} y_imag_{index}""" for index, frequency in enumerate(frequen
     return {"r_ohm": 1 / found["y_real_0"], "cripple_f": found["y_imag_1"] / (2 * math.pi * frequencies[1])}
 
 
-def transconductance(folder, vdd, word):
+def transconductance(folder, vdd, word, temp=None):
     """Gm into itune at vp = vref, with the ring's mirror as the load and the word held."""
     levels = "\n".join(f"vw{bit} w{bit} 0 {vdd if (word >> bit) & 1 else 0}" for bit in range(BITS))
     body = f"""
@@ -491,7 +491,7 @@ let gm = (i(vgm)[2] - i(vgm)[0])/20m
 print gm
 .endc
 """
-    text = run(folder, "gm", body)
+    text = run(folder, "gm", body, temp=temp)
     return spice.measures(text, ["gm"])["gm"]
 
 
@@ -792,6 +792,26 @@ def margins_over(params, kvco):
     return rows
 
 
+def dac_lsb(amps):
+    """Mean itune step a code over the mapped bands, from the two mapped words."""
+    return float(np.mean((amps[:, 1] - amps[:, 0]) / (MAP_WORDS[1] - MAP_WORDS[0])))
+
+
+def ring_gains(bands, hz, amps, label=""):
+    """Ring gain (Hz/A) and the band and word that hold each target, from one band map."""
+    kvco, lock = {}, {}
+    for target in TARGETS_HZ:
+        band, row, word = holding(bands, hz, target)
+        kvco[target] = (hz[row, 1] - hz[row, 0]) / (amps[row, 1] - amps[row, 0])
+        lock[target] = (band, word)
+        log(f"{target / 1e9:g} GHz{label}: band {band}, word {word:.0f}, ring gain {kvco[target] * 1e-12:.3f} GHz/mA")
+    return kvco, lock
+
+
+def tag(temp):
+    return f"m{-temp:g}" if temp < 0 else f"{temp:g}"
+
+
 # RAMP AND MONITOR
 
 def ramp_and_monitor(measured, folder):
@@ -875,6 +895,7 @@ def main():
     jobs = {
         "pump": lambda: pump(folder / "pump", vdd),
         "pump_boost": lambda: pump(folder / "pump_boost", vdd, boost=True),
+        **{f"pump_{end}": (lambda end=end: pump(folder / f"pump_{end}", vdd, temp=end)) for end in others},
         "probe": lambda: probe(folder / "probe", None, vdd),
         **{f"probe_{end}": (lambda end=end: probe(folder / f"probe_{end}", end, vdd)) for end in others},
         "filter": lambda: filter_impedance(folder / "filter", vdd),
@@ -907,14 +928,17 @@ def main():
                                   map_word(folder / f"{name}_{word}", mapped, estimate_hz, end, vdd, word))
     jobs["noise"] = lambda: tuning_noise(folder / "noise", near, PROBE_WORD, vdd)
     jobs["gm"] = lambda: transconductance(folder / "gm", vdd, PROBE_WORD)
+    for end in others:
+        jobs[f"gm_{end}"] = lambda end=end: transconductance(folder / f"gm_{end}", vdd, PROBE_WORD, temp=end)
     jobs["handover"] = lambda: handover.measure_handover(folder / "handover", cells(), corner["name"], log=log)
     done.update(zip(jobs, spice.parallel(list(jobs.values()))))
     CPU.append(done["handover"]["cpu"])
     hz, amps = band_map(folder / "map", bands, {word: done[("map", word)] for word in MAP_WORDS})
-    hz_by_temp = {temp: hz[[bands.index(band) for band in ramp_bands]]}
+    rows_of_ramp = [bands.index(band) for band in ramp_bands]
+    hz_by_temp, amps_by_temp = {temp: hz[rows_of_ramp]}, {temp: amps[rows_of_ramp]}
     for end in others:
-        hz_by_temp[end] = band_map(folder / f"map_{end}", ramp_bands,
-                                   {word: done[(f"map_{end}", word)] for word in MAP_WORDS})[0]
+        hz_by_temp[end], amps_by_temp[end] = band_map(folder / f"map_{end}", ramp_bands,
+                                                      {word: done[(f"map_{end}", word)] for word in MAP_WORDS})
     steps, (frequency, itune, ring), gm = done["kicks"], done["noise"], done["gm"]
     log(f"kicks at {1 / steps['period'] / 1e9:.3f} GHz")
 
@@ -933,14 +957,8 @@ def main():
     log(f"hand-over: band switch {difference * 1e12:+.1f} ps after the DAC step ({direction}), so its first moment "
         f"in the ramp is {band_moment * 1e12:.1f} ps against {sum(steps['band_step'][:2]) * 1e12:.1f} ps fitted alone")
 
-    span = MAP_WORDS[1] - MAP_WORDS[0]
-    ilsb = float(np.mean((amps[:, 1] - amps[:, 0]) / span))
-    kvco, lock = {}, {}
-    for target in TARGETS_HZ:
-        band, row, word = holding(bands, hz, target)
-        kvco[target] = (hz[row, 1] - hz[row, 0]) / (amps[row, 1] - amps[row, 0])
-        lock[target] = (band, word)
-        log(f"{target / 1e9:g} GHz: band {band}, word {word:.0f}, ring gain {kvco[target] * 1e-12:.3f} GHz/mA")
+    ilsb = dac_lsb(amps)
+    kvco, lock = ring_gains(bands, hz, amps)
 
     sensitivity = steps["sensitivity"]
     raw = {
@@ -1005,6 +1023,22 @@ def main():
     log(f"Ki {params['ki_mantissa']}*2^-{params['ki_exponent']}, sigma {sigma * 1e12:.3f} ps; smallest margin at N = {worst[0]}, "
         f"sigma x{worst[1]:g}")
 
+    # LOOP AT THE OTHER TEMPERATURES
+    # Icp, Gm, the DAC LSB and the ring gain move with temperature at the corner's process and supply,
+    # while R and Cripple do not. The loop is judged again on the blocks measured at each other
+    # temperature, over the same N and sampler sigma as at the corner's own.
+    ends = {}
+    for end in others:
+        at_end = dict(measured, icp_up_a=done[f"pump_{end}"]["icp_up_a"], icp_down_a=done[f"pump_{end}"]["icp_down_a"],
+                      gm_s=done[f"gm_{end}"], ilsb_a=dac_lsb(amps_by_temp[end]))
+        at_end["kvco_hz_per_a"] = ring_gains(ramp_bands, hz_by_temp[end], amps_by_temp[end], f" at {end:g} C")[0]
+        ends[end] = (at_end, margins_over(placed(at_end, sigma), at_end["kvco_hz_per_a"]))
+        worst_end = min(ends[end][1], key=lambda row: row[3])
+        log(f"{end:g} C: Icp {at_end['icp_up_a'] * 1e6:.2f} up, {at_end['icp_down_a'] * 1e6:.2f} down uA; "
+            f"Gm {at_end['gm_s'] * 1e3:.4f} mS; LSB {at_end['ilsb_a'] * 1e6:.4f} uA; smallest margin "
+            f"{worst_end[3]:.2f} deg at N = {worst_end[0]}, sigma x{worst_end[1]:g}, crossover {worst_end[2] / 1e6:.2f} MHz")
+    end_rows = [row for _, rows_at in ends.values() for row in rows_at]
+
     figures = {
         "bandwidth_min_mhz": min(crossovers) / 1e6,
         "bandwidth_max_mhz": max(crossovers) / 1e6,
@@ -1015,6 +1049,15 @@ def main():
         "boost_bandwidth_max_mhz": max(row[2] for row in boosted_rows) / 1e6,
         "boost_phase_margin_deg": min(row[3] for row in boosted_rows),
         "pole_factor": model.ripple_pole_hz(params) / at_16.crossover_hz,
+        "bandwidth_min_ends_mhz": min(row[2] for row in end_rows) / 1e6,
+        "bandwidth_max_ends_mhz": max(row[2] for row in end_rows) / 1e6,
+        "phase_margin_ends_deg": min(row[3] for row in end_rows),
+        **{f"phase_margin_at_{tag(end)}_deg": min(row[3] for row in rows_at) for end, (_, rows_at) in ends.items()},
+        **{f"icp_at_{tag(end)}_ua": (at_end["icp_up_a"] + at_end["icp_down_a"]) / 2 * 1e6 for end, (at_end, _) in ends.items()},
+        **{f"gm_at_{tag(end)}_ms": at_end["gm_s"] * 1e3 for end, (at_end, _) in ends.items()},
+        **{f"ilsb_at_{tag(end)}_ua": at_end["ilsb_a"] * 1e6 for end, (at_end, _) in ends.items()},
+        **{f"kvco_ghz_per_ma_4g0_at_{tag(end)}": at_end["kvco_hz_per_a"][TARGETS_HZ[1]] * 1e-12
+           for end, (at_end, _) in ends.items()},
         "jitter_ps": total * 1e12,
         **{f"jitter_{name}_ps": share * 1e12 for name, share in shares.items()},
         "quantisation_continuous_dac_ps": continuous * 1e12,
