@@ -131,14 +131,9 @@ def parallel(jobs):
 DRIVER = "\n" + spice.inverter_pair("clock_driver", 4, 8)
 
 # LOGIC INPUT
-# div8 leaves the core for pll_logic, whose input is one clock buffer (about 0.5 fF, a 2-fin inverter).
-LOGIC_INPUT = """
-.subckt logic_clock_input vdd vss clk
-Nn0 buffered clk vss vss nmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
-Np0 buffered clk vdd vdd pmos_lvt nfin=2 l=21n asej=2.145e-16 adej=2.145e-16 psej=6.6e-08 pdej=6.6e-08
-cbuffered buffered vss 0.15f
-.ends
-"""
+# div8 leaves the core for pll_logic, whose input is one clock buffer: the A pin of the kit's BUFx2
+# (RVT, TT Liberty). A 2-fin inverter in its place left the probe deck at ss with no operating point.
+LOGIC_INPUT_F = 0.53e-15
 
 # FLOATING NODES
 # TSPC nodes float while their clocks are low, which leaves the operating point singular. A 10 GOhm
@@ -206,7 +201,7 @@ vdd vdd 0 {{vdd}}
 {levels([("en", 1), ("boost", 0)])}
 {program_levels(n)}
 xcore vdd 0 en ref hold boost {nodes("p", 4)} s {nodes("w", 10)} {nodes("t", 31)} div div8 early vp vref itune {nodes("ph", 8)} pll_core
-{LOGIC_INPUT}xlogic_div8 vdd 0 div8 logic_clock_input
+clogic_div8 div8 0 {LOGIC_INPUT_F:.3g}
 {"".join(f"cspine{index} ph{index} 0 20f" + chr(10) for index in range(8))}
 {start}
 """
@@ -217,7 +212,7 @@ xcore vdd 0 en ref hold boost {nodes("p", 4)} s {nodes("w", 10)} {nodes("t", 31)
 # drives the divider and the monitor's div8 at the fit's N, so the ring sees the same switching drains
 # as in the probe and transistor runs, and div8 drives the logic's clock input. div carries a 12-fin
 # gate pair for the PFD and sampler inputs.
-FIT_CORE = LOGIC_INPUT + """
+FIT_CORE = f"""
 .subckt clock_gate_load vdd vss clk
 Nn0 vss clk vss vss nmos_lvt nfin=12 l=21n asej=1.287e-15 adej=1.287e-15 psej=3.96e-07 pdej=3.96e-07
 Np0 vdd clk vdd vdd pmos_lvt nfin=12 l=21n asej=1.287e-15 adej=1.287e-15 psej=3.96e-07 pdej=3.96e-07
@@ -235,7 +230,7 @@ xosc vdd vss itune t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17
 + t25 t26 t27 t28 t29 t30 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 oscillator
 xdivider vdd vss ph0 p0 p1 p2 p3 s div divider
 xmonitor vdd vss ph0 div8 div8
-xlogic_div8 vdd vss div8 logic_clock_input
+clogic_div8 div8 vss {LOGIC_INPUT_F:.3g}
 xdivided_load vdd vss div clock_gate_load
 cicp icp vss 0.15f
 cidac idac vss 0.15f

@@ -127,7 +127,7 @@ vcore vdd_core 0 {{vdd}}
 
 * CORE
 xcore vdd_core 0 en ref hold boost {loop.nodes("p", 4)} s {loop.nodes("w", 10)} {loop.nodes("t", 31)} div div8 early vp vref itune {loop.nodes("ph", 8)} {instance}
-{loop.LOGIC_INPUT}xlogic_div8 vdd 0 div8 logic_clock_input
+clogic_div8 div8 0 {loop.LOGIC_INPUT_F:.3g}
 {"".join(f"cspine{index} ph{index} 0 20f" + chr(10) for index in range(8))}
 {start}
 .tran 1p {stop:.6e} 0 {loop.max_step()}{" uic" if uic else ""}

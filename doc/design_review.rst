@@ -363,7 +363,7 @@ the open-items list ``signoff/pending`` under its own key until it does.
    * - 48
      - The ÷8 on ph0 drives no port of the core, so the logic's div8 is dead.
      - fatal
-     - ``xmonitor``'s output is the core's port ``div8``, loaded by a 2-fin inverter in the decks.
+     - ``xmonitor``'s output is the core's port ``div8``, loaded by the logic's clock buffer input.
      - ``tests/test_core_ports.py``; loop and power benches at tt.
 
 Minor findings

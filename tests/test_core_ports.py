@@ -61,6 +61,20 @@ def test_the_divide_by_8_output_is_the_only_div8_port():
 
 # BENCHES ON THE CORE
 
+WIRE_F = 0.15e-15
+
+
+def logic_load(body):
+    """Capacitors on div8 outside any subcircuit, in farads, other than a wire's."""
+    found, depth = [], 0
+    for line in joined(body):
+        words = line.split()
+        depth += {".subckt": 1, ".ends": -1}.get(words[0].lower(), 0)
+        if depth == 0 and words[0].lower().startswith("c") and sorted(words[1:3]) in (["0", "div8"], ["div8", "vss"]):
+            found.append(float(re.sub(r"f$", "e-15", words[3])))
+    return [value for value in found if value != WIRE_F]
+
+
 def core_instance(body):
     line = next(line for line in joined(body) if re.match(r"xcore\s", line))
     return nodes_of(line)[:-1]
@@ -76,11 +90,13 @@ def test_loop_and_power_decks_carry_every_core_port_and_load_div8(tmp_path):
         nodes = core_instance(body)
         assert len(nodes) >= len(ports)
         assert nodes[ports.index("div8")] == "div8"
-        assert instance_of(body, "logic_clock_input")[2] == "div8"
+        assert logic_load(body) == [loop.LOGIC_INPUT_F]
 
 
 def test_fit_core_loads_div8_as_the_whole_core_does():
     loop = bench_module("loop")
     text = loop.fit_core("", 16)
     assert instance_of(text, "div8")[2:] == ["ph0", "div8"]
-    assert instance_of(text, "logic_clock_input")[2] == "div8"
+    fit = text[text.index(".subckt fit_core"):]
+    body = fit[fit.index("\n") + 1:fit.index(".ends")]
+    assert logic_load(body) == [loop.LOGIC_INPUT_F]

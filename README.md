@@ -79,7 +79,7 @@ The loop, detector, phases, power, hand-over, pump, bias and divider decks run t
 
 The whole transistor loop cannot settle within CI's time, so the loop bench makes the two runs that the specification allows, at every corner:
 
-- **Fit.** The ring, band bank, buffers, DAC, transconductor, pump (on hold) and bias run on transistors at three words of the band that holds 4 GHz. The PFD and sampler are left out. ph0 drives the transistor divider and the monitor's div8 at the fit's N, so the ring sees the switching drains that it sees in the whole core. div carries the gates of the PFD and sampler inputs, and div8 a 2-fin inverter for the logic's clock input, as in the whole core. A parabola in word through their frequency, itune voltage and itune current gives the behavioural oscillator, the lock word, the ring gain and the LSB, and the same run gives Gm. The pump is run on its own for Icp up and down and its net charge a cycle, and the transistor divider must divide by exactly N.
+- **Fit.** The ring, band bank, buffers, DAC, transconductor, pump (on hold) and bias run on transistors at three words of the band that holds 4 GHz. The PFD and sampler are left out. ph0 drives the transistor divider and the monitor's div8 at the fit's N, so the ring sees the switching drains that it sees in the whole core. div carries the gates of the PFD and sampler inputs, and div8 the input capacitance of the logic's clock buffer, as in the whole core. A parabola in word through their frequency, itune voltage and itune current gives the behavioural oscillator, the lock word, the ring gain and the LSB, and the same run gives Gm. The pump is run on its own for Icp up and down and its net charge a cycle, and the transistor divider must divide by exactly N.
 - **Settling run.** The behavioural oscillator and divider close the loop with the PFD, charge pump, transconductor, DAC, bias and sampler on transistors and the integrator RTL in Icarus through d_cosim. It starts 4 LSB above the lock word with the divided edge about 100 ps late, and runs 48 cycles with 20 ps steps between reference edges and steps within the 3 ps limit around them. `lock_error_ps` is the peak phase error at the sampler inputs over the last 40 cycles, and `integral_pull_lsb` is how far the word moved towards the lock word.
 - **Transistor runs.** One probe of the whole core measures its own frequency at the lock word and corrects the word, and the reference is placed on the probe's divided edges at the static error that the pump's measured curve needs. Two runs of the specification's ten reference cycles follow, side by side, with a ±20 ps reference step at cycle 2. Each stops 0.15 ns after its count window closes, half a period after its tenth reference edge. They start on a divided edge at or after 4 ns and at least one divided period after the probe's first one, so that the integrator's preset edge is paired before the pump is released, and this holds at any N. The spur is read over the locked cycles before the step.
 - **N = 10.** At tt the fit, divider deck, probe and both transistor runs are repeated at N = 10 (2.5 GHz) with a band and lock word of their own, and their figures carry `n10` ahead of the unit.

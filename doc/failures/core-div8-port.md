@@ -8,4 +8,8 @@ The logic bench makes div8 in its behavioural wrapper from a real-valued ring pe
 
 ## Fix
 
-`xmonitor`'s output is now the core's port `div8`, between div and early in the port list, and the datasheet's port table has its row. The loop bench's core and fit decks and the power bench load it with a 2-fin inverter for the logic's clock buffer (about 0.5 fF, the input of the kit's BUFx2 in its Liberty). `tests/test_core_ports.py` reads the core's port list, requires div8 as the output of the ÷8 on ph0, and checks that each deck on the core connects and loads it. It failed on the netlist before the fix.
+`xmonitor`'s output is now the core's port `div8`, between div and early in the port list, and the datasheet's port table has its row. The loop bench's core and fit decks and the power bench load it with 0.53 fF, the input capacitance of the kit's BUFx2 clock buffer (A pin, RVT, TT Liberty), which is what pll_logic puts on it. `tests/test_core_ports.py` reads the core's port list, requires div8 as the output of the ÷8 on ph0, and checks that each deck on the core connects and loads it. It failed on the netlist before the fix.
+
+## The first load
+
+A 2-fin inverter stood for the logic's clock buffer at first. The loop bench passed at tt with it, but at ss its probe deck found no operating point, neither with the ring kicked at 22.5° or 0° nor free. The kicked probe deck at ss with the inverter taken out found its point in about 20 s, with Cripple at 0.76 or 0.33 pF alike (ngspice runs of the bench's own deck, stopped after 20 ps). The inverter's DC path on div8 took the core's operating point out of reach, so the load is now the buffer's input capacitance, which leaves every DC level as it was.
