@@ -794,7 +794,13 @@ def margins_over(params, kvco):
 
 def dac_lsb(amps):
     """Mean itune step a code over the mapped bands, from the two mapped words."""
-    return float(np.mean((amps[:, 1] - amps[:, 0]) / (MAP_WORDS[1] - MAP_WORDS[0])))
+    amps = np.asarray(amps, dtype=float)
+    if amps.ndim != 2 or amps.shape[0] == 0 or amps.shape[1] != len(MAP_WORDS) or not np.all(np.isfinite(amps)):
+        raise spice.SimulationError(f"itune map of shape {amps.shape} is not one finite row a band at words {MAP_WORDS}")
+    steps = (amps[:, 1] - amps[:, 0]) / (MAP_WORDS[1] - MAP_WORDS[0])
+    if np.any(steps <= 0):
+        raise spice.SimulationError("itune does not rise with the word in every mapped band")
+    return float(np.mean(steps))
 
 
 def ring_gains(bands, hz, amps, label=""):
@@ -802,7 +808,11 @@ def ring_gains(bands, hz, amps, label=""):
     kvco, lock = {}, {}
     for target in TARGETS_HZ:
         band, row, word = holding(bands, hz, target)
+        if not amps[row, 1] > amps[row, 0]:
+            raise spice.SimulationError(f"itune does not rise with the word at band {band}{label}")
         kvco[target] = (hz[row, 1] - hz[row, 0]) / (amps[row, 1] - amps[row, 0])
+        if not (math.isfinite(kvco[target]) and kvco[target] > 0):
+            raise spice.SimulationError(f"ring gain {kvco[target]:.4g} Hz/A at band {band}{label}")
         lock[target] = (band, word)
         log(f"{target / 1e9:g} GHz{label}: band {band}, word {word:.0f}, ring gain {kvco[target] * 1e-12:.3f} GHz/mA")
     return kvco, lock

@@ -88,8 +88,10 @@ Ntb_main vp bdn tb vss nmos_lvt nfin=24 l=21n asej=2.574e-15 adej=2.574e-15 psej
 Ntb_dump vref bdd tb vss nmos_lvt nfin=24 l=21n asej=2.574e-15 adej=2.574e-15 psej=7.92e-07 pdej=7.92e-07
 
 * FILTER
+* Cripple puts the ripple pole about 9 times above crossover at tt. At ss and -40 C the pump's
+* current falls by 43% and the zero comes within 2 of crossover, so the pole must stay well clear.
 Rp vp vref {7k*rfactor}
-Cripple vp vref {0.76p*cfactor}
+Cripple vp vref {0.33p*cfactor}
 
 * REFERENCE
 Rref_top vdd vref {10k*rfactor}

@@ -12,7 +12,8 @@ Cases 34 to 39 come from a reading of the loop at every corner, the hand-over ca
 repairs as built, beside a clean-clone CI run, a logic-bench case, ramp cases and a loop-bench case at
 N = 12. Cases 40 to 43 come from a reading of the slow-part and hand-over repairs and the first
 transistor rows with mismatch, beside a clean-clone CI run and the seeded decks' operating points.
-Case 48 comes from a check of the core's ports against the logic's.
+Case 48 comes from a check of the core's ports against the logic's, and case 49 from the model at the
+slow and cold crossing.
 
 "Not built yet" means the part that the test guards does not exist in this tree, and the case stands in
 the open-items list ``signoff/pending`` under its own key until it does.
@@ -365,6 +366,11 @@ the open-items list ``signoff/pending`` under its own key until it does.
      - fatal
      - ``xmonitor``'s output is the core's port ``div8``, loaded by the logic's clock buffer input.
      - ``tests/test_core_ports.py``; loop and power benches at tt.
+   * - 49
+     - At ss, 0.665 V and −40 °C the pump's PTAT current falls 43% and the margin is 45.9°.
+     - serious
+     - The model bench judges both other temperatures. Cripple at 0.33 pF moves the ripple pole up.
+     - ``phase_margin_ends`` (model bench at tt, ss and ff).
 
 Minor findings
 --------------

@@ -438,3 +438,11 @@ def test_crossing_of_a_line_and_a_cubic():
 def test_crossing_outside_or_twice_fails(polynomial):
     with pytest.raises(bench.spice.SimulationError):
         bench.crossing(polynomial, 4.0e9)
+
+
+# FILTER
+
+def test_filter_values_are_the_pump_cells():
+    text = (Path(__file__).resolve().parent.parent / "circuits" / "charge_pump.sp").read_text()
+    assert f"Rp vp vref {{{bench.R_FILTER / 1e3:g}k*rfactor}}" in text
+    assert f"Cripple vp vref {{{bench.C_RIPPLE * 1e12:g}p*cfactor}}" in text

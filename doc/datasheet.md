@@ -66,6 +66,7 @@ Junction charge slowed every band by about 15% at its top: the highest frequency
 |---|---|---|---|---|
 | bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.32, 7.93 MHz | 8.50, 9.93 MHz | 6.02, 6.59 MHz | 4 to 12 MHz |
 | smallest phase margin over the same | 57.4° | 54.0° | 58.3° | ≥ 50° |
+| smallest margin and bandwidth at the other two of −40, 25 and 125 °C, same N and σ, `signoff sim … model` (Cripple 0.33 pF) | 54.5° (−40 °C), 5.85 to 10.53 MHz | 50.8° (−40 °C), 5.25 to 7.76 MHz | 69.0° (25 °C), 7.85 to 10.35 MHz | ≥ 50°, 4 to 12 MHz (rows of the project) |
 | crossover and phase margin at N = 16 | 7.43 MHz, 66.0° | 8.60 MHz, 61.3° | 6.24 MHz, 69.2° | |
 | zero factor fc/fz and pole factor fp/fc at N = 16 | 6.18, 4.01 | 10.58, 2.41 | 4.62, 7.44 | |
 | boosted loop (after a hand-over): largest crossover and smallest margin over N and σ | 19.8 MHz, 51.8° | 22.4 MHz, 39.5° | 17.7 MHz, 63.7° | |

@@ -37,7 +37,7 @@ Crossover and phase margin are read from L(e^{jωT}) on a grid of 4000 points a 
 `size()` places the loop at a given ring gain with these rules, taken from the thesis "A CMOS Fractional Frequency Synthesizer for a Fully Integrated S-Band Extravehicular Activity (EVA) Radio Transceiver" (Texas A&M University, 2014), section 2.3, with alpha = 6 and beta = 4:
 
 - The crossover of the sampled L(z) is solved to 7.5 MHz at N = 16.
-- The ripple pole 1/(2π·R·Cripple) is placed at 4·fc.
+- The ripple pole 1/(2π·R·Cripple) is placed at 4·fc. The circuit now has it about 9 times above fc at tt, so that the margin holds at ss and −40 °C, where the pump's current falls and the zero nears crossover.
 - The zero fz = Kbb·Ki·Ilsb/(2π·Icp·R·Gm), where the integral and proportional currents are equal, is placed at fc/6.
 
 Icp, R and Gm share the change from the plan (50 µA, 7 kΩ, 0.54 mS) in equal ratios. Ki takes the value m·2^−e (m = 1 to 15, e = 2 to 9) that puts the zero nearest fc/6. The zero then lands within half a grid step of fc/6, which is at most 6.1% while Ki is 2^−6 or more. Below 2^−6 the steps are coarser, and a ring gain that needs Ki outside the register raises an error. The margin is then read with σ halved and doubled, because Kbb moves the zero by the same factor.
@@ -339,6 +339,10 @@ We draw these conclusions:
 ### Loop figures
 
 Ki is the value that the logic applies after reset, 1·2^−5 from the control register, in the model bench as in the loop bench. The measured Icp (mean of up and down), R, Cripple, Gm, DAC LSB and ring gain at 4.0 GHz complete the parameter set. Crossover and phase margin are read at N = 10 to 16, with KI linear in frequency between its 2.5 and 4.0 GHz values, and with σ halved, as estimated and doubled. `bandwidth_min_mhz`, `bandwidth_max_mhz` and `phase_margin_deg` are the extremes over those 21 cases.
+
+### Loop at the other temperatures
+
+Icp, the DAC LSB and the ring gain move with temperature at a fixed process and supply, while R, Cripple and Gm are set by resistors and capacitors and do not. The bench therefore measures the pump and Gm again at the corner's other two temperatures of −40, 25 and 125 °C, takes the LSB and ring gain from that temperature's band map, and reads the loop there over the same N and σ/2 to 2σ, with the corner's own σ. `bandwidth_min_ends_mhz`, `bandwidth_max_ends_mhz` and `phase_margin_ends_deg` are the extremes over both temperatures, and they are rows of the project with the limits of the specification's loop rows. At ss this is the slow and cold crossing (0.665 V, −40 °C), where the pump's PTAT current is 43% lower than at 125 °C and the zero comes within 2 of crossover at σ/2 (failure note on the margin at ss and −40 °C). Each temperature's Icp, Gm, LSB, ring gain at 4 GHz and smallest margin are printed as `icp_at_T_ua`, `gm_at_T_ms`, `ilsb_at_T_ua`, `kvco_ghz_per_ma_4g0_at_T` and `phase_margin_at_T_deg`, with T as m40, 25 or 125.
 
 The measured parameter set, with that Ki, is then passed to `model.ramp.run(handover=True)` at N = 10 and 16, `model.monitor.detect_windows()` and `model.monitor.false_flags()`, which give the ramp and monitor figures. The monitor runs on Icarus and the ramp in Python.
 
