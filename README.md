@@ -15,51 +15,52 @@ hopvine-strobe is clock IP for the controller side of an LPDDR5-class DRAM inter
 
 ## Results
 
-Figures come from the schematic on the ASAP7 models (no analog layout exists on this kit) or from the model, as the last column says. Every transistor carries junction areas and perimeters from its fin count and the kit's geometry (circuits/README.md), at BSIM-CMG's default junction capacitance because the kit's cards set none. Jitter is an estimate from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker parameters for the same reason. The run of each figure is named in the last column: `sim tt` is `signoff sim signoff/hopvine.toml BENCH --corner tt` on this tree, and `CI` is the sign-off report of the clean-clone `.ci/run` of commit c923796, whose benches are those of this tree.
+Figures come from the schematic on the ASAP7 models (no analog layout exists on this kit) or from the model, as the last column says. Every transistor carries junction areas and perimeters from its fin count and the kit's geometry (circuits/README.md), at BSIM-CMG's default junction capacitance because the kit's cards set none. Jitter is an estimate from `.noise` and the ring's impulse sensitivity, with BSIM-CMG's default flicker parameters for the same reason. The run of each figure is named in the last column: `sim tt` is `signoff sim signoff/hopvine.toml BENCH --corner tt` on this tree, and `CI` is the sign-off report of the clean-clone `.ci/run` of commit 22466c4, whose circuits and benches are those of this tree.
 
 | figure | tt | limit | source, run |
 |---|---|---|---|
-| peak phase error over the last 40 of 48 cycles of the settling run (lock_typical) | 11.64 ps | ≤ 20 ps | schematic, loop bench, CI |
+| peak phase error over the last 40 of 48 cycles of the settling run (lock_typical) | 11.33 ps | ≤ 20 ps | schematic, loop bench, CI |
 | integral word moved towards the lock word within 60 cycles | 1 LSB | ≥ 1 LSB | schematic, loop bench, CI |
 | count error and correction sign over ten cycles with a ±20 ps step, whole transistor core | 0, 1 | 0, 1 | schematic, loop bench, CI |
-| count error, correction sign and step agreement at N = 10 (2.5 GHz, band 12), whole transistor core | 0, 1, 2.70% | 0, 1, ≤ 20% (rows of the project) | schematic and model, loop bench, CI |
-| step response, difference of the two transistor runs against the model's | 3.42% | ≤ 20% | schematic and model, loop bench, CI |
-| reference spur over the locked cycles before the step | −57.7 dBc | ≤ −35 dBc (stretch) | schematic, loop bench, CI |
-| hold case: vp from vref, itune change, slips, peak error over the last 8 of 48 released cycles | 0.0048 mV, 0.032 LSB, 0, 3.56 ps | ≤ 1 mV, ≤ 1 LSB, 0, ≤ 20 ps | schematic, loop bench, CI |
-| measured Icp up and down, Gm, DAC LSB | 43.1, 42.4 µA, 0.543 mS, 0.122 µA | | schematic, loop bench, CI |
+| count error, correction sign and step agreement at N = 10 (2.5 GHz, band 12), whole transistor core | 0, 1, 3.06% | 0, 1, ≤ 20% (rows of the project) | schematic and model, loop bench, CI |
+| step response, difference of the two transistor runs against the model's | 3.18% | ≤ 20% | schematic and model, loop bench, CI |
+| reference spur over the locked cycles before the step | −55.3 dBc | ≤ −35 dBc (stretch) | schematic, loop bench, CI |
+| hold case: vp from vref, itune change, slips, peak error over the last 8 of 48 released cycles | 0.0093 mV, 0.037 LSB, 0, 3.33 ps | ≤ 1 mV, ≤ 1 LSB, 0, ≤ 20 ps | schematic, loop bench, CI |
+| measured Icp up and down, Gm, DAC LSB | 43.1, 42.4 µA, 0.542 mS, 0.122 µA | | schematic, loop bench, CI |
 | ring gain at 4 GHz (band 3), per mA of itune | 4.53 GHz | | schematic, loop bench, CI |
-| model crossover and phase margin at N = 16, measured gains, Ki 1·2^−5 | 7.37 MHz, 63.9° | 4 to 12 MHz, ≥ 50° | model, loop bench, CI |
+| model crossover and phase margin at N = 16, measured gains, Ki 1·2^−5 | 7.36 MHz, 70.8° | 4 to 12 MHz, ≥ 50° | model, loop bench, CI |
 | logic bench failures (slow part at 0.92 GHz and a Ki write of 0 among the cases), unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus, logic bench, CI |
-| bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.32, 7.93 MHz | 4 to 12 MHz | model on blocks measured on the schematic, model bench, CI |
-| smallest phase margin over the same | 57.4° | ≥ 50° | model, model bench, CI |
-| zero factor and pole factor at N = 16, Ki 1·2^−5 from the control register | 6.18, 4.01 | | model, model bench, CI |
-| integrated jitter, 10 kHz to 100 MHz (estimate, DAC without carry errors) | 2.45 ps | ≤ 4 ps | model from .noise and impulse sensitivity, model bench, CI |
-| largest jitter shares: Gm, ring mirror, DAC, DAC quantisation and limit cycle, bias (estimate) | 1.19, 1.06, 1.05, 0.99, 0.91 ps | | model bench, CI |
+| bandwidth over N = 10 to 16 and σ/2 to 2σ, lowest and highest | 7.42, 7.88 MHz | 4 to 12 MHz | model on blocks measured on the schematic, model bench, CI |
+| smallest phase margin over the same | 63.3° | ≥ 50° | model, model bench, CI |
+| smallest phase margin and bandwidth over the same at the other two of −40, 25 and 125 °C (at ss, −40 °C is the slow and cold crossing) | 54.5°, 5.85 to 10.53 MHz (ss 50.8°, 5.25 to 7.76 MHz; ff 69.0°, 7.85 to 10.35 MHz) | ≥ 50°, 4 to 12 MHz (rows of the project) | model on blocks measured on the schematic at those temperatures, model bench, CI |
+| zero factor and pole factor at N = 16, Ki 1·2^−5 from the control register | 5.86, 9.13 | | model, model bench, CI |
+| integrated jitter, 10 kHz to 100 MHz (estimate, DAC without carry errors) | 2.33 ps | ≤ 4 ps | model from .noise and impulse sensitivity, model bench, CI |
+| largest jitter shares: Gm, ring mirror, DAC, DAC quantisation and limit cycle, bias (estimate) | 1.12, 1.00, 1.00, 0.93, 0.88 ps | | model bench, CI |
 | reference share, from 100 fs of white edge jitter at the reference (estimate) | 0.034 ps | | model bench, CI |
-| peak phase error of the full-range ramp at 5 °C/ms, each direction at N = 10 and 16 from the start whose hand-over comes latest, cycle slips, DAC without carry errors | 31.8 ps, 0 (ss 30.7 ps, ff 31.7 ps) | ≤ 40 ps, 0 | model with the logic's copy, model bench, CI |
-| kick of a fresh entry at N = 16, the step table counted at the hand-over's temperature | 2.8 ps (ss 4.7 ps, ff 5.9 ps) | ≤ 10 ps (row of the project) | model, model bench, CI |
-| pump current with the boost leg on, up and down; boosted loop's largest crossover and smallest margin over N = 10 to 16 and σ/2 to 2σ | 129.2, 129.0 µA; 19.8 MHz, 51.8° (ss 22.4 MHz, 39.5°) | | schematic and model, model bench, CI |
+| peak phase error of the full-range ramp at 5 °C/ms, each direction at N = 10 and 16 from the start whose hand-over comes latest, cycle slips, DAC without carry errors | 31.0 ps, 0 (ss 24.6 ps, ff 29.3 ps) | ≤ 40 ps, 0 | model with the logic's copy, model bench, CI |
+| kick of a fresh entry at N = 16, the step table counted at the hand-over's temperature | 4.1 ps (ss 6.0 ps, ff 4.4 ps) | ≤ 10 ps (row of the project) | model, model bench, CI |
+| pump current with the boost leg on, up and down; boosted loop's largest crossover and smallest margin over N = 10 to 16 and σ/2 to 2σ | 129.2, 129.0 µA; 22.5 MHz, 65.1° (ss 28.4 MHz, 53.8°) | | schematic and model, model bench, CI |
 | windows to flag ±0.5% (worse of N = 10 and 16), flags during the ramp | 2, 0 | ≤ 2, 0 | model with the monitor RTL under cocotb, model bench, CI |
 | lowest (band 31) and highest (band 0) frequency | 1.29 and 5.14 GHz | ≤ 2.4 and ≥ 4.2 GHz | schematic, oscillator bench, CI |
 | smallest overlap of neighbouring bands | 0.482 | ≥ 0.25 | schematic, oscillator bench, CI |
 | the same at 125 °C: lowest, highest, overlap | 1.33, 5.05 GHz, 0.465 | ≤ 2.4, ≥ 4.2 GHz, ≥ 0.25 | schematic, oscillator bench, CI |
-| up step of the 4 GHz band pair, change from 25 to 125 °C (ss 3.06%, ff 8.23%) | 3.66% | within ±2% | schematic, oscillator bench, CI |
+| up step of the 4 GHz band pair, change from 25 to 125 °C (ss 3.06%, ff 8.26%) | 3.66% | within ±2% | schematic, oscillator bench, CI |
 | static phase error at the sampler inputs, \|mean\| + 3σ over 30 seeds at 15 mV, each seed from its own operating point (ss, ff) | 2.46 ps (5.47, 2.36 ps) | ≤ 12 ps | schematic, detector bench, CI |
 | vref's shift from its level without offsets, \|mean\| + 3σ over the same seeds (ss, ff) | 350.7 mV (259.0, 404.6 mV) | ≤ 20 mV (row of the project, not met) | schematic, detector bench, CI |
-| pump's net charge a cycle at the lock point, \|mean\| + 3σ over the same seeds (ss, ff); pump gain over the seeds | 2.60 fC (2.62, 2.82 fC); 0.0 to 142 µA (0.3 to 99, 0.7 to 206 µA) | | schematic, detector bench, sim tt, ss and ff |
-| worst neighbouring phase spacing error at the buffers, \|mean\| + 3σ over 30 seeds, each at 4 GHz with its own band and word (ss, ff) | 11.55 ps (11.25, 11.87 ps) | ≤ 6 ps (not met) | schematic, phases bench, CI |
+| pump's net charge a cycle at the lock point, \|mean\| + 3σ over the same seeds (ss, ff); pump gain over the seeds | 2.59 fC (2.60, 2.79 fC); 0.0 to 137 µA (0.3 to 94, 0.7 to 197 µA) | | schematic, detector bench, CI |
+| worst neighbouring phase spacing error at the buffers, \|mean\| + 3σ over 30 seeds, each at 4 GHz with its own band and word (ss, ff) | 11.55 ps (11.25, 11.86 ps) | ≤ 6 ps (not met) | schematic, phases bench, CI |
 | seeds of 30, tuning path seeded too, whose fastest setting runs under 4.2 GHz or slowest over 2.4 GHz (ss, ff) | 1 (8, 6) | 0 (row of the project, not met) | schematic, phases bench, CI |
 | power of the core at 4 GHz with the word held (ring 4.30, buffers 0.66, DAC 0.49 mW), and with the logic's 1.0 mW estimate | 5.74 mW, 6.74 mW | ≤ 20 mW | schematic, power bench, CI |
-| peak phase error of a hand-over through the final flops and the transistor DAC, worse direction (ss, ff) | 0.88 ps (2.13, 0.43 ps) | ≤ 5 ps (row of the project) | schematic, hand-over bench, CI |
+| peak phase error of a hand-over through the final flops and the transistor DAC, worse direction (ss, ff) | 0.88 ps (2.13, 0.39 ps) | ≤ 5 ps (row of the project) | schematic, hand-over bench, CI |
 | bias start-up; pump up/down mismatch over vref ± 60 mV; pump leak on hold | 6.6 ns; 2.84%; 0.19 nA (ss 7.5 ns, 3.71%, 0.12 nA; ff 5.2 ns, 2.64%, 0.21 nA) | ≤ 1 µs, ≤ 5%, ≤ 119 nA (rows of the project) | schematic, bias and pump benches, CI |
-| divider count error and duty over N = 10 to 16 at 5.04 GHz; Gm linearity over ±60 mV | 0, 49.7 to 54.8%; 1.08% (ss 2.33%, ff 0.66%) | 0, 40 to 60%, ≤ 2% (rows of the project) | schematic, divider and tuning benches, CI |
+| divider count error and duty over N = 10 to 16 at 5.04 GHz; Gm linearity over ±60 mV | 0, 49.6 to 54.9%; 1.08% (ss 2.33%, ff 0.66%) | 0, 40 to 60%, ≤ 2% (rows of the project) | schematic, divider and tuning benches, CI |
 | DAC carries over 30 seeds: worst DNL \|mean\| + 3σ, carries that fall | 128 LSB, 505 of 930 (ss 95.6 LSB, 490; ff 161 LSB, 521) | ≤ 0.5 LSB, 0 (not met) | schematic, tuning bench, CI |
 
-The model and oscillator benches run at tt, ss and ff, and their figures at every corner are in doc/datasheet.md. The bias block's reference falls with heat about as fast as the ring speeds up at a fixed current, so a word near mid-scale never reaches an end of its range. The model bench therefore judges the ramp on cases that must hand over, at N = 10 and 16 in each direction, each from the start (a band next to the mid-scale choice and a band-map scale) whose first hand-over comes latest in the ramp, by 95% of it, on band maps at −40, 25 and 125 °C and with the step table counted as the logic counts it at the start temperature (doc/model.md). The up step of the 4 GHz band pair moves 3 to 8% between the temperature ends (step_drift row, open with three attempts in the failure note on step drift), so these entries are up to 30 LSB stale when their hand-over comes. A stale entry holds the phase at about its frequency error over 2π·fc·f0, 3 ps a stale LSB at tt. For the 64 cycles of each hand-over's hold-off the pump's boost leg therefore triples Icp, and the word moves 1 LSB a decision for 32 cycles, then 1/2 and 1/4 LSB. The ramp row is met at every corner (31.8, 30.7 and 31.7 ps at tt, ss and ff, no slip), and a fresh entry kicks by under 6 ps. The ramp, the quantisation loop and the jitter estimate take the DAC as ideal, one LSB a code with no carry error, while the DAC's carries fall on seeded parts (carry rows below, design review finding 41), so the ramp and jitter figures hold for a monotonic DAC only. The boosted loop keeps 39.5° of margin at ss, where its crossover reaches 22.4 MHz, for the few tens of cycles that it runs. A slow part whose band 31 runs at 0.92 GHz now calibrates, because the step table's dead-div8 test is a ring below 250 MHz. The loop bench runs whole at tt, ss and ff, and every loop row is met at every corner in the clean-clone CI run, on the schematic with the boost leg off: lock 11.64, 13.50 and 17.65 ps, count 0, correction sign 1, step agreement 3.42, 3.41 and 1.02%, and a pull of 1 LSB at tt, ss and ff, with the hold rows at tt (vp within 0.0048 mV, itune within 0.032 LSB, no slip, relock 3.56 ps). The oscillator fit behind the settling run agrees with a probe of the whole core at the lock word within 0.15 LSB at every corner (failure note on the fit's window). Every level input and integrator bridge of the loop decks reaches its gates through 1 kOhm, the boost line included, and one solver setting is shared by every deck (doc/failures on the solver tolerances).
+The model and oscillator benches run at tt, ss and ff, and their figures at every corner are in doc/datasheet.md. The bias block's reference falls with heat about as fast as the ring speeds up at a fixed current, so a word near mid-scale never reaches an end of its range. The model bench therefore judges the ramp on cases that must hand over, at N = 10 and 16 in each direction, each from the start (a band next to the mid-scale choice and a band-map scale) whose first hand-over comes latest in the ramp, by 95% of it, on band maps at −40, 25 and 125 °C and with the step table counted as the logic counts it at the start temperature (doc/model.md). The up step of the 4 GHz band pair moves 3 to 8% between the temperature ends (step_drift row, open with three attempts in the failure note on step drift), so these entries are up to 30 LSB stale when their hand-over comes. A stale entry holds the phase at about its frequency error over 2π·fc·f0, 3 ps a stale LSB at tt. For the 64 cycles of each hand-over's hold-off the pump's boost leg therefore triples Icp, and the word moves 1 LSB a decision for 32 cycles, then 1/2 and 1/4 LSB. The ramp row is met at every corner (31.0, 24.6 and 29.3 ps at tt, ss and ff, no slip), and a fresh entry kicks by at most 6.0 ps. The ramp, the quantisation loop and the jitter estimate take the DAC as ideal, one LSB a code with no carry error, while the DAC's carries fall on seeded parts (carry rows below, design review finding 41), so the ramp and jitter figures hold for a monotonic DAC only. The boosted loop keeps 53.8° of margin at ss, where its crossover reaches 28.4 MHz, for the few tens of cycles that it runs. A slow part whose band 31 runs at 0.92 GHz now calibrates, because the step table's dead-div8 test is a ring below 250 MHz. The loop bench runs whole at tt, ss and ff, and every loop row is met at every corner in the clean-clone CI run, on the schematic with the boost leg off: lock 11.33, 10.49 and 16.07 ps, count 0, correction sign 1, step agreement 3.18, 3.39 and 0.98%, and a pull of 1 LSB at tt, ss and ff, with the hold rows at tt (vp within 0.0093 mV, itune within 0.037 LSB, no slip, relock 3.33 ps). The oscillator fit behind the settling run agrees with a probe of the whole core at the lock word within 0.16 LSB at every corner (failure note on the fit's window). Every level input and integrator bridge of the loop decks reaches its gates through 1 kOhm, the boost line included, and one solver setting is shared by every deck (doc/failures on the solver tolerances).
 
 ![Settling run at tt](doc/plots/lock_transient.png)
 
-The plot is made by `make plots` (scripts/plots.py) from the loop bench's settling run at tt in the clean-clone CI run of commit c923796.
+The plot is made by `make plots` (scripts/plots.py) from the loop bench's settling run at tt in the clean-clone CI run of commit 22466c4.
 
 Rows of the specification that are not met or not built yet stand in `signoff/pending` with their reasons, and CI prints that list before the sign-off report. That list is the one list of what is still open.
 
@@ -96,17 +97,17 @@ The model bench measures Icp, R, Cripple, Gm, the DAC LSB and step, the band map
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop (tt with the runs at N = 10 and the hold case) | 59.3 | 28.3 | 32.4 |
-| phases | 24.4 | 23.6 | 31.6 |
-| model, the whole bench with its Python ramp and Icarus | 18.4 | 16.3 | 24.9 |
-| tuning | 13.9 | 23.2 | 13.6 |
-| oscillator | 8.7 | 8.5 | 9.8 |
-| detector | 7.1 | 9.0 | 7.4 |
-| hand-over | 1.9 | 1.8 | 2.4 |
-| power | 1.9 | | |
-| logic | 1.8 | | |
+| loop (tt with the runs at N = 10 and the hold case) | 82.4 | 34.1 | 48.1 |
+| phases | 36.0 | 34.8 | 47.0 |
+| model, the whole bench with its Python ramp and Icarus | 26.2 | 22.8 | 36.2 |
+| tuning | 20.7 | 34.6 | 19.2 |
+| oscillator | 10.5 | 10.2 | 12.3 |
+| detector | 10.4 | 13.3 | 11.5 |
+| hand-over | 3.0 | 2.7 | 3.6 |
+| power | 2.8 | | |
+| logic | 2.8 | | |
 
-The table gives CPU-minutes from each command's own `cpu_s` (`cpu_seconds` for the logic bench, `cpu_total_s` for the model bench) in the clean-clone `.ci/run` of commit 21ef003 with an empty HOME, alone on the machine. That run took 59.5 minutes wall (the spec check 58 minutes) and ended SIGNOFF OPEN, with 39 of 49 rows met and every failing row on the open-items list. Its circuits and benches are those of commit c923796, and every figure of its report is the same as in that commit's run. `.ci/run` takes the CPU of every process that the sign-off run started, Python and the deck benches included, from the shell's own accounting: 388.3 CPU-minutes, within the 450 that the sign-off run must keep within (402.4 in the run of commit ea0dc7c).
+The table gives CPU-minutes from each command's own `cpu_s` (`cpu_seconds` for the logic bench, `cpu_total_s` for the model bench) in the clean-clone `.ci/run` of commit 22466c4 with an empty HOME, alone on the machine. That run took 86 minutes wall, with make and the tests taking about 3 of them, and it ended SIGNOFF OPEN, with 42 of 52 rows met and every failing row on the open-items list. `.ci/run` takes the CPU of every process that the sign-off run started, Python and the deck benches included, from the shell's own accounting: 551.5 CPU-minutes, against 388.3 in the run of commit 21ef003. The run is over the 75 minutes wall that the sign-off run must keep within. Every bench took 20 to 55% more CPU than in the run of commit 21ef003, the logic bench among them (1.8 to 2.8 CPU-minutes), although its RTL and plant did not change, so most of the rise comes from the machine and not from the tree. The loop bench also runs with the 0.33 pF Cripple, and the model bench runs the pump and Gm at two more temperatures. No bench has been cut yet (failure note on the sign-off budget).
 
 CI gives each bench one worker of its own and the loop bench three, and lists the longest benches first. With two workers a bench, the run of commit c923796 held the machine at a load of 13 to 18 on 8 cores and took 507.8 CPU-minutes in 70 minutes wall. With one worker a bench, the run of commit ea0dc7c stayed at a load of about 12 in its first half and under 10 after that; there the loop bench took 123.4 CPU-minutes against 139.9 and the tuning bench 52.4 against 87.3, while the oscillator bench took the same. The machine's load was not recorded in the run of commit 21ef003. The phases bench is still over the 20 CPU-minutes a corner that the budget leaves it (failure note on the phases bench's cost).
 

@@ -69,3 +69,7 @@ CI now gives every bench one worker (`HOPVINE_WORKERS=1` in `.ci/run`) and the l
 | oscillator | 25.7 | 25.7 |
 
 The oscillator bench, which ran in the first 15 minutes, took the same CPU in both runs. We think the saving comes from the later part of the run, where the load fell, but no run separates the load from the worker count. The phases bench is still over its 20 CPU-minutes a corner (failure note on the phases bench's cost).
+
+## The run of commit 22466c4 over 75 minutes wall
+
+The clean-clone `.ci/run` of commit 22466c4 (the core's div8 port, the model bench at the other temperatures and Cripple at 0.33 pF) passed, SIGNOFF OPEN, in 86 minutes wall and 551.5 CPU-minutes, against 59.5 minutes and 388.3 CPU-minutes for commit 21ef003. Every bench took 20 to 55% more CPU. The logic bench, whose RTL and plant did not change, went from 1.8 to 2.8 CPU-minutes, the tuning bench from 13.9 to 20.7 at tt and the detector from 7.1 to 10.4, so most of the rise is the machine's. The loop bench rose by 39% at tt and 48% at ff, about as much, and the model bench by 42 to 45% with its added pump and Gm runs. The phases bench at ff (47.0 CPU-minutes) and the tuning bench at ss (34.6) start late in signoff's order and end the run. No bench cost has been cut yet. The first candidates are the phases bench's start runs and the loop bench's whole transistor runs at N = 10, which could move to their own make target if the wall bound still fails on a machine as fast as that of the earlier run.
