@@ -36,4 +36,4 @@ Cripple alone changes no DC level, so vref, the pump's mismatch and every operat
 | ramp peak error, fresh-entry kick | 30.97, 4.12 ps | 24.60, 5.97 ps |
 | boosted loop, largest crossover and smallest margin | 22.5 MHz, 65.1° | 28.4 MHz, 53.8° |
 
-The clean-clone CI run of commit 22466c4 gave the same figures at tt and ss, and 68.96° with 7.85 to 10.35 MHz at ff's other temperatures. Every loop row was met at every corner there. The loop bench's CPU rose with the run's, and no figure of it moved by more than its tenth of margin (lock 11.33, 10.49 and 16.07 ps). The fresh-entry kick grew (2.8 to 4.1 ps at tt, 4.7 to 6.0 ps at ss), since a smaller Cripple lets the proportional path's step through faster, and stays inside its 10 ps.
+The clean-clone CI run of commit 22466c4 gave the same figures at tt and ss, and 68.96° with 7.85 to 10.35 MHz at ff's other temperatures. Every loop row was met at every corner there, with lock errors of 11.33, 10.49 and 16.07 ps against 11.64, 13.50 and 17.65 ps before. The fresh-entry kick grew (2.8 to 4.1 ps at tt, 4.7 to 6.0 ps at ss), since a smaller Cripple lets the proportional path's step through faster, and stays inside its 10 ps.
