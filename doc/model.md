@@ -342,7 +342,7 @@ Ki is the value that the logic applies after reset, 1·2^−5 from the control r
 
 ### Loop at the other temperatures
 
-Icp, the DAC LSB and the ring gain move with temperature at a fixed process and supply. R and Cripple do not, and Gm, which a resistor sets, moves by under 1%. The bench therefore measures the pump and Gm again at the corner's other two temperatures of −40, 25 and 125 °C, takes the LSB and ring gain from that temperature's band map, and reads the loop there over the same N and σ/2 to 2σ, with the corner's own σ. `bandwidth_min_ends_mhz`, `bandwidth_max_ends_mhz` and `phase_margin_ends_deg` are the extremes over both temperatures, and they are rows of the project with the limits of the specification's loop rows. At ss this is the slow and cold crossing (0.665 V, −40 °C), where the pump's PTAT current is 43% lower than at 125 °C and the zero comes within 2 of crossover at σ/2 (failure note on the margin at ss and −40 °C). Each temperature's Icp, Gm, LSB, ring gain at 4 GHz and smallest margin are printed as `icp_at_T_ua`, `gm_at_T_ms`, `ilsb_at_T_ua`, `kvco_ghz_per_ma_4g0_at_T` and `phase_margin_at_T_deg`, with T as m40, 25 or 125.
+Icp, the DAC LSB and the ring gain move with temperature at a fixed process and supply. R and Cripple do not, and Gm, which a resistor sets, moves less (by up to 7%, at ff from −40 to 125 °C). The bench therefore measures the pump and Gm again at the corner's other two temperatures of −40, 25 and 125 °C, takes the LSB and ring gain from that temperature's band map, and reads the loop there over the same N and σ/2 to 2σ, with the corner's own σ. `bandwidth_min_ends_mhz`, `bandwidth_max_ends_mhz` and `phase_margin_ends_deg` are the extremes over both temperatures, and they are rows of the project with the limits of the specification's loop rows. At ss this is the slow and cold crossing (0.665 V, −40 °C), where the pump's PTAT current is 43% lower than at 125 °C and the zero comes within 2 of crossover at σ/2 (failure note on the margin at ss and −40 °C). Each temperature's Icp, Gm, LSB, ring gain at 4 GHz and smallest margin are printed as `icp_at_T_ua`, `gm_at_T_ms`, `ilsb_at_T_ua`, `kvco_ghz_per_ma_4g0_at_T` and `phase_margin_at_T_deg`, with T as m40, 25 or 125.
 
 The measured parameter set, with that Ki, is then passed to `model.ramp.run(handover=True)` at N = 10 and 16, `model.monitor.detect_windows()` and `model.monitor.false_flags()`, which give the ramp and monitor figures. The monitor runs on Icarus and the ramp in Python.
 
